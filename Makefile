@@ -1,0 +1,70 @@
+# guidedot-rom: leaf cells, sign-off and (later) the ROM macro for IHP SG13G2.
+# `make cells` builds every leaf cell; `make test` runs every check. Both create the venv.
+
+PY312   ?= $(HOME)/.pyenv/versions/3.12.1/bin/python
+VENV    := .venv
+PY      := $(VENV)/bin/python
+BUILD   := build
+JOBS    ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+
+CELLS = $(shell test -x $(PY) && $(PY) -m guidedot.build --list)
+# Cells with devices are checked alone; device-less slices (tap, edges, corner) in gd_abut_lvs.
+DEVICE_CELLS = $(basename $(notdir $(shell grep -lE '^[MXQRCD]' views/cdl/*.cdl)))
+export PDK := ihp-sg13g2
+
+.PHONY: all venv cells list-cells drc lvs abut xor pex test clean
+all: cells
+
+# uv resolves in seconds where pip takes minutes; compileall keeps `import ihp` fast.
+$(VENV)/.done: requirements.lock requirements-nodeps.txt
+	test -x $(PY) || $(PY312) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade uv
+	$(VENV)/bin/uv pip install -q --python $(PY) -r requirements.lock
+	$(VENV)/bin/uv pip install -q --python $(PY) --no-deps -r requirements-nodeps.txt
+	$(PY) -m compileall -q -j 0 $(VENV)/lib > /dev/null || true
+	touch $@
+venv: $(VENV)/.done
+
+list-cells: $(VENV)/.done
+	@$(PY) -m guidedot.build --list
+
+cells: $(VENV)/.done
+	$(PY) -m guidedot.build --out $(BUILD)/gds
+
+abut: cells
+	$(PY) -m guidedot.abutment --out $(BUILD)/abut
+
+# One kit DRC / LVS run per cell, in parallel: make -j drc
+drc: cells abut
+	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(CELLS) gd_abut_mix))
+lvs: cells abut
+	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs))
+
+$(BUILD)/drc/gd_abut_mix.ok: $(BUILD)/abut/gd_abut_mix.gds
+	$(PY) -m guidedot.signoff drc gd_abut_mix --gds $< && touch $@
+$(BUILD)/drc/%.ok: $(BUILD)/gds/%.gds
+	$(PY) -m guidedot.signoff drc $* && touch $@
+$(BUILD)/lvs/gd_abut_lvs.ok: $(BUILD)/abut/gd_abut_lvs.gds
+	$(PY) -m guidedot.signoff lvs gd_abut_lvs --deep --gds $< --cdl $(BUILD)/abut/gd_abut_lvs.cdl && touch $@
+$(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds views/cdl/%.cdl
+	$(PY) -m guidedot.signoff lvs $* && touch $@
+
+# Parasitic extraction with klayout-pex 2.5D (Magic mis-extracts npn13G2).
+pex: cells
+	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/pex/,$(addsuffix .spice,$(DEVICE_CELLS)))
+$(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds views/cdl/%.cdl
+	mkdir -p $(BUILD)/pex
+	$(VENV)/bin/kpex extract --pdk ihp_sg13g2 --2.5D --mode CC --threads 1 --gds $< --cell $* \
+	  --schematic views/cdl/$*.cdl --out-dir $(BUILD)/pex/run --out-netlist $@ > $(BUILD)/pex/$*.log 2>&1 \
+	  || { tail -20 $(BUILD)/pex/$*.log; exit 1; }
+
+xor: cells
+	$(PY) -m guidedot.kitxor $(BUILD)/gds/*.gds
+
+test: cells abut
+	$(PY) -m pytest -n $(JOBS) tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,1 @@
+"""guidedot-rom: multi-emitter BiCMOS ROM leaf cells and macro for IHP SG13G2."""

@@ -1,0 +1,79 @@
+"""Abutment test arrays of the leaf cells (issue 2).
+
+gd_abut_mix  every grid cell in one block: rows of edge | CMOS NAND4 slice | bits in a
+             via/blank checkerboard | tap | bits | edge, closed by column ends and corners.
+             Checked by the kit DRC.
+gd_abut_lvs  3 rows x 4 bit columns with a tap between them and both column ends, so the
+             wordline must pass the tap and the bitline the rows and the column ends.
+             Checked by the kit LVS against the netlist written from the same intent."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from guidedot import tech as t
+from guidedot.tile import tile_layout, tile_netlist
+
+BIT = ("gd_rombit_via", "gd_rombit_blank")
+
+
+def _bits(r: int, n: int, c0: int = 0) -> list[str]:
+    return [BIT[(r + c0 + i) % 2] for i in range(n)]
+
+
+def mix_grid(rows: int = 4, half: int = 8) -> list[list[str]]:
+    end = ["gd_corner"] * 5 + ["gd_edge_col"] * half + ["gd_corner"] + ["gd_edge_col"] * half + ["gd_corner"]
+    body = [["gd_edge_row", "gd_nand4_cmos", *_bits(r, half), "gd_tap", *_bits(r, half, half), "gd_edge_row"]
+            for r in range(rows)]
+    return [end, *body, end]
+
+
+def lvs_grid(rows: int = 3) -> list[list[str]]:
+    end = ["gd_corner", "gd_edge_col", "gd_edge_col", "gd_corner", "gd_edge_col", "gd_edge_col", "gd_corner"]
+    body = [["gd_edge_row", *_bits(r, 2), "gd_tap", *_bits(r, 2, 2), "gd_edge_row"] for r in range(rows)]
+    return [end, *body, end]
+
+
+def lvs_net(cell: str, pin: str, r: int, col: int) -> str:
+    if pin == "BL":
+        return f"BL{col}"
+    if pin == "WL":
+        return f"WL{r - 1}"
+    return pin
+
+
+def lvs_labels(grid: list[list[str]]) -> list:
+    """Top-level port labels: wordlines on Metal3 over the tap, bitlines on Metal2 at the top."""
+    w, h = t.COL_PITCH, t.ROW_PITCH
+    top = t.HALF_ROW + (len(grid) - 2) * h
+    labels = [(f"WL{r}", 3, 3.5 * w, t.HALF_ROW + r * h + t.WL_Y) for r in range(len(grid) - 2)]
+    labels += [(f"BL{col}", 2, col * w + t.BL_X, top + t.HALF_ROW / 2)
+               for col, n in enumerate(grid[-1]) if n == "gd_edge_col"]
+    labels += [("VSS", 1, w / 2, t.HALF_ROW), ("VDD", 1, w / 2, t.HALF_ROW + t.VDD_Y)]
+    return labels
+
+
+def build(out: Path) -> list[Path]:
+    out.mkdir(parents=True, exist_ok=True)
+    mix = tile_layout("gd_abut_mix", mix_grid())
+    mix.write_gds(out / "gd_abut_mix.gds")
+    grid = lvs_grid()
+    tile_layout("gd_abut_lvs", grid, lvs_labels(grid)).write_gds(out / "gd_abut_lvs.gds")
+    bls = sorted({lvs_net(n, "BL", r, c) for r, row in enumerate(grid) for c, n in enumerate(row)
+                  if n in (*BIT, "gd_edge_col")}, key=lambda s: int(s[2:]))
+    ports = [*(f"WL{r}" for r in range(len(grid) - 2)), *bls, "VDD", "VSS"]
+    (out / "gd_abut_lvs.cdl").write_text(tile_netlist("gd_abut_lvs", grid, lvs_net, ports))
+    return [out / "gd_abut_mix.gds", out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl"]
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--out", type=Path, default=Path("build/abut"))
+    for p in build(ap.parse_args(argv).out):
+        print(p)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+"""Thin wrappers over the kit's own sign-off scripts (run_drc.py, run_lvs.py).
+
+Each returns a result that says whether the tool really ran: a missing report, an empty
+layout or a tool crash is an error, never a pass."""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+class ToolDidNotRun(RuntimeError):
+    """The kit script failed before it judged the layout."""
+
+
+@dataclass
+class DrcResult:
+    violations: dict[str, int]
+    report: Path
+
+    @property
+    def clean(self) -> bool:
+        return not self.violations
+
+
+@dataclass
+class LvsResult:
+    matched: bool
+    log: Path
+
+
+def _run(cmd: list[str], log: Path) -> int:
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as fh:
+        return subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT).returncode
+
+
+def drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
+    run_dir = Path(run_dir)
+    for old in run_dir.glob("*.lyrdb"):
+        old.unlink()
+    cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
+           "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
+    rc = _run(cmd, run_dir / "run_drc.out")
+    reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    if not reports:
+        raise ToolDidNotRun(f"DRC of {top} wrote no report (exit {rc}); see {run_dir}/run_drc.out")
+    counts: dict[str, int] = {}
+    for item in ET.parse(reports[0]).getroot().iter("item"):
+        cat = item.findtext("category", "?").strip("'")
+        counts[cat] = counts.get(cat, 0) + 1
+    if rc not in (0, 1) or (rc == 1) != bool(counts):
+        raise ToolDidNotRun(f"DRC of {top}: exit {rc} disagrees with {sum(counts.values())} markers")
+    return DrcResult(counts, reports[0])
+
+
+def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> LvsResult:
+    """Kit LVS; deep=True keeps the hierarchy (arrays: ports named by top-level labels only)."""
+    run_dir = Path(run_dir)
+    cmd = [KIT_PYTHON, str(KIT / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={top}", f"--run_dir={run_dir}", f"--run_mode={'deep' if deep else 'flat'}"]
+    log = run_dir / "run_lvs.out"
+    rc = _run(cmd, log)
+    text = log.read_text(errors="replace")
+    extracted = list(run_dir.glob("*_extracted.cir"))
+    if not extracted or "KLayout run failed" in text:
+        raise ToolDidNotRun(f"LVS of {top} did not compare (exit {rc}); see {log}")
+    matched = rc == 0 and re.search(r"Congratulations! Netlists match", text) is not None
+    return LvsResult(matched, log)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("check", choices=["drc", "lvs"])
+    ap.add_argument("cell")
+    ap.add_argument("--gds", type=Path)
+    ap.add_argument("--cdl", type=Path)
+    ap.add_argument("--run-dir", type=Path)
+    ap.add_argument("--deep", action="store_true", help="hierarchical LVS (arrays)")
+    a = ap.parse_args(argv)
+    gds = a.gds or Path("build/gds") / f"{a.cell}.gds"
+    run_dir = a.run_dir or Path("build") / a.check / a.cell
+    if a.check == "drc":
+        r = drc(gds, a.cell, run_dir)
+        print(f"DRC {a.cell}: {'clean' if r.clean else r.violations}")
+        return 0 if r.clean else 1
+    r = lvs(gds, a.cdl or Path("views/cdl") / f"{a.cell}.cdl", a.cell, run_dir, a.deep)
+    print(f"LVS {a.cell}: {'match' if r.matched else 'MISMATCH'} ({r.log})")
+    return 0 if r.matched else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+"""Technology facts in one place: layers, the rules the cells rely on, the slice grid,
+supplies and the metal assignment. Nothing else in the project hard-codes a layer number.
+
+Rule values are the kit's (libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json);
+the names in comments are the kit's rule names.
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+from ihp import LAYER, PDK  # ihp-gdsfactory's layer map; we add nothing to it
+
+PDK.activate()  # $PDK may name another kit on this machine
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KLAYOUT_TECH = PDK_ROOT / "libs.tech" / "klayout" / "tech"
+STDCELL_GDS = PDK_ROOT / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+
+# --- layers (kit names) -------------------------------------------------------------------
+ACTIV = LAYER.Activdrawing
+GATPOLY = LAYER.GatPolydrawing
+CONT = LAYER.Contdrawing
+PSD = LAYER.pSDdrawing
+NWELL = LAYER.NWelldrawing
+METAL1, METAL1_PIN, METAL1_TEXT = LAYER.Metal1drawing, LAYER.Metal1pin, LAYER.Metal1text
+VIA1 = LAYER.Via1drawing
+METAL2, METAL2_PIN, METAL2_TEXT = LAYER.Metal2drawing, LAYER.Metal2pin, LAYER.Metal2text
+VIA2 = LAYER.Via2drawing
+METAL3, METAL3_PIN, METAL3_TEXT = LAYER.Metal3drawing, LAYER.Metal3pin, LAYER.Metal3text
+VIA3 = LAYER.Via3drawing
+METAL4, METAL4_PIN, METAL4_TEXT = LAYER.Metal4drawing, LAYER.Metal4pin, LAYER.Metal4text
+VIA4 = LAYER.Via4drawing
+METAL5, METAL5_PIN, METAL5_TEXT = LAYER.Metal5drawing, LAYER.Metal5pin, LAYER.Metal5text
+PR_BOUNDARY = LAYER.prBoundarydrawing
+
+# Layers compared against the kit's standard cells (issue 2: no kit cell is copied).
+XOR_LAYERS = {"Activ": ACTIV, "GatPoly": GATPOLY, "Metal1": METAL1}
+
+# metal level -> (drawing, pin, text) and via below it
+METALS = {
+    1: (METAL1, METAL1_PIN, METAL1_TEXT),
+    2: (METAL2, METAL2_PIN, METAL2_TEXT),
+    3: (METAL3, METAL3_PIN, METAL3_TEXT),
+    4: (METAL4, METAL4_PIN, METAL4_TEXT),
+    5: (METAL5, METAL5_PIN, METAL5_TEXT),
+}
+VIAS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}  # VIAS[n] joins Metal n and Metal n+1
+
+# --- rules the generators rely on (um) ----------------------------------------------------
+GRID = 0.005
+ACT_W, ACT_S = 0.15, 0.21            # Act.a, Act.b
+GAT_L, GAT_S = 0.13, 0.18            # Gat.a, Gat.b
+GAT_EXT = 0.18                       # Gat.c  poly end-cap past Activ
+GAT_ACT_S = 0.07                     # Gat.d  field poly to Activ
+CNT, CNT_S = 0.16, 0.18              # Cnt.a, Cnt.b
+CNT_ACT_ENC = 0.07                   # Cnt.c
+CNT_POLY_ENC = 0.07                  # Cnt.d
+CNT_GATE_S = 0.11                    # Cnt.f  Cont on Activ to gate
+CNT_POLY_ACT_S = 0.14                # Cnt.e  Cont on GatPoly to Activ
+M1_W, M1_S, M1_ENC_END = 0.16, 0.18, 0.05   # M1.a, M1.b, M1.c1
+M1_AREA = 0.09                       # M1.d
+VIA_W, VIA_S = 0.19, 0.22            # V1.a / Vn.a, V1.b / Vn.b
+VIA_ENC, VIA_ENC_END = 0.01, 0.05    # V1.c, V1.c1 (Metal1); Metaln uses Vn.c 0.005
+MN_W, MN_S = 0.20, 0.21              # Mn.a, Mn.b  (Metal2..Metal5)
+MN_AREA = 0.144                      # Mn.d
+PSD_ENC = 0.18                       # pSD.c  pSD over P+ Activ
+PSD_GATE_ENC = 0.30                  # pSD.i / pSD.j  pSD over PFET gate, pSD to NFET gate
+NW_ENC_P = 0.31                      # NW.c   NWell over P+ Activ
+NW_S_N = 0.31                        # NW.d   NWell to N+ Activ
+NW_INSET_NTAP = 0.24                 # NW.e   NWell over N+ Activ (NWell tie)
+LATCHUP = 20.0                       # LU.a/LU.b  max distance of Activ to its tie
+
+# --- slice grid ---------------------------------------------------------------------------
+# Row pitch = two CoreSite rows (2 x 3.78) = 18 Metal1/Metal3 tracks (0.42): holds one npn13G2
+# follower with its substrate-tie ring (7.1 um alone). Rails: VSS at y=0 and y=ROW_PITCH,
+# VDD at mid-height, as two standard-cell rows (the upper one flipped) share.
+CORESITE_W, CORESITE_H = 0.48, 3.78
+ROW_PITCH = 2 * CORESITE_H           # 7.56
+COL_PITCH = 2 * CORESITE_W           # 0.96 = 2 Metal2/Metal4 tracks
+HALF_ROW = CORESITE_H                # edge/column-end cells are a multiple of this tall
+TRACK_H = 0.42                       # Metal1/3/5 (horizontal) pitch, tech LEF
+TRACK_V = 0.48                       # Metal2/4 (vertical) pitch, tech LEF
+RAIL_W = 0.44                        # Metal1 rail width, centred on the row boundary
+TIE_ACT_W = 0.30                     # rail tie Activ strip
+VDD_Y = HALF_ROW                     # VDD rail centre
+NWELL_LO = 1.75                      # NWell band y-range in CMOS cells (around VDD_Y)
+NWELL_HI = ROW_PITCH - NWELL_LO
+NPN_PITCH_X, NPN_PITCH_Y = 5.8, 6.21  # npn13G2 with shared tie ring (do not go tighter)
+
+# Track positions inside a cell (tracks at half pitch from the cell edge)
+BL_X = 1.5 * TRACK_V                 # bitline centre in a bit column (0.72)
+WL_Y = 1.60                          # wordline (Metal3) centre in a row
+
+# --- metal assignment ---------------------------------------------------------------------
+METAL_USE = {
+    "wordline": "Metal3 (horizontal, one per row)",
+    "bitline": "Metal2 (vertical, one per column)",
+    "VDD/VSS": "Metal1 rails (horizontal), Metal4 straps (vertical) in tap slices",
+    "read-path supply VCC_RP and bias VB": "Metal5 (horizontal), TopMetal1 straps; never on Metal1 rails",
+}
+
+# --- supplies (V) -------------------------------------------------------------------------
+VDD_NOM, VDD_TOL = 1.2, 0.10         # CMOS core, as sg13g2_stdcell (1.08 / 1.32 corners)
+VCC_RP_NOM, VCC_RP_TOL = 1.2, 0.10   # bipolar read-path collector supply (own pins)

@@ -1,0 +1,75 @@
+"""Place leaf cells on the slice grid by abutment, and write the matching CDL netlist.
+
+A grid is a list of rows, bottom row first; each entry is a leaf-cell name. Cells in one
+row share a height; columns advance by each cell's width, so every row must add up to the
+same width. The netlist is written from the same intent (cell names and a net-naming rule),
+never extracted from the layout."""
+from __future__ import annotations
+
+import re
+from collections.abc import Callable
+from pathlib import Path
+
+import gdsfactory as gf
+
+from guidedot.cells import CELLS
+from guidedot.draw import label
+
+CDL_DIR = Path(__file__).resolve().parent.parent / "views" / "cdl"
+
+
+def cell_size(name: str) -> tuple[float, float]:
+    """Width and height of a leaf cell's prBoundary (rails overhang it by half their width)."""
+    from guidedot import tech as t
+
+    comp = CELLS[name]()
+    idx = comp.kcl.layer(*t.PR_BOUNDARY)
+    box = comp.dbbox(idx)
+    return round(box.width(), 4), round(box.height(), 4)
+
+
+Label = tuple[str, int, float, float]  # text, metal level, x, y
+
+
+def tile_layout(name: str, grid: list[list[str]], labels: list[Label] = ()) -> gf.Component:
+    """Abut the grid's cells; labels name the top-level ports on their metal."""
+    c = gf.Component(name)
+    y = 0.0
+    widths = None
+    for r, row in enumerate(grid):
+        x = 0.0
+        heights = {cell_size(n)[1] for n in row}
+        if len(heights) != 1:
+            raise ValueError(f"row {r} mixes cell heights {sorted(heights)}")
+        for n in row:
+            c.add_ref(CELLS[n]()).move((x, y))
+            x += cell_size(n)[0]
+        if widths is not None and abs(x - widths) > 1e-6:
+            raise ValueError(f"row {r} is {x} um wide, row 0 is {widths} um")
+        widths = x
+        y += heights.pop()
+    for text, metal, lx, ly in labels:
+        label(c, text, metal, lx, ly)
+    return c
+
+
+def subckt_pins(cell: str) -> list[str]:
+    text = (CDL_DIR / f"{cell}.cdl").read_text()
+    m = re.search(rf"^\.SUBCKT\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise ValueError(f"{CDL_DIR / cell}.cdl has no .SUBCKT {cell}")
+    return m.group(1).split()
+
+
+def tile_netlist(name: str, grid: list[list[str]], net: Callable[[str, str, int, int], str],
+                 ports: list[str]) -> str:
+    """CDL of the tiled grid: one X instance per cell, pins named by net(cell, pin, row, col)."""
+    cells = sorted({n for row in grid for n in row})
+    lines = [f"* {name}: tiled from leaf cells", *(f".INCLUDE {CDL_DIR / c}.cdl" for c in cells),
+             f".SUBCKT {name} {' '.join(ports)}"]
+    for r, row in enumerate(grid):
+        for col, cell in enumerate(row):
+            nets = [net(cell, p, r, col) for p in subckt_pins(cell)]
+            lines.append(f"X_{r}_{col} {' '.join(nets)} {cell}")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"

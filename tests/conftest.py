@@ -1,0 +1,36 @@
+"""Shared fixtures: the built cells (from `make cells abut`) and a scratch dir per test."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from guidedot.cells import CELLS
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+GDS = BUILD / "gds"
+ABUT = BUILD / "abut"
+CDL = ROOT / "views" / "cdl"
+
+
+def has_devices(cell: str) -> bool:
+    return any(ln[:1].upper() in "MXQRCD" for ln in (CDL / f"{cell}.cdl").read_text().splitlines())
+
+
+DEVICE_CELLS = [c for c in CELLS if has_devices(c)]
+PLAIN_CELLS = [c for c in CELLS if not has_devices(c)]
+
+
+@pytest.fixture(scope="session")
+def gds():
+    missing = [c for c in CELLS if not (GDS / f"{c}.gds").is_file()]
+    assert CELLS and not missing, f"cells not built (run `make cells`): {missing}"
+    return GDS
+
+
+@pytest.fixture(scope="session")
+def abut():
+    files = [ABUT / n for n in ("gd_abut_mix.gds", "gd_abut_lvs.gds", "gd_abut_lvs.cdl")]
+    assert all(f.is_file() for f in files), "abutment arrays not built (run `make abut`)"
+    return ABUT

@@ -1,0 +1,76 @@
+"""Make damaged copies of a built GDS: each edit is one fault a check exists to catch."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+
+class Damaged:
+    """Open a GDS, edit one cell (default: the top cell), write the copy elsewhere."""
+
+    def __init__(self, src: Path, cell: str | None = None):
+        self.ly = db.Layout()
+        self.ly.read(str(src))
+        self.cell = self.ly.cell(cell) if cell else self.ly.top_cell()
+        assert self.cell is not None, f"no cell {cell} in {src}"
+        self.edits = 0
+
+    def _li(self, layer) -> int:
+        return self.ly.layer(layer.layer, layer.datatype)
+
+    def _point(self, x: float, y: float) -> db.Point:
+        return db.Point(round(x / self.ly.dbu), round(y / self.ly.dbu))
+
+    def _shapes_at(self, layer, x: float, y: float) -> list[db.Shape]:
+        p = self._point(x, y)
+        return [s for s in self.cell.shapes(self._li(layer)).each() if s.polygon and s.polygon.inside(p)]
+
+    def remove(self, layer, x: float, y: float) -> "Damaged":
+        """Delete every shape of layer that covers (x, y)."""
+        hits = self._shapes_at(layer, x, y)
+        assert hits, f"nothing on {layer} at ({x}, {y})"
+        for s in hits:
+            self.cell.shapes(self._li(layer)).erase(s)
+        self.edits += 1
+        return self
+
+    def grow_right(self, layer, x: float, y: float, d: float) -> "Damaged":
+        """Move the right edge of the shape at (x, y) by d um."""
+        (s,) = self._shapes_at(layer, x, y)
+        b = s.box
+        s.box = db.Box(b.left, b.bottom, b.right + round(d / self.ly.dbu), b.top)
+        self.edits += 1
+        return self
+
+    def cut(self, layer, x0: float, y0: float, x1: float, y1: float) -> "Damaged":
+        """Remove a window from the layer's shapes."""
+        li = self._li(layer)
+        win = db.Region(db.DBox(x0, y0, x1, y1).to_itype(self.ly.dbu))
+        before = db.Region(self.cell.shapes(li))
+        assert not (before & win).is_empty(), f"nothing on {layer} in the cut window"
+        self.cell.shapes(li).clear()
+        self.cell.shapes(li).insert(before - win)
+        self.edits += 1
+        return self
+
+    def swap_labels(self, a: str, b: str) -> "Damaged":
+        n = 0
+        for li in self.ly.layer_indexes():
+            for s in self.cell.shapes(li).each():
+                if s.is_text() and s.text_string in (a, b):
+                    s.text_string = b if s.text_string == a else a
+                    n += 1
+        assert n >= 2, f"labels {a} and {b} not both found"
+        self.edits += 1
+        return self
+
+    def rename_top(self, name: str) -> "Damaged":
+        self.cell.name = name
+        return self
+
+    def write(self, dst: Path) -> Path:
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        self.ly.write(str(dst))
+        return dst
+

@@ -1,0 +1,29 @@
+"""Kit LVS matches each cell with devices against its hand-written CDL; the device-less
+slices (tap, edges, corner) are matched in context, in the gd_abut_lvs array."""
+import pytest
+
+from guidedot.abutment import lvs_grid
+from guidedot.signoff import ToolDidNotRun, lvs
+
+from conftest import CDL, DEVICE_CELLS, PLAIN_CELLS
+
+
+@pytest.mark.parametrize("cell", DEVICE_CELLS)
+def test_cell_lvs_matches(gds, cell, tmp_path):
+    r = lvs(gds / f"{cell}.gds", CDL / f"{cell}.cdl", cell, tmp_path)
+    assert r.matched, r.log.read_text()[-2000:]
+
+
+def test_abutment_array_lvs_matches(abut, tmp_path):
+    r = lvs(abut / "gd_abut_lvs.gds", abut / "gd_abut_lvs.cdl", "gd_abut_lvs", tmp_path, deep=True)
+    assert r.matched, r.log.read_text()[-2000:]
+
+
+def test_every_plain_cell_is_in_the_lvs_array():
+    placed = {n for row in lvs_grid() for n in row}
+    assert PLAIN_CELLS and set(PLAIN_CELLS) <= placed
+
+
+def test_lvs_that_did_not_run_is_an_error(gds, tmp_path):
+    with pytest.raises(ToolDidNotRun):
+        lvs(gds / "gd_rombit_via.gds", CDL / "gd_rombit_via.cdl", "no_such_cell", tmp_path)

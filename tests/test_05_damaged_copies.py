@@ -1,0 +1,59 @@
+"""Damaged copies: each fault must be caught by the check named for it."""
+from guidedot import tech as t
+from guidedot.cells import nand4_cmos as nand4
+from guidedot.cells import rombit
+from guidedot.signoff import drc, lvs
+
+from conftest import CDL
+from damage import Damaged
+
+
+def _lvs(path, cell, tmp_path, cdl=None, deep=False):
+    return lvs(path, cdl or CDL / f"{cell}.cdl", cell, tmp_path / "lvs", deep)
+
+
+def _pad_a():
+    """Centre of input A's gate contact in gd_nand4_cmos."""
+    return nand4._gate(4) + t.GAT_L / 2 - 0.15, nand4.PAD_Y
+
+
+def test_spacing_below_rule_fails_drc(gds, tmp_path):
+    x, y = _pad_a()
+    bad = Damaged(gds / "gd_nand4_cmos.gds").grow_right(t.METAL1, x, y, 0.06).write(tmp_path / "d.gds")
+    r = drc(bad, "gd_nand4_cmos", tmp_path / "drc")
+    assert "M1.b" in r.violations, r.violations
+
+
+def test_only_contact_of_a_node_removed_fails_lvs(gds, tmp_path):
+    bad = Damaged(gds / "gd_rombit_via.gds").remove(t.CONT, rombit.CNT_X, rombit.SRC_Y).write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_rombit_via", tmp_path).matched
+
+
+def test_swapped_inputs_of_nand4_fail_lvs(gds, tmp_path):
+    bad = Damaged(gds / "gd_nand4_cmos.gds").swap_labels("A", "D").write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_nand4_cmos", tmp_path).matched
+
+
+def test_inner_node_cut_fails_lvs(gds, tmp_path):
+    x = nand4._col(3)  # the output bar between the PMOS drains of columns 2 and 4
+    bad = Damaged(gds / "gd_nand4_cmos.gds").cut(t.METAL1, x - 0.1, nand4.BAR_Y0 - 0.01, x + 0.1,
+                                                  nand4.BAR_Y1 + 0.01).write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_nand4_cmos", tmp_path).matched
+
+
+def test_rom_via_removed_fails_lvs(gds, tmp_path):
+    bad = Damaged(gds / "gd_rombit_via.gds").remove(t.VIA1, t.BL_X, rombit.DRN_Y).write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_rombit_via", tmp_path).matched
+
+
+def test_blank_bit_is_not_a_via_bit(gds, tmp_path):
+    """The two variants differ by the via alone, and LVS tells them apart."""
+    blank = Damaged(gds / "gd_rombit_blank.gds").rename_top("gd_rombit_via").write(tmp_path / "b.gds")
+    assert not _lvs(blank, "gd_rombit_via", tmp_path).matched
+
+
+def test_wordline_cut_in_tap_fails_array_lvs(abut, tmp_path):
+    y = t.WL_Y
+    bad = Damaged(abut / "gd_abut_lvs.gds", "gd_tap").cut(t.METAL3, 0.05, y - 0.2, 0.25, y + 0.2) \
+        .write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_abut_lvs", tmp_path, cdl=abut / "gd_abut_lvs.cdl", deep=True).matched

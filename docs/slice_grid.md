@@ -1,0 +1,45 @@
+# Slice grid and metal assignment
+
+One grid for every leaf cell of the macro; the values live in `guidedot/tech.py`.
+
+| quantity | value | why |
+|---|---|---|
+| row pitch | 7.56 um | 2 x CoreSite height (3.78); 18 Metal1/Metal3 tracks (0.42). One npn13G2 follower with its substrate-tie ring is 7.1 um tall alone, 6.21 um at the shared-ring pitch, so one follower row fits and a standard-cell pair of rows (the upper one flipped) stands beside it. |
+| column pitch | 0.96 um | 2 x CoreSite width (0.48); 2 Metal2/Metal4 tracks (0.48). Every slice is a whole number of columns wide. |
+| half row | 3.78 um | column ends, corners and (later) column periphery are multiples of this tall. |
+| rails | VSS Metal1 0.44 um on y = 0 and y = 7.56, VDD Metal1 0.44 um on y = 3.78 | the same rail order as two sg13g2_stdcell rows, the upper one flipped, so glue cells abut the row. |
+| ties | substrate tie under every VSS rail, NWell tie under every VDD rail (inset from the cell edge) | every cell is tapped by itself; a lone cell is DRC clean. |
+| NWell band | y = 1.75 .. 5.81 um, full cell width, in every row cell | neighbours always merge their NWell; N+ Activ stays at y <= 1.44 or >= 6.12 (NW.d). |
+
+Tracks: the grid follows the kit's technology LEF (`sg13g2_tech.lef`: Metal1/3/5 horizontal at
+0.42, Metal2/4 vertical at 0.48). OpenROAD-flow-scripts' ihp-sg13g2 `make_tracks.tcl` uses other
+pitches (Metal1 0.48, Metal2 0.42, ...); the block flow (issue 5) will state the LEF pitches with
+its own `make_tracks`, so pins inside our slices land on tracks.
+
+## Metal assignment
+
+| net | metal | direction |
+|---|---|---|
+| wordline | Metal3, centred y = 1.60 um in its row | horizontal |
+| bitline | Metal2, centred x = 0.72 um in its column | vertical |
+| VDD / VSS | Metal1 rails; Metal4 straps in the tap slice (VSS x = 0.24, VDD x = 0.72) | horizontal / vertical |
+| read-path supply VCC_RP and follower bias VB | Metal5 (horizontal, along the decoder rows), TopMetal1 straps | never on the Metal1 rails |
+
+## Cells and area (issue 2)
+
+| cell | size (um) | area (um^2) |
+|---|---|---|
+| gd_rombit_via, gd_rombit_blank | 0.96 x 7.56 | 7.26 |
+| gd_nand4_cmos | 3.84 x 7.56 | 29.03 |
+| gd_tap | 0.96 x 7.56 | 7.26 |
+| gd_edge_row | 0.96 x 7.56 | 7.26 |
+| gd_edge_col, gd_corner | 0.96 x 3.78 | 3.63 |
+
+## Area cost of the grid
+
+The bit cell needs about 2 um of the 7.56 um row: the row pitch is set by the npn13G2 follower,
+not by the bit. A 64 x 16 ROM with a 4:1 column mux has 16 rows of 64 columns, so the bit array is
+61.4 x 121 um = 7,430 um^2, where a bit drawn to its own 3.78 um height would take half of that.
+The cost buys one grid for decoder, bits and periphery. Ways to win it back, left for later:
+two bit rows per decoder row (each follower dot then drives a 2:1 row select), or a follower row
+shared by two mirrored bit rows.
