@@ -38,12 +38,13 @@ abut: cells
 
 # One kit DRC / LVS run per cell, in parallel: make -j drc
 drc: cells abut
-	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(CELLS) gd_abut_mix))
+	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(CELLS) $(ABUT_DRC)))
 lvs: cells abut
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs))
 
-$(BUILD)/drc/gd_abut_mix.ok: $(BUILD)/abut/gd_abut_mix.gds
-	$(PY) -m guidedot.signoff drc gd_abut_mix --gds $< && touch $@
+ABUT_DRC = gd_abut_mix gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_clamp
+$(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(ABUT_DRC))): $(BUILD)/drc/%.ok: $(BUILD)/abut/%.gds
+	$(PY) -m guidedot.signoff drc $* --gds $< && touch $@
 $(BUILD)/drc/%.ok: $(BUILD)/gds/%.gds
 	$(PY) -m guidedot.signoff drc $* && touch $@
 $(BUILD)/lvs/gd_abut_lvs.ok: $(BUILD)/abut/gd_abut_lvs.gds

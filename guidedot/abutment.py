@@ -1,8 +1,10 @@
 """Abutment test arrays of the leaf cells (issue 2).
 
-gd_abut_mix  every grid cell in one block: rows of edge | CMOS NAND4 slice | bits in a
+gd_abut_mix  the CMOS grid cells in one block: rows of edge | CMOS NAND4 | bias | bits in a
              via/blank checkerboard | tap | bits | edge, closed by column ends and corners.
              Checked by the kit DRC.
+gd_abut_<s>  a decoder column of each bipolar-section slice <s> (ME slices, clamp) with the
+             bias cell below it, bits beside it and its column ends. Checked by the kit DRC.
 gd_abut_lvs  3 rows x 4 bit columns with a tap between them and both column ends, so the
              wordline must pass the tap and the bitline the rows and the column ends.
              Checked by the kit LVS against the netlist written from the same intent."""
@@ -13,7 +15,7 @@ import sys
 from pathlib import Path
 
 from guidedot import tech as t
-from guidedot.tile import tile_layout, tile_netlist
+from guidedot.tile import cell_size, tile_layout, tile_netlist
 
 BIT = ("gd_rombit_via", "gd_rombit_blank")
 
@@ -23,16 +25,32 @@ def _bits(r: int, n: int, c0: int = 0) -> list[str]:
 
 
 def mix_grid(rows: int = 4, half: int = 8) -> list[list[str]]:
-    end = ["gd_corner"] * 5 + ["gd_edge_col"] * half + ["gd_corner"] + ["gd_edge_col"] * half + ["gd_corner"]
-    body = [["gd_edge_row", "gd_nand4_cmos", *_bits(r, half), "gd_tap", *_bits(r, half, half), "gd_edge_row"]
+    end = ["gd_corner"] * 12 + ["gd_edge_col"] * half + ["gd_corner"] + ["gd_edge_col"] * half + ["gd_corner"]
+    body = [["gd_edge_row", "gd_nand4_cmos", "gd_febias", *_bits(r, half), "gd_tap", *_bits(r, half, half), "gd_edge_row"]
             for r in range(rows)]
     return [end, *body, end]
 
 
+ME_SLICES = ("gd_menand2", "gd_menand3", "gd_menand4_n1", "gd_menand4_n2", "gd_clamp")
+
+
+def me_grid(slice_: str, rows: int = 3, bits: int = 8) -> list[list[str]]:
+    """A decoder column of one bipolar-section slice (bipolar sections stack only on each
+    other), bits to its right, closed by column ends: gd_edge_dec over the bipolar section."""
+    from guidedot.cells.menand import CMOS_W
+
+    cmos = round(CMOS_W / t.COL_PITCH)
+    rest = round(cell_size(slice_)[0] / t.COL_PITCH) - cmos
+    body = [["gd_edge_row", slice_, *_bits(r, bits), "gd_edge_row"] for r in range(rows)]
+    top = ["gd_corner"] * (1 + cmos) + ["gd_edge_dec"] * rest + ["gd_edge_col"] * bits + ["gd_corner"]
+    return [["gd_corner"] * len(top), *body, top]
+
+
 def lvs_grid(rows: int = 3) -> list[list[str]]:
     end = ["gd_corner", "gd_edge_col", "gd_edge_col", "gd_corner", "gd_edge_col", "gd_edge_col", "gd_corner"]
+    top = [*end[:3], "gd_edge_dec", *end[4:]]
     body = [["gd_edge_row", *_bits(r, 2), "gd_tap", *_bits(r, 2, 2), "gd_edge_row"] for r in range(rows)]
-    return [end, *body, end]
+    return [end, *body, top]
 
 
 def lvs_net(cell: str, pin: str, r: int, col: int) -> str:
@@ -58,13 +76,16 @@ def build(out: Path) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     mix = tile_layout("gd_abut_mix", mix_grid())
     mix.write_gds(out / "gd_abut_mix.gds")
+    for sl in ME_SLICES:
+        tile_layout(f"gd_abut_{sl[3:]}", me_grid(sl)).write_gds(out / f"gd_abut_{sl[3:]}.gds")
     grid = lvs_grid()
     tile_layout("gd_abut_lvs", grid, lvs_labels(grid)).write_gds(out / "gd_abut_lvs.gds")
     bls = sorted({lvs_net(n, "BL", r, c) for r, row in enumerate(grid) for c, n in enumerate(row)
                   if n in (*BIT, "gd_edge_col")}, key=lambda s: int(s[2:]))
     ports = [*(f"WL{r}" for r in range(len(grid) - 2)), *bls, "VDD", "VSS"]
     (out / "gd_abut_lvs.cdl").write_text(tile_netlist("gd_abut_lvs", grid, lvs_net, ports))
-    return [out / "gd_abut_mix.gds", out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl"]
+    return [out / "gd_abut_mix.gds", *(out / f"gd_abut_{sl[3:]}.gds" for sl in ME_SLICES),
+            out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl"]
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -44,22 +44,22 @@ def tie_contacts(c: gf.Component, x0: float, x1: float, y: float) -> None:
         x += t.TRACK_V
 
 
-def rail(c: gf.Component, w: float, y: float, tie: str | None) -> None:
-    """Metal1 rail centred on y across the cell; tie='p' (substrate) or 'n' (NWell) under it.
+def rail(c: gf.Component, w: float, y: float, tie: str | None, x0: float = 0.0) -> None:
+    """Metal1 rail centred on y from x0 to w; tie='p' (substrate) or 'n' (NWell) under it.
 
     Tie Activ is inset from the cell edge so that a lone cell is clean (pSD.c, NW.e) and
     abutted cells keep Act.b between their ties.
     """
     r = t.RAIL_W / 2
-    rect(c, t.METAL1, 0, y - r, w, y + r)
+    rect(c, t.METAL1, x0, y - r, w, y + r)
     if tie is None:
         return
     a = t.TIE_ACT_W / 2
     inset = t.PSD_ENC if tie == "p" else t.NW_INSET_NTAP
-    rect(c, t.ACTIV, inset, y - a, w - inset, y + a)
+    rect(c, t.ACTIV, x0 + inset, y - a, w - inset, y + a)
     if tie == "p":
-        rect(c, t.PSD, 0, y - a - 0.03, w, y + a + 0.03)  # pSD.c1: 0.03 across the rail
-    tie_contacts(c, inset, w - inset, y)
+        rect(c, t.PSD, x0, y - a - 0.03, w, y + a + 0.03)  # pSD.c1: 0.03 across the rail
+    tie_contacts(c, x0 + inset, w - inset, y)
 
 
 def row_frame(c: gf.Component, w: float, nwell: bool = True) -> None:
@@ -73,3 +73,12 @@ def row_frame(c: gf.Component, w: float, nwell: bool = True) -> None:
     boundary(c, w, t.ROW_PITCH)
     label(c, "VSS", 1, w / 2, 0.0)
     label(c, "VDD", 1, w / 2, t.VDD_Y)
+
+
+def via_stack(c: gf.Component, lo: int, hi: int, x: float, y: float, pad: tuple[float, float] = (0.56, 0.26)) -> None:
+    """Vias from Metal lo up to Metal hi at (x, y), with landing pads on the metals between
+    (pad: width, height; 0.56 x 0.26 meets Mn.d and the Vn.c1 end cap)."""
+    for n in range(lo, hi):
+        via(c, n, x, y)
+    for m in range(lo + 1, hi):
+        rect(c, t.METALS[m][0], x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)

@@ -37,10 +37,18 @@ class LvsResult:
     log: Path
 
 
-def _run(cmd: list[str], log: Path) -> int:
+CRASH = "Crash log written"  # KLayout's own segfault report (seen at exit, in its destructors)
+
+
+def _run(cmd: list[str], log: Path, tries: int = 3) -> int:
+    """Run a kit script; a KLayout crash (not a verdict) is run again, at most `tries` times."""
     log.parent.mkdir(parents=True, exist_ok=True)
-    with open(log, "w") as fh:
-        return subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT).returncode
+    for _ in range(tries):
+        with open(log, "w") as fh:
+            rc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT).returncode
+        if CRASH not in log.read_text(errors="replace"):
+            break
+    return rc
 
 
 def drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
@@ -50,7 +58,7 @@ def drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
     cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
            "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
     rc = _run(cmd, run_dir / "run_drc.out")
-    reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
     if not reports:
         raise ToolDidNotRun(f"DRC of {top} wrote no report (exit {rc}); see {run_dir}/run_drc.out")
     counts: dict[str, int] = {}

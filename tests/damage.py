@@ -65,6 +65,27 @@ class Damaged:
         self.edits += 1
         return self
 
+    def flatten_at(self, x: float, y: float) -> "Damaged":
+        """Flatten the one instance of the cell under (x, y), so its shapes can be edited alone."""
+        p = self._point(x, y)
+        hits = [i for i in self.cell.each_overlapping_inst(db.Box(p, p)) if i.bbox().contains(p)]
+        assert len(hits) == 1, f"{len(hits)} instances at ({x}, {y})"
+        hits[0].flatten()
+        return self
+
+    def swap_rows(self, y0: float, y1: float, cells: set[str]) -> "Damaged":
+        """Swap the instances of the given cells placed at y0 with those placed at y1."""
+        a, b = round(y0 / self.ly.dbu), round(y1 / self.ly.dbu)
+        moved = 0
+        for inst in list(self.cell.each_inst()):
+            if inst.cell.name in cells and inst.trans.disp.y in (a, b):
+                dy = b - a if inst.trans.disp.y == a else a - b
+                inst.transform(db.Trans(0, dy))
+                moved += 1
+        assert moved >= 2, f"no {cells} instances at y = {y0} and {y1}"
+        self.edits += 1
+        return self
+
     def rename_top(self, name: str) -> "Damaged":
         self.cell.name = name
         return self

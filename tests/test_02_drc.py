@@ -1,6 +1,7 @@
-"""Kit DRC (run_drc.py --no_density) is clean on every cell and on the abutment array."""
+"""Kit DRC (run_drc.py --no_density) is clean on every cell and on the abutment arrays."""
 import pytest
 
+from guidedot.abutment import ME_SLICES
 from guidedot.signoff import ToolDidNotRun, drc
 
 from conftest import BUILD, CELLS
@@ -12,9 +13,13 @@ def test_cell_drc_clean(gds, cell, tmp_path):
     assert r.clean, f"{cell}: {r.violations} ({r.report})"
 
 
-def test_abutment_array_drc_clean(abut, tmp_path):
-    r = drc(abut / "gd_abut_mix.gds", "gd_abut_mix", tmp_path, mp=2)
-    assert r.clean, f"gd_abut_mix: {r.violations} ({r.report})"
+ARRAYS = ["gd_abut_mix", *(f"gd_abut_{s[3:]}" for s in ME_SLICES)]
+
+
+@pytest.mark.parametrize("array", ARRAYS)
+def test_abutment_array_drc_clean(abut, array, tmp_path):
+    r = drc(abut / f"{array}.gds", array, tmp_path)
+    assert r.clean, f"{array}: {r.violations} ({r.report})"
 
 
 def test_drc_that_did_not_run_is_an_error(gds, tmp_path):

@@ -1,7 +1,8 @@
 """Damaged copies: each fault must be caught by the check named for it."""
 from guidedot import tech as t
-from guidedot.cells import nand4_cmos as nand4
+from guidedot.cells import menand, nand4_cmos as nand4
 from guidedot.cells import rombit
+from guidedot.devices import npn13g2_ports
 from guidedot.signoff import drc, lvs
 
 from conftest import CDL
@@ -57,3 +58,20 @@ def test_wordline_cut_in_tap_fails_array_lvs(abut, tmp_path):
     bad = Damaged(abut / "gd_abut_lvs.gds", "gd_tap").cut(t.METAL3, 0.05, y - 0.2, 0.25, y + 0.2) \
         .write(tmp_path / "d.gds")
     assert not _lvs(bad, "gd_abut_lvs", tmp_path, cdl=abut / "gd_abut_lvs.cdl", deep=True).matched
+
+
+def test_dotted_emitter_off_the_dot_fails_lvs(gds, tmp_path):
+    """One follower's emitter loses its Via2 to the dot: one address term is lost."""
+    left = npn13g2_ports(1).bbox[0]
+    x = menand.CMOS_W + menand.NPN_GAP - left
+    bad = Damaged(gds / "gd_menand4_n1.gds").remove(t.VIA2, x, menand.DOT_Y).write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_menand4_n1", tmp_path).matched
+
+
+def test_clamp_diode_cut_fails_lvs(gds, tmp_path):
+    """The Metal3 that ties the clamp npn's base and collector to VCL is cut."""
+    from guidedot.cells import clamp
+
+    x = clamp.CMOS_W + menand.NPN_GAP - npn13g2_ports(1).bbox[0]
+    bad = Damaged(gds / "gd_clamp.gds").cut(t.METAL3, x - 0.2, 1.2, x + 0.2, 1.5).write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_clamp", tmp_path).matched

@@ -3,7 +3,10 @@
 gd_edge_row  ends a row (COL_PITCH x ROW_PITCH): rails and ties, no wordline.
 gd_edge_col  ends a column (COL_PITCH x HALF_ROW): the shared VSS rail with its substrate
              tie, and the bitline carried to the outer edge for the column periphery.
-gd_corner    closes a corner (COL_PITCH x HALF_ROW): the VSS rail and tie only."""
+gd_corner    closes a corner (COL_PITCH x HALF_ROW): the VSS rail and tie only.
+gd_edge_dec  ends the decoder column over a bipolar section (COL_PITCH x HALF_ROW): the VSS
+             rail without a tie, since a rail tie there would meet the npn13G2 tie ring and
+             pSD (Act.b, pSD.b, npnG2.c); the HBTs' own rings tie the substrate."""
 from __future__ import annotations
 
 import gdsfactory as gf
@@ -21,9 +24,9 @@ def gd_edge_row() -> gf.Component:
     return c
 
 
-def _column_end(with_bitline: bool) -> gf.Component:
+def _column_end(with_bitline: bool, tie: str | None = "p") -> gf.Component:
     c = gf.Component()
-    rail(c, W, 0.0, "p")
+    rail(c, W, 0.0, tie)
     boundary(c, W, t.HALF_ROW)
     label(c, "VSS", 1, W / 2, 0.0)
     if with_bitline:
@@ -40,3 +43,8 @@ def gd_edge_col() -> gf.Component:
 @gf.cell
 def gd_corner() -> gf.Component:
     return _column_end(False)
+
+
+@gf.cell
+def gd_edge_dec() -> gf.Component:
+    return _column_end(False, tie=None)

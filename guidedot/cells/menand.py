@@ -1,0 +1,213 @@
+"""Multi-emitter (ME) NAND decoder slices: gd_menand2, gd_menand3, gd_menand4_n1, gd_menand4_n2.
+
+After 000_c4415c0bb4ad2868.txt (fig. 1b): one CMOS inverter per input drives the base of its
+own npn13G2 emitter follower; the emitters are OR-dotted on DOT (Metal3). The slice is one row
+(ROW_PITCH) tall:
+
+  CMOS section (left)      inverters in the lower half-row (NMOS sources on the VCL bar),
+                           dot sink (gate on VB) and keeper (gate on VCL) in the upper band.
+  bipolar section (right)  the kit's npn13G2 PCells at the shared-ring pitch, bases fed on
+                           Metal3 tracks below them, collectors stacked up to the VCC rail.
+
+Read-path nets VCC (collector supply), VB (sink bias) and VCL (clamp reference) are Metal5
+rails along the row; VDD crosses the bipolar section on Metal4 (the HBTs' metal sits where
+the VDD rail would be)."""
+from __future__ import annotations
+
+import gdsfactory as gf
+
+from guidedot import tech as t
+from guidedot.devices import npn13g2, npn13g2_ports
+from guidedot.draw import boundary, cont, label, rail, rect, via, via_stack
+
+INV_PITCH = 3 * t.CORESITE_W         # 1.44
+INV_X0 = t.CORESITE_W                # first inverter slot
+INV_HALF = t.CNT_ACT_ENC + t.CNT + t.CNT_GATE_S + t.GAT_L / 2   # half an inverter's Activ (0.405)
+N_Y0, N_W, P_Y0, P_W = 0.48, 0.74, 2.15, 1.00   # as gd_nand4_cmos (pSD.j, pSD.i, NW.d)
+PAD_Y = 1.51                         # input contact row
+VCL_BAR_Y = 0.55                     # Metal2 bar of the NMOS sources, and the Metal5 VCL rail
+BASE_T0, TRACK = 1.00, t.TRACK_H     # Metal3 base tracks: BASE_T0 + i * TRACK
+DOT_Y = 2.95                         # Metal3 dot bar
+NPN_Y = 3.25                         # npn13G2 PCell origin: its tie ring merges with the VSS
+                                     # rail tie below and its pSD clears the one above (pSD.b)
+NPN_GAP = 1.2                        # CMOS section edge to the first PCell's pSD
+RING_SHARE = 0.9                     # adjacent PCells share their substrate-tie ring
+SINK_X0, SINK_Y0 = 0.60, 6.13        # dot sink, vertical channel: W along x
+SINK_W, SINK_L = 1.00, 0.26
+KEEP_X0, KEEP_Y0 = 2.50, 6.40        # keeper, horizontal channel: L along x
+KEEP_W, KEEP_L = 0.30, 4.00
+VB_Y = 6.60                          # Metal5 VB rail
+CMOS_W = 9 * t.COL_PITCH             # 8.64
+VDD_RIGHT_MARGIN = 0.9
+
+
+def _inverter(c: gf.Component, i: int, name: str) -> tuple[float, float]:
+    """Input inverter i; returns (x, y) of its output via to the Metal3 base track."""
+    gx = INV_X0 + i * INV_PITCH + INV_PITCH / 2
+    half = INV_HALF
+    src, drn = gx - 0.255, gx + 0.255
+    for y0, w in ((N_Y0, N_W), (P_Y0, P_W)):
+        rect(c, t.ACTIV, gx - half, y0, gx + half, y0 + w)
+    rect(c, t.GATPOLY, gx - t.GAT_L / 2, N_Y0 - t.GAT_EXT, gx + t.GAT_L / 2, P_Y0 + P_W + t.GAT_EXT)
+    # input pad flush with the gate's right edge so the drain column clears it (as gd_nand4_cmos)
+    px1 = gx + t.GAT_L / 2
+    rect(c, t.GATPOLY, px1 - 0.30, PAD_Y - 0.15, px1, PAD_Y + 0.15)
+    cont(c, px1 - 0.15, PAD_Y)
+    rect(c, t.METAL1, px1 - 0.15 + 0.08 - 0.33, PAD_Y - 0.15, px1 - 0.15 + 0.08, PAD_Y + 0.13)
+    label(c, name, 1, px1 - 0.15, PAD_Y)
+    ny, py = (N_Y0 + 0.15, N_Y0 + 0.49), (P_Y0 + 0.15, P_Y0 + 0.49, P_Y0 + 0.83)
+    for x in (src, drn):
+        for y in ny + py:
+            cont(c, x, y)
+    # NMOS source: down to the VCL bar (wide enough to hold Via1)
+    rect(c, t.METAL1, src - 0.13, VCL_BAR_Y - 0.145, src + 0.13, ny[-1] + 0.13)
+    via(c, 1, src, VCL_BAR_Y)
+    # PMOS source: up to the VDD rail
+    rect(c, t.METAL1, src - 0.08, py[0] - 0.13, src + 0.08, t.VDD_Y)
+    # drain column joins NMOS and PMOS drains; its via to the base track sits to the right
+    rect(c, t.METAL1, drn - 0.08, ny[0] - 0.13, drn + 0.08, py[-1] + 0.13)
+    ty = BASE_T0 + i * TRACK
+    vx = drn + 0.055
+    rect(c, t.METAL1, drn - 0.08, ty - 0.145, vx + 0.145, ty + 0.145)
+    via(c, 1, vx, ty)
+    rect(c, t.METAL2, vx - 0.28, ty - 0.13, vx + 0.28, ty + 0.13)
+    via(c, 2, vx, ty)
+    return vx, ty
+
+
+def _sink_and_keeper(c: gf.Component) -> tuple[float, float]:
+    """Dot sink (gate VB) and keeper (gate VCL); returns the x of their Metal2 drops to DOT."""
+    x0, y0, x1, y1 = SINK_X0, SINK_Y0, SINK_X0 + SINK_W, SINK_Y0 + 0.94
+    rect(c, t.ACTIV, x0, y0, x1, y1)
+    drain_y, gate_y0, source_y = y0 + 0.15, y0 + 0.34, y1 - 0.15
+    rect(c, t.GATPOLY, x0 - t.GAT_EXT, gate_y0, x1 + t.GAT_EXT, gate_y0 + SINK_L)
+    gpx = x1 + 0.33                                   # gate contact right of the Activ
+    rect(c, t.GATPOLY, gpx - 0.15, VB_Y - 0.15, gpx + 0.15, VB_Y + 0.15)
+    cont(c, gpx, VB_Y)
+    rect(c, t.METAL1, gpx - 0.15, VB_Y - 0.17, gpx + 0.15, VB_Y + 0.17)
+    via_stack(c, 1, 5, gpx, VB_Y)
+    xs = [x0 + 0.15 + k * 0.34 for k in range(3)]
+    for x in xs:
+        cont(c, x, drain_y)
+        cont(c, x, source_y)
+        rect(c, t.METAL1, x - 0.08, source_y - 0.13, x + 0.08, t.ROW_PITCH)
+    rect(c, t.METAL1, x0 + 0.07, drain_y - 0.13, x1 - 0.07, drain_y + 0.13)
+    sink_drop = (x0 + x1) / 2
+    via(c, 1, sink_drop, drain_y)
+    rect(c, t.METAL2, sink_drop - 0.28, drain_y - 0.13, sink_drop + 0.28, drain_y + 0.13)
+    # keeper: Activ strip, gate L along x, gate contact below the Activ
+    kx0, ky0 = KEEP_X0, KEEP_Y0
+    kx1 = kx0 + 2 * (t.CNT_ACT_ENC + t.CNT + t.CNT_GATE_S) + KEEP_L
+    rect(c, t.ACTIV, kx0, ky0, kx1, ky0 + KEEP_W)
+    g0 = kx0 + t.CNT_ACT_ENC + t.CNT + t.CNT_GATE_S
+    rect(c, t.GATPOLY, g0, 5.90, g0 + KEEP_L, ky0 + KEEP_W + t.GAT_EXT)
+    kg = g0 + KEEP_L / 2
+    cont(c, kg, 6.05)
+    rect(c, t.METAL1, kg - 0.15, 5.88, kg + 0.15, 6.22)
+    via_stack(c, 1, 4, kg, 6.05)
+    ks, kd = kx0 + 0.15, kx1 - 0.15
+    cont(c, ks, ky0 + KEEP_W / 2)
+    cont(c, kd, ky0 + KEEP_W / 2)
+    rect(c, t.METAL1, ks - 0.08, ky0 + 0.02, ks + 0.08, t.ROW_PITCH)
+    rect(c, t.METAL1, kd - 0.13, ky0 - 0.02, kd + 0.13, ky0 + KEEP_W + 0.03)
+    via(c, 1, kd, ky0 + KEEP_W / 2)
+    rect(c, t.METAL2, kd - 0.1, DOT_Y - 0.15, kd + 0.1, ky0 + KEEP_W / 2 + 0.15)
+    rect(c, t.METAL2, sink_drop - 0.1, DOT_Y - 0.15, sink_drop + 0.1, drain_y)
+    for x in (sink_drop, kd):
+        via(c, 2, x, DOT_Y)
+    # VCL spine (Metal4) from the keeper gate down to the NMOS-source bar and the VCL rail
+    rect(c, t.METAL4, kg - 0.1, VCL_BAR_Y - 0.15, kg + 0.1, 6.05 + 0.15)
+    via_stack(c, 2, 5, kg, VCL_BAR_Y)
+    return sink_drop, kd
+
+
+def bipolar_frame(c: gf.Component, cmos_w: float, w: float) -> None:
+    """Rails of a row cell whose right part holds HBTs: ties and NWell in the CMOS section
+    (0..cmos_w) only; VSS Metal1 all along; VDD leaves the CMOS section on Metal4 over the
+    bipolar section and comes back to a Metal1 rail stub at the right edge."""
+    for y in (0.0, t.ROW_PITCH):
+        rail(c, cmos_w, y, "p")
+        rail(c, w, y, None, cmos_w)
+    rect(c, t.NWELL, 0, t.NWELL_LO, cmos_w, t.NWELL_HI)
+    rail(c, cmos_w, t.VDD_Y, "n")
+    rail(c, w, t.VDD_Y, None, w - VDD_RIGHT_MARGIN + 0.2)
+    vdd_l, vdd_r = cmos_w - 0.45, w - VDD_RIGHT_MARGIN / 2 + 0.1
+    for x in (vdd_l, vdd_r):
+        via_stack(c, 1, 4, x, t.VDD_Y)
+    rect(c, t.METAL4, vdd_l - 0.145, t.VDD_Y - 0.1, vdd_r + 0.145, t.VDD_Y + 0.1)
+    boundary(c, w, t.ROW_PITCH)
+    label(c, "VSS", 1, 0.5, 0.0)
+    label(c, "VDD", 1, 0.5, t.VDD_Y)
+
+
+def bipolar_width(npn_right: float) -> float:
+    """Slice width: past the last PCell's right edge by the gap and the VDD stub, on the grid."""
+    w = npn_right + NPN_GAP + VDD_RIGHT_MARGIN
+    return round(-(-w // t.COL_PITCH) * t.COL_PITCH, 4)
+
+
+def menand(n: int, nx: int) -> gf.Component:
+    """ME-NAND<n> slice with npn13G2 followers of Nx = nx."""
+    c = gf.Component()
+    ports = npn13g2_ports(nx)
+    left, _, right, _ = ports.bbox
+    pitch = right - left - RING_SHARE
+    npn_x = [CMOS_W + NPN_GAP - left + i * pitch for i in range(n)]
+    w = bipolar_width(npn_x[-1] + right)
+    bipolar_frame(c, CMOS_W, w)
+    # read-path rails on Metal5
+    cy = NPN_Y + (ports.collector[1] + ports.collector[3]) / 2
+    rect(c, t.METAL5, 0, cy - 0.25, w, cy + 0.25)
+    rect(c, t.METAL5, 0, VB_Y - 0.2, w, VB_Y + 0.2)
+    rect(c, t.METAL5, 0, VCL_BAR_Y - 0.2, w, VCL_BAR_Y + 0.2)
+    # CMOS section
+    outs = [_inverter(c, i, f"A{i}") for i in range(n)]
+    edge = INV_PITCH / 2 - INV_HALF - t.PSD_ENC  # one pSD over all PMOS (pSD.b between them)
+    rect(c, t.PSD, INV_X0 + edge, P_Y0 - t.PSD_GATE_ENC, INV_X0 + n * INV_PITCH - edge, P_Y0 + P_W + t.PSD_GATE_ENC)
+    srcs = [INV_X0 + i * INV_PITCH + INV_PITCH / 2 - 0.255 for i in range(n)]
+    kg = KEEP_X0 + t.CNT_ACT_ENC + t.CNT + t.CNT_GATE_S + KEEP_L / 2
+    rect(c, t.METAL2, srcs[0] - 0.15, VCL_BAR_Y - 0.1, max(srcs[-1], kg) + 0.3, VCL_BAR_Y + 0.1)
+    drops = _sink_and_keeper(c)
+    # bipolar section
+    # base: Via1 at the right end of the base plate, Metal2 out past the emitter plate
+    # (Mn.b), then down or up to the inverter's Metal3 track
+    bvx = ports.base[2] - 0.145
+    bx = ports.emitter[2] + t.MN_S + 0.1
+    by = NPN_Y + (ports.base[1] + ports.base[3]) / 2
+    ex = (ports.emitter[0] + ports.emitter[2]) / 2
+    cx = (ports.collector[0] + ports.collector[2]) / 2
+    for i, x in enumerate(npn_x):
+        c.add_ref(npn13g2(nx)).move((x, NPN_Y))
+        ox, ty = outs[i]
+        rect(c, t.METAL3, ox - 0.145, ty - 0.1, x + bx + 0.145, ty + 0.1)
+        via(c, 1, x + bvx, by)
+        rect(c, t.METAL2, x + bvx - 0.145, by - 0.1, x + bx + 0.1, by + 0.1)
+        rect(c, t.METAL2, x + bx - 0.1, min(ty, by) - 0.145, x + bx + 0.1, max(ty, by) + 0.145)
+        via(c, 2, x + bx, ty)
+        via(c, 2, x + ex, DOT_Y)
+        via_stack(c, 1, 5, x + cx, cy, pad=(0.8, 0.2))
+    rect(c, t.METAL3, min(drops) - 0.15, DOT_Y - 0.2, w, DOT_Y + 0.2)
+    label(c, "DOT", 3, w - 0.3, DOT_Y)
+    for name, y in (("VCC", cy), ("VB", VB_Y), ("VCL", VCL_BAR_Y)):
+        label(c, name, 5, 0.5, y)
+    return c
+
+
+@gf.cell
+def gd_menand2() -> gf.Component:
+    return menand(2, 1)
+
+
+@gf.cell
+def gd_menand3() -> gf.Component:
+    return menand(3, 1)
+
+
+@gf.cell
+def gd_menand4_n1() -> gf.Component:
+    return menand(4, 1)
+
+
+@gf.cell
+def gd_menand4_n2() -> gf.Component:
+    return menand(4, 2)
