@@ -58,7 +58,7 @@ pex: cells
 $(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	mkdir -p $(BUILD)/pex
 	$(VENV)/bin/kpex extract --pdk ihp_sg13g2 --2.5D --mode CC --threads 1 --gds $< --cell $* \
-	  --schematic views/cdl/$*.cdl --out-dir $(BUILD)/pex/run --out-netlist $@ > $(BUILD)/pex/$*.log 2>&1 \
+	  --schematic views/cdl/$*.cdl --out-dir $(BUILD)/pex/$* --out-netlist $@ > $(BUILD)/pex/$*.log 2>&1 \
 	  || { tail -20 $(BUILD)/pex/$*.log; exit 1; }
 
 xor: cells
