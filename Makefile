@@ -42,7 +42,7 @@ drc: cells abut
 lvs: cells abut
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs))
 
-ABUT_DRC = gd_abut_mix gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_clamp
+ABUT_DRC = gd_abut_mix gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2
 $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(ABUT_DRC))): $(BUILD)/drc/%.ok: $(BUILD)/abut/%.gds
 	$(PY) -m guidedot.signoff drc $* --gds $< && touch $@
 $(BUILD)/drc/%.ok: $(BUILD)/gds/%.gds
@@ -52,14 +52,16 @@ $(BUILD)/lvs/gd_abut_lvs.ok: $(BUILD)/abut/gd_abut_lvs.gds
 $(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	$(PY) -m guidedot.signoff lvs $* && touch $@
 
-# Parasitic extraction with klayout-pex 2.5D (Magic mis-extracts npn13G2).
+# Parasitic extraction with klayout-pex 2.5D (Magic mis-extracts npn13G2); build/pex/<cell>.spice
+# has the CDL's pin order, so benches swap it for views/cdl/<cell>.cdl by file name.
 pex: cells
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/pex/,$(addsuffix .spice,$(DEVICE_CELLS)))
 $(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	mkdir -p $(BUILD)/pex
 	$(VENV)/bin/kpex extract --pdk ihp_sg13g2 --2.5D --mode CC --threads 1 --gds $< --cell $* \
-	  --schematic views/cdl/$*.cdl --out-dir $(BUILD)/pex/$* --out-netlist $@ > $(BUILD)/pex/$*.log 2>&1 \
-	  || { tail -20 $(BUILD)/pex/$*.log; exit 1; }
+	  --schematic views/cdl/$*.cdl --out-dir $(BUILD)/pex/$* --out-netlist $(BUILD)/pex/$*.kpex.spice \
+	  > $(BUILD)/pex/$*.log 2>&1 || { tail -20 $(BUILD)/pex/$*.log; exit 1; }
+	$(PY) -m guidedot.pexwrap $* $(BUILD)/pex/$*.kpex.spice $@
 
 xor: cells
 	$(PY) -m guidedot.kitxor $(BUILD)/gds/*.gds
@@ -69,3 +71,13 @@ test: cells abut
 
 clean:
 	rm -rf $(BUILD)
+
+# --- ROM bit array from a content file and configuration (issue 6) ----------------------------
+# make rom CONFIG=tests/cases/rom64x16_checker.yaml   -> build/rom/<name>/<name>_array.gds, .cdl
+# make rom-signoff CONFIG=...                         -> the same, then kit DRC and LVS on it
+CONFIG ?= tests/cases/rom64x16_checker.yaml
+.PHONY: rom rom-signoff
+rom: $(VENV)/.done
+	$(PY) -m guidedot.romarray $(CONFIG) --out $(BUILD)/rom
+rom-signoff: $(VENV)/.done
+	$(PY) -m guidedot.romarray $(CONFIG) --out $(BUILD)/rom --signoff

@@ -3,8 +3,8 @@
 gd_abut_mix  the CMOS grid cells in one block: rows of edge | CMOS NAND4 | bias | bits in a
              via/blank checkerboard | tap | bits | edge, closed by column ends and corners.
              Checked by the kit DRC.
-gd_abut_<s>  a decoder column of each bipolar-section slice <s> (ME slices, clamp) with the
-             bias cell below it, bits beside it and its column ends. Checked by the kit DRC.
+gd_abut_<s>  a decoder column of each ME slice <s> with the clamp row in it, bits beside it
+             and its column ends. Checked by the kit DRC.
 gd_abut_lvs  3 rows x 4 bit columns with a tap between them and both column ends, so the
              wordline must pass the tap and the bitline the rows and the column ends.
              Checked by the kit LVS against the netlist written from the same intent."""
@@ -31,17 +31,21 @@ def mix_grid(rows: int = 4, half: int = 8) -> list[list[str]]:
     return [end, *body, end]
 
 
-ME_SLICES = ("gd_menand2", "gd_menand3", "gd_menand4_n1", "gd_menand4_n2", "gd_clamp")
+ME_SLICES = ("gd_menand2", "gd_menand3", "gd_menand4_n1", "gd_menand4_n2")
 
 
 def me_grid(slice_: str, rows: int = 3, bits: int = 8) -> list[list[str]]:
-    """A decoder column of one bipolar-section slice (bipolar sections stack only on each
-    other), bits to its right, closed by column ends: gd_edge_dec over the bipolar section."""
+    """A decoder column of one ME slice (bipolar sections stack only on bipolar sections)
+    with the clamp row in it, bits to its right, closed by column ends: gd_edge_dec over the
+    bipolar section."""
     from guidedot.cells.menand import CMOS_W
 
     cmos = round(CMOS_W / t.COL_PITCH)
     rest = round(cell_size(slice_)[0] / t.COL_PITCH) - cmos
     body = [["gd_edge_row", slice_, *_bits(r, bits), "gd_edge_row"] for r in range(rows)]
+    # the clamp (one per macro) sits in the decoder column, its diode under the HBTs
+    fill = round((cell_size(slice_)[0] - cell_size("gd_clamp")[0]) / t.COL_PITCH)
+    body.insert(1, ["gd_edge_row", "gd_clamp", *["gd_fill_dec"] * fill, *_bits(1, bits), "gd_edge_row"])
     top = ["gd_corner"] * (1 + cmos) + ["gd_edge_dec"] * rest + ["gd_edge_col"] * bits + ["gd_corner"]
     return [["gd_corner"] * len(top), *body, top]
 
@@ -50,6 +54,7 @@ def lvs_grid(rows: int = 3) -> list[list[str]]:
     end = ["gd_corner", "gd_edge_col", "gd_edge_col", "gd_corner", "gd_edge_col", "gd_edge_col", "gd_corner"]
     top = [*end[:3], "gd_edge_dec", *end[4:]]
     body = [["gd_edge_row", *_bits(r, 2), "gd_tap", *_bits(r, 2, 2), "gd_edge_row"] for r in range(rows)]
+    body[1][-1] = "gd_fill_dec"
     return [end, *body, top]
 
 

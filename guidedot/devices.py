@@ -1,5 +1,6 @@
-"""Kit devices used as they are: the npn13G2 layout comes from the kit's own KLayout PCell
-(SG13_dev), never redrawn (ihp-gdsfactory's npn13G2 had off-grid and nSDB.b errors)."""
+"""Kit devices used as they are: npn13G2 and the Schottky diode come from the kit's own
+KLayout PCells (SG13_dev), never redrawn (ihp-gdsfactory's npn13G2 had off-grid and nSDB.b
+errors)."""
 from __future__ import annotations
 
 import functools
@@ -14,19 +15,33 @@ import klayout.db as db
 from guidedot import tech as t
 
 CACHE = Path(__file__).resolve().parent.parent / "build" / "devices"
-SCRIPT = Path(__file__).resolve().parent / "kit_npn13g2.lym.py"
+SCRIPT = Path(__file__).resolve().parent / "kit_pcell.lym.py"
 
 
-def npn13g2_gds(nx: int) -> Path:
-    path = CACHE / f"npn13G2_Nx{nx}.gds"
+def kit_pcell_gds(pcell: str, name: str, params: str = "") -> Path:
+    """GDS of the kit PCell `pcell` with `params` ("K=V,..."), as the static cell `name`."""
+    path = CACHE / f"{name}.gds"
     if not path.is_file():
         CACHE.mkdir(parents=True, exist_ok=True)
         env = dict(os.environ, KLAYOUT_PATH=str(t.KLAYOUT_TECH.parent))
         tmp = path.with_name(f".{path.stem}.tmp.gds")
-        subprocess.run(["klayout", "-zz", "-rd", f"nx={nx}", "-rd", f"out={tmp}", "-r", str(SCRIPT)],
+        args = [f"pcell={pcell}", f"params={params}", f"name={name}", f"out={tmp}"]
+        subprocess.run(["klayout", "-zz", *(x for a in args for x in ("-rd", a)), "-r", str(SCRIPT)],
                        check=True, env=env, capture_output=True)
         tmp.replace(path)
     return path
+
+
+def npn13g2_gds(nx: int) -> Path:
+    return kit_pcell_gds("npn13G2", f"npn13G2_Nx{nx}", f"Nx={nx}")
+
+
+SCHOTTKY = "schottky_nbl1_w1l0p3"   # the PCell's default: w = 1.0 um, l = 0.3 um
+
+
+@functools.cache
+def schottky() -> gf.Component:
+    return gf.import_gds(kit_pcell_gds("schottky", SCHOTTKY))
 
 
 @dataclass(frozen=True)

@@ -69,9 +69,9 @@ def test_dotted_emitter_off_the_dot_fails_lvs(gds, tmp_path):
 
 
 def test_clamp_diode_cut_fails_lvs(gds, tmp_path):
-    """The Metal3 that ties the clamp npn's base and collector to VCL is cut."""
+    """The Metal3 that joins the clamp's reference diode to VCL is cut."""
     from guidedot.cells import clamp
 
-    x = clamp.CMOS_W + menand.NPN_GAP - npn13g2_ports(1).bbox[0]
+    x = clamp.anode_x()
     bad = Damaged(gds / "gd_clamp.gds").cut(t.METAL3, x - 0.2, 1.2, x + 0.2, 1.5).write(tmp_path / "d.gds")
     assert not _lvs(bad, "gd_clamp", tmp_path).matched

@@ -1,29 +1,41 @@
 """gd_clamp: the reference-diode clamp (000_c4415c0bb4ad2868.txt, fig. 1b).
 
-A diode-connected npn13G2 (collector and base on VCL, emitter on VSS) holds VCL one Vbe above
-VSS; MBIAS, a long PMOS with its gate on VSS, sets the standing current. The decoder
-inverters return their lows to VCL (Metal5 rail), which limits the reverse Vbe a deselected
-follower sees. One row cell, with the same rails and read-path tracks as the ME slices."""
+The kit's Schottky diode (schottky_nbl1, anode on VCL, cathode and substrate on VSS) holds
+VCL about 0.3 V above VSS; MBIAS, a long PMOS with its gate on VSS, sets its standing current.
+The decoder inverters return their lows to VCL (Metal5 rail), which limits the reverse Vbe a
+deselected follower sees. A pn or npn13G2 diode (about 0.7 V) would leave the followers half
+on and cost several times the select delay at a 1.2 V supply; a Schottky drop costs little.
+One row cell, with the same rails, read-path tracks and CMOS-section width as the ME slices,
+so the diode (and its ThickGateOx, TGO.b/TGO.e) sits under or over their bipolar sections."""
 from __future__ import annotations
 
 import gdsfactory as gf
 
 from guidedot import tech as t
-from guidedot.cells.menand import NPN_GAP, NPN_Y, VCL_BAR_Y, bipolar_frame, bipolar_width
-from guidedot.devices import npn13g2, npn13g2_ports
+from guidedot.cells.menand import CMOS_W, NPN_GAP, VCL_BAR_Y, bipolar_frame, bipolar_width
+from guidedot.devices import schottky
 from guidedot.draw import cont, label, rect, via, via_stack
 
-CMOS_W = 6 * t.COL_PITCH             # 5.76
 P_X0, P_Y0, P_W, P_L = 0.60, 2.45, 0.30, 4.00   # MBIAS: horizontal channel in the NWell band
 GATE_PAD_Y = 2.10
+DIODE_Y = 3.00                       # Schottky PCell origin: its tie ring and pSD clear the
+                                     # rail ties of the rows above and below
+
+
+ANODE_DX = 0.6                       # centre of the Schottky's anode plate from its origin
+
+
+def anode_x() -> float:
+    """x of the anode riser (the Metal3 that joins the diode to the VCL rail)."""
+    return CMOS_W + NPN_GAP - schottky().dbbox().left + ANODE_DX
 
 
 @gf.cell
 def gd_clamp() -> gf.Component:
     c = gf.Component()
-    ports = npn13g2_ports(1)
-    nx0 = CMOS_W + NPN_GAP - ports.bbox[0]
-    w = bipolar_width(nx0 + ports.bbox[2])
+    box = schottky().dbbox()
+    sx = anode_x() - ANODE_DX
+    w = bipolar_width(sx + box.right)
     bipolar_frame(c, CMOS_W, w)
     rect(c, t.METAL5, 0, VCL_BAR_Y - 0.2, w, VCL_BAR_Y + 0.2)
     # MBIAS
@@ -46,19 +58,16 @@ def gd_clamp() -> gf.Component:
     rect(c, t.METAL2, drn - 0.1, VCL_BAR_Y - 0.15, drn + 0.1, py + 0.145)
     via_stack(c, 2, 5, drn, VCL_BAR_Y)
     rect(c, t.METAL2, drn - 0.28, VCL_BAR_Y - 0.13, drn + 0.28, VCL_BAR_Y + 0.13)
-    # diode-connected npn13G2: base and collector joined on Metal3, down to the VCL rail
-    c.add_ref(npn13g2(1)).move((nx0, NPN_Y))
-    by = NPN_Y + (ports.base[1] + ports.base[3]) / 2
-    cy = NPN_Y + (ports.collector[1] + ports.collector[3]) / 2
-    via_stack(c, 1, 3, nx0, by, pad=(0.8, 0.2))
-    via_stack(c, 1, 3, nx0, cy, pad=(0.8, 0.2))
-    rect(c, t.METAL3, nx0 - 0.1, VCL_BAR_Y - 0.15, nx0 + 0.1, cy + 0.15)
-    via_stack(c, 3, 5, nx0, VCL_BAR_Y)
-    # emitter to VSS: Metal2 off the emitter plate, down to the VSS rail
-    ex = nx0 + 2.1
-    ey = NPN_Y + (ports.emitter[1] + ports.emitter[3]) / 2
-    rect(c, t.METAL2, nx0 + 0.5, ey - 0.2, ex + 0.1, ey + 0.2)
-    rect(c, t.METAL2, ex - 0.1, -0.145, ex + 0.1, ey + 0.2)
-    via(c, 1, ex, 0.0)
+    # Schottky reference diode: anode up from its Metal2 plate on Metal3 to the VCL rail;
+    # cathode and substrate ties to the VSS rails on Metal1
+    c.add_ref(schottky()).move((sx, DIODE_Y))
+    ax = anode_x()
+    via(c, 2, ax, DIODE_Y - 1.2)
+    rect(c, t.METAL3, ax - 0.1, VCL_BAR_Y - 0.15, ax + 0.1, DIODE_Y - 1.2 + 0.145)
+    via_stack(c, 3, 5, ax, VCL_BAR_Y)
+    rect(c, t.METAL1, ax - 0.15, DIODE_Y + 3.2, ax + 0.15, t.ROW_PITCH)
+    for bx in (sx - 2.15, sx + 3.35):
+        rect(c, t.METAL1, bx - 0.15, 0.0, bx + 0.15, DIODE_Y - 1.9)
+        rect(c, t.METAL1, bx - 0.15, DIODE_Y + 3.4, bx + 0.15, t.ROW_PITCH)
     label(c, "VCL", 5, 0.5, VCL_BAR_Y)
     return c

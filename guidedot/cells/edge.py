@@ -6,7 +6,9 @@ gd_edge_col  ends a column (COL_PITCH x HALF_ROW): the shared VSS rail with its 
 gd_corner    closes a corner (COL_PITCH x HALF_ROW): the VSS rail and tie only.
 gd_edge_dec  ends the decoder column over a bipolar section (COL_PITCH x HALF_ROW): the VSS
              rail without a tie, since a rail tie there would meet the npn13G2 tie ring and
-             pSD (Act.b, pSD.b, npnG2.c); the HBTs' own rings tie the substrate."""
+             pSD (Act.b, pSD.b, npnG2.c); the HBTs' own rings tie the substrate.
+gd_fill_dec  fills a decoder-column row over a bipolar section (COL_PITCH x ROW_PITCH):
+             Metal1 rails only, for the same reason."""
 from __future__ import annotations
 
 import gdsfactory as gf
@@ -48,3 +50,14 @@ def gd_corner() -> gf.Component:
 @gf.cell
 def gd_edge_dec() -> gf.Component:
     return _column_end(False, tie=None)
+
+
+@gf.cell
+def gd_fill_dec() -> gf.Component:
+    c = gf.Component()
+    for y in (0.0, t.ROW_PITCH, t.VDD_Y):
+        rail(c, W, y, None)
+    boundary(c, W, t.ROW_PITCH)
+    label(c, "VSS", 1, W / 2, 0.0)
+    label(c, "VDD", 1, W / 2, t.VDD_Y)
+    return c

@@ -1,8 +1,8 @@
-* gd_clamp: reference-diode clamp (after 000_c4415c0bb4ad2868.txt, fig. 1b). A diode-connected
-* npn13G2 holds VCL one Vbe above VSS; the decoder inverters return their lows to VCL, so a
+* gd_clamp: reference-diode clamp (after 000_c4415c0bb4ad2868.txt, fig. 1b). The kit's Schottky
+* diode holds VCL about 0.3 V above VSS; the decoder inverters return their lows to VCL, so a
 * deselected follower's base never sits far below the dot. MBIAS sets the standing current.
 .SUBCKT gd_clamp VCL VDD VSS
 *.PININFO VCL:B VDD:B VSS:B
-QD VCL VCL VSS VSS npn13G2 le=0.9u we=0.07u Nx=1
+D0 VCL VSS VSS schottky_nbl1 m=1
 MBIAS VCL VSS VDD VDD sg13_lv_pmos w=0.3u l=4.0u ng=1 m=1
 .ENDS

@@ -1,0 +1,30 @@
+"""Give a kpex netlist the pin order of the cell's hand-written CDL, so a bench can swap the
+extracted netlist for the schematic one by file name alone. The extracted subcircuit is kept
+as <cell>_pex and wrapped; a CDL pin the extraction dropped (a floating net) stays open."""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+from guidedot.tile import subckt_pins
+
+
+def wrap(cell: str, extracted: Path, out: Path) -> None:
+    text = extracted.read_text()
+    m = re.search(rf"^\.SUBCKT\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise SystemExit(f"{extracted}: no .SUBCKT {cell}")
+    ext_pins = m.group(1).split()
+    cdl_pins = subckt_pins(cell)
+    unknown = set(ext_pins) - set(cdl_pins)
+    if unknown:
+        raise SystemExit(f"{extracted}: pins {sorted(unknown)} are not in views/cdl/{cell}.cdl")
+    body = re.sub(rf"^(\.SUBCKT\s+){cell}\b", rf"\g<1>{cell}_pex", text, flags=re.M | re.I)
+    body = re.sub(rf"^(\.ENDS\s+){cell}\b", rf"\g<1>{cell}_pex", body, flags=re.M | re.I)
+    out.write_text(f"{body}\n.SUBCKT {cell} {' '.join(cdl_pins)}\n"
+                   f"Xpex {' '.join(ext_pins)} {cell}_pex\n.ENDS {cell}\n")
+
+
+if __name__ == "__main__":
+    wrap(sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3]))
