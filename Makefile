@@ -40,15 +40,15 @@ abut: cells
 drc: cells abut
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(CELLS) $(ABUT_DRC)))
 lvs: cells abut
-	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs))
+	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs gd_abut_me_lvs))
 
-ABUT_DRC = gd_abut_mix gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2
+ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2
 $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(ABUT_DRC))): $(BUILD)/drc/%.ok: $(BUILD)/abut/%.gds
 	$(PY) -m guidedot.signoff drc $* --gds $< && touch $@
 $(BUILD)/drc/%.ok: $(BUILD)/gds/%.gds
 	$(PY) -m guidedot.signoff drc $* && touch $@
-$(BUILD)/lvs/gd_abut_lvs.ok: $(BUILD)/abut/gd_abut_lvs.gds
-	$(PY) -m guidedot.signoff lvs gd_abut_lvs --deep --gds $< --cdl $(BUILD)/abut/gd_abut_lvs.cdl && touch $@
+$(BUILD)/lvs/gd_abut_lvs.ok $(BUILD)/lvs/gd_abut_me_lvs.ok: $(BUILD)/lvs/%.ok: $(BUILD)/abut/%.gds
+	$(PY) -m guidedot.signoff lvs $* --deep --gds $< --cdl $(BUILD)/abut/$*.cdl && touch $@
 $(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	$(PY) -m guidedot.signoff lvs $* && touch $@
 
@@ -81,3 +81,22 @@ rom: $(VENV)/.done
 	$(PY) -m guidedot.romarray $(CONFIG) --out $(BUILD)/rom
 rom-signoff: $(VENV)/.done
 	$(PY) -m guidedot.romarray $(CONFIG) --out $(BUILD)/rom --signoff
+
+# --- Simulation of the ME-NAND decoder slice (issue 3, ngspice; guidedot/spice.py, sim/) -------
+# make safety   -> reports/safety.md  (device limits at typ/slow/fast with and without the clamp,
+#                  dot levels, damaged netlists; exits non-zero on a violation)
+# make mc       -> reports/mc.md      (mismatch Monte Carlo, MC_N samples per setup)
+# make sizing   -> build/sim/sizing.md (delay / idle-current study, not committed)
+# Simulate other netlists (e.g. kpex) by file name: SIM_NETLISTS="gd_menand4_n1=build/pex/gd_menand4_n1.spice ..."
+# (reports then go to build/sim/ so the committed schematic reports stay as they are).
+MC_N ?= 500
+SIM_NETLISTS ?=
+SIM_ARGS := $(addprefix --netlist ,$(SIM_NETLISTS))
+SIM_REPORTS := $(if $(strip $(SIM_NETLISTS)),$(BUILD)/sim,reports)
+.PHONY: safety mc sizing
+safety: $(VENV)/.done
+	$(PY) -m guidedot.safety $(SIM_ARGS) --report $(SIM_REPORTS)/safety.md
+mc: $(VENV)/.done
+	$(PY) -m guidedot.sim_mc --n $(MC_N) $(SIM_ARGS) --report $(SIM_REPORTS)/mc.md
+sizing: $(VENV)/.done
+	$(PY) -m guidedot.sim_sizing $(SIM_ARGS) --out $(BUILD)/sim/sizing.md

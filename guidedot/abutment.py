@@ -7,7 +7,9 @@ gd_abut_<s>  a decoder column of each ME slice <s> with the clamp row in it, bit
              and its column ends. Checked by the kit DRC.
 gd_abut_lvs  3 rows x 4 bit columns with a tap between them and both column ends, so the
              wordline must pass the tap and the bitline the rows and the column ends.
-             Checked by the kit LVS against the netlist written from the same intent."""
+             Checked by the kit LVS against the netlist written from the same intent.
+gd_abut_me_lvs  two ME decoder rows (gd_menand4_n1 | gd_wldrv_2 | bits): the dot must pass
+             from slice to driver and the wordline from driver to bits. Kit LVS."""
 from __future__ import annotations
 
 import argparse
@@ -58,6 +60,63 @@ def lvs_grid(rows: int = 3) -> list[list[str]]:
     return [end, *body, top]
 
 
+def me_lvs_grid(rows: int = 2, bits: int = 4) -> list[list[str]]:
+    """ME decoder rows driving bits: edge | gd_menand4_n1 | gd_wldrv_2 | bits | edge."""
+    from guidedot.cells.menand import CMOS_W
+
+    cmos = round(CMOS_W / t.COL_PITCH)
+    rest = round(cell_size("gd_menand4_n1")[0] / t.COL_PITCH) - cmos
+    drv = round(cell_size("gd_wldrv_2")[0] / t.COL_PITCH)
+    body = [["gd_edge_row", "gd_menand4_n1", "gd_wldrv_2", *_bits(r, bits), "gd_edge_row"] for r in range(rows)]
+    top = ["gd_corner"] * (1 + cmos) + ["gd_edge_dec"] * rest + ["gd_corner"] * drv + ["gd_edge_col"] * bits + ["gd_corner"]
+    return [["gd_corner"] * len(top), *body, top]
+
+
+ROW_NETS = ("VCC", "VB", "VCL", "VG", "VDD")  # per-row rails: joined by the macro's straps, not here
+
+
+def me_lvs_net(cell: str, pin: str, r: int, col: int) -> str:
+    if pin == "BL":
+        return f"BL{col}"
+    if pin == "WL":
+        return f"WL{r - 1}"
+    if pin in ROW_NETS or pin[0] == "A" or pin == "DOT":
+        return f"{pin}_{r - 1}"
+    return pin
+
+
+def me_lvs_labels(grid: list[list[str]]) -> list:
+    from guidedot.cells import menand, wldrv
+
+    labels, x0 = [], t.COL_PITCH
+    for r in range(len(grid) - 2):
+        y = t.HALF_ROW + r * t.ROW_PITCH
+        cy = menand.NPN_Y + sum(npn_collector_y()) / 2
+        for name, ly in (("VCC", cy), ("VB", menand.VB_Y), ("VCL", menand.VCL_BAR_Y)):
+            labels.append((f"{name}_{r}", 5, x0 + 0.5, y + ly))
+        xw = x0 + cell_size("gd_menand4_n1")[0]
+        labels.append((f"VG_{r}", 5, xw + 0.3, y + wldrv.VG_Y))
+        labels.append((f"VDD_{r}", 1, 0.5, y + t.VDD_Y))
+        for i in range(4):
+            gx = menand.INV_X0 + i * menand.INV_PITCH + menand.INV_PITCH / 2 + t.GAT_L / 2 - 0.15
+            labels.append((f"A{i}_{r}", 1, x0 + gx, y + menand.PAD_Y))
+        labels.append((f"WL{r}", 3, xw + cell_size("gd_wldrv_2")[0] + 0.5, y + t.WL_Y))
+    top = t.HALF_ROW + (len(grid) - 2) * t.ROW_PITCH
+    x = 0.0
+    for n in grid[-1]:
+        if n == "gd_edge_col":
+            labels.append((f"BL{round(x / t.COL_PITCH)}", 2, x + t.BL_X, top + t.HALF_ROW / 2))
+        x += cell_size(n)[0]
+    labels.append(("VSS", 1, 0.5, t.HALF_ROW))
+    return labels
+
+
+def npn_collector_y() -> tuple[float, float]:
+    from guidedot.devices import npn13g2_ports
+
+    return npn13g2_ports(1).collector[1], npn13g2_ports(1).collector[3]
+
+
 def lvs_net(cell: str, pin: str, r: int, col: int) -> str:
     if pin == "BL":
         return f"BL{col}"
@@ -89,8 +148,13 @@ def build(out: Path) -> list[Path]:
                   if n in (*BIT, "gd_edge_col")}, key=lambda s: int(s[2:]))
     ports = [*(f"WL{r}" for r in range(len(grid) - 2)), *bls, "VDD", "VSS"]
     (out / "gd_abut_lvs.cdl").write_text(tile_netlist("gd_abut_lvs", grid, lvs_net, ports))
+    grid = me_lvs_grid()
+    labels = me_lvs_labels(grid)
+    tile_layout("gd_abut_me_lvs", grid, labels).write_gds(out / "gd_abut_me_lvs.gds")
+    (out / "gd_abut_me_lvs.cdl").write_text(
+        tile_netlist("gd_abut_me_lvs", grid, me_lvs_net, [lb[0] for lb in labels]))
     return [out / "gd_abut_mix.gds", *(out / f"gd_abut_{sl[3:]}.gds" for sl in ME_SLICES),
-            out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl"]
+            out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl", out / "gd_abut_me_lvs.gds", out / "gd_abut_me_lvs.cdl"]
 
 
 def main(argv: list[str] | None = None) -> int:

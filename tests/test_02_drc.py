@@ -13,7 +13,7 @@ def test_cell_drc_clean(gds, cell, tmp_path):
     assert r.clean, f"{cell}: {r.violations} ({r.report})"
 
 
-ARRAYS = ["gd_abut_mix", *(f"gd_abut_{s[3:]}" for s in ME_SLICES)]
+ARRAYS = ["gd_abut_mix", "gd_abut_me_lvs", *(f"gd_abut_{s[3:]}" for s in ME_SLICES)]
 
 
 @pytest.mark.parametrize("array", ARRAYS)

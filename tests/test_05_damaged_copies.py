@@ -75,3 +75,10 @@ def test_clamp_diode_cut_fails_lvs(gds, tmp_path):
     x = clamp.anode_x()
     bad = Damaged(gds / "gd_clamp.gds").cut(t.METAL3, x - 0.2, 1.2, x + 0.2, 1.5).write(tmp_path / "d.gds")
     assert not _lvs(bad, "gd_clamp", tmp_path).matched
+
+
+def test_dot_cut_between_slice_and_driver_fails_array_lvs(abut, tmp_path):
+    """The dot's Metal3 is cut in gd_wldrv_2 next to the ME slice: the driver sees no dot."""
+    bad = Damaged(abut / "gd_abut_me_lvs.gds", "gd_wldrv_2").cut(t.METAL3, 0.05, menand.DOT_Y - 0.25, 0.25,
+                                                                 menand.DOT_Y + 0.25).write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_abut_me_lvs", tmp_path, cdl=abut / "gd_abut_me_lvs.cdl", deep=True).matched

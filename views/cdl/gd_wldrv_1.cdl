@@ -1,0 +1,22 @@
+* gd_wldrv_1: wordline driver after an ME slice, sized for 16 columns.
+* MCG (common gate, gate on VG) pulls X low when the dot is low; MLD holds X high
+* otherwise; three inverters (fingers of 0.74 / 1.0 um) drive WL high when X is low.
+.SUBCKT gd_wldrv_1 DOT VG WL VDD VSS
+*.PININFO DOT:I VG:I WL:O VDD:B VSS:B
+MCG X VG DOT VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MLD X VSS VDD VDD sg13_lv_pmos w=0.3u l=1.0u ng=1 m=1
+MN0_0 Y X VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP0_0 Y X VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN1_0 Z Y VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1_0 Z Y VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN1_1 Z Y VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1_1 Z Y VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_0 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_0 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_1 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_1 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_2 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_2 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_3 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_3 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+.ENDS
