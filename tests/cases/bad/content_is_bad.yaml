@@ -1,0 +1,6 @@
+name: bad_content
+words: 16
+bits: 4
+column_mux: 4
+vcc_rp: {nominal: 1.2, tolerance: 0.1}
+content: not_hex.hex

@@ -1,0 +1,2 @@
+name: [unclosed
+words: 16

@@ -1,0 +1,6 @@
+name: bad_words
+words: 32
+bits: 4
+column_mux: 4
+vcc_rp: {nominal: 1.2, tolerance: 0.1}
+content: ../rom16x4.hex

@@ -1,0 +1,159 @@
+"""ROM content files and macro configurations: good ones parse, every bad one is refused with
+an error naming file and line, through the CLI without a traceback, and nothing is written."""
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from guidedot import romarray
+from guidedot.romarray import TAP_EVERY, bit, column_plan
+from guidedot.romconfig import read_config
+from guidedot.romfile import RomInputError, read_rom
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+BAD = CASES / "bad"
+sys.path.insert(0, str(CASES))
+from make_cases import good_images  # noqa: E402
+
+# bad file -> (line the error must name, words it must say)
+BAD_HEX = {
+    "header_missing.hex": (2, "no '// width: N' header"),
+    "width_missing.hex": (2, "word before the '// width: N' header"),
+    "depth_missing.hex": (2, "word before the '// depth: N' header"),
+    "width_contradicts.hex": (3, "width 8 contradicts line 1"),
+    "depth_repeated.hex": (3, "depth 4 repeats line 2"),
+    "header_after_words.hex": (5, "header after the first word"),
+    "width_not_a_number.hex": (1, "width 'four' is not a decimal number"),
+    "word_too_wide.hex": (5, "word '1F' is wider than 4 bits"),
+    "not_hex.hex": (8, "word 'G1' is not hexadecimal"),
+    "address_not_supported.hex": (3, "word '@0' is not hexadecimal"),
+    "two_words_on_a_line.hex": (3, "2 words on one line"),
+    "too_few_words.hex": (10, "7 words, header says depth 8"),
+    "too_many_words.hex": (7, "more than depth 4 words"),
+    "width_0.hex": (1, "width 0 is out of range 1..16"),
+    "width_17.hex": (1, "width 17 is out of range 1..16"),
+    "depth_68.hex": (2, "depth 68 is out of range 2..64"),
+    "depth_6.hex": (2, "depth 6 is not a multiple of 4"),
+    "depth_2.hex": (2, "depth 2 is not a multiple of 4"),
+}
+BAD_YAML = {
+    "words_disagree.yaml": ("words_disagree.yaml", 2, "words 32 disagrees with tests/cases/rom16x4.hex depth 16"),
+    "bits_disagree.yaml": ("bits_disagree.yaml", 3, "bits 8 disagrees with tests/cases/rom16x4.hex width 4"),
+    "vcc_rp_past_bvceo.yaml": ("vcc_rp_past_bvceo.yaml", 5, "vcc_rp max 1.365 V"),
+    "vcc_rp_at_limit.yaml": ("vcc_rp_at_limit.yaml", 5, "BVceo"),
+    "vcc_rp_tolerance_negative.yaml": ("vcc_rp_tolerance_negative.yaml", 5, "tolerance -0.1"),
+    "column_mux_8.yaml": ("column_mux_8.yaml", 4, "column_mux 8: only 4"),
+    "bits_is_text.yaml": ("bits_is_text.yaml", 3, "'bits' must be an integer"),
+    "name_not_a_cell_name.yaml": ("name_not_a_cell_name.yaml", 1, "name '16x4'"),
+    "unknown_key.yaml": ("unknown_key.yaml", 7, "unknown key 'colum_mux'"),
+    "repeated_key.yaml": ("repeated_key.yaml", 7, "key 'bits' repeats line 3"),
+    "content_missing_key.yaml": ("content_missing_key.yaml", 1, "has no 'content'"),
+    "content_not_found.yaml": ("content_not_found.yaml", 6, "no_such_file.hex not found"),
+    "content_is_bad.yaml": ("not_hex.hex", 8, "word 'G1' is not hexadecimal"),  # the hex is blamed
+    "not_yaml.yaml": ("not_yaml.yaml", 2, "not valid YAML"),
+}
+
+
+def _cli(config, out, capsys):
+    rc = romarray.main([str(config), "--out", str(out)])
+    return rc, capsys.readouterr()
+
+
+def test_every_bad_file_is_tested():
+    assert sorted(p.name for p in BAD.iterdir()) == sorted([*BAD_HEX, *BAD_YAML])
+
+
+@pytest.mark.parametrize("name", BAD_HEX)
+def test_bad_content_file_names_file_and_line(name):
+    line, words = BAD_HEX[name]
+    path = (BAD / name).relative_to(ROOT)
+    with pytest.raises(RomInputError) as e:
+        read_rom(path)
+    assert str(e.value).startswith(f"tests/cases/bad/{name}:{line}: ")
+    assert words in str(e.value)
+
+
+@pytest.mark.parametrize("name", BAD_HEX)
+def test_bad_content_file_through_cli_writes_nothing(name, tmp_path, capsys):
+    line, words = BAD_HEX[name]
+    config = tmp_path / "c.yaml"
+    config.write_text(f"name: bad\nwords: 16\nbits: 4\ncolumn_mux: 4\n"
+                      f"vcc_rp: {{nominal: 1.2, tolerance: 0.1}}\ncontent: {BAD / name}\n")
+    rc, io = _cli(config, tmp_path / "out", capsys)
+    assert rc == 2 and io.out == ""
+    assert io.err.startswith(f"error: {BAD / name}:{line}: "), io.err
+    assert words in io.err and "Traceback" not in io.err
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("name", BAD_YAML)
+def test_bad_configuration_names_file_and_line(name, monkeypatch, tmp_path, capsys):
+    blamed, line, words = BAD_YAML[name]
+    monkeypatch.chdir(ROOT)
+    rc, io = _cli(f"tests/cases/bad/{name}", tmp_path / "out", capsys)
+    assert rc == 2 and io.out == ""
+    assert io.err.startswith(f"error: tests/cases/bad/{blamed}:{line}: "), io.err
+    assert words in io.err and "Traceback" not in io.err
+    assert not (tmp_path / "out").exists()
+
+
+def test_good_configuration_writes_both_views(tmp_path, capsys):
+    """The control for the cases above: the same CLI call with good input writes."""
+    rc, io = _cli(CASES / "rom16x4.yaml", tmp_path / "out", capsys)
+    assert rc == 0, io.err
+    written = sorted(p.name for p in (tmp_path / "out" / "rom16x4").iterdir())
+    assert written == ["rom16x4_array.cdl", "rom16x4_array.gds"]
+    assert "built in" in io.out and "read-back equals the content" in io.out
+
+
+def test_cli_error_is_one_line_without_traceback(tmp_path):
+    r = subprocess.run([sys.executable, "-m", "guidedot.romarray", "tests/cases/bad/content_is_bad.yaml",
+                        "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 2
+    assert r.stderr == "error: tests/cases/bad/not_hex.hex:8: word 'G1' is not hexadecimal\n"
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("name", list(good_images()))
+def test_good_cases_are_the_generated_ones(name):
+    """The committed files are what make_cases.py writes, and parse back to its words."""
+    width, words = good_images()[name]
+    cfg = read_config(CASES / f"{name}.yaml")
+    assert (cfg.name, cfg.bits, cfg.words) == (name, width, len(words))
+    assert list(cfg.content.words) == words
+    assert cfg.vcc_rp_max < 1.35
+
+
+def test_readmemh_reads_the_same_words(tmp_path):
+    """The content file is a $readmemh file: Icarus Verilog reads the same words."""
+    iverilog = shutil.which("iverilog")
+    if not iverilog:
+        pytest.skip("iverilog not on PATH")
+    hexfile = CASES / "rom64x16_random.hex"
+    tb = tmp_path / "tb.v"
+    tb.write_text(f'module tb; reg [15:0] m [0:63]; integer i;\n'
+                  f'initial begin $readmemh("{hexfile}", m); for (i = 0; i < 64; i = i + 1) '
+                  f'$display("%h", m[i]); end endmodule\n')
+    subprocess.run([iverilog, "-o", str(tmp_path / "tb"), str(tb)], check=True)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "tb")], capture_output=True, text=True, check=True).stdout
+    words = [int(w, 16) for w in out.split() if len(w) == 4]
+    assert words == list(read_rom(hexfile).words)
+
+
+@pytest.mark.parametrize("columns", [4, 8, 16, 20, 32, 64])
+def test_tap_every_16_columns_at_most(columns):
+    plan = column_plan(columns)
+    assert [c for c in plan if c is not None] == list(range(columns))
+    runs = "".join("t" if c is None else "b" for c in plan).split("t")
+    assert len(runs) >= 2 and max(map(len, runs)) <= TAP_EVERY
+
+
+def test_bit_mapping():
+    """Word w in row w//4, mux column w%4; bit b in bit column 4b + w%4."""
+    words = [0] * 16
+    words[6] = 1 << 3  # row 1, mux 2, bit 3 -> column 14
+    hits = [(r, c) for r in range(4) for c in range(16) if bit(tuple(words), r, c)]
+    assert hits == [(1, 14)]

@@ -41,3 +41,36 @@ Build outputs (GDS, reports of the kit tools, extraction) go to `build/` and are
   selected, and stores 1; a blank bit (`gd_rombit_blank`) stores 0.
 - Device-less slices (tap, edges, corner) are LVS-checked in context (`gd_abut_lvs`); a lone
   cell without devices has nothing for the kit LVS to compare.
+
+## ROM content and configuration
+
+A macro is built from a content file and a configuration (examples in `tests/cases/`, written by
+`tests/cases/make_cases.py`):
+
+    make rom CONFIG=tests/cases/rom64x16_checker.yaml           # GDS + CDL in build/rom/<name>/
+    make rom-signoff CONFIG=tests/cases/rom64x16_checker.yaml   # the same, then kit DRC and LVS
+
+(`python -m guidedot.romarray CONFIG.yaml [--out DIR] [--signoff]`; `python -m guidedot.readback
+CONFIG.yaml` reads the words back from the GDS.) Output: `<name>_array.gds` (top cell
+`<name>_array`) and `<name>_array.cdl`, the netlist generated from content, configuration and the
+leaf CDLs. The command prints the build time; a 64x16 array builds in about 0.2 s (5 s with Python
+imports), its kit DRC takes about 25 s and its LVS about 5 s.
+
+- Content file (`$readmemh` compatible): `// width: W` and `// depth: D` header lines before the
+  first word, then exactly D hexadecimal words, one per line, each at most W bits; `//` comments
+  and blank lines anywhere. Width 1..16, depth 2..64 and a multiple of 4 (4:1 column mux). No
+  `@address`, x/z digits, underscores or block comments.
+- Configuration (YAML): `name`, `words`, `bits` (must equal the content's depth and width),
+  `column_mux` (4), `vcc_rp: {nominal: V, tolerance: fraction}` and `content` (path relative to
+  the YAML). The read-path supply's maximum, nominal x (1 + tolerance), must stay below 1.35 V
+  (`tech.VCC_RP_MAX`), under the npn13G2 BVceo of 1.4 V min.
+- Bad input stops with one line `error: FILE:LINE: what is wrong`, exit code 2, and writes nothing.
+- Bit mapping: rows = words / 4, bit columns = bits x 4. Word w is in row w // 4 (row 0 at the
+  bottom) and mux column w % 4; bit b of word w is in bit column 4b + w % 4. A 1 is a
+  `gd_rombit_via`, a 0 a `gd_rombit_blank`.
+- Floorplan: each row is `gd_edge_row`, bit columns split by `gd_tap` into groups of at most 16
+  (at least two groups), `gd_edge_row`; rows of `gd_edge_col` / `gd_corner` close bottom and top.
+  Ports: `WL<r>` (Metal3, over the first tap), `BL<c>` (Metal2, top column ends), `VDD`, `VSS`
+  (Metal1, left edge). A 64x16 array is 69 x 17 slices, 66.2 x 128.5 um with taps and edges.
+  Decoder, driver and column slices are not placed yet: they will abut where the row edges and
+  column ends stand.
