@@ -14,7 +14,7 @@ CELLS = $(shell test -x $(PY) && $(PY) -m guidedot.build --list)
 DEVICE_CELLS = $(basename $(notdir $(shell grep -lE '^[MXQRCD]' views/cdl/*.cdl)))
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells list-cells drc lvs abut xor pex test clean
+.PHONY: all venv cells list-cells drc lvs abut xor pex report test clean
 all: cells
 
 # uv resolves in seconds where pip takes minutes; compileall keeps `import ihp` fast.
@@ -62,6 +62,10 @@ $(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	  --schematic views/cdl/$*.cdl --out-dir $(BUILD)/pex/$* --out-netlist $(BUILD)/pex/$*.kpex.spice \
 	  > $(BUILD)/pex/$*.log 2>&1 || { tail -20 $(BUILD)/pex/$*.log; exit 1; }
 	$(PY) -m guidedot.pexwrap $* $(BUILD)/pex/$*.kpex.spice $@
+
+# ME decoder path against the CMOS paths, on the extracted netlists: reports/me_vs_cmos.md
+report: pex
+	$(PY) -m guidedot.report_me
 
 xor: cells
 	$(PY) -m guidedot.kitxor $(BUILD)/gds/*.gds

@@ -33,13 +33,30 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | gd_nand4_cmos | 3.84 x 7.56 | 29.03 |
 | gd_tap | 0.96 x 7.56 | 7.26 |
 | gd_edge_row | 0.96 x 7.56 | 7.26 |
-| gd_edge_col, gd_corner | 0.96 x 3.78 | 3.63 |
+| gd_edge_col, gd_corner, gd_edge_dec | 0.96 x 3.78 | 3.63 |
+| gd_fill_dec | 0.96 x 7.56 | 7.26 |
+| gd_menand2 / gd_menand3 | 24.96 / 30.72 x 7.56 | 188.7 / 232.2 |
+| gd_menand4_n1 / gd_menand4_n2 | 36.48 / 44.16 x 7.56 | 275.8 / 333.8 |
+| gd_clamp | 19.20 x 7.56 | 145.2 |
+| gd_febias | 6.72 x 7.56 | 50.8 |
+| gd_wldrv_1 / gd_wldrv_2 / gd_wldrv_cmos | 10.56 / 13.44 / 9.60 x 7.56 | 79.8 / 101.6 / 72.6 |
+
+## Bipolar sections
+
+A slice with HBTs (ME slices, gd_clamp) has a CMOS section (left, 8.64 um, the usual rails, ties
+and NWell band) and a bipolar section (right). Over the bipolar section the Metal1 VSS rails carry
+no tie and there is no VDD rail: the npn13G2 tie ring and pSD, and the Schottky's ThickGateOx,
+leave no room for a rail tie of the row above or below (Act.b, pSD.b, npnG2.c, TGO.b, TGO.e), and
+the HBT's terminal metal sits where the VDD rail would be, so VDD crosses on Metal4 and returns to a
+Metal1 stub at the right edge. Hence a bipolar section stacks only on bipolar sections (the
+decoder column), on gd_fill_dec, or on the column end gd_edge_dec; `gd_abut_menand*` check this.
 
 ## Area cost of the grid
 
 The bit cell needs about 2 um of the 7.56 um row: the row pitch is set by the npn13G2 follower,
 not by the bit. A 64 x 16 ROM with a 4:1 column mux has 16 rows of 64 columns, so the bit array is
-61.4 x 121 um = 7,430 um^2, where a bit drawn to its own 3.78 um height would take half of that.
+61.4 x 121 um = 7,430 um^2 for the bits alone (66.2 x 128.5 um with taps, edges and column ends),
+where a bit drawn to its own 3.78 um height would take half of that.
 The cost buys one grid for decoder, bits and periphery. Ways to win it back, left for later:
 two bit rows per decoder row (each follower dot then drives a 2:1 row select), or a follower row
 shared by two mirrored bit rows.
