@@ -153,8 +153,9 @@ def build(out: Path) -> list[Path]:
     tile_layout("gd_abut_me_lvs", grid, labels).write_gds(out / "gd_abut_me_lvs.gds")
     (out / "gd_abut_me_lvs.cdl").write_text(
         tile_netlist("gd_abut_me_lvs", grid, me_lvs_net, [lb[0] for lb in labels]))
+    col = build_col(out)
     return [out / "gd_abut_mix.gds", *(out / f"gd_abut_{sl[3:]}.gds" for sl in ME_SLICES),
-            out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl", out / "gd_abut_me_lvs.gds", out / "gd_abut_me_lvs.cdl"]
+            out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl", out / "gd_abut_me_lvs.gds", out / "gd_abut_me_lvs.cdl", *col]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -163,6 +164,66 @@ def main(argv: list[str] | None = None) -> int:
     for p in build(ap.parse_args(argv).out):
         print(p)
     return 0
+
+
+
+# --- column periphery (issue 4): bit columns | gd_edge_col | gd_precharge | gd_colmux4 --------
+def col_grid(muxes: int = 2, rows: int = 2) -> list[list[str]]:
+    """A column stack, bottom row first: gd_colmux4 x muxes, gd_precharge per column, the
+    column end, `rows` bit rows (via/blank checkerboard) and the top column end. Every row is
+    4 x muxes columns wide; the precharge row and the mux row also abut in x."""
+    n = 4 * muxes
+    body = [_bits(r, n) for r in range(rows)]
+    return [["gd_colmux4"] * muxes, ["gd_precharge"] * n, ["gd_edge_col"] * n, *body, ["gd_edge_col"] * n]
+
+
+COL_ROWS = 3  # rows below the first bit row: mux, precharge, column end
+
+
+def col_net(cell: str, pin: str, r: int, col: int) -> str:
+    if cell == "gd_colmux4":
+        if pin.startswith("BL"):
+            return f"BL{4 * col + int(pin[2:])}"
+        if pin == "DL":
+            return f"DL{col}"
+        if pin == "VDD":
+            return "VDD_MUX"
+        return pin
+    if pin == "BL":
+        return f"BL{col}"
+    if cell == "gd_precharge" and pin == "VDD":
+        return "VDD_PCH"
+    if cell in BIT and pin in ("WL", "VDD"):
+        return f"{pin}{'_R' if pin == 'VDD' else ''}{r - COL_ROWS}"
+    return pin
+
+
+def col_labels(grid: list[list[str]]) -> list:
+    """Top-level ports: every net the stack brings out (the VDD rails of the mux row, the
+    precharge row and each bit row are separate here: no strap joins them in this test)."""
+    from guidedot.cells import colmux, precharge
+
+    rh = t.ROW_PITCH
+    y_pch, y_bits = rh, 2 * rh + t.HALF_ROW
+    nb = len(grid) - COL_ROWS - 1
+    labels = [(f"SEL{i}", 3, 0.5, y) for i, y in enumerate(colmux.SEL_Y)]
+    labels += [(f"DL{m}", 2, m * colmux.W + colmux.DL_X, 0.2) for m in range(len(grid[0]))]
+    labels += [("VDD_MUX", 1, 0.5, t.VDD_Y), ("PCHB", 3, 0.5, y_pch + precharge.PCHB_Y),
+               ("VDD_PCH", 1, 0.5, y_pch + t.VDD_Y)]
+    for k in range(nb):
+        labels += [(f"WL{k}", 3, 0.5, y_bits + k * rh + t.WL_Y), (f"VDD_R{k}", 1, 0.5, y_bits + k * rh + t.VDD_Y)]
+    top = y_bits + nb * rh
+    labels += [(f"BL{c}", 2, c * t.COL_PITCH + t.BL_X, top + t.HALF_ROW / 2) for c in range(len(grid[-1]))]
+    labels.append(("VSS", 1, 0.5, 0.0))
+    return labels
+
+
+def build_col(out: Path) -> list[Path]:
+    grid = col_grid()
+    labels = col_labels(grid)
+    tile_layout("gd_abut_col", grid, labels).write_gds(out / "gd_abut_col.gds")
+    (out / "gd_abut_col.cdl").write_text(tile_netlist("gd_abut_col", grid, col_net, [lb[0] for lb in labels]))
+    return [out / "gd_abut_col.gds", out / "gd_abut_col.cdl"]
 
 
 if __name__ == "__main__":

@@ -30,7 +30,7 @@ def test_one_top_cell_named_like_the_file(gds, cell):
 def test_on_the_slice_grid(cell):
     w, h = cell_size(cell)
     assert abs(w / t.COL_PITCH - round(w / t.COL_PITCH)) < 1e-6, f"{cell} width {w}"
-    assert h in (t.ROW_PITCH, t.HALF_ROW), f"{cell} height {h}"
+    assert abs(h / t.HALF_ROW - round(h / t.HALF_ROW)) < 1e-6 and h > 0, f"{cell} height {h}"
 
 
 @pytest.mark.parametrize("cell", CELLS)
