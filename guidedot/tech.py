@@ -103,5 +103,5 @@ METAL_USE = {
 # --- supplies (V) -------------------------------------------------------------------------
 VDD_NOM, VDD_TOL = 1.2, 0.10         # CMOS core, as sg13g2_stdcell (1.08 / 1.32 corners)
 VCC_RP_NOM, VCC_RP_TOL = 1.2, 0.10   # bipolar read-path collector supply (own pins)
-BVCEO_MIN, BVEBO_MIN = 1.4, 1.0      # npn13G2, SG13G2_os_process_spec.pdf sect. 3.1 (p. 19 of 26)
+BVCEO_MIN, BVEBO_MIN = 1.4, 1.0      # npn13G2, SG13G2_os_process_spec.pdf sect. 3.1 (p. 19 of 26, pdf page 20)
 VCC_RP_MAX = 1.35                    # reject VCC_RP max at or above this: Vce stays below BVceo

@@ -1,7 +1,8 @@
 * gd_febias: follower bias for one bank. IREF (the macro's reference current) feeds the
 * diode MREF; the NMOS switch MTN passes its gate voltage to the bank's VB when EN is high
 * (VB is a few hundred mV, an NMOS alone passes it), and MOFF holds VB at VSS when the bank
-* is idle, so idle rows draw no sink current. MREF matches the rows' MSINK in L.
+* is idle, so idle rows draw no sink current. MREF matches the rows' MSINK in L; its width (0.74
+* against 1.0 um) makes each row's sink 1.35 x IREF.
 .SUBCKT gd_febias IREF EN VB VDD VSS
 *.PININFO IREF:I EN:I VB:O VDD:B VSS:B
 MREF IREF IREF VSS VSS sg13_lv_nmos w=0.74u l=0.26u ng=1 m=1

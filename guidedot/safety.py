@@ -1,0 +1,470 @@
+"""Safety bench and functional check of the ME-NAND decoder slice (issue 3).
+
+One case = one DUT slice (hand-written CDL, or any netlist file given per cell) with gd_febias and
+gd_clamp (or VCL tied to VSS), one corner, one pair of supplies, one wordline load. Two decks per
+case, both filled from sim/:
+
+* safety_tran.sp: every input combination with the sink on (phase 1), the sink switched off and
+  on at a selected and at a deselected dot (phase 2), every combination again with the sink off
+  (phase 3, floating dot held only by MKEEP);
+* safety_dc.sp: the steady state of every combination with the sink off and on.
+
+Recorded: max Vce of every npn13G2 (followers and the clamp diode), max reverse Vbe
+(V(emitter) - V(base)) of every dotted emitter, the dot level of every combination. Limits:
+BVCEO_MIN / BVEBO_MIN from guidedot.tech (SG13G2_os_process_spec.pdf section 3.1).
+
+`python -m guidedot.safety --report reports/safety.md` runs the full matrix and writes the report.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, Mapping
+
+from guidedot import spice, tech
+from guidedot.spice import (CORNERS, MODELS, gate_cap, netlist_path, npn_terminals,
+                            parse_subckt, rc_load, row_load, run_many, steps, template)
+
+DUTS = ("gd_menand4_n1", "gd_menand4_n2")
+IREF = 20e-6            # reference current into gd_febias; a dot's sink = IREF x mirror_ratio()
+T_HOLD = 3e-9           # per input combination
+EDGE = 50e-12           # input / enable edges
+T_FLOAT = 3e-9          # per combination with the sink off
+# Functional threshold on the dot (the wordline driver's decision level): a deselected dot must
+# be above it, a selected dot below it, with DOT_GUARD to spare on each side. 0.13 V is the
+# middle of the worst-case eye of the schematic at IREF = 20 uA (lowest dot high ~0.26 V at
+# fast / VDD 1.08 V, selected dot ~0.01 V); a fixed level, so the driver needs a reference that
+# sits there over corners (or tracks Vbe, e.g. a dummy dot).
+DOT_VTH = 0.13
+DOT_GUARD = 0.05
+
+
+def vdd_limits() -> tuple[float, float]:
+    return (round(tech.VDD_NOM * (1 - tech.VDD_TOL), 4), round(tech.VDD_NOM * (1 + tech.VDD_TOL), 4))
+
+
+def vcc_limits() -> tuple[float, float]:
+    return (round(tech.VCC_RP_NOM * (1 - tech.VCC_RP_TOL), 4), round(tech.VCC_RP_NOM * (1 + tech.VCC_RP_TOL), 4))
+
+
+@dataclass
+class Case:
+    dut: str
+    corner: str
+    vdd: float
+    vcc: float
+    clamp: bool = True
+    load: str = "rc"                      # "rc" (200 ohm + 60 fF) or "row<N>" (N-column wordline)
+    netlists: Mapping[str, Path] = field(default_factory=dict)
+    edits: Mapping[str, Callable[[str], str]] = field(default_factory=dict)
+    tag: str = ""
+    iref: float = IREF
+
+    @property
+    def name(self) -> str:
+        cl = "clamp" if self.clamp else "noclamp"
+        t = f"_{self.tag}" if self.tag else ""
+        return f"safety_{self.dut}_{self.corner}_vdd{self.vdd:g}_vcc{self.vcc:g}_{cl}_{self.load}{t}"
+
+
+def _inputs(dut_text: str, dut: str) -> list[str]:
+    pins = parse_subckt(dut_text, dut).pins
+    ins = [p for p in pins if re.fullmatch(r"A\d+", p, re.I)]
+    assert ins, f"{dut}: no A<n> inputs in {pins}"
+    return ins
+
+
+def _common(case: Case) -> dict:
+    c = CORNERS[case.corner]
+    text = netlist_path(case.dut, case.netlists).read_text()
+    ins = _inputs(text, case.dut)
+    if case.load == "rc":
+        load = rc_load("dot")
+    else:
+        load = row_load("dot", int(case.load[3:]), gate_cap(case.corner, case.vdd))
+    clamp = "XCL vcl vdd 0 gd_clamp" if case.clamp else "VTIE vcl 0 0"
+    conn = {p: p.lower() for p in parse_subckt(text, case.dut).pins}
+    conn["VSS"] = "0"
+    npns = [("xdut." + d, *n) for d, *n in npn_terminals(case.dut, "xdut", conn, text)]
+    if case.clamp:
+        ctext = netlist_path("gd_clamp", case.netlists).read_text()
+        npns += [("xcl." + d, *n) for d, *n in
+                 npn_terminals("gd_clamp", "xcl", {"VCL": "vcl", "VDD": "vdd", "VSS": "0"}, ctext)]
+    return dict(corner=c, ins=ins, load=load, clamp=clamp, npns=npns,
+                title=f"{case.dut} {case.corner} VDD={case.vdd} VCC={case.vcc} "
+                      f"{'clamp' if case.clamp else 'VCL tied to VSS'} load={case.load}")
+
+
+def _v(node: str) -> str:
+    return "0" if node == "0" else f"v({node})"
+
+
+def _key(dev: str) -> str:
+    return re.sub(r"\W", "_", dev.lower())
+
+
+def _probe_lets(npns) -> list[tuple[str, str]]:
+    """(name, expression) of every Vce and every dotted reverse Vbe."""
+    out = []
+    for dev, c, b, e in npns:
+        out.append((f"vce_{_key(dev)}", f"{_v(c)}-{_v(e)}"))
+        if dev.startswith("xdut."):
+            out.append((f"veb_{_key(dev)}", f"{_v(e)}-{_v(b)}"))
+    return out
+
+
+def tran_deck(case: Case) -> tuple[str, list[str], dict]:
+    cm = _common(case)
+    n = len(cm["ins"])
+    combos = list(range(2 ** n))
+    full = 2 ** n - 1
+    # timeline: (input combo, EN) held for a duration
+    seq: list[tuple[int, int, float, str]] = [(k, 1, T_HOLD, f"on_c{k:02d}") for k in combos]
+    seq += [(full, 0, 2 * T_HOLD, "sel_off"), (full, 1, T_HOLD, "sel_on"),
+            (full - 1, 1, T_HOLD, "desel_on"), (full - 1, 0, 2 * T_HOLD, "desel_off"),
+            (full - 1, 1, T_HOLD, "desel_on2")]
+    seq += [(k, 0, T_FLOAT, f"off_c{k:02d}") for k in combos]
+    times, t = [], 0.0
+    for _, _, d, _ in seq:
+        times.append(t)
+        t += d
+    tstop = t
+    vdd = case.vdd
+    srcs = []
+    for i, pin in enumerate(cm["ins"]):
+        lv = [vdd * ((k >> i) & 1) for k, *_ in seq]
+        srcs.append(f"V{pin.lower()} {pin.lower()} 0 {steps(lv, times, EDGE)}")
+    en = steps([vdd * e for _, e, _, _ in seq], times, EDGE)
+    meas, need = [], []
+    for name, expr in _probe_lets(cm["npns"]):
+        meas += [f"let w_{name} = {expr}", f"meas tran {name}_max max w_{name}"]
+        need.append(f"{name}_max")
+    meas += ["meas tran dot_min min v(dot)", "meas tran dot_max max v(dot)",
+             "meas tran vcl_min min v(vcl)", "meas tran vcl_max max v(vcl)"]
+    need += ["dot_min", "dot_max", "vcl_min", "vcl_max"]
+    for (k, e, d, label), t0 in zip(seq, times):
+        meas.append(f"meas tran lvl_{label} find v(dot) at={t0 + d - 20e-12:.6g}")
+        need.append(f"lvl_{label}")
+    deck = template("safety_tran.sp", title=cm["title"], libs=cm["corner"].lib_lines(),
+                    temp=cm["corner"].temp, dut=case.dut, vdd=vdd, vcc=case.vcc, iref=f"{case.iref:g}",
+                    clamp=cm["clamp"], inputs=" ".join(p.lower() for p in cm["ins"]), load=cm["load"],
+                    en_wave=en, input_sources="\n".join(srcs), tstep="5p", tstop=f"{tstop:.6g}",
+                    measures="\n".join(meas))
+    return deck, need, {"n_inputs": n, "npns": cm["npns"], "title": cm["title"]}
+
+
+def dc_deck(case: Case) -> tuple[str, list[str], dict]:
+    cm = _common(case)
+    n = len(cm["ins"])
+    vdd = case.vdd
+    srcs = [f"V{p.lower()} {p.lower()} 0 0" for p in cm["ins"]]
+    lets = _probe_lets(cm["npns"])
+    ops, need = [], []
+    for en in (0, 1):
+        ops.append(f"alter ven dc={vdd * en:g}")
+        for k in range(2 ** n):
+            ops += [f"alter v{p.lower()} dc={vdd * ((k >> i) & 1):g}" for i, p in enumerate(cm["ins"])]
+            ops.append("op")
+            tag = f"dc_en{en}_c{k:02d}"
+            ops += ["let dcv = v(dot)", f'echo "{tag}_dot = $&dcv"', "let dcv = v(vcl)",
+                    f'echo "{tag}_vcl = $&dcv"']
+            need += [f"{tag}_dot", f"{tag}_vcl"]
+            for name, expr in lets:
+                ops += [f"let dcv = {expr}", f'echo "{tag}_{name} = $&dcv"']
+                need.append(f"{tag}_{name}")
+    deck = template("safety_dc.sp", title=cm["title"], libs=cm["corner"].lib_lines(),
+                    temp=cm["corner"].temp, dut=case.dut, vdd=vdd, vcc=case.vcc, iref=f"{case.iref:g}",
+                    clamp=cm["clamp"], inputs=" ".join(p.lower() for p in cm["ins"]), load=cm["load"],
+                    input_sources="\n".join(srcs), ops="\n".join(ops))
+    return deck, need, {"n_inputs": n}
+
+
+@dataclass
+class Outcome:
+    case: Case
+    n_inputs: int
+    vce: dict[str, float]          # device -> max Vce (transient and DC)
+    veb: dict[str, float]          # dotted device -> max reverse Vbe (transient and DC)
+    on_levels: dict[int, float]    # combo -> dot level, sink on (transient, settled)
+    off_levels: dict[int, float]   # combo -> dot level, sink off (DC steady state)
+    dc_on_levels: dict[int, float]
+    dot_min: float
+    dot_max: float
+    vcl: tuple[float, float]       # min, max of VCL in the transient
+    vcl_dc: tuple[float, float]    # min, max of VCL over the DC states
+    decks: list[Path]
+
+    @property
+    def vce_max(self) -> float:
+        return max(self.vce.values())
+
+    @property
+    def veb_max(self) -> float:
+        return max(self.veb.values())
+
+    def selected(self, k: int) -> bool:
+        return k == 2 ** self.n_inputs - 1
+
+    @property
+    def dot_high_min(self) -> float:
+        return min(v for k, v in self.on_levels.items() if not self.selected(k))
+
+    @property
+    def dot_high_max(self) -> float:
+        return max(v for k, v in self.on_levels.items() if not self.selected(k))
+
+    @property
+    def dot_low(self) -> float:
+        return max(v for k, v in self.on_levels.items() if self.selected(k))
+
+    def safety_violations(self) -> list[str]:
+        bad = [f"{d}: Vce {v:.3f} V >= BVceo {tech.BVCEO_MIN}" for d, v in self.vce.items() if v >= tech.BVCEO_MIN]
+        bad += [f"{d}: reverse Vbe {v:.3f} V >= BVebo {tech.BVEBO_MIN}" for d, v in self.veb.items()
+                if v >= tech.BVEBO_MIN]
+        return bad
+
+    def function_errors(self) -> list[str]:
+        """Truth table on the dot (sink on, transient and DC): deselected above DOT_VTH +
+        DOT_GUARD, selected below DOT_VTH - DOT_GUARD."""
+        bad = []
+        for src, lv in (("tran", self.on_levels), ("dc", self.dc_on_levels)):
+            for k, v in sorted(lv.items()):
+                bits = format(k, f"0{self.n_inputs}b")[::-1]
+                if self.selected(k) and v > DOT_VTH - DOT_GUARD:
+                    bad.append(f"{src} A={bits} selected: dot {v:.3f} V not below {DOT_VTH - DOT_GUARD:.2f}")
+                if not self.selected(k) and v < DOT_VTH + DOT_GUARD:
+                    bad.append(f"{src} A={bits} deselected: dot {v:.3f} V not above {DOT_VTH + DOT_GUARD:.2f}")
+        return bad
+
+
+def run_cases(cases: list[Case], workers: int | None = None) -> list[Outcome]:
+    jobs, metas = [], []
+    for case in cases:
+        cells = [case.dut, "gd_febias", "gd_clamp"]
+        for kind, fn in (("tran", tran_deck), ("dc", dc_deck)):
+            deck, need, meta = fn(case)
+            jobs.append(dict(run=f"{case.name}_{kind}", deck=deck, cells=cells, netlists=case.netlists,
+                             need=need, edits=case.edits))
+            metas.append(meta)
+    res = run_many(jobs, workers)
+    out = []
+    for i, case in enumerate(cases):
+        tr, dc = res[2 * i].values, res[2 * i + 1].values
+        meta = metas[2 * i]
+        n = meta["n_inputs"]
+        vce, veb = {}, {}
+        for dev, *_ in meta["npns"]:
+            k = _key(dev)
+            dcs = [dc[f"dc_en{e}_c{c:02d}_vce_{k}"] for e in (0, 1) for c in range(2 ** n)]
+            vce[dev] = max([tr[f"vce_{k}_max"]] + dcs)
+            if dev.startswith("xdut."):
+                dcs = [dc[f"dc_en{e}_c{c:02d}_veb_{k}"] for e in (0, 1) for c in range(2 ** n)]
+                veb[dev] = max([tr[f"veb_{k}_max"]] + dcs)
+        out.append(Outcome(
+            case=case, n_inputs=n, vce=vce, veb=veb,
+            on_levels={c: tr[f"lvl_on_c{c:02d}"] for c in range(2 ** n)},
+            off_levels={c: dc[f"dc_en0_c{c:02d}_dot"] for c in range(2 ** n)},
+            dc_on_levels={c: dc[f"dc_en1_c{c:02d}_dot"] for c in range(2 ** n)},
+            dot_min=min(tr["dot_min"], *[dc[f"dc_en{e}_c{c:02d}_dot"] for e in (0, 1) for c in range(2 ** n)]),
+            dot_max=max(tr["dot_max"], *[dc[f"dc_en{e}_c{c:02d}_dot"] for e in (0, 1) for c in range(2 ** n)]),
+            vcl=(tr["vcl_min"], tr["vcl_max"]),
+            vcl_dc=(min(dc[f"dc_en{e}_c{c:02d}_vcl"] for e in (0, 1) for c in range(2 ** n)),
+                    max(dc[f"dc_en{e}_c{c:02d}_vcl"] for e in (0, 1) for c in range(2 ** n))),
+            decks=[res[2 * i].deck, res[2 * i + 1].deck]))
+    return out
+
+
+def matrix(duts=DUTS, corners=tuple(CORNERS), clamps=(True, False), loads=("rc", "row64"), **kw) -> list[Case]:
+    return [Case(d, c, vdd, vcc, clamp=cl, load=ld, **kw)
+            for d, c, cl, ld in itertools.product(duts, corners, clamps, loads)
+            for vdd, vcc in itertools.product(vdd_limits(), vcc_limits())]
+
+
+# --- damaged netlists (text edits of copies; views/cdl is never touched) ----------------------
+def cut_clamp_diode(text: str) -> str:
+    """gd_clamp with its diode cut off VCL: in the first diode / npn line (whatever device the
+    clamp uses) every terminal on VCL is moved to an open node, as if its contact were gone."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        tok = ln.split()
+        if tok and tok[0][0].upper() in "DQ" and "VCL" in (t.upper() for t in tok[1:4]):
+            lines[i] = " ".join([tok[0]] + ["CLAMP_OPEN" if t.upper() == "VCL" else t for t in tok[1:]])
+            return "\n".join(lines) + "\n"
+    raise ValueError("no clamp diode on VCL found")
+
+
+def open_emitter(k: int) -> Callable[[str], str]:
+    """ME-NAND with follower Q<k>'s emitter contact removed: its emitter no longer on DOT."""
+    def edit(text: str) -> str:
+        return re.sub(rf"^(Q{k}\s+\S+\s+\S+\s+)DOT\b", rf"\1Q{k}_E_OPEN", text, count=1, flags=re.M | re.I)
+    return edit
+
+
+def _um(v: str) -> float:
+    v = v.lower().rstrip("m")
+    return float(v[:-1]) if v.endswith("u") else float(v) * 1e6
+
+
+def mirror_ratio(dut: str, netlists: Mapping[str, Path] | None = None) -> float:
+    """W(MSINK)/W(MREF) x L(MREF)/L(MSINK) from the CDLs (the sink current per IREF)."""
+    def dev(cell, name):
+        sc = parse_subckt(netlist_path(cell, netlists).read_text(), cell)
+        (d,) = [d for d in sc.devices if d.name.upper() == name]
+        return _um(d.params["w"]) * float(d.params.get("m", 1)), _um(d.params["l"])
+    (ws, ls), (wr, lr) = dev(dut, "MSINK"), dev("gd_febias", "MREF")
+    return ws / wr * lr / ls
+
+
+# --- model cards' own limits ------------------------------------------------------------------
+def model_card_limits() -> dict[str, str]:
+    """vce_max / vbe_max / vbc_max of npn13G2 as written in the kit's HBT model card."""
+    text = (MODELS / "sg13g2_hbt_mod.lib").read_text(errors="replace")
+    m = re.search(r"\.subckt\s+npn13G2\s.*?\.model\s+\S+\s+npn(.*?)\n(?!\+)", text, re.S | re.I)
+    assert m, "npn13G2 model card not found"
+    out = {}
+    for k in ("vce_max", "vbe_max", "vbc_max"):
+        mm = re.search(rf"\b{k}\s*=\s*([\d.]+)", m.group(1))
+        out[k] = mm.group(1) if mm else "?"
+    return out
+
+
+# --- report -----------------------------------------------------------------------------------
+def _fmt(v: float) -> str:
+    return f"{v:.3f}"
+
+
+def report(outs: list[Outcome], damaged: list[tuple[str, Outcome]], elapsed: float) -> str:
+    lim = model_card_limits()
+    lo, hi = vdd_limits()
+    clo, chi = vcc_limits()
+    L = ["# Safety bench: ME-NAND4 decoder slice (issue 3)", "",
+         "Generated by `make safety` (guidedot/safety.py, decks in sim/); do not edit by hand.", "",
+         f"Circuit: views/cdl/<dut>.cdl + gd_febias.cdl (IREF = {IREF * 1e6:g} uA into MREF, mirrored into MSINK "
+         f"with W ratio {mirror_ratio(DUTS[0]):.3g}) + "
+         "gd_clamp.cdl, or VCL tied to VSS (\"no clamp\"). Loads on DOT: `rc` = 200 ohm + 60 fF; "
+         "`row64` = 64-column wordline (8-section RC ladder, per column "
+         f"{gate_cap('typ') * 1e15:.3f} fF bit-cell gate (measured, typ) + "
+         f"{spice.WIRE_C_COL * 1e15:.3f} fF Metal3, {spice.WIRE_R_COL:.2f} ohm; estimate in "
+         "guidedot/spice.py).",
+         f"Corners: typ = mos_tt + hbt_typ 25 C, slow = mos_ss + hbt_wcs 125 C, fast = mos_ff + hbt_bcs -40 C; "
+         f"every corner at the four supply limits VDD {lo}/{hi} V x VCC_RP {clo}/{chi} V.",
+         "Stimulus: all 16 input combinations with the sink on (3 ns each, 50 ps edges), the sink "
+         "switched off/on at a selected and at a deselected dot, all 16 again with the sink off "
+         "(floating dot, MKEEP only); plus the DC steady state of all 32 states.",
+         "",
+         f"Limits (SG13G2_os_process_spec.pdf, section 3.1, p. 19 of 26): BVceo >= {tech.BVCEO_MIN} V, "
+         f"BVebo >= {tech.BVEBO_MIN} V. The model card (sg13g2_hbt_mod.lib, npn13G2) carries its own "
+         f"vce_max = {lim['vce_max']} V, vbe_max = {lim['vbe_max']} V, vbc_max = {lim['vbc_max']} V; "
+         "those are the spec's typical BVceo / BVebo (1.6 V), not its minimum, and ngspice does not "
+         "enforce them, so the bench checks the process-spec minimum values.", "",
+         "## Worst case per corner (max over both DUTs, four supply corners and both loads)", "",
+         "| corner | clamp | Vce max (V) | device | reverse Vbe max (V) | device | dot high min / max (V) | dot low max (V) | dot floating max (V) | dot min (V) | VCL DC / transient min..max (V) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for cl in (True, False):
+            g = [o for o in outs if o.case.corner == corner and o.case.clamp == cl]
+            if not g:
+                continue
+            ov = max(g, key=lambda o: o.vce_max)
+            ob = max(g, key=lambda o: o.veb_max)
+            dv = max(ov.vce, key=ov.vce.get)
+            db = max(ob.veb, key=ob.veb.get)
+            L.append(f"| {corner} | {'yes' if cl else 'no (VCL=VSS)'} | {_fmt(ov.vce_max)} | {ov.case.dut} {dv} "
+                     f"VDD={ov.case.vdd} VCC={ov.case.vcc} | {_fmt(ob.veb_max)} | {ob.case.dut} {db} "
+                     f"VDD={ob.case.vdd} VCC={ob.case.vcc} | "
+                     f"{_fmt(min(o.dot_high_min for o in g))} / {_fmt(max(o.dot_high_max for o in g))} | "
+                     f"{_fmt(max(o.dot_low for o in g))} | {_fmt(max(max(o.off_levels.values()) for o in g))} | "
+                     f"{_fmt(min(o.dot_min for o in g))} | "
+                     f"{_fmt(min(o.vcl_dc[0] for o in g))}..{_fmt(max(o.vcl_dc[1] for o in g))} / "
+                     f"{_fmt(min(o.vcl[0] for o in g))}..{_fmt(max(o.vcl[1] for o in g))} |")
+    L += ["", "## The clamp's benefit (worst reverse Vbe on a dotted emitter, all cases of the corner)", "",
+          f"| corner | with gd_clamp (V) | VCL tied to VSS (V) | clamp lowers it by (V) | margin to BVebo {tech.BVEBO_MIN} V with / without (V) |",
+          "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        w = [o.veb_max for o in outs if o.case.corner == corner and o.case.clamp]
+        wo = [o.veb_max for o in outs if o.case.corner == corner and not o.case.clamp]
+        if w and wo:
+            L.append(f"| {corner} | {_fmt(max(w))} | {_fmt(max(wo))} | {_fmt(max(wo) - max(w))} | "
+                     f"{_fmt(tech.BVEBO_MIN - max(w))} / {_fmt(tech.BVEBO_MIN - max(wo))} |")
+    L += ["", "The worst reverse Vbe is set by the floating dot (EN low, sink off): the dot rises toward "
+          "VDD - Vbe(keeper current) while a deselected follower's base sits at VCL (or VSS without the "
+          "clamp). A VIOLATION row below is a case without the clamp (the comparison); the design is the "
+          "slice with its clamp, and `make safety` fails only on those.",
+          "", "## Every case", "",
+          "| dut | corner | VDD | VCC | clamp | load | Vce max | rev. Vbe max | dot high min | dot low | dot floating max | safe | function |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for o in outs:
+        c = o.case
+        L.append(f"| {c.dut} | {c.corner} | {c.vdd} | {c.vcc} | {'yes' if c.clamp else 'no'} | {c.load} | "
+                 f"{_fmt(o.vce_max)} | {_fmt(o.veb_max)} | {_fmt(o.dot_high_min)} | {_fmt(o.dot_low)} | "
+                 f"{_fmt(max(o.off_levels.values()))} | {'ok' if not o.safety_violations() else 'VIOLATION'} | "
+                 f"{'ok' if not o.function_errors() else 'FAIL'} |")
+    L += ["", "## Damaged netlists (text edits of copies in build/sim/)", "",
+          f"Functional check: every combination, sink on, transient and DC: a deselected dot above "
+          f"{DOT_VTH + DOT_GUARD:.2f} V, the selected dot below {DOT_VTH - DOT_GUARD:.2f} V "
+          f"(decision level {DOT_VTH} V +/- {DOT_GUARD} V).", "",
+          "| damage | case | Vce max | rev. Vbe max | safety bench | functional check |", "|---|---|---|---|---|---|"]
+    for what, o in damaged:
+        c = o.case
+        sv, fe = o.safety_violations(), o.function_errors()
+        L.append(f"| {what} | {c.dut} {c.corner} VDD={c.vdd} VCC={c.vcc} | {_fmt(o.vce_max)} | {_fmt(o.veb_max)} | "
+                 f"{'caught: ' + sv[0] if sv else 'passes (not caught)'} | "
+                 f"{'caught: ' + fe[0] + (f' (+{len(fe) - 1} more)' if len(fe) > 1 else '') if fe else 'passes (not caught)'} |")
+    L += ["", f"Bench time: {elapsed:.0f} s wall for {len(outs) + len(damaged)} cases "
+          f"({2 * (len(outs) + len(damaged))} ngspice runs).", ""]
+    return "\n".join(L)
+
+
+def damaged_cases(corner: str = "typ") -> list[tuple[str, Case]]:
+    lo, hi = vdd_limits()
+    clo, chi = vcc_limits()
+    out = []
+    for dut in DUTS:
+        out.append(("clamp diode cut off VCL (its VCL terminal open)",
+                    Case(dut, corner, hi, chi, edits={"gd_clamp": cut_clamp_diode}, tag="dmg_clampcut")))
+        out.append(("Q1 emitter contact removed (open)",
+                    Case(dut, corner, hi, chi, edits={dut: open_emitter(1)}, tag="dmg_q1open")))
+    return out
+
+
+def main(argv=None) -> int:
+    import time
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--report", type=Path, help="write the markdown report here")
+    ap.add_argument("--netlist", action="append", default=[], metavar="CELL=FILE",
+                    help="simulate FILE (e.g. kpex output) for CELL instead of views/cdl/CELL.cdl")
+    a = ap.parse_args(argv)
+    netlists = dict(s.split("=", 1) for s in a.netlist)
+    netlists = {k: Path(v) for k, v in netlists.items()}
+    t0 = time.time()
+    outs = run_cases(matrix(netlists=netlists))
+    dmg = damaged_cases()
+    for _, c in dmg:
+        c.netlists = netlists
+    douts = run_cases([c for _, c in dmg])
+    elapsed = time.time() - t0
+    text = report(outs, [(w, o) for (w, _), o in zip(dmg, douts)], elapsed)
+    if a.report:
+        a.report.parent.mkdir(parents=True, exist_ok=True)
+        a.report.write_text(text)
+    print(text)
+    # the design is the slice with its clamp; VCL on VSS is the comparison that shows the clamp's worth
+    bad = [(o.case.name, v) for o in outs if o.case.clamp for v in o.safety_violations() + o.function_errors()]
+    for o in outs:
+        if not o.case.clamp:
+            for v in o.safety_violations():
+                print(f"note (without the clamp, comparison only) {o.case.name}: {v}", file=sys.stderr)
+    missed = [w for (w, _), o in zip(dmg, douts) if not (o.safety_violations() or o.function_errors())]
+    for n, v in bad:
+        print(f"FAIL {n}: {v}", file=sys.stderr)
+    for w in missed:
+        print(f"FAIL damaged netlist not caught: {w}", file=sys.stderr)
+    return 1 if bad or missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

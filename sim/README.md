@@ -1,0 +1,28 @@
+# sim/: ngspice benches (issue 3)
+
+Templates (`string.Template`, `${name}`), filled and run by `guidedot/spice.py`:
+
+| deck | filled by | what |
+|---|---|---|
+| `safety_tran.sp` | `guidedot/safety.py` | ME-NAND slice + gd_febias + gd_clamp (or VCL on VSS): every input combination with the sink on, sink switching, every combination with the sink off; max Vce / reverse Vbe of every npn13G2, dot levels |
+| `safety_dc.sp` | `guidedot/safety.py` | steady state of the same 32 states (the floating dot settles slowly) |
+| `mc.sp` | `guidedot/sim_mc.py` | one mismatch sample (`.option seed`), DC states: Vbe of each follower alone, dot high / low |
+| `delay.sp`, `idle.sp` | `guidedot/sim_sizing.py` | select / deselect delay into a wordline, static current per row |
+| `gatecap.sp` | `guidedot/spice.py` | gate capacitance of the bit cell's 0.36/0.13 access nmos (the wordline's load per column) |
+
+Each run gets its own directory `build/sim/<run>/`: the deck, the cell netlists it includes
+(`<cell>.spice`, converted from `views/cdl/<cell>.cdl`: kit devices `M`/`Q`/`D` become `X`
+instances of the kit's subcircuits, KLayout's `$` in names becomes `_`), the kit's `.spiceinit`
+and `ngspice.log`. A deck that fails, prints an error, misses a measurement or does not reach
+its final `sim_done` raises `SpiceError` naming it.
+
+Corners (`guidedot.spice.CORNERS`): typ = mos_tt + hbt_typ + dio_tt, 25 C; slow = mos_ss +
+hbt_wcs + dio_ss, 125 C; fast = mos_ff + hbt_bcs + dio_ff, -40 C (cornerRES/cornerCAP loaded too,
+for extracted netlists). Monte Carlo uses the `_mismatch` sections.
+
+Another netlist (e.g. kpex output, `build/pex/<cell>.spice`) is simulated by file name:
+
+    make safety SIM_NETLISTS="gd_menand4_n1=build/pex/gd_menand4_n1.spice gd_clamp=build/pex/gd_clamp.spice"
+
+(reports then go to `build/sim/`). The npn terminals are found by walking the netlist's
+hierarchy, so a kpex wrapper subcircuit works as well as the CDL.
