@@ -1,0 +1,111 @@
+"""gd_senseamp and gd_outlatch (issue 4): kit DRC and LVS alone, benches on the kpex netlist at
+typ and slow, a Monte Carlo batch of the sense amplifier's offset, and damaged copies."""
+from __future__ import annotations
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from guidedot import tech as t
+from guidedot.cells import senseamp as sa
+from guidedot.signoff import drc, lvs
+from guidedot.sim_periph import (OFFSET_BUDGET, REF, VDD, decision, ol_function, sa_eval, sa_function,
+                                 sa_offset)
+
+from conftest import CDL, ROOT
+from damage import Damaged
+
+CELLS = ["gd_senseamp", "gd_outlatch"]
+MC_N = 24
+
+
+def _pex(cell: str) -> Path:
+    out = ROOT / "build" / "pex" / f"{cell}.spice"
+    subprocess.run(["make", "-s", str(out.relative_to(ROOT))], cwd=ROOT, check=True)
+    assert out.is_file()
+    return out
+
+
+def _kpex(gds: Path, cell: str, tmp: Path) -> Path:
+    """kpex of a (damaged) GDS, wrapped to the CDL's pin order as `make pex` does."""
+    raw = tmp / f"{cell}.kpex.spice"
+    subprocess.run([str(ROOT / ".venv" / "bin" / "kpex"), "extract", "--pdk", "ihp_sg13g2", "--2.5D", "--mode", "CC",
+                    "--threads", "1", "--gds", str(gds), "--cell", cell, "--schematic", str(CDL / f"{cell}.cdl"),
+                    "--out-dir", str(tmp / "pex"), "--out-netlist", str(raw)], cwd=ROOT, check=True,
+                   capture_output=True)
+    out = tmp / f"{cell}.spice"
+    subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "guidedot.pexwrap", cell, str(raw), str(out)],
+                   cwd=ROOT, check=True)
+    return out
+
+
+@pytest.fixture(scope="module")
+def pex():
+    return {c: _pex(c) for c in CELLS}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_clean(gds, tmp_path, cell):
+    r = drc(gds / f"{cell}.gds", cell, tmp_path)
+    assert r.clean, r.violations
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_match(gds, tmp_path, cell):
+    assert lvs(gds / f"{cell}.gds", CDL / f"{cell}.cdl", cell, tmp_path).matched
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_senseamp_function_extracted(pex, corner):
+    f = sa_function(corner, pex)
+    for k, want in (("one", 1), ("zero", 0)):
+        v = f[k]
+        assert v["q_pre"] < 0.1 * VDD and v["qb_pre"] < 0.1 * VDD, v      # precharge: both low
+        assert decision(v) == want, (k, v)
+        assert 0 < v["t_res"] < 400e-12, v["t_res"]
+    # 10 mV either side of REF still decides the right way (offset mean is a few mV)
+    assert decision(sa_eval(corner, REF - 0.01, nets=pex, tag="_m10")) == 1
+    assert decision(sa_eval(corner, REF + 0.01, nets=pex, tag="_p10")) == 0
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_outlatch_function_extracted(pex, corner):
+    f = ol_function(corner, pex)
+    assert f["01"]["dout_1"] < 0.1 * VDD and f["01"]["dout_2"] > 0.9 * VDD, f["01"]
+    assert f["10"]["dout_1"] > 0.9 * VDD and f["10"]["dout_2"] < 0.1 * VDD, f["10"]
+    for v in f.values():
+        assert 0 < v["t_clkq"] < 600e-12, v["t_clkq"]
+
+
+def test_offset_mc_batch(pex):
+    o = sa_offset(MC_N, "typ", first_seed=2001, nets={"gd_senseamp": pex["gd_senseamp"]})
+    assert len(o.samples) == MC_N
+    assert o.distinct() == MC_N, "samples repeat: mismatch not in effect"
+    assert o.undecided == 0
+    assert 1e-3 < o.sigma < OFFSET_BUDGET, (o.sigma, o.samples)
+
+
+def test_swapped_inputs_fail_lvs_and_invert_the_decision(gds, tmp_path):
+    bad = Damaged(gds / "gd_senseamp.gds").swap_labels("DL", "REF").write(tmp_path / "gd_senseamp.gds")
+    assert not lvs(bad, CDL / "gd_senseamp.cdl", "gd_senseamp", tmp_path / "lvs").matched
+    net = _kpex(bad, "gd_senseamp", tmp_path)
+    f = sa_function("typ", {"gd_senseamp": net}, tag="_swapped")
+    assert decision(f["one"]) == 0 and decision(f["zero"]) == 1, f
+
+
+def test_inner_node_cut_fails_lvs(gds, tmp_path):
+    """TAIL: the Metal3 from the lower tail column to the Metal2 riser is cut."""
+    y = sa.Y(0, sa.VIA_N)
+    x = (sa.cx(2) + sa.cx(3)) / 2
+    bad = Damaged(gds / "gd_senseamp.gds").cut(t.METAL3, x - 0.1, y - 0.2, x + 0.1, y + 0.2) \
+        .write(tmp_path / "d.gds")
+    assert not lvs(bad, CDL / "gd_senseamp.cdl", "gd_senseamp", tmp_path / "lvs").matched
+
+
+def test_outlatch_feedback_cut_fails_lvs(gds, tmp_path):
+    """QI's Metal2 riser (cross-coupling of the two NOR2) is cut."""
+    x, y = sa.cx(1), (sa.Y(1, sa.VIA_N) + sa.Y(0, sa.GPAD)) / 2
+    bad = Damaged(gds / "gd_outlatch.gds").cut(t.METAL2, x - 0.2, y - 0.1, x + 0.2, y + 0.1) \
+        .write(tmp_path / "d.gds")
+    assert not lvs(bad, CDL / "gd_outlatch.cdl", "gd_outlatch", tmp_path / "lvs").matched
