@@ -14,7 +14,10 @@ run_drc.py / run_lvs.py) and pyenv's Python 3.12.1. Both commands create `.venv`
     make test       # build, then every check (kit DRC and LVS, kit-cell XOR, damaged copies)
 
 Other targets: `make list-cells`, `make drc`, `make lvs`, `make pex` (klayout-pex 2.5D),
-`make xor`, `make abut` (abutment arrays), `make clean`.
+`make xor`, `make abut` (abutment arrays), `make rom CONFIG=...` (bit array from a content file,
+below), `make safety` / `make mc` / `make sizing` (decoder benches: reports/safety.md,
+reports/mc.md), `make report` (ME against CMOS decoder paths after extraction:
+reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/README.md).
 
 ## Layout of the repository
 
@@ -26,7 +29,10 @@ Other targets: `make list-cells`, `make drc`, `make lvs`, `make pex` (klayout-pe
 | `guidedot/signoff.py` | runs the kit's run_drc.py / run_lvs.py and refuses a run that did not happen |
 | `guidedot/tile.py`, `guidedot/abutment.py` | abutment on the grid and the netlist written from the same intent |
 | `guidedot/kitxor.py` | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell |
-| `tests/` | numbered by hierarchy; `tests/damage.py` makes the damaged copies |
+| `guidedot/devices.py` | the kit's own PCells (npn13G2, Schottky) as static cells, never redrawn |
+| `guidedot/spice.py`, `sim/` | ngspice runner and bench templates (schematic CDL or kpex netlist) |
+| `guidedot/rom*.py`, `guidedot/readback.py` | content file and configuration to bit array, read-back |
+| `tests/` | numbered by hierarchy (0x leaf cells, 1x arrays, 2x decoder benches, 3x periphery); `tests/damage.py` makes the damaged copies |
 
 ## Python packages
 
