@@ -75,8 +75,9 @@ def _inverter(c: gf.Component, i: int, name: str) -> tuple[float, float]:
     return vx, ty
 
 
-def _sink_and_keeper(c: gf.Component) -> tuple[float, float]:
-    """Dot sink (gate VB) and keeper (gate VCL); returns the x of their Metal2 drops to DOT."""
+def sink(c: gf.Component) -> float:
+    """Dot sink in the upper band (gate on the VB rail, drain dropped on Metal2 to the dot bar
+    at DOT_Y); returns the x of the drop."""
     x0, y0, x1, y1 = SINK_X0, SINK_Y0, SINK_X0 + SINK_W, SINK_Y0 + 0.94
     rect(c, t.ACTIV, x0, y0, x1, y1)
     drain_y, gate_y0, source_y = y0 + 0.15, y0 + 0.34, y1 - 0.15
@@ -95,6 +96,14 @@ def _sink_and_keeper(c: gf.Component) -> tuple[float, float]:
     sink_drop = (x0 + x1) / 2
     via(c, 1, sink_drop, drain_y)
     rect(c, t.METAL2, sink_drop - 0.28, drain_y - 0.13, sink_drop + 0.28, drain_y + 0.13)
+    rect(c, t.METAL2, sink_drop - 0.1, DOT_Y - 0.15, sink_drop + 0.1, drain_y)
+    via(c, 2, sink_drop, DOT_Y)
+    return sink_drop
+
+
+def _sink_and_keeper(c: gf.Component) -> tuple[float, float]:
+    """Dot sink (gate VB) and keeper (gate VCL); returns the x of their Metal2 drops to DOT."""
+    sink_drop = sink(c)
     # keeper: Activ strip, gate L along x, gate contact below the Activ
     kx0, ky0 = KEEP_X0, KEEP_Y0
     kx1 = kx0 + 2 * (t.CNT_ACT_ENC + t.CNT + t.CNT_GATE_S) + KEEP_L
@@ -112,9 +121,7 @@ def _sink_and_keeper(c: gf.Component) -> tuple[float, float]:
     rect(c, t.METAL1, kd - 0.13, ky0 - 0.02, kd + 0.13, ky0 + KEEP_W + 0.03)
     via(c, 1, kd, ky0 + KEEP_W / 2)
     rect(c, t.METAL2, kd - 0.1, DOT_Y - 0.15, kd + 0.1, ky0 + KEEP_W / 2 + 0.15)
-    rect(c, t.METAL2, sink_drop - 0.1, DOT_Y - 0.15, sink_drop + 0.1, drain_y)
-    for x in (sink_drop, kd):
-        via(c, 2, x, DOT_Y)
+    via(c, 2, kd, DOT_Y)
     # VCL spine (Metal4) from the keeper gate down to the NMOS-source bar and the VCL rail
     rect(c, t.METAL4, kg - 0.1, VCL_BAR_Y - 0.15, kg + 0.1, 6.05 + 0.15)
     via_stack(c, 2, 5, kg, VCL_BAR_Y)

@@ -78,8 +78,9 @@ def _link(c: gf.Component, x_from: float, x_in: float) -> None:
     via(c, 1, x_in, PAD_Y)
 
 
-def _restorer(c: gf.Component, x0: float) -> tuple[float, float]:
-    """Common-gate NMOS (DOT | VG | X) and the PMOS load on X; returns (X strap end, next x0)."""
+def restorer(c: gf.Component, x0: float, diode: bool = False, load_l: float = LOAD_L) -> tuple[float, float]:
+    """Common-gate NMOS (DOT | VG | X) and the PMOS load on X; returns (X strap end, next x0).
+    diode=True ties X to the VG rail too (the replica in gd_vgref)."""
     x1 = _col(x0, 1) + t.CNT / 2 + t.CNT_ACT_ENC
     rect(c, t.ACTIV, x0, N_Y0, x1, N_Y0 + N_W)
     g = _col(x0, 0) + FINGER / 2
@@ -102,16 +103,16 @@ def _restorer(c: gf.Component, x0: float) -> tuple[float, float]:
     rect(c, t.METAL3, 0, DOT_Y - 0.2, src + 0.145, DOT_Y + 0.2)
     # X: drain column up into the PMOS band, where the load's drain contact sits
     ly0 = P_Y0 + 0.2
-    rect(c, t.ACTIV, drn - 0.15, ly0, drn + 2 * 0.34 + LOAD_L, ly0 + LOAD_W)
-    rect(c, t.PSD, drn - 0.15 - t.PSD_ENC, ly0 - t.PSD_GATE_ENC, drn + 2 * 0.34 + LOAD_L + t.PSD_ENC,
+    rect(c, t.ACTIV, drn - 0.15, ly0, drn + 2 * 0.34 + load_l, ly0 + LOAD_W)
+    rect(c, t.PSD, drn - 0.15 - t.PSD_ENC, ly0 - t.PSD_GATE_ENC, drn + 2 * 0.34 + load_l + t.PSD_ENC,
          ly0 + LOAD_W + t.PSD_GATE_ENC)
     lg0 = drn + 0.19
-    rect(c, t.GATPOLY, lg0, PAD_Y - 0.15, lg0 + LOAD_L, ly0 + LOAD_W + t.GAT_EXT)
-    lgx = lg0 + LOAD_L / 2
+    rect(c, t.GATPOLY, lg0, PAD_Y - 0.15, lg0 + load_l, ly0 + LOAD_W + t.GAT_EXT)
+    lgx = lg0 + load_l / 2
     cont(c, lgx, PAD_Y)
     rect(c, t.METAL1, lgx - 0.08, 0.0, lgx + 0.08, PAD_Y + 0.13)          # load gate to VSS
     cont(c, drn, ly0 + LOAD_W / 2)
-    ls = drn + 0.38 + LOAD_L
+    ls = drn + 0.38 + load_l
     cont(c, ls, ly0 + LOAD_W / 2)
     rect(c, t.METAL1, ls - 0.08, ly0 + 0.02, ls + 0.08, t.VDD_Y)
     rect(c, t.METAL1, drn - 0.08, N_Y0 + 0.02, drn + 0.08, ly0 + LOAD_W + 0.05)
@@ -120,7 +121,10 @@ def _restorer(c: gf.Component, x0: float) -> tuple[float, float]:
     rect(c, t.METAL2, drn - 0.145, 2.60, ls + 0.6, 2.80)
     xs = ls + 0.6
     rect(c, t.METAL2, xs - 0.2, PAD_Y - 0.1, xs, 2.80)
-    load_right = drn + 2 * 0.34 + LOAD_L
+    if diode:
+        via_stack(c, 2, 5, xs - 0.1, 2.05)
+        rect(c, t.METAL5, xs - 0.3, VG_Y - 0.2, xs + 0.1, 2.05 + 0.2)
+    load_right = drn + 2 * 0.34 + load_l
     return xs - 0.1, max(xs + GAP, load_right + 2 * t.PSD_ENC + 0.31)  # pSD.b to the next pSD
 
 
@@ -128,7 +132,7 @@ def wldrv(name: str, restore: bool) -> gf.Component:
     c = gf.Component()
     x = 1.0 if restore else 0.48
     if restore:
-        out, x = _restorer(c, x)
+        out, x = restorer(c, x)
     else:
         out = None
     for i, fingers in enumerate(STAGES[name]):
