@@ -154,6 +154,7 @@ def build(out: Path) -> list[Path]:
     (out / "gd_abut_me_lvs.cdl").write_text(
         tile_netlist("gd_abut_me_lvs", grid, me_lvs_net, [lb[0] for lb in labels]))
     col = build_col(out)
+    col += build_colsa(out)
     return [out / "gd_abut_mix.gds", *(out / f"gd_abut_{sl[3:]}.gds" for sl in ME_SLICES),
             out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl", out / "gd_abut_me_lvs.gds", out / "gd_abut_me_lvs.cdl", *col]
 
@@ -224,6 +225,124 @@ def build_col(out: Path) -> list[Path]:
     tile_layout("gd_abut_col", grid, labels).write_gds(out / "gd_abut_col.gds")
     (out / "gd_abut_col.cdl").write_text(tile_netlist("gd_abut_col", grid, col_net, [lb[0] for lb in labels]))
     return [out / "gd_abut_col.gds", out / "gd_abut_col.cdl"]
+
+
+# --- column stack with the sense amp and output latch (issue 4) ------------------------------
+# gd_outlatch | gd_senseamp | gd_colmux4 | gd_precharge | gd_edge_col | bits | gd_edge_col.
+# The sense amp's inputs and outputs are Metal1 pads inside the cells, not on their edges, so
+# three routes are drawn in the array cell on Metal5 (unused by every column cell):
+# mux DL (Metal2 exit at the mux's bottom edge) -> sense amp DL pad; sense amp Q -> latch S;
+# sense amp QB -> latch R. Each route drops to Metal1 by a via stack on free tracks.
+COLSA_ROWS = 5  # rows below the first bit row: latch, sense amp, mux, precharge, column end
+M5W = 0.20
+
+
+def colsa_grid(muxes: int = 2, rows: int = 2) -> list[list[str]]:
+    return [["gd_outlatch"] * muxes, ["gd_senseamp"] * muxes, *col_grid(muxes, rows)]
+
+
+def colsa_net(cell: str, pin: str, r: int, col: int) -> str:
+    if cell == "gd_outlatch":
+        return {"S": f"Q{col}", "R": f"QB{col}", "DOUT": f"DOUT{col}", "VDD": "VDD_OL"}.get(pin, pin)
+    if cell == "gd_senseamp":
+        return {"DL": f"DL{col}", "REF": f"REF{col}", "SAE": f"SAE{col}", "Q": f"Q{col}", "QB": f"QB{col}",
+                "VDD": "VDD_SA"}.get(pin, pin)
+    net = col_net(cell, pin, r - 2, col)
+    if cell in BIT and pin in ("WL", "VDD"):
+        return f"{pin}{'_R' if pin == 'VDD' else ''}{r - COLSA_ROWS}"
+    return net
+
+
+def _stack(c, lo: int, hi: int, x: float, y: float) -> None:
+    """Vias Metal lo .. Metal hi at (x, y), vertical 0.26 x 0.56 landings on lo+1 .. hi-1."""
+    from guidedot.draw import via_stack
+
+    from guidedot.draw import rect
+
+    via_stack(c, lo, hi, x, y, pad=(0.26, 0.56))
+    if lo >= 2:
+        rect(c, t.METALS[lo][0], x - 0.13, y - 0.28, x + 0.13, y + 0.28)
+    if hi == 5:
+        rect(c, t.METAL5, x - 0.13, y - 0.28, x + 0.13, y + 0.28)
+
+
+def _m5(c, pts: list[tuple[float, float]]) -> None:
+    """Metal5 path through the points (Manhattan segments)."""
+    from guidedot.draw import rect
+
+    h = M5W / 2
+    for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
+        rect(c, t.METAL5, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
+
+
+# route points, in cell coordinates of each cell (senseamp, outlatch, colmux)
+DL_SA_Y = 8.30          # sense amp: top of the Metal2 riser from the DL pad, where Metal5 starts
+Q_SA_Y = 10.30          # sense amp: Via1 on the Q / QB inverter drains (PMOS side)
+QB_SA_X = 2.88          # sense amp: QB climbs to Metal5 here (x = 2.40 carries the VDD strap)
+DL_MUX_Y = 0.35         # mux: via stack on the DL Metal2 exit
+
+
+def colsa_routes(c, muxes: int) -> None:
+    from guidedot.cells import colmux, outlatch, senseamp as sa  # noqa: F401
+    from guidedot.draw import rect
+
+    hs = sa.H
+    for m in range(muxes):
+        x0 = m * sa.W
+        # DL: sense amp DL pad (gate 1 NMOS pad of half row 0) -> Via1 -> Metal2 up -> Metal5
+        dx, dy = x0 + sa.gx(1), hs + sa.Y(0, sa.NPAD)
+        sa.v1(c, dx, dy, m1=False)
+        sa.m2v(c, dx, dy, hs + DL_SA_Y)
+        _stack(c, 2, 5, dx, hs + DL_SA_Y)
+        mx, my = x0 + colmux.DL_X, 2 * hs + DL_MUX_Y
+        _stack(c, 2, 5, mx, my)
+        _m5(c, [(dx, hs + DL_SA_Y), (dx, my), (mx, my)])
+        # Q: inverter drain column cx(0) -> stack to Metal5 -> down to the latch's S pad
+        qx, qy = x0 + sa.cx(0), hs + Q_SA_Y
+        sa.v1(c, qx, qy, m1=True)
+        _stack(c, 2, 5, qx, qy)
+        sx, sy = x0 + sa.gx(0), sa.Y(0, sa.GPAD)
+        _stack(c, 1, 5, sx, sy)
+        _m5(c, [(qx, qy), (qx, sy), (sx, sy)])
+        # QB: drain column cx(2) -> Via1, Metal2 jog to QB_SA_X -> Metal5 -> the latch's R pad
+        bx = x0 + sa.cx(2)
+        sa.v1(c, bx, qy, m1=True)
+        rect(c, t.METAL2, bx - 0.13, qy - 0.145, x0 + QB_SA_X + 0.13, qy + 0.145)
+        _stack(c, 2, 5, x0 + QB_SA_X, qy)
+        rx, ry = x0 + sa.gx(0), sa.Y(1, sa.GPAD)
+        _stack(c, 1, 5, rx, ry)
+        _m5(c, [(x0 + QB_SA_X, qy), (x0 + QB_SA_X, ry), (rx, ry)])
+
+
+def colsa_labels(grid: list[list[str]]) -> list:
+    from guidedot.cells import senseamp as sa
+
+    muxes = len(grid[0])
+    hs = sa.H
+    labels = []
+    for lb in col_labels(grid[2:]):
+        text, metal, x, y = lb
+        if text.startswith("DL"):
+            continue  # internal now: mux DL -> sense amp DL
+        labels.append((text, metal, x, y + 2 * hs))
+    for m in range(muxes):
+        x0 = m * sa.W
+        labels += [(f"REF{m}", 1, x0 + sa.gx(1), hs + sa.Y(1, sa.NPAD)),
+                   (f"SAE{m}", 2, x0 + sa.gx(2), hs + sa.Y(0, 3.0)),
+                   (f"DOUT{m}", 1, x0 + sa.cx(0), sa.Y(2, 1.7))]
+    labels += [("VDD_SA", 1, 0.5, hs + t.HALF_ROW), ("VDD_OL", 1, 0.5, t.HALF_ROW)]
+    return labels
+
+
+def build_colsa(out: Path) -> list[Path]:
+    grid = colsa_grid()
+    labels = colsa_labels(grid)
+    c = tile_layout("gd_abut_colsa", grid, labels)
+    colsa_routes(c, len(grid[0]))
+    c.write_gds(out / "gd_abut_colsa.gds")
+    (out / "gd_abut_colsa.cdl").write_text(
+        tile_netlist("gd_abut_colsa", grid, colsa_net, [lb[0] for lb in labels]))
+    return [out / "gd_abut_colsa.gds", out / "gd_abut_colsa.cdl"]
 
 
 if __name__ == "__main__":

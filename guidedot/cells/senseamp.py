@@ -29,6 +29,7 @@ N_Y0, N_Y1 = 0.48, 1.22              # NMOS Activ (w = 0.74)
 P_Y0, P_Y1 = 2.25, 3.15              # PMOS Activ (w = 0.90)
 NPAD, PPAD, GPAD = 1.44, 1.95, 1.60  # gate contact rows: NMOS-only, PMOS-only, shared gate
 VIA_N, VIA_P = 0.85, 2.70            # Via1 rows on the diffusion columns
+STRAP_TOP_INSET = 0.50               # VSS strap stack of the top rail: this far below the edge
 
 
 def cx(k: int) -> float:
@@ -151,6 +152,13 @@ def frame(c, w: float = W, h: float = H) -> None:
             rect(c, t.NWELL, 0, y - (t.HALF_ROW - t.NWELL_LO), w, y + (t.HALF_ROW - t.NWELL_LO))
     for x, odd in ((cx(3), False), (cx(2), True)):
         ys = [i * t.HALF_ROW for i in range(n + 1) if (i % 2 == 1) == odd]
+        if not odd and ys[-1] == h:
+            # top VSS rail: the stack sits STRAP_TOP_INSET below the edge on a Metal1 tab (the
+            # top half row is free), so its Metal2/Metal3 landings stay inside the cell and
+            # clear the bitlines of a gd_colmux4 above (BL3 Metal2 at x = 3.50: M2.b), and overlap
+            # the bottom-rail landings (0.28 past the edge) of a frame cell stacked on top
+            ys[-1] = h - STRAP_TOP_INSET
+            rect(c, t.METAL1, x - 0.13, ys[-1] - 0.145, x + 0.13, h)
         for y in ys:
             via_stack(c, 1, 4, x, y, pad=(0.26, 0.56))
         rect(c, t.METAL4, x - 0.13, ys[0] - 0.145, x + 0.13, ys[-1] + 0.145)

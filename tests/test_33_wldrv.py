@@ -1,0 +1,169 @@
+"""Wordline drivers (issue 4): gd_wldrv_1, gd_wldrv_2, gd_wldrv_cmos on their kpex netlists.
+
+(a) bench (sim/wl_drv.sp) at typ and slow, driving 16 and 64 columns of wordline
+    (spice.row_load with the measured bit-cell gate capacitance): gd_wldrv_1 / _2 take an ME dot
+    from an ideal PWL source between the dot-high level of reports/safety.md at that corner
+    (deselected; the lowest dot high over DUTs, supplies and loads, the worst case for the
+    common-gate input) and 0 V (selected), VG = 0.75 V ideal; gd_wldrv_cmos takes a full-swing A.
+    The far end of the wordline must reach > 0.9 VDD selected and < 0.1 VDD deselected (before
+    the selection and after it); the delays are recorded (printed, and in build/sim/wl_*).
+(b) damaged copies that must fail kit LVS: the common-gate transistor's gate contact removed,
+    and the output strap of an inverter stage cut (stage 1 and the last stage, one copy each).
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from guidedot import tech as t
+from guidedot.signoff import lvs
+from guidedot.spice import CORNERS, SpiceError, gate_cap, row_load, run_deck, template
+
+from conftest import CDL, ROOT
+from damage import Damaged
+
+CELLS = ("gd_wldrv_1", "gd_wldrv_2", "gd_wldrv_cmos")
+ME_CELLS = ("gd_wldrv_1", "gd_wldrv_2")
+SUPPLY = {"typ": t.VDD_NOM, "slow": t.VDD_NOM * (1 - t.VDD_TOL)}
+VG = 0.75
+NCOLS = (16, 64)
+T1, T2, EDGE, TSTOP = 3e-9, 8e-9, 50e-12, 16e-9
+SEGS = 8
+SAFETY = ROOT / "reports" / "safety.md"
+
+
+def dot_high(corner: str) -> float:
+    """Lowest dot-high level of the corner, with the clamp, from reports/safety.md."""
+    for ln in SAFETY.read_text().splitlines():
+        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(cols) > 6 and cols[0] == corner and cols[1] == "yes":
+            return float(cols[6].split("/")[0])
+    raise AssertionError(f"{SAFETY}: no worst-case row for corner {corner} with the clamp")
+
+
+def _pex(cell: str) -> Path:
+    """make the kpex netlist; a file lock keeps parallel test workers from extracting at once."""
+    import fcntl
+
+    out = ROOT / "build" / "pex" / f"{cell}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with open(out.parent / ".test_33.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        subprocess.run(["make", "-s", str(out.relative_to(ROOT))], cwd=ROOT, check=True)
+    assert out.is_file()
+    return out
+
+
+@pytest.fixture(scope="session")
+def wl_pex():
+    return {c: _pex(c) for c in CELLS}
+
+
+def run_wl(cell: str, corner: str, ncol: int, netlists=None, edits=None, tag: str = "pex") -> dict:
+    c, vdd = CORNERS[corner], SUPPLY[corner]
+    if cell in ME_CELLS:
+        vin_hi = dot_high(corner)
+        fixture = f"VVG vg 0 {VG}\nXDUT in vg wl vdd 0 {cell}"
+    else:
+        vin_hi = vdd
+        fixture = f"XDUT in wl vdd 0 {cell}"
+    far = f"wl_{min(SEGS, ncol)}"
+    deck = template("wl_drv.sp", title=f"{cell} {corner} {ncol} columns ({tag})", libs=c.lib_lines(),
+                    temp=c.temp, cell=cell, vdd=vdd, vin_hi=vin_hi, vin_mid=vin_hi / 2, vhalf=vdd / 2,
+                    t1=T1, t1e=T1 + EDGE, t2=T2, t2e=T2 + EDGE, tstop=TSTOP, fixture=fixture, ncol=ncol,
+                    load=row_load("wl", ncol, gate_cap(corner, vdd), segs=SEGS), far=far,
+                    t_selq0=T2 - 1.5e-9, t_selq=T2 - 0.1e-9, t_idle0=T1 - 1.5e-9)
+    need = ["t_sel", "t_desel", "wl_hi", "wl_lo", "wl_lo0", "i_vdd_sel", "i_vdd_desel"]
+    r = run_deck(f"wl_{cell}_{corner}_{ncol}_{tag}", deck, cells=[cell], netlists=netlists, need=need,
+                 edits=edits)
+    return r.values
+
+
+def check(v: dict, vdd: float) -> list[str]:
+    bad = []
+    if not v["wl_hi"] > 0.9 * vdd:
+        bad.append(f"selected WL {v['wl_hi']:.3f} V not above 0.9 VDD")
+    for k in ("wl_lo0", "wl_lo"):
+        if not v[k] < 0.1 * vdd:
+            bad.append(f"deselected WL ({k}) {v[k]:.3f} V not below 0.1 VDD")
+    for k, limit in (("t_sel", T2 - T1), ("t_desel", TSTOP - T2)):
+        if not 0 < v[k] < limit:
+            bad.append(f"{k} = {v[k]} s outside (0, {limit})")
+    return bad
+
+
+@pytest.mark.parametrize("ncol", NCOLS)
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_bench_extracted(wl_pex, cell, corner, ncol):
+    v, vdd = run_wl(cell, corner, ncol, wl_pex), SUPPLY[corner]
+    print(f"\n{cell} {corner} {ncol} col: t_sel {v['t_sel'] * 1e12:.1f} ps, t_desel {v['t_desel'] * 1e12:.1f} ps, "
+          f"WL hi {v['wl_hi']:.3f} V, lo {v['wl_lo']:.4f} V, I(VDD) sel {-v['i_vdd_sel'] * 1e6:.2f} uA, "
+          f"desel {-v['i_vdd_desel'] * 1e6:.3f} uA")
+    bad = check(v, vdd)
+    assert not bad, bad
+
+
+def test_bench_sees_a_dead_restorer(wl_pex):
+    """The bench fails when the common-gate device's gate is on VSS (it never conducts)."""
+    def kill_vg(text: str) -> str:
+        return re.sub(r"^(X\S+\s+\S+\s+)VG(\s+\S+\s+\S+\s+sg13_lv_nmos)", r"\1VSS\2", text, count=1,
+                      flags=re.M | re.I)
+
+    try:
+        v = run_wl("gd_wldrv_1", "typ", 16, wl_pex, edits={"gd_wldrv_1": kill_vg}, tag="dead")
+    except SpiceError as e:      # the wordline never crosses VDD/2: the delay measurements fail
+        assert "t_sel" in str(e), e
+    else:
+        assert check(v, SUPPLY["typ"]), v
+
+
+# --- (b) damaged copies ------------------------------------------------------------------------
+def _stages(cell: str):
+    """(input pad x, output strap end x, drain xs) of each inverter stage, as wldrv draws them."""
+    import gdsfactory as gf
+
+    from guidedot.cells import wldrv
+
+    scratch = gf.Component()
+    x = 1.0 if cell in ME_CELLS else 0.48
+    if cell in ME_CELLS:
+        _, x = wldrv.restorer(scratch, x)
+    out = []
+    for fingers in wldrv.STAGES[cell]:
+        xin, strap_end, x1 = wldrv.inverter(scratch, x, fingers)
+        drains = [wldrv._col(x, k) for k in range(1, fingers + 1, 2)]
+        out.append((xin, strap_end, drains))
+        x = x1 + wldrv.GAP
+    return out
+
+
+@pytest.mark.parametrize("cell", ME_CELLS)
+def test_cg_gate_contact_removed_fails_lvs(gds, cell, tmp_path):
+    from guidedot.cells import wldrv
+
+    gx = 1.0 - 0.45          # restorer(x0 = 1.0): gate contact at x0 - 0.45, on PAD_Y
+    bad = Damaged(gds / f"{cell}.gds").remove(t.CONT, gx, wldrv.PAD_Y).write(tmp_path / "d.gds")
+    assert not lvs(bad, CDL / f"{cell}.cdl", cell, tmp_path / "lvs").matched
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+@pytest.mark.parametrize("cell", CELLS)
+def test_stage_output_strap_cut_fails_lvs(gds, cell, stage, tmp_path):
+    """Stage 1: its output link to the last stage's input is cut. Last stage: its Metal2 strap
+    is cut between its first and second drain (the first finger's drain floats off WL)."""
+    from guidedot.cells import wldrv
+
+    st = _stages(cell)
+    y0, y1 = wldrv.PAD_Y - 0.15, wldrv.PAD_Y + 0.15
+    if stage < len(st) - 1:
+        xa, xb = st[stage][1] + 0.03, st[stage + 1][0] - 0.25
+    else:
+        d = st[stage][2]
+        xa, xb = d[0] + 0.2, d[1] - 0.2
+    assert xb - xa > 0.05
+    bad = Damaged(gds / f"{cell}.gds").cut(t.METAL2, xa, y0, xb, y1).write(tmp_path / "d.gds")
+    assert not lvs(bad, CDL / f"{cell}.cdl", cell, tmp_path / "lvs").matched
