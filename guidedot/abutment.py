@@ -38,7 +38,7 @@ ME_SLICES = ("gd_menand2", "gd_menand3", "gd_menand4_n1", "gd_menand4_n2")
 
 def me_grid(slice_: str, rows: int = 3, bits: int = 8) -> list[list[str]]:
     """A decoder column of one ME slice (bipolar sections stack only on bipolar sections)
-    with the clamp row in it, bits to its right, closed by column ends: gd_edge_dec over the
+    with the clamp and VG-reference rows in it, bits to its right, closed by column ends: gd_edge_dec over the
     bipolar section."""
     from guidedot.cells.menand import CMOS_W
 
@@ -46,8 +46,10 @@ def me_grid(slice_: str, rows: int = 3, bits: int = 8) -> list[list[str]]:
     rest = round(cell_size(slice_)[0] / t.COL_PITCH) - cmos
     body = [["gd_edge_row", slice_, *_bits(r, bits), "gd_edge_row"] for r in range(rows)]
     # the clamp (one per macro) sits in the decoder column, its diode under the HBTs
-    fill = round((cell_size(slice_)[0] - cell_size("gd_clamp")[0]) / t.COL_PITCH)
-    body.insert(1, ["gd_edge_row", "gd_clamp", *["gd_fill_dec"] * fill, *_bits(1, bits), "gd_edge_row"])
+    # the clamp (one per macro) and the VG reference (one per bank) sit in the decoder column
+    for k, shared in enumerate(("gd_clamp", "gd_vgref")):
+        fill = round((cell_size(slice_)[0] - cell_size(shared)[0]) / t.COL_PITCH)
+        body.insert(1 + 2 * k, ["gd_edge_row", shared, *["gd_fill_dec"] * fill, *_bits(1, bits), "gd_edge_row"])
     top = ["gd_corner"] * (1 + cmos) + ["gd_edge_dec"] * rest + ["gd_edge_col"] * bits + ["gd_corner"]
     return [["gd_corner"] * len(top), *body, top]
 
