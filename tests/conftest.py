@@ -1,6 +1,8 @@
 """Shared fixtures: the built cells (from `make cells abut`) and a scratch dir per test."""
 from __future__ import annotations
 
+import fcntl
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -37,3 +39,15 @@ def abut():
     files = [ABUT / n for n in names]
     assert all(f.is_file() for f in files), "abutment arrays not built (run `make abut`)"
     return ABUT
+
+
+def pex_netlist(cell: str) -> Path:
+    """build/pex/<cell>.spice through `make` (kpex, in the CDL's pin order). One lock for every
+    test worker: two kpex runs of the same cell share a run directory and spoil each other."""
+    out = BUILD / "pex" / f"{cell}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with open(out.parent / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        subprocess.run(["make", "-s", str(out.relative_to(ROOT))], cwd=ROOT, check=True)
+    assert out.is_file(), f"make wrote no {out}"
+    return out

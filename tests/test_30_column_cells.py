@@ -20,7 +20,7 @@ from guidedot.cells import colmux, precharge
 from guidedot.signoff import drc, lvs
 from guidedot.spice import CORNERS, run_deck, template
 
-from conftest import ABUT, CDL, ROOT
+from conftest import ABUT, CDL, ROOT, pex_netlist
 from damage import Damaged
 
 CELLS = ("gd_precharge", "gd_colmux4")
@@ -125,11 +125,6 @@ def _mux_block(vdd: float) -> tuple[str, str]:
     return "\n".join(lines), "\n".join(prints)
 
 
-def _pex(cell: str):
-    out = ROOT / "build" / "pex" / f"{cell}.spice"
-    subprocess.run(["make", "-s", str(out.relative_to(ROOT))], cwd=ROOT, check=True)
-    assert out.is_file()
-    return out
 
 
 def run_col_dc(corner: str, netlists=None, run_tag: str = "pex") -> dict:
@@ -148,7 +143,7 @@ def run_col_dc(corner: str, netlists=None, run_tag: str = "pex") -> dict:
 
 @pytest.fixture(scope="module")
 def pex_netlists():
-    return {c: _pex(c) for c in CELLS}
+    return {c: pex_netlist(c) for c in CELLS}
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])

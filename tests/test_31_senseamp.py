@@ -13,18 +13,13 @@ from guidedot.signoff import drc, lvs
 from guidedot.sim_periph import (OFFSET_BUDGET, REF, VDD, decision, ol_function, sa_eval, sa_function,
                                  sa_offset)
 
-from conftest import CDL, ROOT
+from conftest import CDL, ROOT, pex_netlist
 from damage import Damaged
 
 CELLS = ["gd_senseamp", "gd_outlatch"]
 MC_N = 24
 
 
-def _pex(cell: str) -> Path:
-    out = ROOT / "build" / "pex" / f"{cell}.spice"
-    subprocess.run(["make", "-s", str(out.relative_to(ROOT))], cwd=ROOT, check=True)
-    assert out.is_file()
-    return out
 
 
 def _kpex(gds: Path, cell: str, tmp: Path) -> Path:
@@ -42,7 +37,7 @@ def _kpex(gds: Path, cell: str, tmp: Path) -> Path:
 
 @pytest.fixture(scope="module")
 def pex():
-    return {c: _pex(c) for c in CELLS}
+    return {c: pex_netlist(c) for c in CELLS}
 
 
 @pytest.mark.parametrize("cell", CELLS)

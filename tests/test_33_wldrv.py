@@ -22,7 +22,7 @@ from guidedot import tech as t
 from guidedot.signoff import lvs
 from guidedot.spice import CORNERS, SpiceError, gate_cap, row_load, run_deck, template
 
-from conftest import CDL, ROOT
+from conftest import CDL, ROOT, pex_netlist
 from damage import Damaged
 
 CELLS = ("gd_wldrv_1", "gd_wldrv_2", "gd_wldrv_cmos")
@@ -44,22 +44,11 @@ def dot_high(corner: str) -> float:
     raise AssertionError(f"{SAFETY}: no worst-case row for corner {corner} with the clamp")
 
 
-def _pex(cell: str) -> Path:
-    """make the kpex netlist; a file lock keeps parallel test workers from extracting at once."""
-    import fcntl
-
-    out = ROOT / "build" / "pex" / f"{cell}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    with open(out.parent / ".test_33.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        subprocess.run(["make", "-s", str(out.relative_to(ROOT))], cwd=ROOT, check=True)
-    assert out.is_file()
-    return out
 
 
 @pytest.fixture(scope="session")
 def wl_pex():
-    return {c: _pex(c) for c in CELLS}
+    return {c: pex_netlist(c) for c in CELLS}
 
 
 def run_wl(cell: str, corner: str, ncol: int, netlists=None, edits=None, tag: str = "pex") -> dict:
