@@ -1,5 +1,5 @@
 """gd_senseamp and gd_outlatch (issue 4): kit DRC and LVS alone, benches on the kpex netlist at
-typ and slow, a Monte Carlo batch of the sense amplifier's offset, and damaged copies."""
+typ, slow and fast, a Monte Carlo batch of the sense amplifier's offset, and damaged copies."""
 from __future__ import annotations
 
 import subprocess
@@ -51,7 +51,7 @@ def test_lvs_match(gds, tmp_path, cell):
     assert lvs(gds / f"{cell}.gds", CDL / f"{cell}.cdl", cell, tmp_path).matched
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 def test_senseamp_function_extracted(pex, corner):
     f = sa_function(corner, pex)
     for k, want in (("one", 1), ("zero", 0)):
@@ -64,7 +64,7 @@ def test_senseamp_function_extracted(pex, corner):
     assert decision(sa_eval(corner, REF + 0.01, nets=pex, tag="_p10")) == 0
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 def test_outlatch_function_extracted(pex, corner):
     f = ol_function(corner, pex)
     assert f["01"]["dout_1"] < 0.1 * VDD and f["01"]["dout_2"] > 0.9 * VDD, f["01"]
