@@ -216,14 +216,7 @@ def gd_senseamp() -> gf.Component:
 
     # OUTN: NMOS col 0 + PMOS cols 0, 2 of half row 0 (Metal3 at the PMOS via row), up on
     # Metal2 x = gx(0) to the shared gate of half row 1, Metal4 on to the inverter gate.
-    yn, yp = Y(0, VIA_N), Y(0, VIA_P)
-    v1(c, cx(0), yn)
-    v1(c, cx(0), yp)
-    m2v(c, cx(0), yn, yp)
-    v1(c, cx(2), yp)
-    for x in (cx(0), gx(0), cx(2)):
-        v2(c, x, yp)
-    m3h(c, yp, cx(0), cx(2))
+    yp = _join_drains(c, 0, gx(0))
     m2v(c, gx(0), yp, outn1[1])
     via_stack(c, 1, 4, *outn1, pad=(0.26, 0.56))
     via_stack(c, 1, 4, *outn2, pad=(0.26, 0.56))
@@ -236,15 +229,22 @@ def gd_senseamp() -> gf.Component:
     v2(c, *outp0)
     v2(c, cx(1), outp0[1])
     m3h(c, outp0[1], outp0[0], cx(1))
-    yn1, yp1 = Y(1, VIA_N), Y(1, VIA_P)
-    v1(c, cx(0), yn1)
-    v1(c, cx(0), yp1)
-    m2v(c, cx(0), yn1, yp1)
-    v1(c, cx(2), yp1)
-    for x in (cx(0), cx(1), cx(2)):
-        v2(c, x, yp1)
-    m3h(c, yp1, cx(0), cx(2))
+    _join_drains(c, 1, cx(1))
     m2v(c, cx(1), outp0[1], outp2[1])
     v1(c, *outp2, m1=False)
     rect(c, t.METAL2, outp2[0] - 0.15, outp2[1] - 0.1, cx(1) + 0.1, outp2[1] + 0.1)
     return c
+
+
+def _join_drains(c: gf.Component, row: int, riser_x: float) -> float:
+    """Join NMOS column 0 and PMOS columns 0 and 2 of half row `row` (Metal2 up column 0,
+    Metal3 along the PMOS via row), with a Via2 where the riser at riser_x leaves; returns that y."""
+    yn, yp = Y(row, VIA_N), Y(row, VIA_P)
+    v1(c, cx(0), yn)
+    v1(c, cx(0), yp)
+    m2v(c, cx(0), yn, yp)
+    v1(c, cx(2), yp)
+    for x in (cx(0), riser_x, cx(2)):
+        v2(c, x, yp)
+    m3h(c, yp, cx(0), cx(2))
+    return yp
