@@ -9,12 +9,16 @@ gd_abut_lvs  3 rows x 4 bit columns with a tap between them and both column ends
              wordline must pass the tap and the bitline the rows and the column ends.
              Checked by the kit LVS against the netlist written from the same intent.
 gd_abut_me_lvs  two ME decoder rows (gd_menand4_n1 | gd_wldrv_2 | bits): the dot must pass
-             from slice to driver and the wordline from driver to bits. Kit LVS."""
+             from slice to driver and the wordline from driver to bits. Kit LVS.
+gd_abut_std  every row cell of ours among sg13g2_stdcell cells (beside it in R0 and MX rows,
+             a flipped row under it and a row over it), as drawn and mirrored. Kit DRC."""
 from __future__ import annotations
 
 import argparse
 import sys
 from pathlib import Path
+
+from klayout import db as kdb
 
 from guidedot import tech as t
 from guidedot.tile import cell_size, tile_layout, tile_netlist
@@ -157,6 +161,8 @@ def build(out: Path) -> list[Path]:
         tile_netlist("gd_abut_me_lvs", grid, me_lvs_net, [lb[0] for lb in labels]))
     col = build_col(out)
     col += build_colsa(out)
+    col += build_std(out)
+    col += build_colsa_p(out)
     return [out / "gd_abut_mix.gds", *(out / f"gd_abut_{sl[3:]}.gds" for sl in ME_SLICES),
             out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl", out / "gd_abut_me_lvs.gds", out / "gd_abut_me_lvs.cdl", *col]
 
@@ -345,6 +351,174 @@ def build_colsa(out: Path) -> list[Path]:
     (out / "gd_abut_colsa.cdl").write_text(
         tile_netlist("gd_abut_colsa", grid, colsa_net, [lb[0] for lb in labels]))
     return [out / "gd_abut_colsa.gds", out / "gd_abut_colsa.cdl"]
+
+
+
+# --- column stack with the PMOS mux (issue 4): gd_colmux4p in place of gd_colmux4 ------------
+# gd_outlatch | gd_senseamp | gd_colmux4p | gd_precharge | gd_edge_col | bits | gd_edge_col.
+# The mux's DL pin (Metal3 pad over its Metal2 riser, colmux_p.DL_PIN_Y) is reached from the sense
+# amp's DL pad on Metal5 as in gd_abut_colsa; Q / QB -> latch S / R as there.
+def colsa_p_grid(muxes: int = 2, rows: int = 2) -> list[list[str]]:
+    g = colsa_grid(muxes, rows)
+    g[2] = ["gd_colmux4p"] * muxes
+    return g
+
+
+def colsa_p_net(cell: str, pin: str, r: int, col: int) -> str:
+    if cell == "gd_colmux4p":
+        if pin.startswith("BL"):
+            return f"BL{4 * col + int(pin[2:])}"
+        return {"DL": f"DL{col}", "PCHB": "PCHB_DL", "VDD": "VDD_MUX"}.get(pin, pin)
+    return colsa_net(cell, pin, r, col)
+
+
+def colsa_p_routes(c, muxes: int) -> None:
+    from guidedot.cells import colmux_p as mp, senseamp as sa
+    from guidedot.draw import rect
+
+    hs = sa.H
+    for m in range(muxes):
+        x0 = m * sa.W
+        # DL: sense amp DL pad -> Via1 -> Metal2 up -> Metal5 -> the mux's DL riser at its pin pad
+        dx, dy = x0 + sa.gx(1), hs + sa.Y(0, sa.NPAD)
+        sa.v1(c, dx, dy, m1=False)
+        sa.m2v(c, dx, dy, hs + DL_SA_Y)
+        _stack(c, 2, 5, dx, hs + DL_SA_Y)
+        mx, my = x0 + mp.DL_X, 2 * hs + mp.DL_PIN_Y
+        _stack(c, 2, 5, mx, my)
+        _m5(c, [(dx, hs + DL_SA_Y), (dx, my), (mx, my)])
+        # Q and QB to the latch, as colsa_routes draws them
+        qx, qy = x0 + sa.cx(0), hs + Q_SA_Y
+        sa.v1(c, qx, qy, m1=True)
+        _stack(c, 2, 5, qx, qy)
+        sx, sy = x0 + sa.gx(0), sa.Y(0, sa.GPAD)
+        _stack(c, 1, 5, sx, sy)
+        _m5(c, [(qx, qy), (qx, sy), (sx, sy)])
+        bx = x0 + sa.cx(2)
+        sa.v1(c, bx, qy, m1=True)
+        rect(c, t.METAL2, bx - 0.13, qy - 0.145, x0 + QB_SA_X + 0.13, qy + 0.145)
+        _stack(c, 2, 5, x0 + QB_SA_X, qy)
+        rx, ry = x0 + sa.gx(0), sa.Y(1, sa.GPAD)
+        _stack(c, 1, 5, rx, ry)
+        _m5(c, [(x0 + QB_SA_X, qy), (x0 + QB_SA_X, ry), (rx, ry)])
+
+
+def colsa_p_labels(grid: list[list[str]]) -> list:
+    """Ports of the PMOS-mux stack: colsa_labels' set with SELB0..3 and PCHB_DL (the mux's DL
+    precharge) in place of SEL0..3, each on the mux's own tracks."""
+    from guidedot.cells import colmux_p as mp, senseamp as sa
+
+    y_mux = 2 * sa.H
+    labels = [lb for lb in colsa_labels(grid) if not lb[0].startswith("SEL")]
+    labels += [(f"SELB{i}", 3, 0.5, y_mux + y) for i, y in enumerate(mp.SELB_Y)]
+    labels.append(("PCHB_DL", 3, 0.5, y_mux + mp.PCHB_Y))
+    return labels
+
+
+def build_colsa_p(out: Path) -> list[Path]:
+    out.mkdir(parents=True, exist_ok=True)
+    grid = colsa_p_grid()
+    labels = colsa_p_labels(grid)
+    c = tile_layout("gd_abut_colsa_p", grid, labels)
+    colsa_p_routes(c, len(grid[0]))
+    c.write_gds(out / "gd_abut_colsa_p.gds")
+    (out / "gd_abut_colsa_p.cdl").write_text(
+        tile_netlist("gd_abut_colsa_p", grid, colsa_p_net, [lb[0] for lb in labels]))
+    return [out / "gd_abut_colsa_p.gds", out / "gd_abut_colsa_p.cdl"]
+
+
+
+# --- our row cells abutting the kit's standard cells (issue 5) --------------------------------
+# gd_abut_std: each row cell in an island of sg13g2_stdcell cells: a flipped (MX) standard-cell
+# row under it and an R0 row over it (sharing its VSS rails), and stacks of standard cells left
+# and right of it in every CoreSite band (R0 / MX alternating, as the kit's rows), so every
+# edge of ours touches a kit cell's tie, NWell and implant edges. Each cell appears once as
+# drawn and once mirrored (MX). Checked by the kit DRC.
+# Cells with an HBT (npn13G2) or Schottky section right of their CMOS section: kit cells abut
+# them left and right, but no standard-cell row runs over or under the bipolar section (a kit
+# cell's ties there break npnG2.c, its N+ / NWell npnG2.d.N_Activ / npnG2.d.NWell: 1.21 um to
+# TRANS). gd_colmux4 has no NWell and its N+ sits 0.30 um from its side edges: a kit cell's
+# NWell (0.24 um past its edge) beside it breaks NW.d (0.31), so one empty site stays between.
+STD_ROW_CELLS = (*ME_SLICES, "gd_clamp", "gd_vgref", "gd_febias", "gd_nand4_cmos", "gd_wldrv_cmos",
+                 "gd_wldrv_1", "gd_wldrv_2", "gd_senseamp", "gd_outlatch", "gd_precharge", "gd_colmux4", "gd_colmux4p",
+                 "gd_rombit_via", "gd_rombit_blank", "gd_tap", "gd_edge_row")
+STD_SIDE_SITES = {"gd_colmux4": 1}  # empty CoreSites kept beside the cell
+STD_SIDE = (("sg13g2_inv_1", "sg13g2_fill_1"), ("sg13g2_decap_4",), ("sg13g2_tiehi",),
+            ("sg13g2_fill_1", "sg13g2_inv_1"))  # 1.92 um stacks beside our cells, per band
+STD_FILL = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_tiehi", "sg13g2_decap_4", "sg13g2_fill_2")
+STD_SIDE_W = 1.92
+BIPOLAR_CELLS = (*ME_SLICES, "gd_clamp", "gd_vgref")  # CMOS section left, HBTs / Schottky right
+STD_ISLAND_GAP = 8.0
+
+
+_STD: dict = {}  # kit cell name -> imported component (each imported once)
+
+
+def _std(name: str):
+    import gdsfactory as gf
+
+    if name not in _STD:
+        _STD[name] = gf.import_gds(t.STDCELL_GDS, cellname=name)
+    return _STD[name]
+
+
+def _std_width(name: str) -> float:
+    return round(_std(name).dbbox(_std(name).kcl.layer(*t.PR_BOUNDARY_STD)).width(), 4)
+
+
+def _std_row(c, names, x: float, y: float, flipped: bool) -> float:
+    """Standard cells left to right from x on the row whose VSS rail is at y (R0: row above y,
+    flipped: row below y, as the kit's MX rows). Returns the x after the last cell."""
+    for n in names:
+        c.add_ref(_std(n)).dcplx_trans = kdb.DCplxTrans(1, 0, flipped, x, y)
+        x = round(x + _std_width(n), 4)
+    return x
+
+
+def _std_fill(width: float, k: int) -> list[str]:
+    """Standard cells that fill `width` exactly: the STD_FILL cycle from k, then fill_1s."""
+    names, w = [], 0.0
+    for i in range(len(STD_FILL)):
+        n = STD_FILL[(k + i) % len(STD_FILL)]
+        if w + _std_width(n) <= width + 1e-6:
+            names.append(n)
+            w += _std_width(n)
+    names += ["sg13g2_fill_1"] * round((width - w) / t.CORESITE_W)
+    return names
+
+
+def std_island(c, cell: str, y0: float, mirrored: bool, k: int) -> float:
+    """One island at y0 (its bottom row's VSS rail); returns its top (top row's VDD rail).
+    Over and under a bipolar section no standard-cell row is placed (see BIPOLAR_CELLS)."""
+    from guidedot.cells import CELLS
+    from guidedot.cells.menand import CMOS_W
+
+    w, h = cell_size(cell)
+    side = STD_SIDE_W + STD_SIDE_SITES.get(cell, 0) * t.CORESITE_W  # our cell's x
+    total = w + 2 * side
+    rows = side + CMOS_W if cell in BIPOLAR_CELLS else total
+    _std_row(c, _std_fill(rows, k), 0.0, y0, flipped=True)
+    c.add_ref(CELLS[cell]()).dcplx_trans = kdb.DCplxTrans(1, 0, mirrored, side, y0 + h if mirrored else y0)
+    for b in range(round(h / t.CORESITE_H)):
+        flipped = b % 2 == 1
+        yb = y0 + (b + flipped) * t.CORESITE_H
+        _std_row(c, STD_SIDE[(k + b) % len(STD_SIDE)], 0.0, yb, flipped)
+        _std_row(c, STD_SIDE[(k + b + 1) % len(STD_SIDE)], total - STD_SIDE_W, yb, flipped)
+    _std_row(c, _std_fill(rows, k + 2), 0.0, y0 + h, flipped=False)
+    return y0 + h + t.CORESITE_H
+
+
+def build_std(out: Path, cells: tuple[str, ...] = STD_ROW_CELLS) -> list[Path]:
+    import gdsfactory as gf
+
+    out.mkdir(parents=True, exist_ok=True)
+    c = gf.Component("gd_abut_std")
+    y = t.CORESITE_H
+    for k, cell in enumerate(cells):
+        for mirrored in (False, True):
+            y = std_island(c, cell, y, mirrored, k) + STD_ISLAND_GAP + t.CORESITE_H
+    c.write_gds(out / "gd_abut_std.gds")
+    return [out / "gd_abut_std.gds"]
 
 
 if __name__ == "__main__":

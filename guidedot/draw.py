@@ -1,6 +1,8 @@
 """Small drawing helpers shared by the leaf-cell generators (rectangles, contacts, rails)."""
 from __future__ import annotations
 
+import math
+
 import gdsfactory as gf
 
 from guidedot import tech as t
@@ -37,18 +39,44 @@ def boundary(c: gf.Component, w: float, h: float) -> None:
 
 
 def tie_contacts(c: gf.Component, x0: float, x1: float, y: float) -> None:
-    """Contacts on a tie strip at 0.48 pitch (so abutted cells keep the pitch)."""
-    x = x0 + t.CNT_ACT_ENC + t.CNT / 2
-    while x + t.CNT / 2 + t.CNT_ACT_ENC <= x1 + 1e-9:
+    """Contacts on a tie strip at the sg13g2_stdcell positions: centred on the half sites,
+    x = 0.24 + 0.48 k from the cell origin, so a shared rail's contacts coincide with a kit
+    cell's (or a cell of ours) across the rail instead of merging into bars (CntB.a1/CntB.b)."""
+    h = t.CNT / 2 + t.CNT_ACT_ENC
+    k = math.ceil((x0 + h - t.TIE_CNT_X0) / t.CORESITE_W - 1e-9)
+    x = t.TIE_CNT_X0 + k * t.CORESITE_W
+    while x + h <= x1 + 1e-9:
         cont(c, x, y)
-        x += t.TRACK_V
+        x += t.CORESITE_W
 
 
-def rail(c: gf.Component, w: float, y: float, tie: str | None, x0: float = 0.0) -> None:
+def nwell_band(c: gf.Component, x0: float, x1: float, y0: float, y1: float,
+               left: bool = True, right: bool = True) -> None:
+    """NWell band; at an open cell edge (left/right) it runs NW_EDGE_OVER past the edge as the
+    kit cells' NWell does, so a neighbour's NWell merges with it and its NWell tie keeps NW.e."""
+    rect(c, t.NWELL, x0 - (t.NW_EDGE_OVER if left else 0), y0, x1 + (t.NW_EDGE_OVER if right else 0), y1)
+
+
+def psd_to_edge(x0: float, x1: float, w: float | None = None) -> tuple[float, float]:
+    """x-range of a PMOS pSD near a cell edge: a kit cell's PMOS pSD reaches PSD_EDGE_OVER past
+    its edge into ours, so ours must either meet it (run to the edge, the same overhang) or stay
+    pSD.b clear of it. w: the cell width (None: the right edge is not checked)."""
+    clear = t.PSD_S + t.PSD_EDGE_OVER
+    if 0 < x0 < clear:
+        x0 = -t.PSD_EDGE_OVER
+    if w is not None and w - clear < x1 < w:
+        x1 = w + t.PSD_EDGE_OVER
+    return x0, x1
+
+
+def rail(c: gf.Component, w: float, y: float, tie: str | None, x0: float = 0.0,
+         left: bool = True, right: bool = True) -> None:
     """Metal1 rail centred on y from x0 to w; tie='p' (substrate) or 'n' (NWell) under it.
 
-    Tie Activ is inset from the cell edge so that a lone cell is clean (pSD.c, NW.e) and
-    abutted cells keep Act.b between their ties.
+    At an open cell edge (left/right True) the tie runs to the edge as sg13g2_stdcell ties do,
+    with pSD PSD_EDGE_OVER past it, so an abutted kit cell or cell of ours continues the same
+    strip (no Act.b / pSD.b gap). Where the tie ends inside a cell (a bipolar section beside
+    it) it stays inset: pSD.c for substrate ties, NW.e for NWell ties.
     """
     r = t.RAIL_W / 2
     rect(c, t.METAL1, x0, y - r, w, y + r)
@@ -56,22 +84,28 @@ def rail(c: gf.Component, w: float, y: float, tie: str | None, x0: float = 0.0) 
         return
     a = t.TIE_ACT_W / 2
     inset = t.PSD_ENC if tie == "p" else t.NW_INSET_NTAP
-    rect(c, t.ACTIV, x0 + inset, y - a, w - inset, y + a)
+    ax0, ax1 = x0 + (0 if left else inset), w - (0 if right else inset)
+    rect(c, t.ACTIV, ax0, y - a, ax1, y + a)
     if tie == "p":
-        rect(c, t.PSD, x0, y - a - 0.03, w, y + a + 0.03)  # pSD.c1: 0.03 across the rail
-    tie_contacts(c, x0 + inset, w - inset, y)
+        ov = t.PSD_EDGE_OVER
+        # pSD.c1: 0.03 across the rail
+        rect(c, t.PSD, x0 - (ov if left else 0), y - a - 0.03, w + (ov if right else 0), y + a + 0.03)
+    tie_contacts(c, ax0, ax1, y)
 
 
 def row_frame(c: gf.Component, w: float, nwell: bool = True) -> None:
     """Rails and ties every row cell carries: VSS (substrate tie) at y=0 and y=ROW_PITCH,
-    VDD (NWell tie) at mid-height inside the NWell band that spans the full cell width."""
+    VDD (NWell tie) at mid-height inside the NWell band that spans the full cell width.
+    Ties, pSD and NWell follow the sg13g2_stdcell edge convention (see rail, nwell_band)."""
     rail(c, w, 0.0, "p")
     rail(c, w, t.ROW_PITCH, "p")
     if nwell:
-        rect(c, t.NWELL, 0, t.NWELL_LO, w, t.NWELL_HI)
+        nwell_band(c, 0, w, t.NWELL_LO, t.NWELL_HI)
     rail(c, w, t.VDD_Y, "n" if nwell else None)
     boundary(c, w, t.ROW_PITCH)
+    # both VSS rails are labelled so each is a pin shape in the LEF (a block's PDN may strap either)
     label(c, "VSS", 1, w / 2, 0.0)
+    label(c, "VSS", 1, w / 2, t.ROW_PITCH)
     label(c, "VDD", 1, w / 2, t.VDD_Y)
 
 

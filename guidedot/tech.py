@@ -33,6 +33,7 @@ METAL4, METAL4_PIN, METAL4_TEXT = LAYER.Metal4drawing, LAYER.Metal4pin, LAYER.Me
 VIA4 = LAYER.Via4drawing
 METAL5, METAL5_PIN, METAL5_TEXT = LAYER.Metal5drawing, LAYER.Metal5pin, LAYER.Metal5text
 PR_BOUNDARY = LAYER.prBoundarydrawing
+PR_BOUNDARY_STD = LAYER.prBoundaryboundary  # sg13g2_stdcell draws its cell boundary on 189/4
 
 # Layers compared against the kit's standard cells (issue 2: no kit cell is copied).
 XOR_LAYERS = {"Activ": ACTIV, "GatPoly": GATPOLY, "Metal1": METAL1}
@@ -65,6 +66,7 @@ VIA_ENC, VIA_ENC_END = 0.01, 0.05    # V1.c, V1.c1 (Metal1); Metaln uses Vn.c 0.
 MN_W, MN_S = 0.20, 0.21              # Mn.a, Mn.b  (Metal2..Metal5)
 MN_AREA = 0.144                      # Mn.d
 PSD_ENC = 0.18                       # pSD.c  pSD over P+ Activ
+PSD_S = 0.31                         # pSD.b
 PSD_GATE_ENC = 0.30                  # pSD.i / pSD.j  pSD over PFET gate, pSD to NFET gate
 NW_ENC_P = 0.31                      # NW.c   NWell over P+ Activ
 NW_S_N = 0.31                        # NW.d   NWell to N+ Activ
@@ -84,6 +86,12 @@ TRACK_V = 0.48                       # Metal2/4 (vertical) pitch, tech LEF
 RAIL_W = 0.44                        # Metal1 rail width, centred on the row boundary
 TIE_ACT_W = 0.30                     # rail tie Activ strip
 VDD_Y = HALF_ROW                     # VDD rail centre
+# Cell edges as sg13g2_stdcell draws them (read from sg13g2_inv_1 / sg13g2_fill_1), so our row
+# cells abut kit cells and each other: rail ties run edge to edge, tie contacts sit on the half
+# sites (0.24 + 0.48 k), pSD of a substrate tie runs 0.07 and NWell 0.24 (NW.e) past the edge.
+TIE_CNT_X0 = CORESITE_W / 2          # first tie contact centre
+PSD_EDGE_OVER = 0.07
+NW_EDGE_OVER = NW_INSET_NTAP
 NWELL_LO = 1.75                      # NWell band y-range in CMOS cells (around VDD_Y)
 NWELL_HI = ROW_PITCH - NWELL_LO
 NPN_PITCH_X, NPN_PITCH_Y = 5.8, 6.21  # npn13G2 with shared tie ring (do not go tighter)
@@ -91,6 +99,27 @@ NPN_PITCH_X, NPN_PITCH_Y = 5.8, 6.21  # npn13G2 with shared tie ring (do not go 
 # Track positions inside a cell (tracks at half pitch from the cell edge)
 BL_X = 1.5 * TRACK_V                 # bitline centre in a bit column (0.72)
 WL_Y = 1.60                          # wordline (Metal3) centre in a row
+
+# Input pads: the gate-contact row (y = 1.51) lies between the Metal1 tracks 1.26 and 1.68, so a
+# router could reach a pad only off-track. The Metal1 pad is stretched over a track far enough
+# that a Via1 centred on the track keeps its end enclosure (V1.c1): track +- (VIA_W/2 + VIA_ENC_END).
+# Upward (INPUT_PAD_TOP) where the PMOS metal above leaves room; downward (INPUT_PAD_BOTTOM) where
+# a Metal1 bar sits above the pad (gd_nand4_cmos's output bar, gd_senseamp's PMOS gate pads).
+INPUT_PAD_TOP = round(4 * TRACK_H + VIA_W / 2 + VIA_ENC_END, 4)      # 1.825, over track 1.68
+INPUT_PAD_BOTTOM = round(3 * TRACK_H - VIA_W / 2 - VIA_ENC_END, 4)   # 1.115, over track 1.26
+
+# Pins joined by abutment only, never by the router: the bitline runs full height on the
+# 0.96 column grid at BL_X (between two Metal2 tracks, so no Metal2 track wire fits beside it) and
+# joins bit | column end | precharge | mux by touching the next cell's edge. Their LEF pins are
+# checked for being centred on the column grid and running edge to edge, not for tracks.
+ABUTMENT_PINS: dict[str, frozenset[str]] = {
+    "gd_rombit_via": frozenset({"BL"}),
+    "gd_rombit_blank": frozenset({"BL"}),
+    "gd_edge_col": frozenset({"BL"}),
+    "gd_precharge": frozenset({"BL"}),
+    "gd_colmux4": frozenset({"BL0", "BL1", "BL2", "BL3"}),
+    "gd_colmux4p": frozenset({"BL0", "BL1", "BL2", "BL3"}),
+}
 
 # --- metal assignment ---------------------------------------------------------------------
 METAL_USE = {

@@ -82,3 +82,15 @@ def test_dot_cut_between_slice_and_driver_fails_array_lvs(abut, tmp_path):
     bad = Damaged(abut / "gd_abut_me_lvs.gds", "gd_wldrv_2").cut(t.METAL3, 0.05, menand.DOT_Y - 0.25, 0.25,
                                                                  menand.DOT_Y + 0.25).write(tmp_path / "d.gds")
     assert not _lvs(bad, "gd_abut_me_lvs", tmp_path, cdl=abut / "gd_abut_me_lvs.cdl", deep=True).matched
+
+
+def test_tie_gap_beside_a_kit_cell_fails_drc(tmp_path):
+    """gd_nand4_cmos among kit cells with its VDD (NWell) tie stopped 0.09 um short of its left
+    edge again (as before issue 5): clean alone, but the kit cell's tie beside it breaks Act.b.
+    (The VSS ties are not used: the kit row under the cell shares that rail and fills a gap.)"""
+    from guidedot.abutment import build_std
+
+    (good,) = build_std(tmp_path / "good", ("gd_nand4_cmos",))
+    assert "Act.b" not in drc(good, "gd_abut_std", tmp_path / "drc_good").violations
+    bad = Damaged(good, "gd_nand4_cmos").cut(t.ACTIV, 0.0, t.VDD_Y - 0.2, 0.09, t.VDD_Y + 0.2).write(tmp_path / "d.gds")
+    assert "Act.b" in drc(bad, "gd_abut_std", tmp_path / "drc").violations

@@ -13,7 +13,8 @@ Devices (W 1.00 / L 0.13, channel horizontal) in two shared diffusions BL0|g0|DL
 BL2|g2|DL|g3|BL3. Bitlines on Metal2 at x = BL_X + 0.96 i (full height); each BL diffusion
 reaches its bitline by Via1 and a Metal2 stub. Gates go up to poly pads, Via1/Metal2 stubs and
 Via2 onto their Metal3 track SELi at y = SEL_Y[i] (full width, shared by abutting mux cells).
-DL: Metal1 bar under the devices, leaving on Metal2 at x = DL_X from the bottom edge."""
+DL: Metal1 bar under the devices, leaving on Metal2 at x = DL_X from the bottom edge; the DL pin is
+a Metal3 pad on the track y = DL_PIN_Y over that Metal2 (Via2)."""
 from __future__ import annotations
 
 import gdsfactory as gf
@@ -33,6 +34,9 @@ SEL_Y = (2.94, 3.78, 4.62, 5.46)                    # Metal3 SEL0..SEL3 track ce
 BL_VIA_Y = 1.49                                     # middle contact row: Via1 to the BL stub
 DL_BAR = (0.45, 0.75)                               # Metal1 DL bar y-range
 DL_X = 1.20                                         # DL Metal2 leaves the bottom edge here
+DL_PIN_Y = t.TRACK_H                                # DL pin: Metal3 pad over this track (0.42)
+DL_VIA_Y = 0.35                                     # its Via2 on the DL Metal2
+DL_PAD_HALF_W = 0.36                                # Metal3 pad half length (Mn.d, Vn.c1)
 CNT_YS = (1.15, 1.49, 1.83)
 
 
@@ -83,7 +87,12 @@ def gd_colmux4() -> gf.Component:
     rect(c, t.METAL1, _cx(0, 1) - 0.08, DL_BAR[0], _cx(1, 1) + 0.08, DL_BAR[1])
     via(c, 1, DL_X, sum(DL_BAR) / 2)
     rect(c, t.METAL2, DL_X - 0.10, 0, DL_X + 0.10, DL_BAR[1] + 0.05)
-    label(c, "DL", 2, DL_X, 0.2)
+    # DL pin on a Metal3 pad over the Metal3 track DL_PIN_Y: no Metal2 track wire fits between
+    # the bitlines (BL_X is centred between two Metal2 tracks, Mn.b), a Metal3 track is free here.
+    # The Via2 sits where gd_abut_colsa's DL stack puts its own (abutment.DL_MUX_Y), so they coincide.
+    via(c, 2, DL_X, DL_VIA_Y)
+    rect(c, t.METAL3, DL_X - DL_PAD_HALF_W, DL_VIA_Y - 0.15, DL_X + DL_PAD_HALF_W, DL_PIN_Y + t.MN_W / 2)
+    label(c, "DL", 3, DL_X, DL_PIN_Y)
     for i in range(N):
         x = t.BL_X + i * t.COL_PITCH
         rect(c, t.METAL2, x - 0.10, 0, x + 0.10, t.ROW_PITCH)

@@ -59,5 +59,6 @@ def gd_fill_dec() -> gf.Component:
         rail(c, W, y, None)
     boundary(c, W, t.ROW_PITCH)
     label(c, "VSS", 1, W / 2, 0.0)
+    label(c, "VSS", 1, W / 2, t.ROW_PITCH)
     label(c, "VDD", 1, W / 2, t.VDD_Y)
     return c

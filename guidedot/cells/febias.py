@@ -110,6 +110,8 @@ def gd_febias() -> gf.Component:
     rect(c, t.METAL3, off_p - 0.1, ENB_Y - 0.1, inv_d + 0.145, ENB_Y + 0.1)
     via_stack(c, 1, 3, inv_d, ENB_Y, pad=(0.26, 0.56))
     rect(c, t.METAL1, inv_d - 0.13, ENB_Y - 0.145, inv_d + 0.13, ENB_Y + 0.145)
+    # EN pad stretched up over the Metal1 track 1.68 (tech.INPUT_PAD_TOP), below the PMOS source
+    rect(c, t.METAL1, inv_p - 0.165, PAD_Y - 0.15, inv_p + 0.165, t.INPUT_PAD_TOP)
     label(c, "EN", 1, inv_p, PAD_Y)
     label(c, "IREF", 5, 0.5, IREF_Y)
     label(c, "VB", 5, 0.5, VB_Y)

@@ -18,7 +18,7 @@ import gdsfactory as gf
 
 from guidedot import tech as t
 from guidedot.devices import npn13g2, npn13g2_ports
-from guidedot.draw import boundary, cont, label, rail, rect, via, via_stack
+from guidedot.draw import boundary, cont, label, nwell_band, rail, rect, via, via_stack
 
 INV_PITCH = 3 * t.CORESITE_W         # 1.44
 INV_X0 = t.CORESITE_W                # first inverter slot
@@ -53,7 +53,9 @@ def _inverter(c: gf.Component, i: int, name: str) -> tuple[float, float]:
     px1 = gx + t.GAT_L / 2
     rect(c, t.GATPOLY, px1 - 0.30, PAD_Y - 0.15, px1, PAD_Y + 0.15)
     cont(c, px1 - 0.15, PAD_Y)
-    rect(c, t.METAL1, px1 - 0.15 + 0.08 - 0.33, PAD_Y - 0.15, px1 - 0.15 + 0.08, PAD_Y + 0.13)
+    # pad stretched up over the Metal1 track 1.68 (tech.INPUT_PAD_TOP); the PMOS source above
+    # starts at 2.17
+    rect(c, t.METAL1, px1 - 0.15 + 0.08 - 0.33, PAD_Y - 0.15, px1 - 0.15 + 0.08, t.INPUT_PAD_TOP)
     label(c, name, 1, px1 - 0.15, PAD_Y)
     ny, py = (N_Y0 + 0.15, N_Y0 + 0.49), (P_Y0 + 0.15, P_Y0 + 0.49, P_Y0 + 0.83)
     for x in (src, drn):
@@ -133,18 +135,23 @@ def bipolar_frame(c: gf.Component, cmos_w: float, w: float) -> None:
     (0..cmos_w) only; VSS Metal1 all along; VDD leaves the CMOS section on Metal4 over the
     bipolar section and comes back to a Metal1 rail stub at the right edge."""
     for y in (0.0, t.ROW_PITCH):
-        rail(c, cmos_w, y, "p")
+        rail(c, cmos_w, y, "p", right=False)
         rail(c, w, y, None, cmos_w)
-    rect(c, t.NWELL, 0, t.NWELL_LO, cmos_w, t.NWELL_HI)
-    rail(c, cmos_w, t.VDD_Y, "n")
+    # the CMOS section's left edge follows the kit cells' edge (draw.rail); its ties stop short
+    # of the bipolar section
+    nwell_band(c, 0, cmos_w, t.NWELL_LO, t.NWELL_HI, right=False)
+    rail(c, cmos_w, t.VDD_Y, "n", right=False)
     rail(c, w, t.VDD_Y, None, w - VDD_RIGHT_MARGIN + 0.2)
     vdd_l, vdd_r = cmos_w - 0.45, w - VDD_RIGHT_MARGIN / 2 + 0.1
     for x in (vdd_l, vdd_r):
         via_stack(c, 1, 4, x, t.VDD_Y)
     rect(c, t.METAL4, vdd_l - 0.145, t.VDD_Y - 0.1, vdd_r + 0.145, t.VDD_Y + 0.1)
     boundary(c, w, t.ROW_PITCH)
+    # every rail is a pin shape: both VSS rails, the VDD rail and the VDD stub (on VDD by Metal4)
     label(c, "VSS", 1, 0.5, 0.0)
+    label(c, "VSS", 1, 0.5, t.ROW_PITCH)
     label(c, "VDD", 1, 0.5, t.VDD_Y)
+    label(c, "VDD", 1, vdd_r, t.VDD_Y)
 
 
 def bipolar_width(npn_right: float) -> float:

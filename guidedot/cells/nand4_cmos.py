@@ -56,10 +56,14 @@ def nand4_cmos(wn: float, wp: float) -> gf.Component:
         rect(c, t.GATPOLY, px1 - 0.30, PAD_Y - 0.15, px1, PAD_Y + 0.15)
         cx = px1 - 0.15
         cont(c, cx, PAD_Y)
-        rect(c, t.METAL1, cx + 0.08 - 0.33, PAD_Y - 0.15, cx + 0.08, PAD_Y + 0.13)
+        # pad stretched down over the Metal1 track 1.26 (tech.INPUT_PAD_BOTTOM): the output bar
+        # at BAR_Y0 leaves no room above it
+        rect(c, t.METAL1, cx + 0.08 - 0.33, t.INPUT_PAD_BOTTOM, cx + 0.08, PAD_Y + 0.13)
         label(c, name, 1, cx, PAD_Y)
     # NMOS ends: VSS (column 0) down to the rail, Y (column 4) up to the bar
-    lo, hi = _cont_column(c, _col(0), N_Y0, n_y1)
+    # the VSS column lies under gate D's pad: its contacts stop M1.b below the stretched pad
+    top_cont = t.INPUT_PAD_BOTTOM - t.M1_S - t.CNT / 2 - t.M1_ENC_END
+    lo, hi = _cont_column(c, _col(0), N_Y0, min(n_y1, top_cont + t.CNT / 2 + t.CNT_ACT_ENC))
     rect(c, t.METAL1, _col(0) - 0.08, 0.0, _col(0) + 0.08, hi + 0.13)
     lo, hi = _cont_column(c, _col(4), N_Y0, n_y1)
     rect(c, t.METAL1, _col(4) - 0.08, lo - 0.13, _col(4) + 0.08, BAR_Y1)

@@ -20,7 +20,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from guidedot import tech as t
-from guidedot.draw import boundary, cont, label, rail, rect, via, via_stack
+from guidedot.draw import boundary, cont, label, nwell_band, psd_to_edge, rail, rect, via, via_stack
 
 W = 4 * t.COL_PITCH                  # 3.84
 H = 4 * t.HALF_ROW                   # 15.12
@@ -72,7 +72,8 @@ def strip(c, h: int, kind: str, nets: list[str | None], nocont=(), rails=("VSS",
     rect(c, t.ACTIV, x0, y0, x1, y1)
     if kind == "p":
         py0, py1 = rng(h, ly0 - t.PSD_GATE_ENC, ly1 + t.PSD_GATE_ENC)
-        rect(c, t.PSD, x0 - t.PSD_ENC, py0, x1 + t.PSD_ENC, py1)
+        px0, px1 = psd_to_edge(x0 - t.PSD_ENC, x1 + t.PSD_ENC, W)  # kit cells abut at x = 0 / W
+        rect(c, t.PSD, px0, py0, px1, py1)
     for k in range(ncol):
         net = nets[2 * k]
         if net in nocont:
@@ -149,7 +150,7 @@ def frame(c, w: float = W, h: float = H) -> None:
         y = i * t.HALF_ROW
         rail(c, w, y, "p" if i % 2 == 0 else "n")
         if i % 2:
-            rect(c, t.NWELL, 0, y - (t.HALF_ROW - t.NWELL_LO), w, y + (t.HALF_ROW - t.NWELL_LO))
+            nwell_band(c, 0, w, y - (t.HALF_ROW - t.NWELL_LO), y + (t.HALF_ROW - t.NWELL_LO))
     for x, odd in ((cx(3), False), (cx(2), True)):
         ys = [i * t.HALF_ROW for i in range(n + 1) if (i % 2 == 1) == odd]
         if not odd and ys[-1] == h:
@@ -163,8 +164,9 @@ def frame(c, w: float = W, h: float = H) -> None:
             via_stack(c, 1, 4, x, y, pad=(0.26, 0.56))
         rect(c, t.METAL4, x - 0.13, ys[0] - 0.145, x + 0.13, ys[-1] + 0.145)
     boundary(c, w, h)
-    label(c, "VSS", 1, w / 2 + 0.24, 0.0)
-    label(c, "VDD", 1, w / 2 + 0.24, t.HALF_ROW)
+    # every rail is a pin shape (the Metal4 straps join them inside the cell)
+    for i in range(n + 1):
+        label(c, "VDD" if i % 2 else "VSS", 1, w / 2 + 0.24, i * t.HALF_ROW)
 
 
 @gf.cell
@@ -202,6 +204,11 @@ def gd_senseamp() -> gf.Component:
         v1(c, nx, ny, m1=False)
     m2v(c, gx(2), g2["n"][1], h2["n"][1])
     label(c, "SAE", 2, gx(2), Y(0, 3.0))
+    # DL / REF pads stretched away from the PMOS (SAE) pads over a Metal1 track: 1.26 in half
+    # row 0, its mirror 6.30 in half row 1 (tech.INPUT_PAD_BOTTOM, in local half-row y)
+    for hh, (px, _py) in ((0, g1["n"]), (1, h1["n"])):
+        a, b = rng(hh, t.INPUT_PAD_BOTTOM, NPAD + 0.145)
+        rect(c, t.METAL1, px - 0.17, a, px + 0.17, b)
     label(c, "DL", 1, *g1["n"])
     label(c, "REF", 1, *h1["n"])
 

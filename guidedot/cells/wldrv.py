@@ -16,7 +16,7 @@ import gdsfactory as gf
 
 from guidedot import tech as t
 from guidedot.cells.menand import DOT_Y
-from guidedot.draw import cont, label, rect, row_frame, via, via_stack
+from guidedot.draw import cont, label, psd_to_edge, rect, row_frame, via, via_stack
 
 N_Y0, N_W, P_Y0, P_W = 0.48, 0.74, 2.15, 1.00
 PAD_Y = 1.51
@@ -46,7 +46,8 @@ def inverter(c: gf.Component, x0: float, fingers: int) -> tuple[float, float, fl
     x1 = _col(x0, fingers) + t.CNT / 2 + t.CNT_ACT_ENC
     rect(c, t.ACTIV, x0, N_Y0, x1, N_Y0 + N_W)
     rect(c, t.ACTIV, x0, P_Y0, x1, P_Y0 + P_W)
-    rect(c, t.PSD, x0 - t.PSD_ENC, P_Y0 - t.PSD_GATE_ENC, x1 + t.PSD_ENC, P_Y0 + P_W + t.PSD_GATE_ENC)
+    px0, px1 = psd_to_edge(x0 - t.PSD_ENC, x1 + t.PSD_ENC)  # a kit cell may abut at x = 0
+    rect(c, t.PSD, px0, P_Y0 - t.PSD_GATE_ENC, px1, P_Y0 + P_W + t.PSD_GATE_ENC)
     for i in range(fingers):
         g = _col(x0, i) + FINGER / 2
         rect(c, t.GATPOLY, g - t.GAT_L / 2, N_Y0 - t.GAT_EXT, g + t.GAT_L / 2, P_Y0 + P_W + t.GAT_EXT)
@@ -54,7 +55,8 @@ def inverter(c: gf.Component, x0: float, fingers: int) -> tuple[float, float, fl
     rect(c, t.GATPOLY, x0, PAD_Y - 0.15, g_last + t.GAT_L / 2, PAD_Y + 0.15)   # gate bar
     xin = _col(x0, 0)
     cont(c, xin, PAD_Y)
-    rect(c, t.METAL1, xin - 0.165, PAD_Y - 0.15, xin + 0.165, PAD_Y + 0.13)
+    # pad stretched up over the Metal1 track 1.68 (tech.INPUT_PAD_TOP), below the PMOS source
+    rect(c, t.METAL1, xin - 0.165, PAD_Y - 0.15, xin + 0.165, t.INPUT_PAD_TOP)
     drains = []
     for k in range(fingers + 1):
         x = _col(x0, k)
