@@ -1,8 +1,10 @@
 """Safety bench and functional check of the ME-NAND decoder slice (issue 3).
 
 One case = one DUT slice (hand-written CDL, or any netlist file given per cell) with gd_febias and
-gd_clamp (or VCL tied to VSS), one corner, one pair of supplies, one wordline load. Two decks per
-case, both filled from sim/:
+gd_clamp (or VCL tied to VSS), one corner, one pair of supplies, one wordline load, one bias
+(IREF 20 uA, the weakest sink, and 150 uA, the decoder's operating point). `make safety` runs
+the CDL matrix and the kpex-extracted slices (with the clamp); the stated dot levels are the worst
+over all of them. Two decks per case, both filled from sim/:
 
 * safety_tran.sp: every input combination with the sink on (phase 1), the sink switched off and
   on at a selected and at a deselected dot (phase 2), every combination again with the sink off
@@ -18,7 +20,10 @@ BVCEO_MIN / BVEBO_MIN from guidedot.tech (SG13G2_os_process_spec.pdf section 3.1
 from __future__ import annotations
 
 import argparse
+import fcntl
 import itertools
+import math
+import subprocess
 import re
 import sys
 from dataclasses import dataclass, field
@@ -26,19 +31,26 @@ from pathlib import Path
 from typing import Callable, Mapping
 
 from guidedot import spice, tech
+from guidedot.report_me import IREF as IREF_OPERATING   # the decoder's operating bias (150 uA)
 from guidedot.spice import (CORNERS, MODELS, gate_cap, netlist_path, npn_terminals,
                             parse_subckt, rc_load, row_load, run_many, steps, template)
 
 DUTS = ("gd_menand4_n1", "gd_menand4_n2")
-IREF = 20e-6            # reference current into gd_febias; a dot's sink = IREF x mirror_ratio()
+# Reference current into gd_febias (a dot's sink = IREF x mirror_ratio()). The sweep spans the
+# bias range the macro is used at: IREF = 20 uA is the weakest sink (highest dot high, worst
+# reverse Vbe on the floating / deselected dot), IREF_OPERATING (report_me, Liberty, vectors) the
+# operating point (lowest dot high, highest follower currents). Stated levels are the worst over both.
+IREF = 20e-6
+IREFS = (IREF, IREF_OPERATING)
 T_HOLD = 3e-9           # per input combination
 EDGE = 50e-12           # input / enable edges
 T_FLOAT = 3e-9          # per combination with the sink off
 # Functional threshold on the dot (the wordline driver's decision level): a deselected dot must
 # be above it, a selected dot below it, with DOT_GUARD to spare on each side. 0.13 V is the
 # middle of the worst-case eye of the schematic at IREF = 20 uA (lowest dot high ~0.26 V at
-# fast / VDD 1.08 V, selected dot ~0.01 V); a fixed level, so the driver needs a reference that
-# sits there over corners (or tracks Vbe, e.g. a dummy dot).
+# fast / VDD 1.08 V, selected dot ~0.01 V); at the operating IREF = 150 uA the lowest dot high is
+# ~0.23 V (same corner), still above DOT_VTH + DOT_GUARD. A fixed level, so the driver needs a
+# reference that sits there over corners (or tracks Vbe, e.g. a dummy dot).
 DOT_VTH = 0.13
 DOT_GUARD = 0.05
 
@@ -63,12 +75,15 @@ class Case:
     edits: Mapping[str, Callable[[str], str]] = field(default_factory=dict)
     tag: str = ""
     iref: float = IREF
+    source: str = "cdl"                   # what `netlists` are: "cdl" (hand-written) or "kpex" (extracted)
 
     @property
     def name(self) -> str:
         cl = "clamp" if self.clamp else "noclamp"
         t = f"_{self.tag}" if self.tag else ""
-        return f"safety_{self.dut}_{self.corner}_vdd{self.vdd:g}_vcc{self.vcc:g}_{cl}_{self.load}{t}"
+        src = "" if self.source == "cdl" else f"_{self.source}"
+        return (f"safety_{self.dut}_{self.corner}_vdd{self.vdd:g}_vcc{self.vcc:g}_{cl}_{self.load}"
+                f"_i{self.iref * 1e6:g}u{src}{t}")
 
 
 def _inputs(dut_text: str, dut: str) -> list[str]:
@@ -96,7 +111,8 @@ def _common(case: Case) -> dict:
                  npn_terminals("gd_clamp", "xcl", {"VCL": "vcl", "VDD": "vdd", "VSS": "0"}, ctext)]
     return dict(corner=c, ins=ins, load=load, clamp=clamp, npns=npns,
                 title=f"{case.dut} {case.corner} VDD={case.vdd} VCC={case.vcc} "
-                      f"{'clamp' if case.clamp else 'VCL tied to VSS'} load={case.load}")
+                      f"{'clamp' if case.clamp else 'VCL tied to VSS'} load={case.load} "
+                      f"IREF={case.iref * 1e6:g}u")
 
 
 def _v(node: str) -> str:
@@ -278,10 +294,26 @@ def run_cases(cases: list[Case], workers: int | None = None) -> list[Outcome]:
     return out
 
 
-def matrix(duts=DUTS, corners=tuple(CORNERS), clamps=(True, False), loads=("rc", "row64"), **kw) -> list[Case]:
-    return [Case(d, c, vdd, vcc, clamp=cl, load=ld, **kw)
-            for d, c, cl, ld in itertools.product(duts, corners, clamps, loads)
+def matrix(duts=DUTS, corners=tuple(CORNERS), clamps=(True, False), loads=("rc", "row64"), irefs=IREFS,
+           **kw) -> list[Case]:
+    return [Case(d, c, vdd, vcc, clamp=cl, load=ld, iref=i, **kw)
+            for d, c, cl, ld, i in itertools.product(duts, corners, clamps, loads, irefs)
             for vdd, vcc in itertools.product(vdd_limits(), vcc_limits())]
+
+
+def pex_netlists(cells=(*DUTS, "gd_febias", "gd_clamp")) -> dict[str, Path]:
+    """build/pex/<cell>.spice of every cell through `make` (kpex, CDL pin order), under the same
+    lock as the tests' pex_netlist(): two kpex runs of one cell spoil each other's directory."""
+    out = {}
+    pex = spice.ROOT / "build" / "pex"
+    pex.mkdir(parents=True, exist_ok=True)
+    with open(pex / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        for cell in cells:
+            f = pex / f"{cell}.spice"
+            subprocess.run(["make", "-s", str(f.relative_to(spice.ROOT))], cwd=spice.ROOT, check=True)
+            out[cell] = f
+    return out
 
 
 # --- damaged netlists (text edits of copies; views/cdl is never touched) ----------------------
@@ -337,15 +369,32 @@ def _fmt(v: float) -> str:
     return f"{v:.3f}"
 
 
+# A stated bound is rounded to the safe side (guidedot.vectors checks other benches against it):
+# a lower bound down, an upper bound up, to the mV.
+def _floor(v: float) -> str:
+    return f"{math.floor(v * 1e3 + 1e-9) / 1e3:.3f}"
+
+
+def _ceil(v: float) -> str:
+    return f"{math.ceil(v * 1e3 - 1e-9) / 1e3:.3f}"
+
+
+def _dut(c: Case) -> str:
+    return c.dut if c.source == "cdl" else f"{c.dut} ({c.source})"
+
+
 def report(outs: list[Outcome], damaged: list[tuple[str, Outcome]], elapsed: float) -> str:
+    irefs = sorted({o.case.iref for o in outs})
+    sources = sorted({o.case.source for o in outs})
     lim = model_card_limits()
     lo, hi = vdd_limits()
     clo, chi = vcc_limits()
     L = ["# Safety bench: ME-NAND4 decoder slice (issue 3)", "",
          "Generated by `make safety` (guidedot/safety.py, decks in sim/); do not edit by hand.", "",
-         f"Circuit: views/cdl/<dut>.cdl + gd_febias.cdl (IREF = {IREF * 1e6:g} uA into MREF, mirrored into MSINK "
-         f"with W ratio {mirror_ratio(DUTS[0]):.3g}) + "
-         "gd_clamp.cdl, or VCL tied to VSS (\"no clamp\"). Loads on DOT: `rc` = 200 ohm + 60 fF; "
+         f"Circuit: views/cdl/<dut>.cdl + gd_febias.cdl (IREF = {' and '.join(f'{i * 1e6:g}' for i in irefs)} uA into "
+         f"MREF, mirrored into MSINK with W ratio {mirror_ratio(DUTS[0]):.3g}) + "
+         "gd_clamp.cdl, or VCL tied to VSS (\"no clamp\"); `(kpex)` rows: the same three cells extracted "
+         "(build/pex/<cell>.spice, klayout-pex 2.5D), with the clamp only. Loads on DOT: `rc` = 200 ohm + 60 fF; "
          "`row64` = 64-column wordline (8-section RC ladder, per column "
          f"{gate_cap('typ') * 1e15:.3f} fF bit-cell gate (measured, typ) + "
          f"{spice.WIRE_C_COL * 1e15:.3f} fF Metal3, {spice.WIRE_R_COL:.2f} ohm; estimate in "
@@ -360,8 +409,12 @@ def report(outs: list[Outcome], damaged: list[tuple[str, Outcome]], elapsed: flo
          f"BVebo >= {tech.BVEBO_MIN} V. The model card (sg13g2_hbt_mod.lib, npn13G2) carries its own "
          f"vce_max = {lim['vce_max']} V, vbe_max = {lim['vbe_max']} V, vbc_max = {lim['vbc_max']} V; "
          "those are the spec's typical BVceo / BVebo (1.6 V), not its minimum, and ngspice does not "
-         "enforce them, so the bench checks the process-spec minimum values.", "",
-         "## Worst case per corner (max over both DUTs, four supply corners and both loads)", "",
+         "enforce them, so the bench checks the process-spec minimum values.",
+         f"Bias range: IREF = {IREF * 1e6:g} uA is the weakest sink (highest dot, worst reverse Vbe), "
+         f"IREF = {IREF_OPERATING * 1e6:g} uA the operating point of the decoder benches (report_me, Liberty, "
+         "vectors: lowest dot high, highest currents). Every stated level is the worst over both.", "",
+         f"## Worst case per corner (max over both DUTs, IREF {' and '.join(f'{i * 1e6:g}' for i in irefs)} uA, "
+         "four supply corners and both loads)", "",
          "| corner | clamp | Vce max (V) | device | reverse Vbe max (V) | device | dot high min / max (V) | dot low max (V) | dot floating max (V) | dot min (V) | VCL DC / transient min..max (V) |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
@@ -373,14 +426,29 @@ def report(outs: list[Outcome], damaged: list[tuple[str, Outcome]], elapsed: flo
             ob = max(g, key=lambda o: o.veb_max)
             dv = max(ov.vce, key=ov.vce.get)
             db = max(ob.veb, key=ob.veb.get)
-            L.append(f"| {corner} | {'yes' if cl else 'no (VCL=VSS)'} | {_fmt(ov.vce_max)} | {ov.case.dut} {dv} "
-                     f"VDD={ov.case.vdd} VCC={ov.case.vcc} | {_fmt(ob.veb_max)} | {ob.case.dut} {db} "
-                     f"VDD={ob.case.vdd} VCC={ob.case.vcc} | "
-                     f"{_fmt(min(o.dot_high_min for o in g))} / {_fmt(max(o.dot_high_max for o in g))} | "
-                     f"{_fmt(max(o.dot_low for o in g))} | {_fmt(max(max(o.off_levels.values()) for o in g))} | "
-                     f"{_fmt(min(o.dot_min for o in g))} | "
+            L.append(f"| {corner} | {'yes' if cl else 'no (VCL=VSS)'} | {_fmt(ov.vce_max)} | {_dut(ov.case)} {dv} "
+                     f"VDD={ov.case.vdd} VCC={ov.case.vcc} IREF={ov.case.iref * 1e6:g}u | {_fmt(ob.veb_max)} | {_dut(ob.case)} {db} "
+                     f"VDD={ob.case.vdd} VCC={ob.case.vcc} IREF={ob.case.iref * 1e6:g}u | "
+                     f"{_floor(min(o.dot_high_min for o in g))} / {_ceil(max(o.dot_high_max for o in g))} | "
+                     f"{_ceil(max(o.dot_low for o in g))} | {_ceil(max(max(o.off_levels.values()) for o in g))} | "
+                     f"{_floor(min(o.dot_min for o in g))} | "
                      f"{_fmt(min(o.vcl_dc[0] for o in g))}..{_fmt(max(o.vcl_dc[1] for o in g))} / "
                      f"{_fmt(min(o.vcl[0] for o in g))}..{_fmt(max(o.vcl[1] for o in g))} |")
+    # per bias; first column IREF, so guidedot.vectors.dot_levels() reads only the table above
+    L += ["", "## The same per bias and netlist", "",
+          "| IREF (uA) | netlist | corner | clamp | Vce max (V) | reverse Vbe max (V) | dot high min / max (V) | "
+          "dot low max (V) | dot floating max (V) |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for cl in (True, False):
+            for i, src in itertools.product(irefs, sources):
+                g = [o for o in outs if o.case.corner == corner and o.case.clamp == cl and o.case.iref == i
+                     and o.case.source == src]
+                if not g:
+                    continue
+                L.append(f"| {i * 1e6:g} | {src} | {corner} | {'yes' if cl else 'no (VCL=VSS)'} | "
+                         f"{_fmt(max(o.vce_max for o in g))} | {_fmt(max(o.veb_max for o in g))} | "
+                         f"{_floor(min(o.dot_high_min for o in g))} / {_ceil(max(o.dot_high_max for o in g))} | "
+                         f"{_ceil(max(o.dot_low for o in g))} | {_ceil(max(max(o.off_levels.values()) for o in g))} |")
     L += ["", "## The clamp's benefit (worst reverse Vbe on a dotted emitter, all cases of the corner)", "",
           f"| corner | with gd_clamp (V) | VCL tied to VSS (V) | clamp lowers it by (V) | margin to BVebo {tech.BVEBO_MIN} V with / without (V) |",
           "|---|---|---|---|---|"]
@@ -395,12 +463,12 @@ def report(outs: list[Outcome], damaged: list[tuple[str, Outcome]], elapsed: flo
           "clamp). A VIOLATION row below is a case without the clamp (the comparison); the design is the "
           "slice with its clamp, and `make safety` fails only on those.",
           "", "## Every case", "",
-          "| dut | corner | VDD | VCC | clamp | load | Vce max | rev. Vbe max | dot high min | dot low | dot floating max | safe | function |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          "| dut | corner | VDD | VCC | clamp | load | IREF (uA) | Vce max | rev. Vbe max | dot high min | dot low | dot floating max | safe | function |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for o in outs:
         c = o.case
-        L.append(f"| {c.dut} | {c.corner} | {c.vdd} | {c.vcc} | {'yes' if c.clamp else 'no'} | {c.load} | "
-                 f"{_fmt(o.vce_max)} | {_fmt(o.veb_max)} | {_fmt(o.dot_high_min)} | {_fmt(o.dot_low)} | "
+        L.append(f"| {_dut(c)} | {c.corner} | {c.vdd} | {c.vcc} | {'yes' if c.clamp else 'no'} | {c.load} | "
+                 f"{c.iref * 1e6:g} | {_fmt(o.vce_max)} | {_fmt(o.veb_max)} | {_fmt(o.dot_high_min)} | {_fmt(o.dot_low)} | "
                  f"{_fmt(max(o.off_levels.values()))} | {'ok' if not o.safety_violations() else 'VIOLATION'} | "
                  f"{'ok' if not o.function_errors() else 'FAIL'} |")
     L += ["", "## Damaged netlists (text edits of copies in build/sim/)", "",
@@ -411,7 +479,7 @@ def report(outs: list[Outcome], damaged: list[tuple[str, Outcome]], elapsed: flo
     for what, o in damaged:
         c = o.case
         sv, fe = o.safety_violations(), o.function_errors()
-        L.append(f"| {what} | {c.dut} {c.corner} VDD={c.vdd} VCC={c.vcc} | {_fmt(o.vce_max)} | {_fmt(o.veb_max)} | "
+        L.append(f"| {what} | {c.dut} {c.corner} VDD={c.vdd} VCC={c.vcc} IREF={c.iref * 1e6:g}u | {_fmt(o.vce_max)} | {_fmt(o.veb_max)} | "
                  f"{'caught: ' + sv[0] if sv else 'passes (not caught)'} | "
                  f"{'caught: ' + fe[0] + (f' (+{len(fe) - 1} more)' if len(fe) > 1 else '') if fe else 'passes (not caught)'} |")
     L += ["", f"Bench time: {elapsed:.0f} s wall for {len(outs) + len(damaged)} cases "
@@ -437,11 +505,17 @@ def main(argv=None) -> int:
     ap.add_argument("--report", type=Path, help="write the markdown report here")
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=FILE",
                     help="simulate FILE (e.g. kpex output) for CELL instead of views/cdl/CELL.cdl")
+    ap.add_argument("--no-pex", action="store_true",
+                    help="skip the kpex-extracted slices (run by default unless --netlist is given)")
     a = ap.parse_args(argv)
     netlists = dict(s.split("=", 1) for s in a.netlist)
     netlists = {k: Path(v) for k, v in netlists.items()}
     t0 = time.time()
-    outs = run_cases(matrix(netlists=netlists))
+    cases = matrix(netlists=netlists)
+    if not netlists and not a.no_pex:
+        # the stated levels must hold for the layout too: the extracted slices with their clamp
+        cases += matrix(clamps=(True,), netlists=pex_netlists(), source="kpex")
+    outs = run_cases(cases)
     dmg = damaged_cases()
     for _, c in dmg:
         c.netlists = netlists

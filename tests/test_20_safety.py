@@ -8,7 +8,7 @@ import itertools
 import pytest
 
 from guidedot import tech
-from guidedot.safety import (DUTS, Case, cut_clamp_diode, matrix, open_emitter, run_cases, vcc_limits,
+from guidedot.safety import (DUTS, IREF, IREF_OPERATING, IREFS, Case, cut_clamp_diode, matrix, open_emitter, run_cases, vcc_limits,
                              vdd_limits)
 from guidedot.spice import CORNERS, SpiceError, run_deck
 
@@ -16,7 +16,7 @@ from guidedot.spice import CORNERS, SpiceError, run_deck
 @pytest.mark.parametrize("dut,corner", list(itertools.product(DUTS, CORNERS)))
 def test_safety_limits_and_clamp_benefit(dut, corner):
     outs = run_cases(matrix(duts=(dut,), corners=(corner,)))
-    assert len(outs) == 2 * 2 * 4  # clamp on/off x two loads x four supply corners
+    assert len(outs) == 2 * 2 * 2 * 4  # clamp on/off x two loads x two biases x four supply corners
     for o in outs:
         # the bench saw what it had to see: one follower per input, every combination
         assert len(o.veb) == o.n_inputs == 4, o.veb
@@ -28,7 +28,7 @@ def test_safety_limits_and_clamp_benefit(dut, corner):
     assert not wrong, wrong
     # the clamp's benefit: every case's worst reverse Vbe is lower with it than with VCL on VSS,
     # and the corner's worst case by at least 0.1 V
-    key = lambda o: (o.case.vdd, o.case.vcc, o.case.load)  # noqa: E731
+    key = lambda o: (o.case.vdd, o.case.vcc, o.case.load, o.case.iref)  # noqa: E731
     without = {key(o): o for o in outs if not o.case.clamp}
     for o in design:
         assert o.veb_max < without[key(o)].veb_max, (o.case.name, o.veb_max, without[key(o)].veb_max)
@@ -97,3 +97,31 @@ def test_runner_reads_values():
 def test_runner_refuses_a_deck_that_did_not_run(deck, need, what):
     with pytest.raises(SpiceError, match="deck.sp"):
         run_deck("t_runner_bad_" + what.replace(" ", "_"), deck, need=need)
+
+
+def test_bias_range_is_the_operating_range():
+    """The sweep spans the weakest sink and the decoder's operating bias (report_me, Liberty,
+    vectors all run at 150 uA): the stated dot levels must hold at the operating point too."""
+    from guidedot import liberty, report_me, vectors
+    assert IREFS == (IREF, IREF_OPERATING) and IREF == 20e-6
+    assert IREF_OPERATING == report_me.IREF == liberty.IREF == vectors.IREF == 150e-6
+    assert {c.iref for c in matrix()} == set(IREFS)
+
+
+def test_stated_dot_high_is_the_minimum_over_the_bias_range(tmp_path):
+    """reports/safety.md's "dot high min" (read by guidedot.vectors for the Verilog comparison) is
+    the lowest over both biases: the operating bias gives the lower dot. Damaged copy: a report of
+    the weak-sink bias alone states a level the operating point does not reach, and is caught."""
+    from guidedot import vectors
+    from guidedot.safety import report
+    lo, clo = vdd_limits()[0], vcc_limits()[0]
+    outs = run_cases([Case(DUTS[0], "slow", lo, clo, load="rc", iref=i, tag="t_bias") for i in IREFS])
+    operating = next(o for o in outs if o.case.iref == IREF_OPERATING)
+    assert operating.dot_high_min < next(o for o in outs if o.case.iref == IREF).dot_high_min
+    full, weak = tmp_path / "full.md", tmp_path / "weak.md"
+    full.write_text(report(outs, [], 0.0))
+    weak.write_text(report([o for o in outs if o.case.iref == IREF], [], 0.0))
+    assert vectors.dot_levels("slow", full).high_min <= operating.dot_high_min
+    assert vectors.dot_levels("slow", weak).high_min > operating.dot_high_min, "damaged report not caught"
+    # the committed report covers the operating point
+    assert vectors.dot_levels("slow").high_min <= operating.dot_high_min
