@@ -1,0 +1,417 @@
+"""Column read bench (issue 4): one sense amp's 64 bits, the dummy column that makes REF, worst
+data patterns, typ and slow.
+
+What is simulated (sim/col_read.sp)
+  A 64x16 ROM (the tiler's largest) has 16 rows and a 4:1 mux: one sense amp reads 4 bitlines
+  x 16 rows = 64 bits. The column stack is laid out as the project lays it out
+  (guidedot.abutment.col_grid: mux | precharge | column end | bit rows | column end), three
+  mux groups wide so the read group (the middle one) has real neighbours on both sides, with
+  17 bit rows: the 16 data rows and the reference row. Each stack is tiled from the built leaf
+  cells (build/gds) with the data pattern in its vias and extracted by kpex 2.5D (CC mode, as
+  `make pex`): bitline, wordline and neighbour coupling capacitances come from the layout.
+  kpex CC mode gives no wire resistance; the Metal2 bitline is 3.3 Ohm per row (0.088 Ohm/sq,
+  7.56 / 0.2 squares), 56 Ohm over 17 rows, which is below the 0.78 kOhm of the mux and is left
+  out. The sense amp is its own kpex netlist (build/pex/gd_senseamp.spice).
+
+The reference (how REF is made)
+  A dummy column: one more mux group of 4 bitlines, blank in every data row, with one
+  programmed bit per merged line in the reference row (RWL, a wordline that rises with every
+  access). Its gd_colmux4 has MERGE of its select gates tied high, so the reference bit(s)
+  discharge MERGE bitlines joined: REF falls at REFCELLS / MERGE of the data line's rate and
+  passes through the same NMOS mux as DL. It tracks the bitline over corners and timing
+  (same cells, same precharge, same mux threshold) and needs no cell of its own: it is a
+  floorplan of existing cells (4 more bit columns, one more row, 4 precharge, 1 mux per macro),
+  its REF wire shared by NSHARE sense amps (their REF gates load it; the bench hangs
+  NSHARE - 1 further sense amps on REF).
+
+  Why not a fixed REF: DL reaches the sense amp through an NMOS pass gate, so DL is precharged
+  only to about VDD - Vt(body) and a bitline drop shows on DL only past that threshold. A fixed
+  REF of 0.95 V (the sense-amp benches' ideal source) is above a precharged DL: every read
+  would give 1. `fixed_ref()` measures exactly that (the damaged "reference at the wrong level").
+
+Patterns (bits[row][col] of the read group, 1 = programmed; neighbours follow the same rule)
+  checker   (r + c) % 2, both neighbours alternate too;
+  adverse1  read a 1, every other bit of the group and neighbours 0;
+  adverse0  read a 0, every other bit 1: 15 unselected programmed bits leak on the read line
+            (slow, 125 C), the neighbours' bits in the selected row discharge them beside it.
+Two read cycles on the same mux select: the first reads the opposite value (worst history for
+DL), the second is measured: bitline / DL / REF at SAE, margin (REF - DL for a 1, DL - REF
+for a 0), sense amp decision, read time WL 50 % -> Q or QB 50 %.
+
+`python -m guidedot.sim_column` prints every number and writes reports/column_read.md.
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from guidedot.spice import CORNERS, ROOT, pwl, run_deck, run_many, template, to_ngspice
+
+VDD = 1.2
+ROWS = 16                 # data rows of a 64x16 ROM (64 words / 4:1 mux)
+REF_ROW = ROWS            # the reference row sits above the data rows
+MUXES = 3                 # mux groups in one extracted stack; the middle one is read
+MID = 1
+SEL = 0                   # mux select used: read bit column 4 * MID + SEL
+READ_COL = 4 * MID + SEL
+MUX = "gd_colmux4p"       # column mux of the bench; gd_colmux4 (NMOS) is the recorded negative
+SUPPLY = {"typ": 1.2, "slow": 1.08, "fast": 1.32}  # VDD per corner (tech.VDD_NOM +- VDD_TOL)
+MERGE, REFCELLS = 4, 1    # dummy column: bitlines joined by its mux, programmed bits in RWL
+NSHARE = 16               # sense amps on one REF (one per data bit of a 16-bit word)
+CLOAD = 5e-15             # Q / QB load, as sim_periph
+EDGE = 50e-12
+T_PCH = 1.0e-9            # precharge (PCHB low) per cycle
+T_SAE = 0.19e-9           # WL 50 % -> SAE 50 % (fixed delay; reports/column_read.md sweeps it)
+T_RES = EDGE / 2 + 10e-12   # SAE 50 % -> SAE fully high + 10 ps: where the margin is measured
+T_HOLD = 0.6e-9           # SAE high before WL / SAE fall and the next precharge
+PATTERNS = ("checker", "adverse1", "adverse0")
+BUILD = ROOT / "build" / "sim_column"
+PEX = ROOT / "build" / "pex"
+
+
+# --- patterns and the extracted column stacks ------------------------------------------------
+def pattern(name: str, read: int) -> tuple[list[list[int]], int, int]:
+    """(bits[row][col] over every column of the stack, row read in cycle 1, row read in cycle 2).
+    The measured read (cycle 2) gives `read`; cycle 1 reads the opposite value."""
+    n = 4 * MUXES
+    if name == "checker":
+        bits = [[(r + c) % 2 for c in range(n)] for r in range(ROWS)]
+        row2 = next(r for r in range(ROWS - 1, -1, -1) if bits[r][READ_COL] == read)
+        row1 = row2 - 1                      # a checkerboard neighbour row holds the opposite
+    elif name in ("adverse1", "adverse0"):
+        if read != (1 if name == "adverse1" else 0):
+            raise ValueError(f"{name} reads {1 - read} only")
+        row2, row1 = ROWS - 1, 0             # farthest row from the mux; the other one anywhere
+        bits = [[1 - read] * n for _ in range(ROWS)]
+        bits[row2][READ_COL] = read
+    else:
+        raise ValueError(name)
+    return bits, row1, row2
+
+
+def stack_grid(bits: list[list[int]], mux: str = MUX) -> list[list[str]]:
+    from guidedot.abutment import BIT
+
+    n = 4 * MUXES
+    rows = [[BIT[0] if b else BIT[1] for b in row] for row in bits]
+    return [[mux] * MUXES, ["gd_precharge"] * n, ["gd_edge_col"] * n, *rows, ["gd_edge_col"] * n]
+
+
+def _pmux_net(cell: str, pin: str, r: int, col: int) -> str:
+    """col_net for a stack whose mux row is gd_colmux4p (SELB*, PCHB_DL for its DL precharge)."""
+    from guidedot.abutment import col_net, colsa_p_net
+
+    return colsa_p_net(cell, pin, r, col) if cell == "gd_colmux4p" else col_net(cell, pin, r, col)
+
+
+def _pmux_labels(grid: list[list[str]]) -> list:
+    """col_labels with the PMOS mux's pins: SELB0..3 and PCHB_DL on its Metal3 tracks, DL<m> on
+    its Metal3 pin pad."""
+    from guidedot.abutment import col_labels
+    from guidedot.cells import colmux_p as mp
+
+    labels = [lb for lb in col_labels(grid) if not lb[0].startswith(("SEL", "DL"))]
+    labels += [(f"SELB{i}", 3, 0.5, y) for i, y in enumerate(mp.SELB_Y)]
+    labels.append(("PCHB_DL", 3, 0.5, mp.PCHB_Y))
+    labels += [(f"DL{m}", 3, m * mp.W + mp.DL_X, mp.DL_PIN_Y) for m in range(len(grid[0]))]
+    return labels
+
+
+def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Path:
+    """The stack with these bits (data rows + reference row) over `mux`: kpex of the tiled GDS,
+    or the tiled CDL; cached by content in build/sim_column/. Returns the file (subckt
+    `col_<hash>` for gd_colmux4, `colp_<hash>` for gd_colmux4p)."""
+    from guidedot.abutment import col_labels, col_net
+    from guidedot.tile import tile_layout, tile_netlist
+
+    full = bits if len(bits) == ROWS + 1 else bits + [[0] * (4 * MUXES)]
+    if mux == "gd_colmux4":
+        key, name_of, labels_of, net = repr(full), "col", col_labels, col_net
+    else:
+        key, name_of, labels_of, net = repr((mux, full)), "colp", _pmux_labels, _pmux_net
+    name = f"{name_of}_{hashlib.sha1(key.encode()).hexdigest()[:10]}"
+    grid = stack_grid(full, mux)
+    labels = labels_of(grid)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    cdl = BUILD / f"{name}.cdl"
+    if not cdl.is_file():
+        cdl.write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels]))
+    if not pex:
+        return cdl
+    out = BUILD / f"{name}.kpex.spice"
+    if not out.is_file():
+        gds = BUILD / f"{name}.gds"
+        tile_layout(name, grid, labels).write_gds(gds)
+        log = BUILD / f"{name}.kpex.log"
+        with open(log, "w") as f:
+            p = subprocess.run([str(ROOT / ".venv" / "bin" / "kpex"), "extract", "--pdk", "ihp_sg13g2", "--2.5D",
+                                "--mode", "CC", "--threads", "1", "--gds", str(gds), "--cell", name,
+                                "--schematic", str(cdl), "--out-dir", str(BUILD / f"{name}_kpex"),
+                                "--out-netlist", str(out) + ".tmp"], cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
+        if p.returncode != 0:
+            raise RuntimeError(f"kpex failed on {name}: see {log}")
+        Path(str(out) + ".tmp").rename(out)
+    return out
+
+
+def _local(text: str, top: str, tag: str) -> str:
+    """Rename every subcircuit except `top` to <name>_<tag>: two stacks in one deck each bring
+    their own leaf subcircuits (kpex puts the wire capacitance on the top level), and a CDL
+    stack's .INCLUDE lines are replaced by the leaf CDLs themselves."""
+    def inline(m: re.Match) -> str:
+        return Path(m.group(1)).read_text()
+
+    text = re.sub(r"^\.INCLUDE\s+(\S+)\s*$", inline, text, flags=re.M | re.I)
+    names = {m.group(1) for m in re.finditer(r"^\.SUBCKT\s+(\S+)", text, re.M | re.I)} - {top}
+    for n in sorted(names, key=len, reverse=True):
+        text = re.sub(rf"(?<![\w$]){re.escape(n)}(?![\w$])", f"{n}_{tag}", text)
+    return text
+
+
+def _pins(text: str, top: str) -> list[str]:
+    m = re.search(rf"^\.SUBCKT\s+{top}\s+(.*(?:\n\+.*)*)", text, re.M | re.I)
+    return m.group(1).replace("\n+", " ").split()
+
+
+def _stack_inst(tag: str, top: str, pins: list[str], sel: set[int], dl_name: str,
+                pmos: bool = False, vdd: float = VDD) -> tuple[str, str]:
+    """Instance line of a stack: SEL<i> high (SELB<i> low for the PMOS mux) for i in sel, the
+    others off, DL of the middle group -> dl_name, every supply to vdd, wordlines shared by both
+    stacks. Returns (instance, sources)."""
+    def net(p: str) -> str:
+        u = p.upper()
+        if u.startswith("SELB"):
+            return f"{tag}sel{u[4:]}"
+        if u == "PCHB_DL":
+            return "pchbdl"
+        if u.startswith("SEL"):
+            return f"{tag}sel{u[3:]}"
+        if u == f"DL{MID}":
+            return dl_name
+        if u.startswith("DL"):
+            return f"{tag}dl{u[2:]}"
+        if u.startswith("VDD"):
+            return "vdd"
+        if u == "PCHB":
+            return "pchb"
+        if u.startswith("WL"):
+            return f"wl{u[2:]}"
+        if u.startswith("BL"):
+            return f"{tag}bl{u[2:]}"
+        if u == "VSS":
+            return "0"
+        raise ValueError(f"{top}: unexpected pin {p}")
+
+    off = vdd if pmos else 0
+    src = "\n".join(f"V{tag}sel{i} {tag}sel{i} 0 {'pwl_sel' if i in sel else off}" for i in range(4))
+    return f"X{tag} {' '.join(net(p) for p in pins)} {top}", src
+
+
+# --- one run ---------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Timing:
+    t_wl1: float
+    t_wl2: float
+    t_sae2: float        # SAE 50 % of the measured cycle
+    t_end: float
+    tstop: float
+
+
+def timing(t_sae: float = T_SAE) -> Timing:
+    cyc = T_PCH + EDGE + t_sae + T_HOLD + EDGE
+    t_wl1 = T_PCH + EDGE                         # WL starts rising when PCHB is high
+    t_wl2 = t_wl1 + cyc
+    return Timing(t_wl1, t_wl2, t_wl2 + t_sae, t_wl2 + t_sae + T_HOLD - 0.05e-9, t_wl2 + t_sae + T_HOLD)
+
+
+def _waves(tm: Timing, t_sae: float, row1: int, row2: int, vdd: float = VDD,
+           pmos: bool = False) -> tuple[str, str, str, dict[int, str]]:
+    """PCHB, SAE, the mux select and the wordlines of both cycles (edges EDGE; WL and SAE 50 %
+    at their times). PCHB rises just before each WL and falls with it, so each cycle precharges
+    ~T_PCH. The mux select falls as SAE rises: it isolates DL and REF from the still
+    discharging bitlines while the sense amp resolves (the StrongARM's NMOS inputs need their
+    levels held), and rises again with the precharge, which charges DL through it.
+    pmos: gd_colmux4p's SELB stays low through both cycles (both reads use one column): DL and
+    REF stay on their bitlines while the sense amps resolve, so the kickback of the 16 sense amps
+    on REF lands on two bitlines' capacitance instead of the bare REF wire (isolated, REF fell by
+    ~0.35 V as SAE rose and the read failed), and DL / REF are precharged with the bitlines."""
+    VDD = vdd
+    pch, sae, sel = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, VDD)]
+    wls: dict[int, list] = {r: [(0.0, 0.0)] for r in (row1, row2, REF_ROW)}
+    for t_wl, rows in ((tm.t_wl1, (row1, REF_ROW)), (tm.t_wl2, (row2, REF_ROW))):
+        t_off = t_wl + t_sae + T_HOLD
+        pch += [(t_wl - 1.5 * EDGE, 0.0), (t_wl - 0.5 * EDGE, VDD), (t_off, VDD), (t_off + EDGE, 0.0)]
+        sae += [(t_wl + t_sae - EDGE / 2, 0.0), (t_wl + t_sae + EDGE / 2, VDD), (t_off, VDD), (t_off + EDGE, 0.0)]
+        if not pmos:   # the PMOS mux stays selected (below)
+            sel += [(t_wl + t_sae - EDGE / 2, VDD), (t_wl + t_sae + EDGE / 2, 0.0), (t_off, 0.0), (t_off + EDGE, VDD)]
+        # PMOS mux: the wordline pulse ends as SAE rises, so the bitlines (and DL / REF on them)
+        # hold their levels while the sense amp resolves; NMOS mux: held to the end of the cycle
+        t_wl_off = t_wl + t_sae - EDGE / 2 if pmos else t_off
+        for r in rows:
+            wls[r] += [(t_wl - EDGE / 2, 0.0), (t_wl + EDGE / 2, VDD), (t_wl_off, VDD), (t_wl_off + EDGE, 0.0)]
+    if pmos:
+        sel = [(0.0, 0.0)]
+    return pwl(pch), pwl(sae), pwl(sel), {r: pwl(p) for r, p in wls.items()}
+
+
+def run_tag(corner: str, pat: str, read: int, pex: bool, pmos: bool, tag: str) -> str:
+    return f"col{'p' if pmos else ''}_{corner}_{pat}_{read}_{'pex' if pex else 'cdl'}{tag}"
+
+
+def col_read(corner: str, pat: str, read: int, pex: bool = True, t_sae: float = T_SAE,
+             merge: int = MERGE, refcells: int = REFCELLS, fixed_ref: float | None = None,
+             sa_edit=None, tag: str = "", mux: str = MUX, nshare: int = NSHARE) -> dict[str, float]:
+    """One two-cycle read; values of the measured cycle plus 'margin' and 'decision'.
+    fixed_ref: an ideal REF source instead of the dummy column (the old benches' 0.95 V).
+    sa_edit: edit of the sense amp's netlist text (damaged copy). mux: gd_colmux4p (PMOS pass
+    gates, DL precharged to VDD by PCHB_DL = PCHB) or gd_colmux4 (NMOS, the recorded negative)."""
+    c = CORNERS[corner]
+    VDD = SUPPLY[corner]
+    pmos = mux == "gd_colmux4p"
+    bits, row1, row2 = pattern(pat, read)
+    dpath = stack_netlist(bits, pex, mux)
+    rpath = stack_netlist(ref_bits_for(refcells), pex, mux)
+    dtop, rtop = dpath.name.split(".")[0], rpath.name.split(".")[0]
+    dtext, rtext = dpath.read_text(), rpath.read_text()
+    ddl, dsrc = _stack_inst("d", dtop, _pins(dtext, dtop), {SEL}, "dl", pmos, VDD)
+    body = [ddl, dsrc]
+    if fixed_ref is None:
+        rdl, rsrc = _stack_inst("r", rtop, _pins(rtext, rtop), set(range(merge)), "ref", pmos, VDD)
+        body += [rdl, rsrc]
+    else:
+        body += [f"VREF ref 0 {fixed_ref}"]
+    tm = timing(t_sae)
+    pchb, sae, selw, wls = _waves(tm, t_sae, row1, row2, VDD, pmos)
+    body = [b.replace("pwl_sel", selw) for b in body]
+    for r in range(ROWS + 1):
+        body.append(f"VWL{r} wl{r} 0 {wls.get(r, 0)}")
+    body.append("XSA dl ref sae q qb vdd 0 gd_senseamp")
+    if nshare > 1:
+        # the other sense amps on the same REF: half read a 0 (DL high), half a 1
+        # (levels: a 0 and a 1 as this mux's DL shows them at SAE)
+        dlh, dll = (VDD - 0.05, VDD - 0.5) if pmos else (0.85, 0.3)
+        body.append(f"VDLH dlh 0 {dlh}\nVDLL dll 0 {dll}")
+        # (one instance each: ngspice refuses m= on a subcircuit that has no parameters)
+        for k in range(1, nshare):
+            dlk = "dlh" if k % 2 else "dll"
+            body.append(f"XSA{k} {dlk} ref sae q{k} qb{k} vdd 0 gd_senseamp\nCQ{k} q{k} 0 {CLOAD}\nCQB{k} qb{k} 0 {CLOAD}")
+    # wrap both stacks into one include with local leaf names
+    if pmos:
+        body.append("VPCHBDL pchbdl pchb 0")   # DL precharge on the bitline precharge's clock
+    BUILD.mkdir(parents=True, exist_ok=True)
+    stacks = BUILD / f"stacks_{dtop}_{rtop}_{'pex' if pex else 'cdl'}.sp"
+    # written atomically: parallel runs (other t_sae) of the same stacks share this file
+    tmp = stacks.with_name(f".{stacks.name}.{run_tag(corner, pat, read, pex, pmos, tag)}")
+    tmp.write_text(_local(dtext, dtop, "d") + "\n" + (_local(rtext, rtop, "r") if fixed_ref is None else ""))
+    tmp.replace(stacks)
+    sa_net = {"gd_senseamp": PEX / "gd_senseamp.spice"} if pex else {}
+    if pex and not sa_net["gd_senseamp"].is_file():
+        raise FileNotFoundError("build/pex/gd_senseamp.spice missing (make build/pex/gd_senseamp.spice)")
+    deck = template("col_read.sp", title=f"{corner} {pat} read {read}", rows=ROWS, merge=merge, refcells=refcells,
+                    nshare=nshare, libs=c.lib_lines(), temp=c.temp,
+                    includes=f".include gd_senseamp.spice\n.include stacks.spice", vdd=VDD, pchb=pchb, sae=sae,
+                    body="\n".join(body), cload=CLOAD, tstop=tm.tstop, bl=f"dbl{READ_COL}", rbl=f"rbl{4 * MID}" if fixed_ref is None else "ref",
+                    t_wl=tm.t_wl2, t_sae=tm.t_sae2, t_res=tm.t_sae2 + T_RES, t_end=tm.t_end, sel_row=row2, vhalf=VDD / 2)
+    run = run_tag(corner, pat, read, pex, pmos, tag)
+    r = run_deck(run, deck, cells=["gd_senseamp", "stacks"], netlists={**sa_net, "stacks": stacks},
+                 edits={"gd_senseamp": sa_edit} if sa_edit else None,
+                 need=["bl_wl", "dl_wl", "ref_wl", "bl_sae", "dl_sae", "ref_sae", "dl_res", "ref_res", "q_end", "qb_end"])
+    v = dict(r.values)
+    # margin: DL - REF as the input pair sees it while regenerating (T_RES after SAE 50 %), i.e.
+    # after the kickback of the 16 sense amps on the shared REF; margin_sae: at SAE 50 %
+    v["margin"] = (v["ref_res"] - v["dl_res"]) if read else (v["dl_res"] - v["ref_res"])
+    v["margin_sae"] = (v["ref_sae"] - v["dl_sae"]) if read else (v["dl_sae"] - v["ref_sae"])
+    v["bl_swing"] = v["bl_wl"] - v["bl_sae"]
+    v["dl_swing"] = v["dl_wl"] - v["dl_sae"]
+    hi, lo = 0.9 * VDD, 0.1 * VDD
+    v["decision"] = 1 if v["q_end"] > hi and v["qb_end"] < lo else 0 if v["qb_end"] > hi and v["q_end"] < lo else -1
+    return v
+
+
+# --- sets of runs ----------------------------------------------------------------------------
+READS = [("checker", 1), ("checker", 0), ("adverse1", 1), ("adverse0", 0)]
+
+
+def _job(corner: str, pat: str, read: int, **kw) -> tuple:
+    return (corner, pat, read, kw)
+
+
+def run_set(jobs: list[tuple], workers: int = 2) -> list[dict[str, float]]:
+    """col_read over (corner, pattern, read, kwargs) tuples, at most `workers` ngspice at once.
+    The stacks are extracted first, one at a time (kpex runs must not share a directory)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    for _, pat, read, kw in jobs:
+        pex = kw.get("pex", True)
+        mux = kw.get("mux", MUX)
+        stack_netlist(pattern(pat, read)[0], pex, mux)
+        stack_netlist(ref_bits_for(kw.get("refcells", REFCELLS)), pex, mux)
+    with ThreadPoolExecutor(workers) as ex:
+        return list(ex.map(lambda j: col_read(j[0], j[1], j[2], **j[3]), jobs))
+
+
+def ref_bits_for(refcells: int) -> list[list[int]]:
+    n = 4 * MUXES
+    return [[0] * n for _ in range(ROWS)] + [[1 if c - 4 * MID in range(refcells) else 0 for c in range(n)]]
+
+
+# --- report ----------------------------------------------------------------------------------
+def swap_dl_ref(text: str) -> str:
+    """Damaged sense amp: its DL and REF pins swapped (the comparator's inputs crossed)."""
+    return re.sub(r"^(\.SUBCKT\s+gd_senseamp\s+)DL\s+REF\b", r"\1REF DL", text, count=1, flags=re.M | re.I)
+
+
+def ok(v: dict[str, float], read: int, need: float) -> bool:
+    """A read passes: right decision and margin at SAE above `need` (the offset budget)."""
+    return v["decision"] == read and v["margin"] > need
+
+
+def main(argv=None) -> int:
+    """Run the reads and write their table into the report between the markers
+    <!-- table:MUX --> and <!-- end table --> (the text around them is kept)."""
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--t-sae", type=float, nargs="+", default=[0.16e-9, 0.19e-9])
+    ap.add_argument("--mux", default=MUX, choices=["gd_colmux4p", "gd_colmux4"])
+    ap.add_argument("--offset-sigma", type=float, default=21.9e-3, help="sense amp offset sigma (100-sample MC)")
+    ap.add_argument("--report", type=Path, default=ROOT / "reports" / "column_read.md")
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    jobs = [(c, p, r, dict(t_sae=ts, tag=f"_{ts * 1e12:.0f}", mux=a.mux)) for c in ("typ", "slow") for ts in a.t_sae
+            for p, r in READS]
+    res = run_set(jobs)
+    need = 3 * a.offset_sigma
+    lines = [f"`python -m guidedot.sim_column --mux {a.mux}`: {len(jobs)} runs, {time.time() - t0:.0f} s. "
+             f"VDD {SUPPLY['typ']} / {SUPPLY['slow']} V (typ / slow). REF: dummy column, {MERGE} bitlines merged "
+             f"by its mux, {REFCELLS} programmed bit in the reference row, shared by {NSHARE} sense amps. "
+             f"Margin at SAE + {T_RES * 1e12:.0f} ps (after the kickback). Pass: right decision and margin > "
+             f"3 x offset sigma = {need * 1e3:.0f} mV.", "",
+             "| corner | t_sae ps | pattern | read | BL at WL | BL swing | DL at WL | DL at SAE | REF at SAE | "
+             "margin at SAE mV | DL regen | REF regen | margin mV | decision | WL->Q ps | pass |", "|" + "---|" * 16]
+    for (c, p, r, kw), v in zip(jobs, res):
+        tr = f"{v['t_read'] * 1e12:.0f}" if v.get("t_read") else "-"
+        dec = {1: "1", 0: "0", -1: "none"}[int(v["decision"])]
+        lines.append(f"| {c} | {kw['t_sae'] * 1e12:.0f} | {p} | {r} | {v['bl_wl']:.3f} | {v['bl_swing']:.3f} | "
+                     f"{v['dl_wl']:.3f} | {v['dl_sae']:.3f} | {v['ref_sae']:.3f} | {v['margin_sae'] * 1e3:.0f} | "
+                     f"{v['dl_res']:.3f} | {v['ref_res']:.3f} | {v['margin'] * 1e3:.0f} | {dec} | "
+                     f"{tr} | {'yes' if ok(v, r, need) else 'NO'} |")
+        print(lines[-1])
+    start, end = f"<!-- table:{a.mux} -->", "<!-- end table -->"
+    text = a.report.read_text() if a.report.is_file() else ""
+    if start in text:
+        head, rest = text.split(start, 1)
+        text = head + start + "\n" + "\n".join(lines) + "\n" + end + rest.split(end, 1)[1]
+    else:
+        text += f"\n{start}\n" + "\n".join(lines) + f"\n{end}\n"
+    a.report.write_text(text)
+    print(f"wrote {a.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

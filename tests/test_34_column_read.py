@@ -1,0 +1,59 @@
+"""Column read worst case (issue 4): one sense amp's 64 bits on kpex netlists of the tiled
+column stack, REF from the dummy column (guidedot/sim_column.py, sim/col_read.sp).
+
+(a) margin at typ and slow for checkerboard reads of 1 and 0 and the adverse patterns (a 1
+    among 0s; a 0 among leaking 1s with both neighbour bitlines discharging): the sense amp
+    decides right and DL - REF at SAE exceeds 3 x the offset sigma of the Monte Carlo;
+(b) damaged copies that must fail the same check: the sense amp's DL and REF swapped in its
+    extracted netlist, and REF at the wrong level (the old benches' fixed 0.95 V source).
+Each run extracts two column stacks (cached in build/sim_column/) and simulates two read cycles.
+The column mux is gd_colmux4p (PMOS pass gates, DL precharged to VDD); the NMOS gd_colmux4 fails
+this check (reports/column_read.md keeps its table as the recorded negative). The margin is DL - REF
+as the input pair sees it while regenerating, after the kickback of the 16 amps sharing REF.
+"""
+from __future__ import annotations
+
+import pytest
+
+from guidedot import sim_column as sc
+
+from conftest import pex_netlist
+
+SIGMA = 21.9e-3          # sense amp offset sigma, 100-sample MC on kpex at REF 0.95 V (issue-4 note)
+NEED = 3 * SIGMA
+
+
+@pytest.fixture(scope="module")
+def sa_pex():
+    return pex_netlist("gd_senseamp")
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("pat,read", sc.READS)
+def test_margin(sa_pex, corner, pat, read):
+    v = sc.col_read(corner, pat, read)
+    assert v["decision"] == read, v
+    assert v["margin"] > NEED, (v["margin"], v)
+
+
+def test_swap_edit_changes_the_netlist(sa_pex):
+    text = sa_pex.read_text()
+    assert sc.swap_dl_ref(text) != text
+
+
+def test_dl_ref_swapped_fails(sa_pex):
+    v = sc.col_read("typ", "checker", 1, sa_edit=sc.swap_dl_ref, tag="_swap")
+    assert not sc.ok(v, 1, NEED), v
+
+
+def test_reference_at_wrong_level_fails(sa_pex):
+    """REF left at the precharge level (VDD, a dummy column that never discharges): a 0, whose
+    DL sags by neighbour coupling and kickback, is no longer read with margin."""
+    v = sc.col_read("typ", "checker", 0, fixed_ref=sc.SUPPLY["typ"], tag="_refvdd")
+    assert not sc.ok(v, 0, NEED), v
+
+
+def test_right_reference_passes_the_same_read(sa_pex):
+    """The same read with the dummy column passes: the failure above is the reference's."""
+    v = sc.col_read("typ", "checker", 0)
+    assert sc.ok(v, 0, NEED), v

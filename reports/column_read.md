@@ -1,0 +1,118 @@
+# Column read: worst case over the data patterns, dummy-column reference (issue 4)
+
+One sense amp's 64 bits (4 bitlines x 16 rows, kpex 2.5D CC netlists of the tiled column stack,
+3 mux groups, the read group in the middle, plus the reference row) and the dummy column that makes
+REF; gd_senseamp from its own kpex netlist. guidedot/sim_column.py, sim/col_read.sp.
+Sense amp offset: 100-sample Monte Carlo (kpex, mos_tt_mismatch, REF 0.95 V): sigma 21.9 mV,
+3 sigma = 66 mV.
+
+## gd_colmux4p: PMOS pass gates, DL precharged to VDD (the column mux of the bench)
+
+Scheme: PCHB precharges the bitlines (gd_precharge) and DL / REF (gd_colmux4p's PCHB_DL, same clock)
+to VDD; the mux select (SELB low) stays on through the read, so DL and REF stay on their bitlines
+while the sense amps resolve; the wordline pulse ends as SAE rises (self-timed to the same edge),
+so the bitlines hold. REF: dummy column, all 4 bitlines of its mux merged (MERGE 4), one programmed
+bit in the reference row (REFCELLS 1): REF falls at 1/4 of a data line's rate before SAE.
+
+<!-- table:gd_colmux4p -->
+`python -m guidedot.sim_column --mux gd_colmux4p`: 16 runs, 129 s. VDD 1.2 / 1.08 V (typ / slow). REF: dummy column, 4 bitlines merged by its mux, 1 programmed bit in the reference row, shared by 16 sense amps. Margin at SAE + 35 ps (after the kickback). Pass: right decision and margin > 3 x offset sigma = 66 mV.
+
+| corner | t_sae ps | pattern | read | BL at WL | BL swing | DL at WL | DL at SAE | REF at SAE | margin at SAE mV | DL regen | REF regen | margin mV | decision | WL->Q ps | pass |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 160 | checker | 1 | 1.352 | 0.793 | 1.346 | 0.737 | 1.155 | 417 | 0.625 | 0.884 | 258 | 1 | 367 | yes |
+| typ | 160 | checker | 0 | 1.348 | 0.287 | 1.344 | 1.085 | 1.155 | -70 | 0.998 | 0.884 | 114 | 0 | 379 | yes |
+| typ | 160 | adverse1 | 1 | 1.375 | 0.836 | 1.369 | 0.738 | 1.155 | 416 | 0.624 | 0.884 | 260 | 1 | 367 | yes |
+| typ | 160 | adverse0 | 0 | 1.332 | 0.267 | 1.328 | 1.086 | 1.155 | -69 | 1.002 | 0.884 | 118 | 0 | 377 | yes |
+| typ | 190 | checker | 1 | 1.352 | 0.965 | 1.346 | 0.675 | 1.107 | 433 | 0.579 | 0.839 | 260 | 1 | 420 | yes |
+| typ | 190 | checker | 0 | 1.348 | 0.337 | 1.344 | 1.036 | 1.107 | -72 | 0.949 | 0.840 | 110 | 0 | 414 | yes |
+| typ | 190 | adverse1 | 1 | 1.375 | 1.022 | 1.369 | 0.676 | 1.107 | 431 | 0.579 | 0.839 | 260 | 1 | 420 | yes |
+| typ | 190 | adverse0 | 0 | 1.332 | 0.312 | 1.328 | 1.042 | 1.107 | -66 | 0.959 | 0.840 | 119 | 0 | 409 | yes |
+| slow | 160 | checker | 1 | 1.220 | 0.420 | 1.214 | 0.869 | 1.135 | 266 | 0.778 | 0.895 | 117 | 1 | 502 | yes |
+| slow | 160 | checker | 0 | 1.216 | 0.157 | 1.212 | 1.083 | 1.135 | -53 | 1.006 | 0.896 | 110 | 0 | 513 | yes |
+| slow | 160 | adverse1 | 1 | 1.244 | 0.442 | 1.236 | 0.876 | 1.135 | 259 | 0.781 | 0.895 | 114 | 1 | 505 | yes |
+| slow | 160 | adverse0 | 0 | 1.200 | 0.145 | 1.198 | 1.075 | 1.135 | -60 | 1.002 | 0.896 | 106 | 0 | 517 | yes |
+| slow | 190 | checker | 1 | 1.220 | 0.514 | 1.214 | 0.798 | 1.108 | 310 | 0.705 | 0.870 | 165 | 1 | 511 | yes |
+| slow | 190 | checker | 0 | 1.216 | 0.190 | 1.212 | 1.051 | 1.108 | -57 | 0.975 | 0.871 | 104 | 0 | 547 | yes |
+| slow | 190 | adverse1 | 1 | 1.244 | 0.541 | 1.236 | 0.801 | 1.108 | 307 | 0.706 | 0.870 | 165 | 1 | 511 | yes |
+| slow | 190 | adverse0 | 0 | 1.200 | 0.176 | 1.198 | 1.046 | 1.108 | -62 | 0.973 | 0.871 | 102 | 0 | 549 | yes |
+<!-- end table -->
+
+### Result with gd_colmux4p: every read passes at typ and slow, both t_sae (160, 190 ps)
+
+Chosen: t_sae = 190 ps (WL 50 % -> SAE 50 %), MERGE 4, REFCELLS 1, NSHARE 16. Worst margins
+(regeneration point): read 1 260 mV typ / 165 mV slow; read 0 110 mV typ / 102 mV slow (adverse0).
+Budget at the worst read (slow, adverse0, 102 mV): 3-sigma offset 66 mV + leakage (adverse0
+against checker 0 at slow 125 C: 2..6 mV, already inside the 102 mV) leaves 36 mV for the
+reference error. WL -> Q: 410..420 ps typ, 511..549 ps slow.
+How it got there (each seen in build/sim/colp_*):
+1. With the select falling at SAE (the NMOS bench's timing), REF, isolated from its bitlines,
+   fell by ~0.35 V as the 16 sense amps sharing it kicked back: reads failed. Kept selected, REF
+   and DL stay on their bitlines, and the wordline pulse ends at SAE so the bitlines hold (with
+   the wordline on, DL and REF both fell below ~0.6 V during regeneration and the amp did not resolve).
+2. The kickback of 16 amps on REF is still ~4x that of one amp on DL: the margin at the SAE
+   instant is *negative* (-53..-72 mV) for every 0 read, and the reference is set so that the
+   level after the kick (`REF regen`) sits between DL0 and DL1. MERGE 2 / REFCELLS 1 left REF too
+   high (0 reads -10..-19 mV at SAE, 1 reads slow); MERGE 2 / REFCELLS 2 and MERGE 4 / REFCELLS 2 put
+   it too low after the kick (1 reads wrong or unresolved at 160 ps).
+3. Neighbour coupling still pulls a 0 line down by 0.27..0.34 V at typ (BL swing column); the
+   PMOS mux's DL follows it only above ~|Vtp| and the reference absorbs the rest.
+
+Doubtful / not done: the reference error term is not measured separately (REF after the kick
+depends on how the other 15 amps' inputs sit; the bench holds them at VDD - 0.05 / VDD - 0.5 V,
+half each); the kickback dependence makes the reference depend on NSHARE; no fast corner;
+no Monte Carlo of the whole column (the 66 mV comes from the amp alone at REF 0.95 V, inputs here
+sit at 0.58..1.0 V).
+
+## gd_colmux4: NMOS pass gates (recorded negative, previous bench: VDD 1.2 V at both corners, select falling at SAE, MERGE 2)
+
+| corner | t_sae ps | pattern | read | BL at WL | BL swing | DL at WL | DL at SAE | REF at SAE | margin mV | decision | WL->Q ps | pass |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 160 | checker | 1 | 1.337 | 1.002 | 1.002 | 0.790 | 0.861 | 71 | none | - | NO |
+| typ | 160 | checker | 0 | 1.332 | 0.390 | 0.791 | 0.672 | 0.861 | -190 | none | - | NO |
+| typ | 160 | adverse1 | 1 | 1.368 | 1.075 | 1.005 | 0.781 | 0.862 | 81 | none | - | NO |
+| typ | 160 | adverse0 | 0 | 1.313 | 0.349 | 0.791 | 0.657 | 0.860 | -203 | none | - | NO |
+| typ | 190 | checker | 1 | 1.337 | 1.091 | 1.002 | 0.490 | 0.751 | 262 | none | - | NO |
+| typ | 190 | checker | 0 | 1.332 | 0.444 | 0.790 | 0.662 | 0.754 | -92 | none | - | NO |
+| typ | 190 | adverse1 | 1 | 1.368 | 1.152 | 1.005 | 0.437 | 0.752 | 315 | none | - | NO |
+| typ | 190 | adverse0 | 0 | 1.312 | 0.397 | 0.787 | 0.645 | 0.754 | -109 | none | - | NO |
+| typ | 220 | checker | 1 | 1.337 | 1.166 | 1.002 | 0.225 | 0.613 | 388 | none | - | NO |
+| typ | 220 | checker | 0 | 1.332 | 0.481 | 0.787 | 0.655 | 0.617 | 38 | none | - | NO |
+| typ | 220 | adverse1 | 1 | 1.368 | 1.228 | 1.005 | 0.192 | 0.613 | 421 | none | - | NO |
+| typ | 220 | adverse0 | 0 | 1.312 | 0.429 | 0.786 | 0.640 | 0.617 | 23 | none | - | NO |
+| slow | 160 | checker | 1 | 1.336 | 0.769 | 1.058 | 0.950 | 0.914 | -36 | 0 | 568 | NO |
+| slow | 160 | checker | 0 | 1.331 | 0.294 | 0.802 | 0.704 | 0.915 | -212 | none | - | NO |
+| slow | 160 | adverse1 | 1 | 1.368 | 0.844 | 1.062 | 0.977 | 0.914 | -62 | 0 | 510 | NO |
+| slow | 160 | adverse0 | 0 | 1.311 | 0.263 | 0.805 | 0.693 | 0.914 | -221 | none | - | NO |
+| slow | 190 | checker | 1 | 1.336 | 0.898 | 1.058 | 0.906 | 0.899 | -7 | none | 663 | NO |
+| slow | 190 | checker | 0 | 1.331 | 0.346 | 0.802 | 0.695 | 0.900 | -204 | none | - | NO |
+| slow | 190 | adverse1 | 1 | 1.368 | 0.977 | 1.062 | 0.915 | 0.899 | -15 | 0 | 619 | NO |
+| slow | 190 | adverse0 | 0 | 1.311 | 0.308 | 0.804 | 0.683 | 0.897 | -214 | none | - | NO |
+| slow | 220 | checker | 1 | 1.336 | 0.994 | 1.058 | 0.760 | 0.846 | 86 | none | - | NO |
+| slow | 220 | checker | 0 | 1.331 | 0.392 | 0.801 | 0.687 | 0.845 | -158 | none | - | NO |
+| slow | 220 | adverse1 | 1 | 1.368 | 1.064 | 1.062 | 0.727 | 0.846 | 119 | none | - | NO |
+| slow | 220 | adverse0 | 0 | 1.311 | 0.349 | 0.802 | 0.673 | 0.844 | -171 | none | - | NO |
+
+### Result with gd_colmux4: the column does not read reliably (no pass at typ or slow)
+
+Sense amp offset, 100-sample Monte Carlo (kpex, mos_tt_mismatch, REF 0.95 V): mean -1.8 mV,
+sigma 21.9 mV (30 samples gave 19.7 mV); 3 sigma = 66 mV. That budget is met by no row above.
+Three causes, each seen in the waveforms (build/sim/col_*_pex_*/):
+1. NMOS-only mux: DL is precharged only to ~VDD - Vt (0.79 V typ after a read of 1, 1.0 V after
+   a read of 0 because the bitline is kicked to 1.33 V by the PCHB and WL edges), and a bitline
+   drop reaches DL only past that threshold: the DL swing lags the bitline swing by 0.2..0.4 V.
+2. Neighbour coupling: Metal2 bitline to bitline ~0.43 fF per bit row (kpex) is most of a
+   bitline's capacitance; a 0 read beside two neighbours that discharge (checkerboard, adverse0)
+   loses 0.39..0.48 V of bitline at SAE, and DL0 sinks to 0.64..0.70 V.
+3. The NMOS-input StrongARM does not resolve at input levels below ~0.5 V (decision "none"):
+   the signal window of this mux (0.4..0.8 V) sits where its input pair is nearly off. With the
+   mux isolating DL/REF at SAE the falling select also kicks DL down by ~0.13 V.
+The dummy column does track the corner (REF at SAE 0.75 typ / 0.90 slow at 190 ps), but through
+the same NMOS threshold it starts at the same ~VDD - Vt and cannot sit between DL0 and DL1 at
+one fixed SAE delay; the fixed-delay window moves by >60 ps from typ to slow.
+Leakage (adverse0 against checker, slow 125 C): DL0 lower by 9..14 mV at SAE - small beside 1-3.
+
+What would make it work (needs cells others own): a PMOS or transmission-gate column mux with a
+DL/REF precharge to VDD (DL then follows the bitline near VDD, where the NMOS-input StrongARM is
+fast and was benched: 500 mV swing, REF 0.95 V), or a PMOS-input sense amp; SAE from the dummy
+column (replica timing) instead of a fixed delay; a grounded shield or the bitline on alternate
+tracks against the neighbour coupling.
