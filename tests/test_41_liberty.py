@@ -1,0 +1,275 @@
+"""Liberty views (issue 5): views/lib/guidedot_<corner>.lib.
+
+(a) The committed libraries equal the regenerated ones (guidedot.liberty.build, ngspice on the
+    kpex netlists): parsed-equal - both files parsed by liberty-parser, every attribute and group
+    in order, numbers compared after rounding to the writer's DIGITS significant digits. The
+    characterization of every cell at both corners must take under CHAR_BUDGET_S wall time.
+(b) One arc per cell and corner re-simulated by a direct transient (sim/char_comb_check.sp,
+    built here: one copy, one edge, crossing times read by `meas when`) at a table point and at
+    a point between table points, within 10 % of the table / its bilinear interpolation.
+(c) OpenSTA reads both libraries without an error or warning.
+Damaged copies: a delay table halved is caught by (b); a pin removed is caught by (a); a broken
+library is caught by (c).
+"""
+from __future__ import annotations
+
+import copy
+import math
+import shutil
+import subprocess
+import time
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString, Group
+
+from guidedot import liberty as L
+from guidedot.spice import CORNERS, run_deck, template
+
+from conftest import ROOT, pex_netlist
+
+LIB_DIR = ROOT / "views" / "lib"
+CORNER_NAMES = list(L.LIB_CORNERS)
+CHAR_BUDGET_S = 8 * 60
+TOL = 0.10
+IREF = 150e-6          # the decoder benches' reference current (guidedot/report_me.py)
+
+# The arc checked per cell: (related pin, table, the related input's edge). The select edge:
+# the NANDs' output falls when the last input rises, the drivers' WL rises when their input falls.
+CHECK = {
+    "gd_menand2": ("A0", "cell_fall", "rise"), "gd_menand3": ("A1", "cell_fall", "rise"),
+    "gd_menand4_n1": ("A2", "cell_fall", "rise"), "gd_menand4_n2": ("A3", "cell_fall", "rise"),
+    "gd_nand4_cmos": ("D", "cell_fall", "rise"), "gd_wldrv_1": ("DOT", "cell_rise", "fall"),
+    "gd_wldrv_2": ("DOT", "cell_rise", "fall"), "gd_wldrv_cmos": ("A", "cell_rise", "fall"),
+}
+COMB_CELLS = list(CHECK)
+FIXTURE_CELLS = ("gd_clamp", "gd_febias", "gd_vgref")
+
+
+# --- parsed equality -------------------------------------------------------------------------
+def _norm(v):
+    """An attribute value as comparable data: numbers (also inside quoted lists) rounded."""
+    if isinstance(v, list):
+        return tuple(_norm(x) for x in v)
+    s = v.value if isinstance(v, EscapedString) else v
+    if isinstance(s, (int, float)):
+        return _round(float(s))
+    s = str(s).strip().strip('"')
+    parts = [p.strip() for p in s.split(",")]
+    try:
+        return tuple(_round(float(p)) for p in parts)
+    except ValueError:
+        return s
+
+
+def _round(x: float) -> float:
+    return 0.0 if x == 0 else float(f"{x:.{L.DIGITS}g}")
+
+
+def canon(g: Group) -> tuple:
+    return (g.group_name, tuple(str(a) for a in g.args),
+            tuple((a.name, _norm(a.value)) for a in g.attributes),
+            tuple(canon(x) for x in g.groups))
+
+
+def differences(a: Group, b: Group, path: str = "") -> list[str]:
+    """Where two parsed libraries differ (first few), for a readable failure."""
+    here = f"{path}/{a.group_name}({','.join(map(str, a.args))})"
+    out = []
+    if canon(a) == canon(b):
+        return out
+    aa = [(x.name, _norm(x.value)) for x in a.attributes]
+    ba = [(x.name, _norm(x.value)) for x in b.attributes]
+    if aa != ba:
+        out.append(f"{here}: attributes differ: {[x for x in aa if x not in ba][:3]} / {[x for x in ba if x not in aa][:3]}")
+    ka = [(x.group_name, tuple(map(str, x.args))) for x in a.groups]
+    kb = [(x.group_name, tuple(map(str, x.args))) for x in b.groups]
+    if ka != kb:
+        out.append(f"{here}: groups differ: only committed {[k for k in ka if k not in kb]}, "
+                   f"only regenerated {[k for k in kb if k not in ka]}")
+    else:
+        for x, y in zip(a.groups, b.groups):
+            out += differences(x, y, here)
+    return out[:8]
+
+
+def read(path: Path) -> Group:
+    return parse_liberty(path.read_text())
+
+
+def test_committed_equals_regenerated(tmp_path):
+    """One test (not one per corner): under pytest -n each worker would characterize again."""
+    for cell in (*COMB_CELLS, *FIXTURE_CELLS, *L.SEQ_CELLS):
+        pex_netlist(cell)
+    t0, bad = time.time(), []
+    for corner in CORNER_NAMES:
+        lib, _ = L.build(corner)
+        L.write(lib, L.lib_path(tmp_path, corner))
+    wall = time.time() - t0
+    print(f"\ncharacterization: both corners {wall:.0f} s wall")
+    for corner in CORNER_NAMES:
+        committed = LIB_DIR / f"guidedot_{corner}.lib"
+        assert committed.is_file(), f"{committed} missing: run `make lib`"
+        bad += differences(read(committed), read(L.lib_path(tmp_path, corner)))
+    assert not bad, "\n".join(bad)
+    assert wall < CHAR_BUDGET_S, f"characterization took {wall:.0f} s (budget {CHAR_BUDGET_S} s)"
+
+
+def test_missing_pin_is_caught(tmp_path):
+    """A library with one pin removed differs from the committed one (the check of (a))."""
+    lib = read(LIB_DIR / f"guidedot_{CORNER_NAMES[0]}.lib")
+    damaged = copy.deepcopy(lib)
+    cell = damaged.get_group("cell", "gd_menand2")
+    cell.groups = [g for g in cell.groups if not (g.group_name == "pin" and g.args == ["A1"])]
+    assert len(cell.groups) < len(lib.get_group("cell", "gd_menand2").groups)
+    (tmp_path / "d.lib").write_text(str(damaged))
+    bad = differences(lib, read(tmp_path / "d.lib"))
+    assert bad and any("pin" in b for b in bad), bad
+
+
+# --- (b) direct re-simulation ----------------------------------------------------------------
+def _vmap(lib: Group) -> dict[str, float]:
+    return {str(v[0]): float(v[1]) for v in lib.get_attributes("voltage_map")}
+
+
+def _fixture(cell: str, related: str, vdd: float) -> tuple[str, list[str]]:
+    """The cell between its supplies and bias cells (as guidedot/report_me.py biases the
+    decoder): ME slices with gd_febias (IREF, enabled) and gd_clamp; the drivers with gd_vgref."""
+    spec = L.SPECS[cell]
+    ins = " ".join("in" if p == related else "vdd" for p in spec.inputs)
+    lines = [f"VDD vdd 0 {vdd}"]
+    if spec.kind == "me":
+        cells = [cell, "gd_febias", "gd_clamp"]
+        lines += [f"VCC vcc 0 {vdd}", f"IREF vdd iref {IREF}", "XF iref vdd vb vdd 0 gd_febias",
+                  "XC vcl vdd 0 gd_clamp", f"XDUT {ins} out vcc vb vcl vdd 0 {cell}"]
+    elif spec.kind == "wldrv":
+        cells = [cell, "gd_febias", "gd_vgref"]
+        lines += [f"IREF vdd iref {IREF}", "XF iref vdd vb vdd 0 gd_febias", "XV vb vg vdd vdd 0 gd_vgref",
+                  f"XDUT in vg out vdd 0 {cell}"]
+    else:
+        cells = [cell]
+        lines.append(f"XDUT {ins} out vdd 0 {cell}")
+    return "\n".join(lines), cells
+
+
+def simulate_delay(cell: str, corner: str, slew_ns: float, load_pf: float, lib: Group) -> float:
+    """The checked arc's delay (ns) by one direct transient, thresholds from the library."""
+    related, table, idir = CHECK[cell]
+    spec = L.SPECS[cell]
+    sc, vdd = L.LIB_CORNERS[corner]
+    c = CORNERS[sc]
+    vdot = _vmap(lib)["VDOT"]
+    vin = vdot if spec.in_dot else vdd
+    vout = vdot if spec.out_dot else vdd
+    pct = float(lib["input_threshold_pct_rise"]) / 100
+    span = (float(lib["slew_upper_threshold_pct_rise"]) - float(lib["slew_lower_threshold_pct_rise"])) / 100
+    ramp = slew_ns * 1e-9 / span
+    v0, v1 = (0.0, vin) if idir == "rise" else (vin, 0.0)
+    t0 = 0.5e-9
+    fixture, cells = _fixture(cell, related, vdd)
+    deck = template("char_comb_check.sp", title=f"{cell} {related} {table} {corner} {slew_ns} ns {load_pf} pF",
+                    libs=c.lib_lines(), temp=c.temp, includes="\n".join(f".include {x}.spice" for x in cells),
+                    v0=v0, v1=v1, t0=t0, t0e=t0 + ramp, ramp=f"{ramp:.4g}", load=f"{load_pf}p", fixture=fixture,
+                    tstop=t0 + ramp + 4e-9, vin50=vin * pct, vout50=vout * pct, idir=idir,
+                    odir="fall" if table == "cell_fall" else "rise")
+    r = run_deck(f"libcheck_{cell}_{corner}_{slew_ns:g}_{load_pf:g}", deck, cells=cells,
+                 netlists={x: pex_netlist(x) for x in cells}, need=["t_in", "t_out"])
+    return (r["t_out"] - r["t_in"]) * 1e9
+
+
+def table_of(lib: Group, cell: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    related, table, _ = CHECK[cell]
+    out = next(p for p in lib.get_group("cell", cell).get_groups("pin")
+               if p.get_attribute("direction") == "output")
+    t = next(t for t in out.get_groups("timing") if _norm(t["related_pin"]) == related)
+    g = t.get_group(table)
+    return g.get_array("index_1")[0], g.get_array("index_2")[0], g.get_array("values")
+
+
+def bilinear(x: np.ndarray, y: np.ndarray, v: np.ndarray, xi: float, yi: float) -> float:
+    i = int(np.clip(np.searchsorted(x, xi) - 1, 0, len(x) - 2))
+    j = int(np.clip(np.searchsorted(y, yi) - 1, 0, len(y) - 2))
+    fx, fy = (xi - x[i]) / (x[i + 1] - x[i]), (yi - y[j]) / (y[j + 1] - y[j])
+    return float((1 - fx) * (1 - fy) * v[i, j] + fx * (1 - fy) * v[i + 1, j]
+                 + (1 - fx) * fy * v[i, j + 1] + fx * fy * v[i + 1, j + 1])
+
+
+def points(x: np.ndarray, y: np.ndarray) -> list[tuple[str, float, float]]:
+    """A table point and a point halfway between table points on both axes."""
+    return [("table", float(x[1]), float(y[3])),
+            ("between", float((x[2] + x[3]) / 2), float((y[1] + y[2]) / 2))]
+
+
+@lru_cache(maxsize=None)
+def resim(cell: str, corner: str) -> tuple[tuple[str, float, float, float], ...]:
+    """(point, slew, load, simulated delay) of the checked arc, on the committed library's axes."""
+    lib = read(LIB_DIR / f"guidedot_{corner}.lib")
+    x, y, _ = table_of(lib, cell)
+    return tuple((name, s, ld, simulate_delay(cell, corner, s, ld, lib)) for name, s, ld in points(x, y))
+
+
+def mismatches(lib: Group, cell: str, corner: str) -> list[str]:
+    x, y, v = table_of(lib, cell)
+    bad = []
+    for name, s, ld, sim in resim(cell, corner):
+        want = bilinear(x, y, v, s, ld)
+        err = abs(want - sim) / sim
+        print(f"{cell} {corner} {name} ({s:g} ns, {ld:g} pF): table {want * 1e3:.1f} ps, direct {sim * 1e3:.1f} ps "
+              f"({100 * err:.1f} %)")
+        if not math.isfinite(err) or err > TOL:
+            bad.append(f"{name} point ({s:g} ns, {ld:g} pF): table {want:.4g} ns, simulated {sim:.4g} ns")
+    return bad
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("cell", COMB_CELLS)
+def test_arc_resimulated(cell, corner):
+    lib = read(LIB_DIR / f"guidedot_{corner}.lib")
+    bad = mismatches(lib, cell, corner)
+    assert not bad, bad
+
+
+def test_halved_delay_table_is_caught():
+    """A library whose checked delay table is halved fails the re-simulation check."""
+    cell, corner = "gd_menand2", CORNER_NAMES[0]
+    lib = read(LIB_DIR / f"guidedot_{corner}.lib")
+    _, table, _ = CHECK[cell]
+    x, y, v = table_of(lib, cell)
+    related = CHECK[cell][0]
+    out = next(p for p in lib.get_group("cell", cell).get_groups("pin") if p.get_attribute("direction") == "output")
+    t = next(t for t in out.get_groups("timing") if _norm(t["related_pin"]) == related)
+    t.get_group(table).set_array("values", v / 2)
+    assert np.allclose(table_of(lib, cell)[2], v / 2, rtol=1e-4)
+    assert len(mismatches(lib, cell, corner)) == 2
+
+
+# --- (c) OpenSTA -----------------------------------------------------------------------------
+def sta_read(lib: Path, tmp: Path) -> str:
+    script = tmp / "read.tcl"
+    script.write_text(f"read_liberty {lib}\nexit\n")
+    p = subprocess.run([shutil.which("sta") or "sta", "-no_splash", "-exit", str(script)], capture_output=True,
+                       text=True, timeout=120)
+    return p.stdout + p.stderr + ("" if p.returncode == 0 else f"\nrc={p.returncode}")
+
+
+def sta_problems(log: str) -> list[str]:
+    return [ln for ln in log.splitlines() if "error" in ln.lower() or "warning" in ln.lower() or ln.startswith("rc=")]
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_opensta_reads(corner, tmp_path):
+    log = sta_read(LIB_DIR / f"guidedot_{corner}.lib", tmp_path)
+    assert not sta_problems(log), log
+
+
+def test_opensta_sees_a_broken_library(tmp_path):
+    """A delay table with one row fewer than its index_1 makes OpenSTA complain."""
+    text = (LIB_DIR / f"guidedot_{CORNER_NAMES[0]}.lib").read_text()
+    lines = text.splitlines(keepends=True)
+    first = next(n for n, ln in enumerate(lines) if ln.strip().startswith("values (")) + 1
+    bad = tmp_path / "bad.lib"
+    bad.write_text("".join(lines[:first] + lines[first + 1:]))
+    assert sta_problems(sta_read(bad, tmp_path))

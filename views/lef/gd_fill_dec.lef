@@ -1,0 +1,31 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO gd_fill_dec
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN gd_fill_dec 0 0 ;
+  SIZE 0.96 BY 7.56 ;
+  SYMMETRY X ;
+  SITE CoreSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 0.96 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+        RECT 0 7.34 0.96 7.78 ;
+    END
+  END VSS
+END gd_fill_dec
+
+END LIBRARY

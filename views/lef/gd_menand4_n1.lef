@@ -1,0 +1,300 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO gd_menand4_n1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN gd_menand4_n1 0 0 ;
+  SIZE 36.48 BY 7.56 ;
+  SYMMETRY X ;
+  SITE CoreSite ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.865 1.36 1.195 1.825 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.305 1.36 2.635 1.825 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.745 1.36 4.075 1.825 ;
+    END
+  END A2
+  PIN A3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.185 1.36 5.515 1.825 ;
+    END
+  END A3
+  PIN DOT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.67 6.15 1.53 6.41 ;
+        RECT 6.9 6.38 7.16 6.73 ;
+        RECT 12.84 2.465 13.54 4.02 ;
+        RECT 18.64 2.465 19.34 4.02 ;
+        RECT 24.44 2.465 25.14 4.02 ;
+        RECT 30.24 2.465 30.94 4.02 ;
+      LAYER Metal2 ;
+        RECT 0.82 6.15 1.38 6.41 ;
+        RECT 1 2.8 1.2 6.15 ;
+        RECT 6.93 2.8 7.13 6.7 ;
+        RECT 12.265 2.465 14.115 4.02 ;
+        RECT 18.065 2.465 19.915 4.02 ;
+        RECT 23.865 2.465 25.715 4.02 ;
+        RECT 29.665 2.465 31.515 4.02 ;
+      LAYER Metal3 ;
+        RECT 0.95 2.75 36.48 3.15 ;
+    END
+  END DOT
+  PIN VCC
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 12.265 4.26 14.115 4.5 ;
+        RECT 18.065 4.26 19.915 4.5 ;
+        RECT 23.865 4.26 25.715 4.5 ;
+        RECT 29.665 4.26 31.515 4.5 ;
+      LAYER Metal2 ;
+        RECT 12.79 4.28 13.59 4.48 ;
+        RECT 18.59 4.28 19.39 4.48 ;
+        RECT 24.39 4.28 25.19 4.48 ;
+        RECT 30.19 4.28 30.99 4.48 ;
+      LAYER Metal3 ;
+        RECT 12.79 4.28 13.59 4.48 ;
+        RECT 18.59 4.28 19.39 4.48 ;
+        RECT 24.39 4.28 25.19 4.48 ;
+        RECT 30.19 4.28 30.99 4.48 ;
+      LAYER Metal4 ;
+        RECT 12.79 4.28 13.59 4.48 ;
+        RECT 18.59 4.28 19.39 4.48 ;
+        RECT 24.39 4.28 25.19 4.48 ;
+        RECT 30.19 4.28 30.99 4.48 ;
+      LAYER Metal5 ;
+        RECT 0 4.13 36.48 4.63 ;
+    END
+  END VCC
+  PIN VB
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.78 6.43 2.08 6.77 ;
+      LAYER Metal2 ;
+        RECT 1.65 6.47 2.21 6.73 ;
+      LAYER Metal3 ;
+        RECT 1.65 6.47 2.21 6.73 ;
+      LAYER Metal4 ;
+        RECT 1.65 6.47 2.21 6.73 ;
+      LAYER Metal5 ;
+        RECT 0 6.4 36.48 6.8 ;
+    END
+  END VB
+  PIN VCL
+    DIRECTION INOUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 0.405 1.075 1.1 ;
+        RECT 2.255 0.405 2.515 1.1 ;
+        RECT 3.695 0.405 3.955 1.1 ;
+        RECT 4.69 5.88 4.99 6.22 ;
+        RECT 5.135 0.405 5.395 1.1 ;
+      LAYER Metal2 ;
+        RECT 0.795 0.45 5.565 0.65 ;
+        RECT 4.56 5.92 5.12 6.18 ;
+      LAYER Metal3 ;
+        RECT 4.56 0.42 5.12 0.68 ;
+        RECT 4.56 5.92 5.12 6.18 ;
+      LAYER Metal4 ;
+        RECT 4.56 0.42 4.74 0.68 ;
+        RECT 4.74 0.4 4.94 6.2 ;
+        RECT 4.94 0.42 5.12 0.68 ;
+      LAYER Metal5 ;
+        RECT 0 0.35 36.48 0.75 ;
+    END
+  END VCL
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 8.64 4 ;
+        RECT 0.865 2.17 1.025 3.56 ;
+        RECT 2.305 2.17 2.465 3.56 ;
+        RECT 3.745 2.17 3.905 3.56 ;
+        RECT 5.185 2.17 5.345 3.56 ;
+        RECT 35.78 3.56 36.48 4 ;
+      LAYER Metal2 ;
+        RECT 7.91 3.65 8.47 3.91 ;
+        RECT 35.85 3.65 36.41 3.91 ;
+      LAYER Metal3 ;
+        RECT 7.91 3.65 8.47 3.91 ;
+        RECT 35.85 3.65 36.41 3.91 ;
+      LAYER Metal4 ;
+        RECT 8.045 3.68 36.275 3.88 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 36.48 0.22 ;
+        RECT 0 7.34 36.48 7.78 ;
+        RECT 0.67 6.79 0.83 7.34 ;
+        RECT 1.01 6.79 1.17 7.34 ;
+        RECT 1.35 6.79 1.51 7.34 ;
+        RECT 2.57 6.42 2.73 7.34 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.375 0.5 1.535 3.11 ;
+      RECT 1.535 0.855 1.655 1.145 ;
+      RECT 2.815 0.5 2.975 3.11 ;
+      RECT 2.975 1.275 3.095 1.565 ;
+      RECT 4.255 0.5 4.415 3.11 ;
+      RECT 4.415 1.695 4.535 1.985 ;
+      RECT 5.695 0.5 5.855 3.11 ;
+      RECT 5.855 2.115 5.975 2.405 ;
+      RECT 12.215 1.99 14.165 2.23 ;
+      RECT 18.015 1.99 19.965 2.23 ;
+      RECT 23.815 1.99 25.765 2.23 ;
+      RECT 29.615 1.99 31.565 2.23 ;
+    LAYER Via1 ;
+      RECT 0.85 0.455 1.04 0.645 ;
+      RECT 1.005 6.185 1.195 6.375 ;
+      RECT 1.415 0.905 1.605 1.095 ;
+      RECT 1.835 6.505 2.025 6.695 ;
+      RECT 2.29 0.455 2.48 0.645 ;
+      RECT 2.855 1.325 3.045 1.515 ;
+      RECT 3.73 0.455 3.92 0.645 ;
+      RECT 4.295 1.745 4.485 1.935 ;
+      RECT 4.745 5.955 4.935 6.145 ;
+      RECT 5.17 0.455 5.36 0.645 ;
+      RECT 5.735 2.165 5.925 2.355 ;
+      RECT 6.935 6.455 7.125 6.645 ;
+      RECT 8.095 3.685 8.285 3.875 ;
+      RECT 12.89 2.53 13.08 2.72 ;
+      RECT 12.89 2.94 13.08 3.13 ;
+      RECT 12.89 3.35 13.08 3.54 ;
+      RECT 12.89 3.76 13.08 3.95 ;
+      RECT 13.095 4.285 13.285 4.475 ;
+      RECT 13.3 2.53 13.49 2.72 ;
+      RECT 13.3 2.94 13.49 3.13 ;
+      RECT 13.3 3.35 13.49 3.54 ;
+      RECT 13.3 3.76 13.49 3.95 ;
+      RECT 13.925 2.015 14.115 2.205 ;
+      RECT 18.69 2.53 18.88 2.72 ;
+      RECT 18.69 2.94 18.88 3.13 ;
+      RECT 18.69 3.35 18.88 3.54 ;
+      RECT 18.69 3.76 18.88 3.95 ;
+      RECT 18.895 4.285 19.085 4.475 ;
+      RECT 19.1 2.53 19.29 2.72 ;
+      RECT 19.1 2.94 19.29 3.13 ;
+      RECT 19.1 3.35 19.29 3.54 ;
+      RECT 19.1 3.76 19.29 3.95 ;
+      RECT 19.725 2.015 19.915 2.205 ;
+      RECT 24.49 2.53 24.68 2.72 ;
+      RECT 24.49 2.94 24.68 3.13 ;
+      RECT 24.49 3.35 24.68 3.54 ;
+      RECT 24.49 3.76 24.68 3.95 ;
+      RECT 24.695 4.285 24.885 4.475 ;
+      RECT 24.9 2.53 25.09 2.72 ;
+      RECT 24.9 2.94 25.09 3.13 ;
+      RECT 24.9 3.35 25.09 3.54 ;
+      RECT 24.9 3.76 25.09 3.95 ;
+      RECT 25.525 2.015 25.715 2.205 ;
+      RECT 30.29 2.53 30.48 2.72 ;
+      RECT 30.29 2.94 30.48 3.13 ;
+      RECT 30.29 3.35 30.48 3.54 ;
+      RECT 30.29 3.76 30.48 3.95 ;
+      RECT 30.495 4.285 30.685 4.475 ;
+      RECT 30.7 2.53 30.89 2.72 ;
+      RECT 30.7 2.94 30.89 3.13 ;
+      RECT 30.7 3.35 30.89 3.54 ;
+      RECT 30.7 3.76 30.89 3.95 ;
+      RECT 31.325 2.015 31.515 2.205 ;
+      RECT 36.035 3.685 36.225 3.875 ;
+    LAYER Metal2 ;
+      RECT 1.23 0.87 1.79 1.13 ;
+      RECT 2.67 1.29 3.23 1.55 ;
+      RECT 4.11 1.71 4.67 1.97 ;
+      RECT 5.55 2.13 6.11 2.39 ;
+      RECT 13.875 2.01 14.325 2.21 ;
+      RECT 14.325 0.855 14.525 2.255 ;
+      RECT 19.675 2.01 20.125 2.21 ;
+      RECT 20.125 1.275 20.325 2.255 ;
+      RECT 25.475 2.01 25.925 2.21 ;
+      RECT 25.925 1.695 26.125 2.255 ;
+      RECT 31.275 2.01 31.725 2.21 ;
+      RECT 31.725 1.965 31.925 2.405 ;
+    LAYER Via2 ;
+      RECT 1.005 2.855 1.195 3.045 ;
+      RECT 1.415 0.905 1.605 1.095 ;
+      RECT 1.835 6.505 2.025 6.695 ;
+      RECT 2.855 1.325 3.045 1.515 ;
+      RECT 4.295 1.745 4.485 1.935 ;
+      RECT 4.745 0.455 4.935 0.645 ;
+      RECT 4.745 5.955 4.935 6.145 ;
+      RECT 5.735 2.165 5.925 2.355 ;
+      RECT 6.935 2.855 7.125 3.045 ;
+      RECT 8.095 3.685 8.285 3.875 ;
+      RECT 13.095 2.855 13.285 3.045 ;
+      RECT 13.095 4.285 13.285 4.475 ;
+      RECT 14.33 0.905 14.52 1.095 ;
+      RECT 18.895 2.855 19.085 3.045 ;
+      RECT 18.895 4.285 19.085 4.475 ;
+      RECT 20.13 1.325 20.32 1.515 ;
+      RECT 24.695 2.855 24.885 3.045 ;
+      RECT 24.695 4.285 24.885 4.475 ;
+      RECT 25.93 1.745 26.12 1.935 ;
+      RECT 30.495 2.855 30.685 3.045 ;
+      RECT 30.495 4.285 30.685 4.475 ;
+      RECT 31.73 2.165 31.92 2.355 ;
+      RECT 36.035 3.685 36.225 3.875 ;
+    LAYER Metal3 ;
+      RECT 1.365 0.9 14.57 1.1 ;
+      RECT 2.805 1.32 20.37 1.52 ;
+      RECT 4.245 1.74 26.17 1.94 ;
+      RECT 5.685 2.16 31.97 2.36 ;
+    LAYER Via3 ;
+      RECT 1.835 6.505 2.025 6.695 ;
+      RECT 4.745 0.455 4.935 0.645 ;
+      RECT 4.745 5.955 4.935 6.145 ;
+      RECT 8.095 3.685 8.285 3.875 ;
+      RECT 13.095 4.285 13.285 4.475 ;
+      RECT 18.895 4.285 19.085 4.475 ;
+      RECT 24.695 4.285 24.885 4.475 ;
+      RECT 30.495 4.285 30.685 4.475 ;
+      RECT 36.035 3.685 36.225 3.875 ;
+    LAYER Via4 ;
+      RECT 1.835 6.505 2.025 6.695 ;
+      RECT 4.745 0.455 4.935 0.645 ;
+      RECT 13.095 4.285 13.285 4.475 ;
+      RECT 18.895 4.285 19.085 4.475 ;
+      RECT 24.695 4.285 24.885 4.475 ;
+      RECT 30.495 4.285 30.685 4.475 ;
+  END
+END gd_menand4_n1
+
+END LIBRARY

@@ -1,0 +1,34 @@
+// gd_menand4_n2: multi-emitter NAND4 decoder slice (npn13G2 followers Nx=2), DOT = !(A0 & A1 & A2 & A3).
+// DOT is not a CMOS level: logic 0 = dot near 0 V (row selected), logic 1 = the dot high
+// level (a few hundred mV, see reports/safety.md); the wordline driver restores it.
+// Hand-written behavioural model (guidedot-rom, issue 5). Pins as views/cdl/gd_menand4_n2.cdl; like the
+// kit's sg13g2_stdcell.v the supply and bias pins (VCC, VB, VCL, VDD, VSS) are left out unless
+// USE_POWER_PINS is defined (then ports with the CDL's directions, not used by the function).
+// Timing arcs in the specify block match views/lib/guidedot_<corner>.lib (tests/test_43_verilog.py);
+// the delays come from the Liberty through SDF, so the specify values are 0 as in the kit's model.
+`timescale 1ns/10ps
+`celldefine
+module gd_menand4_n2 (DOT, A0, A1, A2, A3
+`ifdef USE_POWER_PINS
+    , VCC, VB, VCL, VDD, VSS
+`endif
+);
+	output DOT;
+	input A0, A1, A2, A3;
+`ifdef USE_POWER_PINS
+	input VB;
+	inout VCC, VCL, VDD, VSS;
+`endif
+
+	// Function
+	assign DOT = !(A0 & A1 & A2 & A3);
+
+	// Timing
+	specify
+		(A0 -=> DOT) = (0.0, 0.0);
+		(A1 -=> DOT) = (0.0, 0.0);
+		(A2 -=> DOT) = (0.0, 0.0);
+		(A3 -=> DOT) = (0.0, 0.0);
+	endspecify
+endmodule
+`endcelldefine
