@@ -42,7 +42,7 @@ drc: cells abut
 lvs: cells abut
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs gd_abut_me_lvs))
 
-ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2
+ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_std
 $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(ABUT_DRC))): $(BUILD)/drc/%.ok: $(BUILD)/abut/%.gds
 	$(PY) -m guidedot.signoff drc $* --gds $< && touch $@
 $(BUILD)/drc/%.ok: $(BUILD)/gds/%.gds
@@ -104,3 +104,60 @@ mc: $(VENV)/.done
 	$(PY) -m guidedot.sim_mc --n $(MC_N) $(SIM_ARGS) --report $(SIM_REPORTS)/mc.md
 sizing: $(VENV)/.done
 	$(PY) -m guidedot.sim_sizing $(SIM_ARGS) --out $(BUILD)/sim/sizing.md
+
+# --- Cell views for block designers (issue 5) ---------------------------------------------------
+# make views  -> views/lef/<cell>.lef (all cells) and views/lib/guidedot_<corner>.lib (logic
+#                cells, characterized in ngspice on the kpex netlists). views/verilog/ and
+#                views/cdl/ are hand-written. make sta / make block read them.
+.PHONY: views lef lib sta block
+views: lef lib
+lef: cells
+	$(PY) -m guidedot.lef --out views/lef
+lib: pex
+	$(PY) -m guidedot.liberty --out views/lib --report reports/char.md
+
+# Static timing through our cells (tests/test_44_sta.py: OpenSTA / OpenROAD on views/lib, views/lef).
+sta: $(VENV)/.done
+	$(PY) -m pytest -q tests/test_44_sta.py
+
+# Routed block (block/): OpenROAD places and routes block/gd_block.v (every row cell with
+# sg13g2_stdcell glue) on the committed views/lef, KLayout merges DEF + GDS (ORFS's
+# def2stream.py), the kit DRC (--no_density) and deep LVS against the netlist OpenROAD writes:
+# build/block/. The read-path supply VCC (LEF USE POWER) is a supply net of its own, drawn by
+# the flow on Metal5 only; the biases VB/VCL/VG/IREF (USE ANALOG) are routed by the router; none
+# is ever joined to VDD/VSS (see block/flow.tcl). Timing-driven placement on the kit and views/lib
+# typ libraries; the flow log's TIMING line gives the worst slack.
+SC        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+ORFS_FLOW ?= /opt/orfs/flow
+BLOCK_CELLS = gd_menand2 gd_menand3 gd_menand4_n1 gd_menand4_n2 gd_nand4_cmos gd_wldrv_1 gd_wldrv_2 \
+  gd_wldrv_cmos gd_senseamp gd_outlatch gd_clamp gd_febias gd_vgref gd_precharge gd_colmux4
+BLOCK_LEFS = $(abspath $(addprefix views/lef/,$(addsuffix .lef,$(BLOCK_CELLS))))
+BLOCK_LIBS = $(SC)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(abspath views/lib/guidedot_typ_1p20V_25C.lib)
+block: $(BUILD)/block/gd_block.ok
+$(BUILD)/block/gd_block.ok: block/gd_block.v block/flow.tcl block/write_cdl.tcl $(BLOCK_LEFS) \
+  views/lib/guidedot_typ_1p20V_25C.lib \
+  $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(BLOCK_CELLS))) $(addprefix views/cdl/,$(addsuffix .cdl,$(BLOCK_CELLS)))
+	rm -f $@
+	mkdir -p $(BUILD)/block
+	TECH_LEF=$(SC)/lef/sg13g2_tech.lef SC_LEF=$(SC)/lef/sg13g2_stdcell.lef GD_LEFS="$(BLOCK_LEFS)" \
+	  LIBS="$(BLOCK_LIBS)" RC_TCL=$(ORFS_FLOW)/platforms/ihp-sg13g2/setRC.tcl \
+	  VERILOG=block/gd_block.v OUT=$(BUILD)/block \
+	  openroad -exit -no_init block/flow.tcl > $(BUILD)/block/flow.log 2>&1 || { tail -20 $(BUILD)/block/flow.log; exit 1; }
+	grep '^BLOCK ' $(BUILD)/block/flow.log
+	ODB=$(BUILD)/block/gd_block.odb OUT=$(BUILD)/block/gd_block_top.cdl \
+	  CDLS="$(SC)/cdl/sg13g2_stdcell.cdl $(addprefix views/cdl/,$(addsuffix .cdl,$(BLOCK_CELLS)))" \
+	  openroad -exit -no_init block/write_cdl.tcl > $(BUILD)/block/write_cdl.log 2>&1
+	cat $(SC)/cdl/sg13g2_stdcell.cdl $(addprefix views/cdl/,$(addsuffix .cdl,$(BLOCK_CELLS))) \
+	  $(BUILD)/block/gd_block_top.cdl > $(BUILD)/block/gd_block.cdl
+	$(PYTHON_EXE) $(ORFS_FLOW)/util/generate_klayout_tech.py --template $(ORFS_FLOW)/platforms/ihp-sg13g2/sg13g2.lyt \
+	  --output $(abspath $(BUILD)/block/klayout.lyt) --reference-dir $(abspath $(BUILD)/block) \
+	  --lef-files $(SC)/lef/sg13g2_tech.lef $(SC)/lef/sg13g2_stdcell.lef $(BLOCK_LEFS) \
+	  --map-files $(ORFS_FLOW)/platforms/ihp-sg13g2/sg13g2.map > /dev/null
+	cd $(BUILD)/block && klayout -zz -rd design_name=gd_block -rd in_def=gd_block.def -rd seal_file= \
+	  -rd in_files="$(SC)/gds/sg13g2_stdcell.gds $(abspath $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(BLOCK_CELLS))))" \
+	  -rd out_file=gd_block.gds -rd tech_file=klayout.lyt -rd layer_map= -r $(ORFS_FLOW)/util/def2stream.py > merge.log 2>&1 \
+	  || { tail -20 merge.log; exit 1; }
+	$(PY) -m guidedot.signoff drc gd_block --gds $(BUILD)/block/gd_block.gds --run-dir $(BUILD)/block/drc
+	$(PY) -m guidedot.signoff lvs gd_block --deep --gds $(BUILD)/block/gd_block.gds --cdl $(BUILD)/block/gd_block.cdl \
+	  --run-dir $(BUILD)/block/lvs
+	touch $@

@@ -14,7 +14,8 @@ run_drc.py / run_lvs.py) and pyenv's Python 3.12.1. Both commands create `.venv`
     make test       # build, then every check (kit DRC and LVS, kit-cell XOR, damaged copies)
 
 Other targets: `make list-cells`, `make drc`, `make lvs`, `make pex` (klayout-pex 2.5D),
-`make xor`, `make abut` (abutment arrays), `make rom CONFIG=...` (bit array from a content file,
+`make xor`, `make abut` (abutment arrays), `make views` (LEF + Liberty, below), `make block`
+(routed OpenROAD block), `make sta`, `make rom CONFIG=...` (bit array from a content file,
 below), `make safety` / `make mc` / `make sizing` (decoder benches: reports/safety.md,
 reports/mc.md), `make report` (ME against CMOS decoder paths after extraction:
 reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/README.md).
@@ -80,3 +81,33 @@ imports), its kit DRC takes about 25 s and its LVS about 5 s.
   (Metal1, left edge). A 64x16 array is 69 x 17 slices, 66.2 x 128.5 um with taps and edges.
   Decoder, driver and column slices are not placed yet: they will abut where the row edges and
   column ends stand.
+
+## Cell views (issue 5)
+
+IHP's `libs.ref/<lib>/{cdl,lef,lib,verilog}` layout under `views/`:
+
+| view | how it is made | checked by |
+|---|---|---|
+| `views/cdl/<cell>.cdl` | hand-written from the circuit | kit LVS (tests 03) |
+| `views/lef/<cell>.lef` | `make lef` (`guidedot/lef.py`) from the built GDS: SIZE on CoreSite (0.48 x 3.78; our cells are 2 rows high), a pin = the labelled metal plus all metal joined to it through vias, everything else OBS (metal and cuts). USE POWER: VDD, VCC (read-path supply); GROUND: VSS; ANALOG: VB, VG, VCL, IREF | byte equality with a fresh run, pin shapes against the GDS, routed pins on tech-LEF tracks, abutment pins (bitlines) on the column grid edge to edge, OpenROAD reads them (test 40) |
+| `views/lib/guidedot_typ_1p20V_25C.lib`, `guidedot_slow_1p08V_125C.lib` | `make lib` (`guidedot/liberty.py`, `guidedot/char_seq.py`): NLDM tables from ngspice on the kpex netlists of the logic cells, written with liberty-parser | parsed equality with a fresh characterization (numbers at 5 digits), direct re-simulation of one arc per cell at a table point and an interpolated point within 10 %, OpenSTA reads them (tests 41, 42) |
+| `views/verilog/<cell>.v` | hand-written behavioural models with `specify` | arcs equal the Liberty arcs, Icarus against ngspice on the kpex netlists sample by sample at typ and slow (test 43) |
+
+The ME dot is not a CMOS level: the libraries declare `voltage_map VDOT` (the measured dot high at
+the corner) and the DOT pins use it as their signal level. The output latch is a `statetable`; the
+sense amplifier an `ff` on SAE with the precharge as a `falling_edge` arc. Timing through the
+output latch in OpenSTA needs `set sta_preset_clear_arcs_enabled 1` where a preset/clear model is read.
+Characterization takes about 5 minutes for both corners on 8 cores (reports/char.md).
+
+`make sta` times paths through our cells with the kit's flip-flops (test 44). `make block` places
+and routes `block/gd_block.v` (every row cell with sg13g2_stdcell glue) with OpenROAD
+(`block/flow.tcl`), merges the GDS with ORFS's `def2stream.py` and runs the kit DRC and LVS on it
+(`build/block/`, test 50). The read-path supply VCC is its own Metal5 net, VDD/VSS stay on
+Metal1-Metal4 (checked on the routed DEF).
+
+## Column read (issue 4)
+
+`python -m guidedot.sim_column` reads one column stack (mux | precharge | bits | dummy-column
+reference) on kpex netlists at typ and slow for checkerboard and adverse patterns:
+`reports/column_read.md`, test 34. The NMOS mux `gd_colmux4` fails (recorded there); the PMOS mux
+`gd_colmux4p` with its DL precharge reads correctly.

@@ -8,6 +8,9 @@ Templates (`string.Template`, `${name}`), filled and run by `guidedot/spice.py`:
 | `safety_dc.sp` | `guidedot/safety.py` | steady state of the same 32 states (the floating dot settles slowly) |
 | `mc.sp` | `guidedot/sim_mc.py` | one mismatch sample (`.option seed`), DC states: Vbe of each follower alone, dot high / low |
 | `delay.sp`, `idle.sp` | `guidedot/sim_sizing.py` | select / deselect delay into a wordline, static current per row |
+| `char_comb_tran.sp`, `char_comb_check.sp` | `guidedot/liberty.py` | Liberty characterization of the combinational cells (copies per table point) and the direct re-simulation check |
+| `char_seq_sa.sp`, `char_seq_ol.sp` | `guidedot/char_seq.py` | Liberty characterization of gd_senseamp / gd_outlatch: copies per table point or search candidate |
+| `col_read.sp` | `guidedot/sim_column.py` | column read on the kpex stack: patterns, dummy-column reference, margins |
 | `gatecap.sp` | `guidedot/spice.py` | gate capacitance of the bit cell's 0.36/0.13 access nmos (the wordline's load per column) |
 
 Each run gets its own directory `build/sim/<run>/`: the deck, the cell netlists it includes
