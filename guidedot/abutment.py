@@ -290,11 +290,14 @@ QB_SA_X = 2.88          # sense amp: QB climbs to Metal5 here (x = 2.40 carries 
 DL_MUX_Y = 0.35         # mux: via stack on the DL Metal2 exit
 
 
-def colsa_routes(c, muxes: int) -> None:
-    from guidedot.cells import colmux, outlatch, senseamp as sa  # noqa: F401
+def colsa_routes(c, muxes: int, mux_dl: tuple[float, float] | None = None) -> None:
+    """Sense amp DL -> the mux's DL (x, y in the mux cell; default gd_colmux4's Metal2 exit),
+    Q / QB -> the latch's S / R, all on Metal5."""
+    from guidedot.cells import colmux, senseamp as sa
     from guidedot.draw import rect
 
     hs = sa.H
+    mux_dl = mux_dl or (colmux.DL_X, DL_MUX_Y)
     for m in range(muxes):
         x0 = m * sa.W
         # DL: sense amp DL pad (gate 1 NMOS pad of half row 0) -> Via1 -> Metal2 up -> Metal5
@@ -302,7 +305,7 @@ def colsa_routes(c, muxes: int) -> None:
         sa.v1(c, dx, dy, m1=False)
         sa.m2v(c, dx, dy, hs + DL_SA_Y)
         _stack(c, 2, 5, dx, hs + DL_SA_Y)
-        mx, my = x0 + colmux.DL_X, 2 * hs + DL_MUX_Y
+        mx, my = x0 + mux_dl[0], 2 * hs + mux_dl[1]
         _stack(c, 2, 5, mx, my)
         _m5(c, [(dx, hs + DL_SA_Y), (dx, my), (mx, my)])
         # Q: inverter drain column cx(0) -> stack to Metal5 -> down to the latch's S pad
@@ -373,34 +376,9 @@ def colsa_p_net(cell: str, pin: str, r: int, col: int) -> str:
 
 
 def colsa_p_routes(c, muxes: int) -> None:
-    from guidedot.cells import colmux_p as mp, senseamp as sa
-    from guidedot.draw import rect
+    from guidedot.cells import colmux_p as mp
 
-    hs = sa.H
-    for m in range(muxes):
-        x0 = m * sa.W
-        # DL: sense amp DL pad -> Via1 -> Metal2 up -> Metal5 -> the mux's DL riser at its pin pad
-        dx, dy = x0 + sa.gx(1), hs + sa.Y(0, sa.NPAD)
-        sa.v1(c, dx, dy, m1=False)
-        sa.m2v(c, dx, dy, hs + DL_SA_Y)
-        _stack(c, 2, 5, dx, hs + DL_SA_Y)
-        mx, my = x0 + mp.DL_X, 2 * hs + mp.DL_PIN_Y
-        _stack(c, 2, 5, mx, my)
-        _m5(c, [(dx, hs + DL_SA_Y), (dx, my), (mx, my)])
-        # Q and QB to the latch, as colsa_routes draws them
-        qx, qy = x0 + sa.cx(0), hs + Q_SA_Y
-        sa.v1(c, qx, qy, m1=True)
-        _stack(c, 2, 5, qx, qy)
-        sx, sy = x0 + sa.gx(0), sa.Y(0, sa.GPAD)
-        _stack(c, 1, 5, sx, sy)
-        _m5(c, [(qx, qy), (qx, sy), (sx, sy)])
-        bx = x0 + sa.cx(2)
-        sa.v1(c, bx, qy, m1=True)
-        rect(c, t.METAL2, bx - 0.13, qy - 0.145, x0 + QB_SA_X + 0.13, qy + 0.145)
-        _stack(c, 2, 5, x0 + QB_SA_X, qy)
-        rx, ry = x0 + sa.gx(0), sa.Y(1, sa.GPAD)
-        _stack(c, 1, 5, rx, ry)
-        _m5(c, [(x0 + QB_SA_X, qy), (x0 + QB_SA_X, ry), (rx, ry)])
+    colsa_routes(c, muxes, mux_dl=(mp.DL_X, mp.DL_PIN_Y))
 
 
 def colsa_p_labels(grid: list[list[str]]) -> list:
