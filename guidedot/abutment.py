@@ -345,15 +345,18 @@ def colsa_labels(grid: list[list[str]]) -> list:
     return labels
 
 
+def _build_stack(out: Path, name: str, grid, labels, routes, net) -> list[Path]:
+    out.mkdir(parents=True, exist_ok=True)
+    c = tile_layout(name, grid, labels)
+    routes(c, len(grid[0]))
+    c.write_gds(out / f"{name}.gds")
+    (out / f"{name}.cdl").write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels]))
+    return [out / f"{name}.gds", out / f"{name}.cdl"]
+
+
 def build_colsa(out: Path) -> list[Path]:
     grid = colsa_grid()
-    labels = colsa_labels(grid)
-    c = tile_layout("gd_abut_colsa", grid, labels)
-    colsa_routes(c, len(grid[0]))
-    c.write_gds(out / "gd_abut_colsa.gds")
-    (out / "gd_abut_colsa.cdl").write_text(
-        tile_netlist("gd_abut_colsa", grid, colsa_net, [lb[0] for lb in labels]))
-    return [out / "gd_abut_colsa.gds", out / "gd_abut_colsa.cdl"]
+    return _build_stack(out, "gd_abut_colsa", grid, colsa_labels(grid), colsa_routes, colsa_net)
 
 
 
@@ -394,15 +397,8 @@ def colsa_p_labels(grid: list[list[str]]) -> list:
 
 
 def build_colsa_p(out: Path) -> list[Path]:
-    out.mkdir(parents=True, exist_ok=True)
     grid = colsa_p_grid()
-    labels = colsa_p_labels(grid)
-    c = tile_layout("gd_abut_colsa_p", grid, labels)
-    colsa_p_routes(c, len(grid[0]))
-    c.write_gds(out / "gd_abut_colsa_p.gds")
-    (out / "gd_abut_colsa_p.cdl").write_text(
-        tile_netlist("gd_abut_colsa_p", grid, colsa_p_net, [lb[0] for lb in labels]))
-    return [out / "gd_abut_colsa_p.gds", out / "gd_abut_colsa_p.cdl"]
+    return _build_stack(out, "gd_abut_colsa_p", grid, colsa_p_labels(grid), colsa_p_routes, colsa_p_net)
 
 
 
