@@ -38,6 +38,8 @@ class LvsResult:
 
 
 CRASH = "Crash log written"  # KLayout's own segfault report (seen at exit, in its destructors)
+# a klayout child killed by SIGSEGV mid-run, as the kit's run_drc.py reports it (seen once in CI)
+SEGV = "returned non-zero exit status 11."
 
 
 def _run(cmd: list[str], log: Path, tries: int = 3) -> int:
@@ -46,7 +48,8 @@ def _run(cmd: list[str], log: Path, tries: int = 3) -> int:
     for _ in range(tries):
         with open(log, "w") as fh:
             rc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT).returncode
-        if CRASH not in log.read_text(errors="replace"):
+        text = log.read_text(errors="replace")
+        if CRASH not in text and SEGV not in text:
             break
     return rc
 
