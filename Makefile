@@ -40,14 +40,14 @@ abut: cells
 drc: cells abut
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(CELLS) $(ABUT_DRC)))
 lvs: cells abut
-	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs gd_abut_me_lvs))
+	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs gd_abut_me_lvs gd_abut_meclk_lvs))
 
-ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_std
+ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_std
 $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(ABUT_DRC))): $(BUILD)/drc/%.ok: $(BUILD)/abut/%.gds
 	$(PY) -m guidedot.signoff drc $* --gds $< && touch $@
 $(BUILD)/drc/%.ok: $(BUILD)/gds/%.gds
 	$(PY) -m guidedot.signoff drc $* && touch $@
-$(BUILD)/lvs/gd_abut_lvs.ok $(BUILD)/lvs/gd_abut_me_lvs.ok: $(BUILD)/lvs/%.ok: $(BUILD)/abut/%.gds
+$(BUILD)/lvs/gd_abut_lvs.ok $(BUILD)/lvs/gd_abut_me_lvs.ok $(BUILD)/lvs/gd_abut_meclk_lvs.ok: $(BUILD)/lvs/%.ok: $(BUILD)/abut/%.gds
 	$(PY) -m guidedot.signoff lvs $* --deep --gds $< --cdl $(BUILD)/abut/$*.cdl && touch $@
 $(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	$(PY) -m guidedot.signoff lvs $* && touch $@
@@ -105,6 +105,12 @@ mc: $(VENV)/.done
 sizing: $(VENV)/.done
 	$(PY) -m guidedot.sim_sizing $(SIM_ARGS) --out $(BUILD)/sim/sizing.md
 
+# Clocked wordline drivers on their kpex netlists (16-row bank, typ/slow/fast): the table of
+# reports/wldrv_clk.md is written to build/sim/wldrvclk_table.md
+.PHONY: wldrvclk
+wldrvclk: pex
+	$(PY) -m guidedot.sim_restorer --cands gd_wldrvclk_1 gd_wldrvclk_2 --jobs $(JOBS) --out $(BUILD)/sim/wldrvclk_table.md
+
 # --- Cell views for block designers (issue 5) ---------------------------------------------------
 # make views  -> views/lef/<cell>.lef (all cells) and views/lib/guidedot_<corner>.lib (logic
 #                cells, characterized in ngspice on the kpex netlists). views/verilog/ and
@@ -130,7 +136,7 @@ sta: $(VENV)/.done
 SC        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 ORFS_FLOW ?= /opt/orfs/flow
 BLOCK_CELLS = gd_menand2 gd_menand3 gd_menand4_n1 gd_menand4_n2 gd_nand4_cmos gd_wldrv_1 gd_wldrv_2 \
-  gd_wldrv_cmos gd_senseamp gd_outlatch gd_clamp gd_febias gd_vgref gd_precharge gd_colmux4
+  gd_wldrvclk_1 gd_wldrvclk_2 gd_wldrv_cmos gd_senseamp gd_outlatch gd_clamp gd_febias gd_vgref gd_precharge gd_colmux4
 BLOCK_LEFS = $(abspath $(addprefix views/lef/,$(addsuffix .lef,$(BLOCK_CELLS))))
 BLOCK_LIBS = $(SC)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(abspath views/lib/guidedot_typ_1p20V_25C.lib)
 block: $(BUILD)/block/gd_block.ok

@@ -1,11 +1,12 @@
 // guidedot block (issue 5): every row cell once or more, with sg13g2_stdcell glue.
 // Address flops and inverters feed the four ME-NAND decoder slices and the CMOS NAND4 slice;
-// each ME dot is restored to a CMOS wordline by gd_wldrv_1/_2. A 2:4 decode of a[1:0] drives the
+// each ME dot is restored to a CMOS wordline by gd_wldrv_1/_2 or, clocked by the access window
+// SE, by gd_wldrvclk_1/_2. A 2:4 decode of a[1:0] drives the
 // 4:1 column mux between four precharged bitlines and the sense amp; the output latch is
 // re-timed by a flop. Read-path supply VCC and the biases VB/VCL/VG/IREF are block pins of
 // their own, never VDD/VSS (VDD/VSS are joined by the flow's global_connect).
-module gd_block (clk, rst_n, a, pch_n, sae, en, ref_in, iref, vcc, vb, vcl, vg, wl, dout);
-  input clk, rst_n, pch_n, sae, en;
+module gd_block (clk, rst_n, a, pch_n, sae, se, en, ref_in, iref, vcc, vb, vcl, vg, wl, dout);
+  input clk, rst_n, pch_n, sae, se, en;
   input [3:0] a;
   inout ref_in, iref, vcc, vb, vcl, vg;
   output [4:0] wl;
@@ -13,7 +14,7 @@ module gd_block (clk, rst_n, a, pch_n, sae, en, ref_in, iref, vcc, vb, vcl, vg, 
 
   wire [3:0] aq, aqn, aqn_unused, bl, sel;
   wire [3:0] dot;
-  wire y4, pchb, sae_b, en_b, dl, q, qb, lat, dout_n;
+  wire y4, pchb, sae_b, se_b, en_b, dl, q, qb, lat, dout_n;
 
   // address flops and complements
   sg13g2_dfrbp_1 a_ff0 (.CLK(clk), .D(a[0]), .RESET_B(rst_n), .Q(aq[0]), .Q_N(aqn_unused[0]));
@@ -38,8 +39,9 @@ module gd_block (clk, rst_n, a, pch_n, sae, en, ref_in, iref, vcc, vb, vcl, vg, 
   gd_menand4_n2 me4b (.A0(aqn[0]), .A1(aqn[1]), .A2(aqn[2]), .A3(aqn[3]), .DOT(dot[3]), .VCC(vcc), .VB(vb), .VCL(vcl));
   gd_wldrv_1 wld0 (.DOT(dot[0]), .VG(vg), .WL(wl[0]));
   gd_wldrv_2 wld1 (.DOT(dot[1]), .VG(vg), .WL(wl[1]));
-  gd_wldrv_1 wld2 (.DOT(dot[2]), .VG(vg), .WL(wl[2]));
-  gd_wldrv_2 wld3 (.DOT(dot[3]), .VG(vg), .WL(wl[3]));
+  sg13g2_buf_1 se_buf (.A(se), .X(se_b));
+  gd_wldrvclk_1 wld2 (.DOT(dot[2]), .VG(vg), .SE(se_b), .WL(wl[2]));
+  gd_wldrvclk_2 wld3 (.DOT(dot[3]), .VG(vg), .SE(se_b), .WL(wl[3]));
   gd_nand4_cmos nand4 (.A(aq[0]), .B(aqn[1]), .C(aq[2]), .D(aqn[3]), .Y(y4));
   gd_wldrv_cmos wld4 (.A(y4), .WL(wl[4]));
 

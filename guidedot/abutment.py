@@ -10,6 +10,8 @@ gd_abut_lvs  3 rows x 4 bit columns with a tap between them and both column ends
              Checked by the kit LVS against the netlist written from the same intent.
 gd_abut_me_lvs  two ME decoder rows (gd_menand4_n1 | gd_wldrv_2 | bits): the dot must pass
              from slice to driver and the wordline from driver to bits. Kit LVS.
+gd_abut_meclk_lvs  the same with the clocked driver gd_wldrvclk_2; its SE spine also joins
+             the rows. Kit LVS.
 gd_abut_std  every row cell of ours among sg13g2_stdcell cells (beside it in R0 and MX rows,
              a flipped row under it and a row over it), as drawn and mirrored. Kit DRC."""
 from __future__ import annotations
@@ -66,18 +68,20 @@ def lvs_grid(rows: int = 3) -> list[list[str]]:
     return [end, *body, top]
 
 
-def me_lvs_grid(rows: int = 2, bits: int = 4) -> list[list[str]]:
-    """ME decoder rows driving bits: edge | gd_menand4_n1 | gd_wldrv_2 | bits | edge."""
+def me_lvs_grid(rows: int = 2, bits: int = 4, driver: str = "gd_wldrv_2") -> list[list[str]]:
+    """ME decoder rows driving bits: edge | gd_menand4_n1 | driver | bits | edge."""
     from guidedot.cells.menand import CMOS_W
 
     cmos = round(CMOS_W / t.COL_PITCH)
     rest = round(cell_size("gd_menand4_n1")[0] / t.COL_PITCH) - cmos
-    drv = round(cell_size("gd_wldrv_2")[0] / t.COL_PITCH)
-    body = [["gd_edge_row", "gd_menand4_n1", "gd_wldrv_2", *_bits(r, bits), "gd_edge_row"] for r in range(rows)]
+    drv = round(cell_size(driver)[0] / t.COL_PITCH)
+    body = [["gd_edge_row", "gd_menand4_n1", driver, *_bits(r, bits), "gd_edge_row"] for r in range(rows)]
     top = ["gd_corner"] * (1 + cmos) + ["gd_edge_dec"] * rest + ["gd_corner"] * drv + ["gd_edge_col"] * bits + ["gd_corner"]
     return [["gd_corner"] * len(top), *body, top]
 
 
+# ME row arrays checked by LVS: name -> wordline driver (gd_abut_meclk_lvs: the clocked one)
+ME_LVS_ARRAYS = {"gd_abut_me_lvs": "gd_wldrv_2", "gd_abut_meclk_lvs": "gd_wldrvclk_2"}
 ROW_NETS = ("VCC", "VB", "VCL", "VG", "VDD")  # per-row rails: joined by the macro's straps, not here
 
 
@@ -92,9 +96,12 @@ def me_lvs_net(cell: str, pin: str, r: int, col: int) -> str:
 
 
 def me_lvs_labels(grid: list[list[str]]) -> list:
+    """Ports of an ME row array; a clocked driver's SE spine gets one label: the rows' spines
+    must join by abutment."""
     from guidedot.cells import menand, wldrv
 
     labels, x0 = [], t.COL_PITCH
+    driver = grid[1][2]
     for r in range(len(grid) - 2):
         y = t.HALF_ROW + r * t.ROW_PITCH
         cy = menand.NPN_Y + sum(npn_collector_y()) / 2
@@ -106,7 +113,9 @@ def me_lvs_labels(grid: list[list[str]]) -> list:
         for i in range(4):
             gx = menand.INV_X0 + i * menand.INV_PITCH + menand.INV_PITCH / 2 + t.GAT_L / 2 - 0.15
             labels.append((f"A{i}_{r}", 1, x0 + gx, y + menand.PAD_Y))
-        labels.append((f"WL{r}", 3, xw + cell_size("gd_wldrv_2")[0] + 0.5, y + t.WL_Y))
+        labels.append((f"WL{r}", 3, xw + cell_size(driver)[0] + 0.5, y + t.WL_Y))
+    if driver.startswith("gd_wldrvclk"):
+        labels.append(("SE", 4, x0 + cell_size("gd_menand4_n1")[0] + wldrv.SE_X, t.HALF_ROW + t.ROW_PITCH / 2))
     top = t.HALF_ROW + (len(grid) - 2) * t.ROW_PITCH
     x = 0.0
     for n in grid[-1]:
@@ -154,17 +163,18 @@ def build(out: Path) -> list[Path]:
                   if n in (*BIT, "gd_edge_col")}, key=lambda s: int(s[2:]))
     ports = [*(f"WL{r}" for r in range(len(grid) - 2)), *bls, "VDD", "VSS"]
     (out / "gd_abut_lvs.cdl").write_text(tile_netlist("gd_abut_lvs", grid, lvs_net, ports))
-    grid = me_lvs_grid()
-    labels = me_lvs_labels(grid)
-    tile_layout("gd_abut_me_lvs", grid, labels).write_gds(out / "gd_abut_me_lvs.gds")
-    (out / "gd_abut_me_lvs.cdl").write_text(
-        tile_netlist("gd_abut_me_lvs", grid, me_lvs_net, [lb[0] for lb in labels]))
+    for name, driver in ME_LVS_ARRAYS.items():
+        grid = me_lvs_grid(driver=driver)
+        labels = me_lvs_labels(grid)
+        tile_layout(name, grid, labels).write_gds(out / f"{name}.gds")
+        (out / f"{name}.cdl").write_text(tile_netlist(name, grid, me_lvs_net, [lb[0] for lb in labels]))
     col = build_col(out)
     col += build_colsa(out)
     col += build_std(out)
     col += build_colsa_p(out)
     return [out / "gd_abut_mix.gds", *(out / f"gd_abut_{sl[3:]}.gds" for sl in ME_SLICES),
-            out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl", out / "gd_abut_me_lvs.gds", out / "gd_abut_me_lvs.cdl", *col]
+            out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl",
+            *(out / f"{n}.{x}" for n in ME_LVS_ARRAYS for x in ("gds", "cdl")), *col]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -414,7 +424,7 @@ def build_colsa_p(out: Path) -> list[Path]:
 # TRANS). gd_colmux4 has no NWell and its N+ sits 0.30 um from its side edges: a kit cell's
 # NWell (0.24 um past its edge) beside it breaks NW.d (0.31), so one empty site stays between.
 STD_ROW_CELLS = (*ME_SLICES, "gd_clamp", "gd_vgref", "gd_febias", "gd_nand4_cmos", "gd_wldrv_cmos",
-                 "gd_wldrv_1", "gd_wldrv_2", "gd_senseamp", "gd_outlatch", "gd_precharge", "gd_colmux4", "gd_colmux4p",
+                 "gd_wldrv_1", "gd_wldrv_2", "gd_wldrvclk_1", "gd_wldrvclk_2", "gd_senseamp", "gd_outlatch", "gd_precharge", "gd_colmux4", "gd_colmux4p",
                  "gd_rombit_via", "gd_rombit_blank", "gd_tap", "gd_edge_row")
 STD_SIDE_SITES = {"gd_colmux4": 1}  # empty CoreSites kept beside the cell
 STD_SIDE = (("sg13g2_inv_1", "sg13g2_fill_1"), ("sg13g2_decap_4",), ("sg13g2_tiehi",),

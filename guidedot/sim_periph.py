@@ -73,12 +73,14 @@ def decision(v: dict[str, float]) -> int | None:
     return None
 
 
-def offset_job(corner: str, seed: int, nets=None) -> dict:
+def offset_job(corner: str, seed: int, nets=None, ref: float = REF, vdd: float = VDD) -> dict:
+    """One Monte Carlo sample; ref: the common mode of DL and REF at the decision."""
     c = CORNERS[corner]
-    deck = template("sa_offset.sp", seed=seed, title=f"{corner}", libs=c.lib_lines(mismatch=True), temp=c.temp,
-                    vdd=VDD, ref=REF, t_on=T_ON, t_on_e=T_ON + EDGE, cload=CLOAD, tstop=T_STOP,
-                    vhalf=VDD / 2, span=0.15, iters=14)
-    return dict(run=f"sa_offset_{corner}_s{seed:05d}", deck=deck, cells=["gd_senseamp"], netlists=nets,
+    deck = template("sa_offset.sp", seed=seed, title=f"{corner} REF={ref:g}", libs=c.lib_lines(mismatch=True),
+                    temp=c.temp, vdd=vdd, ref=ref, t_on=T_ON, t_on_e=T_ON + EDGE, cload=CLOAD, tstop=T_STOP,
+                    vhalf=vdd / 2, span=0.15, iters=14)
+    tag = "" if (ref, vdd) == (REF, VDD) else f"_cm{ref * 1e3:.0f}_{vdd * 1e3:.0f}"
+    return dict(run=f"sa_offset_{corner}{tag}_s{seed:05d}", deck=deck, cells=["gd_senseamp"], netlists=nets,
                 need=["offset", "qsup"])
 
 
@@ -101,8 +103,9 @@ class Offset:
         return st.mean(self.samples)
 
 
-def sa_offset(n: int, corner: str = "typ", first_seed: int = 1, nets=None) -> Offset:
-    res = run_many([offset_job(corner, first_seed + i, nets) for i in range(n)])
+def sa_offset(n: int, corner: str = "typ", first_seed: int = 1, nets=None, ref: float = REF,
+              vdd: float = VDD) -> Offset:
+    res = run_many([offset_job(corner, first_seed + i, nets, ref, vdd) for i in range(n)])
     return Offset([r["offset"] for r in res], sum(1 for r in res if "undecided" in r.values), [r["qsup"] for r in res])
 
 
@@ -183,9 +186,20 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--pex", action="store_true", help="simulate build/pex/<cell>.spice")
     ap.add_argument("--mc", type=int, default=30)
+    ap.add_argument("--offset-cm", type=float, nargs="+", metavar="V",
+                    help="only the offset Monte Carlo, at these input common modes (a markdown table)")
     a = ap.parse_args(argv)
     nets = netlists(a.pex)
     t0 = time.time()
+    if a.offset_cm:
+        print("| corner | VDD | DL = REF (V) | samples | undecided | mean mV | sigma mV | 3 sigma mV |\n|---|---|---|---|---|---|---|---|")
+        for corner, vdd in (("typ", VDD), ("slow", 1.08)):     # IHP's typ_1p20V / slow_1p08V
+            for cm in a.offset_cm:
+                off = sa_offset(a.mc, corner, nets=nets, ref=cm, vdd=vdd)
+                print(f"| {corner} | {vdd:.2f} | {cm:.2f} | {len(off.samples)} | {off.undecided} | {off.mean * 1e3:.1f} | "
+                      f"{off.sigma * 1e3:.1f} | {3 * off.sigma * 1e3:.1f} |")
+        print(f"\n({a.mc} samples each, {'kpex' if a.pex else 'schematic'} netlist, {time.time() - t0:.0f} s)")
+        return 0
     for corner in ("typ", "slow"):
         f = sa_function(corner, nets)
         for k, v in f.items():

@@ -48,11 +48,15 @@ DELAY_MEAS = (
 )
 
 
-# candidate -> (bank reference line, row instance format: dot, wl, supply; extra netlists)
+# candidate -> (bank reference line, row instance format: dot, wl, supply; extra kpex netlists)
 CANDIDATES = {
     "latch": ("XREF vb ref vcc vdd 0 gd_rref", "{dot} ref seb {wl} {sup} 0 gd_rclk", ()),
     "cg": ("XV vb ref vcc vdd 0 gd_vgref", "{dot} ref se {wl} {sup} 0 gd_rcg", ("gd_vgref",)),
 }
+# the laid-out cg restorers (gd_wldrvclk_<n>, pins as gd_rcg), every row from its kpex netlist
+LAID_OUT = ("gd_wldrvclk_1", "gd_wldrvclk_2")
+for _cell in LAID_OUT:
+    CANDIDATES[_cell] = ("XV vb ref vcc vdd 0 gd_vgref", "{dot} ref se {wl} {sup} 0 " + _cell, ("gd_vgref", _cell))
 
 
 def _bank(rows: int, vdd: float, cand: str = "latch") -> str:
@@ -96,11 +100,12 @@ def job(corner: str, ncol: int, setup1: float = LONG_SETUP, setup2: float = LONG
     bank_rows: rows of the bank on the shared REF and SEB; the other rows (bank_rows - 1 copies of
     gd_rclk, each with 20 fF on its WL) share one deselected ME slice's dot (A0 low), which makes
     their own decision harder than in the macro (all their kickback on one dot).
-    cand: 'latch' (gd_rclk against gd_rref's REF) or 'cg' (gd_rcg, VG from gd_vgref's kpex netlist)."""
+    cand: 'latch' (gd_rclk against gd_rref's REF), 'cg' (gd_rcg, VG from gd_vgref's kpex netlist) or a
+    laid-out cg restorer, gd_wldrvclk_<n> (every row from its kpex netlist)."""
     ref_line, row_fmt, extra = CANDIDATES[cand]
     nets = dict(nets or netlists())
     for cell in extra:
-        nets[cell] = PEX / f"{cell}.spice"
+        nets.setdefault(cell, PEX / f"{cell}.spice")
     c, vdd = CORNERS[corner], SUPPLY[corner]
     far = f"wl_{min(SEGS, ncol)}"
     tstop = T2 + setup2 + TW + 1.0e-9
@@ -114,7 +119,7 @@ def job(corner: str, ncol: int, setup1: float = LONG_SETUP, setup2: float = LONG
         t_w1q0=w1q - 0.5e-9, t_w2q0=T2 + setup2 + 0.5e-9, t_w2e=T2 + setup2 + TW,
         t_idle0=T0 - 0.5e-9, t_idle1=T0 - 0.05e-9, t_acc_end=T2 + 1.0e-9, t_end=tstop - 0.05e-9,
         delays="\n".join(DELAY_MEAS).format(vhalf=vdd / 2, far=far) if delays else "",
-        bank=_bank(bank_rows, vdd, cand), cand={"latch": "gd_rclk", "cg": "gd_rcg"}[cand],
+        bank=_bank(bank_rows, vdd, cand), cand=row_fmt.split()[-1],
         extra_inc="\n".join(f".include {c}.spice" for c in extra),
         restorer=ref_line + "\nXR " + row_fmt.format(dot="dot", wl="wl", sup="vddr"),
         dot_meas=(f"meas tran tx_fall when v(dot)=v(ref) fall=1 from={T1:.6g}\n"
@@ -197,7 +202,7 @@ def min_setup(corner: str, ncol: int, which: str, nets=None, hi: float = LONG_SE
     return hi
 
 
-def study(corners: tuple[str, ...], cands: tuple[str, ...] = ("latch", "cg")) -> list[dict]:
+def study(corners: tuple[str, ...], cands: tuple[str, ...] = ("latch", "cg"), workers: int = WORKERS) -> list[dict]:
     nets = netlists()
     from concurrent.futures import ThreadPoolExecutor
 
@@ -212,7 +217,7 @@ def study(corners: tuple[str, ...], cands: tuple[str, ...] = ("latch", "cg")) ->
                     bad=check(v, vdd))
 
     cases = [(k, c, n) for k in cands for c in corners for n in NCOLS]
-    with ThreadPoolExecutor(WORKERS) as ex:   # each case runs its bisections one deck at a time
+    with ThreadPoolExecutor(workers) as ex:   # each case runs its bisections one deck at a time
         return list(ex.map(one, cases))
 
 
@@ -245,13 +250,18 @@ def report(rows: list[dict], seconds: float) -> str:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", nargs="+", default=["typ", "slow", "fast"], choices=sorted(SUPPLY))
+    ap.add_argument("--cands", nargs="+", default=["latch", "cg"], choices=sorted(CANDIDATES),
+                    help="schematic candidates (latch, cg) or the laid-out cells (gd_wldrvclk_<n>)")
+    ap.add_argument("--jobs", type=int, default=WORKERS, help="cases simulated at once")
     ap.add_argument("--out", type=Path, default=ROOT / "build" / "sim" / "restorer_table.md")
     a = ap.parse_args(argv)
     t0 = time.time()
-    rows = study(tuple(a.corners))
+    rows = study(tuple(a.corners), tuple(a.cands), a.jobs)
     text = report(rows, time.time() - t0)
     import json
-    (a.out.parent / "restorer_raw.json").write_text(json.dumps(rows, indent=1))
+    raw = ROOT / "build" / "sim" / f"{a.out.stem}_raw.json"
+    raw.parent.mkdir(parents=True, exist_ok=True)
+    raw.write_text(json.dumps(rows, indent=1))
     a.out.parent.mkdir(parents=True, exist_ok=True)
     a.out.write_text(text)
     print(text)

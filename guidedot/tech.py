@@ -127,6 +127,7 @@ METAL_USE = {
     "bitline": "Metal2 (vertical, one per column)",
     "VDD/VSS": "Metal1 rails (horizontal), Metal4 straps (vertical) in tap slices",
     "read-path supply VCC_RP and bias VB": "Metal5 (horizontal), TopMetal1 straps; never on Metal1 rails",
+    "access-window clock SE (gd_wldrvclk_*)": "Metal4 (vertical spine at x = 0.48 in the driver, edge to edge)",
 }
 
 # --- supplies (V) -------------------------------------------------------------------------

@@ -35,7 +35,7 @@ def gds():
 def abut():
     from guidedot.abutment import ME_SLICES
 
-    names = ["gd_abut_mix.gds", "gd_abut_std.gds", "gd_abut_lvs.gds", "gd_abut_lvs.cdl", "gd_abut_me_lvs.gds", "gd_abut_me_lvs.cdl", *(f"gd_abut_{s[3:]}.gds" for s in ME_SLICES)]
+    names = ["gd_abut_mix.gds", "gd_abut_std.gds", "gd_abut_lvs.gds", "gd_abut_lvs.cdl", "gd_abut_me_lvs.gds", "gd_abut_me_lvs.cdl", "gd_abut_meclk_lvs.gds", "gd_abut_meclk_lvs.cdl", *(f"gd_abut_{s[3:]}.gds" for s in ME_SLICES)]
     files = [ABUT / n for n in names]
     assert all(f.is_file() for f in files), "abutment arrays not built (run `make abut`)"
     return ABUT

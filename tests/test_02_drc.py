@@ -14,7 +14,7 @@ def test_cell_drc_clean(gds, cell, tmp_path):
 
 
 # gd_abut_std: our row cells among sg13g2_stdcell cells (issue 5: a library cell abuts its neighbours)
-ARRAYS = ["gd_abut_mix", "gd_abut_me_lvs", *(f"gd_abut_{s[3:]}" for s in ME_SLICES), "gd_abut_std"]
+ARRAYS = ["gd_abut_mix", "gd_abut_me_lvs", "gd_abut_meclk_lvs", *(f"gd_abut_{s[3:]}" for s in ME_SLICES), "gd_abut_std"]
 
 
 @pytest.mark.parametrize("array", ARRAYS)

@@ -14,7 +14,7 @@ def test_cell_lvs_matches(gds, cell, tmp_path):
     assert r.matched, r.log.read_text()[-2000:]
 
 
-@pytest.mark.parametrize("array", ["gd_abut_lvs", "gd_abut_me_lvs"])
+@pytest.mark.parametrize("array", ["gd_abut_lvs", "gd_abut_me_lvs", "gd_abut_meclk_lvs"])
 def test_abutment_array_lvs_matches(abut, array, tmp_path):
     r = lvs(abut / f"{array}.gds", abut / f"{array}.cdl", array, tmp_path, deep=True)
     assert r.matched, r.log.read_text()[-2000:]

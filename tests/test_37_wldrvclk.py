@@ -1,0 +1,94 @@
+"""Clocked wordline drivers gd_wldrvclk_1 / _2 (issue 4): the cg restorer of
+reports/restorer_study.md, laid out.
+
+(a) bench (sim/restorer_tran.sp through guidedot.sim_restorer) on kpex netlists only: the ME slice
+    gd_menand4_n1 with gd_clamp / gd_febias / gd_vgref and a 16-row bank of the cell on one SE
+    clock and VG (every row its kpex netlist), at typ and slow; gd_wldrvclk_1 into 16 columns,
+    gd_wldrvclk_2 into 64. The far end of the wordline stays low in a deselected row's window and
+    in the window after the selection, is high at the end of the selected row's window and low
+    after the access. The clock opens SETUP after the address (the study's operating point).
+(b) damaged copies: the bench fails with the common-gate device's gate on VSS (no restore) and
+    with the precharge MPRE removed (X not restored between windows); kit LVS fails with the NX
+    strap cut (an inner node: one foot finger's source floats) and with the SE gate contact
+    removed.
+"""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from guidedot import sim_restorer as sr
+from guidedot import tech as t
+from guidedot.cells import wldrv
+from guidedot.signoff import lvs
+
+from conftest import CDL, pex_netlist
+from damage import Damaged
+
+LOADS = {"gd_wldrvclk_1": 16, "gd_wldrvclk_2": 64}
+SETUP = 100e-12
+
+
+@pytest.fixture(scope="module")
+def nets():
+    out = {c: pex_netlist(c) for c in (*sr.FRONT, "gd_vgref", *LOADS)}
+    out[sr.RESTORER] = sr.SIM / f"{sr.RESTORER}.cdl"
+    return out
+
+
+def run(cell: str, corner: str, nets, **kw) -> dict:
+    return sr.simulate(corner, LOADS[cell], nets=nets, cand=cell, setup1=SETUP, setup2=SETUP, **kw)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", LOADS)
+def test_bench_extracted(nets, cell, corner):
+    v = run(cell, corner, nets, tag="_test", delays=True)
+    bad = sr.check(v, sr.SUPPLY[corner])
+    print(f"\n{cell} {corner} {LOADS[cell]} col: A0->WL {v['t_sel_a'] * 1e12:.0f} ps, "
+          f"SE->WL {(v['t_sel_c'] - sr.EDGE / 2) * 1e12:.0f} ps, deselect {(v['t_desel'] - sr.EDGE / 2) * 1e12:.0f} ps, "
+          f"dot {v['dot_hi']:.3f}/{v['dot_lo']:.3f} V, VG {v['ref_lvl']:.3f} V, idle {-v['i_vddr_idle'] * 1e9:.2f} nA")
+    assert not bad, bad
+
+
+def _kill_vg(text: str) -> str:
+    """The common-gate NMOS (gate VG, source DOT) gets its gate on VSS."""
+    out, n = re.subn(r"^(X\S+\s+\S+\s+)VG(\s+DOT\s+VSS\s+sg13_lv_nmos)", r"\1VSS\2", text, flags=re.M)
+    assert n == 1, "common-gate device not found"
+    return out
+
+
+def _drop_precharge(text: str) -> str:
+    """MPRE (PMOS, gate SE, source VDD) removed."""
+    out, n = re.subn(r"^X\S+\s+\S+\s+SE\s+VDD\s+VDD\s+sg13_lv_pmos[^\n]*\n", "", text, flags=re.M)
+    assert n == 1, "precharge device not found"
+    return out
+
+
+@pytest.mark.parametrize("edit", [_kill_vg, _drop_precharge], ids=["dead_restorer", "no_precharge"])
+def test_bench_sees_the_damage(nets, edit):
+    cell = "gd_wldrvclk_1"
+    v = run(cell, "typ", nets, tag=f"_{edit.__name__}", edits={cell: edit})
+    assert sr.check(v, sr.SUPPLY["typ"]), v
+
+
+def _foot(cell_x0: float = 1.48) -> tuple[float, float, float]:
+    """The MFT columns (NX, X, NX) as wldrv.clock_foot draws them for the clocked cells."""
+    drn = wldrv._col(cell_x0, 1)
+    xu = drn - t.CNT / 2 - t.CNT_ACT_ENC
+    return tuple(wldrv._col(xu, k) for k in range(3))
+
+
+@pytest.mark.parametrize("cell", LOADS)
+def test_nx_strap_cut_fails_lvs(gds, cell, tmp_path):
+    u0, u1, u2 = _foot()
+    bad = Damaged(gds / f"{cell}.gds").cut(t.METAL2, u1 + 0.15, wldrv.NX_Y - 0.15, u2 - 0.2,
+                                           wldrv.NX_Y + 0.15).write(tmp_path / "d.gds")
+    assert not lvs(bad, CDL / f"{cell}.cdl", cell, tmp_path / "lvs").matched
+
+
+@pytest.mark.parametrize("cell", LOADS)
+def test_se_contact_removed_fails_lvs(gds, cell, tmp_path):
+    bad = Damaged(gds / f"{cell}.gds").remove(t.CONT, wldrv.SE_X, wldrv.U_PAD).write(tmp_path / "d.gds")
+    assert not lvs(bad, CDL / f"{cell}.cdl", cell, tmp_path / "lvs").matched

@@ -1,0 +1,38 @@
+* gd_wldrvclk_2: gd_wldrv_2 with its restore node X clocked (issue 4; reports/restorer_study.md, cg).
+* SE low (idle): MPRE holds X high, the foot MFT is off, WL low. SE high (access window): MCG
+* (common gate, gate on VG) pulls X low through MFT when the dot is low; MLD keeps X high against
+* a deselected row's subthreshold current. Three inverters drive WL high when X is low.
+.SUBCKT gd_wldrvclk_2 DOT VG SE WL VDD VSS
+*.PININFO DOT:I VG:I SE:I WL:O VDD:B VSS:B
+MCG NX VG DOT VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MFT_0 X SE NX VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MFT_1 X SE NX VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MPRE X SE VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MLD X VSS VDD VDD sg13_lv_pmos w=0.3u l=1.0u ng=1 m=1
+MN0_0 Y X VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP0_0 Y X VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN1_0 Z Y VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1_0 Z Y VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN1_1 Z Y VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1_1 Z Y VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN1_2 Z Y VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1_2 Z Y VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_0 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_0 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_1 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_1 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_2 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_2 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_3 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_3 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_4 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_4 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_5 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_5 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_6 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_6 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_7 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_7 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+MN2_8 WL Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2_8 WL Z VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+.ENDS

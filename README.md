@@ -15,7 +15,8 @@ run_drc.py / run_lvs.py) and pyenv's Python 3.12.1. Both commands create `.venv`
 
 Other targets: `make list-cells`, `make drc`, `make lvs`, `make pex` (klayout-pex 2.5D),
 `make xor`, `make abut` (abutment arrays), `make views` (LEF + Liberty, below), `make block`
-(routed OpenROAD block), `make sta`, `make rom CONFIG=...` (bit array from a content file,
+(routed OpenROAD block), `make sta`, `make wldrvclk` (clocked wordline drivers on kpex:
+reports/wldrv_clk.md), `make rom CONFIG=...` (bit array from a content file,
 below), `make safety` / `make mc` / `make sizing` (decoder benches: reports/safety.md,
 reports/mc.md), `make report` (ME against CMOS decoder paths after extraction:
 reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/README.md).
@@ -104,6 +105,17 @@ and routes `block/gd_block.v` (every row cell with sg13g2_stdcell glue) with Ope
 (`block/flow.tcl`), merges the GDS with ORFS's `def2stream.py` and runs the kit DRC and LVS on it
 (`build/block/`, test 50). The read-path supply VCC is its own Metal5 net, VDD/VSS stay on
 Metal1-Metal4 (checked on the routed DEF).
+
+## Clocked wordline drivers (issue 4)
+
+`gd_wldrvclk_1` / `gd_wldrvclk_2` (pins DOT VG SE WL): the static restorer of gd_wldrv_1/_2 with
+its restore node precharged while SE is low and discharged through a foot only in the access
+window (SE high). The window may open before the address (setup -200 ps), must stay open until the
+selected wordline is up and must close at least 50 ps (typ) / 76 ps (slow) after the next row's
+dot is valid; the address must not glitch inside the window (the node is dynamic). Deselect is the
+closing SE edge plus three inverters (130..260 ps) instead of the dot's recovery (600..960 ps).
+SE is a Metal4 spine from cell edge to cell edge; one SE per decoder column. Numbers:
+reports/wldrv_clk.md; no Liberty view yet.
 
 ## Column read (issue 4)
 

@@ -24,6 +24,7 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | bitline | Metal2, centred x = 0.72 um in its column | vertical |
 | VDD / VSS | Metal1 rails; Metal4 straps in the tap slice (VSS x = 0.24, VDD x = 0.72) | horizontal / vertical |
 | read-path supply VCC_RP and follower bias VB | Metal5 (horizontal, along the decoder rows), TopMetal1 straps | never on the Metal1 rails |
+| access-window clock SE of gd_wldrvclk_* | Metal4 spine at x = 0.48 in the driver, cell edge to cell edge (rows join it by abutment) | vertical |
 
 ## Cells and area (issue 2)
 
@@ -40,6 +41,7 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | gd_clamp | 19.20 x 7.56 | 145.2 |
 | gd_febias | 6.72 x 7.56 | 50.8 |
 | gd_wldrv_1 / gd_wldrv_2 / gd_wldrv_cmos | 10.56 / 13.44 / 9.60 x 7.56 | 79.8 / 101.6 / 72.6 |
+| gd_wldrvclk_1 / gd_wldrvclk_2 (issue 4) | 8.64 / 12.48 x 7.56 | 65.3 / 94.3 |
 
 ## Bipolar sections
 

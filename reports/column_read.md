@@ -57,6 +57,31 @@ How it got there (each seen in build/sim/colp_*):
 3. Neighbour coupling still pulls a 0 line down by 0.27..0.34 V at typ (BL swing column); the
    PMOS mux's DL follows it only above ~|Vtp| and the reference absorbs the rest.
 
+### Sense amp offset at the column's common mode
+
+`python -m guidedot.sim_periph --pex --mc 100 --offset-cm 0.85 0.95 1.05` (gd_senseamp kpex,
+mos_*_mismatch, DL and REF both at the stated level, trip point by bisection; 427 s on 8 cores):
+
+| corner | VDD | DL = REF (V) | samples | undecided | mean mV | sigma mV | 3 sigma mV |
+|---|---|---|---|---|---|---|---|
+| typ | 1.20 | 0.85 | 100 | 0 | -1.0 | 19.4 | 58.2 |
+| typ | 1.20 | 0.95 | 100 | 1 | -1.8 | 21.9 | 65.7 |
+| typ | 1.20 | 1.05 | 100 | 0 | -2.5 | 27.0 | 81.1 |
+| slow | 1.08 | 0.85 | 100 | 100 | -1.2 | 21.1 | 63.3 |
+| slow | 1.08 | 0.95 | 100 | 96 | -1.9 | 26.3 | 78.8 |
+| slow | 1.08 | 1.05 | 100 | 93 | -1.7 | 37.2 | 111.7 |
+
+The offset grows with the common mode and at the slow corner (measured; the causes were not
+separated - a plausible one is the input pair's lower gm / I at larger overdrive, which lets the
+latch pair's own mismatch count for more). "undecided" counts samples whose last bisection step
+(input ~20 uV from the trip point) had not reached full swing by the end of the window; the sign
+of Q - QB still decided each step, so the trip points stand, but at slow the amp resolves a
+near-zero input slowly. The worst read of the table above (slow adverse0, regeneration point DL
+0.97..1.0 V against REF 0.87 V, common mode ~0.93 V) sits between the 0.85 and 0.95 V rows:
+3 sigma ~75 mV, not the 66 mV of REF 0.95 V at typ. With the 102 mV margin that leaves ~25 mV for
+the reference error at 3 sigma, and less than nothing at 4 sigma. A lower read common mode (DL and
+REF precharged below VDD, or a PMOS-input amp) is the lever, with REF buffering (below).
+
 Doubtful / not done: the reference error term is not measured separately (REF after the kick
 depends on how the other 15 amps' inputs sit; the bench holds them at VDD - 0.05 / VDD - 0.5 V,
 half each); the kickback dependence makes the reference depend on NSHARE; no fast corner;

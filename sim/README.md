@@ -11,6 +11,8 @@ Templates (`string.Template`, `${name}`), filled and run by `guidedot/spice.py`:
 | `char_comb_tran.sp`, `char_comb_check.sp` | `guidedot/liberty.py` | Liberty characterization of the combinational cells (copies per table point) and the direct re-simulation check |
 | `char_seq_sa.sp`, `char_seq_ol.sp` | `guidedot/char_seq.py` | Liberty characterization of gd_senseamp / gd_outlatch: copies per table point or search candidate |
 | `col_read.sp` | `guidedot/sim_column.py` | column read on the kpex stack: patterns, dummy-column reference, margins |
+| `restorer_tran.sp`, `restorer_clk.cdl` | `guidedot/sim_restorer.py` | clocked dot restorers on a 16-row bank behind a kpex ME slice: the schematic candidates of `restorer_clk.cdl` (reports/restorer_study.md) and the laid-out gd_wldrvclk_1/_2 (reports/wldrv_clk.md, test 37) |
+| `sa_tran.sp`, `sa_offset.sp`, `ol_chain.sp` | `guidedot/sim_periph.py` | sense amp decision and Monte Carlo offset (also at a stated input common mode, `--offset-cm`), output latch chain |
 | `gatecap.sp` | `guidedot/spice.py` | gate capacitance of the bit cell's 0.36/0.13 access nmos (the wordline's load per column) |
 
 Each run gets its own directory `build/sim/<run>/`: the deck, the cell netlists it includes
