@@ -136,7 +136,7 @@ sta: $(VENV)/.done
 SC        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 ORFS_FLOW ?= /opt/orfs/flow
 BLOCK_CELLS = gd_menand2 gd_menand3 gd_menand4_n1 gd_menand4_n2 gd_nand4_cmos gd_wldrv_1 gd_wldrv_2 \
-  gd_wldrvclk_1 gd_wldrvclk_2 gd_wldrv_cmos gd_senseamp gd_outlatch gd_clamp gd_febias gd_vgref gd_precharge gd_colmux4
+  gd_wldrvclk_1 gd_wldrvclk_2 gd_wldrv_cmos gd_senseamp gd_outlatch gd_clamp gd_febias gd_vgref gd_precharge gd_colmux4p
 BLOCK_LEFS = $(abspath $(addprefix views/lef/,$(addsuffix .lef,$(BLOCK_CELLS))))
 BLOCK_LIBS = $(SC)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(abspath views/lib/guidedot_typ_1p20V_25C.lib)
 block: $(BUILD)/block/gd_block.ok

@@ -81,21 +81,9 @@ fix cmux $X1 [expr {5 * $RP}]
 foreach i [[ord::get_db_block] getInsts] {
   if {[string match gd_* [[$i getMaster] getName]]} { $i setPlacementStatus FIRM }
 }
-# Keep-outs: our row cells abut sg13g2_stdcell cells (ties, pSD and NWell edges as the kit's,
-# checked in build/abut/gd_abut_std.gds), so standard cells and fillers sit right beside, over
-# and under them. Only gd_colmux4 keeps one empty site each side: it has no NWell and its N+
-# is 0.30 um from its side edges, where a kit cell's NWell (0.24 um past its edge) breaks NW.d.
-proc keepout {x0 y0 x1 y1} {
-  set d [ord::get_db_block]; set u [$d getDefUnits]
-  odb::dbBlockage_create $d [expr {round($x0*$u)}] [expr {round($y0*$u)}] [expr {round($x1*$u)}] [expr {round($y1*$u)}]
-}
-foreach i [[ord::get_db_block] getInsts] {
-  set b [$i getBBox]
-  if {[[$i getMaster] getName] eq "gd_colmux4"} {
-    keepout [expr {[$b xMin]/1000.0 - 0.48}] [expr {[$b yMin]/1000.0}] \
-            [expr {[$b xMax]/1000.0 + 0.48}] [expr {[$b yMax]/1000.0}]
-  }
-}
+# Our row cells abut sg13g2_stdcell cells (ties, pSD and NWell edges as the kit's, checked in
+# build/abut/gd_abut_std.gds), so standard cells and fillers sit right beside, over and under
+# them with no keep-out. (gd_colmux4, the NMOS mux, would need one empty site each side: NW.d.)
 
 # Supplies: Metal1 followpins on the rows, two Metal4 VDD/VSS stripe pairs (pins) right of
 # our fixed CMOS cells. Nothing of the PDN is on Metal5 or above, where our read-path rails are.

@@ -2,7 +2,8 @@
 // Address flops and inverters feed the four ME-NAND decoder slices and the CMOS NAND4 slice;
 // each ME dot is restored to a CMOS wordline by gd_wldrv_1/_2 or, clocked by the access window
 // SE, by gd_wldrvclk_1/_2. A 2:4 decode of a[1:0] drives the
-// 4:1 column mux between four precharged bitlines and the sense amp; the output latch is
+// 4:1 column mux (gd_colmux4p, PMOS, active-low selects, DL precharge) between four precharged
+// bitlines and the sense amp; the output latch is
 // re-timed by a flop. Read-path supply VCC and the biases VB/VCL/VG/IREF are block pins of
 // their own, never VDD/VSS (VDD/VSS are joined by the flow's global_connect).
 module gd_block (clk, rst_n, a, pch_n, sae, se, en, ref_in, iref, vcc, vb, vcl, vg, wl, dout);
@@ -12,7 +13,7 @@ module gd_block (clk, rst_n, a, pch_n, sae, se, en, ref_in, iref, vcc, vb, vcl, 
   output [4:0] wl;
   output dout;
 
-  wire [3:0] aq, aqn, aqn_unused, bl, sel;
+  wire [3:0] aq, aqn, aqn_unused, bl, selb;
   wire [3:0] dot;
   wire y4, pchb, sae_b, se_b, en_b, dl, q, qb, lat, dout_n;
 
@@ -51,12 +52,12 @@ module gd_block (clk, rst_n, a, pch_n, sae, se, en, ref_in, iref, vcc, vb, vcl, 
   gd_precharge pch1 (.BL(bl[1]), .PCHB(pchb));
   gd_precharge pch2 (.BL(bl[2]), .PCHB(pchb));
   gd_precharge pch3 (.BL(bl[3]), .PCHB(pchb));
-  sg13g2_nor2_1 sel_d0 (.A(aq[0]), .B(aq[1]), .Y(sel[0]));
-  sg13g2_and2_1 sel_d1 (.A(aq[0]), .B(aqn[1]), .X(sel[1]));
-  sg13g2_and2_1 sel_d2 (.A(aqn[0]), .B(aq[1]), .X(sel[2]));
-  sg13g2_and2_1 sel_d3 (.A(aq[0]), .B(aq[1]), .X(sel[3]));
-  gd_colmux4 cmux (.BL0(bl[0]), .BL1(bl[1]), .BL2(bl[2]), .BL3(bl[3]), .DL(dl),
-                   .SEL0(sel[0]), .SEL1(sel[1]), .SEL2(sel[2]), .SEL3(sel[3]));
+  sg13g2_or2_1 sel_d0 (.A(aq[0]), .B(aq[1]), .X(selb[0]));
+  sg13g2_nand2_1 sel_d1 (.A(aq[0]), .B(aqn[1]), .Y(selb[1]));
+  sg13g2_nand2_1 sel_d2 (.A(aqn[0]), .B(aq[1]), .Y(selb[2]));
+  sg13g2_nand2_1 sel_d3 (.A(aq[0]), .B(aq[1]), .Y(selb[3]));
+  gd_colmux4p cmux (.BL0(bl[0]), .BL1(bl[1]), .BL2(bl[2]), .BL3(bl[3]), .DL(dl),
+                    .SELB0(selb[0]), .SELB1(selb[1]), .SELB2(selb[2]), .SELB3(selb[3]), .PCHB(pchb));
   sg13g2_buf_1 sae_buf (.A(sae), .X(sae_b));
   gd_senseamp sa (.DL(dl), .REF(ref_in), .SAE(sae_b), .Q(q), .QB(qb));
   gd_outlatch olat (.S(q), .R(qb), .DOUT(lat));

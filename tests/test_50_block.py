@@ -22,7 +22,7 @@ from conftest import BUILD, ROOT
 OUT = BUILD / "block"
 ROW_CELLS = {"gd_menand2", "gd_menand3", "gd_menand4_n1", "gd_menand4_n2", "gd_nand4_cmos",
              "gd_wldrv_1", "gd_wldrv_2", "gd_wldrvclk_1", "gd_wldrvclk_2", "gd_wldrv_cmos", "gd_senseamp", "gd_outlatch",
-             "gd_clamp", "gd_febias", "gd_vgref", "gd_precharge", "gd_colmux4"}
+             "gd_clamp", "gd_febias", "gd_vgref", "gd_precharge", "gd_colmux4p"}
 
 
 @pytest.fixture(scope="module")

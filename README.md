@@ -101,7 +101,9 @@ output latch in OpenSTA needs `set sta_preset_clear_arcs_enabled 1` where a pres
 Characterization takes about 5 minutes for both corners on 8 cores (reports/char.md).
 
 `make sta` times paths through our cells with the kit's flip-flops (test 44). `make block` places
-and routes `block/gd_block.v` (every row cell with sg13g2_stdcell glue) with OpenROAD
+and routes `block/gd_block.v` (every row cell of the read path with sg13g2_stdcell glue: the
+static and the clocked wordline drivers, and the reading column mux gd_colmux4p; the NMOS
+gd_colmux4, the recorded negative of the column read, is left out) with OpenROAD
 (`block/flow.tcl`), merges the GDS with ORFS's `def2stream.py` and runs the kit DRC and LVS on it
 (`build/block/`, test 50). The read-path supply VCC is its own Metal5 net, VDD/VSS stay on
 Metal1-Metal4 (checked on the routed DEF).
