@@ -73,9 +73,9 @@ def test_bench_sees_the_damage(nets, edit):
     assert sr.check(v, sr.SUPPLY["typ"]), v
 
 
-def _foot(cell_x0: float = 1.48) -> tuple[float, float, float]:
+def _foot() -> tuple[float, float, float]:
     """The MFT columns (NX, X, NX) as wldrv.clock_foot draws them for the clocked cells."""
-    drn = wldrv._col(cell_x0, 1)
+    drn = wldrv._col(wldrv.CLK_X0, 1)
     xu = drn - t.CNT / 2 - t.CNT_ACT_ENC
     return tuple(wldrv._col(xu, k) for k in range(3))
 

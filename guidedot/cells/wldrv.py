@@ -150,8 +150,9 @@ def restorer(c: gf.Component, x0: float, diode: bool = False, load_l: float = LO
 
 
 # Clocked restorer (gd_wldrvclk_*): the foot and precharge sit in the upper half-row, drawn as
-# a flipped sg13g2 row (y mirrored about ROW_PITCH / 2 + VDD_Y), above the buffer's first stage.
+# a flipped sg13g2 row (y -> ROW_PITCH - y of the lower half's bands), above the buffer's first stage.
 SE_X = t.TRACK_V                     # SE spine, Metal4 full height, on a Metal4 track
+CLK_X0 = 1.48                        # common-gate Activ edge: its VG stack (x0 - 0.45) clears the spine (Mn.b)
 U_N0, U_N1 = t.ROW_PITCH - (N_Y0 + N_W), t.ROW_PITCH - N_Y0          # NMOS band 6.34 .. 7.08
 U_P0, U_P1 = t.ROW_PITCH - (P_Y0 + P_W), t.ROW_PITCH - P_Y0          # PMOS band 4.41 .. 5.41
 U_PAD = t.ROW_PITCH - PAD_Y                                          # contact row 6.05
@@ -214,7 +215,7 @@ def clock_foot(c: gf.Component, drn: float) -> float:
 
 def wldrv(name: str, restore: bool, clocked: bool = False) -> gf.Component:
     c = gf.Component()
-    x = 1.48 if clocked else 1.0 if restore else 0.48
+    x = CLK_X0 if clocked else 1.0 if restore else 0.48
     out = None
     if clocked:
         _, drn = common_gate(c, x)
