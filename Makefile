@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-CELLS = $(shell test -x $(PY) && $(PY) -m guidedot.build --list)
+CELLS = $(shell test -x $(PY) && $(PY) -m guidedot.cells --list)
 # Cells with devices are checked alone; device-less slices (tap, edges, corner) in gd_abut_lvs.
 DEVICE_CELLS = $(basename $(notdir $(shell grep -lE '^[MXQRCD]' views/cdl/*.cdl)))
 export PDK := ihp-sg13g2
@@ -18,23 +18,25 @@ export PDK := ihp-sg13g2
 all: cells
 
 # uv resolves in seconds where pip takes minutes; compileall keeps `import ihp` fast.
-$(VENV)/.done: requirements.lock requirements-nodeps.txt
+# The package itself (pyproject.toml: the guidedot-rom command) is built by uv's own backend, offline.
+$(VENV)/.done: requirements.lock requirements-nodeps.txt pyproject.toml
 	test -x $(PY) || $(PY312) -m venv $(VENV)
-	$(PY) -m pip install -q --upgrade uv
+	$(PY) -m pip install -q "$$(grep '^uv==' requirements.lock)"
 	$(VENV)/bin/uv pip install -q --python $(PY) -r requirements.lock
 	$(VENV)/bin/uv pip install -q --python $(PY) --no-deps -r requirements-nodeps.txt
+	$(VENV)/bin/uv pip install -q --python $(PY) --offline --no-deps -e .
 	$(PY) -m compileall -q -j 0 $(VENV)/lib > /dev/null || true
 	touch $@
 venv: $(VENV)/.done
 
 list-cells: $(VENV)/.done
-	@$(PY) -m guidedot.build --list
+	@$(PY) -m guidedot.cells --list
 
 cells: $(VENV)/.done
-	$(PY) -m guidedot.build --out $(BUILD)/gds
+	$(PY) -m guidedot.cells --out $(BUILD)/gds
 
 abut: cells
-	$(PY) -m guidedot.abutment --out $(BUILD)/abut
+	$(PY) -m guidedot.signoff.abutment --out $(BUILD)/abut
 
 # One kit DRC / LVS run per cell, in parallel: make -j drc
 drc: cells abut
@@ -44,13 +46,13 @@ lvs: cells abut
 
 ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_std
 $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(ABUT_DRC))): $(BUILD)/drc/%.ok: $(BUILD)/abut/%.gds
-	$(PY) -m guidedot.signoff drc $* --gds $< && touch $@
+	$(PY) -m guidedot.signoff.kit drc $* --gds $< && touch $@
 $(BUILD)/drc/%.ok: $(BUILD)/gds/%.gds
-	$(PY) -m guidedot.signoff drc $* && touch $@
+	$(PY) -m guidedot.signoff.kit drc $* && touch $@
 $(BUILD)/lvs/gd_abut_lvs.ok $(BUILD)/lvs/gd_abut_me_lvs.ok $(BUILD)/lvs/gd_abut_meclk_lvs.ok: $(BUILD)/lvs/%.ok: $(BUILD)/abut/%.gds
-	$(PY) -m guidedot.signoff lvs $* --deep --gds $< --cdl $(BUILD)/abut/$*.cdl && touch $@
+	$(PY) -m guidedot.signoff.kit lvs $* --deep --gds $< --cdl $(BUILD)/abut/$*.cdl && touch $@
 $(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds views/cdl/%.cdl
-	$(PY) -m guidedot.signoff lvs $* && touch $@
+	$(PY) -m guidedot.signoff.kit lvs $* && touch $@
 
 # Parasitic extraction with klayout-pex 2.5D (Magic mis-extracts npn13G2); build/pex/<cell>.spice
 # has the CDL's pin order, so benches swap it for views/cdl/<cell>.cdl by file name.
@@ -61,14 +63,14 @@ $(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	$(VENV)/bin/kpex extract --pdk ihp_sg13g2 --2.5D --mode CC --threads 1 --gds $< --cell $* \
 	  --schematic views/cdl/$*.cdl --out-dir $(BUILD)/pex/$* --out-netlist $(BUILD)/pex/$*.kpex.spice \
 	  > $(BUILD)/pex/$*.log 2>&1 || { tail -20 $(BUILD)/pex/$*.log; exit 1; }
-	$(PY) -m guidedot.pexwrap $* $(BUILD)/pex/$*.kpex.spice $@
+	$(PY) -m guidedot.signoff.pexwrap $* $(BUILD)/pex/$*.kpex.spice $@
 
 # ME decoder path against the CMOS paths, on the extracted netlists: reports/me_vs_cmos.md
 report: pex
-	$(PY) -m guidedot.report_me
+	$(PY) -m guidedot.bench.me_vs_cmos
 
 xor: cells
-	$(PY) -m guidedot.kitxor $(BUILD)/gds/*.gds
+	$(PY) -m guidedot.signoff.kitxor $(BUILD)/gds/*.gds
 
 test: cells abut
 	$(PY) -m pytest -n $(JOBS) tests
@@ -76,17 +78,17 @@ test: cells abut
 clean:
 	rm -rf $(BUILD)
 
-# --- ROM bit array from a content file and configuration (issue 6) ----------------------------
+# --- ROM bit array from a content file and configuration ----------------------------
 # make rom CONFIG=tests/cases/rom64x16_checker.yaml   -> build/rom/<name>/<name>_array.gds, .cdl
 # make rom-signoff CONFIG=...                         -> the same, then kit DRC and LVS on it
 CONFIG ?= tests/cases/rom64x16_checker.yaml
 .PHONY: rom rom-signoff
 rom: $(VENV)/.done
-	$(PY) -m guidedot.romarray $(CONFIG) --out $(BUILD)/rom
+	$(PY) -m guidedot.rom.array $(CONFIG) --out $(BUILD)/rom
 rom-signoff: $(VENV)/.done
-	$(PY) -m guidedot.romarray $(CONFIG) --out $(BUILD)/rom --signoff
+	$(PY) -m guidedot.rom.array $(CONFIG) --out $(BUILD)/rom --signoff
 
-# --- Simulation of the ME-NAND decoder slice (issue 3, ngspice; guidedot/spice.py, sim/) -------
+# --- Simulation of the ME-NAND decoder slice (ngspice; guidedot/bench/spice.py, sim/) -------
 # make safety   -> reports/safety.md  (device limits at typ/slow/fast with and without the clamp,
 #                  dot levels, damaged netlists; exits non-zero on a violation)
 # make mc       -> reports/mc.md      (mismatch Monte Carlo, MC_N samples per setup)
@@ -99,28 +101,28 @@ SIM_ARGS := $(addprefix --netlist ,$(SIM_NETLISTS))
 SIM_REPORTS := $(if $(strip $(SIM_NETLISTS)),$(BUILD)/sim,reports)
 .PHONY: safety mc sizing
 safety: $(VENV)/.done
-	$(PY) -m guidedot.safety $(SIM_ARGS) --report $(SIM_REPORTS)/safety.md
+	$(PY) -m guidedot.bench.safety $(SIM_ARGS) --report $(SIM_REPORTS)/safety.md
 mc: $(VENV)/.done
-	$(PY) -m guidedot.sim_mc --n $(MC_N) $(SIM_ARGS) --report $(SIM_REPORTS)/mc.md
+	$(PY) -m guidedot.bench.mc --n $(MC_N) $(SIM_ARGS) --report $(SIM_REPORTS)/mc.md
 sizing: $(VENV)/.done
-	$(PY) -m guidedot.sim_sizing $(SIM_ARGS) --out $(BUILD)/sim/sizing.md
+	$(PY) -m guidedot.bench.sizing $(SIM_ARGS) --out $(BUILD)/sim/sizing.md
 
 # Clocked wordline drivers on their kpex netlists (16-row bank, typ/slow/fast): the table of
 # reports/wldrv_clk.md is written to build/sim/wldrvclk_table.md
 .PHONY: wldrvclk
 wldrvclk: pex
-	$(PY) -m guidedot.sim_restorer --cands gd_wldrvclk_1 gd_wldrvclk_2 --jobs $(JOBS) --out $(BUILD)/sim/wldrvclk_table.md
+	$(PY) -m guidedot.bench.restorer --cands gd_wldrvclk_1 gd_wldrvclk_2 --jobs $(JOBS) --out $(BUILD)/sim/wldrvclk_table.md
 
-# --- Cell views for block designers (issue 5) ---------------------------------------------------
+# --- Cell views for block designers ---------------------------------------------------
 # make views  -> views/lef/<cell>.lef (all cells) and views/lib/guidedot_<corner>.lib (logic
 #                cells, characterized in ngspice on the kpex netlists). views/verilog/ and
 #                views/cdl/ are hand-written. make sta / make block read them.
 .PHONY: views lef lib sta block
 views: lef lib
 lef: cells
-	$(PY) -m guidedot.lef --out views/lef
+	$(PY) -m guidedot.views.lef --out views/lef
 lib: pex
-	$(PY) -m guidedot.liberty --out views/lib --report reports/char.md
+	$(PY) -m guidedot.views.liberty --out views/lib --report reports/char.md
 
 # Static timing through our cells (tests/test_44_sta.py: OpenSTA / OpenROAD on views/lib, views/lef).
 sta: $(VENV)/.done
@@ -163,7 +165,7 @@ $(BUILD)/block/gd_block.ok: block/gd_block.v block/flow.tcl block/write_cdl.tcl 
 	  -rd in_files="$(SC)/gds/sg13g2_stdcell.gds $(abspath $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(BLOCK_CELLS))))" \
 	  -rd out_file=gd_block.gds -rd tech_file=klayout.lyt -rd layer_map= -r $(ORFS_FLOW)/util/def2stream.py > merge.log 2>&1 \
 	  || { tail -20 merge.log; exit 1; }
-	$(PY) -m guidedot.signoff drc gd_block --gds $(BUILD)/block/gd_block.gds --run-dir $(BUILD)/block/drc
-	$(PY) -m guidedot.signoff lvs gd_block --deep --gds $(BUILD)/block/gd_block.gds --cdl $(BUILD)/block/gd_block.cdl \
+	$(PY) -m guidedot.signoff.kit drc gd_block --gds $(BUILD)/block/gd_block.gds --run-dir $(BUILD)/block/drc
+	$(PY) -m guidedot.signoff.kit lvs gd_block --deep --gds $(BUILD)/block/gd_block.gds --cdl $(BUILD)/block/gd_block.cdl \
 	  --run-dir $(BUILD)/block/lvs
 	touch $@

@@ -1,4 +1,4 @@
-# Place and route gd_block with OpenROAD (issue 5). Run from the repo root through `make block`;
+# Place and route gd_block with OpenROAD. Run from the repo root through `make block`;
 # inputs come in as environment variables (see the Makefile's `block` recipe):
 #   TECH_LEF SC_LEF GD_LEFS (views/lef) LIBS (kit + views/lib, typ) RC_TCL (ORFS layer RC) VERILOG OUT
 # Floorplan: the ME decoder chains (bias generator | ME slice | wordline driver, abutted so the

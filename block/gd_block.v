@@ -1,4 +1,4 @@
-// guidedot block (issue 5): every row cell once or more, with sg13g2_stdcell glue.
+// guidedot block: every row cell once or more, with sg13g2_stdcell glue.
 // Address flops and inverters feed the four ME-NAND decoder slices and the CMOS NAND4 slice;
 // each ME dot is restored to a CMOS wordline by gd_wldrv_1/_2 or, clocked by the access window
 // SE, by gd_wldrvclk_1/_2. A 2:4 decode of a[1:0] drives the

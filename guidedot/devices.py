@@ -13,23 +13,21 @@ import gdsfactory as gf
 import klayout.db as db
 
 from guidedot import tech as t
+from guidedot.cache import BUILD, once
 
-CACHE = Path(__file__).resolve().parent.parent / "build" / "devices"
 SCRIPT = Path(__file__).resolve().parent / "kit_pcell.lym.py"
 
 
 def kit_pcell_gds(pcell: str, name: str, params: str = "") -> Path:
     """GDS of the kit PCell `pcell` with `params` ("K=V,..."), as the static cell `name`."""
-    path = CACHE / f"{name}.gds"
-    if not path.is_file():
-        CACHE.mkdir(parents=True, exist_ok=True)
-        env = dict(os.environ, KLAYOUT_PATH=str(t.KLAYOUT_TECH.parent))
-        tmp = path.with_name(f".{path.stem}.tmp.gds")
+    env = dict(os.environ, KLAYOUT_PATH=str(t.KLAYOUT_TECH.parent))
+
+    def make(tmp: Path) -> None:
         args = [f"pcell={pcell}", f"params={params}", f"name={name}", f"out={tmp}"]
         subprocess.run(["klayout", "-zz", *(x for a in args for x in ("-rd", a)), "-r", str(SCRIPT)],
                        check=True, env=env, capture_output=True)
-        tmp.replace(path)
-    return path
+
+    return once(BUILD / "devices" / f"{name}.gds", make)
 
 
 def npn13g2_gds(nx: int) -> Path:

@@ -35,7 +35,7 @@ METAL5, METAL5_PIN, METAL5_TEXT = LAYER.Metal5drawing, LAYER.Metal5pin, LAYER.Me
 PR_BOUNDARY = LAYER.prBoundarydrawing
 PR_BOUNDARY_STD = LAYER.prBoundaryboundary  # sg13g2_stdcell draws its cell boundary on 189/4
 
-# Layers compared against the kit's standard cells (issue 2: no kit cell is copied).
+# Layers compared against the kit's standard cells (no kit cell is copied).
 XOR_LAYERS = {"Activ": ACTIV, "GatPoly": GATPOLY, "Metal1": METAL1}
 
 # metal level -> (drawing, pin, text) and via below it

@@ -31,9 +31,33 @@ def cell_size(name: str) -> tuple[float, float]:
 Label = tuple[str, int, float, float]  # text, metal level, x, y
 
 
-def tile_layout(name: str, grid: list[list[str]], labels: list[Label] = ()) -> gf.Component:
-    """Abut the grid's cells; labels name the top-level ports on their metal."""
+_TILED: dict[str, tuple[tuple, gf.Component]] = {}   # name -> (grid and labels, component)
+
+
+def tile_layout(name: str, grid: list[list[str]], labels: list[Label] = (),
+                draw: Callable[[gf.Component], None] | None = None) -> gf.Component:
+    """Abut the grid's cells; labels name the top-level ports on their metal; draw(c) adds the
+    wiring abutment does not make. A name is made once per process (gdsfactory keeps one cell
+    per name): the same name again returns that cell, another grid under a used name is an error."""
+    drawn = (getattr(draw, "func", draw), getattr(draw, "args", ()), tuple(sorted(getattr(draw, "keywords", {}).items())))
+    key = (tuple(map(tuple, grid)), tuple(map(tuple, labels)), drawn)
+    if name in _TILED:
+        if _TILED[name][0] != key:
+            raise ValueError(f"cell {name} was tiled from another grid in this process")
+        return _TILED[name][1]
     c = gf.Component(name)
+    try:
+        _abut(c, grid, labels)
+        if draw is not None:
+            draw(c)
+    except Exception:
+        c.delete()   # leave the name free
+        raise
+    _TILED[name] = (key, c)
+    return c
+
+
+def _abut(c: gf.Component, grid: list[list[str]], labels: list[Label]) -> None:
     y = 0.0
     widths = None
     for r, row in enumerate(grid):
@@ -50,7 +74,6 @@ def tile_layout(name: str, grid: list[list[str]], labels: list[Label] = ()) -> g
         y += heights.pop()
     for text, metal, lx, ly in labels:
         label(c, text, metal, lx, ly)
-    return c
 
 
 def subckt_pins(cell: str) -> list[str]:

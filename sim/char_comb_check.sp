@@ -3,7 +3,7 @@
 * makes one edge, a linear ramp of ${ramp} s from ${t0} (its 20-80 % transition is the table's
 * index_1); the output drives a ${load} F capacitor (index_2). The deck reports the two 50 %
 * crossing times; the test takes their difference. Written by tests/test_41_liberty.py, apart
-* from guidedot/liberty.py's characterization decks.
+* from guidedot/views/liberty.py's characterization decks.
 ${libs}
 .temp ${temp}
 * kpex keeps capacitor-only nets: a 1 Tohm shunt gives them a DC path

@@ -1,4 +1,4 @@
-* Candidate clocked dot restorer (pre-layout study, issue 4; not a laid-out cell, hence not in views/cdl).
+* Candidate clocked dot restorer (pre-layout study; not a laid-out cell, hence not in views/cdl).
 *
 * gd_rclk: one per row. A PMOS-input StrongARM latch compares the ME dot with the bank's REF.
 * The dot sits near 0 V (selected) or a few hundred mV (deselected), so the input pair is PMOS

@@ -1,12 +1,11 @@
 """Shared fixtures: the built cells (from `make cells abut`) and a scratch dir per test."""
 from __future__ import annotations
 
-import fcntl
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from guidedot.cache import pex_netlist  # noqa: F401  (the tests' one way to a kpex netlist)
 from guidedot.cells import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,21 +32,10 @@ def gds():
 
 @pytest.fixture(scope="session")
 def abut():
-    from guidedot.abutment import ME_SLICES
+    from guidedot.signoff.abutment import ME_SLICES
 
     names = ["gd_abut_mix.gds", "gd_abut_std.gds", "gd_abut_lvs.gds", "gd_abut_lvs.cdl", "gd_abut_me_lvs.gds", "gd_abut_me_lvs.cdl", "gd_abut_meclk_lvs.gds", "gd_abut_meclk_lvs.cdl", *(f"gd_abut_{s[3:]}.gds" for s in ME_SLICES)]
     files = [ABUT / n for n in names]
     assert all(f.is_file() for f in files), "abutment arrays not built (run `make abut`)"
     return ABUT
 
-
-def pex_netlist(cell: str) -> Path:
-    """build/pex/<cell>.spice through `make` (kpex, in the CDL's pin order). One lock for every
-    test worker: two kpex runs of the same cell share a run directory and spoil each other."""
-    out = BUILD / "pex" / f"{cell}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    with open(out.parent / ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        subprocess.run(["make", "-s", str(out.relative_to(ROOT))], cwd=ROOT, check=True)
-    assert out.is_file(), f"make wrote no {out}"
-    return out

@@ -13,7 +13,7 @@ from conftest import CDL, ROOT
 
 
 def test_list_cells_prints_every_cell():
-    out = subprocess.run([sys.executable, "-m", "guidedot.build", "--list"], capture_output=True,
+    out = subprocess.run([sys.executable, "-m", "guidedot.cells", "--list"], capture_output=True,
                          text=True, check=True, cwd=ROOT).stdout.split()
     assert out == list(CELLS) and len(out) >= 7
 

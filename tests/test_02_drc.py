@@ -1,8 +1,8 @@
 """Kit DRC (run_drc.py --no_density) is clean on every cell and on the abutment arrays."""
 import pytest
 
-from guidedot.abutment import ME_SLICES
-from guidedot.signoff import ToolDidNotRun, drc
+from guidedot.signoff.abutment import ME_SLICES
+from guidedot.signoff.kit import ToolDidNotRun, drc
 
 from conftest import BUILD, CELLS
 
@@ -13,7 +13,7 @@ def test_cell_drc_clean(gds, cell, tmp_path):
     assert r.clean, f"{cell}: {r.violations} ({r.report})"
 
 
-# gd_abut_std: our row cells among sg13g2_stdcell cells (issue 5: a library cell abuts its neighbours)
+# gd_abut_std: our row cells among sg13g2_stdcell cells (a library cell abuts its neighbours)
 ARRAYS = ["gd_abut_mix", "gd_abut_me_lvs", "gd_abut_meclk_lvs", *(f"gd_abut_{s[3:]}" for s in ME_SLICES), "gd_abut_std"]
 
 

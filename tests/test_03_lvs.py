@@ -2,8 +2,8 @@
 slices (tap, edges, corner) are matched in context, in the gd_abut_lvs array."""
 import pytest
 
-from guidedot.abutment import lvs_grid
-from guidedot.signoff import ToolDidNotRun, lvs
+from guidedot.signoff.abutment import lvs_grid
+from guidedot.signoff.kit import ToolDidNotRun, lvs
 
 from conftest import CDL, DEVICE_CELLS, PLAIN_CELLS
 

@@ -2,7 +2,7 @@
 import pytest
 
 from guidedot import tech as t
-from guidedot.kitxor import copies, kit_signatures
+from guidedot.signoff.kitxor import copies, kit_signatures
 
 from conftest import CELLS
 from damage import Damaged

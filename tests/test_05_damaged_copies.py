@@ -3,7 +3,7 @@ from guidedot import tech as t
 from guidedot.cells import menand, nand4_cmos as nand4
 from guidedot.cells import rombit
 from guidedot.devices import npn13g2_ports
-from guidedot.signoff import drc, lvs
+from guidedot.signoff.kit import drc, lvs
 
 from conftest import CDL
 from damage import Damaged
@@ -86,9 +86,9 @@ def test_dot_cut_between_slice_and_driver_fails_array_lvs(abut, tmp_path):
 
 def test_tie_gap_beside_a_kit_cell_fails_drc(tmp_path):
     """gd_nand4_cmos among kit cells with its VDD (NWell) tie stopped 0.09 um short of its left
-    edge again (as before issue 5): clean alone, but the kit cell's tie beside it breaks Act.b.
+    edge again (as it was drawn before the stdcell abutment): clean alone, but the kit cell's tie beside it breaks Act.b.
     (The VSS ties are not used: the kit row under the cell shares that rail and fills a gap.)"""
-    from guidedot.abutment import build_std
+    from guidedot.signoff.abutment import build_std
 
     (good,) = build_std(tmp_path / "good", ("gd_nand4_cmos",))
     assert "Act.b" not in drc(good, "gd_abut_std", tmp_path / "drc_good").violations

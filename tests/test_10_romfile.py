@@ -6,10 +6,11 @@ import sys
 
 import pytest
 
-from guidedot import romarray
-from guidedot.romarray import TAP_EVERY, bit, column_plan
-from guidedot.romconfig import read_config
-from guidedot.romfile import RomInputError, read_rom
+from guidedot.rom import array as romarray
+from guidedot.rom.array import bit
+from guidedot.rom.config import TAP_EVERY, column_plan
+from guidedot.rom.config import read_config
+from guidedot.rom.content import RomInputError, read_rom
 
 from conftest import ROOT
 
@@ -110,7 +111,7 @@ def test_good_configuration_writes_both_views(tmp_path, capsys):
 
 
 def test_cli_error_is_one_line_without_traceback(tmp_path):
-    r = subprocess.run([sys.executable, "-m", "guidedot.romarray", "tests/cases/bad/content_is_bad.yaml",
+    r = subprocess.run([sys.executable, "-m", "guidedot.rom.array", "tests/cases/bad/content_is_bad.yaml",
                         "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 2
     assert r.stderr == "error: tests/cases/bad/not_hex.hex:8: word 'G1' is not hexadecimal\n"

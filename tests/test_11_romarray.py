@@ -4,10 +4,11 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.cells import rombit
-from guidedot.readback import mismatches, read_words
-from guidedot.romarray import BLANK, TAP_EVERY, VIA, build
-from guidedot.romconfig import read_config
-from guidedot.signoff import drc, lvs
+from guidedot.rom.readback import mismatches, read_words
+from guidedot.rom.array import BLANK, VIA, build
+from guidedot.rom.config import TAP_EVERY
+from guidedot.rom.config import read_config
+from guidedot.signoff.kit import drc, lvs
 
 from conftest import ROOT
 from damage import Damaged

@@ -1,4 +1,4 @@
-"""Safety bench of the ME-NAND4 slice (issue 3): device limits at three corners, the clamp's
+"""Safety bench of the ME-NAND4 slice: device limits at three corners, the clamp's
 benefit, the functional truth table, damaged netlists that must be caught, and a runner that
 never passes a deck that did not run."""
 from __future__ import annotations
@@ -8,9 +8,9 @@ import itertools
 import pytest
 
 from guidedot import tech
-from guidedot.safety import (DUTS, IREF, IREF_OPERATING, IREFS, Case, cut_clamp_diode, matrix, open_emitter, run_cases, vcc_limits,
+from guidedot.bench.safety import (DUTS, IREF, IREF_OPERATING, IREFS, Case, cut_clamp_diode, matrix, open_emitter, run_cases, vcc_limits,
                              vdd_limits)
-from guidedot.spice import CORNERS, SpiceError, run_deck
+from guidedot.bench.spice import CORNERS, SpiceError, run_deck
 
 
 @pytest.mark.parametrize("dut,corner", list(itertools.product(DUTS, CORNERS)))
@@ -102,18 +102,20 @@ def test_runner_refuses_a_deck_that_did_not_run(deck, need, what):
 def test_bias_range_is_the_operating_range():
     """The sweep spans the weakest sink and the decoder's operating bias (report_me, Liberty,
     vectors all run at 150 uA): the stated dot levels must hold at the operating point too."""
-    from guidedot import liberty, report_me, vectors
+    from guidedot.views import liberty
+    from guidedot.bench import me_vs_cmos
+    from guidedot.bench import vectors
     assert IREFS == (IREF, IREF_OPERATING) and IREF == 20e-6
-    assert IREF_OPERATING == report_me.IREF == liberty.IREF == vectors.IREF == 150e-6
+    assert IREF_OPERATING == me_vs_cmos.IREF == liberty.IREF == vectors.IREF == 150e-6
     assert {c.iref for c in matrix()} == set(IREFS)
 
 
 def test_stated_dot_high_is_the_minimum_over_the_bias_range(tmp_path):
-    """reports/safety.md's "dot high min" (read by guidedot.vectors for the Verilog comparison) is
+    """reports/safety.md's "dot high min" (read by guidedot.bench.vectors for the Verilog comparison) is
     the lowest over both biases: the operating bias gives the lower dot. Damaged copy: a report of
     the weak-sink bias alone states a level the operating point does not reach, and is caught."""
-    from guidedot import vectors
-    from guidedot.safety import report
+    from guidedot.bench import vectors
+    from guidedot.bench.safety import report
     lo, clo = vdd_limits()[0], vcc_limits()[0]
     outs = run_cases([Case(DUTS[0], "slow", lo, clo, load="rc", iref=i, tag="t_bias") for i in IREFS])
     operating = next(o for o in outs if o.case.iref == IREF_OPERATING)

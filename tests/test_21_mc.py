@@ -1,8 +1,8 @@
-"""Monte Carlo batch of the ME-NAND4 dot (issue 3): a small batch that must really have run N
+"""Monte Carlo batch of the ME-NAND4 dot: a small batch that must really have run N
 distinct mismatch samples, with both decision margins positive at mean - 6 sigma."""
 from __future__ import annotations
 
-from guidedot.sim_mc import SIGMA_CRIT, McSetup, run_mc
+from guidedot.bench.mc import SIGMA_CRIT, McSetup, run_mc
 
 N = 20
 

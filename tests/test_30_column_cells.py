@@ -1,4 +1,4 @@
-"""Column periphery (issue 4): gd_precharge and gd_colmux4.
+"""Column periphery: gd_precharge and gd_colmux4.
 
 (a) kit DRC alone and abutted (gd_abut_col: 2 muxes, 8 precharge columns, column ends, bits);
 (b) kit LVS alone and of the array against its tiled netlist;
@@ -17,8 +17,8 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.cells import colmux, precharge
-from guidedot.signoff import drc, lvs
-from guidedot.spice import CORNERS, run_deck, template
+from guidedot.signoff.kit import drc, lvs
+from guidedot.bench.spice import CORNERS, run_deck, template
 
 from conftest import ABUT, CDL, ROOT, pex_netlist
 from damage import Damaged

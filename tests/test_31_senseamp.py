@@ -1,4 +1,4 @@
-"""gd_senseamp and gd_outlatch (issue 4): kit DRC and LVS alone, benches on the kpex netlist at
+"""gd_senseamp and gd_outlatch: kit DRC and LVS alone, benches on the kpex netlist at
 typ, slow and fast, a Monte Carlo batch of the sense amplifier's offset, and damaged copies."""
 from __future__ import annotations
 
@@ -9,8 +9,8 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.cells import senseamp as sa
-from guidedot.signoff import drc, lvs
-from guidedot.sim_periph import (OFFSET_BUDGET, REF, VDD, decision, ol_function, sa_eval, sa_function,
+from guidedot.signoff.kit import drc, lvs
+from guidedot.bench.periph import (OFFSET_BUDGET, REF, VDD, decision, ol_function, sa_eval, sa_function,
                                  sa_offset)
 
 from conftest import CDL, ROOT, pex_netlist
@@ -30,7 +30,7 @@ def _kpex(gds: Path, cell: str, tmp: Path) -> Path:
                     "--out-dir", str(tmp / "pex"), "--out-netlist", str(raw)], cwd=ROOT, check=True,
                    capture_output=True)
     out = tmp / f"{cell}.spice"
-    subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "guidedot.pexwrap", cell, str(raw), str(out)],
+    subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "guidedot.signoff.pexwrap", cell, str(raw), str(out)],
                    cwd=ROOT, check=True)
     return out
 

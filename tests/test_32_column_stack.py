@@ -1,7 +1,7 @@
-"""Column stack with the read path (issue 4): gd_abut_colsa.
+"""Column stack with the read path: gd_abut_colsa.
 
 gd_outlatch | gd_senseamp | gd_colmux4 | gd_precharge | gd_edge_col | bits | gd_edge_col, two
-muxes wide (guidedot.abutment.colsa_grid). The mux's DL reaches the sense amp's DL pad, the
+muxes wide (guidedot.signoff.abutment.colsa_grid). The mux's DL reaches the sense amp's DL pad, the
 sense amp's Q / QB the latch's S / R, by Metal5 routes drawn in the array cell.
 (a) kit DRC of the stack (the sense amp's top VSS strap stack clears the mux's BL3);
 (b) kit LVS (deep) against the netlist tile.tile_netlist writes, every port labelled;
@@ -15,9 +15,9 @@ import re
 import pytest
 
 from guidedot import tech as t
-from guidedot.abutment import DL_SA_Y, colsa_grid, colsa_labels
+from guidedot.signoff.abutment import DL_SA_Y, colsa_grid, colsa_labels
 from guidedot.cells import senseamp as sa
-from guidedot.signoff import drc, lvs
+from guidedot.signoff.kit import drc, lvs
 
 from conftest import ABUT
 from damage import Damaged

@@ -1,4 +1,4 @@
-"""Wordline drivers (issue 4): gd_wldrv_1, gd_wldrv_2, gd_wldrv_cmos on their kpex netlists.
+"""Wordline drivers: gd_wldrv_1, gd_wldrv_2, gd_wldrv_cmos on their kpex netlists.
 
 (a) bench (sim/wl_drv.sp) at typ and slow, driving 16 and 64 columns of wordline
     (spice.row_load with the measured bit-cell gate capacitance): gd_wldrv_1 / _2 take an ME dot
@@ -19,8 +19,8 @@ from pathlib import Path
 import pytest
 
 from guidedot import tech as t
-from guidedot.signoff import lvs
-from guidedot.spice import CORNERS, SpiceError, gate_cap, row_load, run_deck, template
+from guidedot.signoff.kit import lvs
+from guidedot.bench.spice import CORNERS, SpiceError, gate_cap, row_load, run_deck, template
 
 from conftest import CDL, ROOT, pex_netlist
 from damage import Damaged

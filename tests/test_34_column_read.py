@@ -1,5 +1,5 @@
-"""Column read worst case (issue 4): one sense amp's 64 bits on kpex netlists of the tiled
-column stack, REF from the dummy column (guidedot/sim_column.py, sim/col_read.sp).
+"""Column read worst case: one sense amp's 64 bits on kpex netlists of the tiled
+column stack, REF from the dummy column (guidedot/bench/column.py, sim/col_read.sp).
 
 (a) margin at typ and slow for checkerboard reads of 1 and 0 and the adverse patterns (a 1
     among 0s; a 0 among leaking 1s with both neighbour bitlines discharging): the sense amp
@@ -15,11 +15,11 @@ from __future__ import annotations
 
 import pytest
 
-from guidedot import sim_column as sc
+from guidedot.bench import column as sc
 
 from conftest import pex_netlist
 
-SIGMA = 21.9e-3          # sense amp offset sigma, 100-sample MC on kpex at REF 0.95 V (issue-4 note)
+SIGMA = 21.9e-3          # sense amp offset sigma, 100-sample MC on kpex at REF 0.95 V
 NEED = 3 * SIGMA
 
 

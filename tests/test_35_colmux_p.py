@@ -1,8 +1,8 @@
-"""gd_colmux4p (issue 4): the PMOS column mux with DL precharge.
+"""gd_colmux4p: the PMOS column mux with DL precharge.
 
 (a) kit DRC and LVS of the cell alone are in tests 02/03 (they pick every cell up); here the
     stack gd_abut_colsa_p (outlatch | senseamp | gd_colmux4p | precharge | column end | bits |
-    column end, guidedot.abutment.build_colsa_p): kit DRC clean, kit LVS (deep) matched;
+    column end, guidedot.signoff.abutment.build_colsa_p): kit DRC clean, kit LVS (deep) matched;
 (b) the routed pins (DL, SELB0..3, PCHB) lie on tech-LEF tracks: a min-width wire on the track
     through the pin label lies inside the drawn pin metal (Metal3 tracks every TRACK_H from y = 0);
 (c) damaged copies: SELB0 / SELB1 swapped, and the DL riser cut between the pass gates and the
@@ -14,9 +14,9 @@ import klayout.db as db
 import pytest
 
 from guidedot import tech as t
-from guidedot.abutment import build_colsa_p
+from guidedot.signoff.abutment import build_colsa_p
 from guidedot.cells import colmux_p as mp
-from guidedot.signoff import drc, lvs
+from guidedot.signoff.kit import drc, lvs
 
 from conftest import ABUT, CDL
 from damage import Damaged

@@ -1,7 +1,7 @@
-"""Clocked dot restorer study (issue 4): the candidate of sim/restorer_clk.cdl works at typ.
+"""Clocked dot restorer study: the candidate of sim/restorer_clk.cdl works at typ.
 
 The ME slice gd_menand4_n1 and its bias cells gd_clamp / gd_febias from their kpex netlists,
-biased as guidedot/report_me.py does, drive gd_rclk (PMOS-input StrongARM latch against the
+biased as guidedot/bench/me_vs_cmos.py does, drive gd_rclk (PMOS-input StrongARM latch against the
 bank's REF from gd_rref, then gd_wldrv_1's buffer) into 16 columns of wordline (sim/restorer_tran.sp).
 The wordline must stay low in the access windows of a deselected row (before and just after the
 selection), go high in the selected row's window and fall when the window ends. The damaged copy
@@ -13,7 +13,7 @@ import re
 
 import pytest
 
-from guidedot import sim_restorer as sr
+from guidedot.bench import restorer as sr
 
 from conftest import pex_netlist
 

@@ -1,7 +1,7 @@
-"""Clocked wordline drivers gd_wldrvclk_1 / _2 (issue 4): the cg restorer of
+"""Clocked wordline drivers gd_wldrvclk_1 / _2: the cg restorer of
 reports/restorer_study.md, laid out.
 
-(a) bench (sim/restorer_tran.sp through guidedot.sim_restorer) on kpex netlists only: the ME slice
+(a) bench (sim/restorer_tran.sp through guidedot.bench.restorer) on kpex netlists only: the ME slice
     gd_menand4_n1 with gd_clamp / gd_febias / gd_vgref and a 16-row bank of the cell on one SE
     clock and VG (every row its kpex netlist), at typ and slow; gd_wldrvclk_1 into 16 columns,
     gd_wldrvclk_2 into 64. The far end of the wordline stays low in a deselected row's window and
@@ -18,10 +18,10 @@ import re
 
 import pytest
 
-from guidedot import sim_restorer as sr
+from guidedot.bench import restorer as sr
 from guidedot import tech as t
 from guidedot.cells import wldrv
-from guidedot.signoff import lvs
+from guidedot.signoff.kit import lvs
 
 from conftest import CDL, pex_netlist
 from damage import Damaged

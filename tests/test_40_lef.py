@@ -1,6 +1,6 @@
-"""LEF views (issue 5): committed = regenerated, pins and directions from the CDL, geometry on the
+"""LEF views: committed = regenerated, pins and directions from the CDL, geometry on the
 GDS's drawn metal, signal pins on the tech LEF's routing tracks, OpenROAD reads them, and damaged
-copies are caught. The checks read the LEF text and the GDS themselves, not through guidedot.lef."""
+copies are caught. The checks read the LEF text and the GDS themselves, not through guidedot.views.lef."""
 from __future__ import annotations
 
 import re
@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from guidedot import lef as L
+from guidedot.views import lef as L
 from guidedot import tech as t
 from guidedot.cells import CELLS
 
@@ -22,7 +22,7 @@ STDCELL_LEF = L.TECH_LEF.with_name("sg13g2_stdcell.lef")  # CoreSite is defined 
 SUPPLY_USE = {"VDD": "POWER", "VCC": "POWER", "VSS": "GROUND"}
 
 
-# --- a small LEF reader (only what guidedot.lef writes) --------------------------------------
+# --- a small LEF reader (only what guidedot.views.lef writes) --------------------------------------
 @dataclass
 class Pin:
     direction: str = ""
@@ -78,7 +78,7 @@ def read_lef(text: str) -> Macro:
 
 
 # --- the GDS side, read independently ---------------------------------------------------------
-# cut layer -> (drawing layer, metal below, metal above), from tech.py, not from guidedot.lef
+# cut layer -> (drawing layer, metal below, metal above), from tech.py, not from guidedot.views.lef
 CUTS = {f"Via{n}": (v, f"Metal{n}", f"Metal{n + 1}") for n, v in t.VIAS.items()}
 CUTS["TopVia1"] = (t.LAYER.TopVia1drawing, "Metal5", "TopMetal1")
 
@@ -237,7 +237,7 @@ def abutment_problems(m: Macro, cell: str, dbu: float, labels: Labels) -> list[s
 @pytest.fixture(scope="session")
 def regenerated(gds, tmp_path_factory):
     out = tmp_path_factory.mktemp("lef")
-    subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "guidedot.lef", "--out", str(out),
+    subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "guidedot.views.lef", "--out", str(out),
                     "--gds", str(gds)], cwd=ROOT, check=True, capture_output=True)
     return out
 

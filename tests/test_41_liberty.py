@@ -1,6 +1,6 @@
-"""Liberty views (issue 5): views/lib/guidedot_<corner>.lib.
+"""Liberty views: views/lib/guidedot_<corner>.lib.
 
-(a) The committed libraries equal the regenerated ones (guidedot.liberty.build, ngspice on the
+(a) The committed libraries equal the regenerated ones (guidedot.views.liberty.build, ngspice on the
     kpex netlists): parsed-equal - both files parsed by liberty-parser, every attribute and group
     in order, numbers compared after rounding to the writer's DIGITS significant digits, equal or
     one unit apart in the last digit: kpex writes the same layout's devices in a different order
@@ -28,15 +28,15 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
-from guidedot import liberty as L
-from guidedot.spice import CORNERS, run_deck, template
+from guidedot.views import liberty as L
+from guidedot.bench.spice import CORNERS, run_deck, template
 
 from conftest import ROOT, pex_netlist
 
 LIB_DIR = ROOT / "views" / "lib"
 CORNER_NAMES = list(L.LIB_CORNERS)
 TOL = 0.10
-IREF = 150e-6          # the decoder benches' reference current (guidedot/report_me.py)
+IREF = 150e-6          # the decoder benches' reference current (guidedot/bench/me_vs_cmos.py)
 
 # The arc checked per cell: (related pin, table, the related input's edge). The select edge:
 # the NANDs' output falls when the last input rises, the drivers' WL rises when their input falls.
@@ -146,7 +146,7 @@ def _vmap(lib: Group) -> dict[str, float]:
 
 
 def _fixture(cell: str, related: str, vdd: float) -> tuple[str, list[str]]:
-    """The cell between its supplies and bias cells (as guidedot/report_me.py biases the
+    """The cell between its supplies and bias cells (as guidedot/bench/me_vs_cmos.py biases the
     decoder): ME slices with gd_febias (IREF, enabled) and gd_clamp; the drivers with gd_vgref."""
     spec = L.SPECS[cell]
     ins = " ".join("in" if p == related else "vdd" for p in spec.inputs)

@@ -1,5 +1,5 @@
-"""Characterization of gd_senseamp and gd_outlatch (issue 5, guidedot/char_seq.py): the tables
-against an independent re-simulation (sim/sa_tran.sp, the issue-4 bench), the setup criterion
+"""Characterization of gd_senseamp and gd_outlatch (guidedot/views/char_seq.py): the tables
+against an independent re-simulation (sim/sa_tran.sp, the periphery bench), the setup criterion
 against runs either side of it, a sense amp with DL and REF swapped caught, and OpenSTA reading a
 library of just these groups."""
 from __future__ import annotations
@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from guidedot import char_seq as cs
-from guidedot.spice import CORNERS, run_deck, template
+from guidedot.views import char_seq as cs
+from guidedot.bench.spice import CORNERS, run_deck, template
 
 from conftest import pex_netlist
 
@@ -45,7 +45,7 @@ def _bilinear(x: tuple, y: tuple, z: np.ndarray, xi: float, yi: float) -> float:
 
 
 def _resim_clk_to_q(nets, slew_ns: float, load_pf: float) -> float:
-    """SAE rising -> Q (DL low) in the issue-4 bench sim/sa_tran.sp: another deck, DC DL, its own
+    """SAE rising -> Q (DL low) in the periphery bench sim/sa_tran.sp: another deck, DC DL, its own
     measurement (SAE 50 % to Q + QB crossing VDD / 2); its SAE edge is 0-100 %, so slew / 0.6."""
     sc, vdd = cs.LIB_CORNERS[CORNER]
     c = CORNERS[sc]

@@ -1,4 +1,4 @@
-"""Verilog models of the logic cells (issue 5): views/verilog/<cell>.v against the CDL, the
+"""Verilog models of the logic cells: views/verilog/<cell>.v against the CDL, the
 Liberty and the extracted netlist.
 
 (a) ports: the model's ports are the CDL's logic pins (supply and bias pins only under
@@ -6,7 +6,7 @@ Liberty and the extracted netlist.
 (b) arcs: each model's specify block has exactly the arcs (pin, related pin, unateness or edge,
     checks) of the cell in views/lib/guidedot_<corner>.lib; skipped only while a library file
     is absent. The comparison itself is shown to catch an arc dropped and a unateness flipped.
-(c) Icarus against ngspice on the kpex netlist (guidedot/vectors.py): the same vectors into both
+(c) Icarus against ngspice on the kpex netlist (guidedot/bench/vectors.py): the same vectors into both
     at typ and slow, outputs compared at the end of every period; CMOS outputs must reach 10 % /
     90 % of VDD, the ME dot is read at half its stated high level and must swing past the levels
     of reports/safety.md (checked at the operating bias and at the bias of that report).
@@ -21,7 +21,7 @@ from pathlib import Path
 
 import pytest
 
-from guidedot import vectors as vec
+from guidedot.bench import vectors as vec
 
 from conftest import CDL, ROOT, pex_netlist
 
@@ -167,7 +167,7 @@ def test_model_matches_extracted(nets, cell, corner):
 def test_dot_reaches_the_stated_levels(nets, cell, corner, iref):
     """The extracted slice's dot against reports/safety.md's worst case of the corner (a
     selected dot at most its low level, a deselected one at least its high level), at the
-    operating bias (IREF 150 uA, guidedot.report_me) and at the report's own (guidedot.safety)."""
+    operating bias (IREF 150 uA, guidedot.bench.me_vs_cmos) and at the report's own (guidedot.bench.safety)."""
     bench = vec.BENCHES[cell]
     s = spice(cell, corner, nets, iref)
     d = vec.dot_levels(corner)

@@ -1,4 +1,4 @@
-"""Static timing through our cells (issue 5): OpenSTA reads every views/lib Liberty, OpenROAD
+"""Static timing through our cells: OpenSTA reads every views/lib Liberty, OpenROAD
 (whose STA is OpenSTA; `sta` alone reads no LEF) reads the kit's tech and cell LEF and every
 views/lef LEF, and both time a small structural netlist of kit flip-flops and our cells:
 
@@ -34,7 +34,7 @@ from conftest import ROOT
 KIT = PDK_ROOT / "libs.ref" / "sg13g2_stdcell"
 TECH_LEF = KIT / "lef" / "sg13g2_tech.lef"
 KIT_LEF = KIT / "lef" / "sg13g2_stdcell.lef"
-# GUIDEDOT_LIB_DIR: time a library written elsewhere (e.g. `python -m guidedot.liberty --out DIR`)
+# GUIDEDOT_LIB_DIR: time a library written elsewhere (e.g. `python -m guidedot.views.liberty --out DIR`)
 LIB_DIR = Path(os.environ.get("GUIDEDOT_LIB_DIR", ROOT / "views" / "lib"))
 LEF_DIR = ROOT / "views" / "lef"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -90,7 +90,7 @@ def script(corner: str, our_lib: Path, netlist: Path, lef: bool) -> str:
     if lef:
         lines += [f"read_lef {TECH_LEF}", f"read_lef {KIT_LEF}",
                   *(f"read_lef {p}" for p in sorted(LEF_DIR.glob("*.lef")))]
-    # gd_outlatch is an SR latch whose S / R arcs are preset / clear (guidedot/char_seq.py);
+    # gd_outlatch is an SR latch whose S / R arcs are preset / clear (guidedot/views/char_seq.py);
     # OpenSTA times paths through preset / clear arcs only when asked to.
     lines += ["set sta_preset_clear_arcs_enabled 1"]
     lines += [f"read_liberty {KIT / 'lib' / f'sg13g2_stdcell_{corner}.lib'}",

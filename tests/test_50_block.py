@@ -1,4 +1,4 @@
-"""Routed block (issue 5): OpenROAD places and routes block/gd_block.v, every row cell with
+"""Routed block: OpenROAD places and routes block/gd_block.v, every row cell with
 sg13g2_stdcell glue; the merged GDS passes the kit DRC (--no_density) and deep LVS against the
 netlist OpenROAD wrote. `make block` runs flow, merge and both checks; the tests run it once and
 judge its outputs again, then show the LVS catches a damaged netlist. The cells come from the
@@ -14,8 +14,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from guidedot.lef import TECH_LEF
-from guidedot.signoff import drc, lvs
+from guidedot.views.lef import TECH_LEF
+from guidedot.signoff.kit import drc, lvs
 
 from conftest import BUILD, ROOT
 

@@ -2,7 +2,7 @@
 
 Series NMOS stack (A nearest the output, D nearest VSS), four parallel PMOS sharing
 diffusion (Y | D | VDD | C | Y | B | VDD | A | Y). Drawn in the lower half-row; the upper
-half is left for the wordline buffer that follows it (periphery issue)."""
+half is left for the wordline buffer that follows it (the wordline driver)."""
 from __future__ import annotations
 
 import gdsfactory as gf

@@ -1,4 +1,4 @@
-"""gd_outlatch: output latch behind gd_senseamp (issue 4).
+"""gd_outlatch: output latch behind gd_senseamp.
 
 A set-reset latch of two NOR2 (S = the sense amplifier's Q, R = its QB) and an output inverter
 (views/cdl/gd_outlatch.cdl). The sense amplifier holds Q = QB = 0 while SAE is low, so the

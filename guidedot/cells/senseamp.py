@@ -1,10 +1,10 @@
-"""gd_senseamp: clocked StrongARM latch sense amplifier under a 4:1 column mux (issue 4).
+"""gd_senseamp: clocked StrongARM latch sense amplifier under a 4:1 column mux.
 
 Circuit (views/cdl/gd_senseamp.cdl): tail (two fingers, gate SAE), input pair DL / REF,
 cross-coupled NMOS and PMOS, PMOS precharge of both outputs (gate SAE) and one inverter per
 output, so Q = QB = 0 while SAE is low and one of them rises to 1.2 V after SAE rises.
 DL < REF (a programmed bit pulled the data line low: stored 1) gives Q = 1.
-REF: a fixed level VDD - BL_SWING / 2 (guidedot.sim_periph) from a reference generator shared
+REF: a fixed level VDD - BL_SWING / 2 (guidedot.bench.periph) from a reference generator shared
 by all sense amplifiers, outside this cell.
 
 Floorplan: 3.84 um (four bit columns) x 15.12 um (four half rows, HALF_ROW 3.78). Rails: VSS

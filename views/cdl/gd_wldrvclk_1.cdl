@@ -1,4 +1,4 @@
-* gd_wldrvclk_1: gd_wldrv_1 with its restore node X clocked (issue 4; reports/restorer_study.md, cg).
+* gd_wldrvclk_1: gd_wldrv_1 with its restore node X clocked (reports/restorer_study.md, cg).
 * SE low (idle): MPRE holds X high, the foot MFT is off, WL low. SE high (access window): MCG
 * (common gate, gate on VG) pulls X low through MFT when the dot is low; MLD keeps X high against
 * a deselected row's subthreshold current. Three inverters drive WL high when X is low.

@@ -28,7 +28,7 @@ from typing import Iterable, Mapping
 
 from guidedot.tech import PDK_ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SIM = ROOT / "sim"
 CDL = ROOT / "views" / "cdl"
 BUILD_SIM = ROOT / "build" / "sim"
@@ -306,7 +306,7 @@ def steps(levels: list[float], times: list[float], edge: float) -> str:
 # kpex's SG13G2 tech: Metal3 area 11.994 aF/um^2 and fringe 31.352 aF/um to substrate; over the
 # Metal2 bitline crossing (0.2 x 0.2 um) overlap 67.225 aF/um^2, side-overlaps 49.537 + 36.907
 # aF/um; sheet resistance 88 mOhm/sq. The gate of the bit's 0.36/0.13 sg13_lv_nmos is measured
-# by sim/gatecap.sp (guidedot.sim_sizing.gate_cap) and added by the caller.
+# by sim/gatecap.sp (guidedot.bench.sizing.gate_cap) and added by the caller.
 M3_W, COL_L = 0.20, 0.96
 WIRE_C_COL = (M3_W * COL_L * 11.994 + 2 * COL_L * 31.352
               + M3_W * M3_W * 67.225 + 2 * M3_W * 49.537 + 2 * M3_W * 36.907) * 1e-18

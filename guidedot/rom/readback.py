@@ -4,7 +4,7 @@ The array's shape (rows, bit columns, where the taps stand) follows from words a
 the same plan the tiler uses; the content comes from the flattened layout alone: a Via1
 centred on (cell x + BL_X, cell y + DRN_Y) is a stored 1.
 
-    python -m guidedot.readback CONFIG.yaml [--gds FILE]   (default: build/rom/<name>/<name>_array.gds)
+    python -m guidedot.rom.readback CONFIG.yaml [--gds FILE]   (default: build/rom/<name>/<name>_array.gds)
 """
 from __future__ import annotations
 
@@ -16,8 +16,8 @@ import klayout.db as db
 
 from guidedot import tech as t
 from guidedot.cells import rombit
-from guidedot.romconfig import RomConfig, read_config
-from guidedot.romfile import COLUMN_MUX, RomInputError
+from guidedot.rom.config import RomConfig, column_plan, read_config
+from guidedot.rom.content import COLUMN_MUX, RomInputError
 
 
 class ReadbackError(RuntimeError):
@@ -25,8 +25,6 @@ class ReadbackError(RuntimeError):
 
 
 def read_words(gds: Path, cfg: RomConfig) -> list[int]:
-    from guidedot.romarray import column_plan
-
     rows, cols = cfg.words // COLUMN_MUX, cfg.bits * COLUMN_MUX
     slices = [None, *column_plan(cols), None]
     top_name = f"{cfg.name}_array"

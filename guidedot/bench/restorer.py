@@ -1,11 +1,11 @@
-"""Pre-layout study of a clocked dot restorer (issue 4, the ME deselect time): reports/restorer_study.md.
+"""Pre-layout study of a clocked dot restorer (the ME deselect time): reports/restorer_study.md.
 
 The candidates (sim/restorer_clk.cdl): 'latch' = gd_rclk, a PMOS-input StrongARM latch per row
 comparing the ME dot with REF, reset while SEB is high and evaluating in the access window (SEB
 low), then the three-inverter wordline buffer of gd_wldrv_1, with gd_rref, the bank's REF at half a
 replica's dot-high level; 'cg' = gd_rcg, gd_wldrv_1 with its X node precharged outside the window
 (SE low) and discharged by the common-gate device (VG from gd_vgref) only inside it. The ME slice gd_menand4_n1 and its bias cells gd_clamp / gd_febias are simulated from
-their kpex netlists (build/pex, `make pex`), biased as guidedot/report_me.py does (IREF 150 uA,
+their kpex netlists (build/pex, `make pex`), biased as guidedot/bench/me_vs_cmos.py does (IREF 150 uA,
 bank enabled). Bench: sim/restorer_tran.sp.
 
 Per corner and load: clock (SEB 50 %) to wordline far end (50 %) for select and deselect, the
@@ -13,7 +13,7 @@ smallest address-to-clock setup for which the latch still decides right (bisecti
 being selected and for the row just deselected), the address-to-wordline select delay with the
 clock at that setup plus MARGIN, energy per access and static currents.
 
-`python -m guidedot.sim_restorer [--corners typ slow fast] [--out reports/restorer_study.md]`
+`python -m guidedot.bench.restorer [--corners typ slow fast] [--out reports/restorer_study.md]`
 """
 from __future__ import annotations
 
@@ -23,9 +23,9 @@ import time
 from pathlib import Path
 from typing import Callable, Mapping
 
-from guidedot.spice import CORNERS, ROOT, SIM, SpiceError, gate_cap, pwl, row_load, run_deck, run_many, template
+from guidedot.cache import pex_netlist, pex_netlists
+from guidedot.bench.spice import CORNERS, ROOT, SIM, SpiceError, gate_cap, pwl, row_load, run_deck, run_many, template
 
-PEX = ROOT / "build" / "pex"
 FRONT = ("gd_menand4_n1", "gd_clamp", "gd_febias")       # kpex netlists
 RESTORER = "restorer_clk"                                 # sim/restorer_clk.cdl (schematic)
 SUPPLY = {"typ": 1.2, "slow": 1.08, "fast": 1.32}         # VDD = VCC (IHP stdcell corners)
@@ -76,10 +76,7 @@ def _bank_meas(rows: int, t_from: float, t_to: float, t_end: float) -> str:
 
 
 def netlists() -> dict[str, Path]:
-    out = {c: PEX / f"{c}.spice" for c in FRONT}
-    missing = [str(p) for p in out.values() if not p.is_file()]
-    if missing:
-        raise FileNotFoundError(f"extracted netlists missing (run `make pex`): {missing}")
+    out = pex_netlists(FRONT)
     out[RESTORER] = SIM / f"{RESTORER}.cdl"
     return out
 
@@ -105,7 +102,8 @@ def job(corner: str, ncol: int, setup1: float = LONG_SETUP, setup2: float = LONG
     ref_line, row_fmt, extra = CANDIDATES[cand]
     nets = dict(nets or netlists())
     for cell in extra:
-        nets.setdefault(cell, PEX / f"{cell}.spice")
+        if cell not in nets:
+            nets[cell] = pex_netlist(cell)
     c, vdd = CORNERS[corner], SUPPLY[corner]
     far = f"wl_{min(SEGS, ncol)}"
     tstop = T2 + setup2 + TW + 1.0e-9

@@ -1,4 +1,4 @@
-"""Abutment test arrays of the leaf cells (issue 2).
+"""Abutment test arrays of the leaf cells.
 
 gd_abut_mix  the CMOS grid cells in one block: rows of edge | CMOS NAND4 | bias | bits in a
              via/blank checkerboard | tap | bits | edge, closed by column ends and corners.
@@ -17,6 +17,7 @@ gd_abut_std  every row cell of ours among sg13g2_stdcell cells (beside it in R0 
 from __future__ import annotations
 
 import argparse
+import functools
 import sys
 from pathlib import Path
 
@@ -186,7 +187,7 @@ def main(argv: list[str] | None = None) -> int:
 
 
 
-# --- column periphery (issue 4): bit columns | gd_edge_col | gd_precharge | gd_colmux4 --------
+# --- column periphery: bit columns | gd_edge_col | gd_precharge | gd_colmux4 --------
 def col_grid(muxes: int = 2, rows: int = 2) -> list[list[str]]:
     """A column stack, bottom row first: gd_colmux4 x muxes, gd_precharge per column, the
     column end, `rows` bit rows (via/blank checkerboard) and the top column end. Every row is
@@ -245,7 +246,7 @@ def build_col(out: Path) -> list[Path]:
     return [out / "gd_abut_col.gds", out / "gd_abut_col.cdl"]
 
 
-# --- column stack with the sense amp and output latch (issue 4) ------------------------------
+# --- column stack with the sense amp and output latch ------------------------------
 # gd_outlatch | gd_senseamp | gd_colmux4 | gd_precharge | gd_edge_col | bits | gd_edge_col.
 # The sense amp's inputs and outputs are Metal1 pads inside the cells, not on their edges, so
 # three routes are drawn in the array cell on Metal5 (unused by every column cell):
@@ -357,8 +358,7 @@ def colsa_labels(grid: list[list[str]]) -> list:
 
 def _build_stack(out: Path, name: str, grid, labels, routes, net) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
-    c = tile_layout(name, grid, labels)
-    routes(c, len(grid[0]))
+    c = tile_layout(name, grid, labels, draw=functools.partial(routes, muxes=len(grid[0])))
     c.write_gds(out / f"{name}.gds")
     (out / f"{name}.cdl").write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels]))
     return [out / f"{name}.gds", out / f"{name}.cdl"]
@@ -370,7 +370,7 @@ def build_colsa(out: Path) -> list[Path]:
 
 
 
-# --- column stack with the PMOS mux (issue 4): gd_colmux4p in place of gd_colmux4 ------------
+# --- column stack with the PMOS mux: gd_colmux4p in place of gd_colmux4 ------------
 # gd_outlatch | gd_senseamp | gd_colmux4p | gd_precharge | gd_edge_col | bits | gd_edge_col.
 # The mux's DL pin (Metal3 pad over its Metal2 riser, colmux_p.DL_PIN_Y) is reached from the sense
 # amp's DL pad on Metal5 as in gd_abut_colsa; Q / QB -> latch S / R as there.
@@ -412,7 +412,7 @@ def build_colsa_p(out: Path) -> list[Path]:
 
 
 
-# --- our row cells abutting the kit's standard cells (issue 5) --------------------------------
+# --- our row cells abutting the kit's standard cells --------------------------------
 # gd_abut_std: each row cell in an island of sg13g2_stdcell cells: a flipped (MX) standard-cell
 # row under it and an R0 row over it (sharing its VSS rails), and stacks of standard cells left
 # and right of it in every CoreSite band (R0 / MX alternating, as the kit's rows), so every

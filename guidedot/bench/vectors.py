@@ -6,7 +6,7 @@ the period, how a logic level becomes a voltage on each input and how an output 
 a logic level. Every vector is held for one period; both simulators are sampled at the end of
 each period (ngspice 10 ps before the next input edge), and the samples are compared one by one.
 
-Electrical meaning of the logic levels (issue 5; the Verilog headers say the same):
+Electrical meaning of the logic levels (the Verilog headers say the same):
   CMOS pins     0 = VSS, 1 = VDD; an output is 1 above VDD/2 and must reach the rails within 10 %.
   ME dot        0 = near 0 V (row selected), 1 = the dot high level. A DOT output is read at half
                 the stated dot-high level of the corner and must swing past the stated levels;
@@ -14,12 +14,12 @@ Electrical meaning of the logic levels (issue 5; the Verilog headers say the sam
                 (the lowest of the corner, the worst case for the restorer). Stated levels:
                 reports/safety.md, worst case of the corner with the clamp.
   sense amp     DL 1 = VDD (blank bit, line precharged), DL 0 = VDD - BL_SWING (programmed bit);
-                REF = VDD - BL_SWING / 2 (guidedot.sim_periph), a fixed level (logic 1 in the
+                REF = VDD - BL_SWING / 2 (guidedot.bench.periph), a fixed level (logic 1 in the
                 model, which does not read it).
-Bias as the existing benches (guidedot.report_me): VCC = VDD, gd_clamp gives VCL, gd_febias
+Bias as the existing benches (guidedot.bench.me_vs_cmos): VCC = VDD, gd_clamp gives VCL, gd_febias
 with IREF = 150 uA (enabled) gives VB, gd_vgref gives VG.
 
-`python -m guidedot.vectors [--corner typ] [cells...]` prints the comparison.
+`python -m guidedot.bench.vectors [--corner typ] [cells...]` prints the comparison.
 """
 from __future__ import annotations
 
@@ -34,16 +34,16 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Mapping
 
+from guidedot.cache import pex_netlists
 from guidedot import tech as t
-from guidedot.safety import IREF as IREF_SAFETY   # the bias reports/safety.md was made at
-from guidedot.sim_periph import BL_SWING
-from guidedot.spice import CORNERS, ROOT, gate_cap, pwl, row_load, run_deck
+from guidedot.bench.safety import IREF as IREF_SAFETY   # the bias reports/safety.md was made at
+from guidedot.bench.periph import BL_SWING
+from guidedot.bench.spice import CORNERS, ROOT, gate_cap, pwl, row_load, run_deck
 
 VERILOG = ROOT / "views" / "verilog"
 SAFETY = ROOT / "reports" / "safety.md"
-PEX = ROOT / "build" / "pex"
 SUPPLY = {"typ": t.VDD_NOM, "slow": t.VDD_NOM * (1 - t.VDD_TOL)}
-IREF = 150e-6          # into gd_febias: the operating point of guidedot.report_me
+IREF = 150e-6          # into gd_febias: the operating point of guidedot.bench.me_vs_cmos
 EDGE = 50e-12          # input edges
 SAMPLE_EARLY = 10e-12  # ngspice samples this long before the next input edge
 CLOAD = 5e-15          # a logic output's load (next cell's input + wire) unless a wordline
@@ -230,7 +230,7 @@ def deck(bench: Bench, corner: str, iref: float = IREF) -> tuple[str, list[str],
             meas.append(f"meas tran {nm} find v({o.lower()}) at={at:.6g}")
     text = "\n".join([
         f"* {bench.cell} at {corner}, IREF {iref * 1e6:g} uA: {n} vectors of {bench.period * 1e9:g} ns, sampled at the end of each "
-        "(guidedot/vectors.py)", c.lib_lines(), f".temp {c.temp}",
+        "(guidedot/bench/vectors.py)", c.lib_lines(), f".temp {c.temp}",
         "* kpex keeps capacitor-only nets: a 1 Tohm shunt gives them a DC path", ".option rshunt=1e12",
         *(f".include {cl}.spice" for cl in cells), *bias, *src,
         f"XDUT {' '.join(conn)} {bench.cell}", *loads,
@@ -424,7 +424,7 @@ def main(argv: list[str] | None = None) -> int:
         b = BENCHES[cell]
         model = run_icarus(b)
         cells = {cell, "gd_clamp", "gd_febias", "gd_vgref"}
-        nets = {c: PEX / f"{c}.spice" for c in cells if (PEX / f"{c}.spice").is_file()}
+        nets = pex_netlists(cells)
         for corner in a.corner or ["typ", "slow"]:
             s = run_spice(b, corner, nets, iref=a.iref)
             logic, level = compare(b, corner, model, s)

@@ -1,6 +1,6 @@
 """Compare our cells with every cell of the kit's sg13g2_stdcell library: Activ, GatPoly and
 Metal1 are XOR-ed after moving both cells to the lower-left corner of those layers. A cell
-whose three XORs are all empty is a copy of a kit cell (issue 2 forbids that)."""
+whose three XORs are all empty is a copy of a kit cell (the project forbids that)."""
 from __future__ import annotations
 
 import argparse

@@ -4,10 +4,25 @@ as <cell>_pex and wrapped; a CDL pin the extraction dropped (a floating net) sta
 from __future__ import annotations
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 from guidedot.tile import subckt_pins
+
+
+KPEX = Path(sys.executable).parent / "kpex"
+
+
+def extract(gds: Path, cell: str, schematic: Path, out: Path, log: Path) -> None:
+    """kpex 2.5D (CC mode, one thread: tests run many at once) of `cell` in `gds` into `out`;
+    its run directory is <out>.d. Callers hold the lock of `out` (guidedot.cache)."""
+    with open(log, "w") as f:
+        p = subprocess.run([str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--2.5D", "--mode", "CC", "--threads", "1",
+                            "--gds", str(gds), "--cell", cell, "--schematic", str(schematic),
+                            "--out-dir", f"{out}.d", "--out-netlist", str(out)], stdout=f, stderr=subprocess.STDOUT)
+    if p.returncode != 0 or not out.is_file():
+        raise RuntimeError(f"kpex failed on {cell}: see {log}")
 
 
 def wrap(cell: str, extracted: Path, out: Path) -> None:

@@ -1,10 +1,10 @@
-"""Column read bench (issue 4): one sense amp's 64 bits, the dummy column that makes REF, worst
+"""Column read bench: one sense amp's 64 bits, the dummy column that makes REF, worst
 data patterns, typ and slow.
 
 What is simulated (sim/col_read.sp)
   A 64x16 ROM (the tiler's largest) has 16 rows and a 4:1 mux: one sense amp reads 4 bitlines
   x 16 rows = 64 bits. The column stack is laid out as the project lays it out
-  (guidedot.abutment.col_grid: mux | precharge | column end | bit rows | column end), three
+  (guidedot.signoff.abutment.col_grid: mux | precharge | column end | bit rows | column end), three
   mux groups wide so the read group (the middle one) has real neighbours on both sides, with
   17 bit rows: the 16 data rows and the reference row. Each stack is tiled from the built leaf
   cells (build/gds) with the data pattern in its vias and extracted by kpex 2.5D (CC mode, as
@@ -38,7 +38,7 @@ Two read cycles on the same mux select: the first reads the opposite value (wors
 DL), the second is measured: bitline / DL / REF at SAE, margin (REF - DL for a 1, DL - REF
 for a 0), sense amp decision, read time WL 50 % -> Q or QB 50 %.
 
-`python -m guidedot.sim_column` prints every number and writes reports/column_read.md.
+`python -m guidedot.bench.column` prints every number and writes reports/column_read.md.
 """
 from __future__ import annotations
 
@@ -51,7 +51,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from guidedot.spice import CORNERS, ROOT, pwl, run_deck, run_many, template, to_ngspice
+from guidedot import cache
+from guidedot.bench.spice import CORNERS, ROOT, pwl, run_deck, run_many, template, to_ngspice
 
 VDD = 1.2
 ROWS = 16                 # data rows of a 64x16 ROM (64 words / 4:1 mux)
@@ -72,7 +73,6 @@ T_RES = EDGE / 2 + 10e-12   # SAE 50 % -> SAE fully high + 10 ps: where the marg
 T_HOLD = 0.6e-9           # SAE high before WL / SAE fall and the next precharge
 PATTERNS = ("checker", "adverse1", "adverse0")
 BUILD = ROOT / "build" / "sim_column"
-PEX = ROOT / "build" / "pex"
 
 
 # --- patterns and the extracted column stacks ------------------------------------------------
@@ -96,7 +96,7 @@ def pattern(name: str, read: int) -> tuple[list[list[int]], int, int]:
 
 
 def stack_grid(bits: list[list[int]], mux: str = MUX) -> list[list[str]]:
-    from guidedot.abutment import BIT
+    from guidedot.signoff.abutment import BIT
 
     n = 4 * MUXES
     rows = [[BIT[0] if b else BIT[1] for b in row] for row in bits]
@@ -105,7 +105,7 @@ def stack_grid(bits: list[list[int]], mux: str = MUX) -> list[list[str]]:
 
 def _pmux_net(cell: str, pin: str, r: int, col: int) -> str:
     """col_net for a stack whose mux row is gd_colmux4p (SELB*, PCHB_DL for its DL precharge)."""
-    from guidedot.abutment import col_net, colsa_p_net
+    from guidedot.signoff.abutment import col_net, colsa_p_net
 
     return colsa_p_net(cell, pin, r, col) if cell == "gd_colmux4p" else col_net(cell, pin, r, col)
 
@@ -113,7 +113,7 @@ def _pmux_net(cell: str, pin: str, r: int, col: int) -> str:
 def _pmux_labels(grid: list[list[str]]) -> list:
     """col_labels with the PMOS mux's pins: SELB0..3 and PCHB_DL on its Metal3 tracks, DL<m> on
     its Metal3 pin pad."""
-    from guidedot.abutment import col_labels
+    from guidedot.signoff.abutment import col_labels
     from guidedot.cells import colmux_p as mp
 
     labels = [lb for lb in col_labels(grid) if not lb[0].startswith(("SEL", "DL"))]
@@ -127,7 +127,8 @@ def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Pa
     """The stack with these bits (data rows + reference row) over `mux`: kpex of the tiled GDS,
     or the tiled CDL; cached by content in build/sim_column/. Returns the file (subckt
     `col_<hash>` for gd_colmux4, `colp_<hash>` for gd_colmux4p)."""
-    from guidedot.abutment import col_labels, col_net
+    from guidedot.signoff.abutment import col_labels, col_net
+    from guidedot.signoff.pexwrap import extract
     from guidedot.tile import tile_layout, tile_netlist
 
     full = bits if len(bits) == ROWS + 1 else bits + [[0] * (4 * MUXES)]
@@ -138,26 +139,13 @@ def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Pa
     name = f"{name_of}_{hashlib.sha1(key.encode()).hexdigest()[:10]}"
     grid = stack_grid(full, mux)
     labels = labels_of(grid)
-    BUILD.mkdir(parents=True, exist_ok=True)
-    cdl = BUILD / f"{name}.cdl"
-    if not cdl.is_file():
-        cdl.write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels]))
+    cdl = cache.once(BUILD / f"{name}.cdl",
+                     lambda tmp: tmp.write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels])))
     if not pex:
         return cdl
-    out = BUILD / f"{name}.kpex.spice"
-    if not out.is_file():
-        gds = BUILD / f"{name}.gds"
-        tile_layout(name, grid, labels).write_gds(gds)
-        log = BUILD / f"{name}.kpex.log"
-        with open(log, "w") as f:
-            p = subprocess.run([str(ROOT / ".venv" / "bin" / "kpex"), "extract", "--pdk", "ihp_sg13g2", "--2.5D",
-                                "--mode", "CC", "--threads", "1", "--gds", str(gds), "--cell", name,
-                                "--schematic", str(cdl), "--out-dir", str(BUILD / f"{name}_kpex"),
-                                "--out-netlist", str(out) + ".tmp"], cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
-        if p.returncode != 0:
-            raise RuntimeError(f"kpex failed on {name}: see {log}")
-        Path(str(out) + ".tmp").rename(out)
-    return out
+    gds = cache.once(BUILD / f"{name}.gds", lambda tmp: tile_layout(name, grid, labels).write_gds(tmp))
+    return cache.once(BUILD / f"{name}.kpex.spice",
+                      lambda tmp: extract(gds, name, cdl, tmp, BUILD / f"{name}.kpex.log"))
 
 
 def _local(text: str, top: str, tag: str) -> str:
@@ -304,15 +292,11 @@ def col_read(corner: str, pat: str, read: int, pex: bool = True, t_sae: float = 
     # wrap both stacks into one include with local leaf names
     if pmos:
         body.append("VPCHBDL pchbdl pchb 0")   # DL precharge on the bitline precharge's clock
-    BUILD.mkdir(parents=True, exist_ok=True)
-    stacks = BUILD / f"stacks_{dtop}_{rtop}_{'pex' if pex else 'cdl'}.sp"
-    # written atomically: parallel runs (other t_sae) of the same stacks share this file
-    tmp = stacks.with_name(f".{stacks.name}.{run_tag(corner, pat, read, pex, pmos, tag)}")
-    tmp.write_text(_local(dtext, dtop, "d") + "\n" + (_local(rtext, rtop, "r") if fixed_ref is None else ""))
-    tmp.replace(stacks)
-    sa_net = {"gd_senseamp": PEX / "gd_senseamp.spice"} if pex else {}
-    if pex and not sa_net["gd_senseamp"].is_file():
-        raise FileNotFoundError("build/pex/gd_senseamp.spice missing (make build/pex/gd_senseamp.spice)")
+    # one file per stack pair and reference: parallel runs (other t_sae, corners) share it
+    ref_part = rtop if fixed_ref is None else "fixedref"
+    stacks = cache.once(BUILD / f"stacks_{dtop}_{ref_part}_{'pex' if pex else 'cdl'}.sp", lambda tmp: tmp.write_text(
+        _local(dtext, dtop, "d") + "\n" + (_local(rtext, rtop, "r") if fixed_ref is None else "")))
+    sa_net = {"gd_senseamp": cache.pex_netlist("gd_senseamp")} if pex else {}
     deck = template("col_read.sp", title=f"{corner} {pat} read {read}", rows=ROWS, merge=merge, refcells=refcells,
                     nshare=nshare, libs=c.lib_lines(), temp=c.temp,
                     includes=f".include gd_senseamp.spice\n.include stacks.spice", vdd=VDD, pchb=pchb, sae=sae,
@@ -386,7 +370,7 @@ def main(argv=None) -> int:
             for p, r in READS]
     res = run_set(jobs)
     need = 3 * a.offset_sigma
-    lines = [f"`python -m guidedot.sim_column --mux {a.mux}`: {len(jobs)} runs, {time.time() - t0:.0f} s. "
+    lines = [f"`python -m guidedot.bench.column --mux {a.mux}`: {len(jobs)} runs, {time.time() - t0:.0f} s. "
              f"VDD {SUPPLY['typ']} / {SUPPLY['slow']} V (typ / slow). REF: dummy column, {MERGE} bitlines merged "
              f"by its mux, {REFCELLS} programmed bit in the reference row, shared by {NSHARE} sense amps. "
              f"Margin at SAE + {T_RES * 1e12:.0f} ps (after the kickback). Pass: right decision and margin > "

@@ -1,9 +1,9 @@
-"""Liberty characterization of the clocked / sequential read-path cells (issue 5): gd_senseamp and
+"""Liberty characterization of the clocked / sequential read-path cells: gd_senseamp and
 gd_outlatch, in ngspice on their kpex netlists (build/pex/<cell>.spice).
 
-    python -m guidedot.char_seq [--cells ...] [--corners ...]     # prints the groups and numbers
+    python -m guidedot.views.char_seq [--cells ...] [--corners ...]     # prints the groups and numbers
 
-guidedot.liberty imports `cell_group(cell, corner)` (a complete `cell (...) {...}` group) and
+guidedot.views.liberty imports `cell_group(cell, corner)` (a complete `cell (...) {...}` group) and
 `templates()` (the lu_table_templates those groups name; the library must hold them).
 Units as the kit's sg13g2_stdcell libraries: ns, pF, pW; delays at 50 %, transitions 20-80 %.
 
@@ -49,7 +49,7 @@ gd_outlatch as a Liberty cell
   (>= 90 % / <= 10 % VDD) at the end of the run, at input transition MPW_SLEW_NS.
   Internal power (pJ) on DOUT: related S rise_power (set), related R fall_power (reset), input
   transition x DOUT load; the energy of S / R falling (no output change) is not tabled.
-Internal energy is measured as guidedot.liberty does (internal_energy): each copy has its own VDD
+Internal energy is measured as guidedot.views.liberty does (internal_energy): each copy has its own VDD
 source; supply energy from the input edge's ramp start to the next edge's, minus the settled power
 (QUIET before each window end) of the state before / after the output's 50 % crossing, minus
 C_load * VDD * VDD on rising outputs.
@@ -57,9 +57,6 @@ C_load * VDD * VDD on rising outputs.
 from __future__ import annotations
 
 import argparse
-import fcntl
-import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -70,18 +67,18 @@ from typing import Callable
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from guidedot.liberty import QUIET, edge_energy
-from guidedot.spice import CORNERS, Result, SpiceError, run_deck, template
+from guidedot.cache import pex_netlist
+from guidedot.bench.spice import CORNERS, Result, SpiceError, run_deck, template
 
-ROOT = Path(__file__).resolve().parent.parent
-PEX = ROOT / "build" / "pex"
+ROOT = Path(__file__).resolve().parents[2]
+QUIET = 0.3e-9                     # window for settled static values before an edge / the end
 
-# Library corner -> (spice corner, VDD); the same names and supplies as guidedot.liberty.
+# Library corner -> (spice corner, VDD); the same names and supplies as guidedot.views.liberty.
 LIB_CORNERS = {"typ_1p20V_25C": ("typ", 1.2), "slow_1p08V_125C": ("slow", 1.08)}
 SEQ_CELLS = ("gd_senseamp", "gd_outlatch")
 
 SLEW_SPAN = 0.6                      # 20-80 %: a linear ramp of full length r has a slew 0.6 r
-BL_SWING = 0.5                       # data-line swing at SAE (guidedot.sim_periph)
+BL_SWING = 0.5                       # data-line swing at SAE (guidedot.bench.periph)
 DIGITS = 5                           # significant digits of every number written
 WORKERS = 3                          # parallel ngspice jobs (shared machine)
 SEARCH_N = 10                        # copies per search and round
@@ -110,14 +107,13 @@ class CharError(RuntimeError):
 
 
 # --- netlists -------------------------------------------------------------------------------
-def pex_netlist(cell: str) -> Path:
-    """build/pex/<cell>.spice through `make`, under the lock tests/conftest.py takes too."""
-    out = PEX / f"{cell}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    with open(out.parent / ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        subprocess.run(["make", "-s", str(out.relative_to(ROOT))], cwd=ROOT, check=True)
-    return out
+def edge_energy(e_win, p_before, p_after, t0, t_cross, t1):
+    """Supply energy of an edge over [t0, t1] without the static power: that of the state before
+    up to the output's 50 % crossing t_cross, then that of the state after (an ME slice's sink
+    draws ~0.2 mW while deselected: over a slow input ramp that is more than the edge's own
+    energy). The load's C * swing * supply on a rising output is taken off by the caller."""
+    return e_win - p_before * (t_cross - t0) - p_after * (t1 - t_cross)
+
 
 
 # --- waveforms ------------------------------------------------------------------------------
@@ -208,7 +204,7 @@ def _energy_meas(k: str, vdd: float, edges_: list[tuple[str, float, float]]) -> 
 def internal_energy(e_win: np.ndarray, p_before: np.ndarray, p_after: np.ndarray, t0: np.ndarray,
                     t_cross: np.ndarray, t1: np.ndarray, load_pf: np.ndarray, vdd: float,
                     rising: bool) -> np.ndarray:
-    """Internal energy (J) of an edge as guidedot.liberty states it: the supply energy over
+    """Internal energy (J) of an edge as guidedot.views.liberty states it: the supply energy over
     [t0, t1] without the static power (that of the state before up to the output's 50 % crossing
     t_cross, then that of the state after), minus C_load * swing * supply on a rising output
     (that is the switching power the timer adds)."""
@@ -654,7 +650,7 @@ def characterize(cell: str, corner: str, nets=None, edits=None, workers: int = W
 
 # --- Liberty --------------------------------------------------------------------------------------
 def fmt(v: float) -> str:
-    """Fixed rounding: DIGITS significant digits (as guidedot.liberty)."""
+    """Fixed rounding: DIGITS significant digits (as guidedot.views.liberty)."""
     if v == 0 or not np.isfinite(v):
         return "0"
     return f"{float(f'{v:.{DIGITS}g}'):.{DIGITS}g}"
@@ -696,7 +692,7 @@ P_OL = f"gd_seq_energy_{len(OL_SLEWS)}x{len(OL_LOADS)}_ol"
 
 
 def templates() -> list[Group]:
-    """The lu_table_templates the sequential groups name (guidedot.liberty adds them to the library)."""
+    """The lu_table_templates the sequential groups name (guidedot.views.liberty adds them to the library)."""
     out = []
     for kind, name, i1, i2 in (("lu_table_template", T_SA, SA_SLEWS, SA_LOADS),
                                ("lu_table_template", T_OL, OL_SLEWS, OL_LOADS),

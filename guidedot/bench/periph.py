@@ -1,4 +1,4 @@
-"""Benches of the read-path periphery (issue 4): gd_senseamp and gd_outlatch.
+"""Benches of the read-path periphery: gd_senseamp and gd_outlatch.
 
 Sense amplifier (sim/sa_tran.sp, sim/sa_offset.sp)
   The data line DL is precharged to VDD and a selected programmed bit pulls it down; the
@@ -13,7 +13,7 @@ Output latch (sim/ol_chain.sp)
   DOUT held through precharge, and setup / hold of DL about SAE rising, found by bisection of
   the DL edge time.
 
-`python -m guidedot.sim_periph [--pex]` prints every number.
+`python -m guidedot.bench.periph [--pex]` prints every number.
 """
 from __future__ import annotations
 
@@ -24,7 +24,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from guidedot.spice import CORNERS, ROOT, pwl, run_deck, run_many, template
+from guidedot.cache import pex_netlists
+from guidedot.bench.spice import CORNERS, ROOT, pwl, run_deck, run_many, template
 
 VDD = 1.2
 BL_SWING = 0.50                      # data-line swing at SAE (V); see the offset budget
@@ -32,17 +33,12 @@ REF = VDD - BL_SWING / 2             # 0.95 V
 OFFSET_BUDGET = BL_SWING / 2 / 6     # 41.7 mV sigma
 CLOAD = 5e-15                        # Q/QB load (output latch input + wire)
 T_ON, EDGE, T_STOP = 1e-9, 50e-12, 2.5e-9
-PEX = ROOT / "build" / "pex"
 
 
 def netlists(pex: bool, cells=("gd_senseamp", "gd_outlatch")) -> dict[str, Path]:
     if not pex:
         return {}
-    out = {c: PEX / f"{c}.spice" for c in cells}
-    missing = [str(p) for p in out.values() if not p.is_file()]
-    if missing:
-        raise FileNotFoundError(f"extracted netlists missing (run `make pex`): {missing}")
-    return out
+    return pex_netlists(cells)
 
 
 def sa_eval(corner: str, dl: float, ref: float = REF, nets=None, edits=None, tag: str = "") -> dict[str, float]:

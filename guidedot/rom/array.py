@@ -1,6 +1,6 @@
 """The programmed bit array of a ROM macro, from its configuration and content file.
 
-    python -m guidedot.romarray CONFIG.yaml [--out DIR]
+    python -m guidedot.rom.array CONFIG.yaml [--out DIR]
 
 writes DIR/<name>/<name>_array.gds (top cell <name>_array) and <name>_array.cdl, the
 netlist generated from content + configuration + leaf CDLs (never extracted from layout).
@@ -11,7 +11,7 @@ so the four words of a row interleave and each output bit owns four neighbouring
 A bit that is 1 is a gd_rombit_via (drain on the bitline), a 0 a gd_rombit_blank.
 
 Layout: each row is gd_edge_row | bit columns, split by gd_tap slices into groups of at most
-TAP_EVERY columns (at least two groups, so every array has a tap carrying the Metal4 straps and
+guidedot.rom.config.TAP_EVERY columns (at least two groups, so every array has a tap carrying the Metal4 straps and
 the wordline labels) | gd_edge_row; a row of gd_edge_col (under bit columns) and gd_corner
 (under edges and taps) closes the bottom and the top. Top-level ports: WL<r> on Metal3 over the
 first tap, BL<c> on Metal2 in the top column ends, VDD and VSS on Metal1 at the left edge.
@@ -27,31 +27,13 @@ import argparse  # noqa: E402
 import os  # noqa: E402
 import sys  # noqa: E402
 from dataclasses import dataclass  # noqa: E402
-from math import ceil  # noqa: E402
 from pathlib import Path  # noqa: E402
 
 from guidedot import tech as t  # noqa: E402
-from guidedot.romconfig import RomConfig, read_config  # noqa: E402
-from guidedot.romfile import COLUMN_MUX, RomInputError  # noqa: E402
+from guidedot.rom.config import RomConfig, column_plan, read_config  # noqa: E402
+from guidedot.rom.content import COLUMN_MUX, RomInputError  # noqa: E402
 
-# LU.a/LU.b (20 um): every cell ties itself, the tap adds straps; 16 x 0.96 = 15.4 um between taps.
-TAP_EVERY = 16
 VIA, BLANK = "gd_rombit_via", "gd_rombit_blank"
-
-
-def column_plan(bit_columns: int) -> list[int | None]:
-    """Slices between the two row edges, left to right: bit column index, or None for a tap."""
-    groups = max(2, ceil(bit_columns / TAP_EVERY))
-    base, extra = divmod(bit_columns, groups)
-    plan: list[int | None] = []
-    c = 0
-    for g in range(groups):
-        if g:
-            plan.append(None)
-        for _ in range(base + (g < extra)):
-            plan.append(c)
-            c += 1
-    return plan
 
 
 def bit(words: tuple[int, ...], row: int, column: int) -> int:
@@ -162,7 +144,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     built = time.perf_counter() - t0
-    from guidedot.readback import mismatches, read_words
+    from guidedot.rom.readback import mismatches, read_words
 
     cfg = read_config(a.config)
     bad = mismatches(cfg.content.words, read_words(gds, cfg))
@@ -178,7 +160,7 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def signoff(gds: Path, cdl: Path, top: str) -> int:
-    from guidedot.signoff import drc, lvs
+    from guidedot.signoff.kit import drc, lvs
 
     d = gds.parent
     t0 = time.perf_counter()

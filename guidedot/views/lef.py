@@ -22,7 +22,7 @@ import klayout.db as db
 
 from guidedot import tech as t
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 TECH_LEF = t.PDK_ROOT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 SITE = "CoreSite"
 

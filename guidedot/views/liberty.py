@@ -1,13 +1,13 @@
-"""Liberty views of the logic cells (issue 5): NLDM tables characterized in ngspice on the kpex
+"""Liberty views of the logic cells: NLDM tables characterized in ngspice on the kpex
 netlists, written with liberty-parser and parsed back.
 
-    python -m guidedot.liberty --out views/lib      # both corners, every cell
-    python -m guidedot.liberty --cells gd_wldrv_1 --corners typ_1p20V_25C --out /tmp/lib
+    python -m guidedot.views.liberty --out views/lib      # both corners, every cell
+    python -m guidedot.views.liberty --cells gd_wldrv_1 --corners typ_1p20V_25C --out /tmp/lib
 
 One deck (sim/char_comb_tran.sp) per cell, corner and related input holds one copy of the cell
 per table point (input transition x output load), each with its own bias fixture and supply
 sources, so the whole table comes from one transient. The read-path supply VCC is at VDD's value
-(1.2 V typ, 1.08 V slow), as the decoder benches (guidedot/report_me.py) bias it; the ME slices'
+(1.2 V typ, 1.08 V slow), as the decoder benches (guidedot/bench/me_vs_cmos.py) bias it; the ME slices'
 sink bias VB comes from gd_febias (IREF 150 uA, enabled), their clamp level VCL from gd_clamp,
 the restorers' VG from gd_vgref - all on their kpex netlists, one set per copy.
 
@@ -16,7 +16,7 @@ declares that level as voltage_map VDOT (measured per corner: an ME slice with o
 DOT pins carry output_signal_level / input_signal_level VDOT, so every threshold on a DOT pin is
 a percentage of the dot swing.
 
-The sense amp and output latch come as whole cell groups from guidedot.char_seq.cell_group.
+The sense amp and output latch come as whole cell groups from guidedot.views.char_seq.cell_group.
 """
 from __future__ import annotations
 
@@ -32,14 +32,13 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from guidedot.spice import CORNERS, Result, run_deck, template
+from guidedot.cache import pex_netlists
+from guidedot.views import char_seq
+from guidedot.views.char_seq import LIB_CORNERS, QUIET, edge_energy
+from guidedot.bench.spice import CORNERS, Result, run_deck, template
 
-ROOT = Path(__file__).resolve().parent.parent
-PEX = ROOT / "build" / "pex"
+ROOT = Path(__file__).resolve().parents[2]
 LIB_NAME = "guidedot"
-
-# Library corner -> (spice corner, VDD = VCC read-path supply, temperature)
-LIB_CORNERS = {"typ_1p20V_25C": ("typ", 1.2), "slow_1p08V_125C": ("slow", 1.08)}
 
 IREF = 150e-6                      # into gd_febias, as the decoder benches (report_me.py)
 # Thresholds (% of the pin's swing), as the kit's sg13g2_stdcell libraries.
@@ -57,7 +56,6 @@ LOADS_WL_PF = (0.005, 0.012, 0.025, 0.05, 0.1)
 
 T1 = 0.5e-9                        # first edge of the related input
 SETTLE = {"me": 3e-9, "wldrv": 3e-9, "cmos": 2e-9}   # after the slowest ramp, before the next edge
-QUIET = 0.3e-9                     # window for settled static values before an edge / the end
 DECK_SECONDS: dict[tuple[str, str], float] = {}   # (cell, corner) -> summed ngspice wall time
 DIGITS = 5                         # significant digits written for every table value
 
@@ -83,13 +81,6 @@ class CellSpec:
         return self.kind == "me"
 
 
-def edge_energy(e_win, p_before, p_after, t0, t_cross, t1):
-    """Supply energy of an edge over [t0, t1] without the static power: that of the state before
-    up to the output's 50 % crossing t_cross, then that of the state after (an ME slice's sink
-    draws ~0.2 mW while deselected: over a slow input ramp that is more than the edge's own
-    energy). The load's C * swing * supply on a rising output is taken off by the caller."""
-    return e_win - p_before * (t_cross - t0) - p_after * (t1 - t_cross)
-
 
 def _me(name: str, n: int) -> CellSpec:
     ins = tuple(f"A{i}" for i in range(n))
@@ -106,15 +97,6 @@ SPECS: dict[str, CellSpec] = {s.name: s for s in (
 SEQ_CELLS = ("gd_senseamp", "gd_outlatch")
 FIXTURES = {"me": ("gd_clamp", "gd_febias"), "wldrv": ("gd_febias", "gd_vgref"), "cmos": ()}
 
-
-def pex_netlists(cells) -> dict[str, Path]:
-    out = {}
-    for cell in cells:
-        f = PEX / f"{cell}.spice"
-        if not f.is_file():
-            raise SystemExit(f"{f} missing: run `make pex` first")
-        out[cell] = f
-    return out
 
 
 # --- the dot level --------------------------------------------------------------------------
@@ -440,7 +422,7 @@ def library(corner: str, cells: dict[str, Group], vdot: float, extra_templates: 
     lib = Group("library", [f"{LIB_NAME}_{corner}"])
     _attrs(lib,
            comment=_esc(
-               f'guidedot-rom logic cells, characterized in ngspice on kpex netlists (guidedot/liberty.py). '
+               f'guidedot-rom logic cells, characterized in ngspice on kpex netlists (guidedot/views/liberty.py). '
                f"Corner {corner}: {CORNERS[sc].mos}/{CORNERS[sc].hbt}, {temp:g} C, VDD {vdd:g} V; read-path "
                f"supply VCC = VDD = {vdd:g} V (as the decoder benches); ME bias: gd_febias IREF {IREF * 1e6:g} uA "
                "enabled (VB), gd_clamp (VCL), gd_vgref (VG). voltage_map VDOT = measured dot high at this "
@@ -481,13 +463,8 @@ def library(corner: str, cells: dict[str, Group], vdot: float, extra_templates: 
 
 
 def seq_groups(corner: str) -> tuple[dict[str, Group], list[Group]]:
-    """The sequential cells' groups and the table templates they name, from guidedot.char_seq
-    (another module); without it the library is written without them and says so."""
-    try:
-        from guidedot import char_seq
-    except ImportError:
-        print(f"note: guidedot.char_seq not available: {', '.join(SEQ_CELLS)} left out of {corner}")
-        return {}, []
+    """The sequential cells' groups and the table templates they name, from guidedot.views.char_seq
+    (another module)."""
     t0 = time.time()
     groups = {}
     for cell in SEQ_CELLS:
@@ -549,8 +526,8 @@ def main(argv: list[str] | None = None) -> int:
 def write_report(path: Path, infos: dict, wall: float) -> None:
     """reports/char.md: the mid point of every combinational arc's table and the time per cell."""
     i, j = len(SLEWS_NS) // 2, 2
-    lines = ["# Liberty characterization (issue 5)", "",
-             f"Generated by `python -m guidedot.liberty --report` in {wall:.0f} s wall (ngspice decks <= 3 at "
+    lines = ["# Liberty characterization", "",
+             f"Generated by `python -m guidedot.views.liberty --report` in {wall:.0f} s wall (ngspice decks <= 3 at "
              "once, kpex netlists). See the header comment of views/lib/*.lib for biasing, thresholds, "
              "leakage and internal power.", "",
              "Dot high (voltage_map VDOT): " + ", ".join(f"{c} {v['vdot']:.3f} V" for c, v in infos.items()) + ".",

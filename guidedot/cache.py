@@ -1,0 +1,56 @@
+"""Files under build/ that several test workers or benches may want at once.
+
+Each file has its own lock (`.<name>.lock` beside it): the first caller builds it under a
+private temporary name and renames it into place, the others wait and then read it. A file
+that is there is never rebuilt, so a half-written file is never seen."""
+from __future__ import annotations
+
+import fcntl
+import os
+import subprocess
+from collections.abc import Callable, Iterator
+from contextlib import contextmanager
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+PEX = BUILD / "pex"
+
+
+@contextmanager
+def locked(path: Path) -> Iterator[None]:
+    """Hold the lock of `path` (one lock per file, not per directory)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_name(f".{path.name}.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        yield
+
+
+def once(path: Path, make: Callable[[Path], object]) -> Path:
+    """`path`, made by make(tmp) under the lock if it is not there yet; make writes `tmp`."""
+    with locked(path):
+        if not path.is_file():
+            tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp{path.suffix}")
+            try:
+                make(tmp)
+                if not tmp.is_file():
+                    raise RuntimeError(f"{make} wrote no {tmp}")
+                tmp.replace(path)
+            finally:
+                tmp.unlink(missing_ok=True)
+    return path
+
+
+def pex_netlist(cell: str) -> Path:
+    """build/pex/<cell>.spice (kpex 2.5D, the CDL's pin order) through the Makefile rule, so a
+    bench, a test and `make pex` make it the same way; kpex's run directory is per cell."""
+    out = PEX / f"{cell}.spice"
+    with locked(out):
+        subprocess.run(["make", "-s", str(out.relative_to(ROOT))], cwd=ROOT, check=True)
+    if not out.is_file():
+        raise RuntimeError(f"make wrote no {out}")
+    return out
+
+
+def pex_netlists(cells) -> dict[str, Path]:
+    return {c: pex_netlist(c) for c in cells}

@@ -28,12 +28,12 @@ reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/README.md).
 | `guidedot/tech.py` | layers, rules, slice grid, supplies, metal assignment (the only place with layer facts) |
 | `guidedot/cells/<cell>.py` | one generator per leaf cell (gdsfactory `@gf.cell`) |
 | `views/cdl/<cell>.cdl` | hand-written CDL of each cell, from the circuit |
-| `guidedot/signoff.py` | runs the kit's run_drc.py / run_lvs.py and refuses a run that did not happen |
-| `guidedot/tile.py`, `guidedot/abutment.py` | abutment on the grid and the netlist written from the same intent |
-| `guidedot/kitxor.py` | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell |
+| `guidedot/signoff/kit.py` | runs the kit's run_drc.py / run_lvs.py and refuses a run that did not happen |
+| `guidedot/tile.py`, `guidedot/signoff/abutment.py` | abutment on the grid and the netlist written from the same intent |
+| `guidedot/signoff/kitxor.py` | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell |
 | `guidedot/devices.py` | the kit's own PCells (npn13G2, Schottky) as static cells, never redrawn |
-| `guidedot/spice.py`, `sim/` | ngspice runner and bench templates (schematic CDL or kpex netlist) |
-| `guidedot/rom*.py`, `guidedot/readback.py` | content file and configuration to bit array, read-back |
+| `guidedot/bench/spice.py`, `sim/` | ngspice runner and bench templates (schematic CDL or kpex netlist) |
+| `guidedot/rom*.py`, `guidedot/rom/readback.py` | content file and configuration to bit array, read-back |
 | `tests/` | numbered by hierarchy (0x leaf cells, 1x arrays, 2x decoder benches, 3x periphery); `tests/damage.py` makes the damaged copies |
 
 ## Python packages
@@ -58,7 +58,7 @@ A macro is built from a content file and a configuration (examples in `tests/cas
     make rom CONFIG=tests/cases/rom64x16_checker.yaml           # GDS + CDL in build/rom/<name>/
     make rom-signoff CONFIG=tests/cases/rom64x16_checker.yaml   # the same, then kit DRC and LVS
 
-(`python -m guidedot.romarray CONFIG.yaml [--out DIR] [--signoff]`; `python -m guidedot.readback
+(`python -m guidedot.rom.array CONFIG.yaml [--out DIR] [--signoff]`; `python -m guidedot.rom.readback
 CONFIG.yaml` reads the words back from the GDS.) Output: `<name>_array.gds` (top cell
 `<name>_array`) and `<name>_array.cdl`, the netlist generated from content, configuration and the
 leaf CDLs. The command prints the build time; a 64x16 array builds in about 0.2 s (5 s with Python
@@ -83,15 +83,15 @@ imports), its kit DRC takes about 25 s and its LVS about 5 s.
   Decoder, driver and column slices are not placed yet: they will abut where the row edges and
   column ends stand.
 
-## Cell views (issue 5)
+## Cell views
 
 IHP's `libs.ref/<lib>/{cdl,lef,lib,verilog}` layout under `views/`:
 
 | view | how it is made | checked by |
 |---|---|---|
 | `views/cdl/<cell>.cdl` | hand-written from the circuit | kit LVS (tests 03) |
-| `views/lef/<cell>.lef` | `make lef` (`guidedot/lef.py`) from the built GDS: SIZE on CoreSite (0.48 x 3.78; our cells are 2 rows high), a pin = the labelled metal plus all metal joined to it through vias, everything else OBS (metal and cuts). USE POWER: VDD, VCC (read-path supply); GROUND: VSS; ANALOG: VB, VG, VCL, IREF | byte equality with a fresh run, pin shapes against the GDS, routed pins on tech-LEF tracks, abutment pins (bitlines) on the column grid edge to edge, OpenROAD reads them (test 40) |
-| `views/lib/guidedot_typ_1p20V_25C.lib`, `guidedot_slow_1p08V_125C.lib` | `make lib` (`guidedot/liberty.py`, `guidedot/char_seq.py`): NLDM tables from ngspice on the kpex netlists of the logic cells, written with liberty-parser | parsed equality with a fresh characterization (numbers at 5 digits), direct re-simulation of one arc per cell at a table point and an interpolated point within 10 %, OpenSTA reads them (tests 41, 42) |
+| `views/lef/<cell>.lef` | `make lef` (`guidedot/views/lef.py`) from the built GDS: SIZE on CoreSite (0.48 x 3.78; our cells are 2 rows high), a pin = the labelled metal plus all metal joined to it through vias, everything else OBS (metal and cuts). USE POWER: VDD, VCC (read-path supply); GROUND: VSS; ANALOG: VB, VG, VCL, IREF | byte equality with a fresh run, pin shapes against the GDS, routed pins on tech-LEF tracks, abutment pins (bitlines) on the column grid edge to edge, OpenROAD reads them (test 40) |
+| `views/lib/guidedot_typ_1p20V_25C.lib`, `guidedot_slow_1p08V_125C.lib` | `make lib` (`guidedot/views/liberty.py`, `guidedot/views/char_seq.py`): NLDM tables from ngspice on the kpex netlists of the logic cells, written with liberty-parser | parsed equality with a fresh characterization (numbers at 5 digits), direct re-simulation of one arc per cell at a table point and an interpolated point within 10 %, OpenSTA reads them (tests 41, 42) |
 | `views/verilog/<cell>.v` | hand-written behavioural models with `specify` | arcs equal the Liberty arcs, Icarus against ngspice on the kpex netlists sample by sample at typ and slow (test 43) |
 
 The ME dot is not a CMOS level: the libraries declare `voltage_map VDOT` (the measured dot high at
@@ -108,7 +108,7 @@ gd_colmux4, the recorded negative of the column read, is left out) with OpenROAD
 (`build/block/`, test 50). The read-path supply VCC is its own Metal5 net, VDD/VSS stay on
 Metal1-Metal4 (checked on the routed DEF).
 
-## Clocked wordline drivers (issue 4)
+## Clocked wordline drivers
 
 `gd_wldrvclk_1` / `gd_wldrvclk_2` (pins DOT VG SE WL): the static restorer of gd_wldrv_1/_2 with
 its restore node precharged while SE is low and discharged through a foot only in the access
@@ -119,9 +119,9 @@ closing SE edge plus three inverters (130..260 ps) instead of the dot's recovery
 SE is a Metal4 spine from cell edge to cell edge; one SE per decoder column. Numbers:
 reports/wldrv_clk.md; no Liberty view yet.
 
-## Column read (issue 4)
+## Column read
 
-`python -m guidedot.sim_column` reads one column stack (mux | precharge | bits | dummy-column
+`python -m guidedot.bench.column` reads one column stack (mux | precharge | bits | dummy-column
 reference) on kpex netlists at typ and slow for checkerboard and adverse patterns:
 `reports/column_read.md`, test 34. The NMOS mux `gd_colmux4` fails (recorded there); the PMOS mux
 `gd_colmux4p` with its DL precharge reads correctly.

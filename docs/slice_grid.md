@@ -13,7 +13,7 @@ One grid for every leaf cell of the macro; the values live in `guidedot/tech.py`
 
 Tracks: the grid follows the kit's technology LEF (`sg13g2_tech.lef`: Metal1/3/5 horizontal at
 0.42, Metal2/4 vertical at 0.48). OpenROAD-flow-scripts' ihp-sg13g2 `make_tracks.tcl` uses other
-pitches (Metal1 0.48, Metal2 0.42, ...); the block flow (issue 5) will state the LEF pitches with
+pitches (Metal1 0.48, Metal2 0.42, ...); the block flow will state the LEF pitches with
 its own `make_tracks`, so pins inside our slices land on tracks.
 
 ## Metal assignment
@@ -26,7 +26,7 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | read-path supply VCC_RP and follower bias VB | Metal5 (horizontal, along the decoder rows), TopMetal1 straps | never on the Metal1 rails |
 | access-window clock SE of gd_wldrvclk_* | Metal4 spine at x = 0.48 in the driver, cell edge to cell edge (rows join it by abutment) | vertical |
 
-## Cells and area (issue 2)
+## Cells and area
 
 | cell | size (um) | area (um^2) |
 |---|---|---|
@@ -41,7 +41,7 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | gd_clamp | 19.20 x 7.56 | 145.2 |
 | gd_febias | 6.72 x 7.56 | 50.8 |
 | gd_wldrv_1 / gd_wldrv_2 / gd_wldrv_cmos | 10.56 / 13.44 / 9.60 x 7.56 | 79.8 / 101.6 / 72.6 |
-| gd_wldrvclk_1 / gd_wldrvclk_2 (issue 4) | 8.64 / 12.48 x 7.56 | 65.3 / 94.3 |
+| gd_wldrvclk_1 / gd_wldrvclk_2 | 8.64 / 12.48 x 7.56 | 65.3 / 94.3 |
 
 ## Bipolar sections
 

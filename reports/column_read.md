@@ -1,8 +1,8 @@
-# Column read: worst case over the data patterns, dummy-column reference (issue 4)
+# Column read: worst case over the data patterns, dummy-column reference
 
 One sense amp's 64 bits (4 bitlines x 16 rows, kpex 2.5D CC netlists of the tiled column stack,
 3 mux groups, the read group in the middle, plus the reference row) and the dummy column that makes
-REF; gd_senseamp from its own kpex netlist. guidedot/sim_column.py, sim/col_read.sp.
+REF; gd_senseamp from its own kpex netlist. guidedot/bench/column.py, sim/col_read.sp.
 Sense amp offset: 100-sample Monte Carlo (kpex, mos_tt_mismatch, REF 0.95 V): sigma 21.9 mV,
 3 sigma = 66 mV.
 
@@ -15,7 +15,7 @@ so the bitlines hold. REF: dummy column, all 4 bitlines of its mux merged (MERGE
 bit in the reference row (REFCELLS 1): REF falls at 1/4 of a data line's rate before SAE.
 
 <!-- table:gd_colmux4p -->
-`python -m guidedot.sim_column --mux gd_colmux4p`: 16 runs, 129 s. VDD 1.2 / 1.08 V (typ / slow). REF: dummy column, 4 bitlines merged by its mux, 1 programmed bit in the reference row, shared by 16 sense amps. Margin at SAE + 35 ps (after the kickback). Pass: right decision and margin > 3 x offset sigma = 66 mV.
+`python -m guidedot.bench.column --mux gd_colmux4p`: 16 runs, 129 s. VDD 1.2 / 1.08 V (typ / slow). REF: dummy column, 4 bitlines merged by its mux, 1 programmed bit in the reference row, shared by 16 sense amps. Margin at SAE + 35 ps (after the kickback). Pass: right decision and margin > 3 x offset sigma = 66 mV.
 
 | corner | t_sae ps | pattern | read | BL at WL | BL swing | DL at WL | DL at SAE | REF at SAE | margin at SAE mV | DL regen | REF regen | margin mV | decision | WL->Q ps | pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ How it got there (each seen in build/sim/colp_*):
 
 ### Sense amp offset at the column's common mode
 
-`python -m guidedot.sim_periph --pex --mc 100 --offset-cm 0.85 0.95 1.05` (gd_senseamp kpex,
+`python -m guidedot.bench.periph --pex --mc 100 --offset-cm 0.85 0.95 1.05` (gd_senseamp kpex,
 mos_*_mismatch, DL and REF both at the stated level, trip point by bisection; 427 s on 8 cores):
 
 | corner | VDD | DL = REF (V) | samples | undecided | mean mV | sigma mV | 3 sigma mV |

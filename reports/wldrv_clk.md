@@ -1,4 +1,4 @@
-# Clocked wordline drivers gd_wldrvclk_1 / _2 after extraction (issue 4)
+# Clocked wordline drivers gd_wldrvclk_1 / _2 after extraction
 
 The `cg` candidate of reports/restorer_study.md, laid out: gd_wldrv_<n>'s common-gate restorer
 with its X node clocked. MCG (common gate, gate on VG, source on DOT) pulls X low through the foot
@@ -24,7 +24,7 @@ fail LVS; the common-gate device's gate on VSS and MPRE removed fail the bench.
 
 ## Bench
 
-`make wldrvclk` (`python -m guidedot.sim_restorer --cands gd_wldrvclk_1 gd_wldrvclk_2`, bench
+`make wldrvclk` (`python -m guidedot.bench.restorer --cands gd_wldrvclk_1 gd_wldrvclk_2`, bench
 sim/restorer_tran.sp): every netlist is kpex 2.5D (build/pex): the ME slice gd_menand4_n1 with
 gd_clamp / gd_febias (IREF 150 uA, enabled) and gd_vgref (VG), and a bank of 16 rows of the cell
 under test on one SE and one VG (the 15 other rows deselected, their dot from a second slice).

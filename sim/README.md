@@ -1,19 +1,19 @@
-# sim/: ngspice benches (issue 3)
+# sim/: ngspice benches
 
-Templates (`string.Template`, `${name}`), filled and run by `guidedot/spice.py`:
+Templates (`string.Template`, `${name}`), filled and run by `guidedot/bench/spice.py`:
 
 | deck | filled by | what |
 |---|---|---|
-| `safety_tran.sp` | `guidedot/safety.py` | ME-NAND slice + gd_febias + gd_clamp (or VCL on VSS): every input combination with the sink on, sink switching, every combination with the sink off; max Vce / reverse Vbe of every npn13G2, dot levels |
-| `safety_dc.sp` | `guidedot/safety.py` | steady state of the same 32 states (the floating dot settles slowly) |
-| `mc.sp` | `guidedot/sim_mc.py` | one mismatch sample (`.option seed`), DC states: Vbe of each follower alone, dot high / low |
-| `delay.sp`, `idle.sp` | `guidedot/sim_sizing.py` | select / deselect delay into a wordline, static current per row |
-| `char_comb_tran.sp`, `char_comb_check.sp` | `guidedot/liberty.py` | Liberty characterization of the combinational cells (copies per table point) and the direct re-simulation check |
-| `char_seq_sa.sp`, `char_seq_ol.sp` | `guidedot/char_seq.py` | Liberty characterization of gd_senseamp / gd_outlatch: copies per table point or search candidate |
-| `col_read.sp` | `guidedot/sim_column.py` | column read on the kpex stack: patterns, dummy-column reference, margins |
-| `restorer_tran.sp`, `restorer_clk.cdl` | `guidedot/sim_restorer.py` | clocked dot restorers on a 16-row bank behind a kpex ME slice: the schematic candidates of `restorer_clk.cdl` (reports/restorer_study.md) and the laid-out gd_wldrvclk_1/_2 (reports/wldrv_clk.md, test 37) |
-| `sa_tran.sp`, `sa_offset.sp`, `ol_chain.sp` | `guidedot/sim_periph.py` | sense amp decision and Monte Carlo offset (also at a stated input common mode, `--offset-cm`), output latch chain |
-| `gatecap.sp` | `guidedot/spice.py` | gate capacitance of the bit cell's 0.36/0.13 access nmos (the wordline's load per column) |
+| `safety_tran.sp` | `guidedot/bench/safety.py` | ME-NAND slice + gd_febias + gd_clamp (or VCL on VSS): every input combination with the sink on, sink switching, every combination with the sink off; max Vce / reverse Vbe of every npn13G2, dot levels |
+| `safety_dc.sp` | `guidedot/bench/safety.py` | steady state of the same 32 states (the floating dot settles slowly) |
+| `mc.sp` | `guidedot/bench/mc.py` | one mismatch sample (`.option seed`), DC states: Vbe of each follower alone, dot high / low |
+| `delay.sp`, `idle.sp` | `guidedot/bench/sizing.py` | select / deselect delay into a wordline, static current per row |
+| `char_comb_tran.sp`, `char_comb_check.sp` | `guidedot/views/liberty.py` | Liberty characterization of the combinational cells (copies per table point) and the direct re-simulation check |
+| `char_seq_sa.sp`, `char_seq_ol.sp` | `guidedot/views/char_seq.py` | Liberty characterization of gd_senseamp / gd_outlatch: copies per table point or search candidate |
+| `col_read.sp` | `guidedot/bench/column.py` | column read on the kpex stack: patterns, dummy-column reference, margins |
+| `restorer_tran.sp`, `restorer_clk.cdl` | `guidedot/bench/restorer.py` | clocked dot restorers on a 16-row bank behind a kpex ME slice: the schematic candidates of `restorer_clk.cdl` (reports/restorer_study.md) and the laid-out gd_wldrvclk_1/_2 (reports/wldrv_clk.md, test 37) |
+| `sa_tran.sp`, `sa_offset.sp`, `ol_chain.sp` | `guidedot/bench/periph.py` | sense amp decision and Monte Carlo offset (also at a stated input common mode, `--offset-cm`), output latch chain |
+| `gatecap.sp` | `guidedot/bench/spice.py` | gate capacitance of the bit cell's 0.36/0.13 access nmos (the wordline's load per column) |
 
 Each run gets its own directory `build/sim/<run>/`: the deck, the cell netlists it includes
 (`<cell>.spice`, converted from `views/cdl/<cell>.cdl`: kit devices `M`/`Q`/`D` become `X`
@@ -21,7 +21,7 @@ instances of the kit's subcircuits, KLayout's `$` in names becomes `_`), the kit
 and `ngspice.log`. A deck that fails, prints an error, misses a measurement or does not reach
 its final `sim_done` raises `SpiceError` naming it.
 
-Corners (`guidedot.spice.CORNERS`): typ = mos_tt + hbt_typ + dio_tt, 25 C; slow = mos_ss +
+Corners (`guidedot.bench.spice.CORNERS`): typ = mos_tt + hbt_typ + dio_tt, 25 C; slow = mos_ss +
 hbt_wcs + dio_ss, 125 C; fast = mos_ff + hbt_bcs + dio_ff, -40 C (cornerRES/cornerCAP loaded too,
 for extracted netlists). Monte Carlo uses the `_mismatch` sections.
 
