@@ -25,6 +25,7 @@ $(VENV)/.done: requirements.lock requirements-nodeps.txt pyproject.toml
 	$(VENV)/bin/uv pip install -q --python $(PY) -r requirements.lock
 	$(VENV)/bin/uv pip install -q --python $(PY) --no-deps -r requirements-nodeps.txt
 	$(VENV)/bin/uv pip install -q --python $(PY) --offline --no-deps -e .
+	command -v iverilog > /dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 	$(PY) -m compileall -q -j 0 $(VENV)/lib > /dev/null || true
 	touch $@
 venv: $(VENV)/.done

@@ -6,7 +6,9 @@ that is there is never rebuilt, so a half-written file is never seen."""
 from __future__ import annotations
 
 import fcntl
+import hashlib
 import os
+import pickle
 import subprocess
 from collections.abc import Callable, Iterator
 from contextlib import contextmanager
@@ -54,3 +56,15 @@ def pex_netlist(cell: str) -> Path:
 
 def pex_netlists(cells) -> dict[str, Path]:
     return {c: pex_netlist(c) for c in cells}
+
+
+def memo(name: str, inputs, compute):
+    """compute()'s result, once for the given inputs (files by content, other values by repr),
+    pickled under build/memo/: tests that need the same characterization share one run."""
+    h = hashlib.sha1()
+    for x in inputs:
+        h.update(x.read_bytes() if isinstance(x, Path) else repr(x).encode())
+        h.update(b"\0")
+    path = once(BUILD / "memo" / f"{name}_{h.hexdigest()[:16]}.pkl",
+                lambda tmp: tmp.write_bytes(pickle.dumps(compute())))
+    return pickle.loads(path.read_bytes())

@@ -131,8 +131,7 @@ def test_good_cases_are_the_generated_ones(name):
 def test_readmemh_reads_the_same_words(tmp_path):
     """The content file is a $readmemh file: Icarus Verilog reads the same words."""
     iverilog = shutil.which("iverilog")
-    if not iverilog:
-        pytest.skip("iverilog not on PATH")
+    assert iverilog, "iverilog not on PATH (the Makefile's venv step installs it)"
     hexfile = CASES / "rom64x16_random.hex"
     tb = tmp_path / "tb.v"
     tb.write_text(f'module tb; reg [15:0] m [0:63]; integer i;\n'

@@ -28,6 +28,7 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
+from guidedot.views import char_seq
 from guidedot.views import liberty as L
 from guidedot.bench.spice import CORNERS, run_deck, template
 
@@ -111,20 +112,40 @@ def read(path: Path) -> Group:
     return parse_liberty(path.read_text())
 
 
-def test_committed_equals_regenerated(tmp_path):
-    """One test (not one per corner): under pytest -n each worker would characterize again."""
-    for cell in (*COMB_CELLS, *FIXTURE_CELLS, *L.SEQ_CELLS):
-        pex_netlist(cell)
-    t0, bad = time.time(), []
-    for corner in CORNER_NAMES:
-        lib, _ = L.build(corner)
-        L.write(lib, L.lib_path(tmp_path, corner))
-    wall = time.time() - t0
-    print(f"\ncharacterization: both corners {wall:.0f} s wall")
-    for corner in CORNER_NAMES:
-        committed = LIB_DIR / f"guidedot_{corner}.lib"
-        assert committed.is_file(), f"{committed} missing: run `make lib`"
-        bad += differences(read(committed), read(L.lib_path(tmp_path, corner)))
+def _committed(corner: str) -> Group:
+    path = LIB_DIR / f"guidedot_{corner}.lib"
+    assert path.is_file(), f"{path} missing: run `make lib`"
+    return read(path)
+
+
+def _cells(lib: Group) -> dict[str, Group]:
+    return {str(g.args[0]).strip('"'): g for g in lib.groups if g.group_name == "cell"}
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("cell", [*L.SPECS, *L.SEQ_CELLS])
+def test_committed_cell_equals_regenerated(cell, corner):
+    """Each cell's group against a fresh characterization of that cell (one test per cell and
+    corner, so test workers share the work; build/memo keeps one run per netlist and code)."""
+    committed = _cells(_committed(corner))
+    assert cell in committed, f"{cell} missing from the committed {corner} library"
+    t0 = time.time()
+    fresh = parse_liberty(str(L.library(corner, {cell: L.regenerated_cell(cell, corner)}, L.vdot_at(corner),
+                                        char_seq.templates())) + "\n")
+    print(f"\n{cell} {corner}: characterized in {time.time() - t0:.0f} s")
+    bad = differences(committed[cell], _cells(fresh)[cell])
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_committed_library_equals_regenerated(corner):
+    """The library around the cells (header, voltage maps with the measured dot high, templates,
+    the set of cells) regenerated; the cells' own groups are the test above."""
+    committed = _committed(corner)
+    cells = _cells(committed)
+    assert sorted(cells) == sorted([*L.SPECS, *L.SEQ_CELLS])
+    fresh = parse_liberty(str(L.library(corner, cells, L.vdot_at(corner), char_seq.templates())) + "\n")
+    bad = differences(committed, fresh)
     assert not bad, "\n".join(bad)
 
 

@@ -26,12 +26,12 @@ def nets():
 
 @pytest.fixture(scope="module")
 def sa(nets):
-    return cs.characterize("gd_senseamp", CORNER, nets)
+    return cs.characterized("gd_senseamp", CORNER)
 
 
 @pytest.fixture(scope="module")
 def ol(nets):
-    return cs.characterize("gd_outlatch", CORNER, nets)
+    return cs.characterized("gd_outlatch", CORNER)
 
 
 def _bilinear(x: tuple, y: tuple, z: np.ndarray, xi: float, yi: float) -> float:

@@ -75,8 +75,7 @@ def _parsed_lib(corner: str):
     from liberty.parser import parse_liberty
 
     path = LIBS[corner]
-    if not path.is_file():
-        pytest.skip(f"{path} not written yet (make lib)")
+    assert path.is_file(), f"{path} is not written (make lib)"
     return parse_liberty(path.read_text())
 
 

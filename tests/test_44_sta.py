@@ -80,8 +80,7 @@ PATHS = {
 def our_libs(lib_dir: Path = LIB_DIR) -> dict[str, Path]:
     libs = {c: lib_dir / f"guidedot_{c}.lib" for c in CORNERS}
     missing = [str(p.relative_to(ROOT)) for p in libs.values() if not p.is_file()]
-    if missing:
-        pytest.skip(f"{missing} not written yet (make lib)")
+    assert not missing, f"{missing} are not written (make lib)"
     return libs
 
 

@@ -14,6 +14,8 @@ sizes and the device order stay those of the file LVS compares.
 """
 from __future__ import annotations
 
+import hashlib
+import json
 import math
 import os
 import re
@@ -26,12 +28,14 @@ from pathlib import Path
 from string import Template
 from typing import Iterable, Mapping
 
+from guidedot import cache
 from guidedot.tech import PDK_ROOT
 
 ROOT = Path(__file__).resolve().parents[2]
 SIM = ROOT / "sim"
 CDL = ROOT / "views" / "cdl"
 BUILD_SIM = ROOT / "build" / "sim"
+MEMO = ROOT / "build" / "memo" / "spice"
 NGSPICE_DIR = PDK_ROOT / "libs.tech" / "ngspice"
 SPICEINIT = NGSPICE_DIR / ".spiceinit"
 MODELS = NGSPICE_DIR / "models"
@@ -239,6 +243,26 @@ def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[s
         (rdir / f"{cell}.spice").write_text(to_ngspice(text))
     dpath = rdir / "deck.sp"
     dpath.write_text(deck)
+    # The same deck with the same netlists is simulated once (tests share benches); the values
+    # are kept under build/memo/spice/ by the content of every file ngspice reads from rdir.
+    h = hashlib.sha1()
+    for f in sorted(rdir.iterdir()):
+        h.update(f.name.encode() + b"\0" + f.read_bytes() + b"\0")
+    memo = MEMO / f"{h.hexdigest()}.json"
+    with cache.locked(memo):
+        if memo.is_file():
+            shutil.rmtree(rdir, ignore_errors=True)
+            kept = json.loads(memo.read_text())
+            return _checked(Path(kept["deck"]), kept["values"], need)
+        result = _simulate(run, rdir, timeout, root, need)
+        tmp = memo.with_name(f".{memo.name}.{os.getpid()}.tmp")
+        tmp.write_text(json.dumps({"deck": str(result.deck), "values": result.values}))
+        tmp.replace(memo)
+    return result
+
+
+def _simulate(run: str, rdir: Path, timeout: float, root: Path, need: Iterable[str]) -> Result:
+    dpath = rdir / "deck.sp"
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT.parent), PDK=PDK_ROOT.name,
                OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
     try:
@@ -264,6 +288,10 @@ def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[s
         m = _VALUE.match(ln)
         if m:
             values[m.group(1).lower()] = float(m.group(2))
+    return _checked(dpath, values, need)
+
+
+def _checked(dpath: Path, values: dict[str, float], need: Iterable[str]) -> Result:
     if "sim_done" not in values:
         raise SpiceError(f"{dpath}: the deck did not reach its end (no sim_done)")
     missing = [k for k in need if k.lower() not in values]

@@ -99,13 +99,8 @@ def netlist(p: ArrayPlan) -> str:
 
 def layout(p: ArrayPlan):
     from guidedot.tile import tile_layout
-    import gdsfactory as gf
 
-    # One process may build the same macro twice (tests); the layout keeps cell names unique.
-    old = gf.kcl.layout.cell(p.name)
-    if old is not None:
-        gf.kcl.delete_cell(old.cell_index())
-    return tile_layout(p.name, p.grid, labels(p))
+    return tile_layout(p.name, p.grid, labels(p))   # built once per process and name
 
 
 def _write_atomic(path: Path, write) -> None:

@@ -67,7 +67,7 @@ from typing import Callable
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from guidedot.cache import pex_netlist
+from guidedot.cache import memo, pex_netlist
 from guidedot.bench.spice import CORNERS, Result, SpiceError, run_deck, template
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -812,7 +812,13 @@ def cell_group(cell: str, corner: str) -> Group:
     """A complete Liberty `cell (<cell>) {...}` group of gd_senseamp / gd_outlatch at `corner`."""
     if cell not in SEQ_CELLS or corner not in LIB_CORNERS:
         raise ValueError(f"cell_group: {cell} / {corner} not characterized here")
-    return group_from(characterize(cell, corner), _area(cell))
+    return group_from(characterized(cell, corner), _area(cell))
+
+
+def characterized(cell: str, corner: str) -> SeqChar:
+    """characterize(cell, corner) on the cell's kpex netlist, run once for every caller."""
+    sources = [Path(__file__), ROOT / "guidedot" / "bench" / "spice.py", *sorted((ROOT / "sim").glob("char_seq_*.sp"))]
+    return memo(f"seq_{cell}_{corner}", [corner, *sources, pex_netlist(cell)], lambda: characterize(cell, corner))
 
 
 def summary(ch: SeqChar) -> str:

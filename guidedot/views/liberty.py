@@ -32,7 +32,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from guidedot.cache import pex_netlists
+from guidedot.cache import memo, pex_netlists
 from guidedot.views import char_seq
 from guidedot.views.char_seq import LIB_CORNERS, QUIET, edge_energy
 from guidedot.bench.spice import CORNERS, Result, run_deck, template
@@ -96,7 +96,34 @@ SPECS: dict[str, CellSpec] = {s.name: s for s in (
 )}
 SEQ_CELLS = ("gd_senseamp", "gd_outlatch")
 FIXTURES = {"me": ("gd_clamp", "gd_febias"), "wldrv": ("gd_febias", "gd_vgref"), "cmos": ()}
+# What a characterization depends on besides its netlists: a change here characterizes again.
+SOURCES = (Path(__file__), Path(char_seq.__file__), ROOT / "guidedot" / "bench" / "spice.py",
+           *sorted((ROOT / "sim").glob("char_*.sp")))
 
+
+def _inputs(corner: str, cells) -> list:
+    return [corner, *SOURCES, *pex_netlists(cells).values()]
+
+
+def vdot_at(corner: str) -> float:
+    """dot_high(corner), measured once for every cell and test that needs it."""
+    cells = [*(s.name for s in SPECS.values() if s.kind == "me"), *FIXTURES["me"]]
+    return memo(f"vdot_{corner}", _inputs(corner, cells), lambda: dot_high(corner))
+
+
+def comb_char(cell: str, corner: str, vdot: float, workers: int = 2) -> tuple[list["Arc"], dict[str, float]]:
+    """The arcs and static power of one combinational cell at one corner, measured once."""
+    spec = SPECS[cell]
+    return memo(f"comb_{cell}_{corner}", [vdot, *_inputs(corner, [cell, *FIXTURES[spec.kind]])],
+                lambda: (characterize([cell], corner, vdot, workers)[cell], static_power([cell], corner, vdot)[cell]))
+
+
+def regenerated_cell(cell: str, corner: str) -> Group:
+    """The cell's Liberty group, characterized (once) from the current netlists and code."""
+    if cell in SEQ_CELLS:
+        return char_seq.cell_group(cell, corner)
+    arcs, static = comb_char(cell, corner, vdot_at(corner))
+    return cell_group(SPECS[cell], arcs, static, vdot_at(corner), _area(cell))
 
 
 # --- the dot level --------------------------------------------------------------------------
@@ -294,7 +321,7 @@ def static_power(cells: list[str], corner: str, vdot: float) -> dict[str, dict[s
     deck = template("char_comb_tran.sp", title=f"static power {corner}", ncopies=len(keys), libs=c.lib_lines(),
                     temp=c.temp, includes="\n".join(f".include {x}.spice" for x in used),
                     copies="\n\n".join(copies), analysis="op", measures="\n".join(meas))
-    r = run_deck(f"lib_static_{corner}", deck, cells=used, netlists=pex_netlists(used),
+    r = run_deck(f"lib_static_{'_'.join(cells) if len(cells) == 1 else 'all'}_{corner}", deck, cells=used, netlists=pex_netlists(used),
                  need=[f"pst_{k}" for k in range(len(keys))])
     out: dict[str, dict[str, float]] = {c_: {} for c_ in cells}
     for k, (cell, state) in enumerate(keys):
@@ -479,10 +506,11 @@ def build(corner: str, cells: list[str] | None = None, seq: bool = True) -> tupl
     """Characterize and assemble one corner's library; returns it and the numbers for the report."""
     cells = cells or list(SPECS)
     t0 = time.time()
-    vdot = dot_high(corner)
-    arcs = characterize(cells, corner, vdot)
-    static = static_power(cells, corner, vdot)
-    _, vdd = LIB_CORNERS[corner]
+    vdot = vdot_at(corner)
+    with ThreadPoolExecutor(2) as ex:      # threads only wait on ngspice processes
+        chars = dict(zip(cells, ex.map(lambda c: comb_char(c, corner, vdot), cells)))
+    arcs = {c: chars[c][0] for c in cells}
+    static = {c: chars[c][1] for c in cells}
     groups = {c: cell_group(SPECS[c], arcs[c], static[c], vdot, _area(c)) for c in cells}
     templates: list[Group] = []
     if seq:

@@ -26,15 +26,28 @@ reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/README.md).
 | path | what |
 |---|---|
 | `guidedot/tech.py` | layers, rules, slice grid, supplies, metal assignment (the only place with layer facts) |
-| `guidedot/cells/<cell>.py` | one generator per leaf cell (gdsfactory `@gf.cell`) |
+| `guidedot/draw.py`, `guidedot/devices.py` | drawing helpers; the kit's own PCells (npn13G2, Schottky) as static cells, never redrawn |
+| `guidedot/tile.py` | abutment on the grid, and the netlist written from the same intent |
+| `guidedot/cache.py` | files under build/ that parallel workers share: one lock per file, atomic rename; kpex netlists |
+| `guidedot/cells/` | one generator per leaf cell (gdsfactory `@gf.cell`); `python -m guidedot.cells` writes them |
 | `views/cdl/<cell>.cdl` | hand-written CDL of each cell, from the circuit |
-| `guidedot/signoff/kit.py` | runs the kit's run_drc.py / run_lvs.py and refuses a run that did not happen |
-| `guidedot/tile.py`, `guidedot/signoff/abutment.py` | abutment on the grid and the netlist written from the same intent |
-| `guidedot/signoff/kitxor.py` | XOR of Activ, GatPoly, Metal1 against every sg13g2_stdcell cell |
-| `guidedot/devices.py` | the kit's own PCells (npn13G2, Schottky) as static cells, never redrawn |
-| `guidedot/bench/spice.py`, `sim/` | ngspice runner and bench templates (schematic CDL or kpex netlist) |
-| `guidedot/rom*.py`, `guidedot/rom/readback.py` | content file and configuration to bit array, read-back |
-| `tests/` | numbered by hierarchy (0x leaf cells, 1x arrays, 2x decoder benches, 3x periphery); `tests/damage.py` makes the damaged copies |
+| `guidedot/rom/` | content file (`content.py`), configuration and floorplan plan (`config.py`), bit array (`array.py`), read-back from the GDS (`readback.py`) |
+| `guidedot/views/` | LEF (`lef.py`), Liberty (`liberty.py`, sequential cells in `char_seq.py`) |
+| `guidedot/bench/` | ngspice runner (`spice.py`, decks in `sim/`) and every bench: safety, Monte Carlo (`mc.py`), column read, periphery, restorer, sizing, ME against CMOS (`me_vs_cmos.py`), Verilog against ngspice (`vectors.py`) |
+| `guidedot/signoff/` | the kit's run_drc.py / run_lvs.py (`kit.py`, refuses a run that did not happen), kit-cell XOR, abutment arrays, kpex wrapper |
+| `tests/` | numbered by hierarchy (0x leaf cells, 1x arrays, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies |
+| `reports/` | measured reports; `reports/unmet.md` is the one list of figures not yet met |
+
+`pyproject.toml` declares the package and the `guidedot-rom` command (the ROM front end); the
+Makefile installs it into `.venv` (editable, built offline by uv's own build backend), after the
+pinned packages of `requirements.lock`.
+
+## Releases and unmet figures
+
+Every figure the project has set itself and not yet met is one row of `reports/unmet.md` (figure,
+target, measured, where, command). CI prints that file at the end of every run, pass or fail.
+Nothing else is skipped: no test is skipped or marked xfail. No release is cut while
+`reports/unmet.md` holds a row.
 
 ## Python packages
 
