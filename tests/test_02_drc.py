@@ -26,3 +26,13 @@ def test_abutment_array_drc_clean(abut, array, tmp_path):
 def test_drc_that_did_not_run_is_an_error(gds, tmp_path):
     with pytest.raises(ToolDidNotRun):
         drc(gds / "gd_tap.gds", "no_such_cell", tmp_path)
+
+
+def test_hung_tool_is_not_a_verdict(tmp_path, monkeypatch):
+    """A kit run that never ends is killed and run again, then reported as a tool failure."""
+    from guidedot.signoff import kit
+
+    monkeypatch.setattr(kit, "HANG_SECONDS", 1)
+    with pytest.raises(ToolDidNotRun, match="hung 2 times"):
+        kit._run(["sleep", "30"], tmp_path / "run.log", tries=2)
+    assert kit._run(["true"], tmp_path / "run.log") == 0
