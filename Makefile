@@ -146,7 +146,7 @@ block: $(BUILD)/block/gd_block.ok
 $(BUILD)/block/gd_block.ok: block/gd_block.v block/flow.tcl block/write_cdl.tcl $(BLOCK_LEFS) \
   views/lib/guidedot_typ_1p20V_25C.lib \
   $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(BLOCK_CELLS))) $(addprefix views/cdl/,$(addsuffix .cdl,$(BLOCK_CELLS)))
-	rm -f $@
+	rm -rf $@ $(BUILD)/block/drc $(BUILD)/block/lvs
 	mkdir -p $(BUILD)/block
 	TECH_LEF=$(SC)/lef/sg13g2_tech.lef SC_LEF=$(SC)/lef/sg13g2_stdcell.lef GD_LEFS="$(BLOCK_LEFS)" \
 	  LIBS="$(BLOCK_LIBS)" RC_TCL=$(ORFS_FLOW)/platforms/ihp-sg13g2/setRC.tcl \

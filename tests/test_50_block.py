@@ -15,7 +15,7 @@ import klayout.db as db
 import pytest
 
 from guidedot.views.lef import TECH_LEF
-from guidedot.signoff.kit import drc, lvs
+from guidedot.signoff.kit import drc_report, lvs, lvs_report
 
 from conftest import BUILD, ROOT
 
@@ -102,13 +102,15 @@ def test_missing_cell_is_noticed(block, tmp_path):
     assert missing_row_cells(tmp_path / "d.gds") == {"gd_clamp"}
 
 
-def test_merged_block_drc_clean(block, tmp_path):
-    r = drc(OUT / "gd_block.gds", "gd_block", tmp_path / "drc")
+def test_merged_block_drc_clean(block):
+    """The kit DRC that `make block` ran on the merged GDS (its report, read again here)."""
+    r = drc_report(OUT / "drc", "gd_block")
     assert r.clean, r.violations
 
 
-def test_merged_block_lvs_matches(block, tmp_path):
-    assert lvs(OUT / "gd_block.gds", OUT / "gd_block.cdl", "gd_block", tmp_path / "lvs", deep=True).matched
+def test_merged_block_lvs_matches(block):
+    """The kit deep LVS that `make block` ran against the netlist OpenROAD wrote."""
+    assert lvs_report(OUT / "lvs", "gd_block").matched
 
 
 def test_swapped_nets_in_block_netlist_fail_lvs(block, tmp_path):

@@ -68,21 +68,29 @@ def _run(cmd: list[str], log: Path, tries: int = 3) -> int:
     return rc
 
 
-def drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
+def drc(gds: Path, top: str, run_dir: Path, mp: int = 1, mode: str = "flat") -> DrcResult:
+    """Kit DRC, --no_density. The kit's flat run mode is the default: the same rule deck as deep
+    mode, and on layouts of cell and macro size 1.5x (a cell) to 3.5x (the stdcell abutment
+    array) faster; deep mode is for the hierarchy of a chip."""
     run_dir = Path(run_dir)
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
-           "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
+           "--no_density", f"--run_dir={run_dir}", f"--mp={mp}", f"--run_mode={mode}"]
     rc = _run(cmd, run_dir / "run_drc.out")
-    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    return drc_report(run_dir, top, rc)
+
+
+def drc_report(run_dir: Path, top: str, rc: int | None = None) -> DrcResult:
+    """The result of a kit DRC run already made in run_dir (rc: its exit code, if known)."""
+    reports = sorted(Path(run_dir).glob("*_full.lyrdb"))
     if not reports:
         raise ToolDidNotRun(f"DRC of {top} wrote no report (exit {rc}); see {run_dir}/run_drc.out")
     counts: dict[str, int] = {}
     for item in ET.parse(reports[0]).getroot().iter("item"):
         cat = item.findtext("category", "?").strip("'")
         counts[cat] = counts.get(cat, 0) + 1
-    if rc not in (0, 1) or (rc == 1) != bool(counts):
+    if rc is not None and (rc not in (0, 1) or (rc == 1) != bool(counts)):
         raise ToolDidNotRun(f"DRC of {top}: exit {rc} disagrees with {sum(counts.values())} markers")
     return DrcResult(counts, reports[0])
 
@@ -94,8 +102,14 @@ def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> Lv
            f"--topcell={top}", f"--run_dir={run_dir}", f"--run_mode={'deep' if deep else 'flat'}"]
     log = run_dir / "run_lvs.out"
     rc = _run(cmd, log)
+    return lvs_report(run_dir, top, rc)
+
+
+def lvs_report(run_dir: Path, top: str, rc: int = 0) -> LvsResult:
+    """The result of a kit LVS run already made in run_dir (rc: its exit code)."""
+    log = Path(run_dir) / "run_lvs.out"
     text = log.read_text(errors="replace")
-    extracted = list(run_dir.glob("*_extracted.cir"))
+    extracted = list(Path(run_dir).glob("*_extracted.cir"))
     if not extracted or "KLayout run failed" in text:
         raise ToolDidNotRun(f"LVS of {top} did not compare (exit {rc}); see {log}")
     matched = rc == 0 and re.search(r"Congratulations! Netlists match", text) is not None
