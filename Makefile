@@ -74,7 +74,7 @@ xor: cells
 	$(PY) -m guidedot.signoff.kitxor $(BUILD)/gds/*.gds
 
 test: cells abut
-	$(PY) -m pytest -n $(JOBS) --durations=25 tests
+	$(PY) -m pytest -n $(JOBS) --dist worksteal --durations=25 tests
 
 clean:
 	rm -rf $(BUILD)

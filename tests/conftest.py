@@ -39,3 +39,15 @@ def abut():
     assert all(f.is_file() for f in files), "abutment arrays not built (run `make abut`)"
     return ABUT
 
+
+
+# The longest modules first (kpex of the column stacks, characterization, the safety matrix, the
+# routed block), so that no worker is left with one of them at the end of the run.
+LONG_FIRST = ("test_34_column_read.py", "test_41_liberty.py", "test_20_safety.py", "test_42_char_seq.py",
+              "test_50_block.py", "test_33_wldrv.py", "test_37_wldrvclk.py", "test_31_senseamp.py",
+              "test_30_column_cells.py", "test_36_restorer_study.py")
+
+
+def pytest_collection_modifyitems(items):
+    rank = {name: i for i, name in enumerate(LONG_FIRST)}
+    items.sort(key=lambda it: rank.get(it.path.name, len(LONG_FIRST)))

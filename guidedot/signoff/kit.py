@@ -14,6 +14,8 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
+from guidedot.cache import memo
+
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
 KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
@@ -73,12 +75,17 @@ def drc(gds: Path, top: str, run_dir: Path, mp: int = 1, mode: str = "flat") -> 
     mode, and on layouts of cell and macro size 1.5x (a cell) to 3.5x (the stdcell abutment
     array) faster; deep mode is for the hierarchy of a chip."""
     run_dir = Path(run_dir)
-    for old in run_dir.glob("*.lyrdb"):
-        old.unlink()
-    cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
-           "--no_density", f"--run_dir={run_dir}", f"--mp={mp}", f"--run_mode={mode}"]
-    rc = _run(cmd, run_dir / "run_drc.out")
-    return drc_report(run_dir, top, rc)
+
+    def run() -> dict:
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
+        cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
+               "--no_density", f"--run_dir={run_dir}", f"--mp={mp}", f"--run_mode={mode}"]
+        r = drc_report(run_dir, top, _run(cmd, run_dir / "run_drc.out"))
+        return {"violations": r.violations, "report": str(r.report)}
+
+    kept = _once(["drc", Path(gds), top, mode], run)
+    return DrcResult(kept["violations"], Path(kept["report"]))
 
 
 def drc_report(run_dir: Path, top: str, rc: int | None = None) -> DrcResult:
@@ -98,11 +105,21 @@ def drc_report(run_dir: Path, top: str, rc: int | None = None) -> DrcResult:
 def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> LvsResult:
     """Kit LVS; deep=True keeps the hierarchy (arrays: ports named by top-level labels only)."""
     run_dir = Path(run_dir)
-    cmd = [KIT_PYTHON, str(KIT / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
-           f"--topcell={top}", f"--run_dir={run_dir}", f"--run_mode={'deep' if deep else 'flat'}"]
-    log = run_dir / "run_lvs.out"
-    rc = _run(cmd, log)
-    return lvs_report(run_dir, top, rc)
+
+    def run() -> dict:
+        cmd = [KIT_PYTHON, str(KIT / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
+               f"--topcell={top}", f"--run_dir={run_dir}", f"--run_mode={'deep' if deep else 'flat'}"]
+        r = lvs_report(run_dir, top, _run(cmd, run_dir / "run_lvs.out"))
+        return {"matched": r.matched, "log": str(r.log)}
+
+    kept = _once(["lvs", Path(gds), Path(cdl), top, deep], run)
+    return LvsResult(kept["matched"], Path(kept["log"]))
+
+
+def _once(inputs: list, run) -> dict:
+    """A verdict of the kit tools once per layout, netlist and options (tests that check the
+    same file share it); a run that raised leaves nothing behind."""
+    return memo("signoff", inputs, run)
 
 
 def lvs_report(run_dir: Path, top: str, rc: int = 0) -> LvsResult:
