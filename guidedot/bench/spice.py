@@ -305,7 +305,8 @@ def _checked(dpath: Path, values: dict[str, float], need: Iterable[str]) -> Resu
 
 def run_many(jobs: list[dict], workers: int | None = None) -> list[Result]:
     """run_deck over a list of keyword dicts, in parallel processes (threads wait on ngspice)."""
-    workers = workers or max(1, min(len(jobs), int(os.environ.get("SIM_JOBS", os.cpu_count() or 1))))
+    # the cores this process may use (taskset, CI on 2 cores), not the machine's
+    workers = workers or max(1, min(len(jobs), int(os.environ.get("SIM_JOBS", len(os.sched_getaffinity(0))))))
     with ThreadPoolExecutor(workers) as ex:
         return list(ex.map(lambda kw: run_deck(**kw), jobs))
 

@@ -80,7 +80,8 @@ def drc(gds: Path, top: str, run_dir: Path, mp: int = 1, mode: str = "flat") -> 
         for old in run_dir.glob("*.lyrdb"):
             old.unlink()
         cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
-               "--no_density", f"--run_dir={run_dir}", f"--mp={mp}", f"--run_mode={mode}"]
+               "--no_density", f"--run_dir={run_dir}", f"--mp={mp}", f"--run_mode={mode}",
+               f"--density_thr={len(os.sched_getaffinity(0))}"]   # KLayout's threads: the cores we may use
         r = drc_report(run_dir, top, _run(cmd, run_dir / "run_drc.out"))
         return {"violations": r.violations, "report": str(r.report)}
 

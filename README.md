@@ -13,6 +13,12 @@ run_drc.py / run_lvs.py) and pyenv's Python 3.12.1. Both commands create `.venv`
     make cells      # build every leaf cell: build/gds/<cell>.gds
     make test       # build, then every check (kit DRC and LVS, kit-cell XOR, damaged copies)
 
+`make test` runs pytest on every core (`-n nproc`); CI (`bash .ci/run`) runs it on a clean clone
+and prints `reports/unmet.md` last. Times: reports/ci_time.md (about 15 minutes on 8 cores). Inside
+the venv, `guidedot-rom CONFIG.yaml` is the ROM front end (the same as `make rom CONFIG=...`).
+Results that tests share (kpex netlists, ngspice values, kit DRC/LVS verdicts, characterizations)
+are kept under build/ by the content of their inputs; `make clean` drops them.
+
 Other targets: `make list-cells`, `make drc`, `make lvs`, `make pex` (klayout-pex 2.5D),
 `make xor`, `make abut` (abutment arrays), `make views` (LEF + Liberty, below), `make block`
 (routed OpenROAD block), `make sta`, `make wldrvclk` (clocked wordline drivers on kpex:
