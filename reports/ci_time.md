@@ -9,6 +9,7 @@ wall on 8 cores, at most 45 min on 2 cores (`taskset -c 0,1`), no check dropped 
 | before (main as it was) | 80d08da | 8 | 681 passed | 20 m 31 s | 19 m 31 s |
 | after | 8ec5277 | 8 | 703 passed | 14 m 47 s | 13 m 34 s |
 | after | 8ec5277 | 2 | 703 passed | 68 m 20 s | 66 m 39 s |
+| after, quieter (cores 2-3; a 4-core run on 4-7 for its first 31 min) | 8ec5277 | 2 | - | over 49 min (92 % of the tests done at 48 min) | - |
 
 The 2-core run shared the machine with clean-clone runs pinned to the other six cores for its
 first 58 minutes (the check that main stays green), so its time is an upper bound; it still misses
@@ -19,7 +20,7 @@ a 117 ns transient at 5 ps steps each; a 25 ps step misses the reverse-Vbe peaks
 step stays), the Liberty characterization of every cell at two corners, and kpex of the column
 stacks.
 
-Clean-clone runs of 8ec5277 (`bash .ci/run`, CI=true): 8 cores 14 m 47 s; cores 2-7, 21 m 50 s and
+Clean-clone runs of 2e1861b: cores 4-7, 31 m 16 s (703 passed). Clean-clone runs of 8ec5277 (`bash .ci/run`, CI=true): 8 cores 14 m 47 s; cores 2-7, 21 m 50 s and
 21 m 57 s (703 passed each); cores 0-1, 68 m 20 s (703 passed).
 
 ## Where the time went, and what changed

@@ -13,4 +13,4 @@ it measures the target met (and the report it names says so).
 | 64x16 energy per read after extraction | <= 5 pJ | not measured (no macro) | - | - |
 | Read-back of every word of two images after extraction | zero errors at typ, slow, fast | not run (no macro) | - | - |
 | Monte Carlo of the decoder-plus-sense path | zero read errors, >= 1000 samples per corner | not run (no macro); the ME dot alone: reports/mc.md | - | - |
-| CI (`bash .ci/run` on a clean clone) on 2 cores | <= 45 min wall, no check dropped | 68 min 20 s (taskset -c 0,1, with other runs on the other six cores: an upper bound) | reports/ci_time.md | `taskset -c 0,1 bash .ci/run` |
+| CI (`bash .ci/run` on a clean clone) on 2 cores | <= 45 min wall, no check dropped | 68 min 20 s with other runs on the other six cores; over 49 min on a quieter machine | reports/ci_time.md | `taskset -c 0,1 bash .ci/run` |
