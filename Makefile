@@ -56,12 +56,13 @@ $(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	$(PY) -m guidedot.signoff.kit lvs $* && touch $@
 
 # Parasitic extraction with klayout-pex 2.5D (Magic mis-extracts npn13G2); build/pex/<cell>.spice
-# has the CDL's pin order, so benches swap it for views/cdl/<cell>.cdl by file name.
+# has the CDL's pin order, so benches swap it for views/cdl/<cell>.cdl by file name. kpex numbers
+# nets in Python set order: a fixed hash seed gives the same netlist (and ngspice result) every run.
 pex: cells
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/pex/,$(addsuffix .spice,$(DEVICE_CELLS)))
 $(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	mkdir -p $(BUILD)/pex
-	$(VENV)/bin/kpex extract --pdk ihp_sg13g2 --2.5D --mode CC --threads 1 --gds $< --cell $* \
+	PYTHONHASHSEED=0 $(VENV)/bin/kpex extract --pdk ihp_sg13g2 --2.5D --mode CC --threads 1 --gds $< --cell $* \
 	  --schematic views/cdl/$*.cdl --out-dir $(BUILD)/pex/$* --out-netlist $(BUILD)/pex/$*.kpex.spice \
 	  > $(BUILD)/pex/$*.log 2>&1 || { tail -20 $(BUILD)/pex/$*.log; exit 1; }
 	$(PY) -m guidedot.signoff.pexwrap $* $(BUILD)/pex/$*.kpex.spice $@

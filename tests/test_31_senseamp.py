@@ -2,7 +2,6 @@
 typ, slow and fast, a Monte Carlo batch of the sense amplifier's offset, and damaged copies."""
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,10 +9,11 @@ import pytest
 from guidedot import tech as t
 from guidedot.cells import senseamp as sa
 from guidedot.signoff.kit import drc, lvs
+from guidedot.signoff.pexwrap import extract, wrap
 from guidedot.bench.periph import (OFFSET_BUDGET, REF, VDD, decision, ol_function, sa_eval, sa_function,
                                  sa_offset)
 
-from conftest import CDL, ROOT, pex_netlist
+from conftest import CDL, pex_netlist
 from damage import Damaged
 
 CELLS = ["gd_senseamp", "gd_outlatch"]
@@ -25,13 +25,9 @@ MC_N = 24
 def _kpex(gds: Path, cell: str, tmp: Path) -> Path:
     """kpex of a (damaged) GDS, wrapped to the CDL's pin order as `make pex` does."""
     raw = tmp / f"{cell}.kpex.spice"
-    subprocess.run([str(ROOT / ".venv" / "bin" / "kpex"), "extract", "--pdk", "ihp_sg13g2", "--2.5D", "--mode", "CC",
-                    "--threads", "1", "--gds", str(gds), "--cell", cell, "--schematic", str(CDL / f"{cell}.cdl"),
-                    "--out-dir", str(tmp / "pex"), "--out-netlist", str(raw)], cwd=ROOT, check=True,
-                   capture_output=True)
+    extract(gds, cell, CDL / f"{cell}.cdl", raw, tmp / f"{cell}.kpex.log")
     out = tmp / f"{cell}.spice"
-    subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "guidedot.signoff.pexwrap", cell, str(raw), str(out)],
-                   cwd=ROOT, check=True)
+    wrap(cell, raw, out)
     return out
 
 

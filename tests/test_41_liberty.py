@@ -3,9 +3,10 @@
 (a) The committed libraries equal the regenerated ones (guidedot.views.liberty.build, ngspice on the
     kpex netlists): parsed-equal - both files parsed by liberty-parser, every attribute and group
     in order, numbers compared after rounding to the writer's DIGITS significant digits, equal or
-    one unit apart in the last digit: kpex writes the same layout's devices in a different order
-    from run to run, and ngspice's result moves by ~1e-7, which now and then rounds the other way
-    (seen once in CI: 0.022183 / 0.022184 fJ). The characterization time is printed, not tested.
+    one unit apart in the last digit (a value ngspice gives to ~1e-7 may round the other way on
+    another machine). kpex runs with a fixed hash seed: its net numbering, and with it ngspice's
+    result, once moved from run to run (CI saw internal energies near zero differ by 1e-3
+    relative). The characterization time is printed, not tested.
 (b) One arc per cell and corner re-simulated by a direct transient (sim/char_comb_check.sp,
     built here: one copy, one edge, crossing times read by `meas when`) at a table point and at
     a point between table points, within 10 % of the table / its bilinear interpolation.

@@ -3,6 +3,7 @@ extracted netlist for the schematic one by file name alone. The extracted subcir
 as <cell>_pex and wrapped; a CDL pin the extraction dropped (a floating net) stays open."""
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 import sys
@@ -16,11 +17,13 @@ KPEX = Path(sys.executable).parent / "kpex"
 
 def extract(gds: Path, cell: str, schematic: Path, out: Path, log: Path) -> None:
     """kpex 2.5D (CC mode, one thread: tests run many at once) of `cell` in `gds` into `out`;
-    its run directory is <out>.d. Callers hold the lock of `out` (guidedot.cache)."""
+    its run directory is <out>.d. Callers hold the lock of `out` (guidedot.cache). kpex numbers
+    nets in Python set order: a fixed hash seed gives the same netlist every run."""
     with open(log, "w") as f:
         p = subprocess.run([str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--2.5D", "--mode", "CC", "--threads", "1",
                             "--gds", str(gds), "--cell", cell, "--schematic", str(schematic),
-                            "--out-dir", f"{out}.d", "--out-netlist", str(out)], stdout=f, stderr=subprocess.STDOUT)
+                            "--out-dir", f"{out}.d", "--out-netlist", str(out)], stdout=f, stderr=subprocess.STDOUT,
+                           env={**os.environ, "PYTHONHASHSEED": "0"})
     if p.returncode != 0 or not out.is_file():
         raise RuntimeError(f"kpex failed on {cell}: see {log}")
 
