@@ -1,9 +1,10 @@
 """Place leaf cells on the slice grid by abutment, and write the matching CDL netlist.
 
-A grid is a list of rows, bottom row first; each entry is a leaf-cell name. Cells in one
-row share a height; columns advance by each cell's width, so every row must add up to the
-same width. The netlist is written from the same intent (cell names and a net-naming rule),
-never extracted from the layout."""
+A grid is a list of rows, bottom row first; each entry is a leaf-cell name, or the name with
+":MX" for the cell mirrored about its horizontal centre line (the upper row of a pair of
+half-row cells, as a flipped standard-cell row). Cells in one row share a height; columns
+advance by each cell's width, so every row must add up to the same width. The netlist is
+written from the same intent (cell names and a net-naming rule), never extracted from the layout."""
 from __future__ import annotations
 
 import re
@@ -11,6 +12,7 @@ from collections.abc import Callable
 from pathlib import Path
 
 import gdsfactory as gf
+from klayout import db as kdb
 
 from guidedot.cells import CELLS
 from guidedot.draw import label
@@ -29,6 +31,12 @@ def cell_size(name: str) -> tuple[float, float]:
 
 
 Label = tuple[str, int, float, float]  # text, metal level, x, y
+MIRRORED = ":MX"
+
+
+def leaf(entry: str) -> tuple[str, bool]:
+    """(cell name, mirrored) of a grid entry."""
+    return (entry[:-len(MIRRORED)], True) if entry.endswith(MIRRORED) else (entry, False)
 
 
 _TILED: dict[str, tuple[tuple, gf.Component]] = {}   # name -> (grid and labels, component)
@@ -62,11 +70,13 @@ def _abut(c: gf.Component, grid: list[list[str]], labels: list[Label]) -> None:
     widths = None
     for r, row in enumerate(grid):
         x = 0.0
-        heights = {cell_size(n)[1] for n in row}
+        heights = {cell_size(leaf(n)[0])[1] for n in row}
         if len(heights) != 1:
             raise ValueError(f"row {r} mixes cell heights {sorted(heights)}")
-        for n in row:
-            c.add_ref(CELLS[n]()).move((x, y))
+        h = next(iter(heights))
+        for entry in row:
+            n, mirrored = leaf(entry)
+            c.add_ref(CELLS[n]()).dcplx_trans = kdb.DCplxTrans(1, 0, mirrored, x, y + h if mirrored else y)
             x += cell_size(n)[0]
         if widths is not None and abs(x - widths) > 1e-6:
             raise ValueError(f"row {r} is {x} um wide, row 0 is {widths} um")
@@ -87,11 +97,12 @@ def subckt_pins(cell: str) -> list[str]:
 def tile_netlist(name: str, grid: list[list[str]], net: Callable[[str, str, int, int], str],
                  ports: list[str]) -> str:
     """CDL of the tiled grid: one X instance per cell, pins named by net(cell, pin, row, col)."""
-    cells = sorted({n for row in grid for n in row})
+    cells = sorted({leaf(n)[0] for row in grid for n in row})
     lines = [f"* {name}: tiled from leaf cells", *(f".INCLUDE {CDL_DIR / c}.cdl" for c in cells),
              f".SUBCKT {name} {' '.join(ports)}"]
     for r, row in enumerate(grid):
-        for col, cell in enumerate(row):
+        for col, entry in enumerate(row):
+            cell = leaf(entry)[0]
             nets = [net(cell, p, r, col) for p in subckt_pins(cell)]
             lines.append(f"X_{r}_{col} {' '.join(nets)} {cell}")
     lines.append(".ENDS")
