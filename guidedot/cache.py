@@ -58,13 +58,28 @@ def pex_netlists(cells) -> dict[str, Path]:
     return {c: pex_netlist(c) for c in cells}
 
 
-def memo(name: str, inputs, compute):
-    """compute()'s result, once for the given inputs (files by content, other values by repr),
-    pickled under build/memo/: tests that need the same characterization share one run."""
+NETLISTS = (".spice", ".cdl", ".sp")
+
+
+def digest(inputs) -> str:
+    """sha1 of the inputs: files by content, other values by repr. A netlist's comment lines are
+    left out (kpex dates its output), so the same circuit gives the same digest on every run."""
     h = hashlib.sha1()
     for x in inputs:
-        h.update(x.read_bytes() if isinstance(x, Path) else repr(x).encode())
+        if isinstance(x, Path):
+            data = x.read_bytes()
+            if x.suffix in NETLISTS:
+                data = b"\n".join(ln for ln in data.splitlines() if not ln.lstrip().startswith(b"*"))
+            h.update(data)
+        else:
+            h.update(repr(x).encode())
         h.update(b"\0")
-    path = once(BUILD / "memo" / f"{name}_{h.hexdigest()[:16]}.pkl",
+    return h.hexdigest()
+
+
+def memo(name: str, inputs, compute):
+    """compute()'s result, once for the given inputs (see digest), pickled under build/memo/:
+    tests that need the same characterization share one run."""
+    path = once(BUILD / "memo" / f"{name}_{digest(inputs)[:16]}.pkl",
                 lambda tmp: tmp.write_bytes(pickle.dumps(compute())))
     return pickle.loads(path.read_bytes())

@@ -1,6 +1,13 @@
 """Safety bench of the ME-NAND4 slice: device limits at three corners, the clamp's
 benefit, the functional truth table, damaged netlists that must be caught, and a runner that
-never passes a deck that did not run."""
+never passes a deck that did not run.
+
+The full matrix (both slices, three corners, four supply limits, two loads, two biases, with and
+without the clamp, and the extracted slices: 288 cases) is `make safety`, which writes
+reports/safety.md with the digest of every input it depends on. Here: that digest is today's, every
+case of the report is safe and functional and shows the clamp's benefit, and a covering subset of
+the matrix (every load, bias, clamp state and both supply extremes, at every corner, for both
+slices) is simulated again and must give the report's numbers."""
 from __future__ import annotations
 
 import itertools
@@ -8,31 +15,101 @@ import itertools
 import pytest
 
 from guidedot import tech
-from guidedot.bench.safety import (DUTS, IREF, IREF_OPERATING, IREFS, Case, cut_clamp_diode, matrix, open_emitter, run_cases, vcc_limits,
-                             vdd_limits)
+from guidedot.bench.safety import (DUTS, IREF, IREF_OPERATING, IREFS, REPORT, Case, case_key, cut_clamp_diode,
+                                   inputs_digest, matrix, open_emitter, report_digest, report_rows, row_values,
+                                   run_cases, vcc_limits, vdd_limits)
 from guidedot.bench.spice import CORNERS, SpiceError, run_deck
+
+
+# --- the committed report: current, complete, passing -------------------------------------------
+def test_safety_report_is_current():
+    assert report_digest() == inputs_digest(), (
+        "reports/safety.md was made from other inputs (bench, decks, netlists, kit models or ngspice): "
+        "run `make safety` and commit the report")
+
+
+def report_faults(path=REPORT) -> list[str]:
+    """What is wrong with a safety report: a case of the matrix missing, a design case (with the
+    clamp) unsafe or not functional, the clamp not lowering a case's reverse Vbe, or a corner's
+    worst case lowered by less than 0.1 V."""
+    rows = report_rows(path)
+    want = [case_key(c) for c in matrix()] + [case_key(c) for c in matrix(clamps=(True,), source="kpex")]
+    bad = [f"missing: {k}" for k in want if k not in rows]
+    for k, r in rows.items():
+        if k[4] and (r["safe"] != "ok" or r["function"] != "ok"):
+            bad.append(f"{k}: safe {r['safe']}, function {r['function']}")
+    veb = {k: float(r["rev. Vbe max"]) for k, r in rows.items()}
+    for k, v in veb.items():
+        off = (*k[:4], False, *k[5:])
+        if k[4] and off in veb and not v < veb[off]:
+            bad.append(f"{k}: reverse Vbe {v} not below {veb[off]} without the clamp")
+    for corner in CORNERS:
+        w = [v for k, v in veb.items() if k[1] == corner and k[4]]
+        wo = [v for k, v in veb.items() if k[1] == corner and not k[4]]
+        if w and wo and max(w) > max(wo) - 0.1:
+            bad.append(f"{corner}: the clamp lowers the worst reverse Vbe by {max(wo) - max(w):.3f} V < 0.1 V")
+    return bad
+
+
+def test_safety_report_covers_the_matrix_and_passes():
+    assert not report_faults(), report_faults()
+
+
+def test_report_check_catches_a_bad_report(tmp_path):
+    text = REPORT.read_text()
+    row = next(ln for ln in text.splitlines() if ln.startswith("| gd_menand4_n1 | slow | 1.32 | 1.32 | yes |"))
+    unsafe = tmp_path / "unsafe.md"
+    unsafe.write_text(text.replace(row, row.replace("| ok | ok |", "| VIOLATION | ok |")))
+    short = tmp_path / "short.md"
+    short.write_text(text.replace(row + "\n", ""))
+    assert report_faults(unsafe) and report_faults(short)
+
+
+# --- a covering subset simulated again ---------------------------------------------------------
+def ci_cases(dut: str, corner: str) -> list[Case]:
+    """Both supply extremes, both loads, both biases, with and without the clamp: the supply corner
+    of the worst Vce and reverse Vbe (reports/safety.md: VDD = VCC = 1.32 V) and the lowest
+    supplies (the lowest dot high)."""
+    (lo, hi), (clo, chi) = vdd_limits(), vcc_limits()
+    return [Case(dut, corner, hi, chi, clamp=True, load="rc", iref=IREF),
+            Case(dut, corner, hi, chi, clamp=False, load="rc", iref=IREF),
+            Case(dut, corner, hi, chi, clamp=True, load="row64", iref=IREF_OPERATING),
+            Case(dut, corner, lo, clo, clamp=True, load="row64", iref=IREF_OPERATING)]
+
+
+def row_mismatches(outcome, row: dict[str, str]) -> list[str]:
+    """The re-simulated numbers against the report's row: equal to its last digit (one unit for
+    rounding on another machine)."""
+    return [f"{k}: report {row[k]}, simulated {v}" for k, v in row_values(outcome).items()
+            if abs(float(v) - float(row[k])) > 0.0011]
 
 
 @pytest.mark.parametrize("dut,corner", list(itertools.product(DUTS, CORNERS)))
 def test_safety_limits_and_clamp_benefit(dut, corner):
-    outs = run_cases(matrix(duts=(dut,), corners=(corner,)))
-    assert len(outs) == 2 * 2 * 2 * 4  # clamp on/off x two loads x two biases x four supply corners
+    outs = run_cases(ci_cases(dut, corner))
+    rows = report_rows()
     for o in outs:
         # the bench saw what it had to see: one follower per input, every combination
         assert len(o.veb) == o.n_inputs == 4, o.veb
         assert len(o.on_levels) == len(o.off_levels) == 16
+        assert not row_mismatches(o, rows[case_key(o.case)]), (o.case.name, row_mismatches(o, rows[case_key(o.case)]))
     design = [o for o in outs if o.case.clamp]
     bad = {o.case.name: o.safety_violations() for o in design if o.safety_violations()}
     assert not bad, bad
     wrong = {o.case.name: o.function_errors() for o in design if o.function_errors()}
     assert not wrong, wrong
-    # the clamp's benefit: every case's worst reverse Vbe is lower with it than with VCL on VSS,
-    # and the corner's worst case by at least 0.1 V
-    key = lambda o: (o.case.vdd, o.case.vcc, o.case.load, o.case.iref)  # noqa: E731
-    without = {key(o): o for o in outs if not o.case.clamp}
-    for o in design:
-        assert o.veb_max < without[key(o)].veb_max, (o.case.name, o.veb_max, without[key(o)].veb_max)
-    assert max(o.veb_max for o in design) <= max(o.veb_max for o in without.values()) - 0.1
+    # the clamp's benefit on the worst reverse-Vbe case, by at least 0.1 V
+    on, off = outs[0], outs[1]
+    assert on.veb_max <= off.veb_max - 0.1, (on.veb_max, off.veb_max)
+
+
+def test_reproduction_check_catches_a_changed_number():
+    """A report row whose reverse Vbe is 5 mV off what the bench gives is caught."""
+    (o,) = run_cases([ci_cases(DUTS[0], "typ")[0]])
+    row = dict(report_rows()[case_key(o.case)])
+    assert not row_mismatches(o, row)
+    row["rev. Vbe max"] = f"{float(row['rev. Vbe max']) - 0.005:.3f}"
+    assert row_mismatches(o, row)
 
 
 @pytest.mark.parametrize("dut", DUTS)

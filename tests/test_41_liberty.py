@@ -1,12 +1,16 @@
 """Liberty views: views/lib/guidedot_<corner>.lib.
 
-(a) The committed libraries equal the regenerated ones (guidedot.views.liberty.build, ngspice on the
-    kpex netlists): parsed-equal - both files parsed by liberty-parser, every attribute and group
-    in order, numbers compared after rounding to the writer's DIGITS significant digits, equal or
-    one unit apart in the last digit (a value ngspice gives to ~1e-7 may round the other way on
-    another machine). kpex runs with a fixed hash seed: its net numbering, and with it ngspice's
-    result, once moved from run to run (CI saw internal energies near zero differ by 1e-3
-    relative). The characterization time is printed, not tested.
+(a) The committed libraries are what `make lib` makes now: each library's revision is the digest
+    of every input of its characterization (code, decks, the kpex netlists of every cell and
+    fixture, cell areas, the kit's model cards, ngspice), recomputed here; and the pipeline
+    reproduces the committed numbers here: one combinational and one sequential cell per corner
+    are characterized afresh and their groups, with the library frame, are parsed-equal to the
+    committed ones (liberty-parser, every attribute and group in order, numbers at the writer's
+    DIGITS significant digits, equal or one unit apart in the last digit: a value ngspice gives to
+    ~1e-7 may round the other way on another machine). kpex runs with a fixed hash seed: its net
+    numbering, and with it ngspice's result, once moved from run to run. The full
+    characterization (every cell, both corners) is `make lib`; the characterization time is
+    printed, not tested.
 (b) One arc per cell and corner re-simulated by a direct transient (sim/char_comb_check.sp,
     built here: one copy, one edge, crossing times read by `meas when`) at a table point and at
     a point between table points, within 10 % of the table / its bilinear interpolation.
@@ -18,6 +22,7 @@ from __future__ import annotations
 
 import copy
 import math
+import re
 import shutil
 import subprocess
 import time
@@ -29,6 +34,7 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
+from guidedot.cache import digest
 from guidedot.views import char_seq
 from guidedot.views import liberty as L
 from guidedot.bench.spice import CORNERS, run_deck, template
@@ -123,11 +129,35 @@ def _cells(lib: Group) -> dict[str, Group]:
     return {str(g.args[0]).strip('"'): g for g in lib.groups if g.group_name == "cell"}
 
 
+# characterized afresh in CI: the cheapest combinational and sequential cell (the digest covers all)
+REGENERATED = ("gd_wldrv_cmos", "gd_outlatch")
+
+
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-@pytest.mark.parametrize("cell", [*L.SPECS, *L.SEQ_CELLS])
+def test_committed_library_is_current(corner):
+    """The revision the library was written with is the digest of today's inputs."""
+    have = str(_committed(corner)["revision"]).strip('"')
+    want = f"inputs {L.inputs_digest(corner)}"
+    assert have == want, (f"views/lib/guidedot_{corner}.lib was characterized from other inputs "
+                          f"({have} != {want}): run `make lib` and commit the libraries")
+
+
+def test_digest_sees_a_changed_netlist(tmp_path):
+    """One device width changed in a copy of an extracted netlist changes the digest; its comment
+    lines (kpex's date) do not."""
+    net = pex_netlist("gd_wldrv_cmos")
+    text = net.read_text()
+    dated, wider = tmp_path / "dated.spice", tmp_path / "wider.spice"
+    dated.write_text("* Date: another day\n" + text)
+    wider.write_text(re.sub(r"w=7\.4e-07", "w=8e-07", text, count=1))
+    assert wider.read_text() != text
+    assert digest([dated]) == digest([net]) != digest([wider])
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+@pytest.mark.parametrize("cell", REGENERATED)
 def test_committed_cell_equals_regenerated(cell, corner):
-    """Each cell's group against a fresh characterization of that cell (one test per cell and
-    corner, so test workers share the work; build/memo keeps one run per netlist and code)."""
+    """The cell's group against a fresh characterization of that cell."""
     committed = _cells(_committed(corner))
     assert cell in committed, f"{cell} missing from the committed {corner} library"
     t0 = time.time()

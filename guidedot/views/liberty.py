@@ -32,10 +32,10 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from guidedot.cache import memo, pex_netlists
+from guidedot.cache import digest, memo, pex_netlists
 from guidedot.views import char_seq
 from guidedot.views.char_seq import LIB_CORNERS, QUIET, edge_energy
-from guidedot.bench.spice import CORNERS, Result, run_deck, template
+from guidedot.bench.spice import CORNERS, Result, run_deck, simulator_inputs, template
 
 ROOT = Path(__file__).resolve().parents[2]
 LIB_NAME = "guidedot"
@@ -103,6 +103,15 @@ SOURCES = (Path(__file__), Path(char_seq.__file__), ROOT / "guidedot" / "bench" 
 
 def _inputs(corner: str, cells) -> list:
     return [corner, *SOURCES, *pex_netlists(cells).values()]
+
+
+def inputs_digest(corner: str) -> str:
+    """Digest of everything a corner's library is made from (code, decks, the extracted netlists
+    of every cell and fixture, cell areas, the kit's models and ngspice): written into the library
+    as its revision, so a committed library that is not what `make lib` would make now shows."""
+    cells = sorted({*SPECS, *SEQ_CELLS, *(f for fx in FIXTURES.values() for f in fx)})
+    areas = [(c, _area(c)) for c in [*SPECS, *SEQ_CELLS]]
+    return digest([corner, *SOURCES, *pex_netlists(cells).values(), *simulator_inputs(), areas])
 
 
 def vdot_at(corner: str) -> float:
@@ -459,6 +468,7 @@ def library(corner: str, cells: dict[str, Group], vdot: float, extra_templates: 
                "Internal power: supply energy per edge without the static power (that of the state before "
                "the output's 50 % crossing, then that of the state after), "
                'minus C_load * swing * supply on output rising edges.'),
+           revision=_esc(f"inputs {inputs_digest(corner)}"),
            delay_model="table_lookup", time_unit=_esc("1ns"), voltage_unit=_esc("1V"),
            current_unit=_esc("1uA"), leakage_power_unit=_esc("1pW"), pulling_resistance_unit=_esc("1kohm"))
     lib.attributes.append(Attribute("capacitive_load_unit", [1, "pf"]))
