@@ -1,7 +1,8 @@
-"""Characterization of gd_senseamp and gd_outlatch (guidedot/views/char_seq.py): the tables
-against an independent re-simulation (sim/sa_tran.sp, the periphery bench), the setup criterion
-against runs either side of it, a sense amp with DL and REF swapped caught, and OpenSTA reading a
-library of just these groups."""
+"""Characterization of gd_senseamp and gd_outlatch (guidedot/views/char_seq.py): the committed
+library's tables against an independent re-simulation (sim/sa_tran.sp, the periphery bench), its
+setup criterion against runs either side of it, a sense amp with DL and REF swapped caught, and
+OpenSTA reading a library of just these groups. The committed groups are read back
+(char_seq.from_group); tests/test_41_liberty.py checks they are what `make lib` makes today."""
 from __future__ import annotations
 
 import re
@@ -14,7 +15,7 @@ from liberty.parser import parse_liberty
 from guidedot.views import char_seq as cs
 from guidedot.bench.spice import CORNERS, run_deck, template
 
-from conftest import pex_netlist
+from conftest import ROOT, pex_netlist
 
 CORNER = "typ_1p20V_25C"
 
@@ -24,14 +25,19 @@ def nets():
     return {c: pex_netlist(c) for c in cs.SEQ_CELLS}
 
 
-@pytest.fixture(scope="module")
-def sa(nets):
-    return cs.characterized("gd_senseamp", CORNER)
+def _committed(cell: str) -> cs.SeqChar:
+    lib = parse_liberty((ROOT / "views" / "lib" / f"guidedot_{CORNER}.lib").read_text())
+    return cs.from_group(lib.get_group("cell", cell), CORNER)
 
 
 @pytest.fixture(scope="module")
-def ol(nets):
-    return cs.characterized("gd_outlatch", CORNER)
+def sa():
+    return _committed("gd_senseamp")
+
+
+@pytest.fixture(scope="module")
+def ol():
+    return _committed("gd_outlatch")
 
 
 def _bilinear(x: tuple, y: tuple, z: np.ndarray, xi: float, yi: float) -> float:

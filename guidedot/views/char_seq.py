@@ -799,6 +799,60 @@ def group_from(ch: SeqChar, area: float | None = None) -> Group:
     return g
 
 
+def _values(g: Group) -> np.ndarray:
+    return np.array([[float(x) for x in str(row).strip('"').split(",")] for row in g.get_attributes("values")[0]])
+
+
+def _pin(g: Group, name: str) -> Group:
+    return next(p for p in g.get_groups("pin") if str(p.args[0]) == name)
+
+
+def _timing(p: Group, **match) -> Group:
+    return next(t for t in p.get_groups("timing")
+                if all(str(t[k]).strip('"') == v for k, v in match.items()))
+
+
+def from_group(g: Group, corner: str) -> SeqChar:
+    """The numbers of a written group (e.g. the committed library's) as a SeqChar: what
+    group_from wrote, read back (values at the library's DIGITS)."""
+    cell = str(g.args[0]).strip('"')
+    cap = lambda p: (float(_pin(g, p)["rise_capacitance"]), float(_pin(g, p)["fall_capacitance"]))  # noqa: E731
+    leak = {str(x["when"]).strip('"'): float(x["value"]) for x in g.get_groups("leakage_power")}
+    mpw = lambda p: float(_values(_timing(_pin(g, p), timing_type="min_pulse_width").get_group("rise_constraint"))[0, 0])  # noqa: E731
+    tables, energy, con = {}, {}, {}
+    if cell == "gd_senseamp":
+        for pin in ("Q", "QB"):
+            k, p = pin.lower(), _pin(g, pin)
+            for ttype, edge in (("rising_edge", "rise"), ("falling_edge", "fall")):
+                t = _timing(p, timing_type=ttype)
+                tables[f"{k}_cell_{edge}"] = _values(t.get_group(f"cell_{edge}"))
+                tables[f"{k}_{edge}_transition"] = _values(t.get_group(f"{edge}_transition"))
+            ip = p.get_group("internal_power")
+            for edge in ("rise", "fall"):
+                energy[f"{k}_{edge}_power"] = _values(ip.get_group(f"{edge}_power"))
+        for ttype in ("setup_rising", "hold_rising"):
+            t = _timing(_pin(g, "DL"), timing_type=ttype)
+            for edge in ("rise", "fall"):
+                v = _values(t.get_group(f"{edge}_constraint"))
+                for i, a in enumerate(CON_DL_SLEWS):
+                    for j, b in enumerate(CON_SAE_SLEWS):
+                        con[(f"{ttype.split('_')[0]}_{edge}", a, b)] = float(v[i, j])
+        return SeqChar(cell, corner, {"sae": cap("SAE"), "dl": cap("DL"), "ref": cap("REF")},
+                       {"lpre": leak["!SAE"], "lone": leak["SAE&Q"], "lzero": leak["SAE&QB"]},
+                       tables, con, {"sae": mpw("SAE")}, 0.0, energy)
+    out = _pin(g, "DOUT")
+    for rel, edge in (("S", "rise"), ("R", "fall")):
+        k = rel.lower()
+        t = _timing(out, related_pin=rel)
+        tables[f"{k}_cell_{edge}"] = _values(t.get_group(f"cell_{edge}"))
+        tables[f"{k}_{edge}_transition"] = _values(t.get_group(f"{edge}_transition"))
+        ip = next(x for x in out.get_groups("internal_power") if str(x["related_pin"]).strip('"') == rel)
+        energy[f"{k}_{edge}_power"] = _values(ip.get_group(f"{edge}_power"))
+    return SeqChar(cell, corner, {"s": cap("S"), "r": cap("R")},
+                   {"lzero": leak["!S&!R&!DOUT"], "lone": leak["!S&!R&DOUT"]}, tables, con,
+                   {"S": mpw("S"), "R": mpw("R")}, 0.0, energy)
+
+
 def _area(cell: str) -> float | None:
     try:
         from guidedot.tile import cell_size
