@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 CELLS = $(shell test -x $(PY) && $(PY) -m guidedot.cells --list)
-# Cells with devices are checked alone; device-less slices (tap, edges, corner) in gd_abut_lvs.
+# Cells with devices are checked alone; device-less slices (tap, edges, corner) in gd_abut_lvs / gd_abut_half.
 DEVICE_CELLS = $(basename $(notdir $(shell grep -lE '^[MXQRCD]' views/cdl/*.cdl)))
 export PDK := ihp-sg13g2
 
@@ -43,14 +43,14 @@ abut: cells
 drc: cells abut
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(CELLS) $(ABUT_DRC)))
 lvs: cells abut
-	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs gd_abut_me_lvs gd_abut_meclk_lvs))
+	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_half))
 
-ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_std
+ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_std gd_abut_half gd_abut_half_mix
 $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(ABUT_DRC))): $(BUILD)/drc/%.ok: $(BUILD)/abut/%.gds
 	$(PY) -m guidedot.signoff.kit drc $* --gds $< && touch $@
 $(BUILD)/drc/%.ok: $(BUILD)/gds/%.gds
 	$(PY) -m guidedot.signoff.kit drc $* && touch $@
-$(BUILD)/lvs/gd_abut_lvs.ok $(BUILD)/lvs/gd_abut_me_lvs.ok $(BUILD)/lvs/gd_abut_meclk_lvs.ok: $(BUILD)/lvs/%.ok: $(BUILD)/abut/%.gds
+$(BUILD)/lvs/gd_abut_lvs.ok $(BUILD)/lvs/gd_abut_me_lvs.ok $(BUILD)/lvs/gd_abut_meclk_lvs.ok $(BUILD)/lvs/gd_abut_half.ok: $(BUILD)/lvs/%.ok: $(BUILD)/abut/%.gds
 	$(PY) -m guidedot.signoff.kit lvs $* --deep --gds $< --cdl $(BUILD)/abut/$*.cdl && touch $@
 $(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	$(PY) -m guidedot.signoff.kit lvs $* && touch $@

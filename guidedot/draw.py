@@ -109,6 +109,19 @@ def row_frame(c: gf.Component, w: float, nwell: bool = True) -> None:
     label(c, "VDD", 1, w / 2, t.VDD_Y)
 
 
+def half_frame(c: gf.Component, w: float) -> None:
+    """Rails and ties of a half-row cell (one CoreSite row, HALF_ROW tall): VSS (substrate tie)
+    at y=0, VDD (NWell tie) on the top edge, and the NWell band of row_frame, which runs past the
+    top edge into the mirrored cell above. A cell in R0 with the same cell in MX above it makes
+    exactly the rails, ties and NWell band of row_frame."""
+    rail(c, w, 0.0, "p")
+    nwell_band(c, 0, w, t.NWELL_LO, t.NWELL_HI)
+    rail(c, w, t.HALF_ROW, "n")
+    boundary(c, w, t.HALF_ROW)
+    label(c, "VSS", 1, w / 2, 0.0)
+    label(c, "VDD", 1, w / 2, t.HALF_ROW)
+
+
 def via_stack(c: gf.Component, lo: int, hi: int, x: float, y: float, pad: tuple[float, float] = (0.56, 0.26)) -> None:
     """Vias from Metal lo up to Metal hi at (x, y), with landing pads on the metals between
     (pad: width, height; 0.56 x 0.26 meets Mn.d and the Vn.c1 end cap)."""

@@ -115,6 +115,8 @@ INPUT_PAD_BOTTOM = round(3 * TRACK_H - VIA_W / 2 - VIA_ENC_END, 4)   # 1.115, ov
 ABUTMENT_PINS: dict[str, frozenset[str]] = {
     "gd_rombit_via": frozenset({"BL"}),
     "gd_rombit_blank": frozenset({"BL"}),
+    "gd_rombit2_via": frozenset({"BL"}),
+    "gd_rombit2_blank": frozenset({"BL"}),
     "gd_edge_col": frozenset({"BL"}),
     "gd_precharge": frozenset({"BL"}),
     "gd_colmux4": frozenset({"BL0", "BL1", "BL2", "BL3"}),

@@ -98,7 +98,8 @@ def tile_netlist(name: str, grid: list[list[str]], net: Callable[[str, str, int,
                  ports: list[str]) -> str:
     """CDL of the tiled grid: one X instance per cell, pins named by net(cell, pin, row, col)."""
     cells = sorted({leaf(n)[0] for row in grid for n in row})
-    lines = [f"* {name}: tiled from leaf cells", *(f".INCLUDE {CDL_DIR / c}.cdl" for c in cells),
+    # quoted: KLayout's SPICE reader splits a bare path at a '-' (as in a worktree /work/wt-x)
+    lines = [f"* {name}: tiled from leaf cells", *(f'.INCLUDE "{CDL_DIR / c}.cdl"' for c in cells),
              f".SUBCKT {name} {' '.join(ports)}"]
     for r, row in enumerate(grid):
         for col, entry in enumerate(row):

@@ -86,6 +86,29 @@ class Damaged:
         self.edits += 1
         return self
 
+    def replace_at(self, x: float, y: float, was: str, cell: str) -> "Damaged":
+        """The one instance of `was` under (x, y) becomes an instance of another cell of the
+        layout, in the same place and orientation (e.g. a programmed bit becomes a blank one)."""
+        p = self._point(x, y)
+        hits = [i for i in self.cell.each_overlapping_inst(db.Box(p, p)) if i.bbox().contains(p)]
+        assert [i.cell.name for i in hits] == [was], f"instances at ({x}, {y}): {[i.cell.name for i in hits]}"
+        other = self.ly.cell(cell)
+        assert other is not None and other.cell_index() != hits[0].cell_index, f"no other cell {cell}"
+        hits[0].cell_index = other.cell_index()
+        self.edits += 1
+        return self
+
+    def move(self, cell: str, dx: float, dy: float) -> "Damaged":
+        """Move every instance of the named cell by (dx, dy) um."""
+        moved = 0
+        for inst in list(self.cell.each_inst()):
+            if inst.cell.name == cell:
+                inst.transform(db.Trans(round(dx / self.ly.dbu), round(dy / self.ly.dbu)))
+                moved += 1
+        assert moved, f"no instance of {cell}"
+        self.edits += 1
+        return self
+
     def rename_top(self, name: str) -> "Damaged":
         self.cell.name = name
         return self

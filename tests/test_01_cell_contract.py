@@ -40,8 +40,9 @@ def test_hand_written_cdl_beside_it(cell):
 
 
 def test_grid_is_commensurate_with_coresite_and_tracks():
-    for pitch, unit in ((t.ROW_PITCH, t.CORESITE_H), (t.ROW_PITCH, t.TRACK_H), (t.COL_PITCH, t.CORESITE_W),
-                        (t.COL_PITCH, t.TRACK_V)):
+    # HALF_ROW on tracks too: a half-row cell mirrored (MX) keeps its pins on the tracks
+    for pitch, unit in ((t.ROW_PITCH, t.CORESITE_H), (t.ROW_PITCH, t.TRACK_H), (t.HALF_ROW, t.CORESITE_H),
+                        (t.HALF_ROW, t.TRACK_H), (t.COL_PITCH, t.CORESITE_W), (t.COL_PITCH, t.TRACK_V)):
         assert abs(pitch / unit - round(pitch / unit)) < 1e-9
 
 

@@ -1,9 +1,11 @@
 """Kit LVS matches each cell with devices against its hand-written CDL; the device-less
-slices (tap, edges, corner) are matched in context, in the gd_abut_lvs array."""
+slices (tap, edges, corner) are matched in context, in the gd_abut_lvs array (the half-row ones
+in gd_abut_half, tests/test_06_half_bits.py)."""
 import pytest
 
-from guidedot.signoff.abutment import lvs_grid
+from guidedot.signoff.abutment import half_grid, lvs_grid
 from guidedot.signoff.kit import ToolDidNotRun, lvs
+from guidedot.tile import leaf
 
 from conftest import CDL, DEVICE_CELLS, PLAIN_CELLS
 
@@ -21,7 +23,8 @@ def test_abutment_array_lvs_matches(abut, array, tmp_path):
 
 
 def test_every_plain_cell_is_in_the_lvs_array():
-    placed = {n for row in lvs_grid() for n in row}
+    """gd_abut_lvs, or gd_abut_half (the half-row cells: tests/test_06_half_bits.py)."""
+    placed = {leaf(n)[0] for row in [*lvs_grid(), *half_grid()] for n in row}
     assert PLAIN_CELLS and set(PLAIN_CELLS) <= placed
 
 

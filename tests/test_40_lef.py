@@ -299,6 +299,32 @@ def test_abutment_pins_named_in_the_lef_header():
         assert all(p in head.split() for p in pins), f"{cell}: header does not name {sorted(pins)}"
 
 
+def rail_problems(m: Macro, dbu: float = 0.001) -> list[str]:
+    """SITE CoreSite with SYMMETRY X: the cell is placed in CoreSite rows, R0 or flipped, so its
+    Metal1 supply rails must be the rows' rails: on a row boundary y = k x site height, a rail
+    (the pin's Metal1 covering a RAIL_W band across the cell) is VSS for even k and VDD for odd
+    k, and the bottom edge carries VSS (a two-row cell: VSS | VDD | VSS; a one-row cell: VSS |
+    VDD, flipped in the row above)."""
+    sh = _site()[1]
+    w = m.size[0]
+    bad = []
+    for k in range(round(m.size[1] / sh) + 1):
+        y = k * sh
+        band = db.Region(db.DBox(0, y - t.RAIL_W / 2, w, y + t.RAIL_W / 2).to_itype(dbu))
+        on = [n for n in ("VSS", "VDD") if n in m.pins and (band - _region(m.pins[n].rects, "Metal1", dbu)).is_empty()]
+        want = "VSS" if k % 2 == 0 else "VDD"
+        if any(n != want for n in on):
+            bad.append(f"y = {y:g}: {' '.join(on)} rail where the CoreSite rows put {want}")
+        if k == 0 and "VSS" not in on:
+            bad.append("no VSS rail on the bottom edge")
+    return bad
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_supply_rails_on_the_coresite_rows(cell):
+    assert rail_problems(_macro(cell)) == []
+
+
 def openroad_problems(lefs: list[Path], tmp_path: Path) -> list[str]:
     """OpenROAD's complaints about our macros after reading the kit LEFs and ours."""
     script = tmp_path / "read.tcl"
@@ -403,6 +429,18 @@ def test_damaged_pin_off_track_is_caught(gds, tracks):
     assert wl(off_track(read_lef(bad_text), 0.001, tracks, labels)), "moved WL pin still on a track"
 
 
+@pytest.mark.parametrize("cell", ["gd_edge_row2", "gd_edge_row"])
+def test_damaged_rails_swapped_is_caught(cell):
+    """VDD and VSS pins swapped: a one-row cell with VDD at the bottom (it would short the
+    rails of the row it is placed in), a two-row cell with VDD on both edges."""
+    text = (LEF_DIR / f"{cell}.lef").read_text()
+    swapped = text.replace("PIN VDD", "PIN TMP").replace("END VDD", "END TMP").replace("PIN VSS", "PIN VDD") \
+        .replace("END VSS", "END VDD").replace("PIN TMP", "PIN VSS").replace("END TMP", "END VSS")
+    assert rail_problems(read_lef(text)) == []
+    bad = rail_problems(read_lef(swapped))
+    assert "no VSS rail on the bottom edge" in bad and any(p.startswith("y = 0:") for p in bad), bad
+
+
 def test_damaged_lef_with_unknown_layer_is_caught_by_openroad(tmp_path):
     bad_lef = tmp_path / "gd_nand4_cmos.lef"
     bad_lef.write_text((LEF_DIR / "gd_nand4_cmos.lef").read_text().replace("LAYER Metal1 ;", "LAYER Metal9 ;", 1))
@@ -449,7 +487,7 @@ def test_damaged_abutment_pin_off_the_column_grid_is_caught(gds, tracks, cell, p
     assert bad and all(p.startswith(f"{pin} ") and "column grid" in p for p in bad), bad
 
 
-@pytest.mark.parametrize("cell", ["gd_rombit_via", "gd_edge_col", "gd_precharge"])
+@pytest.mark.parametrize("cell", ["gd_rombit_via", "gd_rombit2_via", "gd_edge_col", "gd_precharge"])
 @pytest.mark.parametrize("end", ["bottom", "top"])
 def test_damaged_abutment_pin_short_of_the_edge_is_caught(gds, cell, end):
     text = (LEF_DIR / f"{cell}.lef").read_text()

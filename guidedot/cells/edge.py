@@ -1,6 +1,7 @@
 """Edge and corner slices that close the bit array.
 
 gd_edge_row  ends a row (COL_PITCH x ROW_PITCH): rails and ties, no wordline.
+gd_edge_row2 ends a half-row bit row (COL_PITCH x HALF_ROW, draw.half_frame): the same.
 gd_edge_col  ends a column (COL_PITCH x HALF_ROW): the shared VSS rail with its substrate
              tie, and the bitline carried to the outer edge for the column periphery.
 gd_corner    closes a corner (COL_PITCH x HALF_ROW): the VSS rail and tie only.
@@ -14,7 +15,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from guidedot import tech as t
-from guidedot.draw import boundary, label, rail, rect, row_frame
+from guidedot.draw import boundary, half_frame, label, rail, rect, row_frame
 
 W = t.COL_PITCH
 
@@ -23,6 +24,13 @@ W = t.COL_PITCH
 def gd_edge_row() -> gf.Component:
     c = gf.Component()
     row_frame(c, W)
+    return c
+
+
+@gf.cell
+def gd_edge_row2() -> gf.Component:
+    c = gf.Component()
+    half_frame(c, W)
     return c
 
 

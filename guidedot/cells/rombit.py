@@ -23,9 +23,10 @@ WL_X, WL_Y = 0.25, t.WL_Y
 DEVICE_W = ACT_X1 - ACT_X0
 
 
-def _rombit(programmed: bool) -> gf.Component:
-    c = gf.Component()
-    row_frame(c, W)
+def bit_device(c: gf.Component, programmed: bool) -> None:
+    """The transistor, its wordline strap up to the Metal3 wordline and the drain pad (joined to
+    the bitline track by the programming Via1), all below the NWell band (y < NWELL_LO), so the
+    half-row bit (rombit2) draws the same device in its own frame."""
     rect(c, t.ACTIV, ACT_X0, ACT_Y0, ACT_X1, ACT_Y1)
     # gate, the poly strip up the left side, and the contact pad
     rect(c, t.GATPOLY, ACT_X0 - t.GAT_EXT, GATE_Y0, ACT_X1 + t.GAT_EXT, GATE_Y0 + t.GAT_L)
@@ -46,6 +47,12 @@ def _rombit(programmed: bool) -> gf.Component:
     rect(c, t.METAL2, WL_X - 0.12, WL_Y - 0.32, WL_X + 0.12, WL_Y + 0.32)
     via(c, 2, WL_X, WL_Y)
     rect(c, t.METAL3, 0, WL_Y - 0.15, W, WL_Y + 0.15)
+
+
+def _rombit(programmed: bool) -> gf.Component:
+    c = gf.Component()
+    row_frame(c, W)
+    bit_device(c, programmed)
     # bitline
     rect(c, t.METAL2, t.BL_X - 0.10, 0, t.BL_X + 0.10, t.ROW_PITCH)
     label(c, "BL", 2, t.BL_X, t.ROW_PITCH / 2)

@@ -13,7 +13,13 @@ gd_abut_me_lvs  two ME decoder rows (gd_menand4_n1 | gd_wldrv_2 | bits): the dot
 gd_abut_meclk_lvs  the same with the clocked driver gd_wldrvclk_2; its SE spine also joins
              the rows. Kit LVS.
 gd_abut_std  every row cell of ours among sg13g2_stdcell cells (beside it in R0 and MX rows,
-             a flipped row under it and a row over it), as drawn and mirrored. Kit DRC."""
+             a flipped row under it and a row over it), as drawn and mirrored. Kit DRC.
+gd_abut_half half-row bit rows, two wordlines per ROW_PITCH row: a gd_precharge row, pairs of
+             half rows (R0, then MX on the shared VDD rail) of bits split by gd_tap2 between
+             gd_edge_row2, column ends on top. Kit DRC, and kit LVS against the netlist
+             written from the same intent.
+gd_abut_half_mix  half-row pairs between ROW_PITCH row cells (gd_edge_row, bits, gd_tap on the
+             left, bits and gd_edge_row on the right). Kit DRC."""
 from __future__ import annotations
 
 import argparse
@@ -24,7 +30,7 @@ from pathlib import Path
 from klayout import db as kdb
 
 from guidedot import tech as t
-from guidedot.tile import cell_size, tile_layout, tile_netlist
+from guidedot.tile import cell_size, leaf, tile_layout, tile_netlist
 
 BIT = ("gd_rombit_via", "gd_rombit_blank")
 
@@ -173,6 +179,7 @@ def build(out: Path) -> list[Path]:
     col += build_colsa(out)
     col += build_std(out)
     col += build_colsa_p(out)
+    col += build_half(out)
     return [out / "gd_abut_mix.gds", *(out / f"gd_abut_{sl[3:]}.gds" for sl in ME_SLICES),
             out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl",
             *(out / f"{n}.{x}" for n in ME_LVS_ARRAYS for x in ("gds", "cdl")), *col]
@@ -410,6 +417,96 @@ def build_colsa_p(out: Path) -> list[Path]:
     grid = colsa_p_grid()
     return _build_stack(out, "gd_abut_colsa_p", grid, colsa_p_labels(grid), colsa_p_routes, colsa_p_net)
 
+
+
+# --- half-row bit rows: two wordlines per ROW_PITCH row ------------------------------
+HALF_BIT = ("gd_rombit2_via", "gd_rombit2_blank")
+
+
+def _half_row(k: int, cells: list[str]) -> list[str]:
+    """Half row k from the bottom: the upper row of each pair mirrored (MX)."""
+    return [f"{n}{':MX' if k % 2 else ''}" for n in cells]
+
+
+def _half_bits(k: int, n: int, c0: int = 0) -> list[str]:
+    return [HALF_BIT[(k + c0 + i) % 2] for i in range(n)]
+
+
+def half_grid(pairs: int = 4, half: int = 4) -> list[list[str]]:
+    """gd_precharge row (gd_tap under the gd_tap2 column, its Metal3 carrying PCHB), 2 x pairs
+    half rows of 2 x half bit columns split by gd_tap2 between gd_edge_row2, column ends on top.
+    The lowest half row's VSS rail is the precharge row's top rail."""
+    pch = ["gd_edge_row", *["gd_precharge"] * half, "gd_tap", *["gd_precharge"] * half, "gd_edge_row"]
+    body = [_half_row(k, ["gd_edge_row2", *_half_bits(k, half), "gd_tap2", *_half_bits(k, half, half), "gd_edge_row2"])
+            for k in range(2 * pairs)]
+    end = ["gd_corner", *["gd_edge_col"] * half, "gd_corner", *["gd_edge_col"] * half, "gd_corner"]
+    return [pch, *body, end]
+
+
+def half_net(cell: str, pin: str, r: int, col: int) -> str:
+    if pin == "BL":
+        return f"BL{col}"
+    if r == 0 and pin in ("PCHB", "WL"):   # the tap passes PCHB on its wordline track
+        return "PCHB"
+    if pin == "WL":
+        return f"WL{r - 1}"
+    return pin
+
+
+def half_wl_y(k: int) -> float:
+    """Wordline centre of half row k, with the precharge row under half row 0."""
+    return t.ROW_PITCH + k * t.HALF_ROW + (t.HALF_ROW - t.WL_Y if k % 2 else t.WL_Y)
+
+
+def half_labels(grid: list[list[str]]) -> list:
+    """Ports: wordlines on Metal3 and PCHB over the tap column, bitlines in the top column ends."""
+    from guidedot.cells import precharge
+
+    w = t.COL_PITCH
+    tap_x = (grid[0].index("gd_tap") + 0.5) * w
+    rows = len(grid) - 2
+    top = t.ROW_PITCH + rows * t.HALF_ROW
+    labels = [(f"WL{k}", 3, tap_x, half_wl_y(k)) for k in range(rows)]
+    labels += [("PCHB", 3, tap_x, precharge.PCHB_Y)]
+    labels += [(f"BL{col}", 2, col * w + t.BL_X, top + t.HALF_ROW / 2)
+               for col, n in enumerate(grid[-1]) if n == "gd_edge_col"]
+    labels += [("VSS", 1, w / 2, 0.0), ("VDD", 1, w / 2, t.VDD_Y)]
+    return labels
+
+
+def half_mix(name: str = "gd_abut_half_mix", pairs: int = 2):
+    """Half-row pairs (bits | gd_tap2 | bits) between ROW_PITCH cells: gd_edge_row, bits and gd_tap
+    on the left, bits and gd_edge_row on the right; column ends under (mirrored) and over all.
+    Each block is tiled alone (a grid row holds one height) and the blocks abut side by side."""
+    import gdsfactory as gf
+
+    def block(suffix: str, body: list[list[str]]):
+        cells = [leaf(e)[0] for e in body[0]]
+        end = ["gd_edge_col" if n in (*BIT, *HALF_BIT) else "gd_corner" for n in cells]
+        return tile_layout(f"{name}_{suffix}", [_half_row(1, end), *body, end]), sum(cell_size(n)[0] for n in cells)
+
+    def full(cells: list[str]) -> list[list[str]]:
+        return [[BIT[(r + i) % 2] if n in BIT else n for i, n in enumerate(cells)] for r in range(pairs)]
+
+    blocks = [block("l", full(["gd_edge_row", *BIT, "gd_tap"])),
+              block("h", [_half_row(k, [*_half_bits(k, 2), "gd_tap2", *_half_bits(k, 2, 2)]) for k in range(2 * pairs)]),
+              block("r", full(["gd_rombit_blank", "gd_edge_row"]))]
+    c = gf.Component(name)
+    x = 0.0
+    for b, w in blocks:
+        c.add_ref(b).dcplx_trans = kdb.DCplxTrans(1, 0, False, x, 0)
+        x += w
+    return c
+
+
+def build_half(out: Path) -> list[Path]:
+    out.mkdir(parents=True, exist_ok=True)
+    grid = half_grid()
+    labels = half_labels(grid)
+    tile_layout("gd_abut_half", grid, labels).write_gds(out / "gd_abut_half.gds")
+    (out / "gd_abut_half.cdl").write_text(tile_netlist("gd_abut_half", grid, half_net, [lb[0] for lb in labels]))
+    half_mix().write_gds(out / "gd_abut_half_mix.gds")
+    return [out / "gd_abut_half.gds", out / "gd_abut_half.cdl", out / "gd_abut_half_mix.gds"]
 
 
 # --- our row cells abutting the kit's standard cells --------------------------------
