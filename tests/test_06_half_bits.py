@@ -3,7 +3,8 @@ gd_edge_row2. Each cell is kit DRC clean, the device cells match their CDL alone
 variants differ by one Via1, an R0 cell with its mirror above makes the ROW_PITCH row frame, and
 the tiled patches of guidedot.signoff.abutment (gd_abut_half: precharge row, 4 pairs of half rows
 x 8 bit columns split by gd_tap2; gd_abut_half_mix: half rows between ROW_PITCH cells) are DRC
-clean and match the netlist written from the same intent. Each check catches a damaged copy."""
+clean and match the netlist written from the same intent; on the kpex column of 16 half rows one
+selected programmed bit discharges its bitline at typ. Each check catches a damaged copy."""
 from pathlib import Path
 
 import klayout.db as db
@@ -221,3 +222,36 @@ def test_damaged_mix_with_half_rows_off_by_one_fails_drc(patches, tmp_path):
     bad = Damaged(patches / "gd_abut_half_mix.gds").move("gd_abut_half_mix_h", 0, t.HALF_ROW).write(tmp_path / "bad.gds")
     v = drc(bad, "gd_abut_half_mix", tmp_path / "drc").violations
     assert {"NW.d", "pSD.c"} <= set(v), v
+
+
+# --- the extracted column: one selected programmed bit discharges its bitline at typ -------------
+def read_problems(v: dict[str, float], vdd: float) -> list[str]:
+    """A selected programmed bit (16 half rows on gd_precharge, guidedot.bench.half_column): the
+    bitline, precharged, falls below VDD / 2 within 200 ps of the wordline and to 10 % of VDD by
+    the end; the neighbour reading 0 beside it stays within 0.1 V of VDD."""
+    bad = []
+    if v["bl_wl"] < vdd - 0.1:
+        bad.append(f"bitline not precharged at WL: {v['bl_wl']:.3f} V")
+    if v["bl_200p"] > vdd / 2:
+        bad.append(f"bitline at {v['bl_200p']:.3f} V 200 ps after WL")
+    if v["bl_end"] > 0.1 * vdd:
+        bad.append(f"bitline at {v['bl_end']:.3f} V at the end")
+    if v["nb_min"] < vdd - 0.1:
+        bad.append(f"neighbour reading 0 fell to {v['nb_min']:.3f} V")
+    return bad
+
+
+def test_selected_bit_discharges_the_extracted_bitline():
+    from guidedot.bench import half_column as hc
+
+    v = hc.discharge("half")
+    assert read_problems(v, hc.SUPPLY["typ"]) == [], v
+
+
+def test_damaged_column_with_the_selected_bit_blank_is_caught():
+    """The selected bit without its via: the bitline stays up, the read fails the check."""
+    from guidedot.bench import half_column as hc
+
+    v = hc.discharge("half", blank_sel=True)
+    bad = read_problems(v, hc.SUPPLY["typ"])
+    assert len(bad) == 2 and bad[0].startswith("bitline at") and bad[1].startswith("bitline at"), bad

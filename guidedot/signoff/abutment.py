@@ -423,7 +423,7 @@ def build_colsa_p(out: Path) -> list[Path]:
 HALF_BIT = ("gd_rombit2_via", "gd_rombit2_blank")
 
 
-def _half_row(k: int, cells: list[str]) -> list[str]:
+def half_row(k: int, cells: list[str]) -> list[str]:
     """Half row k from the bottom: the upper row of each pair mirrored (MX)."""
     return [f"{n}{':MX' if k % 2 else ''}" for n in cells]
 
@@ -437,7 +437,7 @@ def half_grid(pairs: int = 4, half: int = 4) -> list[list[str]]:
     half rows of 2 x half bit columns split by gd_tap2 between gd_edge_row2, column ends on top.
     The lowest half row's VSS rail is the precharge row's top rail."""
     pch = ["gd_edge_row", *["gd_precharge"] * half, "gd_tap", *["gd_precharge"] * half, "gd_edge_row"]
-    body = [_half_row(k, ["gd_edge_row2", *_half_bits(k, half), "gd_tap2", *_half_bits(k, half, half), "gd_edge_row2"])
+    body = [half_row(k, ["gd_edge_row2", *_half_bits(k, half), "gd_tap2", *_half_bits(k, half, half), "gd_edge_row2"])
             for k in range(2 * pairs)]
     end = ["gd_corner", *["gd_edge_col"] * half, "gd_corner", *["gd_edge_col"] * half, "gd_corner"]
     return [pch, *body, end]
@@ -474,6 +474,7 @@ def half_labels(grid: list[list[str]]) -> list:
     return labels
 
 
+@functools.cache   # gdsfactory keeps one cell per name
 def half_mix(name: str = "gd_abut_half_mix", pairs: int = 2):
     """Half-row pairs (bits | gd_tap2 | bits) between ROW_PITCH cells: gd_edge_row, bits and gd_tap
     on the left, bits and gd_edge_row on the right; column ends under (mirrored) and over all.
@@ -483,13 +484,13 @@ def half_mix(name: str = "gd_abut_half_mix", pairs: int = 2):
     def block(suffix: str, body: list[list[str]]):
         cells = [leaf(e)[0] for e in body[0]]
         end = ["gd_edge_col" if n in (*BIT, *HALF_BIT) else "gd_corner" for n in cells]
-        return tile_layout(f"{name}_{suffix}", [_half_row(1, end), *body, end]), sum(cell_size(n)[0] for n in cells)
+        return tile_layout(f"{name}_{suffix}", [half_row(1, end), *body, end]), sum(cell_size(n)[0] for n in cells)
 
     def full(cells: list[str]) -> list[list[str]]:
         return [[BIT[(r + i) % 2] if n in BIT else n for i, n in enumerate(cells)] for r in range(pairs)]
 
     blocks = [block("l", full(["gd_edge_row", *BIT, "gd_tap"])),
-              block("h", [_half_row(k, [*_half_bits(k, 2), "gd_tap2", *_half_bits(k, 2, 2)]) for k in range(2 * pairs)]),
+              block("h", [half_row(k, [*_half_bits(k, 2), "gd_tap2", *_half_bits(k, 2, 2)]) for k in range(2 * pairs)]),
               block("r", full(["gd_rombit_blank", "gd_edge_row"]))]
     c = gf.Component(name)
     x = 0.0

@@ -66,8 +66,13 @@ Build outputs (GDS, reports of the kit tools, extraction) go to `build/` and are
 
 - ROM content: a bit with the via (`gd_rombit_via`) pulls its bitline low when its row is
   selected, and stores 1; a blank bit (`gd_rombit_blank`) stores 0.
-- Device-less slices (tap, edges, corner) are LVS-checked in context (`gd_abut_lvs`); a lone
-  cell without devices has nothing for the kit LVS to compare.
+- Device-less slices (tap, edges, corner) are LVS-checked in context (`gd_abut_lvs`,
+  `gd_abut_half`); a lone cell without devices has nothing for the kit LVS to compare.
+- Half-row bit cells (`gd_rombit2_via` / `_blank`, `gd_tap2`, `gd_edge_row2`, 0.96 x 3.78) put
+  two wordlines in a decoder row: the lower bit row R0, the upper one mirrored (grid entry
+  `NAME:MX`) on the shared VDD rail; the pair has the rails, ties and NWell band of one 7.56 row.
+  The lowest pair sits directly on `gd_precharge`, `gd_edge_col` / `gd_corner` close the top
+  (`gd_abut_half`, `gd_abut_half_mix`, tests/test_06). The ROM front end does not place them yet.
 
 ## ROM content and configuration
 
@@ -109,7 +114,7 @@ IHP's `libs.ref/<lib>/{cdl,lef,lib,verilog}` layout under `views/`:
 | view | how it is made | checked by |
 |---|---|---|
 | `views/cdl/<cell>.cdl` | hand-written from the circuit | kit LVS (tests 03) |
-| `views/lef/<cell>.lef` | `make lef` (`guidedot/views/lef.py`) from the built GDS: SIZE on CoreSite (0.48 x 3.78; our cells are 2 rows high), a pin = the labelled metal plus all metal joined to it through vias, everything else OBS (metal and cuts). USE POWER: VDD, VCC (read-path supply); GROUND: VSS; ANALOG: VB, VG, VCL, IREF | byte equality with a fresh run, pin shapes against the GDS, routed pins on tech-LEF tracks, abutment pins (bitlines) on the column grid edge to edge, OpenROAD reads them (test 40) |
+| `views/lef/<cell>.lef` | `make lef` (`guidedot/views/lef.py`) from the built GDS: SIZE on CoreSite (0.48 x 3.78; row cells are 2 rows high, the half-row bit cells 1), supply rails on the CoreSite rows (VSS on even, VDD on odd row boundaries), a pin = the labelled metal plus all metal joined to it through vias, everything else OBS (metal and cuts). USE POWER: VDD, VCC (read-path supply); GROUND: VSS; ANALOG: VB, VG, VCL, IREF | byte equality with a fresh run, pin shapes against the GDS, routed pins on tech-LEF tracks, abutment pins (bitlines) on the column grid edge to edge, OpenROAD reads them (test 40) |
 | `views/lib/guidedot_typ_1p20V_25C.lib`, `guidedot_slow_1p08V_125C.lib` | `make lib` (`guidedot/views/liberty.py`, `guidedot/views/char_seq.py`): NLDM tables from ngspice on the kpex netlists of the logic cells, written with liberty-parser | parsed equality with a fresh characterization (numbers at 5 digits), direct re-simulation of one arc per cell at a table point and an interpolated point within 10 %, OpenSTA reads them (tests 41, 42) |
 | `views/verilog/<cell>.v` | hand-written behavioural models with `specify` | arcs equal the Liberty arcs, Icarus against ngspice on the kpex netlists sample by sample at typ and slow (test 43) |
 
@@ -144,3 +149,7 @@ reports/wldrv_clk.md; no Liberty view yet.
 reference) on kpex netlists at typ and slow for checkerboard and adverse patterns:
 `reports/column_read.md`, test 34. The NMOS mux `gd_colmux4` fails (recorded there); the PMOS mux
 `gd_colmux4p` with its DL precharge reads correctly.
+
+`python -m guidedot.bench.half_column` discharges a bitline through one selected half-row bit on
+the kpex column of 16 half rows (and of 16 7.56 rows, and with the selected bit blank) at typ:
+`reports/half_column.md`, test 06.

@@ -35,6 +35,7 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | gd_tap | 0.96 x 7.56 | 7.26 |
 | gd_edge_row | 0.96 x 7.56 | 7.26 |
 | gd_edge_col, gd_corner, gd_edge_dec | 0.96 x 3.78 | 3.63 |
+| gd_rombit2_via, gd_rombit2_blank, gd_tap2, gd_edge_row2 (half-row bit rows) | 0.96 x 3.78 | 3.63 |
 | gd_fill_dec | 0.96 x 7.56 | 7.26 |
 | gd_menand2 / gd_menand3 | 24.96 / 30.72 x 7.56 | 188.7 / 232.2 |
 | gd_menand4_n1 / gd_menand4_n2 | 36.48 / 44.16 x 7.56 | 275.8 / 333.8 |
@@ -59,6 +60,10 @@ The bit cell needs about 2 um of the 7.56 um row: the row pitch is set by the np
 not by the bit. A 64 x 16 ROM with a 4:1 column mux has 16 rows of 64 columns, so the bit array is
 61.4 x 121 um = 7,430 um^2 for the bits alone (66.2 x 128.5 um with taps, edges and column ends),
 where a bit drawn to its own 3.78 um height would take half of that.
-The cost buys one grid for decoder, bits and periphery. Ways to win it back, left for later:
-two bit rows per decoder row (each follower dot then drives a 2:1 row select), or a follower row
-shared by two mirrored bit rows.
+The cost buys one grid for decoder, bits and periphery. Ways to win it back: two bit rows per
+decoder row (each follower dot then drives a 2:1 row select), or a follower row shared by two
+mirrored bit rows. The half-row bit cells (gd_rombit2_*, gd_tap2, gd_edge_row2, 3.78 um tall,
+VSS at the bottom and VDD on the top edge) are the bit side of either: a cell in R0 with the
+same cell mirrored above it on the shared VDD rail has exactly the rails, ties and NWell band of
+one 7.56 row, so the pair stacks on gd_precharge, under gd_edge_col / gd_corner and beside 7.56
+cells. The decoder side (the 2:1 row select) is not drawn yet.

@@ -13,6 +13,7 @@ Templates (`string.Template`, `${name}`), filled and run by `guidedot/bench/spic
 | `col_read.sp` | `guidedot/bench/column.py` | column read on the kpex stack: patterns, dummy-column reference, margins |
 | `restorer_tran.sp`, `restorer_clk.cdl` | `guidedot/bench/restorer.py` | clocked dot restorers on a 16-row bank behind a kpex ME slice: the schematic candidates of `restorer_clk.cdl` (reports/restorer_study.md) and the laid-out gd_wldrvclk_1/_2 (reports/wldrv_clk.md, test 37) |
 | `sa_tran.sp`, `sa_offset.sp`, `ol_chain.sp` | `guidedot/bench/periph.py` | sense amp decision and Monte Carlo offset (also at a stated input common mode, `--offset-cm`), output latch chain |
+| `half_col.sp` | `guidedot/bench/half_column.py` | bitline discharge through one selected half-row bit on the kpex column (16 half rows on gd_precharge), the 7.56 column and the blank negative (reports/half_column.md, test 06) |
 | `gatecap.sp` | `guidedot/bench/spice.py` | gate capacitance of the bit cell's 0.36/0.13 access nmos (the wordline's load per column) |
 
 Each run gets its own directory `build/sim/<run>/`: the deck, the cell netlists it includes
