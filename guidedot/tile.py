@@ -97,13 +97,22 @@ def subckt_pins(cell: str) -> list[str]:
 def tile_netlist(name: str, grid: list[list[str]], net: Callable[[str, str, int, int], str],
                  ports: list[str]) -> str:
     """CDL of the tiled grid: one X instance per cell, pins named by net(cell, pin, row, col)."""
-    cells = sorted({leaf(n)[0] for row in grid for n in row})
-    lines = [f"* {name}: tiled from leaf cells", *(f".INCLUDE {CDL_DIR / c}.cdl" for c in cells),
+    return tiles_netlist(name, [("", grid, net)], ports)
+
+
+def tiles_netlist(name: str, tiles: list[tuple[str, list[list[str]], Callable[[str, str, int, int], str]]],
+                  ports: list[str]) -> str:
+    """CDL of several grids placed in one cell (e.g. columns of different row heights side by
+    side): tiles are (instance prefix, grid, net); instances X<prefix>_<row>_<col>."""
+    cells = sorted({leaf(n)[0] for _, grid, _ in tiles for row in grid for n in row})
+    # quoted: KLayout's netlist reader takes an unquoted path with a '-' for an expression
+    lines = [f"* {name}: tiled from leaf cells", *(f'.INCLUDE "{CDL_DIR / c}.cdl"' for c in cells),
              f".SUBCKT {name} {' '.join(ports)}"]
-    for r, row in enumerate(grid):
-        for col, entry in enumerate(row):
-            cell = leaf(entry)[0]
-            nets = [net(cell, p, r, col) for p in subckt_pins(cell)]
-            lines.append(f"X_{r}_{col} {' '.join(nets)} {cell}")
+    for prefix, grid, net in tiles:
+        for r, row in enumerate(grid):
+            for col, entry in enumerate(row):
+                cell = leaf(entry)[0]
+                nets = [net(cell, p, r, col) for p in subckt_pins(cell)]
+                lines.append(f"X{prefix}_{r}_{col} {' '.join(nets)} {cell}")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"

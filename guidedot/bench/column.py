@@ -155,7 +155,7 @@ def _local(text: str, top: str, tag: str) -> str:
     def inline(m: re.Match) -> str:
         return Path(m.group(1)).read_text()
 
-    text = re.sub(r"^\.INCLUDE\s+(\S+)\s*$", inline, text, flags=re.M | re.I)
+    text = re.sub(r'^\.INCLUDE\s+"?([^"\s]+)"?\s*$', inline, text, flags=re.M | re.I)
     names = {m.group(1) for m in re.finditer(r"^\.SUBCKT\s+(\S+)", text, re.M | re.I)} - {top}
     for n in sorted(names, key=len, reverse=True):
         text = re.sub(rf"(?<![\w$]){re.escape(n)}(?![\w$])", f"{n}_{tag}", text)

@@ -113,7 +113,7 @@ def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> Lv
         r = lvs_report(run_dir, top, _run(cmd, run_dir / "run_lvs.out"))
         return {"matched": r.matched, "log": str(r.log)}
 
-    includes = [Path(m) for m in re.findall(r"^\.INCLUDE\s+(\S+)", Path(cdl).read_text(), re.M | re.I)]
+    includes = [Path(m) for m in re.findall(r'^\.INCLUDE\s+"?([^"\s]+)', Path(cdl).read_text(), re.M | re.I)]
     kept = _once(["lvs", Path(gds), Path(cdl), *includes, top, deep], run)
     return LvsResult(kept["matched"], Path(kept["log"]))
 
