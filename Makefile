@@ -43,14 +43,14 @@ abut: cells
 drc: cells abut
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(CELLS) $(ABUT_DRC)))
 lvs: cells abut
-	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs gd_abut_me_lvs gd_abut_meclk_lvs))
+	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) gd_abut_lvs gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_drvh_lvs))
 
-ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_std
+ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_drvh_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_std
 $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(ABUT_DRC))): $(BUILD)/drc/%.ok: $(BUILD)/abut/%.gds
 	$(PY) -m guidedot.signoff.kit drc $* --gds $< && touch $@
 $(BUILD)/drc/%.ok: $(BUILD)/gds/%.gds
 	$(PY) -m guidedot.signoff.kit drc $* && touch $@
-$(BUILD)/lvs/gd_abut_lvs.ok $(BUILD)/lvs/gd_abut_me_lvs.ok $(BUILD)/lvs/gd_abut_meclk_lvs.ok: $(BUILD)/lvs/%.ok: $(BUILD)/abut/%.gds
+$(BUILD)/lvs/gd_abut_lvs.ok $(BUILD)/lvs/gd_abut_me_lvs.ok $(BUILD)/lvs/gd_abut_meclk_lvs.ok $(BUILD)/lvs/gd_abut_drvh_lvs.ok: $(BUILD)/lvs/%.ok: $(BUILD)/abut/%.gds
 	$(PY) -m guidedot.signoff.kit lvs $* --deep --gds $< --cdl $(BUILD)/abut/$*.cdl && touch $@
 $(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	$(PY) -m guidedot.signoff.kit lvs $* && touch $@
@@ -114,6 +114,12 @@ sizing: $(VENV)/.done
 .PHONY: wldrvclk
 wldrvclk: pex
 	$(PY) -m guidedot.bench.restorer --cands gd_wldrvclk_1 gd_wldrvclk_2 --jobs $(JOBS) --out $(BUILD)/sim/wldrvclk_table.md
+
+# Half-row clocked drivers (two wordlines per decoder row) on their kpex netlists, typ/slow/fast:
+# the table of reports/wldrv_clkh.md is written to build/sim/wldrvh_table.md
+.PHONY: wldrvclkh
+wldrvclkh: pex
+	$(PY) -m guidedot.bench.wldrvh --out $(BUILD)/sim/wldrvh_table.md
 
 # --- Cell views for block designers ---------------------------------------------------
 # make views  -> views/lef/<cell>.lef (all cells) and views/lib/guidedot_<corner>.lib (logic

@@ -128,6 +128,7 @@ METAL_USE = {
     "VDD/VSS": "Metal1 rails (horizontal), Metal4 straps (vertical) in tap slices",
     "read-path supply VCC_RP and bias VB": "Metal5 (horizontal), TopMetal1 straps; never on Metal1 rails",
     "access-window clock SE (gd_wldrvclk_*)": "Metal4 (vertical spine at x = 0.48 in the driver, edge to edge)",
+    "SE0, SE1, VG (gd_wldrvclkh_*)": "Metal4 (vertical spines at x = 0.48, 0.96, 1.44 in the driver, edge to edge)",
 }
 
 # --- supplies (V) -------------------------------------------------------------------------

@@ -35,6 +35,12 @@ class Damaged:
         self.edits += 1
         return self
 
+    def add(self, layer, x0: float, y0: float, x1: float, y1: float) -> "Damaged":
+        """Draw a rectangle on the layer."""
+        self.cell.shapes(self._li(layer)).insert(db.DBox(x0, y0, x1, y1).to_itype(self.ly.dbu))
+        self.edits += 1
+        return self
+
     def grow_right(self, layer, x: float, y: float, d: float) -> "Damaged":
         """Move the right edge of the shape at (x, y) by d um."""
         (s,) = self._shapes_at(layer, x, y)

@@ -13,7 +13,10 @@ gd_abut_me_lvs  two ME decoder rows (gd_menand4_n1 | gd_wldrv_2 | bits): the dot
 gd_abut_meclk_lvs  the same with the clocked driver gd_wldrvclk_2; its SE spine also joins
              the rows. Kit LVS.
 gd_abut_std  every row cell of ours among sg13g2_stdcell cells (beside it in R0 and MX rows,
-             a flipped row under it and a row over it), as drawn and mirrored. Kit DRC."""
+             a flipped row under it and a row over it), as drawn and mirrored. Kit DRC.
+gd_abut_drvh_lvs  decoder rows of gd_menand3 with two half-row clocked drivers each
+             (gd_wldrvclkh_0 below, gd_wldrvclkh_1 mirrored above): the dot must reach both,
+             the SE0 / SE1 / VG spines join the rows. Kit DRC and deep LVS."""
 from __future__ import annotations
 
 import argparse
@@ -24,7 +27,7 @@ from pathlib import Path
 from klayout import db as kdb
 
 from guidedot import tech as t
-from guidedot.tile import cell_size, tile_layout, tile_netlist
+from guidedot.tile import cell_size, tile_layout, tile_netlist, tiles_netlist
 
 BIT = ("gd_rombit_via", "gd_rombit_blank")
 
@@ -173,6 +176,7 @@ def build(out: Path) -> list[Path]:
     col += build_colsa(out)
     col += build_std(out)
     col += build_colsa_p(out)
+    col += build_drvh(out)
     return [out / "gd_abut_mix.gds", *(out / f"gd_abut_{sl[3:]}.gds" for sl in ME_SLICES),
             out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl",
             *(out / f"{n}.{x}" for n in ME_LVS_ARRAYS for x in ("gds", "cdl")), *col]
@@ -503,6 +507,119 @@ def build_std(out: Path, cells: tuple[str, ...] = STD_ROW_CELLS) -> list[Path]:
             y = std_island(c, cell, y, mirrored, k) + STD_ISLAND_GAP + t.CORESITE_H
     c.write_gds(out / "gd_abut_std.gds")
     return [out / "gd_abut_std.gds"]
+
+
+
+# --- half-row clocked drivers: two wordlines per decoder row -------------------------------
+# gd_abut_drvh_lvs: rows of gd_edge_row | gd_menand3 | driver column | a Metal3 stub of each
+# wordline over gd_edge_row. The driver column holds per decoder row gd_wldrvclkh_0 in the lower
+# half and gd_wldrvclkh_1 mirrored (MX) in the upper half. A tile.py grid row has one height, so
+# the ME column (7.56 rows), the driver column (3.78 half rows) and the edge column are tiled
+# apart and placed side by side in one cell, each closed by its column ends as me_grid closes
+# the ME column. The netlist names per row the A inputs, DOT, VDD and the ME slice's Metal5 rails
+# (nothing joins those between rows here); SE0, SE1 and VG have one label each: the spines must
+# join the rows by abutment.
+DRVH_SLICE = "gd_menand3"
+DRVH = ("gd_wldrvclkh_0", "gd_wldrvclkh_1")
+DRVH_ROWS = 3
+
+
+def drvh_grids(upper: tuple[str, ...] = (DRVH[1],) * DRVH_ROWS) -> tuple[list[list[str]], ...]:
+    """Grids of the ME column, the driver column and the edge column; upper[r] is the cell placed
+    mirrored in row r's upper half."""
+    from guidedot.cells.menand import CMOS_W
+
+    cmos = round(CMOS_W / t.COL_PITCH)
+    me_cols = 1 + round(cell_size(DRVH_SLICE)[0] / t.COL_PITCH)
+    me = [["gd_corner"] * me_cols, *(["gd_edge_row", DRVH_SLICE] for _ in upper),
+          ["gd_corner"] * (1 + cmos) + ["gd_edge_dec"] * (me_cols - 1 - cmos)]
+    d = round(cell_size(DRVH[0])[0] / t.COL_PITCH)
+    drv = [["gd_corner"] * d]
+    for cell in upper:
+        drv += [[DRVH[0]], [f"{cell}:MX"]]
+    drv.append(["gd_corner"] * d)
+    edge = [["gd_corner"], *(["gd_edge_row"] for _ in upper), ["gd_corner"]]
+    return me, drv, edge
+
+
+def drvh_net_me(cell: str, pin: str, r: int, col: int) -> str:
+    if pin in ("VCC", "VB", "VCL", "VDD", "DOT") or pin[0] == "A":
+        return f"{pin}_{r - 1}"
+    return pin
+
+
+def drvh_net_drv(cell: str, pin: str, r: int, col: int) -> str:
+    row, half = divmod(r - 1, 2)
+    if pin == "WL":
+        return f"WL{half}_{row}"
+    if pin in ("DOT", "VDD"):
+        return f"{pin}_{row}"
+    return pin   # SE0, SE1, VG, VSS: one net each
+
+
+def drvh_xs() -> tuple[float, float, float]:
+    """x of the driver column, of the edge column, and the array's width."""
+    x_drv = t.COL_PITCH + cell_size(DRVH_SLICE)[0]
+    x_edge = x_drv + cell_size(DRVH[0])[0]
+    return x_drv, x_edge, x_edge + t.COL_PITCH
+
+
+def drvh_labels(rows: int = DRVH_ROWS) -> list:
+    from guidedot.cells import menand, wldrvh
+
+    x_drv, x_edge, _ = drvh_xs()
+    labels = []
+    for r in range(rows):
+        y = t.HALF_ROW + r * t.ROW_PITCH
+        cy = menand.NPN_Y + sum(npn_collector_y()) / 2
+        for name, ly in (("VCC", cy), ("VB", menand.VB_Y), ("VCL", menand.VCL_BAR_Y)):
+            labels.append((f"{name}_{r}", 5, t.COL_PITCH + 0.5, y + ly))
+        for i in range(3):
+            gx = menand.INV_X0 + i * menand.INV_PITCH + menand.INV_PITCH / 2 + t.GAT_L / 2 - 0.15
+            labels.append((f"A{i}_{r}", 1, t.COL_PITCH + gx, y + menand.PAD_Y))
+        labels.append((f"DOT_{r}", 3, x_drv - 0.3, y + menand.DOT_Y))
+        labels.append((f"VDD_{r}", 1, 0.5, y + t.VDD_Y))
+        labels.append((f"WL0_{r}", 3, x_edge + t.COL_PITCH / 2, y + t.WL_Y))
+        labels.append((f"WL1_{r}", 3, x_edge + t.COL_PITCH / 2, y + t.ROW_PITCH - t.WL_Y))
+    for name, x in (("SE0", wldrvh.SE_X[0]), ("SE1", wldrvh.SE_X[1]), ("VG", wldrvh.VG_X)):
+        labels.append((name, 4, x_drv + x, t.HALF_ROW + t.HALF_ROW / 2))
+    labels.append(("VSS", 1, 0.5, t.HALF_ROW))
+    return labels
+
+
+def _drvh_parts(c, name: str, upper: tuple[str, ...]) -> None:
+    """The three tiled columns side by side, and each wordline's Metal3 stub over the edge column."""
+    from guidedot.draw import rect
+
+    x = 0.0
+    for part, grid in zip(("me", "drv", "edge"), drvh_grids(upper)):
+        tile = tile_layout(f"{name}_{part}", grid)
+        c.add_ref(tile).dcplx_trans = kdb.DCplxTrans(1, 0, False, x, 0)
+        x += tile.dbbox(tile.kcl.layer(*t.PR_BOUNDARY)).width()
+    _, x_edge, w = drvh_xs()
+    for r in range(len(upper)):
+        for wy in (t.WL_Y, t.ROW_PITCH - t.WL_Y):
+            yc = t.HALF_ROW + r * t.ROW_PITCH + wy
+            rect(c, t.METAL3, x_edge, yc - 0.15, w, yc + 0.15)
+
+
+def drvh_layout(name: str = "gd_abut_drvh_lvs", upper: tuple[str, ...] = (DRVH[1],) * DRVH_ROWS):
+    return tile_layout(name, [], drvh_labels(len(upper)), draw=functools.partial(_drvh_parts, name=name, upper=upper))
+
+
+def drvh_netlist(name: str = "gd_abut_drvh_lvs", rows: int = DRVH_ROWS) -> str:
+    """The intended netlist (always gd_wldrvclkh_1 in the upper halves)."""
+    me, drv, edge = drvh_grids((DRVH[1],) * rows)
+    edge_net = lambda cell, pin, r, col: f"VDD_{r - 1}" if pin == "VDD" else pin  # noqa: E731
+    return tiles_netlist(name, [("M", me, drvh_net_me), ("D", drv, drvh_net_drv), ("E", edge, edge_net)],
+                         [lb[0] for lb in drvh_labels(rows)])
+
+
+def build_drvh(out: Path) -> list[Path]:
+    out.mkdir(parents=True, exist_ok=True)
+    drvh_layout().write_gds(out / "gd_abut_drvh_lvs.gds")
+    (out / "gd_abut_drvh_lvs.cdl").write_text(drvh_netlist())
+    return [out / "gd_abut_drvh_lvs.gds", out / "gd_abut_drvh_lvs.cdl"]
 
 
 if __name__ == "__main__":

@@ -25,6 +25,7 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | VDD / VSS | Metal1 rails; Metal4 straps in the tap slice (VSS x = 0.24, VDD x = 0.72) | horizontal / vertical |
 | read-path supply VCC_RP and follower bias VB | Metal5 (horizontal, along the decoder rows), TopMetal1 straps | never on the Metal1 rails |
 | access-window clock SE of gd_wldrvclk_* | Metal4 spine at x = 0.48 in the driver, cell edge to cell edge (rows join it by abutment) | vertical |
+| SE0, SE1, VG of gd_wldrvclkh_* | Metal4 spines at x = 0.48, 0.96, 1.44 in the driver, cell edge to cell edge | vertical |
 
 ## Cells and area
 
@@ -42,6 +43,7 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | gd_febias | 6.72 x 7.56 | 50.8 |
 | gd_wldrv_1 / gd_wldrv_2 / gd_wldrv_cmos | 10.56 / 13.44 / 9.60 x 7.56 | 79.8 / 101.6 / 72.6 |
 | gd_wldrvclk_1 / gd_wldrvclk_2 | 8.64 / 12.48 x 7.56 | 65.3 / 94.3 |
+| gd_wldrvclkh_0 / gd_wldrvclkh_1 (half row, one wordline each) | 7.68 x 3.78 | 29.0 |
 
 ## Bipolar sections
 
