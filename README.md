@@ -22,7 +22,7 @@ are kept under build/ by the content of their inputs; `make clean` drops them.
 Other targets: `make list-cells`, `make drc`, `make lvs`, `make pex` (klayout-pex 2.5D),
 `make xor`, `make abut` (abutment arrays), `make views` (LEF + Liberty, below), `make block`
 (routed OpenROAD block), `make sta`, `make wldrvclk` (clocked wordline drivers on kpex:
-reports/wldrv_clk.md), `make rom CONFIG=...` (bit array from a content file,
+reports/wldrv_clk.md), `make wldrvclkh` (half-row clocked drivers: reports/wldrv_clkh.md), `make rom CONFIG=...` (bit array from a content file,
 below), `make safety` / `make mc` / `make sizing` (decoder benches: reports/safety.md,
 reports/mc.md), `make report` (ME against CMOS decoder paths after extraction:
 reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/README.md).
@@ -137,6 +137,14 @@ dot is valid; the address must not glitch inside the window (the node is dynamic
 closing SE edge plus three inverters (130..260 ps) instead of the dot's recovery (600..960 ps).
 SE is a Metal4 spine from cell edge to cell edge; one SE per decoder column. Numbers:
 reports/wldrv_clk.md; no Liberty view yet.
+
+`gd_wldrvclkh_0` / `gd_wldrvclkh_1` (pins DOT VG SE0 SE1 WL): the same circuit in one half row
+(7.68 x 3.78), for two half-row bit rows per decoder row. The driver column holds per row _0 as
+drawn (WL at y 1.60) and _1 mirrored above it (WL at 5.96); both restore the row's dot, SE0 fires
+the lower wordline and SE1 the upper. SE0, SE1 and VG are Metal4 spines edge to edge (x 0.48,
+0.96, 1.44); the dot enters on Metal3 at the left edge and rises on Metal2 to the mirrored cell.
+`gd_abut_drvh_lvs` checks them beside gd_menand3 rows; `make wldrvclkh` benches them on kpex
+(reports/wldrv_clkh.md, test 38).
 
 ## Column read
 

@@ -12,6 +12,7 @@ Templates (`string.Template`, `${name}`), filled and run by `guidedot/bench/spic
 | `char_seq_sa.sp`, `char_seq_ol.sp` | `guidedot/views/char_seq.py` | Liberty characterization of gd_senseamp / gd_outlatch: copies per table point or search candidate |
 | `col_read.sp` | `guidedot/bench/column.py` | column read on the kpex stack: patterns, dummy-column reference, margins |
 | `restorer_tran.sp`, `restorer_clk.cdl` | `guidedot/bench/restorer.py` | clocked dot restorers on a 16-row bank behind a kpex ME slice: the schematic candidates of `restorer_clk.cdl` (reports/restorer_study.md) and the laid-out gd_wldrvclk_1/_2 (reports/wldrv_clk.md, test 37) |
+| `wldrvh_tran.sp` | `guidedot/bench/wldrvh.py` | half-row clocked drivers gd_wldrvclkh_0/_1 on kpex: four gd_menand3 rows, each dot on both drivers, SE0 / SE1 windows (reports/wldrv_clkh.md, test 38) |
 | `sa_tran.sp`, `sa_offset.sp`, `ol_chain.sp` | `guidedot/bench/periph.py` | sense amp decision and Monte Carlo offset (also at a stated input common mode, `--offset-cm`), output latch chain |
 | `gatecap.sp` | `guidedot/bench/spice.py` | gate capacitance of the bit cell's 0.36/0.13 access nmos (the wordline's load per column) |
 

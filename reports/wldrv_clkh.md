@@ -1,0 +1,71 @@
+# Half-row clocked wordline drivers gd_wldrvclkh_0 / _1 after extraction
+
+gd_wldrvclk_1's circuit (views/cdl/gd_wldrvclk_1.cdl: common gate MCG on VG, clocked foot MFT x2,
+precharge MPRE, keeper MLD 0.3 / 1.0 um, buffer of 1 / 2 / 4 fingers) in one half row, so that a
+decoder row (7.56 um) drives two half-row bit rows: gd_wldrvclkh_0 as drawn in the lower half (WL
+at y 1.60) and gd_wldrvclkh_1 mirrored (MX) in the upper half (WL at 5.96). Both restore the same
+ME dot; the _0 cell's foot and precharge take SE0, the _1 cell's SE1, so the clock picks the
+wordline. Pins DOT VG SE0 SE1 WL VDD VSS in both (the other clock passes through).
+
+| cell | size um | area um2 | per wordline |
+|---|---|---|---|
+| gd_wldrvclkh_0 / _1 | 7.68 x 3.78 | 29.0 | 29.0 um2 (gd_wldrvclk_1: 8.64 x 7.56, 65.3 um2) |
+
+Layout (guidedot/cells/wldrvh.py): NMOS strip DOT | VG | NX | SE | X | SE | NX; MPRE shares the
+second foot finger's poly; the keeper lies left of MPRE along the top of the PMOS band from 0.10 um
+off the left edge (the ME slice keeps its devices 2 um from its edge) and shares MPRE's X
+diffusion, its gate dropping on Metal1 to the VSS rail left of the NMOS; the common gate reaches
+the VG strap on Metal3; then the buffer of gd_wldrv_1 (wldrv.inverter) with Act.b between the
+strips. Metal4 spines edge to edge:
+SE0 x 0.48, SE1 x 0.96, VG x 1.44. DOT: Metal3 on the left edge at y 2.75..3.15 (the ME slice's
+DOT bar) and a Metal2 riser at x 0.36 to the top edge, where the mirrored cell's riser meets it.
+WL: Metal3 y 1.36..1.75 to the right edge. VSS rail and substrate tie at y 0, VDD rail and NWell
+tie at y 3.78, NWell 1.75..5.81 as the 7.56 row cells draw it (the pair makes their row frame).
+No Metal5 (the ME slice's VCL / VCC / VB rails end at the shared edge).
+
+Sign-off: kit DRC clean and LVS matched alone (tests 02 / 03 / 38); gd_abut_drvh_lvs (three rows of
+gd_edge_row | gd_menand3 | the driver pair | wordline stubs | gd_edge_row, the driver column tiled
+in half rows beside the ME column): DRC clean, deep LVS matched; with one upper cell built as _0
+it fails (test 38).
+
+## Bench
+
+`make wldrvclkh` (`python -m guidedot.bench.wldrvh`, sim/wldrvh_tran.sp): every netlist kpex 2.5D;
+the bank of reports/wldrv_clk.md (gd_febias, IREF 150 uA, enabled; gd_clamp; gd_vgref for VG) with
+four gd_menand3 rows, each row's dot on a gd_wldrvclkh_0 and a gd_wldrvclkh_1, every wordline 64
+columns (spice.row_load, far end). A0 selects row 0 (high) or row 1 (low); rows 2 and 3 keep one
+input low. Five accesses, 2.5 ns apart, each an A0 edge (or none) and one 1 ns window on SE0 or
+SE1 opening `setup` after it (the operating point of wldrv_clk.md): row 1 lower (no edge), row 0
+lower, row 1 upper, row 0 upper, row 1 lower. Values per access in that order: A0->WL lower
+= row 0 / row 1, upper = row 1 / row 0; SE->WL lower = accesses 1 / 2 / 5, upper = 3 / 4. Function: the fired
+wordline above 0.9 x VDD at the end of its window, every other wordline below 0.1 x VDD at all
+times (largest value in the table).
+
+<!-- table: make wldrvclkh (build/sim/wldrvh_table.md) -->
+| corner | VDD V | setup ps | select A0->WL ps, lower | select A0->WL ps, upper | select SE->WL ps, lower | select SE->WL ps, upper | deselect SE->WL ps, lower | deselect SE->WL ps, upper | max unselected WL mV | dot high / low V | VG V | drivers idle nA | function |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.20 | 100 | 381 / 383 | 372 / 374 | 242 / 256 / 258 | 247 / 249 | 152 / 152 / 152 | 152 / 152 | 0.1 | 0.395 / 0.013 | 0.901 | 3.49 | ok |
+| slow | 1.08 | 126 | 574 / 583 | 559 / 567 | 385 / 423 / 432 | 408 / 416 | 247 / 247 / 247 | 247 / 247 | 0.1 | 0.381 / 0.011 | 0.848 | 18.40 | ok |
+| fast | 1.32 | 100 | 288 / 288 | 283 / 283 | 157 / 163 / 163 | 158 / 158 | 96 / 96 / 96 | 96 / 96 | 0.0 | 0.458 / 0.020 | 0.976 | 6.39 | ok |
+<!-- end table -->
+
+(drivers idle: all eight drivers of the bank together, before the first window.)
+
+## Against gd_wldrvclk_1 (reports/wldrv_clk.md, 64 columns)
+
+| corner | A0->WL ps: clk_1 / clkh | SE->WL ps: clk_1 / clkh | deselect ps: clk_1 / clkh | idle per driver nA: clk_1 / clkh |
+|---|---|---|---|---|
+| typ | 385 / 372..383 | 260 / 242..258 | 152 / 152 | 0.43 / 0.44 |
+| slow | 579 / 559..583 | 428 / 385..432 | 243 / 247 | 2.24 / 2.30 |
+| fast | 292 / 283..288 | 167 / 157..163 | 97 / 96 | 0.80 / 0.80 |
+
+The same circuit gives the same times within a few percent, upper and lower cell alike: the
+half-row layout adds no wire that matters to X or the buffer. Differences of the benches: here
+the ME slice is gd_menand3 (gd_menand4_n1 there) and each of four rows has its own slice and two
+drivers on the dot (there 16 rows of one driver, 15 on one shared deselected dot), so the dot
+carries two common-gate sources here. Each wordline driver takes 44 % of gd_wldrvclk_1's area.
+
+Not done: no Liberty view; no mismatch Monte Carlo; gd_abut_std (kit cells around each row cell)
+does not take half-row cells yet (its islands assume a VSS rail on both edges); the driver column
+is not in the routed block; the half-row bit cells are not in this repository, so the array test
+ends each wordline in a Metal3 stub and the bench loads it with spice.row_load.
