@@ -2,6 +2,8 @@
 
 gd_edge_row  ends a row (COL_PITCH x ROW_PITCH): rails and ties, no wordline.
 gd_edge_row2 ends a half-row bit row (COL_PITCH x HALF_ROW, draw.half_frame): the same.
+gd_edge_sa   ends (or fills) a sense-amp or output-latch row (COL_PITCH x 2 ROW_PITCH): the
+             rails, ties and NWell bands of two rows, nothing else.
 gd_edge_col  ends a column (COL_PITCH x HALF_ROW): the shared VSS rail with its substrate
              tie, and the bitline carried to the outer edge for the column periphery.
 gd_corner    closes a corner (COL_PITCH x HALF_ROW): the VSS rail and tie only.
@@ -15,7 +17,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from guidedot import tech as t
-from guidedot.draw import boundary, half_frame, label, rail, rect, row_frame
+from guidedot.draw import boundary, half_frame, label, nwell_band, rail, rect, row_frame
 
 W = t.COL_PITCH
 
@@ -31,6 +33,22 @@ def gd_edge_row() -> gf.Component:
 def gd_edge_row2() -> gf.Component:
     c = gf.Component()
     half_frame(c, W)
+    return c
+
+
+@gf.cell
+def gd_edge_sa() -> gf.Component:
+    c = gf.Component()
+    for k in range(2):
+        y0 = k * t.ROW_PITCH
+        rail(c, W, y0, "p")
+        nwell_band(c, 0, W, y0 + t.NWELL_LO, y0 + t.NWELL_HI)
+        rail(c, W, y0 + t.VDD_Y, "n")
+        label(c, "VSS", 1, W / 2, y0)
+        label(c, "VDD", 1, W / 2, y0 + t.VDD_Y)
+    rail(c, W, 2 * t.ROW_PITCH, "p")
+    label(c, "VSS", 1, W / 2, 2 * t.ROW_PITCH)
+    boundary(c, W, 2 * t.ROW_PITCH)
     return c
 
 
