@@ -122,6 +122,12 @@ wldrvclk: pex
 wldrvclkh: pex
 	$(PY) -m guidedot.bench.wldrvh --out $(BUILD)/sim/wldrvh_table.md
 
+# Address / chip-select register gd_areg on its kpex netlist (typ/slow/fast): the table of
+# reports/areg.md is written to build/sim/areg_table.md
+.PHONY: areg
+areg: cells
+	$(PY) -m guidedot.bench.areg --jobs $(JOBS) --out $(BUILD)/sim/areg_table.md
+
 # --- Cell views for block designers ---------------------------------------------------
 # make views  -> views/lef/<cell>.lef (all cells) and views/lib/guidedot_<corner>.lib (logic
 #                cells, characterized in ngspice on the kpex netlists). views/verilog/ and

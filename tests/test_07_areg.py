@@ -1,0 +1,274 @@
+"""gd_areg, the macro's address / chip-select register (guidedot/cells/areg.py).
+
+(a) layout: 7.68 x 7.56 um, Metal1 and Metal2 only (the macro routes over it on Metal3 / Metal4),
+    pins D, CLK, Q, QB each a Metal2 shape that holds a 0.26 x 0.56 Via2 landing centred on a Metal2
+    track; kit DRC clean beside kit cells on both sides (the stdcell island of guidedot.signoff.abutment)
+    and between our row cells (a tiled array, one copy mirrored). The kit DRC and LVS of the cell
+    alone and its LEF are tests 02, 03 and 40 (parametrized over every cell).
+(b) bench on the kpex netlist at typ, slow and fast (guidedot.bench.areg): the clocked sequence
+    captures 0 and 1 after both previous values and only on rising edges, the latches hold for
+    milliseconds with the clock stopped either way, Q / QB edges into 100 fF are under 150 ps at
+    typ; setup / hold (bisection), pin capacitance and leakage are measured (reports/areg.md).
+(c) damaged copies: the slave's feedback cut (kit LVS on the layout; the retention bench on the
+    kpex netlist), D and CLK swapped in the netlist (function; the setup bisection finds no
+    bracket), three of the six fingers left in each output driver (edge check), a Metal3 shape
+    (metal check), the D pin cut back (pin check), the VDD tie stopped short of the cell edge
+    (abutment DRC; clean alone).
+"""
+from __future__ import annotations
+
+import math
+import re
+
+import klayout.db as db
+import pytest
+
+from guidedot import tech as t
+from guidedot.bench import areg as ab
+from guidedot.cells import areg
+from guidedot.signoff.abutment import build_std
+from guidedot.signoff.kit import drc, lvs
+from guidedot.tile import cell_size, tile_layout
+
+from conftest import CDL, pex_netlist
+from damage import Damaged
+
+CELL = "gd_areg"
+CORNERS = list(ab.SUPPLY)
+PINS = ("D", "CLK", "Q", "QB")
+ONLY_METALS = {"Metal1": t.METAL1, "Via1": t.VIA1, "Metal2": t.METAL2}
+ABOVE = {"Via2": t.VIA2, "Metal3": t.METAL3, "Via3": t.VIA3, "Metal4": t.METAL4, "Via4": t.VIA4,
+         "Metal5": t.METAL5, "TopVia1": t.LAYER.TopVia1drawing, "TopMetal1": t.LAYER.TopMetal1drawing}
+
+
+@pytest.fixture(scope="module")
+def nets():
+    return {CELL: pex_netlist(CELL)}
+
+
+# --- (a) layout -----------------------------------------------------------------------------
+def _read(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    return ly, ly.top_cell()
+
+
+def metal_problems(path) -> list[str]:
+    """Layers above Metal2 drawn anywhere in the cell."""
+    ly, top = _read(path)
+    bad = []
+    for name, layer in ABOVE.items():
+        li = ly.find_layer(layer.layer, layer.datatype)
+        if li is not None and not db.Region(top.begin_shapes_rec(li)).is_empty():
+            bad.append(name)
+    return bad
+
+
+def pin_problems(path) -> list[str]:
+    """Pins whose Metal2 under the label cannot hold a PIN_W x PIN_H box centred on a Metal2
+    track (x = k * TRACK_V), or that have no Metal2 label."""
+    ly, top = _read(path)
+    m2 = db.Region(top.begin_shapes_rec(ly.find_layer(t.METAL2.layer, t.METAL2.datatype))).merged()
+    txt = ly.find_layer(t.METAL2_TEXT.layer, t.METAL2_TEXT.datatype)
+    labels = {s.text_string: db.Point(s.text.x, s.text.y) for s in top.shapes(txt).each() if s.is_text()}
+    dbu, bad = ly.dbu, []
+    hw, hh, pitch = round(areg.PIN_W / 2 / dbu), round(areg.PIN_H / 2 / dbu), round(t.TRACK_V / dbu)
+    for name in PINS:
+        if name not in labels:
+            bad.append(f"{name}: no Metal2 label")
+            continue
+        shape = db.Region([p for p in m2.each() if p.inside(labels[name])])
+        core = shape.sized(1 - hw, 1 - hh, 2)    # centres (+- 1 dbu) of the boxes the shape holds
+        b = core.bbox()
+        tracks = [k * pitch for k in range(-(-b.left // pitch), b.right // pitch + 1)] if not core.is_empty() else []
+        if not any(not (core & db.Region(db.Box(x - 1, b.bottom - 1, x + 1, b.top + 1))).is_empty() for x in tracks):
+            bad.append(f"{name}: no {areg.PIN_W} x {areg.PIN_H} Metal2 on a track under its label")
+    return bad
+
+
+def test_size_on_the_grid():
+    assert cell_size(CELL) == (8 * t.COL_PITCH, t.ROW_PITCH)
+
+
+def test_metal1_and_metal2_only(gds):
+    assert metal_problems(gds / f"{CELL}.gds") == []
+
+
+def test_pins_hold_a_via2_landing_on_a_track(gds):
+    assert pin_problems(gds / f"{CELL}.gds") == []
+    assert [p for p in re.findall(r"^\.SUBCKT gd_areg (.*)$", (CDL / f"{CELL}.cdl").read_text(), re.M)[0].split()
+            if p not in ("VDD", "VSS")] == list(PINS)
+
+
+ROW_GRID = [["gd_nand4_cmos", CELL, CELL, "gd_wldrv_1"],
+            [f"{CELL}:MX", "gd_wldrvclk_1", CELL, "gd_nand4_cmos", "gd_tap", "gd_edge_row"]]
+
+
+@pytest.fixture(scope="module")
+def abutted(gds, tmp_path_factory):
+    """kind -> (GDS, top cell): beside kit cells (both edges, both orientations) and in rows of
+    our cells. Made once per process (gdsfactory keeps one cell per name)."""
+    out = tmp_path_factory.mktemp("areg_abut")
+    (kit,) = build_std(out, (CELL,))
+    tile_layout("gd_abut_areg", ROW_GRID).write_gds(out / "gd_abut_areg.gds")
+    return {"kit": (kit, "gd_abut_std"), "rows": (out / "gd_abut_areg.gds", "gd_abut_areg")}
+
+
+@pytest.mark.parametrize("kind", ["kit", "rows"])
+def test_abutted_drc_clean(abutted, kind, tmp_path):
+    path, top = abutted[kind]
+    r = drc(path, top, tmp_path / "drc")
+    assert r.clean, f"{top}: {r.violations} ({r.report})"
+
+
+# --- (b) bench on the kpex netlist -----------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_function_and_timing(nets, corner):
+    f = ab.function(corner, nets)
+    print(f"\n{corner}: clock-to-Q rise/fall {f['ctq_r'] * 1e12:.0f}/{f['ctq_f'] * 1e12:.0f} ps, "
+          f"clock-to-QB rise/fall {f['ctqb_r'] * 1e12:.0f}/{f['ctqb_f'] * 1e12:.0f} ps, Q 10-90 % "
+          f"{f['sq_r'] * 1e12:.0f}/{f['sq_f'] * 1e12:.0f} ps, QB {f['sqb_r'] * 1e12:.0f}/{f['sqb_f'] * 1e12:.0f} ps")
+    assert ab.function_errors(f, corner) == []
+    if corner == "typ":
+        assert edge_problems(f) == []
+
+
+def edge_problems(f: dict) -> list[str]:
+    return [f"{k} {f[k] * 1e12:.0f} ps" for k in ("sq_r", "sq_f", "sqb_r", "sqb_f") if f[k] >= ab.EDGE_TARGET]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_retention(nets, corner):
+    assert ab.function_errors(ab.retention(corner, nets), corner) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_setup_hold(nets, corner):
+    v = ab.setup_hold(corner, nets)
+    print(f"\n{corner}: " + ", ".join(f"{k} {x * 1e12:.1f} ps" for k, x in sorted(v.items())))
+    for k, x in v.items():     # inside the bisection brackets; the settled clock-to-Q positive
+        lo, hi = (0.0, ab.PERIOD / 2) if k.startswith("tcq") else (-0.3e-9, 0.5e-9)
+        assert math.isfinite(x) and lo < x < hi, (k, x)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pin_caps_and_leakage(nets, corner):
+    c = ab.pin_caps(corner, nets)
+    p = ab.leakage(corner, nets)
+    print(f"\n{corner}: " + ", ".join(f"{k} {x * 1e15:.2f} fF" for k, x in c.items()) + "; leakage "
+          + ", ".join(f"{k} {x * 1e9:.3g} nW" for k, x in p.items()))
+    assert all(0 < x < 10e-15 for x in c.values()), c
+    assert all(x > 0 for x in p.values()), p
+
+
+# --- (c) damaged copies ----------------------------------------------------------------------
+def _devices(text: str) -> list[tuple[str, str, str, str, str]]:
+    """(name, drain, gate, source, model) of every kit MOS in the kpex netlist."""
+    out = []
+    for ln in re.sub(r"\n\+", " ", text).splitlines():
+        tok = ln.split()
+        if tok and tok[0].startswith("X") and len(tok) > 5 and tok[5].startswith("sg13_lv_"):
+            out.append((tok[0], tok[1], tok[2], tok[3], tok[5]))
+    return out
+
+
+def _nmos_gate_of(devs, drain: str) -> str:
+    """The gate net of the NMOS devices with `drain` on one side and VSS on the other."""
+    (g,) = {g for _, d, g, s, m in devs if m == "sg13_lv_nmos" and {d, s} == {drain, "VSS"}}
+    return g
+
+
+def _set_terminal(text: str, dev: str, old: str, new: str) -> str:
+    out, n = re.subn(rf"^({re.escape(dev)}\s(?:\S+\s){{0,2}}){re.escape(old)}(\s)", rf"\g<1>{new}\2", text,
+                     count=1, flags=re.M)
+    assert n == 1, dev
+    return out
+
+
+def cut_slave_feedback(text: str) -> str:
+    """The slave's clocked inverter (NMOS gate CKB, PMOS gate S2, output S1) loses its output:
+    S1 = the predriver input under QI, S2 = the one under QBI, CKB = CLK's inverter output."""
+    devs = _devices(text)
+    s1 = _nmos_gate_of(devs, _nmos_gate_of(devs, "Q"))
+    s2 = _nmos_gate_of(devs, _nmos_gate_of(devs, "QB"))
+    (ckb,) = {d if s == "VSS" else s for _, d, g, s, m in devs if m == "sg13_lv_nmos" and g == "CLK"}
+    fb = [(n, s1) for n, d, g, s, m in devs if s1 in (d, s) and
+          ((m == "sg13_lv_nmos" and g == ckb) or (m == "sg13_lv_pmos" and g == s2))]
+    assert len(fb) == 2, fb
+    for dev, net in fb:
+        text = _set_terminal(text, dev, net, "S1_CUT")
+    return text
+
+
+def swap_d_clk(text: str) -> str:
+    out, n = re.subn(r"^(\.SUBCKT gd_areg) D CLK ", r"\1 CLK D ", text, flags=re.M)
+    assert n == 1
+    return out
+
+
+def weaken_drivers(text: str) -> str:
+    """Three of the six fingers of each output driver (Q and QB, NMOS and PMOS) removed."""
+    devs = _devices(text)
+    for out in ("Q", "QB"):
+        for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            fingers = [n for n, d, g, s, m in devs if m == model and out in (d, s)]
+            assert len(fingers) == areg.FINGERS, (out, model, fingers)
+            for n in fingers[:3]:
+                text, k = re.subn(rf"^{re.escape(n)}\s[^\n]*\n(\+[^\n]*\n)*", "", text, count=1, flags=re.M)
+                assert k == 1, n
+    return text
+
+
+def _slave_fb_window() -> tuple[float, float, float, float]:
+    """Metal1 rows A and C between the slave's VSS column and its forward gate: the only wires of
+    S2 to the feedback gates."""
+    return areg.ux("VSSs") + 0.03, areg.uy(areg.RC) - 0.2, areg.ux("g8") - 0.16, areg.uy(areg.RA) + 0.2
+
+
+def test_slave_feedback_cut_fails_lvs(gds, tmp_path):
+    bad = Damaged(gds / f"{CELL}.gds").cut(t.METAL1, *_slave_fb_window()).write(tmp_path / "d.gds")
+    assert metal_problems(bad) == []
+    assert not lvs(bad, CDL / f"{CELL}.cdl", CELL, tmp_path / "lvs").matched
+
+
+def test_slave_feedback_cut_fails_retention(nets):
+    v = ab.retention("typ", nets, edits={CELL: cut_slave_feedback}, tag="_fbcut")
+    bad = ab.function_errors(v, "typ")
+    assert bad and all(b.startswith("slave") for b in bad), bad
+
+
+def test_d_clk_swapped_fails_function(nets):
+    bad = ab.function_errors(ab.function("typ", nets, edits={CELL: swap_d_clk}, tag="_swap", timing=False), "typ")
+    assert bad, "D and CLK swapped, yet the sequence passed"
+    with pytest.raises(AssertionError, match="does not bracket"):
+        ab.bisect(lambda s: ab.trial("typ", "setup", 1, s, nets, edits={CELL: swap_d_clk})["t_q"] < 1e-9,
+                  -0.2e-9, 0.5e-9)
+
+
+def test_weak_drivers_fail_the_edge_check(nets):
+    f = ab.function("typ", nets, edits={CELL: weaken_drivers}, tag="_weak")
+    assert ab.function_errors(f, "typ") == []
+    assert len(edge_problems(f)) == 4, edge_problems(f)
+
+
+def test_metal3_shape_is_caught(gds, tmp_path):
+    bad = Damaged(gds / f"{CELL}.gds").add(t.METAL3, 1.0, 3.5, 3.0, 3.7).write(tmp_path / "d.gds")
+    assert metal_problems(bad) == ["Metal3"]
+
+
+def test_cut_back_pin_is_caught(gds, tmp_path):
+    x, y = 6 * t.TRACK_V, areg.uy(areg.RA)           # the D pin
+    bad = Damaged(gds / f"{CELL}.gds").cut(t.METAL2, x - 0.2, y + 0.1, x + 0.2, y + 0.3).write(tmp_path / "d.gds")
+    assert pin_problems(bad) == [f"D: no {areg.PIN_W} x {areg.PIN_H} Metal2 on a track under its label"]
+
+
+@pytest.mark.parametrize("kind", ["kit", "rows"])
+def test_tie_short_of_the_edge_fails_abutted_drc(gds, abutted, kind, tmp_path):
+    """The VDD (NWell) tie of gd_areg stopped 0.09 um short of its left edge: clean alone, but the
+    neighbour's tie beside it breaks Act.b."""
+    window = (0.0, t.VDD_Y - 0.2, 0.09, t.VDD_Y + 0.2)
+    alone = Damaged(gds / f"{CELL}.gds").cut(t.ACTIV, *window).write(tmp_path / "alone.gds")
+    assert drc(alone, CELL, tmp_path / "drc_alone").clean
+    path, top = abutted[kind]
+    bad = Damaged(path, CELL).cut(t.ACTIV, *window).write(tmp_path / "d.gds")
+    assert "Act.b" in drc(bad, top, tmp_path / "drc").violations

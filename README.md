@@ -22,10 +22,11 @@ are kept under build/ by the content of their inputs; `make clean` drops them.
 Other targets: `make list-cells`, `make drc`, `make lvs`, `make pex` (klayout-pex 2.5D),
 `make xor`, `make abut` (abutment arrays), `make views` (LEF + Liberty, below), `make block`
 (routed OpenROAD block), `make sta`, `make wldrvclk` (clocked wordline drivers on kpex:
-reports/wldrv_clk.md), `make wldrvclkh` (half-row clocked drivers: reports/wldrv_clkh.md), `make rom CONFIG=...` (bit array from a content file,
-below), `make safety` / `make mc` / `make sizing` (decoder benches: reports/safety.md,
-reports/mc.md), `make report` (ME against CMOS decoder paths after extraction:
-reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/README.md).
+reports/wldrv_clk.md), `make wldrvclkh` (half-row clocked drivers: reports/wldrv_clkh.md),
+`make areg` (the address register on kpex: reports/areg.md), `make rom CONFIG=...` (bit array
+from a content file, below), `make safety` / `make mc` / `make sizing` (decoder benches:
+reports/safety.md, reports/mc.md), `make report` (ME against CMOS decoder paths after
+extraction: reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/README.md).
 
 ## Layout of the repository
 

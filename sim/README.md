@@ -15,6 +15,7 @@ Templates (`string.Template`, `${name}`), filled and run by `guidedot/bench/spic
 | `wldrvh_tran.sp` | `guidedot/bench/wldrvh.py` | half-row clocked drivers gd_wldrvclkh_0/_1 on kpex: four gd_menand3 rows, each dot on both drivers, SE0 / SE1 windows (reports/wldrv_clkh.md, test 38) |
 | `sa_tran.sp`, `sa_offset.sp`, `ol_chain.sp` | `guidedot/bench/periph.py` | sense amp decision and Monte Carlo offset (also at a stated input common mode, `--offset-cm`), output latch chain |
 | `half_col.sp` | `guidedot/bench/half_column.py` | bitline discharge through one selected half-row bit on the kpex column (16 half rows on gd_precharge), the 7.56 column and the blank negative (reports/half_column.md, test 06) |
+| `areg.sp` | `guidedot/bench/areg.py` | the address / chip-select register gd_areg on its kpex netlist: clocked sequence, retention, clock-to-Q and edges into 100 fF, setup / hold bisection, pin capacitance, leakage (reports/areg.md, test 07) |
 | `gatecap.sp` | `guidedot/bench/spice.py` | gate capacitance of the bit cell's 0.36/0.13 access nmos (the wordline's load per column) |
 
 Each run gets its own directory `build/sim/<run>/`: the deck, the cell netlists it includes
