@@ -7,10 +7,11 @@ function    a clock of period PERIOD captures V = 0, 0, 1, 1, 0, 1 (each value a
             values). In every cycle D changes three times while CLK is high (the last change held
             over the falling edge) and twice while CLK is low, and settles on the next value
             SETTLE before the next rising edge: only rising edges may capture. Q and QB are sampled
-            just before each falling and each rising edge. Then four retention phases of T_LONG,
-            D at the other level throughout: the slave holds 1 and 0 while CLK is low, the master
-            holds 0 and 1 while CLK is high (the latches are static). Clock-to-Q / -QB and the
-            10-90 % transitions of Q and QB are taken at the captures that change Q.
+            just before each falling and each rising edge. Clock-to-Q / -QB and the 10-90 %
+            transitions of Q and QB are taken at the first captures that raise and lower Q.
+retention   four decks, one phase of T_LONG each with D at the other level throughout: the
+            slave holds 1 and 0 while CLK is low, the master holds 0 and 1 while CLK is high (the
+            latches are static; a floating node of this cell holds for tens of microseconds).
 setup_hold  bisection of the D edge against the clock edge, per captured value: a trial passes when
             Q first crosses 50 % after the edge within 1.1 x the settled clock-to-Q (D changed half
             a period ahead) and is at the captured level just before the falling edge. Setup: D
@@ -19,7 +20,8 @@ pin_caps    charge drawn from the D / CLK source over a rising and a falling edg
             (D with CLK low: the master transparent; CLK with D low).
 leakage     VDD current x VDD in the four static states (CLK 0 / 1, Q = D = 0 / 1).
 
-`python -m guidedot.bench.areg [--report reports/areg.md]` runs all of it on build/pex/gd_areg.spice.
+`python -m guidedot.bench.areg [--out FILE] [--jobs N]` runs all of it on build/pex/gd_areg.spice
+(`make areg`: the table of reports/areg.md).
 """
 from __future__ import annotations
 
@@ -41,12 +43,12 @@ PERIOD = 2.4e-9
 T0 = 1.0e-9                  # first rising edge
 SETTLE = 0.25 * PERIOD       # D settled this long before each capturing edge in the function run
 V = (0, 0, 1, 1, 0, 1)
-T_LONG = 10e-3              # retention phases: a dynamic node would leak away (20 us is not enough)
+T_LONG = 10e-3               # retention phases: long enough for a floating latch node to leak away
 PUSH_OUT = 1.1               # setup / hold criterion: clock-to-Q within 1.1 x the settled value
 EDGE_TARGET = 150e-12        # Q / QB 10-90 % into CLOAD at typ
 TSTEP = "5p"
 TMAX = 20e-12                # largest time step on the edges (ngspice's own default would be TSTEP)
-TMAX_LONG = 10e-6            # in decks with retention phases: the step grows over the flat parts
+TMAX_LONG = 10e-6            # retention decks: the step grows over the flat milliseconds
 WORKERS = int(os.environ.get("SIM_JOBS", 1))   # ngspice processes of setup_hold (tests run 2 workers)
 
 
@@ -218,6 +220,9 @@ def bisect(ok, lo: float, hi: float, iters: int = 9) -> float:
     return hi
 
 
+BRACKETS = {"setup": (-0.2e-9, 0.5e-9), "hold": (-0.3e-9, 0.5e-9)}   # (failing, passing) D edge times
+
+
 def setup_hold(corner: str, nets=None, workers: int = WORKERS) -> dict[str, float]:
     """setup_<v> and hold_<v> (s) for capturing v = 0 and 1, and the settled tcq_<v>."""
     vdd = SUPPLY[corner]
@@ -230,13 +235,12 @@ def setup_hold(corner: str, nets=None, workers: int = WORKERS) -> dict[str, floa
             r = trial(corner, kind, v, dt, nets)
             level = r["q_mid"] > 0.9 * vdd if v else r["q_mid"] < 0.1 * vdd
             return r["t_q"] <= PUSH_OUT * tcq and level
-        lo, hi = (-0.2e-9, 0.5e-9) if kind == "setup" else (-0.3e-9, 0.5e-9)
-        return f"{kind}_{v}", bisect(ok, lo, hi), tcq
+        return f"{kind}_{v}", bisect(ok, *BRACKETS[kind]), tcq
 
     with ThreadPoolExecutor(workers) as ex:
         res = list(ex.map(one, [(k, v) for k in ("setup", "hold") for v in (0, 1)]))
     out = {name: val for name, val, _ in res}
-    out.update({f"tcq_{v}": tcq for (name, _, tcq) in res for v in (0, 1) if name.endswith(f"_{v}")})
+    out.update({f"tcq{name[-2:]}": tcq for name, _, tcq in res})
     return out
 
 
@@ -246,8 +250,8 @@ def pin_caps(corner: str, nets=None) -> dict[str, float]:
     vdd = SUPPLY[corner]
     clk = [(1e-9, 1), (3e-9, 0)]
     d = [(5e-9, 1), (7e-9, 0)]
-    meas = [f"meas tran qc_r integ i(vclk) from=0.5n to=2.5n", f"meas tran qc_f integ i(vclk) from=2.5n to=4.5n",
-            f"meas tran qd_r integ i(vd) from=4.5n to=6.5n", f"meas tran qd_f integ i(vd) from=6.5n to=8.5n"]
+    meas = ["meas tran qc_r integ i(vclk) from=0.5n to=2.5n", "meas tran qc_f integ i(vclk) from=2.5n to=4.5n",
+            "meas tran qd_r integ i(vd) from=4.5n to=6.5n", "meas tran qd_f integ i(vd) from=6.5n to=8.5n"]
     r = run(corner, "pincap", d, clk, meas, ["qc_r", "qc_f", "qd_r", "qd_f"], 9e-9, nets)
     return {"c_clk_r": -r["qc_r"] / vdd, "c_clk_f": r["qc_f"] / vdd, "c_d_r": -r["qd_r"] / vdd, "c_d_f": r["qd_f"] / vdd}
 
@@ -255,14 +259,15 @@ def pin_caps(corner: str, nets=None) -> dict[str, float]:
 LEAK_STATES = {"clk1_q0": 11e-9, "clk0_q0": 21e-9, "clk1_q1": 33e-9, "clk0_q1": 43e-9}  # window ends
 
 
-def leakage(corner: str, nets=None) -> dict[str, float]:
+def leakage(corner: str, nets=None, edits=None) -> dict[str, float]:
     """VDD power (W) in each static state, averaged over the 1 ns before the window end."""
     vdd = SUPPLY[corner]
     clk = [(2e-9, 1), (12e-9, 0), (24e-9, 1), (34e-9, 0)]
     d = [(22e-9, 1)]
     meas = [f"meas tran i_{k} avg i(vdd) from={_t(t - 1e-9)} to={_t(t)}" for k, t in LEAK_STATES.items()]
     meas += [f"meas tran q_{k} find v(q) at={_t(t)}" for k, t in LEAK_STATES.items()]
-    r = run(corner, "leak", d, clk, meas, [f"i_{k}" for k in LEAK_STATES] + [f"q_{k}" for k in LEAK_STATES], 44e-9, nets)
+    r = run(corner, "leak", d, clk, meas, [f"i_{k}" for k in LEAK_STATES] + [f"q_{k}" for k in LEAK_STATES], 44e-9,
+            nets, edits)
     for k in LEAK_STATES:
         want = k.endswith("q1")
         if (r[f"q_{k}"] > vdd / 2) != want:
