@@ -12,7 +12,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from guidedot import tech as t
-from guidedot.cells.menand import CMOS_W, NPN_GAP, VCL_BAR_Y, bipolar_frame, bipolar_width
+from guidedot.cells.menand import CMOS_W, NPN_GAP, VCL_BAR_Y, VCL_X, bipolar_frame, bipolar_width, vcl_spine
 from guidedot.devices import schottky
 from guidedot.draw import cont, label, rect, via, via_stack
 
@@ -56,8 +56,9 @@ def gd_clamp() -> gf.Component:
     rect(c, t.METAL1, drn - 0.13, py - 0.175, drn + 0.13, py + 0.175)
     via(c, 1, drn, py)
     rect(c, t.METAL2, drn - 0.1, VCL_BAR_Y - 0.15, drn + 0.1, py + 0.145)
-    via_stack(c, 2, 5, drn, VCL_BAR_Y)
-    rect(c, t.METAL2, drn - 0.28, VCL_BAR_Y - 0.13, drn + 0.28, VCL_BAR_Y + 0.13)
+    # to the VCL rail and the slices' VCL spine (Metal4 edge to edge, shared by abutment)
+    rect(c, t.METAL2, VCL_X - 0.145, VCL_BAR_Y - 0.13, drn + 0.1, VCL_BAR_Y + 0.13)
+    vcl_spine(c, VCL_BAR_Y)
     # Schottky reference diode: anode up from its Metal2 plate on Metal3 to the VCL rail;
     # cathode and substrate ties to the VSS rails on Metal1
     c.add_ref(schottky()).move((sx, DIODE_Y))

@@ -11,7 +11,13 @@ own npn13G2 emitter follower; the emitters are OR-dotted on DOT (Metal3). The sl
 
 Read-path nets VCC (collector supply), VB (sink bias) and VCL (clamp reference) are Metal5
 rails along the row; VDD crosses the bipolar section on Metal4 (the HBTs' metal sits where
-the VDD rail would be)."""
+the VDD rail would be).
+
+In the macro the slices stack in a decoder column. Each address bit's true and complement lines
+run on Metal4 over the CMOS section (the track plan below, kept free of the cells' Metal4 over
+their full height); input j reaches the Metal3 stub at TAP_Y[j] through a Metal2 riser from its
+pad, and the macro taps the stub to one of its two lines with one Via3 (the address pattern of
+the row). The VCL spine runs on Metal4 edge to edge, so stacked slices and gd_clamp share VCL."""
 from __future__ import annotations
 
 import gdsfactory as gf
@@ -37,8 +43,24 @@ SINK_W, SINK_L = 1.00, 0.26
 KEEP_X0, KEEP_Y0 = 2.50, 6.40        # keeper, horizontal channel: L along x
 KEEP_W, KEEP_L = 0.30, 4.00
 VB_Y = 6.60                          # Metal5 VB rail
+VCC_W = 0.62                         # Metal5 VCC rail: a TopVia1 (0.42) with its enclosure (TV1.c 0.10)
 CMOS_W = 9 * t.COL_PITCH             # 8.64
 VDD_RIGHT_MARGIN = 0.9
+
+# --- decoder-column track plan (slice coordinates; the macro imports these) ----------------------
+# Metal4 tracks at k * TRACK_V over the CMOS section. ADDR_X[j] = (true, complement) line of input
+# j; VB_X carries the VB strap (the macro joins it to each VB rail by a Via4), VG_X lets VG pass.
+# Every cell of the column (slices, gd_clamp, gd_vgref, gd_fill_dec, gd_edge_dec) keeps Metal4
+# Mn.b clear of a minimum-width line on each of them over its full height. The free positions
+# between hold the VCL spine (VCL_X) and the sink gate's VB stack (x 1.93).
+ADDR_X = ((0.48, 0.96), (2.88, 3.36), (3.84, 4.32), (5.28, 5.76))
+VB_X, VG_X = 6.24, 6.72
+RESERVED_X = (*(x for pair in ADDR_X for x in pair), VB_X, VG_X)
+TAP_Y = (3.50, 4.00, 4.50, 5.00)     # centre of input j's Metal3 stub (the tap Via3 sits on it)
+STUB_H = t.MN_W
+VCL_X = 4.80                         # VCL spine, Metal4, edge to edge
+RISER_VIA_Y = 4 * t.TRACK_H          # the input pad's Via1, on the Metal1 track it is stretched over
+SINK_JOG_Y = 4.00                    # the sink's drop steps right above input 0's stub
 
 
 def _inverter(c: gf.Component, i: int, name: str) -> tuple[float, float]:
@@ -72,14 +94,23 @@ def _inverter(c: gf.Component, i: int, name: str) -> tuple[float, float]:
     vx = drn + 0.055
     rect(c, t.METAL1, drn - 0.08, ty - 0.145, vx + 0.145, ty + 0.145)
     via(c, 1, vx, ty)
-    rect(c, t.METAL2, vx - 0.28, ty - 0.13, vx + 0.28, ty + 0.13)
+    # landing to the right of the vias: the input's riser passes left of them (Mn.b)
+    rect(c, t.METAL2, vx - 0.145, ty - 0.13, vx + 0.415, ty + 0.13)
     via(c, 2, vx, ty)
+    # input riser: Via1 on the pad, Metal2 up to the input's Metal3 stub over its two tracks
+    rx, sy = px1 - 0.15 + 0.08 - 0.165, TAP_Y[i]
+    via(c, 1, rx, RISER_VIA_Y)
+    rect(c, t.METAL2, rx - 0.1, RISER_VIA_Y - 0.145, rx + 0.1, sy + 0.145)
+    via(c, 2, rx, sy)
+    xs = (rx, *ADDR_X[i])
+    rect(c, t.METAL3, min(xs) - 0.145, sy - STUB_H / 2, max(xs) + 0.145, sy + STUB_H / 2)
     return vx, ty
 
 
-def sink(c: gf.Component) -> float:
+def sink(c: gf.Component, drop_x: float | None = None) -> float:
     """Dot sink in the upper band (gate on the VB rail, drain dropped on Metal2 to the dot bar
-    at DOT_Y); returns the x of the drop."""
+    at DOT_Y); returns the x of the drop. drop_x: the drop steps right to it at SINK_JOG_Y (the
+    ME slice: input 0's riser stands under the drain)."""
     x0, y0, x1, y1 = SINK_X0, SINK_Y0, SINK_X0 + SINK_W, SINK_Y0 + 0.94
     rect(c, t.ACTIV, x0, y0, x1, y1)
     drain_y, gate_y0, source_y = y0 + 0.15, y0 + 0.34, y1 - 0.15
@@ -88,31 +119,39 @@ def sink(c: gf.Component) -> float:
     rect(c, t.GATPOLY, gpx - 0.15, VB_Y - 0.15, gpx + 0.15, VB_Y + 0.15)
     cont(c, gpx, VB_Y)
     rect(c, t.METAL1, gpx - 0.15, VB_Y - 0.17, gpx + 0.15, VB_Y + 0.17)
-    via_stack(c, 1, 5, gpx, VB_Y)
+    # upright landings: the Metal4 one stays clear of the tracks either side (RESERVED_X)
+    via_stack(c, 1, 5, gpx, VB_Y, pad=(0.26, 0.56))
     xs = [x0 + 0.15 + k * 0.34 for k in range(3)]
     for x in xs:
         cont(c, x, drain_y)
         cont(c, x, source_y)
         rect(c, t.METAL1, x - 0.08, source_y - 0.13, x + 0.08, t.ROW_PITCH)
     rect(c, t.METAL1, x0 + 0.07, drain_y - 0.13, x1 - 0.07, drain_y + 0.13)
-    sink_drop = (x0 + x1) / 2
-    via(c, 1, sink_drop, drain_y)
-    rect(c, t.METAL2, sink_drop - 0.28, drain_y - 0.13, sink_drop + 0.28, drain_y + 0.13)
-    rect(c, t.METAL2, sink_drop - 0.1, DOT_Y - 0.15, sink_drop + 0.1, drain_y)
-    via(c, 2, sink_drop, DOT_Y)
-    return sink_drop
+    sx = (x0 + x1) / 2
+    via(c, 1, sx, drain_y)
+    rect(c, t.METAL2, sx - 0.28, drain_y - 0.13, sx + 0.28, drain_y + 0.13)
+    if drop_x is None:
+        rect(c, t.METAL2, sx - 0.1, DOT_Y - 0.15, sx + 0.1, drain_y)
+        drop_x = sx
+    else:
+        rect(c, t.METAL2, sx - 0.1, SINK_JOG_Y - 0.1, sx + 0.1, drain_y)
+        rect(c, t.METAL2, sx - 0.1, SINK_JOG_Y - 0.1, drop_x + 0.1, SINK_JOG_Y + 0.1)
+        rect(c, t.METAL2, drop_x - 0.1, DOT_Y - 0.145, drop_x + 0.1, SINK_JOG_Y + 0.1)
+    via(c, 2, drop_x, DOT_Y)
+    return drop_x
 
 
 def _sink_and_keeper(c: gf.Component) -> tuple[float, float]:
     """Dot sink (gate VB) and keeper (gate VCL); returns the x of their Metal2 drops to DOT."""
-    sink_drop = sink(c)
+    # the drop lands between input 0's and input 1's risers
+    sink_drop = sink(c, drop_x=1.65)
     # keeper: Activ strip, gate L along x, gate contact below the Activ
     kx0, ky0 = KEEP_X0, KEEP_Y0
     kx1 = kx0 + 2 * (t.CNT_ACT_ENC + t.CNT + t.CNT_GATE_S) + KEEP_L
     rect(c, t.ACTIV, kx0, ky0, kx1, ky0 + KEEP_W)
     g0 = kx0 + t.CNT_ACT_ENC + t.CNT + t.CNT_GATE_S
     rect(c, t.GATPOLY, g0, 5.90, g0 + KEEP_L, ky0 + KEEP_W + t.GAT_EXT)
-    kg = g0 + KEEP_L / 2
+    kg = VCL_X                        # gate contact under the VCL spine
     cont(c, kg, 6.05)
     rect(c, t.METAL1, kg - 0.15, 5.88, kg + 0.15, 6.22)
     via_stack(c, 1, 4, kg, 6.05)
@@ -124,10 +163,18 @@ def _sink_and_keeper(c: gf.Component) -> tuple[float, float]:
     via(c, 1, kd, ky0 + KEEP_W / 2)
     rect(c, t.METAL2, kd - 0.1, DOT_Y - 0.15, kd + 0.1, ky0 + KEEP_W / 2 + 0.15)
     via(c, 2, kd, DOT_Y)
-    # VCL spine (Metal4) from the keeper gate down to the NMOS-source bar and the VCL rail
-    rect(c, t.METAL4, kg - 0.1, VCL_BAR_Y - 0.15, kg + 0.1, 6.05 + 0.15)
-    via_stack(c, 2, 5, kg, VCL_BAR_Y)
+    vcl_spine(c, VCL_BAR_Y)
     return sink_drop, kd
+
+
+def vcl_spine(c: gf.Component, y: float | None) -> None:
+    """VCL spine: Metal4 at VCL_X from edge to edge (stacked rows share it); joined at y to the
+    Metal2 bar below (Via2, Via3) and to the VCL Metal5 rail (Via4). The spine alone encloses the
+    vias on Metal4: a wider landing would reach the address tracks either side."""
+    rect(c, t.METAL4, VCL_X - t.MN_W / 2, 0, VCL_X + t.MN_W / 2, t.ROW_PITCH)
+    if y is not None:
+        via_stack(c, 2, 4, VCL_X, y)
+        via(c, 4, VCL_X, y)
 
 
 def bipolar_frame(c: gf.Component, cmos_w: float, w: float) -> None:
@@ -171,7 +218,7 @@ def menand(n: int, nx: int) -> gf.Component:
     bipolar_frame(c, CMOS_W, w)
     # read-path rails on Metal5
     cy = NPN_Y + (ports.collector[1] + ports.collector[3]) / 2
-    rect(c, t.METAL5, 0, cy - 0.25, w, cy + 0.25)
+    rect(c, t.METAL5, 0, cy - VCC_W / 2, w, cy + VCC_W / 2)
     rect(c, t.METAL5, 0, VB_Y - 0.2, w, VB_Y + 0.2)
     rect(c, t.METAL5, 0, VCL_BAR_Y - 0.2, w, VCL_BAR_Y + 0.2)
     # CMOS section
@@ -179,8 +226,7 @@ def menand(n: int, nx: int) -> gf.Component:
     edge = INV_PITCH / 2 - INV_HALF - t.PSD_ENC  # one pSD over all PMOS (pSD.b between them)
     rect(c, t.PSD, INV_X0 + edge, P_Y0 - t.PSD_GATE_ENC, INV_X0 + n * INV_PITCH - edge, P_Y0 + P_W + t.PSD_GATE_ENC)
     srcs = [INV_X0 + i * INV_PITCH + INV_PITCH / 2 - 0.255 for i in range(n)]
-    kg = KEEP_X0 + t.CNT_ACT_ENC + t.CNT + t.CNT_GATE_S + KEEP_L / 2
-    rect(c, t.METAL2, srcs[0] - 0.15, VCL_BAR_Y - 0.1, max(srcs[-1], kg) + 0.3, VCL_BAR_Y + 0.1)
+    rect(c, t.METAL2, srcs[0] - 0.15, VCL_BAR_Y - 0.1, max(srcs[-1], VCL_X) + 0.3, VCL_BAR_Y + 0.1)
     drops = _sink_and_keeper(c)
     # bipolar section
     # base: Via1 at the right end of the base plate, Metal2 out past the emitter plate

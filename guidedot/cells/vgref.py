@@ -10,7 +10,8 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from guidedot import tech as t
-from guidedot.cells.menand import CMOS_W, DOT_Y, NPN_GAP, NPN_Y, VB_Y, bipolar_frame, bipolar_width, sink
+from guidedot.cells.menand import (CMOS_W, DOT_Y, NPN_GAP, NPN_Y, VB_Y, VCC_W, bipolar_frame, bipolar_width, sink,
+                                   vcl_spine)
 from guidedot.cells.wldrv import VG_Y, restorer
 from guidedot.devices import npn13g2, npn13g2_ports
 from guidedot.draw import label, rect, via, via_stack
@@ -44,7 +45,9 @@ def gd_vgref() -> gf.Component:
     cy = NPN_Y + (ports.collector[1] + ports.collector[3]) / 2
     via_stack(c, 1, 5, nx, cy, pad=(0.8, 0.2))
     for y in (cy, VB_Y, VG_Y):
-        rect(c, t.METAL5, 0, y - (0.25 if y == cy else 0.2), w, y + (0.25 if y == cy else 0.2))
+        rect(c, t.METAL5, 0, y - (VCC_W / 2 if y == cy else 0.2), w, y + (VCC_W / 2 if y == cy else 0.2))
+    # VCL passes (the decoder column's spine; no VCL in this cell)
+    vcl_spine(c, None)
     for name, y in (("VCC", cy), ("VB", VB_Y), ("VG", VG_Y)):
         label(c, name, 5, 0.5 if name != "VG" else w - 0.5, y)
     return c

@@ -92,7 +92,8 @@ def me_lvs_grid(rows: int = 2, bits: int = 4, driver: str = "gd_wldrv_2") -> lis
 
 # ME row arrays checked by LVS: name -> wordline driver (gd_abut_meclk_lvs: the clocked one)
 ME_LVS_ARRAYS = {"gd_abut_me_lvs": "gd_wldrv_2", "gd_abut_meclk_lvs": "gd_wldrvclk_2"}
-ROW_NETS = ("VCC", "VB", "VCL", "VG", "VDD")  # per-row rails: joined by the macro's straps, not here
+ROW_NETS = ("VCC", "VB", "VG", "VDD")  # per-row rails: joined by the macro's straps, not here
+# VCL is one net: the slices' VCL spine joins the rows by abutment
 
 
 def me_lvs_net(cell: str, pin: str, r: int, col: int) -> str:
@@ -115,7 +116,7 @@ def me_lvs_labels(grid: list[list[str]]) -> list:
     for r in range(len(grid) - 2):
         y = t.HALF_ROW + r * t.ROW_PITCH
         cy = menand.NPN_Y + sum(npn_collector_y()) / 2
-        for name, ly in (("VCC", cy), ("VB", menand.VB_Y), ("VCL", menand.VCL_BAR_Y)):
+        for name, ly in (("VCC", cy), ("VB", menand.VB_Y)):
             labels.append((f"{name}_{r}", 5, x0 + 0.5, y + ly))
         xw = x0 + cell_size("gd_menand4_n1")[0]
         labels.append((f"VG_{r}", 5, xw + 0.3, y + wldrv.VG_Y))
@@ -132,6 +133,7 @@ def me_lvs_labels(grid: list[list[str]]) -> list:
         if n == "gd_edge_col":
             labels.append((f"BL{round(x / t.COL_PITCH)}", 2, x + t.BL_X, top + t.HALF_ROW / 2))
         x += cell_size(n)[0]
+    labels.append(("VCL", 5, x0 + 0.5, t.HALF_ROW + menand.VCL_BAR_Y))
     labels.append(("VSS", 1, 0.5, t.HALF_ROW))
     return labels
 
