@@ -45,8 +45,9 @@ drc: cells abut
 lvs: cells abut
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) $(ABUT_LVS)))
 
-ABUT_LVS = gd_abut_lvs gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_half gd_abut_drvh_lvs
-ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_drvh_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_std gd_abut_half gd_abut_half_mix
+ABUT_DEC = gd_abut_dec_menand3 gd_abut_dec_menand4_n1
+ABUT_LVS = gd_abut_lvs gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_half gd_abut_drvh_lvs $(ABUT_DEC)
+ABUT_DRC = gd_abut_mix gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_drvh_lvs gd_abut_menand2 gd_abut_menand3 gd_abut_menand4_n1 gd_abut_menand4_n2 gd_abut_std gd_abut_half gd_abut_half_mix $(ABUT_DEC)
 $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(ABUT_DRC))): $(BUILD)/drc/%.ok: $(BUILD)/abut/%.gds
 	$(PY) -m guidedot.signoff.kit drc $* --gds $< && touch $@
 $(BUILD)/drc/%.ok: $(BUILD)/gds/%.gds

@@ -131,6 +131,8 @@ METAL_USE = {
     "read-path supply VCC_RP and bias VB": "Metal5 (horizontal), TopMetal1 straps; never on Metal1 rails",
     "access-window clock SE (gd_wldrvclk_*)": "Metal4 (vertical spine at x = 0.48 in the driver, edge to edge)",
     "SE0, SE1, VG (gd_wldrvclkh_*)": "Metal4 (vertical spines at x = 0.48, 0.96, 1.44 in the driver, edge to edge)",
+    "address lines, VB / VG straps of the decoder column": "Metal4 (vertical, on the tracks of menand.py's plan)",
+    "VCL (decoder column)": "Metal4 spine at menand.VCL_X, edge to edge in the ME slices, gd_clamp and gd_vgref",
 }
 
 # --- supplies (V) -------------------------------------------------------------------------

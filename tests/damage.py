@@ -49,6 +49,13 @@ class Damaged:
         self.edits += 1
         return self
 
+    def move(self, layer, x: float, y: float, dx: float, dy: float) -> "Damaged":
+        """Move the one shape at (x, y) by (dx, dy) um."""
+        (s,) = self._shapes_at(layer, x, y)
+        s.transform(db.Trans(round(dx / self.ly.dbu), round(dy / self.ly.dbu)))
+        self.edits += 1
+        return self
+
     def cut(self, layer, x0: float, y0: float, x1: float, y1: float) -> "Damaged":
         """Remove a window from the layer's shapes."""
         li = self._li(layer)

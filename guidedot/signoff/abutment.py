@@ -22,7 +22,11 @@ gd_abut_half_mix  half-row pairs between ROW_PITCH row cells (gd_edge_row, bits,
              left, bits and gd_edge_row on the right). Kit DRC.
 gd_abut_drvh_lvs  decoder rows of gd_menand3 with two half-row clocked drivers each
              (gd_wldrvclkh_0 below, gd_wldrvclkh_1 mirrored above): the dot must reach both,
-             the SE0 / SE1 / VG spines join the rows. Kit DRC and deep LVS."""
+             the SE0 / SE1 / VG spines join the rows. Kit DRC and deep LVS.
+gd_abut_dec_<s>  a decoder column as the macro stacks it: gd_clamp and gd_vgref rows under
+             DEC_ROWS rows of slice <s>, gd_edge_dec over them; the address lines, VB / VG straps
+             and a VCC TopMetal1 strap drawn over it, each row's inputs tapped by one Via3 to the
+             lines of its row index. Kit DRC and LVS."""
 from __future__ import annotations
 
 import argparse
@@ -33,7 +37,7 @@ from pathlib import Path
 from klayout import db as kdb
 
 from guidedot import tech as t
-from guidedot.tile import cell_size, leaf, tile_layout, tile_netlist, tiles_netlist
+from guidedot.tile import cell_size, leaf, subckt_pins, tile_layout, tile_netlist, tiles_netlist
 
 BIT = ("gd_rombit_via", "gd_rombit_blank")
 
@@ -186,9 +190,110 @@ def build(out: Path) -> list[Path]:
     col += build_colsa_p(out)
     col += build_half(out)
     col += build_drvh(out)
+    col += build_dec(out)
     return [out / "gd_abut_mix.gds", *(out / f"gd_abut_{sl[3:]}.gds" for sl in ME_SLICES),
             out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl",
             *(out / f"{n}.{x}" for n in ME_LVS_ARRAYS for x in ("gds", "cdl")), *col]
+
+
+# --- decoder column: slices over the bias rows, address lines tapped by Via3 ----------------------
+DEC_SLICES = ("gd_menand3", "gd_menand4_n1")
+DEC_ROWS = 4
+DEC_CLAMP, DEC_VGREF, DEC_SLICE0 = 1, 2, 3   # grid rows: gd_clamp, gd_vgref, the first slice
+VCC_TM1_W, TV1_W = 1.64, 0.42        # TopMetal1 strap (TM1.a) and TopVia1 (TV1.a)
+
+
+def dec_grid(slice_: str, rows: int = DEC_ROWS) -> list[list[str]]:
+    cols = round(cell_size(slice_)[0] / t.COL_PITCH)
+    body = [[shared, *["gd_fill_dec"] * (cols - round(cell_size(shared)[0] / t.COL_PITCH))]
+            for shared in ("gd_clamp", "gd_vgref")]
+    body += [[slice_]] * rows
+    return [["gd_corner"] * cols, *body, ["gd_edge_dec"] * cols]
+
+
+def dec_row_y(r: int) -> float:
+    """y of grid row r of a decoder column (row 0: the half-row column end)."""
+    return t.HALF_ROW + (r - 1) * t.ROW_PITCH
+
+
+def dec_line(j: int, address: int) -> str:
+    """The line input j of the row decoding `address` is tapped to: true where bit j is 1."""
+    return f"A{j}{'T' if address >> j & 1 else 'C'}"
+
+
+def dec_net(cell: str, pin: str, r: int, col: int) -> str:
+    a = r - DEC_SLICE0                       # the address a slice row decodes
+    if cell.startswith("gd_menand") and pin[0] == "A":
+        return dec_line(int(pin[1:]), a)
+    if pin == "DOT":
+        return f"DOT{a}"
+    if pin == "VDD":
+        return f"VDD_R{r}"
+    return pin                               # VCC, VB, VG (strapped), VCL (spine), VSS
+
+
+def _inputs(slice_: str) -> int:
+    from guidedot.cells.menand import ADDR_X
+
+    return sum(1 for j in range(len(ADDR_X)) if f"A{j}" in subckt_pins(slice_))
+
+
+def dec_labels(grid: list[list[str]]) -> list:
+    from guidedot.cells import menand
+    from guidedot.cells.wldrv import VG_Y
+
+    slice_ = grid[-2][0]
+    w, top = cell_size(slice_)[0], dec_row_y(len(grid) - 1) + t.HALF_ROW
+    labels = [(f"A{j}{tc}", 4, x, top / 2) for j in range(_inputs(slice_))
+              for tc, x in zip("TC", menand.ADDR_X[j])]
+    labels += [("VB", 4, menand.VB_X, top / 2), ("VG", 4, menand.VG_X, dec_row_y(DEC_VGREF) + VG_Y),
+               ("VCC", 5, w - 0.5, dec_row_y(DEC_SLICE0) + menand.NPN_Y + sum(npn_collector_y()) / 2),
+               ("VCL", 5, 0.5, dec_row_y(DEC_CLAMP) + menand.VCL_BAR_Y), ("VSS", 1, 0.5, 0.0)]
+    for r in range(DEC_CLAMP, len(grid) - 1):
+        labels.append((f"VDD_R{r}", 1, 0.5, dec_row_y(r) + t.VDD_Y))
+        if r >= DEC_SLICE0:
+            labels.append((f"DOT{r - DEC_SLICE0}", 3, w - 0.3, dec_row_y(r) + menand.DOT_Y))
+    return labels
+
+
+def dec_draw(c, slice_: str, rows: int = DEC_ROWS) -> None:
+    """What the macro draws over the column: the 2n address lines and the VB / VG straps on
+    Metal4 full height, one Via3 per input and row (the row's address pattern), a Via4 from the
+    VB strap to each VB rail and from the VG strap to gd_vgref's VG rail, and a TopMetal1 strap
+    with a TopVia1 on each VCC rail."""
+    from guidedot.cells import menand
+    from guidedot.cells.wldrv import VG_Y
+    from guidedot.draw import rect, via
+
+    top = dec_row_y(DEC_SLICE0 + rows) + t.HALF_ROW
+    n = _inputs(slice_)
+    for x in (*(x for j in range(n) for x in menand.ADDR_X[j]), menand.VB_X, menand.VG_X):
+        rect(c, t.METAL4, x - t.MN_W / 2, 0, x + t.MN_W / 2, top)
+    vcc_y = menand.NPN_Y + sum(npn_collector_y()) / 2
+    sx = menand.CMOS_W + 2.0                 # TopMetal1 strap over the bipolar section
+    rect(c, t.LAYER.TopMetal1drawing, sx - VCC_TM1_W / 2, 0, sx + VCC_TM1_W / 2, top)
+    via(c, 4, menand.VG_X, dec_row_y(DEC_VGREF) + VG_Y)
+    for r in range(DEC_VGREF, DEC_SLICE0 + rows):              # gd_vgref and the slices
+        y = dec_row_y(r)
+        via(c, 4, menand.VB_X, y + menand.VB_Y)
+        h = TV1_W / 2
+        rect(c, t.LAYER.TopVia1drawing, sx - h, y + vcc_y - h, sx + h, y + vcc_y + h)
+        if r >= DEC_SLICE0:
+            for j in range(n):
+                x = menand.ADDR_X[j][0 if dec_line(j, r - DEC_SLICE0)[-1] == "T" else 1]
+                via(c, 3, x, y + menand.TAP_Y[j])
+
+
+def build_dec(out: Path, slices: tuple[str, ...] = DEC_SLICES) -> list[Path]:
+    out.mkdir(parents=True, exist_ok=True)
+    files = []
+    for sl in slices:
+        name, grid = f"gd_abut_dec_{sl[3:]}", dec_grid(sl)
+        labels = dec_labels(grid)
+        tile_layout(name, grid, labels, draw=functools.partial(dec_draw, slice_=sl)).write_gds(out / f"{name}.gds")
+        (out / f"{name}.cdl").write_text(tile_netlist(name, grid, dec_net, [lb[0] for lb in labels]))
+        files += [out / f"{name}.gds", out / f"{name}.cdl"]
+    return files
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -643,9 +748,9 @@ def drvh_grids(upper: tuple[str, ...] = (DRVH[1],) * DRVH_ROWS) -> tuple[list[li
 
 
 def drvh_net_me(cell: str, pin: str, r: int, col: int) -> str:
-    if pin in ("VCC", "VB", "VCL", "VDD", "DOT") or pin[0] == "A":
+    if pin in ("VCC", "VB", "VDD", "DOT") or pin[0] == "A":
         return f"{pin}_{r - 1}"
-    return pin
+    return pin   # VCL: the slices' spine joins the rows
 
 
 def drvh_net_drv(cell: str, pin: str, r: int, col: int) -> str:
@@ -672,7 +777,7 @@ def drvh_labels(rows: int = DRVH_ROWS) -> list:
     for r in range(rows):
         y = t.HALF_ROW + r * t.ROW_PITCH
         cy = menand.NPN_Y + sum(npn_collector_y()) / 2
-        for name, ly in (("VCC", cy), ("VB", menand.VB_Y), ("VCL", menand.VCL_BAR_Y)):
+        for name, ly in (("VCC", cy), ("VB", menand.VB_Y)):
             labels.append((f"{name}_{r}", 5, t.COL_PITCH + 0.5, y + ly))
         for i in range(3):
             gx = menand.INV_X0 + i * menand.INV_PITCH + menand.INV_PITCH / 2 + t.GAT_L / 2 - 0.15
@@ -683,6 +788,7 @@ def drvh_labels(rows: int = DRVH_ROWS) -> list:
         labels.append((f"WL1_{r}", 3, x_edge + t.COL_PITCH / 2, y + t.ROW_PITCH - t.WL_Y))
     for name, x in (("SE0", wldrvh.SE_X[0]), ("SE1", wldrvh.SE_X[1]), ("VG", wldrvh.VG_X)):
         labels.append((name, 4, x_drv + x, t.HALF_ROW + t.HALF_ROW / 2))
+    labels.append(("VCL", 5, t.COL_PITCH + 0.5, t.HALF_ROW + menand.VCL_BAR_Y))
     labels.append(("VSS", 1, 0.5, t.HALF_ROW))
     return labels
 

@@ -17,16 +17,15 @@ MACRO gd_clamp
         RECT 5 2.425 5.26 2.775 ;
         RECT 12.66 3.38 13.36 4.52 ;
       LAYER Metal2 ;
-        RECT 4.85 0.42 5.03 0.68 ;
+        RECT 4.655 0.42 5.03 0.68 ;
         RECT 5.03 0.4 5.23 2.745 ;
-        RECT 5.23 0.42 5.41 0.68 ;
         RECT 11.83 1.185 14.19 2.305 ;
         RECT 12.705 2.305 13.315 5.005 ;
       LAYER Metal3 ;
-        RECT 4.85 0.42 5.41 0.68 ;
+        RECT 4.52 0.42 5.08 0.68 ;
         RECT 12.91 0.4 13.11 1.945 ;
       LAYER Metal4 ;
-        RECT 4.85 0.42 5.41 0.68 ;
+        RECT 4.7 0 4.9 7.56 ;
         RECT 12.73 0.42 13.29 0.68 ;
       LAYER Metal5 ;
         RECT 0 0.35 19.2 0.75 ;
@@ -78,17 +77,17 @@ MACRO gd_clamp
       RECT 13.12 4.28 13.31 4.47 ;
       RECT 18.755 3.685 18.945 3.875 ;
     LAYER Via2 ;
-      RECT 5.035 0.455 5.225 0.645 ;
+      RECT 4.705 0.455 4.895 0.645 ;
       RECT 8.095 3.685 8.285 3.875 ;
       RECT 12.915 1.705 13.105 1.895 ;
       RECT 18.755 3.685 18.945 3.875 ;
     LAYER Via3 ;
-      RECT 5.035 0.455 5.225 0.645 ;
+      RECT 4.705 0.455 4.895 0.645 ;
       RECT 8.095 3.685 8.285 3.875 ;
       RECT 12.915 0.455 13.105 0.645 ;
       RECT 18.755 3.685 18.945 3.875 ;
     LAYER Via4 ;
-      RECT 5.035 0.455 5.225 0.645 ;
+      RECT 4.705 0.455 4.895 0.645 ;
       RECT 12.915 0.455 13.105 0.645 ;
   END
 END gd_clamp

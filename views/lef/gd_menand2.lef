@@ -15,6 +15,10 @@ MACRO gd_menand2
     PORT
       LAYER Metal1 ;
         RECT 0.865 1.36 1.195 1.825 ;
+      LAYER Metal2 ;
+        RECT 0.93 1.535 1.13 3.645 ;
+      LAYER Metal3 ;
+        RECT 0.335 3.4 1.175 3.6 ;
     END
   END A0
   PIN A1
@@ -23,6 +27,10 @@ MACRO gd_menand2
     PORT
       LAYER Metal1 ;
         RECT 2.305 1.36 2.635 1.825 ;
+      LAYER Metal2 ;
+        RECT 2.37 1.535 2.57 4.145 ;
+      LAYER Metal3 ;
+        RECT 2.325 3.9 3.505 4.1 ;
     END
   END A1
   PIN DOT
@@ -36,12 +44,14 @@ MACRO gd_menand2
         RECT 18.64 2.465 19.34 4.02 ;
       LAYER Metal2 ;
         RECT 0.82 6.15 1.38 6.41 ;
-        RECT 1 2.8 1.2 6.15 ;
+        RECT 1 3.9 1.2 6.15 ;
+        RECT 1.2 3.9 1.75 4.1 ;
+        RECT 1.55 2.805 1.75 3.9 ;
         RECT 6.93 2.8 7.13 6.7 ;
         RECT 12.265 2.465 14.115 4.02 ;
         RECT 18.065 2.465 19.915 4.02 ;
       LAYER Metal3 ;
-        RECT 0.95 2.75 24.96 3.15 ;
+        RECT 1.5 2.75 24.96 3.15 ;
     END
   END DOT
   PIN VCC
@@ -61,7 +71,7 @@ MACRO gd_menand2
         RECT 12.79 4.28 13.59 4.48 ;
         RECT 18.59 4.28 19.39 4.48 ;
       LAYER Metal5 ;
-        RECT 0 4.13 24.96 4.63 ;
+        RECT 0 4.07 24.96 4.69 ;
     END
   END VCC
   PIN VB
@@ -71,11 +81,11 @@ MACRO gd_menand2
       LAYER Metal1 ;
         RECT 1.78 6.43 2.08 6.77 ;
       LAYER Metal2 ;
-        RECT 1.65 6.47 2.21 6.73 ;
+        RECT 1.8 6.32 2.06 6.88 ;
       LAYER Metal3 ;
-        RECT 1.65 6.47 2.21 6.73 ;
+        RECT 1.8 6.32 2.06 6.88 ;
       LAYER Metal4 ;
-        RECT 1.65 6.47 2.21 6.73 ;
+        RECT 1.8 6.32 2.06 6.88 ;
       LAYER Metal5 ;
         RECT 0 6.4 24.96 6.8 ;
     END
@@ -87,17 +97,15 @@ MACRO gd_menand2
       LAYER Metal1 ;
         RECT 0.815 0.405 1.075 1.1 ;
         RECT 2.255 0.405 2.515 1.1 ;
-        RECT 4.69 5.88 4.99 6.22 ;
+        RECT 4.65 5.88 4.95 6.22 ;
       LAYER Metal2 ;
-        RECT 0.795 0.45 5.14 0.65 ;
-        RECT 4.56 5.92 5.12 6.18 ;
+        RECT 0.795 0.45 5.1 0.65 ;
+        RECT 4.52 5.92 5.08 6.18 ;
       LAYER Metal3 ;
-        RECT 4.56 0.42 5.12 0.68 ;
-        RECT 4.56 5.92 5.12 6.18 ;
+        RECT 4.52 0.42 5.08 0.68 ;
+        RECT 4.52 5.92 5.08 6.18 ;
       LAYER Metal4 ;
-        RECT 4.56 0.42 4.74 0.68 ;
-        RECT 4.74 0.4 4.94 6.2 ;
-        RECT 4.94 0.42 5.12 0.68 ;
+        RECT 4.7 0 4.9 7.56 ;
       LAYER Metal5 ;
         RECT 0 0.35 24.96 0.75 ;
     END
@@ -144,12 +152,14 @@ MACRO gd_menand2
       RECT 18.015 1.99 19.965 2.23 ;
     LAYER Via1 ;
       RECT 0.85 0.455 1.04 0.645 ;
+      RECT 0.935 1.585 1.125 1.775 ;
       RECT 1.005 6.185 1.195 6.375 ;
       RECT 1.415 0.905 1.605 1.095 ;
       RECT 1.835 6.505 2.025 6.695 ;
       RECT 2.29 0.455 2.48 0.645 ;
+      RECT 2.375 1.585 2.565 1.775 ;
       RECT 2.855 1.325 3.045 1.515 ;
-      RECT 4.745 5.955 4.935 6.145 ;
+      RECT 4.705 5.955 4.895 6.145 ;
       RECT 6.935 6.455 7.125 6.645 ;
       RECT 8.095 3.685 8.285 3.875 ;
       RECT 12.89 2.53 13.08 2.72 ;
@@ -174,19 +184,21 @@ MACRO gd_menand2
       RECT 19.725 2.015 19.915 2.205 ;
       RECT 24.515 3.685 24.705 3.875 ;
     LAYER Metal2 ;
-      RECT 1.23 0.87 1.79 1.13 ;
-      RECT 2.67 1.29 3.23 1.55 ;
+      RECT 1.365 0.87 1.925 1.13 ;
+      RECT 2.805 1.29 3.365 1.55 ;
       RECT 13.875 2.01 14.325 2.21 ;
       RECT 14.325 0.855 14.525 2.255 ;
       RECT 19.675 2.01 20.125 2.21 ;
       RECT 20.125 1.275 20.325 2.255 ;
     LAYER Via2 ;
-      RECT 1.005 2.855 1.195 3.045 ;
+      RECT 0.935 3.405 1.125 3.595 ;
       RECT 1.415 0.905 1.605 1.095 ;
+      RECT 1.555 2.855 1.745 3.045 ;
       RECT 1.835 6.505 2.025 6.695 ;
+      RECT 2.375 3.905 2.565 4.095 ;
       RECT 2.855 1.325 3.045 1.515 ;
-      RECT 4.745 0.455 4.935 0.645 ;
-      RECT 4.745 5.955 4.935 6.145 ;
+      RECT 4.705 0.455 4.895 0.645 ;
+      RECT 4.705 5.955 4.895 6.145 ;
       RECT 6.935 2.855 7.125 3.045 ;
       RECT 8.095 3.685 8.285 3.875 ;
       RECT 13.095 2.855 13.285 3.045 ;
@@ -201,15 +213,15 @@ MACRO gd_menand2
       RECT 2.805 1.32 20.37 1.52 ;
     LAYER Via3 ;
       RECT 1.835 6.505 2.025 6.695 ;
-      RECT 4.745 0.455 4.935 0.645 ;
-      RECT 4.745 5.955 4.935 6.145 ;
+      RECT 4.705 0.455 4.895 0.645 ;
+      RECT 4.705 5.955 4.895 6.145 ;
       RECT 8.095 3.685 8.285 3.875 ;
       RECT 13.095 4.285 13.285 4.475 ;
       RECT 18.895 4.285 19.085 4.475 ;
       RECT 24.515 3.685 24.705 3.875 ;
     LAYER Via4 ;
       RECT 1.835 6.505 2.025 6.695 ;
-      RECT 4.745 0.455 4.935 0.645 ;
+      RECT 4.705 0.455 4.895 0.645 ;
       RECT 13.095 4.285 13.285 4.475 ;
       RECT 18.895 4.285 19.085 4.475 ;
   END

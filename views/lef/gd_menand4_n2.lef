@@ -15,6 +15,10 @@ MACRO gd_menand4_n2
     PORT
       LAYER Metal1 ;
         RECT 0.865 1.36 1.195 1.825 ;
+      LAYER Metal2 ;
+        RECT 0.93 1.535 1.13 3.645 ;
+      LAYER Metal3 ;
+        RECT 0.335 3.4 1.175 3.6 ;
     END
   END A0
   PIN A1
@@ -23,6 +27,10 @@ MACRO gd_menand4_n2
     PORT
       LAYER Metal1 ;
         RECT 2.305 1.36 2.635 1.825 ;
+      LAYER Metal2 ;
+        RECT 2.37 1.535 2.57 4.145 ;
+      LAYER Metal3 ;
+        RECT 2.325 3.9 3.505 4.1 ;
     END
   END A1
   PIN A2
@@ -31,6 +39,10 @@ MACRO gd_menand4_n2
     PORT
       LAYER Metal1 ;
         RECT 3.745 1.36 4.075 1.825 ;
+      LAYER Metal2 ;
+        RECT 3.81 1.535 4.01 4.645 ;
+      LAYER Metal3 ;
+        RECT 3.695 4.4 4.465 4.6 ;
     END
   END A2
   PIN A3
@@ -39,6 +51,10 @@ MACRO gd_menand4_n2
     PORT
       LAYER Metal1 ;
         RECT 5.185 1.36 5.515 1.825 ;
+      LAYER Metal2 ;
+        RECT 5.25 1.535 5.45 5.145 ;
+      LAYER Metal3 ;
+        RECT 5.135 4.9 5.905 5.1 ;
     END
   END A3
   PIN DOT
@@ -58,14 +74,16 @@ MACRO gd_menand4_n2
         RECT 37.64 2.465 38.34 4.02 ;
       LAYER Metal2 ;
         RECT 0.82 6.15 1.38 6.41 ;
-        RECT 1 2.8 1.2 6.15 ;
+        RECT 1 3.9 1.2 6.15 ;
+        RECT 1.2 3.9 1.75 4.1 ;
+        RECT 1.55 2.805 1.75 3.9 ;
         RECT 6.93 2.8 7.13 6.7 ;
         RECT 12.265 2.465 15.965 4.02 ;
         RECT 19.915 2.465 23.615 4.02 ;
         RECT 27.565 2.465 31.265 4.02 ;
         RECT 35.215 2.465 38.915 4.02 ;
       LAYER Metal3 ;
-        RECT 0.95 2.75 44.16 3.15 ;
+        RECT 1.5 2.75 44.16 3.15 ;
     END
   END DOT
   PIN VCC
@@ -93,7 +111,7 @@ MACRO gd_menand4_n2
         RECT 29.015 4.39 29.815 4.59 ;
         RECT 36.665 4.39 37.465 4.59 ;
       LAYER Metal5 ;
-        RECT 0 4.24 44.16 4.74 ;
+        RECT 0 4.18 44.16 4.8 ;
     END
   END VCC
   PIN VB
@@ -103,11 +121,11 @@ MACRO gd_menand4_n2
       LAYER Metal1 ;
         RECT 1.78 6.43 2.08 6.77 ;
       LAYER Metal2 ;
-        RECT 1.65 6.47 2.21 6.73 ;
+        RECT 1.8 6.32 2.06 6.88 ;
       LAYER Metal3 ;
-        RECT 1.65 6.47 2.21 6.73 ;
+        RECT 1.8 6.32 2.06 6.88 ;
       LAYER Metal4 ;
-        RECT 1.65 6.47 2.21 6.73 ;
+        RECT 1.8 6.32 2.06 6.88 ;
       LAYER Metal5 ;
         RECT 0 6.4 44.16 6.8 ;
     END
@@ -120,18 +138,16 @@ MACRO gd_menand4_n2
         RECT 0.815 0.405 1.075 1.1 ;
         RECT 2.255 0.405 2.515 1.1 ;
         RECT 3.695 0.405 3.955 1.1 ;
-        RECT 4.69 5.88 4.99 6.22 ;
+        RECT 4.65 5.88 4.95 6.22 ;
         RECT 5.135 0.405 5.395 1.1 ;
       LAYER Metal2 ;
         RECT 0.795 0.45 5.565 0.65 ;
-        RECT 4.56 5.92 5.12 6.18 ;
+        RECT 4.52 5.92 5.08 6.18 ;
       LAYER Metal3 ;
-        RECT 4.56 0.42 5.12 0.68 ;
-        RECT 4.56 5.92 5.12 6.18 ;
+        RECT 4.52 0.42 5.08 0.68 ;
+        RECT 4.52 5.92 5.08 6.18 ;
       LAYER Metal4 ;
-        RECT 4.56 0.42 4.74 0.68 ;
-        RECT 4.74 0.4 4.94 6.2 ;
-        RECT 4.94 0.42 5.12 0.68 ;
+        RECT 4.7 0 4.9 7.56 ;
       LAYER Metal5 ;
         RECT 0 0.35 44.16 0.75 ;
     END
@@ -186,15 +202,19 @@ MACRO gd_menand4_n2
       RECT 35.165 1.99 38.965 2.23 ;
     LAYER Via1 ;
       RECT 0.85 0.455 1.04 0.645 ;
+      RECT 0.935 1.585 1.125 1.775 ;
       RECT 1.005 6.185 1.195 6.375 ;
       RECT 1.415 0.905 1.605 1.095 ;
       RECT 1.835 6.505 2.025 6.695 ;
       RECT 2.29 0.455 2.48 0.645 ;
+      RECT 2.375 1.585 2.565 1.775 ;
       RECT 2.855 1.325 3.045 1.515 ;
       RECT 3.73 0.455 3.92 0.645 ;
+      RECT 3.815 1.585 4.005 1.775 ;
       RECT 4.295 1.745 4.485 1.935 ;
-      RECT 4.745 5.955 4.935 6.145 ;
+      RECT 4.705 5.955 4.895 6.145 ;
       RECT 5.17 0.455 5.36 0.645 ;
+      RECT 5.255 1.585 5.445 1.775 ;
       RECT 5.735 2.165 5.925 2.355 ;
       RECT 6.935 6.455 7.125 6.645 ;
       RECT 8.095 3.685 8.285 3.875 ;
@@ -272,10 +292,10 @@ MACRO gd_menand4_n2
       RECT 38.725 2.015 38.915 2.205 ;
       RECT 43.715 3.685 43.905 3.875 ;
     LAYER Metal2 ;
-      RECT 1.23 0.87 1.79 1.13 ;
-      RECT 2.67 1.29 3.23 1.55 ;
-      RECT 4.11 1.71 4.67 1.97 ;
-      RECT 5.55 2.13 6.11 2.39 ;
+      RECT 1.365 0.87 1.925 1.13 ;
+      RECT 2.805 1.29 3.365 1.55 ;
+      RECT 4.245 1.71 4.805 1.97 ;
+      RECT 5.685 2.13 6.245 2.39 ;
       RECT 15.725 2.01 16.175 2.21 ;
       RECT 16.175 0.855 16.375 2.255 ;
       RECT 23.375 2.01 23.825 2.21 ;
@@ -285,13 +305,17 @@ MACRO gd_menand4_n2
       RECT 38.675 2.01 39.125 2.21 ;
       RECT 39.125 1.965 39.325 2.405 ;
     LAYER Via2 ;
-      RECT 1.005 2.855 1.195 3.045 ;
+      RECT 0.935 3.405 1.125 3.595 ;
       RECT 1.415 0.905 1.605 1.095 ;
+      RECT 1.555 2.855 1.745 3.045 ;
       RECT 1.835 6.505 2.025 6.695 ;
+      RECT 2.375 3.905 2.565 4.095 ;
       RECT 2.855 1.325 3.045 1.515 ;
+      RECT 3.815 4.405 4.005 4.595 ;
       RECT 4.295 1.745 4.485 1.935 ;
-      RECT 4.745 0.455 4.935 0.645 ;
-      RECT 4.745 5.955 4.935 6.145 ;
+      RECT 4.705 0.455 4.895 0.645 ;
+      RECT 4.705 5.955 4.895 6.145 ;
+      RECT 5.255 4.905 5.445 5.095 ;
       RECT 5.735 2.165 5.925 2.355 ;
       RECT 6.935 2.855 7.125 3.045 ;
       RECT 8.095 3.685 8.285 3.875 ;
@@ -315,8 +339,8 @@ MACRO gd_menand4_n2
       RECT 5.685 2.16 39.37 2.36 ;
     LAYER Via3 ;
       RECT 1.835 6.505 2.025 6.695 ;
-      RECT 4.745 0.455 4.935 0.645 ;
-      RECT 4.745 5.955 4.935 6.145 ;
+      RECT 4.705 0.455 4.895 0.645 ;
+      RECT 4.705 5.955 4.895 6.145 ;
       RECT 8.095 3.685 8.285 3.875 ;
       RECT 14.02 4.395 14.21 4.585 ;
       RECT 21.67 4.395 21.86 4.585 ;
@@ -325,7 +349,7 @@ MACRO gd_menand4_n2
       RECT 43.715 3.685 43.905 3.875 ;
     LAYER Via4 ;
       RECT 1.835 6.505 2.025 6.695 ;
-      RECT 4.745 0.455 4.935 0.645 ;
+      RECT 4.705 0.455 4.895 0.645 ;
       RECT 14.02 4.395 14.21 4.585 ;
       RECT 21.67 4.395 21.86 4.585 ;
       RECT 29.32 4.395 29.51 4.585 ;

@@ -16,11 +16,11 @@ MACRO gd_vgref
       LAYER Metal1 ;
         RECT 1.78 6.43 2.08 6.77 ;
       LAYER Metal2 ;
-        RECT 1.65 6.47 2.21 6.73 ;
+        RECT 1.8 6.32 2.06 6.88 ;
       LAYER Metal3 ;
-        RECT 1.65 6.47 2.21 6.73 ;
+        RECT 1.8 6.32 2.06 6.88 ;
       LAYER Metal4 ;
-        RECT 1.65 6.47 2.21 6.73 ;
+        RECT 1.8 6.32 2.06 6.88 ;
       LAYER Metal5 ;
         RECT 0 6.4 19.2 6.8 ;
     END
@@ -61,7 +61,7 @@ MACRO gd_vgref
       LAYER Metal4 ;
         RECT 12.79 4.28 13.59 4.48 ;
       LAYER Metal5 ;
-        RECT 0 4.13 19.2 4.63 ;
+        RECT 0 4.07 19.2 4.69 ;
     END
   END VCC
   PIN VDD
@@ -147,6 +147,8 @@ MACRO gd_vgref
       RECT 13.095 4.285 13.285 4.475 ;
       RECT 13.925 3.685 14.115 3.875 ;
       RECT 18.755 3.685 18.945 3.875 ;
+    LAYER Metal4 ;
+      RECT 4.7 0 4.9 7.56 ;
     LAYER Via4 ;
       RECT 1.835 6.505 2.025 6.695 ;
       RECT 2.055 1.415 2.245 1.605 ;

@@ -26,6 +26,8 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | read-path supply VCC_RP and follower bias VB | Metal5 (horizontal, along the decoder rows), TopMetal1 straps | never on the Metal1 rails |
 | access-window clock SE of gd_wldrvclk_* | Metal4 spine at x = 0.48 in the driver, cell edge to cell edge (rows join it by abutment) | vertical |
 | SE0, SE1, VG of gd_wldrvclkh_* | Metal4 spines at x = 0.48, 0.96, 1.44 in the driver, cell edge to cell edge | vertical |
+| address lines A<j>T / A<j>C, VB and VG straps of the decoder column | Metal4 over the CMOS section on the tracks of `menand.py` (ADDR_X, VB_X, VG_X), kept free in every cell of the column; input j is tapped by one Via3 on its Metal3 stub at TAP_Y[j] | vertical |
+| VCL in the decoder column | Metal4 spine at x = VCL_X (4.80) edge to edge in the ME slices, gd_clamp and gd_vgref (rows join it by abutment) | vertical |
 
 ## Cells and area
 
