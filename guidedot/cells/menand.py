@@ -60,7 +60,8 @@ TAP_Y = (3.50, 4.00, 4.50, 5.00)     # centre of input j's Metal3 stub (the tap 
 STUB_H = t.MN_W
 VCL_X = 4.80                         # VCL spine, Metal4, edge to edge
 RISER_VIA_Y = 4 * t.TRACK_H          # the input pad's Via1, on the Metal1 track it is stretched over
-SINK_JOG_Y = 4.00                    # the sink's drop steps right above input 0's stub
+SINK_JOG_Y = 4.00                    # the sink's drop steps right above input 0's riser
+SINK_DROP_X = 1.65                   # ... onto the dot bar between input 0's and input 1's risers
 
 
 def _inverter(c: gf.Component, i: int, name: str) -> tuple[float, float]:
@@ -77,7 +78,8 @@ def _inverter(c: gf.Component, i: int, name: str) -> tuple[float, float]:
     cont(c, px1 - 0.15, PAD_Y)
     # pad stretched up over the Metal1 track 1.68 (tech.INPUT_PAD_TOP); the PMOS source above
     # starts at 2.17
-    rect(c, t.METAL1, px1 - 0.15 + 0.08 - 0.33, PAD_Y - 0.15, px1 - 0.15 + 0.08, t.INPUT_PAD_TOP)
+    pad_r = px1 - 0.15 + 0.08
+    rect(c, t.METAL1, pad_r - 0.33, PAD_Y - 0.15, pad_r, t.INPUT_PAD_TOP)
     label(c, name, 1, px1 - 0.15, PAD_Y)
     ny, py = (N_Y0 + 0.15, N_Y0 + 0.49), (P_Y0 + 0.15, P_Y0 + 0.49, P_Y0 + 0.83)
     for x in (src, drn):
@@ -98,7 +100,7 @@ def _inverter(c: gf.Component, i: int, name: str) -> tuple[float, float]:
     rect(c, t.METAL2, vx - 0.145, ty - 0.13, vx + 0.415, ty + 0.13)
     via(c, 2, vx, ty)
     # input riser: Via1 on the pad, Metal2 up to the input's Metal3 stub over its two tracks
-    rx, sy = px1 - 0.15 + 0.08 - 0.165, TAP_Y[i]
+    rx, sy = pad_r - 0.165, TAP_Y[i]
     via(c, 1, rx, RISER_VIA_Y)
     rect(c, t.METAL2, rx - 0.1, RISER_VIA_Y - 0.145, rx + 0.1, sy + 0.145)
     via(c, 2, rx, sy)
@@ -143,8 +145,7 @@ def sink(c: gf.Component, drop_x: float | None = None) -> float:
 
 def _sink_and_keeper(c: gf.Component) -> tuple[float, float]:
     """Dot sink (gate VB) and keeper (gate VCL); returns the x of their Metal2 drops to DOT."""
-    # the drop lands between input 0's and input 1's risers
-    sink_drop = sink(c, drop_x=1.65)
+    sink_drop = sink(c, drop_x=SINK_DROP_X)
     # keeper: Activ strip, gate L along x, gate contact below the Activ
     kx0, ky0 = KEEP_X0, KEEP_Y0
     kx1 = kx0 + 2 * (t.CNT_ACT_ENC + t.CNT + t.CNT_GATE_S) + KEEP_L
