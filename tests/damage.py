@@ -49,7 +49,7 @@ class Damaged:
         self.edits += 1
         return self
 
-    def move(self, layer, x: float, y: float, dx: float, dy: float) -> "Damaged":
+    def move_shape(self, layer, x: float, y: float, dx: float, dy: float) -> "Damaged":
         """Move the one shape at (x, y) by (dx, dy) um."""
         (s,) = self._shapes_at(layer, x, y)
         s.transform(db.Trans(round(dx / self.ly.dbu), round(dy / self.ly.dbu)))

@@ -150,7 +150,7 @@ def test_damaged_tap_on_the_wrong_line_fails_lvs(dec, tmp_path):
     """Row 0 (address 0) has A0 on the complement line; its Via3 moved onto the true line."""
     tr, cp = menand.ADDR_X[0]
     y = dec_row_y(DEC_SLICE0) + menand.TAP_Y[0]
-    bad = Damaged(dec / f"{COL}.gds").move(t.VIA3, cp, y, tr - cp, 0).write(tmp_path / "d.gds")
+    bad = Damaged(dec / f"{COL}.gds").move_shape(t.VIA3, cp, y, tr - cp, 0).write(tmp_path / "d.gds")
     assert _lvs_fails(dec, bad, tmp_path)
 
 
