@@ -32,6 +32,8 @@ VIA3 = LAYER.Via3drawing
 METAL4, METAL4_PIN, METAL4_TEXT = LAYER.Metal4drawing, LAYER.Metal4pin, LAYER.Metal4text
 VIA4 = LAYER.Via4drawing
 METAL5, METAL5_PIN, METAL5_TEXT = LAYER.Metal5drawing, LAYER.Metal5pin, LAYER.Metal5text
+TOPVIA1 = LAYER.TopVia1drawing          # Metal5 to TopMetal1
+TOPMETAL1, TOPMETAL1_PIN, TOPMETAL1_TEXT = LAYER.TopMetal1drawing, LAYER.TopMetal1pin, LAYER.TopMetal1text
 PR_BOUNDARY = LAYER.prBoundarydrawing
 PR_BOUNDARY_STD = LAYER.prBoundaryboundary  # sg13g2_stdcell draws its cell boundary on 189/4
 
@@ -65,6 +67,8 @@ VIA_W, VIA_S = 0.19, 0.22            # V1.a / Vn.a, V1.b / Vn.b
 VIA_ENC, VIA_ENC_END = 0.01, 0.05    # V1.c, V1.c1 (Metal1); Metaln uses Vn.c 0.005
 MN_W, MN_S = 0.20, 0.21              # Mn.a, Mn.b  (Metal2..Metal5)
 MN_AREA = 0.144                      # Mn.d
+TV1_W, TV1_ENC = 0.42, 0.10          # TV1.a, TV1.c (Metal5 over TopVia1)
+TM1_W = 1.64                         # TM1.a
 PSD_ENC = 0.18                       # pSD.c  pSD over P+ Activ
 PSD_S = 0.31                         # pSD.b
 PSD_GATE_ENC = 0.30                  # pSD.i / pSD.j  pSD over PFET gate, pSD to NFET gate

@@ -165,3 +165,19 @@ def gd_wldrvclkh_0() -> gf.Component:
 @gf.cell
 def gd_wldrvclkh_1() -> gf.Component:
     return wldrvh("gd_wldrvclkh_1", 1)
+
+
+PASS_W = 4 * t.COL_PITCH             # 3.84: gd_wlpass
+
+
+@gf.cell
+def gd_wlpass() -> gf.Component:
+    """Carries a half row's wordline from the driver column to the bits (R0 below, MX above,
+    as the drivers), so the driver column is as wide as the control cells under it."""
+    from guidedot.draw import half_frame
+
+    c = gf.Component()
+    half_frame(c, PASS_W)
+    rect(c, t.METAL3, 0, t.WL_Y - 0.15, PASS_W, t.WL_Y + 0.15)
+    label(c, "WL", 3, PASS_W / 2, t.WL_Y)
+    return c
