@@ -133,6 +133,9 @@ METAL_USE = {
     "SE0, SE1, VG (gd_wldrvclkh_*)": "Metal4 (vertical spines at x = 0.48, 0.96, 1.44 in the driver, edge to edge)",
     "address lines, VB / VG straps of the decoder column": "Metal4 (vertical, on the tracks of menand.py's plan)",
     "VCL (decoder column)": "Metal4 spine at menand.VCL_X, edge to edge in the ME slices, gd_clamp and gd_vgref",
+    "column joins DL, Q / QB (mux -> sense amp -> latch)": "Metal5 (vertical spines meeting at the cell edges)",
+    "sense amp SAE / REF": "Metal3 (horizontal lines edge to edge, on tracks)",
+    "latch output DOUT": "Metal2 (down to the latch's bottom edge, on a track)",
 }
 
 # --- supplies (V) -------------------------------------------------------------------------

@@ -1,9 +1,10 @@
 """Kit LVS matches each cell with devices against its hand-written CDL; the device-less
 slices (tap, edges, corner) are matched in context, in the gd_abut_lvs array (the half-row ones
-in gd_abut_half, tests/test_06_half_bits.py)."""
+in gd_abut_half, tests/test_06_half_bits.py; the column periphery's gd_colfill, gd_colfill7,
+gd_sa_ref in gd_abut_colper, tests/test_39_col_abut.py)."""
 import pytest
 
-from guidedot.signoff.abutment import half_grid, lvs_grid
+from guidedot.signoff.abutment import colper_grid, half_grid, lvs_grid
 from guidedot.signoff.kit import ToolDidNotRun, lvs
 from guidedot.tile import leaf
 
@@ -23,8 +24,9 @@ def test_abutment_array_lvs_matches(abut, array, tmp_path):
 
 
 def test_every_plain_cell_is_in_the_lvs_array():
-    """gd_abut_lvs, or gd_abut_half (the half-row cells: tests/test_06_half_bits.py)."""
-    placed = {leaf(n)[0] for row in [*lvs_grid(), *half_grid()] for n in row}
+    """gd_abut_lvs, gd_abut_half (the half-row cells: tests/test_06_half_bits.py) or
+    gd_abut_colper (the column periphery's fillers: tests/test_39_col_abut.py)."""
+    placed = {leaf(n)[0] for row in [*lvs_grid(), *half_grid(), *colper_grid()] for n in row}
     assert PLAIN_CELLS and set(PLAIN_CELLS) <= placed
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from guidedot import tech as t
-from guidedot.cells import senseamp as sa
+from guidedot.cells import outlatch as ol, senseamp as sa
 from guidedot.signoff.kit import drc, lvs
 from guidedot.signoff.pexwrap import extract, wrap
 from guidedot.bench.periph import (OFFSET_BUDGET, REF, VDD, decision, ol_function, sa_eval, sa_function,
@@ -96,7 +96,7 @@ def test_inner_node_cut_fails_lvs(gds, tmp_path):
 
 def test_outlatch_feedback_cut_fails_lvs(gds, tmp_path):
     """QI's Metal2 riser (cross-coupling of the two NOR2) is cut."""
-    x, y = sa.cx(1), (sa.Y(1, sa.VIA_N) + sa.Y(0, sa.GPAD)) / 2
+    x, y = sa.cx(1), (sa.Y(ol.HR_R, sa.VIA_N) + sa.Y(ol.HR_S, sa.GPAD)) / 2
     bad = Damaged(gds / "gd_outlatch.gds").cut(t.METAL2, x - 0.2, y - 0.1, x + 0.2, y + 0.1) \
         .write(tmp_path / "d.gds")
     assert not lvs(bad, CDL / "gd_outlatch.cdl", "gd_outlatch", tmp_path / "lvs").matched

@@ -136,8 +136,9 @@ def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Pa
         key, name_of, labels_of, net = repr(full), "col", col_labels, col_net
     else:
         key, name_of, labels_of, net = repr((mux, full)), "colp", _pmux_labels, _pmux_net
-    name = f"{name_of}_{hashlib.sha1(key.encode()).hexdigest()[:10]}"
     grid = stack_grid(full, mux)
+    # the leaf cells' layouts and CDLs are part of the key: a changed cell is extracted anew
+    name = f"{name_of}_{hashlib.sha1(key.encode() + _leaf_digest(grid)).hexdigest()[:10]}"
     labels = labels_of(grid)
     cdl = cache.once(BUILD / f"{name}.cdl",
                      lambda tmp: tmp.write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels])))
@@ -146,6 +147,23 @@ def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Pa
     gds = cache.once(BUILD / f"{name}.gds", lambda tmp: tile_layout(name, grid, labels).write_gds(tmp))
     return cache.once(BUILD / f"{name}.kpex.spice",
                       lambda tmp: extract(gds, name, cdl, tmp, BUILD / f"{name}.kpex.log"))
+
+
+def _leaf_digest(grid: list[list[str]]) -> bytes:
+    """Digest of the GDS (as the generators write it, byte-stable) and the CDL of every leaf
+    cell in the grid."""
+    import tempfile
+
+    from guidedot.cells import CELLS
+    from guidedot.tile import CDL_DIR, leaf
+
+    h = hashlib.sha1()
+    with tempfile.TemporaryDirectory() as d:
+        for n in sorted({leaf(e)[0] for row in grid for e in row}):
+            f = Path(d) / f"{n}.gds"
+            CELLS[n]().write_gds(f)
+            h.update(n.encode() + b"\0" + f.read_bytes() + (CDL_DIR / f"{n}.cdl").read_bytes())
+    return h.digest()
 
 
 def _local(text: str, top: str, tag: str) -> str:

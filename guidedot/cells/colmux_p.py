@@ -19,12 +19,16 @@ x = DL_X carries it over the VDD rail to the precharge drain and to the DL pin (
 track y = DL_PIN_Y).
 Upper half (mirrored): the DL precharge, two fingers source|g|DL|g|source (W 0.90 each), sources
 to the VDD rail, gates to a poly pad above the band, a Metal2 stub up to the PCHB track.
+DL leaves by abutment: the pin pad climbs to Metal5 (Via3, Via4) and a Metal5 spine runs down at
+x = senseamp.DL_X to the bottom edge, where gd_senseamp's DL spine (or gd_sa_ref's REF) meets it;
+the SELB stubs fill every Metal2 slot and the SELB tracks Metal3 there, Metal5 is free.
 """
 from __future__ import annotations
 
 import gdsfactory as gf
 
 from guidedot import tech as t
+from guidedot.cells import senseamp
 from guidedot.draw import cont, label, rect, row_frame, via
 
 W = 4 * t.COL_PITCH
@@ -44,6 +48,7 @@ DL_BAR = (3.00, 3.26)                               # Metal1 bar joining the DL 
 DL_X = SLOT_X[1]                                    # DL Metal2 riser (slot between BL0 and BL1)
 DL_PIN_Y = 10 * t.TRACK_H                           # 4.20: DL pin, Metal3 pad over this track
 DL_PAD_HALF_W = 0.36                                # Metal3 pad half length (Mn.d)
+DL_EXIT_X = senseamp.DL_X                           # 1.92: DL's Metal5 spine to the bottom edge
 # DL precharge (upper half, mirrored about VDD_Y): columns source | DL | source
 PCH_CX = (DL_X - PITCH, DL_X, DL_X + PITCH)
 PCH_GPAD_Y = 2 * t.VDD_Y - GPAD_Y                   # 6.01, above the band
@@ -148,6 +153,12 @@ def _dl_precharge(c: gf.Component) -> None:
     rect(c, t.METAL3, DL_X - DL_PAD_HALF_W, DL_PIN_Y - TRACK_WIRE / 2, DL_X + DL_PAD_HALF_W,
          DL_PIN_Y + TRACK_WIRE / 2)
     label(c, "DL", 3, DL_X, DL_PIN_Y)
+    # DL exit: Metal3 pad -> Metal5 -> spine down to the bottom edge over the sense amp's DL
+    via(c, 3, DL_X, DL_PIN_Y)
+    via(c, 4, DL_X, DL_PIN_Y)
+    rect(c, t.METAL4, DL_X - 0.28, DL_PIN_Y - 0.13, DL_X + 0.28, DL_PIN_Y + 0.13)
+    rect(c, t.METAL5, DL_X - 0.28, DL_PIN_Y - 0.13, DL_EXIT_X + 0.1, DL_PIN_Y + 0.13)
+    senseamp.spine(c, DL_EXIT_X, 0, DL_PIN_Y)
 
 
 @gf.cell

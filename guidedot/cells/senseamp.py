@@ -14,7 +14,14 @@ on any row cell. Half row 0 and 1: the latch; half row 2: the output inverters; 
 Devices are single fingers at a 0.96 um contact pitch (contact columns and gates on the 0.48
 Metal2 track grid); routing on Metal2 (vertical) and Metal3 (horizontal), one Metal4 jog;
 VSS and VDD rails joined by Metal4 straps (x = 3.36 VSS, x = 2.40 VDD).
-Pins: DL, REF (Metal1, at the input gate pads), SAE (Metal2), Q, QB (Metal1), VDD, VSS (Metal1)."""
+Pins: DL, REF (Metal1, at the input gate pads), SAE (Metal2), Q, QB (Metal1), VDD, VSS (Metal1).
+
+Joins by abutment (a row of amps under the muxes and over the latches needs no drawn wiring):
+SAE and REF are Metal3 lines from edge to edge on the tracks y = SAE_Y / REF_Y (the gaps between
+the latch's Metal3 bars), so abutted amps, gd_sa_ref and gd_colfill share them; DL climbs to a
+Metal5 spine at x = DL_X that meets gd_colmux4p's DL at the top edge; Q and QB go down on Metal5
+spines at x = Q_X / QB_X to the bottom edge, where gd_outlatch's S and R meet them. Metal5 is
+free in every column cell, so the spines cross the SAE / REF lines and the straps."""
 from __future__ import annotations
 
 import gdsfactory as gf
@@ -30,6 +37,14 @@ P_Y0, P_Y1 = 2.25, 3.15              # PMOS Activ (w = 0.90)
 NPAD, PPAD, GPAD = 1.44, 1.95, 1.60  # gate contact rows: NMOS-only, PMOS-only, shared gate
 VIA_N, VIA_P = 0.85, 2.70            # Via1 rows on the diffusion columns
 STRAP_TOP_INSET = 0.50               # VSS strap stack of the top rail: this far below the edge
+SAE_Y = 5 * t.TRACK_H                # 2.10: SAE line (Metal3), between the OUTP jog and the OUTN bar
+REF_Y = 13 * t.TRACK_H               # 5.46: REF line, its mirror image in half row 1 (one track off)
+LINE_W = t.MN_W                      # SAE / REF lines: min width
+DL_X = 1.92                          # DL Metal5 spine (gate 1's column), to the top edge
+DL_UP_Y = t.HALF_ROW                 # DL climbs from Metal2 to Metal5 over the VDD rail
+Q_X, QB_X = 0.48, 2.88               # Q / QB Metal5 spines to the bottom edge
+QQB_Y = 10.30                        # Via1 on the Q / QB inverter drains (PMOS side)
+SPINE_W = t.MN_W
 
 
 def cx(k: int) -> float:
@@ -142,16 +157,17 @@ def m3h(c, y: float, xa: float, xb: float) -> None:
     rect(c, t.METAL3, min(xa, xb) - 0.1, y - 0.1, max(xa, xb) + 0.1, y + 0.1)
 
 
-def frame(c, w: float = W, h: float = H) -> None:
+def frame(c, w: float = W, h: float = H, vss_x: float = 3.36, vdd_x: float = 2.40) -> None:
     """Rails of stacked rows (VSS, VDD, VSS, ...) every HALF_ROW, NWell bands around the VDD
-    rails, Metal4 straps joining the rails of each kind, boundary and supply labels."""
+    rails, Metal4 straps joining the rails of each kind (at vss_x, vdd_x), boundary and supply
+    labels."""
     n = round(h / t.HALF_ROW)
     for i in range(n + 1):
         y = i * t.HALF_ROW
         rail(c, w, y, "p" if i % 2 == 0 else "n")
         if i % 2:
             nwell_band(c, 0, w, y - (t.HALF_ROW - t.NWELL_LO), y + (t.HALF_ROW - t.NWELL_LO))
-    for x, odd in ((cx(3), False), (cx(2), True)):
+    for x, odd in ((vss_x, False), (vdd_x, True)):
         ys = [i * t.HALF_ROW for i in range(n + 1) if (i % 2 == 1) == odd]
         if not odd and ys[-1] == h:
             # top VSS rail: the stack sits STRAP_TOP_INSET below the edge on a Metal1 tab (the
@@ -167,6 +183,26 @@ def frame(c, w: float = W, h: float = H) -> None:
     # every rail is a pin shape (the Metal4 straps join them inside the cell)
     for i in range(n + 1):
         label(c, "VDD" if i % 2 else "VSS", 1, w / 2 + 0.24, i * t.HALF_ROW)
+
+
+def lines(c, w: float = W) -> None:
+    """The SAE and REF Metal3 lines, edge to edge on their tracks."""
+    for y in (SAE_Y, REF_Y):
+        rect(c, t.METAL3, 0, y - LINE_W / 2, w, y + LINE_W / 2)
+
+
+def stack(c, lo: int, hi: int, x: float, y: float) -> None:
+    """Vias Metal lo .. Metal hi at (x, y) with vertical 0.26 x 0.56 landings on every metal
+    from lo (if above Metal1) to hi."""
+    via_stack(c, lo, hi, x, y, pad=(0.26, 0.56))
+    for m in (lo, hi):
+        if m >= 2:
+            rect(c, t.METALS[m][0], x - 0.13, y - 0.28, x + 0.13, y + 0.28)
+
+
+def spine(c, x: float, y0: float, y1: float) -> None:
+    """Metal5 spine at x from y0 to y1 (an end on a cell edge meets the next cell's spine)."""
+    rect(c, t.METAL5, x - SPINE_W / 2, min(y0, y1), x + SPINE_W / 2, max(y0, y1))
 
 
 @gf.cell
@@ -225,7 +261,11 @@ def gd_senseamp() -> gf.Component:
     # Metal2 x = gx(0) to the shared gate of half row 1, Metal4 on to the inverter gate.
     yp = _join_drains(c, 0, gx(0))
     m2v(c, gx(0), yp, outn1[1])
-    via_stack(c, 1, 4, *outn1, pad=(0.26, 0.56))
+    # at the gate of half row 1 the Metal3 landing lies flat, clear of the REF line below it
+    for n in (1, 2, 3):
+        via(c, n, *outn1)
+    rect(c, t.METAL2, outn1[0] - 0.13, outn1[1] - 0.28, outn1[0] + 0.13, outn1[1] + 0.28)
+    rect(c, t.METAL3, outn1[0] - 0.28, outn1[1] - 0.13, outn1[0] + 0.28, outn1[1] + 0.13)
     via_stack(c, 1, 4, *outn2, pad=(0.26, 0.56))
     rect(c, t.METAL4, outn1[0] - 0.13, outn1[1] - 0.145, outn1[0] + 0.13, outn2[1] + 0.145)
     rect(c, t.METAL4, outn1[0] - 0.13, outn2[1] - 0.145, outn2[0] + 0.13, outn2[1] + 0.145)
@@ -240,6 +280,28 @@ def gd_senseamp() -> gf.Component:
     m2v(c, cx(1), outp0[1], outp2[1])
     v1(c, *outp2, m1=False)
     rect(c, t.METAL2, outp2[0] - 0.15, outp2[1] - 0.1, cx(1) + 0.1, outp2[1] + 0.1)
+
+    # SAE and REF lines: SAE from its Metal2 riser, REF from its gate pad down on Metal2
+    lines(c)
+    v2(c, gx(2), SAE_Y)
+    rx, ry = h1["n"]
+    v1(c, rx, ry, m1=False)
+    m2v(c, rx, REF_Y, ry)
+    v2(c, rx, REF_Y)
+    # DL: gate pad -> Metal2 up to the VDD rail -> Metal5 spine to the top edge
+    dy = g1["n"][1]                               # the pad is on gate 1's column, x = DL_X
+    v1(c, DL_X, dy, m1=False)
+    m2v(c, DL_X, dy, DL_UP_Y)
+    stack(c, 2, 5, DL_X, DL_UP_Y)
+    spine(c, DL_X, DL_UP_Y, H)
+    # Q / QB: inverter drains -> Metal5 spines to the bottom edge (QB jogs off the VDD strap)
+    v1(c, cx(0), QQB_Y)
+    stack(c, 2, 5, Q_X, QQB_Y)
+    spine(c, Q_X, 0, QQB_Y)
+    v1(c, cx(2), QQB_Y)
+    rect(c, t.METAL2, cx(2) - 0.13, QQB_Y - 0.145, QB_X + 0.13, QQB_Y + 0.145)
+    stack(c, 2, 5, QB_X, QQB_Y)
+    spine(c, QB_X, 0, QQB_Y)
     return c
 
 

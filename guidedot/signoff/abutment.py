@@ -12,6 +12,9 @@ gd_abut_me_lvs  two ME decoder rows (gd_menand4_n1 | gd_wldrv_2 | bits): the dot
              from slice to driver and the wordline from driver to bits. Kit LVS.
 gd_abut_meclk_lvs  the same with the clocked driver gd_wldrvclk_2; its SE spine also joins
              the rows. Kit LVS.
+gd_abut_colsa, gd_abut_colsa_p, gd_abut_colper  the column periphery stacks (latch | sense amp |
+             mux | precharge | column end | bits | column end): kit DRC and deep LVS (tests 32,
+             35, 39).
 gd_abut_std  every row cell of ours among sg13g2_stdcell cells (beside it in R0 and MX rows,
              a flipped row under it and a row over it), as drawn and mirrored. Kit DRC.
 gd_abut_half half-row bit rows, two wordlines per ROW_PITCH row: a gd_precharge row, pairs of
@@ -191,6 +194,7 @@ def build(out: Path) -> list[Path]:
     col += build_half(out)
     col += build_drvh(out)
     col += build_dec(out)
+    col += build_colper(out)
     return [out / "gd_abut_mix.gds", *(out / f"gd_abut_{sl[3:]}.gds" for sl in ME_SLICES),
             out / "gd_abut_lvs.gds", out / "gd_abut_lvs.cdl",
             *(out / f"{n}.{x}" for n in ME_LVS_ARRAYS for x in ("gds", "cdl")), *col]
@@ -366,10 +370,11 @@ def build_col(out: Path) -> list[Path]:
 
 # --- column stack with the sense amp and output latch ------------------------------
 # gd_outlatch | gd_senseamp | gd_colmux4 | gd_precharge | gd_edge_col | bits | gd_edge_col.
-# The sense amp's inputs and outputs are Metal1 pads inside the cells, not on their edges, so
-# three routes are drawn in the array cell on Metal5 (unused by every column cell):
-# mux DL (Metal2 exit at the mux's bottom edge) -> sense amp DL pad; sense amp Q -> latch S;
-# sense amp QB -> latch R. Each route drops to Metal1 by a via stack on free tracks.
+# By abutment: the sense amp's Q / QB Metal5 spines meet the latch's S / R spines, and the amps
+# share their SAE and REF Metal3 lines. gd_colmux4 (NMOS) leaves DL at its bottom edge on Metal2
+# at colmux.DL_X, beside the sense amp's DL spine (senseamp.DL_X): one short route drawn in the
+# array cell joins them (Via2..Via4 on the mux's DL exit, Metal5 over to the spine's end).
+# gd_colmux4p's DL spine meets the sense amp's by abutment (gd_abut_colsa_p, no routes).
 COLSA_ROWS = 5  # rows below the first bit row: latch, sense amp, mux, precharge, column end
 M5W = 0.20
 
@@ -382,8 +387,7 @@ def colsa_net(cell: str, pin: str, r: int, col: int) -> str:
     if cell == "gd_outlatch":
         return {"S": f"Q{col}", "R": f"QB{col}", "DOUT": f"DOUT{col}", "VDD": "VDD_OL"}.get(pin, pin)
     if cell == "gd_senseamp":
-        return {"DL": f"DL{col}", "REF": f"REF{col}", "SAE": f"SAE{col}", "Q": f"Q{col}", "QB": f"QB{col}",
-                "VDD": "VDD_SA"}.get(pin, pin)
+        return {"DL": f"DL{col}", "Q": f"Q{col}", "QB": f"QB{col}", "VDD": "VDD_SA"}.get(pin, pin)
     net = col_net(cell, pin, r - 2, col)
     if cell in BIT and pin in ("WL", "VDD"):
         return f"{pin}{'_R' if pin == 'VDD' else ''}{r - COLSA_ROWS}"
@@ -412,52 +416,34 @@ def _m5(c, pts: list[tuple[float, float]]) -> None:
         rect(c, t.METAL5, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
 
 
-# route points, in cell coordinates of each cell (senseamp, outlatch, colmux)
-DL_SA_Y = 8.30          # sense amp: top of the Metal2 riser from the DL pad, where Metal5 starts
-Q_SA_Y = 10.30          # sense amp: Via1 on the Q / QB inverter drains (PMOS side)
-QB_SA_X = 2.88          # sense amp: QB climbs to Metal5 here (x = 2.40 carries the VDD strap)
-DL_MUX_Y = 0.35         # mux: via stack on the DL Metal2 exit
+DL_MUX_Y = 0.35         # gd_colmux4: the DL exit's Via2 (under its Metal3 pin pad)
 
 
-def colsa_routes(c, muxes: int, mux_dl: tuple[float, float] | None = None) -> None:
-    """Sense amp DL -> the mux's DL (x, y in the mux cell; default gd_colmux4's Metal2 exit),
-    Q / QB -> the latch's S / R, all on Metal5."""
+def colsa_routes(c, muxes: int) -> None:
+    """gd_colmux4's DL exit -> the sense amp's DL spine at its top edge, on Metal5."""
     from guidedot.cells import colmux, senseamp as sa
-    from guidedot.draw import rect
 
     hs = sa.H
-    mux_dl = mux_dl or (colmux.DL_X, DL_MUX_Y)
     for m in range(muxes):
         x0 = m * sa.W
-        # DL: sense amp DL pad (gate 1 NMOS pad of half row 0) -> Via1 -> Metal2 up -> Metal5
-        dx, dy = x0 + sa.gx(1), hs + sa.Y(0, sa.NPAD)
-        sa.v1(c, dx, dy, m1=False)
-        sa.m2v(c, dx, dy, hs + DL_SA_Y)
-        _stack(c, 2, 5, dx, hs + DL_SA_Y)
-        mx, my = x0 + mux_dl[0], 2 * hs + mux_dl[1]
+        mx, my = x0 + colmux.DL_X, 2 * hs + DL_MUX_Y
         _stack(c, 2, 5, mx, my)
-        _m5(c, [(dx, hs + DL_SA_Y), (dx, my), (mx, my)])
-        # Q: inverter drain column cx(0) -> stack to Metal5 -> down to the latch's S pad
-        qx, qy = x0 + sa.cx(0), hs + Q_SA_Y
-        sa.v1(c, qx, qy, m1=True)
-        _stack(c, 2, 5, qx, qy)
-        sx, sy = x0 + sa.gx(0), sa.Y(0, sa.GPAD)
-        _stack(c, 1, 5, sx, sy)
-        _m5(c, [(qx, qy), (qx, sy), (sx, sy)])
-        # QB: drain column cx(2) -> Via1, Metal2 jog to QB_SA_X -> Metal5 -> the latch's R pad
-        bx = x0 + sa.cx(2)
-        sa.v1(c, bx, qy, m1=True)
-        rect(c, t.METAL2, bx - 0.13, qy - 0.145, x0 + QB_SA_X + 0.13, qy + 0.145)
-        _stack(c, 2, 5, x0 + QB_SA_X, qy)
-        rx, ry = x0 + sa.gx(0), sa.Y(1, sa.GPAD)
-        _stack(c, 1, 5, rx, ry)
-        _m5(c, [(x0 + QB_SA_X, qy), (x0 + QB_SA_X, ry), (rx, ry)])
+        _m5(c, [(mx, my), (x0 + sa.DL_X, my), (x0 + sa.DL_X, 2 * hs)])
+
+
+def sa_row_labels(y_ol: float = 0.0) -> list:
+    """Ports of the sense-amp and latch rows at their left end: SAE and REF on their lines,
+    the two rows' VDD (no strap joins the rows here)."""
+    from guidedot.cells import senseamp as sa
+
+    hs = y_ol + sa.H
+    return [("SAE", 3, 0.5, hs + sa.SAE_Y), ("REF", 3, 0.5, hs + sa.REF_Y),
+            ("VDD_SA", 1, 0.5, hs + t.HALF_ROW), ("VDD_OL", 1, 0.5, y_ol + t.HALF_ROW)]
 
 
 def colsa_labels(grid: list[list[str]]) -> list:
-    from guidedot.cells import senseamp as sa
+    from guidedot.cells import outlatch as ol, senseamp as sa
 
-    muxes = len(grid[0])
     hs = sa.H
     labels = []
     for lb in col_labels(grid[2:]):
@@ -465,18 +451,14 @@ def colsa_labels(grid: list[list[str]]) -> list:
         if text.startswith("DL"):
             continue  # internal now: mux DL -> sense amp DL
         labels.append((text, metal, x, y + 2 * hs))
-    for m in range(muxes):
-        x0 = m * sa.W
-        labels += [(f"REF{m}", 1, x0 + sa.gx(1), hs + sa.Y(1, sa.NPAD)),
-                   (f"SAE{m}", 2, x0 + sa.gx(2), hs + sa.Y(0, 3.0)),
-                   (f"DOUT{m}", 1, x0 + sa.cx(0), sa.Y(2, 1.7))]
-    labels += [("VDD_SA", 1, 0.5, hs + t.HALF_ROW), ("VDD_OL", 1, 0.5, t.HALF_ROW)]
-    return labels
+    labels += [(f"DOUT{m}", 2, m * sa.W + ol.DOUT_X, ol.DOUT_LABEL_Y) for m in range(len(grid[0]))]
+    return labels + sa_row_labels()
 
 
 def _build_stack(out: Path, name: str, grid, labels, routes, net) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
-    c = tile_layout(name, grid, labels, draw=functools.partial(routes, muxes=len(grid[0])))
+    draw = functools.partial(routes, muxes=len(grid[0])) if routes else None
+    c = tile_layout(name, grid, labels, draw=draw)
     c.write_gds(out / f"{name}.gds")
     (out / f"{name}.cdl").write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels]))
     return [out / f"{name}.gds", out / f"{name}.cdl"]
@@ -489,9 +471,9 @@ def build_colsa(out: Path) -> list[Path]:
 
 
 # --- column stack with the PMOS mux: gd_colmux4p in place of gd_colmux4 ------------
-# gd_outlatch | gd_senseamp | gd_colmux4p | gd_precharge | gd_edge_col | bits | gd_edge_col.
-# The mux's DL pin (Metal3 pad over its Metal2 riser, colmux_p.DL_PIN_Y) is reached from the sense
-# amp's DL pad on Metal5 as in gd_abut_colsa; Q / QB -> latch S / R as there.
+# gd_outlatch | gd_senseamp | gd_colmux4p | gd_precharge | gd_edge_col | bits | gd_edge_col,
+# every join by abutment: mux DL -> sense amp DL (Metal5 spines at senseamp.DL_X), Q / QB ->
+# latch S / R, SAE / REF lines amp to amp; nothing is drawn in the array cell.
 def colsa_p_grid(muxes: int = 2, rows: int = 2) -> list[list[str]]:
     g = colsa_grid(muxes, rows)
     g[2] = ["gd_colmux4p"] * muxes
@@ -506,27 +488,138 @@ def colsa_p_net(cell: str, pin: str, r: int, col: int) -> str:
     return colsa_net(cell, pin, r, col)
 
 
-def colsa_p_routes(c, muxes: int) -> None:
+def mux_p_labels(y_mux: float) -> list:
+    """gd_colmux4p's shared lines at the row's left end: SELB0..3 and PCHB_DL (its DL precharge)."""
     from guidedot.cells import colmux_p as mp
 
-    colsa_routes(c, muxes, mux_dl=(mp.DL_X, mp.DL_PIN_Y))
+    return [*((f"SELB{i}", 3, 0.5, y_mux + y) for i, y in enumerate(mp.SELB_Y)),
+            ("PCHB_DL", 3, 0.5, y_mux + mp.PCHB_Y)]
 
 
 def colsa_p_labels(grid: list[list[str]]) -> list:
-    """Ports of the PMOS-mux stack: colsa_labels' set with SELB0..3 and PCHB_DL (the mux's DL
-    precharge) in place of SEL0..3, each on the mux's own tracks."""
-    from guidedot.cells import colmux_p as mp, senseamp as sa
+    """Ports of the PMOS-mux stack: colsa_labels' set with SELB0..3 and PCHB_DL in place of SEL0..3."""
+    from guidedot.cells import senseamp as sa
 
-    y_mux = 2 * sa.H
     labels = [lb for lb in colsa_labels(grid) if not lb[0].startswith("SEL")]
-    labels += [(f"SELB{i}", 3, 0.5, y_mux + y) for i, y in enumerate(mp.SELB_Y)]
-    labels.append(("PCHB_DL", 3, 0.5, y_mux + mp.PCHB_Y))
-    return labels
+    return labels + mux_p_labels(2 * sa.H)
 
 
 def build_colsa_p(out: Path) -> list[Path]:
     grid = colsa_p_grid()
-    return _build_stack(out, "gd_abut_colsa_p", grid, colsa_p_labels(grid), colsa_p_routes, colsa_p_net)
+    return _build_stack(out, "gd_abut_colsa_p", grid, colsa_p_labels(grid), None, colsa_p_net)
+
+
+
+# --- the column periphery of a macro row, several mux groups wide -------------------------
+# Groups of 4 bit columns with a tap column after the first TAP_AFTER groups, the last group the
+# dummy (reference) column; bottom row first, each row as the macro abuts it:
+#   latch row      gd_outlatch per data group; gd_colfill under the tap and under the dummy
+#   sense-amp row  gd_senseamp per data group; gd_colfill under the tap; gd_sa_ref under the dummy
+#                  (the dummy mux's DL becomes REF of every amp)
+#   mux row        gd_colmux4p per group; gd_colfill7 under the tap
+#   precharge row  gd_precharge per column; gd_tap under the tap (its WL track is PCHB's track)
+#   column ends and bit rows as the array (gd_corner / gd_tap in the tap column).
+# Every line (SAE, REF, SELB0..3, PCHB_DL, PCHB, WL) is labelled once at the left end, so LVS
+# matches only if it passes every cell of its row.
+COLPER_GROUPS, TAP_AFTER = 6, 3
+
+
+def colper_grid(groups: int = COLPER_GROUPS, tap_after: int = TAP_AFTER, rows: int = 2) -> list[list[str]]:
+    slots = [*(["g"] * tap_after), "t", *(["g"] * (groups - tap_after - 1)), "d"]
+    by = {  # row -> (data group, tap, dummy group)
+        "latch": (["gd_outlatch"], ["gd_colfill"], ["gd_colfill"] * 4),
+        "sa": (["gd_senseamp"], ["gd_colfill"], ["gd_sa_ref"]),
+        "mux": (["gd_colmux4p"], ["gd_colfill7"], ["gd_colmux4p"]),
+        "pch": (["gd_precharge"] * 4, ["gd_tap"], ["gd_precharge"] * 4),
+        "end": (["gd_edge_col"] * 4, ["gd_corner"], ["gd_edge_col"] * 4),
+    }
+
+    def row(kind: str, r: int | None = None) -> list[str]:
+        out = []
+        for s in slots:
+            if kind == "bits":
+                out += ["gd_tap"] if s == "t" else _bits(r, 4, len(out))
+            else:
+                out += by[kind]["gtd".index(s)]
+        return out
+
+    return [row("latch"), row("sa"), row("mux"), row("pch"), row("end"),
+            *(row("bits", r) for r in range(rows)), row("end")]
+
+
+def _slots(grid: list[list[str]]) -> list[list[int]]:
+    """Column slot (x / COL_PITCH) of every grid entry."""
+    out = []
+    for row in grid:
+        x, s = 0.0, []
+        for n in row:
+            s.append(round(x / t.COL_PITCH))
+            x += cell_size(n)[0]
+        out.append(s)
+    return out
+
+
+def colper_net(grid: list[list[str]]):
+    """Net naming of colper_grid: nets by column slot (a group's nets by its first slot); the
+    latch row's colfill lines, joined to nothing, by the first slot of each run of colfills."""
+    slots = _slots(grid)
+    dummy = slots[2][-1]
+    run = {}
+    for col, n in enumerate(grid[0]):
+        run[col] = run[col - 1] if col and n == grid[0][col - 1] == "gd_colfill" else slots[0][col]
+    nbits = len(grid) - 6
+
+    def net(cell: str, pin: str, r: int, col: int) -> str:
+        s = slots[r][col]
+        if cell == "gd_outlatch":
+            return {"S": f"Q{s}", "R": f"QB{s}", "DOUT": f"DOUT{s}", "VDD": "VDD_OL"}.get(pin, pin)
+        if cell == "gd_senseamp":
+            return {"DL": f"DL{s}", "Q": f"Q{s}", "QB": f"QB{s}", "VDD": "VDD_SA"}.get(pin, pin)
+        if cell in ("gd_colfill", "gd_sa_ref"):
+            if r == 0 and pin in ("SAE", "REF"):
+                return f"{pin}_L{run[col]}"
+            return {"VDD": "VDD_SA" if r == 1 else "VDD_OL"}.get(pin, pin)
+        if cell == "gd_colmux4p":
+            if pin.startswith("BL"):
+                return f"BL{s + int(pin[2:])}"
+            return {"DL": "REF" if s == dummy else f"DL{s}", "PCHB": "PCHB_DL", "VDD": "VDD_MUX"}.get(pin, pin)
+        if cell == "gd_colfill7":
+            return {"PCHB": "PCHB_DL", "VDD": "VDD_MUX"}.get(pin, pin)
+        if pin == "BL":
+            return f"BL{s}"
+        if r == 3:                                     # precharge row (gd_precharge, gd_tap)
+            return {"WL": "PCHB", "VDD": "VDD_PCH"}.get(pin, pin)
+        if pin in ("WL", "VDD") and 5 <= r < 5 + nbits:
+            return f"{pin}{'_R' if pin == 'VDD' else ''}{r - 5}"
+        return pin
+
+    return net
+
+
+def colper_labels(grid: list[list[str]]) -> list:
+    from guidedot.cells import outlatch as ol, precharge, senseamp as sa
+
+    slots = _slots(grid)
+    y_mux = 2 * sa.H
+    y_pch = y_mux + t.ROW_PITCH
+    y_bits = y_pch + t.ROW_PITCH + t.HALF_ROW
+    nbits = len(grid) - 6
+    labels = [("VSS", 1, 0.5, 0.0), *sa_row_labels(), *mux_p_labels(y_mux), ("VDD_MUX", 1, 0.5, y_mux + t.VDD_Y),
+              ("PCHB", 3, 0.5, y_pch + precharge.PCHB_Y), ("VDD_PCH", 1, 0.5, y_pch + t.VDD_Y)]
+    labels += [(f"DOUT{s}", 2, s * t.COL_PITCH + ol.DOUT_X, ol.DOUT_LABEL_Y)
+               for s, n in zip(slots[0], grid[0]) if n == "gd_outlatch"]
+    for k in range(nbits):
+        labels += [(f"WL{k}", 3, 0.5, y_bits + k * t.ROW_PITCH + t.WL_Y),
+                   (f"VDD_R{k}", 1, 0.5, y_bits + k * t.ROW_PITCH + t.VDD_Y)]
+    top = y_bits + nbits * t.ROW_PITCH
+    labels += [(f"BL{s}", 2, s * t.COL_PITCH + t.BL_X, top + t.HALF_ROW / 2)
+               for s, n in zip(slots[-1], grid[-1]) if n == "gd_edge_col"]
+    return labels
+
+
+def build_colper(out: Path) -> list[Path]:
+    grid = colper_grid()
+    return _build_stack(out, "gd_abut_colper", grid, colper_labels(grid), None, colper_net(grid))
 
 
 
@@ -634,6 +727,7 @@ def build_half(out: Path) -> list[Path]:
 # NWell (0.24 um past its edge) beside it breaks NW.d (0.31), so one empty site stays between.
 STD_ROW_CELLS = (*ME_SLICES, "gd_clamp", "gd_vgref", "gd_febias", "gd_nand4_cmos", "gd_wldrv_cmos",
                  "gd_wldrv_1", "gd_wldrv_2", "gd_wldrvclk_1", "gd_wldrvclk_2", "gd_senseamp", "gd_outlatch", "gd_precharge", "gd_colmux4", "gd_colmux4p",
+                 "gd_sa_ref", "gd_colfill", "gd_colfill7",
                  "gd_rombit_via", "gd_rombit_blank", "gd_tap", "gd_edge_row")
 STD_SIDE_SITES = {"gd_colmux4": 1}  # empty CoreSites kept beside the cell
 STD_SIDE = (("sg13g2_inv_1", "sg13g2_fill_1"), ("sg13g2_decap_4",), ("sg13g2_tiehi",),

@@ -72,6 +72,11 @@ MACRO gd_colmux4p
         RECT 1.1 2.985 1.3 5.115 ;
       LAYER Metal3 ;
         RECT 0.84 4.1 1.56 4.3 ;
+      LAYER Metal4 ;
+        RECT 0.92 4.07 1.48 4.33 ;
+      LAYER Metal5 ;
+        RECT 0.92 4.07 2.02 4.33 ;
+        RECT 1.82 0 2.02 4.07 ;
     END
   END DL
   PIN SELB0
@@ -173,6 +178,10 @@ MACRO gd_colmux4p
       RECT 1.105 6.205 1.295 6.395 ;
       RECT 2.065 1.165 2.255 1.355 ;
       RECT 3.025 1.585 3.215 1.775 ;
+    LAYER Via3 ;
+      RECT 1.105 4.105 1.295 4.295 ;
+    LAYER Via4 ;
+      RECT 1.105 4.105 1.295 4.295 ;
   END
 END gd_colmux4p
 

@@ -15,6 +15,18 @@ MACRO gd_senseamp
     PORT
       LAYER Metal1 ;
         RECT 1.75 1.115 2.09 1.585 ;
+      LAYER Metal2 ;
+        RECT 1.79 1.295 1.82 1.585 ;
+        RECT 1.79 3.5 2.05 4.06 ;
+        RECT 1.82 1.295 2.02 3.5 ;
+        RECT 2.02 1.295 2.05 1.585 ;
+      LAYER Metal3 ;
+        RECT 1.79 3.5 2.05 4.06 ;
+      LAYER Metal4 ;
+        RECT 1.79 3.5 2.05 4.06 ;
+      LAYER Metal5 ;
+        RECT 1.79 3.5 2.05 4.06 ;
+        RECT 1.82 4.06 2.02 15.12 ;
     END
   END DL
   PIN REF
@@ -23,6 +35,15 @@ MACRO gd_senseamp
     PORT
       LAYER Metal1 ;
         RECT 1.75 5.975 2.09 6.445 ;
+      LAYER Metal2 ;
+        RECT 1.79 5.18 1.82 5.74 ;
+        RECT 1.79 5.975 2.05 6.265 ;
+        RECT 1.82 5.18 2.02 5.975 ;
+        RECT 2.02 5.18 2.05 5.74 ;
+      LAYER Metal3 ;
+        RECT 0 5.36 1.64 5.56 ;
+        RECT 1.64 5.33 2.2 5.59 ;
+        RECT 2.2 5.36 3.84 5.56 ;
     END
   END REF
   PIN SAE
@@ -42,9 +63,15 @@ MACRO gd_senseamp
         RECT 2.78 5.51 2.98 5.975 ;
       LAYER Metal2 ;
         RECT 2.75 1.295 2.78 1.585 ;
+        RECT 2.75 1.82 2.78 2.38 ;
         RECT 2.75 5.975 3.01 6.265 ;
         RECT 2.78 1.295 2.98 5.975 ;
         RECT 2.98 1.295 3.01 1.585 ;
+        RECT 2.98 1.82 3.01 2.38 ;
+      LAYER Metal3 ;
+        RECT 0 2 2.6 2.2 ;
+        RECT 2.6 1.97 3.16 2.23 ;
+        RECT 3.16 2 3.84 2.2 ;
     END
   END SAE
   PIN Q
@@ -52,7 +79,17 @@ MACRO gd_senseamp
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.4 8.06 0.56 10.43 ;
+        RECT 0.35 10.155 0.61 10.445 ;
+        RECT 0.4 8.06 0.56 10.155 ;
+      LAYER Metal2 ;
+        RECT 0.35 10.02 0.61 10.58 ;
+      LAYER Metal3 ;
+        RECT 0.35 10.02 0.61 10.58 ;
+      LAYER Metal4 ;
+        RECT 0.35 10.02 0.61 10.58 ;
+      LAYER Metal5 ;
+        RECT 0.35 10.02 0.61 10.58 ;
+        RECT 0.38 0 0.58 10.02 ;
     END
   END Q
   PIN QB
@@ -60,7 +97,18 @@ MACRO gd_senseamp
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.32 8.06 2.48 10.43 ;
+        RECT 2.27 10.155 2.53 10.445 ;
+        RECT 2.32 8.06 2.48 10.155 ;
+      LAYER Metal2 ;
+        RECT 2.27 10.155 2.75 10.445 ;
+        RECT 2.75 10.02 3.01 10.58 ;
+      LAYER Metal3 ;
+        RECT 2.75 10.02 3.01 10.58 ;
+      LAYER Metal4 ;
+        RECT 2.75 10.02 3.01 10.58 ;
+      LAYER Metal5 ;
+        RECT 2.75 10.02 3.01 10.58 ;
+        RECT 2.78 0 2.98 10.02 ;
     END
   END QB
   PIN VDD
@@ -142,15 +190,19 @@ MACRO gd_senseamp
       RECT 0.385 2.605 0.575 2.795 ;
       RECT 0.385 4.765 0.575 4.955 ;
       RECT 0.385 6.615 0.575 6.805 ;
+      RECT 0.385 10.205 0.575 10.395 ;
       RECT 0.865 1.505 1.055 1.695 ;
       RECT 0.865 5.865 1.055 6.055 ;
       RECT 0.865 8.975 1.055 9.165 ;
+      RECT 1.825 1.345 2.015 1.535 ;
+      RECT 1.825 6.025 2.015 6.215 ;
       RECT 1.825 9.405 2.015 9.595 ;
       RECT 2.305 0.755 2.495 0.945 ;
       RECT 2.305 2.605 2.495 2.795 ;
       RECT 2.305 3.685 2.495 3.875 ;
       RECT 2.305 4.765 2.495 4.955 ;
       RECT 2.305 6.615 2.495 6.805 ;
+      RECT 2.305 10.205 2.495 10.395 ;
       RECT 2.305 11.245 2.495 11.435 ;
       RECT 2.785 1.345 2.975 1.535 ;
       RECT 2.785 6.025 2.975 6.215 ;
@@ -191,11 +243,14 @@ MACRO gd_senseamp
     LAYER Via2 ;
       RECT 0.385 2.605 0.575 2.795 ;
       RECT 0.385 4.765 0.575 4.955 ;
+      RECT 0.385 10.205 0.575 10.395 ;
       RECT 0.865 1.505 1.055 1.695 ;
       RECT 0.865 2.605 1.055 2.795 ;
       RECT 0.865 5.865 1.055 6.055 ;
       RECT 1.345 1.505 1.535 1.695 ;
       RECT 1.345 4.765 1.535 4.955 ;
+      RECT 1.825 3.685 2.015 3.875 ;
+      RECT 1.825 5.365 2.015 5.555 ;
       RECT 1.825 9.405 2.015 9.595 ;
       RECT 2.305 0.755 2.495 0.945 ;
       RECT 2.305 2.605 2.495 2.795 ;
@@ -203,6 +258,8 @@ MACRO gd_senseamp
       RECT 2.305 4.765 2.495 4.955 ;
       RECT 2.305 6.615 2.495 6.805 ;
       RECT 2.305 11.245 2.495 11.435 ;
+      RECT 2.785 2.005 2.975 2.195 ;
+      RECT 2.785 10.205 2.975 10.395 ;
       RECT 3.265 -0.095 3.455 0.095 ;
       RECT 3.265 0.755 3.455 0.945 ;
       RECT 3.265 6.615 3.455 6.805 ;
@@ -216,7 +273,7 @@ MACRO gd_senseamp
       RECT 0.2 4.76 2.12 4.96 ;
       RECT 0.2 4.96 0.76 4.99 ;
       RECT 0.68 1.47 1.72 1.73 ;
-      RECT 0.83 5.68 1.09 6.24 ;
+      RECT 0.68 5.83 1.24 6.09 ;
       RECT 1.16 4.73 1.72 4.76 ;
       RECT 1.16 4.96 1.72 4.99 ;
       RECT 1.79 9.22 2.05 9.78 ;
@@ -231,16 +288,23 @@ MACRO gd_senseamp
       RECT 3.08 0.72 3.64 0.98 ;
       RECT 3.08 6.58 3.64 6.84 ;
     LAYER Via3 ;
+      RECT 0.385 10.205 0.575 10.395 ;
       RECT 0.865 5.865 1.055 6.055 ;
+      RECT 1.825 3.685 2.015 3.875 ;
       RECT 1.825 9.405 2.015 9.595 ;
       RECT 2.305 3.685 2.495 3.875 ;
       RECT 2.305 11.245 2.495 11.435 ;
+      RECT 2.785 10.205 2.975 10.395 ;
       RECT 3.265 -0.095 3.455 0.095 ;
       RECT 3.265 7.465 3.455 7.655 ;
       RECT 3.265 14.525 3.455 14.715 ;
     LAYER Metal4 ;
       RECT 0.83 5.815 1.09 9.355 ;
       RECT 0.83 9.355 2.05 9.645 ;
+    LAYER Via4 ;
+      RECT 0.385 10.205 0.575 10.395 ;
+      RECT 1.825 3.685 2.015 3.875 ;
+      RECT 2.785 10.205 2.975 10.395 ;
   END
 END gd_senseamp
 

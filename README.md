@@ -68,7 +68,8 @@ Build outputs (GDS, reports of the kit tools, extraction) go to `build/` and are
 - ROM content: a bit with the via (`gd_rombit_via`) pulls its bitline low when its row is
   selected, and stores 1; a blank bit (`gd_rombit_blank`) stores 0.
 - Device-less slices (tap, edges, corner) are LVS-checked in context (`gd_abut_lvs`,
-  `gd_abut_half`); a lone cell without devices has nothing for the kit LVS to compare.
+  `gd_abut_half`; the column periphery's `gd_colfill`, `gd_colfill7`, `gd_sa_ref` in
+  `gd_abut_colper`); a lone cell without devices has nothing for the kit LVS to compare.
 - Half-row bit cells (`gd_rombit2_via` / `_blank`, `gd_tap2`, `gd_edge_row2`, 0.96 x 3.78) put
   two wordlines in a decoder row: the lower bit row R0, the upper one mirrored (grid entry
   `NAME:MX`) on the shared VDD rail; the pair has the rails, ties and NWell band of one 7.56 row.
@@ -162,3 +163,12 @@ reference) on kpex netlists at typ and slow for checkerboard and adverse pattern
 `python -m guidedot.bench.half_column` discharges a bitline through one selected half-row bit on
 the kpex column of 16 half rows (and of 16 7.56 rows, and with the selected bit blank) at typ:
 `reports/half_column.md`, test 06.
+
+The column periphery joins by abutment (test 39, `gd_abut_colper`): a row of latches, a row of
+sense amps, the mux row and the precharge row under the bit columns need no drawn wiring. Mux DL
+-> sense amp DL and sense amp Q / QB -> latch S / R meet at the cell edges on Metal5 spines
+(x = 1.92; 0.48 / 2.88 in a group); SAE and REF are Metal3 lines edge to edge (y = 2.10 / 5.46 in
+the sense-amp row, driven from one end); DOUT leaves the latch's bottom edge on Metal2 (x = 0.48).
+Under the dummy column `gd_sa_ref` puts the dummy mux's DL on REF; under a tap column
+`gd_colfill` (sense-amp and latch rows), `gd_colfill7` (mux row) and `gd_tap` (precharge row:
+its wordline track is PCHB's) pass the lines.

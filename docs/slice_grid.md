@@ -28,6 +28,9 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | SE0, SE1, VG of gd_wldrvclkh_* | Metal4 spines at x = 0.48, 0.96, 1.44 in the driver, cell edge to cell edge | vertical |
 | address lines A<j>T / A<j>C, VB and VG straps of the decoder column | Metal4 over the CMOS section on the tracks of `menand.py` (ADDR_X, VB_X, VG_X), kept free in every cell of the column; input j is tapped by one Via3 on its Metal3 stub at TAP_Y[j] | vertical |
 | VCL in the decoder column | Metal4 spine at x = VCL_X (4.80) edge to edge in the ME slices, gd_clamp and gd_vgref (rows join it by abutment) | vertical |
+| column periphery joins: mux DL -> sense amp DL, sense amp Q / QB -> latch S / R | Metal5 spines meeting at the cell edges, x = 1.92 (DL), 0.48 / 2.88 (Q / QB) in a 3.84 group | vertical |
+| sense amp SAE / REF | Metal3 lines edge to edge, y = 2.10 / 5.46 in the 15.12 sense-amp row | horizontal |
+| latch output DOUT | Metal2 at x = 0.48 down to the latch's bottom edge | vertical |
 
 ## Cells and area
 
@@ -48,6 +51,10 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | gd_wldrvclk_1 / gd_wldrvclk_2 | 8.64 / 12.48 x 7.56 | 65.3 / 94.3 |
 | gd_wldrvclkh_0 / gd_wldrvclkh_1 (half row, one wordline each) | 7.68 x 3.78 | 29.0 |
 | gd_areg | 7.68 x 7.56 | 58.1 |
+| gd_precharge | 0.96 x 7.56 | 7.26 |
+| gd_colmux4, gd_colmux4p | 3.84 x 7.56 | 29.03 |
+| gd_senseamp, gd_outlatch, gd_sa_ref | 3.84 x 15.12 | 58.06 |
+| gd_colfill7 / gd_colfill | 0.96 x 7.56 / 15.12 | 7.26 / 14.52 |
 
 ## Bipolar sections
 
