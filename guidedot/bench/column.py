@@ -63,7 +63,10 @@ SEL = 0                   # mux select used: read bit column 4 * MID + SEL
 READ_COL = 4 * MID + SEL
 MUX = "gd_colmux4p"       # column mux of the bench; gd_colmux4 (NMOS) is the recorded negative
 SUPPLY = {"typ": 1.2, "slow": 1.08, "fast": 1.32}  # VDD per corner (tech.VDD_NOM +- VDD_TOL)
-MERGE, REFCELLS = 4, 1    # dummy column: bitlines joined by its mux, programmed bits in RWL
+# dummy column: bitlines joined by its mux, programmed bits in RWL. 3 (not 4): REF runs through
+# every amp of the row on its Metal3 line (0.87 fF per amp on kpex, 0.20 with an ideal REF pin),
+# which slows REF's fall and lifts it after the kickback; 4 left the 0 reads at 66 mV (slow).
+MERGE, REFCELLS = 3, 1
 NSHARE = 16               # sense amps on one REF (one per data bit of a 16-bit word)
 CLOAD = 5e-15             # Q / QB load, as sim_periph
 EDGE = 50e-12

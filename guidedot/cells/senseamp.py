@@ -281,13 +281,15 @@ def gd_senseamp() -> gf.Component:
     v1(c, *outp2, m1=False)
     rect(c, t.METAL2, outp2[0] - 0.15, outp2[1] - 0.1, cx(1) + 0.1, outp2[1] + 0.1)
 
-    # SAE and REF lines: SAE from its Metal2 riser, REF from its gate pad down on Metal2
+    # SAE and REF lines: SAE from its Metal2 riser; REF from its gate pad straight up to Metal3
+    # and down on Metal3 (no Metal2 beside the OUTP riser: REF carries 16 amps' share of it)
     lines(c)
     v2(c, gx(2), SAE_Y)
     rx, ry = h1["n"]
-    v1(c, rx, ry, m1=False)
-    m2v(c, rx, REF_Y, ry)
-    v2(c, rx, REF_Y)
+    via(c, 1, rx, ry)
+    via(c, 2, rx, ry)
+    rect(c, t.METAL2, rx - 0.13, ry - 0.28, rx + 0.13, ry + 0.28)      # Mn.d
+    rect(c, t.METAL3, rx - 0.13, REF_Y, rx + 0.13, ry + 0.145)
     # DL: gate pad -> Metal2 up to the VDD rail -> Metal5 spine to the top edge
     dy = g1["n"][1]                               # the pad is on gate 1's column, x = DL_X
     v1(c, DL_X, dy, m1=False)

@@ -36,14 +36,10 @@ MACRO gd_senseamp
       LAYER Metal1 ;
         RECT 1.75 5.975 2.09 6.445 ;
       LAYER Metal2 ;
-        RECT 1.79 5.18 1.82 5.74 ;
-        RECT 1.79 5.975 2.05 6.265 ;
-        RECT 1.82 5.18 2.02 5.975 ;
-        RECT 2.02 5.18 2.05 5.74 ;
+        RECT 1.79 5.84 2.05 6.4 ;
       LAYER Metal3 ;
-        RECT 0 5.36 1.64 5.56 ;
-        RECT 1.64 5.33 2.2 5.59 ;
-        RECT 2.2 5.36 3.84 5.56 ;
+        RECT 0 5.36 3.84 5.56 ;
+        RECT 1.79 5.56 2.05 6.265 ;
     END
   END REF
   PIN SAE
@@ -250,7 +246,7 @@ MACRO gd_senseamp
       RECT 1.345 1.505 1.535 1.695 ;
       RECT 1.345 4.765 1.535 4.955 ;
       RECT 1.825 3.685 2.015 3.875 ;
-      RECT 1.825 5.365 2.015 5.555 ;
+      RECT 1.825 6.025 2.015 6.215 ;
       RECT 1.825 9.405 2.015 9.595 ;
       RECT 2.305 0.755 2.495 0.945 ;
       RECT 2.305 2.605 2.495 2.795 ;

@@ -11,39 +11,62 @@ Sense amp offset: 100-sample Monte Carlo (kpex, mos_tt_mismatch, REF 0.95 V): si
 Scheme: PCHB precharges the bitlines (gd_precharge) and DL / REF (gd_colmux4p's PCHB_DL, same clock)
 to VDD; the mux select (SELB low) stays on through the read, so DL and REF stay on their bitlines
 while the sense amps resolve; the wordline pulse ends as SAE rises (self-timed to the same edge),
-so the bitlines hold. REF: dummy column, all 4 bitlines of its mux merged (MERGE 4), one programmed
-bit in the reference row (REFCELLS 1): REF falls at 1/4 of a data line's rate before SAE.
+so the bitlines hold. REF: dummy column, 3 bitlines of its mux merged (MERGE 3), one programmed
+bit in the reference row (REFCELLS 1): REF falls at 1/3 of a data line's rate before SAE.
+The cells are those joined by abutment (gd_abut_colper): DL, Q / QB on Metal5 spines, SAE and REF
+Metal3 lines through every amp of the row, so each of the 16 amps on REF adds its 3.84 um of REF
+line (kpex: 0.87 fF per amp on REF, 0.20 fF with the former bare gate pad).
 
 <!-- table:gd_colmux4p -->
-`python -m guidedot.bench.column --mux gd_colmux4p`: 16 runs, 129 s. VDD 1.2 / 1.08 V (typ / slow). REF: dummy column, 4 bitlines merged by its mux, 1 programmed bit in the reference row, shared by 16 sense amps. Margin at SAE + 35 ps (after the kickback). Pass: right decision and margin > 3 x offset sigma = 66 mV.
+`python -m guidedot.bench.column --mux gd_colmux4p`: 16 runs, 141 s. VDD 1.2 / 1.08 V (typ / slow). REF: dummy column, 3 bitlines merged by its mux, 1 programmed bit in the reference row, shared by 16 sense amps. Margin at SAE + 35 ps (after the kickback). Pass: right decision and margin > 3 x offset sigma = 66 mV.
 
 | corner | t_sae ps | pattern | read | BL at WL | BL swing | DL at WL | DL at SAE | REF at SAE | margin at SAE mV | DL regen | REF regen | margin mV | decision | WL->Q ps | pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 160 | checker | 1 | 1.352 | 0.793 | 1.346 | 0.737 | 1.155 | 417 | 0.625 | 0.884 | 258 | 1 | 367 | yes |
-| typ | 160 | checker | 0 | 1.348 | 0.287 | 1.344 | 1.085 | 1.155 | -70 | 0.998 | 0.884 | 114 | 0 | 379 | yes |
-| typ | 160 | adverse1 | 1 | 1.375 | 0.836 | 1.369 | 0.738 | 1.155 | 416 | 0.624 | 0.884 | 260 | 1 | 367 | yes |
-| typ | 160 | adverse0 | 0 | 1.332 | 0.267 | 1.328 | 1.086 | 1.155 | -69 | 1.002 | 0.884 | 118 | 0 | 377 | yes |
-| typ | 190 | checker | 1 | 1.352 | 0.965 | 1.346 | 0.675 | 1.107 | 433 | 0.579 | 0.839 | 260 | 1 | 420 | yes |
-| typ | 190 | checker | 0 | 1.348 | 0.337 | 1.344 | 1.036 | 1.107 | -72 | 0.949 | 0.840 | 110 | 0 | 414 | yes |
-| typ | 190 | adverse1 | 1 | 1.375 | 1.022 | 1.369 | 0.676 | 1.107 | 431 | 0.579 | 0.839 | 260 | 1 | 420 | yes |
-| typ | 190 | adverse0 | 0 | 1.332 | 0.312 | 1.328 | 1.042 | 1.107 | -66 | 0.959 | 0.840 | 119 | 0 | 409 | yes |
-| slow | 160 | checker | 1 | 1.220 | 0.420 | 1.214 | 0.869 | 1.135 | 266 | 0.778 | 0.895 | 117 | 1 | 502 | yes |
-| slow | 160 | checker | 0 | 1.216 | 0.157 | 1.212 | 1.083 | 1.135 | -53 | 1.006 | 0.896 | 110 | 0 | 513 | yes |
-| slow | 160 | adverse1 | 1 | 1.244 | 0.442 | 1.236 | 0.876 | 1.135 | 259 | 0.781 | 0.895 | 114 | 1 | 505 | yes |
-| slow | 160 | adverse0 | 0 | 1.200 | 0.145 | 1.198 | 1.075 | 1.135 | -60 | 1.002 | 0.896 | 106 | 0 | 517 | yes |
-| slow | 190 | checker | 1 | 1.220 | 0.514 | 1.214 | 0.798 | 1.108 | 310 | 0.705 | 0.870 | 165 | 1 | 511 | yes |
-| slow | 190 | checker | 0 | 1.216 | 0.190 | 1.212 | 1.051 | 1.108 | -57 | 0.975 | 0.871 | 104 | 0 | 547 | yes |
-| slow | 190 | adverse1 | 1 | 1.244 | 0.541 | 1.236 | 0.801 | 1.108 | 307 | 0.706 | 0.870 | 165 | 1 | 511 | yes |
-| slow | 190 | adverse0 | 0 | 1.200 | 0.176 | 1.198 | 1.046 | 1.108 | -62 | 0.973 | 0.871 | 102 | 0 | 549 | yes |
+| typ | 160 | checker | 1 | 1.345 | 0.754 | 1.338 | 0.783 | 1.157 | 374 | 0.680 | 0.898 | 218 | 1 | 390 | yes |
+| typ | 160 | checker | 0 | 1.342 | 0.269 | 1.336 | 1.104 | 1.157 | -53 | 1.022 | 0.898 | 123 | 0 | 390 | yes |
+| typ | 160 | adverse1 | 1 | 1.366 | 0.785 | 1.358 | 0.788 | 1.157 | 369 | 0.681 | 0.898 | 217 | 1 | 390 | yes |
+| typ | 160 | adverse0 | 0 | 1.326 | 0.254 | 1.322 | 1.102 | 1.157 | -55 | 1.022 | 0.898 | 124 | 0 | 390 | yes |
+| typ | 190 | checker | 1 | 1.345 | 0.921 | 1.338 | 0.717 | 1.110 | 393 | 0.631 | 0.856 | 225 | 1 | 448 | yes |
+| typ | 190 | checker | 0 | 1.342 | 0.316 | 1.336 | 1.058 | 1.110 | -52 | 0.978 | 0.857 | 121 | 0 | 421 | yes |
+| typ | 190 | adverse1 | 1 | 1.366 | 0.967 | 1.358 | 0.721 | 1.110 | 389 | 0.633 | 0.856 | 223 | 1 | 449 | yes |
+| typ | 190 | adverse0 | 0 | 1.326 | 0.296 | 1.322 | 1.060 | 1.110 | -50 | 0.982 | 0.857 | 125 | 0 | 419 | yes |
+| slow | 160 | checker | 1 | 1.213 | 0.399 | 1.206 | 0.900 | 1.135 | 235 | 0.819 | 0.926 | 107 | 1 | 542 | yes |
+| slow | 160 | checker | 0 | 1.210 | 0.148 | 1.204 | 1.093 | 1.135 | -42 | 1.026 | 0.927 | 99 | 0 | 544 | yes |
+| slow | 160 | adverse1 | 1 | 1.236 | 0.416 | 1.225 | 0.910 | 1.135 | 225 | 0.826 | 0.926 | 100 | 1 | 549 | yes |
+| slow | 160 | adverse0 | 0 | 1.195 | 0.139 | 1.191 | 1.085 | 1.135 | -51 | 1.020 | 0.927 | 93 | 0 | 549 | yes |
+| slow | 190 | checker | 1 | 1.213 | 0.488 | 1.206 | 0.834 | 1.108 | 274 | 0.753 | 0.902 | 149 | 1 | 549 | yes |
+| slow | 190 | checker | 0 | 1.210 | 0.179 | 1.204 | 1.063 | 1.108 | -45 | 0.997 | 0.903 | 94 | 0 | 573 | yes |
+| slow | 190 | adverse1 | 1 | 1.236 | 0.509 | 1.225 | 0.841 | 1.108 | 267 | 0.758 | 0.902 | 144 | 1 | 551 | yes |
+| slow | 190 | adverse0 | 0 | 1.195 | 0.168 | 1.191 | 1.057 | 1.108 | -51 | 0.993 | 0.903 | 90 | 0 | 577 | yes |
 <!-- end table -->
 
 ### Result with gd_colmux4p: every read passes at typ and slow, both t_sae (160, 190 ps)
 
-Chosen: t_sae = 190 ps (WL 50 % -> SAE 50 %), MERGE 4, REFCELLS 1, NSHARE 16. Worst margins
-(regeneration point): read 1 260 mV typ / 165 mV slow; read 0 110 mV typ / 102 mV slow (adverse0).
-Budget at the worst read (slow, adverse0, 102 mV): 3-sigma offset 66 mV + leakage (adverse0
-against checker 0 at slow 125 C: 2..6 mV, already inside the 102 mV) leaves 36 mV for the
-reference error. WL -> Q: 410..420 ps typ, 511..549 ps slow.
+Chosen: t_sae = 190 ps (WL 50 % -> SAE 50 %), MERGE 3, REFCELLS 1, NSHARE 16. Worst margins
+(regeneration point): read 1 223 mV typ / 144 mV slow; read 0 121 mV typ / 90 mV slow (adverse0).
+Budget at the worst read (slow, adverse0, 90 mV): 3-sigma offset 66 mV leaves 24 mV for the
+reference error. WL -> Q: 419..449 ps typ, 549..577 ps slow.
+
+Before / after the abutment joins (t_sae 190 ps; before: separate REF / SAE pins, Metal5 routes
+drawn in the stack, MERGE 4):
+
+| | read 1 margin typ / slow | read 0 margin typ / slow | WL -> Q typ / slow |
+|---|---|---|---|
+| before (MERGE 4) | 260 / 165 mV | 110 / 102 mV | 409..420 / 511..549 ps |
+| after, MERGE 4 | 269..271 / 169..173 mV | 75..80 / 66..70 mV | 410..452 / 519..625 ps |
+| after, MERGE 3 (chosen) | 223..225 / 144..149 mV | 121..125 / 90..94 mV | 419..449 / 549..577 ps |
+
+With the new stack (gd_colmux4p's DL spine) and the former sense amp netlist the margins stayed
+within 4 mV of "before": the change is the sense amp's wiring, mostly its REF line. Per amp on kpex: REF 0.20 -> 0.87 fF (coupling to OUTP 0.25, SAE 0.12, OUTN 0.10,
+TAIL 0.08 fF; REF's line crosses OUTP's Metal2 and runs 0.37 um beside its Metal3 bar, its only
+track between the half row's bars), DL 0.19 -> 1.87 fF (spine and riser beside OUTP, Q, QB). On REF
+that is x16: REF falls slower before SAE (+35 mV at SAE, typ) and SAE's rising edge lifts it
+through 16 x 0.12 fF, so with MERGE 4 REF sat ~60 mV higher after the kick and the 0 reads lost
+~35 mV. MERGE 3 moves it back between DL0 and DL1. DL1 - DL0 at the regeneration point shrank by
+~25 mV (typ) with DL's own wiring. The sense amp alone (tests 31): resolution 169 -> 178 ps (read 1)
+and 147 -> 158 ps (read 0) typ, SAE -> DOUT 259 -> 276 / 353 -> 377 ps typ (Q / QB now carry
+their spines, which the cells' netlists did not hold when the routes were drawn in the stack);
+offset sigma (24 samples, typ) 22.4 -> 22.4 mV.
 How it got there (each seen in build/sim/colp_*):
 1. With the select falling at SAE (the NMOS bench's timing), REF, isolated from its bitlines,
    fell by ~0.35 V as the 16 sense amps sharing it kicked back: reads failed. Kept selected, REF
