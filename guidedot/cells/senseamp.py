@@ -17,8 +17,9 @@ VSS and VDD rails joined by Metal4 straps (x = 3.36 VSS, x = 2.40 VDD).
 Pins: DL, REF (Metal1, at the input gate pads), SAE (Metal2), Q, QB (Metal1), VDD, VSS (Metal1).
 
 Joins by abutment (a row of amps under the muxes and over the latches needs no drawn wiring):
-SAE and REF are Metal3 lines from edge to edge on the tracks y = SAE_Y / REF_Y (the gaps between
-the latch's Metal3 bars), so abutted amps, gd_sa_ref and gd_colfill share them; DL climbs to a
+SAE and REF are Metal3 lines from edge to edge on the tracks y = SAE_Y / REF_Y (the only tracks
+free across the cell between the Metal3 bars of half rows 0 and 1), so abutted amps, gd_sa_ref
+and gd_colfill share them; DL climbs to a
 Metal5 spine at x = DL_X that meets gd_colmux4p's DL at the top edge; Q and QB go down on Metal5
 spines at x = Q_X / QB_X to the bottom edge, where gd_outlatch's S and R meet them. Metal5 is
 free in every column cell, so the spines cross the SAE / REF lines and the straps."""
@@ -282,7 +283,7 @@ def gd_senseamp() -> gf.Component:
     rect(c, t.METAL2, outp2[0] - 0.15, outp2[1] - 0.1, cx(1) + 0.1, outp2[1] + 0.1)
 
     # SAE and REF lines: SAE from its Metal2 riser; REF from its gate pad straight up to Metal3
-    # and down on Metal3 (no Metal2 beside the OUTP riser: REF carries 16 amps' share of it)
+    # and down on Metal3 (no Metal2 beside the OUTP riser: each amp's coupling counts 16 times on REF)
     lines(c)
     v2(c, gx(2), SAE_Y)
     rx, ry = h1["n"]
