@@ -6,6 +6,7 @@ OpenSTA reading a library of just these groups. The committed groups are read ba
 from __future__ import annotations
 
 import re
+from pathlib import Path
 import subprocess
 
 import numpy as np
@@ -189,15 +190,28 @@ def _with_cap(cell: str, node: str, ff: float):
     return edit
 
 
-@pytest.mark.parametrize("cell, node, table", [("gd_senseamp", r"\$8", "q_fall_power"),
-                                               ("gd_outlatch", r"\$2", "r_fall_power")],
+def _inverter_input(netlist: Path, cell: str, out: str) -> str:
+    """The gate net (as kpex spells it) of the NMOS whose drain or source is the pin `out`: the
+    input of the inverter driving it. Found by connectivity, since kpex numbers the inner nets
+    anew whenever the layout changes."""
+    text = netlist.read_text().replace("\n+", " ")
+    body = re.search(rf"^\.SUBCKT {cell}_pex .*?^\.ENDS", text, re.M | re.S | re.I).group(0)
+    gates = {ln.split()[2] for ln in body.splitlines()
+             if "sg13_lv_nmos" in ln and out in ln.split()[1:4:2]}
+    assert len(gates) == 1, (cell, out, gates)
+    return gates.pop()
+
+
+@pytest.mark.parametrize("cell, out, table", [("gd_senseamp", "Q", "q_fall_power"),
+                                              ("gd_outlatch", "DOUT", "r_fall_power")],
                          ids=["sa_q_driver_gate", "ol_qib"])
-def test_internal_cap_costs_energy(sa, ol, nets, cell, node, table):
+def test_internal_cap_costs_energy(sa, ol, nets, cell, out, table):
     """5 fF more on the node the edge recharges (sense amp: Q's inverter input, charged on the
-    precharge; latch: QIB, charged on the reset) must cost >= half of C * VDD^2 more, everywhere."""
+    precharge; latch: QIB, DOUT's inverter input, charged on the reset) must cost >= half of
+    C * VDD^2 more, everywhere."""
     _, vdd = cs.LIB_CORNERS[CORNER]
     c_ff = 5.0
-    edits = {cell: _with_cap(cell, node, c_ff)}
+    edits = {cell: _with_cap(cell, _inverter_input(nets[cell], cell, out), c_ff)}
     if cell == "gd_senseamp":
         clean, damaged = sa.energy[table], cs.sa_energy(CORNER, cs._ok(cs._run_all(
             cs.sa_delay_jobs(CORNER, nets, edits), 2)))[table]
