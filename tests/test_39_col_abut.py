@@ -1,7 +1,7 @@
 """The column periphery joined by abutment: gd_abut_colper (guidedot.signoff.abutment.colper_grid).
 
 Six mux groups (a tap column after three, the last group the dummy column), bottom first: latch
-row (gd_outlatch, gd_colfill), sense-amp row (gd_senseamp, gd_colfill under the tap, gd_sa_ref
+row (gd_outlatch, gd_colfill under the tap, gd_edge_sa under the dummy), sense-amp row (gd_senseamp, gd_colfill under the tap, gd_sa_ref
 under the dummy), mux row (gd_colmux4p, gd_colfill7), precharge row (gd_precharge, gd_tap),
 column end, two bit rows, column end. Nothing is drawn in the array cell, and SAE, REF, SELB0..3,
 PCHB_DL and PCHB are each labelled once at the row's left end.
@@ -46,7 +46,7 @@ def test_grid_has_every_periphery_cell():
     grid = colper_grid()
     used = [n for row in grid for n in row]
     for cell in ("gd_outlatch", "gd_senseamp", "gd_sa_ref", "gd_colfill", "gd_colfill7", "gd_colmux4p",
-                 "gd_precharge", "gd_tap"):
+                 "gd_precharge", "gd_tap", "gd_edge_sa"):
         assert cell in used, cell
     assert grid[1].count("gd_sa_ref") == 1 and grid[2].count("gd_colfill7") == 1
 

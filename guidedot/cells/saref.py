@@ -19,8 +19,9 @@ W, H = sa.W, sa.H
 @gf.cell
 def gd_sa_ref() -> gf.Component:
     c = gf.Component()
-    # straps on gd_colfill's tracks: the latch row under the dummy column is gd_colfill, whose
-    # top VSS stack the bottom one here lands on (the amp's track, x = 3.36, would clip it)
+    # straps on gd_colfill's tracks: the bottom VSS stack (0.28 past the edge) then meets the top
+    # one of a gd_colfill under it, or clears a latch's; on the amp's track (x = 3.36) it would
+    # clip the top stack of the last of four gd_colfill (x = 3.12)
     sa.frame(c, vss_x=VSS_X, vdd_x=VDD_X)
     sa.lines(c)
     label(c, "SAE", 3, W / 2, sa.SAE_Y)

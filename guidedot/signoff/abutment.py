@@ -513,7 +513,7 @@ def build_colsa_p(out: Path) -> list[Path]:
 # --- the column periphery of a macro row, several mux groups wide -------------------------
 # Groups of 4 bit columns with a tap column after the first TAP_AFTER groups, the last group the
 # dummy (reference) column; bottom row first, each row as the macro abuts it:
-#   latch row      gd_outlatch per data group; gd_colfill under the tap and under the dummy
+#   latch row      gd_outlatch per data group; gd_colfill under the tap, gd_edge_sa under the dummy
 #   sense-amp row  gd_senseamp per data group; gd_colfill under the tap; gd_sa_ref under the dummy
 #                  (the dummy mux's DL becomes REF of every amp)
 #   mux row        gd_colmux4p per group; gd_colfill7 under the tap
@@ -527,7 +527,7 @@ COLPER_GROUPS, TAP_AFTER = 6, 3
 def colper_grid(groups: int = COLPER_GROUPS, tap_after: int = TAP_AFTER, rows: int = 2) -> list[list[str]]:
     slots = [*(["g"] * tap_after), "t", *(["g"] * (groups - tap_after - 1)), "d"]
     by = {  # row -> (data group, tap, dummy group)
-        "latch": (["gd_outlatch"], ["gd_colfill"], ["gd_colfill"] * 4),
+        "latch": (["gd_outlatch"], ["gd_colfill"], ["gd_edge_sa"] * 4),
         "sa": (["gd_senseamp"], ["gd_colfill"], ["gd_sa_ref"]),
         "mux": (["gd_colmux4p"], ["gd_colfill7"], ["gd_colmux4p"]),
         "pch": (["gd_precharge"] * 4, ["gd_tap"], ["gd_precharge"] * 4),
@@ -575,7 +575,7 @@ def colper_net(grid: list[list[str]]):
             return {"S": f"Q{s}", "R": f"QB{s}", "DOUT": f"DOUT{s}", "VDD": "VDD_OL"}.get(pin, pin)
         if cell == "gd_senseamp":
             return {"DL": f"DL{s}", "Q": f"Q{s}", "QB": f"QB{s}", "VDD": "VDD_SA"}.get(pin, pin)
-        if cell in ("gd_colfill", "gd_sa_ref"):
+        if cell in ("gd_colfill", "gd_sa_ref", "gd_edge_sa"):
             if r == 0 and pin in ("SAE", "REF"):
                 return f"{pin}_L{run[col]}"
             return {"VDD": "VDD_SA" if r == 1 else "VDD_OL"}.get(pin, pin)

@@ -68,8 +68,8 @@ Build outputs (GDS, reports of the kit tools, extraction) go to `build/` and are
 - ROM content: a bit with the via (`gd_rombit_via`) pulls its bitline low when its row is
   selected, and stores 1; a blank bit (`gd_rombit_blank`) stores 0.
 - Device-less slices (tap, edges, corner) are LVS-checked in context (`gd_abut_lvs`,
-  `gd_abut_half`; the column periphery's `gd_colfill`, `gd_colfill7`, `gd_sa_ref` in
-  `gd_abut_colper`); a lone cell without devices has nothing for the kit LVS to compare.
+  `gd_abut_half`; the column periphery's `gd_colfill`, `gd_colfill7`, `gd_sa_ref`, `gd_edge_sa`
+  in `gd_abut_colper`); a lone cell without devices has nothing for the kit LVS to compare.
 - Half-row bit cells (`gd_rombit2_via` / `_blank`, `gd_tap2`, `gd_edge_row2`, 0.96 x 3.78) put
   two wordlines in a decoder row: the lower bit row R0, the upper one mirrored (grid entry
   `NAME:MX`) on the shared VDD rail; the pair has the rails, ties and NWell band of one 7.56 row.
