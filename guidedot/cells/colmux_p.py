@@ -91,7 +91,8 @@ def _track(c: gf.Component, y: float, name: str) -> None:
     label(c, name, 3, W / 2, y)
 
 
-def _pass_gates(c: gf.Component) -> None:
+def _pass_gates(c: gf.Component, tied: tuple[str, ...] | None = None) -> None:
+    """The pass gates; tied (one "VSS" / "VDD" per gate) ties the gates instead of the SELB stubs."""
     for p in range(2):
         _pdiff(c, PAIR_X0[p], _cx(p, 2) + t.CNT / 2 + t.CNT_ACT_ENC, ACT_Y0, ACT_Y1)
         for k in range(3):
@@ -112,6 +113,9 @@ def _pass_gates(c: gf.Component) -> None:
             rect(c, t.GATPOLY, g - t.GAT_L / 2, GPAD_Y - 0.15, g + t.GAT_L / 2, ACT_Y1 + t.GAT_EXT)
             rect(c, t.GATPOLY, min(g - t.GAT_L / 2, px - 0.15), GPAD_Y - 0.15,
                  max(g + t.GAT_L / 2, px + 0.15), GPAD_Y + 0.15)
+            if tied is not None:
+                _tie_gate(c, p, k, px, tied[i])
+                continue
             _gate_pad(c, px, GPAD_Y)
             # Metal2 stub from the pad to its SELB track (Vn.c1 end cap on both vias)
             # (extended downwards to the Mn.d area; above the pad the BL jogs leave no room)
@@ -122,6 +126,26 @@ def _pass_gates(c: gf.Component) -> None:
     for i, y in enumerate(SELB_Y):
         _track(c, y, f"SELB{i}")
     rect(c, t.METAL1, _cx(0, 1) - 0.08, DL_BAR[0], _cx(1, 1) + 0.08, DL_BAR[1])
+
+
+TIE_UP = (3.35, 3.30)   # a tied-off gate's contact above the diffusion, right of the DL bar
+
+
+def _tie_gate(c: gf.Component, pair: int, k: int, px: float, net: str) -> None:
+    """Gate pad without its SELB stub: to the VSS rail below it, or (VDD) through a second
+    contact above the diffusion up to the VDD rail."""
+    rect(c, t.GATPOLY, px - 0.15, GPAD_Y - 0.15, px + 0.15, GPAD_Y + 0.15)
+    cont(c, px, GPAD_Y)
+    rect(c, t.METAL1, px - 0.15, GPAD_Y - 0.17, px + 0.15, GPAD_Y + 0.17)
+    if net == "VSS":
+        rect(c, t.METAL1, px - 0.08, 0.0, px + 0.08, GPAD_Y)
+        return
+    g = _gx(pair, k)
+    x, y = TIE_UP
+    rect(c, t.GATPOLY, g - t.GAT_L / 2, ACT_Y1, g + t.GAT_L / 2, y + 0.15)
+    rect(c, t.GATPOLY, g - t.GAT_L / 2, y - 0.15, x + 0.15, y + 0.15)
+    cont(c, x, y)
+    rect(c, t.METAL1, x - 0.15, y - 0.17, x + 0.15, t.VDD_Y)
 
 
 def _dl_precharge(c: gf.Component) -> None:
@@ -161,14 +185,29 @@ def _dl_precharge(c: gf.Component) -> None:
     senseamp.spine(c, DL_EXIT_X, 0, DL_PIN_Y)
 
 
-@gf.cell
-def gd_colmux4p() -> gf.Component:
+# The dummy (reference) group's mux: the first MERGE gates on, the rest off, whatever SELB says.
+REF_TIES = ("VSS", "VSS", "VSS", "VDD")
+
+
+def colmux4p(tied: tuple[str, ...] | None = None) -> gf.Component:
     c = gf.Component()
     row_frame(c, W)
-    _pass_gates(c)
+    _pass_gates(c, tied)
     _dl_precharge(c)
     for i in range(N):
         x = t.BL_X + i * t.COL_PITCH
         rect(c, t.METAL2, x - 0.10, 0, x + 0.10, t.ROW_PITCH)
         label(c, f"BL{i}", 2, x, t.ROW_PITCH / 2)
     return c
+
+
+@gf.cell
+def gd_colmux4p() -> gf.Component:
+    return colmux4p()
+
+
+@gf.cell
+def gd_colmux4p_ref() -> gf.Component:
+    """The dummy group's mux: three bitlines joined onto DL (REF) at every read, the fourth off;
+    SELB0..3 pass."""
+    return colmux4p(REF_TIES)
