@@ -1,0 +1,407 @@
+"""gd_timer: the macro's self-timed read control (one clock edge per read).
+
+Circuit (views/cdl/gd_timer.cdl):
+- Edge detector: SETB = NAND(CLK, CKDB), CKDB = CLK through three inverters (the middle one long),
+  so SETB pulses low for about 150 ps after CLK rises, whatever the clock's high time.
+- RUN latch: two NAND2 (RUNI = NAND(SETB, RUNB), RUNB = NAND(RUNI, RSTB)), set by the pulse and
+  reset by the end of the delay chain; RUN = RUNI buffered (1 + 2 fingers) for its fanout.
+- Delay chain of N3 stages, each a skewed NAND2 (long NMOS on the chain input, RUN on the other
+  input) and a skewed inverter (long PMOS): a rising RUN crosses every stage slowly through the
+  long devices, a falling RUN resets all stages at once through the short ones, so the cell is
+  ready for the next edge about 100 ps after a read ends. Stage 1 is an inverter on RUNI. Tap
+  T<k> is the output of stage k; stage N3's NAND output is RSTB, the latch's reset.
+- Outputs: PCHB_N = NAND(RUN, CSQ) (the precharge drivers invert it), WIN = T<N1> & RUN & CSQ,
+  SAE = T<N2> & RUN & CSQ (NAND3 and a 2-finger inverter each), EN = CSQ (two inverters).
+  PCHB_N, WIN and SAE go high / low together when RUN ends; with CSQ low none of them moves.
+
+Layout: 15.12 tall (draw.row_frame twice). Devices in half rows 0, 2 and 3 (the third one
+mirrored), logic gates on a 0.96 contact pitch so every gate pad and contact column lies on a
+Metal2 track; half row 1 is a routing channel of Metal1 tracks between the VDD rail (3.78) and
+the VSS rail (7.56). A gate's output joins the next gate's first input by a Metal1 bar in the gate
+contact row; every other connection drops on Metal2 (vertical, on a track) into the channel.
+Pins: Metal2 on Metal2 tracks (x = 0.48 k), each long enough for a Via2 from above.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import gdsfactory as gf
+
+from guidedot import tech as t
+from guidedot.draw import boundary, cont, label, nwell_band, psd_to_edge, rail, rect, via
+
+# --- half-row device geometry (local y of an unmirrored half row: VSS rail at 0, VDD at 3.78) ----
+N_Y0 = 0.48                          # NMOS Activ bottom (pSD.j / tie spacing as the other cells)
+WN = 0.74                            # widest NMOS finger
+P_Y1 = 3.15                          # PMOS Activ top (below the NWell tie)
+WP = 0.90                            # widest PMOS finger
+PAD = 1.51                           # gate contact row
+JOG = (1.84, 2.00)                   # Metal1 joining a gate's PMOS and NMOS outputs
+OUT_VIA = 1.92                       # Via1 on an output column (on the jog)
+PITCH = 2 * t.TRACK_V                # 0.96: contact column to contact column across one gate
+HALF = PITCH / 2
+PSD_Y = (P_Y1 - WP - t.PSD_GATE_ENC, P_Y1 + t.PSD_GATE_ENC)   # one pSD strip for every PMOS
+CNT_STEP = t.CNT + t.CNT_S
+
+
+@dataclass(frozen=True)
+class Half:
+    """A half row: `base` is its VSS rail; d = +1 devices above it, -1 mirrored below it."""
+    base: float
+    d: int = 1
+
+    def y(self, ly: float) -> float:
+        return round(self.base + self.d * ly, 4)
+
+    def box(self, c, layer, x0: float, ly0: float, x1: float, ly1: float) -> None:
+        a, b = sorted((self.y(ly0), self.y(ly1)))
+        rect(c, layer, x0, a, x1, b)
+
+
+def _conts_n(w: float) -> list[float]:
+    ys, y = [], N_Y0 + t.CNT_ACT_ENC + t.CNT / 2
+    while y + t.CNT / 2 + t.CNT_ACT_ENC <= N_Y0 + w + 1e-9:
+        ys.append(round(y, 4))
+        y += CNT_STEP
+    return ys
+
+
+def _conts_p(w: float) -> list[float]:
+    ys, y = [], P_Y1 - t.CNT_ACT_ENC - t.CNT / 2
+    while y - t.CNT / 2 - t.CNT_ACT_ENC >= P_Y1 - w - 1e-9:
+        ys.append(round(y, 4))
+        y -= CNT_STEP
+    return sorted(ys)
+
+
+# column kinds: (NMOS side, PMOS side); S = supply (VSS / VDD), Y = the output, M = inner node
+KINDS = {
+    "inv": ["SS", "YY"],
+    "nand2": ["SS", "MY", "YS"],
+    "nand3": ["SS", "MY", "MS", "YY"],
+}
+
+
+@dataclass
+class G:
+    """One static CMOS gate: kind (inv, inv<n> = n fingers, nand2, nand3), inputs in gate order
+    (left to right; the NMOS stack runs VSS, first input, ..., last input, output), output net.
+    ln / lp: channel length of each input's NMOS / PMOS; wn / wp: widths."""
+    name: str
+    kind: str
+    ins: tuple[str, ...]
+    out: str
+    wn: float = WN
+    wp: float = WP
+    ln: tuple[float, ...] | None = None
+    lp: tuple[float, ...] | None = None
+    # filled by draw_gate
+    x0: float = 0.0
+    pads: list[tuple[float, float]] = field(default_factory=list)
+    out_x: float = 0.0
+    out_y: float = 0.0
+
+    def columns(self) -> list[str]:
+        if self.kind.startswith("inv") and self.kind != "inv":
+            n = int(self.kind[3:])
+            return ["SS" if k % 2 == 0 else "YY" for k in range(n + 1)]
+        return KINDS[self.kind]
+
+    def gate_nets(self) -> list[str]:
+        if self.kind.startswith("inv"):
+            return [self.ins[0]] * (len(self.columns()) - 1)
+        return list(self.ins)
+
+    @property
+    def width(self) -> float:
+        return len(self.columns()) * PITCH
+
+
+def draw_gate(c, h: Half, g: G, x0: float) -> G:
+    """Draw g with its first contact column at x0 + 0.48 (x0 on the 0.96 grid): Activ, pSD is
+    drawn per half row (pdiff_strip), gates with their pads, contacts, Metal1 columns, the output jog.
+    Fills g.pads (one per distinct input, left to right) and g.out_x / g.out_y (Via1 spot)."""
+    cols = g.columns()
+    nets = g.gate_nets()
+    ng = len(nets)
+    ln = g.ln or (0.13,) * ng
+    lp = g.lp or (0.13,) * ng
+    if len(ln) != ng or len(lp) != ng:
+        raise ValueError(f"{g.name}: {ng} gates, lengths {ln} / {lp}")
+    if max(*ln, *lp) > PITCH - 2 * (t.CNT / 2 + t.CNT_GATE_S) + 1e-9:
+        raise ValueError(f"{g.name}: gate too long for the {PITCH} pitch")
+    g.x0 = x0
+    cx = [x0 + HALF + k * PITCH for k in range(len(cols))]
+    gx = [x + HALF for x in cx[:-1]]
+    a0, a1 = cx[0] - 0.15, cx[-1] + 0.15
+    h.box(c, t.ACTIV, a0, N_Y0, a1, N_Y0 + g.wn)
+    h.box(c, t.ACTIV, a0, P_Y1 - g.wp, a1, P_Y1)
+    ncont, pcont = _conts_n(g.wn), _conts_p(g.wp)
+    # gates: the NMOS part up to the contact row, the PMOS part from it (lengths may differ)
+    for x, a, b in zip(gx, ln, lp):
+        h.box(c, t.GATPOLY, x - a / 2, N_Y0 - t.GAT_EXT, x + a / 2, PAD)
+        h.box(c, t.GATPOLY, x - b / 2, PAD, x + b / 2, P_Y1 + t.GAT_EXT)
+    # pads: one per run of gates on the same net (a poly bar joins a run under the columns)
+    g.pads = []
+    k = 0
+    while k < ng:
+        j = k
+        while j + 1 < ng and nets[j + 1] == nets[k]:
+            j += 1
+        h.box(c, t.GATPOLY, gx[k] - 0.15, PAD - 0.15, gx[j] + 0.15, PAD + 0.15)
+        cont(c, gx[k], h.y(PAD))
+        h.box(c, t.METAL1, gx[k] - 0.17, PAD - 0.145, gx[k] + 0.17, PAD + 0.145)
+        g.pads.append((gx[k], h.y(PAD)))
+        k = j + 1
+    # contact columns and their Metal1
+    ys = []
+    for x, (nk, pk) in zip(cx, cols):
+        if nk != "M":
+            for y in ncont:
+                cont(c, x, h.y(y))
+        for y in pcont:
+            cont(c, x, h.y(y))
+        nlo, nhi = ncont[0] - 0.13, ncont[-1] + 0.13
+        plo, phi = pcont[0] - 0.13, pcont[-1] + 0.13
+        if nk == "S":
+            h.box(c, t.METAL1, x - 0.08, 0.0, x + 0.08, nhi)
+        if pk == "S":
+            h.box(c, t.METAL1, x - 0.08, plo, x + 0.08, t.VDD_Y)
+        if nk == "Y" and pk == "Y":
+            h.box(c, t.METAL1, x - 0.08, nlo, x + 0.08, phi)
+        elif nk == "Y":
+            h.box(c, t.METAL1, x - 0.08, nlo, x + 0.08, JOG[1])
+        elif pk == "Y":
+            h.box(c, t.METAL1, x - 0.08, JOG[0], x + 0.08, phi)
+        if "Y" in (nk, pk):
+            ys.append(x)
+    if len(ys) > 1:
+        h.box(c, t.METAL1, ys[0] - 0.08, JOG[0], ys[-1] + 0.08, JOG[1])
+    # the output leaves from the last column with an NMOS drain (it crosses the contact row)
+    g.out_x = max(x for x, (nk, _) in zip(cx, cols) if nk == "Y")
+    g.out_y = h.y(OUT_VIA)
+    return g
+
+
+def pdiff_strip(c, h: Half, x0: float, x1: float, w: float) -> None:
+    """One pSD strip over every PMOS of a half row (pSD.b between neighbours), cell-edge aware."""
+    px0, px1 = psd_to_edge(x0 - t.PSD_ENC, x1 + t.PSD_ENC, w)
+    h.box(c, t.PSD, px0, PSD_Y[0], px1, PSD_Y[1])
+
+
+def out_landing(c, x: float, y: float) -> None:
+    """Via1 on an output column, with its Metal1 landing (V1.c1) and Metal2 cap."""
+    rect(c, t.METAL1, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
+    via(c, 1, x, y)
+
+
+def link(c, h: Half, x_out: float, x_pad: float) -> None:
+    """Metal1 bar in the contact row from an output column to a pad on its right."""
+    h.box(c, t.METAL1, x_out - 0.08, PAD - 0.08, x_pad, PAD + 0.08)
+
+
+def m2v(c, x: float, y0: float, y1: float) -> None:
+    """Vertical Metal2 between two Via1 centres (end caps V1.c1 / M2.c1)."""
+    a, b = sorted((y0, y1))
+    b = max(b, a + t.MN_AREA / t.MN_W - 0.29 + 0.005)   # Mn.d: 0.2 wide needs 0.72 long
+    rect(c, t.METAL2, x - 0.10, a - 0.145, x + 0.10, b + 0.145)
+
+
+def frame2(c, w: float, rows: int) -> None:
+    """`rows` row frames stacked (rails every 3.78: VSS, VDD, VSS, ...), labelled rails."""
+    for i in range(2 * rows + 1):
+        y = i * t.HALF_ROW
+        rail(c, w, y, "p" if i % 2 == 0 else "n")
+        if i % 2:
+            nwell_band(c, 0, w, y - (t.HALF_ROW - t.NWELL_LO), y + (t.HALF_ROW - t.NWELL_LO))
+        label(c, "VDD" if i % 2 else "VSS", 1, w / 2, y)
+    boundary(c, w, rows * t.ROW_PITCH)
+
+
+# --- channel routing ---------------------------------------------------------------------
+CH_W = 0.21                          # Metal1 channel track (V1.c on a 0.19 via)
+M1_S_LONG = 0.22                     # M1.e: long parallel runs beside a line wider than 0.15
+CH_PITCH = CH_W + M1_S_LONG
+
+
+def channel_tracks(lo: float, hi: float) -> list[float]:
+    """Track centres between two rails' Metal1 (lo / hi: the rails' inner edges)."""
+    y, out = lo + M1_S_LONG + CH_W / 2, []
+    while y + CH_W / 2 + M1_S_LONG <= hi + 1e-9:
+        out.append(round(y, 4))
+        y += CH_PITCH
+    return out
+
+
+def pack(spans: dict[str, tuple[float, float]], ntracks: int, order: list[str] | None = None) -> dict[str, int]:
+    """Assign each net's x-span a track; spans on one track keep M1.b apart (first fit)."""
+    used: list[list[tuple[float, float]]] = [[] for _ in range(ntracks)]
+    out = {}
+    for net in order or sorted(spans, key=lambda n: spans[n][0]):
+        a, b = spans[net]
+        for k in range(ntracks):
+            if all(b + M1_S_LONG <= u or a >= v + M1_S_LONG for u, v in used[k]):
+                used[k].append((a, b))
+                out[net] = k
+                break
+        else:
+            raise ValueError(f"channel full at net {net}")
+    return out
+
+
+# --- gd_timer -------------------------------------------------------------------------------
+LC = 0.20                            # long devices of the delay stages (um)
+L_PULSE = 0.50                       # the edge detector's middle inverter
+HR = (Half(0.0, 1), Half(t.ROW_PITCH, 1), Half(2 * t.ROW_PITCH, -1))   # device half rows 0, 2, 3
+CHANNEL = (t.VDD_Y + t.RAIL_W / 2, t.ROW_PITCH - t.RAIL_W / 2)        # half row 1
+
+
+def timer_gates(n1: int, n2: int, n3: int) -> list[list[G]]:
+    """The gates of gd_timer by half row (see the module text); stage counts n1 < n2 < n3."""
+    if not 1 <= n1 < n2 < n3:
+        raise ValueError(f"stage counts must be 1 <= n1 < n2 < n3, got {n1}, {n2}, {n3}")
+    sk = dict(wn=0.30, wp=0.50)
+    edge = [G("I1", "inv", ("CLK",), "CK1"),
+            G("I2", "inv", ("CK1",), "CK2", wn=0.30, wp=0.50, ln=(L_PULSE,), lp=(L_PULSE,)),
+            G("I3", "inv", ("CK2",), "CKDB"),
+            G("N1", "nand2", ("CKDB", "CLK"), "SETB"),
+            G("N2", "nand2", ("SETB", "RUNB"), "RUNI"),
+            G("N3", "nand2", ("RUNI", "RSTB"), "RUNB"),
+            G("B1", "inv", ("RUNI",), "RUNBB"),
+            G("B2", "inv2", ("RUNBB",), "RUN")]
+    chain = [G("C1", "inv", ("RUNI",), "A1", ln=(LC,), **sk)]
+    for k in range(1, n3 + 1):
+        if k > 1:
+            chain.append(G(f"C{k}", "nand2", (f"T{k - 1}", "RUN"), "RSTB" if k == n3 else f"A{k}",
+                           wn=0.30, wp=0.50, ln=(LC, 0.13)))
+        if k < n3:
+            chain.append(G(f"D{k}", "inv", (f"A{k}",), f"T{k}", wn=0.50, wp=0.30, lp=(LC,)))
+    if n3 == 1:
+        chain[0].out = "RSTB"
+    outs = [G("P1", "nand2", ("RUN", "CSQ"), "PCHB_N"),
+            G("W1", "nand3", (f"T{n1}", "RUN", "CSQ"), "WINB"),
+            G("W2", "inv2", ("WINB",), "WIN"),
+            G("S1", "nand3", (f"T{n2}", "RUN", "CSQ"), "SAEB"),
+            G("S2", "inv2", ("SAEB",), "SAE"),
+            G("E1", "inv", ("CSQ",), "ENB"),
+            G("E2", "inv2", ("ENB",), "EN")]
+    return [edge, chain, outs]
+
+
+TIMER_PINS = {"CLK": "in", "CSQ": "in", "PCHB_N": "out", "WIN": "out", "SAE": "out", "EN": "out"}
+
+
+def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0.0) -> float:
+    """Place the gates of each device half row (HR) left to right, join chained gates in the
+    contact row and every other connection through the channel; returns the cell width."""
+    widths = [sum(g.width for g in r) for r in rows]
+    w = math.ceil((max(widths) + extra_x) / t.COL_PITCH - 1e-9) * t.COL_PITCH
+    # terminals: net -> list of (half-row index, x, y, kind); a chained input is covered locally
+    term: dict[str, list[tuple[int, float, float]]] = {}
+    for i, (h, row) in enumerate(zip(HR, rows)):
+        x, prev = 0.0, None
+        pmin, pmax = None, None
+        for g in row:
+            draw_gate(c, h, g, x)
+            lo, hi = g.x0 + HALF - 0.15, g.x0 + g.width - HALF + 0.15
+            pmin = lo if pmin is None else pmin
+            pmax = hi
+            first = g.ins[0]
+            pads = dict(zip(dict.fromkeys(g.gate_nets()), g.pads))
+            if prev is not None and prev.out == first:
+                link(c, h, prev.out_x, pads[first][0])
+            else:
+                term.setdefault(first, []).append((i, *pads[first]))
+            for net in list(pads)[1:]:
+                term.setdefault(net, []).append((i, *pads[net]))
+            term.setdefault(g.out, []).append((i, g.out_x, g.out_y, "out"))
+            x += g.width
+            prev = g
+        pdiff_strip(c, h, pmin, pmax, w)
+    # nets that need the channel: more than one terminal (a chained output counts once)
+    drops = {net: ts for net, ts in term.items() if len(ts) > 1}
+    tracks = channel_tracks(*CHANNEL)
+    spans = {}
+    claimed: dict[float, str] = {}
+    for net in pins:
+        if net not in drops:
+            claimed[round(term[net][0][1], 3)] = net
+    routes: dict[str, list[tuple[int, float, float, bool, float]]] = {}
+    # each drop claims its Metal2 track across the cell; a drop whose track another net holds
+    # jogs (Metal2, at DROP_JOG of its half row) to the nearest free track
+    for i in (1, 0, 2):
+        for net, ts in drops.items():
+            for (r, x, y, *kind) in ts:
+                if r != i:
+                    continue
+                x2 = x
+                if claimed.get(round(x, 3), net) != net:
+                    x2 = free_track(claimed, x, w)
+                claimed[round(x2, 3)] = net
+                routes.setdefault(net, []).append((r, x, y, bool(kind), x2))
+    for net, rs in routes.items():
+        spans[net] = (min(r[4] for r in rs) - 0.145, max(r[4] for r in rs) + 0.145)
+    assign = pack(spans, len(tracks))
+    for net, rs in routes.items():
+        ty = tracks[assign[net]]
+        rect(c, t.METAL1, spans[net][0], ty - CH_W / 2, spans[net][1], ty + CH_W / 2)
+        for (i, x, y, is_out, x2) in rs:
+            (out_landing if is_out else lambda c_, a, b: via(c_, 1, a, b))(c, x, y)
+            via(c, 1, x2, ty)
+            if x2 == x:
+                m2v(c, x, y, ty)
+            else:
+                jy = DROP_JOG[i]
+                m2v(c, x, y, jy)
+                rect(c, t.METAL2, min(x, x2) - 0.10, jy - 0.10, max(x, x2) + 0.10, jy + 0.10)
+                m2v(c, x2, jy, ty)
+    # pins: a Metal2 stub (a Via2 landing) at an output or input with no drop, towards the channel
+    for net, kind in pins.items():
+        i, x, y, *k = term[net][0]
+        if net not in drops:
+            (out_landing if k else lambda c_, a, b: via(c_, 1, a, b))(c, x, y)
+            m2v(c, x, y, y + (0.6 if i == 0 else -0.6))
+        label(c, net, 2, x, y)
+    straps(c, w, set(claimed))
+    return w
+
+
+DROP_JOG = (2.70, t.ROW_PITCH + 0.80, t.ROW_PITCH + 2.70)   # per device half row (HR2's PMOS for HR3)
+
+
+def free_track(claimed: dict[float, str], x: float, w: float) -> float:
+    for k in range(1, 6):
+        for x2 in (x - k * t.TRACK_V, x + k * t.TRACK_V):
+            if t.TRACK_V - 1e-6 <= x2 <= w - t.TRACK_V + 1e-6 and round(x2, 3) not in claimed:
+                return round(x2, 4)
+    raise ValueError(f"no free Metal2 track near x = {x}")
+
+
+def straps(c, w: float, used: set[float]) -> None:
+    """Metal2 straps joining the VSS rails (0, 7.56, 15.12) and the VDD rails (3.78, 11.34), on
+    the rightmost Metal2 tracks that no drop or pin uses."""
+    free = [round(k * t.TRACK_V, 3) for k in range(1, round(w / t.TRACK_V))]
+    free = [x for x in free if all(abs(x - u) > 1e-6 for u in used)]
+    if len(free) < 2:
+        raise ValueError("no free Metal2 track for the rail straps")
+    for x, ys in ((free[-1], (0.0, t.ROW_PITCH, 2 * t.ROW_PITCH)), (free[-2], (t.VDD_Y, t.ROW_PITCH + t.VDD_Y))):
+        for y in ys:
+            via(c, 1, x, y)
+        rect(c, t.METAL2, x - 0.10, ys[0] - 0.145, x + 0.10, ys[-1] + 0.145)
+
+
+N1, N2, N3 = 1, 3, 4                 # delay stages to WIN, to SAE, to the end of RUN
+
+
+def timer(n1: int = N1, n2: int = N2, n3: int = N3, name: str | None = None) -> gf.Component:
+    """Read timer: WIN after n1 delay stages, SAE after n2, RUN ends after n3 (see module text)."""
+    c = gf.Component(name)
+    w = logic_block(c, timer_gates(n1, n2, n3), TIMER_PINS)
+    frame2(c, w, 2)
+    return c
+
+
+@gf.cell
+def gd_timer() -> gf.Component:
+    return timer()
