@@ -80,6 +80,7 @@ KINDS = {
     "inv": ["SS", "YY"],
     "nand2": ["SS", "MY", "YS"],
     "nand3": ["SS", "MY", "MS", "YY"],
+    "nand2x2": ["SS", "MY", "YS", "MY", "SS"],     # two fingers: inputs a, b, b, a
 }
 
 
@@ -98,7 +99,7 @@ class G:
     lp: tuple[float, ...] | None = None
     # filled by draw_gate
     x0: float = 0.0
-    pads: list[tuple[float, float]] = field(default_factory=list)
+    pads: list[tuple[str, float, float]] = field(default_factory=list)   # (net, x, y)
     out_x: float = 0.0
     out_y: float = 0.0
 
@@ -111,6 +112,8 @@ class G:
     def gate_nets(self) -> list[str]:
         if self.kind.startswith("inv"):
             return [self.ins[0]] * (len(self.columns()) - 1)
+        if self.kind == "nand2x2":
+            return [self.ins[0], self.ins[1], self.ins[1], self.ins[0]]
         return list(self.ins)
 
     @property
@@ -121,7 +124,8 @@ class G:
 def draw_gate(c, h: Half, g: G, x0: float) -> G:
     """Draw g with its first contact column at x0 + 0.48 (x0 on the 0.96 grid): Activ, pSD is
     drawn per half row (pdiff_strip), gates with their pads, contacts, Metal1 columns, the output jog.
-    Fills g.pads (one per distinct input, left to right) and g.out_x / g.out_y (Via1 spot)."""
+    Fills g.pads (one per run of gates on one input, left to right) and g.out_x / g.out_y
+    (the output's Via1 spot)."""
     cols = g.columns()
     nets = g.gate_nets()
     ng = len(nets)
@@ -152,7 +156,7 @@ def draw_gate(c, h: Half, g: G, x0: float) -> G:
         h.box(c, t.GATPOLY, gx[k] - 0.15, PAD - 0.15, gx[j] + 0.15, PAD + 0.15)
         cont(c, gx[k], h.y(PAD))
         h.box(c, t.METAL1, gx[k] - 0.17, PAD - 0.145, gx[k] + 0.17, PAD + 0.145)
-        g.pads.append((gx[k], h.y(PAD)))
+        g.pads.append((nets[k], gx[k], h.y(PAD)))
         k = j + 1
     # contact columns and their Metal1
     ys = []
@@ -182,6 +186,39 @@ def draw_gate(c, h: Half, g: G, x0: float) -> G:
     g.out_x = max(x for x, (nk, _) in zip(cx, cols) if nk == "Y")
     g.out_y = h.y(OUT_VIA)
     return g
+
+
+FINGER = t.CNT + 2 * t.CNT_GATE_S + t.GAT_L     # 0.51: contact + gate pitch of a driver
+
+
+def draw_inv_tight(c, h: Half, col0: float, nf: int, wn: float = WN, wp: float = WP) -> tuple[float, float, float]:
+    """Inverter of nf fingers on the 0.51 pitch (S | g | D | g | S ...): its input pad sits on the
+    first source column in the contact row (that column's Metal1 is split there), a poly bar joins
+    the gates, a Metal1 jog the drains. Returns (pad x, output column x, Activ right edge)."""
+    cx = [col0 + k * FINGER for k in range(nf + 1)]
+    a0, a1 = cx[0] - 0.15, cx[-1] + 0.15
+    h.box(c, t.ACTIV, a0, N_Y0, a1, N_Y0 + wn)
+    h.box(c, t.ACTIV, a0, P_Y1 - wp, a1, P_Y1)
+    for x in cx[:-1]:
+        g = x + FINGER / 2
+        h.box(c, t.GATPOLY, g - t.GAT_L / 2, N_Y0 - t.GAT_EXT, g + t.GAT_L / 2, P_Y1 + t.GAT_EXT)
+    h.box(c, t.GATPOLY, col0 - 0.15, PAD - 0.15, cx[-2] + FINGER / 2 + t.GAT_L / 2, PAD + 0.15)
+    cont(c, col0, h.y(PAD))
+    h.box(c, t.METAL1, col0 - 0.17, PAD - 0.145, col0 + 0.17, PAD + 0.145)
+    ncont, pcont = _conts_n(wn), _conts_p(wp)
+    drains = []
+    for k, x in enumerate(cx):
+        for y in ncont + pcont:
+            cont(c, x, h.y(y))
+        if k % 2:
+            h.box(c, t.METAL1, x - 0.08, ncont[0] - 0.13, x + 0.08, pcont[-1] + 0.13)
+            drains.append(x)
+        else:
+            h.box(c, t.METAL1, x - 0.08, 0.0, x + 0.08, ncont[-1] + 0.13)
+            h.box(c, t.METAL1, x - 0.08, pcont[0] - 0.13, x + 0.08, t.VDD_Y)
+    if len(drains) > 1:
+        h.box(c, t.METAL1, drains[0] - 0.08, JOG[0], drains[-1] + 0.08, JOG[1])
+    return col0, drains[-1], a1
 
 
 def pdiff_strip(c, h: Half, x0: float, x1: float, w: float) -> None:
@@ -234,13 +271,17 @@ def channel_tracks(lo: float, hi: float) -> list[float]:
     return out
 
 
-def pack(spans: dict[str, tuple[float, float]], ntracks: int, order: list[str] | None = None) -> dict[str, int]:
-    """Assign each net's x-span a track; spans on one track keep M1.b apart (first fit)."""
+def pack(spans: dict[str, tuple[float, float]], ntracks: int, side: dict[str, int]) -> dict[str, int]:
+    """Assign each net's x-span a track, spans on one track M1.e apart (first fit). side -1:
+    the net's drops all come from below (it takes the lowest free track), +1: all from above
+    (the highest), 0: both (the lowest, after the -1 nets); so a drop from below and one from
+    above on the same Metal2 track pass each other."""
     used: list[list[tuple[float, float]]] = [[] for _ in range(ntracks)]
     out = {}
-    for net in order or sorted(spans, key=lambda n: spans[n][0]):
+    for net in sorted(spans, key=lambda n: (side[n] if side[n] < 1 else 2, spans[n][0])):
         a, b = spans[net]
-        for k in range(ntracks):
+        ks = range(ntracks - 1, -1, -1) if side[net] > 0 else range(ntracks)
+        for k in ks:
             if all(b + M1_S_LONG <= u or a >= v + M1_S_LONG for u, v in used[k]):
                 used[k].append((a, b))
                 out[net] = k
@@ -279,13 +320,12 @@ def timer_gates(n1: int, n2: int, n3: int) -> list[list[G]]:
             chain.append(G(f"D{k}", "inv", (f"A{k}",), f"T{k}", wn=0.50, wp=0.30, lp=(LC,)))
     if n3 == 1:
         chain[0].out = "RSTB"
-    outs = [G("P1", "nand2", ("RUN", "CSQ"), "PCHB_N"),
+    chain += [G("E1", "inv", ("CSQ",), "ENB"), G("E2", "inv2", ("ENB",), "EN")]
+    outs = [G("P1", "nand2x2", ("RUN", "CSQ"), "PCHB_N"),
             G("W1", "nand3", (f"T{n1}", "RUN", "CSQ"), "WINB"),
             G("W2", "inv2", ("WINB",), "WIN"),
             G("S1", "nand3", (f"T{n2}", "RUN", "CSQ"), "SAEB"),
-            G("S2", "inv2", ("SAEB",), "SAE"),
-            G("E1", "inv", ("CSQ",), "ENB"),
-            G("E2", "inv2", ("ENB",), "EN")]
+            G("S2", "inv2", ("SAEB",), "SAE")]
     return [edge, chain, outs]
 
 
@@ -307,14 +347,11 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
             lo, hi = g.x0 + HALF - 0.15, g.x0 + g.width - HALF + 0.15
             pmin = lo if pmin is None else pmin
             pmax = hi
-            first = g.ins[0]
-            pads = dict(zip(dict.fromkeys(g.gate_nets()), g.pads))
-            if prev is not None and prev.out == first:
-                link(c, h, prev.out_x, pads[first][0])
-            else:
-                term.setdefault(first, []).append((i, *pads[first]))
-            for net in list(pads)[1:]:
-                term.setdefault(net, []).append((i, *pads[net]))
+            for k, (net, px, py) in enumerate(g.pads):
+                if k == 0 and prev is not None and prev.out == net:
+                    link(c, h, prev.out_x, px)
+                else:
+                    term.setdefault(net, []).append((i, px, py))
             term.setdefault(g.out, []).append((i, g.out_x, g.out_y, "out"))
             x += g.width
             prev = g
@@ -322,73 +359,118 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
     # nets that need the channel: more than one terminal (a chained output counts once)
     drops = {net: ts for net, ts in term.items() if len(ts) > 1}
     tracks = channel_tracks(*CHANNEL)
-    spans = {}
-    claimed: dict[float, str] = {}
-    for net in pins:
+    plan = Metal2Plan()
+    for net in pins:                     # pin stubs first, towards the channel
         if net not in drops:
-            claimed[round(term[net][0][1], 3)] = net
-    routes: dict[str, list[tuple[int, float, float, bool, float]]] = {}
-    # each drop claims its Metal2 track across the cell; a drop whose track another net holds
-    # jogs (Metal2, at DROP_JOG of its half row) to the nearest free track
-    for i in (1, 0, 2):
-        for net, ts in drops.items():
-            for (r, x, y, *kind) in ts:
-                if r != i:
-                    continue
-                x2 = x
-                if claimed.get(round(x, 3), net) != net:
-                    x2 = free_track(claimed, x, w)
-                claimed[round(x2, 3)] = net
-                routes.setdefault(net, []).append((r, x, y, bool(kind), x2))
-    for net, rs in routes.items():
-        spans[net] = (min(r[4] for r in rs) - 0.145, max(r[4] for r in rs) + 0.145)
-    assign = pack(spans, len(tracks))
-    for net, rs in routes.items():
+            i, x, y, *k = term[net][0]
+            plan.add(plan.vertical(x, y, y + (PIN_STUB if i == 0 else -PIN_STUB)), net)
+    # drops from half row 2 first (they cross nothing), then 0, then 3 (through half row 2)
+    order = [(i, net, tt) for i in (1, 0, 2) for net, ts in drops.items() for tt in ts if tt[0] == i]
+    spans: dict[str, tuple[float, float]] = {}
+    for _, net, tt in order:
+        a, b = spans.get(net, (tt[1], tt[1]))
+        spans[net] = (min(a, tt[1]), max(b, tt[1]))
+    # a jog may land up to JOG_REACH tracks beyond the terminals; the track is reserved for that
+    spans = {n: (a - JOG_REACH * t.TRACK_V - 0.145, b + JOG_REACH * t.TRACK_V + 0.145) for n, (a, b) in spans.items()}
+    rows_of = {n: {tt[0] for tt in ts} for n, ts in drops.items()}
+    side = {n: -1 if rs == {0} else 1 if 0 not in rs else 0 for n, rs in rows_of.items()}
+    assign = pack(spans, len(tracks), side)
+    landed: dict[str, list[float]] = {}
+    for i, net, (r, x, y, *kind) in order:
         ty = tracks[assign[net]]
-        rect(c, t.METAL1, spans[net][0], ty - CH_W / 2, spans[net][1], ty + CH_W / 2)
-        for (i, x, y, is_out, x2) in rs:
-            (out_landing if is_out else lambda c_, a, b: via(c_, 1, a, b))(c, x, y)
-            via(c, 1, x2, ty)
-            if x2 == x:
-                m2v(c, x, y, ty)
-            else:
-                jy = DROP_JOG[i]
-                m2v(c, x, y, jy)
-                rect(c, t.METAL2, min(x, x2) - 0.10, jy - 0.10, max(x, x2) + 0.10, jy + 0.10)
-                m2v(c, x2, jy, ty)
-    # pins: a Metal2 stub (a Via2 landing) at an output or input with no drop, towards the channel
-    for net, kind in pins.items():
+        # other nets' terminals a jog must not cross: in its own half row, and for half row 3
+        # in half row 2 too (its drops pass through it)
+        near = {0: {0}, 1: {1}, 2: {1, 2}}[r]
+        taken = {round(tt[1], 3) for n, ts in term.items() if n != net and (n in drops or n in pins)
+                 for tt in ts if tt[0] in near}
+        boxes = plan.route(net, x, y, ty, DROP_JOG[r], taken)
+        for b in boxes:
+            plan.add(b, net)
+            rect(c, t.METAL2, *b)
+        x2 = round(boxes[-1][0] + 0.10, 4)
+        landed.setdefault(net, []).append(x2)
+        (out_landing if kind else via1)(c, x, y)
+        via(c, 1, x2, ty)
+    for net, xs2 in landed.items():
+        ty = tracks[assign[net]]
+        rect(c, t.METAL1, min(xs2) - 0.145, ty - CH_W / 2, max(xs2) + 0.145, ty + CH_W / 2)
+    # pins: the label on the stub or on the drop
+    for net in pins:
         i, x, y, *k = term[net][0]
         if net not in drops:
-            (out_landing if k else lambda c_, a, b: via(c_, 1, a, b))(c, x, y)
-            m2v(c, x, y, y + (0.6 if i == 0 else -0.6))
+            (out_landing if k else via1)(c, x, y)
+            rect(c, t.METAL2, *plan.vertical(x, y, y + (PIN_STUB if i == 0 else -PIN_STUB)))
         label(c, net, 2, x, y)
-    straps(c, w, set(claimed))
+    straps(c, w, plan)
     return w
 
 
-DROP_JOG = (2.70, t.ROW_PITCH + 0.80, t.ROW_PITCH + 2.70)   # per device half row (HR2's PMOS for HR3)
+PIN_STUB = 0.60                      # a pin's Metal2 beyond its Via1 (room for a Via2 from above)
+JOG_REACH = 3                        # tracks a drop may jog sideways
+DROP_JOG = ((2.70, 3.10, 2.30),                                   # per device half row: where a
+            (t.ROW_PITCH + 0.80, t.ROW_PITCH + 0.40),             # drop may jog sideways
+            (t.ROW_PITCH + 2.70, t.ROW_PITCH + 3.10, t.ROW_PITCH + 2.30))
 
 
-def free_track(claimed: dict[float, str], x: float, w: float) -> float:
-    for k in range(1, 6):
-        for x2 in (x - k * t.TRACK_V, x + k * t.TRACK_V):
-            if t.TRACK_V - 1e-6 <= x2 <= w - t.TRACK_V + 1e-6 and round(x2, 3) not in claimed:
-                return round(x2, 4)
-    raise ValueError(f"no free Metal2 track near x = {x}")
+def via1(c, x: float, y: float) -> None:
+    via(c, 1, x, y)
 
 
-def straps(c, w: float, used: set[float]) -> None:
-    """Metal2 straps joining the VSS rails (0, 7.56, 15.12) and the VDD rails (3.78, 11.34), on
-    the rightmost Metal2 tracks that no drop or pin uses."""
-    free = [round(k * t.TRACK_V, 3) for k in range(1, round(w / t.TRACK_V))]
-    free = [x for x in free if all(abs(x - u) > 1e-6 for u in used)]
-    if len(free) < 2:
-        raise ValueError("no free Metal2 track for the rail straps")
-    for x, ys in ((free[-1], (0.0, t.ROW_PITCH, 2 * t.ROW_PITCH)), (free[-2], (t.VDD_Y, t.ROW_PITCH + t.VDD_Y))):
+class Metal2Plan:
+    """The Metal2 drawn so far, by net, so a new drop can be checked for spacing (M2.b) and
+    jog to a free track where the straight one is taken."""
+
+    def __init__(self):
+        self.boxes: list[tuple[tuple[float, float, float, float], str]] = []
+
+    @staticmethod
+    def vertical(x: float, ya: float, yb: float) -> tuple[float, float, float, float]:
+        a, b = sorted((ya, yb))
+        b = max(b, a + t.MN_AREA / t.MN_W - 0.29 + 0.005)   # Mn.d: 0.2 wide needs 0.72 long
+        return (round(x - 0.10, 4), round(a - 0.145, 4), round(x + 0.10, 4), round(b + 0.145, 4))
+
+    def free(self, box, net: str) -> bool:
+        s = t.MN_S - 1e-6
+        return all(n == net or box[2] + s <= b[0] or b[2] + s <= box[0] or box[3] + s <= b[1] or b[3] + s <= box[1]
+                   for b, n in self.boxes)
+
+    def add(self, box, net: str) -> None:
+        self.boxes.append((box, net))
+
+    def route(self, net: str, x: float, y: float, ty: float, jogs: tuple[float, ...],
+              taken: set[float] = frozenset()) -> list:
+        """Boxes from (x, y) to the channel track at ty: straight, or with one sideways jog to a
+        track that is no other net's terminal (`taken`)."""
+        straight = [self.vertical(x, y, ty)]
+        if all(self.free(b, net) for b in straight):
+            return straight
+        for k in range(1, JOG_REACH + 1):
+            for x2 in (round(x - k * t.TRACK_V, 4), round(x + k * t.TRACK_V, 4)):
+                for jy in jogs:
+                    boxes = [self.vertical(x, y, jy),
+                             (round(min(x, x2) - 0.10, 4), round(jy - 0.10, 4), round(max(x, x2) + 0.10, 4), round(jy + 0.10, 4)),
+                             self.vertical(x2, jy, ty)]
+                    crossed = {round(min(x, x2) + j * t.TRACK_V, 3) for j in range(1, k + 1)} | {round(x2, 3)}
+                    if x2 > 0 and not crossed & taken and all(self.free(b, net) for b in boxes):
+                        return boxes
+        raise ValueError(f"no Metal2 route for {net} from ({x}, {y})")
+
+
+def straps(c, w: float, plan: Metal2Plan, rows: int = 2) -> None:
+    """Metal2 straps joining the VSS rails (0, 7.56, ...) and the VDD rails (3.78, ...) of `rows`
+    stacked rows, on the rightmost Metal2 tracks where they meet no other Metal2."""
+    for net, first in (("VSS", 0.0), ("VDD", t.VDD_Y)):
+        ys = [first + k * t.ROW_PITCH for k in range(rows + (net == "VSS"))]
+        for k in range(round(w / t.TRACK_V) - 1, 0, -1):
+            box = plan.vertical(k * t.TRACK_V, ys[0], ys[-1])
+            if plan.free(box, net):
+                break
+        else:
+            raise ValueError("no free Metal2 track for a rail strap")
+        plan.add(box, net)
         for y in ys:
-            via(c, 1, x, y)
-        rect(c, t.METAL2, x - 0.10, ys[0] - 0.145, x + 0.10, ys[-1] + 0.145)
+            via(c, 1, k * t.TRACK_V, y)
+        rect(c, t.METAL2, *box)
 
 
 N1, N2, N3 = 1, 3, 4                 # delay stages to WIN, to SAE, to the end of RUN

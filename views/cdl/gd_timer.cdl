@@ -5,7 +5,7 @@
 * Delay chain (4 stages): C1 = INV(RUNI) with a long NMOS; Ck = NAND(T<k-1>, RUN) with a long
 * NMOS on T<k-1>; Dk = INV(Ak) with a long PMOS: a rising RUN crosses each stage through the long
 * devices, a falling RUN resets every stage through the short ones. C4's output is RSTB.
-* Outputs: PCHB_N = NAND(RUN, CSQ); WIN = T1 & RUN & CSQ; SAE = T3 & RUN & CSQ; EN = CSQ.
+* Outputs: PCHB_N = NAND(RUN, CSQ) (two fingers); WIN = T1 & RUN & CSQ; SAE = T3 & RUN & CSQ; EN = CSQ.
 .SUBCKT gd_timer CLK CSQ PCHB_N WIN SAE EN VDD VSS
 *.PININFO CLK:I CSQ:I PCHB_N:O WIN:O SAE:O EN:O VDD:B VSS:B
 * edge detector
@@ -55,11 +55,21 @@ MC4N0 C4_1 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
 MC4N1 RSTB RUN C4_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MC4P0 RSTB T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MC4P1 RSTB RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+ME1N ENB CSQ VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+ME1P ENB CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+ME2N_0 EN ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+ME2P_0 EN ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+ME2N_1 EN ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+ME2P_1 EN ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 * outputs
 MP1N0 P1_1 RUN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP1N1 PCHB_N CSQ P1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1N2 P1_2 CSQ PCHB_N VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1N3 VSS RUN P1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP1P0 PCHB_N RUN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MP1P1 PCHB_N CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MP1P2 PCHB_N CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MP1P3 PCHB_N RUN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MW1N0 W1_1 T1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MW1N1 W1_2 RUN W1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MW1N2 WINB CSQ W1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
@@ -80,10 +90,4 @@ MS2N_0 SAE SAEB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS2P_0 SAE SAEB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MS2N_1 SAE SAEB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS2P_1 SAE SAEB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-ME1N ENB CSQ VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-ME1P ENB CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-ME2N_0 EN ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-ME2P_0 EN ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-ME2N_1 EN ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-ME2P_1 EN ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 .ENDS
