@@ -81,6 +81,7 @@ KINDS = {
     "nand2": ["SS", "MY", "YS"],
     "nand3": ["SS", "MY", "MS", "YY"],
     "nand2x2": ["SS", "MY", "YS", "MY", "SS"],     # two fingers: inputs a, b, b, a
+    "nor2": ["SS", "YM", "SY"],
 }
 
 
@@ -164,8 +165,9 @@ def draw_gate(c, h: Half, g: G, x0: float) -> G:
         if nk != "M":
             for y in ncont:
                 cont(c, x, h.y(y))
-        for y in pcont:
-            cont(c, x, h.y(y))
+        if pk != "M":
+            for y in pcont:
+                cont(c, x, h.y(y))
         nlo, nhi = ncont[0] - 0.13, ncont[-1] + 0.13
         plo, phi = pcont[0] - 0.13, pcont[-1] + 0.13
         if nk == "S":
@@ -325,11 +327,11 @@ def timer_gates(n1: int, n2: int, n3: int) -> list[list[G]]:
             G("W1", "nand3", (f"T{n1}", "RUN", "CSQ"), "WINB"),
             G("W2", "inv2", ("WINB",), "WIN"),
             G("S1", "nand3", (f"T{n2}", "RUN", "CSQ"), "SAEB"),
-            G("S2", "inv2", ("SAEB",), "SAE")]
+            G("S2", "inv2", ("SAEB",), "SAEP")]
     return [edge, chain, outs]
 
 
-TIMER_PINS = {"CLK": "in", "CSQ": "in", "PCHB_N": "out", "WIN": "out", "SAE": "out", "EN": "out"}
+TIMER_PINS = {"CLK": "in", "CSQ": "in", "PCHB_N": "out", "WIN": "out", "SAEP": "out", "EN": "out"}
 
 
 def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0.0) -> float:

@@ -5,9 +5,9 @@
 * Delay chain (4 stages): C1 = INV(RUNI) with a long NMOS; Ck = NAND(T<k-1>, RUN) with a long
 * NMOS on T<k-1>; Dk = INV(Ak) with a long PMOS: a rising RUN crosses each stage through the long
 * devices, a falling RUN resets every stage through the short ones. C4's output is RSTB.
-* Outputs: PCHB_N = NAND(RUN, CSQ) (two fingers); WIN = T1 & RUN & CSQ; SAE = T3 & RUN & CSQ; EN = CSQ.
-.SUBCKT gd_timer CLK CSQ PCHB_N WIN SAE EN VDD VSS
-*.PININFO CLK:I CSQ:I PCHB_N:O WIN:O SAE:O EN:O VDD:B VSS:B
+* Outputs: PCHB_N = NAND(RUN, CSQ) (two fingers); WIN = T1 & RUN & CSQ; SAEP = T3 & RUN & CSQ (the SAE pre-driver); EN = CSQ.
+.SUBCKT gd_timer CLK CSQ PCHB_N WIN SAEP EN VDD VSS
+*.PININFO CLK:I CSQ:I PCHB_N:O WIN:O SAEP:O EN:O VDD:B VSS:B
 * edge detector
 MI1N CK1 CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MI1P CK1 CLK VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
@@ -86,8 +86,8 @@ MS1N2 SAEB CSQ S1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS1P0 SAEB T3 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MS1P1 SAEB RUN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MS1P2 SAEB CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MS2N_0 SAE SAEB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MS2P_0 SAE SAEB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MS2N_1 SAE SAEB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MS2P_1 SAE SAEB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MS2N_0 SAEP SAEB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MS2P_0 SAEP SAEB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MS2N_1 SAEP SAEB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MS2P_1 SAEP SAEB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 .ENDS
