@@ -300,35 +300,37 @@ HR = (Half(0.0, 1), Half(t.ROW_PITCH, 1), Half(2 * t.ROW_PITCH, -1))   # device 
 CHANNEL = (t.VDD_Y + t.RAIL_W / 2, t.ROW_PITCH - t.RAIL_W / 2)        # half row 1
 
 
-def timer_gates(n1: int, n2: int, n3: int) -> list[list[G]]:
-    """The gates of gd_timer by half row (see the module text); stage counts n1 < n2 < n3."""
-    if not 1 <= n1 < n2 < n3:
-        raise ValueError(f"stage counts must be 1 <= n1 < n2 < n3, got {n1}, {n2}, {n3}")
+def timer_gates(n1: int, n2: int, n3: int, lc: float = LC) -> list[list[G]]:
+    """The gates of gd_timer by half row (see the module text); stage counts 0 <= n1 < n2 < n3
+    (tap T0 is RUN itself), lc: the long devices' length."""
+    if not 0 <= n1 < n2 < n3:
+        raise ValueError(f"stage counts must be 0 <= n1 < n2 < n3, got {n1}, {n2}, {n3}")
     sk = dict(wn=0.30, wp=0.50)
     edge = [G("I1", "inv", ("CLK",), "CK1"),
             G("I2", "inv", ("CK1",), "CK2", wn=0.30, wp=0.50, ln=(L_PULSE,), lp=(L_PULSE,)),
             G("I3", "inv", ("CK2",), "CKDB"),
             G("N1", "nand2", ("CKDB", "CLK"), "SETB"),
-            G("N2", "nand2", ("SETB", "RUNB"), "RUNI"),
+            G("N2", "nand2x2", ("SETB", "RUNB"), "RUNI"),
             G("N3", "nand2", ("RUNI", "RSTB"), "RUNB"),
-            G("B1", "inv", ("RUNI",), "RUNBB"),
-            G("B2", "inv2", ("RUNBB",), "RUN")]
-    chain = [G("C1", "inv", ("RUNI",), "A1", ln=(LC,), **sk)]
+            G("E1", "inv", ("CSQ",), "ENB"),
+            G("E2", "inv2", ("ENB",), "EN")]
+    buf = [G("B1", "inv", ("RUNI",), "RUNBB"),
+           G("B2", "inv4", ("RUNBB",), "RUN")]
+    chain = [G("C1", "inv", ("RUN",), "A1", ln=(lc,), **sk)]
     for k in range(1, n3 + 1):
         if k > 1:
             chain.append(G(f"C{k}", "nand2", (f"T{k - 1}", "RUN"), "RSTB" if k == n3 else f"A{k}",
-                           wn=0.30, wp=0.50, ln=(LC, 0.13)))
+                           wn=0.30, wp=0.50, ln=(lc, 0.13)))
         if k < n3:
-            chain.append(G(f"D{k}", "inv", (f"A{k}",), f"T{k}", wn=0.50, wp=0.30, lp=(LC,)))
+            chain.append(G(f"D{k}", "inv", (f"A{k}",), f"T{k}", wn=0.50, wp=0.30, lp=(lc,)))
     if n3 == 1:
         chain[0].out = "RSTB"
-    chain += [G("E1", "inv", ("CSQ",), "ENB"), G("E2", "inv2", ("ENB",), "EN")]
-    outs = [G("P1", "nand2x2", ("RUN", "CSQ"), "PCHB_N"),
-            G("W1", "nand3", (f"T{n1}", "RUN", "CSQ"), "WINB"),
+    outs = [G("P1", "nand2x2", ("RUNI", "CSQ"), "PCHB_N"),
+            G("W1", "nand3", (f"T{n1}" if n1 else "RUN", "RUNI", "CSQ"), "WINB"),
             G("W2", "inv2", ("WINB",), "WIN"),
-            G("S1", "nand3", (f"T{n2}", "RUN", "CSQ"), "SAEB"),
+            G("S1", "nand3", (f"T{n2}", "RUNI", "CSQ"), "SAEB"),
             G("S2", "inv2", ("SAEB",), "SAEP")]
-    return [edge, chain, outs]
+    return [edge, buf + chain, outs]
 
 
 TIMER_PINS = {"CLK": "in", "CSQ": "in", "PCHB_N": "out", "WIN": "out", "SAEP": "out", "EN": "out"}
@@ -350,7 +352,9 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
             pmin = lo if pmin is None else pmin
             pmax = hi
             for k, (net, px, py) in enumerate(g.pads):
-                if k == 0 and prev is not None and prev.out == net:
+                # a chained input joins the previous output in the contact row, unless a pad of
+                # the previous gate lies right of its output column (a two-finger NAND)
+                if k == 0 and prev is not None and prev.out == net and all(q[1] < prev.out_x for q in prev.pads):
                     link(c, h, prev.out_x, px)
                 else:
                     term.setdefault(net, []).append((i, px, py))
@@ -372,8 +376,8 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
     for _, net, tt in order:
         a, b = spans.get(net, (tt[1], tt[1]))
         spans[net] = (min(a, tt[1]), max(b, tt[1]))
-    # a jog may land up to JOG_REACH tracks beyond the terminals; the track is reserved for that
-    spans = {n: (a - JOG_REACH * t.TRACK_V - 0.145, b + JOG_REACH * t.TRACK_V + 0.145) for n, (a, b) in spans.items()}
+    # a jog lands inside its net's track, which reaches SPAN_MARGIN past the terminals
+    spans = {n: (a - SPAN_MARGIN - 0.145, b + SPAN_MARGIN + 0.145) for n, (a, b) in spans.items()}
     rows_of = {n: {tt[0] for tt in ts} for n, ts in drops.items()}
     side = {n: -1 if rs == {0} else 1 if 0 not in rs else 0 for n, rs in rows_of.items()}
     assign = pack(spans, len(tracks), side)
@@ -385,7 +389,7 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
         near = {0: {0}, 1: {1}, 2: {1, 2}}[r]
         taken = {round(tt[1], 3) for n, ts in term.items() if n != net and (n in drops or n in pins)
                  for tt in ts if tt[0] in near}
-        boxes = plan.route(net, x, y, ty, DROP_JOG[r], taken)
+        boxes = plan.route(net, x, y, ty, DROP_JOG[r], taken, spans[net])
         for b in boxes:
             plan.add(b, net)
             rect(c, t.METAL2, *b)
@@ -409,6 +413,7 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
 
 PIN_STUB = 0.60                      # a pin's Metal2 beyond its Via1 (room for a Via2 from above)
 JOG_REACH = 3                        # tracks a drop may jog sideways
+SPAN_MARGIN = t.TRACK_V              # a net's channel track reaches this far past its terminals
 DROP_JOG = ((2.70, 3.10, 2.30),                                   # per device half row: where a
             (t.ROW_PITCH + 0.80, t.ROW_PITCH + 0.40),             # drop may jog sideways
             (t.ROW_PITCH + 2.70, t.ROW_PITCH + 3.10, t.ROW_PITCH + 2.30))
@@ -440,7 +445,7 @@ class Metal2Plan:
         self.boxes.append((box, net))
 
     def route(self, net: str, x: float, y: float, ty: float, jogs: tuple[float, ...],
-              taken: set[float] = frozenset()) -> list:
+              taken: set[float] = frozenset(), span: tuple[float, float] = (-1e9, 1e9)) -> list:
         """Boxes from (x, y) to the channel track at ty: straight, or with one sideways jog to a
         track that is no other net's terminal (`taken`)."""
         straight = [self.vertical(x, y, ty)]
@@ -453,7 +458,8 @@ class Metal2Plan:
                              (round(min(x, x2) - 0.10, 4), round(jy - 0.10, 4), round(max(x, x2) + 0.10, 4), round(jy + 0.10, 4)),
                              self.vertical(x2, jy, ty)]
                     crossed = {round(min(x, x2) + j * t.TRACK_V, 3) for j in range(1, k + 1)} | {round(x2, 3)}
-                    if x2 > 0 and not crossed & taken and all(self.free(b, net) for b in boxes):
+                    inside = span[0] + 0.145 - 1e-6 <= x2 <= span[1] - 0.145 + 1e-6
+                    if x2 > 0 and inside and not crossed & taken and all(self.free(b, net) for b in boxes):
                         return boxes
         raise ValueError(f"no Metal2 route for {net} from ({x}, {y})")
 
@@ -475,13 +481,13 @@ def straps(c, w: float, plan: Metal2Plan, rows: int = 2) -> None:
         rect(c, t.METAL2, *box)
 
 
-N1, N2, N3 = 1, 3, 4                 # delay stages to WIN, to SAE, to the end of RUN
+N1, N2, N3 = 0, 2, 4                 # delay stages to WIN (0: RUN itself), to SAE, to the end of RUN
 
 
-def timer(n1: int = N1, n2: int = N2, n3: int = N3, name: str | None = None) -> gf.Component:
+def timer(n1: int = N1, n2: int = N2, n3: int = N3, lc: float = LC, name: str | None = None) -> gf.Component:
     """Read timer: WIN after n1 delay stages, SAE after n2, RUN ends after n3 (see module text)."""
     c = gf.Component(name)
-    w = logic_block(c, timer_gates(n1, n2, n3), TIMER_PINS)
+    w = logic_block(c, timer_gates(n1, n2, n3, lc), TIMER_PINS)
     frame2(c, w, 2)
     return c
 

@@ -2,17 +2,17 @@
 of the periphery row it serves; circuits in views/cdl/<cell>.cdl.
 
 gd_rowctl   reference row of the driver column (11.52 x 7.56): SE0 = WIN & A2C, SE1 = WIN & A2T
-            (NAND2 + 4-finger inverter each) onto the Metal4 spines at x = 0.48 / 0.96 that the
-            wordline drivers above continue; RWL = WIN (1 + 4-finger inverters) onto the reference
+            (NAND2 + 6-finger inverter each) onto the Metal4 spines at x = 0.48 / 0.96 that the
+            wordline drivers above continue; RWL = WIN (1 + 6-finger inverters) onto the reference
             row's wordline (Metal3, right edge, y 1.45..1.75, 70 bit columns); the upper half row's
             wordline (Metal3, right edge, y 5.81..6.11) on VSS: a blank dummy bit row.
-gd_pchdrv   precharge row of the driver column (11.52 x 7.56): PCHB = !PCHB_N through 1, 3 and
-            4 + 4 fingers onto the precharge row's PCHB line (Metal3, right edge, y 1.45..1.75).
-gd_colsel   mux row, beside the first gd_colmux4p: SELBk = NOR(A1x', A0x') then a 2-finger
+gd_pchdrv   precharge row of the driver column (11.52 x 7.56): PCHB = !PCHB_N through 1, 4 and
+            8 + 8 fingers onto the precharge row's PCHB line (Metal3, right edge, y 1.45..1.75).
+gd_colsel   mux row, beside the first gd_colmux4p: SELBk = NOR(A1x', A0x') then a 3-finger
             inverter (low when (A1, A0) = k), onto the mux's SELB0..3 tracks; its data-line
-            precharge PCHB = !PCHB_N (3 fingers) onto the mux's PCHB track (y 6.30).
-gd_saedrv   sense-amp row, beside the first gd_senseamp (15.12 tall): SAE = SAEP through 2 and
-            4 + 4 fingers onto the sense amps' SAE line (Metal3, right edge, y = SAE_Y).
+            precharge PCHB = !PCHB_N (5 fingers) onto the mux's PCHB track (y 6.30).
+gd_saedrv   sense-amp row, beside the first gd_senseamp (15.12 tall): SAE = SAEP through 4 and
+            8 + 8 fingers onto the sense amps' SAE line (Metal3, right edge, y = SAE_Y).
 Cells under the driver column pass its Metal4 lines SE0, SE1, VG (x = 0.48 / 0.96 / 1.44 from the
 column's left edge) from edge to edge. Inside: Metal1 / Metal2 only, besides those Metal4 lines,
 the Metal3 output lines and their vias; input pins are Metal2 on Metal2 tracks.
@@ -87,11 +87,11 @@ def gd_pchdrv() -> gf.Component:
     c = gf.Component()
     w = DRV_W
     a = draw_gate(c, LO, G("A", "inv", ("PCHB_N",), "P1"), 2 * t.COL_PITCH)
-    b_pad, b_out, b_end = draw_inv_tight(c, LO, a.out_x + FINGER, 3)
+    b_pad, b_out, b_end = draw_inv_tight(c, LO, a.out_x + FINGER, 4)
     link(c, LO, a.out_x, b_pad)
     col0 = b_end + t.ACT_S + 0.15
-    pad0, out0, end0 = draw_inv_tight(c, LO, col0, 4)
-    pad1, out1, _ = draw_inv_tight(c, HI, col0, 4)
+    pad0, out0, end0 = draw_inv_tight(c, LO, col0, 8)
+    pad1, out1, _ = draw_inv_tight(c, HI, col0, 8)
     link(c, LO, b_out, pad0)
     pdiff_strip(c, LO, a.x0 + 0.33, end0, w)
     pdiff_strip(c, HI, col0 - 0.15, end0, w)
@@ -122,12 +122,12 @@ def gd_rowctl() -> gf.Component:
     outs = []
     for h, a2 in ((LO, "A2C"), (HI, "A2T")):
         n = draw_gate(c, h, G("N", "nand2", ("WIN", a2), "SB"), 0.0)
-        pad, out, end = draw_inv_tight(c, h, n.out_x + FINGER, 4)
+        pad, out, end = draw_inv_tight(c, h, n.out_x + FINGER, 6)
         link(c, h, n.out_x, pad)
         outs.append((n, out, end))
     # RWL path in the lower half, after SE0's
     r1_pad, r1_out, r1_end = draw_inv_tight(c, LO, outs[0][2] + t.ACT_S + 0.15, 1)
-    r2_pad, r2_out, r2_end = draw_inv_tight(c, LO, r1_end + t.ACT_S + 0.15, 4)
+    r2_pad, r2_out, r2_end = draw_inv_tight(c, LO, r1_end + t.ACT_S + 0.15, 6)
     link(c, LO, r1_out, r2_pad)
     pdiff_strip(c, LO, 0.33, r2_end, w)
     pdiff_strip(c, HI, 0.33, outs[1][2], w)
@@ -165,7 +165,7 @@ def gd_rowctl() -> gf.Component:
 
 
 # --- gd_colsel ------------------------------------------------------------------------------
-COLSEL_W = 14 * t.COL_PITCH          # 13.44
+COLSEL_W = 15 * t.COL_PITCH          # 14.40
 # NORs left to right in the upper half row: (first input, second input, SELB index); neighbours
 # share an input, so the address lines need two Metal2 bars over the NMOS band (ADDR_BAR_Y)
 NORS = (("A0T", "A1T", 0), ("A1T", "A0C", 1), ("A0C", "A1C", 3), ("A1C", "A0T", 2))
@@ -184,7 +184,7 @@ def gd_colsel() -> gf.Component:
         for net, px, _ in g.pads:
             pads.setdefault(net, []).append(px)
         # the NOR's output down to its inverter in the lower half row
-        pad, out, inv_end = draw_inv_tight(c, LO, g.out_x, 2)
+        pad, out, inv_end = draw_inv_tight(c, LO, g.out_x, 3)
         inv_lo = pad - 0.15 if inv_lo is None else inv_lo
         out_landing(c, g.out_x, HI.y(1.92))
         via(c, 1, pad, LO.y(1.51))
@@ -205,7 +205,7 @@ def gd_colsel() -> gf.Component:
         label(c, net, 2, xs[0], HI.y(1.51))
     # the data-line precharge driver, right of the NORs
     nor_end = x - 0.33                   # the last NOR's Activ right edge
-    pad, out, end = draw_inv_tight(c, HI, nor_end + t.ACT_S + 0.15, 3)
+    pad, out, end = draw_inv_tight(c, HI, nor_end + t.ACT_S + 0.15, 5)
     pdiff_strip(c, HI, 0.33, end, w)
     out_landing(c, out, HI.y(1.92))
     m2(c, out, HI.y(1.92), MUX_PCHB_Y)
@@ -218,7 +218,7 @@ def gd_colsel() -> gf.Component:
 
 
 # --- gd_saedrv ------------------------------------------------------------------------------
-SAEDRV_W = 6 * t.COL_PITCH           # 5.76
+SAEDRV_W = 9 * t.COL_PITCH           # 8.64
 
 
 @gf.cell
@@ -226,10 +226,10 @@ def gd_saedrv() -> gf.Component:
     c = gf.Component()
     w = SAEDRV_W
     plan = Metal2Plan()
-    pad_a, out_a, end_a = draw_inv_tight(c, LO, 2 * t.TRACK_V, 2)
+    pad_a, out_a, end_a = draw_inv_tight(c, LO, 2 * t.TRACK_V, 4)
     col0 = end_a + t.ACT_S + 0.15
-    pad0, out0, end0 = draw_inv_tight(c, LO, col0, 4)
-    pad1, out1, _ = draw_inv_tight(c, HI, col0, 4)
+    pad0, out0, end0 = draw_inv_tight(c, LO, col0, 8)
+    pad1, out1, _ = draw_inv_tight(c, HI, col0, 8)
     link(c, LO, out_a, pad0)
     pdiff_strip(c, LO, pad_a - 0.15, end0, w)
     pdiff_strip(c, HI, col0 - 0.15, end0, w)

@@ -38,6 +38,14 @@ def wrap(cell: str, extracted: Path, out: Path) -> None:
     unknown = set(ext_pins) - set(cdl_pins)
     if unknown:
         raise SystemExit(f"{extracted}: pins {sorted(unknown)} are not in views/cdl/{cell}.cdl")
+    # a CDL pin with no device (a line passing through the cell) is no pin of kpex's subcircuit,
+    # but its coupling capacitors name it: it becomes a pin again, or it would float in ngspice
+    inner = {tok for ln in text.splitlines() if ln[:1] in "CcRr" for tok in ln.split()[1:3]}
+    passing = [p for p in cdl_pins if p not in ext_pins and p in inner]
+    if passing:
+        text = re.sub(rf"^(\.SUBCKT\s+{cell}\s+.*)$", lambda m: m.group(1) + " " + " ".join(passing),
+                      text, count=1, flags=re.M | re.I)
+        ext_pins = ext_pins + passing
     body = re.sub(rf"^(\.SUBCKT\s+){cell}\b", rf"\g<1>{cell}_pex", text, flags=re.M | re.I)
     body = re.sub(rf"^(\.ENDS\s+){cell}\b", rf"\g<1>{cell}_pex", body, flags=re.M | re.I)
     out.write_text(f"{body}\n.SUBCKT {cell} {' '.join(cdl_pins)}\n"

@@ -1,5 +1,5 @@
 * gd_pchdrv: the bitline precharge driver in the precharge row's slot of the driver column.
-* PCHB = !PCHB_N through three inverters of 1, 3 and 8 fingers (the last one 4 in each half
+* PCHB = !PCHB_N through three inverters of 1, 4 and 16 fingers (the last one 8 in each half
 * row), onto the PCHB line of 70 gd_precharge cells (about 100 fF). SE0, SE1 and VG (the
 * driver column's Metal4 lines) pass from edge to edge.
 .SUBCKT gd_pchdrv PCHB_N PCHB SE0 SE1 VG VDD VSS
@@ -12,6 +12,8 @@ MBN_1 P2 P1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MBP_1 P2 P1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MBN_2 P2 P1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MBP_2 P2 P1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MBN_3 P2 P1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MBP_3 P2 P1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MCN_0 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MCP_0 PCHB P2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MCN_1 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
@@ -28,4 +30,20 @@ MCN_6 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MCP_6 PCHB P2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MCN_7 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MCP_7 PCHB P2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MCN_8 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MCP_8 PCHB P2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MCN_9 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MCP_9 PCHB P2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MCN_10 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MCP_10 PCHB P2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MCN_11 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MCP_11 PCHB P2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MCN_12 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MCP_12 PCHB P2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MCN_13 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MCP_13 PCHB P2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MCN_14 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MCP_14 PCHB P2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MCN_15 PCHB P2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MCP_15 PCHB P2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 .ENDS

@@ -1,11 +1,12 @@
 * gd_timer: self-timed read control, one read per rising CLK edge (guidedot/cells/ctrl.py).
 * Edge detector: SETB = NAND(CLK, CKDB), CKDB = CLK through I1, I2 (long), I3: SETB pulses low
-* for about 150 ps after CLK rises. RUN latch: RUNI = NAND(SETB, RUNB), RUNB = NAND(RUNI, RSTB);
-* RUN = RUNI through B1 and the two fingers of B2.
-* Delay chain (4 stages): C1 = INV(RUNI) with a long NMOS; Ck = NAND(T<k-1>, RUN) with a long
+* for about 150 ps after CLK rises. RUN latch: RUNI = NAND(SETB, RUNB) (two fingers), RUNB =
+* NAND(RUNI, RSTB); RUN = RUNI through B1 and the four fingers of B2, for the delay chain.
+* Delay chain (4 stages): C1 = INV(RUN) with a long NMOS; Ck = NAND(T<k-1>, RUN) with a long
 * NMOS on T<k-1>; Dk = INV(Ak) with a long PMOS: a rising RUN crosses each stage through the long
 * devices, a falling RUN resets every stage through the short ones. C4's output is RSTB.
-* Outputs: PCHB_N = NAND(RUN, CSQ) (two fingers); WIN = T1 & RUN & CSQ; SAEP = T3 & RUN & CSQ (the SAE pre-driver); EN = CSQ.
+* Outputs: PCHB_N = NAND(RUNI, CSQ) (two fingers); WIN = RUN & RUNI & CSQ; SAEP = T2 & RUNI & CSQ
+* (the SAE pre-driver); EN = CSQ (two inverters).
 .SUBCKT gd_timer CLK CSQ PCHB_N WIN SAEP EN VDD VSS
 *.PININFO CLK:I CSQ:I PCHB_N:O WIN:O SAEP:O EN:O VDD:B VSS:B
 * edge detector
@@ -22,8 +23,12 @@ MN1P1 SETB CLK VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 * RUN latch and buffer
 MN2N0 N2_1 SETB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN2N1 RUNI RUNB N2_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2N2 N2_2 RUNB RUNI VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2N3 VSS SETB N2_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN2P0 RUNI SETB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MN2P1 RUNI RUNB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MN2P2 RUNI RUNB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MN2P3 RUNI SETB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MN3N0 N3_1 RUNI VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN3N1 RUNB RSTB N3_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN3P0 RUNB RUNI VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
@@ -34,9 +39,13 @@ MB2N_0 RUN RUNBB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MB2P_0 RUN RUNBB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MB2N_1 RUN RUNBB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MB2P_1 RUN RUNBB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MB2N_2 RUN RUNBB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MB2P_2 RUN RUNBB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MB2N_3 RUN RUNBB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MB2P_3 RUN RUNBB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 * delay chain
-MC1N A1 RUNI VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
-MC1P A1 RUNI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MC1N A1 RUN VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
+MC1P A1 RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MD1N T1 A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MD1P T1 A1 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
 MC2N0 C2_1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
@@ -55,36 +64,36 @@ MC4N0 C4_1 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
 MC4N1 RSTB RUN C4_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MC4P0 RSTB T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MC4P1 RSTB RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+* outputs
 ME1N ENB CSQ VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 ME1P ENB CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 ME2N_0 EN ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 ME2P_0 EN ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 ME2N_1 EN ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 ME2P_1 EN ENB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-* outputs
-MP1N0 P1_1 RUN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1N0 P1_1 RUNI VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP1N1 PCHB_N CSQ P1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP1N2 P1_2 CSQ PCHB_N VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP1N3 VSS RUN P1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP1P0 PCHB_N RUN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MP1N3 VSS RUNI P1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1P0 PCHB_N RUNI VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MP1P1 PCHB_N CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MP1P2 PCHB_N CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MP1P3 PCHB_N RUN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MW1N0 W1_1 T1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MW1N1 W1_2 RUN W1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP1P3 PCHB_N RUNI VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MW1N0 W1_1 RUN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MW1N1 W1_2 RUNI W1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MW1N2 WINB CSQ W1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MW1P0 WINB T1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MW1P1 WINB RUN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MW1P0 WINB RUN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MW1P1 WINB RUNI VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MW1P2 WINB CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MW2N_0 WIN WINB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MW2P_0 WIN WINB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MW2N_1 WIN WINB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MW2P_1 WIN WINB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MS1N0 S1_1 T3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MS1N1 S1_2 RUN S1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MS1N0 S1_1 T2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MS1N1 S1_2 RUNI S1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS1N2 SAEB CSQ S1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MS1P0 SAEB T3 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MS1P1 SAEB RUN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MS1P0 SAEB T2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MS1P1 SAEB RUNI VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MS1P2 SAEB CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MS2N_0 SAEP SAEB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS2P_0 SAEP SAEB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
