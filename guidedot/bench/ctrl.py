@@ -35,9 +35,9 @@ C_DLPCHB = 60e-15                    # 34 data-line precharge gates (17 muxes) +
 TIMER_CELLS = ("gd_timer", "gd_pchdrv", "gd_rowctl", "gd_saedrv", "gd_colsel")
 
 # reads of the timer bench: name -> (CLK edge, CLK high time); CSQ low around read C
-SHORT_HIGH = 0.2e-9
+SHORT_HIGH = 0.3e-9
 READS = {"a": (1e-9, 2.5e-9), "b": (5e-9, SHORT_HIGH), "c": (9e-9, 2e-9), "d": (13e-9, 2e-9)}
-CSQ_LOW = (8e-9, 11e-9)
+CSQ_LOW = (8e-9, 12.5e-9)              # CSQ changes between reads, as a register would
 T_STOP = 17e-9
 # delay name -> (node, edge): at the timer's pins and on the driven lines (far ends)
 DELAYS = {"d0": ("pchb_n", "fall"), "d1": ("win", "rise"), "d2": ("saep", "rise"), "d3": ("pchb_n", "rise"),
@@ -74,7 +74,7 @@ def _timer_measures(vdd: float) -> str:
         td = t0 - 0.2e-9
         if r == "c":
             for node, kind in QUIET.items():
-                lines.append(f"meas tran {kind}_{node}_c {kind} v({node}) from={td:.4g} to={t0 + 3.5e-9:.4g}")
+                lines.append(f"meas tran {kind}_{node}_c {kind} v({node}) from={td:.4g} to={CSQ_LOW[1] - 0.1e-9:.4g}")
             lines.append(f"meas tran en_c find v(en) at={t0 + 1e-9:.4g}")
             continue
         lines.append(f"meas tran en_{r} find v(en) at={t0 + 1e-9:.4g}")

@@ -294,7 +294,7 @@ def pack(spans: dict[str, tuple[float, float]], ntracks: int, side: dict[str, in
 
 
 # --- gd_timer -------------------------------------------------------------------------------
-LC = 0.20                            # long devices of the delay stages (um)
+LC = 0.28                            # long devices of the delay stages (um)
 L_PULSE = 0.50                       # the edge detector's middle inverter
 HR = (Half(0.0, 1), Half(t.ROW_PITCH, 1), Half(2 * t.ROW_PITCH, -1))   # device half rows 0, 2, 3
 CHANNEL = (t.VDD_Y + t.RAIL_W / 2, t.ROW_PITCH - t.RAIL_W / 2)        # half row 1

@@ -2,10 +2,10 @@
 * Edge detector: SETB = NAND(CLK, CKDB), CKDB = CLK through I1, I2 (long), I3: SETB pulses low
 * for about 150 ps after CLK rises. RUN latch: RUNI = NAND(SETB, RUNB) (two fingers), RUNB =
 * NAND(RUNI, RSTB); RUN = RUNI through B1 and the four fingers of B2, for the delay chain.
-* Delay chain (4 stages): C1 = INV(RUN) with a long NMOS; Ck = NAND(T<k-1>, RUN) with a long
+* Delay chain (3 stages): C1 = INV(RUN) with a long NMOS; Ck = NAND(T<k-1>, RUN) with a long
 * NMOS on T<k-1>; Dk = INV(Ak) with a long PMOS: a rising RUN crosses each stage through the long
-* devices, a falling RUN resets every stage through the short ones. C4's output is RSTB.
-* Outputs: PCHB_N = NAND(RUNI, CSQ) (two fingers); WIN = RUN & RUNI & CSQ; SAEP = T2 & RUNI & CSQ
+* devices, a falling RUN resets every stage through the short ones. C3's output is RSTB.
+* Outputs: PCHB_N = NAND(RUNI, CSQ) (two fingers); WIN = RUN & RUNI & CSQ; SAEP = T1 & RUNI & CSQ
 * (the SAE pre-driver); EN = CSQ (two inverters).
 .SUBCKT gd_timer CLK CSQ PCHB_N WIN SAEP EN VDD VSS
 *.PININFO CLK:I CSQ:I PCHB_N:O WIN:O SAEP:O EN:O VDD:B VSS:B
@@ -44,23 +44,23 @@ MB2P_2 RUN RUNBB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MB2N_3 RUN RUNBB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MB2P_3 RUN RUNBB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 * delay chain
-MC1N A1 RUN VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
+MC1N A1 RUN VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
 MC1P A1 RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MD1N T1 A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MD1P T1 A1 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
-MC2N0 C2_1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
+MD1P T1 A1 VDD VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 m=1
+MC2N0 C2_1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
 MC2N1 A2 RUN C2_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MC2P0 A2 T1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MC2P1 A2 RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MD2N T2 A2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MD2P T2 A2 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
-MC3N0 C3_1 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
+MD2P T2 A2 VDD VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 m=1
+MC3N0 C3_1 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
 MC3N1 A3 RUN C3_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MC3P0 A3 T2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MC3P1 A3 RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MD3N T3 A3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MD3P T3 A3 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
-MC4N0 C4_1 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
+MD3P T3 A3 VDD VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 m=1
+MC4N0 C4_1 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
 MC4N1 RSTB RUN C4_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MC4P0 RSTB T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MC4P1 RSTB RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
