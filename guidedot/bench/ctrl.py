@@ -55,9 +55,10 @@ def netlists(pex: bool, cells) -> dict[str, Path]:
     return pex_netlists(cells) if pex else {}
 
 
-def _clk(vdd: float) -> str:
+def _clk(vdd: float, short_high: float = SHORT_HIGH) -> str:
     pts = [(0.0, 0.0)]
-    for t0, high in READS.values():
+    for r, (t0, high) in READS.items():
+        high = short_high if r == "b" else high
         pts += [(t0 - EDGE / 2, 0.0), (t0 + EDGE / 2, vdd), (t0 + high - EDGE / 2, vdd), (t0 + high + EDGE / 2, 0.0)]
     return pwl(pts)
 
@@ -84,12 +85,13 @@ def _timer_measures(vdd: float) -> str:
     return "\n".join(lines)
 
 
-def timer(corner: str, nets=None, edits=None, tag: str = "") -> dict[str, float]:
-    """One run of the timer bench; delays in s from the CLK edge, levels in V."""
+def timer(corner: str, nets=None, edits=None, tag: str = "", short_high: float = SHORT_HIGH) -> dict[str, float]:
+    """One run of the timer bench; delays in s from the CLK edge, levels in V; short_high: the
+    CLK high time of read b."""
     c, vdd = CORNERS[corner], SUPPLY[corner]
     deck = template("ctrl_timer.sp", title=f"{corner}, VDD {vdd} V", libs=c.lib_lines(), temp=c.temp, vdd=vdd,
                     edges=" ".join(f"{t0:g}" for t0, _ in READS.values()),
-                    csq_text=f"low from {CSQ_LOW[0]:g} to {CSQ_LOW[1]:g} s", clk=_clk(vdd), csq=_csq(vdd),
+                    csq_text=f"low from {CSQ_LOW[0]:g} to {CSQ_LOW[1]:g} s", clk=_clk(vdd, short_high), csq=_csq(vdd),
                     c_wire=C_WIRE, r_pchb=R_PCHB, c_pchb=C_PCHB, c_se=C_SE, r_sae=R_SAE, c_sae=C_SAE,
                     c_selb=C_SELB, c_dlpchb=C_DLPCHB, rwl_load=row_load("rwl", RWL_COLS, gate_cap(corner, vdd), tag="rwl"),
                     tstep=2e-12, tstop=T_STOP, measures=_timer_measures(vdd))
@@ -132,6 +134,22 @@ def timer_check(v: dict[str, float], vdd: float) -> list[str]:
     if v["en_c"] > lo:
         bad.append(f"read c: EN {v['en_c']:.3f} V with CSQ low")
     return bad
+
+
+def one_shot_ok(v: dict[str, float]) -> bool:
+    """Read b (short CLK high) gave the same read as read a."""
+    return all(abs(v[f"{n}_b"] - v[f"{n}_a"]) <= 0.03 * v[f"{n}_a"] for n in ("d1", "d2", "d3"))
+
+
+def min_clk_high(corner: str, nets=None, lo: float = 50e-12, hi: float = SHORT_HIGH, steps: int = 5) -> float:
+    """Shortest CLK high time (bisection, s) that still starts a full read."""
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if one_shot_ok(timer(corner, nets, tag=f"_high{mid * 1e12:.0f}", short_high=mid)):
+            hi = mid
+        else:
+            lo = mid
+    return hi
 
 
 # --- gd_colsel --------------------------------------------------------------------------------
@@ -261,6 +279,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"timer {corner}: D1 {ps['d1_a']} D2 {ps['d2_a']} D3 {ps['d3_a']} ps | lines: PCHB off {ps['pch_off_a']} "
               f"SE0 {ps['se0_a']} RWL {ps['rwl_a']} SAE {ps['sae_a']} SAE end {ps['sae_end_a']} PCHB on {ps['pch_on_a']}"
               f" | problems {timer_check(v, vdd)}")
+        print(f"timer {corner}: shortest CLK high {min_clk_high(corner, nets) * 1e12:.0f} ps")
         r = rowctl(corner, nets)
         print(f"rowctl {corner}: WIN->SE {r['t_se_rise_0'] * 1e12:.0f}/{r['t_se_fall_0'] * 1e12:.0f} ps, WIN->RWL far "
               f"{r['t_rwl_rise_0'] * 1e12:.0f}/{r['t_rwl_fall_0'] * 1e12:.0f} ps | {rowctl_check(r, vdd)}")

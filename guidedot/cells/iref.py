@@ -25,8 +25,8 @@ from guidedot.cells.ctrldrv import PIN_STUB, m2
 from guidedot.devices import kit_pcell_gds
 from guidedot.draw import cont, label, rect, row_frame, via
 
-W = 8 * t.COL_PITCH                  # 7.68
-R_W, R_L = 1.0, 3.2                  # rppd body (um): about 0.9 kOhm
+W = 9 * t.COL_PITCH                  # 8.64
+R_W, R_L = 1.0, 3.9                  # rppd body (um): about 1.1 kOhm
 SWITCH_FINGERS = 6
 R_Y0 = 4.40                          # resistor body bottom, inside the NWell band (top 5.81)
 HEAD = 0.28                          # the PCell's head contact row centre, beyond the body end

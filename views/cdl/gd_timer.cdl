@@ -1,12 +1,13 @@
 * gd_timer: self-timed read control, one read per rising CLK edge (guidedot/cells/ctrl.py).
 * Edge detector: SETB = NAND(CLK, CKDB), CKDB = CLK through I1, I2 (long), I3: SETB pulses low
-* for about 150 ps after CLK rises. RUN latch: RUNI = NAND(SETB, RUNB) (two fingers), RUNB =
-* NAND(RUNI, RSTB); RUN = RUNI through B1 and the four fingers of B2, for the delay chain.
-* Delay chain (3 stages): C1 = INV(RUN) with a long NMOS; Ck = NAND(T<k-1>, RUN) with a long
+* for about 150 ps after CLK rises (less if CLK falls sooner). RUN latch: RUNI = NAND(SETB, RUNB)
+* (two fingers), RUNB = NAND(RUNI, RSTB); RUN = RUNI through B1 and the four fingers of B2.
+* Delay chain (4 stages): C1 = INV(RUN) with a long NMOS; Ck = NAND(T<k-1>, RUN) with a long
 * NMOS on T<k-1>; Dk = INV(Ak) with a long PMOS: a rising RUN crosses each stage through the long
-* devices, a falling RUN resets every stage through the short ones. C3's output is RSTB.
-* Outputs: PCHB_N = NAND(RUNI, CSQ) (two fingers); WIN = RUN & RUNI & CSQ; SAEP = T1 & RUNI & CSQ
-* (the SAE pre-driver); EN = CSQ (two inverters).
+* devices, a falling RUN resets every stage through the short ones. C4's output is RSTB.
+* Outputs: PCHB_N = NAND(RUNI, CSQ) (two fingers); WIN = RUN & RUNI & CSQ (tap 0: RUN itself);
+* SAEP = T2 & RUNI & CSQ (the SAE pre-driver); EN = CSQ (two inverters). RUNI gates the outputs
+* so PCHB_N, WIN and SAEP end together when the latch resets.
 .SUBCKT gd_timer CLK CSQ PCHB_N WIN SAEP EN VDD VSS
 *.PININFO CLK:I CSQ:I PCHB_N:O WIN:O SAEP:O EN:O VDD:B VSS:B
 * edge detector
