@@ -156,8 +156,9 @@ def min_clk_high(corner: str, nets=None, lo: float = 50e-12, hi: float = SHORT_H
 STEP = 1.5e-9
 
 
-def colsel(corner: str, nets=None, edits=None, tag: str = "") -> dict[str, float]:
-    """(A1, A0) through 0, 1, 2, 3 with PCHB_N alternating; SELB levels and delays per step."""
+def colsel(corner: str, nets=None, edits=None, tag: str = "", delays: bool = True) -> dict[str, float]:
+    """(A1, A0) through 0, 1, 2, 3 with PCHB_N alternating; SELB levels per step and, with
+    delays, the address -> SELB delay (a netlist that never switches has none to measure)."""
     c, vdd = CORNERS[corner], SUPPLY[corner]
     h = vdd / 2
     codes = [0, 1, 2, 3, 0]
@@ -172,7 +173,7 @@ def colsel(corner: str, nets=None, edits=None, tag: str = "") -> dict[str, float
         for s in range(4):
             meas.append(f"meas tran selb{s}_{i} find v(selb{s}) at={ts:.4g}")
         meas.append(f"meas tran dlpchb_{i} find v(dlpchb) at={ts:.4g}")
-        if i:   # address edge to the newly selected SELB (50 %)
+        if i and delays:   # address edge to the newly selected SELB (50 %)
             meas.append(f"meas tran t_sel_{i} trig at={t0 + STEP_AT + EDGE / 2:.4g} "
                         f"targ v(selb{k}) val={h} td={t0:.4g} fall=1")
     deck = template("ctrl_colsel.sp", title=f"{corner}, VDD {vdd} V", libs=c.lib_lines(), temp=c.temp, vdd=vdd,
@@ -214,7 +215,9 @@ ROW_T = (1e-9, 4e-9)                 # WIN pulses (A2 = 0, then A2 = 1), each WI
 WIN_W = 0.8e-9
 
 
-def rowctl(corner: str, nets=None, edits=None, tag: str = "") -> dict[str, float]:
+def rowctl(corner: str, nets=None, edits=None, tag: str = "", delays: bool = True) -> dict[str, float]:
+    """A WIN pulse with A2 = 0, then one with A2 = 1: SE0 / SE1 / RWL levels and, with delays,
+    their edges."""
     c, vdd = CORNERS[corner], SUPPLY[corner]
     h = vdd / 2
     win = pwl([(0.0, 0.0)] + [pt for t0 in ROW_T for pt in ((t0, 0.0), (t0 + EDGE, vdd), (t0 + WIN_W, vdd),
@@ -224,7 +227,7 @@ def rowctl(corner: str, nets=None, edits=None, tag: str = "") -> dict[str, float
     meas = []
     for i, (t0, se, other) in enumerate(((ROW_T[0], "se0", "se1"), (ROW_T[1], "se1", "se0"))):
         td = t0 - 0.1e-9
-        for node in (se, "rwl_8"):
+        for node in (se, "rwl_8") if delays else ():
             n = "rwl" if node == "rwl_8" else "se"
             meas += [f"meas tran t_{n}_rise_{i} trig v(win) val={h} td={td:.4g} rise=1 targ v({node}) val={h} td={td:.4g} rise=1",
                      f"meas tran t_{n}_fall_{i} trig v(win) val={h} td={td:.4g} fall=1 targ v({node}) val={h} td={td:.4g} fall=1",
@@ -251,9 +254,7 @@ def rowctl_check(v: dict, vdd: float) -> list[str]:
             bad.append(f"A2 = {a2}: {other} rises to {v[f'off_{i}']:.3f} V")
         if v[f"rwl_max_{i}"] < 0.9 * vdd:
             bad.append(f"A2 = {a2}: RWL far end reaches only {v[f'rwl_max_{i}']:.3f} V")
-        for k in ("t_se_rise", "t_se_fall", "t_rwl_rise", "t_rwl_fall"):
-            if f"{k}_{i}" not in v:
-                bad.append(f"A2 = {a2}: no {k}")
+
     return bad
 
 

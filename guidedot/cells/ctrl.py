@@ -2,24 +2,25 @@
 
 Circuit (views/cdl/gd_timer.cdl):
 - Edge detector: SETB = NAND(CLK, CKDB), CKDB = CLK through three inverters (the middle one long),
-  so SETB pulses low for about 150 ps after CLK rises, whatever the clock's high time.
-- RUN latch: two NAND2 (RUNI = NAND(SETB, RUNB), RUNB = NAND(RUNI, RSTB)), set by the pulse and
-  reset by the end of the delay chain; RUN = RUNI buffered (1 + 2 fingers) for its fanout.
+  so SETB pulses low for about 150 ps after CLK rises (shorter only if CLK falls sooner).
+- RUN latch: two NAND2 (RUNI = NAND(SETB, RUNB), two fingers; RUNB = NAND(RUNI, RSTB)), set by
+  the pulse and reset by the end of the delay chain; RUN = RUNI buffered (1 + 4 fingers).
 - Delay chain of N3 stages, each a skewed NAND2 (long NMOS on the chain input, RUN on the other
   input) and a skewed inverter (long PMOS): a rising RUN crosses every stage slowly through the
   long devices, a falling RUN resets all stages at once through the short ones, so the cell is
-  ready for the next edge about 100 ps after a read ends. Stage 1 is an inverter on RUNI. Tap
-  T<k> is the output of stage k; stage N3's NAND output is RSTB, the latch's reset.
-- Outputs: PCHB_N = NAND(RUN, CSQ) (the precharge drivers invert it), WIN = T<N1> & RUN & CSQ,
-  SAE = T<N2> & RUN & CSQ (NAND3 and a 2-finger inverter each), EN = CSQ (two inverters).
-  PCHB_N, WIN and SAE go high / low together when RUN ends; with CSQ low none of them moves.
+  ready for the next edge about 100 ps after a read ends. Stage 1 is an inverter on RUN. Tap
+  T<k> is the output of stage k (T0 = RUN); stage N3's NAND output is RSTB, the latch's reset.
+- Outputs: PCHB_N = NAND(RUNI, CSQ) (the precharge drivers invert it), WIN = T<N1> & RUNI & CSQ,
+  SAEP = T<N2> & RUNI & CSQ (NAND3 and a 2-finger inverter each; SAEP is the SAE pre-driver),
+  EN = CSQ. RUNI gates them all, so PCHB_N, WIN and SAEP end together when the latch resets; with
+  CSQ low none of them moves.
 
-Layout: 15.12 tall (draw.row_frame twice). Devices in half rows 0, 2 and 3 (the third one
-mirrored), logic gates on a 0.96 contact pitch so every gate pad and contact column lies on a
-Metal2 track; half row 1 is a routing channel of Metal1 tracks between the VDD rail (3.78) and
-the VSS rail (7.56). A gate's output joins the next gate's first input by a Metal1 bar in the gate
-contact row; every other connection drops on Metal2 (vertical, on a track) into the channel.
-Pins: Metal2 on Metal2 tracks (x = 0.48 k), each long enough for a Via2 from above.
+Layout: 15.12 tall (two row frames). Devices in half rows 0, 2 and 3 (the third one mirrored),
+logic gates on a 0.96 contact pitch so every gate pad and contact column lies on a Metal2 track;
+half row 1 is a routing channel of Metal1 tracks between the VDD rail (3.78) and the VSS rail
+(7.56). A gate's output joins the next gate's first input by a Metal1 bar in the gate contact
+row; every other connection drops on Metal2 (vertical, on a track) into the channel. Pins: Metal2
+on Metal2 tracks (x = 0.48 k), each long enough for a Via2 from above.
 """
 from __future__ import annotations
 

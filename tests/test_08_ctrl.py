@@ -1,0 +1,234 @@
+"""Read control: gd_timer, gd_rowctl, gd_pchdrv, gd_colsel, gd_saedrv, gd_iref.
+
+(a) kit DRC clean and kit LVS matched, each cell alone (tests 02 / 03 run them too; the verdicts
+    are shared by content);
+(b) damaged layouts fail kit LVS: the latch's reset input (gd_timer: RSTB's Via1 on N3),
+    A0T / A0C swapped (gd_colsel), WIN's Metal2 to the RWL path cut (gd_rowctl), the upper half
+    of the final stage cut off its input (gd_pchdrv, gd_saedrv), the resistor's riser cut (gd_iref);
+(c) benches on kpex netlists at typ / slow / fast (guidedot.bench.ctrl): gd_timer with the
+    drivers into their lines (a read with CLK high longer than the read, one with CLK high 0.3 ns,
+    an edge with CSQ low, a later edge); gd_colsel's truth table; gd_rowctl's SE0 / SE1 / RWL;
+    gd_iref's current at VDD 1.08 / 1.2 / 1.32 V and with EN low;
+(d) damaged netlists fail the benches: WIN and SAEP swapped, CSQ ignored, the edge detector made
+    level-sensitive (gd_timer); A0T / A0C swapped (gd_colsel); SE0 / SE1 swapped (gd_rowctl); the
+    EN switch bypassed (gd_iref).
+"""
+from __future__ import annotations
+
+import re
+
+import gdsfactory as gf
+import klayout.db as db
+import pytest
+
+from guidedot import tech as t
+from guidedot.bench import ctrl as B
+from guidedot.cells import ctrl, ctrldrv
+from guidedot.signoff.kit import drc, lvs
+
+from conftest import CDL, pex_netlist
+from damage import Damaged
+
+CELLS = ("gd_timer", "gd_rowctl", "gd_pchdrv", "gd_colsel", "gd_saedrv", "gd_iref")
+CORNERS = tuple(B.SUPPLY)
+
+
+@pytest.fixture(scope="module")
+def nets():
+    return {c: pex_netlist(c) for c in (*B.TIMER_CELLS, "gd_iref", "gd_febias")}
+
+
+# --- (a) sign-off ----------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_clean(gds, cell, tmp_path):
+    r = drc(gds / f"{cell}.gds", cell, tmp_path)
+    assert r.clean, f"{cell}: {r.violations} ({r.report})"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_matches(gds, cell, tmp_path):
+    r = lvs(gds / f"{cell}.gds", CDL / f"{cell}.cdl", cell, tmp_path)
+    assert r.matched, r.log.read_text()[-2000:]
+
+
+def test_timer_stage_counts_are_parameters():
+    """The delay chain grows with N3 (one skewed NAND and one inverter per stage); bad counts fail."""
+    rows = ctrl.timer_gates(0, 2, 6)
+    chain = [g.name for g in rows[1] if g.name[0] in "CD"]
+    assert chain == ["C1", "D1", "C2", "D2", "C3", "D3", "C4", "D4", "C5", "D5", "C6"]
+    assert any(g.ins[0] == "T2" for g in rows[2] if g.name == "S1")
+    widths = [ctrl.timer(0, 2, n3, name=f"gd_timer_test_n{n3}").dbbox().width() for n3 in (4, 6)]
+    assert widths[1] > widths[0]
+    for bad in ((2, 2, 4), (0, 3, 3), (-1, 1, 2)):
+        with pytest.raises(ValueError):
+            ctrl.timer_gates(*bad)
+
+
+# --- (b) damaged layouts ---------------------------------------------------------------------
+def _lvs(path, cell, tmp_path):
+    return lvs(path, CDL / f"{cell}.cdl", cell, tmp_path / "lvs")
+
+
+def _via1_centres(gds_path, y: float) -> list[float]:
+    ly = db.Layout()
+    ly.read(str(gds_path))
+    li = ly.find_layer(t.VIA1.layer, t.VIA1.datatype)
+    out = []
+    for s in ly.top_cell().shapes(li).each():
+        b = s.bbox().to_dtype(ly.dbu)
+        if abs(b.center().y - y) < 1e-3:
+            out.append(round(b.center().x, 3))
+    return sorted(out)
+
+
+def test_timer_reset_pad_via_removed_fails_lvs(gds, tmp_path):
+    """N3's RSTB pad loses its Via1: the latch is never reset by the chain."""
+    rows = ctrl.timer_gates(ctrl.N1, ctrl.N2, ctrl.N3, ctrl.LC)
+    ctrl.logic_block(gf.Component(), rows, ctrl.TIMER_PINS)     # places the gates (pad positions)
+    n3 = next(g for g in rows[0] if g.name == "N3")
+    net, x, y = n3.pads[1]
+    assert net == "RSTB"
+    bad = Damaged(gds / "gd_timer.gds").remove(t.VIA1, x, y).write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_timer", tmp_path).matched
+
+
+def test_colsel_decode_swapped_fails_lvs(gds, tmp_path):
+    bad = Damaged(gds / "gd_colsel.gds").swap_labels("A0T", "A0C").write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_colsel", tmp_path).matched
+
+
+def test_rowctl_win_bar_cut_fails_lvs(gds, tmp_path):
+    """The Metal2 bar from the WIN pin to the RWL path's first inverter is cut."""
+    x = 2 * t.COL_PITCH
+    y = ctrldrv.WIN_BAR_Y
+    bad = Damaged(gds / "gd_rowctl.gds").cut(t.METAL2, x, y - 0.15, x + 0.3, y + 0.15).write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_rowctl", tmp_path).matched
+
+
+@pytest.mark.parametrize("cell", ["gd_pchdrv", "gd_saedrv"])
+def test_upper_final_stage_cut_off_fails_lvs(gds, cell, tmp_path):
+    """The Via1 on the upper half row's final-stage pad is removed: those fingers float."""
+    y = ctrldrv.HI.y(ctrl.PAD)
+    (x,) = _via1_centres(gds / f"{cell}.gds", y)
+    bad = Damaged(gds / f"{cell}.gds").remove(t.VIA1, x, y).write(tmp_path / "d.gds")
+    assert not _lvs(bad, cell, tmp_path).matched
+
+
+def test_iref_riser_cut_fails_lvs(gds, tmp_path):
+    """The Metal2 riser from the switch's drains to the resistor's head is cut."""
+    ly = db.Layout()
+    ly.read(str(gds / "gd_iref.gds"))
+    li = ly.find_layer(t.METAL2.layer, t.METAL2.datatype)
+    (x,) = [s.bbox().to_dtype(ly.dbu).center().x for s in ly.top_cell().shapes(li).each()
+            if s.bbox().to_dtype(ly.dbu).bottom < 2.5 < 4.0 < s.bbox().to_dtype(ly.dbu).top]
+    bad = Damaged(gds / "gd_iref.gds").cut(t.METAL2, x - 0.15, 3.0, x + 0.15, 3.3).write(tmp_path / "d.gds")
+    assert not _lvs(bad, "gd_iref", tmp_path).matched
+
+
+# --- (c) benches -----------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_timer_sequence(nets, corner):
+    v = B.timer(corner, nets)
+    ps = {k: round(v[k] * 1e12) for k in v if k.endswith("_a")}
+    print(f"\ngd_timer {corner}: D1 {ps['d1_a']} D2 {ps['d2_a']} D3 {ps['d3_a']} ps (PCHB_N falls {ps['d0_a']}); "
+          f"lines: PCHB off {ps['pch_off_a']}, RWL {ps['rwl_a']}, SE0 {ps['se0_a']}, SAE {ps['sae_a']}..{ps['sae_end_a']}, "
+          f"PCHB on {ps['pch_on_a']} ps")
+    assert B.timer_check(v, B.SUPPLY[corner]) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_colsel_truth_table(nets, corner):
+    v = B.colsel(corner, nets)
+    print(f"\ngd_colsel {corner}: address -> SELB {[round(v[f't_sel_{i}'] * 1e12) for i in range(1, 5)]} ps")
+    assert B.colsel_check(v, B.SUPPLY[corner]) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_rowctl_windows(nets, corner):
+    v = B.rowctl(corner, nets)
+    print(f"\ngd_rowctl {corner}: WIN -> SE rise/fall {v['t_se_rise_0'] * 1e12:.0f}/{v['t_se_fall_0'] * 1e12:.0f} ps "
+          f"(10-90 {v['tr_se_0'] * 1e12:.0f}/{v['tf_se_0'] * 1e12:.0f}), WIN -> RWL far end "
+          f"{v['t_rwl_rise_0'] * 1e12:.0f}/{v['t_rwl_fall_0'] * 1e12:.0f} ps")
+    assert B.rowctl_check(v, B.SUPPLY[corner]) == []
+
+
+IREF_TYP, IREF_TOL = 150e-6, 0.10
+IREF_OFF = 10e-9
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_iref_current(nets, corner):
+    on = {vdd: B.iref(corner, vdd, nets=nets)["iref"] for vdd in (1.08, 1.2, 1.32)}
+    off = B.iref(corner, 1.32, en=False, nets=nets)
+    print(f"\ngd_iref {corner}: IREF {', '.join(f'{v:g} V {i * 1e6:.1f} uA' for v, i in on.items())}; "
+          f"EN low {off['iref'] * 1e9:.2f} nA")
+    assert 0 < on[1.08] < on[1.2] < on[1.32]
+    assert off["iref"] < IREF_OFF and off["i_vdd"] < IREF_OFF
+    if corner == "typ":
+        assert abs(on[1.2] - IREF_TYP) < IREF_TOL * IREF_TYP
+
+
+# --- (d) damaged netlists --------------------------------------------------------------------
+def _swap_pins(cell: str, a: str, b: str):
+    def edit(text: str) -> str:
+        out, n = re.subn(rf"^(\.SUBCKT {cell} .*)$", lambda m: re.sub(
+            rf"\b({a}|{b})\b", lambda k: b if k.group(1) == a else a, m.group(1)), text, count=1, flags=re.M)
+        assert n == 1
+        return out
+    return edit
+
+
+def _csq_ignored(text: str) -> str:
+    """The timer's CSQ inside the cell tied to VDD (the pin left open)."""
+    out, n = re.subn(r"^(Xpex .*)$", lambda m: re.sub(r"\bCSQ\b", "VDD", m.group(1)), text, count=1, flags=re.M)
+    assert n == 1
+    return out
+
+
+def _level_sensitive(text: str) -> str:
+    """N1's delayed-CLK input on VDD: SETB = !CLK, the latch is set as long as CLK is high."""
+    out, n = re.subn(r"^(MN1N0 \S+ )CKDB( )", r"\1VDD\2", text, flags=re.M)
+    assert n == 1
+    return out
+
+
+def test_timer_bench_catches_win_saep_swap(nets):
+    v = B.timer("typ", nets, edits={"gd_timer": _swap_pins("gd_timer", "WIN", "SAEP")}, tag="_swap")
+    assert any("out of order" in p for p in B.timer_check(v, B.SUPPLY["typ"]))
+
+
+def test_timer_bench_catches_csq_ignored(nets):
+    v = B.timer("typ", nets, edits={"gd_timer": _csq_ignored}, tag="_csq")
+    assert any(p.startswith("read c") for p in B.timer_check(v, B.SUPPLY["typ"]))
+
+
+def test_timer_bench_catches_level_sensitive_set(nets):
+    """On the hand-written netlist (device names to edit): intact it passes, level-sensitive the
+    long-CLK read runs for as long as CLK is high."""
+    cdl = dict(nets, gd_timer=CDL / "gd_timer.cdl")
+    assert B.timer_check(B.timer("typ", cdl, tag="_cdl"), B.SUPPLY["typ"]) == []
+    v = B.timer("typ", cdl, edits={"gd_timer": _level_sensitive}, tag="_level")
+    assert any("differs from read a" in p for p in B.timer_check(v, B.SUPPLY["typ"]))
+
+
+def test_colsel_bench_catches_decode_swap(nets):
+    v = B.colsel("typ", nets, edits={"gd_colsel": _swap_pins("gd_colsel", "A0T", "A0C")}, tag="_swap", delays=False)
+    assert B.colsel_check(v, B.SUPPLY["typ"])
+
+
+def test_rowctl_bench_catches_se_swap(nets):
+    v = B.rowctl("typ", nets, edits={"gd_rowctl": _swap_pins("gd_rowctl", "SE0", "SE1")}, tag="_swap", delays=False)
+    assert B.rowctl_check(v, B.SUPPLY["typ"])
+
+
+def test_iref_bench_catches_switch_bypassed(nets):
+    """The switch's gates on VSS (hand-written netlist): EN low no longer stops the current."""
+    cdl = dict(nets, gd_iref=CDL / "gd_iref.cdl")
+    assert B.iref("typ", 1.2, en=False, nets=cdl, tag="_cdl")["iref"] < IREF_OFF
+
+    def bypass(text: str) -> str:
+        out, n = re.subn(r"^(MS_\d \S+ )ENB( )", r"\1VSS\2", text, flags=re.M)
+        assert n == 6
+        return out
+
+    assert B.iref("typ", 1.2, en=False, nets=cdl, edits={"gd_iref": bypass}, tag="_bypass")["iref"] > IREF_OFF
