@@ -16,6 +16,7 @@
 from __future__ import annotations
 
 import re
+from pathlib import Path
 
 import gdsfactory as gf
 import klayout.db as db
@@ -232,3 +233,109 @@ def test_iref_bench_catches_switch_bypassed(nets):
         return out
 
     assert B.iref("typ", 1.2, en=False, nets=cdl, edits={"gd_iref": bypass}, tag="_bypass")["iref"] > IREF_OFF
+
+
+# --- (e) abutment: the driver column's periphery rows, and beside sg13g2_stdcell cells ---------
+FILL = "gd_edge_row"                 # 0.96 wide row cell: the colsel's extra width over the column
+EDGE_FILL = round((ctrldrv.COLSEL_W - ctrldrv.DRV_W) / t.COL_PITCH)
+# top-level ports: (driver, its pin) -> port; the two PCHB_N inputs are routed by the macro
+ABUT_PINS = {("gd_colsel", p): p for p in ("A0T", "A0C", "A1T", "A1C", "PCHB_N")}
+ABUT_PINS.update({("gd_pchdrv", "PCHB_N"): "PCHB_NP", **{("gd_rowctl", p): p for p in ("WIN", "A2T", "A2C")}})
+ABUT_PORTS = [*ABUT_PINS.values(), "VDD0", "VDD1", "VDD2", "VSS"]   # one VDD rail per row
+
+
+def abut_grid(muxes: int = 2) -> list[list[str]]:
+    """Mux row (gd_colsel | gd_colmux4p), precharge row (gd_pchdrv | gd_precharge) and the
+    reference row (gd_rowctl | bits), drivers right-aligned as under the driver column."""
+    n = 4 * muxes
+    bits = ["gd_rombit_via" if k % 2 == 0 else "gd_rombit_blank" for k in range(n)]
+    return [["gd_colsel", *["gd_colmux4p"] * muxes],
+            [*[FILL] * EDGE_FILL, "gd_pchdrv", *["gd_precharge"] * n],
+            [*[FILL] * EDGE_FILL, "gd_rowctl", *bits]]
+
+
+def abut_net(cell: str, pin: str, r: int, col: int) -> str:
+    if pin == "VDD":
+        return f"VDD{r}"
+    if cell == "gd_colmux4p":
+        if pin.startswith("BL"):
+            return f"BL{4 * (col - 1) + int(pin[2:])}"
+        return {"DL": f"DL{col - 1}", "PCHB": "DLPCHB"}.get(pin, pin)
+    if cell == "gd_colsel":
+        return {"PCHB": "DLPCHB"}.get(pin, pin)
+    if (cell, pin) in ABUT_PINS:
+        return ABUT_PINS[cell, pin]
+    first = EDGE_FILL + 1                # the first bit column in the upper rows
+    return {"BL": f"BL{col - first}", "WL": "RWL"}.get(pin, pin)
+
+
+def abut_labels(grid) -> list:
+    """Top-level port labels over the drivers' own pin labels (and the VDD / VSS rails)."""
+    from guidedot.tile import cell_size
+
+    out = [("VSS", 1, 0.5, 0.0)] + [(f"VDD{r}", 1, 0.5, r * t.ROW_PITCH + t.VDD_Y) for r in range(len(grid))]
+    for r, row in enumerate(grid):
+        x = 0.0
+        for cell in row:
+            if cell in ("gd_colsel", "gd_rowctl", "gd_pchdrv"):
+                ly = db.Layout()
+                ly.read(str(pytest.gds_dir / f"{cell}.gds"))
+                for li in ly.layer_indexes():
+                    for s in ly.top_cell().shapes(li).each():
+                        port = ABUT_PINS.get((cell, s.text_string)) if s.is_text() else None
+                        if port and ly.get_info(li).layer == t.METAL2_TEXT.layer:
+                            out.append((port, 2, x + s.text.x * ly.dbu, r * t.ROW_PITCH + s.text.y * ly.dbu))
+            x += cell_size(cell)[0]
+    return out
+
+
+@pytest.fixture(scope="module")
+def abut_array(gds, tmp_path_factory):
+    from guidedot.tile import tile_layout, tile_netlist
+
+    pytest.gds_dir = gds
+    out = tmp_path_factory.mktemp("abut")
+    grid = abut_grid()
+    labels = abut_labels(grid)
+    assert sorted(lb[0] for lb in labels) == sorted(ABUT_PORTS)
+    tile_layout("gd_abut_ctrl", grid, labels).write_gds(out / "gd_abut_ctrl.gds")
+    # the leaf CDLs inlined: the kit's CDL reader cuts an .INCLUDE path at a '-' (worktree paths)
+    text = re.sub(r"^\.INCLUDE\s+(\S+)$", lambda m: Path(m.group(1)).read_text(),
+                  tile_netlist("gd_abut_ctrl", grid, abut_net, ABUT_PORTS), flags=re.M | re.I)
+    (out / "gd_abut_ctrl.cdl").write_text(text)
+    return out / "gd_abut_ctrl.gds", out / "gd_abut_ctrl.cdl"
+
+
+def test_periphery_rows_drc(abut_array, tmp_path):
+    r = drc(abut_array[0], "gd_abut_ctrl", tmp_path)
+    assert r.clean, r.violations
+
+
+def test_periphery_rows_lvs(abut_array, tmp_path):
+    """SELB0..3 and the DL precharge reach the muxes, PCHB the precharge cells, RWL the bits and
+    the spines join the three drivers, all by abutment."""
+    r = lvs(abut_array[0], abut_array[1], "gd_abut_ctrl", tmp_path, deep=True)
+    assert r.matched, r.log.read_text()[-2000:]
+
+
+def test_periphery_rows_lvs_catches_a_moved_select(abut_array, tmp_path):
+    """SELB1's line cut at the colsel's right edge: the muxes' SELB1 loses its driver."""
+    y = ctrldrv.SELB_Y[1]
+    bad = Damaged(abut_array[0], "gd_colsel").cut(t.METAL3, ctrldrv.COLSEL_W - 0.3, y - 0.15,
+                                                    ctrldrv.COLSEL_W, y + 0.15).write(tmp_path / "d.gds")
+    assert not lvs(bad, abut_array[1], "gd_abut_ctrl", tmp_path / "lvs", deep=True).matched
+
+
+def test_beside_stdcells_drc(gds, tmp_path):
+    """Every control cell, as drawn and mirrored, among sg13g2_stdcell cells (rows beside, over
+    and under it, as guidedot.signoff.abutment.build_std does for the other row cells)."""
+    from guidedot.signoff.abutment import STD_ISLAND_GAP, std_island
+
+    c = gf.Component("gd_abut_ctrl_std")
+    y = t.CORESITE_H
+    for k, cell in enumerate(CELLS):
+        for mirrored in (False, True):
+            y = std_island(c, cell, y, mirrored, k) + STD_ISLAND_GAP + t.CORESITE_H
+    c.write_gds(tmp_path / "std.gds")
+    r = drc(tmp_path / "std.gds", "gd_abut_ctrl_std", tmp_path / "drc")
+    assert r.clean, r.violations
