@@ -138,6 +138,20 @@ closing SE edge plus three inverters (130..260 ps) instead of the dot's recovery
 SE is a Metal4 spine from cell edge to cell edge; one SE per decoder column. Numbers:
 reports/wldrv_clk.md; no Liberty view yet.
 
+## Read control
+
+One rising CLK edge per read (guidedot/cells/ctrl.py, ctrldrv.py, iref.py; test 08; benches
+`python -m guidedot.bench.ctrl`). `gd_timer` (23.04 x 15.12): an edge detector sets the RUN latch,
+a resettable delay chain of skewed stages resets it (stage counts N1 / N2 / N3 = 0 / 2 / 4 and
+the long devices' length are generator parameters); outputs PCHB_N, WIN, SAEP (SAE pre-driver)
+gated by CSQ, and EN = CSQ. Drivers in their rows' slots: `gd_rowctl` (reference row of the
+driver column: SE0 / SE1 = WIN & A2C / A2T onto the Metal4 spines, RWL = WIN, the upper
+half-row wordline on VSS), `gd_pchdrv` (precharge row: PCHB), `gd_colsel` (mux row: SELB0..3 and
+the data-line PCHB), `gd_saedrv` (sense-amp row: SAE at `ctrldrv.SAE_Y`). `gd_iref`: the bias
+reference current into gd_febias's IREF, from a kit rppd, off while EN is low. After kpex, typ
+1.2 V: D1 (CLK -> WIN) 485 ps, D2 (CLK -> SAEP) 1009 ps, D3 (CLK -> end of RUN) 1441 ps; slow
+777 / 1633 / 2365 ps; fast 325 / 666 / 945 ps; shortest CLK high time 175 / 284 / 120 ps.
+
 ## Column read
 
 `python -m guidedot.bench.column` reads one column stack (mux | precharge | bits | dummy-column

@@ -42,6 +42,11 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | gd_febias | 6.72 x 7.56 | 50.8 |
 | gd_wldrv_1 / gd_wldrv_2 / gd_wldrv_cmos | 10.56 / 13.44 / 9.60 x 7.56 | 79.8 / 101.6 / 72.6 |
 | gd_wldrvclk_1 / gd_wldrvclk_2 | 8.64 / 12.48 x 7.56 | 65.3 / 94.3 |
+| gd_timer | 23.04 x 15.12 | 348.4 |
+| gd_rowctl / gd_pchdrv | 11.52 x 7.56 | 87.1 |
+| gd_colsel | 14.40 x 7.56 | 108.9 |
+| gd_saedrv | 8.64 x 15.12 | 130.6 |
+| gd_iref | 8.64 x 7.56 | 65.3 |
 
 ## Bipolar sections
 

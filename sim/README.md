@@ -13,6 +13,9 @@ Templates (`string.Template`, `${name}`), filled and run by `guidedot/bench/spic
 | `col_read.sp` | `guidedot/bench/column.py` | column read on the kpex stack: patterns, dummy-column reference, margins |
 | `restorer_tran.sp`, `restorer_clk.cdl` | `guidedot/bench/restorer.py` | clocked dot restorers on a 16-row bank behind a kpex ME slice: the schematic candidates of `restorer_clk.cdl` (reports/restorer_study.md) and the laid-out gd_wldrvclk_1/_2 (reports/wldrv_clk.md, test 37) |
 | `sa_tran.sp`, `sa_offset.sp`, `ol_chain.sp` | `guidedot/bench/periph.py` | sense amp decision and Monte Carlo offset (also at a stated input common mode, `--offset-cm`), output latch chain |
+| `ctrl_timer.sp` | `guidedot/bench/ctrl.py` | gd_timer with gd_pchdrv, gd_colsel, gd_rowctl, gd_saedrv into their lines' loads: reads with a long and a short CLK high time, an edge with CSQ low, a later edge; D1 / D2 / D3 and the lines' edges (test 08) |
+| `ctrl_colsel.sp`, `ctrl_rowctl.sp` | `guidedot/bench/ctrl.py` | gd_colsel's truth table and DL precharge; gd_rowctl's SE0 / SE1 by A2 and RWL into 70 bit columns (test 08) |
+| `ctrl_iref.sp` | `guidedot/bench/ctrl.py` | gd_iref into gd_febias: IREF at a corner and VDD, EN high and low (test 08) |
 | `gatecap.sp` | `guidedot/bench/spice.py` | gate capacitance of the bit cell's 0.36/0.13 access nmos (the wordline's load per column) |
 
 Each run gets its own directory `build/sim/<run>/`: the deck, the cell netlists it includes
