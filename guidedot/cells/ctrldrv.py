@@ -13,8 +13,9 @@ gd_colsel   mux row, beside the first gd_colmux4p: SELBk = NOR(A1x', A0x') then 
             precharge PCHB = !PCHB_N (5 fingers) onto the mux's PCHB track (y 6.30).
 gd_saedrv   sense-amp row, beside the first gd_senseamp (15.12 tall): SAE = SAEP through 4 and
             8 + 8 fingers onto the sense amps' SAE line (Metal3, right edge, y = SAE_Y).
-Cells under the driver column pass its Metal4 lines SE0, SE1, VG (x = 0.48 / 0.96 / 1.44 from the
-column's left edge) from edge to edge. Inside: Metal1 / Metal2 only, besides those Metal4 lines,
+gd_rowctl, gd_pchdrv and gd_colsel lie under the driver column and pass its Metal4 lines SE0, SE1,
+VG (x = 0.48 / 0.96 / 1.44 from the column's left edge, which is the colsel's edge - 11.52) from
+edge to edge; gd_saedrv carries none. Inside: Metal1 / Metal2 only, besides those Metal4 lines,
 the Metal3 output lines and their vias; input pins are Metal2 on Metal2 tracks.
 """
 from __future__ import annotations
