@@ -265,6 +265,8 @@ def abut_net(cell: str, pin: str, r: int, col: int) -> str:
         return {"PCHB": "DLPCHB"}.get(pin, pin)
     if (cell, pin) in ABUT_PINS:
         return ABUT_PINS[cell, pin]
+    if pin in ("SE0", "SE1") and cell != "gd_rowctl":
+        return f"{pin}_PASS"             # the lines under gd_rowctl's spines: apart from them
     first = EDGE_FILL + 1                # the first bit column in the upper rows
     return {"BL": f"BL{col - first}", "WL": "RWL"}.get(pin, pin)
 
@@ -313,7 +315,7 @@ def test_periphery_rows_drc(abut_array, tmp_path):
 
 def test_periphery_rows_lvs(abut_array, tmp_path):
     """SELB0..3 and the DL precharge reach the muxes, PCHB the precharge cells, RWL the bits and
-    the spines join the three drivers, all by abutment."""
+    VG passes the three drivers, all by abutment; gd_rowctl's SE spines stay off the lines below."""
     r = lvs(abut_array[0], abut_array[1], "gd_abut_ctrl", tmp_path, deep=True)
     assert r.matched, r.log.read_text()[-2000:]
 

@@ -2,8 +2,8 @@
 of the periphery row it serves; circuits in views/cdl/<cell>.cdl.
 
 gd_rowctl   reference row of the driver column (11.52 x 7.56): SE0 = WIN & A2C, SE1 = WIN & A2T
-            (NAND2 + 6-finger inverter each) onto the Metal4 spines at x = 0.48 / 0.96 that the
-            wordline drivers above continue; RWL = WIN (1 + 6-finger inverters) onto the reference
+            (NAND2 + 6-finger inverter each) onto the Metal4 spines at x = 0.48 / 0.96, from the
+            drivers up to the top edge, where the wordline drivers continue them; RWL = WIN (1 + 6-finger inverters) onto the reference
             row's wordline (Metal3, right edge, y 1.45..1.75, 70 bit columns); the upper half row's
             wordline (Metal3, right edge, y 5.81..6.11) on VSS: a blank dummy bit row.
 gd_pchdrv   precharge row of the driver column (11.52 x 7.56): PCHB = !PCHB_N through 1, 4 and
@@ -40,11 +40,13 @@ PIN_STUB = 0.60
 OUT_VIA_P = 2.57                     # Via1 on a drain column in the PMOS band (between contacts)
 
 
-def spines(c, x0: float, h: float) -> None:
-    """The driver column's Metal4 lines, edge to edge, from its left edge x0."""
+def spines(c, x0: float, h: float, bottom: dict[str, float] | None = None) -> None:
+    """The driver column's Metal4 lines from its left edge x0, edge to edge unless `bottom`
+    gives a line's lower end."""
     for name, x in SPINES:
-        rect(c, t.METAL4, x0 + x - 0.10, 0.0, x0 + x + 0.10, h)
-        label(c, name, 4, x0 + x, h / 2)
+        y0 = (bottom or {}).get(name, 0.0)
+        rect(c, t.METAL4, x0 + x - 0.10, y0, x0 + x + 0.10, h)
+        label(c, name, 4, x0 + x, (y0 + h) / 2)
 
 
 def m2(c, x: float, ya: float, yb: float) -> tuple:
@@ -161,7 +163,9 @@ def gd_rowctl() -> gf.Component:
     via(c, 1, xd, t.ROW_PITCH)
     label(c, "VSS", 3, w - 0.3, ROW_WL[1])
     row_frame(c, w)
-    spines(c, 0.0, t.ROW_PITCH)
+    # SE0 / SE1 start at their drivers' vias and run up into the driver column; the lines of
+    # the precharge row's cell below stay apart (VG passes from edge to edge)
+    spines(c, 0.0, t.ROW_PITCH, {"SE0": SE_VIA_Y[0] - 0.145, "SE1": SE_VIA_Y[1] - 0.145})
     return c
 
 
