@@ -35,11 +35,24 @@ class Damaged:
         self.edits += 1
         return self
 
+    def add(self, layer, x0: float, y0: float, x1: float, y1: float) -> "Damaged":
+        """Draw a rectangle on the layer."""
+        self.cell.shapes(self._li(layer)).insert(db.DBox(x0, y0, x1, y1).to_itype(self.ly.dbu))
+        self.edits += 1
+        return self
+
     def grow_right(self, layer, x: float, y: float, d: float) -> "Damaged":
         """Move the right edge of the shape at (x, y) by d um."""
         (s,) = self._shapes_at(layer, x, y)
         b = s.box
         s.box = db.Box(b.left, b.bottom, b.right + round(d / self.ly.dbu), b.top)
+        self.edits += 1
+        return self
+
+    def move_shape(self, layer, x: float, y: float, dx: float, dy: float) -> "Damaged":
+        """Move the one shape at (x, y) by (dx, dy) um."""
+        (s,) = self._shapes_at(layer, x, y)
+        s.transform(db.Trans(round(dx / self.ly.dbu), round(dy / self.ly.dbu)))
         self.edits += 1
         return self
 
@@ -83,6 +96,29 @@ class Damaged:
                 inst.transform(db.Trans(0, dy))
                 moved += 1
         assert moved >= 2, f"no {cells} instances at y = {y0} and {y1}"
+        self.edits += 1
+        return self
+
+    def replace_at(self, x: float, y: float, was: str, cell: str) -> "Damaged":
+        """The one instance of `was` under (x, y) becomes an instance of another cell of the
+        layout, in the same place and orientation (e.g. a programmed bit becomes a blank one)."""
+        p = self._point(x, y)
+        hits = [i for i in self.cell.each_overlapping_inst(db.Box(p, p)) if i.bbox().contains(p)]
+        assert [i.cell.name for i in hits] == [was], f"instances at ({x}, {y}): {[i.cell.name for i in hits]}"
+        other = self.ly.cell(cell)
+        assert other is not None and other.cell_index() != hits[0].cell_index, f"no other cell {cell}"
+        hits[0].cell_index = other.cell_index()
+        self.edits += 1
+        return self
+
+    def move(self, cell: str, dx: float, dy: float) -> "Damaged":
+        """Move every instance of the named cell by (dx, dy) um."""
+        moved = 0
+        for inst in list(self.cell.each_inst()):
+            if inst.cell.name == cell:
+                inst.transform(db.Trans(round(dx / self.ly.dbu), round(dy / self.ly.dbu)))
+                moved += 1
+        assert moved, f"no instance of {cell}"
         self.edits += 1
         return self
 

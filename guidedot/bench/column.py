@@ -63,7 +63,10 @@ SEL = 0                   # mux select used: read bit column 4 * MID + SEL
 READ_COL = 4 * MID + SEL
 MUX = "gd_colmux4p"       # column mux of the bench; gd_colmux4 (NMOS) is the recorded negative
 SUPPLY = {"typ": 1.2, "slow": 1.08, "fast": 1.32}  # VDD per corner (tech.VDD_NOM +- VDD_TOL)
-MERGE, REFCELLS = 4, 1    # dummy column: bitlines joined by its mux, programmed bits in RWL
+# dummy column: bitlines joined by its mux, programmed bits in RWL. 3 (not 4): REF runs through
+# every amp of the row on its Metal3 line (0.87 fF per amp on kpex, 0.20 with an ideal REF pin),
+# which slows REF's fall and lifts it after the kickback; 4 left the 0 reads at 66 mV (slow).
+MERGE, REFCELLS = 3, 1
 NSHARE = 16               # sense amps on one REF (one per data bit of a 16-bit word)
 CLOAD = 5e-15             # Q / QB load, as sim_periph
 EDGE = 50e-12
@@ -136,8 +139,9 @@ def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Pa
         key, name_of, labels_of, net = repr(full), "col", col_labels, col_net
     else:
         key, name_of, labels_of, net = repr((mux, full)), "colp", _pmux_labels, _pmux_net
-    name = f"{name_of}_{hashlib.sha1(key.encode()).hexdigest()[:10]}"
     grid = stack_grid(full, mux)
+    # the leaf cells' layouts and CDLs are part of the key: a changed cell is extracted anew
+    name = f"{name_of}_{hashlib.sha1(key.encode() + _leaf_digest(grid)).hexdigest()[:10]}"
     labels = labels_of(grid)
     cdl = cache.once(BUILD / f"{name}.cdl",
                      lambda tmp: tmp.write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels])))
@@ -148,6 +152,23 @@ def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Pa
                       lambda tmp: extract(gds, name, cdl, tmp, BUILD / f"{name}.kpex.log"))
 
 
+def _leaf_digest(grid: list[list[str]]) -> bytes:
+    """Digest of the GDS (as the generators write it, byte-stable) and the CDL of every leaf
+    cell in the grid."""
+    import tempfile
+
+    from guidedot.cells import CELLS
+    from guidedot.tile import CDL_DIR, leaf
+
+    h = hashlib.sha1()
+    with tempfile.TemporaryDirectory() as d:
+        for n in sorted({leaf(e)[0] for row in grid for e in row}):
+            f = Path(d) / f"{n}.gds"
+            CELLS[n]().write_gds(f)
+            h.update(n.encode() + b"\0" + f.read_bytes() + (CDL_DIR / f"{n}.cdl").read_bytes())
+    return h.digest()
+
+
 def _local(text: str, top: str, tag: str) -> str:
     """Rename every subcircuit except `top` to <name>_<tag>: two stacks in one deck each bring
     their own leaf subcircuits (kpex puts the wire capacitance on the top level), and a CDL
@@ -155,7 +176,7 @@ def _local(text: str, top: str, tag: str) -> str:
     def inline(m: re.Match) -> str:
         return Path(m.group(1)).read_text()
 
-    text = re.sub(r"^\.INCLUDE\s+(\S+)\s*$", inline, text, flags=re.M | re.I)
+    text = re.sub(r'^\.INCLUDE\s+"?([^"\s]+)"?\s*$', inline, text, flags=re.M | re.I)
     names = {m.group(1) for m in re.finditer(r"^\.SUBCKT\s+(\S+)", text, re.M | re.I)} - {top}
     for n in sorted(names, key=len, reverse=True):
         text = re.sub(rf"(?<![\w$]){re.escape(n)}(?![\w$])", f"{n}_{tag}", text)

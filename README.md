@@ -22,10 +22,11 @@ are kept under build/ by the content of their inputs; `make clean` drops them.
 Other targets: `make list-cells`, `make drc`, `make lvs`, `make pex` (klayout-pex 2.5D),
 `make xor`, `make abut` (abutment arrays), `make views` (LEF + Liberty, below), `make block`
 (routed OpenROAD block), `make sta`, `make wldrvclk` (clocked wordline drivers on kpex:
-reports/wldrv_clk.md), `make rom CONFIG=...` (bit array from a content file,
-below), `make safety` / `make mc` / `make sizing` (decoder benches: reports/safety.md,
-reports/mc.md), `make report` (ME against CMOS decoder paths after extraction:
-reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/README.md).
+reports/wldrv_clk.md), `make wldrvclkh` (half-row clocked drivers: reports/wldrv_clkh.md),
+`make areg` (the address register on kpex: reports/areg.md), `make rom CONFIG=...` (bit array
+from a content file, below), `make safety` / `make mc` / `make sizing` (decoder benches:
+reports/safety.md, reports/mc.md), `make report` (ME against CMOS decoder paths after
+extraction: reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/README.md).
 
 ## Layout of the repository
 
@@ -66,8 +67,14 @@ Build outputs (GDS, reports of the kit tools, extraction) go to `build/` and are
 
 - ROM content: a bit with the via (`gd_rombit_via`) pulls its bitline low when its row is
   selected, and stores 1; a blank bit (`gd_rombit_blank`) stores 0.
-- Device-less slices (tap, edges, corner) are LVS-checked in context (`gd_abut_lvs`); a lone
-  cell without devices has nothing for the kit LVS to compare.
+- Device-less slices (tap, edges, corner) are LVS-checked in context (`gd_abut_lvs`,
+  `gd_abut_half`; the column periphery's `gd_colfill`, `gd_colfill7`, `gd_sa_ref`, `gd_edge_sa`
+  in `gd_abut_colper`); a lone cell without devices has nothing for the kit LVS to compare.
+- Half-row bit cells (`gd_rombit2_via` / `_blank`, `gd_tap2`, `gd_edge_row2`, 0.96 x 3.78) put
+  two wordlines in a decoder row: the lower bit row R0, the upper one mirrored (grid entry
+  `NAME:MX`) on the shared VDD rail; the pair has the rails, ties and NWell band of one 7.56 row.
+  The lowest pair sits directly on `gd_precharge`, `gd_edge_col` / `gd_corner` close the top
+  (`gd_abut_half`, `gd_abut_half_mix`, tests/test_06). The ROM front end does not place them yet.
 
 ## ROM content and configuration
 
@@ -109,7 +116,7 @@ IHP's `libs.ref/<lib>/{cdl,lef,lib,verilog}` layout under `views/`:
 | view | how it is made | checked by |
 |---|---|---|
 | `views/cdl/<cell>.cdl` | hand-written from the circuit | kit LVS (tests 03) |
-| `views/lef/<cell>.lef` | `make lef` (`guidedot/views/lef.py`) from the built GDS: SIZE on CoreSite (0.48 x 3.78; our cells are 2 rows high), a pin = the labelled metal plus all metal joined to it through vias, everything else OBS (metal and cuts). USE POWER: VDD, VCC (read-path supply); GROUND: VSS; ANALOG: VB, VG, VCL, IREF | byte equality with a fresh run, pin shapes against the GDS, routed pins on tech-LEF tracks, abutment pins (bitlines) on the column grid edge to edge, OpenROAD reads them (test 40) |
+| `views/lef/<cell>.lef` | `make lef` (`guidedot/views/lef.py`) from the built GDS: SIZE on CoreSite (0.48 x 3.78; row cells are 2 rows high, the half-row bit cells 1), supply rails on the CoreSite rows (VSS on even, VDD on odd row boundaries), a pin = the labelled metal plus all metal joined to it through vias, everything else OBS (metal and cuts). USE POWER: VDD, VCC (read-path supply); GROUND: VSS; ANALOG: VB, VG, VCL, IREF | byte equality with a fresh run, pin shapes against the GDS, routed pins on tech-LEF tracks, abutment pins (bitlines) on the column grid edge to edge, OpenROAD reads them (test 40) |
 | `views/lib/guidedot_typ_1p20V_25C.lib`, `guidedot_slow_1p08V_125C.lib` | `make lib` (`guidedot/views/liberty.py`, `guidedot/views/char_seq.py`): NLDM tables from ngspice on the kpex netlists of the logic cells, written with liberty-parser | parsed equality with a fresh characterization (numbers at 5 digits), direct re-simulation of one arc per cell at a table point and an interpolated point within 10 %, OpenSTA reads them (tests 41, 42) |
 | `views/verilog/<cell>.v` | hand-written behavioural models with `specify` | arcs equal the Liberty arcs, Icarus against ngspice on the kpex netlists sample by sample at typ and slow (test 43) |
 
@@ -138,6 +145,14 @@ closing SE edge plus three inverters (130..260 ps) instead of the dot's recovery
 SE is a Metal4 spine from cell edge to cell edge; one SE per decoder column. Numbers:
 reports/wldrv_clk.md; no Liberty view yet.
 
+`gd_wldrvclkh_0` / `gd_wldrvclkh_1` (pins DOT VG SE0 SE1 WL): the same circuit in one half row
+(7.68 x 3.78), for two half-row bit rows per decoder row. The driver column holds per row _0 as
+drawn (WL at y 1.60) and _1 mirrored above it (WL at 5.96); both restore the row's dot, SE0 fires
+the lower wordline and SE1 the upper. SE0, SE1 and VG are Metal4 spines edge to edge (x 0.48,
+0.96, 1.44); the dot enters on Metal3 at the left edge and rises on Metal2 to the mirrored cell.
+`gd_abut_drvh_lvs` checks them beside gd_menand3 rows; `make wldrvclkh` benches them on kpex
+(reports/wldrv_clkh.md, test 38).
+
 ## Read control
 
 One rising CLK edge per read (guidedot/cells/ctrl.py, ctrldrv.py, iref.py; test 08; benches
@@ -158,3 +173,16 @@ reference current into gd_febias's IREF, from a kit rppd, off while EN is low. A
 reference) on kpex netlists at typ and slow for checkerboard and adverse patterns:
 `reports/column_read.md`, test 34. The NMOS mux `gd_colmux4` fails (recorded there); the PMOS mux
 `gd_colmux4p` with its DL precharge reads correctly.
+
+`python -m guidedot.bench.half_column` discharges a bitline through one selected half-row bit on
+the kpex column of 16 half rows (and of 16 7.56 rows, and with the selected bit blank) at typ:
+`reports/half_column.md`, test 06.
+
+The column periphery joins by abutment (test 39, `gd_abut_colper`): a row of latches, a row of
+sense amps, the mux row and the precharge row under the bit columns need no drawn wiring. Mux DL
+-> sense amp DL and sense amp Q / QB -> latch S / R meet at the cell edges on Metal5 spines
+(x = 1.92; 0.48 / 2.88 in a group); SAE and REF are Metal3 lines edge to edge (y = 2.10 / 5.46 in
+the sense-amp row, driven from one end); DOUT leaves the latch's bottom edge on Metal2 (x = 0.48).
+Under the dummy column `gd_sa_ref` puts the dummy mux's DL on REF; under a tap column
+`gd_colfill` (sense-amp and latch rows), `gd_colfill7` (mux row) and `gd_tap` (precharge row:
+its wordline track is PCHB's) pass the lines.

@@ -12,7 +12,10 @@ Templates (`string.Template`, `${name}`), filled and run by `guidedot/bench/spic
 | `char_seq_sa.sp`, `char_seq_ol.sp` | `guidedot/views/char_seq.py` | Liberty characterization of gd_senseamp / gd_outlatch: copies per table point or search candidate |
 | `col_read.sp` | `guidedot/bench/column.py` | column read on the kpex stack: patterns, dummy-column reference, margins |
 | `restorer_tran.sp`, `restorer_clk.cdl` | `guidedot/bench/restorer.py` | clocked dot restorers on a 16-row bank behind a kpex ME slice: the schematic candidates of `restorer_clk.cdl` (reports/restorer_study.md) and the laid-out gd_wldrvclk_1/_2 (reports/wldrv_clk.md, test 37) |
+| `wldrvh_tran.sp` | `guidedot/bench/wldrvh.py` | half-row clocked drivers gd_wldrvclkh_0/_1 on kpex: four gd_menand3 rows, each dot on both drivers, SE0 / SE1 windows (reports/wldrv_clkh.md, test 38) |
 | `sa_tran.sp`, `sa_offset.sp`, `ol_chain.sp` | `guidedot/bench/periph.py` | sense amp decision and Monte Carlo offset (also at a stated input common mode, `--offset-cm`), output latch chain |
+| `half_col.sp` | `guidedot/bench/half_column.py` | bitline discharge through one selected half-row bit on the kpex column (16 half rows on gd_precharge), the 7.56 column and the blank negative (reports/half_column.md, test 06) |
+| `areg.sp` | `guidedot/bench/areg.py` | the address / chip-select register gd_areg on its kpex netlist: clocked sequence, retention, clock-to-Q and edges into 100 fF, setup / hold bisection, pin capacitance, leakage (reports/areg.md, test 07) |
 | `ctrl_timer.sp` | `guidedot/bench/ctrl.py` | gd_timer with gd_pchdrv, gd_colsel, gd_rowctl, gd_saedrv into their lines' loads: reads with a long and a short CLK high time, an edge with CSQ low, a later edge; D1 / D2 / D3 and the lines' edges (test 08) |
 | `ctrl_colsel.sp`, `ctrl_rowctl.sp` | `guidedot/bench/ctrl.py` | gd_colsel's truth table and DL precharge; gd_rowctl's SE0 / SE1 by A2 and RWL into 70 bit columns (test 08) |
 | `ctrl_iref.sp` | `guidedot/bench/ctrl.py` | gd_iref into gd_febias: IREF at a corner and VDD, EN high and low (test 08) |
