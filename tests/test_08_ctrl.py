@@ -16,7 +16,6 @@
 from __future__ import annotations
 
 import re
-from pathlib import Path
 
 import gdsfactory as gf
 import klayout.db as db
@@ -301,10 +300,7 @@ def abut_array(gds, tmp_path_factory):
     labels = abut_labels(grid)
     assert sorted(lb[0] for lb in labels) == sorted(ABUT_PORTS)
     tile_layout("gd_abut_ctrl", grid, labels).write_gds(out / "gd_abut_ctrl.gds")
-    # the leaf CDLs inlined: the kit's CDL reader cuts an .INCLUDE path at a '-' (worktree paths)
-    text = re.sub(r"^\.INCLUDE\s+(\S+)$", lambda m: Path(m.group(1)).read_text(),
-                  tile_netlist("gd_abut_ctrl", grid, abut_net, ABUT_PORTS), flags=re.M | re.I)
-    (out / "gd_abut_ctrl.cdl").write_text(text)
+    (out / "gd_abut_ctrl.cdl").write_text(tile_netlist("gd_abut_ctrl", grid, abut_net, ABUT_PORTS))
     return out / "gd_abut_ctrl.gds", out / "gd_abut_ctrl.cdl"
 
 
