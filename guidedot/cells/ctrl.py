@@ -1,0 +1,498 @@
+"""gd_timer: the macro's self-timed read control (one clock edge per read).
+
+Circuit (views/cdl/gd_timer.cdl):
+- Edge detector: SETB = NAND(CLK, CKDB), CKDB = CLK through three inverters (the middle one long),
+  so SETB pulses low for about 150 ps after CLK rises (shorter only if CLK falls sooner).
+- RUN latch: two NAND2 (RUNI = NAND(SETB, RUNB), two fingers; RUNB = NAND(RUNI, RSTB)), set by
+  the pulse and reset by the end of the delay chain; RUN = RUNI buffered (1 + 4 fingers).
+- Delay chain of N3 stages, each a skewed NAND2 (long NMOS on the chain input, RUN on the other
+  input) and a skewed inverter (long PMOS): a rising RUN crosses every stage slowly through the
+  long devices, a falling RUN resets all stages at once through the short ones, so the cell is
+  ready for the next edge about 100 ps after a read ends. Stage 1 is an inverter on RUN. Tap
+  T<k> is the output of stage k (T0 = RUN); stage N3's NAND output is RSTB, the latch's reset.
+- Outputs: PCHB_N = NAND(RUNI, CSQ) (the precharge drivers invert it), WIN = T<N1> & RUNI & CSQ,
+  SAEP = T<N2> & RUNI & CSQ (NAND3 and a 2-finger inverter each; SAEP is the SAE pre-driver),
+  EN = CSQ. RUNI gates them all, so PCHB_N, WIN and SAEP end together when the latch resets; with
+  CSQ low none of them moves.
+
+Layout: 15.12 tall (two row frames). Devices in half rows 0, 2 and 3 (the third one mirrored),
+logic gates on a 0.96 contact pitch so every gate pad and contact column lies on a Metal2 track;
+half row 1 is a routing channel of Metal1 tracks between the VDD rail (3.78) and the VSS rail
+(7.56). A gate's output joins the next gate's first input by a Metal1 bar in the gate contact
+row; every other connection drops on Metal2 (vertical, on a track) into the channel. Pins: Metal2
+on Metal2 tracks (x = 0.48 k), each long enough for a Via2 from above.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import gdsfactory as gf
+
+from guidedot import tech as t
+from guidedot.draw import boundary, cont, label, nwell_band, psd_to_edge, rail, rect, via
+
+# --- half-row device geometry (local y of an unmirrored half row: VSS rail at 0, VDD at 3.78) ----
+N_Y0 = 0.48                          # NMOS Activ bottom (pSD.j / tie spacing as the other cells)
+WN = 0.74                            # widest NMOS finger
+P_Y1 = 3.15                          # PMOS Activ top (below the NWell tie)
+WP = 0.90                            # widest PMOS finger
+PAD = 1.51                           # gate contact row
+JOG = (1.84, 2.00)                   # Metal1 joining a gate's PMOS and NMOS outputs
+OUT_VIA = 1.92                       # Via1 on an output column (on the jog)
+PITCH = 2 * t.TRACK_V                # 0.96: contact column to contact column across one gate
+HALF = PITCH / 2
+PSD_Y = (P_Y1 - WP - t.PSD_GATE_ENC, P_Y1 + t.PSD_GATE_ENC)   # one pSD strip for every PMOS
+CNT_STEP = t.CNT + t.CNT_S
+
+
+@dataclass(frozen=True)
+class Half:
+    """A half row: `base` is its VSS rail; d = +1 devices above it, -1 mirrored below it."""
+    base: float
+    d: int = 1
+
+    def y(self, ly: float) -> float:
+        return round(self.base + self.d * ly, 4)
+
+    def box(self, c, layer, x0: float, ly0: float, x1: float, ly1: float) -> None:
+        a, b = sorted((self.y(ly0), self.y(ly1)))
+        rect(c, layer, x0, a, x1, b)
+
+
+def _conts_n(w: float) -> list[float]:
+    ys, y = [], N_Y0 + t.CNT_ACT_ENC + t.CNT / 2
+    while y + t.CNT / 2 + t.CNT_ACT_ENC <= N_Y0 + w + 1e-9:
+        ys.append(round(y, 4))
+        y += CNT_STEP
+    return ys
+
+
+def _conts_p(w: float) -> list[float]:
+    ys, y = [], P_Y1 - t.CNT_ACT_ENC - t.CNT / 2
+    while y - t.CNT / 2 - t.CNT_ACT_ENC >= P_Y1 - w - 1e-9:
+        ys.append(round(y, 4))
+        y -= CNT_STEP
+    return sorted(ys)
+
+
+# column kinds: (NMOS side, PMOS side); S = supply (VSS / VDD), Y = the output, M = inner node
+KINDS = {
+    "inv": ["SS", "YY"],
+    "nand2": ["SS", "MY", "YS"],
+    "nand3": ["SS", "MY", "MS", "YY"],
+    "nand2x2": ["SS", "MY", "YS", "MY", "SS"],     # two fingers: inputs a, b, b, a
+    "nor2": ["SS", "YM", "SY"],
+}
+
+
+@dataclass
+class G:
+    """One static CMOS gate: kind (inv, inv<n> = n fingers, nand2, nand3), inputs in gate order
+    (left to right; the NMOS stack runs VSS, first input, ..., last input, output), output net.
+    ln / lp: channel length of each input's NMOS / PMOS; wn / wp: widths."""
+    name: str
+    kind: str
+    ins: tuple[str, ...]
+    out: str
+    wn: float = WN
+    wp: float = WP
+    ln: tuple[float, ...] | None = None
+    lp: tuple[float, ...] | None = None
+    # filled by draw_gate
+    x0: float = 0.0
+    pads: list[tuple[str, float, float]] = field(default_factory=list)   # (net, x, y)
+    out_x: float = 0.0
+    out_y: float = 0.0
+
+    def columns(self) -> list[str]:
+        if self.kind.startswith("inv") and self.kind != "inv":
+            n = int(self.kind[3:])
+            return ["SS" if k % 2 == 0 else "YY" for k in range(n + 1)]
+        return KINDS[self.kind]
+
+    def gate_nets(self) -> list[str]:
+        if self.kind.startswith("inv"):
+            return [self.ins[0]] * (len(self.columns()) - 1)
+        if self.kind == "nand2x2":
+            return [self.ins[0], self.ins[1], self.ins[1], self.ins[0]]
+        return list(self.ins)
+
+    @property
+    def width(self) -> float:
+        return len(self.columns()) * PITCH
+
+
+def draw_gate(c, h: Half, g: G, x0: float) -> G:
+    """Draw g with its first contact column at x0 + 0.48 (x0 on the 0.96 grid): Activ, pSD is
+    drawn per half row (pdiff_strip), gates with their pads, contacts, Metal1 columns, the output jog.
+    Fills g.pads (one per run of gates on one input, left to right) and g.out_x / g.out_y
+    (the output's Via1 spot)."""
+    cols = g.columns()
+    nets = g.gate_nets()
+    ng = len(nets)
+    ln = g.ln or (0.13,) * ng
+    lp = g.lp or (0.13,) * ng
+    if len(ln) != ng or len(lp) != ng:
+        raise ValueError(f"{g.name}: {ng} gates, lengths {ln} / {lp}")
+    if max(*ln, *lp) > PITCH - 2 * (t.CNT / 2 + t.CNT_GATE_S) + 1e-9:
+        raise ValueError(f"{g.name}: gate too long for the {PITCH} pitch")
+    g.x0 = x0
+    cx = [x0 + HALF + k * PITCH for k in range(len(cols))]
+    gx = [x + HALF for x in cx[:-1]]
+    a0, a1 = cx[0] - 0.15, cx[-1] + 0.15
+    h.box(c, t.ACTIV, a0, N_Y0, a1, N_Y0 + g.wn)
+    h.box(c, t.ACTIV, a0, P_Y1 - g.wp, a1, P_Y1)
+    ncont, pcont = _conts_n(g.wn), _conts_p(g.wp)
+    # gates: the NMOS part up to the contact row, the PMOS part from it (lengths may differ)
+    for x, a, b in zip(gx, ln, lp):
+        h.box(c, t.GATPOLY, x - a / 2, N_Y0 - t.GAT_EXT, x + a / 2, PAD)
+        h.box(c, t.GATPOLY, x - b / 2, PAD, x + b / 2, P_Y1 + t.GAT_EXT)
+    # pads: one per run of gates on the same net (a poly bar joins a run under the columns)
+    g.pads = []
+    k = 0
+    while k < ng:
+        j = k
+        while j + 1 < ng and nets[j + 1] == nets[k]:
+            j += 1
+        h.box(c, t.GATPOLY, gx[k] - 0.15, PAD - 0.15, gx[j] + 0.15, PAD + 0.15)
+        cont(c, gx[k], h.y(PAD))
+        h.box(c, t.METAL1, gx[k] - 0.17, PAD - 0.145, gx[k] + 0.17, PAD + 0.145)
+        g.pads.append((nets[k], gx[k], h.y(PAD)))
+        k = j + 1
+    # contact columns and their Metal1
+    ys = []
+    for x, (nk, pk) in zip(cx, cols):
+        if nk != "M":
+            for y in ncont:
+                cont(c, x, h.y(y))
+        if pk != "M":
+            for y in pcont:
+                cont(c, x, h.y(y))
+        nlo, nhi = ncont[0] - 0.13, ncont[-1] + 0.13
+        plo, phi = pcont[0] - 0.13, pcont[-1] + 0.13
+        if nk == "S":
+            h.box(c, t.METAL1, x - 0.08, 0.0, x + 0.08, nhi)
+        if pk == "S":
+            h.box(c, t.METAL1, x - 0.08, plo, x + 0.08, t.VDD_Y)
+        if nk == "Y" and pk == "Y":
+            h.box(c, t.METAL1, x - 0.08, nlo, x + 0.08, phi)
+        elif nk == "Y":
+            h.box(c, t.METAL1, x - 0.08, nlo, x + 0.08, JOG[1])
+        elif pk == "Y":
+            h.box(c, t.METAL1, x - 0.08, JOG[0], x + 0.08, phi)
+        if "Y" in (nk, pk):
+            ys.append(x)
+    if len(ys) > 1:
+        h.box(c, t.METAL1, ys[0] - 0.08, JOG[0], ys[-1] + 0.08, JOG[1])
+    # the output leaves from the last column with an NMOS drain (it crosses the contact row)
+    g.out_x = max(x for x, (nk, _) in zip(cx, cols) if nk == "Y")
+    g.out_y = h.y(OUT_VIA)
+    return g
+
+
+FINGER = t.CNT + 2 * t.CNT_GATE_S + t.GAT_L     # 0.51: contact + gate pitch of a driver
+
+
+def draw_inv_tight(c, h: Half, col0: float, nf: int, wn: float = WN, wp: float = WP) -> tuple[float, float, float]:
+    """Inverter of nf fingers on the 0.51 pitch (S | g | D | g | S ...): its input pad sits on the
+    first source column in the contact row (that column's Metal1 is split there), a poly bar joins
+    the gates, a Metal1 jog the drains. Returns (pad x, output column x, Activ right edge)."""
+    cx = [col0 + k * FINGER for k in range(nf + 1)]
+    a0, a1 = cx[0] - 0.15, cx[-1] + 0.15
+    h.box(c, t.ACTIV, a0, N_Y0, a1, N_Y0 + wn)
+    h.box(c, t.ACTIV, a0, P_Y1 - wp, a1, P_Y1)
+    for x in cx[:-1]:
+        g = x + FINGER / 2
+        h.box(c, t.GATPOLY, g - t.GAT_L / 2, N_Y0 - t.GAT_EXT, g + t.GAT_L / 2, P_Y1 + t.GAT_EXT)
+    h.box(c, t.GATPOLY, col0 - 0.15, PAD - 0.15, cx[-2] + FINGER / 2 + t.GAT_L / 2, PAD + 0.15)
+    cont(c, col0, h.y(PAD))
+    h.box(c, t.METAL1, col0 - 0.17, PAD - 0.145, col0 + 0.17, PAD + 0.145)
+    ncont, pcont = _conts_n(wn), _conts_p(wp)
+    drains = []
+    for k, x in enumerate(cx):
+        for y in ncont + pcont:
+            cont(c, x, h.y(y))
+        if k % 2:
+            h.box(c, t.METAL1, x - 0.08, ncont[0] - 0.13, x + 0.08, pcont[-1] + 0.13)
+            drains.append(x)
+        else:
+            h.box(c, t.METAL1, x - 0.08, 0.0, x + 0.08, ncont[-1] + 0.13)
+            h.box(c, t.METAL1, x - 0.08, pcont[0] - 0.13, x + 0.08, t.VDD_Y)
+    if len(drains) > 1:
+        h.box(c, t.METAL1, drains[0] - 0.08, JOG[0], drains[-1] + 0.08, JOG[1])
+    return col0, drains[-1], a1
+
+
+def pdiff_strip(c, h: Half, x0: float, x1: float, w: float) -> None:
+    """One pSD strip over every PMOS of a half row (pSD.b between neighbours), cell-edge aware."""
+    px0, px1 = psd_to_edge(x0 - t.PSD_ENC, x1 + t.PSD_ENC, w)
+    h.box(c, t.PSD, px0, PSD_Y[0], px1, PSD_Y[1])
+
+
+def out_landing(c, x: float, y: float) -> None:
+    """Via1 on an output column, with its Metal1 landing (V1.c1) and Metal2 cap."""
+    rect(c, t.METAL1, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
+    via(c, 1, x, y)
+
+
+def link(c, h: Half, x_out: float, x_pad: float) -> None:
+    """Metal1 bar in the contact row from an output column to a pad on its right."""
+    h.box(c, t.METAL1, x_out - 0.08, PAD - 0.08, x_pad, PAD + 0.08)
+
+
+def m2v(c, x: float, y0: float, y1: float) -> None:
+    """Vertical Metal2 between two Via1 centres (end caps V1.c1 / M2.c1)."""
+    a, b = sorted((y0, y1))
+    b = max(b, a + t.MN_AREA / t.MN_W - 0.29 + 0.005)   # Mn.d: 0.2 wide needs 0.72 long
+    rect(c, t.METAL2, x - 0.10, a - 0.145, x + 0.10, b + 0.145)
+
+
+def frame2(c, w: float, rows: int) -> None:
+    """`rows` row frames stacked (rails every 3.78: VSS, VDD, VSS, ...), labelled rails."""
+    for i in range(2 * rows + 1):
+        y = i * t.HALF_ROW
+        rail(c, w, y, "p" if i % 2 == 0 else "n")
+        if i % 2:
+            nwell_band(c, 0, w, y - (t.HALF_ROW - t.NWELL_LO), y + (t.HALF_ROW - t.NWELL_LO))
+        label(c, "VDD" if i % 2 else "VSS", 1, w / 2, y)
+    boundary(c, w, rows * t.ROW_PITCH)
+
+
+# --- channel routing ---------------------------------------------------------------------
+CH_W = 0.21                          # Metal1 channel track (V1.c on a 0.19 via)
+M1_S_LONG = 0.22                     # M1.e: long parallel runs beside a line wider than 0.15
+CH_PITCH = CH_W + M1_S_LONG
+
+
+def channel_tracks(lo: float, hi: float) -> list[float]:
+    """Track centres between two rails' Metal1 (lo / hi: the rails' inner edges)."""
+    y, out = lo + M1_S_LONG + CH_W / 2, []
+    while y + CH_W / 2 + M1_S_LONG <= hi + 1e-9:
+        out.append(round(y, 4))
+        y += CH_PITCH
+    return out
+
+
+def pack(spans: dict[str, tuple[float, float]], ntracks: int, side: dict[str, int]) -> dict[str, int]:
+    """Assign each net's x-span a track, spans on one track M1.e apart (first fit). side -1:
+    the net's drops all come from below (it takes the lowest free track), +1: all from above
+    (the highest), 0: both (the lowest, after the -1 nets); so a drop from below and one from
+    above on the same Metal2 track pass each other."""
+    used: list[list[tuple[float, float]]] = [[] for _ in range(ntracks)]
+    out = {}
+    for net in sorted(spans, key=lambda n: (side[n] if side[n] < 1 else 2, spans[n][0])):
+        a, b = spans[net]
+        ks = range(ntracks - 1, -1, -1) if side[net] > 0 else range(ntracks)
+        for k in ks:
+            if all(b + M1_S_LONG <= u or a >= v + M1_S_LONG for u, v in used[k]):
+                used[k].append((a, b))
+                out[net] = k
+                break
+        else:
+            raise ValueError(f"channel full at net {net}")
+    return out
+
+
+# --- gd_timer -------------------------------------------------------------------------------
+LC = 0.28                            # long devices of the delay stages (um)
+L_PULSE = 0.50                       # the edge detector's middle inverter
+HR = (Half(0.0, 1), Half(t.ROW_PITCH, 1), Half(2 * t.ROW_PITCH, -1))   # device half rows 0, 2, 3
+CHANNEL = (t.VDD_Y + t.RAIL_W / 2, t.ROW_PITCH - t.RAIL_W / 2)        # half row 1
+
+
+def timer_gates(n1: int, n2: int, n3: int, lc: float = LC) -> list[list[G]]:
+    """The gates of gd_timer by half row (see the module text); stage counts 0 <= n1 < n2 < n3
+    (tap T0 is RUN itself), lc: the long devices' length."""
+    if not 0 <= n1 < n2 < n3:
+        raise ValueError(f"stage counts must be 0 <= n1 < n2 < n3, got {n1}, {n2}, {n3}")
+    sk = dict(wn=0.30, wp=0.50)
+    edge = [G("I1", "inv", ("CLK",), "CK1"),
+            G("I2", "inv", ("CK1",), "CK2", wn=0.30, wp=0.50, ln=(L_PULSE,), lp=(L_PULSE,)),
+            G("I3", "inv", ("CK2",), "CKDB"),
+            G("N1", "nand2", ("CKDB", "CLK"), "SETB"),
+            G("N2", "nand2x2", ("SETB", "RUNB"), "RUNI"),
+            G("N3", "nand2", ("RUNI", "RSTB"), "RUNB"),
+            G("E1", "inv", ("CSQ",), "ENB"),
+            G("E2", "inv2", ("ENB",), "EN")]
+    buf = [G("B1", "inv", ("RUNI",), "RUNBB"),
+           G("B2", "inv4", ("RUNBB",), "RUN")]
+    chain = [G("C1", "inv", ("RUN",), "A1", ln=(lc,), **sk)]
+    for k in range(1, n3 + 1):
+        if k > 1:
+            chain.append(G(f"C{k}", "nand2", (f"T{k - 1}", "RUN"), "RSTB" if k == n3 else f"A{k}",
+                           wn=0.30, wp=0.50, ln=(lc, 0.13)))
+        if k < n3:
+            chain.append(G(f"D{k}", "inv", (f"A{k}",), f"T{k}", wn=0.50, wp=0.30, lp=(lc,)))
+    if n3 == 1:
+        chain[0].out = "RSTB"
+    outs = [G("P1", "nand2x2", ("RUNI", "CSQ"), "PCHB_N"),
+            G("W1", "nand3", (f"T{n1}" if n1 else "RUN", "RUNI", "CSQ"), "WINB"),
+            G("W2", "inv2", ("WINB",), "WIN"),
+            G("S1", "nand3", (f"T{n2}", "RUNI", "CSQ"), "SAEB"),
+            G("S2", "inv2", ("SAEB",), "SAEP")]
+    return [edge, buf + chain, outs]
+
+
+TIMER_PINS = {"CLK": "in", "CSQ": "in", "PCHB_N": "out", "WIN": "out", "SAEP": "out", "EN": "out"}
+
+
+def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0.0) -> float:
+    """Place the gates of each device half row (HR) left to right, join chained gates in the
+    contact row and every other connection through the channel; returns the cell width."""
+    widths = [sum(g.width for g in r) for r in rows]
+    w = math.ceil((max(widths) + extra_x) / t.COL_PITCH - 1e-9) * t.COL_PITCH
+    # terminals: net -> list of (half-row index, x, y, kind); a chained input is covered locally
+    term: dict[str, list[tuple[int, float, float]]] = {}
+    for i, (h, row) in enumerate(zip(HR, rows)):
+        x, prev = 0.0, None
+        pmin, pmax = None, None
+        for g in row:
+            draw_gate(c, h, g, x)
+            lo, hi = g.x0 + HALF - 0.15, g.x0 + g.width - HALF + 0.15
+            pmin = lo if pmin is None else pmin
+            pmax = hi
+            for k, (net, px, py) in enumerate(g.pads):
+                # a chained input joins the previous output in the contact row, unless a pad of
+                # the previous gate lies right of its output column (a two-finger NAND)
+                if k == 0 and prev is not None and prev.out == net and all(q[1] < prev.out_x for q in prev.pads):
+                    link(c, h, prev.out_x, px)
+                else:
+                    term.setdefault(net, []).append((i, px, py))
+            term.setdefault(g.out, []).append((i, g.out_x, g.out_y, "out"))
+            x += g.width
+            prev = g
+        pdiff_strip(c, h, pmin, pmax, w)
+    # nets that need the channel: more than one terminal (a chained output counts once)
+    drops = {net: ts for net, ts in term.items() if len(ts) > 1}
+    tracks = channel_tracks(*CHANNEL)
+    plan = Metal2Plan()
+    for net in pins:                     # pin stubs first, towards the channel
+        if net not in drops:
+            i, x, y, *k = term[net][0]
+            plan.add(plan.vertical(x, y, y + (PIN_STUB if i == 0 else -PIN_STUB)), net)
+    # drops from half row 2 first (they cross nothing), then 0, then 3 (through half row 2)
+    order = [(i, net, tt) for i in (1, 0, 2) for net, ts in drops.items() for tt in ts if tt[0] == i]
+    spans: dict[str, tuple[float, float]] = {}
+    for _, net, tt in order:
+        a, b = spans.get(net, (tt[1], tt[1]))
+        spans[net] = (min(a, tt[1]), max(b, tt[1]))
+    # a jog lands inside its net's track, which reaches SPAN_MARGIN past the terminals
+    spans = {n: (a - SPAN_MARGIN - 0.145, b + SPAN_MARGIN + 0.145) for n, (a, b) in spans.items()}
+    rows_of = {n: {tt[0] for tt in ts} for n, ts in drops.items()}
+    side = {n: -1 if rs == {0} else 1 if 0 not in rs else 0 for n, rs in rows_of.items()}
+    assign = pack(spans, len(tracks), side)
+    landed: dict[str, list[float]] = {}
+    for i, net, (r, x, y, *kind) in order:
+        ty = tracks[assign[net]]
+        # other nets' terminals a jog must not cross: in its own half row, and for half row 3
+        # in half row 2 too (its drops pass through it)
+        near = {0: {0}, 1: {1}, 2: {1, 2}}[r]
+        taken = {round(tt[1], 3) for n, ts in term.items() if n != net and (n in drops or n in pins)
+                 for tt in ts if tt[0] in near}
+        boxes = plan.route(net, x, y, ty, DROP_JOG[r], taken, spans[net])
+        for b in boxes:
+            plan.add(b, net)
+            rect(c, t.METAL2, *b)
+        x2 = round(boxes[-1][0] + 0.10, 4)
+        landed.setdefault(net, []).append(x2)
+        (out_landing if kind else via1)(c, x, y)
+        via(c, 1, x2, ty)
+    for net, xs2 in landed.items():
+        ty = tracks[assign[net]]
+        rect(c, t.METAL1, min(xs2) - 0.145, ty - CH_W / 2, max(xs2) + 0.145, ty + CH_W / 2)
+    # pins: the label on the stub or on the drop
+    for net in pins:
+        i, x, y, *k = term[net][0]
+        if net not in drops:
+            (out_landing if k else via1)(c, x, y)
+            rect(c, t.METAL2, *plan.vertical(x, y, y + (PIN_STUB if i == 0 else -PIN_STUB)))
+        label(c, net, 2, x, y)
+    straps(c, w, plan)
+    return w
+
+
+PIN_STUB = 0.60                      # a pin's Metal2 beyond its Via1 (room for a Via2 from above)
+JOG_REACH = 3                        # tracks a drop may jog sideways
+SPAN_MARGIN = t.TRACK_V              # a net's channel track reaches this far past its terminals
+DROP_JOG = ((2.70, 3.10, 2.30),                                   # per device half row: where a
+            (t.ROW_PITCH + 0.80, t.ROW_PITCH + 0.40),             # drop may jog sideways
+            (t.ROW_PITCH + 2.70, t.ROW_PITCH + 3.10, t.ROW_PITCH + 2.30))
+
+
+def via1(c, x: float, y: float) -> None:
+    via(c, 1, x, y)
+
+
+class Metal2Plan:
+    """The Metal2 drawn so far, by net, so a new drop can be checked for spacing (M2.b) and
+    jog to a free track where the straight one is taken."""
+
+    def __init__(self):
+        self.boxes: list[tuple[tuple[float, float, float, float], str]] = []
+
+    @staticmethod
+    def vertical(x: float, ya: float, yb: float) -> tuple[float, float, float, float]:
+        a, b = sorted((ya, yb))
+        b = max(b, a + t.MN_AREA / t.MN_W - 0.29 + 0.005)   # Mn.d: 0.2 wide needs 0.72 long
+        return (round(x - 0.10, 4), round(a - 0.145, 4), round(x + 0.10, 4), round(b + 0.145, 4))
+
+    def free(self, box, net: str) -> bool:
+        s = t.MN_S - 1e-6
+        return all(n == net or box[2] + s <= b[0] or b[2] + s <= box[0] or box[3] + s <= b[1] or b[3] + s <= box[1]
+                   for b, n in self.boxes)
+
+    def add(self, box, net: str) -> None:
+        self.boxes.append((box, net))
+
+    def route(self, net: str, x: float, y: float, ty: float, jogs: tuple[float, ...],
+              taken: set[float] = frozenset(), span: tuple[float, float] = (-1e9, 1e9)) -> list:
+        """Boxes from (x, y) to the channel track at ty: straight, or with one sideways jog to a
+        track that is no other net's terminal (`taken`)."""
+        straight = [self.vertical(x, y, ty)]
+        if all(self.free(b, net) for b in straight):
+            return straight
+        for k in range(1, JOG_REACH + 1):
+            for x2 in (round(x - k * t.TRACK_V, 4), round(x + k * t.TRACK_V, 4)):
+                for jy in jogs:
+                    boxes = [self.vertical(x, y, jy),
+                             (round(min(x, x2) - 0.10, 4), round(jy - 0.10, 4), round(max(x, x2) + 0.10, 4), round(jy + 0.10, 4)),
+                             self.vertical(x2, jy, ty)]
+                    crossed = {round(min(x, x2) + j * t.TRACK_V, 3) for j in range(1, k + 1)} | {round(x2, 3)}
+                    inside = span[0] + 0.145 - 1e-6 <= x2 <= span[1] - 0.145 + 1e-6
+                    if x2 > 0 and inside and not crossed & taken and all(self.free(b, net) for b in boxes):
+                        return boxes
+        raise ValueError(f"no Metal2 route for {net} from ({x}, {y})")
+
+
+def straps(c, w: float, plan: Metal2Plan, rows: int = 2) -> None:
+    """Metal2 straps joining the VSS rails (0, 7.56, ...) and the VDD rails (3.78, ...) of `rows`
+    stacked rows, on the rightmost Metal2 tracks where they meet no other Metal2."""
+    for net, first in (("VSS", 0.0), ("VDD", t.VDD_Y)):
+        ys = [first + k * t.ROW_PITCH for k in range(rows + (net == "VSS"))]
+        for k in range(round(w / t.TRACK_V) - 1, 0, -1):
+            box = plan.vertical(k * t.TRACK_V, ys[0], ys[-1])
+            if plan.free(box, net):
+                break
+        else:
+            raise ValueError("no free Metal2 track for a rail strap")
+        plan.add(box, net)
+        for y in ys:
+            via(c, 1, k * t.TRACK_V, y)
+        rect(c, t.METAL2, *box)
+
+
+N1, N2, N3 = 0, 2, 4                 # delay stages to WIN (0: RUN itself), to SAE, to the end of RUN
+
+
+def timer(n1: int = N1, n2: int = N2, n3: int = N3, lc: float = LC, name: str | None = None) -> gf.Component:
+    """Read timer: WIN after n1 delay stages, SAE after n2, RUN ends after n3 (see module text)."""
+    c = gf.Component(name)
+    w = logic_block(c, timer_gates(n1, n2, n3, lc), TIMER_PINS)
+    frame2(c, w, 2)
+    return c
+
+
+@gf.cell
+def gd_timer() -> gf.Component:
+    return timer()
