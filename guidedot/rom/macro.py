@@ -199,7 +199,9 @@ def bias_rows(fp: Floorplan, g: Geometry) -> None:
     x = fp.row("r5", 0.0, y, [(EDGE, {}), ("gd_clamp", {})])
     xd = g.x_array - width("gd_pchdrv")
     x = fp.row("r5f", x, y, fill_to(x, xd, "gd_fill_dec"))
-    fp.place("pchdrv", "gd_pchdrv", xd, y, SE0="pchdrv_SE0", SE1="pchdrv_SE1", VG="pchdrv_VG")
+    # its SE0 / SE1 lines meet gd_colsel's below, not gd_rowctl's spines (which start above);
+    # its VG line joins gd_rowctl's VG strap
+    fp.place("pchdrv", "gd_pchdrv", xd, y, SE0="SEL_SE0", SE1="SEL_SE1")
     # r4: beside the column muxes; gd_fill_dec under gd_clamp's bipolar section
     from guidedot.cells.menand import CMOS_W
 
@@ -208,7 +210,7 @@ def bias_rows(fp: Floorplan, g: Geometry) -> None:
     x = fp.row("r4d", x, y, fill_to(x, g.x_me + width("gd_clamp"), "gd_fill_dec"))
     xs = g.x_array - width("gd_colsel")
     x = fp.row("r4f", x, y, fill_to(x, xs))
-    fp.place("colsel", "gd_colsel", xs, y, PCHB="PCHD", SE0="colsel_SE0", SE1="colsel_SE1", VG="colsel_VG",
+    fp.place("colsel", "gd_colsel", xs, y, PCHB="PCHD", SE0="SEL_SE0", SE1="SEL_SE1",
              **{f"A{k}{tc}": f"A{k}{tc}" for k in (0, 1) for tc in "TC"})
 
 
@@ -236,3 +238,272 @@ def cdl(fp: Floorplan) -> str:
     from guidedot.rom.netlist import netlist
 
     return netlist(fp.p, [(pl.inst, pl.cell, pl.nets) for pl in fp.cells])
+
+
+AREG_SLOTS = (("A0", "A1", "A2", "CS"), ("A3", "A4", "A5"))   # rows r0, r1
+
+
+def control(fp: Floorplan, g: Geometry) -> dict[str, Placed]:
+    """The registers (r0: A0 A1 A2 CS, r1: A3 ..), the bias current and follower bias (r1, right
+    end), the timer and the SAE driver (r2-r3, right end, abutting the sense amps)."""
+    p = fp.p
+    regs: dict[str, Placed] = {}
+    wa = width("gd_areg")
+    for r, names in enumerate(AREG_SLOTS):
+        y = r * t.ROW_PITCH
+        x = fp.row(f"c{r}e", 0.0, y, [(EDGE, {})] * (1 + r))
+        for name in names:
+            if name == "CS":
+                regs[name] = fp.place("reg_CS", "gd_areg", x, y, D="CS", Q="CSQ", QB="CSQB")
+            elif int(name[1:]) < p.addr_bits:
+                regs[name] = fp.place(f"reg_{name}", "gd_areg", x, y, D=name, Q=f"{name}T", QB=f"{name}C")
+            elif r == 0:            # the register slots of r0 keep their places (A2 may be absent)
+                fp.row(f"c{r}{name}", x, y, fill_to(x, x + wa))
+            else:
+                break
+            x += wa
+        right = [("gd_iref", {"EN": "EN", "IREF": "IREF"}), ("gd_febias", {"EN": "EN", "IREF": "IREF"})] if r else []
+        x_end = g.x_array - sum(width(cl) for cl, _ in right)
+        x = fp.row(f"c{r}f", x, y, fill_to(x, x_end))
+        fp.row(f"c{r}b", x, y, right)
+    y = ROW["sa"]
+    x_t = g.x_array - width("gd_saedrv") - width("gd_timer")
+    x = fp.row("c2f", 0.0, y, fill_to(0.0, x_t, "gd_edge_sa"))
+    fp.place("timer", "gd_timer", x, y)
+    fp.place("saedrv", "gd_saedrv", x + width("gd_timer"), y)
+    return regs
+
+
+def floorplan(p: Plan) -> tuple[Floorplan, Geometry, dict[str, Placed]]:
+    fp, g = Floorplan(p), geometry(p)
+    periphery(fp, g)
+    array(fp, g)
+    decoder(fp, g)
+    bias_rows(fp, g)
+    return fp, g, control(fp, g)
+
+
+# --- the drawn wiring -----------------------------------------------------------------------------
+JOG0, JOG_PITCH = 17.64, 0.84        # Metal3 jogs of the register outputs, over the timer's row pair
+JOG_ORDER = ("A0T", "A0C", "A1T", "A1C", "A2T", "A3T", "A3C", "A4T", "A4C", "A5T", "A5C")
+R4_PCHB_Y, R4_WIN_Y = 2.76, 4.26     # Metal3 runs in the column-select row (clear of its lines)
+CSQ_RUN_Y = 0.48                     # Metal3 run to the timer's CSQ, under its pin row
+
+
+def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
+    from guidedot.cells import menand
+    from guidedot.draw import label, rect, via
+    from guidedot.rom.wiring import CAP, W, h, pin, stack, v
+
+    p = fp.p
+    at = {pl.inst: pl for pl in fp.cells}
+
+    def drop(pl: Placed, name: str, top: int) -> tuple[float, float]:
+        """Via stack from a cell pin up to Metal `top`; returns the pin's (x, y)."""
+        m, x, y = pin(pl, name)
+        stack(c, m, top, x, y)
+        return x, y
+
+    # --- register inputs: pins on Metal4 at the bottom edge; the clock --------------------------
+    clk_x, clk_ys = 0.48, []
+    for r, names in enumerate(AREG_SLOTS):
+        xs_clk = []
+        for name in names:
+            if name not in regs:
+                continue
+            pl = regs[name]
+            _, xd, yd = pin(pl, "D")
+            xp = pl.x + (1.92 if r == 0 else 0.48)
+            v(c, 4, xp, CAP, yd)
+            via(c, 3, xp, yd)
+            h(c, 3, yd, xp, xd)
+            via(c, 2, xd, yd)
+            label(c, name, 4, xp, 0.3)
+            _, xk, yk = pin(pl, "CLK")
+            via(c, 2, xk, yk)
+            xs_clk.append(xk)
+        if xs_clk:
+            h(c, 3, yk, clk_x, max(xs_clk))
+            via(c, 3, clk_x, yk)
+            clk_ys.append(yk)
+    tm = at["timer"]
+    _, xt, yt = pin(tm, "CLK")
+    v(c, 4, clk_x, CAP, yt)
+    via(c, 3, clk_x, yt)
+    h(c, 3, yt, clk_x, xt)
+    via(c, 2, xt, yt)
+    label(c, "CLK", 4, clk_x, 0.3)
+
+    # --- register outputs ---------------------------------------------------------------------
+    jog = {n: JOG0 + k * JOG_PITCH for k, n in enumerate([n for n in JOG_ORDER if n[:2] in regs])}
+    src = {}
+    for name, pl in regs.items():
+        for q, net in (("Q", pl.nets["Q"]), ("QB", pl.nets["QB"])):
+            if net != "CSQB":
+                src[net] = drop(pl, q, 4)
+
+    def jogged(net: str, x_to: float) -> float:
+        """Source up to its jog, across to x_to; returns the jog's y."""
+        xs, ys = src[net]
+        y = jog[net]
+        v(c, 4, xs, ys, y)
+        via(c, 3, xs, y)
+        h(c, 3, y, xs, x_to)
+        via(c, 3, x_to, y)
+        return y
+
+    def down_to(pl: Placed, name: str, x: float, y_from: float) -> None:
+        """Metal4 from (x, y_from) onto a Metal2 pin directly above or below."""
+        m, xp, yp = pin(pl, name)
+        v(c, 4, x, y_from, yp)
+        stack(c, m, 4, xp, yp)
+
+    # address lines of the decoder column, from their jogs to the top, tapped row by row
+    lines = {}
+    for j in range(p.me_inputs):
+        for k, tc in enumerate("TC"):
+            net = f"A{3 + j}{tc}"
+            x = round(g.x_me + menand.ADDR_X[j][k], 4)
+            if net in src:
+                lines[net] = (x, jogged(net, x))
+    vdd_line_y = ROW["mux"] + t.VDD_Y
+    for j in range(p.group_bits, p.me_inputs):      # inputs no address bit needs: the VDD line
+        x = round(g.x_me + menand.ADDR_X[j][0], 4)
+        stack(c, 1, 4, x, vdd_line_y)
+        lines[f"VDD{j}"] = (x, vdd_line_y)
+    for x, y0 in lines.values():
+        v(c, 4, x, y0, g.y_top - CAP)
+    for d in range(p.pairs):
+        me = at[f"me{d}"]
+        for j, net in enumerate(p.me_taps(d)):
+            x = lines[net if net != "VDD" else f"VDD{j}"][0]
+            via(c, 3, x, me.y + menand.TAP_Y[j])
+    # column selects
+    cs = at["colsel"]
+    for net in ("A0T", "A0C", "A1T", "A1C"):
+        _, xp, _ = pin(cs, net)
+        y = jogged(net, xp)
+        down_to(cs, net, xp, y)
+    # wordline-in-pair select
+    rc = at["rowctl"]
+    if p.row_bits:
+        x_ch = g.x_drv - 3.84                       # the gd_fill_dec channel beside gd_vgref / gd_clamp
+        y = jogged("A2T", x_ch)
+        _, xp, yp = pin(rc, "A2T")
+        v(c, 4, x_ch, y, yp)
+        via(c, 3, x_ch, yp)
+        h(c, 3, yp, x_ch, xp)
+        via(c, 2, xp, yp)
+        xs, ys = src["A2C"]
+        _, xp, yp = pin(rc, "A2C")
+        v(c, 4, xs, ys, yp)
+        via(c, 3, xs, yp)
+        h(c, 3, yp, xs, xp)
+        via(c, 2, xp, yp)
+    else:                                           # one wordline pair: SE0 always
+        for name, rail in (("A2T", Y_ARRAY), ("A2C", Y_ARRAY + t.VDD_Y)):
+            _, xp, yp = pin(rc, name)
+            x_ch = g.x_drv - (3.84 if name == "A2T" else 4.32)
+            h(c, 3, yp, x_ch, xp)
+            via(c, 2, xp, yp)
+            via(c, 3, x_ch, yp)
+            v(c, 4, x_ch, yp, rail)
+            stack(c, 1, 4, x_ch, rail)
+    # chip select into the timer: across under its pin row (the EN pin's stack stands beside it)
+    xs, ys = src["CSQ"]
+    _, xp, yp = pin(tm, "CSQ")
+    y = ROW["sa"] + CSQ_RUN_Y
+    v(c, 4, xs, ys, y)
+    via(c, 3, xs, y)
+    h(c, 3, y, xs, xp)
+    via(c, 3, xp, y)
+    down_to(tm, "CSQ", xp, y)
+
+    # --- timer outputs ------------------------------------------------------------------------
+    pd = at["pchdrv"]
+    xp, yp = drop(tm, "PCHB_N", 4)
+    y = ROW["mux"] + R4_PCHB_Y
+    v(c, 4, xp, yp, y)
+    via(c, 3, xp, y)
+    _, x_pd, _ = pin(pd, "PCHB_N")
+    _, x_cs, _ = pin(cs, "PCHB_N")
+    h(c, 3, y, xp, max(x_pd, x_cs))
+    for pl, x in ((pd, x_pd), (cs, x_cs)):
+        via(c, 3, x, y)
+        down_to(pl, "PCHB_N", x, y)
+    xp, yp = drop(tm, "WIN", 4)
+    x_win = g.x_drv - 2.40
+    y = ROW["mux"] + R4_WIN_Y
+    v(c, 4, xp, yp, y)
+    if abs(xp - x_win) > 1e-6:
+        via(c, 3, xp, y)
+        h(c, 3, y, xp, x_win)
+        via(c, 3, x_win, y)
+    _, xr, yr = pin(rc, "WIN")
+    v(c, 4, x_win, y, yr)
+    via(c, 3, x_win, yr)
+    h(c, 3, yr, x_win, xr)
+    via(c, 2, xr, yr)
+    sd = at["saedrv"]
+    _, xp, yp = pin(tm, "SAEP")
+    _, xs_, ys_ = pin(sd, "SAEP")
+    via(c, 2, xp, yp)
+    h(c, 3, yp, xp, xs_)
+    via(c, 3, xs_, yp)
+    down_to(sd, "SAEP", xs_, yp)
+    # bias enable: the reference current (gd_iref) and the follower bias (gd_febias)
+    ir, fb = at["c1b_0"], at["c1b_1"]
+    xe, ye = drop(tm, "EN", 4)
+    _, xi, yi = pin(ir, "EN")
+    xf, yf = fb.x + FEBIAS_EN[0], fb.y + FEBIAS_EN[1]
+    v(c, 4, xe, ye, min(yi, yf))
+    for x, y in ((xi, yi), (xf, yf)):
+        via(c, 3, xe, y)
+        h(c, 3, y, xe, x)
+        via(c, 2, x, y)
+    # reference current into the bias (Metal5), follower bias up the decoder column (Metal4)
+    xi, yi = drop(ir, "IREF", 5)
+    _, _, y_iref = pin(fb, "IREF")
+    v(c, 5, xi, yi, y_iref)
+    h(c, 5, y_iref, xi, fb.x + 0.3)
+    _, _, y_vb = pin(fb, "VB")
+    x_vb = round(g.x_me + menand.VB_X, 4)
+    h(c, 5, y_vb, x_vb, fb.x + 0.3)
+    via(c, 4, x_vb, y_vb)
+    v(c, 4, x_vb, y_vb, g.y_top - CAP)
+    vg = at["r6_1"]
+    for pl in [vg, *(at[f"me{d}"] for d in range(p.pairs))]:
+        via(c, 4, x_vb, pin(pl, "VB")[2])
+    # the restorers' gate bias from gd_vgref to the driver column's VG strap
+    _, _, y_vg = pin(vg, "VG")
+    x_vg = g.x_drv + 1.44
+    h(c, 5, y_vg, vg.x + width("gd_vgref") - 0.5, x_vg)
+    via(c, 4, x_vg, y_vg)
+    # read-path supply: a TopMetal1 strap over the bipolar section, a TopVia1 on every VCC rail
+    x_tm = g.x_me + menand.CMOS_W + 2.0
+    rect(c, t.TOPMETAL1, x_tm - t.TM1_W / 2, Y_ARRAY, x_tm + t.TM1_W / 2, g.y_top)
+    for pl in [vg, *(at[f"me{d}"] for d in range(p.pairs))]:
+        y = pin(pl, "VCC")[2]
+        rect(c, t.TOPVIA1, x_tm - t.TV1_W / 2, y - t.TV1_W / 2, x_tm + t.TV1_W / 2, y + t.TV1_W / 2)
+    c.add_label("VCC", position=(x_tm, g.y_top - 1.0), layer=t.TOPMETAL1_TEXT)
+
+    # --- supplies: Metal4 straps over the tap columns through the periphery ----------------------
+    x, taps = g.x_array, []
+    for s in p.group_columns():
+        if s == "tap":
+            taps.append(x)
+            for dx, rails in ((0.24, (7.56, 15.12, 22.68, 37.80)), (0.72, (3.78, 11.34, 18.90, 26.46, 34.02))):
+                v(c, 4, x + dx, CAP, Y_ARRAY)
+                for y in rails:
+                    stack(c, 1, 4, x + dx, y)
+        x += t.COL_PITCH if s == "tap" else 4 * t.COL_PITCH
+    label(c, "VSS", 4, taps[0] + 0.24, 1.0)
+    label(c, "VDD", 4, taps[0] + 0.72, 1.0)
+    # outputs: the latches' DOUT at the bottom edge
+    for b in range(p.cfg.bits):
+        _, xo, yo = pin(at[next(pl.inst for pl in fp.cells if pl.nets.get("DOUT") == f"DOUT{b}")], "DOUT")
+        label(c, f"DOUT{b}", 2, xo, yo)
+
+
+# gd_febias's EN input is a Metal2 wire (febias.EN_Y) under its ENB run on Metal3: a Via2 left of that run
+FEBIAS_EN = (2.88, 2.00)

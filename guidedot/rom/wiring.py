@@ -9,7 +9,6 @@ from __future__ import annotations
 import functools
 
 import gdsfactory as gf
-import klayout.db as kdb
 
 from guidedot import tech as t
 from guidedot.draw import rect, via
@@ -46,14 +45,12 @@ def _labels(cell: str) -> dict[str, list[tuple[int, float, float]]]:
     from guidedot.cells import CELLS
 
     comp = CELLS[cell]()
-    text = {m[2]: n for n, m in t.METALS.items()}
     out: dict[str, list] = {}
     for n, (_, _, tl) in t.METALS.items():
         li = comp.kcl.layer(*tl)
         for s in comp.shapes(li).each():
             if s.is_text():
                 out.setdefault(s.text.string, []).append((n, s.text.x * comp.kcl.dbu, s.text.y * comp.kcl.dbu))
-    del text
     return out
 
 
@@ -67,15 +64,3 @@ def pin(pl, name: str, k: int = 0) -> tuple[int, float, float]:
     return metal, round(pl.x + x, 4), round(pl.y + y, 4)
 
 
-def label(c: gf.Component, text: str, metal: int, x: float, y: float) -> None:
-    """A port label on the metal's text layer, and its pin shape, for the kit LVS and the LEF."""
-    from guidedot.draw import label as _label
-
-    _label(c, text, metal, x, y)
-
-
-def place_transform(pl) -> kdb.DCplxTrans:
-    from guidedot.tile import cell_size
-
-    h_ = cell_size(pl.cell)[1]
-    return kdb.DCplxTrans(1, 0, pl.mirrored, pl.x, pl.y + h_ if pl.mirrored else pl.y)
