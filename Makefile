@@ -1,5 +1,5 @@
-# guidedot-rom: leaf cells, sign-off and (later) the ROM macro for IHP SG13G2.
-# `make cells` builds every leaf cell; `make test` runs every check. Both create the venv.
+# guidedot-rom: the ROM macro, its leaf cells and their sign-off for IHP SG13G2.
+# `make macro` builds a macro (the main job); `make test` runs every check. Both create the venv.
 
 PY312   ?= $(HOME)/.pyenv/versions/3.12.1/bin/python
 VENV    := .venv
@@ -15,7 +15,7 @@ DEVICE_CELLS = $(basename $(notdir $(shell grep -lE '^[MXQRCD]' views/cdl/*.cdl)
 export PDK := ihp-sg13g2
 
 .PHONY: all venv cells list-cells drc lvs abut xor pex report test clean
-all: cells
+all: macro
 
 # uv resolves in seconds where pip takes minutes; compileall keeps `import ihp` fast.
 # The package itself (pyproject.toml: the guidedot-rom command) is built by uv's own backend, offline.
@@ -82,15 +82,15 @@ test: cells abut
 clean:
 	rm -rf $(BUILD)
 
-# --- ROM bit array from a content file and configuration ----------------------------
-# make rom CONFIG=tests/cases/rom64x16_checker.yaml   -> build/rom/<name>/<name>_array.gds, .cdl
-# make rom-signoff CONFIG=...                         -> the same, then kit DRC and LVS on it
+# --- The ROM macro from a content file and configuration --------------------------------
+# make macro [CONFIG=tests/cases/rom64x16_checker.yaml]  -> build/macro/<name>/<name>.gds, .cdl, build.log
+# make macro-signoff [CONFIG=...]                        -> the same, then the kit DRC and LVS on it
 CONFIG ?= tests/cases/rom64x16_checker.yaml
-.PHONY: rom rom-signoff
-rom: $(VENV)/.done
-	$(PY) -m guidedot.rom.array $(CONFIG) --out $(BUILD)/rom
-rom-signoff: $(VENV)/.done
-	$(PY) -m guidedot.rom.array $(CONFIG) --out $(BUILD)/rom --signoff
+.PHONY: macro macro-signoff
+macro: $(VENV)/.done
+	$(PY) -m guidedot.rom.macro $(CONFIG) --out $(BUILD)/macro
+macro-signoff: $(VENV)/.done
+	$(PY) -m guidedot.rom.macro $(CONFIG) --out $(BUILD)/macro --signoff
 
 # --- Simulation of the ME-NAND decoder slice (ngspice; guidedot/bench/spice.py, sim/) -------
 # make safety   -> reports/safety.md  (device limits at typ/slow/fast with and without the clamp,

@@ -6,10 +6,9 @@ import sys
 
 import pytest
 
-from guidedot.rom import array as romarray
-from guidedot.rom.array import bit
-from guidedot.rom.config import TAP_EVERY, column_plan
+from guidedot.rom import macro
 from guidedot.rom.config import read_config
+from guidedot.rom.plan import GROUPS_PER_TAP, plan
 from guidedot.rom.content import RomInputError, read_rom
 
 from conftest import ROOT
@@ -59,7 +58,7 @@ BAD_YAML = {
 
 
 def _cli(config, out, capsys):
-    rc = romarray.main([str(config), "--out", str(out)])
+    rc = macro.main([str(config), "--out", str(out)])
     return rc, capsys.readouterr()
 
 
@@ -101,17 +100,18 @@ def test_bad_configuration_names_file_and_line(name, monkeypatch, tmp_path, caps
     assert not (tmp_path / "out").exists()
 
 
-def test_good_configuration_writes_both_views(tmp_path, capsys):
+def test_good_configuration_writes_the_macro(tmp_path, capsys):
     """The control for the cases above: the same CLI call with good input writes."""
     rc, io = _cli(CASES / "rom16x4.yaml", tmp_path / "out", capsys)
     assert rc == 0, io.err
     written = sorted(p.name for p in (tmp_path / "out" / "rom16x4").iterdir())
-    assert written == ["rom16x4_array.cdl", "rom16x4_array.gds"]
-    assert "built in" in io.out and "read-back equals the content" in io.out
+    assert written == ["build.log", "rom16x4.cdl", "rom16x4.gds"]
+    assert "read-back from the GDS: equals the content" in io.out
+    assert (tmp_path / "out" / "rom16x4" / "build.log").read_text().splitlines()[0].startswith("plan: ")
 
 
 def test_cli_error_is_one_line_without_traceback(tmp_path):
-    r = subprocess.run([sys.executable, "-m", "guidedot.rom.array", "tests/cases/bad/content_is_bad.yaml",
+    r = subprocess.run([sys.executable, "-m", "guidedot.rom.macro", "tests/cases/bad/content_is_bad.yaml",
                         "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 2
     assert r.stderr == "error: tests/cases/bad/not_hex.hex:8: word 'G1' is not hexadecimal\n"
@@ -143,17 +143,20 @@ def test_readmemh_reads_the_same_words(tmp_path):
     assert words == list(read_rom(hexfile).words)
 
 
-@pytest.mark.parametrize("columns", [4, 8, 16, 20, 32, 64])
-def test_tap_every_16_columns_at_most(columns):
-    plan = column_plan(columns)
-    assert [c for c in plan if c is not None] == list(range(columns))
-    runs = "".join("t" if c is None else "b" for c in plan).split("t")
-    assert len(runs) >= 2 and max(map(len, runs)) <= TAP_EVERY
+@pytest.mark.parametrize("name", list(good_images()))
+def test_taps_every_four_mux_groups_at_most(name):
+    """The dummy group, then one group per output bit; a tap column after at most four groups,
+    and at least one (its Metal4 straps carry the supplies)."""
+    cols = plan(read_config(CASES / f"{name}.yaml")).group_columns()
+    assert [s for s in cols if s != "tap"] == list(range(1 + good_images()[name][0]))
+    runs = "".join("t" if s == "tap" else "g" for s in cols).split("t")
+    assert len(runs) >= 2 and max(map(len, runs)) <= GROUPS_PER_TAP
 
 
 def test_bit_mapping():
-    """Word w in row w//4, mux column w%4; bit b in bit column 4b + w%4."""
-    words = [0] * 16
-    words[6] = 1 << 3  # row 1, mux 2, bit 3 -> column 14
-    hits = [(r, c) for r in range(4) for c in range(16) if bit(tuple(words), r, c)]
-    assert hits == [(1, 14)]
+    """Word w in wordline w//4, mux column w%4; bit b in bit column 4b + w%4."""
+    p = plan(read_config(CASES / "rom16x4.yaml"))
+    words = list(p.cfg.content.words)
+    hits = {(r, c) for r in range(4) for c in range(16) if p.bit(r, c)}
+    want = {(w // 4, 4 * b + w % 4) for w in range(16) for b in range(4) if words[w] >> b & 1}
+    assert hits == want and len(hits) == sum(bin(w).count("1") for w in words)

@@ -13,7 +13,6 @@ from __future__ import annotations
 import os
 import re
 from dataclasses import dataclass
-from math import ceil
 from pathlib import Path
 
 import yaml
@@ -25,25 +24,6 @@ KEYS = ("name", "words", "bits", "column_mux", "vcc_rp", "content")
 VCC_KEYS = ("nominal", "tolerance")
 KINDS = {int: "an integer", float: "a number", str: "a string"}
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")  # a cell name and a file name
-
-
-# LU.a/LU.b (20 um): every cell ties itself, the tap adds straps; 16 x 0.96 = 15.4 um between taps.
-TAP_EVERY = 16
-
-
-def column_plan(bit_columns: int) -> list[int | None]:
-    """Slices between the two row edges, left to right: bit column index, or None for a tap."""
-    groups = max(2, ceil(bit_columns / TAP_EVERY))
-    base, extra = divmod(bit_columns, groups)
-    plan: list[int | None] = []
-    c = 0
-    for g in range(groups):
-        if g:
-            plan.append(None)
-        for _ in range(base + (g < extra)):
-            plan.append(c)
-            c += 1
-    return plan
 
 
 @dataclass(frozen=True)

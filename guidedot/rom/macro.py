@@ -507,3 +507,85 @@ def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
 
 # gd_febias's EN input is a Metal2 wire (febias.EN_Y) under its ENB run on Metal3: a Via2 left of that run
 FEBIAS_EN = (2.88, 2.00)
+
+
+# --- the command ---------------------------------------------------------------------------------
+def build(config: Path, out: Path, log=print) -> tuple[Path, Path, Floorplan, Geometry]:
+    """Validate, plan, tile and wire; write <out>/<name>/<name>.gds and .cdl. Bad input raises
+    RomInputError before anything is written; each file is written whole or not at all."""
+    import functools
+
+    t0 = time.perf_counter()
+    cfg = read_config(config)
+    p = plan(cfg)
+    log(f"plan: {cfg.words} words x {cfg.bits} bits, {p.rows} wordlines in {p.pairs} decoder rows "
+        f"({p.me_slice}), {p.addr_bits} address bits ({time.perf_counter() - t0:.2f} s)")
+    t1 = time.perf_counter()
+    fp, g, regs = floorplan(p)
+    comp = realize(fp, g, functools.partial(wire, fp=fp, g=g, regs=regs))
+    netlist = cdl(fp)
+    log(f"layout: {len(fp.cells)} leaf cells, {g.width:.2f} x {g.height:.2f} um = {g.width * g.height:.0f} um2 "
+        f"({time.perf_counter() - t1:.2f} s)")
+    d = out / cfg.name
+    d.mkdir(parents=True, exist_ok=True)
+    gds, cdl_path = d / f"{cfg.name}.gds", d / f"{cfg.name}.cdl"
+    _write_atomic(gds, comp.write_gds)
+    _write_atomic(cdl_path, lambda f: f.write_text(netlist))
+    return gds, cdl_path, fp, g
+
+
+def _write_atomic(path: Path, write) -> None:
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp{path.suffix}")
+    try:
+        write(tmp)
+        os.replace(tmp, path)
+    finally:
+        tmp.unlink(missing_ok=True)
+
+
+def signoff(gds: Path, cdl_path: Path, top: str, log=print) -> bool:
+    from guidedot.signoff.kit import drc, lvs
+
+    t0 = time.perf_counter()
+    r = drc(gds, top, gds.parent / "drc")
+    log(f"DRC: {'clean' if r.clean else r.violations} ({time.perf_counter() - t0:.0f} s, {r.report})")
+    t0 = time.perf_counter()
+    m = lvs(gds, cdl_path, top, gds.parent / "lvs", deep=True)
+    log(f"LVS: {'match' if m.matched else 'MISMATCH'} ({time.perf_counter() - t0:.0f} s, {m.log})")
+    return r.clean and m.matched
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="guidedot-rom", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("config", type=Path)
+    ap.add_argument("--out", type=Path, default=Path("build/macro"), help="outputs go to OUT/<name>/")
+    ap.add_argument("--signoff", action="store_true", help="then run the kit DRC and LVS on the macro")
+    a = ap.parse_args(argv)
+    lines: list[str] = []
+
+    def log(msg: str) -> None:
+        print(msg, flush=True)
+        lines.append(msg)
+
+    try:
+        gds, cdl_path, fp, g = build(a.config, a.out, log)
+    except RomInputError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    from guidedot.rom.readback import mismatches, read_words
+
+    t0 = time.perf_counter()
+    bad = mismatches(fp.p.cfg.content.words, read_words(gds, fp.p))
+    log(f"read-back from the GDS: {'equals the content' if not bad else f'DIFFERS in {len(bad)} words'} "
+        f"({time.perf_counter() - t0:.2f} s)")
+    ok = not bad
+    if ok and a.signoff:
+        ok = signoff(gds, cdl_path, fp.p.name, log)
+    log(f"{gds}\n{cdl_path}\ntotal {time.perf_counter() - START:.1f} s with imports")
+    (gds.parent / "build.log").write_text("\n".join(lines) + "\n")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

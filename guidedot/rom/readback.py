@@ -1,10 +1,10 @@
-"""Read the ROM content back from the array's GDS: the drain Via1 of each bit cell.
+"""Read the ROM content back from a macro's GDS: the programming Via1 of each bit.
 
-The array's shape (rows, bit columns, where the taps stand) follows from words and bits by
-the same plan the tiler uses; the content comes from the flattened layout alone: a Via1
-centred on (cell x + BL_X, cell y + DRN_Y) is a stored 1.
+The macro's shape follows from words and bits by the plan the tiler uses (guidedot.rom.plan,
+guidedot.rom.macro.geometry); the content comes from the flattened layout alone: a Via1 centred
+where a bit cell's drain meets its bitline is a stored 1.
 
-    python -m guidedot.rom.readback CONFIG.yaml [--gds FILE]   (default: build/rom/<name>/<name>_array.gds)
+    python -m guidedot.rom.readback CONFIG.yaml [--gds FILE]   (default: build/macro/<name>/<name>.gds)
 """
 from __future__ import annotations
 
@@ -16,28 +16,51 @@ import klayout.db as db
 
 from guidedot import tech as t
 from guidedot.cells import rombit
-from guidedot.rom.config import RomConfig, column_plan, read_config
+from guidedot.rom.config import read_config
 from guidedot.rom.content import COLUMN_MUX, RomInputError
+from guidedot.rom.plan import Plan, plan
 
 
 class ReadbackError(RuntimeError):
-    """The GDS is not the array the configuration describes."""
+    """The GDS is not the macro the configuration describes."""
 
 
-def read_words(gds: Path, cfg: RomConfig) -> list[int]:
-    rows, cols = cfg.words // COLUMN_MUX, cfg.bits * COLUMN_MUX
-    slices = [None, *column_plan(cols), None]
-    top_name = f"{cfg.name}_array"
+def bit_positions(p: Plan) -> dict[tuple[int, int], tuple[float, float]]:
+    """(wordline, bit column) -> where the programming via of that bit sits (um)."""
+    from guidedot.rom.macro import Y_ARRAY, geometry
+
+    g = geometry(p)
+    out = {}
+    x = g.x_array
+    for s in p.group_columns():
+        if s == "tap":
+            x += t.COL_PITCH
+            continue
+        for k in range(COLUMN_MUX):
+            if s:
+                col = COLUMN_MUX * (s - 1) + k
+                for r in range(p.rows):
+                    half = 2 + r
+                    y0 = Y_ARRAY + half * t.HALF_ROW
+                    y = y0 + (t.HALF_ROW - rombit.DRN_Y if half % 2 else rombit.DRN_Y)
+                    out[(r, col)] = (round(x + k * t.COL_PITCH + t.BL_X, 4), round(y, 4))
+        x += COLUMN_MUX * t.COL_PITCH
+    return out
+
+
+def read_words(gds: Path, p: Plan) -> list[int]:
+    from guidedot.rom.macro import geometry
+
     ly = db.Layout()
     ly.read(str(gds))
-    top = ly.cell(top_name)
+    top = ly.cell(p.name)
     if top is None:
-        raise ReadbackError(f"{gds} has no cell {top_name}")
-    width, height = len(slices) * t.COL_PITCH, (rows + 1) * t.ROW_PITCH
+        raise ReadbackError(f"{gds} has no cell {p.name}")
+    g = geometry(p)
     pr = top.dbbox_per_layer(ly.layer(t.PR_BOUNDARY.layer, t.PR_BOUNDARY.datatype))
-    if abs(pr.width() - width) > 1e-3 or abs(pr.height() - height) > 1e-3:
-        raise ReadbackError(f"{gds}: array is {pr.width()} x {pr.height()} um, "
-                            f"{cfg.words} words x {cfg.bits} bits make {width:.2f} x {height:.2f} um")
+    if abs(pr.width() - g.width) > 1e-3 or abs(pr.height() - g.height) > 1e-3:
+        raise ReadbackError(f"{gds}: macro is {pr.width()} x {pr.height()} um, {p.cfg.words} words x "
+                            f"{p.cfg.bits} bits make {g.width:.2f} x {g.height:.2f} um")
     dbu = ly.dbu
     vias = set()
     li = ly.find_layer(t.VIA1.layer, t.VIA1.datatype)
@@ -45,15 +68,10 @@ def read_words(gds: Path, cfg: RomConfig) -> list[int]:
         for it in top.begin_shapes_rec(li):
             c = it.shape().bbox().transformed(it.trans()).center()
             vias.add((c.x, c.y))
-    words = [0] * cfg.words
-    for i, col in enumerate(slices):
-        if col is None:
-            continue
-        x = round((i * t.COL_PITCH + t.BL_X) / dbu)
-        for r in range(rows):
-            y = round((t.HALF_ROW + r * t.ROW_PITCH + rombit.DRN_Y) / dbu)
-            if (x, y) in vias:
-                words[r * COLUMN_MUX + col % COLUMN_MUX] |= 1 << (col // COLUMN_MUX)
+    words = [0] * p.cfg.words
+    for (r, col), (x, y) in bit_positions(p).items():
+        if (round(x / dbu), round(y / dbu)) in vias:
+            words[r * COLUMN_MUX + col % COLUMN_MUX] |= 1 << (col // COLUMN_MUX)
     return words
 
 
@@ -68,20 +86,20 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--gds", type=Path)
     a = ap.parse_args(argv)
     try:
-        cfg = read_config(a.config)
+        p = plan(read_config(a.config))
     except RomInputError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    gds = a.gds or Path("build/rom") / cfg.name / f"{cfg.name}_array.gds"
+    gds = a.gds or Path("build/macro") / p.name / f"{p.name}.gds"
     try:
-        bad = mismatches(cfg.content.words, read_words(gds, cfg))
+        bad = mismatches(p.cfg.content.words, read_words(gds, p))
     except (ReadbackError, OSError, RuntimeError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    digits = (cfg.bits + 3) // 4
+    digits = (p.cfg.bits + 3) // 4
     for a_, e, g in bad:
         print(f"word {a_}: content {e:0{digits}X}, layout {g:0{digits}X}")
-    print(f"{gds}: {cfg.words} words read back, {len(bad)} differ from {cfg.content.path}")
+    print(f"{gds}: {p.cfg.words} words read back, {len(bad)} differ from {p.cfg.content.path}")
     return 1 if bad else 0
 
 

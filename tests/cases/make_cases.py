@@ -3,7 +3,8 @@
     python tests/cases/make_cases.py        (rewrites tests/cases/*.hex|yaml and tests/cases/bad/*)
 
 Good images: 64x16 checkerboard, all zero, all one, a 16x4 image with every row different,
-and 64x16 random words from a fixed seed. Bad inputs: one file per error the readers must
+64x16 random words from a fixed seed, 64x16 words equal to their address, the smallest macro
+(4x1) and an odd size (44x7). Bad inputs: one file per error the readers must
 report (tests/test_10_romfile.py holds the file and line each must name)."""
 from __future__ import annotations
 
@@ -30,6 +31,9 @@ def good_images() -> dict[str, tuple[int, list[int]]]:
         "rom64x16_ones": (16, [0xFFFF] * 64),
         "rom16x4": (4, [(7 * w + 3) % 16 for w in range(16)]),  # a permutation: rows all differ
         "rom64x16_random": (16, [rng.getrandbits(16) for _ in range(64)]),
+        "rom64x16_address": (16, list(range(64))),              # each word its own address
+        "rom4x1": (1, [1, 0, 0, 1]),                            # the smallest macro
+        "rom44x7": (7, [rng.getrandbits(7) for _ in range(44)]),  # an odd size: 11 wordlines
     }
 
 

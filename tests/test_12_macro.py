@@ -1,0 +1,128 @@
+"""The ROM macro (guidedot.rom.macro) from the test cases: kit DRC clean (--no_density), kit LVS
+(deep) against the CDL written from the circuit, the content read back from the GDS; damaged
+copies of the 64x16 macro each fail LVS against the untouched CDL. Build and sign-off times are
+reported (docs/macro.md), not tested."""
+from __future__ import annotations
+
+import pytest
+
+from guidedot import tech as t
+from guidedot.cells import clamp, menand
+from guidedot.rom import macro
+from guidedot.rom.plan import plan
+from guidedot.rom.config import read_config
+from guidedot.rom.readback import bit_positions, mismatches, read_words
+from guidedot.signoff.kit import drc, lvs
+
+from conftest import ROOT
+from damage import Damaged
+
+CASES = ROOT / "tests" / "cases"
+SIGNED = ["rom64x16_checker", "rom16x4", "rom4x1", "rom44x7"]   # the largest, a small, the smallest, an odd size
+READ = [*SIGNED, "rom64x16_address", "rom64x16_random"]
+SRAM_64X16_UM2 = 15240               # RM_IHPSG13_1P_64x16 (libs.ref/sg13g2_sram)
+_built: dict = {}
+
+
+@pytest.fixture
+def built(tmp_path_factory):
+    """Build a case once per test process: (gds, cdl, floorplan, geometry)."""
+    def get(case):
+        if case not in _built:
+            _built[case] = macro.build(CASES / f"{case}.yaml", tmp_path_factory.mktemp("macro"), log=lambda m: None)
+        return _built[case]
+    return get
+
+
+@pytest.mark.parametrize("case", SIGNED)
+def test_macro_drc_clean(built, case, tmp_path):
+    gds, _, fp, _ = built(case)
+    r = drc(gds, fp.p.name, tmp_path)
+    assert r.clean, f"{case}: {r.violations} ({r.report})"
+
+
+@pytest.mark.parametrize("case", SIGNED)
+def test_macro_lvs_matches(built, case, tmp_path):
+    gds, cdl, fp, _ = built(case)
+    r = lvs(gds, cdl, fp.p.name, tmp_path, deep=True)
+    assert r.matched, r.log.read_text()[-2000:]
+
+
+@pytest.mark.parametrize("case", READ)
+def test_readback_equals_content(built, case):
+    gds, _, fp, _ = built(case)
+    assert read_words(gds, fp.p) == list(fp.p.cfg.content.words)
+
+
+def test_cdl_follows_the_content(built):
+    """One programmed bit per stored 1 (and the reference bit), every word on its wordline."""
+    _, cdl, fp, _ = built("rom64x16_random")
+    ones = sum(bin(w).count("1") for w in fp.p.cfg.content.words)
+    text = cdl.read_text()
+    assert text.count(" gd_rombit2_via\n") == ones + 1
+    assert all(f" WL{r} " in text for r in range(fp.p.rows))
+
+
+def test_64x16_within_the_sram_area(built):
+    """At most the area of IHP's single-port SRAM of the same size (the goal, 7,500 um2, is a row
+    of reports/unmet.md)."""
+    _, _, _, g = built("rom64x16_checker")
+    assert g.width * g.height <= SRAM_64X16_UM2
+
+
+# --- damaged copies of the 64x16 macro: each fails LVS against the untouched CDL --------------------
+def _programmed(fp):
+    """Position of the first stored 1 (its via) and the word it belongs to."""
+    for (r, col), (x, y) in sorted(bit_positions(fp.p).items()):
+        if fp.p.bit(r, col):
+            return r * 4 + col % 4, col, x, y
+    raise AssertionError("no programmed bit")
+
+
+def _lvs_fails(bad, cdl, fp, tmp_path) -> bool:
+    return not lvs(bad, cdl, fp.p.name, tmp_path / "lvs", deep=True).matched
+
+
+def test_removed_rom_via_is_caught(built, tmp_path):
+    gds, cdl, fp, _ = built("rom64x16_checker")
+    word, col, x, y = _programmed(fp)
+    bad = Damaged(gds).replace_at(x, y, "gd_rombit2_via", "gd_rombit2_blank").write(tmp_path / "d.gds")
+    words = fp.p.cfg.content.words
+    assert mismatches(words, read_words(bad, fp.p)) == [(word, words[word], words[word] & ~(1 << (col // 4)))]
+    assert _lvs_fails(bad, cdl, fp, tmp_path)
+
+
+def test_dotted_emitter_contact_removed_is_caught(built, tmp_path):
+    """The Via2 that joins one follower's emitter plate to the dot bar is its only contact."""
+    gds, cdl, fp, g = built("rom64x16_checker")
+    me = next(pl for pl in fp.cells if pl.inst == "me0")
+    y = me.y + menand.DOT_Y
+    d = Damaged(gds).flatten_at(me.x + menand.CMOS_W + 3.0, y)
+    vias = sorted(s.bbox().center().x * d.ly.dbu for s in d.cell.shapes(d._li(t.VIA2)).each()
+                  if abs(s.bbox().center().y * d.ly.dbu - y) < 1e-3 and s.bbox().center().x * d.ly.dbu > me.x + menand.CMOS_W)
+    assert len(vias) == 3, vias            # one per follower of gd_menand3
+    bad = d.remove(t.VIA2, vias[0], y).write(tmp_path / "d.gds")
+    assert _lvs_fails(bad, cdl, fp, tmp_path)
+
+
+def test_swapped_address_bits_are_caught(built, tmp_path):
+    """A0 (column select) and A3 (decoder) exchanged at the pins."""
+    gds, cdl, fp, _ = built("rom64x16_checker")
+    bad = Damaged(gds).swap_labels("A0", "A3").write(tmp_path / "d.gds")
+    assert _lvs_fails(bad, cdl, fp, tmp_path)
+
+
+def test_cut_clamp_diode_is_caught(built, tmp_path):
+    """The Via2 from the Schottky's anode plate up to the VCL rail removed."""
+    gds, cdl, fp, _ = built("rom64x16_checker")
+    cl = next(pl for pl in fp.cells if pl.cell == "gd_clamp")
+    x, y = cl.x + clamp.anode_x(), cl.y + clamp.DIODE_Y - 1.2
+    bad = Damaged(gds).flatten_at(x, y).remove(t.VIA2, x, y).write(tmp_path / "d.gds")
+    assert _lvs_fails(bad, cdl, fp, tmp_path)
+
+
+def test_untouched_copy_passes(built, tmp_path):
+    """The control of the damaged copies: the same read and write of the GDS, no edit."""
+    gds, cdl, fp, _ = built("rom64x16_checker")
+    same = Damaged(gds).write(tmp_path / "same.gds")
+    assert not _lvs_fails(same, cdl, fp, tmp_path)

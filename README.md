@@ -10,23 +10,23 @@ and `docs/slice_grid.md` for the grid every cell is drawn on.
 Needs the kit in `$PDK_ROOT/ihp-sg13g2`, KLayout's Python in `$PYTHON_EXE` (for the kit's
 run_drc.py / run_lvs.py) and pyenv's Python 3.12.1. Both commands create `.venv` first.
 
-    make cells      # build every leaf cell: build/gds/<cell>.gds
-    make test       # build, then every check (kit DRC and LVS, kit-cell XOR, damaged copies)
+    make macro      # the 64x16 macro (CONFIG=tests/cases/<case>.yaml for another): build/macro/<name>/
+    make test       # every check (kit DRC and LVS of cells, arrays and macros, benches, damaged copies)
 
 `make test` runs pytest on every core (`-n nproc`); CI (`bash .ci/run`) runs it on a clean clone
-and prints `reports/unmet.md` last. Times: reports/ci_time.md (about 15 minutes on 8 cores). Inside
-the venv, `guidedot-rom CONFIG.yaml` is the ROM front end (the same as `make rom CONFIG=...`).
-Results that tests share (kpex netlists, ngspice values, kit DRC/LVS verdicts, characterizations)
-are kept under build/ by the content of their inputs; `make clean` drops them.
+and prints `reports/unmet.md` last. Times: reports/ci_time.md. Inside the venv, `guidedot-rom
+CONFIG.yaml [--signoff]` is the same command as `make macro` (`make macro-signoff` adds the kit
+DRC and LVS). Results that tests share (kpex netlists, ngspice values, kit DRC/LVS verdicts,
+characterizations) are kept under build/ by the content of their inputs; `make clean` drops them.
 
-Other targets: `make list-cells`, `make drc`, `make lvs`, `make pex` (klayout-pex 2.5D),
-`make xor`, `make abut` (abutment arrays), `make views` (LEF + Liberty, below), `make block`
-(routed OpenROAD block), `make sta`, `make wldrvclk` (clocked wordline drivers on kpex:
-reports/wldrv_clk.md), `make wldrvclkh` (half-row clocked drivers: reports/wldrv_clkh.md),
-`make areg` (the address register on kpex: reports/areg.md), `make rom CONFIG=...` (bit array
-from a content file, below), `make safety` / `make mc` / `make sizing` (decoder benches:
-reports/safety.md, reports/mc.md), `make report` (ME against CMOS decoder paths after
-extraction: reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/README.md).
+Other targets: `make cells` (every leaf cell: build/gds/<cell>.gds), `make list-cells`, `make drc`,
+`make lvs`, `make pex` (klayout-pex 2.5D), `make xor`, `make abut` (abutment arrays), `make views`
+(LEF + Liberty, below), `make block` (routed OpenROAD block), `make sta`, `make wldrvclk` (clocked
+wordline drivers on kpex: reports/wldrv_clk.md), `make wldrvclkh` (half-row clocked drivers:
+reports/wldrv_clkh.md), `make areg` (the address register on kpex: reports/areg.md), `make safety`
+/ `make mc` / `make sizing` (decoder benches: reports/safety.md, reports/mc.md), `make report` (ME
+against CMOS decoder paths after extraction: reports/me_vs_cmos.md), `make clean`. Decks live in
+`sim/` (see sim/README.md).
 
 ## Layout of the repository
 
@@ -38,14 +38,14 @@ extraction: reports/me_vs_cmos.md), `make clean`. Decks live in `sim/` (see sim/
 | `guidedot/cache.py` | files under build/ that parallel workers share: one lock per file, atomic rename; kpex netlists |
 | `guidedot/cells/` | one generator per leaf cell (gdsfactory `@gf.cell`); `python -m guidedot.cells` writes them |
 | `views/cdl/<cell>.cdl` | hand-written CDL of each cell, from the circuit |
-| `guidedot/rom/` | content file (`content.py`), configuration and floorplan plan (`config.py`), bit array (`array.py`), read-back from the GDS (`readback.py`) |
+| `guidedot/rom/` | the macro: content file (`content.py`), configuration (`config.py`), address and column plan (`plan.py`), floorplan, placement and wiring (`macro.py`, `wiring.py`), the CDL from the circuit (`netlist.py`), read-back from the GDS (`readback.py`); docs/macro.md |
 | `guidedot/views/` | LEF (`lef.py`), Liberty (`liberty.py`, sequential cells in `char_seq.py`) |
 | `guidedot/bench/` | ngspice runner (`spice.py`, decks in `sim/`) and every bench: safety, Monte Carlo (`mc.py`), column read, periphery, restorer, sizing, ME against CMOS (`me_vs_cmos.py`), Verilog against ngspice (`vectors.py`) |
 | `guidedot/signoff/` | the kit's run_drc.py / run_lvs.py (`kit.py`, refuses a run that did not happen), kit-cell XOR, abutment arrays, kpex wrapper |
-| `tests/` | numbered by hierarchy (0x leaf cells, 1x arrays, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies |
+| `tests/` | numbered by hierarchy (0x leaf cells, 1x content files and the macro, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies |
 | `reports/` | measured reports; `reports/unmet.md` is the one list of figures not yet met |
 
-`pyproject.toml` declares the package and the `guidedot-rom` command (the ROM front end); the
+`pyproject.toml` declares the package and the `guidedot-rom` command (the macro); the
 Makefile installs it into `.venv` (editable, built offline by uv's own build backend), after the
 pinned packages of `requirements.lock`.
 
@@ -79,16 +79,14 @@ Build outputs (GDS, reports of the kit tools, extraction) go to `build/` and are
 ## ROM content and configuration
 
 A macro is built from a content file and a configuration (examples in `tests/cases/`, written by
-`tests/cases/make_cases.py`):
+`tests/cases/make_cases.py`); docs/macro.md has its circuit, floorplan, pins, area and times:
 
-    make rom CONFIG=tests/cases/rom64x16_checker.yaml           # GDS + CDL in build/rom/<name>/
-    make rom-signoff CONFIG=tests/cases/rom64x16_checker.yaml   # the same, then kit DRC and LVS
+    make macro CONFIG=tests/cases/rom64x16_checker.yaml           # build/macro/<name>/<name>.gds, .cdl, build.log
+    make macro-signoff CONFIG=tests/cases/rom64x16_checker.yaml   # the same, then kit DRC and LVS
 
-(`python -m guidedot.rom.array CONFIG.yaml [--out DIR] [--signoff]`; `python -m guidedot.rom.readback
-CONFIG.yaml` reads the words back from the GDS.) Output: `<name>_array.gds` (top cell
-`<name>_array`) and `<name>_array.cdl`, the netlist generated from content, configuration and the
-leaf CDLs. The command prints the build time; a 64x16 array builds in about 0.2 s (5 s with Python
-imports), its kit DRC takes about 25 s and its LVS about 5 s.
+(`python -m guidedot.rom.readback CONFIG.yaml` reads the words back from the GDS.) The command
+prints a line per stage with its time; a 64x16 macro builds in 0.7 s (6.5 s with Python imports),
+its kit DRC takes about 21 s and its LVS about 7 s.
 
 - Content file (`$readmemh` compatible): `// width: W` and `// depth: D` header lines before the
   first word, then exactly D hexadecimal words, one per line, each at most W bits; `//` comments
@@ -99,15 +97,9 @@ imports), its kit DRC takes about 25 s and its LVS about 5 s.
   the YAML). The read-path supply's maximum, nominal x (1 + tolerance), must stay below 1.35 V
   (`tech.VCC_RP_MAX`), under the npn13G2 BVceo of 1.4 V min.
 - Bad input stops with one line `error: FILE:LINE: what is wrong`, exit code 2, and writes nothing.
-- Bit mapping: rows = words / 4, bit columns = bits x 4. Word w is in row w // 4 (row 0 at the
-  bottom) and mux column w % 4; bit b of word w is in bit column 4b + w % 4. A 1 is a
-  `gd_rombit_via`, a 0 a `gd_rombit_blank`.
-- Floorplan: each row is `gd_edge_row`, bit columns split by `gd_tap` into groups of at most 16
-  (at least two groups), `gd_edge_row`; rows of `gd_edge_col` / `gd_corner` close bottom and top.
-  Ports: `WL<r>` (Metal3, over the first tap), `BL<c>` (Metal2, top column ends), `VDD`, `VSS`
-  (Metal1, left edge). A 64x16 array is 69 x 17 slices, 66.2 x 128.5 um with taps and edges.
-  Decoder, driver and column slices are not placed yet: they will abut where the row edges and
-  column ends stand.
+- Bit mapping: wordlines = words / 4, bit columns = bits x 4. Word w is on wordline w // 4 (wordline
+  r in decoder row r // 2, lower half row for even r) and mux column w % 4; bit b of word w is in
+  bit column 4b + w % 4. A 1 is a `gd_rombit2_via`, a 0 a `gd_rombit2_blank`.
 
 ## Cell views
 

@@ -1,32 +1,123 @@
-# ROM macro floorplan (study; the macro is not built yet)
+# The ROM macro
 
-Bounding-box areas of a 64 x 16 macro (4:1 column mux: 16 wordlines, 64 bit columns) for three
-floorplans, from the sizes of the cells that exist (docs/slice_grid.md) and of two bit cells drawn
-to their own height on the branch `wip/short-bits` (gd_rombit2 0.96 x 3.78, gd_rombit4 0.96 x 1.89,
-both kit DRC clean and LVS matched alone and in mirrored 4 x 4 patches). k is the number of
-wordlines one decoder row (7.56 um, one ME slice) serves: the ME dot selects the group and k
-access-window lines (SE of gd_wldrvclk, one per value of the low row-address bits) pick the
-wordline inside it, one clocked driver per wordline side by side in the decoder row.
+`make macro CONFIG=...` (or `guidedot-rom CONFIG.yaml` inside the venv) writes
+`build/macro/<name>/<name>.gds` (top cell `<name>`), `<name>.cdl` (written from the circuit: plan,
+content and the leaf CDLs, never from the layout) and `build.log`. Code: `guidedot/rom/plan.py`
+(address bits, decoder rows, column groups), `macro.py` (floorplan, leaf placement with the net of
+every pin, the drawn wiring), `netlist.py` (the CDL), `readback.py` (content from the GDS's vias),
+`wiring.py` (wire and via-stack primitives). Checks: `tests/test_12_macro.py`.
 
-| | k = 1 (today's grid) | k = 2 | k = 4 |
+## Interface
+
+| pin | layer, place | what |
+|---|---|---|
+| CLK | Metal4, bottom edge | one rising edge per read; the read is self-timed (gd_timer), so it does not depend on the duty cycle (CLK high >= 175 ps typ, 284 ps slow) |
+| CS | Metal4, bottom edge | registered on CLK; low: no read, DOUT holds, the decoder bias and its reference current are off |
+| A0 .. A[n-1] | Metal4, bottom edge | registered on CLK; n = 2 + ceil(log2(words / 4)) (64 words: 6) |
+| DOUT0 .. DOUT[w-1] | Metal2, bottom edge under each output latch | 1.2 V CMOS, held until the next read |
+| VDD, VSS | Metal4 straps over the tap columns (and every Metal1 rail) | 1.2 V core supply |
+| VCC | TopMetal1 strap over the decoder's bipolar section | the read-path (npn13G2 collector) supply, its own pin; 1.08..1.32 V (nominal x (1 + tolerance) < 1.35 V: BVceo 1.4 V min) |
+
+No analog pin: the followers' sink bias comes from gd_iref (a kit rppd resistor from VDD, switched
+by EN) into gd_febias; the clamp level VCL from gd_clamp and the restorers' gate bias VG from
+gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitlines stay high).
+
+## Circuit and choices
+
+- Address: A1 A0 pick the column of a 4:1 mux group (gd_colsel: SELB0..3 active low); A2 picks the
+  wordline of a decoder row (two per row: SE0 / SE1 = WIN & !A2 / WIN & A2 from gd_rowctl onto the
+  driver column's Metal4 spines); A[n-1:3] select the decoder row: its ME slice's inputs are
+  tapped by one Via3 each to the true or complement line of the address bit (vertical Metal4 over
+  the slices' CMOS section), so the dot falls only for that row's address (the multi-emitter
+  OR-dot of 000_c4415c0bb4ad2868.txt). A slice has at least two inputs: an input no address bit
+  needs is tapped to a line on VDD (16 words: one address bit; 4 and 8 words: none).
+- Registers: gd_areg (positive-edge master-slave, static, Q and QB buffered for ~100 fF);
+  reports/areg.md.
+- Decoder rows: gd_menand2/3 (64 words: gd_menand3, A5..A3) with a pair of half-row clocked
+  wordline drivers gd_wldrvclkh_0 / _1 (reports/wldrv_clkh.md) and gd_wlpass (3.84 um, the
+  wordlines to the bits, so the driver column is as wide as the control cells under it).
+- Bias: gd_vgref and gd_clamp in the two rows under the slices (bipolar sections stack on
+  bipolar sections), gd_febias and gd_iref in the register rows; VB rises on a Metal4 strap with a
+  Via4 on each VB rail, VCL on the slices' edge-to-edge Metal4 spine, VG on Metal5 to the driver
+  column's VG strap, VCC on a TopMetal1 strap with a TopVia1 on each 0.62 um VCC rail. None of them
+  touches a VDD or VSS rail.
+- Read timing (gd_timer, after kpex, typ 1.2 V): CLK -> WIN 485 ps, CLK -> SAE pre-driver 1009 ps,
+  end of the read 1441 ps (slow 777 / 1633 / 2365 ps); PCHB (bitline and data-line precharge) is
+  released for the read; SAE fires the sense amps, whose outputs set the output latches.
+- Column side: gd_precharge per bitline, gd_colmux4p per group (PMOS pass gates, data-line
+  precharge), gd_senseamp and gd_outlatch per output bit, joined by abutment (Metal5 spines, SAE
+  and REF on Metal3 edge to edge). The reference: a dummy group left of the data (gd_colmux4p_ref
+  joins three of its bitlines onto REF at every read, the fourth off) and a reference pair of
+  half rows under the data: its lower row (RWL = WIN) holds one programmed bit in the dummy
+  group, so REF falls at a third of a data line's rate; its upper row is blank, its wordline on
+  VSS (reports/column_read.md: merge 3 reads every pattern; merge 4 did not keep the margin).
+- Supplies: every row's Metal1 rails run edge to edge across the macro; Metal4 straps over the tap
+  columns (gd_tap2 in the bit rows, gd_tap in the precharge row, drawn through the rows below)
+  join them.
+
+## Floorplan
+
+Rows on the slice grid (7.56 um) from the bottom; x < X_A is the decoder column, x >= X_A the
+array and its column periphery:
+
+| rows | decoder column | array / periphery |
+|---|---|---|
+| top (3.78) | gd_corner, gd_edge_dec over the bipolar section | gd_edge_col per bitline, gd_corner |
+| data pairs (7.56 each) | gd_edge_row, ME slice, gd_wldrvclkh_0 / _1 (mirrored), gd_wlpass | half-row bits, R0 below and mirrored above, gd_tap2 after every 4 groups, gd_edge_row2 |
+| reference pair | gd_edge_row, gd_vgref, gd_fill_dec, gd_rowctl | reference row (RWL) and a blank row |
+| precharge | gd_edge_row, gd_clamp, gd_fill_dec, gd_pchdrv | gd_precharge, gd_tap |
+| column mux | fillers, gd_fill_dec (under gd_clamp's diode), gd_colsel | gd_colmux4p_ref, gd_colmux4p, gd_colfill7 |
+| sense amps (15.12) | fillers, gd_timer, gd_saedrv | gd_sa_ref, gd_senseamp, gd_colfill |
+| output latches (15.12) | gd_areg x (n + 1), gd_iref, gd_febias | gd_edge_sa, gd_outlatch |
+
+What abutment does not join is drawn by `macro.wire`: the register inputs from their pins, the
+clock, the register outputs (up on Metal4, across on Metal3 in jogs over the timer's rows, up to
+their lines or pins), the timer's outputs to the row drivers (through the gd_fill_dec channel
+beside the bias cells), EN, IREF, the bias straps and VCC, and the supply straps.
+
+## Two floorplans compared (before fixing one)
+
+Access time: address -> wordline 50 % at the far end of a 64-column wordline, on kpex netlists of
+the ME slice, bias cells and driver (reports/wldrv_clk.md, reports/wldrv_clkh.md); area: the full
+macro at 64x16 by the same floorplan rules.
+
+| | k = 1: one wordline per decoder row | k = 2: two (the macro) |
+|---|---|---|
+| bit cell | gd_rombit_via / _blank, 0.96 x 7.56 | gd_rombit2_via / _blank, 0.96 x 3.78 |
+| decoder row | gd_menand4_n1 (A5..A2) + gd_wldrvclk_1 | gd_menand3 (A5..A3) + gd_wldrvclkh_0 / _1 (SE0 / SE1 by A2) + gd_wlpass |
+| address -> WL, typ / slow / fast | 385 / 579 / 292 ps | 372..383 / 559..583 / 283..288 ps |
+| SE -> WL, deselect (typ) | 260, 152 ps | 242..258, 152 ps |
+| 64x16 macro | 116.16 x 177.66 um = 20,640 um2 (from the cell sizes: 8.64 more decoder width, 16 full rows) | 113.28 x 117.18 um = 13,274 um2 (built, signed off) |
+
+k = 2 is as fast (the smaller slice's lighter dot makes up for the second restorer on it) and 36 %
+smaller, and keeps every cell on the CoreSite grid; k = 4 (bits 1.89 um tall, half a CoreSite,
+four drivers per row) was not built: its bits leave the CoreSite grid every other cell relies on.
+
+## Area (64x16)
+
+| part | um2 | share |
+|---|---|---|
+| bit array: 1024 bits, dummy group, reference pair, taps, edges (70.08 x 71.82) | 5,033 | 38 % |
+| column periphery: latches, sense amps, mux, precharge (70.08 x 45.36) | 3,179 | 24 % |
+| decoder: ME slices, drivers, column end (43.20 x 64.26) | 2,776 | 21 % |
+| bias rows: gd_vgref, gd_clamp, gd_rowctl, gd_pchdrv (43.20 x 15.12) | 653 | 5 % |
+| control: registers, timer, column select, SAE driver, reference current (43.20 x 37.80) | 1,633 | 12 % |
+| macro | 13,274 | 12.96 um2 per bit |
+
+The bits alone (0.96 x 3.78 each) are 3,716 um2, 28 % of the macro. IHP's RM_IHPSG13_1P_64x16 is
+15,240 um2 (14.88 um2 per bit): the macro is 0.87 of it. The goal of 7,500 um2 is not met
+(reports/unmet.md): the periphery (30 um of sense amp and latch under the array) and the control
+block are what a shorter sense amp / latch pair, an 8:1 mux or a control block beside the
+periphery instead of under the decoder would shrink.
+
+| macro | size um | area um2 | leaf cells |
 |---|---|---|---|
-| bit cell | 0.96 x 7.56 | 0.96 x 3.78 | 0.96 x 1.89 |
-| decoder rows x ME slice | 16 x gd_menand4_n1 (A5..A2) | 8 x gd_menand3 (A5..A3) | 4 x gd_menand2 (A5, A4) |
-| decoder row width (slice + k x gd_wldrvclk_1 8.64) | 45.12 | 48.00 | 59.52 |
-| array (69 slices with taps and edges x rows + column ends) | 66.24 x 128.52 | 66.24 x 68.04 | 66.24 x 37.80 |
-| column periphery (precharge 7.56, mux 7.56, sense amp 15.12, latch 15.12) | 66.24 x 45.36 | same | same |
-| bounding box (decoder + array) x (array + periphery), um | 111.4 x 173.9 | 114.2 x 113.4 | 125.8 x 83.2 |
-| area, um2, without bias rows and control | 19,360 | 12,950 | 10,460 |
+| rom64x16_checker | 113.28 x 117.18 | 13,274 | 1,724 |
+| rom44x7 (odd: 11 wordlines, the 12th blank) | 75.84 x 102.06 | 7,740 | 760 |
+| rom16x4 | 58.56 x 71.82 | 4,206 | 331 |
+| rom4x1 (the smallest the front end accepts) | 47.04 x 64.26 | 3,023 | 214 |
 
-For comparison: RM_IHPSG13_1P_64x16 (IHP's single-port SRAM of this size) is 15,240 um2; the goal
-set for the ROM is 7,500 um2 (reports/unmet.md). Observations that decide the next step:
+## Times (this machine, 8 cores, one job)
 
-- k = 1 cannot meet the SRAM's area; k = 2 and k = 4 both can, before control and bias rows
-  (gd_febias 6.72, gd_clamp 19.2, gd_vgref 19.2 wide, one 7.56 row per bank).
-- k = 4 needs a bit cell 1.89 um tall, half a CoreSite: every other leaf cell, and the LEF check of
-  every cell, sits on the CoreSite grid. k = 2 keeps the bits on it.
-- With k = 4 the ME slice decodes only two address bits; the chip select can be a third ME input.
-- The column periphery (30 um of sense amp and latch under 66 um of bits) is then the largest
-  block: 7,500 um2 needs a shorter sense amp / latch pair or an 8:1 mux.
-- Access time of k = 2 against k = 4 is not measured yet (the SE predecode stage and the shorter
-  ME NAND trade against each other); it decides between them together with the area.
+The 64x16 macro builds in 0.7 s (6.5 s with the Python imports); the read-back from its GDS takes
+0.05 s; the kit DRC (--no_density, flat) 21 s and the kit LVS (deep) 7 s.
