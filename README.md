@@ -19,6 +19,16 @@ CONFIG.yaml [--signoff]` is the same command as `make macro` (`make macro-signof
 DRC and LVS). Results that tests share (kpex netlists, ngspice values, kit DRC/LVS verdicts,
 characterizations) are kept under build/ by the content of their inputs; `make clean` drops them.
 
+Two results are too long to make again in every CI run on two cores, so they are committed with
+the digest (sha1) of every input they are made from (code, decks, netlists, the kit's model cards
+and OSDI models, the ngspice build): the Liberty libraries (`make lib`, the digest is each
+library's `revision`) and the safety report (`make safety`, reports/safety.md). CI checks that
+the digest is today's, checks every number the report states against its limits, and makes a
+covering part again, which must give the committed numbers: one combinational and one
+sequential cell per library, and per slice and corner the supply, load, bias and clamp cases
+that bound the report (tests 20, 41, 42). A change to any input fails CI until the command is run
+and its result committed.
+
 Other targets: `make cells` (every leaf cell: build/gds/<cell>.gds), `make list-cells`, `make drc`,
 `make lvs`, `make pex` (klayout-pex 2.5D), `make xor`, `make abut` (abutment arrays), `make views`
 (LEF + Liberty, below), `make block` (routed OpenROAD block), `make sta`, `make wldrvclk` (clocked
@@ -109,7 +119,7 @@ IHP's `libs.ref/<lib>/{cdl,lef,lib,verilog}` layout under `views/`:
 |---|---|---|
 | `views/cdl/<cell>.cdl` | hand-written from the circuit | kit LVS (tests 03) |
 | `views/lef/<cell>.lef` | `make lef` (`guidedot/views/lef.py`) from the built GDS: SIZE on CoreSite (0.48 x 3.78; row cells are 2 rows high, the half-row bit cells 1), supply rails on the CoreSite rows (VSS on even, VDD on odd row boundaries), a pin = the labelled metal plus all metal joined to it through vias, everything else OBS (metal and cuts). USE POWER: VDD, VCC (read-path supply); GROUND: VSS; ANALOG: VB, VG, VCL, IREF | byte equality with a fresh run, pin shapes against the GDS, routed pins on tech-LEF tracks, abutment pins (bitlines) on the column grid edge to edge, OpenROAD reads them (test 40) |
-| `views/lib/guidedot_typ_1p20V_25C.lib`, `guidedot_slow_1p08V_125C.lib` | `make lib` (`guidedot/views/liberty.py`, `guidedot/views/char_seq.py`): NLDM tables from ngspice on the kpex netlists of the logic cells, written with liberty-parser | parsed equality with a fresh characterization (numbers at 5 digits), direct re-simulation of one arc per cell at a table point and an interpolated point within 10 %, OpenSTA reads them (tests 41, 42) |
+| `views/lib/guidedot_typ_1p20V_25C.lib`, `guidedot_slow_1p08V_125C.lib` | `make lib` (`guidedot/views/liberty.py`, `guidedot/views/char_seq.py`): NLDM tables from ngspice on the kpex netlists of the logic cells, written with liberty-parser | the inputs' digest (`revision`) is today's; gd_wldrv_cmos and gd_outlatch characterized afresh and parsed-equal (numbers at 5 digits); direct re-simulation of one arc per cell at a table point and an interpolated point within 10 %; OpenSTA reads them (tests 41, 42) |
 | `views/verilog/<cell>.v` | hand-written behavioural models with `specify` | arcs equal the Liberty arcs, Icarus against ngspice on the kpex netlists sample by sample at typ and slow (test 43) |
 
 The ME dot is not a CMOS level: the libraries declare `voltage_map VDOT` (the measured dot high at
