@@ -62,7 +62,7 @@ $(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds views/cdl/%.cdl
 # nets in Python set order: a fixed hash seed gives the same netlist (and ngspice result) every run.
 pex: cells
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/pex/,$(addsuffix .spice,$(DEVICE_CELLS)))
-$(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds views/cdl/%.cdl
+$(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds views/cdl/%.cdl guidedot/signoff/pexwrap.py
 	mkdir -p $(BUILD)/pex
 	PYTHONHASHSEED=0 $(VENV)/bin/kpex extract --pdk ihp_sg13g2 --2.5D --mode CC --threads 1 --gds $< --cell $* \
 	  --schematic views/cdl/$*.cdl --out-dir $(BUILD)/pex/$* --out-netlist $(BUILD)/pex/$*.kpex.spice \

@@ -215,8 +215,13 @@ def bias_rows(fp: Floorplan, g: Geometry) -> None:
 
 
 # --- the cell and its netlist ---------------------------------------------------------------------
+_REALIZED: dict[str, tuple[str, object]] = {}   # name -> (its netlist, the cell): one per name and process
+
+
 def realize(fp: Floorplan, g: Geometry, draw) -> "gf.Component":
-    """The macro cell: every leaf placed as planned, then draw(c) adds the wiring."""
+    """The macro cell: every leaf placed as planned, then draw(c) adds the wiring. gdsfactory keeps
+    one cell per name: the same macro again is the cell already made, another one under a used
+    name is an error."""
     import gdsfactory as gf
     from klayout import db as kdb
 
@@ -224,6 +229,11 @@ def realize(fp: Floorplan, g: Geometry, draw) -> "gf.Component":
     from guidedot.draw import boundary
     from guidedot.tile import cell_size
 
+    key = cdl(fp)
+    if fp.p.name in _REALIZED:
+        if _REALIZED[fp.p.name][0] != key:
+            raise ValueError(f"another macro named {fp.p.name} was built in this process")
+        return _REALIZED[fp.p.name][1]
     c = gf.Component(fp.p.name)
     for pl in fp.cells:
         h = cell_size(pl.cell)[1]
@@ -231,6 +241,7 @@ def realize(fp: Floorplan, g: Geometry, draw) -> "gf.Component":
         ref.dcplx_trans = kdb.DCplxTrans(1, 0, pl.mirrored, pl.x, pl.y + h if pl.mirrored else pl.y)
     boundary(c, g.width, g.height)
     draw(c)
+    _REALIZED[fp.p.name] = (key, c)
     return c
 
 

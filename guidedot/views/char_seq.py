@@ -918,4 +918,7 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run from the imported module, so results kept in build/memo name its classes, not __main__'s
+    from guidedot.views import char_seq
+
+    sys.exit(char_seq.main())

@@ -593,4 +593,7 @@ def write_report(path: Path, infos: dict, wall: float) -> None:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run from the imported module, so results kept in build/memo name its classes, not __main__'s
+    from guidedot.views import liberty
+
+    sys.exit(liberty.main())
