@@ -58,8 +58,8 @@ $(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds views/cdl/%.cdl
 	$(PY) -m guidedot.signoff.kit lvs $* && touch $@
 
 # Parasitic extraction with klayout-pex 2.5D (Magic mis-extracts npn13G2); build/pex/<cell>.spice
-# has the CDL's pin order, so benches swap it for views/cdl/<cell>.cdl by file name. kpex numbers
-# nets in Python set order: a fixed hash seed gives the same netlist (and ngspice result) every run.
+# has the CDL's pin order, so benches swap it for views/cdl/<cell>.cdl by file name, and a canonical
+# inner form (guidedot/signoff/pexwrap.py): the same layout gives the same netlist every run.
 pex: cells
 	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/pex/,$(addsuffix .spice,$(DEVICE_CELLS)))
 $(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds views/cdl/%.cdl guidedot/signoff/pexwrap.py

@@ -154,6 +154,30 @@ def test_digest_sees_a_changed_netlist(tmp_path):
     assert digest([dated]) == digest([net]) != digest([wider])
 
 
+def test_extracted_netlist_is_canonical(tmp_path):
+    """kpex's inner net names and pin order move from run to run: the wrapped netlist does not.
+    The same extraction with its inner nets renumbered and its pins in another order wraps to the
+    same text; one device made wider does not."""
+    from guidedot.signoff.pexwrap import wrap
+
+    cell = "gd_wldrv_cmos"
+    raw = (ROOT / "build" / "pex" / f"{cell}.kpex.spice")
+    pex_netlist(cell)
+    text = raw.read_text()
+    inner = sorted(set(re.findall(r"\\\$\d+", text)), key=lambda n: int(n[2:]))
+    assert len(inner) >= 2, inner
+    moved = re.sub(r"\\\$(\d+)", lambda m: f"\\$9{m.group(1)}", text)      # every inner net renamed
+    head = re.search(rf"^\.SUBCKT {cell} (.*)$", text, re.M)
+    moved = moved.replace(head.group(0), f".SUBCKT {cell} {' '.join(reversed(head.group(1).split()))}")
+    wider = re.sub(r"w=7\.4e-07", "w=8e-07", text, count=1)
+    outs = []
+    for k, t_ in enumerate((text, moved, wider)):
+        (tmp_path / f"{k}.spice").write_text(t_)
+        wrap(cell, tmp_path / f"{k}.spice", tmp_path / f"w{k}.spice")
+        outs.append([ln for ln in (tmp_path / f"w{k}.spice").read_text().splitlines() if not ln.startswith("*")])
+    assert moved != text and outs[0] == outs[1] != outs[2]
+
+
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 @pytest.mark.parametrize("cell", REGENERATED)
 def test_committed_cell_equals_regenerated(cell, corner):

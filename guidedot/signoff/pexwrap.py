@@ -1,12 +1,20 @@
 """Give a kpex netlist the pin order of the cell's hand-written CDL, so a bench can swap the
 extracted netlist for the schematic one by file name alone. The extracted subcircuit is kept
-as <cell>_pex and wrapped; a CDL pin the extraction dropped (a floating net) stays open."""
+as <cell>_pex and wrapped; a CDL pin the extraction dropped (a floating net) stays open.
+
+kpex names the inner nets and orders the pins as its LVS step happens to meet them, which moves
+from run to run under load. The kept subcircuit is put in a canonical form: pins sorted, inner
+nets renamed by their place in the circuit (refined neighbourhood signatures), elements sorted
+and renumbered. The same layout then gives the same text, so ngspice gives the same numbers and
+a digest of the netlist is stable."""
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import subprocess
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 from guidedot.tile import subckt_pins
@@ -17,8 +25,8 @@ KPEX = Path(sys.executable).parent / "kpex"
 
 def extract(gds: Path, cell: str, schematic: Path, out: Path, log: Path) -> None:
     """kpex 2.5D (CC mode, one thread: tests run many at once) of `cell` in `gds` into `out`;
-    its run directory is <out>.d. Callers hold the lock of `out` (guidedot.cache). kpex numbers
-    nets in Python set order: a fixed hash seed gives the same netlist every run."""
+    its run directory is <out>.d. Callers hold the lock of `out` (guidedot.cache). A fixed hash
+    seed keeps kpex's own Python set orders still; wrap() makes the rest canonical."""
     with open(log, "w") as f:
         p = subprocess.run([str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--2.5D", "--mode", "CC", "--threads", "1",
                             "--gds", str(gds), "--cell", cell, "--schematic", str(schematic),
@@ -26,6 +34,53 @@ def extract(gds: Path, cell: str, schematic: Path, out: Path, log: Path) -> None
                            env={**os.environ, "PYTHONHASHSEED": "0"})
     if p.returncode != 0 or not out.is_file():
         raise RuntimeError(f"kpex failed on {cell}: see {log}")
+
+
+def _element(ln: str) -> tuple[str, list[str], str]:
+    """(kind, nets, the rest) of an element line: X devices (nets up to the model and its
+    parameters), C / R / D two-terminal elements."""
+    tok = ln.split()
+    kind = tok[0][0].upper()
+    if kind == "X":
+        k = next((i for i, x in enumerate(tok) if "=" in x), len(tok))
+        return kind, tok[1:k - 1], " ".join(tok[k - 1:])
+    return kind, tok[1:3], " ".join(tok[3:])
+
+
+def canonical(pins: list[str], lines: list[str]) -> tuple[list[str], list[str]]:
+    """Sorted pins and the element lines with canonical inner-net and element names."""
+    elems = [_element(ln) for ln in lines]
+    named = set(pins)
+    label = {n: (n if n in named else "") for _, nets, _ in elems for n in nets}
+    for _ in range(8):                       # refine until the partition stops changing
+        sig = defaultdict(list)
+        for kind, nets, rest in elems:
+            for i, n in enumerate(nets):
+                others = tuple(label[m] for j, m in enumerate(nets) if j != i)
+                role = i if kind == "X" else 0
+                sig[n].append((kind, rest if kind == "X" else "", role,
+                               others if kind == "X" else tuple(sorted(others)), rest if kind != "X" else ""))
+        new = {n: n if n in named else hashlib.sha1(repr((label[n], sorted(sig[n]))).encode()).hexdigest()
+               for n in label}
+        if len(set(new.values())) == len(set(label.values())):
+            label = new
+            break
+        label = new
+    inner = sorted((n for n in label if n not in named), key=lambda n: (label[n], n))
+    name = {n: n for n in named} | {n: f"n{k + 1}" for k, n in enumerate(inner)}
+    out = []
+    for kind, nets, rest in elems:
+        ns = [name[n] for n in nets]
+        if kind != "X":
+            ns = sorted(ns)
+        out.append((kind, ns, rest))
+    out.sort(key=lambda e: (e[0], e[2] if e[0] == "X" else "", e[1], e[2]))
+    count = defaultdict(int)
+    text = []
+    for kind, ns, rest in out:
+        count[kind] += 1
+        text.append(f"{kind}{count[kind]} {' '.join(ns)} {rest}".rstrip())
+    return sorted(pins), text
 
 
 def wrap(cell: str, extracted: Path, out: Path) -> None:
@@ -46,10 +101,20 @@ def wrap(cell: str, extracted: Path, out: Path) -> None:
         text = re.sub(rf"^(\.SUBCKT\s+{cell}\s+.*)$", lambda m: m.group(1) + " " + " ".join(passing),
                       text, count=1, flags=re.M | re.I)
         ext_pins = ext_pins + passing
-    body = re.sub(rf"^(\.SUBCKT\s+){cell}\b", rf"\g<1>{cell}_pex", text, flags=re.M | re.I)
-    body = re.sub(rf"^(\.ENDS\s+){cell}\b", rf"\g<1>{cell}_pex", body, flags=re.M | re.I)
-    out.write_text(f"{body}\n.SUBCKT {cell} {' '.join(cdl_pins)}\n"
-                   f"Xpex {' '.join(ext_pins)} {cell}_pex\n.ENDS {cell}\n")
+    lines = text.splitlines()
+    start = next(i for i, ln in enumerate(lines) if re.match(rf"\.SUBCKT\s+{cell}\s", ln, re.I))
+    end = next(i for i in range(start, len(lines)) if re.match(r"\.ENDS", lines[i], re.I))
+    head = [ln for ln in lines[:start] if ln.startswith("*")]
+    elements: list[str] = []
+    for ln in lines[start + 1:end]:
+        if ln.startswith("+") and elements:
+            elements[-1] += " " + ln[1:].strip()
+        elif ln.strip() and not ln.startswith("*"):
+            elements.append(ln.strip())
+    pins, body = canonical(ext_pins, elements)
+    out.write_text("\n".join([*head, f".SUBCKT {cell}_pex {' '.join(pins)}", *body, f".ENDS {cell}_pex", "",
+                              f".SUBCKT {cell} {' '.join(cdl_pins)}", f"Xpex {' '.join(pins)} {cell}_pex",
+                              f".ENDS {cell}"]) + "\n")
 
 
 if __name__ == "__main__":
