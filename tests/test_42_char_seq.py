@@ -97,7 +97,10 @@ def test_swapped_dl_ref_is_caught(nets):
     """DL and REF swapped where the wrapper feeds the extracted sense amp: the characterization
     must refuse (Q polarity), not write tables of an inverted cell."""
     def swap(text: str) -> str:
-        return text.replace("Xpex DL SAE VDD REF", "Xpex REF SAE VDD DL")
+        line = next(ln for ln in text.splitlines() if ln.startswith("Xpex "))
+        swapped = " ".join({"DL": "REF", "REF": "DL"}.get(tok, tok) for tok in line.split())
+        assert swapped != line
+        return text.replace(line, swapped)
 
     with pytest.raises(cs.CharError, match="polarity"):
         cs.characterize("gd_senseamp", CORNER, nets, edits={"gd_senseamp": swap})

@@ -60,5 +60,6 @@ def netlist(p: Plan, cells: list[tuple[str, str, dict[str, str]]]) -> str:
     head = [f"* {p.name}: ROM macro, {p.cfg.words} words x {p.cfg.bits} bits, written from "
             f"{p.cfg.path.name} and the leaf CDLs by guidedot.rom.macro",
             *(f'.INCLUDE "{CDL_DIR / c}.cdl"' for c in sorted(n.cells)),
-            f".SUBCKT {p.name} {' '.join(ports(p))}"]
+            f".SUBCKT {p.name} {' '.join(ports(p))}",
+            "*.PININFO " + " ".join(f"{q}:{'O' if q.startswith('DOUT') else 'B' if q in POWER else 'I'}" for q in ports(p))]
     return "\n".join([*head, *n.lines, ".ENDS"]) + "\n"
