@@ -90,7 +90,8 @@ def test_tie_gap_beside_a_kit_cell_fails_drc(tmp_path):
     (The VSS ties are not used: the kit row under the cell shares that rail and fills a gap.)"""
     from guidedot.signoff.abutment import build_std
 
-    (good,) = build_std(tmp_path / "good", ("gd_nand4_cmos",))
-    assert "Act.b" not in drc(good, "gd_abut_std", tmp_path / "drc_good").violations
+    top = "gd_abut_std_nand4"
+    (good,) = build_std(tmp_path / "good", ("gd_nand4_cmos",), top)
+    assert "Act.b" not in drc(good, top, tmp_path / "drc_good").violations
     bad = Damaged(good, "gd_nand4_cmos").cut(t.ACTIV, 0.0, t.VDD_Y - 0.2, 0.09, t.VDD_Y + 0.2).write(tmp_path / "d.gds")
-    assert "Act.b" in drc(bad, "gd_abut_std", tmp_path / "drc").violations
+    assert "Act.b" in drc(bad, top, tmp_path / "drc").violations

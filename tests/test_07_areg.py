@@ -110,9 +110,9 @@ def abutted(gds, tmp_path_factory):
     """kind -> (GDS, top cell): beside kit cells (both edges, both orientations) and in rows of
     our cells. Made once per process (gdsfactory keeps one cell per name)."""
     out = tmp_path_factory.mktemp("areg_abut")
-    (kit,) = build_std(out, (CELL,))
+    (kit,) = build_std(out, (CELL,), "gd_abut_std_areg")
     tile_layout("gd_abut_areg", ROW_GRID).write_gds(out / "gd_abut_areg.gds")
-    return {"kit": (kit, "gd_abut_std"), "rows": (out / "gd_abut_areg.gds", "gd_abut_areg")}
+    return {"kit": (kit, "gd_abut_std_areg"), "rows": (out / "gd_abut_areg.gds", "gd_abut_areg")}
 
 
 @pytest.mark.parametrize("kind", ["kit", "rows"])

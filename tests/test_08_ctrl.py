@@ -327,13 +327,8 @@ def test_periphery_rows_lvs_catches_a_moved_select(abut_array, tmp_path):
 def test_beside_stdcells_drc(gds, tmp_path):
     """Every control cell, as drawn and mirrored, among sg13g2_stdcell cells (rows beside, over
     and under it, as guidedot.signoff.abutment.build_std does for the other row cells)."""
-    from guidedot.signoff.abutment import STD_ISLAND_GAP, std_island
+    from guidedot.signoff.abutment import build_std
 
-    c = gf.Component("gd_abut_ctrl_std")
-    y = t.CORESITE_H
-    for k, cell in enumerate(CELLS):
-        for mirrored in (False, True):
-            y = std_island(c, cell, y, mirrored, k) + STD_ISLAND_GAP + t.CORESITE_H
-    c.write_gds(tmp_path / "std.gds")
-    r = drc(tmp_path / "std.gds", "gd_abut_ctrl_std", tmp_path / "drc")
+    (std,) = build_std(tmp_path, tuple(CELLS), "gd_abut_ctrl_std")
+    r = drc(std, "gd_abut_ctrl_std", tmp_path / "drc")
     assert r.clean, r.violations

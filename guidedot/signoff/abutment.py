@@ -795,17 +795,19 @@ def std_island(c, cell: str, y0: float, mirrored: bool, k: int) -> float:
     return y0 + h + t.CORESITE_H
 
 
-def build_std(out: Path, cells: tuple[str, ...] = STD_ROW_CELLS) -> list[Path]:
+def build_std(out: Path, cells: tuple[str, ...] = STD_ROW_CELLS, name: str = "gd_abut_std") -> list[Path]:
+    """The islands of `cells` in one top cell `name` (one name per set of cells: gdsfactory
+    keeps one cell per name in a process)."""
     import gdsfactory as gf
 
     out.mkdir(parents=True, exist_ok=True)
-    c = gf.Component("gd_abut_std")
+    c = gf.Component(name)
     y = t.CORESITE_H
     for k, cell in enumerate(cells):
         for mirrored in (False, True):
             y = std_island(c, cell, y, mirrored, k) + STD_ISLAND_GAP + t.CORESITE_H
-    c.write_gds(out / "gd_abut_std.gds")
-    return [out / "gd_abut_std.gds"]
+    c.write_gds(out / f"{name}.gds")
+    return [out / f"{name}.gds"]
 
 
 
