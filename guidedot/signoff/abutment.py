@@ -795,17 +795,26 @@ def std_island(c, cell: str, y0: float, mirrored: bool, k: int) -> float:
     return y0 + h + t.CORESITE_H
 
 
+_STD_BUILT: dict[str, tuple] = {}   # name -> (cells, component): gdsfactory keeps one cell per name
+
+
 def build_std(out: Path, cells: tuple[str, ...] = STD_ROW_CELLS, name: str = "gd_abut_std") -> list[Path]:
-    """The islands of `cells` in one top cell `name` (one name per set of cells: gdsfactory
-    keeps one cell per name in a process)."""
+    """The islands of `cells` in one top cell `name`, made once per process (a test module's
+    fixture may run again in the same worker); another set of cells needs another name."""
     import gdsfactory as gf
 
     out.mkdir(parents=True, exist_ok=True)
-    c = gf.Component(name)
-    y = t.CORESITE_H
-    for k, cell in enumerate(cells):
-        for mirrored in (False, True):
-            y = std_island(c, cell, y, mirrored, k) + STD_ISLAND_GAP + t.CORESITE_H
+    if name in _STD_BUILT:
+        if _STD_BUILT[name][0] != tuple(cells):
+            raise ValueError(f"{name} was built from other cells in this process")
+        c = _STD_BUILT[name][1]
+    else:
+        c = gf.Component(name)
+        y = t.CORESITE_H
+        for k, cell in enumerate(cells):
+            for mirrored in (False, True):
+                y = std_island(c, cell, y, mirrored, k) + STD_ISLAND_GAP + t.CORESITE_H
+        _STD_BUILT[name] = (tuple(cells), c)
     c.write_gds(out / f"{name}.gds")
     return [out / f"{name}.gds"]
 
