@@ -1,7 +1,6 @@
 # guidedot-rom: the ROM macro, its leaf cells and their sign-off for IHP SG13G2.
 # `make macro` builds a macro (the main job); `make test` runs every check. Both create the venv.
 
-PY312   ?= $(HOME)/.pyenv/versions/3.12.1/bin/python
 VENV    := .venv
 PY      := $(VENV)/bin/python
 BUILD   := build
@@ -9,26 +8,65 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
+# Python 3.12 (klayout-pex needs it), found without HOME: PY312 if given, else pyenv's install
+# (PYENV_ROOT, or beside the pyenv on PATH), else python3.12 on PATH; the first that is 3.12.
+PY312_CANDIDATES = $(PY312) $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12) \
+  $(wildcard $(dir $(realpath $(shell command -v pyenv)))../versions/3.12*/bin/python3.12) \
+  $(shell command -v python3.12)
+PYTHON312 = $(firstword $(foreach p,$(PY312_CANDIDATES),\
+  $(shell "$(p)" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null && echo "$(p)")))
+
+# Every tool's cache and settings under build/home, never in HOME (CI may give an empty one).
+TOOL_HOME := $(abspath $(BUILD))/home
+export XDG_CACHE_HOME  := $(TOOL_HOME)/cache
+export XDG_CONFIG_HOME := $(TOOL_HOME)/config
+export XDG_DATA_HOME   := $(TOOL_HOME)/data
+export XDG_STATE_HOME  := $(TOOL_HOME)/state
+export UV_CACHE_DIR    := $(TOOL_HOME)/cache/uv
+export MPLCONFIGDIR    := $(TOOL_HOME)/matplotlib
+export KLAYOUT_HOME    := $(TOOL_HOME)/klayout
+# pip asks rustc its version for its user agent, and rustup would write its settings into HOME
+BOOTSTRAP_ENV := RUSTUP_HOME=$(TOOL_HOME)/rustup PIP_NO_CACHE_DIR=1
+
+# Tools the machine provides, built for the kit (OSDI models, KLayout's Python): checked up front.
+MACHINE_TOOLS = klayout ngspice openroad sta yosys
+# Tools a fresh machine may lack that Debian packages: installed (apt) when missing.
+APT_TOOLS = iverilog:iverilog vvp:iverilog
+
 CELLS = $(shell test -x $(PY) && $(PY) -m guidedot.cells --list)
 # Cells with devices are checked alone; device-less slices (tap, edges, corner) in gd_abut_lvs / gd_abut_half.
 DEVICE_CELLS = $(basename $(notdir $(shell grep -lE '^[MXQRCD]' views/cdl/*.cdl)))
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells list-cells drc lvs abut xor pex report test clean
+.DELETE_ON_ERROR:
+.PHONY: all venv tools cells list-cells drc lvs abut xor pex report test clean
 all: macro
 
 # uv resolves in seconds where pip takes minutes; compileall keeps `import ihp` fast.
 # The package itself (pyproject.toml: the guidedot-rom command) is built by uv's own backend, offline.
-$(VENV)/.done: requirements.lock requirements-nodeps.txt pyproject.toml
-	test -x $(PY) || $(PY312) -m venv $(VENV)
-	$(PY) -m pip install -q "$$(grep '^uv==' requirements.lock)"
+$(VENV)/.done: requirements.lock requirements-nodeps.txt pyproject.toml | tools
+	@test -n "$(PYTHON312)" || { echo "error: no Python 3.12 (klayout-pex needs it): pyenv install 3.12, or make PY312=/path/to/python3.12" >&2; exit 2; }
+	test -x $(PY) || $(BOOTSTRAP_ENV) $(PYTHON312) -m venv $(VENV)
+	$(BOOTSTRAP_ENV) $(PY) -m pip install -q "$$(grep '^uv==' requirements.lock)"
 	$(VENV)/bin/uv pip install -q --python $(PY) -r requirements.lock
 	$(VENV)/bin/uv pip install -q --python $(PY) --no-deps -r requirements-nodeps.txt
 	$(VENV)/bin/uv pip install -q --python $(PY) --offline --no-deps -e .
-	command -v iverilog > /dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 	$(PY) -m compileall -q -j 0 $(VENV)/lib > /dev/null || true
 	touch $@
 venv: $(VENV)/.done
+
+# The machine's tools and the kit, checked before anything is built; Debian's packages installed.
+tools:
+	@missing=""; for t in $(APT_TOOLS); do command -v $${t%%:*} > /dev/null || missing="$$missing $${t#*:}"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing from Debian:$$missing"; \
+	  if [ "$$(id -u)" = 0 ]; then sudo=; else sudo=sudo; fi; \
+	  $$sudo apt-get update -qq && $$sudo apt-get install -y -qq --no-install-recommends $$(echo $$missing | tr ' ' '\n' | sort -u) > /dev/null \
+	    || { echo "error: apt-get could not install$$missing" >&2; exit 2; }; fi
+	@for t in $(MACHINE_TOOLS) $(foreach t,$(APT_TOOLS),$(firstword $(subst :, ,$(t)))); do \
+	  command -v $$t > /dev/null || { echo "error: '$$t' is not on PATH (the machine provides it: $(MACHINE_TOOLS))" >&2; exit 2; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech" || { echo "error: no ihp-sg13g2 kit in PDK_ROOT=$(PDK_ROOT)" >&2; exit 2; }
+	@"$(PYTHON_EXE)" -c 'import klayout.db' 2> /dev/null || { echo "error: PYTHON_EXE=$(PYTHON_EXE) cannot import klayout (the kit's run_drc.py / run_lvs.py need it)" >&2; exit 2; }
 
 list-cells: $(VENV)/.done
 	@$(PY) -m guidedot.cells --list
@@ -79,8 +117,9 @@ xor: cells
 test: cells abut
 	$(PY) -m pytest -n $(JOBS) --dist worksteal --durations=25 tests
 
+# Results go; the download cache (build/home) stays.
 clean:
-	rm -rf $(BUILD)
+	find $(BUILD) -mindepth 1 -maxdepth 1 ! -name home -exec rm -rf {} + 2> /dev/null || true
 
 # --- The ROM macro from a content file and configuration --------------------------------
 # make macro [CONFIG=tests/cases/rom64x16_checker.yaml]  -> build/macro/<name>/<name>.gds, .cdl, build.log

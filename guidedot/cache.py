@@ -43,6 +43,16 @@ def once(path: Path, make: Callable[[Path], object]) -> Path:
     return path
 
 
+def worker() -> str:
+    """This process's test worker (pytest-xdist's gw0, gw1 ...), or `main` outside the tests."""
+    return os.environ.get("PYTEST_XDIST_WORKER", "main")
+
+
+def run_root(base: Path) -> Path:
+    """base/<worker>: where this worker runs its tools, apart from every other worker."""
+    return base / worker()
+
+
 def pex_netlist(cell: str) -> Path:
     """build/pex/<cell>.spice (kpex 2.5D, the CDL's pin order) through the Makefile rule, so a
     bench, a test and `make pex` make it the same way; kpex's run directory is per cell."""

@@ -28,11 +28,20 @@ def test_drc_that_did_not_run_is_an_error(gds, tmp_path):
         drc(gds / "gd_tap.gds", "no_such_cell", tmp_path)
 
 
-def test_hung_tool_is_not_a_verdict(tmp_path, monkeypatch):
-    """A kit run that never ends is killed and run again, then reported as a tool failure."""
+def test_crashed_tool_is_run_again_then_not_a_verdict(tmp_path):
+    """A KLayout crash is run again, counted: two crashes then a verdict give the verdict; a
+    crash on every run is a tool failure, never a pass."""
     from guidedot.signoff import kit
 
-    monkeypatch.setattr(kit, "HANG_SECONDS", 1)
-    with pytest.raises(ToolDidNotRun, match="hung 2 times"):
-        kit._run(["sleep", "30"], tmp_path / "run.log", tries=2)
+    count = tmp_path / "runs"
+    flaky = ["sh", "-c", f'echo x >> {count}; [ $(wc -l < {count}) -ge 3 ] || echo "{kit.CRASH}"; exit 1']
+    assert kit._run(flaky, tmp_path / "run.log", tries=3) == 1
+    assert len(count.read_text().splitlines()) == 3
+    count.unlink()
+    with pytest.raises(ToolDidNotRun, match="crashed 2 times"):
+        kit._run(flaky, tmp_path / "run.log", tries=2)
+    assert len(count.read_text().splitlines()) == 2
+    segv = ["sh", "-c", f'echo "{kit.SEGV}"']
+    with pytest.raises(ToolDidNotRun, match="crashed 3 times"):
+        kit._run(segv, tmp_path / "run.log")
     assert kit._run(["true"], tmp_path / "run.log") == 0

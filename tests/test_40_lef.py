@@ -330,7 +330,7 @@ def openroad_problems(lefs: list[Path], tmp_path: Path) -> list[str]:
     script = tmp_path / "read.tcl"
     script.write_text("".join(f"read_lef {p}\n" for p in [L.TECH_LEF, STDCELL_LEF, *lefs]) +
                       "foreach m [[ord::get_db] getLibs] { foreach c [$m getMasters] { puts \"MASTER [$c getName]\" } }\n")
-    r = subprocess.run(["openroad", "-exit", "-no_init", str(script)], capture_output=True, text=True, timeout=300)
+    r = subprocess.run(["openroad", "-exit", "-no_init", str(script)], capture_output=True, text=True)
     log = r.stdout + r.stderr
     # the kit LEFs read without a warning, so every warning is about ours (ODB's messages about a
     # macro's geometry do not always name the macro)

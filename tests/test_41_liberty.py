@@ -337,7 +337,7 @@ def sta_read(lib: Path, tmp: Path) -> str:
     script = tmp / "read.tcl"
     script.write_text(f"read_liberty {lib}\nexit\n")
     p = subprocess.run([shutil.which("sta") or "sta", "-no_splash", "-exit", str(script)], capture_output=True,
-                       text=True, timeout=120)
+                       text=True)
     return p.stdout + p.stderr + ("" if p.returncode == 0 else f"\nrc={p.returncode}")
 
 

@@ -138,8 +138,7 @@ def test_opensta_reads_the_groups(sa, ol, tmp_path):
                    "set_output_delay 0 -clock sae [get_ports dout]\nset_load 0.003 [get_ports dout]\n"
                    "report_checks -to [get_ports dout]\nreport_checks -to [get_pins sa/DL]\n"
                    "report_checks -path_delay min -to [get_pins sa/DL]\nexit\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=60)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out
     assert "Error" not in out and "Warning" not in out and "No paths" not in out, out
@@ -151,7 +150,7 @@ def test_opensta_reads_the_groups(sa, ol, tmp_path):
     bad.write_text(lib.replace(str(cs.templates()[0]), ""))
     (tmp_path / "bad.tcl").write_text(f"read_liberty {bad}\nexit\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "bad.tcl")], capture_output=True,
-                       text=True, timeout=60)
+                       text=True)
     assert p.returncode != 0 or "Error" in p.stdout + p.stderr or "Warning" in p.stdout + p.stderr
 
 

@@ -151,7 +151,7 @@ def run_tool(tool: str, corner: str, our_lib: Path, tmp: Path) -> dict[str, str]
     net.write_text(NETLIST)
     tcl = tmp / f"{tool}_{corner}.tcl"
     tcl.write_text(script(corner, our_lib, net, lef=tool == "openroad"))
-    p = subprocess.run([tool, "-no_init", "-exit", str(tcl)], cwd=tmp, capture_output=True, text=True, timeout=300)
+    p = subprocess.run([tool, "-no_init", "-exit", str(tcl)], cwd=tmp, capture_output=True, text=True)
     out = p.stdout + p.stderr
     (tmp / f"{tool}_{corner}.log").write_text(out)
     assert p.returncode == 0, out[-3000:]
@@ -272,7 +272,7 @@ def test_sta_reads_every_liberty(tmp_path):
         tcl = tmp_path / f"read_{corner}.tcl"
         tcl.write_text(f"read_liberty {KIT / 'lib' / f'sg13g2_stdcell_{corner}.lib'}\nread_liberty {lib}\n"
                        f"puts \"cells [llength [get_lib_cells guidedot*/*]]\"\n")
-        p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+        p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
         out = p.stdout + p.stderr
         assert p.returncode == 0 and not re.search(r"\b(error|warning)\b", out, re.I), out[-2000:]
         n = int(re.search(r"^cells (\d+)$", out, re.M).group(1))

@@ -1,7 +1,7 @@
 """ngspice runner for the benches in sim/: one deck per run directory, never a silent pass.
 
 A bench is a template in sim/ filled with string.Template (``${name}``). `run_deck` writes the
-deck into build/sim/<run>/, converts every netlist the deck includes (hand-written CDL by
+deck into build/sim/<worker>/<run>/, converts every netlist the deck includes (hand-written CDL by
 default, a kpex-extracted netlist when the caller names one) into `<cell>.spice` beside it,
 copies the kit's ngspice .spiceinit (OSDI models, model search path), runs ``ngspice -b`` and
 parses the ``name = value`` lines that ``meas`` and ``echo`` print. It raises `SpiceError`,
@@ -230,7 +230,7 @@ class Result:
 
 def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[str, Path] | None = None,
              need: Iterable[str] = (), edits: Mapping[str, callable] | None = None,
-             timeout: float = 900, root: Path = BUILD_SIM) -> Result:
+             root: Path | None = None) -> Result:
     """Write deck + netlists into root/run, run ngspice -b, return the parsed values.
 
     cells: the cells whose netlists the deck includes as `<cell>.spice`.
@@ -238,11 +238,14 @@ def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[s
     edits: cell -> function(text) -> text applied to the copy (damaged netlists).
     need: value names that must be present and finite.
     """
-    # A private directory first (benches and tests may run the same deck name at once), renamed
-    # to root/run when ngspice is done; if another process holds that name, the private one stays.
+    # Each test worker runs in its own folder (build/sim/<worker>/); inside it, a private
+    # directory first (a bench may run the same deck name from several threads), renamed to
+    # root/run when ngspice is done; if another thread holds that name, the private one stays.
+    root = root or cache.run_root(BUILD_SIM)
     root.mkdir(parents=True, exist_ok=True)
     rdir = Path(tempfile.mkdtemp(prefix=f"{run}.", dir=root))
-    shutil.copy(SPICEINIT, rdir / ".spiceinit")
+    # one thread per ngspice run (ngspice starts two OpenMP threads unless told otherwise)
+    (rdir / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     for cell in cells:
         text = netlist_path(cell, netlists).read_text()
         if edits and cell in edits:
@@ -264,22 +267,18 @@ def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[s
             shutil.rmtree(rdir, ignore_errors=True)
             kept = json.loads(memo.read_text())
             return _checked(Path(kept["deck"]), kept["values"], need)
-        result = _simulate(run, rdir, timeout, root, need)
+        result = _simulate(run, rdir, root, need)
         tmp = memo.with_name(f".{memo.name}.{os.getpid()}.tmp")
         tmp.write_text(json.dumps({"deck": str(result.deck), "values": result.values}))
         tmp.replace(memo)
     return result
 
 
-def _simulate(run: str, rdir: Path, timeout: float, root: Path, need: Iterable[str]) -> Result:
+def _simulate(run: str, rdir: Path, root: Path, need: Iterable[str]) -> Result:
     dpath = rdir / "deck.sp"
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT.parent), PDK=PDK_ROOT.name,
                OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
-    try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rdir, env=env, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise SpiceError(f"{dpath}: ngspice timed out after {timeout} s") from e
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rdir, env=env, capture_output=True, text=True)
     log = p.stdout + "\n--- stderr ---\n" + p.stderr
     (rdir / "ngspice.log").write_text(log)
     final = root / run

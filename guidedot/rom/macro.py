@@ -31,13 +31,9 @@ from pathlib import Path  # noqa: E402
 from guidedot import tech as t  # noqa: E402
 from guidedot.rom.config import read_config  # noqa: E402
 from guidedot.rom.content import RomInputError  # noqa: E402
-from guidedot.rom.plan import Plan, plan  # noqa: E402
+from guidedot.rom.plan import DRIVERS, EDGE, ROW, Y_ARRAY, Geometry, Plan, geometry, plan, width  # noqa: E402
+from guidedot.rom.readback import mismatches, read_words  # noqa: E402
 
-EDGE = "gd_edge_row"
-DRIVERS = ("gd_wldrvclkh_0", "gd_wldrvclkh_1")
-H_SA = 2 * t.ROW_PITCH                   # sense-amp and latch rows
-ROW = {"latch": 0.0, "sa": H_SA, "mux": 2 * H_SA, "pch": 2 * H_SA + t.ROW_PITCH}
-Y_ARRAY = 2 * H_SA + 2 * t.ROW_PITCH     # the reference pair, then the data pairs
 
 
 @dataclass
@@ -71,39 +67,6 @@ class Floorplan:
             self.place(f"{prefix}_{k}", cell, x, y, mirrored, **nets)
             x += cell_size(cell)[0]
         return round(x, 4)
-
-
-def width(cell: str) -> float:
-    from guidedot.tile import cell_size
-
-    return cell_size(cell)[0]
-
-
-# --- geometry that follows from the plan ------------------------------------------------------
-@dataclass(frozen=True)
-class Geometry:
-    x_me: float          # ME slice
-    x_drv: float         # driver column
-    x_array: float       # first array column
-    w_array: float
-    y_top: float         # the top row (column ends)
-
-    @property
-    def width(self) -> float:
-        return round(self.x_array + self.w_array, 4)
-
-    @property
-    def height(self) -> float:
-        return round(self.y_top + t.HALF_ROW, 4)
-
-
-def geometry(p: Plan) -> Geometry:
-    x_me = width(EDGE)
-    x_drv = x_me + width(p.me_slice)
-    x_array = x_drv + width(DRIVERS[0]) + width("gd_wlpass")
-    cols = sum(4 if s != "tap" else 1 for s in p.group_columns()) + 1       # + the right edge
-    return Geometry(round(x_me, 4), round(x_drv, 4), round(x_array, 4), round(cols * t.COL_PITCH, 4),
-                    round(Y_ARRAY + (1 + p.pairs) * t.ROW_PITCH, 4))
 
 
 # --- regions ------------------------------------------------------------------------------------
@@ -584,8 +547,6 @@ def main(argv: list[str] | None = None) -> int:
     except RomInputError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    from guidedot.rom.readback import mismatches, read_words
-
     t0 = time.perf_counter()
     bad = mismatches(fp.p.cfg.content.words, read_words(gds, fp.p))
     log(f"read-back from the GDS: {'equals the content' if not bad else f'DIFFERS in {len(bad)} words'} "

@@ -18,6 +18,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from math import ceil, log2
 
+from guidedot import tech as t
 from guidedot.rom.config import RomConfig
 from guidedot.rom.content import COLUMN_MUX
 
@@ -98,3 +99,43 @@ def plan(cfg: RomConfig) -> Plan:
     if me_inputs not in ME_SLICES:
         raise ValueError(f"{cfg.path}: {cfg.words} words need an ME slice of {me_inputs} inputs")
     return Plan(cfg, rows, ceil(rows / 2), row_bits, me_inputs)
+
+
+# --- geometry that follows from the plan (the macro's layout and its read-back share it) ----------
+EDGE = "gd_edge_row"
+DRIVERS = ("gd_wldrvclkh_0", "gd_wldrvclkh_1")
+H_SA = 2 * t.ROW_PITCH                   # sense-amp and latch rows
+ROW = {"latch": 0.0, "sa": H_SA, "mux": 2 * H_SA, "pch": 2 * H_SA + t.ROW_PITCH}
+Y_ARRAY = 2 * H_SA + 2 * t.ROW_PITCH     # the reference pair, then the data pairs
+
+
+def width(cell: str) -> float:
+    from guidedot.tile import cell_size
+
+    return cell_size(cell)[0]
+
+
+@dataclass(frozen=True)
+class Geometry:
+    x_me: float          # ME slice
+    x_drv: float         # driver column
+    x_array: float       # first array column
+    w_array: float
+    y_top: float         # the top row (column ends)
+
+    @property
+    def width(self) -> float:
+        return round(self.x_array + self.w_array, 4)
+
+    @property
+    def height(self) -> float:
+        return round(self.y_top + t.HALF_ROW, 4)
+
+
+def geometry(p: Plan) -> Geometry:
+    x_me = width(EDGE)
+    x_drv = x_me + width(p.me_slice)
+    x_array = x_drv + width(DRIVERS[0]) + width("gd_wlpass")
+    cols = sum(4 if s != "tap" else 1 for s in p.group_columns()) + 1       # + the right edge
+    return Geometry(round(x_me, 4), round(x_drv, 4), round(x_array, 4), round(cols * t.COL_PITCH, 4),
+                    round(Y_ARRAY + (1 + p.pairs) * t.ROW_PITCH, 4))

@@ -1,7 +1,7 @@
 """Read the ROM content back from a macro's GDS: the programming Via1 of each bit.
 
 The macro's shape follows from words and bits by the plan the tiler uses (guidedot.rom.plan,
-guidedot.rom.macro.geometry); the content comes from the flattened layout alone: a Via1 centred
+guidedot.rom.plan.geometry); the content comes from the flattened layout alone: a Via1 centred
 where a bit cell's drain meets its bitline is a stored 1.
 
     python -m guidedot.rom.readback CONFIG.yaml [--gds FILE]   (default: build/macro/<name>/<name>.gds)
@@ -18,7 +18,7 @@ from guidedot import tech as t
 from guidedot.cells import rombit
 from guidedot.rom.config import read_config
 from guidedot.rom.content import COLUMN_MUX, RomInputError
-from guidedot.rom.plan import Plan, plan
+from guidedot.rom.plan import Y_ARRAY, Plan, geometry, plan
 
 
 class ReadbackError(RuntimeError):
@@ -27,8 +27,6 @@ class ReadbackError(RuntimeError):
 
 def bit_positions(p: Plan) -> dict[tuple[int, int], tuple[float, float]]:
     """(wordline, bit column) -> where the programming via of that bit sits (um)."""
-    from guidedot.rom.macro import Y_ARRAY, geometry
-
     g = geometry(p)
     out = {}
     x = g.x_array
@@ -49,8 +47,6 @@ def bit_positions(p: Plan) -> dict[tuple[int, int], tuple[float, float]]:
 
 
 def read_words(gds: Path, p: Plan) -> list[int]:
-    from guidedot.rom.macro import geometry
-
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(p.name)

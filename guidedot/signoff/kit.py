@@ -7,7 +7,6 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import signal
 import subprocess
 import sys
 import xml.etree.ElementTree as ET
@@ -45,29 +44,17 @@ CRASH = "Crash log written"  # KLayout's own segfault report (seen at exit, in i
 SEGV = "returned non-zero exit status 11."
 
 
-# A KLayout run that hangs (seen once under load: a 0.03 mm2 patch clean in 9 s sat at 380 % CPU
-# for 20 minutes) is no verdict either; the largest layouts here take ~3 minutes under load.
-HANG_SECONDS = 900
-
-
 def _run(cmd: list[str], log: Path, tries: int = 3) -> int:
-    """Run a kit script; a KLayout crash or hang (not a verdict) is run again, at most `tries` times."""
+    """Run a kit script; a KLayout crash (not a verdict) is run again, at most `tries` runs in all.
+    A run that hangs is left to the caller's own limit (CI's): no clock decides a verdict here."""
     log.parent.mkdir(parents=True, exist_ok=True)
     for _ in range(tries):
         with open(log, "w") as fh:
-            p = subprocess.Popen(cmd, stdout=fh, stderr=subprocess.STDOUT, start_new_session=True)
-            try:
-                rc = p.wait(timeout=HANG_SECONDS)
-            except subprocess.TimeoutExpired:
-                os.killpg(p.pid, signal.SIGKILL)   # the script and its klayout child
-                p.wait()
-                rc = None
+            rc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT).returncode
         text = log.read_text(errors="replace")
-        if rc is not None and CRASH not in text and SEGV not in text:
-            break
-    if rc is None:
-        raise ToolDidNotRun(f"{cmd[1]} hung {tries} times ({HANG_SECONDS} s each); see {log}")
-    return rc
+        if CRASH not in text and SEGV not in text:
+            return rc
+    raise ToolDidNotRun(f"{cmd[1] if len(cmd) > 1 else cmd[0]} crashed {tries} times; see {log}")
 
 
 def drc(gds: Path, top: str, run_dir: Path, mp: int = 1, mode: str = "flat") -> DrcResult:

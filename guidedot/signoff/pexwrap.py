@@ -112,9 +112,12 @@ def wrap(cell: str, extracted: Path, out: Path) -> None:
         elif ln.strip() and not ln.startswith("*"):
             elements.append(ln.strip())
     pins, body = canonical(ext_pins, elements)
-    out.write_text("\n".join([*head, f".SUBCKT {cell}_pex {' '.join(pins)}", *body, f".ENDS {cell}_pex", "",
+    # written beside `out` and renamed into place: a reader never sees half a netlist
+    tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")
+    tmp.write_text("\n".join([*head, f".SUBCKT {cell}_pex {' '.join(pins)}", *body, f".ENDS {cell}_pex", "",
                               f".SUBCKT {cell} {' '.join(cdl_pins)}", f"Xpex {' '.join(pins)} {cell}_pex",
                               f".ENDS {cell}"]) + "\n")
+    tmp.replace(out)
 
 
 if __name__ == "__main__":
