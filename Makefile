@@ -114,8 +114,9 @@ report: pex
 xor: cells
 	$(PY) -m guidedot.signoff.kitxor $(BUILD)/gds/*.gds
 
+# One scratch folder per test worker under build/pytest (pytest-xdist: build/pytest/popen-gw<N>).
 test: cells abut
-	$(PY) -m pytest -n $(JOBS) --dist worksteal --durations=25 tests
+	$(PY) -m pytest -n $(JOBS) --dist worksteal --durations=25 --basetemp=$(BUILD)/pytest tests
 
 # Results go; the download cache (build/home) stays.
 clean:
