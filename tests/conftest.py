@@ -41,6 +41,25 @@ def abut():
 
 
 
+# Abutment arrays checked by DRC beside the leaf cells (gd_abut_std, 1.2 mm tall, alone: a
+# gallery holding it would pass the deck's tiling area and run rules a lone layout does not).
+def drc_arrays() -> list[str]:
+    from guidedot.signoff.abutment import ME_SLICES
+
+    return ["gd_abut_mix", "gd_abut_me_lvs", "gd_abut_meclk_lvs", *(f"gd_abut_{s[3:]}" for s in ME_SLICES)]
+
+
+@pytest.fixture(scope="session")
+def leaf_drc(gds, abut):
+    """Kit DRC of every leaf cell and of drc_arrays(), in one gallery run (guidedot.signoff.kit.drc_cells),
+    shared by every worker: name -> DrcResult."""
+    from guidedot.cache import run_root
+    from guidedot.signoff.kit import drc_cells
+
+    layouts = {c: gds / f"{c}.gds" for c in CELLS} | {a: abut / f"{a}.gds" for a in drc_arrays()}
+    return drc_cells(layouts, run_root(BUILD / "drc_gallery"))
+
+
 # The longest modules first (kpex of the column stacks, characterization, the safety matrix, the
 # routed block), so that no worker is left with one of them at the end of the run.
 LONG_FIRST = ("test_34_column_read.py", "test_41_liberty.py", "test_20_safety.py", "test_42_char_seq.py",

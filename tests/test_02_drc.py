@@ -1,26 +1,31 @@
 """Kit DRC (run_drc.py --no_density) is clean on every cell and on the abutment arrays."""
+from pathlib import Path
+
 import pytest
 
-from guidedot.signoff.abutment import ME_SLICES
+from guidedot.signoff import kit
 from guidedot.signoff.kit import ToolDidNotRun, drc
 
-from conftest import BUILD, CELLS
+from conftest import CELLS, drc_arrays
+from damage import Damaged
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_cell_drc_clean(gds, cell, tmp_path):
-    r = drc(gds / f"{cell}.gds", cell, tmp_path)
+def test_cell_drc_clean(leaf_drc, cell):
+    r = leaf_drc[cell]
     assert r.clean, f"{cell}: {r.violations} ({r.report})"
 
 
-# gd_abut_std: our row cells among sg13g2_stdcell cells (a library cell abuts its neighbours)
-ARRAYS = ["gd_abut_mix", "gd_abut_me_lvs", "gd_abut_meclk_lvs", *(f"gd_abut_{s[3:]}" for s in ME_SLICES), "gd_abut_std"]
-
-
-@pytest.mark.parametrize("array", ARRAYS)
-def test_abutment_array_drc_clean(abut, array, tmp_path):
-    r = drc(abut / f"{array}.gds", array, tmp_path)
+@pytest.mark.parametrize("array", drc_arrays())
+def test_abutment_array_drc_clean(leaf_drc, array):
+    r = leaf_drc[array]
     assert r.clean, f"{array}: {r.violations} ({r.report})"
+
+
+def test_stdcell_abutment_array_drc_clean(abut, tmp_path):
+    """gd_abut_std: our row cells among sg13g2_stdcell cells (a library cell abuts its neighbours)."""
+    r = drc(abut / "gd_abut_std.gds", "gd_abut_std", tmp_path)
+    assert r.clean, f"gd_abut_std: {r.violations} ({r.report})"
 
 
 def test_drc_that_did_not_run_is_an_error(gds, tmp_path):
@@ -45,3 +50,68 @@ def test_crashed_tool_is_run_again_then_not_a_verdict(tmp_path):
     with pytest.raises(ToolDidNotRun, match="crashed 3 times"):
         kit._run(segv, tmp_path / "run.log")
     assert kit._run(["true"], tmp_path / "run.log") == 0
+
+
+# --- the gallery: many layouts in one kit run, each marker given to its layout ----------------------
+def test_gallery_gap_past_the_deck_reach():
+    from guidedot import tech as t
+
+    assert kit.GALLERY_GAP > t.DRC_REACH
+
+
+def test_gallery_fault_found_as_alone(gds, tmp_path):
+    """A damaged cell among clean ones: the gallery gives it the markers of its own lone run,
+    and its neighbours none."""
+    from guidedot import tech as t
+    from guidedot.cells import nand4_cmos as nand4
+
+    x, y = nand4._gate(4) + t.GAT_L / 2 - 0.15, nand4.PAD_Y     # input A's gate pad (test_05)
+    bad = Damaged(gds / "gd_nand4_cmos.gds").grow_right(t.METAL1, x, y, 0.06).write(tmp_path / "d.gds")
+    alone = drc(bad, "gd_nand4_cmos", tmp_path / "alone").violations
+    assert "M1.b" in alone
+    got = kit.drc_cells({"gd_tap": gds / "gd_tap.gds", "gd_nand4_cmos": bad,
+                         "gd_rombit_via": gds / "gd_rombit_via.gds"}, tmp_path / "gallery")
+    assert got["gd_nand4_cmos"].violations == alone
+    assert got["gd_tap"].clean and got["gd_rombit_via"].clean
+
+
+def test_gallery_too_close_sees_across_cells(gds, tmp_path):
+    """Two clean cells 0.1 um apart (under the Metal1 space): the deck sees them as one layout and
+    flags what neither has alone. The gallery's gap is what keeps them apart."""
+    layouts = {"gd_tap": gds / "gd_tap.gds", "gd_rombit_via": gds / "gd_rombit_via.gds"}
+    kit.gallery(layouts, tmp_path / "close.gds", gap=0.1)
+    r = drc(tmp_path / "close.gds", kit.GALLERY_TOP, tmp_path / "close")
+    assert not r.clean
+    assert all(x.clean for x in kit.drc_cells(layouts, tmp_path / "apart").values())
+
+
+def _bar(path: Path, name: str, w: float, h: float) -> Path:
+    import klayout.db as db
+
+    from guidedot import tech as t
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(name)
+    c.shapes(ly.layer(t.METAL1.layer, t.METAL1.datatype)).insert(db.DBox(0, 0, w, h))
+    ly.write(str(path))
+    return path
+
+
+def test_gallery_stays_under_the_tiling_area(tmp_path):
+    """Bars 10 x 1000 um: five span 0.85 mm2 (under the deck's 1 mm2 tiling area), six 1.06 mm2,
+    which is refused before any run."""
+    bars = {f"bar{i}": _bar(tmp_path / f"bar{i}.gds", f"bar{i}", 10.0, 1000.0) for i in range(6)}
+    five = dict(list(bars.items())[:5])
+    assert len(kit.gallery(five, tmp_path / "five.gds")) == 5
+    with pytest.raises(ValueError, match="tiles"):
+        kit.gallery(bars, tmp_path / "six.gds")
+
+
+def test_gallery_marker_goes_to_the_nearest_layout():
+    boxes = {"a": (0.0, 0.0, 10.0, 5.0), "b": (210.0, 0.0, 220.0, 5.0)}
+    assert kit.nearest(boxes, [(5.0, 2.0)]) == "a"
+    assert kit.nearest(boxes, [(209.0, 6.0), (215.0, 4.0)]) == "b"
+    assert kit.nearest(boxes, [(11.0, 2.0), (12.0, 2.0)]) == "a"
+    with pytest.raises(ToolDidNotRun):
+        kit.nearest(boxes, [])

@@ -30,8 +30,8 @@ def patches(tmp_path_factory):
 
 
 @pytest.mark.parametrize("cell", HALF_CELLS)
-def test_cell_drc_clean(gds, cell, tmp_path):
-    r = drc(gds / f"{cell}.gds", cell, tmp_path)
+def test_cell_drc_clean(leaf_drc, cell):
+    r = leaf_drc[cell]
     assert r.clean, f"{cell}: {r.violations} ({r.report})"
 
 

@@ -40,8 +40,8 @@ def nets():
 
 # --- (a) sign-off ----------------------------------------------------------------------------
 @pytest.mark.parametrize("cell", CELLS)
-def test_drc_clean(gds, cell, tmp_path):
-    r = drc(gds / f"{cell}.gds", cell, tmp_path)
+def test_drc_clean(leaf_drc, cell):
+    r = leaf_drc[cell]
     assert r.clean, f"{cell}: {r.violations} ({r.report})"
 
 

@@ -50,8 +50,8 @@ def col_abut():
 
 # --- (a) DRC -------------------------------------------------------------------------------
 @pytest.mark.parametrize("cell", CELLS)
-def test_drc_alone(col_gds, cell, tmp_path):
-    r = drc(col_gds / f"{cell}.gds", cell, tmp_path)
+def test_drc_alone(leaf_drc, cell):
+    r = leaf_drc[cell]
     assert r.clean, r.violations
 
 

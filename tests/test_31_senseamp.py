@@ -37,8 +37,8 @@ def pex():
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_drc_clean(gds, tmp_path, cell):
-    r = drc(gds / f"{cell}.gds", cell, tmp_path)
+def test_drc_clean(leaf_drc, cell):
+    r = leaf_drc[cell]
     assert r.clean, r.violations
 
 

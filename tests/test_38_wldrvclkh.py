@@ -38,8 +38,8 @@ SPINES = {"SE0": 0.48, "SE1": 0.96, "VG": 1.44}
 
 # --- (a) alone ------------------------------------------------------------------------------
 @pytest.mark.parametrize("cell", DRVH)
-def test_cell_drc_clean(gds, cell, tmp_path):
-    r = drc(gds / f"{cell}.gds", cell, tmp_path)
+def test_cell_drc_clean(leaf_drc, cell):
+    r = leaf_drc[cell]
     assert r.clean, f"{cell}: {r.violations} ({r.report})"
 
 

@@ -76,6 +76,98 @@ def drc(gds: Path, top: str, run_dir: Path, mp: int = 1, mode: str = "flat") -> 
     return DrcResult(kept["violations"], Path(kept["report"]))
 
 
+# Cells of a DRC gallery stand this far apart: past the longest rule distance of the deck
+# (tech.DRC_REACH, 150 um), so no rule sees two of them at once and each cell's markers are
+# those of a run on it alone (tests/test_02_drc.py shows both).
+GALLERY_GAP = 200.0
+GALLERY_TOP = "gd_drc_gallery"
+_POINT = re.compile(r"(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?),(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)")
+
+
+def gallery(layouts: dict[str, Path], out: Path, gap: float = GALLERY_GAP) -> dict[str, tuple[float, ...]]:
+    """One GDS (top GALLERY_TOP) with the top cell of every layout side by side, `gap` apart;
+    returns each one's box (x0, y0, x1, y1) in um. Its extent stays under the area at which the
+    deck turns on tiled rules (filler, seal ring) that a lone layout never meets."""
+    import klayout.db as db
+
+    from guidedot import tech as t
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(GALLERY_TOP)
+    boxes, x = {}, 0.0
+    for name, path in layouts.items():
+        src = db.Layout()
+        src.read(str(path))
+        cell = src.cell(name)
+        if cell is None:
+            raise ToolDidNotRun(f"{path} has no cell {name}")
+        copy = ly.create_cell(name)
+        copy.copy_tree(cell)
+        bb = copy.dbbox()
+        if bb.empty():
+            raise ToolDidNotRun(f"{path}: cell {name} is empty")
+        top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - bb.left, -bb.bottom)))
+        boxes[name] = (x, 0.0, x + bb.width(), bb.height())
+        x += bb.width() + gap
+    area = (x - gap) * max(b[3] for b in boxes.values())
+    if area >= t.DRC_TILING_AREA:
+        raise ValueError(f"a DRC gallery of {len(boxes)} layouts spans {area:.4g} um2, not under the "
+                         f"{t.DRC_TILING_AREA:.4g} um2 where the kit deck tiles: check fewer at once")
+    ly.write(str(out))
+    return boxes
+
+
+def drc_cells(layouts: dict[str, Path], run_dir: Path) -> dict[str, DrcResult]:
+    """Kit DRC of many layouts (name -> GDS whose top cell is `name`) in one run: a gallery of
+    them GALLERY_GAP apart, each marker given to the layout nearest to it. The deck's own start-up
+    (about 10 s, most of a small cell's run) is paid once instead of once per layout."""
+    run_dir = Path(run_dir)
+
+    def run() -> dict:
+        run_dir.mkdir(parents=True, exist_ok=True)
+        gds = run_dir / f"{GALLERY_TOP}.gds"
+        boxes = gallery(layouts, gds)
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
+        cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={GALLERY_TOP}",
+               "--no_density", f"--run_dir={run_dir}", "--mp=1", "--run_mode=flat"]
+        rc = _run(cmd, run_dir / "run_drc.out")
+        whole = drc_report(run_dir, GALLERY_TOP, rc)
+        counts = {name: {} for name in layouts}
+        for cat, points in markers(whole.report):
+            name = nearest(boxes, points)
+            counts[name][cat] = counts[name].get(cat, 0) + 1
+        if sum(sum(c.values()) for c in counts.values()) != sum(whole.violations.values()):
+            raise ToolDidNotRun(f"DRC gallery: markers lost on the way to their cells ({whole.report})")
+        return {"counts": counts, "report": str(whole.report)}
+
+    kept = _once(["drc_cells", *(x for name, path in layouts.items() for x in (name, Path(path))), GALLERY_GAP], run)
+    return {name: DrcResult(kept["counts"][name], Path(kept["report"])) for name in layouts}
+
+
+def markers(report: Path) -> list[tuple[str, list[tuple[float, float]]]]:
+    """(category, the points of its shape) of every marker of a KLayout report database."""
+    out = []
+    for item in ET.parse(report).getroot().iter("item"):
+        cat = item.findtext("category", "?").strip("'")
+        points = [(float(a), float(b)) for v in item.iter("value") for a, b in _POINT.findall(v.text or "")]
+        out.append((cat, points))
+    return out
+
+
+def nearest(boxes: dict[str, tuple[float, ...]], points: list[tuple[float, float]]) -> str:
+    """The layout whose box is nearest to the points (a marker inside a box: that box)."""
+    if not points:
+        raise ToolDidNotRun("a DRC marker without a shape cannot be given to a cell")
+
+    def gap_to(box) -> float:
+        x0, y0, x1, y1 = box
+        return max(max(x0 - x, 0.0, x - x1) + max(y0 - y, 0.0, y - y1) for x, y in points)
+
+    return min(boxes, key=lambda n: gap_to(boxes[n]))
+
+
 def drc_report(run_dir: Path, top: str, rc: int | None = None) -> DrcResult:
     """The result of a kit DRC run already made in run_dir (rc: its exit code, if known)."""
     reports = sorted(Path(run_dir).glob("*_full.lyrdb"))

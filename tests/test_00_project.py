@@ -1,0 +1,267 @@
+"""The project as CI receives it: found and installed without HOME, no clock deciding a result,
+one run folder per test worker, no import circle, flow outputs kept out of git.
+
+Each check is shown to catch the fault it exists for (a damaged copy beside the real thing)."""
+from __future__ import annotations
+
+import ast
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from guidedot import cache
+from guidedot.bench import spice
+
+from conftest import ROOT
+
+MAKE = shutil.which("make")
+
+
+def make_value(var: str, env: dict[str, str], cwd: Path = ROOT) -> str:
+    """What the Makefile gives `var` under `env` (the value only; nothing is built)."""
+    p = subprocess.run([MAKE, "-s", "--no-print-directory", "--eval", f"print-var: ; @echo '$({var})'", "print-var"],
+                       cwd=cwd, env=env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return p.stdout.strip()
+
+
+def bare_env(home: Path, **extra: str) -> dict[str, str]:
+    """An empty HOME, and no PYENV_ROOT or PY312 unless given."""
+    env = {k: v for k, v in os.environ.items() if k not in ("PYENV_ROOT", "PY312", "MAKEFLAGS", "MFLAGS")}
+    return {**env, "HOME": str(home), **extra}
+
+
+# --- Python 3.12 without HOME -----------------------------------------------------------------
+def test_python312_found_with_an_empty_home(tmp_path):
+    py = make_value("PYTHON312", bare_env(tmp_path, PYENV_ROOT=os.environ.get("PYENV_ROOT", "")))
+    assert py, "the Makefile found no Python 3.12"
+    out = subprocess.run([py, "-c", "import sys; print(sys.version_info[:2])"], capture_output=True, text=True).stdout
+    assert out.strip() == "(3, 12)", (py, out)
+
+
+def test_python_other_than_312_is_not_taken(tmp_path):
+    """PY312 naming a 3.11 or 3.13 is passed over (just past the version on each side); no
+    Python 3.12 anywhere gives an empty choice."""
+    others = [p for p in ("/usr/bin/python3.11", "/usr/bin/python3.13", sys.executable) if Path(p).is_file()]
+    assert len(others) >= 2
+    path = f"{tmp_path}:/usr/bin:/bin"
+    for other in others:
+        ver = subprocess.run([other, "-c", "import sys; print(sys.version_info[:2])"], capture_output=True,
+                             text=True).stdout.strip()
+        got = make_value("PYTHON312", bare_env(tmp_path, PATH=path, PY312=other))
+        if ver == "(3, 12)":
+            assert got == other
+        else:
+            assert got == "", (other, ver, got)
+
+
+def test_no_python312_stops_with_one_clear_line(tmp_path):
+    """`make venv` without any Python 3.12 says so in one line and creates nothing."""
+    work = tmp_path / "clone"
+    work.mkdir()
+    for f in ("Makefile", "requirements.lock", "requirements-nodeps.txt", "pyproject.toml"):
+        shutil.copy(ROOT / f, work / f)
+    p = subprocess.run([MAKE, "-s", "venv"], cwd=work, env=bare_env(tmp_path, PATH=str(tool_bin(tmp_path))),
+                       capture_output=True, text=True)
+    assert p.returncode != 0
+    errors = [ln for ln in p.stderr.splitlines() if ln.startswith("error:")]
+    assert len(errors) == 1 and "Python 3.12" in errors[0], p.stderr
+    assert not (work / ".venv").exists()
+
+
+# --- caches and settings under build/ ---------------------------------------------------------
+CACHE_VARS = ("XDG_CACHE_HOME", "XDG_CONFIG_HOME", "XDG_DATA_HOME", "XDG_STATE_HOME", "UV_CACHE_DIR",
+              "MPLCONFIGDIR", "KLAYOUT_HOME")
+
+
+@pytest.mark.parametrize("var", CACHE_VARS)
+def test_tool_caches_under_build(tmp_path, var):
+    value = make_value(var, bare_env(tmp_path))
+    assert Path(value).is_relative_to(ROOT / "build"), (var, value)
+
+
+def _ci_copy(tmp_path: Path, recipe: str) -> subprocess.CompletedProcess:
+    """.ci/run in a copy whose `make test` runs `recipe`, with HOME an empty folder."""
+    work, home = tmp_path / "ci", tmp_path / "home"
+    (work / ".ci").mkdir(parents=True)
+    (work / "reports").mkdir()
+    home.mkdir()
+    shutil.copy(ROOT / ".ci" / "run", work / ".ci" / "run")
+    shutil.copy(ROOT / "reports" / "unmet.md", work / "reports" / "unmet.md")
+    (work / "Makefile").write_text(f"test:\n\t{recipe}\n")
+    return subprocess.run(["bash", str(work / ".ci" / "run")], env=bare_env(home), capture_output=True, text=True)
+
+
+def test_ci_fails_a_run_that_writes_into_home(tmp_path):
+    bad = _ci_copy(tmp_path / "bad", "mkdir -p $$HOME/.cache/tool && touch $$HOME/.cache/tool/settings")
+    assert bad.returncode != 0 and "wrote into HOME" in bad.stdout and ".cache/tool/settings" in bad.stdout
+    good = _ci_copy(tmp_path / "good", "mkdir -p build/home && touch build/home/settings")
+    assert good.returncode == 0, good.stdout + good.stderr
+    assert "reports/unmet.md" in good.stdout and "CI time: wall" in good.stdout
+
+
+# --- the machine's tools, checked up front ----------------------------------------------------
+MACHINE_TOOLS = ("klayout", "ngspice", "openroad", "sta", "yosys", "iverilog", "vvp")
+
+
+def tool_bin(tmp_path: Path, drop: str = "") -> Path:
+    """A folder holding only the machine's tools (less `drop`), to be the whole PATH."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir(exist_ok=True)
+    for t in MACHINE_TOOLS:
+        if t != drop and not (bin_dir / t).exists():
+            (bin_dir / t).symlink_to(shutil.which(t))
+    return bin_dir
+
+
+def _tools_run(tmp_path: Path, drop: str = "", **extra: str) -> subprocess.CompletedProcess:
+    """`make tools` with PATH holding only the machine's tools (less `drop`)."""
+    return subprocess.run([MAKE, "-s", "tools"], cwd=ROOT, env=bare_env(tmp_path, PATH=str(tool_bin(tmp_path, drop)), **extra),
+                          capture_output=True, text=True)
+
+
+def test_machine_tools_present():
+    p = subprocess.run([MAKE, "-s", "tools"], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0 and p.stderr == "", p.stderr
+
+
+@pytest.mark.parametrize("tool", ["ngspice", "openroad", "klayout"])
+def test_missing_machine_tool_named(tmp_path, tool):
+    p = _tools_run(tmp_path, drop=tool)
+    assert p.returncode != 0 and f"'{tool}' is not on PATH" in p.stderr, p.stderr
+
+
+def test_missing_kit_named(tmp_path):
+    p = _tools_run(tmp_path, PDK_ROOT=str(tmp_path / "nokit"))
+    assert p.returncode != 0 and "no ihp-sg13g2 kit" in p.stderr, p.stderr
+
+
+def test_kit_python_without_klayout_named(tmp_path):
+    p = _tools_run(tmp_path, PYTHON_EXE="/usr/bin/python3")
+    has_klayout = subprocess.run(["/usr/bin/python3", "-c", "import klayout.db"], capture_output=True).returncode == 0
+    assert (p.returncode == 0) == has_klayout, p.stderr
+    if not has_klayout:
+        assert "cannot import klayout" in p.stderr
+
+
+# --- limits by count, never by the clock ------------------------------------------------------
+CLOCK_LIMIT = re.compile(r"time" r"out *=|HANG_" r"SECONDS")
+
+
+def clock_limits(text: str) -> list[int]:
+    """Lines (1-based) that give a run a wall-clock limit."""
+    return [i for i, ln in enumerate(text.splitlines(), 1) if CLOCK_LIMIT.search(ln)]
+
+
+def tracked_python() -> list[Path]:
+    out = subprocess.run(["git", "ls-files", "*.py"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    return [ROOT / f for f in out.split()]
+
+
+def test_no_wall_clock_limit_decides_a_result():
+    found = {str(f.relative_to(ROOT)): clock_limits(f.read_text()) for f in tracked_python()}
+    assert {f: ls for f, ls in found.items() if ls} == {}
+
+
+def test_clock_limit_is_caught():
+    assert clock_limits("p = subprocess.run(cmd, " + "time" + "out=300)") == [1]
+    assert clock_limits("x = 1\n" + "HANG_" + "SECONDS = 900") == [2]
+    assert clock_limits("# ngspice runs to its end; a tool that hangs meets CI's own limit") == []
+
+
+# --- one run folder per worker, one thread per ngspice run ---------------------------------------
+def test_each_worker_has_its_own_run_folder(monkeypatch):
+    folders = set()
+    for w in ("gw0", "gw1"):
+        monkeypatch.setenv("PYTEST_XDIST_WORKER", w)
+        folders.add(cache.run_root(spice.BUILD_SIM))
+    monkeypatch.delenv("PYTEST_XDIST_WORKER")
+    folders.add(cache.run_root(spice.BUILD_SIM))
+    assert len(folders) == 3 and all(f.parent == spice.BUILD_SIM for f in folders)
+
+
+def test_ngspice_runs_in_the_worker_folder_on_one_thread():
+    deck = "* threads\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"nthreads = $num_threads\"\necho \"sim_done = 1\"\n.endc\n.end\n"
+    r = spice.run_deck("project_threads", deck, need=["nthreads"])
+    assert r.values["nthreads"] == 1
+    assert r.deck.parent.parent == cache.run_root(spice.BUILD_SIM)
+
+
+# --- no import circle ------------------------------------------------------------------------
+def import_graph(root: Path, package: str) -> dict[str, set[str]]:
+    """Module -> the package's modules it imports (at the top or inside a function)."""
+    def name(p: Path) -> str:
+        parts = list(p.relative_to(root).with_suffix("").parts)
+        return ".".join(parts[:-1] if parts[-1] == "__init__" else parts)
+
+    mods = {name(p): p for p in (root / package).rglob("*.py")}
+    graph = {}
+    for m, p in mods.items():
+        here = m if p.name == "__init__.py" else m.rpartition(".")[0]
+        deps = set()
+        for node in ast.walk(ast.parse(p.read_text())):
+            if isinstance(node, ast.Import):
+                deps |= {a.name for a in node.names if a.name in mods}
+            elif isinstance(node, ast.ImportFrom):
+                base = node.module or ""
+                if node.level:
+                    up = here.split(".")[:len(here.split(".")) - node.level + 1]
+                    base = ".".join(up + ([node.module] if node.module else []))
+                for a in node.names:
+                    full = f"{base}.{a.name}"
+                    deps.add(full if full in mods else base)
+        graph[m] = {d for d in deps if d in mods and d != m}
+    return graph
+
+
+def circles(graph: dict[str, set[str]]) -> list[list[str]]:
+    """Groups of modules that import each other, directly or around a loop."""
+    reach = {m: set() for m in graph}
+    for m in graph:
+        todo = list(graph[m])
+        while todo:
+            d = todo.pop()
+            if d not in reach[m]:
+                reach[m].add(d)
+                todo += graph[d]
+    groups = {frozenset({m} | {d for d in reach[m] if m in reach[d]}) for m in graph if m in reach[m]}
+    return sorted(sorted(g) for g in groups)
+
+
+def test_no_import_circle():
+    assert circles(import_graph(ROOT, "guidedot")) == []
+
+
+def test_import_circle_is_caught(tmp_path):
+    """A pair that imports each other only inside functions is a circle too."""
+    pkg = tmp_path / "pkg"
+    pkg.mkdir()
+    (pkg / "__init__.py").write_text("")
+    (pkg / "macro.py").write_text("def main():\n    from pkg.readback import read_words\n")
+    (pkg / "readback.py").write_text("def read_words():\n    from .macro import main\n")
+    (pkg / "plan.py").write_text("")
+    assert circles(import_graph(tmp_path, "pkg")) == [["pkg.macro", "pkg.readback"]]
+    (pkg / "readback.py").write_text("from pkg.plan import *\n")
+    assert circles(import_graph(tmp_path, "pkg")) == []
+
+
+# --- flow outputs stay out of git ------------------------------------------------------------
+def ignored(paths: list[str]) -> set[str]:
+    p = subprocess.run(["git", "check-ignore", "--no-index", *paths], cwd=ROOT, capture_output=True, text=True)
+    return set(p.stdout.split())
+
+
+def test_flow_outputs_are_ignored():
+    outputs = ["block/gd_block.spef", "block/gd_block.def", "sim/run.log", "x/macro.gds", "x/w.raw"]
+    assert ignored(outputs) == set(outputs)
+
+
+def test_sources_are_not_ignored():
+    sources = ["guidedot/tech.py", "sim/col_read.sp", "views/lef/gd_tap.lef", "reports/unmet.md",
+               "views/lib/guidedot_typ_1p20V_25C.lib", "tests/cases/rom16x4.hex"]
+    assert ignored(sources) == set()

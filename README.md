@@ -8,13 +8,25 @@ and `docs/slice_grid.md` for the grid every cell is drawn on.
 ## Set up and run (fresh machine)
 
 Needs the kit in `$PDK_ROOT/ihp-sg13g2`, KLayout's Python in `$PYTHON_EXE` (for the kit's
-run_drc.py / run_lvs.py) and pyenv's Python 3.12.1. Both commands create `.venv` first.
+run_drc.py / run_lvs.py), the machine's klayout, ngspice, openroad, sta and yosys on PATH, and a
+Python 3.12 (klayout-pex needs it). Both commands create `.venv` first; nothing needs HOME:
+
+- Python 3.12 is `PY312` if given, else pyenv's (under `$PYENV_ROOT`, or beside the `pyenv` on
+  PATH), else `python3.12` on PATH; none gives one line `error: no Python 3.12 ...` and no venv.
+- `make tools` (run before the venv) checks the machine's tools and the kit, each missing one
+  named in one line, and installs from Debian what a fresh machine may lack (iverilog).
+- Every tool's cache and settings (uv, pip, KLayout, matplotlib, XDG) live in `build/home`;
+  `.ci/run` fails a run that writes anything into HOME. `make clean` keeps `build/home`.
 
     make macro      # the 64x16 macro (CONFIG=tests/cases/<case>.yaml for another): build/macro/<name>/
     make test       # every check (kit DRC and LVS of cells, arrays and macros, benches, damaged copies)
 
-`make test` runs pytest on every core (`-n nproc`); CI (`bash .ci/run`) runs it on a clean clone
-and prints `reports/unmet.md` last. Times: reports/ci_time.md. Inside the venv, `guidedot-rom
+`make test` runs pytest on every core (`-n nproc`, each worker with its own scratch folder under
+build/pytest and its own ngspice run folder build/sim/<worker>/, one ngspice thread per run); CI
+(`bash .ci/run`) runs it on a clean clone and prints its wall and CPU time and `reports/unmet.md`
+last. No clock decides a result: a run is bounded by its own counts (steps, samples, retries of a
+crashed KLayout) and a tool that hangs meets CI's own limit. Times and the budget left for the
+macro's checks: reports/ci_time.md. Inside the venv, `guidedot-rom
 CONFIG.yaml [--signoff]` is the same command as `make macro` (`make macro-signoff` adds the kit
 DRC and LVS). Results that tests share (kpex netlists, ngspice values, kit DRC/LVS verdicts,
 characterizations) are kept under build/ by the content of their inputs; `make clean` drops them.
@@ -51,7 +63,7 @@ against CMOS decoder paths after extraction: reports/me_vs_cmos.md), `make clean
 | `guidedot/rom/` | the macro: content file (`content.py`), configuration (`config.py`), address and column plan (`plan.py`), floorplan, placement and wiring (`macro.py`, `wiring.py`), the CDL from the circuit (`netlist.py`), read-back from the GDS (`readback.py`); docs/macro.md |
 | `guidedot/views/` | LEF (`lef.py`), Liberty (`liberty.py`, sequential cells in `char_seq.py`) |
 | `guidedot/bench/` | ngspice runner (`spice.py`, decks in `sim/`) and every bench: safety, Monte Carlo (`mc.py`), column read, periphery, restorer, sizing, ME against CMOS (`me_vs_cmos.py`), Verilog against ngspice (`vectors.py`) |
-| `guidedot/signoff/` | the kit's run_drc.py / run_lvs.py (`kit.py`, refuses a run that did not happen), kit-cell XOR, abutment arrays, kpex wrapper |
+| `guidedot/signoff/` | the kit's run_drc.py / run_lvs.py (`kit.py`, refuses a run that did not happen; `drc_cells`: many layouts in one DRC run, a gallery 200 um apart, past the deck's longest rule distance, each marker given to its layout), kit-cell XOR, abutment arrays, kpex wrapper |
 | `tests/` | numbered by hierarchy (0x leaf cells, 1x content files and the macro, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies |
 | `reports/` | measured reports; `reports/unmet.md` is the one list of figures not yet met |
 

@@ -21,10 +21,11 @@ Templates (`string.Template`, `${name}`), filled and run by `guidedot/bench/spic
 | `ctrl_iref.sp` | `guidedot/bench/ctrl.py` | gd_iref into gd_febias: IREF at a corner and VDD, EN high and low (test 08) |
 | `gatecap.sp` | `guidedot/bench/spice.py` | gate capacitance of the bit cell's 0.36/0.13 access nmos (the wordline's load per column) |
 
-Each run gets its own directory `build/sim/<run>/`: the deck, the cell netlists it includes
+Each run gets its own directory `build/sim/<worker>/<run>/` (worker: the pytest-xdist worker, or
+`main`): the deck, the cell netlists it includes
 (`<cell>.spice`, converted from `views/cdl/<cell>.cdl`: kit devices `M`/`Q`/`D` become `X`
 instances of the kit's subcircuits, KLayout's `$` in names becomes `_`), the kit's `.spiceinit`
-and `ngspice.log`. A deck that fails, prints an error, misses a measurement or does not reach
+(with `set num_threads=1`: one thread per run) and `ngspice.log`. A deck that fails, prints an error, misses a measurement or does not reach
 its final `sim_done` raises `SpiceError` naming it.
 
 Corners (`guidedot.bench.spice.CORNERS`): typ = mos_tt + hbt_typ + dio_tt, 25 C; slow = mos_ss +
