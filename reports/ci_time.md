@@ -1,65 +1,93 @@
 # CI time
 
-`bash .ci/run` (venv from scratch, `make cells abut`, `make test` = pytest -n nproc --dist
-worksteal) on a fresh clone of main, this machine (8 vCPU Xeon, 24 GB). Targets: at most 15 min
-wall on 8 cores, at most 45 min on 2 cores (`taskset -c 0,1`), no check dropped or weakened.
+`CI=true HOME=$(mktemp -d) bash .ci/run` on a fresh clone (venv from an empty uv cache, `make
+cells abut`, `make test` = pytest -n nproc --dist worksteal), this machine (8 cores, 24 GB), cores
+chosen with `taskset`. Targets: at most 45 min wall on 2 cores (`taskset -c 0,1`), 15 min on 8, no
+check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run at its end.
 
-| run | commit | cores | tests | wall (whole .ci/run) | pytest |
+| run | commit | cores | tests | wall | CPU (user + sys) |
 |---|---|---|---|---|---|
-| before (main as it was) | 80d08da | 8 | 681 passed | 20 m 31 s | 19 m 31 s |
-| after | 8ec5277 | 8 | 703 passed | 14 m 47 s | 13 m 34 s |
-| after | 8ec5277 | 2 | 703 passed | 68 m 20 s | 66 m 39 s |
-| after, quieter (cores 2-3; a 4-core run on 4-7 for its first 31 min) | 8ec5277 | 2 | - | over 49 min (92 % of the tests done at 48 min) | - |
+| before (as measured on the issue) | 257cdfa | 6 (2-7) | 1079 passed | 13 m 44 s | 73 min |
+| before (as measured on the issue) | 257cdfa | 2 (2,3) | 1079 passed | 31 m 59 s | 62 min |
+| before | 257cdfa | 8 | 1079 passed | 9 m 15 s | 58 min |
+| partway: no HOME, one ngspice thread, DRC still per cell | 131933c | 2 (0,1) | 1074 passed, 5 failed (library and safety digests, not yet made again) | 31 m 24 s | 59 min |
+| after | e2e3e76 | 6 (2-7) | 1109 passed | 9 m 41 s | 50 min |
+| after, three runs at once | 79047c8 | 2 (0,1) | 1109 passed | 24 m 45 s | 47 min |
+| after, three runs at once | 79047c8 | 2 (2,3) | 1109 passed | 24 m 33 s | 47 min |
+| after, three runs at once | 79047c8 | 4 (4-7) | 1109 passed | 13 m 50 s | 49 min |
+| after | 79047c8 | 8 | 1109 passed | 7 m 30 s | 47 min |
 
-The 2-core run shared the machine with clean-clone runs pinned to the other six cores for its
-first 58 minutes (the check that main stays green), so its time is an upper bound; it still misses
-the 45-minute target (reports/unmet.md). It also ran each worker's ngspice pool and KLayout's DRC
-threads at the machine's 8 cores on 2, which the next commit limits to the cores the process may
-use. The CPU left is mostly simulation that a check needs as it is: the safety matrix (192 cases,
-a 117 ns transient at 5 ps steps each; a 25 ps step misses the reverse-Vbe peaks by 20 mV, so the
-step stays), the Liberty characterization of every cell at two corners, and kpex of the column
-stacks.
+Of a 2-core run, the venv takes about 45 s (uv, 1.1 GB of wheels into build/home) and the cells
+and abutment arrays about 25 s; the rest is pytest. No run wrote anything into its empty HOME.
 
-Clean-clone runs of 2e1861b: cores 4-7, 31 m 16 s (703 passed). Clean-clone runs of 8ec5277 (`bash .ci/run`, CI=true): 8 cores 14 m 47 s; cores 2-7, 21 m 50 s and
-21 m 57 s (703 passed each); cores 0-1, 68 m 20 s (703 passed).
+## Budget for the macro's checks
 
-## Where the time went, and what changed
+A 2-core run takes 25 min today. The whole-macro checks of the issues that follow (read-back,
+extraction, Liberty, Monte Carlo, the routed design) may add **30 CPU-minutes** to CI, about 15 min
+wall on 2 cores, which brings a 2-core run to about 40 min and leaves 5 min for a slower machine.
+What does not fit (every image at every corner and VCC, 1000-sample Monte Carlo) is made by a
+`make` target outside CI and committed with the digest of its inputs, as `make lib` and `make
+safety` are; CI checks the digest and makes a covering part again.
 
-CPU per test module, measured before the change (sum over workers, 119 CPU-minutes in all): the
-safety matrix 30, Liberty 28, cell and array DRC 12, sequential characterization 11, column read 11.
+## Where the CPU goes (after, per test module, 6 cores, `-p` a per-test getrusage hook)
 
-- The kit DRC runs in its flat mode (`guidedot/signoff/kit.py`): the same rule deck; on our cells
-  1.1-1.5x faster than deep mode and on the arrays 1.6-3.5x (gd_abut_std 74 s -> 21 s alone).
-- A kit DRC or LVS verdict, an ngspice run and a characterization are made once per content of
-  their inputs (`guidedot/cache.py`, build/memo/): tests that check the same layout or simulate the
-  same deck share one run (several test modules DRC, LVS and simulate the same cells).
-- The Liberty check is one test per cell and corner (was one test of 11 minutes on one worker);
-  the sequential cells' characterization is shared with the tests of test_42.
-- `make block` signs the block off once; its tests read that DRC and LVS instead of running them again.
-- The longest modules are scheduled first and idle workers steal queued tests.
-- kpex runs take one lock per cell instead of one lock for all (they queued behind each other).
+| module | CPU s before (8 cores) | CPU s after (6 cores) | what |
+|---|---|---|---|
+| test_34_column_read | 628 | 502 | kpex of four column stacks (~75 s each), ten reads at 2 ps steps |
+| test_08_ctrl | 479 | 356 | kpex of the control cells; the timer bench at three corners and on four damaged netlists |
+| test_20_safety | 277 | 195 | the covering part of the safety matrix (5 ps steps, needed for the reverse-Vbe peaks) |
+| test_43_verilog | 150 | 187 | kpex of the logic cells (first test to need them), Icarus against ngspice |
+| test_07_areg | 217 | 176 | abutment DRC with kit cells, setup/hold searches (a fixed count of steps) |
+| test_37 / test_38 wldrvclk(h) | 465 | 302 | kpex of the driver banks, three corners, damaged netlists |
+| test_02_drc | 591 | 83 | every leaf cell and array: now one gallery run |
+| all | 69 min | 48 min | |
 
-## Ten slowest tests (8 cores, after)
+Per-module CPU is lower everywhere on 6 cores than on 8 (less contention); the change itself is
+the DRC (about 8 CPU-min) and the ngspice thread (about 10 % of each run).
+
+## How the time was cut (no check dropped)
+
+- **DRC in one run**: the kit deck spends 11-13 s on any layout, a 0.5 x 3.78 um tap as much as a
+  56 um array: its start-up and some thousand rules on mostly empty layers, not the shapes. The
+  45 leaf cells and 7 abutment arrays are now checked in one run of 18 s
+  (`guidedot.signoff.kit.drc_cells`): a gallery of them 200 um apart (the deck's longest rule
+  distance between shapes is 150 um, tech.DRC_REACH), its extent under the 1 mm2 at which the
+  deck turns on tiled rules (refused above it), each marker given to the nearest layout. Every
+  test that checked a built leaf cell alone (tests 02, 06, 08, 30, 31, 38) reads the same run.
+  test_02 shows a damaged cell in a gallery gets exactly the markers of its lone run and its
+  neighbours none, and that two cells 0.1 um apart are seen as one layout (the gap is what
+  keeps them apart). gd_abut_std (1.2 mm tall) and every damaged or abutted layout are still
+  checked alone.
+- **One ngspice thread per run**: ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says;
+  `set num_threads=1` in each run's .spiceinit. A column-read deck: 30.9 s wall and 30.7 s CPU on
+  one thread, 23.3 s wall and 35.4 s CPU on two (15 % more CPU, which a loaded CI pays). The
+  libraries and the safety report made again with it are equal to the last ones in every number.
+- Not taken: a larger time step. Most benches cap ngspice's step at 2 ps (`tran 2p`); at 5 ps the
+  column-read deck runs 2.4 times faster and its values move by up to 1.6 mV (REF at SAE). That
+  is a choice of accuracy per bench and would change recorded numbers; it stays with each bench.
+
+## Limits by count, one folder per worker
+
+- No wall-clock limit decides a result (test_00 checks the tracked Python for one): a crashed
+  KLayout run is run again at most three times in all (counted, test_02), ngspice runs to its
+  end, a tool that hangs meets CI's own limit. Monte Carlo and sweeps run fixed counts with fixed
+  seeds (`.option seed`), searches a fixed number of steps.
+- Each pytest worker has its scratch folder under build/pytest (`--basetemp`), its ngspice runs
+  under build/sim/<worker>/ and the DRC gallery under build/drc_gallery/<worker>/; results the
+  workers share (kpex netlists, ngspice values, DRC and LVS verdicts, characterizations) are
+  made once under a lock and renamed into place (guidedot/cache.py; the kpex wrapper too).
+
+## Ten slowest tests (2 cores, after)
 
 | s | test |
 |---|---|
-| 286 | test_34_column_read::test_margin[checker-1-typ] (kpex of two column stacks) |
-| 265 | test_34_column_read::test_margin[adverse1-1-typ] |
-| 207 | test_42_char_seq (setup: gd_senseamp characterization, typ) |
-| 179 | test_34_column_read::test_margin[adverse0-0-typ] |
-| 175 | test_41_liberty::test_committed_cell_equals_regenerated[gd_senseamp-slow] |
-| 134 | test_41_liberty::test_committed_cell_equals_regenerated[gd_menand4_n1-slow] |
-| 125 | test_41_liberty::test_committed_cell_equals_regenerated[gd_menand4_n2-slow] |
-| 110 | test_43_verilog (setup: kpex netlists of the logic cells) |
-| 110 | test_37_wldrvclk (setup: kpex of the bank) |
-| 104 | test_41_liberty::test_committed_cell_equals_regenerated[gd_menand4_n2-typ] |
-
-## No race
-
-Every file the tests write under build/ is made under its own lock and renamed into place
-(`guidedot/cache.py`); a tiled cell is made once per process (`guidedot/tile.py`). Shown by
-
-    for i in 1 2 3 4 5; do rm -rf build && make cells abut && \
-      .venv/bin/python -m pytest -q -n 8 tests/test_34_column_read.py tests/test_33_wldrv.py tests/test_37_wldrvclk.py; done
-
-five times 43 passed (5 to 12 minutes each, on 6 cores shared with other runs).
+| 156 | test_43_verilog (setup: kpex netlists of the logic cells) |
+| 156 | test_34_column_read::test_margin[checker-1-typ] (kpex of the checker and dummy stacks) |
+| 86 | test_34_column_read::test_margin[adverse1-1-typ] (kpex of its stack) |
+| 85 | test_34_column_read::test_margin[adverse0-0-typ] (kpex of its stack) |
+| 84 | test_08_ctrl::test_timer_sequence[typ] (setup: kpex of the control cells) |
+| 69 | test_08_ctrl::test_timer_bench_catches_level_sensitive_set |
+| 46 | test_31_senseamp::test_offset_mc_batch |
+| 41 | test_50_block::test_flow_runs_and_routes_clean (setup: the OpenROAD flow) |
+| 33 | test_08_ctrl::test_timer_bench_catches_csq_ignored |
+| 30 | test_36_restorer_study::test_function_typ |

@@ -13,5 +13,4 @@ it measures the target met (and the report it names says so).
 | 64x16 energy per read after extraction | <= 5 pJ | not measured (no macro) | - | - |
 | Read-back of every word of two images after extraction | zero errors at typ, slow, fast | not run (no macro) | - | - |
 | Monte Carlo of the decoder-plus-sense path | zero read errors, >= 1000 samples per corner | not run (no macro); the ME dot alone: reports/mc.md | - | - |
-| CI (`bash .ci/run` on a clean clone) on 2 cores | <= 45 min wall, no check dropped | 68 min 20 s with other runs on the other six cores; over 49 min on a quieter machine | reports/ci_time.md | `taskset -c 0,1 bash .ci/run` |
 | Reference current into gd_febias (gd_iref) inside the range the safety bench covers | 20..150 uA at typ, slow, fast and VDD 1.08..1.32 V | 86.8 (slow, 1.08 V) .. 235.1 uA (fast, 1.32 V); 149.8 uA typ 1.2 V, 184.1 typ 1.32 V, 192.5 fast 1.2 V: above 150 uA at 4 of 9 points (gd_febias's diode sits at ~0.95 V, leaving ~0.2 V across the resistor) | tests/test_08_ctrl.py (test_iref_current) | `python -m guidedot.bench.ctrl` |
