@@ -5,6 +5,7 @@ layout or a tool crash is an error, never a pass."""
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -109,7 +110,7 @@ def gallery(layouts: dict[str, Path], out: Path, gap: float = GALLERY_GAP) -> di
             raise ToolDidNotRun(f"{path}: cell {name} is empty")
         top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - bb.left, -bb.bottom)))
         boxes[name] = (x, 0.0, x + bb.width(), bb.height())
-        x += bb.width() + gap
+        x = math.ceil((x + bb.width() + gap) / t.GRID - 1e-6) * t.GRID    # next cell on the drawing grid
     area = (x - gap) * max(b[3] for b in boxes.values())
     if area >= t.DRC_TILING_AREA:
         raise ValueError(f"a DRC gallery of {len(boxes)} layouts spans {area:.4g} um2, not under the "
