@@ -26,7 +26,7 @@ export UV_CACHE_DIR    := $(TOOL_HOME)/cache/uv
 export MPLCONFIGDIR    := $(TOOL_HOME)/matplotlib
 export KLAYOUT_HOME    := $(TOOL_HOME)/klayout
 # pip asks rustc its version for its user agent, and rustup would write its settings into HOME
-BOOTSTRAP_ENV := RUSTUP_HOME=$(TOOL_HOME)/rustup PIP_NO_CACHE_DIR=1
+BOOTSTRAP_ENV := RUSTUP_HOME=$(TOOL_HOME)/rustup
 
 # Tools the machine provides, built for the kit (OSDI models, KLayout's Python): checked up front.
 MACHINE_TOOLS = klayout ngspice openroad sta yosys

@@ -186,7 +186,8 @@ def test_each_worker_has_its_own_run_folder(monkeypatch):
 
 
 def test_ngspice_runs_in_the_worker_folder_on_one_thread():
-    deck = "* threads\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"nthreads = $num_threads\"\necho \"sim_done = 1\"\n.endc\n.end\n"
+    # the worker in the title: a result kept from another worker's run would name its folder
+    deck = f"* threads, worker {cache.worker()}\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"nthreads = $num_threads\"\necho \"sim_done = 1\"\n.endc\n.end\n"
     r = spice.run_deck("project_threads", deck, need=["nthreads"])
     assert r.values["nthreads"] == 1
     assert r.deck.parent.parent == cache.run_root(spice.BUILD_SIM)

@@ -35,7 +35,6 @@ from guidedot.rom.plan import DRIVERS, EDGE, ROW, Y_ARRAY, Geometry, Plan, geome
 from guidedot.rom.readback import mismatches, read_words  # noqa: E402
 
 
-
 @dataclass
 class Placed:
     """A leaf cell: (x, y) is the lower left of its footprint, mirrored or not."""

@@ -58,6 +58,16 @@ def _run(cmd: list[str], log: Path, tries: int = 3) -> int:
     raise ToolDidNotRun(f"{cmd[1] if len(cmd) > 1 else cmd[0]} crashed {tries} times; see {log}")
 
 
+def _run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1, mode: str = "flat") -> DrcResult:
+    """One run of the kit's run_drc.py (--no_density) into run_dir, and its markers."""
+    for old in run_dir.glob("*.lyrdb"):
+        old.unlink()
+    cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
+           "--no_density", f"--run_dir={run_dir}", f"--mp={mp}", f"--run_mode={mode}",
+           f"--density_thr={len(os.sched_getaffinity(0))}"]   # KLayout's threads: the cores we may use
+    return drc_report(run_dir, top, _run(cmd, run_dir / "run_drc.out"))
+
+
 def drc(gds: Path, top: str, run_dir: Path, mp: int = 1, mode: str = "flat") -> DrcResult:
     """Kit DRC, --no_density. The kit's flat run mode is the default: the same rule deck as deep
     mode, and on layouts of cell and macro size 1.5x (a cell) to 3.5x (the stdcell abutment
@@ -65,12 +75,7 @@ def drc(gds: Path, top: str, run_dir: Path, mp: int = 1, mode: str = "flat") -> 
     run_dir = Path(run_dir)
 
     def run() -> dict:
-        for old in run_dir.glob("*.lyrdb"):
-            old.unlink()
-        cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
-               "--no_density", f"--run_dir={run_dir}", f"--mp={mp}", f"--run_mode={mode}",
-               f"--density_thr={len(os.sched_getaffinity(0))}"]   # KLayout's threads: the cores we may use
-        r = drc_report(run_dir, top, _run(cmd, run_dir / "run_drc.out"))
+        r = _run_drc(gds, top, run_dir, mp, mode)
         return {"violations": r.violations, "report": str(r.report)}
 
     kept = _once(["drc", Path(gds), top, mode], run)
@@ -129,12 +134,7 @@ def drc_cells(layouts: dict[str, Path], run_dir: Path) -> dict[str, DrcResult]:
         run_dir.mkdir(parents=True, exist_ok=True)
         gds = run_dir / f"{GALLERY_TOP}.gds"
         boxes = gallery(layouts, gds)
-        for old in run_dir.glob("*.lyrdb"):
-            old.unlink()
-        cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={GALLERY_TOP}",
-               "--no_density", f"--run_dir={run_dir}", "--mp=1", "--run_mode=flat"]
-        rc = _run(cmd, run_dir / "run_drc.out")
-        whole = drc_report(run_dir, GALLERY_TOP, rc)
+        whole = _run_drc(gds, GALLERY_TOP, run_dir)
         counts = {name: {} for name in layouts}
         for cat, points in markers(whole.report):
             name = nearest(boxes, points)
