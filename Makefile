@@ -132,6 +132,17 @@ macro: $(VENV)/.done
 macro-signoff: $(VENV)/.done
 	$(PY) -m guidedot.rom.macro $(CONFIG) --out $(BUILD)/macro --signoff
 
+# make readback [CONFIG=...] [CORNER=typ] [NETLIST=cdl] [PERIOD=4e-9]
+#   -> every word read by ngspice from the macro's pins (guidedot/bench/macro_read.py), compared
+#      with the content; the word table is appended to build/readback/<name>_<corner>.md
+CORNER ?= typ
+NETLIST ?= cdl
+PERIOD ?= 4e-9
+.PHONY: readback
+readback: $(VENV)/.done
+	$(PY) -m guidedot.bench.macro_read $(CONFIG) --corner $(CORNER) --netlist $(NETLIST) --period $(PERIOD) \
+	  --report $(BUILD)/readback/$(basename $(notdir $(CONFIG)))_$(CORNER).md
+
 # --- Simulation of the ME-NAND decoder slice (ngspice; guidedot/bench/spice.py, sim/) -------
 # make safety   -> reports/safety.md  (device limits at typ/slow/fast with and without the clamp,
 #                  dot levels, damaged netlists; exits non-zero on a violation)

@@ -1,7 +1,7 @@
 """Kit LVS matches each cell with devices against its hand-written CDL; the device-less
 slices (tap, edges, corner) are matched in context, in the gd_abut_lvs array (the half-row ones
 in gd_abut_half, tests/test_06_half_bits.py; the column periphery's gd_colfill, gd_colfill7,
-gd_sa_ref, gd_edge_sa in gd_abut_colper, tests/test_39_col_abut.py; gd_wlpass in the macros,
+gd_edge_sa in gd_abut_colper, tests/test_39_col_abut.py; gd_wlpass in the macros,
 tests/test_12_macro.py)."""
 import pytest
 

@@ -52,14 +52,16 @@ def test_lvs_matches(gds, cell, tmp_path):
 
 
 def test_timer_stage_counts_are_parameters():
-    """The delay chain grows with N3 (one skewed NAND and one inverter per stage); bad counts fail."""
-    rows = ctrl.timer_gates(0, 2, 6)
+    """The delay chain grows with N3 (one skewed NAND and one inverter per stage); SAE, the
+    wordlines' close and SAE's end take the stages they are given; bad counts fail."""
+    rows = ctrl.timer_gates(2, 3, 4, 6)
     chain = [g.name for g in rows[1] if g.name[0] in "CD"]
     assert chain == ["C1", "D1", "C2", "D2", "C3", "D3", "C4", "D4", "C5", "D5", "C6"]
-    assert any(g.ins[0] == "T2" for g in rows[2] if g.name == "S1")
-    widths = [ctrl.timer(0, 2, n3, name=f"gd_timer_test_n{n3}").dbbox().width() for n3 in (4, 6)]
+    assert [g.ins for g in rows[1] if g.name == "S1"] == [("T2", "A4", "CSQ")]
+    assert [g.ins for g in rows[2] if g.name == "W1"] == [("RUN", "A3", "CSQ")]
+    widths = [ctrl.timer(1, 2, 2, n3, name=f"gd_timer_test_n{n3}").dbbox().width() for n3 in (3, 6)]
     assert widths[1] > widths[0]
-    for bad in ((2, 2, 4), (0, 3, 3), (-1, 1, 2)):
+    for bad in ((0, 1, 2, 3), (2, 2, 3, 4), (2, 4, 3, 5), (2, 3, 4, 4)):
         with pytest.raises(ValueError):
             ctrl.timer_gates(*bad)
 
@@ -83,7 +85,7 @@ def _via1_centres(gds_path, y: float) -> list[float]:
 
 def test_timer_reset_pad_via_removed_fails_lvs(gds, tmp_path):
     """N3's RSTB pad loses its Via1: the latch is never reset by the chain."""
-    rows = ctrl.timer_gates(ctrl.N1, ctrl.N2, ctrl.N3, ctrl.LC)
+    rows = ctrl.timer_gates(ctrl.N_SAE, ctrl.N_WIN, ctrl.N_END, ctrl.N3, ctrl.LC)
     ctrl.logic_block(gf.Component(), rows, ctrl.TIMER_PINS)     # places the gates (pad positions)
     n3 = next(g for g in rows[0] if g.name == "N3")
     net, x, y = n3.pads[1]

@@ -109,9 +109,12 @@ def timer_check(v: dict[str, float], vdd: float) -> list[str]:
         if not 0 < d["d0"] < d["d1"] < d["d2"] < d["d3"]:
             bad.append(f"read {r}: PCHB_N fall, WIN, SAEP, RUN end out of order: {d['d0']:.3g} {d['d1']:.3g} "
                        f"{d['d2']:.3g} {d['d3']:.3g}")
-        for n in ("win_end", "saep_end"):
-            if not -50e-12 <= d[n] - d["d3"] <= 150e-12:
-                bad.append(f"read {r}: {n} {d[n]:.3g} s not with RUN's end {d['d3']:.3g} s")
+        # the wordlines close as SAE fires; SAE falls before RUN ends
+        if not d["d2"] - 50e-12 <= d["win_end"] < d["d3"]:
+            bad.append(f"read {r}: WIN ends at {d['win_end']:.3g} s, not between SAEP {d['d2']:.3g} s "
+                       f"and RUN's end {d['d3']:.3g} s")
+        if not d["saep_end"] < d["d3"]:
+            bad.append(f"read {r}: SAEP ends at {d['saep_end']:.3g} s, after RUN's end {d['d3']:.3g} s")
         # on the lines: precharge off before the wordline, wordline before SAE, all end after SAE
         if not (d["pch_off"] < d["rwl"] and d["dlp_off"] < d["rwl"]):
             bad.append(f"read {r}: precharge still on when the wordline rises")
@@ -119,8 +122,8 @@ def timer_check(v: dict[str, float], vdd: float) -> list[str]:
             bad.append(f"read {r}: SAE before the wordline")
         if not d["sae_end"] - d["sae"] > 150e-12:
             bad.append(f"read {r}: SAE high only {d['sae_end'] - d['sae']:.3g} s")
-        if not min(d["pch_on"], d["dlp_on"]) > d["d2"]:
-            bad.append(f"read {r}: precharge back on before SAE")
+        if not min(d["pch_on"], d["dlp_on"]) > d["sae_end"]:
+            bad.append(f"read {r}: precharge back on before SAE has fallen")
         if v[f"en_{r}"] < hi:
             bad.append(f"read {r}: EN {v[f'en_{r}']:.3f} V with CSQ high")
     for r in ("b", "d"):   # the one-shot: a short CLK high time and later edges read alike

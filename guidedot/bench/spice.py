@@ -223,6 +223,7 @@ _FALLBACK = re.compile(r"^\s*warning: ((dynamic |true )?(gmin|source) stepping f
 class Result:
     deck: Path
     values: dict[str, float]
+    files: dict[str, Path] = field(default_factory=dict)   # data files the deck wrote (`keep`)
 
     def __getitem__(self, k: str) -> float:
         return self.values[k]
@@ -230,13 +231,15 @@ class Result:
 
 def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[str, Path] | None = None,
              need: Iterable[str] = (), edits: Mapping[str, callable] | None = None,
-             root: Path | None = None) -> Result:
+             root: Path | None = None, keep: Iterable[str] = ()) -> Result:
     """Write deck + netlists into root/run, run ngspice -b, return the parsed values.
 
     cells: the cells whose netlists the deck includes as `<cell>.spice`.
     netlists: cell -> netlist file to use instead of views/cdl/<cell>.cdl (e.g. kpex output).
     edits: cell -> function(text) -> text applied to the copy (damaged netlists).
     need: value names that must be present and finite.
+    keep: files the deck writes into its run folder (wrdata); kept beside the memo, so a bench
+    that analyses waveforms gets them back when the run is not repeated (Result.files).
     """
     # Each test worker runs in its own folder (build/sim/<worker>/); inside it, a private
     # directory first (a bench may run the same deck name from several threads), renamed to
@@ -262,12 +265,24 @@ def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[s
     for f in sorted(rdir.iterdir()):
         h.update(f.name.encode() + b"\0" + f.read_bytes() + b"\0")
     memo = MEMO / f"{h.hexdigest()}.json"
+    kept_dir = MEMO / h.hexdigest()
+    keep = list(keep)
     with cache.locked(memo):
-        if memo.is_file():
+        if memo.is_file() and all((kept_dir / f).is_file() for f in keep):
             shutil.rmtree(rdir, ignore_errors=True)
             kept = json.loads(memo.read_text())
-            return _checked(Path(kept["deck"]), kept["values"], need)
+            result = _checked(Path(kept["deck"]), kept["values"], need)
+            result.files = {f: kept_dir / f for f in keep}
+            return result
         result = _simulate(run, rdir, root, need)
+        for f in keep:
+            src = result.deck.parent / f
+            if not src.is_file():
+                raise SpiceError(f"{result.deck}: the deck wrote no {f}")
+            kept_dir.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(src, kept_dir / f".{f}.tmp")
+            (kept_dir / f".{f}.tmp").replace(kept_dir / f)
+            result.files[f] = kept_dir / f
         tmp = memo.with_name(f".{memo.name}.{os.getpid()}.tmp")
         tmp.write_text(json.dumps({"deck": str(result.deck), "values": result.values}))
         tmp.replace(memo)

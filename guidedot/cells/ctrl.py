@@ -10,10 +10,14 @@ Circuit (views/cdl/gd_timer.cdl):
   long devices, a falling RUN resets all stages at once through the short ones, so the cell is
   ready for the next edge about 100 ps after a read ends. Stage 1 is an inverter on RUN. Tap
   T<k> is the output of stage k (T0 = RUN); stage N3's NAND output is RSTB, the latch's reset.
-- Outputs: PCHB_N = NAND(RUNI, CSQ) (the precharge drivers invert it), WIN = T<N1> & RUNI & CSQ,
-  SAEP = T<N2> & RUNI & CSQ (NAND3 and a 2-finger inverter each; SAEP is the SAE pre-driver),
-  EN = CSQ. RUNI gates them all, so PCHB_N, WIN and SAEP end together when the latch resets; with
-  CSQ low none of them moves.
+- Outputs: PCHB_N = NAND(RUNI, CSQ) (the precharge drivers invert it); WIN = RUN & A<N_WIN> & CSQ:
+  the wordlines open with RUN and close at stage N_WIN, as the sense amps fire; SAEP = T<N_SAE> &
+  A<N_END> & CSQ (the SAE pre-driver): SAE rises at stage N_SAE and falls at stage N_END, a stage
+  before RUN ends, so the amps are off before the precharge returns (NAND3 and a 2-finger inverter
+  each); EN = CSQ. With CSQ low neither the precharge, the wordlines nor the amps move: DOUT keeps its
+  value.
+- Half rows: 0 the edge detector, the RUN latch, its buffer and EN; 2 the delay chain and SAEP;
+  3 PCHB_N and WIN.
 
 Layout: 15.12 tall (two row frames). Devices in half rows 0, 2 and 3 (the third one mirrored),
 logic gates on a 0.96 contact pitch so every gate pad and contact column lies on a Metal2 track;
@@ -301,11 +305,12 @@ HR = (Half(0.0, 1), Half(t.ROW_PITCH, 1), Half(2 * t.ROW_PITCH, -1))   # device 
 CHANNEL = (t.VDD_Y + t.RAIL_W / 2, t.ROW_PITCH - t.RAIL_W / 2)        # half row 1
 
 
-def timer_gates(n1: int, n2: int, n3: int, lc: float = LC) -> list[list[G]]:
-    """The gates of gd_timer by half row (see the module text); stage counts 0 <= n1 < n2 < n3
-    (tap T0 is RUN itself), lc: the long devices' length."""
-    if not 0 <= n1 < n2 < n3:
-        raise ValueError(f"stage counts must be 0 <= n1 < n2 < n3, got {n1}, {n2}, {n3}")
+def timer_gates(n_sae: int, n_win: int, n_end: int, n3: int, lc: float = LC) -> list[list[G]]:
+    """The gates of gd_timer by half row (see the module text): SAE rises at stage n_sae, the
+    wordline window closes at stage n_win, SAE falls at stage n_end and RUN ends at stage n3
+    (1 <= n_sae < n_win <= n_end < n3); lc: the long devices' length."""
+    if not 1 <= n_sae < n_win <= n_end < n3:
+        raise ValueError(f"stage counts must be 1 <= n_sae < n_win <= n_end < n3, got {n_sae}, {n_win}, {n_end}, {n3}")
     sk = dict(wn=0.30, wp=0.50)
     edge = [G("I1", "inv", ("CLK",), "CK1"),
             G("I2", "inv", ("CK1",), "CK2", wn=0.30, wp=0.50, ln=(L_PULSE,), lp=(L_PULSE,)),
@@ -327,11 +332,11 @@ def timer_gates(n1: int, n2: int, n3: int, lc: float = LC) -> list[list[G]]:
     if n3 == 1:
         chain[0].out = "RSTB"
     outs = [G("P1", "nand2x2", ("RUNI", "CSQ"), "PCHB_N"),
-            G("W1", "nand3", (f"T{n1}" if n1 else "RUN", "RUNI", "CSQ"), "WINB"),
-            G("W2", "inv2", ("WINB",), "WIN"),
-            G("S1", "nand3", (f"T{n2}", "RUNI", "CSQ"), "SAEB"),
-            G("S2", "inv2", ("SAEB",), "SAEP")]
-    return [edge, buf + chain, outs]
+            G("W1", "nand3", ("RUN", f"A{n_win}", "CSQ"), "WINB"),
+            G("W2", "inv2", ("WINB",), "WIN")]
+    sae = [G("S1", "nand3", (f"T{n_sae}", f"A{n_end}", "CSQ"), "SAEB"),
+           G("S2", "inv2", ("SAEB",), "SAEP")]
+    return [edge + buf, chain + sae, outs]
 
 
 TIMER_PINS = {"CLK": "in", "CSQ": "in", "PCHB_N": "out", "WIN": "out", "SAEP": "out", "EN": "out"}
@@ -482,13 +487,15 @@ def straps(c, w: float, plan: Metal2Plan, rows: int = 2) -> None:
         rect(c, t.METAL2, *box)
 
 
-N1, N2, N3 = 0, 2, 4                 # delay stages to WIN (0: RUN itself), to SAE, to the end of RUN
+# delay stages to SAE, to the wordlines' close, to SAE's end, to the end of RUN
+N_SAE, N_WIN, N_END, N3 = 2, 3, 4, 5
 
 
-def timer(n1: int = N1, n2: int = N2, n3: int = N3, lc: float = LC, name: str | None = None) -> gf.Component:
-    """Read timer: WIN after n1 delay stages, SAE after n2, RUN ends after n3 (see module text)."""
+def timer(n_sae: int = N_SAE, n_win: int = N_WIN, n_end: int = N_END, n3: int = N3, lc: float = LC,
+          name: str | None = None) -> gf.Component:
+    """Read timer (see module text) with the stage counts of timer_gates."""
     c = gf.Component(name)
-    w = logic_block(c, timer_gates(n1, n2, n3, lc), TIMER_PINS)
+    w = logic_block(c, timer_gates(n_sae, n_win, n_end, n3, lc), TIMER_PINS)
     frame2(c, w, 2)
     return c
 

@@ -1,19 +1,30 @@
 """gd_sa_ref: the sense-amp row's slice under the dummy (reference) column (3.84 x 15.12).
 
-gd_senseamp's frame (straps on gd_tap's tracks) and its SAE / REF Metal3 lines edge to edge, and no devices: the dummy
-column's mux (gd_colmux4p) brings its DL down on the Metal5 spine at x = senseamp.DL_X, where a
-sense amp's DL would arrive; here the spine drops onto the REF line, so the dummy column drives
-REF of every amp in the row. No decap on REF: the reference level after the amps' kickback is set
-by the dummy column's discharge rate (reports/column_read.md), which a capacitor would move."""
+gd_senseamp's frame (straps on gd_tap's tracks) and its SAE / REF Metal3 lines edge to edge; the
+dummy column's mux (gd_colmux4p) brings its DL down on the Metal5 spine at x = senseamp.DL_X,
+where a sense amp's DL would arrive; here the spine drops onto the REF line, so the dummy column
+drives REF of every amp in the row.
+
+The REF load (views/cdl/gd_sa_ref.cdl): one PMOS from VDD with its gate on VSS, in half row 2
+(free in the amps). REF is precharged with the data lines; at every read the reference row's bit
+pulls it down through the dummy group's mux and the load holds it at the level the two set
+(about 0.9 V typ): below a data line that stays high (stored 0), above one that a programmed bit
+pulls towards |Vtp| through the PMOS mux (stored 1), and low in impedance against the kickback of
+every amp on REF (reports/readback.md). The drain drops on a Metal2 riser to the REF line; the
+gate's pad goes down to the VSS rail on Metal1."""
 from __future__ import annotations
 
 import gdsfactory as gf
 
+from guidedot import tech as t
 from guidedot.cells import senseamp as sa
+from guidedot.cells.ctrl import m2v
 from guidedot.cells.tap import VDD_X, VSS_X
-from guidedot.draw import label
+from guidedot.draw import label, rect, via
 
 W, H = sa.W, sa.H
+LOAD_ROW = 2                         # half row of the load (beside the VDD rail at 11.34)
+RISER_X = sa.cx(1)                   # its drain column: Via1 and the Metal2 riser to REF
 
 
 @gf.cell
@@ -29,4 +40,14 @@ def gd_sa_ref() -> gf.Component:
     # REF: the spine from the top edge drops onto the line (Via4, Via3)
     sa.stack(c, 3, 5, sa.DL_X, sa.REF_Y)
     sa.spine(c, sa.DL_X, sa.REF_Y, H)
+    # the load: VDD | gate on VSS | REF
+    sa.strip(c, LOAD_ROW, "p", ["VDD", "g", "REF"])
+    xg, yg = sa.gate(c, LOAD_ROW, 0, None, "VSS")["p"]
+    y_vss = sa.Y(LOAD_ROW, 0.0)
+    rect(c, t.METAL1, xg - 0.08, min(y_vss, yg), xg + 0.08, max(y_vss, yg))
+    y_via = sa.Y(LOAD_ROW, sa.VIA_P)
+    rect(c, t.METAL1, RISER_X - 0.13, y_via - 0.145, RISER_X + 0.13, y_via + 0.145)
+    via(c, 1, RISER_X, y_via)
+    m2v(c, RISER_X, sa.REF_Y, y_via)
+    via(c, 2, RISER_X, sa.REF_Y)
     return c

@@ -1,5 +1,11 @@
-* gd_sa_ref: sense-amp row slice under the dummy column: rails, ties, supply straps; the SAE and
-* REF lines pass through, and the dummy column's DL (arriving at the top edge) is REF.
+* gd_sa_ref: sense-amp row slice under the dummy (reference) column: the dummy column's DL
+* (arriving at the top edge) is REF, which runs through every sense amp of the row.
+* The REF load: a PMOS from VDD, always on (gate on VSS). REF is precharged to VDD with the data
+* lines; at every read the reference row's bit pulls it down through the dummy group's mux, and
+* this load holds it at a level set by the two (about 0.9 V typ): below a data line that stays
+* high (stored 0), above one that a programmed bit pulls towards |Vtp| (stored 1), and low in
+* impedance against the kickback of every amp on REF.
 .SUBCKT gd_sa_ref SAE REF VDD VSS
 *.PININFO SAE:B REF:B VDD:B VSS:B
+MLD REF VSS VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 .ENDS

@@ -21,6 +21,12 @@ MACRO gd_sa_ref
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
+      LAYER Metal1 ;
+        RECT 1.31 10.115 1.57 10.405 ;
+        RECT 1.36 9.83 1.52 10.115 ;
+        RECT 1.36 10.405 1.52 10.43 ;
+      LAYER Metal2 ;
+        RECT 1.34 5.315 1.54 10.405 ;
       LAYER Metal3 ;
         RECT 0 5.36 1.79 5.56 ;
         RECT 1.79 5.18 2.05 5.74 ;
@@ -39,6 +45,7 @@ MACRO gd_sa_ref
       LAYER Metal1 ;
         RECT 0 3.56 3.84 4 ;
         RECT 0 11.12 3.84 11.56 ;
+        RECT 0.4 9.83 0.56 11.12 ;
       LAYER Metal2 ;
         RECT 0.59 3.5 0.85 4.06 ;
         RECT 0.59 11.06 0.85 11.62 ;
@@ -58,6 +65,8 @@ MACRO gd_sa_ref
         RECT 0 7.34 3.84 7.78 ;
         RECT 0 14.9 3.84 15.34 ;
         RECT 0.11 14.475 0.37 14.9 ;
+        RECT 0.79 9.365 1.13 9.655 ;
+        RECT 0.88 7.78 1.04 9.365 ;
       LAYER Metal2 ;
         RECT 0.11 -0.28 0.37 0.28 ;
         RECT 0.11 7.28 0.37 7.84 ;
@@ -77,12 +86,14 @@ MACRO gd_sa_ref
       RECT 0.145 14.525 0.335 14.715 ;
       RECT 0.625 3.685 0.815 3.875 ;
       RECT 0.625 11.245 0.815 11.435 ;
+      RECT 1.345 10.165 1.535 10.355 ;
     LAYER Via2 ;
       RECT 0.145 -0.095 0.335 0.095 ;
       RECT 0.145 7.465 0.335 7.655 ;
       RECT 0.145 14.525 0.335 14.715 ;
       RECT 0.625 3.685 0.815 3.875 ;
       RECT 0.625 11.245 0.815 11.435 ;
+      RECT 1.345 5.365 1.535 5.555 ;
     LAYER Via3 ;
       RECT 0.145 -0.095 0.335 0.095 ;
       RECT 0.145 7.465 0.335 7.655 ;

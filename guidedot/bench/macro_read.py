@@ -1,0 +1,343 @@
+"""Read-back bench of the whole macro from its pins: every word read by ngspice, compared with
+the content (sim/macro_read.sp).
+
+The macro's CDL is written from its configuration (guidedot.rom.macro: plan, content, leaf
+CDLs). ngspice drives VDD, VSS and VCC at the corner's values, CLK, CS and A from a vector file
+(one read per line), loads each DOUT, and keeps the waveforms of the pins and of the probed
+internal nets (SAE, REF, every DL). Each read's DOUT is sampled SAMPLE_BEFORE the next rising
+edge; the margin is DL - REF at the instant SAE crosses VDD / 2, signed so that it is positive
+when the amp sees the right side (a stored 1 pulls DL below REF); clock-to-DOUT runs from CLK
+50 % to DOUT 50 % for every bit whose value changes.
+
+    python -m guidedot.bench.macro_read CONFIG.yaml [--corner typ] [--period 4e-9] [--report FILE]
+
+Vector file: one read per line, `CS ADDRESS` (CS 0 or 1, the address in decimal); `#` starts a
+comment. A CS-high edge after a CS-low one (or the first edge) only wakes the decoder bias, which
+CS switches (docs/macro.md): its DOUT is not compared, the next edges are. A CS-low edge keeps
+DOUT. The default: a wake-up edge on the last address, every address once, a CS-low edge, a
+wake-up edge and one more read.
+"""
+from __future__ import annotations
+
+import argparse
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from guidedot.bench.spice import CORNERS, ROOT, SpiceError, pwl, run_deck, template
+from guidedot.rom.config import RomConfig, read_config
+from guidedot.rom.content import RomInputError
+from guidedot.rom.netlist import ports
+from guidedot.rom.plan import Plan, plan
+
+VDD = {"typ": 1.20, "slow": 1.08, "fast": 1.32}   # the core supply at each corner
+SETUP = 300e-12            # A and CS change this long before the rising CLK edge
+SLEW = 50e-12              # every input edge, 0 to 100 %
+CLOAD = 10e-15             # on each DOUT
+SAMPLE_BEFORE = 100e-12    # DOUT is sampled this long before the next rising edge
+PERIOD = 4e-9
+TSTEP = 5e-12
+
+
+@dataclass(frozen=True)
+class Read:
+    cs: int
+    address: int
+
+
+def default_vectors(p: Plan) -> list[Read]:
+    """A wake-up edge on the last address, every address once, an edge with CS low on address 0
+    (DOUT keeps the last word), a wake-up edge on address 1 and a read of address 2."""
+    n = p.cfg.words
+    return [Read(1, n - 1)] + [Read(1, a) for a in range(n)] + [Read(0, 0), Read(1, 1 % n), Read(1, 2 % n)]
+
+
+def read_vectors(path: Path, p: Plan) -> list[Read]:
+    """A vector file; any bad line is an error naming the file and the line."""
+    out = []
+    for n, raw in enumerate(path.read_text().splitlines(), 1):
+        text = raw.split("#", 1)[0].split()
+        if not text:
+            continue
+        if len(text) != 2 or text[0] not in ("0", "1") or not text[1].isdigit():
+            raise RomInputError(path, n, f"expected 'CS ADDRESS' (CS 0 or 1, a decimal address), got '{raw.strip()}'")
+        a = int(text[1])
+        if a >= 1 << p.addr_bits:
+            raise RomInputError(path, n, f"address {a} needs more than the macro's {p.addr_bits} address bits")
+        out.append(Read(int(text[0]), a))
+    if not out:
+        raise RomInputError(path, None, "no read in the vector file")
+    return out
+
+
+def write_vectors(path: Path, reads: list[Read]) -> None:
+    path.write_text("# CS ADDRESS, one read per rising CLK edge\n" + "".join(f"{r.cs} {r.address}\n" for r in reads))
+
+
+def expected_word(words: list[int], r: Read, previous: int) -> int:
+    """DOUT after read r of a macro holding `words`: the word, 0 beyond them, or the last value
+    when CS is low."""
+    if not r.cs:
+        return previous
+    return words[r.address] if r.address < len(words) else 0
+
+
+def expectations(words: list[int], reads: list[Read], got: list[int]) -> list[int | None]:
+    """DOUT expected after each edge, None for a wake-up edge (CS high after CS low, or the
+    first edge); after one, the word it left on DOUT (`got`) is what a CS-low edge keeps."""
+    out: list[int | None] = []
+    prev, awake = 0, False
+    for r, g in zip(reads, got):
+        if r.cs and not awake:
+            out.append(None)
+            prev = g
+        else:
+            prev = expected_word(words, r, prev)
+            out.append(prev)
+        awake = bool(r.cs)
+    return out
+
+
+@dataclass
+class WordRead:
+    read: int                  # index in the vector list
+    address: int
+    cs: int
+    expected: int | None       # None: a wake-up edge, not compared
+    got: int
+    margin: list[float]        # per bit: DL - REF at SAE, signed positive = the right side (V)
+    dl_ref: list[float]        # per bit: DL - REF at SAE as measured (V)
+    t_sae: float               # SAE 50 % after the CLK edge (s)
+    t_cq: dict[int, float] = field(default_factory=dict)   # bit -> CLK 50 % to DOUT 50 % (s)
+
+
+@dataclass
+class Readback:
+    p: Plan
+    corner: str
+    vdd: float
+    vcc: float
+    period: float
+    reads: list[WordRead]
+    sim_seconds: float
+    deck: Path
+    wave: Path                 # the waveforms (pins, SAE, REF, every DL, the probed nets)
+
+    @property
+    def words(self) -> list[WordRead]:
+        """The compared reads with CS high (every edge but the wake-up and CS-low ones)."""
+        return [w for w in self.reads if w.cs and w.expected is not None]
+
+    def errors(self, content: list[int] | None = None) -> list[WordRead]:
+        """Compared edges whose DOUT differs from what `content` (default: the macro's own) gives."""
+        words = content if content is not None else self.p.cfg.content.words
+        exp = expectations(words, [Read(w.cs, w.address) for w in self.reads], [w.got for w in self.reads])
+        return [w for w, e in zip(self.reads, exp) if e is not None and w.got != e]
+
+
+def _edges(n: int, period: float) -> list[float]:
+    return [period * (k + 1) for k in range(n)]
+
+
+def stimulus(p: Plan, reads: list[Read], period: float, vdd: float) -> dict[str, str]:
+    edges = _edges(len(reads), period)
+    clk = [(0.0, 0.0)]
+    for t in edges:
+        clk += [(t - SLEW / 2, 0.0), (t + SLEW / 2, vdd), (t + period / 2 - SLEW / 2, vdd), (t + period / 2 + SLEW / 2, 0.0)]
+
+    def held(values: list[int]) -> str:
+        pts = [(0.0, values[0] * vdd)]
+        for t, a, b in zip(edges[1:], values, values[1:]):
+            if a != b:
+                pts += [(t - SETUP - SLEW / 2, a * vdd), (t - SETUP + SLEW / 2, b * vdd)]
+        return pwl(pts)
+
+    addr = [f"VA{k} a{k} 0 {held([(r.address >> k) & 1 for r in reads])}" for k in range(p.addr_bits)]
+    return {"clk": pwl(clk), "cs": held([r.cs for r in reads]), "addr": "\n".join(addr)}
+
+
+def probes(p: Plan, extra: tuple[str, ...] = ()) -> list[str]:
+    """The nets kept in wave.txt: the pins the comparison needs, SAE, REF, every DL, and `extra`
+    (internal nets of the macro, e.g. win, rwl, wl0, to look at a read that fails)."""
+    bits = range(p.cfg.bits)
+    return ["clk", "xrom.sae", "xrom.ref", *(f"dout{b}" for b in bits), *(f"xrom.dl{b}" for b in bits),
+            *(f"xrom.{n.lower()}" for n in extra)]
+
+
+def macro_cdl(p: Plan) -> tuple[str, list[str]]:
+    """The macro's CDL (written as `make macro` writes it) without its .INCLUDE lines, and the
+    leaf cells it instantiates (the runner converts their CDLs beside the deck)."""
+    from guidedot.rom.macro import cdl, floorplan
+
+    fp, _, _ = floorplan(p)
+    text = cdl(fp)
+    return "\n".join(ln for ln in text.splitlines() if not ln.upper().startswith(".INCLUDE")) + "\n", \
+        sorted({pl.cell for pl in fp.cells})
+
+
+def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads: list[Read] | None = None,
+             vcc: float | None = None, cload: float = CLOAD, extra: tuple[str, ...] = (),
+             netlists: dict[str, Path] | None = None, tag: str = "") -> Readback:
+    """Read every vector on ngspice; netlists: leaf cell -> netlist to use instead of its CDL."""
+    p = plan(cfg)
+    reads = reads or default_vectors(p)
+    c = CORNERS[corner]
+    vdd = VDD[corner]
+    vcc = cfg.vcc_rp_nominal if vcc is None else vcc
+    text, leaves = macro_cdl(p)
+    run = f"readback_{p.name}_{corner}{tag}"
+    net_dir = ROOT / "build" / "readback"
+    net_dir.mkdir(parents=True, exist_ok=True)
+    cdl_path = net_dir / f"{p.name}.cdl"
+    cdl_path.write_text(text)
+    port_nets = [q.lower() if q not in ("VSS",) else "0" for q in ports(p)]
+    stim = stimulus(p, reads, period, vdd)
+    deck = template(
+        "macro_read.sp", macro=p.name, title=f"{len(reads)} reads, {corner}, period {period * 1e9:g} ns",
+        setup_ps=f"{SETUP * 1e12:g}", cload_ff=f"{cload * 1e15:g}", libs=c.lib_lines(), temp=c.temp,
+        includes="\n".join(f".include {cell}.spice" for cell in [*leaves, p.name]),
+        vdd=vdd, vcc=vcc, ports=" ".join(port_nets), loads="\n".join(f"CL{b} dout{b} 0 {cload:g}" for b in range(cfg.bits)),
+        tstep=f"{TSTEP:g}", tstop=f"{period * (len(reads) + 1):g}",
+        probes=" ".join(f"v({q})" for q in probes(p, extra)), **stim)
+    t0 = time.perf_counter()
+    r = run_deck(run, deck, cells=[*leaves, p.name], netlists={**(netlists or {}), p.name: cdl_path}, keep=["wave.txt"])
+    sim_s = time.perf_counter() - t0
+    return analyse(p, corner, vdd, vcc, period, reads, r.files["wave.txt"], sim_s, r.deck)
+
+
+def _crossing(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float, rising: bool | None = None) -> float | None:
+    """First time in (t0, t1) where v crosses level (linear between points)."""
+    i0, i1 = np.searchsorted(t, t0), np.searchsorted(t, t1)
+    seg = v[i0:i1 + 1] - level
+    up = (seg[:-1] < 0) & (seg[1:] >= 0)
+    down = (seg[:-1] > 0) & (seg[1:] <= 0)
+    hits = up if rising else down if rising is False else up | down
+    for j in np.nonzero(hits)[0]:
+        k = i0 + j
+        return float(t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k]))
+    return None
+
+
+def analyse(p: Plan, corner: str, vdd: float, vcc: float, period: float, reads: list[Read], wave: Path,
+            sim_s: float, deck: Path) -> Readback:
+    with wave.open() as f:
+        names = f.readline().split()
+        data = np.loadtxt(f)
+    col = {n.lower(): data[:, i] for i, n in enumerate(names)}
+    t = col["time"]
+
+    def v(net: str) -> np.ndarray:
+        return col[f"v({net})"]
+
+    half = vdd / 2
+    edges = _edges(len(reads), period)
+    got = [sum(int(np.interp(te + period - SAMPLE_BEFORE, t, v(f"dout{b}")) > half) << b for b in range(p.cfg.bits))
+           for te in edges]
+    exp = expectations(p.cfg.content.words, reads, got)
+    out, prev = [], 0
+    for k, (rd, t_edge) in enumerate(zip(reads, edges)):
+        e = exp[k] if exp[k] is not None else got[k]
+        t_sae = _crossing(t, v("xrom.sae"), half, t_edge, t_edge + period, rising=True)
+        dl_ref, margin = [], []
+        for b in range(p.cfg.bits):
+            d = float(np.interp(t_sae, t, v(f"xrom.dl{b}") - v("xrom.ref"))) if t_sae is not None else float("nan")
+            dl_ref.append(d)
+            margin.append(-d if (e >> b) & 1 else d)
+        t_cq = {}
+        for b in range(p.cfg.bits):
+            if exp[k] is not None and ((e ^ prev) >> b) & 1:
+                tc = _crossing(t, v(f"dout{b}"), half, t_edge, t_edge + period)
+                if tc is not None:
+                    t_cq[b] = tc - t_edge
+        out.append(WordRead(k, rd.address, rd.cs, exp[k], got[k], margin, dl_ref,
+                            (t_sae - t_edge) if t_sae is not None else float("nan"), t_cq))
+        prev = e
+    return Readback(p, corner, vdd, vcc, period, out, sim_s, deck, wave)
+
+
+def commit() -> str:
+    r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return (r.stdout.strip() or "unknown") + (" (with uncommitted changes)" if dirty else "")
+
+
+def table(rb: Readback) -> str:
+    """One row per edge: the word expected and read, DL - REF at SAE per bit,
+    the worst signed margin and the clock-to-DOUT of each bit that changes (r: rising, f: falling)."""
+    digits = (rb.p.cfg.bits + 3) // 4
+    lines = ["| address | DOUT expected | DOUT read | DL - REF at SAE, bit 0.. (mV) | worst margin mV | "
+             "clock-to-DOUT ps (bit: time) |", "|---|---|---|---|---|---|"]
+    for w in rb.reads:
+        if w.expected is None:
+            lines.append(f"| {w.address} (wake-up) | - | {w.got:0{digits}X} | - | - | - |")
+            continue
+        ok = "" if w.got == w.expected else " **wrong**"
+        if not w.cs:
+            lines.append(f"| {w.address} (CS low) | {w.expected:0{digits}X} | {w.got:0{digits}X}{ok} | - | - | - |")
+            continue
+        dl = " ".join(f"{d * 1e3:+.0f}" for d in w.dl_ref)
+        cq = " ".join(f"{b}{'r' if (w.expected >> b) & 1 else 'f'}:{tc * 1e12:.0f}" for b, tc in sorted(w.t_cq.items())) or "-"
+        lines.append(f"| {w.address} | {w.expected:0{digits}X} | {w.got:0{digits}X}{ok} | {dl} | "
+                     f"{min(w.margin) * 1e3:+.0f} | {cq} |")
+    return "\n".join(lines)
+
+
+def summary(rb: Readback) -> str:
+    words = rb.words
+    bad = rb.errors()
+    cq = [tc for w in words for tc in w.t_cq.values()]
+    rise = [tc for w in words for b, tc in w.t_cq.items() if (w.expected >> b) & 1]
+    fall = [tc for w in words for b, tc in w.t_cq.items() if not (w.expected >> b) & 1]
+    m = [x for w in words for x in w.margin]
+    held = [w for w in rb.reads if not w.cs]
+    s = (f"{rb.p.name} at {rb.corner} (VDD {rb.vdd:g} V, VCC {rb.vcc:g} V, period {rb.period * 1e9:g} ns): "
+         f"{sum(w not in bad for w in words)} of {len(words)} words read right")
+    if held:
+        s += f", {sum(w not in bad for w in held)} of {len(held)} CS-low edges kept DOUT"
+    if m:
+        s += f"; margin at SAE {min(m) * 1e3:+.0f}..{max(m) * 1e3:+.0f} mV"
+    if cq:
+        s += (f"; clock-to-DOUT rise {min(rise, default=0) * 1e12:.0f}..{max(rise, default=0) * 1e12:.0f} ps, "
+              f"fall {min(fall, default=0) * 1e12:.0f}..{max(fall, default=0) * 1e12:.0f} ps")
+    s += f"; CLK -> SAE {min(w.t_sae for w in words) * 1e12:.0f}..{max(w.t_sae for w in words) * 1e12:.0f} ps"
+    return s + f"; ngspice {rb.sim_seconds:.0f} s"
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("config", type=Path)
+    ap.add_argument("--corner", choices=sorted(CORNERS), default="typ")
+    ap.add_argument("--netlist", choices=["cdl"], default="cdl")
+    ap.add_argument("--period", type=float, default=PERIOD, help="CLK period (s)")
+    ap.add_argument("--vectors", type=Path, help="vector file (default: warm-up, then every address)")
+    ap.add_argument("--probe", nargs="*", default=[], help="internal nets to keep in wave.txt as well")
+    ap.add_argument("--report", type=Path, help="append the word table to this markdown file")
+    a = ap.parse_args(argv)
+    try:
+        cfg = read_config(a.config)
+        p = plan(cfg)
+        reads = read_vectors(a.vectors, p) if a.vectors else None
+    except (RomInputError, OSError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    try:
+        rb = simulate(cfg, a.corner, a.period, reads, extra=tuple(a.probe))
+    except SpiceError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(table(rb))
+    print(summary(rb))
+    print(f"waveforms: {rb.wave}")
+    if a.report:
+        with a.report.open("a") as f:
+            f.write(f"\n### {rb.p.name}, {rb.corner}, {a.netlist}, commit {commit()}\n\n{summary(rb)}\n\n{table(rb)}\n")
+    return 1 if rb.errors() else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

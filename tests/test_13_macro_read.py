@@ -1,0 +1,145 @@
+"""The macro reads: every word of rom16x4 read by ngspice from the macro's pins on its CDL at typ
+(guidedot.bench.macro_read, sim/macro_read.sp), compared with the content; a damaged expectation
+(two words of the content swapped) fails the same comparison; the vector file's errors name the
+file and the line; reports/readback.md states what this run measures.
+
+One ngspice run of the whole macro (17 reads, about 3 CPU-minutes), kept by content."""
+from __future__ import annotations
+
+import re
+
+import numpy as np
+import pytest
+
+from guidedot.bench import macro_read as M
+from guidedot.rom.config import read_config
+from guidedot.rom.content import RomInputError
+from guidedot.rom.plan import plan
+
+from conftest import ROOT
+
+CASE = ROOT / "tests/cases/rom16x4.yaml"
+
+
+@pytest.fixture(scope="module")
+def rb():
+    return M.simulate(read_config(CASE), "typ")
+
+
+def test_every_word_reads_at_typ(rb):
+    """Every address once after the wake-up edge, the CS-low edge keeps DOUT, and after a second
+    wake-up edge the macro reads again."""
+    print("\n" + M.summary(rb))
+    assert [w.address for w in rb.words] == [*range(16), 2]
+    assert [w.cs for w in rb.reads if w.expected is None] == [1, 1]
+    assert rb.errors() == []
+
+
+def test_every_amp_sees_the_right_side_at_sae(rb):
+    """DL - REF at SAE has the sign of the stored bit on every bit of every read, with room for
+    the amp's offset (3 sigma, reports/column_read.md: 66 mV)."""
+    worst = min(m for w in rb.words for m in w.margin)
+    assert worst > 0.066, f"worst margin at SAE {worst * 1e3:.0f} mV"
+
+
+def test_every_changing_bit_reaches_dout(rb):
+    """Each bit whose value changes from one read to the next crosses 50 % on DOUT in its cycle,
+    rising for a 1 and falling for a 0, within the period."""
+    prev = rb.reads[0].got
+    for w in rb.reads[1:]:
+        if w.cs and w.expected is not None:
+            changed = {b for b in range(rb.p.cfg.bits) if ((w.expected ^ prev) >> b) & 1}
+            assert set(w.t_cq) == changed, f"word {w.address}: DOUT moved on bits {sorted(w.t_cq)}, expected {sorted(changed)}"
+            assert all(0 < tc < rb.period for tc in w.t_cq.values())
+        prev = w.expected if w.expected is not None else w.got
+
+
+def test_swapped_content_fails_the_comparison(rb):
+    """The expectation with words 1 and 2 swapped (0xA and 0x1): the same reads differ there
+    (and at the last read, of address 2)."""
+    words = list(rb.p.cfg.content.words)
+    assert words[1] != words[2]
+    words[1], words[2] = words[2], words[1]
+    assert [w.address for w in rb.errors(words)] == [1, 2, 2]
+
+
+def test_expectations_follow_cs():
+    """A CS-high edge after a CS-low one (or the first) is a wake-up, not compared; a CS-low edge
+    keeps DOUT; an address past the words reads 0."""
+    words = [0x3, 0xA, 0x1, 0x8]
+    reads = [M.Read(1, 3), M.Read(1, 0), M.Read(0, 1), M.Read(0, 2), M.Read(1, 1), M.Read(1, 2), M.Read(1, 7)]
+    got = [0x5, 0x3, 0x3, 0x3, 0xF, 0x1, 0x0]
+    assert M.expectations(words, reads, got) == [None, 0x3, 0x3, 0x3, None, 0x1, 0x0]
+    # a CS-low edge after a wake-up keeps what the wake-up left
+    assert M.expectations(words, [M.Read(1, 1), M.Read(0, 2)], [0xA, 0xA]) == [None, 0xA]
+
+
+def test_report_states_this_run(rb):
+    """reports/readback.md's rom16x4 typ line: the words read right, the margin and the
+    clock-to-DOUT ranges of this run (within 5 %; a factor of 2 or a rise taken for a fall fails)."""
+    text = (ROOT / "reports/readback.md").read_text()
+    m = re.search(r"^rom16x4 at typ \(.*?\): (\d+) of (\d+) words read right; margin at SAE \+(\d+)\.\.\+(\d+) mV; "
+                  r"clock-to-DOUT rise (\d+)\.\.(\d+) ps, fall (\d+)\.\.(\d+) ps", text, re.M)
+    assert m, "no rom16x4 typ summary line in reports/readback.md"
+    right, total, *figs = (int(g) for g in m.groups())
+    assert (right, total) == (16, 16)
+    rise = [tc for w in rb.words for b, tc in w.t_cq.items() if (w.expected >> b) & 1]
+    fall = [tc for w in rb.words for b, tc in w.t_cq.items() if not (w.expected >> b) & 1]
+    margins = [x for w in rb.words for x in w.margin]
+    got = [min(margins) * 1e3, max(margins) * 1e3, min(rise) * 1e12, max(rise) * 1e12, min(fall) * 1e12,
+           max(fall) * 1e12]
+    for name, stated, value in zip(("margin min", "margin max", "rise min", "rise max", "fall min", "fall max"),
+                                   figs, got):
+        assert abs(stated - value) <= 0.05 * abs(value) + 1, f"{name}: report {stated}, this run {value:.0f}"
+
+
+# --- the bench's own parts ------------------------------------------------------------------
+def test_stimulus_sets_address_up_before_each_edge():
+    p = plan(read_config(CASE))
+    reads = [M.Read(1, 15), M.Read(1, 0), M.Read(1, 5)]
+    stim = M.stimulus(p, reads, 4e-9, 1.2)
+    a0 = re.search(r"^VA0 a0 0 pwl\((.*)\)$", stim["addr"], re.M).group(1).split()
+    pts = [(float(t), float(v)) for t, v in zip(a0[::2], a0[1::2])]
+    # A0: 1 (15), 0 (0), 1 (5): it changes SETUP before the edges at 8 and 12 ns
+    assert pts[0] == (0.0, 1.2)
+    mids = sorted((t1 + t0) / 2 for (t0, v0), (t1, v1) in zip(pts, pts[1:]) if v0 != v1)
+    assert mids == pytest.approx([8e-9 - M.SETUP, 12e-9 - M.SETUP], abs=1e-15)
+
+
+def test_crossing_finds_the_edge_asked_for():
+    t = np.linspace(0, 1e-9, 101)
+    v = np.where(t < 0.5e-9, 1.2 * t / 0.5e-9, 1.2 - 1.2 * (t - 0.5e-9) / 0.5e-9)   # up, then down
+    assert M._crossing(t, v, 0.6, 0, 1e-9, rising=True) == pytest.approx(0.25e-9)
+    assert M._crossing(t, v, 0.6, 0, 1e-9, rising=False) == pytest.approx(0.75e-9)
+    assert M._crossing(t, v, 0.6, 0.3e-9, 0.7e-9) is None
+
+
+@pytest.mark.parametrize("text, line, what", [
+    ("1 3\n1 x\n", 2, "CS ADDRESS"),
+    ("# reads\n1 3\n2 3\n", 3, "CS ADDRESS"),
+    ("1 16\n", 1, "address bits"),
+    ("0 15\n1 15 extra\n", 2, "CS ADDRESS"),
+])
+def test_bad_vector_file_names_file_and_line(tmp_path, text, line, what):
+    p = plan(read_config(CASE))
+    f = tmp_path / "reads.txt"
+    f.write_text(text)
+    with pytest.raises(RomInputError) as e:
+        M.read_vectors(f, p)
+    assert f"{f}:{line}" in str(e.value) and what in str(e.value)
+
+
+def test_vector_file_just_inside_reads(tmp_path):
+    """The highest address the pins can carry (15 for rom16x4's 4 bits) and CS 0 are accepted."""
+    p = plan(read_config(CASE))
+    f = tmp_path / "reads.txt"
+    M.write_vectors(f, [M.Read(1, 15), M.Read(0, 0)])
+    assert M.read_vectors(f, p) == [M.Read(1, 15), M.Read(0, 0)]
+
+
+def test_empty_vector_file_is_an_error(tmp_path):
+    p = plan(read_config(CASE))
+    f = tmp_path / "reads.txt"
+    f.write_text("# nothing\n")
+    with pytest.raises(RomInputError, match="no read"):
+        M.read_vectors(f, p)

@@ -62,9 +62,9 @@ against CMOS decoder paths after extraction: reports/me_vs_cmos.md), `make clean
 | `views/cdl/<cell>.cdl` | hand-written CDL of each cell, from the circuit |
 | `guidedot/rom/` | the macro: content file (`content.py`), configuration (`config.py`), address and column plan (`plan.py`), floorplan, placement and wiring (`macro.py`, `wiring.py`), the CDL from the circuit (`netlist.py`), read-back from the GDS (`readback.py`); docs/macro.md |
 | `guidedot/views/` | LEF (`lef.py`), Liberty (`liberty.py`, sequential cells in `char_seq.py`) |
-| `guidedot/bench/` | ngspice runner (`spice.py`, decks in `sim/`) and every bench: safety, Monte Carlo (`mc.py`), column read, periphery, restorer, sizing, ME against CMOS (`me_vs_cmos.py`), Verilog against ngspice (`vectors.py`) |
+| `guidedot/bench/` | ngspice runner (`spice.py`, decks in `sim/`) and every bench: the macro read from its pins (`macro_read.py`), safety, Monte Carlo (`mc.py`), column read, periphery, restorer, sizing, ME against CMOS (`me_vs_cmos.py`), Verilog against ngspice (`vectors.py`) |
 | `guidedot/signoff/` | the kit's run_drc.py / run_lvs.py (`kit.py`, refuses a run that did not happen; `drc_cells`: many layouts in one DRC run, a gallery 200 um apart, past the deck's longest rule distance, each marker given to its layout), kit-cell XOR, abutment arrays, kpex wrapper |
-| `tests/` | numbered by hierarchy (0x leaf cells, 1x content files and the macro, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies |
+| `tests/` | numbered by hierarchy (0x leaf cells, 1x content files and the macro, its read-back from the pins, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies |
 | `reports/` | measured reports; `reports/unmet.md` is the one list of figures not yet met |
 
 `pyproject.toml` declares the package and the `guidedot-rom` command (the macro); the
@@ -90,8 +90,8 @@ Build outputs (GDS, reports of the kit tools, extraction) go to `build/` and are
 - ROM content: a bit with the via (`gd_rombit_via`) pulls its bitline low when its row is
   selected, and stores 1; a blank bit (`gd_rombit_blank`) stores 0.
 - Device-less slices (tap, edges, corner) are LVS-checked in context (`gd_abut_lvs`,
-  `gd_abut_half`; the column periphery's `gd_colfill`, `gd_colfill7`, `gd_sa_ref`, `gd_edge_sa`
-  in `gd_abut_colper`); a lone cell without devices has nothing for the kit LVS to compare.
+  `gd_abut_half`; the column periphery's `gd_colfill`, `gd_colfill7`, `gd_edge_sa` in
+  `gd_abut_colper`); a lone cell without devices has nothing for the kit LVS to compare.
 - Half-row bit cells (`gd_rombit2_via` / `_blank`, `gd_tap2`, `gd_edge_row2`, 0.96 x 3.78) put
   two wordlines in a decoder row: the lower bit row R0, the upper one mirrored (grid entry
   `NAME:MX`) on the shared VDD rail; the pair has the rails, ties and NWell band of one 7.56 row.
@@ -106,7 +106,16 @@ A macro is built from a content file and a configuration (examples in `tests/cas
     make macro CONFIG=tests/cases/rom64x16_checker.yaml           # build/macro/<name>/<name>.gds, .cdl, build.log
     make macro-signoff CONFIG=tests/cases/rom64x16_checker.yaml   # the same, then kit DRC and LVS
 
-(`python -m guidedot.rom.readback CONFIG.yaml` reads the words back from the GDS.) The command
+(`python -m guidedot.rom.readback CONFIG.yaml` reads the words back from the GDS.)
+
+    make readback CONFIG=tests/cases/rom16x4.yaml CORNER=typ   # every word read by ngspice from the pins
+
+`make readback` (guidedot/bench/macro_read.py, sim/macro_read.sp) simulates the macro's CDL from
+its pins only: VDD, VSS, VCC at the corner, CLK, CS and A from a vector file (a warm-up read, every
+address once, an edge with CS low; `--vectors FILE` for another), 10 fF on each DOUT; it prints
+per read the word expected and read, DL - REF at the instant SAE fires and the clock-to-DOUT, and
+exits non-zero on any wrong word (reports/readback.md; tests/test_13_macro_read.py runs rom16x4
+at typ in CI). The command
 prints a line per stage with its time; a 64x16 macro builds in 0.7 s (6.5 s with Python imports),
 its kit DRC takes about 21 s and its LVS about 7 s.
 

@@ -12,7 +12,7 @@ every pin, the drawn wiring), `netlist.py` (the CDL), `readback.py` (content fro
 | pin | layer, place | what |
 |---|---|---|
 | CLK | Metal4, bottom edge | one rising edge per read; the read is self-timed (gd_timer), so it does not depend on the duty cycle (CLK high >= 175 ps typ, 284 ps slow) |
-| CS | Metal4, bottom edge | registered on CLK; low: no read, DOUT holds, the decoder bias and its reference current are off |
+| CS | Metal4, bottom edge | registered on CLK; low: no read, DOUT holds, the decoder bias and its reference current are off. The bias wakes with the edge that registers CS high, too late for that edge's read: CS must be high at the edge before the first read (a wake-up edge; reports/readback.md) |
 | A0 .. A[n-1] | Metal4, bottom edge | registered on CLK; n = 2 + ceil(log2(words / 4)) (64 words: 6) |
 | DOUT0 .. DOUT[w-1] | Metal2, bottom edge under each output latch | 1.2 V CMOS, held until the next read |
 | VDD, VSS | Metal4 straps over the tap columns (and every Metal1 rail) | 1.2 V core supply |
@@ -41,16 +41,24 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   Via4 on each VB rail, VCL on the slices' edge-to-edge Metal4 spine, VG on Metal5 to the driver
   column's VG strap, VCC on a TopMetal1 strap with a TopVia1 on each 0.62 um VCC rail. None of them
   touches a VDD or VSS rail.
-- Read timing (gd_timer, after kpex, typ 1.2 V): CLK -> WIN 485 ps, CLK -> SAE pre-driver 1009 ps,
-  end of the read 1441 ps (slow 777 / 1633 / 2365 ps); PCHB (bitline and data-line precharge) is
-  released for the read; SAE fires the sense amps, whose outputs set the output latches.
+- Read timing (gd_timer): CLK -> WIN (the wordlines open) with RUN; SAE after two delay stages,
+  when the selected data line has parted from REF; the wordlines close at stage 3, as the amps
+  fire; SAE falls at stage 4, a stage before RUN ends and PCHB (bitline and data-line precharge)
+  returns, so a precharging data line never meets a firing amp; the amps' outputs set the output
+  latches. Figures (kpex, typ 1.2 V / slow 1.08 V): TIMER_FIGURES.
 - Column side: gd_precharge per bitline, gd_colmux4p per group (PMOS pass gates, data-line
   precharge), gd_senseamp and gd_outlatch per output bit, joined by abutment (Metal5 spines, SAE
   and REF on Metal3 edge to edge). The reference: a dummy group left of the data (gd_colmux4p_ref
-  joins three of its bitlines onto REF at every read, the fourth off) and a reference pair of
-  half rows under the data: its lower row (RWL = WIN) holds one programmed bit in the dummy
-  group, so REF falls at a third of a data line's rate; its upper row is blank, its wordline on
-  VSS (reports/column_read.md: merge 3 reads every pattern; merge 4 did not keep the margin).
+  joins three of its bitlines onto REF at every read, the fourth off), a reference pair of half
+  rows under the data (its lower row, RWL = WIN through two inverters, holds one programmed bit
+  in the dummy group; its upper row is blank, its wordline on VSS) and the REF load in gd_sa_ref
+  (one PMOS from VDD, gate on VSS). REF is precharged with the data lines; at every read the
+  reference bit pulls it down against the load to the level the two set (REF_LEVEL), where it
+  stays: below a stored-0 data line (1.2 V) and above a stored-1 one, which its bit pulls towards
+  |Vtp| through the PMOS mux; the load also holds REF against the kickback of every amp on it.
+  The decision does not hang on when RWL rises against the data wordline (reports/readback.md
+  keeps the schemes that did not read: a reference falling at a third of a data line's rate met
+  the stored-1 line at |Vtp| within 150 ps; a diode clamp at VDD - |Vtp| left the amps slow).
 - Supplies: every row's Metal1 rails run edge to edge across the macro; Metal4 straps over the tap
   columns (gd_tap2 in the bit rows, gd_tap in the precharge row, drawn through the rows below)
   join them.
@@ -112,10 +120,10 @@ periphery instead of under the decoder would shrink.
 
 | macro | size um | area um2 | leaf cells |
 |---|---|---|---|
-| rom64x16_checker | 113.28 x 117.18 | 13,274 | 1,724 |
-| rom44x7 (odd: 11 wordlines, the 12th blank) | 75.84 x 102.06 | 7,740 | 760 |
-| rom16x4 | 58.56 x 71.82 | 4,206 | 331 |
-| rom4x1 (the smallest the front end accepts) | 47.04 x 64.26 | 3,023 | 214 |
+| rom64x16_checker | 113.28 x 117.18 | 13,274 | 1,719 |
+| rom44x7 (odd: 11 wordlines, the 12th blank) | 75.84 x 102.06 | 7,740 | 755 |
+| rom16x4 | 58.56 x 71.82 | 4,206 | 326 |
+| rom4x1 (the smallest the front end accepts) | 47.04 x 64.26 | 3,023 | 209 |
 
 ## Times (this machine, 8 cores, one job)
 
