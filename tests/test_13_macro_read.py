@@ -143,3 +143,34 @@ def test_empty_vector_file_is_an_error(tmp_path):
     f.write_text("# nothing\n")
     with pytest.raises(RomInputError, match="no read"):
         M.read_vectors(f, p)
+
+
+# --- the runner keeps the waveforms a bench analyses ------------------------------------------
+RC_DECK = """* RC step, written by tests/test_13_macro_read.py ({tag})
+V1 in 0 pwl(0 0 1n 1)
+R1 in out 1k
+C1 out 0 1p
+.control
+tran 10p 5n
+wrdata out.txt v(out)
+echo "sim_done = 1"
+.endc
+.end
+"""
+
+
+def test_kept_file_comes_back_from_the_memo(tmp_path):
+    from guidedot.bench.spice import run_deck
+
+    first = run_deck("keep_rc", RC_DECK.format(tag=tmp_path.name), keep=["out.txt"], root=tmp_path)
+    again = run_deck("keep_rc", RC_DECK.format(tag=tmp_path.name), keep=["out.txt"], root=tmp_path)
+    assert first.files["out.txt"] == again.files["out.txt"] and again.files["out.txt"].is_file()
+    assert again.seconds == first.seconds > 0
+    assert len(first.files["out.txt"].read_text().splitlines()) > 10
+
+
+def test_file_the_deck_did_not_write_is_an_error(tmp_path):
+    from guidedot.bench.spice import SpiceError, run_deck
+
+    with pytest.raises(SpiceError, match="wrote no missing.txt"):
+        run_deck("keep_rc_missing", RC_DECK.format(tag=tmp_path.name), keep=["missing.txt"], root=tmp_path)

@@ -22,12 +22,12 @@ from __future__ import annotations
 import argparse
 import subprocess
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from guidedot import cache
 from guidedot.bench.spice import CORNERS, ROOT, SpiceError, pwl, run_deck, template
 from guidedot.rom.config import RomConfig, read_config
 from guidedot.rom.content import RomInputError
@@ -190,7 +190,7 @@ def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads:
     vcc = cfg.vcc_rp_nominal if vcc is None else vcc
     text, leaves = macro_cdl(p)
     run = f"readback_{p.name}_{corner}{tag}"
-    net_dir = ROOT / "build" / "readback"
+    net_dir = cache.run_root(ROOT / "build" / "readback")      # one folder per test worker
     net_dir.mkdir(parents=True, exist_ok=True)
     cdl_path = net_dir / f"{p.name}.cdl"
     cdl_path.write_text(text)
@@ -203,10 +203,8 @@ def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads:
         vdd=vdd, vcc=vcc, ports=" ".join(port_nets), loads="\n".join(f"CL{b} dout{b} 0 {cload:g}" for b in range(cfg.bits)),
         tstep=f"{TSTEP:g}", tstop=f"{period * (len(reads) + 1):g}",
         probes=" ".join(f"v({q})" for q in probes(p, extra)), **stim)
-    t0 = time.perf_counter()
     r = run_deck(run, deck, cells=[*leaves, p.name], netlists={**(netlists or {}), p.name: cdl_path}, keep=["wave.txt"])
-    sim_s = time.perf_counter() - t0
-    return analyse(p, corner, vdd, vcc, period, reads, r.files["wave.txt"], sim_s, r.deck)
+    return analyse(p, corner, vdd, vcc, period, reads, r.files["wave.txt"], r.seconds, r.deck)
 
 
 def _crossing(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float, rising: bool | None = None) -> float | None:

@@ -22,6 +22,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -224,6 +225,7 @@ class Result:
     deck: Path
     values: dict[str, float]
     files: dict[str, Path] = field(default_factory=dict)   # data files the deck wrote (`keep`)
+    seconds: float = 0.0       # ngspice's wall time when the deck ran (kept with the memo: a figure, never a limit)
 
     def __getitem__(self, k: str) -> float:
         return self.values[k]
@@ -273,6 +275,7 @@ def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[s
             kept = json.loads(memo.read_text())
             result = _checked(Path(kept["deck"]), kept["values"], need)
             result.files = {f: kept_dir / f for f in keep}
+            result.seconds = kept.get("seconds", 0.0)
             return result
         result = _simulate(run, rdir, root, need)
         for f in keep:
@@ -284,7 +287,7 @@ def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[s
             (kept_dir / f".{f}.tmp").replace(kept_dir / f)
             result.files[f] = kept_dir / f
         tmp = memo.with_name(f".{memo.name}.{os.getpid()}.tmp")
-        tmp.write_text(json.dumps({"deck": str(result.deck), "values": result.values}))
+        tmp.write_text(json.dumps({"deck": str(result.deck), "values": result.values, "seconds": result.seconds}))
         tmp.replace(memo)
     return result
 
@@ -293,7 +296,9 @@ def _simulate(run: str, rdir: Path, root: Path, need: Iterable[str]) -> Result:
     dpath = rdir / "deck.sp"
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT.parent), PDK=PDK_ROOT.name,
                OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
+    t0 = time.perf_counter()
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rdir, env=env, capture_output=True, text=True)
+    seconds = time.perf_counter() - t0
     log = p.stdout + "\n--- stderr ---\n" + p.stderr
     (rdir / "ngspice.log").write_text(log)
     final = root / run
@@ -312,7 +317,9 @@ def _simulate(run: str, rdir: Path, root: Path, need: Iterable[str]) -> Result:
         m = _VALUE.match(ln)
         if m:
             values[m.group(1).lower()] = float(m.group(2))
-    return _checked(dpath, values, need)
+    result = _checked(dpath, values, need)
+    result.seconds = seconds
+    return result
 
 
 def _checked(dpath: Path, values: dict[str, float], need: Iterable[str]) -> Result:

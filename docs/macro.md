@@ -45,7 +45,12 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   when the selected data line has parted from REF; the wordlines close at stage 3, as the amps
   fire; SAE falls at stage 4, a stage before RUN ends and PCHB (bitline and data-line precharge)
   returns, so a precharging data line never meets a firing amp; the amps' outputs set the output
-  latches. Figures (kpex, typ 1.2 V / slow 1.08 V): TIMER_FIGURES.
+  latches. Figures (gd_timer and its drivers on kpex into their lines' loads,
+  guidedot.bench.ctrl, test 08; typ 1.2 V / slow 1.08 V / fast 1.32 V): CLK -> WIN 478 / 766 /
+  320 ps, CLK -> SAEP 1052 / 1704 / 692 ps (SAE at the far amp 1198 / 1937 / 788 ps, falling at
+  1627 / 2681 / 1062 ps), WIN ends 1167 / 1920 / 762 ps, RUN ends 1905 / 3152 / 1244 ps, the
+  bitline precharge is back at 2137 / 3520 / 1396 ps (before: RUN ended at 1441 / 2365 ps, with
+  SAE high until then).
 - Column side: gd_precharge per bitline, gd_colmux4p per group (PMOS pass gates, data-line
   precharge), gd_senseamp and gd_outlatch per output bit, joined by abutment (Metal5 spines, SAE
   and REF on Metal3 edge to edge). The reference: a dummy group left of the data (gd_colmux4p_ref
@@ -53,9 +58,10 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   rows under the data (its lower row, RWL = WIN through two inverters, holds one programmed bit
   in the dummy group; its upper row is blank, its wordline on VSS) and the REF load in gd_sa_ref
   (one PMOS from VDD, gate on VSS). REF is precharged with the data lines; at every read the
-  reference bit pulls it down against the load to the level the two set (REF_LEVEL), where it
-  stays: below a stored-0 data line (1.2 V) and above a stored-1 one, which its bit pulls towards
-  |Vtp| through the PMOS mux; the load also holds REF against the kickback of every amp on it.
+  reference bit pulls it down against the load to the level the two set (CDL, typ: 0.99 V when
+  SAE fires, 0.88 V settled), where it stays: below a stored-0 data line (1.16..1.19 V at SAE)
+  and above a stored-1 one (0.69..0.73 V at SAE), which its bit pulls towards |Vtp| (0.45 V)
+  through the PMOS mux; the load also holds REF against the kickback of every amp on it.
   The decision does not hang on when RWL rises against the data wordline (reports/readback.md
   keeps the schemes that did not read: a reference falling at a third of a data line's rate met
   the stored-1 line at |Vtp| within 150 ps; a diode clamp at VDD - |Vtp| left the amps slow).

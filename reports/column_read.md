@@ -1,5 +1,9 @@
 # Column read: worst case over the data patterns, dummy-column reference
 
+The macro's REF has since gained a load in gd_sa_ref (a PMOS from VDD, gate on VSS) and its timer
+closes the wordlines as SAE fires (reports/readback.md); the columns of this bench have neither,
+and stand for the column before that change.
+
 One sense amp's 64 bits (4 bitlines x 16 rows, kpex 2.5D CC netlists of the tiled column stack,
 3 mux groups, the read group in the middle, plus the reference row) and the dummy column that makes
 REF; gd_senseamp from its own kpex netlist. guidedot/bench/column.py, sim/col_read.sp.
