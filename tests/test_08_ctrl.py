@@ -59,7 +59,8 @@ def test_timer_stage_counts_are_parameters():
     assert chain == ["C1", "D1", "C2", "D2", "C3", "D3", "C4", "D4", "C5", "D5", "C6"]
     assert [g.ins for g in rows[1] if g.name == "S1"] == [("T2", "A4", "CSQ")]
     assert [g.ins for g in rows[2] if g.name == "W1"] == [("RUN", "A3", "CSQ")]
-    widths = [ctrl.timer(1, 2, 2, n3, name=f"gd_timer_test_n{n3}").dbbox().width() for n3 in (3, 6)]
+    widths = [ctrl.timer(*counts, name=f"gd_timer_test_n{counts[-1]}").dbbox().width()
+              for counts in ((1, 2, 2, 4), (2, 3, 4, 6))]
     assert widths[1] > widths[0]
     for bad in ((0, 1, 2, 3), (2, 2, 3, 4), (2, 4, 3, 5), (2, 3, 4, 4)):
         with pytest.raises(ValueError):
