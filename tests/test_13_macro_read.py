@@ -78,11 +78,12 @@ def test_report_states_this_run(rb):
     """reports/readback.md's rom16x4 typ line: the words read right, the margin and the
     clock-to-DOUT ranges of this run (within 5 %; a factor of 2 or a rise taken for a fall fails)."""
     text = (ROOT / "reports/readback.md").read_text()
-    m = re.search(r"^rom16x4 at typ \(.*?\): (\d+) of (\d+) words read right; margin at SAE \+(\d+)\.\.\+(\d+) mV; "
-                  r"clock-to-DOUT rise (\d+)\.\.(\d+) ps, fall (\d+)\.\.(\d+) ps", text, re.M)
+    m = re.search(r"^rom16x4 at typ \(.*?\): (\d+) of (\d+) words read right, (\d+) of (\d+) CS-low edges kept DOUT; "
+                  r"margin at SAE \+(\d+)\.\.\+(\d+) mV; clock-to-DOUT rise (\d+)\.\.(\d+) ps, fall (\d+)\.\.(\d+) ps",
+                  text, re.M)
     assert m, "no rom16x4 typ summary line in reports/readback.md"
-    right, total, *figs = (int(g) for g in m.groups())
-    assert (right, total) == (16, 16)
+    right, total, kept, edges, *figs = (int(g) for g in m.groups())
+    assert (right, total, kept, edges) == (len(rb.words), len(rb.words), 1, 1)
     rise = [tc for w in rb.words for b, tc in w.t_cq.items() if (w.expected >> b) & 1]
     fall = [tc for w in rb.words for b, tc in w.t_cq.items() if not (w.expected >> b) & 1]
     margins = [x for w in rb.words for x in w.margin]
