@@ -257,10 +257,13 @@ def analyse(p: Plan, corner: str, vdd: float, vcc: float, period: float, reads: 
     return Readback(p, corner, vdd, vcc, period, out, sim_s, deck, wave)
 
 
-def commit() -> str:
+def commit(report: Path | None = None) -> str:
+    """HEAD, marked when tracked files other than the report being written differ from it."""
     r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.splitlines()
+    mine = report.resolve().relative_to(ROOT).as_posix() if report and report.resolve().is_relative_to(ROOT) else None
+    dirty = [ln for ln in changed if ln[3:] != mine]
     return (r.stdout.strip() or "unknown") + (" (with uncommitted changes)" if dirty else "")
 
 
@@ -333,7 +336,7 @@ def main(argv: list[str] | None = None) -> int:
     print(f"waveforms: {rb.wave}")
     if a.report:
         with a.report.open("a") as f:
-            f.write(f"\n### {rb.p.name}, {rb.corner}, {a.netlist}, commit {commit()}\n\n{summary(rb)}\n\n{table(rb)}\n")
+            f.write(f"\n### {rb.p.name}, {rb.corner}, {a.netlist}, commit {commit(a.report)}\n\n{summary(rb)}\n\n{table(rb)}\n")
     return 1 if rb.errors() else 0
 
 
