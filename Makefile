@@ -138,7 +138,13 @@ macro-signoff: $(VENV)/.done
 CORNER ?= typ
 NETLIST ?= cdl
 PERIOD ?= 4e-9
-.PHONY: readback
+# make readback-corners [CONFIGS=...] [PERIOD=...]  -> each configuration at typ, slow and fast, VCC at
+#   its limits and nominal (JOBS ngspice runs at once): build/readback/corners.md
+CONFIGS ?= tests/cases/rom16x4.yaml tests/cases/rom4x1.yaml
+.PHONY: readback readback-corners
+readback-corners: $(VENV)/.done
+	$(PY) -m guidedot.bench.macro_read $(CONFIGS) --sweep --jobs $(JOBS) --period $(PERIOD) \
+	  --report $(BUILD)/readback/corners.md
 readback: $(VENV)/.done
 	$(PY) -m guidedot.bench.macro_read $(CONFIG) --corner $(CORNER) --netlist $(NETLIST) --period $(PERIOD) \
 	  --report $(BUILD)/readback/$(basename $(notdir $(CONFIG)))_$(CORNER).md

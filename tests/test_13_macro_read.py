@@ -83,7 +83,7 @@ def test_report_states_this_run(rb):
                   text, re.M)
     assert m, "no rom16x4 typ summary line in reports/readback.md"
     right, total, kept, edges, *figs = (int(g) for g in m.groups())
-    assert (right, total, kept, edges) == (len(rb.words), len(rb.words), 1, 1)
+    assert (right, total, kept, edges) == (len(rb.words), len(rb.words), 2, 2)
     rise = [tc for w in rb.words for b, tc in w.t_cq.items() if (w.expected >> b) & 1]
     fall = [tc for w in rb.words for b, tc in w.t_cq.items() if not (w.expected >> b) & 1]
     margins = [x for w in rb.words for x in w.margin]
@@ -175,3 +175,50 @@ def test_file_the_deck_did_not_write_is_an_error(tmp_path):
 
     with pytest.raises(SpiceError, match="wrote no missing.txt"):
         run_deck("keep_rc_missing", RC_DECK.format(tag=tmp_path.name), keep=["missing.txt"], root=tmp_path)
+
+
+# --- corners, VCC points and the searches' own logic ----------------------------------------
+def test_vcc_points_are_the_limits_and_nominal():
+    cfg = read_config(CASE)
+    assert M.vcc_points(cfg) == pytest.approx([1.08, 1.2, 1.32])
+    assert max(M.vcc_points(cfg)) == pytest.approx(cfg.vcc_rp_max)
+
+
+def test_search_vectors_show_a_late_or_early_address():
+    """A's vectors alternate address 0 with one that flips the most address bits and holds
+    another word; CS's end with a CS-low edge after a read of that other word."""
+    p = plan(read_config(CASE))
+    words = p.cfg.content.words
+    ev = M.edge_vectors(p)
+    assert ev[1].address == 0 and words[ev[0].address] != words[0] and ev[0].address == 15
+    assert [r.cs for r in M.cs_vectors(p)] == [1, 1, 1, 0]
+
+
+class _FakeRead:
+    def __init__(self, good: bool):
+        self._good = good
+
+    def errors(self):
+        return [] if self._good else ["wrong"]
+
+
+@pytest.mark.parametrize("kind, limit", [("period", 2.3e-9), ("setup", 40e-12), ("hold", 90e-12)])
+def test_search_bisects_to_the_limit_with_a_fixed_count(monkeypatch, kind, limit):
+    """With a macro that reads right exactly from `limit` on, 6 steps find it within
+    (hi - lo) / 2**6, each step one run; a range that does not bracket the limit is an error."""
+    calls = []
+
+    def fake(cfg, corner, reads=None, vcc=None, tag="", period=M.PERIOD, setup=M.SETUP, setup_cs=None):
+        x = {"period": period, "setup": setup, "hold": period - setup}[kind]
+        calls.append(x)
+        return _FakeRead(x >= limit - 1e-18)
+
+    monkeypatch.setattr(M, "simulate", fake)
+    lo, hi = {"period": (1e-9, 4e-9), "setup": (-200e-12, 300e-12), "hold": (0.0, 500e-12)}[kind]
+    r = M.search(read_config(CASE), kind, lo, hi, 6)
+    assert len(calls) == 8 and r.failing < limit <= r.passing
+    assert r.passing - r.failing == pytest.approx((hi - lo) / 2 ** 6)
+    with pytest.raises(ValueError, match="must fail"):
+        M.search(read_config(CASE), kind, limit, hi, 2)     # the lower end reads right: no bracket
+    with pytest.raises(ValueError, match="must fail"):
+        M.search(read_config(CASE), kind, lo, limit - (hi - lo) / 100, 2)   # the upper end fails

@@ -50,10 +50,11 @@ class Read:
 
 
 def default_vectors(p: Plan) -> list[Read]:
-    """A wake-up edge on the last address, every address once, an edge with CS low on address 0
-    (DOUT keeps the last word), a wake-up edge on address 1 and a read of address 2."""
+    """A wake-up edge on the last address, every address once, two edges with CS low on address 0
+    (DOUT keeps the last word; the second cycle is idle), a wake-up edge on address 1 and a read
+    of address 2."""
     n = p.cfg.words
-    return [Read(1, n - 1)] + [Read(1, a) for a in range(n)] + [Read(0, 0), Read(1, 1 % n), Read(1, 2 % n)]
+    return [Read(1, n - 1)] + [Read(1, a) for a in range(n)] + [Read(0, 0), Read(0, 0), Read(1, 1 % n), Read(1, 2 % n)]
 
 
 def read_vectors(path: Path, p: Plan) -> list[Read]:
@@ -113,6 +114,7 @@ class WordRead:
     dl_ref: list[float]        # per bit: DL - REF at SAE as measured (V)
     t_sae: float               # SAE 50 % after the CLK edge (s)
     t_cq: dict[int, float] = field(default_factory=dict)   # bit -> CLK 50 % to DOUT 50 % (s)
+    energy: dict[str, float] = field(default_factory=dict)  # supply -> energy it gave in this cycle (J)
 
 
 @dataclass
@@ -126,6 +128,18 @@ class Readback:
     sim_seconds: float
     deck: Path
     wave: Path                 # the waveforms (pins, SAE, REF, every DL, the probed nets)
+    bias: dict[str, tuple[float, float]] = field(default_factory=dict)   # node -> (min, max) after the first edge
+
+    def supply_current(self, supply: str, cs: int) -> float | None:
+        """Mean current (A) a supply gives over the cycles of compared reads (cs 1), or over the
+        cycles of CS-low edges that follow a CS-low edge (cs 0: idle, the bias already off);
+        None if there is no such cycle."""
+        v = {"vdd": self.vdd, "vcc": self.vcc}[supply]
+        if cs:
+            e = [w.energy[supply] for w in self.words]
+        else:
+            e = [w.energy[supply] for a, w in zip(self.reads, self.reads[1:]) if not a.cs and not w.cs]
+        return sum(e) / len(e) / (v * self.period) if e else None
 
     @property
     def words(self) -> list[WordRead]:
@@ -143,21 +157,25 @@ def _edges(n: int, period: float) -> list[float]:
     return [period * (k + 1) for k in range(n)]
 
 
-def stimulus(p: Plan, reads: list[Read], period: float, vdd: float) -> dict[str, str]:
+def stimulus(p: Plan, reads: list[Read], period: float, vdd: float, setup: float = SETUP,
+             setup_cs: float | None = None) -> dict[str, str]:
+    """CLK, CS and A sources: A (and CS) take each read's value `setup` (`setup_cs`) before its
+    edge, so the previous value holds `period - setup` after the edge before."""
+    setup_cs = setup if setup_cs is None else setup_cs
     edges = _edges(len(reads), period)
     clk = [(0.0, 0.0)]
     for t in edges:
         clk += [(t - SLEW / 2, 0.0), (t + SLEW / 2, vdd), (t + period / 2 - SLEW / 2, vdd), (t + period / 2 + SLEW / 2, 0.0)]
 
-    def held(values: list[int]) -> str:
+    def held(values: list[int], su: float) -> str:
         pts = [(0.0, values[0] * vdd)]
         for t, a, b in zip(edges[1:], values, values[1:]):
             if a != b:
-                pts += [(t - SETUP - SLEW / 2, a * vdd), (t - SETUP + SLEW / 2, b * vdd)]
+                pts += [(t - su - SLEW / 2, a * vdd), (t - su + SLEW / 2, b * vdd)]
         return pwl(pts)
 
-    addr = [f"VA{k} a{k} 0 {held([(r.address >> k) & 1 for r in reads])}" for k in range(p.addr_bits)]
-    return {"clk": pwl(clk), "cs": held([r.cs for r in reads]), "addr": "\n".join(addr)}
+    addr = [f"VA{k} a{k} 0 {held([(r.address >> k) & 1 for r in reads], setup)}" for k in range(p.addr_bits)]
+    return {"clk": pwl(clk), "cs": held([r.cs for r in reads], setup_cs), "addr": "\n".join(addr)}
 
 
 def probes(p: Plan, extra: tuple[str, ...] = ()) -> list[str]:
@@ -165,7 +183,11 @@ def probes(p: Plan, extra: tuple[str, ...] = ()) -> list[str]:
     (internal nets of the macro, e.g. win, rwl, wl0, to look at a read that fails)."""
     bits = range(p.cfg.bits)
     return ["clk", "xrom.sae", "xrom.ref", *(f"dout{b}" for b in bits), *(f"xrom.dl{b}" for b in bits),
-            *(f"xrom.{n.lower()}" for n in extra)]
+            *(f"xrom.{n}" for n in BIAS), *(f"xrom.{n.lower()}" for n in extra)]
+
+
+BIAS = ("vg", "vcl", "vb")    # the decoder's bias nodes, watched at every read
+SUPPLIES = ("vdd", "vcc")
 
 
 def macro_cdl(p: Plan) -> tuple[str, list[str]]:
@@ -181,8 +203,10 @@ def macro_cdl(p: Plan) -> tuple[str, list[str]]:
 
 def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads: list[Read] | None = None,
              vcc: float | None = None, cload: float = CLOAD, extra: tuple[str, ...] = (),
-             netlists: dict[str, Path] | None = None, tag: str = "") -> Readback:
-    """Read every vector on ngspice; netlists: leaf cell -> netlist to use instead of its CDL."""
+             netlists: dict[str, Path] | None = None, tag: str = "", setup: float = SETUP,
+             setup_cs: float | None = None) -> Readback:
+    """Read every vector on ngspice; netlists: leaf cell -> netlist to use instead of its CDL;
+    setup / setup_cs: how long before each edge A / CS take the read's value."""
     p = plan(cfg)
     reads = reads or default_vectors(p)
     c = CORNERS[corner]
@@ -195,14 +219,14 @@ def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads:
     cdl_path = net_dir / f"{p.name}.cdl"
     cdl_path.write_text(text)
     port_nets = [q.lower() if q not in ("VSS",) else "0" for q in ports(p)]
-    stim = stimulus(p, reads, period, vdd)
+    stim = stimulus(p, reads, period, vdd, setup, setup_cs)
     deck = template(
         "macro_read.sp", macro=p.name, title=f"{len(reads)} reads, {corner}, period {period * 1e9:g} ns",
-        setup_ps=f"{SETUP * 1e12:g}", cload_ff=f"{cload * 1e15:g}", libs=c.lib_lines(), temp=c.temp,
+        setup_ps=f"{setup * 1e12:g}" + ("" if setup_cs is None else f" (CS {setup_cs * 1e12:g})"), cload_ff=f"{cload * 1e15:g}", libs=c.lib_lines(), temp=c.temp,
         includes="\n".join(f".include {cell}.spice" for cell in [*leaves, p.name]),
         vdd=vdd, vcc=vcc, ports=" ".join(port_nets), loads="\n".join(f"CL{b} dout{b} 0 {cload:g}" for b in range(cfg.bits)),
         tstep=f"{TSTEP:g}", tstop=f"{period * (len(reads) + 1):g}",
-        probes=" ".join(f"v({q})" for q in probes(p, extra)), **stim)
+        probes=" ".join([*(f"v({q})" for q in probes(p, extra)), *(f"i({q})" for q in SUPPLIES)]), **stim)
     r = run_deck(run, deck, cells=[*leaves, p.name], netlists={**(netlists or {}), p.name: cdl_path}, keep=["wave.txt"])
     return analyse(p, corner, vdd, vcc, period, reads, r.files["wave.txt"], r.seconds, r.deck)
 
@@ -231,6 +255,11 @@ def analyse(p: Plan, corner: str, vdd: float, vcc: float, period: float, reads: 
     def v(net: str) -> np.ndarray:
         return col[f"v({net})"]
 
+    def i(src: str) -> np.ndarray:
+        return col.get(f"i({src})", col.get(f"{src}#branch"))
+
+    supply = {"vdd": vdd, "vcc": vcc}
+
     half = vdd / 2
     edges = _edges(len(reads), period)
     got = [sum(int(np.interp(te + period - SAMPLE_BEFORE, t, v(f"dout{b}")) > half) << b for b in range(p.cfg.bits))
@@ -251,10 +280,91 @@ def analyse(p: Plan, corner: str, vdd: float, vcc: float, period: float, reads: 
                 tc = _crossing(t, v(f"dout{b}"), half, t_edge, t_edge + period)
                 if tc is not None:
                     t_cq[b] = tc - t_edge
+        energy = {}
+        for src, vs in supply.items():    # a source's current flows into its + terminal: a supply's is negative
+            m = (t >= t_edge) & (t <= t_edge + period)
+            energy[src] = -vs * float(np.trapezoid(i(src)[m], t[m]))
         out.append(WordRead(k, rd.address, rd.cs, exp[k], got[k], margin, dl_ref,
-                            (t_sae - t_edge) if t_sae is not None else float("nan"), t_cq))
+                            (t_sae - t_edge) if t_sae is not None else float("nan"), t_cq, energy))
         prev = e
-    return Readback(p, corner, vdd, vcc, period, out, sim_s, deck, wave)
+    after = t >= edges[0]
+    bias = {n: (float(v(f"xrom.{n}")[after].min()), float(v(f"xrom.{n}")[after].max())) for n in BIAS}
+    return Readback(p, corner, vdd, vcc, period, out, sim_s, deck, wave, bias)
+
+
+# --- every corner and VCC limit -------------------------------------------------------------------
+def vcc_points(cfg: RomConfig) -> list[float]:
+    """The read-path supply at its lower limit, nominal and upper limit (nominal x (1 -+ tolerance))."""
+    n, tol = cfg.vcc_rp_nominal, cfg.vcc_rp_tolerance
+    return [round(n * (1 - tol), 4), n, round(n * (1 + tol), 4)]
+
+
+def sweep(cfgs: list[RomConfig], corners: list[str], periods: dict[str, float], jobs: int) -> list[Readback]:
+    """Every configuration at every corner and VCC point, `jobs` ngspice runs at once (one
+    thread each); results in the order asked."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    runs = [(cfg, c, v) for cfg in cfgs for c in corners for v in vcc_points(cfg)]
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        return list(ex.map(lambda r: simulate(r[0], r[1], periods.get(r[0].name, PERIOD), vcc=r[2]), runs))
+
+
+# --- searches: the shortest period, setup and hold, each a bisection of a fixed count of steps ----
+def edge_vectors(p: Plan) -> list[Read]:
+    """For A's setup and hold: a wake-up edge, then reads alternating between address 0 and the
+    address that flips the most address bits and holds another word, so a late or early
+    address shows on DOUT."""
+    words = p.cfg.content.words
+    other = max((a for a in range(p.cfg.words) if words[a] != words[0]), key=lambda a: (bin(a).count("1"), a))
+    return [Read(1, other), Read(1, 0), Read(1, other), Read(1, 0), Read(1, other)]
+
+
+def cs_vectors(p: Plan) -> list[Read]:
+    """For CS's setup and hold: a wake-up edge, a read of 0, a read of another word (CS then
+    falls: too soon and that read does not happen), an edge with CS low (CS too late and it
+    reads address 0 again)."""
+    other = edge_vectors(p)[0].address
+    return [Read(1, other), Read(1, 0), Read(1, other), Read(0, 0)]
+
+
+SEARCHES = {   # name -> (vectors, the simulate() keywords for a value x and a period)
+    "period": (default_vectors, lambda x, period: {"period": x}),
+    "setup": (edge_vectors, lambda x, period: {"setup": x}),
+    "hold": (edge_vectors, lambda x, period: {"setup": period - x}),
+    "cs-setup": (cs_vectors, lambda x, period: {"setup_cs": x}),
+    "cs-hold": (cs_vectors, lambda x, period: {"setup_cs": period - x}),
+}
+
+
+@dataclass
+class Search:
+    kind: str
+    passing: float             # the smallest value found that reads every word
+    failing: float             # the largest value found that does not
+    steps: list[tuple[float, bool]]   # (value, every word right) in the order run
+
+
+def search(cfg: RomConfig, kind: str, lo: float, hi: float, steps: int, corner: str = "typ",
+           period: float = PERIOD, vcc: float | None = None) -> Search:
+    """Bisection of `steps` runs between lo (must fail) and hi (must pass); both ends are run
+    first, so a range that does not bracket the limit is an error, not a result."""
+    vectors, kw = SEARCHES[kind]
+    reads = vectors(plan(cfg))
+
+    def ok(x: float) -> bool:
+        rb = simulate(cfg, corner, reads=reads, vcc=vcc, tag=f"_{kind}_{x * 1e12:.0f}ps",
+                      **{"period": period, **kw(x, period)})
+        return not rb.errors()
+
+    done = [(lo, ok(lo)), (hi, ok(hi))]
+    if done[0][1] or not done[1][1]:
+        raise ValueError(f"{kind}: {lo:g} s must fail and {hi:g} s must read every word, got {done}")
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        good = ok(mid)
+        done.append((mid, good))
+        lo, hi = (lo, mid) if good else (mid, hi)
+    return Search(kind, hi, lo, done)
 
 
 def commit(report: Path | None = None) -> str:
@@ -303,31 +413,80 @@ def summary(rb: Readback) -> str:
     if m:
         s += f"; margin at SAE {min(m) * 1e3:+.0f}..{max(m) * 1e3:+.0f} mV"
     if cq:
-        s += (f"; clock-to-DOUT rise {min(rise, default=0) * 1e12:.0f}..{max(rise, default=0) * 1e12:.0f} ps, "
-              f"fall {min(fall, default=0) * 1e12:.0f}..{max(fall, default=0) * 1e12:.0f} ps")
+        s += "; clock-to-DOUT " + ", ".join(f"{name} {min(x) * 1e12:.0f}..{max(x) * 1e12:.0f} ps"
+                                              for name, x in (("rise", rise), ("fall", fall)) if x)
     s += f"; CLK -> SAE {min(w.t_sae for w in words) * 1e12:.0f}..{max(w.t_sae for w in words) * 1e12:.0f} ps"
+    e = {src: [w.energy[src] for w in words] for src in SUPPLIES}
+    s += "; energy per read " + ", ".join(f"{src.upper()} {min(x) * 1e12:.2f}..{max(x) * 1e12:.2f} pJ" for src, x in e.items())
+    idle = {src: rb.supply_current(src, 0) for src in SUPPLIES}
+    if all(x is not None for x in idle.values()):
+        s += "; idle (CS low) " + ", ".join(f"{src.upper()} {x * 1e6:.2f} uA" for src, x in idle.items())
+    s += "; reading " + ", ".join(f"{src.upper()} {rb.supply_current(src, 1) * 1e6:.0f} uA" for src in SUPPLIES)
+    s += "; " + ", ".join(f"{n.upper()} {lo:.3f}..{hi:.3f} V" for n, (lo, hi) in rb.bias.items())
     return s + f"; ngspice {rb.sim_seconds:.0f} s"
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("config", type=Path)
+    ap.add_argument("config", type=Path, nargs="+", help="configuration(s); several need --sweep")
+    ap.add_argument("--sweep", action="store_true", help="every corner of --corners at the VCC limits and nominal")
+    ap.add_argument("--corners", nargs="+", choices=sorted(CORNERS), default=["typ", "slow", "fast"])
+    ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once (--sweep)")
     ap.add_argument("--corner", choices=sorted(CORNERS), default="typ")
     ap.add_argument("--netlist", choices=["cdl"], default="cdl")
     ap.add_argument("--period", type=float, default=PERIOD, help="CLK period (s)")
     ap.add_argument("--vectors", type=Path, help="vector file (default: warm-up, then every address)")
     ap.add_argument("--probe", nargs="*", default=[], help="internal nets to keep in wave.txt as well")
+    ap.add_argument("--vcc", type=float, help="read-path supply (V; default: the configuration's nominal)")
+    ap.add_argument("--search", choices=sorted(SEARCHES), help="bisect this limit instead of one read-back")
+    ap.add_argument("--range", nargs=2, type=float, metavar=("FAIL", "PASS"), help="the search's ends (s)")
+    ap.add_argument("--steps", type=int, default=5, help="bisection steps after the two ends")
     ap.add_argument("--report", type=Path, help="append the word table to this markdown file")
     a = ap.parse_args(argv)
     try:
-        cfg = read_config(a.config)
+        cfgs = [read_config(c) for c in a.config]
+        cfg = cfgs[0]
         p = plan(cfg)
         reads = read_vectors(a.vectors, p) if a.vectors else None
     except (RomInputError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+    if len(cfgs) > 1 and not a.sweep:
+        print("error: several configurations need --sweep", file=sys.stderr)
+        return 2
+    if a.sweep:
+        try:
+            rbs = sweep(cfgs, a.corners, {c.name: a.period for c in cfgs}, a.jobs)
+        except SpiceError as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 2
+        for rb in rbs:
+            print(summary(rb))
+            if a.report:
+                with a.report.open("a") as f:
+                    f.write(f"\n### {rb.p.name}, {rb.corner}, VCC {rb.vcc:g} V, {a.netlist}, commit {commit(a.report)}"
+                            f"\n\n{summary(rb)}\n\n{table(rb)}\n")
+        return 1 if any(rb.errors() for rb in rbs) else 0
+    if a.search:
+        if not a.range:
+            print("error: --search needs --range FAIL PASS", file=sys.stderr)
+            return 2
+        try:
+            r = search(cfg, a.search, *a.range, a.steps, a.corner, a.period, a.vcc)
+        except (SpiceError, ValueError) as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 2
+        line = (f"{p.name} at {a.corner} (VDD {VDD[a.corner]:g} V, VCC {a.vcc or cfg.vcc_rp_nominal:g} V, "
+                f"period {a.period * 1e9:g} ns): {a.search} {r.passing * 1e12:.0f} ps reads every word, "
+                f"{r.failing * 1e12:.0f} ps does not ({len(r.steps)} runs: "
+                + ", ".join(f"{x * 1e12:.0f} {'ok' if g else 'fails'}" for x, g in r.steps) + ")")
+        print(line)
+        if a.report:
+            with a.report.open("a") as f:
+                f.write(f"\n{line}; commit {commit(a.report)}\n")
+        return 0
     try:
-        rb = simulate(cfg, a.corner, a.period, reads, extra=tuple(a.probe))
+        rb = simulate(cfg, a.corner, a.period, reads, vcc=a.vcc, extra=tuple(a.probe))
     except SpiceError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
