@@ -57,6 +57,15 @@ def default_vectors(p: Plan) -> list[Read]:
     return [Read(1, n - 1)] + [Read(1, a) for a in range(n)] + [Read(0, 0), Read(0, 0), Read(1, 1 % n), Read(1, 2 % n)]
 
 
+def covering_vectors(p: Plan) -> list[Read]:
+    """A wake-up edge, then one read per wordline r in mux column (r + r // 2) mod 4: every
+    decoder row, every wordline, every mux phase (four times in 16 wordlines) and every sense
+    amp at each read; on a checkerboard the word changes every second read, so each amp reads
+    both values and DOUT both rises and falls."""
+    reads = [Read(1, 4 * r + (r + r // 2) % 4) for r in range(p.rows)]
+    return [Read(1, reads[-1].address)] + reads
+
+
 def read_vectors(path: Path, p: Plan) -> list[Read]:
     """A vector file; any bad line is an error naming the file and the line."""
     out = []
@@ -129,6 +138,7 @@ class Readback:
     deck: Path
     wave: Path                 # the waveforms (pins, SAE, REF, every DL, the probed nets)
     bias: dict[str, tuple[float, float]] = field(default_factory=dict)   # node -> (min, max) after the first edge
+    ngspice: dict[str, float] = field(default_factory=dict)   # crosscheck: ngspice's own measurements
 
     def supply_current(self, supply: str, cs: int) -> float | None:
         """Mean current (A) a supply gives over the cycles of compared reads (cs 1), or over the
@@ -204,9 +214,11 @@ def macro_cdl(p: Plan) -> tuple[str, list[str]]:
 def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads: list[Read] | None = None,
              vcc: float | None = None, cload: float = CLOAD, extra: tuple[str, ...] = (),
              netlists: dict[str, Path] | None = None, tag: str = "", setup: float = SETUP,
-             setup_cs: float | None = None) -> Readback:
+             setup_cs: float | None = None, crosscheck: bool = False) -> Readback:
     """Read every vector on ngspice; netlists: leaf cell -> netlist to use instead of its CDL;
-    setup / setup_cs: how long before each edge A / CS take the read's value."""
+    setup / setup_cs: how long before each edge A / CS take the read's value; crosscheck: ngspice's
+    own measurements of each cycle's supply energy and of DOUT0's clock-to-DOUT beside the
+    waveform analysis (Readback.ngspice), for a test to compare."""
     p = plan(cfg)
     reads = reads or default_vectors(p)
     c = CORNERS[corner]
@@ -220,15 +232,36 @@ def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads:
     cdl_path.write_text(text)
     port_nets = [q.lower() if q not in ("VSS",) else "0" for q in ports(p)]
     stim = stimulus(p, reads, period, vdd, setup, setup_cs)
+    measures = crosscheck_measures(p, reads, period, vdd) if crosscheck else ""
     deck = template(
         "macro_read.sp", macro=p.name, title=f"{len(reads)} reads, {corner}, period {period * 1e9:g} ns",
         setup_ps=f"{setup * 1e12:g}" + ("" if setup_cs is None else f" (CS {setup_cs * 1e12:g})"), cload_ff=f"{cload * 1e15:g}", libs=c.lib_lines(), temp=c.temp,
         includes="\n".join(f".include {cell}.spice" for cell in [*leaves, p.name]),
         vdd=vdd, vcc=vcc, ports=" ".join(port_nets), loads="\n".join(f"CL{b} dout{b} 0 {cload:g}" for b in range(cfg.bits)),
         tstep=f"{TSTEP:g}", tstop=f"{period * (len(reads) + 1):g}",
-        probes=" ".join([*(f"v({q})" for q in probes(p, extra)), *(f"i({q})" for q in SUPPLIES)]), **stim)
+        probes=" ".join([*(f"v({q})" for q in probes(p, extra)), *(f"i({q})" for q in SUPPLIES)]),
+        measures=measures, **stim)
     r = run_deck(run, deck, cells=[*leaves, p.name], netlists={**(netlists or {}), p.name: cdl_path}, keep=["wave.txt"])
-    return analyse(p, corner, vdd, vcc, period, reads, r.files["wave.txt"], r.seconds, r.deck)
+    rb = analyse(p, corner, vdd, vcc, period, reads, r.files["wave.txt"], r.seconds, r.deck)
+    rb.ngspice = {k: v for k, v in r.values.items() if k.startswith(("e_", "tcq0_"))}
+    return rb
+
+
+def crosscheck_measures(p: Plan, reads: list[Read], period: float, vdd: float) -> str:
+    """ngspice meas lines: each cycle's charge from VDD and VCC (e_vdd_<k>, e_vcc_<k>: the
+    integral of the source current, A s) and, on every compared read whose bit 0 changes by the
+    content, CLK 50 % to DOUT0 50 % (tcq0_<k>)."""
+    lines = []
+    exp = expectations(p.cfg.content.words, reads, [0] * len(reads))
+    prev = None
+    for k, (t0, e) in enumerate(zip(_edges(len(reads), period), exp)):
+        for src in SUPPLIES:
+            lines.append(f"meas tran e_{src}_{k} integ i({src}) from={t0:.6g} to={t0 + period:.6g}")
+        if e is not None and prev is not None and reads[k].cs and (e ^ prev) & 1:
+            lines.append(f"meas tran tcq0_{k} trig v(clk) val={vdd / 2:g} td={t0 - SLEW:.6g} rise=1 "
+                         f"targ v(dout0) val={vdd / 2:g} td={t0:.6g} cross=1")
+        prev = e          # None after a wake-up edge: what it leaves on DOUT is not known beforehand
+    return "".join("\n" + ln for ln in lines)      # nothing at all without measures: the deck stays as it was
 
 
 def _crossing(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float, rising: bool | None = None) -> float | None:
@@ -299,14 +332,23 @@ def vcc_points(cfg: RomConfig) -> list[float]:
     return [round(n * (1 - tol), 4), n, round(n * (1 + tol), 4)]
 
 
-def sweep(cfgs: list[RomConfig], corners: list[str], periods: dict[str, float], jobs: int) -> list[Readback]:
-    """Every configuration at every corner and VCC point, `jobs` ngspice runs at once (one
-    thread each); results in the order asked."""
+VCC_POINTS = {"all": (0, 1, 2), "nominal": (1,), "limits": (0, 2)}   # indices into vcc_points()
+
+
+def sweep(cfgs: list[RomConfig], corners: list[str], periods: dict[str, float], jobs: int,
+          points: str = "all", covering: bool = False) -> list[Readback]:
+    """Every configuration at every corner and VCC point (VCC_POINTS), `jobs` ngspice runs at
+    once (one thread each), every word (or the covering subset); results in the order asked."""
     from concurrent.futures import ThreadPoolExecutor
 
-    runs = [(cfg, c, v) for cfg in cfgs for c in corners for v in vcc_points(cfg)]
+    runs = [(cfg, c, vcc_points(cfg)[i]) for cfg in cfgs for c in corners for i in VCC_POINTS[points]]
+
+    def one(r):
+        reads = covering_vectors(plan(r[0])) if covering else None
+        return simulate(r[0], r[1], periods.get(r[0].name, PERIOD), reads, vcc=r[2])
+
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        return list(ex.map(lambda r: simulate(r[0], r[1], periods.get(r[0].name, PERIOD), vcc=r[2]), runs))
+        return list(ex.map(one, runs))
 
 
 # --- searches: the shortest period, setup and hold, each a bisection of a fixed count of steps ----
@@ -328,7 +370,7 @@ def cs_vectors(p: Plan) -> list[Read]:
 
 
 SEARCHES = {   # name -> (vectors, the simulate() keywords for a value x and a period)
-    "period": (default_vectors, lambda x, period: {"period": x}),
+    "period": (covering_vectors, lambda x, period: {"period": x}),
     "setup": (edge_vectors, lambda x, period: {"setup": x}),
     "hold": (edge_vectors, lambda x, period: {"setup": period - x}),
     "cs-setup": (cs_vectors, lambda x, period: {"setup_cs": x}),
@@ -395,7 +437,7 @@ def table(rb: Readback) -> str:
         cq = " ".join(f"{b}{'r' if (w.expected >> b) & 1 else 'f'}:{tc * 1e12:.0f}" for b, tc in sorted(w.t_cq.items())) or "-"
         lines.append(f"| {w.address} | {w.expected:0{digits}X} | {w.got:0{digits}X}{ok} | {dl} | "
                      f"{min(w.margin) * 1e3:+.0f} | {cq} |")
-    return "\n".join(lines)
+    return "".join("\n" + ln for ln in lines)      # nothing at all without measures: the deck stays as it was
 
 
 def summary(rb: Readback) -> str:
@@ -426,12 +468,44 @@ def summary(rb: Readback) -> str:
     return s + f"; ngspice {rb.sim_seconds:.0f} s"
 
 
+ROW_HEAD = ("| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | "
+            "clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | "
+            "VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |\n" + "|---" * 20 + "|")
+
+
+def row(rb: Readback) -> str:
+    """One line of the corner table: the figures of summary() in columns."""
+    words, bad = rb.words, rb.errors()
+    held = [w for w in rb.reads if not w.cs]
+    m = [x for w in words for x in w.margin]
+    rise = [tc for w in words for b, tc in w.t_cq.items() if (w.expected >> b) & 1]
+    fall = [tc for w in words for b, tc in w.t_cq.items() if not (w.expected >> b) & 1]
+
+    def span(x: list[float], scale: float, fmt: str = ".0f") -> str:
+        return f"{min(x) * scale:{fmt}}..{max(x) * scale:{fmt}}" if x else "-"
+
+    def cur(src: str, cs: int) -> str:
+        i = rb.supply_current(src, cs)
+        return "-" if i is None else f"{i * 1e6:.{0 if cs else 2}f}"
+
+    e = {src: [w.energy[src] for w in words] for src in SUPPLIES}
+    cells = [rb.p.name, rb.corner, f"{rb.vdd:g}", f"{rb.vcc:g}", f"{rb.period * 1e9:g}",
+             f"{sum(w not in bad for w in words)} / {len(words)}", f"{sum(w not in bad for w in held)} / {len(held)}",
+             span(m, 1e3, "+.0f"), span(rise, 1e12), span(fall, 1e12), span([w.t_sae for w in words], 1e12),
+             span(e["vdd"], 1e12, ".2f"), span(e["vcc"], 1e12, ".2f"), cur("vdd", 1), cur("vcc", 1),
+             cur("vdd", 0), cur("vcc", 0), span(list(rb.bias["vg"]), 1, ".2f"), span(list(rb.bias["vcl"]), 1, ".2f"),
+             f"{rb.sim_seconds:.0f}"]
+    return "| " + " | ".join(cells) + " |"
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("config", type=Path, nargs="+", help="configuration(s); several need --sweep")
     ap.add_argument("--sweep", action="store_true", help="every corner of --corners at the VCC limits and nominal")
     ap.add_argument("--corners", nargs="+", choices=sorted(CORNERS), default=["typ", "slow", "fast"])
     ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once (--sweep)")
+    ap.add_argument("--vcc-points", choices=sorted(VCC_POINTS), default="all", help="--sweep: VCC points")
+    ap.add_argument("--covering", action="store_true", help="--sweep: the covering subset of reads only")
     ap.add_argument("--corner", choices=sorted(CORNERS), default="typ")
     ap.add_argument("--netlist", choices=["cdl"], default="cdl")
     ap.add_argument("--period", type=float, default=PERIOD, help="CLK period (s)")
@@ -456,16 +530,17 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     if a.sweep:
         try:
-            rbs = sweep(cfgs, a.corners, {c.name: a.period for c in cfgs}, a.jobs)
+            rbs = sweep(cfgs, a.corners, {c.name: a.period for c in cfgs}, a.jobs, a.vcc_points, a.covering)
         except SpiceError as e:
             print(f"error: {e}", file=sys.stderr)
             return 2
         for rb in rbs:
             print(summary(rb))
-            if a.report:
-                with a.report.open("a") as f:
-                    f.write(f"\n### {rb.p.name}, {rb.corner}, VCC {rb.vcc:g} V, {a.netlist}, commit {commit(a.report)}"
-                            f"\n\n{summary(rb)}\n\n{table(rb)}\n")
+        if a.report:
+            with a.report.open("a") as f:
+                what = "the covering subset of reads" if a.covering else "every word"
+                f.write(f"\n{what}, VCC {a.vcc_points}, commit {commit(a.report)}:\n\n{ROW_HEAD}\n"
+                        + "\n".join(row(rb) for rb in rbs) + "\n")
         return 1 if any(rb.errors() for rb in rbs) else 0
     if a.search:
         if not a.range:
@@ -492,6 +567,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     print(table(rb))
     print(summary(rb))
+    print(row(rb))
     print(f"waveforms: {rb.wave}")
     if a.report:
         with a.report.open("a") as f:

@@ -1,0 +1,143 @@
+"""The macro reads at every corner (guidedot.bench.macro_read on the CDL, from the pins): rom16x4
+at slow (typ: tests/test_13_macro_read.py); the 64x16 checkerboard and address images at typ on a
+covering subset of reads (one read per wordline, the mux column turning with it: every decoder
+row, every wordline, every mux phase, every sense amp reading both values), because every word of
+a 64x16 costs 36 CPU-minutes (the whole images at every corner: reports/readback.md, made by
+`make readback-corners`); the limits reports/readback.md states, each run just past it (must fail)
+and at it (must read every word): the shortest clock period and A's setup time at typ."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from guidedot.bench import macro_read as M
+from guidedot.rom.config import read_config
+from guidedot.rom.plan import plan
+
+from conftest import ROOT
+
+CASES = ROOT / "tests/cases"
+REPORT = ROOT / "reports/readback.md"
+
+
+def _cfg(name: str):
+    return read_config(CASES / f"{name}.yaml")
+
+
+@pytest.fixture(scope="module")
+def slow16():
+    return M.simulate(_cfg("rom16x4"), "slow")
+
+
+@pytest.fixture(scope="module")
+def checker():
+    cfg = _cfg("rom64x16_checker")
+    return M.simulate(cfg, "typ", 3e-9, M.covering_vectors(plan(cfg)))
+
+
+@pytest.fixture(scope="module")
+def address():
+    cfg = _cfg("rom64x16_address")
+    return M.simulate(cfg, "typ", 3e-9, M.covering_vectors(plan(cfg)))
+
+
+def test_rom16x4_reads_at_slow(slow16):
+    print("\n" + M.summary(slow16))
+    assert [w.address for w in slow16.words] == [*range(16), 2]
+    assert slow16.errors() == []
+
+
+@pytest.mark.parametrize("image", ["checker", "address"])
+def test_64x16_covering_reads_at_typ(request, image):
+    rb = request.getfixturevalue(image)
+    print("\n" + M.summary(rb))
+    assert rb.errors() == []
+
+
+def test_covering_subset_covers(checker):
+    """Every wordline once, every decoder row twice, each mux phase four times, and each of the
+    16 amps reads both a 0 and a 1 (the checkerboard)."""
+    p = checker.p
+    addrs = [w.address for w in checker.words]
+    assert sorted(a // 4 for a in addrs) == list(range(p.rows))
+    assert sorted(a // 8 for a in addrs) == sorted(list(range(p.pairs)) * 2)
+    assert sorted(a % 4 for a in addrs) == sorted(list(range(4)) * 4)
+    for b in range(p.cfg.bits):
+        assert {(w.expected >> b) & 1 for w in checker.words} == {0, 1}
+
+
+def test_address_image_with_two_words_swapped_fails(address):
+    words = list(address.p.cfg.content.words)
+    words[5], words[11] = words[11], words[5]
+    assert sorted({w.address for w in address.errors(words)}) == [5, 11]
+
+
+def _limit(kind: str) -> tuple[float, float]:
+    m = re.search(rf"^rom16x4 at typ \(.*?\): {kind} (-?\d+) ps reads every word, (-?\d+) ps does not", REPORT.read_text(), re.M)
+    assert m, f"no rom16x4 typ {kind} search in {REPORT}"
+    return int(m.group(1)) * 1e-12, int(m.group(2)) * 1e-12
+
+
+@pytest.mark.parametrize("kind", ["period", "setup"])
+def test_limit_just_inside_reads_and_just_past_fails(kind):
+    """The search's last passing and failing values, run again: the first reads every word of
+    the search's vectors, the second does not."""
+    cfg = _cfg("rom16x4")
+    reads = M.SEARCHES[kind][0](plan(cfg))
+    passing, failing = _limit(kind)
+    assert failing < passing
+    for x, good in ((passing, True), (failing, False)):
+        kw = M.SEARCHES[kind][1](x, M.PERIOD)
+        rb = M.simulate(cfg, "typ", reads=reads, tag=f"_{kind}_{x * 1e12:.0f}ps", **{"period": M.PERIOD, **kw})
+        assert (rb.errors() == []) is good, f"{kind} {x * 1e12:.0f} ps: {len(rb.errors())} wrong words"
+
+
+@pytest.fixture(scope="module")
+def typ16():
+    return M.simulate(_cfg("rom16x4"), "typ")
+
+
+def _report_row(macro: str, corner: str, vcc: float) -> list[str]:
+    for ln in REPORT.read_text().splitlines():
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(cells) == 20 and cells[:2] == [macro, corner] and cells[3] == f"{vcc:g}":
+            return cells
+    raise AssertionError(f"no {macro} {corner} VCC {vcc:g} row in {REPORT}")
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_corner_table_states_these_runs(request, corner):
+    """The rom16x4 rows of the corner table against this run: margin, clock-to-DOUT rise and fall,
+    energy per read from each supply, reading and idle currents (within 5 %: a factor of 2, a rise
+    taken for a fall or min for max fails)."""
+    rb = request.getfixturevalue({"typ": "typ16", "slow": "slow16"}[corner])
+    stated = _report_row("rom16x4", corner, rb.vcc)
+    got = M.row(rb).strip().strip("|").split("|")
+    got = [c.strip() for c in got]
+    assert stated[5:7] == got[5:7], f"words / CS-low: report {stated[5:7]}, run {got[5:7]}"
+    for col in (7, 8, 9, 11, 12, 13, 14, 15, 16):
+        a = [float(x) for x in re.findall(r"[-+]?\d+\.?\d*", stated[col])]
+        b = [float(x) for x in re.findall(r"[-+]?\d+\.?\d*", got[col])]
+        assert len(a) == len(b) and all(abs(x - y) <= 0.05 * abs(y) + 0.02 for x, y in zip(a, b)), \
+            f"{M.ROW_HEAD.split('|')[col + 1].strip()}: report {stated[col]}, this run {got[col]}"
+
+
+def test_waveform_analysis_agrees_with_ngspice_meas():
+    """On a short rom16x4 run with ngspice's own measurements: each cycle's energy from VDD and
+    VCC (its `integ` of the source current) and DOUT0's clock-to-DOUT (its `trig`/`targ`) equal
+    the bench's waveform analysis (within 1 % and 2 ps): a factor of 2, a sign or a swapped
+    edge in the analysis fails."""
+    cfg = _cfg("rom16x4")
+    reads = M.covering_vectors(plan(cfg)) + [M.Read(0, 0), M.Read(0, 0)]
+    rb = M.simulate(cfg, "typ", reads=reads, crosscheck=True, tag="_crosscheck")
+    assert rb.errors() == []
+    n_tcq = 0
+    for w in rb.reads:
+        for src, vs in (("vdd", rb.vdd), ("vcc", rb.vcc)):
+            e_meas = -vs * rb.ngspice[f"e_{src}_{w.read}"]
+            assert w.energy[src] == pytest.approx(e_meas, rel=0.01, abs=1e-16), (w.read, src)
+        if f"tcq0_{w.read}" in rb.ngspice:
+            n_tcq += 1
+            assert w.t_cq[0] == pytest.approx(rb.ngspice[f"tcq0_{w.read}"], abs=2e-12), w.read
+    assert n_tcq >= 2
