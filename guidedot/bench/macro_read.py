@@ -137,7 +137,7 @@ class Readback:
     sim_seconds: float
     deck: Path
     wave: Path                 # the waveforms (pins, SAE, REF, every DL, the probed nets)
-    bias: dict[str, tuple[float, float]] = field(default_factory=dict)   # node -> (min, max) after the first edge
+    bias: dict[str, tuple[float, float]] = field(default_factory=dict)   # node -> (min, max) over the compared reads' cycles
     ngspice: dict[str, float] = field(default_factory=dict)   # crosscheck: ngspice's own measurements
 
     def supply_current(self, supply: str, cs: int) -> float | None:
@@ -320,8 +320,11 @@ def analyse(p: Plan, corner: str, vdd: float, vcc: float, period: float, reads: 
         out.append(WordRead(k, rd.address, rd.cs, exp[k], got[k], margin, dl_ref,
                             (t_sae - t_edge) if t_sae is not None else float("nan"), t_cq, energy))
         prev = e
-    after = t >= edges[0]
-    bias = {n: (float(v(f"xrom.{n}")[after].min()), float(v(f"xrom.{n}")[after].max())) for n in BIAS}
+    reading = np.zeros_like(t, dtype=bool)      # the cycles of compared reads (the bias is on)
+    for rd, t_edge, e in zip(reads, edges, exp):
+        if rd.cs and e is not None:
+            reading |= (t >= t_edge) & (t <= t_edge + period)
+    bias = {n: (float(v(f"xrom.{n}")[reading].min()), float(v(f"xrom.{n}")[reading].max())) for n in BIAS}
     return Readback(p, corner, vdd, vcc, period, out, sim_s, deck, wave, bias)
 
 
