@@ -20,8 +20,10 @@ wake-up edge and one more read.
 from __future__ import annotations
 
 import argparse
+import os
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -229,7 +231,10 @@ def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads:
     net_dir = cache.run_root(ROOT / "build" / "readback")      # one folder per test worker
     net_dir.mkdir(parents=True, exist_ok=True)
     cdl_path = net_dir / f"{p.name}.cdl"
-    cdl_path.write_text(text)
+    # whole or not at all: runs of one macro at several corners write the same file at once
+    tmp = cdl_path.with_name(f".{cdl_path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text(text)
+    tmp.replace(cdl_path)
     port_nets = [q.lower() if q not in ("VSS",) else "0" for q in ports(p)]
     stim = stimulus(p, reads, period, vdd, setup, setup_cs)
     measures = crosscheck_measures(p, reads, period, vdd) if crosscheck else ""

@@ -115,7 +115,11 @@ its pins only: VDD, VSS, VCC at the corner, CLK, CS and A from a vector file (a 
 address once, an edge with CS low; `--vectors FILE` for another), 10 fF on each DOUT; it prints
 per read the word expected and read, DL - REF at the instant SAE fires and the clock-to-DOUT, and
 exits non-zero on any wrong word (reports/readback.md; tests/test_13_macro_read.py runs rom16x4
-at typ in CI). The command
+at typ in CI). `make readback-corners CONFIGS="..."` runs each macro at typ, slow and fast with
+VCC at its limits and nominal (a table of clock-to-DOUT, margins, energy per read from VDD and
+VCC, currents, the bias nodes); `--search period|setup|hold|cs-setup|cs-hold --range FAIL PASS`
+bisects a limit in a fixed count of runs. Test 14 runs rom16x4 at slow, the 64x16 images at typ
+on a covering subset of reads, and each stated limit just inside and just past it. The command
 prints a line per stage with its time; a 64x16 macro builds in 0.7 s (6.5 s with Python imports),
 its kit DRC takes about 21 s and its LVS about 7 s.
 

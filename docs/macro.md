@@ -131,6 +131,24 @@ periphery instead of under the decoder would shrink.
 | rom16x4 | 58.56 x 71.82 | 4,206 | 326 |
 | rom4x1 (the smallest the front end accepts) | 47.04 x 64.26 | 3,023 | 209 |
 
+## Read figures (CDL, from the pins; reports/readback.md)
+
+| figure | typ (1.2 V, 25 C) | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|---|
+| clock-to-DOUT, rom16x4 (rise / fall) | 1063..1065 / 1139..1147 ps | 1700..1703 / 1818..1834 ps | 712..713 / 763..769 ps |
+| clock-to-DOUT, 64x16 (rise / fall) | 1122..1172 / 1148..1156 ps | 1787..1931 / 1831..1844 ps | 749..764 / 768..775 ps |
+| shortest clock period, rom16x4 | 1288 ps | 2100 ps | 881 ps |
+| A setup / hold, rom16x4 | 66 / 5 ps | 106 / -16 ps | 45 / 5 ps |
+| CS setup / hold, rom16x4 | 45 / -16 ps | 66 / -36 ps | 25 / -16 ps |
+| energy per read, rom16x4 (VDD + VCC at 1.2 V) | 2.04..2.35 + 0.79..1.06 pJ | 1.41..1.65 + 0.36..0.54 pJ | 2.93..3.32 + 1.72..2.07 pJ |
+| energy per read, 64x16 (VDD + VCC at 1.2 V) | 2.54..3.71 + 1.93..3.24 pJ | 1.85..2.81 + 0.80..1.66 pJ | 3.47..4.90 + 4.54..6.30 pJ |
+| current while reading, 64x16 (VDD / VCC) | 750..856 / 811 uA | 611..707 / 401 uA | 927..1043 / 1636 uA |
+| CS low, CLK running, 64x16 (VDD / VCC) | 85 / 1.5 uA | 73 / 2.3 uA | 98 / 2.6 uA |
+
+Searches: bisection with a fixed count of runs (resolution 20 ps for setup and hold, 81 ps for the
+period); the 64x16 and rom4x1 limits are not searched yet. VCC between 1.08 and 1.32 V moves only
+the energy from VCC. The first edge after CS rises is a wake-up edge (Interface).
+
 ## Times (this machine, 8 cores, one job)
 
 The 64x16 macro builds in 0.7 s (6.5 s with the Python imports); the read-back from its GDS takes
