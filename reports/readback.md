@@ -67,16 +67,16 @@ Tried and measured on the way (rom16x4, typ, reads of addresses 0 and 4), kept a
 
 ## Runs
 
-rom16x4 reads every word at typ, slow and fast, rom64x16_checker at typ. In the 64x16 the larger
-decoder's wordline comes later against the timer's fixed chain: when SAE fires a stored-1 line is
-only 19..106 mV below REF, and on the read right after a wake-up edge (the bias still settling)
-24 mV above it; every read still settles right as the lines part during regeneration (at slow, a
-run of five reads: -44..+194 mV, all right). A SAE that tracks the wordline (a replica bitline)
-is the lever for the margin work.
+The two runs below with every word and its margins; every corner and VCC point in the next
+section. In the 64x16 the larger decoder's wordline comes later against the timer's fixed chain:
+when SAE fires a stored-1 line is only just below REF or, on the read right after a wake-up edge
+(the bias still settling), above it; every read still settles right as the lines part during
+regeneration. A SAE that tracks the wordline (a replica bitline) is the lever for the margin work.
 
-### rom16x4, typ, cdl, commit 2df7def
+### rom16x4, typ, cdl, commit 3f2bcfa
 
-rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): 17 of 17 words read right, 1 of 1 CS-low edges kept DOUT; margin at SAE +160..+293 mV; clock-to-DOUT rise 1063..1065 ps, fall 1139..1147 ps; CLK -> SAE 820..820 ps; ngspice 223 s
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): 17 of 17 words read right, 2 of 2 CS-low edges kept DOUT; margin at SAE +160..+293 mV; clock-to-DOUT rise 1063..1065 ps, fall 1139..1147 ps; CLK -> SAE 820..820 ps; energy per read VDD 2.04..2.35 pJ, VCC 0.79..1.06 pJ; idle (CS low) VDD 58.25 uA, VCC 0.10 uA; reading VDD 447 uA, VCC 200 uA; VG 0.859..1.020 V, VCL 0.255..0.365 V, VB 0.751..0.857 V; ngspice 247 s
+
 
 | address | DOUT expected | DOUT read | DL - REF at SAE, bit 0.. (mV) | worst margin mV | clock-to-DOUT ps (bit: time) |
 |---|---|---|---|---|---|
@@ -98,12 +98,14 @@ rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): 17 of 17 words read right, 1
 | 14 | 5 | 5 | -276 +161 -290 +171 | +161 | 0r:1064 1f:1147 3f:1143 |
 | 15 | C | C | +162 +172 -290 -289 | +162 | 0f:1147 3r:1064 |
 | 0 (CS low) | C | C | - | - | - |
+| 0 (CS low) | C | C | - | - | - |
 | 1 (wake-up) | - | 0 | - | - | - |
-| 2 | 1 | 1 | -244 +161 +171 +171 | +161 | 0r:1065 |
+| 2 | 1 | 1 | -243 +161 +171 +171 | +161 | 0r:1065 |
 
-### rom64x16_checker, typ, cdl, commit ed2aee8
+### rom64x16_checker, typ, cdl, commit 3f2bcfa
 
-rom64x16_checker at typ (VDD 1.2 V, VCC 1.2 V, period 3 ns): 65 of 65 words read right, 1 of 1 CS-low edges kept DOUT; margin at SAE -24..+169 mV; clock-to-DOUT rise 1122..1133 ps, fall 1149..1150 ps; CLK -> SAE 835..835 ps; ngspice 1946 s
+rom64x16_checker at typ (VDD 1.2 V, VCC 1.2 V, period 3 ns): 65 of 65 words read right, 2 of 2 CS-low edges kept DOUT; margin at SAE -26..+169 mV; clock-to-DOUT rise 1122..1133 ps, fall 1149..1150 ps; CLK -> SAE 835..835 ps; energy per read VDD 2.85..3.71 pJ, VCC 1.93..3.24 pJ; idle (CS low) VDD 84.58 uA, VCC 1.53 uA; reading VDD 856 uA, VCC 811 uA; VG 0.846..1.016 V, VCL 0.186..0.531 V, VB 0.701..0.863 V; ngspice 2055 s
+
 
 | address | DOUT expected | DOUT read | DL - REF at SAE, bit 0.. (mV) | worst margin mV | clock-to-DOUT ps (bit: time) |
 |---|---|---|---|---|---|
@@ -173,59 +175,148 @@ rom64x16_checker at typ (VDD 1.2 V, VCC 1.2 V, period 3 ns): 65 of 65 words read
 | 62 | 0000 | 0000 | +154 +154 +154 +154 +154 +154 +154 +154 +154 +154 +154 +154 +154 +154 +154 +154 | +154 | 0f:1149 1f:1149 2f:1149 3f:1149 4f:1149 5f:1149 6f:1149 7f:1149 8f:1149 9f:1149 10f:1149 11f:1149 12f:1149 13f:1149 14f:1149 15f:1149 |
 | 63 | FFFF | FFFF | -101 -101 -101 -101 -101 -101 -101 -101 -101 -101 -101 -101 -101 -101 -101 -101 | +101 | 0r:1122 1r:1122 2r:1122 3r:1122 4r:1122 5r:1122 6r:1122 7r:1122 8r:1122 9r:1122 10r:1122 11r:1122 12r:1122 13r:1122 14r:1122 15r:1122 |
 | 0 (CS low) | FFFF | FFFF | - | - | - |
+| 0 (CS low) | FFFF | FFFF | - | - | - |
 | 1 (wake-up) | - | 0000 | - | - | - |
-| 2 | FFFF | FFFF | +24 +24 +24 +24 +24 +24 +24 +24 +24 +24 +24 +24 +24 +24 +24 +24 | -24 | 0r:1133 1r:1133 2r:1133 3r:1133 4r:1133 5r:1133 6r:1133 7r:1133 8r:1133 9r:1133 10r:1133 11r:1133 12r:1133 13r:1133 14r:1133 15r:1133 |
+| 2 | FFFF | FFFF | +26 +26 +26 +26 +26 +26 +26 +26 +26 +26 +26 +26 +26 +26 +26 +26 | -26 | 0r:1133 1r:1133 2r:1133 3r:1133 4r:1133 5r:1133 6r:1133 7r:1133 8r:1133 9r:1133 10r:1133 11r:1133 12r:1133 13r:1133 14r:1133 15r:1133 |
 
-### rom16x4, slow, cdl, commit ed2aee8
+## Every corner
 
-rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): 17 of 17 words read right, 1 of 1 CS-low edges kept DOUT; margin at SAE +141..+262 mV; clock-to-DOUT rise 1700..1703 ps, fall 1818..1834 ps; CLK -> SAE 1307..1307 ps; ngspice 230 s
+`make readback-corners CONFIGS="..."` (`--sweep`): each macro at typ (mos_tt, hbt_typ, 25 C,
+VDD 1.2 V), slow (mos_ss, hbt_wcs, 125 C, 1.08 V) and fast (mos_ff, hbt_bcs, -40 C, 1.32 V),
+VCC at nominal and at its tolerance limits (1.08 / 1.2 / 1.32 V for +-10 %), the default vectors
+(every word), periods 4 ns (rom16x4, rom4x1) and 3 ns (64x16). Energy per read: the integral of
+each supply's power over a read's cycle (the bench's waveform analysis; ngspice's own `integ`
+agrees within 1 %, test 14). Reading current: its mean over the compared reads' cycles. Idle:
+the second of two CS-low edges, CLK still running (the timer and the registers still clock; the
+decoder bias is off). VG / VCL: the range over the compared reads' cycles.
 
-| address | DOUT expected | DOUT read | DL - REF at SAE, bit 0.. (mV) | worst margin mV | clock-to-DOUT ps (bit: time) |
+### rom16x4 and rom4x1: every word, VCC at nominal and at its limits
+
+every word, VCC all, commit 3f2bcfa:
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom16x4 | typ | 1.2 | 1.08 | 4 | 17 / 17 | 2 / 2 | +160..+293 | 1063..1065 | 1139..1147 | 820..820 | 2.04..2.35 | 0.71..0.95 | 447 | 200 | 58.25 | 0.10 | 0.86..1.02 | 0.26..0.37 | 250 |
+| rom16x4 | typ | 1.2 | 1.2 | 4 | 17 / 17 | 2 / 2 | +160..+293 | 1063..1065 | 1139..1147 | 820..820 | 2.04..2.35 | 0.79..1.06 | 447 | 200 | 58.25 | 0.10 | 0.86..1.02 | 0.26..0.36 | 247 |
+| rom16x4 | typ | 1.2 | 1.32 | 4 | 17 / 17 | 2 / 2 | +160..+293 | 1063..1065 | 1139..1147 | 820..820 | 2.04..2.35 | 0.87..1.16 | 447 | 200 | 58.25 | 0.10 | 0.86..1.02 | 0.26..0.36 | 232 |
+| rom16x4 | slow | 1.08 | 1.08 | 4 | 17 / 17 | 2 / 2 | +141..+262 | 1700..1703 | 1818..1834 | 1307..1307 | 1.41..1.65 | 0.32..0.48 | 346 | 98 | 50.19 | 0.13 | 0.82..0.97 | 0.13..0.27 | 237 |
+| rom16x4 | slow | 1.08 | 1.2 | 4 | 17 / 17 | 2 / 2 | +141..+262 | 1700..1703 | 1818..1834 | 1307..1307 | 1.41..1.65 | 0.36..0.54 | 346 | 98 | 50.19 | 0.13 | 0.82..0.97 | 0.13..0.27 | 227 |
+| rom16x4 | slow | 1.08 | 1.32 | 4 | 17 / 17 | 2 / 2 | +141..+262 | 1700..1703 | 1818..1834 | 1307..1307 | 1.41..1.65 | 0.39..0.59 | 346 | 98 | 50.19 | 0.13 | 0.82..0.97 | 0.13..0.27 | 219 |
+| rom16x4 | fast | 1.32 | 1.08 | 4 | 17 / 17 | 2 / 2 | +170..+354 | 712..713 | 763..769 | 551..551 | 2.93..3.32 | 1.55..1.86 | 580 | 405 | 67.94 | 0.36 | 0.91..1.09 | 0.32..0.43 | 209 |
+| rom16x4 | fast | 1.32 | 1.2 | 4 | 17 / 17 | 2 / 2 | +170..+354 | 712..713 | 763..769 | 551..551 | 2.93..3.32 | 1.72..2.07 | 580 | 405 | 67.94 | 0.36 | 0.91..1.09 | 0.32..0.43 | 217 |
+| rom16x4 | fast | 1.32 | 1.32 | 4 | 17 / 17 | 2 / 2 | +170..+354 | 712..713 | 763..769 | 551..551 | 2.93..3.32 | 1.89..2.28 | 580 | 405 | 67.94 | 0.36 | 0.91..1.09 | 0.32..0.43 | 191 |
+| rom4x1 | typ | 1.2 | 1.08 | 4 | 5 / 5 | 2 / 2 | +179..+297 | 1047..1048 | 1154..1154 | 814..814 | 1.81..1.90 | 0.37..0.43 | 387 | 91 | 52.54 | 0.00 | 0.88..0.97 | 0.25..0.30 | 56 |
+| rom4x1 | typ | 1.2 | 1.2 | 4 | 5 / 5 | 2 / 2 | +179..+298 | 1047..1048 | 1154..1154 | 814..814 | 1.81..1.90 | 0.41..0.47 | 387 | 91 | 52.54 | 0.00 | 0.88..0.97 | 0.25..0.30 | 54 |
+| rom4x1 | typ | 1.2 | 1.32 | 4 | 5 / 5 | 2 / 2 | +179..+298 | 1047..1048 | 1154..1154 | 814..814 | 1.81..1.90 | 0.45..0.52 | 387 | 91 | 52.54 | 0.00 | 0.88..0.97 | 0.25..0.30 | 54 |
+| rom4x1 | slow | 1.08 | 1.08 | 4 | 5 / 5 | 2 / 2 | +157..+264 | 1677..1677 | 1845..1845 | 1299..1299 | 1.23..1.30 | 0.17..0.21 | 293 | 43 | 45.18 | 0.02 | 0.84..0.93 | 0.13..0.19 | 54 |
+| rom4x1 | slow | 1.08 | 1.2 | 4 | 5 / 5 | 2 / 2 | +157..+264 | 1677..1677 | 1845..1845 | 1299..1299 | 1.23..1.30 | 0.19..0.23 | 293 | 43 | 45.18 | 0.02 | 0.84..0.93 | 0.13..0.19 | 54 |
+| rom4x1 | slow | 1.08 | 1.32 | 4 | 5 / 5 | 2 / 2 | +157..+265 | 1677..1677 | 1845..1845 | 1299..1299 | 1.23..1.30 | 0.21..0.25 | 293 | 43 | 45.18 | 0.02 | 0.84..0.93 | 0.13..0.19 | 57 |
+| rom4x1 | fast | 1.32 | 1.08 | 4 | 5 / 5 | 2 / 2 | +186..+363 | 701..701 | 775..775 | 547..547 | 2.65..2.73 | 0.79..0.87 | 511 | 191 | 61.45 | 0.00 | 0.93..1.03 | 0.31..0.37 | 61 |
+| rom4x1 | fast | 1.32 | 1.2 | 4 | 5 / 5 | 2 / 2 | +186..+363 | 701..701 | 775..775 | 547..547 | 2.65..2.73 | 0.88..0.96 | 511 | 191 | 61.45 | 0.00 | 0.94..1.03 | 0.31..0.37 | 61 |
+| rom4x1 | fast | 1.32 | 1.32 | 4 | 5 / 5 | 2 / 2 | +186..+363 | 701..701 | 775..775 | 547..547 | 2.65..2.73 | 0.97..1.06 | 511 | 191 | 61.45 | 0.00 | 0.94..1.03 | 0.31..0.37 | 62 |
+
+### The 64x16 images: every word at nominal VCC
+
+every word, VCC nominal, commit 3f2bcfa:
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom64x16_checker | typ | 1.2 | 1.2 | 3 | 65 / 65 | 2 / 2 | -26..+169 | 1122..1133 | 1149..1150 | 835..835 | 2.85..3.71 | 1.93..3.24 | 856 | 811 | 84.58 | 1.53 | 0.85..1.02 | 0.19..0.53 | 2055 |
+| rom64x16_checker | slow | 1.08 | 1.2 | 3 | 65 / 65 | 2 / 2 | -57..+147 | 1787..1823 | 1832..1833 | 1329..1329 | 2.10..2.81 | 0.80..1.66 | 707 | 401 | 73.26 | 2.32 | 0.81..0.98 | 0.08..0.44 | 2236 |
+| rom64x16_checker | fast | 1.32 | 1.2 | 3 | 65 / 65 | 2 / 2 | +71..+196 | 749..751 | 769..770 | 562..562 | 3.86..4.90 | 4.54..6.30 | 1043 | 1636 | 98.26 | 2.60 | 0.90..1.08 | 0.26..0.61 | 1984 |
+| rom64x16_address | typ | 1.2 | 1.2 | 3 | 65 / 65 | 2 / 2 | -83..+198 | 1132..1172 | 1148..1156 | 835..835 | 2.54..3.15 | 1.93..3.24 | 750 | 811 | 84.62 | 1.53 | 0.85..1.02 | 0.19..0.53 | 1984 |
+| rom64x16_address | slow | 1.08 | 1.2 | 3 | 65 / 65 | 2 / 2 | -96..+176 | 1801..1931 | 1831..1844 | 1329..1329 | 1.85..2.34 | 0.80..1.66 | 611 | 401 | 73.30 | 2.32 | 0.81..0.98 | 0.08..0.44 | 2159 |
+| rom64x16_address | fast | 1.32 | 1.2 | 3 | 65 / 65 | 2 / 2 | -15..+225 | 755..764 | 768..775 | 562..562 | 3.47..4.23 | 4.54..6.30 | 927 | 1636 | 98.29 | 2.60 | 0.90..1.08 | 0.26..0.61 | 1982 |
+
+### Limits of rom16x4 (bisection, 6 steps after the two ends; each run a full read of the search vectors)
+
+Period: the covering reads (a wake-up edge, then addresses 12, 0, 5, 11, 12). Setup and hold of A: a wake-up edge, then reads alternating between 0 and 15 (every address bit flips, every data bit changes), A changing `setup` before an edge or `hold` after the edge before. CS: a wake-up edge, reads of 0 and 15, then an edge with CS low (CS falling `hold` after the read of 15 and `setup` before the CS-low edge). A negative hold: the value may change that long before the edge.
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): period 1288 ps reads every word, 1206 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 ok, 1125 fails, 1288 ok, 1206 fails); commit 3f2bcfa
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 3f2bcfa
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): hold 5 ps reads every word, -16 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 ok); commit 3f2bcfa
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): cs-setup 45 ps reads every word, 25 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 ok); commit 3f2bcfa
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 3f2bcfa
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): period 2100 ps reads every word, 2019 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 fails, 1775 fails, 1938 fails, 2019 fails); commit 3f2bcfa
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): setup 106 ps reads every word, 86 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 fails, 86 fails); commit 3f2bcfa
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 3f2bcfa
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): cs-setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 3f2bcfa
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): cs-hold -36 ps reads every word, -56 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 ok); commit 3f2bcfa
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): period 881 ps reads every word, 800 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 ok, 1125 ok, 962 ok, 881 ok); commit 3f2bcfa
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): setup 45 ps reads every word, 25 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 ok); commit 3f2bcfa
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): hold 5 ps reads every word, -16 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 ok); commit 3f2bcfa
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): cs-setup 25 ps reads every word, 5 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 fails); commit 3f2bcfa
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 3f2bcfa
+
+### The 64x16 images at the VCC limits: the covering reads
+
+the covering subset of reads, VCC limits, commit 3f2bcfa:
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom64x16_checker | typ | 1.2 | 1.08 | 3 | 16 / 16 | 0 / 0 | -4..+189 | 1123..1129 | 1146..1149 | 835..835 | 2.82..3.65 | 1.74..2.52 | 862 | 703 | - | - | 0.85..1.02 | 0.19..0.53 | 1272 |
+| rom64x16_checker | typ | 1.2 | 1.32 | 3 | 16 / 16 | 0 / 0 | -4..+189 | 1123..1129 | 1146..1149 | 835..835 | 2.82..3.65 | 2.13..3.08 | 862 | 703 | - | - | 0.85..1.02 | 0.19..0.53 | 1264 |
+| rom64x16_checker | slow | 1.08 | 1.08 | 3 | 16 / 16 | 0 / 0 | -61..+159 | 1789..1822 | 1828..1832 | 1329..1329 | 2.08..2.76 | 0.72..1.22 | 712 | 329 | - | - | 0.81..0.98 | 0.08..0.45 | 1303 |
+| rom64x16_checker | slow | 1.08 | 1.32 | 3 | 16 / 16 | 0 / 0 | -59..+159 | 1789..1821 | 1828..1832 | 1329..1329 | 2.08..2.76 | 0.88..1.50 | 712 | 329 | - | - | 0.81..0.98 | 0.08..0.44 | 1298 |
+| rom64x16_checker | fast | 1.32 | 1.08 | 3 | 16 / 16 | 0 / 0 | +50..+227 | 749..752 | 767..769 | 562..562 | 3.81..4.82 | 4.10..5.16 | 1050 | 1494 | - | - | 0.90..1.08 | 0.26..0.61 | 1251 |
+| rom64x16_checker | fast | 1.32 | 1.32 | 3 | 16 / 16 | 0 / 0 | +50..+227 | 749..752 | 767..769 | 562..562 | 3.81..4.82 | 5.01..6.31 | 1050 | 1494 | - | - | 0.90..1.08 | 0.26..0.61 | 1257 |
+| rom64x16_address | typ | 1.2 | 1.08 | 3 | 16 / 16 | 0 / 0 | -79..+237 | 1132..1170 | 1146..1157 | 835..835 | 2.68..3.05 | 1.74..2.52 | 790 | 703 | - | - | 0.85..1.02 | 0.19..0.53 | 521 |
+| rom64x16_address | typ | 1.2 | 1.32 | 3 | 16 / 16 | 0 / 0 | -79..+237 | 1132..1170 | 1146..1157 | 835..835 | 2.68..3.05 | 2.13..3.08 | 789 | 703 | - | - | 0.85..1.02 | 0.19..0.53 | 523 |
+| rom64x16_address | slow | 1.08 | 1.08 | 3 | 16 / 16 | 0 / 0 | -74..+200 | 1802..1880 | 1827..1844 | 1329..1329 | 1.96..2.27 | 0.72..1.22 | 646 | 329 | - | - | 0.81..0.98 | 0.08..0.45 | 547 |
+| rom64x16_address | slow | 1.08 | 1.32 | 3 | 16 / 16 | 0 / 0 | -74..+200 | 1802..1879 | 1827..1844 | 1329..1329 | 1.96..2.27 | 0.88..1.50 | 646 | 329 | - | - | 0.81..0.98 | 0.08..0.44 | 544 |
+| rom64x16_address | fast | 1.32 | 1.08 | 3 | 16 / 16 | 0 / 0 | -28..+285 | 754..765 | 766..775 | 562..562 | 3.65..4.11 | 4.10..5.16 | 972 | 1494 | - | - | 0.90..1.08 | 0.26..0.61 | 509 |
+| rom64x16_address | fast | 1.32 | 1.32 | 3 | 16 / 16 | 0 / 0 | -28..+285 | 754..765 | 766..775 | 562..562 | 3.65..4.11 | 5.01..6.31 | 972 | 1494 | - | - | 0.90..1.08 | 0.26..0.61 | 499 |
+
+### Bias nodes: VG and VCL
+
+Over the reads' cycles (tables above): VG 0.86..1.02 V (rom16x4, typ), 0.81..1.08 V (64x16, all
+corners); VCL 0.26..0.37 V (rom16x4, typ), 0.13..0.27 V (rom16x4, slow), and in the 64x16 0.08..0.44
+V (slow), 0.19..0.53 V (typ), 0.26..0.61 V (fast): every inverter of every ME slice that pulls its
+follower's base low returns its charge into VCL, and the 64x16 has 24 of them. A diagnostic run
+with an ideal 1 pF from VG and from VCL to VSS (netlist edit, not a design; covering reads):
+
+| macro, corner | VG V | VCL V | margin at SAE mV | clock-to-DOUT rise ps | fall ps |
 |---|---|---|---|---|---|
-| 15 (wake-up) | - | 0 | - | - | - |
-| 0 | 3 | 3 | -177 -177 +176 +175 | +175 | 0r:1702 1r:1702 |
-| 1 | A | A | +144 -224 +155 -235 | +144 | 0f:1832 3r:1702 |
-| 2 | 1 | 1 | -230 +141 +150 +149 | +141 | 0r:1702 1f:1834 3f:1828 |
-| 3 | 8 | 8 | +141 +151 +151 -246 | +141 | 0f:1834 3r:1702 |
-| 4 | F | F | -234 -234 -249 -249 | +234 | 0r:1700 1r:1700 2r:1700 |
-| 5 | 6 | 6 | +144 -241 -251 +154 | +144 | 0f:1832 3f:1826 |
-| 6 | D | D | -243 +141 -256 -255 | +141 | 0r:1701 1f:1834 3r:1701 |
-| 7 | 4 | 4 | +141 +151 -254 +150 | +141 | 0f:1834 3f:1828 |
-| 8 | B | B | -251 -250 +176 -262 | +176 | 0r:1701 1r:1701 2f:1818 3r:1701 |
-| 9 | 2 | 2 | +144 -248 +155 +154 | +144 | 0f:1832 3f:1826 |
-| 10 | 9 | 9 | -250 +141 +150 -260 | +141 | 0r:1701 1f:1834 3r:1701 |
-| 11 | 0 | 0 | +141 +151 +151 +150 | +141 | 0f:1834 3f:1828 |
-| 12 | 7 | 7 | -244 -244 -258 +176 | +176 | 0r:1701 1r:1701 2r:1701 |
-| 13 | E | E | +144 -252 -262 -260 | +144 | 0f:1832 3r:1701 |
-| 14 | 5 | 5 | -250 +141 -262 +149 | +141 | 0r:1702 1f:1834 3f:1828 |
-| 15 | C | C | +141 +151 -262 -261 | +141 | 0f:1834 3r:1701 |
-| 0 (CS low) | C | C | - | - | - |
-| 1 (wake-up) | - | 0 | - | - | - |
-| 2 | 1 | 1 | -202 +141 +150 +149 | +141 | 0r:1703 |
+| rom16x4, typ, as drawn | 0.87..1.02 | 0.26..0.37 | +157..+282 | 1064..1065 | 1139..1148 |
+| rom16x4, typ, 1 pF on VG and VCL | 0.96..1.11 | 0.28..0.28 | +157..+329 | 1064..1064 | 1139..1148 |
+| rom16x4, slow, as drawn | 0.83..0.97 | 0.13..0.27 | +136..+251 | 1701..1703 | 1818..1836 |
+| rom16x4, slow, 1 pF on VG and VCL | 0.94..1.05 | 0.16..0.17 | +137..+288 | 1700..1702 | 1818..1836 |
+| rom64x16_address, slow, as drawn | 0.81..0.98 | 0.08..0.44 | -74..+200 | 1802..1880 | 1827..1844 |
+| rom64x16_address, slow, 1 pF on VG and VCL | 0.91..1.06 | 0.20..0.27 | +0..+200 | 1799..1822 | 1827..1844 |
 
-### rom16x4, fast, cdl, commit ed2aee8
+In rom16x4 the swing moves no read; in the 64x16 it does: held, the worst stored-1 margin at SAE
+rises by 74 mV and the slowest rising DOUT comes 58 ps sooner (VCL rising lifts the bases of the
+selected row's followers, whose dot must stay low). VCL also leaves the range the safety bench
+covers (0.04..0.45 V) at typ and fast. Decoupling of VCL and VG in a cell of ours is therefore
+needed for the 64x16 and is not built yet (reports/unmet.md).
 
-rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): 17 of 17 words read right, 1 of 1 CS-low edges kept DOUT; margin at SAE +170..+354 mV; clock-to-DOUT rise 712..713 ps, fall 763..769 ps; CLK -> SAE 551..551 ps; ngspice 217 s
+### What these runs show
 
-| address | DOUT expected | DOUT read | DL - REF at SAE, bit 0.. (mV) | worst margin mV | clock-to-DOUT ps (bit: time) |
-|---|---|---|---|---|---|
-| 15 (wake-up) | - | 0 | - | - | - |
-| 0 | 3 | 3 | -295 -295 +216 +215 | +215 | 0r:712 1r:712 |
-| 1 | A | A | +171 -331 +185 -342 | +171 | 0f:769 3r:712 |
-| 2 | 1 | 1 | -328 +172 +185 +184 | +172 | 0r:713 1f:769 3f:766 |
-| 3 | 8 | 8 | +170 +177 +184 -344 | +170 | 0f:769 3r:712 |
-| 4 | F | F | -328 -328 -345 -346 | +328 | 0r:712 1r:712 2r:712 |
-| 5 | 6 | 6 | +171 -334 -348 +184 | +171 | 0f:769 3f:766 |
-| 6 | D | D | -335 +172 -351 -350 | +172 | 0r:712 1f:769 3r:712 |
-| 7 | 4 | 4 | +170 +177 -347 +182 | +170 | 0f:769 3f:767 |
-| 8 | B | B | -339 -339 +216 -353 | +216 | 0r:712 1r:712 2f:763 3r:712 |
-| 9 | 2 | 2 | +172 -338 +186 +185 | +172 | 0f:769 3f:766 |
-| 10 | 9 | 9 | -338 +172 +185 -352 | +172 | 0r:712 1f:769 3r:712 |
-| 11 | 0 | 0 | +170 +177 +184 +183 | +170 | 0f:769 3f:767 |
-| 12 | 7 | 7 | -332 -332 -348 +216 | +216 | 0r:712 1r:712 2r:712 |
-| 13 | E | E | +171 -341 -354 -352 | +171 | 0f:769 3r:712 |
-| 14 | 5 | 5 | -336 +172 -352 +184 | +172 | 0r:712 1f:769 3f:766 |
-| 15 | C | C | +170 +177 -352 -350 | +170 | 0f:769 3r:712 |
-| 0 (CS low) | C | C | - | - | - |
-| 1 (wake-up) | - | 0 | - | - | - |
-| 2 | 1 | 1 | -321 +172 +185 +184 | +172 | 0r:713 |
+- Every word of rom4x1, rom16x4, rom64x16_checker and rom64x16_address reads right at typ, slow
+  and fast at the nominal VCC; rom4x1 and rom16x4 also at both VCC limits; the 64x16 images at both
+  limits on the covering reads (one read per wordline, every mux phase and amp), all right. No
+  CS-low edge moved DOUT.
+- The 64x16 reads are settled by regeneration, not decided at SAE: the worst stored-1 line is
+  still 15..96 mV above REF when SAE fires (address image: -83 typ, -96 slow, -15 fast; checker
+  -26 / -57 / +71 mV). SAE comes from the timer's fixed chain, which does not track the 64x16's
+  later wordline (larger decoder, the VCL swing above). rom4x1 and rom16x4 keep +141..+186 mV.
+- VCC changes the energy from VCC only (rom16x4 typ 0.71..0.95 / 0.79..1.06 / 0.87..1.16 pJ at
+  1.08 / 1.2 / 1.32 V); clock-to-DOUT and margins do not move by a ps or a mV over the VCC range.
+- Energy per read of the 64x16: VDD 2.5..3.7 pJ plus VCC 1.9..3.2 pJ at typ, 1.9..2.8 plus
+  0.8..1.7 pJ at slow, 3.5..4.9 plus 4.5..6.3 pJ at fast (both images); the VCC part is the ME
+  slices' followers and their sinks, which draw while a read runs. Above the 5 pJ goal at typ and
+  fast (reports/unmet.md).

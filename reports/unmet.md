@@ -9,8 +9,11 @@ it measures the target met (and the report it names says so).
 | ME-NAND4 select delay against the best CMOS NAND4 path (address -> wordline, after extraction) | ME faster by 35 % at the load where ME is meant to win; at least no slower | ME slower by 21-26 % (typ) and 16-20 % (slow) at 16/64/256 columns; no crossover up to 256 columns | reports/me_vs_cmos.md | `make report` |
 | Sense margin at the SAE instant (before regeneration, kickback excluded) | >= 6 sigma of the combined offset (sense amp, reference, bitline) at typ, slow and fast | -42..-55 mV on every 0 read (typ, slow); fast not run; reference error not measured apart | reports/column_read.md | `python -m guidedot.bench.column --mux gd_colmux4p` |
 | 64x16 macro area, goal | <= 7,500 um2 (the floor, <= 15,240 um2 of RM_IHPSG13_1P_64x16, is met) | 13,274 um2 (113.28 x 117.18 um, 12.96 um2 per bit; bits 28 %, column periphery 24 %, decoder 21 %, control 12 %) | docs/macro.md | `make macro` |
-| 64x16 clock-to-DOUT after extraction | <= 0.8 ns typ, <= 1.3 ns slow | not measured after extraction; on the CDL rom16x4 reads in 1.06..1.15 ns typ, 1.70..1.83 ns slow, 0.71..0.77 ns fast | reports/readback.md | `make readback CONFIG=... CORNER=...` |
-| 64x16 energy per read after extraction | <= 5 pJ | not measured (no macro) | - | - |
-| Read-back of every word of two images after extraction | zero errors at typ, slow, fast | not run after extraction; on the CDL: rom16x4 every word at typ, slow and fast, rom64x16_checker every word at typ (margin at SAE -24..+169 mV: a stored 1 at SAE is 19..106 mV below REF, 24 mV above it on the read after a wake-up edge; regeneration settles them) | reports/readback.md | `make readback CONFIG=... CORNER=...` |
+| 64x16 clock-to-DOUT after extraction | <= 0.8 ns typ, <= 1.3 ns slow | not measured after extraction; on the CDL the 64x16 images read in 1.12..1.17 ns typ, 1.79..1.93 ns slow, 0.75..0.78 ns fast (rom16x4 1.06..1.15 / 1.70..1.83 / 0.71..0.77 ns) | reports/readback.md | `make readback-corners CONFIGS=...` |
+| 64x16 energy per read after extraction | <= 5 pJ | not measured after extraction; on the CDL VDD 2.5..3.7 pJ plus VCC 1.9..3.2 pJ typ, 3.5..4.9 plus 4.5..6.3 pJ fast (slow 1.9..2.8 plus 0.8..1.7 pJ) | reports/readback.md | `make readback-corners CONFIGS=...` |
+| Read-back of every word of two images after extraction | zero errors at typ, slow, fast | not run after extraction; on the CDL every word of rom4x1, rom16x4 and both 64x16 images at typ, slow and fast (nominal VCC), but the 64x16 reads are settled by regeneration: a stored-1 line is up to 96 mV above REF when SAE fires (SAE from a fixed chain, not tracking the 64x16's wordline) | reports/readback.md | `make readback-corners CONFIGS=...` |
 | Monte Carlo of the decoder-plus-sense path | zero read errors, >= 1000 samples per corner | not run (no macro); the ME dot alone: reports/mc.md | - | - |
 | Reference current into gd_febias (gd_iref) inside the range the safety bench covers | 20..150 uA at typ, slow, fast and VDD 1.08..1.32 V | 86.8 (slow, 1.08 V) .. 235.1 uA (fast, 1.32 V); 149.8 uA typ 1.2 V, 184.1 typ 1.32 V, 192.5 fast 1.2 V: above 150 uA at 4 of 9 points (gd_febias's diode sits at ~0.95 V, leaving ~0.2 V across the resistor) | tests/test_08_ctrl.py (test_iref_current) | `python -m guidedot.bench.ctrl` |
+| Every word of the 64x16 images at the VCC limits (1.08, 1.32 V), CDL | zero errors at typ, slow, fast | every word at nominal VCC only; at the limits the covering reads (one per wordline, every mux phase and amp) | reports/readback.md | `make readback-corners CONFIGS="tests/cases/rom64x16_checker.yaml tests/cases/rom64x16_address.yaml" PERIOD=3e-9` |
+| VG and VCL held in the 64x16 (decoupling in a cell of ours) | their swing moves no read and keeps VCL inside the range the safety bench covers (0.04..0.45 V) | not built: VCL 0.08..0.61 V and VG 0.81..1.08 V over the reads; an ideal 1 pF on both moves the worst 64x16 margin at SAE from -74 to 0 mV and the slowest rising DOUT 58 ps sooner (slow) | reports/readback.md | `make readback CONFIG=tests/cases/rom64x16_address.yaml CORNER=slow PERIOD=3e-9` |
+| Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | rom16x4 only (typ: period 1288 ps, A setup 66 / hold 5 ps, CS setup 45 / hold -16 ps); rom4x1 and the 64x16 not searched | reports/readback.md | `python -m guidedot.bench.macro_read CONFIG --search ... --range FAIL PASS` |
