@@ -1,10 +1,13 @@
 """The macro reads at every corner (guidedot.bench.macro_read on the CDL, from the pins): rom16x4
-at slow (typ: tests/test_13_macro_read.py); the 64x16 checkerboard and address images at typ on a
-covering subset of reads (one read per wordline, the mux column turning with it: every decoder
-row, every wordline, every mux phase, every sense amp reading both values), because every word of
-a 64x16 costs 36 CPU-minutes (the whole images at every corner: reports/readback.md, made by
-`make readback-corners`); the limits reports/readback.md states, each run just past it (must fail)
-and at it (must read every word): the shortest clock period and A's setup time at typ."""
+at slow (typ: tests/test_13_macro_read.py); the 64x16 address image at typ on a covering subset of
+reads (one read per wordline, the mux column turning with it: every decoder row, every wordline,
+every mux phase and every sense amp, amps 0..5 reading both values, 6..15 the 0s of the image),
+because every word of a 64x16 costs 36 CPU-minutes and a covering run 11: the whole images at
+every corner, and the checkerboard's covering reads at the VCC limits (each amp reading both
+values), are in reports/readback.md (`make readback-corners`), outside the 2-core CI budget
+(reports/ci_time.md). The address image is the one CI runs: its words differ, so a swapped
+decoder tap or wordline shows. The limits reports/readback.md states, each run just past it (must
+fail) and at it (must read every word): the shortest clock period and A's setup time at typ."""
 from __future__ import annotations
 
 import re
@@ -31,12 +34,6 @@ def slow16():
 
 
 @pytest.fixture(scope="module")
-def checker():
-    cfg = _cfg("rom64x16_checker")
-    return M.simulate(cfg, "typ", 3e-9, M.covering_vectors(plan(cfg)))
-
-
-@pytest.fixture(scope="module")
 def address():
     cfg = _cfg("rom64x16_address")
     return M.simulate(cfg, "typ", 3e-9, M.covering_vectors(plan(cfg)))
@@ -48,23 +45,24 @@ def test_rom16x4_reads_at_slow(slow16):
     assert slow16.errors() == []
 
 
-@pytest.mark.parametrize("image", ["checker", "address"])
-def test_64x16_covering_reads_at_typ(request, image):
-    rb = request.getfixturevalue(image)
-    print("\n" + M.summary(rb))
-    assert rb.errors() == []
+def test_64x16_covering_reads_at_typ(address):
+    print("\n" + M.summary(address))
+    assert address.errors() == []
 
 
-def test_covering_subset_covers(checker):
-    """Every wordline once, every decoder row twice, each mux phase four times, and each of the
-    16 amps reads both a 0 and a 1 (the checkerboard)."""
-    p = checker.p
-    addrs = [w.address for w in checker.words]
+def test_covering_subset_covers(address):
+    """Every wordline once, every decoder row twice, each mux phase four times; amps 0..5 read
+    both a 0 and a 1 (the address image's words); on the checkerboard every amp would."""
+    p = address.p
+    addrs = [w.address for w in address.words]
     assert sorted(a // 4 for a in addrs) == list(range(p.rows))
     assert sorted(a // 8 for a in addrs) == sorted(list(range(p.pairs)) * 2)
     assert sorted(a % 4 for a in addrs) == sorted(list(range(4)) * 4)
-    for b in range(p.cfg.bits):
-        assert {(w.expected >> b) & 1 for w in checker.words} == {0, 1}
+    for b in range(6):
+        assert {(w.expected >> b) & 1 for w in address.words} == {0, 1}
+    checker = plan(_cfg("rom64x16_checker"))
+    words = [checker.cfg.content.words[r.address] for r in M.covering_vectors(checker)[1:]]
+    assert all({(w >> b) & 1 for w in words} == {0, 1} for b in range(16))
 
 
 def test_address_image_with_two_words_swapped_fails(address):
