@@ -1,13 +1,13 @@
 """The macro reads at every corner (guidedot.bench.macro_read on the CDL, from the pins): rom16x4
-at slow (typ: tests/test_13_macro_read.py); the 64x16 address image at typ on a covering subset of
-reads (one read per wordline, the mux column turning with it: every decoder row, every wordline,
-every mux phase and every sense amp, amps 0..5 reading both values, 6..15 the 0s of the image),
-because every word of a 64x16 costs 36 CPU-minutes and a covering run 11: the whole images at
-every corner, and the checkerboard's covering reads at the VCC limits (each amp reading both
-values), are in reports/readback.md (`make readback-corners`), outside the 2-core CI budget
-(reports/ci_time.md). The address image is the one CI runs: its words differ, so a swapped
-decoder tap or wordline shows. The limits reports/readback.md states, each run just past it (must
-fail) and at it (must read every word): the shortest clock period and A's setup time at typ."""
+at slow on its covering reads (typ, every word: tests/test_13_macro_read.py); the limits
+reports/readback.md states, each run just past it (must fail) and at it (must read every word):
+the shortest clock period and A's setup time at typ; the report's rom16x4 typ row against this
+run; the bench's waveform analysis against ngspice's own meas.
+
+Not in CI (2-core budget, reports/ci_time.md): every word at slow, any 64x16 read (a covering
+run of 16 reads is one 12-CPU-minute ngspice run that sets a 2-core run's wall time) and the
+64x16 address image with two words swapped; they are in reports/readback.md (`make
+readback-corners`) and a row of reports/unmet.md."""
 from __future__ import annotations
 
 import re
@@ -30,45 +30,30 @@ def _cfg(name: str):
 
 @pytest.fixture(scope="module")
 def slow16():
-    return M.simulate(_cfg("rom16x4"), "slow")
-
-
-@pytest.fixture(scope="module")
-def address():
-    cfg = _cfg("rom64x16_address")
-    return M.simulate(cfg, "typ", 3e-9, M.covering_vectors(plan(cfg)))
+    cfg = _cfg("rom16x4")
+    return M.simulate(cfg, "slow", reads=M.covering_vectors(plan(cfg)))
 
 
 def test_rom16x4_reads_at_slow(slow16):
+    """A wake-up edge, then one read per wordline in a turning mux column (every decoder row,
+    wordline and amp; mux phases 0, 1, 3)."""
     print("\n" + M.summary(slow16))
-    assert [w.address for w in slow16.words] == [*range(16), 2]
+    assert [w.address for w in slow16.words] == [0, 5, 11, 12]
     assert slow16.errors() == []
 
 
-def test_64x16_covering_reads_at_typ(address):
-    print("\n" + M.summary(address))
-    assert address.errors() == []
-
-
-def test_covering_subset_covers(address):
-    """Every wordline once, every decoder row twice, each mux phase four times; amps 0..5 read
-    both a 0 and a 1 (the address image's words); on the checkerboard every amp would."""
-    p = address.p
-    addrs = [w.address for w in address.words]
+def test_covering_subset_covers():
+    """On the 64x16 (whose covering reads are in reports/readback.md): every wordline once, every
+    decoder row twice, each mux phase four times, and on the checkerboard every amp reads a 0
+    and a 1."""
+    p = plan(_cfg("rom64x16_checker"))
+    reads = M.covering_vectors(p)[1:]
+    addrs = [r.address for r in reads]
     assert sorted(a // 4 for a in addrs) == list(range(p.rows))
     assert sorted(a // 8 for a in addrs) == sorted(list(range(p.pairs)) * 2)
     assert sorted(a % 4 for a in addrs) == sorted(list(range(4)) * 4)
-    for b in range(6):
-        assert {(w.expected >> b) & 1 for w in address.words} == {0, 1}
-    checker = plan(_cfg("rom64x16_checker"))
-    words = [checker.cfg.content.words[r.address] for r in M.covering_vectors(checker)[1:]]
+    words = [p.cfg.content.words[a] for a in addrs]
     assert all({(w >> b) & 1 for w in words} == {0, 1} for b in range(16))
-
-
-def test_address_image_with_two_words_swapped_fails(address):
-    words = list(address.p.cfg.content.words)
-    words[5], words[11] = words[11], words[5]
-    assert sorted({w.address for w in address.errors(words)}) == [5, 11]
 
 
 def _limit(kind: str) -> tuple[float, float]:
@@ -104,12 +89,12 @@ def _report_row(macro: str, corner: str, vcc: float) -> list[str]:
     raise AssertionError(f"no {macro} {corner} VCC {vcc:g} row in {REPORT}")
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("corner", ["typ"])
 def test_corner_table_states_these_runs(request, corner):
     """The rom16x4 rows of the corner table against this run: margin, clock-to-DOUT rise and fall,
     energy per read from each supply, reading and idle currents (within 5 %: a factor of 2, a rise
     taken for a fall or min for max fails)."""
-    rb = request.getfixturevalue({"typ": "typ16", "slow": "slow16"}[corner])
+    rb = request.getfixturevalue({"typ": "typ16"}[corner])
     stated = _report_row("rom16x4", corner, rb.vcc)
     got = M.row(rb).strip().strip("|").split("|")
     got = [c.strip() for c in got]

@@ -21,6 +21,7 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | after, beside the 2-core run above | 54b1420 | 6 (2-7) | 1109 passed | 9 m 3 s | 48 min |
 | after, alone | 54b1420 | 2 (0,1) | 1109 passed | 22 m 48 s | 44 min |
 | the macro read-back (test 13: rom16x4 at typ, one ngspice run of 228 s), beside one ngspice run | acea9a8 | 8 | 1126 passed | 8 m 6 s | 48 min |
+| the read-back at 3 corners with a 64x16 covering read in CI (test 14, since trimmed), beside a 2-core run | 0253463 | 6 (2-7) | 1140 passed | 27 m 3 s | 92 min |
 
 Of a 2-core run, the venv takes about 45 s (uv, 1.1 GB of wheels into build/home) and the cells
 and abutment arrays about 25 s; the rest is pytest. No run wrote anything into its empty HOME.
@@ -28,7 +29,12 @@ and abutment arrays about 25 s; the rest is pytest. No run wrote anything into i
 ## Budget for the macro's checks
 
 A 2-core run took 23-25 min before the macro read-back; test 13 (rom16x4 read from its pins at
-typ, 4 CPU-minutes) uses the first part of the budget below. The whole-macro checks of the issues that follow (read-back,
+typ, 4 CPU-minutes) and test 14 (rom16x4's covering reads at slow, the limits and the meas
+cross-check, about 6 CPU-minutes) use the budget below. A 64x16 read costs ~30 CPU-seconds per
+clock edge on the CDL: its 16 covering reads are one 12-minute ngspice run that no core count
+shortens; with it (and rom16x4 every word at slow) a run took 92 CPU-minutes and 27 min on 6
+cores, and a 2-core run was heading past 45 min, so it stays in reports/readback.md
+(reports/unmet.md). The whole-macro checks of the issues that follow (read-back,
 extraction, Liberty, Monte Carlo, the routed design) may add **30 CPU-minutes** to CI, about 15 min
 wall on 2 cores, which brings a 2-core run to about 40 min and leaves 5 min for a slower machine.
 What does not fit (every image at every corner and VCC, 1000-sample Monte Carlo) is made by a

@@ -17,3 +17,4 @@ it measures the target met (and the report it names says so).
 | Every word of the 64x16 images at the VCC limits (1.08, 1.32 V), CDL | zero errors at typ, slow, fast | every word at nominal VCC only; at the limits the covering reads (one per wordline, every mux phase and amp) | reports/readback.md | `make readback-corners CONFIGS="tests/cases/rom64x16_checker.yaml tests/cases/rom64x16_address.yaml" PERIOD=3e-9` |
 | VG and VCL held in the 64x16 (decoupling in a cell of ours) | their swing moves no read and keeps VCL inside the range the safety bench covers (0.04..0.45 V) | not built: VCL 0.08..0.61 V and VG 0.81..1.08 V over the reads; an ideal 1 pF on both moves the worst 64x16 margin at SAE from -74 to 0 mV and the slowest rising DOUT 58 ps sooner (slow) | reports/readback.md | `make readback CONFIG=tests/cases/rom64x16_address.yaml CORNER=slow PERIOD=3e-9` |
 | Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | rom16x4 only (typ: period 1288 ps, A setup 66 / hold 5 ps, CS setup 45 / hold -16 ps); rom4x1 and the 64x16 not searched | reports/readback.md | `python -m guidedot.bench.macro_read CONFIG --search ... --range FAIL PASS` |
+| The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | rom16x4 every word at typ and its covering reads at slow; no 64x16 read: its 16 covering reads are one 12-CPU-minute ngspice run that set a 2-core run past 45 min (a clean clone on 6 cores took 27 min and 92 CPU-min with it); in reports/readback.md instead | tests/test_14_macro_corners.py, reports/ci_time.md | `make test` |
