@@ -30,13 +30,14 @@ from pathlib import Path
 import numpy as np
 
 from guidedot import cache
+from guidedot.tech import VDD_NOM, VDD_TOL
 from guidedot.bench.spice import CORNERS, ROOT, SpiceError, pwl, run_deck, template
 from guidedot.rom.config import RomConfig, read_config
 from guidedot.rom.content import RomInputError
 from guidedot.rom.netlist import ports
 from guidedot.rom.plan import Plan, plan
 
-VDD = {"typ": 1.20, "slow": 1.08, "fast": 1.32}   # the core supply at each corner
+VDD = {"typ": VDD_NOM, "slow": round(VDD_NOM * (1 - VDD_TOL), 4), "fast": round(VDD_NOM * (1 + VDD_TOL), 4)}
 SETUP = 300e-12            # A and CS change this long before the rising CLK edge
 SLEW = 50e-12              # every input edge, 0 to 100 %
 CLOAD = 10e-15             # on each DOUT
@@ -157,6 +158,14 @@ class Readback:
     def words(self) -> list[WordRead]:
         """The compared reads with CS high (every edge but the wake-up and CS-low ones)."""
         return [w for w in self.reads if w.cs and w.expected is not None]
+
+    @property
+    def margins(self) -> list[float]:
+        return [x for w in self.words for x in w.margin]
+
+    def t_cq(self, rising: bool) -> list[float]:
+        """Clock-to-DOUT of every bit that rose (True) or fell (False) on a compared read."""
+        return [tc for w in self.words for b, tc in w.t_cq.items() if bool((w.expected >> b) & 1) == rising]
 
     def errors(self, content: list[int] | None = None) -> list[WordRead]:
         """Compared edges whose DOUT differs from what `content` (default: the macro's own) gives."""
@@ -451,10 +460,7 @@ def table(rb: Readback) -> str:
 def summary(rb: Readback) -> str:
     words = rb.words
     bad = rb.errors()
-    cq = [tc for w in words for tc in w.t_cq.values()]
-    rise = [tc for w in words for b, tc in w.t_cq.items() if (w.expected >> b) & 1]
-    fall = [tc for w in words for b, tc in w.t_cq.items() if not (w.expected >> b) & 1]
-    m = [x for w in words for x in w.margin]
+    rise, fall, m = rb.t_cq(True), rb.t_cq(False), rb.margins
     held = [w for w in rb.reads if not w.cs]
     s = (f"{rb.p.name} at {rb.corner} (VDD {rb.vdd:g} V, VCC {rb.vcc:g} V, period {rb.period * 1e9:g} ns): "
          f"{sum(w not in bad for w in words)} of {len(words)} words read right")
@@ -462,7 +468,7 @@ def summary(rb: Readback) -> str:
         s += f", {sum(w not in bad for w in held)} of {len(held)} CS-low edges kept DOUT"
     if m:
         s += f"; margin at SAE {min(m) * 1e3:+.0f}..{max(m) * 1e3:+.0f} mV"
-    if cq:
+    if rise or fall:
         s += "; clock-to-DOUT " + ", ".join(f"{name} {min(x) * 1e12:.0f}..{max(x) * 1e12:.0f} ps"
                                               for name, x in (("rise", rise), ("fall", fall)) if x)
     s += f"; CLK -> SAE {min(w.t_sae for w in words) * 1e12:.0f}..{max(w.t_sae for w in words) * 1e12:.0f} ps"
@@ -485,9 +491,7 @@ def row(rb: Readback) -> str:
     """One line of the corner table: the figures of summary() in columns."""
     words, bad = rb.words, rb.errors()
     held = [w for w in rb.reads if not w.cs]
-    m = [x for w in words for x in w.margin]
-    rise = [tc for w in words for b, tc in w.t_cq.items() if (w.expected >> b) & 1]
-    fall = [tc for w in words for b, tc in w.t_cq.items() if not (w.expected >> b) & 1]
+    m, rise, fall = rb.margins, rb.t_cq(True), rb.t_cq(False)
 
     def span(x: list[float], scale: float, fmt: str = ".0f") -> str:
         return f"{min(x) * scale:{fmt}}..{max(x) * scale:{fmt}}" if x else "-"
