@@ -43,6 +43,7 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | gd_edge_col, gd_corner, gd_edge_dec | 0.96 x 3.78 | 3.63 |
 | gd_rombit2_via, gd_rombit2_blank, gd_tap2, gd_edge_row2 (half-row bit rows) | 0.96 x 3.78 | 3.63 |
 | gd_fill_dec | 0.96 x 7.56 | 7.26 |
+| gd_decap_vcl / gd_decap_vg (bias-node decoupling, 62 / 71 fF at typ) | 3.84 x 7.56 | 29.03 |
 | gd_menand2 / gd_menand3 | 24.96 / 30.72 x 7.56 | 188.7 / 232.2 |
 | gd_menand4_n1 / gd_menand4_n2 | 36.48 / 44.16 x 7.56 | 275.8 / 333.8 |
 | gd_clamp | 19.20 x 7.56 | 145.2 |
