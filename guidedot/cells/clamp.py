@@ -6,8 +6,7 @@ The decoder inverters return their lows to VCL (Metal5 rail), which limits the r
 deselected follower sees. A pn or npn13G2 diode (about 0.7 V) would leave the followers half
 on and cost several times the select delay at a 1.2 V supply; a Schottky drop costs little.
 One row cell, with the same rails, read-path tracks and CMOS-section width as the ME slices,
-so the diode (and its ThickGateOx, TGO.b/TGO.e) sits under or over their bipolar sections.
-VCL also leaves on a Metal2 bus at the right edge for the decoupling cells beside it (decap.py)."""
+so the diode (and its ThickGateOx, TGO.b/TGO.e) sits under or over their bipolar sections."""
 from __future__ import annotations
 
 import gdsfactory as gf
@@ -57,9 +56,8 @@ def gd_clamp() -> gf.Component:
     rect(c, t.METAL1, drn - 0.13, py - 0.175, drn + 0.13, py + 0.175)
     via(c, 1, drn, py)
     rect(c, t.METAL2, drn - 0.1, VCL_BAR_Y - 0.15, drn + 0.1, py + 0.145)
-    # to the VCL rail and the slices' VCL spine (Metal4 edge to edge, shared by abutment), and on
-    # Metal2 to the right edge, where a row of gd_decap_vcl takes it up
-    rect(c, t.METAL2, VCL_X - 0.145, VCL_BAR_Y - 0.13, w, VCL_BAR_Y + 0.13)
+    # to the VCL rail and the slices' VCL spine (Metal4 edge to edge, shared by abutment)
+    rect(c, t.METAL2, VCL_X - 0.145, VCL_BAR_Y - 0.13, drn + 0.1, VCL_BAR_Y + 0.13)
     vcl_spine(c, VCL_BAR_Y)
     # Schottky reference diode: anode up from its Metal2 plate on Metal3 to the VCL rail;
     # cathode and substrate ties to the VSS rails on Metal1

@@ -9,8 +9,8 @@ node's level, under nothing but Metal1 and Metal2 so the macro's wiring passes o
 gd_decap_vcl  gate on VCL, source / drain / NWell on VDD (|Vgs| = VDD - VCL)
 gd_decap_vg   gate on VSS, source / drain on VG, NWell on VDD (|Vgs| = VG)
 
-The node rides a Metal2 bus at VCL_BAR_Y from edge to edge, so a row of these cells joins the
-bus that gd_clamp (VCL) or gd_vgref (VG) brings to its right edge. 4 columns wide, ROW_PITCH
+The node rides a Metal2 bus at VCL_BAR_Y from edge to edge: a row of these cells shares it, and
+the macro's wiring brings it from gd_clamp (VCL) or gd_vgref (VG) to the row's first cell. 4 columns wide, ROW_PITCH
 tall, with the rails of gd_fill_dec; a substrate tie under the lower rail only (the upper one may
 lie under an npn13G2's tie ring)."""
 from __future__ import annotations
@@ -67,7 +67,7 @@ def _decap(node: str) -> gf.Component:
     vcl = node == "VCL"
     # a substrate tie under the lower rail only (the upper one may meet an npn13G2 tie ring);
     # the upper rail joins it on Metal2 (a riser clear of the node's Metal2)
-    rail(c, W, 0.0, "p", left=False, right=False)
+    rail(c, W, 0.0, "p")
     rail(c, W, t.ROW_PITCH, None)
     rect(c, t.METAL1, RISER_X - 0.13, 0.0, RISER_X + 0.13, RISER_VIA_Y + 0.145)
     via(c, 1, RISER_X, RISER_VIA_Y)

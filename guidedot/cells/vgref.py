@@ -4,15 +4,14 @@ A replica row in one row cell (see views/cdl/gd_vgref.cdl): the follower QREP wi
 VDD and a copy of the rows' sink (MSREP, gate on VB) make RD, the bank's dot-high level at this
 corner; MREP, a copy of the restorer's common-gate NMOS, diode-connected and carrying MPI's small
 current, sits on RD, so VG = dot high + Vgs. Drawn with the ME slice's sink and the restorer
-of gd_wldrv (diode-connected), in the bipolar-section frame of the ME slices. VG also leaves on
-a Metal2 bus at the right edge for the decoupling cells beside it (decap.py)."""
+of gd_wldrv (diode-connected), in the bipolar-section frame of the ME slices."""
 from __future__ import annotations
 
 import gdsfactory as gf
 
 from guidedot import tech as t
-from guidedot.cells.menand import (CMOS_W, DOT_Y, NPN_GAP, NPN_Y, VB_Y, VCC_W, VCL_BAR_Y, bipolar_frame, bipolar_width,
-                                   sink, vcl_spine)
+from guidedot.cells.menand import (CMOS_W, DOT_Y, NPN_GAP, NPN_Y, VB_Y, VCC_W, bipolar_frame, bipolar_width, sink,
+                                   vcl_spine)
 from guidedot.cells.wldrv import VG_Y, restorer
 from guidedot.devices import npn13g2, npn13g2_ports
 from guidedot.draw import label, rect, via, via_stack
@@ -47,11 +46,6 @@ def gd_vgref() -> gf.Component:
     via_stack(c, 1, 5, nx, cy, pad=(0.8, 0.2))
     for y in (cy, VB_Y, VG_Y):
         rect(c, t.METAL5, 0, y - (VCC_W / 2 if y == cy else 0.2), w, y + (VCC_W / 2 if y == cy else 0.2))
-    # VG down to a Metal2 bus at the right edge, where a row of gd_decap_vg takes it up
-    gx = w - 0.6
-    via_stack(c, 2, 5, gx, VG_Y)
-    rect(c, t.METAL2, gx - 0.1, VCL_BAR_Y, gx + 0.1, VG_Y + 0.145)
-    rect(c, t.METAL2, gx - 0.1, VCL_BAR_Y - 0.13, w, VCL_BAR_Y + 0.13)
     # VCL passes (the decoder column's spine; no VCL in this cell)
     vcl_spine(c, None)
     for name, y in (("VCC", cy), ("VB", VB_Y), ("VG", VG_Y)):

@@ -157,9 +157,9 @@ def decap_to(x: float, x_end: float, decap: str) -> list[tuple[str, dict]]:
 
 def bias_rows(fp: Floorplan, g: Geometry) -> None:
     """gd_vgref and gd_clamp under the slices (bipolar under bipolar), each with a row of its
-    node's decoupling cells to the driver column (on the bus each brings to its right edge),
-    the column-select row, and the row-control, precharge and select drivers at the
-    right end of the decoder column, where they abut the rows they drive."""
+    node's decoupling cells to the driver column (on a Metal2 bus the wiring brings from the
+    bias cell), the column-select row, and the row-control, precharge and select drivers at
+    the right end of the decoder column, where they abut the rows they drive."""
     p = fp.p
     a2t, a2c = p.a2_lines()
     # r6: beside the reference pair
@@ -465,6 +465,22 @@ def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
     x_vg = g.x_drv + 1.44
     h(c, 5, y_vg, vg.x + width("gd_vgref") - 0.5, x_vg)
     via(c, 4, x_vg, y_vg)
+    # the decoupling rows' Metal2 buses (decap.py) from the bias cells: VG down from its Metal5
+    # line at gd_vgref's right end, VCL along gd_clamp's own Metal2 bar, each to the cell's right edge
+    from guidedot.cells.decap import BUS_H
+
+    bus = menand.VCL_BAR_Y
+    cells_in = {pl.cell for pl in fp.cells}
+    if "gd_decap_vg" in cells_in:
+        x_end = vg.x + width("gd_vgref")
+        gx = x_end - 0.6
+        stack(c, 2, 5, gx, y_vg)
+        rect(c, t.METAL2, gx - 0.1, vg.y + bus, gx + 0.1, y_vg + 0.145)
+        rect(c, t.METAL2, gx - 0.1, vg.y + bus - BUS_H / 2, x_end, vg.y + bus + BUS_H / 2)
+    if "gd_decap_vcl" in cells_in:
+        cl = at["r5_1"]
+        rect(c, t.METAL2, cl.x + menand.VCL_X - 0.145, cl.y + bus - BUS_H / 2, cl.x + width("gd_clamp"),
+             cl.y + bus + BUS_H / 2)
     # read-path supply: a TopMetal1 strap over the bipolar section, a TopVia1 on every VCC rail
     x_tm = g.x_me + menand.CMOS_W + 2.0
     rect(c, t.TOPMETAL1, x_tm - t.TM1_W / 2, Y_ARRAY, x_tm + t.TM1_W / 2, g.y_top)

@@ -43,8 +43,8 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   touches a VDD or VSS rail.
 - Bias decoupling: the fill slots right of gd_vgref and gd_clamp hold gd_decap_vg / gd_decap_vcl
   (4 columns each; a thin-oxide PMOS capacitor, 71 / 62 fF at typ, `python -m
-  guidedot.bench.decap`), joined by a Metal2 bus that gd_vgref / gd_clamp bring to their right
-  edge: 3 + 3 in the 64x16 (0.21 pF on VG, 0.19 pF on VCL), 1 + 1 in rom16x4; at least 60 / 50 fF
+  guidedot.bench.decap`), sharing a Metal2 bus that the wiring brings from gd_vgref / gd_clamp
+  to the row's first cell: 3 + 3 in the 64x16 (0.21 pF on VG, 0.19 pF on VCL), 1 + 1 in rom16x4; at least 60 / 50 fF
   per cell over the swing at every corner. With one wordline pair (4 words) the
   pair-select tie stacks take the VG row's slots, so rom4x1 has the VCL cell only. The swing
   before and after: reports/readback.md.
