@@ -61,6 +61,11 @@ Tried and measured on the way (rom16x4, typ, reads of addresses 0 and 4), kept a
   read (the wordline rose at 957 ps, after the window): CS must be high at the edge before the
   first read. The bench treats a CS-high edge after a CS-low one (and the first edge) as a wake-up
   edge and does not compare its DOUT.
+- **Bias decoupling** (later, commit 083eb9c): gd_decap_vg and gd_decap_vcl (thin-oxide PMOS
+  capacitors, 71 / 62 fF each at typ) in the fill slots right of gd_vgref and gd_clamp: 3 + 3 in
+  the 64x16, 1 + 1 in rom16x4, the VCL cell only in rom4x1 (docs/macro.md). The tables of
+  "Every corner" are of this design; the runs above are from before it (3f2bcfa). Before and
+  after: "Bias nodes" below.
 - Unchanged: the NMOS-input StrongARM, the PMOS mux, the reference row and its dummy group, the
   delay stages (0.28 um long devices). The 6-sigma margin belongs to the sense-margin work
   (reports/column_read.md, reports/unmet.md).
