@@ -1,7 +1,8 @@
 """The bias-node decoupling cells gd_decap_vcl / gd_decap_vg: the capacitance each holds at its
 node pin (kpex) at typ, slow and fast over the range the node swings in a read, against the
 kit's own oxide (Cox x gate area) and against the device alone (CDL); the floor with a case
-just under it; a wrong bias and a cut gate caught; and their place in the macros."""
+just under it; a wrong bias and a cut gate caught. The macros do not place them (measured:
+reports/readback.md, "Bias nodes")."""
 from __future__ import annotations
 
 import re
@@ -12,12 +13,9 @@ import pytest
 from guidedot import tech as t
 from guidedot.bench.decap import LEVELS, MIN_FF, capacitance, meets_floor
 from guidedot.cells import decap
-from guidedot.rom.config import read_config
-from guidedot.bench.macro_read import macro_cdl
-from guidedot.rom.plan import plan
 from guidedot.signoff.kit import lvs
 
-from conftest import CDL, ROOT
+from conftest import CDL
 from damage import Damaged
 
 CELLS = list(LEVELS)
@@ -92,12 +90,3 @@ def test_cut_gate_riser_fails_lvs(gds, tmp_path):
     gx = (decap.SD_X[0] + decap.SD_X[1]) / 2
     bad = Damaged(gds / "gd_decap_vcl.gds").cut(t.METAL2, gx - 0.2, 1.0, gx + 0.2, 1.2).write(tmp_path / "d.gds")
     assert not lvs(bad, CDL / "gd_decap_vcl.cdl", "gd_decap_vcl", tmp_path / "lvs").matched
-
-
-@pytest.mark.parametrize("case, vg, vcl", [("rom4x1", 0, 1), ("rom16x4", 1, 1), ("rom64x16_checker", 3, 3)])
-def test_macros_hold_the_cells_on_their_nodes(case, vg, vcl):
-    """Each macro's netlist has its decoupling cells on VG and VCL (the counts the fill slots
-    allow; docs/macro.md)."""
-    text, _ = macro_cdl(plan(read_config(ROOT / "tests" / "cases" / f"{case}.yaml")))
-    assert len(re.findall(r"^X\S+ VG VDD VSS gd_decap_vg$", text, re.M)) == vg
-    assert len(re.findall(r"^X\S+ VCL VDD VSS gd_decap_vcl$", text, re.M)) == vcl

@@ -9,8 +9,11 @@ node's level, under nothing but Metal1 and Metal2 so the macro's wiring passes o
 gd_decap_vcl  gate on VCL, source / drain / NWell on VDD (|Vgs| = VDD - VCL)
 gd_decap_vg   gate on VSS, source / drain on VG, NWell on VDD (|Vgs| = VG)
 
-The node rides a Metal2 bus at VCL_BAR_Y from edge to edge: a row of these cells shares it, and
-the macro's wiring brings it from gd_clamp (VCL) or gd_vgref (VG) to the row's first cell. 4 columns wide, ROW_PITCH
+The node rides a Metal2 bus at VCL_BAR_Y from edge to edge: a row of these cells shares it. The
+macros do not place them: in the fill slots right of gd_vgref and gd_clamp (the bus drawn from
+those cells by the macro's wiring, commit 1cf8afc) they narrowed both nodes' swing but made the
+64x16's reads worse at every corner (reports/readback.md, "Bias nodes"): VG and VCL come from weak
+sources that a plain capacitor slows. 4 columns wide, ROW_PITCH
 tall, with the rails of gd_fill_dec; a substrate tie under the lower rail only (the upper one may
 lie under an npn13G2's tie ring)."""
 from __future__ import annotations

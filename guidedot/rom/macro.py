@@ -146,34 +146,21 @@ def fill_to(x: float, x_end: float, cell: str = EDGE) -> list[tuple[str, dict]]:
     return [(cell, {})] * n
 
 
-TIE_CHANNEL = 6 * t.COL_PITCH        # kept free of Metal2 for the tie stacks at x_drv - 3.84 / 4.32
-
-
-def decap_to(x: float, x_end: float, decap: str) -> list[tuple[str, dict]]:
-    """As many decoupling cells as fit in x..x_end, then gd_fill_dec to the end."""
-    n = int((x_end - x + 1e-6) // width(decap))
-    return [(decap, {})] * n + fill_to(x + n * width(decap), x_end, "gd_fill_dec")
-
-
 def bias_rows(fp: Floorplan, g: Geometry) -> None:
-    """gd_vgref and gd_clamp under the slices (bipolar under bipolar), each with a row of its
-    node's decoupling cells to the driver column (on a Metal2 bus the wiring brings from the
-    bias cell), the column-select row, and the row-control, precharge and select drivers at
-    the right end of the decoder column, where they abut the rows they drive."""
+    """gd_vgref and gd_clamp under the slices (bipolar under bipolar, gd_fill_dec to the driver
+    column), the column-select row, and the row-control, precharge and select drivers at the
+    right end of the decoder column, where they abut the rows they drive."""
     p = fp.p
     a2t, a2c = p.a2_lines()
     # r6: beside the reference pair
     x = fp.row("r6", 0.0, Y_ARRAY, [(EDGE, {}), ("gd_vgref", {})])
-    # with one wordline pair the pair-select inputs are tied to these rows' rails by via stacks
-    # in the last columns before the driver column (wire): no decoupling cell there
-    x_end = max(x, g.x_drv - (0 if fp.p.row_bits else TIE_CHANNEL))
-    x = fp.row("r6f", x, Y_ARRAY, decap_to(x, x_end, "gd_decap_vg") + fill_to(x_end, g.x_drv, "gd_fill_dec"))
+    x = fp.row("r6f", x, Y_ARRAY, fill_to(x, g.x_drv, "gd_fill_dec"))
     fp.place("rowctl", "gd_rowctl", x, Y_ARRAY, A2T=a2t, A2C=a2c)
     # r5: beside the precharge row
     y = ROW["pch"]
     x = fp.row("r5", 0.0, y, [(EDGE, {}), ("gd_clamp", {})])
     xd = g.x_array - width("gd_pchdrv")
-    x = fp.row("r5f", x, y, decap_to(x, xd, "gd_decap_vcl"))
+    x = fp.row("r5f", x, y, fill_to(x, xd, "gd_fill_dec"))
     # its SE0 / SE1 lines meet gd_colsel's below, not gd_rowctl's spines (which start above);
     # its VG line joins gd_rowctl's VG strap
     fp.place("pchdrv", "gd_pchdrv", xd, y, SE0="SEL_SE0", SE1="SEL_SE1")
@@ -389,7 +376,7 @@ def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
     else:                                           # one wordline pair: SE0 always
         for name, rail in (("A2T", Y_ARRAY), ("A2C", Y_ARRAY + t.VDD_Y)):
             _, xp, yp = pin(rc, name)
-            x_ch = g.x_drv - (3.84 if name == "A2T" else 4.32)     # inside TIE_CHANNEL
+            x_ch = g.x_drv - (3.84 if name == "A2T" else 4.32)
             h(c, 3, yp, x_ch, xp)
             via(c, 2, xp, yp)
             via(c, 3, x_ch, yp)
@@ -465,22 +452,6 @@ def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
     x_vg = g.x_drv + 1.44
     h(c, 5, y_vg, vg.x + width("gd_vgref") - 0.5, x_vg)
     via(c, 4, x_vg, y_vg)
-    # the decoupling rows' Metal2 buses (decap.py) from the bias cells: VG down from its Metal5
-    # line at gd_vgref's right end, VCL along gd_clamp's own Metal2 bar, each to the cell's right edge
-    from guidedot.cells.decap import BUS_H
-
-    bus = menand.VCL_BAR_Y
-    cells_in = {pl.cell for pl in fp.cells}
-    if "gd_decap_vg" in cells_in:
-        x_end = vg.x + width("gd_vgref")
-        gx = x_end - 0.6
-        stack(c, 2, 5, gx, y_vg)
-        rect(c, t.METAL2, gx - 0.1, vg.y + bus, gx + 0.1, y_vg + 0.145)
-        rect(c, t.METAL2, gx - 0.1, vg.y + bus - BUS_H / 2, x_end, vg.y + bus + BUS_H / 2)
-    if "gd_decap_vcl" in cells_in:
-        cl = at["r5_1"]
-        rect(c, t.METAL2, cl.x + menand.VCL_X - 0.145, cl.y + bus - BUS_H / 2, cl.x + width("gd_clamp"),
-             cl.y + bus + BUS_H / 2)
     # read-path supply: a TopMetal1 strap over the bipolar section, a TopVia1 on every VCC rail
     x_tm = g.x_me + menand.CMOS_W + 2.0
     rect(c, t.TOPMETAL1, x_tm - t.TM1_W / 2, Y_ARRAY, x_tm + t.TM1_W / 2, g.y_top)

@@ -41,13 +41,11 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   Via4 on each VB rail, VCL on the slices' edge-to-edge Metal4 spine, VG on Metal5 to the driver
   column's VG strap, VCC on a TopMetal1 strap with a TopVia1 on each 0.62 um VCC rail. None of them
   touches a VDD or VSS rail.
-- Bias decoupling: the fill slots right of gd_vgref and gd_clamp hold gd_decap_vg / gd_decap_vcl
-  (4 columns each; a thin-oxide PMOS capacitor, 71 / 62 fF at typ, `python -m
-  guidedot.bench.decap`), sharing a Metal2 bus that the wiring brings from gd_vgref / gd_clamp
-  to the row's first cell: 3 + 3 in the 64x16 (0.21 pF on VG, 0.19 pF on VCL), 1 + 1 in rom16x4; at least 60 / 50 fF
-  per cell over the swing at every corner. With one wordline pair (4 words) the
-  pair-select tie stacks take the VG row's slots, so rom4x1 has the VCL cell only. The swing
-  before and after: reports/readback.md.
+- Bias decoupling: none placed. gd_decap_vg / gd_decap_vcl (4 columns each, a thin-oxide PMOS
+  capacitor, 71 / 62 fF at typ, at least 60 / 50 fF over the swing at every corner, `python -m
+  guidedot.bench.decap`) were placed in the fill slots right of gd_vgref and gd_clamp (3 + 3 in
+  the 64x16): they narrowed VG's and VCL's swing but made the 64x16's worst margin at SAE 35..100
+  mV worse and its slowest rising DOUT up to 125 ps later (reports/readback.md, "Bias nodes").
 - Read timing (gd_timer): CLK -> WIN (the wordlines open) with RUN; SAE after two delay stages,
   when the selected data line has parted from REF; the wordlines close at stage 3, as the amps
   fire; SAE falls at stage 4, a stage before RUN ends and PCHB (bitline and data-line precharge)
@@ -85,8 +83,8 @@ array and its column periphery:
 |---|---|---|
 | top (3.78) | gd_corner, gd_edge_dec over the bipolar section | gd_edge_col per bitline, gd_corner |
 | data pairs (7.56 each) | gd_edge_row, ME slice, gd_wldrvclkh_0 / _1 (mirrored), gd_wlpass | half-row bits, R0 below and mirrored above, gd_tap2 after every 4 groups, gd_edge_row2 |
-| reference pair | gd_edge_row, gd_vgref, gd_decap_vg, gd_fill_dec, gd_rowctl | reference row (RWL) and a blank row |
-| precharge | gd_edge_row, gd_clamp, gd_decap_vcl, gd_fill_dec, gd_pchdrv | gd_precharge, gd_tap |
+| reference pair | gd_edge_row, gd_vgref, gd_fill_dec, gd_rowctl | reference row (RWL) and a blank row |
+| precharge | gd_edge_row, gd_clamp, gd_fill_dec, gd_pchdrv | gd_precharge, gd_tap |
 | column mux | fillers, gd_fill_dec (under gd_clamp's diode), gd_colsel | gd_colmux4p_ref, gd_colmux4p, gd_colfill7 |
 | sense amps (15.12) | fillers, gd_timer, gd_saedrv | gd_sa_ref, gd_senseamp, gd_colfill |
 | output latches (15.12) | gd_areg x (n + 1), gd_iref, gd_febias | gd_edge_sa, gd_outlatch |

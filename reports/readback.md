@@ -61,11 +61,6 @@ Tried and measured on the way (rom16x4, typ, reads of addresses 0 and 4), kept a
   read (the wordline rose at 957 ps, after the window): CS must be high at the edge before the
   first read. The bench treats a CS-high edge after a CS-low one (and the first edge) as a wake-up
   edge and does not compare its DOUT.
-- **Bias decoupling** (later, commit 083eb9c): gd_decap_vg and gd_decap_vcl (thin-oxide PMOS
-  capacitors, 71 / 62 fF each at typ) in the fill slots right of gd_vgref and gd_clamp: 3 + 3 in
-  the 64x16, 1 + 1 in rom16x4, the VCL cell only in rom4x1 (docs/macro.md). The tables of
-  "Every corner" are of this design; the runs above are from before it (3f2bcfa). Before and
-  after: "Bias nodes" below.
 - Unchanged: the NMOS-input StrongARM, the PMOS mux, the reference row and its dummy group, the
   delay stages (0.28 um long devices). The 6-sigma margin belongs to the sense-margin work
   (reports/column_read.md, reports/unmet.md).
@@ -304,10 +299,86 @@ with an ideal 1 pF from VG and from VCL to VSS (netlist edit, not a design; cove
 | rom64x16_address, slow, 1 pF on VG and VCL | 0.91..1.06 | 0.20..0.27 | +0..+200 | 1799..1822 | 1827..1844 |
 
 In rom16x4 the swing moves no read; in the 64x16 it does: held, the worst stored-1 margin at SAE
-rises by 74 mV and the slowest rising DOUT comes 58 ps sooner (VCL rising lifts the bases of the
-selected row's followers, whose dot must stay low). VCL also leaves the range the safety bench
-covers (0.04..0.45 V) at typ and fast. Decoupling of VCL and VG in a cell of ours is therefore
-needed for the 64x16 and is not built yet (reports/unmet.md).
+rises by 74 mV and the slowest rising DOUT comes 58 ps sooner. VCL also leaves the range the
+safety bench covers (0.04..0.45 V) at typ and fast.
+
+Which node: ideal capacitors one at a time (rom64x16_address, slow, covering reads, the same
+netlist edit):
+
+| added | VG V | VCL V | worst margin at SAE mV | slowest rising DOUT ps |
+|---|---|---|---|---|
+| nothing | 0.815..0.981 | 0.078..0.445 | -74 | 1880 |
+| 0.3 pF VCL - VDD | 0.817..0.979 | 0.186..0.355 | -69 | 1871 |
+| 1 pF VCL - VDD | 0.817..0.981 | 0.200..0.272 | -71 | 1873 |
+| 0.3 pF VG - VSS | 0.877..1.033 | 0.077..0.445 | -61 | 1863 |
+| 0.3 pF on each | 0.877..1.032 | 0.186..0.356 | -65 | 1866 |
+
+VCL's swing moves no read (1 pF narrows it to 0.20..0.27 V and the margin by 3 mV): it matters
+for the clamp level only. VG's sag is what moves the reads.
+
+#### Decoupling cells placed and measured (commit 083eb9c), then taken out
+
+gd_decap_vg (71 fF) and gd_decap_vcl (62 fF at typ; thin-oxide PMOS capacitors of 4 columns,
+`python -m guidedot.bench.decap`, tests/test_22_decap.py) in the fill slots right of gd_vgref and
+gd_clamp, on a Metal2 bus the macro's wiring drew from those cells: 3 + 3 in the 64x16 (0.21 pF
+on VG, 0.19 pF on VCL), 1 + 1 in rom16x4, the VCL cell only in rom4x1 (its VG slots hold the
+wordline-pair tie stacks). Every macro stayed kit DRC clean and LVS matched. Read back on the
+CDL:
+
+rom16x4 and rom4x1, every word, VCC at nominal and at its limits (compare the table "rom16x4 and
+rom4x1" above):
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom16x4 | typ | 1.2 | 1.08 | 4 | 17 / 17 | 2 / 2 | +159..+247 | 1063..1065 | 1139..1147 | 820..820 | 2.04..2.35 | 0.71..0.95 | 446 | 200 | 59.14 | 0.15 | 0.90..0.95 | 0.27..0.32 | 896 |
+| rom16x4 | typ | 1.2 | 1.2 | 4 | 17 / 17 | 2 / 2 | +159..+247 | 1063..1065 | 1139..1147 | 820..820 | 2.04..2.35 | 0.79..1.06 | 446 | 200 | 59.14 | 0.15 | 0.90..0.95 | 0.27..0.32 | 905 |
+| rom16x4 | typ | 1.2 | 1.32 | 4 | 17 / 17 | 2 / 2 | +159..+247 | 1063..1065 | 1139..1147 | 820..820 | 2.04..2.35 | 0.87..1.16 | 446 | 200 | 59.14 | 0.15 | 0.90..0.95 | 0.27..0.32 | 1282 |
+| rom16x4 | slow | 1.08 | 1.08 | 4 | 17 / 17 | 2 / 2 | +140..+231 | 1701..1703 | 1818..1834 | 1307..1307 | 1.41..1.65 | 0.32..0.48 | 345 | 98 | 50.75 | 0.16 | 0.86..0.94 | 0.15..0.22 | 1307 |
+| rom16x4 | slow | 1.08 | 1.2 | 4 | 17 / 17 | 2 / 2 | +140..+231 | 1701..1703 | 1818..1834 | 1307..1307 | 1.41..1.65 | 0.36..0.54 | 345 | 98 | 50.75 | 0.16 | 0.86..0.94 | 0.15..0.22 | 1439 |
+| rom16x4 | slow | 1.08 | 1.32 | 4 | 17 / 17 | 2 / 2 | +140..+231 | 1701..1703 | 1818..1834 | 1307..1307 | 1.41..1.65 | 0.39..0.59 | 345 | 98 | 50.75 | 0.16 | 0.86..0.94 | 0.15..0.22 | 1479 |
+| rom16x4 | fast | 1.32 | 1.08 | 4 | 17 / 17 | 2 / 2 | +169..+311 | 712..713 | 763..769 | 551..551 | 2.93..3.32 | 1.55..1.86 | 580 | 405 | 69.29 | 0.35 | 0.96..1.00 | 0.33..0.38 | 1055 |
+| rom16x4 | fast | 1.32 | 1.2 | 4 | 17 / 17 | 2 / 2 | +169..+312 | 712..713 | 763..769 | 551..551 | 2.93..3.32 | 1.72..2.07 | 580 | 405 | 69.29 | 0.35 | 0.96..1.00 | 0.33..0.38 | 1022 |
+| rom16x4 | fast | 1.32 | 1.32 | 4 | 17 / 17 | 2 / 2 | +169..+312 | 712..713 | 763..769 | 551..551 | 2.93..3.32 | 1.89..2.28 | 580 | 405 | 69.29 | 0.35 | 0.96..1.00 | 0.33..0.38 | 1233 |
+| rom4x1 | typ | 1.2 | 1.08 | 4 | 5 / 5 | 2 / 2 | +179..+298 | 1047..1048 | 1154..1154 | 814..814 | 1.81..1.90 | 0.37..0.43 | 387 | 91 | 52.55 | 0.00 | 0.88..0.97 | 0.27..0.28 | 378 |
+| rom4x1 | typ | 1.2 | 1.2 | 4 | 5 / 5 | 2 / 2 | +179..+299 | 1047..1048 | 1154..1154 | 814..814 | 1.81..1.90 | 0.41..0.47 | 387 | 91 | 52.55 | 0.00 | 0.88..0.97 | 0.27..0.28 | 354 |
+| rom4x1 | typ | 1.2 | 1.32 | 4 | 5 / 5 | 2 / 2 | +179..+299 | 1047..1048 | 1154..1154 | 814..814 | 1.81..1.90 | 0.45..0.52 | 387 | 91 | 52.55 | 0.00 | 0.88..0.97 | 0.27..0.28 | 373 |
+| rom4x1 | slow | 1.08 | 1.08 | 4 | 5 / 5 | 2 / 2 | +157..+266 | 1677..1677 | 1845..1845 | 1299..1299 | 1.23..1.30 | 0.17..0.21 | 293 | 43 | 45.18 | 0.02 | 0.84..0.93 | 0.15..0.17 | 262 |
+| rom4x1 | slow | 1.08 | 1.2 | 4 | 5 / 5 | 2 / 2 | +157..+266 | 1677..1677 | 1845..1845 | 1299..1299 | 1.23..1.30 | 0.19..0.23 | 293 | 43 | 45.18 | 0.02 | 0.84..0.93 | 0.15..0.17 | 233 |
+| rom4x1 | slow | 1.08 | 1.32 | 4 | 5 / 5 | 2 / 2 | +157..+266 | 1677..1677 | 1845..1845 | 1299..1299 | 1.23..1.30 | 0.21..0.25 | 293 | 43 | 45.18 | 0.02 | 0.84..0.93 | 0.15..0.17 | 234 |
+| rom4x1 | fast | 1.32 | 1.08 | 4 | 5 / 5 | 2 / 2 | +186..+364 | 701..701 | 775..775 | 547..547 | 2.65..2.73 | 0.79..0.87 | 511 | 191 | 61.45 | 0.00 | 0.94..1.03 | 0.33..0.35 | 207 |
+| rom4x1 | fast | 1.32 | 1.2 | 4 | 5 / 5 | 2 / 2 | +186..+364 | 701..701 | 775..775 | 547..547 | 2.65..2.73 | 0.88..0.96 | 511 | 191 | 61.45 | 0.00 | 0.94..1.03 | 0.33..0.35 | 277 |
+| rom4x1 | fast | 1.32 | 1.32 | 4 | 5 / 5 | 2 / 2 | +186..+364 | 701..701 | 775..775 | 547..547 | 2.65..2.73 | 0.97..1.06 | 511 | 191 | 61.45 | 0.00 | 0.94..1.03 | 0.33..0.35 | 262 |
+
+rom64x16_checker, every word, VCC at its limits (the nominal rows of the table "The 64x16 images"
+above are the same macro without the cells; VCC moved no figure but the VCC energy there):
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom64x16_checker | typ | 1.2 | 1.08 | 3 | 65 / 65 | 2 / 2 | -85..+171 | 1122..1150 | 1149..1150 | 835..835 | 2.85..3.71 | 1.72..2.92 | 857 | 811 | 86.96 | 2.20 | 0.91..1.04 | 0.26..0.47 | 7500 |
+| rom64x16_checker | typ | 1.2 | 1.32 | 3 | 65 / 65 | 2 / 2 | -84..+171 | 1122..1149 | 1149..1150 | 835..835 | 2.85..3.71 | 2.10..3.57 | 857 | 812 | 86.95 | 2.19 | 0.91..1.04 | 0.26..0.47 | 7467 |
+| rom64x16_checker | slow | 1.08 | 1.08 | 3 | 65 / 65 | 2 / 2 | -120..+148 | 1792..1948 | 1832..1833 | 1329..1329 | 2.10..2.80 | 0.71..1.49 | 707 | 401 | 76.06 | 2.35 | 0.86..1.02 | 0.15..0.39 | 7781 |
+| rom64x16_checker | slow | 1.08 | 1.32 | 3 | 65 / 65 | 2 / 2 | -120..+148 | 1792..1947 | 1832..1833 | 1329..1329 | 2.10..2.80 | 0.86..1.83 | 707 | 401 | 76.05 | 2.34 | 0.86..1.02 | 0.15..0.39 | 7836 |
+| rom64x16_checker | fast | 1.32 | 1.08 | 3 | 65 / 65 | 2 / 2 | -32..+197 | 749..755 | 769..770 | 562..562 | 3.86..4.91 | 4.08..5.67 | 1043 | 1636 | 100.50 | 3.51 | 0.97..1.07 | 0.32..0.52 | 7277 |
+
+What they did:
+
+- The swing narrowed: 64x16 checkerboard VCL 0.15..0.39 V (slow), 0.26..0.47 (typ), 0.32..0.52
+  (fast), against 0.08..0.44 / 0.19..0.53 / 0.26..0.61 V without; VG 0.86..1.02 / 0.91..1.04 /
+  0.97..1.07 V against 0.81..0.98 / 0.85..1.02 / 0.90..1.08 V. rom16x4 typ: VG 0.90..0.95 V, VCL
+  0.27..0.32 V (0.86..1.02, 0.26..0.36 without). VCL still leaves the safety bench's range at typ
+  and fast (0.47, 0.52 V).
+- The 64x16's reads got worse at every corner, though every word still read right: worst margin
+  at SAE -85 mV typ, -120 slow, -32 fast (-26 / -57 / +71 without), slowest rising DOUT 1150 /
+  1948 / 755 ps (1133 / 1823 / 751). The worst reads are the first ones after the wake-up edge
+  (address 2: -120 mV at slow) and the all-1 words of the checkerboard (addresses 8, 16, 24: -67
+  mV at typ). VG and VCL come from weak sources (gd_vgref's diode fed by a few uA, gd_clamp's
+  long PMOS): a capacitor on them slows their settling after the bias wakes and between reads,
+  and VG then sits where the restorers were not timed for. rom16x4 and rom4x1 did not move by
+  more than 1 ps; rom16x4's worst margin stayed +159 mV and its limits the same (period: 1288 ps
+  reads every word, 1206 ps does not, as without the cells).
+- So the cells are not placed: holding VG needs a source that can drive a capacitor (a buffer
+  in gd_vgref) or a SAE that follows the wordline (the sense-margin work); the cells stay in the
+  library with their bench. reports/unmet.md keeps the row.
 
 ### What these runs show
 

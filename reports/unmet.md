@@ -14,7 +14,7 @@ it measures the target met (and the report it names says so).
 | Read-back of every word of two images after extraction | zero errors at typ, slow, fast | not run after extraction; on the CDL every word of rom4x1, rom16x4 and both 64x16 images at typ, slow and fast (nominal VCC), but the 64x16 reads are settled by regeneration: a stored-1 line is up to 96 mV above REF when SAE fires (SAE from a fixed chain, not tracking the 64x16's wordline) | reports/readback.md | `make readback-corners CONFIGS=...` |
 | Monte Carlo of the decoder-plus-sense path | zero read errors, >= 1000 samples per corner | not run (no macro); the ME dot alone: reports/mc.md | - | - |
 | Reference current into gd_febias (gd_iref) inside the range the safety bench covers | 20..150 uA at typ, slow, fast and VDD 1.08..1.32 V | 86.8 (slow, 1.08 V) .. 235.1 uA (fast, 1.32 V); 149.8 uA typ 1.2 V, 184.1 typ 1.32 V, 192.5 fast 1.2 V: above 150 uA at 4 of 9 points (gd_febias's diode sits at ~0.95 V, leaving ~0.2 V across the resistor) | tests/test_08_ctrl.py (test_iref_current) | `python -m guidedot.bench.ctrl` |
-| Every word of the 64x16 images at the VCC limits (1.08, 1.32 V), CDL | zero errors at typ, slow, fast | every word at nominal VCC only; at the limits the covering reads (one per wordline, every mux phase and amp) | reports/readback.md | `make readback-corners CONFIGS="tests/cases/rom64x16_checker.yaml tests/cases/rom64x16_address.yaml" PERIOD=3e-9` |
-| VG and VCL held in the 64x16 (decoupling in a cell of ours) | their swing moves no read and keeps VCL inside the range the safety bench covers (0.04..0.45 V) | not built: VCL 0.08..0.61 V and VG 0.81..1.08 V over the reads; an ideal 1 pF on both moves the worst 64x16 margin at SAE from -74 to 0 mV and the slowest rising DOUT 58 ps sooner (slow) | reports/readback.md | `make readback CONFIG=tests/cases/rom64x16_address.yaml CORNER=slow PERIOD=3e-9` |
+| Every word of the 64x16 images at the VCC limits (1.08, 1.32 V), CDL | zero errors at typ, slow, fast | as built: every word at nominal VCC, the covering reads (one per wordline, every mux phase and amp) at the limits; with the decoupling cells (since taken out) every word of the checkerboard at typ and slow at both limits and at fast 1.08 V, all right; the address image at the limits every word not run | reports/readback.md | `make readback-corners CONFIGS="tests/cases/rom64x16_checker.yaml tests/cases/rom64x16_address.yaml" PERIOD=3e-9` |
+| VG and VCL held in the 64x16 (decoupling in a cell of ours) | their swing moves no read and keeps VCL inside the range the safety bench covers (0.04..0.45 V) | cells built (gd_decap_vg 71 fF, gd_decap_vcl 62 fF, tests/test_22_decap.py) and placed 3 + 3 in the 64x16: VCL 0.15..0.52 V (was 0.08..0.61), VG 0.86..1.07 V, but the worst margin at SAE 35..100 mV worse at every corner (checkerboard -85 / -120 / -32 mV typ / slow / fast) and the slowest rising DOUT up to 125 ps later: taken out. VG and VCL come from weak sources; holding them needs a source that drives a capacitor (a buffer in gd_vgref) | reports/readback.md (Bias nodes) | `make readback CONFIG=tests/cases/rom64x16_checker.yaml CORNER=slow PERIOD=3e-9` |
 | Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | rom16x4 only (typ: period 1288 ps, A setup 66 / hold 5 ps, CS setup 45 / hold -16 ps); rom4x1 and the 64x16 not searched | reports/readback.md | `python -m guidedot.bench.macro_read CONFIG --search ... --range FAIL PASS` |
 | The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | rom16x4 every word at typ and its covering reads at slow; no 64x16 read: its 16 covering reads are one 12-CPU-minute ngspice run that set a 2-core run past 45 min (a clean clone on 6 cores took 27 min and 92 CPU-min with it); in reports/readback.md instead | tests/test_14_macro_corners.py, reports/ci_time.md | `make test` |
