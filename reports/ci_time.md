@@ -23,6 +23,13 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | the macro read-back (test 13: rom16x4 at typ, one ngspice run of 228 s), beside one ngspice run | acea9a8 | 8 | 1126 passed | 8 m 6 s | 48 min |
 | the read-back at 3 corners with a 64x16 covering read in CI (test 14, since trimmed), beside a 2-core run | 0253463 | 6 (2-7) | 1140 passed | 27 m 3 s | 92 min |
 | test 14 within the budget (rom16x4's covering reads at slow, the limits, the meas check); leftover ngspice runs of stopped CI runs still on the machine | ee1750f | 8 | 1137 passed | 13 m 53 s | 80 min |
+| the decoupling cells' bench (test 22), two runs at once | 69e31b9 | 6 (2-7) | 1169 passed | 22 m 11 s | 111 min |
+| the same, the other of the two (alone for its last 26 min) | 69e31b9 | 2 (0,1) | 1169 passed | 48 m 25 s | 93 min |
+
+Two clean clones at once (69e31b9) inflate each other's CPU by about half: the macro read-backs
+are memory-bound ngspice runs (test 13's rom16x4 every-word read took 480 s beside the other run,
+230 s alone), so the 2-core run of that pair (48 m 25 s) is no measure of a 2-core machine alone;
+its alone time is not measured this session.
 
 Of a 2-core run, the venv takes about 45 s (uv, 1.1 GB of wheels into build/home) and the cells
 and abutment arrays about 25 s; the rest is pytest. No run wrote anything into its empty HOME.
