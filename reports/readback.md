@@ -370,12 +370,13 @@ What they did:
 - The 64x16's reads got worse at every corner, though every word still read right: worst margin
   at SAE -85 mV typ, -120 slow, -32 fast (-26 / -57 / +71 without), slowest rising DOUT 1150 /
   1948 / 755 ps (1133 / 1823 / 751). The worst reads are the first ones after the wake-up edge
-  (address 2: -120 mV at slow) and the all-1 words of the checkerboard (addresses 8, 16, 24: -67
-  mV at typ). VG and VCL come from weak sources (gd_vgref's diode fed by a few uA, gd_clamp's
-  long PMOS): a capacitor on them slows their settling after the bias wakes and between reads,
-  and VG then sits where the restorers were not timed for. rom16x4 and rom4x1 did not move by
-  more than 1 ps; rom16x4's worst margin stayed +159 mV and its limits the same (period: 1288 ps
-  reads every word, 1206 ps does not, as without the cells).
+  (address 2: -120 mV at slow) and all-1 words of the checkerboard (address 8: -67 mV at typ,
+  -32 at fast). VG and VCL come from weak sources (gd_vgref's diode fed by a few uA, gd_clamp's
+  long PMOS); what the worst reads point to, not yet shown on the internal nodes: a capacitor on
+  them slows their settling after the bias wakes and between reads, and VG sits higher than the
+  level the wordline timing was set at. rom16x4 and rom4x1 did not move by more than 1 ps;
+  rom16x4's worst margin stayed +159 mV and its shortest period at typ the same (1288 ps reads
+  every word, 1206 ps does not, as without the cells).
 - So the cells are not placed: holding VG needs a source that can drive a capacitor (a buffer
   in gd_vgref) or a SAE that follows the wordline (the sense-margin work); the cells stay in the
   library with their bench. reports/unmet.md keeps the row.
