@@ -5,6 +5,7 @@ just under it; a wrong bias and a cut gate caught. The macros do not place them 
 reports/readback.md, "Bias nodes")."""
 from __future__ import annotations
 
+import os
 import re
 from pathlib import Path
 
@@ -26,8 +27,6 @@ FINGERS = 4
 def kit_tox() -> float:
     """The thinnest toxo of sg13_lv_pmos in the kit's models (m): its nominal value times the
     smallest corner factor of cornerMOSlv.lib."""
-    import os
-
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     found = set(re.findall(r"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_lv_pmos_toxo'", (models / "sg13g2_moslv_parm.lib").read_text()))
     assert len(found) == 1, f"toxo of sg13g2_lv_pmos: {found}"

@@ -10,13 +10,11 @@ from __future__ import annotations
 
 import argparse
 import sys
-from pathlib import Path
 
+from guidedot.bench.macro_read import VDD
 from guidedot.bench.spice import CORNERS, run_deck, template
 from guidedot.cache import pex_netlist
-from guidedot.tech import VDD_NOM, VDD_TOL
 
-VDD = {"typ": VDD_NOM, "slow": round(VDD_NOM * (1 - VDD_TOL), 4), "fast": round(VDD_NOM * (1 + VDD_TOL), 4)}
 STEP = 0.05
 # the node's level and the range it was seen to swing in the macro's reads (reports/readback.md)
 LEVELS = {"gd_decap_vcl": (0.30, (0.05, 0.60)), "gd_decap_vg": (0.95, (0.75, 1.10))}

@@ -13,9 +13,9 @@ The node rides a Metal2 bus at VCL_BAR_Y from edge to edge: a row of these cells
 macros do not place them: in the fill slots right of gd_vgref and gd_clamp (the bus drawn from
 those cells by the macro's wiring, commit 1cf8afc) they narrowed both nodes' swing but made the
 64x16's reads worse at every corner (reports/readback.md, "Bias nodes"): VG and VCL come from weak
-sources that a plain capacitor slows. 4 columns wide, ROW_PITCH
-tall, with the rails of gd_fill_dec; a substrate tie under the lower rail only (the upper one may
-lie under an npn13G2's tie ring)."""
+sources that a plain capacitor slows. 4 columns wide, ROW_PITCH tall, with the rails of
+gd_fill_dec; a substrate tie under the lower rail only (the upper one may lie under an npn13G2's
+tie ring)."""
 from __future__ import annotations
 
 import gdsfactory as gf
@@ -85,19 +85,14 @@ def _decap(node: str) -> gf.Component:
         _half(c, up, sd_to_vdd=vcl)
     # the node's bus, edge to edge
     rect(c, t.METAL2, 0, VCL_BAR_Y - BUS_H / 2, W, VCL_BAR_Y + BUS_H / 2)
-    gx = (SD_X[0] + SD_X[1]) / 2     # the first finger's centre: over a gate, clear of every column
-    if vcl:
-        # both gate strips up / down to the bus on Metal2
-        for up in (False, True):
-            via(c, 1, gx, _mirror(GPAD_Y, up))
-        rect(c, t.METAL2, gx - 0.1, VCL_BAR_Y, gx + 0.1, _mirror(GPAD_Y, True) + 0.145)
-    else:
-        # the upper gates down to the lower ones on Metal2, and these to the lower VSS rail on
-        # Metal1 (the two rails meet only outside the cell: no substrate tie here)
-        for up in (False, True):
-            via(c, 1, gx, _mirror(GPAD_Y, up))
-        rect(c, t.METAL2, gx - 0.1, GPAD_Y - 0.145, gx + 0.1, _mirror(GPAD_Y, True) + 0.145)
-        for x in (gx, (SD_X[1] + SD_X[2]) / 2):
+    # both gate strips joined on Metal2 over the first finger (clear of every column); for VCL the
+    # join runs on down to the bus, for VG the lower strip drops to the VSS rail on Metal1
+    gx = (SD_X[0] + SD_X[1]) / 2
+    for up in (False, True):
+        via(c, 1, gx, _mirror(GPAD_Y, up))
+    rect(c, t.METAL2, gx - 0.1, VCL_BAR_Y if vcl else GPAD_Y - 0.145, gx + 0.1, _mirror(GPAD_Y, True) + 0.145)
+    if not vcl:
+        for x in (gx, RISER_X):
             rect(c, t.METAL1, x - 0.13, 0.0, x + 0.13, GPAD_Y)
         for x in SD_X:
             for up in (False, True):
