@@ -3,7 +3,9 @@
 (two words of the content swapped) fails the same comparison; the vector file's errors name the
 file and the line; reports/readback.md states what this run measures.
 
-One ngspice run of the whole macro (17 reads, about 3 CPU-minutes), kept by content."""
+One ngspice run of the whole macro (19 edges, about 5 CPU-minutes), kept by content; it carries
+ngspice's own measurements too, which tests/test_14_macro_corners.py compares with the waveform
+analysis on the same run (the same deck, so the two modules share it)."""
 from __future__ import annotations
 
 import re
@@ -23,7 +25,7 @@ CASE = ROOT / "tests/cases/rom16x4.yaml"
 
 @pytest.fixture(scope="module")
 def rb():
-    return M.simulate(read_config(CASE), "typ")
+    return M.simulate(read_config(CASE), "typ", crosscheck=True)
 
 
 def test_every_word_reads_at_typ(rb):

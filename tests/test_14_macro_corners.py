@@ -2,7 +2,8 @@
 at slow on its covering reads (typ, every word: tests/test_13_macro_read.py); the limits
 reports/readback.md states, each run just past it (must fail) and at it (must read every word):
 the shortest clock period and A's setup time at typ; the report's rom16x4 typ row against this
-run; the bench's waveform analysis against ngspice's own meas.
+run; the bench's waveform analysis against ngspice's own meas on the same run (every word at typ,
+the run of tests/test_13_macro_read.py).
 
 Not in CI (2-core budget, reports/ci_time.md): every word at slow, any 64x16 read (a covering
 run of 16 reads is one 12-CPU-minute ngspice run that sets a 2-core run's wall time) and the
@@ -78,7 +79,9 @@ def test_limit_just_inside_reads_and_just_past_fails(kind):
 
 @pytest.fixture(scope="module")
 def typ16():
-    return M.simulate(_cfg("rom16x4"), "typ")
+    """Every word at typ with ngspice's own measurements: the deck of tests/test_13_macro_read.py,
+    so one run serves both modules."""
+    return M.simulate(_cfg("rom16x4"), "typ", crosscheck=True)
 
 
 def _report_row(macro: str, corner: str, vcc: float) -> list[str]:
@@ -106,14 +109,12 @@ def test_corner_table_states_these_runs(request, corner):
             f"{M.ROW_HEAD.split('|')[col + 1].strip()}: report {stated[col]}, this run {got[col]}"
 
 
-def test_waveform_analysis_agrees_with_ngspice_meas():
-    """On a short rom16x4 run with ngspice's own measurements: each cycle's energy from VDD and
-    VCC (its `integ` of the source current) and DOUT0's clock-to-DOUT (its `trig`/`targ`) equal
-    the bench's waveform analysis (within 1 % and 2 ps): a factor of 2, a sign or a swapped
-    edge in the analysis fails."""
-    cfg = _cfg("rom16x4")
-    reads = M.covering_vectors(plan(cfg)) + [M.Read(0, 0), M.Read(0, 0)]
-    rb = M.simulate(cfg, "typ", reads=reads, crosscheck=True, tag="_crosscheck")
+def test_waveform_analysis_agrees_with_ngspice_meas(typ16):
+    """On the every-word rom16x4 run at typ, with ngspice's own measurements: each cycle's energy
+    from VDD and VCC (its `integ` of the source current) and DOUT0's clock-to-DOUT (its `trig`/
+    `targ`) equal the bench's waveform analysis (within 1 % and 2 ps): a factor of 2, a sign or a
+    swapped edge in the analysis fails."""
+    rb = typ16
     assert rb.errors() == []
     n_tcq = 0
     for w in rb.reads:
