@@ -25,6 +25,9 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | test 14 within the budget (rom16x4's covering reads at slow, the limits, the meas check); leftover ngspice runs of stopped CI runs still on the machine | ee1750f | 8 | 1137 passed | 13 m 53 s | 80 min |
 | the decoupling cells' bench (test 22), two runs at once | 69e31b9 | 6 (2-7) | 1169 passed | 22 m 11 s | 111 min |
 | the same, the other of the two (alone for its last 26 min) | 69e31b9 | 2 (0,1) | 1169 passed | 48 m 25 s | 93 min |
+| alone (nothing else on the machine) | 90dfbf6 | 2 (0,1) | 1169 passed | 38 m 49 s | 75 min |
+| per-test CPU profile (a getrusage hook given by `PYTEST_ADDOPTS`, not in the tree) | 90dfbf6 | 8 | 1169 passed | 14 m 11 s | 89 min |
+| test_14's meas cross-check on test_13's every-word run; the read-backs start first; alone | bcaf475 | 2 (0,1) | 1169 passed | 34 m 30 s | 66 min |
 
 Two clean clones at once (69e31b9) inflate each other's CPU by about half: the macro read-backs
 are memory-bound ngspice runs (test 13's rom16x4 every-word read took 480 s beside the other run,
@@ -36,34 +39,45 @@ and abutment arrays about 25 s; the rest is pytest. No run wrote anything into i
 
 ## Budget for the macro's checks
 
-A 2-core run took 23-25 min before the macro read-back; test 13 (rom16x4 read from its pins at
-typ, 4 CPU-minutes) and test 14 (rom16x4's covering reads at slow, the limits and the meas
-cross-check, about 6 CPU-minutes) use the budget below. A 64x16 read costs ~30 CPU-seconds per
-clock edge on the CDL: its 16 covering reads are one 12-minute ngspice run that no core count
-shortens; with it (and rom16x4 every word at slow) a run took 92 CPU-minutes and 27 min on 6
-cores, and a 2-core run was heading past 45 min, so it stays in reports/readback.md
-(reports/unmet.md). The whole-macro checks of the issues that follow (read-back,
-extraction, Liberty, Monte Carlo, the routed design) may add **30 CPU-minutes** to CI, about 15 min
-wall on 2 cores, which brings a 2-core run to about 40 min and leaves 5 min for a slower machine.
+Measured alone on 2 cores (bcaf475): 34 m 30 s wall, 66 CPU-minutes, of which the venv and the
+cells take about 1 m 45 s. Two pytest workers on two cores turn CPU into wall at about half a
+minute per CPU-minute, so **the whole-macro checks of the issues that follow (read-back,
+extraction, Liberty, Monte Carlo, the routed design) may add 15 CPU-minutes to CI**: a 2-core
+run then takes about 42 min and keeps 3 min for a slower machine. (The budget stated before,
+30 CPU-minutes, was reckoned from a run without the read-backs; the read-backs of rom16x4 took
+15 CPU-minutes of it.) A 64x16 read costs about 30 CPU-seconds per clock edge on the CDL (3 ns
+period): its 17 covering edges are one 9..12-minute ngspice run that no core count shortens,
+within the budget only if it starts first (conftest.LONG_FIRST) and nothing else is added.
 What does not fit (every image at every corner and VCC, 1000-sample Monte Carlo) is made by a
 `make` target outside CI and committed with the digest of its inputs, as `make lib` and `make
 safety` are; CI checks the digest and makes a covering part again.
 
-## Where the CPU goes (after, per test module, 6 cores, `-p` a per-test getrusage hook)
+## Where the CPU goes
 
-| module | CPU s before (8 cores) | CPU s after (6 cores) | what |
-|---|---|---|---|
-| test_34_column_read | 628 | 502 | kpex of four column stacks (~75 s each), ten reads at 2 ps steps |
-| test_08_ctrl | 479 | 356 | kpex of the control cells; the timer bench at three corners and on four damaged netlists |
-| test_20_safety | 277 | 195 | the covering part of the safety matrix (5 ps steps, needed for the reverse-Vbe peaks) |
-| test_43_verilog | 150 | 187 | kpex of the logic cells (first test to need them), Icarus against ngspice |
-| test_07_areg | 217 | 176 | abutment DRC with kit cells, setup/hold searches (a fixed count of steps) |
-| test_37 / test_38 wldrvclk(h) | 465 | 302 | kpex of the driver banks, three corners, damaged netlists |
-| test_02_drc | 591 | 83 | every leaf cell and array: now one gallery run |
-| all | 69 min | 48 min | |
+Per module, CPU of the test process and its children (ngspice, kpex, KLayout), from a getrusage
+hook given to one 8-core clean clone of 90dfbf6 (`PYTEST_ADDOPTS="-p cpuprof"`, the hook outside
+the tree); a module that waits for a result another worker is making pays nothing for it. The
+earlier columns are the same measure on 8 and 6 cores before e2e3e76.
 
-Per-module CPU is lower everywhere on 6 cores than on 8 (less contention); the change itself is
-the DRC (about 8 CPU-min) and the ngspice thread (about 10 % of each run).
+| module | CPU s, 8 cores, before e2e3e76 | 6 cores, e2e3e76 | 8 cores, 90dfbf6 | what |
+|---|---|---|---|---|
+| test_34_column_read | 628 | 502 | 674 | kpex of four column stacks (~75 s each), ten reads at 2 ps steps |
+| test_08_ctrl | 479 | 356 | 546 | kpex of the control cells; the timer bench at three corners and on four damaged netlists |
+| test_14_macro_corners | - | - | 513 | rom16x4: covering reads at slow (101 s), period and setup just inside and past (271 s), the meas cross-check run (142 s, since folded into test_13's run) |
+| test_13_macro_read | - | - | 391 | rom16x4, every word at typ: one ngspice run |
+| test_43_verilog | 150 | 187 | 308 | kpex of the logic cells (first test to need them), Icarus against ngspice |
+| test_20_safety | 277 | 195 | 298 | the covering part of the safety matrix (5 ps steps, needed for the reverse-Vbe peaks) |
+| test_07_areg | 217 | 176 | 252 | abutment DRC with kit cells, setup/hold searches (a fixed count of steps) |
+| test_37 / test_38 wldrvclk(h) | 465 | 302 | 408 | kpex of the driver banks, three corners, damaged netlists |
+| test_03_lvs | - | - | 209 | kit LVS of each cell with devices (about 6 s each) |
+| test_12_macro | - | - | 202 | kit DRC and LVS of four macros and of the damaged macros |
+| test_02_drc | 591 | 83 | 117 | every leaf cell and array: one gallery run |
+| all | 69 min | 48 min | 85 min | |
+
+Per-module CPU is higher on 8 busy cores than on 6 or 2 (the same rom16x4 read: 391 CPU-s
+beside seven other workers, 291 s beside one): the runs share the cache and memory. The cut of
+e2e3e76 was the DRC (about 8 CPU-min) and the ngspice thread (about 10 % of each run); the cut of
+bcaf475 the meas cross-check's own run (2.4 CPU-min).
 
 ## How the time was cut (no check dropped)
 
@@ -82,6 +96,11 @@ the DRC (about 8 CPU-min) and the ngspice thread (about 10 % of each run).
   `set num_threads=1` in each run's .spiceinit. A column-read deck: 30.9 s wall and 30.7 s CPU on
   one thread, 23.3 s wall and 35.4 s CPU on two (15 % more CPU, which a loaded CI pays). The
   libraries and the safety report made again with it are equal to the last ones in every number.
+- **The meas cross-check on a run that is there** (bcaf475): test_14 compared ngspice's own
+  `meas` with the waveform analysis on a run of its own (rom16x4, covering reads and two CS-low
+  edges at typ, 32 ns, 142 CPU-s); the every-word run at typ that test_13 makes now carries the
+  same `meas` lines, and both modules read that one run (the same deck, kept by content): more
+  reads compared, one run fewer. test_13 and test_14 start among the long modules.
 - Not taken: a larger time step. Most benches cap ngspice's step at 2 ps (`tran 2p`); at 5 ps the
   column-read deck runs 2.4 times faster and its values move by up to 1.6 mV (REF at SAE). That
   is a choice of accuracy per bench and would change recorded numbers; it stays with each bench.
@@ -97,17 +116,17 @@ the DRC (about 8 CPU-min) and the ngspice thread (about 10 % of each run).
   workers share (kpex netlists, ngspice values, DRC and LVS verdicts, characterizations) are
   made once under a lock and renamed into place (guidedot/cache.py; the kpex wrapper too).
 
-## Ten slowest tests (2 cores, after)
+## Ten slowest tests (2 cores, alone, bcaf475; pytest's --durations, wall per test)
 
 | s | test |
 |---|---|
-| 156 | test_43_verilog (setup: kpex netlists of the logic cells) |
-| 156 | test_34_column_read::test_margin[checker-1-typ] (kpex of the checker and dummy stacks) |
-| 86 | test_34_column_read::test_margin[adverse1-1-typ] (kpex of its stack) |
-| 85 | test_34_column_read::test_margin[adverse0-0-typ] (kpex of its stack) |
-| 84 | test_08_ctrl::test_timer_sequence[typ] (setup: kpex of the control cells) |
-| 69 | test_08_ctrl::test_timer_bench_catches_level_sensitive_set |
-| 46 | test_31_senseamp::test_offset_mc_batch |
-| 41 | test_50_block::test_flow_runs_and_routes_clean (setup: the OpenROAD flow) |
-| 33 | test_08_ctrl::test_timer_bench_catches_csq_ignored |
-| 30 | test_36_restorer_study::test_function_typ |
+| 305 | test_14_macro_corners::test_corner_table_states_these_runs[typ] (the rom16x4 every-word run at typ, shared with test_13 and the meas cross-check) |
+| 184 | test_43_verilog (setup: kpex netlists of the logic cells) |
+| 172 | test_14_macro_corners::test_limit_just_inside_reads_and_just_past_fails[setup] (two rom16x4 runs) |
+| 161 | test_34_column_read::test_margin[checker-1-typ] (kpex of the checker and dummy stacks) |
+| 113 | test_08_ctrl::test_timer_sequence[typ] (setup: kpex of the control cells) |
+| 93 | test_34_column_read::test_margin[adverse1-1-typ] (kpex of its stack) |
+| 90 | test_14_macro_corners::test_rom16x4_reads_at_slow (setup: the covering reads at slow) |
+| 86 | test_34_column_read::test_margin[adverse0-0-typ] (kpex of its stack) |
+| 65 | test_14_macro_corners::test_limit_just_inside_reads_and_just_past_fails[period] (two rom16x4 runs) |
+| 62 | test_08_ctrl::test_timer_sequence[slow] |
