@@ -18,6 +18,7 @@ from guidedot.rom.config import read_config
 from guidedot.rom.content import RomInputError
 from guidedot.rom.plan import plan
 
+from conftest import CDL as CDL_DIR
 from conftest import ROOT
 
 CASE = ROOT / "tests/cases/rom16x4.yaml"
@@ -224,3 +225,32 @@ def test_search_bisects_to_the_limit_with_a_fixed_count(monkeypatch, kind, limit
         M.search(read_config(CASE), kind, limit, hi, 2)     # the lower end reads right: no bracket
     with pytest.raises(ValueError, match="must fail"):
         M.search(read_config(CASE), kind, lo, limit - (hi - lo) / 100, 2)   # the upper end fails
+
+
+# --- a what-if netlist for one leaf cell (--leaf CELL=NETLIST) --------------------------------
+def test_leaf_netlist_is_taken_for_its_cell():
+    p = plan(read_config(CASE))
+    f = ROOT / "sim/variants/gd_clamp_schottky4.cdl"
+    assert M.leaf_netlists([f"gd_clamp={f}"], p) == {"gd_clamp": f}
+    assert M.leaf_netlists([], p) == {}
+
+
+@pytest.mark.parametrize("spec, what", [
+    ("gd_clamp", "expected CELL=NETLIST"),
+    ("gd_clamp=", "expected CELL=NETLIST"),
+    ("gd_nocell=sim/variants/gd_clamp_schottky4.cdl", "not a leaf cell of rom16x4"),
+    ("gd_vgref=sim/variants/gd_clamp_schottky4.cdl", "defines no .SUBCKT gd_vgref"),
+])
+def test_leaf_netlist_that_does_not_fit_is_an_error(spec, what, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(ValueError, match=re.escape(what)):
+        M.leaf_netlists([spec], plan(read_config(CASE)))
+
+
+def test_variants_are_not_the_cells():
+    """Each what-if netlist differs from its cell's CDL in devices, not only in comments."""
+    for f in sorted((ROOT / "sim/variants").glob("*.cdl")):
+        cell = f.stem.rsplit("_", 1)[0]
+        devices = [[ln for ln in path.read_text().splitlines() if ln[:1] not in ("*", "")]
+                   for path in (f, CDL_DIR / f"{cell}.cdl")]
+        assert devices[0] != devices[1], f

@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -60,12 +61,20 @@ def default_vectors(p: Plan) -> list[Read]:
     return [Read(1, n - 1)] + [Read(1, a) for a in range(n)] + [Read(0, 0), Read(0, 0), Read(1, 1 % n), Read(1, 2 % n)]
 
 
-def covering_vectors(p: Plan) -> list[Read]:
+COVERING_ROWS = ("all", "lower", "upper")
+
+
+def covering_vectors(p: Plan, rows: str = "all") -> list[Read]:
     """A wake-up edge, then one read per wordline r in mux column (r + r // 2) mod 4: every
     decoder row, every wordline, every mux phase (four times in 16 wordlines) and every sense
     amp at each read; on a checkerboard the word changes every second read, so each amp reads
-    both values and DOUT both rises and falls."""
-    reads = [Read(1, 4 * r + (r + r // 2) % 4) for r in range(p.rows)]
+    both values and DOUT both rises and falls. rows="lower" / "upper": only the wordlines of the
+    lower (even r) or upper (odd r) half rows, which still meet every decoder row once and every
+    mux phase equally often: half the reads, the other half in another run."""
+    if rows not in COVERING_ROWS:
+        raise ValueError(f"covering rows {rows!r}: one of {', '.join(COVERING_ROWS)}")
+    wordlines = [r for r in range(p.rows) if rows == "all" or r % 2 == (rows == "upper")]
+    reads = [Read(1, 4 * r + (r + r // 2) % 4) for r in wordlines]
     return [Read(1, reads[-1].address)] + reads
 
 
@@ -353,7 +362,7 @@ VCC_POINTS = {"all": (0, 1, 2), "nominal": (1,), "limits": (0, 2)}   # indices i
 
 
 def sweep(cfgs: list[RomConfig], corners: list[str], periods: dict[str, float], jobs: int,
-          points: str = "all", covering: bool = False) -> list[Readback]:
+          points: str = "all", covering: str | None = None) -> list[Readback]:
     """Every configuration at every corner and VCC point (VCC_POINTS), `jobs` ngspice runs at
     once (one thread each), every word (or the covering subset); results in the order asked."""
     from concurrent.futures import ThreadPoolExecutor
@@ -361,7 +370,7 @@ def sweep(cfgs: list[RomConfig], corners: list[str], periods: dict[str, float], 
     runs = [(cfg, c, vcc_points(cfg)[i]) for cfg in cfgs for c in corners for i in VCC_POINTS[points]]
 
     def one(r):
-        reads = covering_vectors(plan(r[0])) if covering else None
+        reads = covering_vectors(plan(r[0]), covering) if covering else None
         return simulate(r[0], r[1], periods.get(r[0].name, PERIOD), reads, vcc=r[2])
 
     with ThreadPoolExecutor(max(1, jobs)) as ex:
@@ -510,6 +519,24 @@ def row(rb: Readback) -> str:
     return "| " + " | ".join(cells) + " |"
 
 
+def leaf_netlists(specs: list[str], p: Plan) -> dict[str, Path]:
+    """--leaf CELL=NETLIST: a leaf cell of this macro and a netlist file that defines it."""
+    _, leaves = macro_cdl(p)
+    out = {}
+    for spec in specs:
+        cell, sep, file = spec.partition("=")
+        if not sep or not file:
+            raise ValueError(f"--leaf {spec}: expected CELL=NETLIST")
+        if cell not in leaves:
+            raise ValueError(f"--leaf {spec}: {cell} is not a leaf cell of {p.name}")
+        path = Path(file)
+        text = path.read_text()
+        if not re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s", text, re.M | re.I):
+            raise ValueError(f"--leaf {spec}: {path} defines no .SUBCKT {cell}")
+        out[cell] = path
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("config", type=Path, nargs="+", help="configuration(s); several need --sweep")
@@ -517,13 +544,16 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corners", nargs="+", choices=sorted(CORNERS), default=["typ", "slow", "fast"])
     ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once (--sweep)")
     ap.add_argument("--vcc-points", choices=sorted(VCC_POINTS), default="all", help="--sweep: VCC points")
-    ap.add_argument("--covering", action="store_true", help="--sweep: the covering subset of reads only")
+    ap.add_argument("--covering", nargs="?", const="all", choices=COVERING_ROWS,
+                    help="the covering subset of reads only (one run or --sweep); lower / upper: its half rows")
     ap.add_argument("--corner", choices=sorted(CORNERS), default="typ")
     ap.add_argument("--netlist", choices=["cdl"], default="cdl")
     ap.add_argument("--period", type=float, default=PERIOD, help="CLK period (s)")
     ap.add_argument("--vectors", type=Path, help="vector file (default: warm-up, then every address)")
     ap.add_argument("--probe", nargs="*", default=[], help="internal nets to keep in wave.txt as well")
     ap.add_argument("--vcc", type=float, help="read-path supply (V; default: the configuration's nominal)")
+    ap.add_argument("--leaf", nargs="*", default=[], metavar="CELL=NETLIST",
+                    help="simulate this netlist for the leaf cell instead of its CDL (a what-if, e.g. sim/variants/)")
     ap.add_argument("--search", choices=sorted(SEARCHES), help="bisect this limit instead of one read-back")
     ap.add_argument("--range", nargs=2, type=float, metavar=("FAIL", "PASS"), help="the search's ends (s)")
     ap.add_argument("--steps", type=int, default=5, help="bisection steps after the two ends")
@@ -533,8 +563,9 @@ def main(argv: list[str] | None = None) -> int:
         cfgs = [read_config(c) for c in a.config]
         cfg = cfgs[0]
         p = plan(cfg)
-        reads = read_vectors(a.vectors, p) if a.vectors else None
-    except (RomInputError, OSError) as e:
+        reads = read_vectors(a.vectors, p) if a.vectors else covering_vectors(p, a.covering) if a.covering else None
+        leaves = leaf_netlists(a.leaf, p)
+    except (RomInputError, OSError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     if len(cfgs) > 1 and not a.sweep:
@@ -550,7 +581,8 @@ def main(argv: list[str] | None = None) -> int:
             print(summary(rb))
         if a.report:
             with a.report.open("a") as f:
-                what = "the covering subset of reads" if a.covering else "every word"
+                what = ("the covering subset of reads" + ("" if a.covering == "all" else f" ({a.covering} half rows)")
+                        if a.covering else "every word")
                 f.write(f"\n{what}, VCC {a.vcc_points}, commit {commit(a.report)}:\n\n{ROW_HEAD}\n"
                         + "\n".join(row(rb) for rb in rbs) + "\n")
         return 1 if any(rb.errors() for rb in rbs) else 0
@@ -573,7 +605,8 @@ def main(argv: list[str] | None = None) -> int:
                 f.write(f"\n{line}; commit {commit(a.report)}\n")
         return 0
     try:
-        rb = simulate(cfg, a.corner, a.period, reads, vcc=a.vcc, extra=tuple(a.probe))
+        rb = simulate(cfg, a.corner, a.period, reads, vcc=a.vcc, extra=tuple(a.probe), netlists=leaves,
+                      tag="".join(f"_{Path(f).stem}" for f in leaves.values()))
     except SpiceError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

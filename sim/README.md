@@ -20,6 +20,7 @@ Templates (`string.Template`, `${name}`), filled and run by `guidedot/bench/spic
 | `ctrl_colsel.sp`, `ctrl_rowctl.sp` | `guidedot/bench/ctrl.py` | gd_colsel's truth table and DL precharge; gd_rowctl's SE0 / SE1 by A2 and RWL into 70 bit columns (test 08) |
 | `ctrl_iref.sp` | `guidedot/bench/ctrl.py` | gd_iref into gd_febias: IREF at a corner and VDD, EN high and low (test 08) |
 | `macro_read.sp` | `guidedot/bench/macro_read.py` | the whole macro from its pins (its CDL, written from the configuration): VDD, VSS, VCC, CLK, CS and A from a vector file, DOUT loads; `wave.txt` keeps the pins, SAE, REF and every DL (kept beside the memo: `run_deck(keep=...)`) for the word comparison, the margin at SAE and the clock-to-DOUT (`make readback`, reports/readback.md, test 13) |
+| `variants/<cell>_<what>.cdl`, `vectors/*.txt` | `guidedot/bench/macro_read.py` (`--leaf CELL=NETLIST`, `--vectors FILE`) | what-if netlists of a leaf cell (not cells of the library: a stiffer gd_vgref, gd_clamp with four Schottky diodes, ideal capacitors on VG or VCL) and vector files, for the diagnostic read-backs of reports/readback.md ("Bias nodes") |
 | `gatecap.sp` | `guidedot/bench/spice.py` | gate capacitance of the bit cell's 0.36/0.13 access nmos (the wordline's load per column) |
 
 Each run gets its own directory `build/sim/<worker>/<run>/` (worker: the pytest-xdist worker, or
