@@ -5,10 +5,15 @@ the shortest clock period and A's setup time at typ; the report's rom16x4 typ ro
 run; the bench's waveform analysis against ngspice's own meas on the same run (every word at typ,
 the run of tests/test_13_macro_read.py).
 
-Not in CI (2-core budget, reports/ci_time.md): every word at slow, any 64x16 read (a covering
-run of 16 reads is one 12-CPU-minute ngspice run that sets a 2-core run's wall time) and the
-64x16 address image with two words swapped; they are in reports/readback.md (`make
-readback-corners`) and a row of reports/unmet.md."""
+The 64x16 at typ on the covering reads split between its two images (2-core budget,
+reports/ci_time.md: one run of 8 reads each, about 9 CPU-minutes for both): the checkerboard on
+the wordlines of the lower half rows, the address image on those of the upper ones. Each run
+meets every decoder row and every mux phase twice; together they meet every wordline; on the
+checkerboard every amp reads a 0 and a 1; the address image with two words swapped as the
+expected data fails at exactly those reads; the report's rows of both runs against these.
+
+Not in CI: every word at slow, the 64x16's every word and its other corners (reports/readback.md,
+`make readback-corners`)."""
 from __future__ import annotations
 
 import re
@@ -125,3 +130,121 @@ def test_waveform_analysis_agrees_with_ngspice_meas(typ16):
             n_tcq += 1
             assert w.t_cq[0] == pytest.approx(rb.ngspice[f"tcq0_{w.read}"], abs=2e-12), w.read
     assert n_tcq >= 2
+
+
+# --- the 64x16 at typ: the covering reads split between the two images ----------------------
+PERIOD64 = 3e-9
+HALVES = {"rom64x16_checker": "lower", "rom64x16_address": "upper"}
+CI64_HEAD = "### The 64x16 in CI"
+
+
+def _typ64(name: str):
+    cfg = _cfg(name)
+    return M.simulate(cfg, "typ", period=PERIOD64, reads=M.covering_vectors(plan(cfg), HALVES[name]))
+
+
+@pytest.fixture(scope="module")
+def checker64():
+    return _typ64("rom64x16_checker")
+
+
+@pytest.fixture(scope="module")
+def address64():
+    return _typ64("rom64x16_address")
+
+
+@pytest.mark.parametrize("name", list(HALVES))
+def test_64x16_half_rows_read_at_typ(request, name):
+    rb = request.getfixturevalue({"rom64x16_checker": "checker64", "rom64x16_address": "address64"}[name])
+    print("\n" + M.summary(rb))
+    assert [w.address for w in rb.words] == [r.address for r in M.covering_vectors(rb.p, HALVES[name])[1:]]
+    assert rb.errors() == []
+
+
+def test_half_rows_cover_together():
+    """Each half alone: every decoder row once and each mux phase twice; both: every wordline;
+    the checkerboard's half: every amp reads a 0 and a 1. A half that is not one is an error."""
+    p = plan(_cfg("rom64x16_checker"))
+    halves = {rows: [r.address for r in M.covering_vectors(p, rows)[1:]] for rows in ("lower", "upper")}
+    for addrs in halves.values():
+        assert sorted(a // 8 for a in addrs) == list(range(p.pairs))
+        assert sorted(a % 4 for a in addrs) == sorted(list(range(4)) * 2)
+    assert sorted(a // 4 for a in halves["lower"] + halves["upper"]) == list(range(p.rows))
+    words = [p.cfg.content.words[a] for a in halves[HALVES["rom64x16_checker"]]]
+    assert all({(w >> b) & 1 for w in words} == {0, 1} for b in range(p.cfg.bits))
+    with pytest.raises(ValueError, match="covering rows"):
+        M.covering_vectors(p, "middle")
+
+
+def test_address_image_with_two_words_swapped_fails(address64):
+    """Words 5 and 12 (0x05, 0x0C) swapped in the expected data: the reads of exactly those two
+    addresses differ, the others do not."""
+    words = list(address64.p.cfg.content.words)
+    assert words[5] != words[12] and {5, 12} <= {w.address for w in address64.words}
+    words[5], words[12] = words[12], words[5]
+    assert sorted(w.address for w in address64.errors(words)) == [5, 12]
+
+
+def _ci64_row(macro: str, report=REPORT) -> list[str]:
+    text = report.read_text()
+    assert CI64_HEAD in text, f"no section '{CI64_HEAD}' in {report}"
+    section = text.split(CI64_HEAD, 1)[1].split("\n#", 1)[0]
+    for ln in section.splitlines():
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(cells) == 20 and cells[:2] == [macro, "typ"]:
+            return cells
+    raise AssertionError(f"no {macro} typ row under '{CI64_HEAD}' in {report}")
+
+
+# column -> (absolute, relative) tolerance: past the row's rounding, under a swapped edge (the
+# checkerboard's rise and fall are 24 ps apart), a factor of 2 or min taken for max
+CI64_TOL = {7: (2.0, 0), 8: (2.0, 0), 9: (2.0, 0), 10: (2.0, 0),           # mV, ps
+            11: (0.01, 0.01), 12: (0.01, 0.01), 13: (1.0, 0.01), 14: (1.0, 0.01),   # pJ, uA
+            17: (0.006, 0), 18: (0.006, 0)}                              # V
+
+
+def _row_mismatches(stated: list[str], got: list[str]) -> list[str]:
+    """Columns whose numbers differ by more than CI64_TOL, or whose VCC, period or word counts
+    are not the same."""
+    bad = [] if stated[3:7] == got[3:7] else [f"VCC, period, words: report {stated[3:7]}, run {got[3:7]}"]
+    for col, (tol_abs, tol_rel) in CI64_TOL.items():
+        a = [float(x) for x in re.findall(r"[-+]?\d+\.?\d*", stated[col])]
+        b = [float(x) for x in re.findall(r"[-+]?\d+\.?\d*", got[col])]
+        if len(a) != len(b) or any(abs(x - y) > tol_abs + tol_rel * abs(y) for x, y in zip(a, b)):
+            bad.append(f"{M.ROW_HEAD.split('|')[col + 1].strip()}: report {stated[col]}, this run {got[col]}")
+    return bad
+
+
+@pytest.mark.parametrize("name", list(HALVES))
+def test_64x16_report_rows_state_these_runs(request, name):
+    """The rows of reports/readback.md for these two runs: words, margin, clock-to-DOUT, CLK -> SAE,
+    energy per read, currents and the VG / VCL ranges, each within its rounding (CI64_TOL)."""
+    rb = request.getfixturevalue({"rom64x16_checker": "checker64", "rom64x16_address": "address64"}[name])
+    got = [c.strip() for c in M.row(rb).strip().strip("|").split("|")]
+    assert _row_mismatches(_ci64_row(name), got) == []
+
+
+def test_report_row_check_catches_a_wrong_row(tmp_path):
+    """The committed checkerboard row against itself passes; with the energy doubled, rise and
+    fall swapped, the margin's or the rise's ends swapped, a word count changed, or the section
+    gone, it fails."""
+    row = _ci64_row("rom64x16_checker")
+    assert _row_mismatches(row, row) == []
+    doubled = list(row)
+    doubled[11] = "..".join(f"{2 * float(x):.2f}" for x in row[11].split(".."))
+    swapped = list(row)
+    swapped[8], swapped[9] = row[9], row[8]
+    ends = list(row)
+    lo, hi = row[7].split("..")
+    ends[7] = f"{hi}..{lo}"
+    rise = list(row)
+    lo, hi = row[8].split("..")
+    rise[8] = f"{hi}..{lo}"
+    words = list(row)
+    words[5] = "7 / 8"
+    for wrong in (doubled, swapped, ends, rise, words):
+        assert _row_mismatches(wrong, row), wrong
+    gone = tmp_path / "readback.md"
+    gone.write_text(REPORT.read_text().replace(CI64_HEAD, "### Something else"))
+    with pytest.raises(AssertionError, match="no section"):
+        _ci64_row("rom64x16_checker", gone)

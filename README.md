@@ -118,8 +118,11 @@ exits non-zero on any wrong word (reports/readback.md; tests/test_13_macro_read.
 at typ in CI). `make readback-corners CONFIGS="..."` runs each macro at typ, slow and fast with
 VCC at its limits and nominal (a table of clock-to-DOUT, margins, energy per read from VDD and
 VCC, currents, the bias nodes); `--search period|setup|hold|cs-setup|cs-hold --range FAIL PASS`
-bisects a limit in a fixed count of runs. Test 14 runs rom16x4 at slow, the 64x16 images at typ
-on a covering subset of reads, and each stated limit just inside and just past it. The command
+bisects a limit in a fixed count of runs; `--covering [lower|upper]` reads one wordline per row
+(or only those of the lower or upper half rows); `--leaf CELL=NETLIST` simulates a what-if netlist
+of one leaf cell (sim/variants/). Test 14 runs rom16x4 at slow, the 64x16 at typ on the covering
+reads split between its two images (the checkerboard's lower half rows, the address image's
+upper ones), and each stated limit just inside and just past it. The command
 prints a line per stage with its time; a 64x16 macro builds in 0.7 s (6.5 s with Python imports),
 its kit DRC takes about 21 s and its LVS about 7 s.
 

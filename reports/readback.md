@@ -281,6 +281,23 @@ the covering subset of reads, VCC limits, commit 3f2bcfa:
 | rom64x16_address | fast | 1.32 | 1.08 | 3 | 16 / 16 | 0 / 0 | -28..+285 | 754..765 | 766..775 | 562..562 | 3.65..4.11 | 4.10..5.16 | 972 | 1494 | - | - | 0.90..1.08 | 0.26..0.61 | 509 |
 | rom64x16_address | fast | 1.32 | 1.32 | 3 | 16 / 16 | 0 / 0 | -28..+285 | 754..765 | 766..775 | 562..562 | 3.65..4.11 | 5.01..6.31 | 972 | 1494 | - | - | 0.90..1.08 | 0.26..0.61 | 499 |
 
+### The 64x16 in CI: the covering reads split between the two images, typ
+
+`python -m guidedot.bench.macro_read tests/cases/rom64x16_checker.yaml --sweep --corners typ
+--vcc-points nominal --covering lower --period 3e-9` and the same for rom64x16_address with
+`--covering upper`, commit 3e0e44b (its uncommitted changes were README.md and
+tests/test_14_macro_corners.py only; no bench or design file). tests/test_14_macro_corners.py makes
+both runs again and holds them to these rows (within 5 %): a wake-up edge, then the checkerboard
+on the wordlines of the lower half rows and the address image on those of the upper ones (each:
+every decoder row once, every mux phase twice; together: every wordline; the checkerboard's half:
+every amp reads a 0 and a 1). The ngspice times below are of runs sharing the machine with ten
+others; alone each is about 5 minutes.
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom64x16_checker | typ | 1.2 | 1.2 | 3 | 8 / 8 | 0 / 0 | +1..+153 | 1126..1129 | 1150..1150 | 835..835 | 3.13..3.57 | 1.94..2.58 | 924 | 652 | - | - | 0.85..1.02 | 0.19..0.53 | 1242 |
+| rom64x16_address | typ | 1.2 | 1.2 | 3 | 8 / 8 | 0 / 0 | -43..+232 | 1131..1154 | 1150..1156 | 835..835 | 2.75..3.11 | 1.94..2.58 | 808 | 652 | - | - | 0.85..1.02 | 0.19..0.53 | 1180 |
+
 ### Bias nodes: VG and VCL
 
 Over the reads' cycles (tables above): VG 0.86..1.02 V (rom16x4, typ), 0.81..1.08 V (64x16, all
