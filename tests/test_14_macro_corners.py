@@ -97,21 +97,33 @@ def _report_row(macro: str, corner: str, vcc: float) -> list[str]:
     raise AssertionError(f"no {macro} {corner} VCC {vcc:g} row in {REPORT}")
 
 
+# column -> (absolute, relative) tolerance: past the row's rounding, under a swapped edge (the
+# checkerboard's rise and fall are 24 ps apart), a factor of 2 or min taken for max
+ROW_TOL = {7: (2.0, 0), 8: (2.0, 0), 9: (2.0, 0), 10: (2.0, 0),            # mV, ps
+           11: (0.01, 0.01), 12: (0.01, 0.01), 13: (1.0, 0.01), 14: (1.0, 0.01),    # pJ, uA
+           15: (0.01, 0.01), 16: (0.01, 0.01), 17: (0.006, 0), 18: (0.006, 0)}     # uA, V
+
+
+def _row_mismatches(stated: list[str], got: list[str]) -> list[str]:
+    """Columns of a report row whose numbers differ from this run's by more than ROW_TOL (a
+    column of '-' on both sides is equal), or whose VCC, period or word counts differ."""
+    bad = [] if stated[3:7] == got[3:7] else [f"VCC, period, words: report {stated[3:7]}, run {got[3:7]}"]
+    for col, (tol_abs, tol_rel) in ROW_TOL.items():
+        a = [float(x) for x in re.findall(r"[-+]?\d+\.?\d*", stated[col])]
+        b = [float(x) for x in re.findall(r"[-+]?\d+\.?\d*", got[col])]
+        if len(a) != len(b) or any(abs(x - y) > tol_abs + tol_rel * abs(y) for x, y in zip(a, b)):
+            bad.append(f"{M.ROW_HEAD.split('|')[col + 1].strip()}: report {stated[col]}, this run {got[col]}")
+    return bad
+
+
 @pytest.mark.parametrize("corner", ["typ"])
 def test_corner_table_states_these_runs(request, corner):
     """The rom16x4 rows of the corner table against this run: margin, clock-to-DOUT rise and fall,
-    energy per read from each supply, reading and idle currents (within 5 %: a factor of 2, a rise
-    taken for a fall or min for max fails)."""
+    CLK -> SAE, energy per read from each supply, reading and idle currents, the VG / VCL ranges,
+    each within its rounding (ROW_TOL)."""
     rb = request.getfixturevalue({"typ": "typ16"}[corner])
-    stated = _report_row("rom16x4", corner, rb.vcc)
-    got = M.row(rb).strip().strip("|").split("|")
-    got = [c.strip() for c in got]
-    assert stated[5:7] == got[5:7], f"words / CS-low: report {stated[5:7]}, run {got[5:7]}"
-    for col in (7, 8, 9, 11, 12, 13, 14, 15, 16):
-        a = [float(x) for x in re.findall(r"[-+]?\d+\.?\d*", stated[col])]
-        b = [float(x) for x in re.findall(r"[-+]?\d+\.?\d*", got[col])]
-        assert len(a) == len(b) and all(abs(x - y) <= 0.05 * abs(y) + 0.02 for x, y in zip(a, b)), \
-            f"{M.ROW_HEAD.split('|')[col + 1].strip()}: report {stated[col]}, this run {got[col]}"
+    got = [c.strip() for c in M.row(rb).strip().strip("|").split("|")]
+    assert _row_mismatches(_report_row("rom16x4", corner, rb.vcc), got) == []
 
 
 def test_waveform_analysis_agrees_with_ngspice_meas(typ16):
@@ -196,29 +208,10 @@ def _ci64_row(macro: str, report=REPORT) -> list[str]:
     raise AssertionError(f"no {macro} typ row under '{CI64_HEAD}' in {report}")
 
 
-# column -> (absolute, relative) tolerance: past the row's rounding, under a swapped edge (the
-# checkerboard's rise and fall are 24 ps apart), a factor of 2 or min taken for max
-CI64_TOL = {7: (2.0, 0), 8: (2.0, 0), 9: (2.0, 0), 10: (2.0, 0),           # mV, ps
-            11: (0.01, 0.01), 12: (0.01, 0.01), 13: (1.0, 0.01), 14: (1.0, 0.01),   # pJ, uA
-            17: (0.006, 0), 18: (0.006, 0)}                              # V
-
-
-def _row_mismatches(stated: list[str], got: list[str]) -> list[str]:
-    """Columns whose numbers differ by more than CI64_TOL, or whose VCC, period or word counts
-    are not the same."""
-    bad = [] if stated[3:7] == got[3:7] else [f"VCC, period, words: report {stated[3:7]}, run {got[3:7]}"]
-    for col, (tol_abs, tol_rel) in CI64_TOL.items():
-        a = [float(x) for x in re.findall(r"[-+]?\d+\.?\d*", stated[col])]
-        b = [float(x) for x in re.findall(r"[-+]?\d+\.?\d*", got[col])]
-        if len(a) != len(b) or any(abs(x - y) > tol_abs + tol_rel * abs(y) for x, y in zip(a, b)):
-            bad.append(f"{M.ROW_HEAD.split('|')[col + 1].strip()}: report {stated[col]}, this run {got[col]}")
-    return bad
-
-
 @pytest.mark.parametrize("name", list(HALVES))
 def test_64x16_report_rows_state_these_runs(request, name):
     """The rows of reports/readback.md for these two runs: words, margin, clock-to-DOUT, CLK -> SAE,
-    energy per read, currents and the VG / VCL ranges, each within its rounding (CI64_TOL)."""
+    energy per read, currents and the VG / VCL ranges, each within its rounding (ROW_TOL)."""
     rb = request.getfixturevalue({"rom64x16_checker": "checker64", "rom64x16_address": "address64"}[name])
     got = [c.strip() for c in M.row(rb).strip().strip("|").split("|")]
     assert _row_mismatches(_ci64_row(name), got) == []

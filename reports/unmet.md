@@ -17,4 +17,4 @@ it measures the target met (and the report it names says so).
 | Every word of the 64x16 images at the VCC limits (1.08, 1.32 V), CDL | zero errors at typ, slow, fast | as built: every word at nominal VCC, the covering reads (one per wordline, every mux phase and amp) at the limits; with the decoupling cells (since taken out) every word of the checkerboard at typ and slow at both limits and at fast 1.08 V, all right; the address image at the limits every word not run | reports/readback.md | `make readback-corners CONFIGS="tests/cases/rom64x16_checker.yaml tests/cases/rom64x16_address.yaml" PERIOD=3e-9` |
 | VG and VCL held in the 64x16 (decoupling in a cell of ours) | their swing moves no read and keeps VCL inside the range the safety bench covers (0.04..0.45 V) | cells built (gd_decap_vg 71 fF, gd_decap_vcl 62 fF, tests/test_22_decap.py) and placed 3 + 3 in the 64x16: VCL 0.15..0.52 V (was 0.08..0.61), VG 0.86..1.07 V, but the worst margin at SAE 35..100 mV worse at every corner (checkerboard -85 / -120 / -32 mV typ / slow / fast) and the slowest rising DOUT up to 125 ps later: taken out. VG and VCL come from weak sources; holding them needs a source that drives a capacitor (a buffer in gd_vgref) | reports/readback.md (Bias nodes) | `make readback CONFIG=tests/cases/rom64x16_checker.yaml CORNER=slow PERIOD=3e-9` |
 | Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | rom16x4 only (typ: period 1288 ps, A setup 66 / hold 5 ps, CS setup 45 / hold -16 ps); rom4x1 and the 64x16 not searched | reports/readback.md | `python -m guidedot.bench.macro_read CONFIG --search ... --range FAIL PASS` |
-| The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | rom16x4 every word at typ and its covering reads at slow; no 64x16 read: its 16 covering reads are one 12-CPU-minute ngspice run that set a 2-core run past 45 min (a clean clone on 6 cores took 27 min and 92 CPU-min with it); in reports/readback.md instead | tests/test_14_macro_corners.py, reports/ci_time.md | `make test` |
+| The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | rom16x4 every word at typ and its covering reads at slow (every word at slow not in CI: the 2-core budget); the 64x16 at typ on its covering reads split between the images (checkerboard lower half rows, address image upper; every wordline once, every amp both values) and the address image with words 5 and 12 swapped failing at exactly those reads | tests/test_14_macro_corners.py, reports/ci_time.md | `make test` |
