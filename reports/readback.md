@@ -331,7 +331,60 @@ netlist edit):
 | 0.3 pF on each | 0.877..1.032 | 0.186..0.356 | -65 | 1866 |
 
 VCL's swing moves no read (1 pF narrows it to 0.20..0.27 V and the margin by 3 mV): it matters
-for the clamp level only. VG's sag is what moves the reads.
+for the clamp level only. What looked like VG's sag moving the reads was VG's level: in these runs,
+from power-up, a capacitor keeps VG above its level for tens of nanoseconds (next section but one).
+
+#### VG stiffened or held, VCL clamped harder or held: what moves a read (commit 3e0e44b)
+
+What-if netlists of one leaf cell each (sim/variants/, `--leaf`), the rest of the macro as drawn,
+on the CDL. VG on the checkerboard at slow around a CS-low stretch
+(`python -m guidedot.bench.macro_read tests/cases/rom64x16_checker.yaml --corner slow --period 3e-9
+--vectors sim/vectors/wake_checker64.txt [--leaf gd_vgref=sim/variants/<variant>.cdl]`: a wake-up
+edge, the all-1 words 0, 2, 5, 8, two CS-low edges, a wake-up edge, words 2 and 8). Per read: the
+margin at SAE (mV) and, in brackets, VG's mean from CLK + 0.4 ns to CLK + 1.3 ns (V), the window in
+which the wordline rises (read off wave.txt of each run):
+
+| gd_vgref | VG over the reads V | 0 | 2 | 5 | 8 | after the CS-low stretch: 2 | 8 | slowest rising DOUT ps |
+|---|---|---|---|---|---|---|---|---|
+| as drawn | 0.821..0.981 | -44 (0.914) | -6 (0.906) | +10 (0.904) | +5 (0.901) | -65 (0.916) | -45 (0.908) | 1829 |
+| ten times stiffer (gd_vgref_stiff10: MPI 0.3/0.4, MREP x 10) | 0.838..0.967 | -70 (0.903) | -44 (0.898) | -34 (0.894) | -40 (0.891) | -97 (0.906) | -87 (0.897) | 1868 |
+| ideal 300 fF VG - VSS (gd_vgref_cap300f) | 0.915..1.033 | +81 (1.021) | +66 (0.981) | +49 (0.956) | +23 (0.938) | -79 (0.931) | -63 (0.923) | 1841 |
+
+- The stiffer replica narrows VG's swing (its dips at each read and its rise as the dot returns)
+  and makes every read worse by 26..44 mV: it holds VG a few mV lower through the window.
+- The capacitor's gain on the first reads is VG's level, not its hold: at power-up, with the bias
+  off, VG sits at VDD (MPI pulls it up and nothing sinks), and when the bias wakes a held VG
+  comes down at about 10 mV per ns (1.02 V in the first read's window, 0.94 V in the fourth; as drawn
+  it is at 0.91 V within a nanosecond). After the CS-low stretch, with VG back near its level, the
+  capacitor made both reads worse than as drawn (-79 / -63 against -65 / -45 mV). The ideal 1 pF
+  of the tables above (covering reads from power-up; VG 0.91..1.06 V against 0.81..0.98 V drawn)
+  reads the same way.
+- So VG's swing as such moves no read the right way, and holding it does not help; its level does:
+  a higher VG turns the restorers' common-gate devices on harder and brings the wordline sooner
+  against the timer's fixed SAE. No capacitor or buffer is added to VG; where its level should sit
+  belongs to the sense-instant work (a SAE that tracks the wordline).
+
+VCL on the address image at fast, where it swings most (`python -m guidedot.bench.macro_read
+tests/cases/rom64x16_address.yaml --corner fast --period 3e-9 --covering [--leaf
+gd_clamp=sim/variants/<variant>.cdl]`):
+
+| gd_clamp | VCL over the reads V | margin at SAE mV | clock-to-DOUT rise ps | fall ps |
+|---|---|---|---|---|
+| as drawn (one schottky_nbl1, 1.0 x 0.3 um) | 0.255..0.611 | -28..+285 | 754..765 | 766..775 |
+| four Schottky diodes in parallel (gd_clamp_schottky4) | 0.210..0.524 | -32..+285 | 755..766 | 766..775 |
+| ideal 190 fF VCL - VDD, what three gd_decap_vcl hold (gd_clamp_cap190f) | 0.324..0.519 | -25..+285 | 754..765 | 766..775 |
+
+- VCL's swing moves no read (margins within 4 mV, clock-to-DOUT within 1 ps), and neither a
+  four times larger clamp diode nor the decoupling that fits brings its top under the 0.45 V the
+  safety bench reaches (0.52 V either way).
+- Which side matters for the devices: a deselected follower's reverse Vbe is the dot's level
+  minus its base, which sits at VCL, so a higher VCL lowers it; the worst reverse Vbe comes with
+  VCL at its lowest. The macro's lowest VCL (0.078 V slow, 0.186 V typ, 0.255 V fast, tables
+  above) stays above the lowest the safety bench checked at each corner (-0.072 / 0.036 / 0.145 V,
+  reports/safety.md). The top (0.53 V typ, 0.61 V fast) is outside what the bench simulated; Vce
+  does not depend on VCL. So no decoupling is added to VCL either; reports/unmet.md keeps the
+  row until the npn13G2 limits are checked in the macro's own transient (every device, both
+  sides of VCL's swing).
 
 #### Decoupling cells placed and measured (commit 083eb9c), then taken out
 
