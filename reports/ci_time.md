@@ -28,6 +28,9 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | alone (nothing else on the machine) | 90dfbf6 | 2 (0,1) | 1169 passed | 38 m 49 s | 75 min |
 | per-test CPU profile (a getrusage hook given by `PYTEST_ADDOPTS`, not in the tree) | 90dfbf6 | 8 | 1169 passed | 14 m 11 s | 89 min |
 | test_14's meas cross-check on test_13's every-word run; the read-backs start first; alone | bcaf475 | 2 (0,1) | 1169 passed | 34 m 30 s | 66 min |
+| the same, beside three single-thread ngspice runs on cores 5-7 | bcaf475 | 2 (0,1) | 1169 passed | 32 m 49 s | 63 min |
+| beside six to ten 64x16 read-backs on the other cores | 217d246 | 2 (0,1) | 1169 passed | 33 m 56 s | 61 min |
+| the 64x16 at typ in CI (test_14: two runs of 8 covering reads, 330 s each); beside six to eight 64x16 read-backs | 428e903 | 2 (0,1) | 1182 passed | 36 m 31 s | 65 min |
 
 Two clean clones at once (69e31b9) inflate each other's CPU by about half: the macro read-backs
 are memory-bound ngspice runs (test 13's rom16x4 every-word read took 480 s beside the other run,
@@ -41,9 +44,11 @@ and abutment arrays about 25 s; the rest is pytest. No run wrote anything into i
 
 Measured alone on 2 cores (bcaf475): 34 m 30 s wall, 66 CPU-minutes, of which the venv and the
 cells take about 1 m 45 s. Two pytest workers on two cores turn CPU into wall at about half a
-minute per CPU-minute, so **the whole-macro checks of the issues that follow (read-back,
-extraction, Liberty, Monte Carlo, the routed design) may add 15 CPU-minutes to CI**: a 2-core
-run then takes about 42 min and keeps 3 min for a slower machine. (The budget stated before,
+minute per CPU-minute, so **the whole-macro checks may add 15 CPU-minutes to CI** over bcaf475:
+a 2-core run then takes about 42 min and keeps 3 min for a slower machine. The 64x16 read at typ
+(428e903: the covering reads split between the two images, two ngspice runs of 330 s) takes 11 of
+them; **4 CPU-minutes are left** for the issues that follow (extraction, Liberty, Monte Carlo,
+the routed design), which must therefore bring their own cuts or run outside CI with a digest. (The budget stated before,
 30 CPU-minutes, was reckoned from a run without the read-backs; the read-backs of rom16x4 took
 15 CPU-minutes of it.) A 64x16 read costs about 30 CPU-seconds per clock edge on the CDL (3 ns
 period): its 17 covering edges are one 9..12-minute ngspice run that no core count shortens,
