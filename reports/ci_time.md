@@ -46,9 +46,12 @@ Measured alone on 2 cores (bcaf475): 34 m 30 s wall, 66 CPU-minutes, of which th
 cells take about 1 m 45 s. Two pytest workers on two cores turn CPU into wall at about half a
 minute per CPU-minute, so **the whole-macro checks may add 15 CPU-minutes to CI** over bcaf475:
 a 2-core run then takes about 42 min and keeps 3 min for a slower machine. The 64x16 read at typ
-(428e903: the covering reads split between the two images, two ngspice runs of 330 s) takes 11 of
-them; **4 CPU-minutes are left** for the issues that follow (extraction, Liberty, Monte Carlo,
-the routed design), which must therefore bring their own cuts or run outside CI with a digest. (The budget stated before,
+(428e903: the covering reads split between the two images, two ngspice runs of 330 s wall each
+beside the other work) took part of them: under like load on the other cores, a run's CPU went
+from 61 (217d246) to 65 CPU-minutes and its wall from 33 m 56 s to 36 m 31 s. Not yet measured
+alone; until it is, count the two runs at their wall time, 11 minutes of one core, which leaves
+**4 CPU-minutes** for the issues that follow (extraction, Liberty, Monte Carlo, the routed
+design): they must bring their own cuts or run outside CI with a digest. (The budget stated before,
 30 CPU-minutes, was reckoned from a run without the read-backs; the read-backs of rom16x4 took
 15 CPU-minutes of it.) A 64x16 read costs about 30 CPU-seconds per clock edge on the CDL (3 ns
 period): its 17 covering edges are one 9..12-minute ngspice run that no core count shortens,
