@@ -262,6 +262,33 @@ rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): cs-setup 25 ps reads every
 
 rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 3f2bcfa
 
+### The 64x16 images at the VCC limits: every word
+
+`python -m guidedot.bench.macro_read tests/cases/rom64x16_checker.yaml tests/cases/rom64x16_address.yaml
+--sweep --jobs 6 --vcc-points limits --period 3e-9`, started at commit 217d246 and written at
+3509611 (no cell, netlist or bench of the read changed between them or since 90dfbf6); six runs at
+once beside other work, so the ngspice times are 1.5 to 2 times those of a run alone.
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom64x16_checker | typ | 1.2 | 1.08 | 3 | 65 / 65 | 2 / 2 | -26..+169 | 1122..1133 | 1149..1150 | 835..835 | 2.85..3.71 | 1.74..2.91 | 856 | 811 | 84.58 | 1.53 | 0.85..1.02 | 0.19..0.53 | 2586 |
+| rom64x16_checker | typ | 1.2 | 1.32 | 3 | 65 / 65 | 2 / 2 | -25..+169 | 1122..1133 | 1149..1150 | 835..835 | 2.85..3.71 | 2.12..3.56 | 856 | 811 | 84.58 | 1.53 | 0.85..1.02 | 0.19..0.53 | 2594 |
+| rom64x16_checker | slow | 1.08 | 1.08 | 3 | 65 / 65 | 2 / 2 | -57..+147 | 1787..1823 | 1832..1833 | 1329..1329 | 2.10..2.81 | 0.72..1.49 | 707 | 401 | 73.26 | 2.32 | 0.81..0.98 | 0.08..0.45 | 2805 |
+| rom64x16_checker | slow | 1.08 | 1.32 | 3 | 65 / 65 | 2 / 2 | -56..+147 | 1787..1823 | 1832..1833 | 1329..1329 | 2.10..2.80 | 0.88..1.83 | 707 | 401 | 73.26 | 2.31 | 0.81..0.98 | 0.08..0.44 | 2788 |
+| rom64x16_checker | fast | 1.32 | 1.08 | 3 | 65 / 65 | 2 / 2 | +71..+196 | 749..751 | 769..770 | 562..562 | 3.86..4.90 | 4.08..5.67 | 1043 | 1636 | 98.26 | 2.60 | 0.90..1.08 | 0.26..0.61 | 2537 |
+| rom64x16_checker | fast | 1.32 | 1.32 | 3 | 65 / 65 | 2 / 2 | +71..+196 | 749..751 | 769..770 | 562..562 | 3.86..4.90 | 4.99..6.93 | 1043 | 1636 | 98.26 | 2.60 | 0.90..1.08 | 0.26..0.61 | 2490 |
+| rom64x16_address | typ | 1.2 | 1.08 | 3 | 65 / 65 | 2 / 2 | -83..+198 | 1132..1172 | 1148..1156 | 835..835 | 2.54..3.15 | 1.74..2.91 | 750 | 811 | 84.62 | 1.53 | 0.85..1.02 | 0.19..0.53 | 2164 |
+| rom64x16_address | typ | 1.2 | 1.32 | 3 | 65 / 65 | 2 / 2 | -82..+198 | 1132..1172 | 1148..1156 | 835..835 | 2.54..3.15 | 2.12..3.56 | 750 | 811 | 84.62 | 1.53 | 0.85..1.02 | 0.19..0.53 | 2128 |
+| rom64x16_address | slow | 1.08 | 1.08 | 3 | 65 / 65 | 2 / 2 | -96..+176 | 1801..1932 | 1831..1844 | 1329..1329 | 1.85..2.34 | 0.72..1.49 | 611 | 401 | 73.30 | 2.32 | 0.81..0.98 | 0.08..0.45 | 2320 |
+| rom64x16_address | slow | 1.08 | 1.32 | 3 | 65 / 65 | 2 / 2 | -96..+176 | 1801..1931 | 1831..1844 | 1329..1329 | 1.85..2.34 | 0.88..1.83 | 611 | 401 | 73.30 | 2.31 | 0.81..0.98 | 0.08..0.44 | 2271 |
+| rom64x16_address | fast | 1.32 | 1.08 | 3 | 65 / 65 | 2 / 2 | -16..+225 | 755..764 | 768..775 | 562..562 | 3.47..4.23 | 4.08..5.67 | 927 | 1636 | 98.29 | 2.60 | 0.90..1.08 | 0.26..0.61 | 2016 |
+| rom64x16_address | fast | 1.32 | 1.32 | 3 | 65 / 65 | 2 / 2 | -15..+225 | 755..764 | 768..775 | 562..562 | 3.47..4.23 | 4.99..6.93 | 927 | 1636 | 98.29 | 2.60 | 0.90..1.08 | 0.26..0.61 | 2030 |
+
+Every word of both images reads right at typ, slow and fast with VCC at 1.08 and 1.32 V, and no
+CS-low edge moved DOUT. Against the nominal rows above, VCC moves the energy from VCC only (and the
+worst margin by at most 1 mV, clock-to-DOUT by at most 1 ps); CLK -> SAE, the reading currents
+from VDD and VCC and the ranges of VG and VCL do not move (VCL's top at slow by 0.01 V).
+
 ### The 64x16 images at the VCC limits: the covering reads
 
 the covering subset of reads, VCC limits, commit 3f2bcfa:
@@ -454,9 +481,8 @@ What they did:
 ### What these runs show
 
 - Every word of rom4x1, rom16x4, rom64x16_checker and rom64x16_address reads right at typ, slow
-  and fast at the nominal VCC; rom4x1 and rom16x4 also at both VCC limits; the 64x16 images at both
-  limits on the covering reads (one read per wordline, every mux phase and amp), all right. No
-  CS-low edge moved DOUT.
+  and fast with VCC at its nominal value and at both limits (1.08, 1.32 V). No CS-low edge moved
+  DOUT.
 - The 64x16 reads are settled by regeneration, not decided at SAE: the worst stored-1 line is
   still 15..96 mV above REF when SAE fires (address image: -83 typ, -96 slow, -15 fast; checker
   -26 / -57 / +71 mV). SAE comes from the timer's fixed chain, which does not track the 64x16's
