@@ -197,6 +197,20 @@ def test_search_vectors_show_a_late_or_early_address():
     assert [r.cs for r in M.cs_vectors(p)] == [1, 1, 1, 0]
 
 
+@pytest.mark.parametrize("case, covering", [("rom16x4", True), ("rom64x16_address", True),
+                                            ("rom4x1", False), ("rom64x16_checker", False)])
+def test_period_vectors_show_a_read_that_did_not_happen(case, covering):
+    """The period search reads the covering subset only where each compared read holds a word
+    other than the read before it (a read that does not happen then shows); rom4x1's single
+    wordline and the checkerboard's repeated words fall back to the alternating edge vectors,
+    whose every read changes the word."""
+    p = plan(read_config(ROOT / f"tests/cases/{case}.yaml"))
+    reads = M.period_vectors(p)
+    assert (reads == M.covering_vectors(p)) is covering
+    words = [p.cfg.content.words[r.address] for r in reads[1:]]
+    assert len(words) >= 2 and all(a != b for a, b in zip(words, words[1:]))
+
+
 class _FakeRead:
     def __init__(self, good: bool):
         self._good = good

@@ -395,8 +395,20 @@ def cs_vectors(p: Plan) -> list[Read]:
     return [Read(1, other), Read(1, 0), Read(1, other), Read(0, 0)]
 
 
+def period_vectors(p: Plan) -> list[Read]:
+    """For the shortest period: the covering reads when they show a read that did not happen,
+    i.e. at least two compared reads and each a word other than the one before it (rom16x4, the
+    64x16 images); else edge_vectors (rom4x1's one wordline gives a single read, which a macro
+    too slow to read at all can pass with DOUT left from the wake-up edge)."""
+    reads = covering_vectors(p)
+    words = [p.cfg.content.words[r.address] for r in reads[1:]]
+    if len(words) >= 2 and all(a != b for a, b in zip(words, words[1:])):
+        return reads
+    return edge_vectors(p)
+
+
 SEARCHES = {   # name -> (vectors, the simulate() keywords for a value x and a period)
-    "period": (covering_vectors, lambda x, period: {"period": x}),
+    "period": (period_vectors, lambda x, period: {"period": x}),
     "setup": (edge_vectors, lambda x, period: {"setup": x}),
     "hold": (edge_vectors, lambda x, period: {"setup": period - x}),
     "cs-setup": (cs_vectors, lambda x, period: {"setup_cs": x}),

@@ -230,7 +230,7 @@ every word, VCC nominal, commit 3f2bcfa:
 
 ### Limits of rom16x4 (bisection, 6 steps after the two ends; each run a full read of the search vectors)
 
-Period: the covering reads (a wake-up edge, then addresses 12, 0, 5, 11, 12). Setup and hold of A: a wake-up edge, then reads alternating between 0 and 15 (every address bit flips, every data bit changes), A changing `setup` before an edge or `hold` after the edge before. CS: a wake-up edge, reads of 0 and 15, then an edge with CS low (CS falling `hold` after the read of 15 and `setup` before the CS-low edge). A negative hold: the value may change that long before the edge.
+Period: the covering reads (a wake-up edge, then addresses 12, 0, 5, 11, 12), where each compared read holds a word other than the read before it; else (rom4x1's one wordline, the checkerboard's repeated words) the alternating vectors of A's setup below (`period_vectors`). Setup and hold of A: a wake-up edge, then reads alternating between 0 and 15 (every address bit flips, every data bit changes), A changing `setup` before an edge or `hold` after the edge before. CS: a wake-up edge, reads of 0 and 15, then an edge with CS low (CS falling `hold` after the read of 15 and `setup` before the CS-low edge). A negative hold: the value may change that long before the edge.
 
 rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): period 1288 ps reads every word, 1206 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 ok, 1125 fails, 1288 ok, 1206 fails); commit 3f2bcfa
 
