@@ -608,9 +608,9 @@ def main(argv: list[str] | None = None) -> int:
             print(f"error: {e}", file=sys.stderr)
             return 2
         line = (f"{p.name} at {a.corner} (VDD {VDD[a.corner]:g} V, VCC {a.vcc or cfg.vcc_rp_nominal:g} V, "
-                f"period {a.period * 1e9:g} ns): {a.search} {r.passing * 1e12:.0f} ps reads every word, "
-                f"{r.failing * 1e12:.0f} ps does not ({len(r.steps)} runs: "
-                + ", ".join(f"{x * 1e12:.0f} {'ok' if g else 'fails'}" for x, g in r.steps) + ")")
+                f"period {a.period * 1e9:g} ns): {a.search} {round(r.passing * 1e12)} ps reads every word, "
+                f"{round(r.failing * 1e12)} ps does not ({len(r.steps)} runs: "      # round(): no '-0'
+                + ", ".join(f"{round(x * 1e12)} {'ok' if g else 'fails'}" for x, g in r.steps) + ")")
         print(line)
         if a.report:
             with a.report.open("a") as f:
