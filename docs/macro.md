@@ -142,17 +142,22 @@ periphery instead of under the decoder would shrink.
 |---|---|---|---|
 | clock-to-DOUT, rom16x4 (rise / fall) | 1063..1065 / 1139..1147 ps | 1700..1703 / 1818..1834 ps | 712..713 / 763..769 ps |
 | clock-to-DOUT, 64x16 (rise / fall) | 1122..1172 / 1148..1156 ps | 1787..1931 / 1831..1844 ps | 749..764 / 768..775 ps |
-| shortest clock period, rom16x4 | 1288 ps | 2100 ps | 881 ps |
-| A setup / hold, rom16x4 | 66 / 5 ps | 106 / -16 ps | 45 / 5 ps |
-| CS setup / hold, rom16x4 | 45 / -16 ps | 66 / -36 ps | 25 / -16 ps |
+| shortest clock period, rom4x1 and rom16x4 | 1288 ps | 2100 ps | 881 ps |
+| shortest clock period, 64x16 | 1375 ps | 2203 ps | 906 ps |
+| A setup / hold, rom4x1 and rom16x4 | 66 / 5 ps | 106 / -16 ps | 45 / 5 ps |
+| A setup / hold, 64x16 | 75 / 0 ps | 100 / 0 ps | 50 / 0 ps |
+| CS setup / hold, rom4x1 and rom16x4 | 45 / -16 ps | 66 / -36 ps | 25 / -16 ps |
+| CS setup / hold, 64x16 | 50 / -25 ps | 75 / -50 ps | 25 / 0 ps |
 | energy per read, rom16x4 (VDD + VCC at 1.2 V) | 2.04..2.35 + 0.79..1.06 pJ | 1.41..1.65 + 0.36..0.54 pJ | 2.93..3.32 + 1.72..2.07 pJ |
 | energy per read, 64x16 (VDD + VCC at 1.2 V) | 2.54..3.71 + 1.93..3.24 pJ | 1.85..2.81 + 0.80..1.66 pJ | 3.47..4.90 + 4.54..6.30 pJ |
 | current while reading, 64x16 (VDD / VCC) | 750..856 / 811 uA | 611..707 / 401 uA | 927..1043 / 1636 uA |
 | CS low, CLK running, 64x16 (VDD / VCC) | 85 / 1.5 uA | 73 / 2.3 uA | 98 / 2.6 uA |
 
-Searches: bisection with a fixed count of runs (resolution 20 ps for setup and hold, 81 ps for the
-period); the 64x16 and rom4x1 limits are not searched yet. VCC between 1.08 and 1.32 V moves only
-the energy from VCC. The first edge after CS rises is a wake-up edge (Interface).
+Searches: bisection with a fixed count of runs (rom4x1 and rom16x4: resolution 20 ps for setup and
+hold, 81 ps for the period; the 64x16, on the address image: 25 ps, 31..62 ps); rom4x1's limits
+equal rom16x4's at every point tried (they are the control's); rom44x7 is not searched. Every word
+of the four macros reads at each corner with VCC at 1.08, 1.2 and 1.32 V; VCC moves only the
+energy from VCC. The first edge after CS rises is a wake-up edge (Interface).
 
 ## Times (this machine, 8 cores, one job)
 

@@ -262,6 +262,87 @@ rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): cs-setup 25 ps reads every
 
 rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 3f2bcfa
 
+### Limits of rom4x1 and the 64x16 (bisection with a fixed count of runs)
+
+`python -m guidedot.bench.macro_read CONFIG --corner C --search KIND --range FAIL PASS --steps N
+--period P`, six or eight searches at once. rom4x1: the ranges and steps of rom16x4 above (8 runs,
+period 4 ns); its period search reads the alternating vectors (its one wordline gives one
+covering read, which a macro too slow to read passed with DOUT left from the wake-up edge: the
+search run first on it found "800 ps reads every word" at slow and fast; `period_vectors`). The
+64x16 on the address image, period 3 ns: every address bit flips between 0 and 63 and its six
+data bits change (the checkerboard's alternating pair, 0 and 62, leaves A0 still); the period on
+its covering reads, whose every word differs from the one before; 7 runs for the period
+(ranges 1000..3000, 1500..4000, 600..2000 ps at typ, slow, fast: resolution 31..62 ps), 6 for
+setup and hold (-100..300 and -200..200 ps: resolution 25 ps). A "-0 ps" below is zero (printed
+so before 26bd2fc). No cell, netlist or bench of the read changed between the commits named.
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): period 1288 ps reads every word, 1206 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 ok, 1125 fails, 1288 ok, 1206 fails); commit 77efbef
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 77efbef
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): hold 5 ps reads every word, -16 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 ok); commit 77efbef
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): cs-setup 45 ps reads every word, 25 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 ok); commit 77efbef
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 77efbef
+
+rom4x1 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): period 2100 ps reads every word, 2019 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 fails, 1775 fails, 1938 fails, 2019 fails); commit 77efbef
+
+rom4x1 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): setup 106 ps reads every word, 86 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 fails, 86 fails); commit 77efbef
+
+rom4x1 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 77efbef
+
+rom4x1 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): cs-setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 77efbef
+
+rom4x1 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): cs-hold -36 ps reads every word, -56 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 ok); commit 77efbef
+
+rom4x1 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): period 881 ps reads every word, 800 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 ok, 1125 ok, 962 ok, 881 ok); commit 77efbef
+
+rom4x1 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): setup 45 ps reads every word, 25 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 ok); commit 77efbef
+
+rom4x1 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): hold 5 ps reads every word, -16 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 ok); commit 77efbef
+
+rom4x1 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): cs-setup 25 ps reads every word, 5 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 fails); commit 77efbef
+
+rom4x1 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 77efbef
+
+rom64x16_address at typ (VDD 1.2 V, VCC 1.2 V, period 3 ns): period 1375 ps reads every word, 1313 ps does not (7 runs: 1000 fails, 3000 ok, 2000 ok, 1500 ok, 1250 fails, 1375 ok, 1313 fails); commit 77efbef
+
+rom64x16_address at typ (VDD 1.2 V, VCC 1.2 V, period 3 ns): setup 75 ps reads every word, 50 ps does not (6 runs: -100 fails, 300 ok, 100 ok, -0 fails, 50 fails, 75 ok); commit f2dcbe5
+
+rom64x16_address at typ (VDD 1.2 V, VCC 1.2 V, period 3 ns): hold 0 ps reads every word, -25 ps does not (6 runs: -200 fails, 200 ok, 0 ok, -100 fails, -50 fails, -25 fails); commit 77efbef
+
+rom64x16_address at typ (VDD 1.2 V, VCC 1.2 V, period 3 ns): cs-setup 50 ps reads every word, 25 ps does not (6 runs: -100 fails, 300 ok, 100 ok, -0 fails, 50 ok, 25 fails); commit 77efbef
+
+rom64x16_address at typ (VDD 1.2 V, VCC 1.2 V, period 3 ns): cs-hold -25 ps reads every word, -50 ps does not (6 runs: -200 fails, 200 ok, 0 ok, -100 fails, -50 fails, -25 ok); commit 77efbef
+
+rom64x16_address at slow (VDD 1.08 V, VCC 1.2 V, period 3 ns): period 2203 ps reads every word, 2125 ps does not (7 runs: 1500 fails, 4000 ok, 2750 ok, 2125 fails, 2438 ok, 2281 ok, 2203 ok); commit 26bd2fc
+
+rom64x16_address at slow (VDD 1.08 V, VCC 1.2 V, period 3 ns): setup 100 ps reads every word, 75 ps does not (6 runs: -100 fails, 300 ok, 100 ok, -0 fails, 50 fails, 75 fails); commit f2dcbe5
+
+rom64x16_address at slow (VDD 1.08 V, VCC 1.2 V, period 3 ns): hold 0 ps reads every word, -25 ps does not (6 runs: -200 fails, 200 ok, 0 ok, -100 fails, -50 fails, -25 fails); commit 77efbef
+
+rom64x16_address at slow (VDD 1.08 V, VCC 1.2 V, period 3 ns): cs-setup 75 ps reads every word, 50 ps does not (6 runs: -100 fails, 300 ok, 100 ok, -0 fails, 50 fails, 75 ok); commit 77efbef
+
+rom64x16_address at slow (VDD 1.08 V, VCC 1.2 V, period 3 ns): cs-hold -50 ps reads every word, -75 ps does not (6 runs: -200 fails, 200 ok, 0 ok, -100 fails, -50 ok, -75 fails); commit 26bd2fc
+
+rom64x16_address at fast (VDD 1.32 V, VCC 1.2 V, period 3 ns): period 906 ps reads every word, 863 ps does not (7 runs: 600 fails, 2000 ok, 1300 ok, 950 ok, 775 fails, 863 fails, 906 ok); commit 77efbef
+
+rom64x16_address at fast (VDD 1.32 V, VCC 1.2 V, period 3 ns): setup 50 ps reads every word, 25 ps does not (6 runs: -100 fails, 300 ok, 100 ok, -0 fails, 50 ok, 25 fails); commit f2dcbe5
+
+rom64x16_address at fast (VDD 1.32 V, VCC 1.2 V, period 3 ns): hold 0 ps reads every word, -25 ps does not (6 runs: -200 fails, 200 ok, 0 ok, -100 fails, -50 fails, -25 fails); commit 77efbef
+
+rom64x16_address at fast (VDD 1.32 V, VCC 1.2 V, period 3 ns): cs-setup 25 ps reads every word, -0 ps does not (6 runs: -100 fails, 300 ok, 100 ok, -0 fails, 50 ok, 25 ok); commit 77efbef
+
+rom64x16_address at fast (VDD 1.32 V, VCC 1.2 V, period 3 ns): cs-hold 0 ps reads every word, -25 ps does not (6 runs: -200 fails, 200 ok, 0 ok, -100 fails, -50 fails, -25 fails); commit 26bd2fc
+
+rom4x1's limits equal rom16x4's at every point the bisections tried: they are the control's (the
+timer's chain and the address register), not the array's. The 64x16 needs 87 ps (typ), 103 ps
+(slow) and 25 ps (fast) more period than rom16x4, within the searches' resolution of each other's
+setup (75 / 100 / 50 ps against 66 / 106 / 45) and hold (0 ps against 5 / -16 / 5); CS setup
+50 / 75 / 25 ps (rom16x4 45 / 66 / 25) and hold -25 / -50 / 0 ps (-16 / -36 / -16) at typ / slow /
+fast.
+
 ### The 64x16 images at the VCC limits: every word
 
 `python -m guidedot.bench.macro_read tests/cases/rom64x16_checker.yaml tests/cases/rom64x16_address.yaml

@@ -15,5 +15,5 @@ it measures the target met (and the report it names says so).
 | Monte Carlo of the decoder-plus-sense path | zero read errors, >= 1000 samples per corner | not run (no macro); the ME dot alone: reports/mc.md | - | - |
 | Reference current into gd_febias (gd_iref) inside the range the safety bench covers | 20..150 uA at typ, slow, fast and VDD 1.08..1.32 V | 86.8 (slow, 1.08 V) .. 235.1 uA (fast, 1.32 V); 149.8 uA typ 1.2 V, 184.1 typ 1.32 V, 192.5 fast 1.2 V: above 150 uA at 4 of 9 points (gd_febias's diode sits at ~0.95 V, leaving ~0.2 V across the resistor) | tests/test_08_ctrl.py (test_iref_current) | `python -m guidedot.bench.ctrl` |
 | VCL inside the range the safety bench covers, in the 64x16 | the clamp node's swing in a read (0.08..0.61 V over the corners) inside what the safety bench simulated (-0.07..0.48 V), or the npn13G2 limits checked in the macro's own transient | the low side (which sets the worst reverse Vbe) is covered at every corner; the top, 0.53 V typ and 0.61 V fast, is not (a higher VCL lowers the reverse Vbe; Vce does not depend on it). Four Schottky diodes or 190 fF of decoupling bring it to 0.52 V and move no read. VG: stiffening or holding it moves no read the right way (its level, not its swing, sets the restorers' speed), so nothing is added to it | reports/readback.md (Bias nodes) | `python -m guidedot.bench.macro_read tests/cases/rom64x16_address.yaml --corner fast --period 3e-9 --covering` |
-| Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | rom16x4 only (typ: period 1288 ps, A setup 66 / hold 5 ps, CS setup 45 / hold -16 ps); rom4x1 and the 64x16 not searched | reports/readback.md | `python -m guidedot.bench.macro_read CONFIG --search ... --range FAIL PASS` |
+| Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | rom4x1, rom16x4 and the 64x16 (address image) at typ, slow and fast (64x16 typ: period 1375 ps, A setup 75 / hold 0 ps, CS setup 50 / hold -25 ps); rom44x7 not searched | reports/readback.md | `python -m guidedot.bench.macro_read CONFIG --search ... --range FAIL PASS` |
 | The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | rom16x4 every word at typ and its covering reads at slow (every word at slow not in CI: the 2-core budget); the 64x16 at typ on its covering reads split between the images (checkerboard lower half rows, address image upper; every wordline once, every amp both values) and the address image with words 5 and 12 swapped failing at exactly those reads | tests/test_14_macro_corners.py, reports/ci_time.md | `make test` |
