@@ -261,6 +261,14 @@ def test_leaf_netlist_that_does_not_fit_is_an_error(spec, what, monkeypatch):
         M.leaf_netlists([spec], plan(read_config(CASE)))
 
 
+@pytest.mark.parametrize("mode", [["--sweep"], ["--search", "period", "--range", "1e-9", "4e-9"]])
+def test_leaf_netlist_only_for_one_read_back(mode, capsys):
+    """A what-if netlist is taken by a single read-back only: with --sweep or --search the command
+    stops (exit 2) before simulating, rather than leave the netlist out unsaid."""
+    rc = M.main([str(CASE), "--leaf", f"gd_clamp={ROOT / 'sim/variants/gd_clamp_schottky4.cdl'}", *mode])
+    assert rc == 2 and "--leaf is for one read-back" in capsys.readouterr().err
+
+
 def test_variants_are_not_the_cells():
     """Each what-if netlist differs from its cell's CDL in devices, not only in comments."""
     for f in sorted((ROOT / "sim/variants").glob("*.cdl")):

@@ -583,6 +583,9 @@ def main(argv: list[str] | None = None) -> int:
     if len(cfgs) > 1 and not a.sweep:
         print("error: several configurations need --sweep", file=sys.stderr)
         return 2
+    if leaves and (a.sweep or a.search):
+        print("error: --leaf is for one read-back, not --sweep or --search", file=sys.stderr)
+        return 2
     if a.sweep:
         try:
             rbs = sweep(cfgs, a.corners, {c.name: a.period for c in cfgs}, a.jobs, a.vcc_points, a.covering)
