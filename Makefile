@@ -92,8 +92,14 @@ $(BUILD)/drc/%.ok: $(BUILD)/gds/%.gds
 	$(PY) -m guidedot.signoff.kit drc $* && touch $@
 $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(ABUT_LVS))): $(BUILD)/lvs/%.ok: $(BUILD)/abut/%.gds
 	$(PY) -m guidedot.signoff.kit lvs $* --deep --gds $< --cdl $(BUILD)/abut/$*.cdl && touch $@
-$(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds views/cdl/%.cdl
-	$(PY) -m guidedot.signoff.kit lvs $* && touch $@
+# A cell's LVS reads its CDL through the order wrapper: the .SUBCKT line must list the pins in
+# the order of the cell's LEF (guidedot.signoff.kit.lvs_in_order). CDL_DIR and LEF_DIR point
+# the rule at other copies of the views (tests/test_03_lvs.py runs it on damaged ones).
+CDL_DIR ?= views/cdl
+LEF_DIR ?= views/lef
+$(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds $(CDL_DIR)/%.cdl $(LEF_DIR)/%.lef
+	$(PY) -m guidedot.signoff.kit lvs $* --gds $< --cdl $(CDL_DIR)/$*.cdl --order $(LEF_DIR)/$*.lef \
+	  --run-dir $(BUILD)/lvs/$* && touch $@
 
 # Parasitic extraction with klayout-pex 2.5D (Magic mis-extracts npn13G2); build/pex/<cell>.spice
 # has the CDL's pin order, so benches swap it for views/cdl/<cell>.cdl by file name, and a canonical

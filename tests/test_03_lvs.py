@@ -1,24 +1,137 @@
-"""Kit LVS matches each cell with devices against its hand-written CDL; the device-less
-slices (tap, edges, corner) are matched in context, in the gd_abut_lvs array (the half-row ones
-in gd_abut_half, tests/test_06_half_bits.py; the column periphery's gd_colfill, gd_colfill7,
-gd_edge_sa in gd_abut_colper, tests/test_39_col_abut.py; gd_wlpass in the macros,
-tests/test_12_macro.py)."""
+"""Kit LVS matches each cell with devices against its hand-written CDL, read through the pin
+order wrapper (the CDL's .SUBCKT line in the order of the cell's LEF, as `make lvs` runs it);
+the device-less slices (tap, edges, corner) are matched in context, in the gd_abut_lvs array (the
+half-row ones in gd_abut_half, tests/test_06_half_bits.py; the column periphery's gd_colfill,
+gd_colfill7, gd_edge_sa in gd_abut_colper, tests/test_39_col_abut.py; gd_wlpass in the macros,
+tests/test_12_macro.py).
+
+The deliberate faults of tests/faults/lvs.py (a device 5 nm off, two ports swapped in a
+.SUBCKT line) each fail `make`'s own rule for the cell, with a compare that ran; the same copies
+undamaged pass it. Pins a cell's docstring calls interchangeable match when swapped."""
+import itertools
+import re
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from guidedot.rom.config import read_config
 from guidedot.rom.macro import floorplan
 from guidedot.rom.plan import plan
 from guidedot.signoff.abutment import colper_grid, half_grid, lvs_grid
-from guidedot.signoff.kit import ToolDidNotRun, lvs
+from guidedot.cells import CELLS
+from guidedot.signoff.kit import PinOrderError, ToolDidNotRun, lvs, lvs_in_order, order_wrapper, subckt_ports, view_pin_order
 from guidedot.tile import leaf
 
-from conftest import CDL, DEVICE_CELLS, PLAIN_CELLS, ROOT
+from conftest import CDL, DEVICE_CELLS, GDS, PLAIN_CELLS, ROOT
+from faults.lvs import LEAF_FAULTS
+
+LEF = ROOT / "views" / "lef"
+MISMATCH = "Netlists don't match"
+MATCH = "Congratulations! Netlists match"
 
 
 @pytest.mark.parametrize("cell", DEVICE_CELLS)
 def test_cell_lvs_matches(gds, cell, tmp_path):
-    r = lvs(gds / f"{cell}.gds", CDL / f"{cell}.cdl", cell, tmp_path)
+    r = lvs_in_order(gds / f"{cell}.gds", CDL / f"{cell}.cdl", cell, LEF / f"{cell}.lef", tmp_path)
     assert r.matched, r.log.read_text()[-2000:]
+
+
+# --- the rule of `make lvs` on damaged and undamaged copies --------------------------------------
+def make_lvs(cell: str, cdl_dir: Path, build: Path) -> tuple[bool, str]:
+    """`make BUILD=build CDL_DIR=cdl_dir build/lvs/<cell>.ok` (the built cell's GDS linked in):
+    whether the rule passed (exit 0 and the .ok written, or neither), and the log of the compare
+    it reports."""
+    (build / "gds").mkdir(parents=True, exist_ok=True)
+    (build / "gds" / f"{cell}.gds").symlink_to(GDS / f"{cell}.gds")
+    ok = build / "lvs" / f"{cell}.ok"
+    r = subprocess.run(["make", "-s", f"BUILD={build}", f"CDL_DIR={cdl_dir}", str(ok)], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert (r.returncode == 0) == ok.is_file(), f"exit {r.returncode}, .ok {ok.is_file()}\n{r.stdout}{r.stderr}"
+    m = re.search(rf"^LVS {cell}: (?:match|MISMATCH) \((.+)\)$", r.stdout, re.M)
+    assert m, f"the rule printed no verdict (exit {r.returncode}):\n{r.stdout}{r.stderr}"
+    return r.returncode == 0, (ROOT / m.group(1)).read_text()
+
+
+@pytest.mark.parametrize("fault", LEAF_FAULTS, ids=lambda f: f.name)
+def test_leaf_fault_fails_the_make_rule(gds, fault, tmp_path):
+    bad = fault.apply(CDL / f"{fault.cell}.cdl", tmp_path / "cdl")
+    passed, log = make_lvs(fault.cell, bad.parent, tmp_path / "build")
+    assert not passed
+    assert MISMATCH in log and MATCH not in log, log[-2000:]      # compared, and differed
+
+
+@pytest.mark.parametrize("cell", sorted({f.cell for f in LEAF_FAULTS}))
+def test_undamaged_copy_passes_the_make_rule(gds, cell, tmp_path):
+    (tmp_path / "cdl").mkdir()
+    (tmp_path / "cdl" / f"{cell}.cdl").write_text((CDL / f"{cell}.cdl").read_text())
+    passed, log = make_lvs(cell, tmp_path / "cdl", tmp_path / "build")
+    assert passed and MATCH in log, log[-2000:]
+
+
+# --- pins that are the same circuit either way -------------------------------------------------
+def interchangeable(cell: str) -> list[list[str]]:
+    """The groups a cell's docstring lists on its 'Interchangeable pins:' lines."""
+    doc = CELLS[cell].__doc__ or ""
+    return [re.findall(r"\w+", ln.split(":", 1)[1].split("(")[0]) for ln in doc.splitlines()
+            if ln.strip().startswith("Interchangeable pins:")]
+
+
+def generators(group: list[str]) -> list[dict[str, str]]:
+    """Two port maps that generate every order of the group: its first two exchanged, and (for
+    three or more) each moved one place round."""
+    maps = [{group[0]: group[1], group[1]: group[0]}]
+    if len(group) > 2:
+        maps.append(dict(zip(group, group[1:] + group[:1])))
+    return maps
+
+
+SWAPS = [(c, "-".join(f"{a}>{b}" for a, b in m.items()), m)
+         for c in DEVICE_CELLS for group in interchangeable(c) for m in generators(group)]
+
+
+def test_interchangeable_pins_are_listed():
+    """The cells found by swapping every pair of ports of every cell with devices through the
+    wrapper (773 kit LVS runs at the commit that brought the wrapper): only these matched."""
+    assert {c for c, _, _ in SWAPS} == {"gd_menand2", "gd_menand3", "gd_menand4_n1", "gd_menand4_n2",
+                                         "gd_colmux4p_ref", "gd_colsel", "gd_pchdrv",
+                                         "gd_rombit_blank", "gd_rombit2_blank"}
+    for c in {c for c, _, _ in SWAPS}:
+        listed = [q for group in interchangeable(c) for q in group]
+        assert len(set(listed)) == len(listed) > 1 and set(listed) <= set(subckt_ports(CDL / f"{c}.cdl", c)), c
+
+
+@pytest.mark.parametrize("cell,moves,ports_map", SWAPS, ids=[f"{c}:{m}" for c, m, _ in SWAPS])
+def test_interchangeable_pins_swapped_match(gds, cell, moves, ports_map, tmp_path):
+    ports = subckt_ports(CDL / f"{cell}.cdl", cell)
+    moved = [ports_map.get(q, q) for q in ports]
+    text = (CDL / f"{cell}.cdl").read_text().replace(f".SUBCKT {cell} {' '.join(ports)}",
+                                                     f".SUBCKT {cell} {' '.join(moved)}")
+    (tmp_path / f"{cell}.cdl").write_text(text)
+    assert subckt_ports(tmp_path / f"{cell}.cdl", cell) == moved != ports
+    r = lvs_in_order(gds / f"{cell}.gds", tmp_path / f"{cell}.cdl", cell, LEF / f"{cell}.lef", tmp_path / "lvs")
+    assert r.matched, r.log.read_text()[-2000:]
+
+
+# --- the order view: read whole or refused ------------------------------------------------------
+def test_pin_order_of_a_lef_and_a_verilog_view(tmp_path):
+    assert view_pin_order(LEF / "gd_nand4_cmos.lef", "gd_nand4_cmos") == ["A", "B", "C", "D", "Y", "VDD", "VSS"]
+    assert view_pin_order(ROOT / "views" / "verilog" / "gd_nand4_cmos.v", "gd_nand4_cmos") == \
+        ["Y", "A", "B", "C", "D", "VDD", "VSS"]
+    for name, text in {"x.lef": "MACRO other\n  PIN A\nEND other\n", "x.v": "module gd_nand4_cmos;\nendmodule\n",
+                       "x.txt": "A B C D Y VDD VSS\n", "y.v": "module gd_nand4_cmos (A, B;\n"}.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(PinOrderError):
+            view_pin_order(tmp_path / name, "gd_nand4_cmos")
+
+
+def test_a_view_with_other_pins_is_refused(gds, tmp_path):
+    """A pin missing from the order, one more, or one twice: no wrapper is written."""
+    for order in (["A", "B", "C", "D", "Y", "VDD"], ["A", "B", "C", "D", "Y", "VDD", "VSS", "E"],
+                  ["A", "A", "C", "D", "Y", "VDD", "VSS"]):
+        with pytest.raises(PinOrderError):
+            order_wrapper(gds / "gd_nand4_cmos.gds", CDL / "gd_nand4_cmos.cdl", "gd_nand4_cmos", order, tmp_path)
+        assert not (tmp_path / "gd_nand4_cmos_pinorder.gds").exists()
 
 
 @pytest.mark.parametrize("array", ["gd_abut_lvs", "gd_abut_me_lvs", "gd_abut_meclk_lvs"])

@@ -1,8 +1,15 @@
 """The ROM macro (guidedot.rom.macro) from the test cases: kit DRC clean (--no_density), kit LVS
-(deep) against the CDL written from the circuit, the content read back from the GDS; damaged
-copies of the 64x16 macro each fail LVS against the untouched CDL. Build and sign-off times are
-reported (docs/macro.md), not tested."""
+(deep, through the pin order wrapper: the CDL's top line in the order of the black-box stub)
+against the CDL written from the circuit, the content read back from the GDS; damaged copies of
+the 64x16 macro each fail LVS against the untouched CDL, and the deliberate faults of
+tests/faults/lvs.py (two pins swapped in rom4x1's top line, a device 5 nm off in a leaf CDL it
+includes) each fail the sign-off of `make macro-signoff`. Build and sign-off times are reported
+(docs/macro.md), not tested."""
 from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -12,10 +19,11 @@ from guidedot.rom import macro
 from guidedot.rom.plan import plan
 from guidedot.rom.config import read_config
 from guidedot.rom.readback import bit_positions, mismatches, read_words
-from guidedot.signoff.kit import drc, lvs
+from guidedot.signoff.kit import drc, lvs_in_order, subckt_ports, view_pin_order
 
 from conftest import ROOT
 from damage import Damaged
+from faults.lvs import MACRO_FAULTS
 
 CASES = ROOT / "tests" / "cases"
 SIGNED = ["rom64x16_checker", "rom16x4", "rom4x1", "rom44x7"]   # the largest, a small, the smallest, an odd size
@@ -44,7 +52,7 @@ def test_macro_drc_clean(built, case, tmp_path):
 @pytest.mark.parametrize("case", SIGNED)
 def test_macro_lvs_matches(built, case, tmp_path):
     gds, cdl, fp, _ = built(case)
-    r = lvs(gds, cdl, fp.p.name, tmp_path, deep=True)
+    r = lvs_in_order(gds, cdl, fp.p.name, macro.stub_path(gds), tmp_path, deep=True)
     assert r.matched, r.log.read_text()[-2000:]
 
 
@@ -80,7 +88,8 @@ def _programmed(fp):
 
 
 def _lvs_fails(bad, cdl, fp, tmp_path) -> bool:
-    return not lvs(bad, cdl, fp.p.name, tmp_path / "lvs", deep=True).matched
+    stub = macro.stub_path(cdl.with_suffix(".gds"))
+    return not lvs_in_order(bad, cdl, fp.p.name, stub, tmp_path / "lvs", deep=True).matched
 
 
 def test_removed_rom_via_is_caught(built, tmp_path):
@@ -126,3 +135,47 @@ def test_untouched_copy_passes(built, tmp_path):
     gds, cdl, fp, _ = built("rom64x16_checker")
     same = Damaged(gds).write(tmp_path / "same.gds")
     assert not _lvs_fails(same, cdl, fp, tmp_path)
+
+
+# --- the deliberate faults of tests/faults/lvs.py through the sign-off of `make macro-signoff` ---
+def _signoff(gds, cdl, tmp_path) -> tuple[bool, str]:
+    """macro.signoff on copies of the GDS and stub beside `cdl` (so its runs go under tmp_path):
+    the verdict, and the log of the LVS compare it reports."""
+    lines = []
+    for f in (gds, macro.stub_path(gds)):
+        (tmp_path / f.name).write_bytes(f.read_bytes())
+    ok = macro.signoff(tmp_path / gds.name, cdl, gds.stem, log=lines.append)
+    m = next(re.search(r"^LVS: (?:match|MISMATCH) \(\d+ s, (.+)\)$", ln) for ln in lines if ln.startswith("LVS:"))
+    return ok, Path(m.group(1)).read_text()
+
+
+def test_stub_lists_the_cdl_ports_in_order(built, tmp_path):
+    """The black box has the CDL's ports in order, and Icarus reads it with and without the
+    supply pins."""
+    gds, cdl, fp, _ = built("rom4x1")
+    stub = macro.stub_path(gds)
+    assert view_pin_order(stub, "rom4x1") == \
+        ["CLK", "CS", "A0", "A1", "DOUT0", "VDD", "VSS", "VCC"] == subckt_ports(cdl, "rom4x1")
+    for defines in ([], ["-DUSE_POWER_PINS"]):
+        subprocess.run(["iverilog", "-g2012", *defines, "-o", str(tmp_path / "stub.vvp"), str(stub)], check=True)
+
+
+@pytest.mark.parametrize("fault", MACRO_FAULTS, ids=lambda f: f.name)
+def test_macro_fault_fails_the_signoff(built, fault, tmp_path):
+    gds, cdl, fp, _ = built("rom4x1")
+    if fault.cell == "rom4x1":
+        bad = fault.apply(cdl, tmp_path / "cdl")
+    else:
+        bad = fault.apply_inside(cdl, tmp_path / "cdl")
+    ok, log = _signoff(gds, bad, tmp_path)
+    assert not ok
+    assert "Netlists don't match" in log and "Congratulations" not in log, log[-2000:]
+
+
+def test_undamaged_macro_passes_the_signoff(built, tmp_path):
+    gds, cdl, fp, _ = built("rom4x1")
+    (tmp_path / "cdl").mkdir()
+    same = tmp_path / "cdl" / cdl.name
+    same.write_text(cdl.read_text())
+    ok, log = _signoff(gds, same, tmp_path)
+    assert ok and "Congratulations" in log, log[-2000:]

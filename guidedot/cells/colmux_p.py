@@ -209,5 +209,7 @@ def gd_colmux4p() -> gf.Component:
 @gf.cell
 def gd_colmux4p_ref() -> gf.Component:
     """The dummy group's mux: three bitlines joined onto DL (REF) at every read, the fourth off;
-    SELB0..3 pass."""
+    SELB0..3 pass.
+    Interchangeable pins: BL0, BL1, BL2 (the same pass gate each, onto DL)
+    Interchangeable pins: SELB0, SELB1, SELB2, SELB3 (pass through; no device of the cell on them)"""
     return colmux4p(REF_TIES)

@@ -87,6 +87,8 @@ def to_spine(c, x: float, y: float, xs: float) -> None:
 # --- gd_pchdrv ------------------------------------------------------------------------------
 @gf.cell
 def gd_pchdrv() -> gf.Component:
+    """The bitline precharge driver: PCHB = !PCHB_N through inverters of 1, 4 and 16 fingers.
+    Interchangeable pins: SE0, SE1, VG (the driver column's lines pass; no device of the cell on them)"""
     c = gf.Component()
     w = DRV_W
     a = draw_gate(c, LO, G("A", "inv", ("PCHB_N",), "P1"), 2 * t.COL_PITCH)
@@ -179,6 +181,8 @@ ADDR_BAR_Y = {"A1T": 6.50, "A0C": 6.50, "A1C": 6.50, "A0T": 7.00}
 
 @gf.cell
 def gd_colsel() -> gf.Component:
+    """Column select of the 4:1 mux row (SELB0..3 from A0T/A0C/A1T/A1C) and the muxes' PCHB.
+    Interchangeable pins: SE0, SE1, VG (the driver column's lines pass; no device of the cell on them)"""
     c = gf.Component()
     w = COLSEL_W
     pads: dict[str, list[float]] = {}

@@ -256,19 +256,27 @@ def menand(n: int, nx: int) -> gf.Component:
 
 @gf.cell
 def gd_menand2() -> gf.Component:
+    """ME-NAND2 slice: each input its own inverter and npn13G2 follower, the emitters dotted.
+    Interchangeable pins: A0, A1 (equal inverter-follower branches onto one dot)"""
     return menand(2, 1)
 
 
 @gf.cell
 def gd_menand3() -> gf.Component:
+    """ME-NAND3 slice: each input its own inverter and npn13G2 follower, the emitters dotted.
+    Interchangeable pins: A0, A1, A2 (equal inverter-follower branches onto one dot)"""
     return menand(3, 1)
 
 
 @gf.cell
 def gd_menand4_n1() -> gf.Component:
+    """ME-NAND4 slice, followers Nx=1.
+    Interchangeable pins: A0, A1, A2, A3 (equal inverter-follower branches onto one dot)"""
     return menand(4, 1)
 
 
 @gf.cell
 def gd_menand4_n2() -> gf.Component:
+    """ME-NAND4 slice, followers Nx=2.
+    Interchangeable pins: A0, A1, A2, A3 (equal inverter-follower branches onto one dot)"""
     return menand(4, 2)

@@ -68,5 +68,6 @@ def gd_rombit_via() -> gf.Component:
 
 @gf.cell
 def gd_rombit_blank() -> gf.Component:
-    """Blank bit: the same transistor, its drain left off the bitline."""
+    """Blank bit: the same transistor, its drain left off the bitline.
+    Interchangeable pins: BL, VDD (no device of the cell on either)"""
     return _rombit(False)

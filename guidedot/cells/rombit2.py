@@ -33,5 +33,6 @@ def gd_rombit2_via() -> gf.Component:
 
 @gf.cell
 def gd_rombit2_blank() -> gf.Component:
-    """Blank half-row bit: the same transistor, its drain left off the bitline."""
+    """Blank half-row bit: the same transistor, its drain left off the bitline.
+    Interchangeable pins: BL, VDD (no device of the cell on either)"""
     return _rombit2(False)

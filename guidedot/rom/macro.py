@@ -3,7 +3,8 @@
     python -m guidedot.rom.macro CONFIG.yaml [--out DIR] [--signoff]      (guidedot-rom CONFIG.yaml)
 
 writes DIR/<name>/<name>.gds (top cell <name>), <name>.cdl (written from the circuit: plan,
-content and the leaf CDLs) and build.log. Floorplan (docs/macro.md), every row on the slice grid:
+content and the leaf CDLs), <name>_stub.v (the black box, guidedot.views.verilog) and build.log.
+Floorplan (docs/macro.md), every row on the slice grid:
 
   x < X_A (decoder column)                       x >= X_A (array and column periphery)
   top    corners / gd_edge_dec                   gd_edge_col per bitline
@@ -33,6 +34,7 @@ from guidedot.rom.config import read_config  # noqa: E402
 from guidedot.rom.content import RomInputError  # noqa: E402
 from guidedot.rom.plan import DRIVERS, EDGE, ROW, Y_ARRAY, Geometry, Plan, geometry, plan, width  # noqa: E402
 from guidedot.rom.readback import mismatches, read_words  # noqa: E402
+from guidedot.views.verilog import macro_stub  # noqa: E402
 
 
 @dataclass
@@ -496,7 +498,7 @@ def build(config: Path, out: Path, log=print) -> tuple[Path, Path, Floorplan, Ge
     t1 = time.perf_counter()
     fp, g, regs = floorplan(p)
     comp = realize(fp, g, functools.partial(wire, fp=fp, g=g, regs=regs))
-    netlist = cdl(fp)
+    netlist, stub = cdl(fp), macro_stub(p)
     log(f"layout: {len(fp.cells)} leaf cells, {g.width:.2f} x {g.height:.2f} um = {g.width * g.height:.0f} um2 "
         f"({time.perf_counter() - t1:.2f} s)")
     d = out / cfg.name
@@ -504,7 +506,13 @@ def build(config: Path, out: Path, log=print) -> tuple[Path, Path, Floorplan, Ge
     gds, cdl_path = d / f"{cfg.name}.gds", d / f"{cfg.name}.cdl"
     _write_atomic(gds, comp.write_gds)
     _write_atomic(cdl_path, lambda f: f.write_text(netlist))
+    _write_atomic(stub_path(gds), lambda f: f.write_text(stub))
     return gds, cdl_path, fp, g
+
+
+def stub_path(gds: Path) -> Path:
+    """The black-box Verilog beside a macro's GDS: the pin order its LVS reads."""
+    return gds.with_name(f"{gds.stem}_stub.v")
 
 
 def _write_atomic(path: Path, write) -> None:
@@ -516,14 +524,16 @@ def _write_atomic(path: Path, write) -> None:
         tmp.unlink(missing_ok=True)
 
 
-def signoff(gds: Path, cdl_path: Path, top: str, log=print) -> bool:
-    from guidedot.signoff.kit import drc, lvs
+def signoff(gds: Path, cdl_path: Path, top: str, log=print, stub: Path | None = None) -> bool:
+    """Kit DRC, and the kit LVS (deep) through the order wrapper: the CDL's top line must list
+    the pins in the stub's order (stub: default the one beside the GDS)."""
+    from guidedot.signoff.kit import drc, lvs_in_order
 
     t0 = time.perf_counter()
     r = drc(gds, top, gds.parent / "drc")
     log(f"DRC: {'clean' if r.clean else r.violations} ({time.perf_counter() - t0:.0f} s, {r.report})")
     t0 = time.perf_counter()
-    m = lvs(gds, cdl_path, top, gds.parent / "lvs", deep=True)
+    m = lvs_in_order(gds, cdl_path, top, stub or stub_path(gds), gds.parent / "lvs", deep=True)
     log(f"LVS: {'match' if m.matched else 'MISMATCH'} ({time.perf_counter() - t0:.0f} s, {m.log})")
     return r.clean and m.matched
 
@@ -553,7 +563,7 @@ def main(argv: list[str] | None = None) -> int:
     ok = not bad
     if ok and a.signoff:
         ok = signoff(gds, cdl_path, fp.p.name, log)
-    log(f"{gds}\n{cdl_path}\ntotal {time.perf_counter() - START:.1f} s with imports")
+    log(f"{gds}\n{cdl_path}\n{stub_path(gds)}\ntotal {time.perf_counter() - START:.1f} s with imports")
     (gds.parent / "build.log").write_text("\n".join(lines) + "\n")
     return 0 if ok else 1
 

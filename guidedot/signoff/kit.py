@@ -193,9 +193,97 @@ def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> Lv
         r = lvs_report(run_dir, top, _run(cmd, run_dir / "run_lvs.out"))
         return {"matched": r.matched, "log": str(r.log)}
 
-    includes = [Path(m) for m in re.findall(r'^\.INCLUDE\s+"?([^"\s]+)"?', Path(cdl).read_text(), re.M | re.I)]
-    kept = _once(["lvs", Path(gds), Path(cdl), *includes, top, deep], run)
+    kept = _once(["lvs", Path(gds), Path(cdl), *_includes(Path(cdl)), top, deep], run)
     return LvsResult(kept["matched"], Path(kept["log"]))
+
+
+class PinOrderError(ValueError):
+    """A view's pins are not the netlist's: no order can be compared."""
+
+
+def subckt_ports(cdl: Path, top: str) -> list[str]:
+    """The ports of `.SUBCKT top` in a CDL, in their order (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(cdl).read_text())
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(top)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise PinOrderError(f"{cdl}: no .SUBCKT {top}")
+    return m.group(1).split()
+
+
+def view_pin_order(view: Path, top: str) -> list[str]:
+    """The pin order of `top` as a view other than the CDL states it: a LEF's PIN list (in its
+    MACRO), or a Verilog module's port list with the ports under USE_POWER_PINS."""
+    view = Path(view)
+    text = view.read_text()
+    if view.suffix == ".lef":
+        m = re.search(rf"^MACRO\s+{re.escape(top)}\s*$(.*?)^END\s+{re.escape(top)}\s*$", text, re.M | re.S)
+        pins = re.findall(r"^\s*PIN\s+(\S+)", m.group(1), re.M) if m else []
+    elif view.suffix == ".v":
+        text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+        text = re.sub(r"`ifdef\s+USE_POWER_PINS(.*?)`endif", r"\1", text, flags=re.S)
+        m = re.search(rf"\bmodule\s+{re.escape(top)}\s*\((.*?)\)\s*;", text, re.S)
+        pins = [q.strip() for q in m.group(1).split(",")] if m else []
+    else:
+        raise PinOrderError(f"{view}: a pin order is read from a .lef or a .v file")
+    if not pins or not all(re.fullmatch(r"[\w\[\]<>]+", q) for q in pins):
+        raise PinOrderError(f"{view}: no pin list of {top} ({pins})")
+    return pins
+
+
+def order_wrapper(gds: Path, cdl: Path, top: str, order: list[str], out: Path) -> tuple[Path, Path, str]:
+    """A layout and a netlist that hold `top` one level down, for a LVS that sees the port order.
+    Layout: a top cell placing `top` once, with a copy of each of its labels (the pins where the
+    layout has them). Netlist: a top subcircuit instantiating the CDL by position in `order`.
+    A CDL whose .SUBCKT line lists its ports in another order wires them to other pins there,
+    and the compare fails; pins that are the same circuit either way still match (flat mode)."""
+    import klayout.db as db
+
+    ports = subckt_ports(cdl, top)
+    if sorted(ports) != sorted(order) or len(set(order)) != len(order):
+        raise PinOrderError(f"{cdl}: the ports of {top} {ports} are not the pins {order} of its other view")
+    name = f"{top}_pinorder"
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None or cell.dbbox().empty():
+        raise ToolDidNotRun(f"{gds} has no cell {top} with shapes")
+    wrap = ly.create_cell(name)
+    wrap.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    for li in ly.layer_indexes():
+        for s in cell.shapes(li).each(db.Shapes.STexts):
+            wrap.shapes(li).insert(s.text)
+    out.mkdir(parents=True, exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.write_timestamps = False          # the same wrapper, byte for byte, every run
+    ly.write(str(out / f"{name}.gds"), opt)
+    (out / f"{name}.cdl").write_text(
+        f"* {name}: {top} instantiated by position in the pin order of its other view\n"
+        f'.INCLUDE "{Path(cdl).resolve()}"\n'
+        f".SUBCKT {name} {' '.join(order)}\nX0 {' '.join(order)} {top}\n.ENDS\n")
+    return out / f"{name}.gds", out / f"{name}.cdl", name
+
+
+def lvs_in_order(gds: Path, cdl: Path, top: str, order_view: Path, run_dir: Path, deep: bool = False) -> LvsResult:
+    """Kit LVS of `top` through its order wrapper (order_wrapper), the order read from
+    order_view (view_pin_order): the kit's verdict fails a CDL with two ports swapped in its
+    .SUBCKT line as well as every mismatch the plain LVS finds. Flat mode for a leaf cell;
+    deep for a macro (there pins that are the same circuit either way count as swapped too)."""
+    run_dir = Path(run_dir)
+    wgds, wcdl, name = order_wrapper(Path(gds), Path(cdl), top, view_pin_order(order_view, top),
+                                     run_dir / "wrapper")
+    return lvs(wgds, wcdl, name, run_dir, deep)
+
+
+def _includes(cdl: Path, seen: set[Path] | None = None) -> list[Path]:
+    """Every file a CDL includes, and theirs."""
+    seen = set() if seen is None else seen
+    out = []
+    for m in re.findall(r'^\.INCLUDE\s+"?([^"\s]+)"?', Path(cdl).read_text(), re.M | re.I):
+        inc = Path(m)
+        if inc not in seen:
+            seen.add(inc)
+            out += [inc, *_includes(inc, seen)]
+    return out
 
 
 def _once(inputs: list, run) -> dict:
@@ -223,6 +311,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cdl", type=Path)
     ap.add_argument("--run-dir", type=Path)
     ap.add_argument("--deep", action="store_true", help="hierarchical LVS (arrays)")
+    ap.add_argument("--order", type=Path, help="LVS through the order wrapper: the pin order of this "
+                    "LEF or Verilog view (lvs_in_order)")
     a = ap.parse_args(argv)
     gds = a.gds or Path("build/gds") / f"{a.cell}.gds"
     run_dir = a.run_dir or Path("build") / a.check / a.cell
@@ -230,7 +320,11 @@ def main(argv: list[str] | None = None) -> int:
         r = drc(gds, a.cell, run_dir)
         print(f"DRC {a.cell}: {'clean' if r.clean else r.violations}")
         return 0 if r.clean else 1
-    r = lvs(gds, a.cdl or Path("views/cdl") / f"{a.cell}.cdl", a.cell, run_dir, a.deep)
+    cdl = a.cdl or Path("views/cdl") / f"{a.cell}.cdl"
+    if a.order:
+        r = lvs_in_order(gds, cdl, a.cell, a.order, run_dir, a.deep)
+    else:
+        r = lvs(gds, cdl, a.cell, run_dir, a.deep)
     print(f"LVS {a.cell}: {'match' if r.matched else 'MISMATCH'} ({r.log})")
     return 0 if r.matched else 1
 

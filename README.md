@@ -61,10 +61,10 @@ against CMOS decoder paths after extraction: reports/me_vs_cmos.md), `make clean
 | `guidedot/cells/` | one generator per leaf cell (gdsfactory `@gf.cell`); `python -m guidedot.cells` writes them |
 | `views/cdl/<cell>.cdl` | hand-written CDL of each cell, from the circuit |
 | `guidedot/rom/` | the macro: content file (`content.py`), configuration (`config.py`), address and column plan (`plan.py`), floorplan, placement and wiring (`macro.py`, `wiring.py`), the CDL from the circuit (`netlist.py`), read-back from the GDS (`readback.py`); docs/macro.md |
-| `guidedot/views/` | LEF (`lef.py`), Liberty (`liberty.py`, sequential cells in `char_seq.py`) |
+| `guidedot/views/` | LEF (`lef.py`), Liberty (`liberty.py`, sequential cells in `char_seq.py`), the macro's black-box Verilog (`verilog.py`) |
 | `guidedot/bench/` | ngspice runner (`spice.py`, decks in `sim/`) and every bench: the macro read from its pins (`macro_read.py`), safety, Monte Carlo (`mc.py`), column read, periphery, restorer, sizing, ME against CMOS (`me_vs_cmos.py`), Verilog against ngspice (`vectors.py`) |
-| `guidedot/signoff/` | the kit's run_drc.py / run_lvs.py (`kit.py`, refuses a run that did not happen; `drc_cells`: many layouts in one DRC run, a gallery 200 um apart, past the deck's longest rule distance, each marker given to its layout), kit-cell XOR, abutment arrays, kpex wrapper |
-| `tests/` | numbered by hierarchy (0x leaf cells, 1x content files and the macro, its read-back from the pins, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies |
+| `guidedot/signoff/` | the kit's run_drc.py / run_lvs.py (`kit.py`, refuses a run that did not happen; `lvs_in_order`: LVS that sees the port order; `drc_cells`: many layouts in one DRC run, a gallery 200 um apart, past the deck's longest rule distance, each marker given to its layout), kit-cell XOR, abutment arrays, kpex wrapper |
+| `tests/` | numbered by hierarchy (0x leaf cells, 1x content files and the macro, its read-back from the pins, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies; `tests/faults/` lists deliberate test bugs (LVS: `lvs.py`) |
 | `reports/` | measured reports; `reports/unmet.md` is the one list of figures not yet met |
 
 `pyproject.toml` declares the package and the `guidedot-rom` command (the macro); the
@@ -92,6 +92,15 @@ Build outputs (GDS, reports of the kit tools, extraction) go to `build/` and are
 - Device-less slices (tap, edges, corner) are LVS-checked in context (`gd_abut_lvs`,
   `gd_abut_half`; the column periphery's `gd_colfill`, `gd_colfill7`, `gd_edge_sa` in
   `gd_abut_colper`); a lone cell without devices has nothing for the kit LVS to compare.
+- Port order: the kit LVS pairs pins by name, so a CDL with two ports swapped in its .SUBCKT
+  line matches alone while every user that instantiates it by position is miswired. `make lvs`
+  and `make macro-signoff` therefore compare each cell and macro through a wrapper
+  (`guidedot.signoff.kit.lvs_in_order`): a top cell placing it with copies of its labels, against
+  a top subcircuit instantiating the CDL by position in the order of another view (a cell's LEF,
+  a macro's black-box stub `<name>_stub.v`). Pins that are the same circuit either way (the ME
+  slices' inputs; pass-through lines no device touches) say so in the cell's docstring
+  ("Interchangeable pins:"); test 03 swaps them and needs a match. The Verilog models list
+  outputs first, as the kit's sg13g2_stdcell.v, so their port order is not the CDL's.
 - Half-row bit cells (`gd_rombit2_via` / `_blank`, `gd_tap2`, `gd_edge_row2`, 0.96 x 3.78) put
   two wordlines in a decoder row: the lower bit row R0, the upper one mirrored (grid entry
   `NAME:MX`) on the shared VDD rail; the pair has the rails, ties and NWell band of one 7.56 row.
@@ -103,7 +112,7 @@ Build outputs (GDS, reports of the kit tools, extraction) go to `build/` and are
 A macro is built from a content file and a configuration (examples in `tests/cases/`, written by
 `tests/cases/make_cases.py`); docs/macro.md has its circuit, floorplan, pins, area and times:
 
-    make macro CONFIG=tests/cases/rom64x16_checker.yaml           # build/macro/<name>/<name>.gds, .cdl, build.log
+    make macro CONFIG=tests/cases/rom64x16_checker.yaml           # build/macro/<name>/<name>.gds, .cdl, _stub.v, build.log
     make macro-signoff CONFIG=tests/cases/rom64x16_checker.yaml   # the same, then kit DRC and LVS
 
 (`python -m guidedot.rom.readback CONFIG.yaml` reads the words back from the GDS.)
@@ -145,7 +154,7 @@ IHP's `libs.ref/<lib>/{cdl,lef,lib,verilog}` layout under `views/`:
 
 | view | how it is made | checked by |
 |---|---|---|
-| `views/cdl/<cell>.cdl` | hand-written from the circuit | kit LVS (tests 03) |
+| `views/cdl/<cell>.cdl` | hand-written from the circuit | kit LVS through the pin order wrapper: the .SUBCKT line in the LEF's pin order (test 03) |
 | `views/lef/<cell>.lef` | `make lef` (`guidedot/views/lef.py`) from the built GDS: SIZE on CoreSite (0.48 x 3.78; row cells are 2 rows high, the half-row bit cells 1), supply rails on the CoreSite rows (VSS on even, VDD on odd row boundaries), a pin = the labelled metal plus all metal joined to it through vias, everything else OBS (metal and cuts). USE POWER: VDD, VCC (read-path supply); GROUND: VSS; ANALOG: VB, VG, VCL, IREF | byte equality with a fresh run, pin shapes against the GDS, routed pins on tech-LEF tracks, abutment pins (bitlines) on the column grid edge to edge, OpenROAD reads them (test 40) |
 | `views/lib/guidedot_typ_1p20V_25C.lib`, `guidedot_slow_1p08V_125C.lib` | `make lib` (`guidedot/views/liberty.py`, `guidedot/views/char_seq.py`): NLDM tables from ngspice on the kpex netlists of the logic cells, written with liberty-parser | the inputs' digest (`revision`) is today's; gd_wldrv_cmos and gd_outlatch characterized afresh and parsed-equal (numbers at 5 digits); direct re-simulation of one arc per cell at a table point and an interpolated point within 10 %; OpenSTA reads them (tests 41, 42) |
 | `views/verilog/<cell>.v` | hand-written behavioural models with `specify` | arcs equal the Liberty arcs, Icarus against ngspice on the kpex netlists sample by sample at typ and slow (test 43) |

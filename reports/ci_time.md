@@ -88,7 +88,15 @@ beside seven other workers, 291 s beside one): the runs share the cache and memo
 e2e3e76 was the DRC (about 8 CPU-min) and the ngspice thread (about 10 % of each run); the cut of
 bcaf475 the meas cross-check's own run (2.4 CPU-min).
 
-## How the time was cut (no check dropped)
+## How the time was cut
+
+One check was dropped for time and is back: ee1750f took
+`test_address_image_with_two_words_swapped_fails` (the 64x16 address image, with two words
+swapped in the expected data, must fail the read-back) out of CI, and this report then said no
+check had been dropped. 428e903 restored it in test_14 on the 64x16's covering reads at typ
+(words 5 and 12 swapped: exactly their reads fail), paid for by the cut of bcaf475 below; the
+clean-clone runs from 428e903 on include it. No other check has left CI.
+
 
 - **DRC in one run**: the kit deck spends 11-13 s on any layout, a 0.5 x 3.78 um tap as much as a
   56 um array: its start-up and some thousand rules on mostly empty layers, not the shapes. The
