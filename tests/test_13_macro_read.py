@@ -41,7 +41,7 @@ def test_every_word_reads_at_typ(rb):
 def test_every_amp_sees_the_right_side_at_sae(rb):
     """DL - REF at SAE has the sign of the stored bit on every bit of every read, with room for
     the amp's offset (3 sigma, reports/column_read.md: 66 mV)."""
-    worst = min(m for w in rb.words for m in w.margin)
+    worst = min(rb.margins)
     assert worst > 0.066, f"worst margin at SAE {worst * 1e3:.0f} mV"
 
 
@@ -87,14 +87,69 @@ def test_report_states_this_run(rb):
     assert m, "no rom16x4 typ summary line in reports/readback.md"
     right, total, kept, edges, *figs = (int(g) for g in m.groups())
     assert (right, total, kept, edges) == (len(rb.words), len(rb.words), 2, 2)
-    rise = [tc for w in rb.words for b, tc in w.t_cq.items() if (w.expected >> b) & 1]
-    fall = [tc for w in rb.words for b, tc in w.t_cq.items() if not (w.expected >> b) & 1]
-    margins = [x for w in rb.words for x in w.margin]
+    rise, fall, margins = rb.t_cq(True), rb.t_cq(False), rb.margins
     got = [min(margins) * 1e3, max(margins) * 1e3, min(rise) * 1e12, max(rise) * 1e12, min(fall) * 1e12,
            max(fall) * 1e12]
     for name, stated, value in zip(("margin min", "margin max", "rise min", "rise max", "fall min", "fall max"),
                                    figs, got):
         assert abs(stated - value) <= 0.05 * abs(value) + 1, f"{name}: report {stated}, this run {value:.0f}"
+
+
+# --- the waveform analysis decides or refuses ------------------------------------------------
+def _reanalyse(rb, tmp_path, edit):
+    """The analysis of this run's waveforms after edit(names, data) -> text of a wave file."""
+    with rb.wave.open() as f:
+        names = f.readline().split()
+        data = np.loadtxt(f)
+    bad = tmp_path / "wave.txt"
+    bad.write_text(edit(names, data))
+    reads = [M.Read(w.cs, w.address) for w in rb.reads]
+    return M.analyse(rb.p, rb.corner, rb.vdd, rb.vcc, rb.period, reads, bad, rb.sim_seconds, rb.deck)
+
+
+def _table(names, data) -> str:
+    return " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.10g}" for x in row) for row in data) + "\n"
+
+
+def test_untouched_waveforms_analyse_the_same(rb, tmp_path):
+    again = _reanalyse(rb, tmp_path, _table)
+    assert again.margins == pytest.approx(rb.margins, abs=1e-6) and again.undecided() == []
+
+
+@pytest.mark.parametrize("net, what", [("xrom.sae", "SAE never fired"), ("dout0", "never crossed")])
+def test_a_read_without_its_crossing_is_undecided(rb, tmp_path, net, what):
+    """SAE held low, or DOUT0 held low: the reads lack a measure, and no margin, delay or summary
+    is given (a NaN or a left-out crossing would otherwise drop out of the worst values)."""
+    def flat(names, data):
+        data = data.copy()
+        data[:, [n.lower() for n in names].index(f"v({net})")] = 0.0
+        return _table(names, data)
+    bad = _reanalyse(rb, tmp_path, flat)
+    assert any(what in u for u in bad.undecided())
+    for get in (lambda: bad.margins, lambda: bad.t_cq(True) + bad.t_cq(False), lambda: M.summary(bad), lambda: M.row(bad)):
+        with pytest.raises(M.UndecidedRead):
+            get()
+    if net == "xrom.sae":
+        assert "SAE never fired" in M.table(bad)
+
+
+@pytest.mark.parametrize("garble", ["column", "nan", "short", "text"])
+def test_garbled_waveforms_are_refused(rb, tmp_path, garble):
+    def edit(names, data):
+        if garble == "column":          # DOUT1 not written
+            k = [n.lower() for n in names].index("v(dout1)")
+            return _table(names[:k] + names[k + 1:], np.delete(data, k, axis=1))
+        if garble == "nan":
+            data = data.copy()
+            data[len(data) // 2, 1] = np.nan
+            return _table(names, data)
+        if garble == "short":           # the run stopped early
+            return _table(names, data[: len(data) * 3 // 4])
+        text = _table(names, data).splitlines()
+        text[len(text) // 2] = "ngspice: garbled line"
+        return "\n".join(text) + "\n"
+    with pytest.raises(M.SpiceError):
+        _reanalyse(rb, tmp_path, edit)
 
 
 # --- the bench's own parts ------------------------------------------------------------------

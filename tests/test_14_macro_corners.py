@@ -138,10 +138,12 @@ def test_waveform_analysis_agrees_with_ngspice_meas(typ16):
         for src, vs in (("vdd", rb.vdd), ("vcc", rb.vcc)):
             e_meas = -vs * rb.ngspice[f"e_{src}_{w.read}"]
             assert w.energy[src] == pytest.approx(e_meas, rel=0.01, abs=1e-16), (w.read, src)
-        if f"tcq0_{w.read}" in rb.ngspice:
+        if f"tcq0_{w.read}" in rb.ngspice:       # written for the reads whose bit 0 the content changes
             n_tcq += 1
             assert w.t_cq[0] == pytest.approx(rb.ngspice[f"tcq0_{w.read}"], abs=2e-12), w.read
-    assert n_tcq >= 2
+    written = re.findall(r"^meas tran (tcq0_\d+)", M.crosscheck_measures(rb.p, [M.Read(w.cs, w.address) for w in rb.reads],
+                                                                       rb.period, rb.vdd), re.M)
+    assert n_tcq == len(written) >= 2
 
 
 # --- the 64x16 at typ: the covering reads split between the two images ----------------------

@@ -20,6 +20,7 @@ wake-up edge and one more read.
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -136,6 +137,12 @@ class WordRead:
     t_sae: float               # SAE 50 % after the CLK edge (s)
     t_cq: dict[int, float] = field(default_factory=dict)   # bit -> CLK 50 % to DOUT 50 % (s)
     energy: dict[str, float] = field(default_factory=dict)  # supply -> energy it gave in this cycle (J)
+    no_cross: list[int] = field(default_factory=list)      # bits that should have changed and never crossed 50 %
+
+
+class UndecidedRead(RuntimeError):
+    """A compared read without its measure: SAE that never fired, or a DOUT bit that should have
+    changed and never crossed 50 %. No margin or delay is reported for such a run."""
 
 
 @dataclass
@@ -168,12 +175,35 @@ class Readback:
         """The compared reads with CS high (every edge but the wake-up and CS-low ones)."""
         return [w for w in self.reads if w.cs and w.expected is not None]
 
+    def undecided(self) -> list[str]:
+        """The compared reads that lack a measure, one line each."""
+        out = []
+        for w in self.words:
+            if not math.isfinite(w.t_sae) or not all(math.isfinite(m) for m in w.margin):
+                out.append(f"read {w.read} (address {w.address}): SAE never fired")
+            if w.no_cross:
+                out.append(f"read {w.read} (address {w.address}): DOUT bit(s) {w.no_cross} never crossed")
+        return out
+
+    def _decided(self) -> None:
+        bad = self.undecided()
+        if bad:
+            raise UndecidedRead(f"{self.p.name} at {self.corner} ({self.wave}): " + "; ".join(bad))
+
     @property
     def margins(self) -> list[float]:
+        """DL - REF at SAE, signed to the stored bit, of every bit of every compared read."""
+        self._decided()
         return [x for w in self.words for x in w.margin]
+
+    @property
+    def t_sae(self) -> list[float]:
+        self._decided()
+        return [w.t_sae for w in self.words]
 
     def t_cq(self, rising: bool) -> list[float]:
         """Clock-to-DOUT of every bit that rose (True) or fell (False) on a compared read."""
+        self._decided()
         return [tc for w in self.words for b, tc in w.t_cq.items() if bool((w.expected >> b) & 1) == rising]
 
     def errors(self, content: list[int] | None = None) -> list[WordRead]:
@@ -264,7 +294,8 @@ def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads:
         tstep=f"{TSTEP:g}", tstop=f"{period * (len(reads) + 1):g}",
         probes=" ".join([*(f"v({q})" for q in probes(p, extra)), *(f"i({q})" for q in SUPPLIES)]),
         measures=measures, **stim)
-    r = run_deck(run, deck, cells=[*leaves, p.name], netlists={**(netlists or {}), p.name: cdl_path}, keep=["wave.txt"])
+    r = run_deck(run, deck, cells=[*leaves, p.name], netlists={**(netlists or {}), p.name: cdl_path}, keep=["wave.txt"],
+                 need=re.findall(r"^meas tran (\S+)", measures, re.M))     # a meas that failed is an error
     rb = analyse(p, corner, vdd, vcc, period, reads, r.files["wave.txt"], r.seconds, r.deck)
     rb.ngspice = {k: v for k, v in r.values.items() if k.startswith(("e_", "tcq0_"))}
     return rb
@@ -302,11 +333,24 @@ def _crossing(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float, 
 
 def analyse(p: Plan, corner: str, vdd: float, vcc: float, period: float, reads: list[Read], wave: Path,
             sim_s: float, deck: Path) -> Readback:
+    """The reads in the waveforms. A wave file without a vector the analysis needs, with a value
+    that is not a number, or ending before the last cycle is refused (SpiceError)."""
     with wave.open() as f:
         names = f.readline().split()
-        data = np.loadtxt(f)
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as e:
+            raise SpiceError(f"{wave}: unreadable waveform table ({e})") from None
+    if data.shape[1:] != (len(names),) or not np.isfinite(data).all():
+        raise SpiceError(f"{wave}: {data.shape} values under {len(names)} names, or values that are not numbers")
     col = {n.lower(): data[:, i] for i, n in enumerate(names)}
+    need = ["time", *(f"v({n})" for n in probes(p)), *SUPPLIES]
+    missing = [n for n in need if n not in col and f"i({n})" not in col and f"{n}#branch" not in col]
+    if missing:
+        raise SpiceError(f"{wave}: no vector {missing}")
     t = col["time"]
+    if t[-1] < _edges(len(reads), period)[-1] + period - SAMPLE_BEFORE:
+        raise SpiceError(f"{wave}: ends at {t[-1]:.4g} s, before the last read is sampled")
 
     def v(net: str) -> np.ndarray:
         return col[f"v({net})"]
@@ -330,18 +374,20 @@ def analyse(p: Plan, corner: str, vdd: float, vcc: float, period: float, reads: 
             d = float(np.interp(t_sae, t, v(f"xrom.dl{b}") - v("xrom.ref"))) if t_sae is not None else float("nan")
             dl_ref.append(d)
             margin.append(-d if (e >> b) & 1 else d)
-        t_cq = {}
+        t_cq, no_cross = {}, []
         for b in range(p.cfg.bits):
             if exp[k] is not None and ((e ^ prev) >> b) & 1:
                 tc = _crossing(t, v(f"dout{b}"), half, t_edge, t_edge + period)
-                if tc is not None:
+                if tc is None:
+                    no_cross.append(b)
+                else:
                     t_cq[b] = tc - t_edge
         energy = {}
         for src, vs in supply.items():    # a source's current flows into its + terminal: a supply's is negative
             m = (t >= t_edge) & (t <= t_edge + period)
             energy[src] = -vs * float(np.trapezoid(i(src)[m], t[m]))
         out.append(WordRead(k, rd.address, rd.cs, exp[k], got[k], margin, dl_ref,
-                            (t_sae - t_edge) if t_sae is not None else float("nan"), t_cq, energy))
+                            (t_sae - t_edge) if t_sae is not None else float("nan"), t_cq, energy, no_cross))
         prev = e
     reading = np.zeros_like(t, dtype=bool)      # the cycles of compared reads (the bias is on)
     for rd, t_edge, e in zip(reads, edges, exp):
@@ -471,8 +517,12 @@ def table(rb: Readback) -> str:
         if not w.cs:
             lines.append(f"| {w.address} (CS low) | {w.expected:0{digits}X} | {w.got:0{digits}X}{ok} | - | - | - |")
             continue
+        if not math.isfinite(w.t_sae):
+            lines.append(f"| {w.address} | {w.expected:0{digits}X} | {w.got:0{digits}X}{ok} | SAE never fired | - | - |")
+            continue
         dl = " ".join(f"{d * 1e3:+.0f}" for d in w.dl_ref)
-        cq = " ".join(f"{b}{'r' if (w.expected >> b) & 1 else 'f'}:{tc * 1e12:.0f}" for b, tc in sorted(w.t_cq.items())) or "-"
+        cq = " ".join([*(f"{b}{'r' if (w.expected >> b) & 1 else 'f'}:{tc * 1e12:.0f}" for b, tc in sorted(w.t_cq.items())),
+                       *(f"{b}: never" for b in w.no_cross)]) or "-"
         lines.append(f"| {w.address} | {w.expected:0{digits}X} | {w.got:0{digits}X}{ok} | {dl} | "
                      f"{min(w.margin) * 1e3:+.0f} | {cq} |")
     return "".join("\n" + ln for ln in lines)      # nothing at all without measures: the deck stays as it was
@@ -492,7 +542,7 @@ def summary(rb: Readback) -> str:
     if rise or fall:
         s += "; clock-to-DOUT " + ", ".join(f"{name} {min(x) * 1e12:.0f}..{max(x) * 1e12:.0f} ps"
                                               for name, x in (("rise", rise), ("fall", fall)) if x)
-    s += f"; CLK -> SAE {min(w.t_sae for w in words) * 1e12:.0f}..{max(w.t_sae for w in words) * 1e12:.0f} ps"
+    s += f"; CLK -> SAE {min(rb.t_sae) * 1e12:.0f}..{max(rb.t_sae) * 1e12:.0f} ps"
     e = {src: [w.energy[src] for w in words] for src in SUPPLIES}
     s += "; energy per read " + ", ".join(f"{src.upper()} {min(x) * 1e12:.2f}..{max(x) * 1e12:.2f} pJ" for src, x in e.items())
     idle = {src: rb.supply_current(src, 0) for src in SUPPLIES}
@@ -524,7 +574,7 @@ def row(rb: Readback) -> str:
     e = {src: [w.energy[src] for w in words] for src in SUPPLIES}
     cells = [rb.p.name, rb.corner, f"{rb.vdd:g}", f"{rb.vcc:g}", f"{rb.period * 1e9:g}",
              f"{sum(w not in bad for w in words)} / {len(words)}", f"{sum(w not in bad for w in held)} / {len(held)}",
-             span(m, 1e3, "+.0f"), span(rise, 1e12), span(fall, 1e12), span([w.t_sae for w in words], 1e12),
+             span(m, 1e3, "+.0f"), span(rise, 1e12), span(fall, 1e12), span(rb.t_sae, 1e12),
              span(e["vdd"], 1e12, ".2f"), span(e["vcc"], 1e12, ".2f"), cur("vdd", 1), cur("vcc", 1),
              cur("vdd", 0), cur("vcc", 0), span(list(rb.bias["vg"]), 1, ".2f"), span(list(rb.bias["vcl"]), 1, ".2f"),
              f"{rb.sim_seconds:.0f}"]
@@ -592,6 +642,10 @@ def main(argv: list[str] | None = None) -> int:
         except SpiceError as e:
             print(f"error: {e}", file=sys.stderr)
             return 2
+        undecided = [x for rb in rbs for x in rb.undecided()]
+        if undecided:       # no figure of a run with a read that did not decide
+            print("error: undecided reads: " + "; ".join(undecided), file=sys.stderr)
+            return 1
         for rb in rbs:
             print(summary(rb))
         if a.report:
@@ -626,6 +680,9 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     print(table(rb))
+    if rb.undecided():
+        print("error: undecided reads: " + "; ".join(rb.undecided()), file=sys.stderr)
+        return 1
     print(summary(rb))
     print(row(rb))
     print(f"waveforms: {rb.wave}")
