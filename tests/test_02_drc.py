@@ -3,10 +3,11 @@ from pathlib import Path
 
 import pytest
 
+from guidedot import tech as t
 from guidedot.signoff import kit
 from guidedot.signoff.kit import ToolDidNotRun, drc
 
-from conftest import CELLS, drc_arrays
+from conftest import CELLS, GDS, drc_arrays
 from damage import Damaged
 
 
@@ -31,6 +32,76 @@ def test_stdcell_abutment_array_drc_clean(abut, tmp_path):
 def test_drc_that_did_not_run_is_an_error(gds, tmp_path):
     with pytest.raises(ToolDidNotRun):
         drc(gds / "gd_tap.gds", "no_such_cell", tmp_path)
+
+
+def test_empty_layout_is_refused(tmp_path):
+    """A top cell without shapes (and a file that is no layout) is refused before the kit runs:
+    the deck would find nothing wrong with it."""
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.create_cell("gd_empty")
+    ly.write(str(tmp_path / "empty.gds"))
+    (tmp_path / "junk.gds").write_text("not a layout\n")
+    for gds in ("empty.gds", "junk.gds"):
+        with pytest.raises(ToolDidNotRun):
+            drc(tmp_path / gds, "gd_empty", tmp_path / "run")
+    assert not list((tmp_path / "run").glob("*.lyrdb")) if (tmp_path / "run").exists() else True
+
+
+@pytest.fixture(scope="module")
+def drc_run(tmp_path_factory):
+    """A real kit DRC run of gd_nand4_cmos (clean) and of a copy with a Metal1 notch (markers)."""
+    d = tmp_path_factory.mktemp("drc_run")
+    clean = kit._run_drc(GDS / "gd_nand4_cmos.gds", "gd_nand4_cmos", d / "clean")     # runs, not a kept verdict
+    bad_gds = Damaged(GDS / "gd_nand4_cmos.gds").add(t.METAL1, 0.0, 1.0, 0.05, 1.05).write(d / "bad.gds")   # M1.a
+    bad = kit._run_drc(bad_gds, "gd_nand4_cmos", d / "bad")
+    assert clean.clean and not bad.clean
+    return clean, bad
+
+
+def _copy_run(result, dst: Path) -> Path:
+    """The report and the log of a DRC run, copied into dst (the run may be another worker's)."""
+    dst.mkdir(parents=True)
+    (dst / result.report.name).write_bytes(result.report.read_bytes())
+    (dst / "run_drc.out").write_bytes((result.report.parent / "run_drc.out").read_bytes())
+    return dst
+
+
+@pytest.mark.parametrize("garble", ["no report", "no log", "not xml", "other top cell", "no rule categories",
+                                    "log without verdict", "log passes with markers", "log fails without markers",
+                                    "exit 1 without markers", "exit 2"])
+def test_garbled_drc_run_is_not_a_verdict(drc_run, tmp_path, garble):
+    clean, bad = drc_run
+    src = bad if garble in ("log passes with markers",) else clean
+    d = _copy_run(src, tmp_path / "run")
+    rep, log = d / src.report.name, d / "run_drc.out"
+    assert kit.drc_report(d, "gd_nand4_cmos").violations == src.violations       # the copy as it is: read the same
+    rc = None
+    if garble == "no report":
+        rep.unlink()
+    elif garble == "no log":
+        log.unlink()
+    elif garble == "not xml":
+        rep.write_text(rep.read_text()[: len(rep.read_text()) // 2])
+    elif garble == "other top cell":
+        rep.write_text(rep.read_text().replace("<top-cell>gd_nand4_cmos</top-cell>", "<top-cell>gd_other</top-cell>"))
+    elif garble == "no rule categories":
+        text = rep.read_text()
+        rep.write_text(text[: text.index("<categories>")] + "<categories>\n </categories>" +
+                       text[text.index("</categories>\n <cells>") + len("</categories>"):])
+    elif garble == "log without verdict":
+        log.write_text(log.read_text().replace(kit.DRC_PASSED, "KLayout DRC Check"))
+    elif garble == "log passes with markers":
+        log.write_text(log.read_text().replace(kit.DRC_FAILED, kit.DRC_PASSED))
+    elif garble == "log fails without markers":
+        log.write_text(log.read_text().replace(kit.DRC_PASSED, kit.DRC_FAILED))
+    elif garble == "exit 1 without markers":
+        rc = 1
+    else:
+        rc = 2
+    with pytest.raises(ToolDidNotRun):
+        kit.drc_report(d, "gd_nand4_cmos", rc)
 
 
 def test_crashed_tool_is_run_again_then_not_a_verdict(tmp_path):

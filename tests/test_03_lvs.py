@@ -10,6 +10,7 @@ The deliberate faults of tests/faults/lvs.py (a device 5 nm off, two ports swapp
 undamaged pass it. Pins a cell's docstring calls interchangeable match when swapped."""
 import itertools
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -20,6 +21,7 @@ from guidedot.rom.macro import floorplan
 from guidedot.rom.plan import plan
 from guidedot.signoff.abutment import colper_grid, half_grid, lvs_grid
 from guidedot.cells import CELLS
+from guidedot.signoff import kit
 from guidedot.signoff.kit import PinOrderError, ToolDidNotRun, lvs, lvs_in_order, order_wrapper, subckt_ports, view_pin_order
 from guidedot.tile import leaf
 
@@ -147,6 +149,63 @@ def test_every_plain_cell_is_in_the_lvs_array():
     placed = {leaf(n)[0] for row in [*lvs_grid(), *half_grid(), *colper_grid()] for n in row}
     placed |= {pl.cell for pl in floorplan(plan(read_config(ROOT / "tests/cases/rom64x16_checker.yaml")))[0].cells}
     assert PLAIN_CELLS and set(PLAIN_CELLS) <= placed
+
+
+@pytest.fixture(scope="module")
+def lvs_run(tmp_path_factory):
+    """Real kit LVS runs of gd_nand4_cmos: against its CDL (match) and against a copy 5 nm off
+    (differ); run here, not kept verdicts, so the folders hold their own logs."""
+    d = tmp_path_factory.mktemp("lvs_run")
+    good = kit._run_lvs(GDS / "gd_nand4_cmos.gds", CDL / "gd_nand4_cmos.cdl", "gd_nand4_cmos", d / "match")
+    bad_cdl = LEAF_FAULTS[0].apply(CDL / "gd_nand4_cmos.cdl", d / "cdl")
+    bad = kit._run_lvs(GDS / "gd_nand4_cmos.gds", bad_cdl, "gd_nand4_cmos", d / "differ")
+    assert good.matched and not bad.matched
+    return good, bad
+
+
+@pytest.mark.parametrize("garble", ["no log", "no extracted netlist", "empty extracted netlist", "no verdict",
+                                    "both verdicts", "other top cell", "no top cell", "run failed", "exit 1"])
+@pytest.mark.parametrize("which", ["match", "differ"])
+def test_garbled_lvs_run_is_not_a_verdict(lvs_run, tmp_path, garble, which):
+    """Each garble of a real run's folder, of a match and of a difference: no verdict at all."""
+    src = lvs_run[which == "differ"].log.parent
+    d = tmp_path / "run"
+    shutil.copytree(src, d)
+    assert kit.lvs_report(d, "gd_nand4_cmos").matched == (which == "match")     # the copy as it is
+    log, rc = d / "run_lvs.out", None
+    text = log.read_text()
+    verdict = kit.LVS_MATCH if which == "match" else kit.LVS_DIFFER
+    if garble == "no log":
+        log.unlink()
+    elif garble.endswith("extracted netlist"):
+        for f in d.glob("*_extracted.cir"):
+            f.unlink() if garble.startswith("no") else f.write_text("")
+    elif garble == "no verdict":
+        log.write_text(text.replace(verdict, "Netlists compared"))
+    elif garble == "both verdicts":
+        log.write_text(text + f"\n{kit.LVS_MATCH}\n{kit.LVS_DIFFER}\n")
+    elif garble == "other top cell":
+        log.write_text(re.sub(r"(\|\s*Top Cell\s*\|\s*)gd_nand4_cmos", r"\1gd_other", text))
+    elif garble == "no top cell":
+        log.write_text(re.sub(r"\|\s*Top Cell\s*\|[^\n]*", "", text))
+    elif garble == "run failed":
+        log.write_text(text + "\nKLayout run failed\n")
+    else:
+        rc = 1
+    with pytest.raises(ToolDidNotRun):
+        kit.lvs_report(d, "gd_nand4_cmos", rc)
+
+
+def test_lvs_without_its_netlist_or_layout_is_an_error(gds, tmp_path):
+    import klayout.db as db
+
+    with pytest.raises(ToolDidNotRun):
+        lvs(gds / "gd_nand4_cmos.gds", tmp_path / "missing.cdl", "gd_nand4_cmos", tmp_path / "a")
+    ly = db.Layout()
+    ly.create_cell("gd_nand4_cmos")
+    ly.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(ToolDidNotRun):
+        lvs(tmp_path / "empty.gds", CDL / "gd_nand4_cmos.cdl", "gd_nand4_cmos", tmp_path / "b")
 
 
 def test_lvs_that_did_not_run_is_an_error(gds, tmp_path):

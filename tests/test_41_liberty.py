@@ -297,17 +297,32 @@ def resim(cell: str, corner: str) -> tuple[tuple[str, float, float, float], ...]
     return tuple((name, s, ld, simulate_delay(cell, corner, s, ld, lib)) for name, s, ld in points(x, y))
 
 
+def delay_error(want: float, sim: float) -> float:
+    """|table - simulated| / simulated for two delays; a delay that is not a positive number (a
+    crossing before the input's, a failed measure) is an infinite error, never a small one."""
+    if not (math.isfinite(want) and math.isfinite(sim) and want > 0 and sim > 0):
+        return math.inf
+    return abs(want - sim) / sim
+
+
 def mismatches(lib: Group, cell: str, corner: str) -> list[str]:
     x, y, v = table_of(lib, cell)
     bad = []
     for name, s, ld, sim in resim(cell, corner):
         want = bilinear(x, y, v, s, ld)
-        err = abs(want - sim) / sim
+        err = delay_error(want, sim)
         print(f"{cell} {corner} {name} ({s:g} ns, {ld:g} pF): table {want * 1e3:.1f} ps, direct {sim * 1e3:.1f} ps "
               f"({100 * err:.1f} %)")
-        if not math.isfinite(err) or err > TOL:
+        if err > TOL:
             bad.append(f"{name} point ({s:g} ns, {ld:g} pF): table {want:.4g} ns, simulated {sim:.4g} ns")
     return bad
+
+
+def test_delay_error_of_a_delay_that_is_not_one():
+    """A negative, zero or NaN delay on either side fails at any tolerance; a delay 1 % off does not."""
+    assert delay_error(0.101, 0.1) == pytest.approx(0.01)
+    for want, sim in ((0.1, -0.1), (-0.1, 0.1), (0.1, 0.0), (0.0, 0.1), (0.1, math.nan), (math.nan, 0.1)):
+        assert delay_error(want, sim) > TOL, (want, sim)
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)

@@ -127,11 +127,21 @@ class Path_:
 _STEP = re.compile(r"^(?P<nums>(?:\s+-?\d+\.\d+)+)\s+(?P<edge>[\^v])\s+(?P<pin>\S+)\s+\((?P<cell>[^)]+)\)\s*$")
 
 
+_HEAD = re.compile(r"^\s+Cap\s+Slew\s+Delay\s+Time\s+Description\s*$")
+_NOT_A_STEP = re.compile(r"^(?:\s+-?\d+\.\d+)+\s+(?:[\^v]\s+)?(?:clock \S+ \((?:rise|fall) edge\)|"
+                         r"clock network delay \((?:ideal|propagated)\)|input external delay)\s*$")
+
+
 def parse_path(text: str) -> Path_:
-    """The data path (up to `data arrival time`) of one report_checks -format full report."""
+    """The data path (up to `data arrival time`) of one report_checks -format full report, with
+    the Cap / Slew / Delay / Time columns. Every line of the data path is a step or one of the
+    clock and input-delay lines; any other line is an error, never left out."""
+    lines = text.splitlines()
+    heads = [k for k, ln in enumerate(lines) if _HEAD.match(ln)]
+    assert len(heads) == 1 and lines[heads[0] + 1].startswith("---"), f"no column header in:\n{text}"
     steps, arrival = [], None
-    for ln in text.splitlines():
-        if "data arrival time" in ln:
+    for ln in lines[heads[0] + 2:]:
+        if ln.strip().endswith("data arrival time"):
             arrival = float(ln.split()[0])
             break
         m = _STEP.match(ln)
@@ -140,8 +150,24 @@ def parse_path(text: str) -> Path_:
             cap = nums[-4] if len(nums) == 4 else None
             slew = nums[-3] if len(nums) >= 3 else None
             steps.append(Step(cap, slew, nums[-2], nums[-1], m.group("edge"), m.group("pin"), m.group("cell")))
+        else:
+            assert _NOT_A_STEP.match(ln), f"unparsed line in the data path: {ln!r}"
     assert arrival is not None and steps, f"no path in:\n{text}"
     return Path_(steps, arrival, text)
+
+
+_CLOCK_PIN = re.compile(r"^(?P<nums>(?:\s+-?\d+\.\d+)+)\s+\^ u_sa/SAE \(gd_senseamp\)\s*$", re.M)
+
+
+def clock_slew(text: str) -> float:
+    """The slew at the sense amp's SAE in a setup report: its Slew column where the report has
+    one (slew, delay, time), or the ideal clock's, 0 (the script sets no clock transition),
+    where it gives the time alone. Any other form is an error."""
+    lines = _CLOCK_PIN.findall(text)
+    assert len(lines) == 1, f"{len(lines)} SAE lines in:\n{text}"
+    nums = lines[0].split()
+    assert len(nums) in (1, 3), f"SAE line with {len(nums)} numbers: {lines[0]}"
+    return float(nums[0]) if len(nums) == 3 else 0.0
 
 
 def run_tool(tool: str, corner: str, our_lib: Path, tmp: Path) -> dict[str, str]:
@@ -294,11 +320,31 @@ def test_path_through_our_cells(openroad_run, corner, name):
     if name == "dl_setup":     # the setup time is our table's, at DL's and SAE's transitions
         m = re.search(r"^\s+(-?\d+\.\d+)\s+-?\d+\.\d+\s+library setup time$", path.text, re.M)
         assert m, path.text
-        clk = re.search(r"^\s+(-?\d+\.\d+)\s+-?\d+\.\d+\s+-?\d+\.\d+\s+\^ u_sa/SAE ", path.text, re.M)
         dl = path.steps[-1]
-        want = Tables(our_libs()[corner]).setup("gd_senseamp", "DL", "SAE", dl.edge, dl.slew,
-                                                float(clk.group(1)) if clk else 0.0)
+        want = Tables(our_libs()[corner]).setup("gd_senseamp", "DL", "SAE", dl.edge, dl.slew, clock_slew(path.text))
         assert -float(m.group(1)) == pytest.approx(want, rel=0.01, abs=2e-5), (m.group(1), want)
+
+
+@pytest.mark.parametrize("garble", ["number", "pin line", "no arrival", "no header"])
+def test_report_parser_refuses_a_garbled_path(openroad_run, garble):
+    """The path report as OpenROAD wrote it parses; with a number garbled, a step line cut, the
+    arrival line or the column header gone, it is an error (a step is never dropped)."""
+    text = openroad_run["path dl_setup"]
+    parse_path(text)
+    assert clock_slew(text) == 0.0
+    if garble == "number":
+        bad = re.sub(r"(\d)\.(\d+)( v ff_dl/Q )", r"\1.x\2\3", text, count=1)
+    elif garble == "pin line":
+        bad = re.sub(r"^(.*?)v ff_dl/Q \(sg13g2_dfrbp_1\)$", r"\1v ff_dl/Q", text, count=1, flags=re.M)
+    elif garble == "no arrival":
+        bad = text.replace("data arrival time", "data time")
+    else:
+        bad = text.replace("Description", "Descr")
+    assert bad != text
+    with pytest.raises(AssertionError):
+        parse_path(bad)
+    with pytest.raises(AssertionError):
+        clock_slew(text.replace("^ u_sa/SAE (gd_senseamp)", "^ u_sa/SAE (gd_senseamp) x"))
 
 
 def test_openroad_and_sta_agree(openroad_run, corner, tmp_path):

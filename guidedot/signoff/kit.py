@@ -58,10 +58,26 @@ def _run(cmd: list[str], log: Path, tries: int = 3) -> int:
     raise ToolDidNotRun(f"{cmd[1] if len(cmd) > 1 else cmd[0]} crashed {tries} times; see {log}")
 
 
+def layout_with_shapes(gds: Path, top: str) -> None:
+    """Refuse a layout whose top cell is missing or empty: the kit would find it clean."""
+    import klayout.db as db
+
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise ToolDidNotRun(f"{gds}: not a layout the kit can read ({e})") from None
+    cell = ly.cell(top)
+    if cell is None or cell.dbbox().empty():
+        raise ToolDidNotRun(f"{gds}: no cell {top} with shapes")
+
+
 def _run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1, mode: str = "flat") -> DrcResult:
     """One run of the kit's run_drc.py (--no_density) into run_dir, and its markers."""
-    for old in run_dir.glob("*.lyrdb"):
-        old.unlink()
+    layout_with_shapes(gds, top)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in [*run_dir.glob("*.lyrdb"), run_dir / "run_drc.out"]:
+        old.unlink(missing_ok=True)
     cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
            "--no_density", f"--run_dir={run_dir}", f"--mp={mp}", f"--run_mode={mode}",
            f"--density_thr={len(os.sched_getaffinity(0))}"]   # KLayout's threads: the cores we may use
@@ -169,28 +185,64 @@ def nearest(boxes: dict[str, tuple[float, ...]], points: list[tuple[float, float
     return min(boxes, key=lambda n: gap_to(boxes[n]))
 
 
+DRC_PASSED = "KLayout DRC Check Passed"
+DRC_FAILED = "KLayout DRC Check Failed"
+
+
 def drc_report(run_dir: Path, top: str, rc: int | None = None) -> DrcResult:
-    """The result of a kit DRC run already made in run_dir (rc: its exit code, if known)."""
-    reports = sorted(Path(run_dir).glob("*_full.lyrdb"))
-    if not reports:
-        raise ToolDidNotRun(f"DRC of {top} wrote no report (exit {rc}); see {run_dir}/run_drc.out")
+    """The result of a kit DRC run already made in run_dir (rc: its exit code, if known). The
+    run's log must give the kit's verdict and the report must be the deck's, on `top`, with its
+    rule categories; the markers, the verdict and the exit code must agree. Anything else is
+    a run that did not judge the layout (ToolDidNotRun), never a clean one."""
+    run_dir = Path(run_dir)
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    log = run_dir / "run_drc.out"
+    if len(reports) != 1 or not log.is_file():
+        raise ToolDidNotRun(f"DRC of {top}: {len(reports)} reports, log {'there' if log.is_file() else 'missing'} "
+                            f"(exit {rc}); see {run_dir}")
+    try:
+        root = ET.parse(reports[0]).getroot()
+    except ET.ParseError as e:
+        raise ToolDidNotRun(f"DRC of {top}: {reports[0]} is not a report database ({e})") from None
+    rules = root.findall("./categories/category")
+    if root.findtext("top-cell") != top or "drc" not in (root.findtext("generator") or "") or not rules:
+        raise ToolDidNotRun(f"DRC of {top}: {reports[0]} is not the deck's report on {top} "
+                            f"(top cell {root.findtext('top-cell')!r}, {len(rules)} rule categories)")
     counts: dict[str, int] = {}
-    for item in ET.parse(reports[0]).getroot().iter("item"):
+    for item in root.iter("item"):
         cat = item.findtext("category", "?").strip("'")
         counts[cat] = counts.get(cat, 0) + 1
+    text = log.read_text(errors="replace")
+    passed, failed = DRC_PASSED in text, DRC_FAILED in text
+    if passed == failed or passed == bool(counts):
+        raise ToolDidNotRun(f"DRC of {top}: the log's verdict ({'passed' if passed else 'failed' if failed else 'none'}) "
+                            f"disagrees with {sum(counts.values())} markers; see {log}")
     if rc is not None and (rc not in (0, 1) or (rc == 1) != bool(counts)):
         raise ToolDidNotRun(f"DRC of {top}: exit {rc} disagrees with {sum(counts.values())} markers")
     return DrcResult(counts, reports[0])
 
 
+def _run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> LvsResult:
+    """One run of the kit's run_lvs.py into run_dir, and its verdict."""
+    run_dir = Path(run_dir)
+    layout_with_shapes(gds, top)
+    if not Path(cdl).is_file():
+        raise ToolDidNotRun(f"LVS of {top}: no netlist {cdl}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in [*run_dir.glob("*_extracted.cir"), run_dir / "run_lvs.out"]:
+        old.unlink(missing_ok=True)
+    cmd = [KIT_PYTHON, str(KIT / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={top}", f"--run_dir={run_dir}", f"--run_mode={'deep' if deep else 'flat'}"]
+    return lvs_report(run_dir, top, _run(cmd, run_dir / "run_lvs.out"))
+
+
 def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> LvsResult:
     """Kit LVS; deep=True keeps the hierarchy (arrays: ports named by top-level labels only)."""
-    run_dir = Path(run_dir)
+    if not Path(cdl).is_file():
+        raise ToolDidNotRun(f"LVS of {top}: no netlist {cdl}")
 
     def run() -> dict:
-        cmd = [KIT_PYTHON, str(KIT / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
-               f"--topcell={top}", f"--run_dir={run_dir}", f"--run_mode={'deep' if deep else 'flat'}"]
-        r = lvs_report(run_dir, top, _run(cmd, run_dir / "run_lvs.out"))
+        r = _run_lvs(gds, cdl, top, run_dir, deep)
         return {"matched": r.matched, "log": str(r.log)}
 
     kept = _once(["lvs", Path(gds), Path(cdl), *_includes(Path(cdl)), top, deep], run)
@@ -292,15 +344,29 @@ def _once(inputs: list, run) -> dict:
     return memo("signoff", inputs, run)
 
 
-def lvs_report(run_dir: Path, top: str, rc: int = 0) -> LvsResult:
-    """The result of a kit LVS run already made in run_dir (rc: its exit code)."""
+LVS_MATCH = "Congratulations! Netlists match"
+LVS_DIFFER = "Netlists don't match"
+
+
+def lvs_report(run_dir: Path, top: str, rc: int | None = None) -> LvsResult:
+    """The result of a kit LVS run already made in run_dir (rc: its exit code, if known). A
+    result is a compare that ran on `top`: its log names it as the top cell and gives exactly one
+    of the kit's verdicts, and the extracted netlist is there; anything else raises
+    ToolDidNotRun. So `matched` False always means a compare that found a difference."""
     log = Path(run_dir) / "run_lvs.out"
+    if not log.is_file():
+        raise ToolDidNotRun(f"LVS of {top} left no log (exit {rc}); see {run_dir}")
     text = log.read_text(errors="replace")
-    extracted = list(Path(run_dir).glob("*_extracted.cir"))
-    if not extracted or "KLayout run failed" in text:
-        raise ToolDidNotRun(f"LVS of {top} did not compare (exit {rc}); see {log}")
-    matched = rc == 0 and re.search(r"Congratulations! Netlists match", text) is not None
-    return LvsResult(matched, log)
+    extracted = [f for f in Path(run_dir).glob("*_extracted.cir") if f.stat().st_size]
+    match, differ = LVS_MATCH in text, LVS_DIFFER in text
+    cell = re.search(r"\|\s*Top Cell\s*\|\s*(\S+)", text)
+    if not extracted or "KLayout run failed" in text or match == differ or not cell or cell.group(1) != top:
+        raise ToolDidNotRun(f"LVS of {top} did not compare (exit {rc}, verdict "
+                            f"{'both' if match and differ else 'match' if match else 'differ' if differ else 'none'}, "
+                            f"top cell {cell.group(1) if cell else None}); see {log}")
+    if rc not in (None, 0):
+        raise ToolDidNotRun(f"LVS of {top}: exit {rc} beside a verdict; see {log}")
+    return LvsResult(match, log)
 
 
 def main(argv: list[str] | None = None) -> int:
