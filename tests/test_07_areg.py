@@ -26,6 +26,7 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.bench import areg as ab
+from guidedot.bench.spice import SpiceError
 from guidedot.cells import areg
 from guidedot.signoff.abutment import build_std
 from guidedot.signoff.kit import drc, lvs
@@ -33,6 +34,8 @@ from guidedot.tile import cell_size, tile_layout
 
 from conftest import CDL, pex_netlist
 from damage import Damaged
+from faults import damaged
+from faults.netlists import cut_slave_feedback, swap_d_clk, weaken_drivers
 
 CELL = "gd_areg"
 CORNERS = list(ab.SUPPLY)
@@ -126,6 +129,7 @@ def test_abutted_drc_clean(abutted, kind, tmp_path):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_function_and_timing(nets, corner):
     f = ab.function(corner, nets)
+    ab.edges(f)                         # every clock-to-output and edge time is there
     print(f"\n{corner}: clock-to-Q rise/fall {f['ctq_r'] * 1e12:.0f}/{f['ctq_f'] * 1e12:.0f} ps, "
           f"clock-to-QB rise/fall {f['ctqb_r'] * 1e12:.0f}/{f['ctqb_f'] * 1e12:.0f} ps, Q 10-90 % "
           f"{f['sq_r'] * 1e12:.0f}/{f['sq_f'] * 1e12:.0f} ps, QB {f['sqb_r'] * 1e12:.0f}/{f['sqb_f'] * 1e12:.0f} ps")
@@ -134,8 +138,19 @@ def test_function_and_timing(nets, corner):
         assert edge_problems(f) == []
 
 
+def test_a_run_without_an_edge_has_no_timing(nets):
+    """edges() of a function run with one clock-to-output left out (Q never made that edge) is an
+    error, not a run with one delay fewer."""
+    f = ab.function("typ", nets)
+    assert set(ab.edges(f)) == set(ab.EDGES)
+    for k in ab.EDGES:
+        with pytest.raises(SpiceError, match="never made the edge"):
+            ab.edges({x: y for x, y in f.items() if x != k})
+
+
 def edge_problems(f: dict) -> list[str]:
-    return [f"{k} {f[k] * 1e12:.0f} ps" for k in ("sq_r", "sq_f", "sqb_r", "sqb_f") if f[k] >= ab.EDGE_TARGET]
+    e = ab.edges(f)
+    return [f"{k} {e[k] * 1e12:.0f} ps" for k in ("sq_r", "sq_f", "sqb_r", "sqb_f") if e[k] >= ab.EDGE_TARGET]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -161,63 +176,6 @@ def test_pin_caps_and_leakage(nets, corner):
 
 
 # --- (c) damaged copies ----------------------------------------------------------------------
-def _devices(text: str) -> list[tuple[str, str, str, str, str]]:
-    """(name, drain, gate, source, model) of every kit MOS in the kpex netlist."""
-    out = []
-    for ln in re.sub(r"\n\+", " ", text).splitlines():
-        tok = ln.split()
-        if tok and tok[0].startswith("X") and len(tok) > 5 and tok[5].startswith("sg13_lv_"):
-            out.append((tok[0], tok[1], tok[2], tok[3], tok[5]))
-    return out
-
-
-def _nmos_gate_of(devs, drain: str) -> str:
-    """The gate net of the NMOS devices with `drain` on one side and VSS on the other."""
-    (g,) = {g for _, d, g, s, m in devs if m == "sg13_lv_nmos" and {d, s} == {drain, "VSS"}}
-    return g
-
-
-def _set_terminal(text: str, dev: str, old: str, new: str) -> str:
-    out, n = re.subn(rf"^({re.escape(dev)}\s(?:\S+\s){{0,2}}){re.escape(old)}(\s)", rf"\g<1>{new}\2", text,
-                     count=1, flags=re.M)
-    assert n == 1, dev
-    return out
-
-
-def cut_slave_feedback(text: str) -> str:
-    """The slave's clocked inverter (NMOS gate CKB, PMOS gate S2, output S1) loses its output:
-    S1 = the predriver input under QI, S2 = the one under QBI, CKB = CLK's inverter output."""
-    devs = _devices(text)
-    s1 = _nmos_gate_of(devs, _nmos_gate_of(devs, "Q"))
-    s2 = _nmos_gate_of(devs, _nmos_gate_of(devs, "QB"))
-    (ckb,) = {d if s == "VSS" else s for _, d, g, s, m in devs if m == "sg13_lv_nmos" and g == "CLK"}
-    fb = [(n, s1) for n, d, g, s, m in devs if s1 in (d, s) and
-          ((m == "sg13_lv_nmos" and g == ckb) or (m == "sg13_lv_pmos" and g == s2))]
-    assert len(fb) == 2, fb
-    for dev, net in fb:
-        text = _set_terminal(text, dev, net, "S1_CUT")
-    return text
-
-
-def swap_d_clk(text: str) -> str:
-    out, n = re.subn(r"^(\.SUBCKT gd_areg) D CLK ", r"\1 CLK D ", text, flags=re.M)
-    assert n == 1
-    return out
-
-
-def weaken_drivers(text: str) -> str:
-    """Three of the six fingers of each output driver (Q and QB, NMOS and PMOS) removed."""
-    devs = _devices(text)
-    for out in ("Q", "QB"):
-        for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            fingers = [n for n, d, g, s, m in devs if m == model and out in (d, s)]
-            assert len(fingers) == areg.FINGERS, (out, model, fingers)
-            for n in fingers[:3]:
-                text, k = re.subn(rf"^{re.escape(n)}\s[^\n]*\n(\+[^\n]*\n)*", "", text, count=1, flags=re.M)
-                assert k == 1, n
-    return text
-
-
 def _slave_fb_window() -> tuple[float, float, float, float]:
     """Metal1 rows A and C between the slave's VSS column and its forward gate: the only wires of
     S2 to the feedback gates."""
@@ -230,24 +188,25 @@ def test_slave_feedback_cut_fails_lvs(gds, tmp_path):
     assert not lvs(bad, CDL / f"{CELL}.cdl", CELL, tmp_path / "lvs").matched
 
 
-def test_slave_feedback_cut_fails_retention(nets):
-    v = ab.retention("typ", nets, edits={CELL: cut_slave_feedback}, tag="_fbcut")
+def test_slave_feedback_cut_fails_retention(nets, tmp_path):
+    v = ab.retention("typ", damaged(CELL, cut_slave_feedback, tmp_path, nets), tag="_fbcut")
     bad = ab.function_errors(v, "typ")
     assert bad and all(b.startswith("slave") for b in bad), bad
 
 
-def test_d_clk_swapped_fails_function(nets):
-    bad = ab.function_errors(ab.function("typ", nets, edits={CELL: swap_d_clk}, tag="_swap", timing=False), "typ")
+def test_d_clk_swapped_fails_function(nets, tmp_path):
+    bad_nets = damaged(CELL, swap_d_clk, tmp_path, nets)
+    f = ab.function("typ", bad_nets, tag="_swap")
+    bad = ab.function_errors(f, "typ")
     assert bad, "D and CLK swapped, yet the sequence passed"
     with pytest.raises(AssertionError, match="does not bracket"):
-        ab.bisect(lambda s: ab.trial("typ", "setup", 1, s, nets, edits={CELL: swap_d_clk})["t_q"] < 1e-9,
-                  *ab.BRACKETS["setup"])
+        ab.bisect(lambda s: ab.trial("typ", "setup", 1, s, bad_nets)["t_q"] < 1e-9, *ab.BRACKETS["setup"])
     with pytest.raises(AssertionError, match="leakage state"):
-        ab.leakage("typ", nets, edits={CELL: swap_d_clk})
+        ab.leakage("typ", bad_nets)
 
 
-def test_weak_drivers_fail_the_edge_check(nets):
-    f = ab.function("typ", nets, edits={CELL: weaken_drivers}, tag="_weak")
+def test_weak_drivers_fail_the_edge_check(nets, tmp_path):
+    f = ab.function("typ", damaged(CELL, weaken_drivers(areg.FINGERS), tmp_path, nets), tag="_weak")
     assert ab.function_errors(f, "typ") == []
     assert len(edge_problems(f)) == 4, edge_problems(f)
 

@@ -15,7 +15,6 @@
 """
 from __future__ import annotations
 
-import re
 
 import gdsfactory as gf
 import klayout.db as db
@@ -28,6 +27,8 @@ from guidedot.signoff.kit import drc, lvs
 
 from conftest import CDL, pex_netlist
 from damage import Damaged
+from faults import damaged
+from faults.netlists import csq_ignored, iref_switch_bypassed, level_sensitive_set, swap_pins
 
 CELLS = ("gd_timer", "gd_rowctl", "gd_pchdrv", "gd_colsel", "gd_saedrv", "gd_iref")
 CORNERS = tuple(B.SUPPLY)
@@ -172,69 +173,41 @@ def test_iref_current(nets, corner):
 
 
 # --- (d) damaged netlists --------------------------------------------------------------------
-def _swap_pins(cell: str, a: str, b: str):
-    def edit(text: str) -> str:
-        out, n = re.subn(rf"^(\.SUBCKT {cell} .*)$", lambda m: re.sub(
-            rf"\b({a}|{b})\b", lambda k: b if k.group(1) == a else a, m.group(1)), text, count=1, flags=re.M)
-        assert n == 1
-        return out
-    return edit
-
-
-def _csq_ignored(text: str) -> str:
-    """The timer's CSQ inside the cell tied to VDD (the pin left open)."""
-    out, n = re.subn(r"^(Xpex .*)$", lambda m: re.sub(r"\bCSQ\b", "VDD", m.group(1)), text, count=1, flags=re.M)
-    assert n == 1
-    return out
-
-
-def _level_sensitive(text: str) -> str:
-    """N1's delayed-CLK input on VDD: SETB = !CLK, the latch is set as long as CLK is high."""
-    out, n = re.subn(r"^(MN1N0 \S+ )CKDB( )", r"\1VDD\2", text, flags=re.M)
-    assert n == 1
-    return out
-
-
-def test_timer_bench_catches_win_saep_swap(nets):
-    v = B.timer("typ", nets, edits={"gd_timer": _swap_pins("gd_timer", "WIN", "SAEP")}, tag="_swap")
+def test_timer_bench_catches_win_saep_swap(nets, tmp_path):
+    v = B.timer("typ", damaged("gd_timer", swap_pins("gd_timer", "WIN", "SAEP"), tmp_path, nets), tag="_swap")
     assert any("out of order" in p for p in B.timer_check(v, B.SUPPLY["typ"]))
 
 
-def test_timer_bench_catches_csq_ignored(nets):
-    v = B.timer("typ", nets, edits={"gd_timer": _csq_ignored}, tag="_csq")
+def test_timer_bench_catches_csq_ignored(nets, tmp_path):
+    v = B.timer("typ", damaged("gd_timer", csq_ignored, tmp_path, nets), tag="_csq")
     assert any(p.startswith("read c") for p in B.timer_check(v, B.SUPPLY["typ"]))
 
 
-def test_timer_bench_catches_level_sensitive_set(nets):
+def test_timer_bench_catches_level_sensitive_set(nets, tmp_path):
     """On the hand-written netlist (device names to edit): intact it passes, level-sensitive the
     long-CLK read runs for as long as CLK is high."""
     cdl = dict(nets, gd_timer=CDL / "gd_timer.cdl")
     assert B.timer_check(B.timer("typ", cdl, tag="_cdl"), B.SUPPLY["typ"]) == []
-    v = B.timer("typ", cdl, edits={"gd_timer": _level_sensitive}, tag="_level")
+    v = B.timer("typ", damaged("gd_timer", level_sensitive_set, tmp_path, cdl), tag="_level")
     assert any("differs from read a" in p for p in B.timer_check(v, B.SUPPLY["typ"]))
 
 
-def test_colsel_bench_catches_decode_swap(nets):
-    v = B.colsel("typ", nets, edits={"gd_colsel": _swap_pins("gd_colsel", "A0T", "A0C")}, tag="_swap", delays=False)
+def test_colsel_bench_catches_decode_swap(nets, tmp_path):
+    v = B.colsel("typ", damaged("gd_colsel", swap_pins("gd_colsel", "A0T", "A0C"), tmp_path, nets), tag="_swap")
     assert B.colsel_check(v, B.SUPPLY["typ"])
 
 
-def test_rowctl_bench_catches_se_swap(nets):
-    v = B.rowctl("typ", nets, edits={"gd_rowctl": _swap_pins("gd_rowctl", "SE0", "SE1")}, tag="_swap", delays=False)
+def test_rowctl_bench_catches_se_swap(nets, tmp_path):
+    v = B.rowctl("typ", damaged("gd_rowctl", swap_pins("gd_rowctl", "SE0", "SE1"), tmp_path, nets), tag="_swap")
     assert B.rowctl_check(v, B.SUPPLY["typ"])
 
 
-def test_iref_bench_catches_switch_bypassed(nets):
+def test_iref_bench_catches_switch_bypassed(nets, tmp_path):
     """The switch's gates on VSS (hand-written netlist): EN low no longer stops the current."""
     cdl = dict(nets, gd_iref=CDL / "gd_iref.cdl")
     assert B.iref("typ", 1.2, en=False, nets=cdl, tag="_cdl")["iref"] < IREF_OFF
-
-    def bypass(text: str) -> str:
-        out, n = re.subn(r"^(MS_\d \S+ )ENB( )", r"\1VSS\2", text, flags=re.M)
-        assert n == 6
-        return out
-
-    assert B.iref("typ", 1.2, en=False, nets=cdl, edits={"gd_iref": bypass}, tag="_bypass")["iref"] > IREF_OFF
+    bad = damaged("gd_iref", iref_switch_bypassed, tmp_path, cdl)
+    assert B.iref("typ", 1.2, en=False, nets=bad, tag="_bypass")["iref"] > IREF_OFF
 
 
 # --- (e) abutment: the driver column's periphery rows, and beside sg13g2_stdcell cells ---------

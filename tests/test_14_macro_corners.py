@@ -90,9 +90,12 @@ def typ16():
 
 
 def _report_row(macro: str, corner: str, vcc: float) -> list[str]:
+    """The corner table's row of the macro at the corner and VCC: the first such row of the
+    report (its sections append runs), which must have all 20 columns."""
     for ln in REPORT.read_text().splitlines():
         cells = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if len(cells) == 20 and cells[:2] == [macro, corner] and cells[3] == f"{vcc:g}":
+        if len(cells) >= 4 and cells[:2] == [macro, corner] and cells[3] == f"{vcc:g}":
+            assert len(cells) == 20, f"{REPORT}: {macro} {corner} row of {len(cells)} columns: {ln}"
             return cells
     raise AssertionError(f"no {macro} {corner} VCC {vcc:g} row in {REPORT}")
 
@@ -203,11 +206,11 @@ def _ci64_row(macro: str, report=REPORT) -> list[str]:
     text = report.read_text()
     assert CI64_HEAD in text, f"no section '{CI64_HEAD}' in {report}"
     section = text.split(CI64_HEAD, 1)[1].split("\n#", 1)[0]
-    for ln in section.splitlines():
-        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if len(cells) == 20 and cells[:2] == [macro, "typ"]:
-            return cells
-    raise AssertionError(f"no {macro} typ row under '{CI64_HEAD}' in {report}")
+    rows = [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in section.splitlines() if ln.startswith("|")]
+    rows = [r for r in rows if r[:2] == [macro, "typ"]]
+    assert len(rows) == 1 and len(rows[0]) == 20, f"{len(rows)} {macro} typ rows under '{CI64_HEAD}' in {report}, " \
+        f"need one of 20 columns"
+    return rows[0]
 
 
 @pytest.mark.parametrize("name", list(HALVES))
@@ -237,9 +240,18 @@ def test_report_row_check_catches_a_wrong_row(tmp_path):
     rise[8] = f"{hi}..{lo}"
     words = list(row)
     words[5] = "7 / 8"
-    for wrong in (doubled, swapped, ends, rise, words):
+    garbled = list(row)
+    garbled[12] = row[12].replace(".", "x", 1)
+    for wrong in (doubled, swapped, ends, rise, words, garbled):
         assert _row_mismatches(wrong, row), wrong
     gone = tmp_path / "readback.md"
     gone.write_text(REPORT.read_text().replace(CI64_HEAD, "### Something else"))
     with pytest.raises(AssertionError, match="no section"):
         _ci64_row("rom64x16_checker", gone)
+    line = next(ln for ln in REPORT.read_text().split(CI64_HEAD, 1)[1].splitlines()
+                if ln.startswith("| rom64x16_checker | typ |"))
+    for text in (REPORT.read_text().replace(line, line.rsplit("|", 2)[0] + "|"),      # a column short
+                 REPORT.read_text().replace(line, line + "\n" + line)):                # the row twice
+        (tmp_path / "bad.md").write_text(text)
+        with pytest.raises(AssertionError, match="typ rows"):
+            _ci64_row("rom64x16_checker", tmp_path / "bad.md")

@@ -1,6 +1,7 @@
 """Safety bench of the ME-NAND4 slice: device limits at three corners, the clamp's
-benefit, the functional truth table, damaged netlists that must be caught, and a runner that
-never passes a deck that did not run.
+benefit, the functional truth table, the deliberate test bugs of tests/faults/netlists.py (the
+clamp diode cut, a dotted emitter opened) that its functional check must catch, and a runner
+that never passes a deck that did not run.
 
 The full matrix (both slices, three corners, four supply limits, two loads, two biases, with and
 without the clamp, and the extracted slices: 288 cases) is `make safety`, which writes
@@ -15,10 +16,13 @@ import itertools
 import pytest
 
 from guidedot import tech
-from guidedot.bench.safety import (DUTS, IREF, IREF_OPERATING, IREFS, REPORT, Case, case_key, cut_clamp_diode,
-                                   inputs_digest, matrix, open_emitter, report_digest, report_rows, row_values,
+from guidedot.bench.safety import (DUTS, IREF, IREF_OPERATING, IREFS, REPORT, Case, case_key,
+                                   inputs_digest, matrix, report_digest, report_rows, row_values,
                                    run_cases, vcc_limits, vdd_limits)
 from guidedot.bench.spice import CORNERS, SpiceError, run_deck
+
+from faults import damaged
+from faults.netlists import cut_clamp_diode, open_emitter
 
 
 # --- the committed report: current, complete, passing -------------------------------------------
@@ -63,6 +67,25 @@ def test_report_check_catches_a_bad_report(tmp_path):
     short = tmp_path / "short.md"
     short.write_text(text.replace(row + "\n", ""))
     assert report_faults(unsafe) and report_faults(short)
+
+
+@pytest.mark.parametrize("garble", ["no section", "other columns", "a column short", "not a number",
+                                    "unknown verdict", "a case twice"])
+def test_garbled_report_is_refused(tmp_path, garble):
+    """The "Every case" table is read whole or refused with its file and line, never in part."""
+    text = REPORT.read_text()
+    row = next(ln for ln in text.splitlines() if ln.startswith("| gd_menand4_n1 | slow | 1.32 | 1.32 | yes |"))
+    bad = {"no section": lambda: text.replace("## Every case", "## Some cases"),
+           "other columns": lambda: text.replace("| dot floating max | safe |", "| dot floating | safe |"),
+           "a column short": lambda: text.replace(row, row.rsplit("|", 2)[0] + "|"),
+           "not a number": lambda: text.replace(row, row.replace("| 1.32 | 1.32 |", "| 1.32 | 1.3x |", 1)),
+           "unknown verdict": lambda: text.replace(row, row.replace("| ok | ok |", "| fine | ok |")),
+           "a case twice": lambda: text.replace(row, row + "\n" + row)}[garble]()
+    assert bad != text
+    f = tmp_path / "safety.md"
+    f.write_text(bad)
+    with pytest.raises(ValueError, match="safety.md"):
+        report_rows(f)
 
 
 # --- a covering subset simulated again ---------------------------------------------------------
@@ -113,22 +136,24 @@ def test_reproduction_check_catches_a_changed_number():
 
 
 @pytest.mark.parametrize("dut", DUTS)
-def test_clamp_diode_cut_is_caught(dut):
+def test_clamp_diode_cut_is_caught(dut, tmp_path):
     """Cutting the clamp diode off VCL leaves VCL to MBIAS (pulled to VDD): the inverter lows no
     longer pull the bases down and the selected dot stays high. The functional check catches it
     (the safety bench does not: bases sit higher, reverse Vbe falls)."""
     lo, hi = vdd_limits()
-    (o,) = run_cases([Case(dut, "typ", hi, vcc_limits()[1], edits={"gd_clamp": cut_clamp_diode}, tag="t_clampcut")])
+    bad = damaged("gd_clamp", cut_clamp_diode, tmp_path)
+    (o,) = run_cases([Case(dut, "typ", hi, vcc_limits()[1], netlists=bad, tag="t_clampcut")])
     errs = o.function_errors()
     assert any("selected" in e and "deselected" not in e for e in errs), errs
 
 
 @pytest.mark.parametrize("dut,corner", [(d, c) for d in DUTS for c in ("typ", "slow")])
-def test_open_dotted_emitter_is_caught(dut, corner):
+def test_open_dotted_emitter_is_caught(dut, corner, tmp_path):
     """Q1's emitter contact removed: input A1 alone low no longer lifts the dot, so that address
     term is lost; the functional truth table flags exactly the combination A=1011 (A0..A3)."""
     lo, hi = vdd_limits()
-    (o,) = run_cases([Case(dut, corner, lo, vcc_limits()[0], edits={dut: open_emitter(1)}, tag="t_q1open")])
+    bad = damaged(dut, open_emitter(1), tmp_path)
+    (o,) = run_cases([Case(dut, corner, lo, vcc_limits()[0], netlists=bad, tag="t_q1open")])
     errs = o.function_errors()
     assert errs, "one address term lost and the functional check passed"
     assert all("A=1011" in e for e in errs), errs
@@ -198,8 +223,8 @@ def test_stated_dot_high_is_the_minimum_over_the_bias_range(tmp_path):
     operating = next(o for o in outs if o.case.iref == IREF_OPERATING)
     assert operating.dot_high_min < next(o for o in outs if o.case.iref == IREF).dot_high_min
     full, weak = tmp_path / "full.md", tmp_path / "weak.md"
-    full.write_text(report(outs, [], 0.0))
-    weak.write_text(report([o for o in outs if o.case.iref == IREF], [], 0.0))
+    full.write_text(report(outs, 0.0))
+    weak.write_text(report([o for o in outs if o.case.iref == IREF], 0.0))
     assert vectors.dot_levels("slow", full).high_min <= operating.dot_high_min
     assert vectors.dot_levels("slow", weak).high_min > operating.dot_high_min, "damaged report not caught"
     # the committed report covers the operating point

@@ -16,8 +16,10 @@ from guidedot.bench.decap import LEVELS, MIN_FF, capacitance, meets_floor
 from guidedot.cells import decap
 from guidedot.signoff.kit import lvs
 
-from conftest import CDL
+from conftest import CDL, pex_netlist
 from damage import Damaged
+from faults import damaged
+from faults.netlists import decap_gate_on_vdd, drop_one_pmos_finger
 
 CELLS = list(LEVELS)
 EPS0, EPS_OX = 8.854e-12, 3.9
@@ -56,31 +58,23 @@ def test_capacitance_over_the_swing(cell, corner):
         assert meets_floor(cell, c_pex), (cell, corner, v, c_pex)
 
 
-def _drop_one_finger(text: str) -> str:
-    lines = text.splitlines()
-    i = next(k for k, ln in enumerate(lines) if ln.upper().startswith(("X", "M")) and "sg13_lv_pmos" in ln)
-    return "\n".join(lines[:i] + lines[i + 1:]) + "\n"
-
-
 @pytest.mark.parametrize("cell", CELLS)
-def test_floor_just_under_fails(cell):
+def test_floor_just_under_fails(cell, tmp_path):
     """Three fingers of four (a cell 25 % short) are under the floor at the node's level, at the
     corner where the cell holds the most; all four are over it at the corner where it holds least."""
     level, (lo, hi) = LEVELS[cell]
-    short = capacitance(cell, "fast", level, edits={cell: _drop_one_finger}, tag="_3f")
+    short = capacitance(cell, "fast", level, nets=damaged(cell, drop_one_pmos_finger, tmp_path, {cell: pex_netlist(cell)}),
+                        tag="_3f")
     assert not meets_floor(cell, short), short
     least = min(capacitance(cell, c, v) for c in ("typ", "slow", "fast") for v in (lo, level, hi))
     assert meets_floor(cell, least), least
 
 
-def test_vg_cell_with_gate_on_vdd_is_caught():
+def test_vg_cell_with_gate_on_vdd_is_caught(tmp_path):
     """gd_decap_vg with its gate on VDD instead of VSS sees |Vgs| = VDD - VG: depleted, not
     inverted, far under the floor."""
-    def gate_on_vdd(text: str) -> str:
-        return re.sub(r"^(M\S+ VG) VSS (VG VDD)", r"\1 VDD \2", text, flags=re.M)
-
-    c = capacitance("gd_decap_vg", "typ", LEVELS["gd_decap_vg"][0], pex=False, edits={"gd_decap_vg": gate_on_vdd},
-                    tag="_gvdd")
+    c = capacitance("gd_decap_vg", "typ", LEVELS["gd_decap_vg"][0], pex=False,
+                    nets=damaged("gd_decap_vg", decap_gate_on_vdd, tmp_path), tag="_gvdd")
     assert not meets_floor("gd_decap_vg", c), c
 
 

@@ -161,19 +161,16 @@ def test_dc_extracted(pex_netlists, corner):
     assert max(offs) < I_OFF_MAX[corner], offs
 
 
-def test_dc_test_sees_a_dead_pass_gate(pex_netlists):
+def test_dc_test_sees_a_dead_pass_gate(pex_netlists, tmp_path):
     """The DC test fails when a pass gate does not conduct (its gate tied to VSS in the netlist)."""
-    import re
-
-    def kill_sel2(text: str) -> str:
-        # the extracted device on SEL2 gets its gate on VSS
-        return re.sub(r"^(X\S+\s+\S+\s+)SEL2(\s)", r"\1VSS\2", text, count=1, flags=re.M)
+    from faults import damaged
+    from faults.netlists import sel2_gate_on_vss
 
     c, vdd = CORNERS["typ"], SUPPLY["typ"]
     mux, muxprint = _mux_block(vdd)
     deck = template("col_dc.sp", title="typ dead gate", netlists="pex, SEL2 gate on VSS", vdd=vdd, temp=c.temp,
                     libs=c.lib_lines(), cbl=CBL, tcheck="1 ns", tcheck_abs="1110p", tstop="2110p",
                     vhalf=vdd / 2, v90=0.9 * vdd, mux=mux, muxprint=muxprint)
-    v = run_deck("col_dc_dead", deck, cells=CELLS, netlists=pex_netlists, edits={"gd_colmux4": kill_sel2},
+    v = run_deck("col_dc_dead", deck, cells=CELLS, netlists=damaged("gd_colmux4", sel2_gate_on_vss, tmp_path, pex_netlists),
                  need=["r_mux0_2"]).values
     assert v["r_mux0_2"] > R_MUX_MAX["typ"]

@@ -12,7 +12,6 @@
 """
 from __future__ import annotations
 
-import re
 import subprocess
 from pathlib import Path
 
@@ -20,10 +19,12 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.signoff.kit import lvs
-from guidedot.bench.spice import CORNERS, SpiceError, gate_cap, row_load, run_deck, template
+from guidedot.bench.spice import CORNERS, gate_cap, row_load, run_deck, template
 
 from conftest import CDL, ROOT, pex_netlist
 from damage import Damaged
+from faults import damaged
+from faults.netlists import wldrv_vg_on_vss
 
 CELLS = ("gd_wldrv_1", "gd_wldrv_2", "gd_wldrv_cmos")
 ME_CELLS = ("gd_wldrv_1", "gd_wldrv_2")
@@ -51,7 +52,8 @@ def wl_pex():
     return {c: pex_netlist(c) for c in CELLS}
 
 
-def run_wl(cell: str, corner: str, ncol: int, netlists=None, edits=None, tag: str = "pex") -> dict:
+def run_wl(cell: str, corner: str, ncol: int, netlists=None, tag: str = "pex") -> dict:
+    """The levels (needed) and the delays t_sel / t_desel (absent where WL never switches)."""
     c, vdd = CORNERS[corner], SUPPLY[corner]
     if cell in ME_CELLS:
         vin_hi = dot_high(corner)
@@ -65,9 +67,9 @@ def run_wl(cell: str, corner: str, ncol: int, netlists=None, edits=None, tag: st
                     t1=T1, t1e=T1 + EDGE, t2=T2, t2e=T2 + EDGE, tstop=TSTOP, fixture=fixture, ncol=ncol,
                     load=row_load("wl", ncol, gate_cap(corner, vdd), segs=SEGS), far=far,
                     t_selq0=T2 - 1.5e-9, t_selq=T2 - 0.1e-9, t_idle0=T1 - 1.5e-9)
-    need = ["t_sel", "t_desel", "wl_hi", "wl_lo", "wl_lo0", "i_vdd_sel", "i_vdd_desel"]
+    need = ["wl_hi", "wl_lo", "wl_lo0", "i_vdd_sel", "i_vdd_desel"]
     r = run_deck(f"wl_{cell}_{corner}_{ncol}_{tag}", deck, cells=[cell], netlists=netlists, need=need,
-                 edits=edits)
+                 optional=["t_sel", "t_desel"])
     return r.values
 
 
@@ -79,7 +81,9 @@ def check(v: dict, vdd: float) -> list[str]:
         if not v[k] < 0.1 * vdd:
             bad.append(f"deselected WL ({k}) {v[k]:.3f} V not below 0.1 VDD")
     for k, limit in (("t_sel", T2 - T1), ("t_desel", TSTOP - T2)):
-        if not 0 < v[k] < limit:
+        if k not in v:
+            bad.append(f"{k}: WL never crossed VDD/2")
+        elif not 0 < v[k] < limit:
             bad.append(f"{k} = {v[k]} s outside (0, {limit})")
     return bad
 
@@ -89,6 +93,7 @@ def check(v: dict, vdd: float) -> list[str]:
 @pytest.mark.parametrize("cell", CELLS)
 def test_bench_extracted(wl_pex, cell, corner, ncol):
     v, vdd = run_wl(cell, corner, ncol, wl_pex), SUPPLY[corner]
+    assert {"t_sel", "t_desel"} <= set(v), sorted(v)        # both edges measured
     print(f"\n{cell} {corner} {ncol} col: t_sel {v['t_sel'] * 1e12:.1f} ps, t_desel {v['t_desel'] * 1e12:.1f} ps, "
           f"WL hi {v['wl_hi']:.3f} V, lo {v['wl_lo']:.4f} V, I(VDD) sel {-v['i_vdd_sel'] * 1e6:.2f} uA, "
           f"desel {-v['i_vdd_desel'] * 1e6:.3f} uA")
@@ -96,18 +101,11 @@ def test_bench_extracted(wl_pex, cell, corner, ncol):
     assert not bad, bad
 
 
-def test_bench_sees_a_dead_restorer(wl_pex):
-    """The bench fails when the common-gate device's gate is on VSS (it never conducts)."""
-    def kill_vg(text: str) -> str:
-        return re.sub(r"^(X\S+\s+\S+\s+)VG(\s+\S+\s+\S+\s+sg13_lv_nmos)", r"\1VSS\2", text, count=1,
-                      flags=re.M | re.I)
-
-    try:
-        v = run_wl("gd_wldrv_1", "typ", 16, wl_pex, edits={"gd_wldrv_1": kill_vg}, tag="dead")
-    except SpiceError as e:      # the wordline never crosses VDD/2: the delay measurements fail
-        assert "t_sel" in str(e), e
-    else:
-        assert check(v, SUPPLY["typ"]), v
+def test_bench_sees_a_dead_restorer(wl_pex, tmp_path):
+    """The bench's level check fails when the common-gate device's gate is on VSS (it never
+    conducts): the selected wordline stays low."""
+    v = run_wl("gd_wldrv_1", "typ", 16, damaged("gd_wldrv_1", wldrv_vg_on_vss, tmp_path, wl_pex), tag="dead")
+    assert any("selected WL" in b for b in check(v, SUPPLY["typ"])), v
 
 
 # --- (b) damaged copies ------------------------------------------------------------------------

@@ -4,8 +4,9 @@ column stack, REF from the dummy column (guidedot/bench/column.py, sim/col_read.
 (a) margin at typ and slow for checkerboard reads of 1 and 0 and the adverse patterns (a 1
     among 0s; a 0 among leaking 1s with both neighbour bitlines discharging): the sense amp
     decides right and DL - REF at SAE exceeds 3 x the offset sigma of the Monte Carlo;
-(b) damaged copies that must fail the same check: the sense amp's DL and REF swapped in its
-    extracted netlist, and REF at the wrong level (the old benches' fixed 0.95 V source).
+(b) deliberate test bugs (tests/faults/) that must fail the same check: the sense amp's DL and
+    REF swapped in its extracted netlist, and REF held at VDD (a dummy column that never
+    discharges) in the deck.
 Each run extracts two column stacks (cached in build/sim_column/) and simulates two read cycles.
 The column mux is gd_colmux4p (PMOS pass gates, DL precharged to VDD); the NMOS gd_colmux4 fails
 this check (reports/column_read.md keeps its table as the recorded negative). The margin is DL - REF
@@ -16,10 +17,14 @@ from __future__ import annotations
 import pytest
 
 from guidedot.bench import column as sc
+from guidedot.bench.spice import run_deck
 
 from conftest import pex_netlist
+from faults import damaged
+from faults.decks import ref_held_at_vdd
+from faults.netlists import swap_dl_ref
 
-SIGMA = 21.9e-3          # sense amp offset sigma, 100-sample MC on kpex at REF 0.95 V
+SIGMA = 21.9e-3          # sense amp offset sigma, 100-sample MC on kpex (reports/column_read.md)
 NEED = 3 * SIGMA
 
 
@@ -36,20 +41,19 @@ def test_margin(sa_pex, corner, pat, read):
     assert v["margin"] > NEED, (v["margin"], v)
 
 
-def test_swap_edit_changes_the_netlist(sa_pex):
-    text = sa_pex.read_text()
-    assert sc.swap_dl_ref(text) != text
-
-
-def test_dl_ref_swapped_fails(sa_pex):
-    v = sc.col_read("typ", "checker", 1, sa_edit=sc.swap_dl_ref, tag="_swap")
+def test_dl_ref_swapped_fails(sa_pex, tmp_path):
+    job = sc.col_job("typ", "checker", 1, tag="_swap")
+    job["netlists"] = damaged("gd_senseamp", swap_dl_ref, tmp_path, job["netlists"])
+    v = sc.col_values(run_deck(**job), "typ", 1)
     assert not sc.ok(v, 1, NEED), v
 
 
 def test_reference_at_wrong_level_fails(sa_pex):
-    """REF left at the precharge level (VDD, a dummy column that never discharges): a 0, whose
-    DL sags by neighbour coupling and kickback, is no longer read with margin."""
-    v = sc.col_read("typ", "checker", 0, fixed_ref=sc.SUPPLY["typ"], tag="_refvdd")
+    """REF held at VDD (a dummy column that never discharges): a 0, whose DL sags by neighbour
+    coupling and kickback, is no longer read with margin."""
+    job = sc.col_job("typ", "checker", 0, tag="_refvdd")
+    job["deck"] = ref_held_at_vdd(job["deck"])
+    v = sc.col_values(run_deck(**job), "typ", 0)
     assert not sc.ok(v, 0, NEED), v
 
 

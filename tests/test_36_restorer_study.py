@@ -9,13 +9,13 @@ selection), go high in the selected row's window and fall when the window ends. 
 """
 from __future__ import annotations
 
-import re
-
 import pytest
 
 from guidedot.bench import restorer as sr
 
 from conftest import pex_netlist
+from faults import damaged
+from faults.netlists import swap_latch_inputs
 
 CORNER, NCOL = "typ", 16
 
@@ -25,13 +25,6 @@ def nets():
     out = {c: pex_netlist(c) for c in sr.FRONT}
     out[sr.RESTORER] = sr.SIM / f"{sr.RESTORER}.cdl"
     return out
-
-
-def swap_latch_inputs(text: str) -> str:
-    """DOT <-> REF on the gates of the latch's input pair (MPD, MPR) of gd_rclk."""
-    text = re.sub(r"^(MPD\s+X1\s+)DOT(\s)", r"\1@REF@\2", text, count=1, flags=re.M)
-    text = re.sub(r"^(MPR\s+X2\s+)REF(\s)", r"\1DOT\2", text, count=1, flags=re.M)
-    return text.replace("@REF@", "REF")
 
 
 def test_function_typ(nets):
@@ -44,9 +37,9 @@ def test_function_typ(nets):
     assert v["dot_lo"] + 0.05 < v["ref_lvl"] < v["dot_hi"] - 0.05
 
 
-def test_swapped_latch_inputs_caught(nets):
+def test_swapped_latch_inputs_caught(nets, tmp_path):
     assert swap_latch_inputs("MPD X1 DOT TAIL VDD m\nMPR X2 REF TAIL VDD m\n") == \
         "MPD X1 REF TAIL VDD m\nMPR X2 DOT TAIL VDD m\n"
-    v = sr.simulate(CORNER, NCOL, nets=nets, tag="_swapped", edits={sr.RESTORER: swap_latch_inputs})
+    v = sr.simulate(CORNER, NCOL, nets=damaged(sr.RESTORER, swap_latch_inputs, tmp_path, nets), tag="_swapped")
     bad = sr.check(v, sr.SUPPLY[CORNER])
     assert any("selected row (w1)" in b for b in bad) and any("deselected row (w0)" in b for b in bad), bad

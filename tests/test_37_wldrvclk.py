@@ -14,7 +14,6 @@ reports/restorer_study.md, laid out.
 """
 from __future__ import annotations
 
-import re
 
 import pytest
 
@@ -25,6 +24,8 @@ from guidedot.signoff.kit import lvs
 
 from conftest import CDL, pex_netlist
 from damage import Damaged
+from faults import damaged
+from faults.netlists import drop_precharge, restorer_vg_on_vss
 
 LOADS = {"gd_wldrvclk_1": 16, "gd_wldrvclk_2": 64}
 SETUP = 100e-12
@@ -52,24 +53,10 @@ def test_bench_extracted(nets, cell, corner):
     assert not bad, bad
 
 
-def _kill_vg(text: str) -> str:
-    """The common-gate NMOS (gate VG, source DOT) gets its gate on VSS."""
-    out, n = re.subn(r"^(X\S+\s+\S+\s+)VG(\s+DOT\s+VSS\s+sg13_lv_nmos)", r"\1VSS\2", text, flags=re.M)
-    assert n == 1, "common-gate device not found"
-    return out
-
-
-def _drop_precharge(text: str) -> str:
-    """MPRE (PMOS, gate SE, source VDD) removed."""
-    out, n = re.subn(r"^X\S+\s+\S+\s+SE\s+VDD\s+VDD\s+sg13_lv_pmos[^\n]*\n", "", text, flags=re.M)
-    assert n == 1, "precharge device not found"
-    return out
-
-
-@pytest.mark.parametrize("edit", [_kill_vg, _drop_precharge], ids=["dead_restorer", "no_precharge"])
-def test_bench_sees_the_damage(nets, edit):
+@pytest.mark.parametrize("edit", [restorer_vg_on_vss, drop_precharge], ids=["dead_restorer", "no_precharge"])
+def test_bench_sees_the_damage(nets, edit, tmp_path):
     cell = "gd_wldrvclk_1"
-    v = run(cell, "typ", nets, tag=f"_{edit.__name__}", edits={cell: edit})
+    v = run(cell, "typ", damaged(cell, edit, tmp_path, nets), tag=f"_{edit.__name__}")
     assert sr.check(v, sr.SUPPLY["typ"]), v
 
 

@@ -23,12 +23,15 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.bench import wldrvh as bench
+from guidedot.bench.spice import SpiceError
 from guidedot.cells.wldrvh import W
 from guidedot.signoff.abutment import DRVH, DRVH_ROWS, drvh_layout
 from guidedot.signoff.kit import drc, lvs
 
 from conftest import ABUT, CDL, pex_netlist
 from damage import Damaged
+from faults import damaged
+from faults.netlists import swap_pins, wrapper_pin_on
 
 H = t.HALF_ROW
 DOT_Y0, DOT_Y1 = 2.75, 3.15          # the ME slice's DOT bar at its right edge
@@ -152,28 +155,14 @@ def test_bench_extracted(nets, corner):
     assert len(d["sel0"]) == 2 and len(d["sel1"]) == 2
 
 
-def _upper_foot_on_se0(text: str) -> str:
-    """gd_wldrvclkh_1's clocked devices on SE0: its pins SE0 and SE1 swapped in the wrapper."""
-    head = ".SUBCKT gd_wldrvclkh_1 DOT VG SE0 SE1 "
-    assert text.count(head) == 1, "wrapper of gd_wldrvclkh_1 not found"
-    return text.replace(head, ".SUBCKT gd_wldrvclkh_1 DOT VG SE1 SE0 ")
-
-
-def _lower_vg_on_vss(text: str) -> str:
-    """gd_wldrvclkh_0's common gate on VSS: the extraction's VG pin tied to VSS in the wrapper."""
-    lines = text.splitlines()
-    (i,) = [k for k, ln in enumerate(lines) if ln.startswith("Xpex ")]
-    tok = lines[i].split()
-    assert "VG" in tok
-    lines[i] = " ".join("VSS" if x == "VG" else x for x in tok)
-    return "\n".join(lines) + "\n"
-
-
 @pytest.mark.parametrize("cell,edit,sign", [
-    ("gd_wldrvclkh_1", _upper_foot_on_se0, "wl1_"),   # an upper wordline rises in an SE0 window
-    ("gd_wldrvclkh_0", _lower_vg_on_vss, "access"),   # the lower wordlines never fire
+    ("gd_wldrvclkh_1", swap_pins("gd_wldrvclkh_1", "SE0", "SE1"), "wl1_"),   # an upper wordline rises in an SE0 window
+    ("gd_wldrvclkh_0", wrapper_pin_on("gd_wldrvclkh_0", "VG", "VSS"), "access"),   # the lower wordlines never fire
 ], ids=["upper_foot_on_se0", "lower_vg_on_vss"])
-def test_bench_sees_the_damage(nets, cell, edit, sign):
-    v = bench.simulate("typ", nets=nets, edits={cell: edit}, tag=f"_{edit.__name__}", timing=False)
+def test_bench_sees_the_damage(nets, cell, edit, sign, tmp_path):
+    v = bench.simulate("typ", nets=damaged(cell, edit, tmp_path, nets), tag=f"_{edit.__name__}")
     bad = bench.check(v, bench.SUPPLY["typ"])
     assert any(sign in b for b in bad), bad
+    if sign == "access":                 # no wordline edge: no delays from such a run
+        with pytest.raises(SpiceError, match="never switched"):
+            bench.delays(v)

@@ -17,6 +17,8 @@ from guidedot.views import char_seq as cs
 from guidedot.bench.spice import CORNERS, run_deck, template
 
 from conftest import ROOT, pex_netlist
+from faults import damaged
+from faults.netlists import extra_cap, wrapper_pin_on
 
 CORNER = "typ_1p20V_25C"
 
@@ -93,17 +95,12 @@ def test_constraint_criterion_separates(sa, nets, kind):
     assert not ok(r, "g0", 1), (kind, d, r.values)
 
 
-def test_swapped_dl_ref_is_caught(nets):
+def test_swapped_dl_ref_is_caught(nets, tmp_path):
     """DL and REF swapped where the wrapper feeds the extracted sense amp: the characterization
     must refuse (Q polarity), not write tables of an inverted cell."""
-    def swap(text: str) -> str:
-        line = next(ln for ln in text.splitlines() if ln.startswith("Xpex "))
-        swapped = " ".join({"DL": "REF", "REF": "DL"}.get(tok, tok) for tok in line.split())
-        assert swapped != line
-        return text.replace(line, swapped)
-
+    bad = damaged("gd_senseamp", wrapper_pin_on("gd_senseamp", "DL", "REF", swap=True), tmp_path, nets)
     with pytest.raises(cs.CharError, match="polarity"):
-        cs.characterize("gd_senseamp", CORNER, nets, edits={"gd_senseamp": swap})
+        cs.characterize("gd_senseamp", CORNER, bad)
 
 
 def test_opensta_reads_the_groups(sa, ol, tmp_path):
@@ -184,14 +181,6 @@ def test_energy_is_physical(sa, ol):
     assert _energy_faults({"q_rise_power": twice})
 
 
-def _with_cap(cell: str, node: str, ff: float):
-    """An extra capacitor on an internal node of the extracted netlist (node as kpex spells it)."""
-    def edit(text: str) -> str:
-        return re.sub(rf"^\.SUBCKT {cell}_pex .*$", lambda m: f"{m.group(0)}\nCdmg {node} VSS {ff}f", text,
-                      count=1, flags=re.M)
-    return edit
-
-
 def _inverter_input(netlist: Path, cell: str, out: str) -> str:
     """The gate net (as kpex spells it) of the NMOS whose drain or source is the pin `out`: the
     input of the inverter driving it. Found by connectivity, since kpex numbers the inner nets
@@ -207,18 +196,18 @@ def _inverter_input(netlist: Path, cell: str, out: str) -> str:
 @pytest.mark.parametrize("cell, out, table", [("gd_senseamp", "Q", "q_fall_power"),
                                               ("gd_outlatch", "DOUT", "r_fall_power")],
                          ids=["sa_q_driver_gate", "ol_qib"])
-def test_internal_cap_costs_energy(sa, ol, nets, cell, out, table):
+def test_internal_cap_costs_energy(sa, ol, nets, cell, out, table, tmp_path):
     """5 fF more on the node the edge recharges (sense amp: Q's inverter input, charged on the
     precharge; latch: QIB, DOUT's inverter input, charged on the reset) must cost >= half of
     C * VDD^2 more, everywhere."""
     _, vdd = cs.LIB_CORNERS[CORNER]
     c_ff = 5.0
-    edits = {cell: _with_cap(cell, _inverter_input(nets[cell], cell, out), c_ff)}
+    bad = damaged(cell, extra_cap(cell, _inverter_input(nets[cell], cell, out), c_ff), tmp_path, nets)
     if cell == "gd_senseamp":
-        clean, damaged = sa.energy[table], cs.sa_energy(CORNER, cs._ok(cs._run_all(
-            cs.sa_delay_jobs(CORNER, nets, edits), 2)))[table]
+        clean, loaded = sa.energy[table], cs.sa_energy(CORNER, cs._ok(cs._run_all(
+            cs.sa_delay_jobs(CORNER, bad), 2)))[table]
     else:
-        clean, damaged = ol.energy[table], cs.ol_energy(CORNER, cs._ok(cs._run_all(
-            [cs.ol_delay_job(CORNER, nets, edits)], 1)))[table]
-    more = damaged - clean
+        clean, loaded = ol.energy[table], cs.ol_energy(CORNER, cs._ok(cs._run_all(
+            [cs.ol_delay_job(CORNER, bad)], 1)))[table]
+    more = loaded - clean
     assert np.all(more > 0.5 * c_ff * 1e-3 * vdd * vdd), (cell, more)

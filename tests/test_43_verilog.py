@@ -24,6 +24,9 @@ import pytest
 from guidedot.bench import vectors as vec
 
 from conftest import CDL, ROOT, pex_netlist
+from faults import damaged
+from faults.models import invert_input
+from faults.netlists import cut_pin, swap_pins
 
 CELLS = list(vec.BENCHES)
 ME_CELLS = [c for c, b in vec.BENCHES.items() if b.kind == "me"]
@@ -183,9 +186,18 @@ def test_dot_reaches_the_stated_levels(nets, cell, corner, iref):
 @pytest.mark.parametrize("cell", CELLS)
 def test_model_with_an_input_inverted_fails(nets, cell):
     bench = vec.BENCHES[cell]
-    damaged = vec.invert_input(vec.model_text(cell), bench.inputs[0])
-    logic, _ = vec.compare(bench, "typ", vec.run_icarus(bench, damaged), spice(cell, "typ", nets))
+    bad = invert_input(vec.model_text(cell), bench.inputs[0])
+    logic, _ = vec.compare(bench, "typ", vec.run_icarus(bench, bad), spice(cell, "typ", nets))
     assert logic, f"{cell}: {bench.inputs[0]} inverted in the model went unnoticed"
+
+
+def test_icarus_sample_count_is_checked():
+    """A model that stops the simulation early gives fewer samples than vectors: an error, not a
+    shorter comparison."""
+    bench = vec.BENCHES["gd_nand4_cmos"]
+    stops = vec.model_text("gd_nand4_cmos").replace("endmodule", "\tinitial #1 $finish;\nendmodule")
+    with pytest.raises(RuntimeError, match="samples for"):
+        vec.run_icarus(bench, stops)
 
 
 # Symmetric NANDs and single-input drivers have no swap that changes their function: their
@@ -202,11 +214,11 @@ NETLIST_DAMAGE = {
 
 
 @pytest.mark.parametrize("cell", list(NETLIST_DAMAGE))
-def test_damaged_netlist_fails(nets, cell):
+def test_damaged_netlist_fails(nets, cell, tmp_path):
     bench = vec.BENCHES[cell]
     how, *pins = NETLIST_DAMAGE[cell]
-    edit = vec.swap_pins(cell, *pins) if how == "swap" else vec.cut_pin(cell, *pins)
-    s = vec.run_spice(bench, "typ", nets, edits={cell: edit}, tag=f"_{how}")
+    edit = swap_pins(cell, *pins) if how == "swap" else cut_pin(cell, *pins)
+    s = vec.run_spice(bench, "typ", damaged(cell, edit, tmp_path, nets), tag=f"_{how}")
     logic, level = vec.compare(bench, "typ", vec.run_icarus(bench), s)
     assert logic or level, f"{cell} with {how} {pins} matched the model"
     assert logic, f"{cell} with {how} {pins}: only levels off ({level[:3]})"

@@ -81,10 +81,31 @@ def missing_row_cells(gds: Path) -> set[str]:
     return ROW_CELLS - placed
 
 
+def routed_violations(log: str) -> int:
+    """The detailed router's violation count from the flow's one BLOCK line (block/flow.tcl);
+    no such line, two of them or a count that is not a whole number is an error."""
+    lines = [ln for ln in log.splitlines() if ln.startswith("BLOCK ")]
+    assert len(lines) == 1, f"{len(lines)} BLOCK lines in the flow log"
+    m = re.fullmatch(r"BLOCK die .* core .* drvs (\d+) runtime_s (\d+)", lines[0].strip())
+    assert m, f"unparsed BLOCK line: {lines[0]!r}"
+    return int(m.group(1))
+
+
 def test_flow_runs_and_routes_clean(block):
     assert block.returncode == 0, block.stdout[-3000:] + block.stderr[-3000:]
-    m = re.search(r"^BLOCK die .* drvs (\d+) runtime_s (\d+)", (OUT / "flow.log").read_text(), re.M)
-    assert m and int(m.group(1)) == 0, "detailed router left violations"
+    assert routed_violations((OUT / "flow.log").read_text()) == 0, "detailed router left violations"
+
+
+@pytest.mark.parametrize("log", ["", "BLOCK die {0 0 60 60} core {2 2 58 58} drvs x runtime_s 30",
+                                 "BLOCK die {0 0 60 60} core {2 2 58 58} drvs 0\n",
+                                 "BLOCK die {0 0 60 60} core {2 2 58 58} drvs 0 runtime_s 30\n"
+                                 "BLOCK die {0 0 60 60} core {2 2 58 58} drvs 3 runtime_s 31"])
+def test_garbled_block_line_is_refused(log):
+    """No BLOCK line, a count that is no number, a line cut short, two lines: an error; the line
+    as the flow writes it gives its count."""
+    assert routed_violations("x\nBLOCK die {0 0 60 60} core {2 2 58 58} drvs 7 runtime_s 30\n") == 7
+    with pytest.raises(AssertionError):
+        routed_violations(log)
 
 
 def test_every_row_cell_instantiated(block):

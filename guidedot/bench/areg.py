@@ -32,7 +32,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from guidedot.bench.spice import CORNERS, run_deck, template
+from guidedot.bench.spice import CORNERS, SpiceError, run_deck, template
 from guidedot.cache import pex_netlist
 
 CELL = "gd_areg"
@@ -68,12 +68,13 @@ def _ramps(v0: int, changes: list[tuple[float, int]], vdd: float) -> str:
 
 
 def run(corner: str, tag: str, d: list[tuple[float, int]], clk: list[tuple[float, int]], meas: list[str],
-        need: list[str], tstop: float, nets=None, edits=None, d0: int = 0, tmax: float = TMAX) -> dict[str, float]:
+        need: list[str], tstop: float, nets=None, d0: int = 0, tmax: float = TMAX,
+        optional: list[str] = ()) -> dict[str, float]:
     c, vdd = CORNERS[corner], SUPPLY[corner]
     deck = template("areg.sp", title=f"{corner} {tag}", libs=c.lib_lines(), temp=c.temp, vdd=vdd,
                     d=_ramps(d0, d, vdd), clk=_ramps(0, clk, vdd), cload=f"{CLOAD:.4g}", tstep=TSTEP,
                     tstop=_t(tstop), tmax=f"{tmax:.4g}", meas="\n".join(meas))
-    return run_deck(f"areg_{corner}_{tag}", deck, cells=[CELL], netlists=nets, edits=edits, need=need).values
+    return run_deck(f"areg_{corner}_{tag}", deck, cells=[CELL], netlists=nets, need=need, optional=optional).values
 
 
 def netlists() -> dict[str, Path]:
@@ -124,17 +125,19 @@ def _samples(samples) -> tuple[list[str], list[str]]:
     return meas, need
 
 
-def function(corner: str, nets=None, edits=None, tag: str = "", timing: bool = True) -> dict[str, float]:
-    """The clocked sequence: samples q_<name> / qb_<name> and (timing) at the first rising and
+def function(corner: str, nets=None, tag: str = "") -> dict[str, float]:
+    """The clocked sequence: samples q_<name> / qb_<name> (needed) and, at the first rising and
     the first falling capture of Q, ctq_r / ctqb_f / ctq_f / ctqb_r (clock-to-output) and sq_r /
-    sqb_f / sq_f / sqb_r (10-90 %); a netlist whose Q never makes those edges has no timing to give."""
+    sqb_f / sq_f / sqb_r (10-90 %). A netlist whose Q never makes those edges has no timing: its
+    delays are absent, and edges() refuses such a run."""
     vdd = SUPPLY[corner]
     d, clk, samples, changes, tstop = function_plan()
     meas, need = _samples(samples)
-    edges = {}
-    for name, tk, v in changes if timing else ():
-        edges.setdefault(v, tk)
-    for v, tk in edges.items():
+    first: dict[int, float] = {}           # captured value -> its first capture edge
+    for name, tk, v in changes:
+        first.setdefault(v, tk)
+    timing = []
+    for v, tk in first.items():
         q, qb = ("r", "f") if v else ("f", "r")
         td = f"td={_t(tk - EDGE / 2)}"
         for node, s in (("q", q), ("qb", qb)):
@@ -143,22 +146,35 @@ def function(corner: str, nets=None, edits=None, tag: str = "", timing: bool = T
             meas += [f"meas tran t{node}_{s} when v({node})={vdd / 2:.6g} {kind}=1 {td}",
                      f"meas tran s{node}_{s} trig v({node}) val={lo:.6g} {kind}=1 {td} "
                      f"targ v({node}) val={hi:.6g} {kind}=1 {td}"]
-            need += [f"t{node}_{s}", f"s{node}_{s}"]
-    out = dict(run(corner, f"function{tag}", d, clk, meas, need, tstop, nets, edits))
-    for v, tk in edges.items():
+            timing += [f"t{node}_{s}", f"s{node}_{s}"]
+    out = dict(run(corner, f"function{tag}", d, clk, meas, need, tstop, nets, optional=timing))
+    for v, tk in first.items():
         for k in (("tq_r", "tqb_f") if v else ("tq_f", "tqb_r")):
-            out["c" + k] = out.pop(k) - tk
+            if k in out:
+                out["c" + k] = out.pop(k) - tk
     return out
 
 
-def retention(corner: str, nets=None, edits=None, tag: str = "") -> dict[str, float]:
+EDGES = ("ctq_r", "ctqb_f", "ctq_f", "ctqb_r", "sq_r", "sqb_f", "sq_f", "sqb_r")
+
+
+def edges(v: dict[str, float]) -> dict[str, float]:
+    """The clock-to-output and 10-90 % times of a function() run; a run without them (Q never
+    made the edge) is an error, not a run without delays."""
+    missing = [k for k in EDGES if k not in v]
+    if missing:
+        raise SpiceError(f"no {missing}: Q or QB never made the edge")
+    return {k: v[k] for k in EDGES}
+
+
+def retention(corner: str, nets=None, tag: str = "") -> dict[str, float]:
     """q_<latch><v> / qb_<latch><v> at the end of each retention phase (one deck each, whose time
     step grows to TMAX_LONG over the flat milliseconds: levels only)."""
     out = {}
     for latch, v in RETENTION:
         d, clk, samples, _, tstop = retention_plan(latch, v)
         meas, need = _samples(samples)
-        out.update(run(corner, f"retention_{latch}{v}{tag}", d, clk, meas, need, tstop, nets, edits,
+        out.update(run(corner, f"retention_{latch}{v}{tag}", d, clk, meas, need, tstop, nets,
                        d0=v, tmax=TMAX_LONG))
     return out
 
@@ -184,7 +200,7 @@ T1, T2 = T0, T0 + PERIOD
 T3 = T2 + PERIOD
 
 
-def trial(corner: str, kind: str, v: int, dt: float, nets=None, edits=None) -> dict[str, float]:
+def trial(corner: str, kind: str, v: int, dt: float, nets=None) -> dict[str, float]:
     """One capture of v at T2 (Q = 1 - v before it). kind 'setup': D reaches v dt before T2;
     'hold': D is v from well before T2 and leaves it dt after T2 (returns before T3). T3
     captures v in both. Returns t_q (first Q 50 % crossing towards v after T2, from T2) and q_mid
@@ -202,7 +218,7 @@ def trial(corner: str, kind: str, v: int, dt: float, nets=None, edits=None) -> d
             f"let qf = qx + (time gt {_t(T3 + 0.4 * P)}) * {vdd:g}",
             f"meas tran t_q when qf={vdd / 2:.6g} rise=1 td={_t(T2 - EDGE / 2)}",
             f"meas tran q_mid find v(q) at={_t(T2 + 0.45 * P)}"]
-    r = run(corner, f"{kind}{v}_{dt * 1e12:+.2f}", d, clk, meas, ["t_q", "q_mid"], T3 + 0.45 * P, nets, edits, d0=1 - v)
+    r = run(corner, f"{kind}{v}_{dt * 1e12:+.2f}", d, clk, meas, ["t_q", "q_mid"], T3 + 0.45 * P, nets, d0=1 - v)
     return {"t_q": r["t_q"] - T2, "q_mid": r["q_mid"]}
 
 
@@ -259,7 +275,7 @@ def pin_caps(corner: str, nets=None) -> dict[str, float]:
 LEAK_STATES = {"clk1_q0": 11e-9, "clk0_q0": 21e-9, "clk1_q1": 33e-9, "clk0_q1": 43e-9}  # window ends
 
 
-def leakage(corner: str, nets=None, edits=None) -> dict[str, float]:
+def leakage(corner: str, nets=None) -> dict[str, float]:
     """VDD power (W) in each static state, averaged over the 1 ns before the window end."""
     vdd = SUPPLY[corner]
     clk = [(2e-9, 1), (12e-9, 0), (24e-9, 1), (34e-9, 0)]
@@ -267,7 +283,7 @@ def leakage(corner: str, nets=None, edits=None) -> dict[str, float]:
     meas = [f"meas tran i_{k} avg i(vdd) from={_t(t - 1e-9)} to={_t(t)}" for k, t in LEAK_STATES.items()]
     meas += [f"meas tran q_{k} find v(q) at={_t(t)}" for k, t in LEAK_STATES.items()]
     r = run(corner, "leak", d, clk, meas, [f"i_{k}" for k in LEAK_STATES] + [f"q_{k}" for k in LEAK_STATES], 44e-9,
-            nets, edits)
+            nets)
     for k in LEAK_STATES:
         want = k.endswith("q1")
         if (r[f"q_{k}"] > vdd / 2) != want:
@@ -281,7 +297,7 @@ def characterize(corner: str, nets=None, workers: int = WORKERS) -> dict[str, fl
     bad = function_errors(f, corner) + function_errors(retention(corner, nets), corner)
     if bad:
         raise AssertionError(f"{corner}: function fails: {bad}")
-    out = {k: f[k] for k in ("ctq_r", "ctq_f", "ctqb_r", "ctqb_f", "sq_r", "sq_f", "sqb_r", "sqb_f")}
+    out = edges(f)
     out.update(setup_hold(corner, nets, workers))
     out.update(pin_caps(corner, nets))
     out.update({f"leak_{k}": v for k, v in leakage(corner, nets).items()})

@@ -24,10 +24,11 @@ The reference (how REF is made)
   its REF wire shared by NSHARE sense amps (their REF gates load it; the bench hangs
   NSHARE - 1 further sense amps on REF).
 
-  Why not a fixed REF: DL reaches the sense amp through an NMOS pass gate, so DL is precharged
-  only to about VDD - Vt(body) and a bitline drop shows on DL only past that threshold. A fixed
-  REF of 0.95 V (the sense-amp benches' ideal source) is above a precharged DL: every read
-  would give 1. `fixed_ref()` measures exactly that (the damaged "reference at the wrong level").
+  Why not a fixed REF: through the NMOS mux (gd_colmux4, the recorded negative) DL is
+  precharged only to about VDD - Vt(body) and a bitline drop shows on DL only past that
+  threshold: a fixed REF of 0.95 V (the sense-amp benches' ideal source) is above such a DL and
+  every read would give 1. With the PMOS mux a REF that does not move (tests/test_34 holds it at
+  VDD) reads a 0 without margin.
 
 Patterns (bits[row][col] of the read group, 1 = programmed; neighbours follow the same rule)
   checker   (r + c) % 2, both neighbours alternate too;
@@ -273,13 +274,17 @@ def run_tag(corner: str, pat: str, read: int, pex: bool, pmos: bool, tag: str) -
     return f"col{'p' if pmos else ''}_{corner}_{pat}_{read}_{'pex' if pex else 'cdl'}{tag}"
 
 
-def col_read(corner: str, pat: str, read: int, pex: bool = True, t_sae: float = T_SAE,
-             merge: int = MERGE, refcells: int = REFCELLS, fixed_ref: float | None = None,
-             sa_edit=None, tag: str = "", mux: str = MUX, nshare: int = NSHARE) -> dict[str, float]:
-    """One two-cycle read; values of the measured cycle plus 'margin' and 'decision'.
-    fixed_ref: an ideal REF source instead of the dummy column (the old benches' 0.95 V).
-    sa_edit: edit of the sense amp's netlist text (damaged copy). mux: gd_colmux4p (PMOS pass
-    gates, DL precharged to VDD by PCHB_DL = PCHB) or gd_colmux4 (NMOS, the recorded negative)."""
+def col_read(corner: str, pat: str, read: int, **kw) -> dict[str, float]:
+    """One two-cycle read (col_job's arguments); values of the measured cycle plus 'margin' and
+    'decision'."""
+    return col_values(run_deck(**col_job(corner, pat, read, **kw)), corner, read)
+
+
+def col_job(corner: str, pat: str, read: int, pex: bool = True, t_sae: float = T_SAE,
+            merge: int = MERGE, refcells: int = REFCELLS, tag: str = "", mux: str = MUX,
+            nshare: int = NSHARE) -> dict:
+    """The run_deck arguments of one two-cycle read. mux: gd_colmux4p (PMOS pass gates, DL
+    precharged to VDD by PCHB_DL = PCHB) or gd_colmux4 (NMOS, the recorded negative)."""
     c = CORNERS[corner]
     VDD = SUPPLY[corner]
     pmos = mux == "gd_colmux4p"
@@ -289,12 +294,8 @@ def col_read(corner: str, pat: str, read: int, pex: bool = True, t_sae: float = 
     dtop, rtop = dpath.name.split(".")[0], rpath.name.split(".")[0]
     dtext, rtext = dpath.read_text(), rpath.read_text()
     ddl, dsrc = _stack_inst("d", dtop, _pins(dtext, dtop), {SEL}, "dl", pmos, VDD)
-    body = [ddl, dsrc]
-    if fixed_ref is None:
-        rdl, rsrc = _stack_inst("r", rtop, _pins(rtext, rtop), set(range(merge)), "ref", pmos, VDD)
-        body += [rdl, rsrc]
-    else:
-        body += [f"VREF ref 0 {fixed_ref}"]
+    rdl, rsrc = _stack_inst("r", rtop, _pins(rtext, rtop), set(range(merge)), "ref", pmos, VDD)
+    body = [ddl, dsrc, rdl, rsrc]
     tm = timing(t_sae)
     pchb, sae, selw, wls = _waves(tm, t_sae, row1, row2, VDD, pmos)
     body = [b.replace("pwl_sel", selw) for b in body]
@@ -314,19 +315,23 @@ def col_read(corner: str, pat: str, read: int, pex: bool = True, t_sae: float = 
     if pmos:
         body.append("VPCHBDL pchbdl pchb 0")   # DL precharge on the bitline precharge's clock
     # one file per stack pair and reference: parallel runs (other t_sae, corners) share it
-    ref_part = rtop if fixed_ref is None else "fixedref"
-    stacks = cache.once(BUILD / f"stacks_{dtop}_{ref_part}_{'pex' if pex else 'cdl'}.sp", lambda tmp: tmp.write_text(
-        _local(dtext, dtop, "d") + "\n" + (_local(rtext, rtop, "r") if fixed_ref is None else "")))
+    stacks = cache.once(BUILD / f"stacks_{dtop}_{rtop}_{'pex' if pex else 'cdl'}.sp", lambda tmp: tmp.write_text(
+        _local(dtext, dtop, "d") + "\n" + _local(rtext, rtop, "r")))
     sa_net = {"gd_senseamp": cache.pex_netlist("gd_senseamp")} if pex else {}
     deck = template("col_read.sp", title=f"{corner} {pat} read {read}", rows=ROWS, merge=merge, refcells=refcells,
                     nshare=nshare, libs=c.lib_lines(), temp=c.temp,
                     includes=f".include gd_senseamp.spice\n.include stacks.spice", vdd=VDD, pchb=pchb, sae=sae,
-                    body="\n".join(body), cload=CLOAD, tstop=tm.tstop, bl=f"dbl{READ_COL}", rbl=f"rbl{4 * MID}" if fixed_ref is None else "ref",
+                    body="\n".join(body), cload=CLOAD, tstop=tm.tstop, bl=f"dbl{READ_COL}", rbl=f"rbl{4 * MID}",
                     t_wl=tm.t_wl2, t_sae=tm.t_sae2, t_res=tm.t_sae2 + T_RES, t_end=tm.t_end, sel_row=row2, vhalf=VDD / 2)
-    run = run_tag(corner, pat, read, pex, pmos, tag)
-    r = run_deck(run, deck, cells=["gd_senseamp", "stacks"], netlists={**sa_net, "stacks": stacks},
-                 edits={"gd_senseamp": sa_edit} if sa_edit else None,
-                 need=["bl_wl", "dl_wl", "ref_wl", "bl_sae", "dl_sae", "ref_sae", "dl_res", "ref_res", "q_end", "qb_end"])
+    return dict(run=run_tag(corner, pat, read, pex, pmos, tag), deck=deck, cells=["gd_senseamp", "stacks"],
+                netlists={**sa_net, "stacks": stacks},
+                need=["bl_wl", "dl_wl", "ref_wl", "bl_sae", "dl_sae", "ref_sae", "dl_res", "ref_res", "q_end", "qb_end"])
+
+
+def col_values(r, corner: str, read: int) -> dict[str, float]:
+    """The measured cycle's values of a col_job run, with 'margin', 'margin_sae', the swings and
+    'decision' (1, 0, or -1 where Q and QB do not settle apart)."""
+    VDD = SUPPLY[corner]
     v = dict(r.values)
     # margin: DL - REF as the input pair sees it while regenerating (T_RES after SAE 50 %), i.e.
     # after the kickback of the 16 sense amps on the shared REF; margin_sae: at SAE 50 %
@@ -367,11 +372,6 @@ def ref_bits_for(refcells: int) -> list[list[int]]:
 
 
 # --- report ----------------------------------------------------------------------------------
-def swap_dl_ref(text: str) -> str:
-    """Damaged sense amp: its DL and REF pins swapped (the comparator's inputs crossed)."""
-    return re.sub(r"^(\.SUBCKT\s+gd_senseamp\s+)DL\s+REF\b", r"\1REF DL", text, count=1, flags=re.M | re.I)
-
-
 def ok(v: dict[str, float], read: int, need: float) -> bool:
     """A read passes: right decision and margin at SAE above `need` (the offset budget)."""
     return v["decision"] == read and v["margin"] > need

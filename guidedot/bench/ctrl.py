@@ -85,7 +85,7 @@ def _timer_measures(vdd: float) -> str:
     return "\n".join(lines)
 
 
-def timer(corner: str, nets=None, edits=None, tag: str = "", short_high: float = SHORT_HIGH) -> dict[str, float]:
+def timer(corner: str, nets=None, tag: str = "", short_high: float = SHORT_HIGH) -> dict[str, float]:
     """One run of the timer bench; delays in s from the CLK edge, levels in V; short_high: the
     CLK high time of read b."""
     c, vdd = CORNERS[corner], SUPPLY[corner]
@@ -96,7 +96,7 @@ def timer(corner: str, nets=None, edits=None, tag: str = "", short_high: float =
                     c_selb=C_SELB, c_dlpchb=C_DLPCHB, rwl_load=row_load("rwl", RWL_COLS, gate_cap(corner, vdd), tag="rwl"),
                     tstep=2e-12, tstop=T_STOP, measures=_timer_measures(vdd))
     need = [f"{n}_{r}" for r in READS if r != "c" for n in DELAYS] + [f"{k}_{n}_c" for n, k in QUIET.items()]
-    res = run_deck(f"ctrl_timer_{corner}{tag}", deck, cells=TIMER_CELLS, netlists=nets, edits=edits, need=need)
+    res = run_deck(f"ctrl_timer_{corner}{tag}", deck, cells=TIMER_CELLS, netlists=nets, need=need)
     return dict(res.values)
 
 
@@ -159,9 +159,10 @@ def min_clk_high(corner: str, nets=None, lo: float = 50e-12, hi: float = SHORT_H
 STEP = 1.5e-9
 
 
-def colsel(corner: str, nets=None, edits=None, tag: str = "", delays: bool = True) -> dict[str, float]:
-    """(A1, A0) through 0, 1, 2, 3 with PCHB_N alternating; SELB levels per step and, with
-    delays, the address -> SELB delay (a netlist that never switches has none to measure)."""
+def colsel(corner: str, nets=None, tag: str = "") -> dict[str, float]:
+    """(A1, A0) through 0, 1, 2, 3 with PCHB_N alternating; SELB levels per step (needed) and the
+    address -> SELB delays t_sel_<i> (absent where SELB never switches: colsel_check judges the
+    levels, and a reader of the delays finds them missing)."""
     c, vdd = CORNERS[corner], SUPPLY[corner]
     h = vdd / 2
     codes = [0, 1, 2, 3, 0]
@@ -176,14 +177,16 @@ def colsel(corner: str, nets=None, edits=None, tag: str = "", delays: bool = Tru
         for s in range(4):
             meas.append(f"meas tran selb{s}_{i} find v(selb{s}) at={ts:.4g}")
         meas.append(f"meas tran dlpchb_{i} find v(dlpchb) at={ts:.4g}")
-        if i and delays:   # address edge to the newly selected SELB (50 %)
+        if i:   # address edge to the newly selected SELB (50 %)
             meas.append(f"meas tran t_sel_{i} trig at={t0 + STEP_AT + EDGE / 2:.4g} "
                         f"targ v(selb{k}) val={h} td={t0:.4g} fall=1")
     deck = template("ctrl_colsel.sp", title=f"{corner}, VDD {vdd} V", libs=c.lib_lines(), temp=c.temp, vdd=vdd,
                     a0t=bit(0, 1), a0c=bit(0, 0), a1t=bit(1, 1), a1c=bit(1, 0),
                     pchb_n=_steps([vdd * (i % 2) for i in range(len(codes))], times),
                     c_selb=C_SELB, c_dlpchb=C_DLPCHB, tstep=2e-12, tstop=times[-1] + STEP, measures="\n".join(meas))
-    res = run_deck(f"ctrl_colsel_{corner}{tag}", deck, cells=["gd_colsel"], netlists=nets, edits=edits)
+    names = [m.split()[2] for m in meas]
+    res = run_deck(f"ctrl_colsel_{corner}{tag}", deck, cells=["gd_colsel"], netlists=nets,
+                   need=[n for n in names if not n.startswith("t_")], optional=[n for n in names if n.startswith("t_")])
     out = dict(res.values)
     out["codes"] = codes
     return out
@@ -218,9 +221,9 @@ ROW_T = (1e-9, 4e-9)                 # WIN pulses (A2 = 0, then A2 = 1), each WI
 WIN_W = 0.8e-9
 
 
-def rowctl(corner: str, nets=None, edits=None, tag: str = "", delays: bool = True) -> dict[str, float]:
-    """A WIN pulse with A2 = 0, then one with A2 = 1: SE0 / SE1 / RWL levels and, with delays,
-    their edges."""
+def rowctl(corner: str, nets=None, tag: str = "") -> dict[str, float]:
+    """A WIN pulse with A2 = 0, then one with A2 = 1: SE0 / SE1 / RWL levels (needed) and their
+    edges (absent where a line never switches: rowctl_check judges the levels)."""
     c, vdd = CORNERS[corner], SUPPLY[corner]
     h = vdd / 2
     win = pwl([(0.0, 0.0)] + [pt for t0 in ROW_T for pt in ((t0, 0.0), (t0 + EDGE, vdd), (t0 + WIN_W, vdd),
@@ -230,7 +233,7 @@ def rowctl(corner: str, nets=None, edits=None, tag: str = "", delays: bool = Tru
     meas = []
     for i, (t0, se, other) in enumerate(((ROW_T[0], "se0", "se1"), (ROW_T[1], "se1", "se0"))):
         td = t0 - 0.1e-9
-        for node in (se, "rwl_8") if delays else ():
+        for node in (se, "rwl_8"):
             n = "rwl" if node == "rwl_8" else "se"
             meas += [f"meas tran t_{n}_rise_{i} trig v(win) val={h} td={td:.4g} rise=1 targ v({node}) val={h} td={td:.4g} rise=1",
                      f"meas tran t_{n}_fall_{i} trig v(win) val={h} td={td:.4g} fall=1 targ v({node}) val={h} td={td:.4g} fall=1",
@@ -242,8 +245,9 @@ def rowctl(corner: str, nets=None, edits=None, tag: str = "", delays: bool = Tru
     deck = template("ctrl_rowctl.sp", title=f"{corner}, VDD {vdd} V", libs=c.lib_lines(), temp=c.temp, vdd=vdd,
                     win=win, a2t=a2, a2c=a2c, c_se=C_SE, rwl_load=row_load("rwl", RWL_COLS, gate_cap(corner, vdd), tag="rwl"),
                     tstep=2e-12, tstop=7e-9, measures="\n".join(meas))
-    res = run_deck(f"ctrl_rowctl_{corner}{tag}", deck, cells=["gd_rowctl"], netlists=nets, edits=edits,
-                   need=["on_0", "off_0", "on_1", "off_1"])
+    names = [m.split()[2] for m in meas]
+    res = run_deck(f"ctrl_rowctl_{corner}{tag}", deck, cells=["gd_rowctl"], netlists=nets,
+                   need=[n for n in names if not n.startswith("t")], optional=[n for n in names if n.startswith("t")])
     return dict(res.values)
 
 
@@ -262,12 +266,12 @@ def rowctl_check(v: dict, vdd: float) -> list[str]:
 
 
 # --- gd_iref ----------------------------------------------------------------------------------
-def iref(corner: str, vdd: float, en: bool = True, nets=None, edits=None, tag: str = "") -> dict[str, float]:
+def iref(corner: str, vdd: float, en: bool = True, nets=None, tag: str = "") -> dict[str, float]:
     c = CORNERS[corner]
     deck = template("ctrl_iref.sp", title=f"{corner}, VDD {vdd} V, EN {'high' if en else 'low'}", libs=c.lib_lines(),
                     temp=c.temp, vdd=vdd, en=vdd if en else 0.0)
     res = run_deck(f"ctrl_iref_{corner}_{vdd:g}_{int(en)}{tag}", deck, cells=["gd_iref", "gd_febias"], netlists=nets,
-                   edits=edits, need=["iref", "v_iref", "i_vdd"])
+                   need=["iref", "v_iref", "i_vdd"])
     return dict(res.values)
 
 

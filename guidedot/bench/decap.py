@@ -27,14 +27,15 @@ def meets_floor(cell: str, c: float) -> bool:
     return c >= MIN_FF[cell] * 1e-15
 
 
-def capacitance(cell: str, corner: str, v: float, pex: bool = True, edits=None, tag: str = "") -> float:
-    """C (F) at the node pin of `cell` between v - STEP/2 and v + STEP/2."""
+def capacitance(cell: str, corner: str, v: float, pex: bool = True, nets=None, tag: str = "") -> float:
+    """C (F) at the node pin of `cell` between v - STEP/2 and v + STEP/2; the cell's kpex netlist
+    (pex) or its CDL, unless `nets` names another netlist for it."""
     c = CORNERS[corner]
     v0, v1 = round(v - STEP / 2, 4), round(v + STEP / 2, 4)
     deck = template("decap.sp", cell=cell, libs=c.lib_lines(), temp=c.temp, vdd=VDD[corner], v0=v0, v1=v1)
-    nets = {cell: pex_netlist(cell)} if pex else None
+    nets = nets or ({cell: pex_netlist(cell)} if pex else None)
     r = run_deck(f"decap_{cell}_{corner}_{v:g}{'_pex' if pex else ''}{tag}", deck, cells=[cell], netlists=nets,
-                 edits=edits, need=["c_node"])
+                 need=["c_node"])
     return r.values["c_node"]
 
 

@@ -41,22 +41,22 @@ def netlists(pex: bool, cells=("gd_senseamp", "gd_outlatch")) -> dict[str, Path]
     return pex_netlists(cells)
 
 
-def sa_eval(corner: str, dl: float, ref: float = REF, nets=None, edits=None, tag: str = "") -> dict[str, float]:
+def sa_eval(corner: str, dl: float, ref: float = REF, nets=None, tag: str = "") -> dict[str, float]:
     c = CORNERS[corner]
     deck = template("sa_tran.sp", title=f"{corner} DL={dl:g} REF={ref:g}", libs=c.lib_lines(), temp=c.temp,
                     vdd=VDD, dl=dl, ref=ref, t_on=T_ON, t_on_e=T_ON + EDGE, cload=CLOAD, tstop=T_STOP,
                     t_pre=T_ON * 0.9, vhalf=VDD / 2)
     r = run_deck(f"sa_tran_{corner}_{dl:g}_{ref:g}{tag}", deck, cells=["gd_senseamp"], netlists=nets,
-                 edits=edits, need=["q_pre", "qb_pre", "q_end", "qb_end", "t_res"])
+                 need=["q_pre", "qb_pre", "q_end", "qb_end", "t_res"])
     v = dict(r.values)
     v["t_res"] -= EDGE / 2
     return v
 
 
-def sa_function(corner: str, nets=None, edits=None, tag: str = "") -> dict[str, dict[str, float]]:
+def sa_function(corner: str, nets=None, tag: str = "") -> dict[str, dict[str, float]]:
     """Read-1 (DL = VDD - BL_SWING) and read-0 (DL = VDD) against REF."""
-    return {"one": sa_eval(corner, VDD - BL_SWING, nets=nets, edits=edits, tag=tag),
-            "zero": sa_eval(corner, VDD, nets=nets, edits=edits, tag=tag)}
+    return {"one": sa_eval(corner, VDD - BL_SWING, nets=nets, tag=tag),
+            "zero": sa_eval(corner, VDD, nets=nets, tag=tag)}
 
 
 def decision(v: dict[str, float]) -> int | None:
@@ -117,8 +117,8 @@ def _sae() -> str:
     return pwl(pts)
 
 
-def ol_run(corner: str, dl_pts: list[tuple[float, float]], nets=None, tag: str = "", clkq: bool = False,
-           edits=None) -> dict[str, float]:
+def ol_run(corner: str, dl_pts: list[tuple[float, float]], nets=None, tag: str = "",
+           clkq: bool = False) -> dict[str, float]:
     c = CORNERS[corner]
     meas = (f"meas tran t_clkq trig v(sae) val={VDD / 2} rise=2 targ v(dout) val={VDD / 2} cross=LAST"
             if clkq else "")
@@ -126,7 +126,7 @@ def ol_run(corner: str, dl_pts: list[tuple[float, float]], nets=None, tag: str =
                     dl=pwl(dl_pts), ref=REF, sae=_sae(), cload=CLOAD, tstop=OL_STOP, t1=OL_T1, t2=OL_T2,
                     t_probe1=OL_T2 - 0.1e-9, clkq_meas=meas)
     r = run_deck(f"ol_chain_{corner}_{tag}", deck, cells=["gd_senseamp", "gd_outlatch"], netlists=nets,
-                 edits=edits, need=["dout_1", "dout_2"] + (["t_clkq"] if clkq else []))
+                 need=["dout_1", "dout_2"] + (["t_clkq"] if clkq else []))
     v = dict(r.values)
     if clkq:
         v["t_clkq"] -= EDGE / 2

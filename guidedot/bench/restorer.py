@@ -21,7 +21,7 @@ import argparse
 import sys
 import time
 from pathlib import Path
-from typing import Callable, Mapping
+from typing import Mapping
 
 from guidedot.cache import pex_netlist, pex_netlists
 from guidedot.bench.spice import CORNERS, ROOT, SIM, SpiceError, gate_cap, pwl, row_load, run_deck, run_many, template
@@ -90,10 +90,9 @@ def _seb(vdd: float, setup1: float, setup2: float) -> str:
 
 
 def job(corner: str, ncol: int, setup1: float = LONG_SETUP, setup2: float = LONG_SETUP,
-        nets: Mapping[str, Path] | None = None, edits: Mapping[str, Callable] | None = None,
-        tag: str = "", delays: bool = False, bank_rows: int = BANK_ROWS, cand: str = "latch") -> dict:
-    """The bench deck for run_deck. delays: also measure the delays (a run whose wordline never
-    switches then fails; the function runs and the bisection leave them out and use check()).
+        nets: Mapping[str, Path] | None = None, tag: str = "", delays: bool = False, bank_rows: int = BANK_ROWS, cand: str = "latch") -> dict:
+    """The bench deck for run_deck. delays: also measure the delays (then needed: the bisection's
+    many runs judge the function only, with check()).
     bank_rows: rows of the bank on the shared REF and SEB; the other rows (bank_rows - 1 copies of
     gd_rclk, each with 20 fF on its WL) share one deselected ME slice's dot (A0 low), which makes
     their own decision harder than in the macro (all their kickback on one dot).
@@ -132,8 +131,7 @@ def job(corner: str, ncol: int, setup1: float = LONG_SETUP, setup2: float = LONG
     if cand == "latch":
         need += ["tx_fall", "tx_rise"]
     run = f"restorer_{cand}_{corner}_{ncol}_{setup1 * 1e12:.0f}_{setup2 * 1e12:.0f}{tag}"
-    return dict(run=run, deck=deck, cells=[*FRONT, *extra, RESTORER], netlists=nets, edits=edits,
-                need=need)
+    return dict(run=run, deck=deck, cells=[*FRONT, *extra, RESTORER], netlists=nets, need=need)
 
 
 def simulate(corner: str, ncol: int, **kw) -> dict[str, float]:

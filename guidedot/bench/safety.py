@@ -26,7 +26,7 @@ import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable, Mapping
+from typing import Mapping
 
 from guidedot import tech
 from guidedot import cache
@@ -72,7 +72,6 @@ class Case:
     clamp: bool = True
     load: str = "rc"                      # "rc" (200 ohm + 60 fF) or "row<N>" (N-column wordline)
     netlists: Mapping[str, Path] = field(default_factory=dict)
-    edits: Mapping[str, Callable[[str], str]] = field(default_factory=dict)
     tag: str = ""
     iref: float = IREF
     source: str = "cdl"                   # what `netlists` are: "cdl" (hand-written) or "kpex" (extracted)
@@ -264,7 +263,7 @@ def run_cases(cases: list[Case], workers: int | None = None) -> list[Outcome]:
         for kind, fn in (("tran", tran_deck), ("dc", dc_deck)):
             deck, need, meta = fn(case)
             jobs.append(dict(run=f"{case.name}_{kind}", deck=deck, cells=cells, netlists=case.netlists,
-                             need=need, edits=case.edits))
+                             need=need))
             metas.append(meta)
     res = run_many(jobs, workers)
     out = []
@@ -303,26 +302,6 @@ def matrix(duts=DUTS, corners=tuple(CORNERS), clamps=(True, False), loads=("rc",
 
 def pex_netlists(cells=(*DUTS, "gd_febias", "gd_clamp")) -> dict[str, Path]:
     return cache.pex_netlists(cells)
-
-
-# --- damaged netlists (text edits of copies; views/cdl is never touched) ----------------------
-def cut_clamp_diode(text: str) -> str:
-    """gd_clamp with its diode cut off VCL: in the first diode / npn line (whatever device the
-    clamp uses) every terminal on VCL is moved to an open node, as if its contact were gone."""
-    lines = text.splitlines()
-    for i, ln in enumerate(lines):
-        tok = ln.split()
-        if tok and tok[0][0].upper() in "DQ" and "VCL" in (t.upper() for t in tok[1:4]):
-            lines[i] = " ".join([tok[0]] + ["CLAMP_OPEN" if t.upper() == "VCL" else t for t in tok[1:]])
-            return "\n".join(lines) + "\n"
-    raise ValueError("no clamp diode on VCL found")
-
-
-def open_emitter(k: int) -> Callable[[str], str]:
-    """ME-NAND with follower Q<k>'s emitter contact removed: its emitter no longer on DOT."""
-    def edit(text: str) -> str:
-        return re.sub(rf"^(Q{k}\s+\S+\s+\S+\s+)DOT\b", rf"\1Q{k}_E_OPEN", text, count=1, flags=re.M | re.I)
-    return edit
 
 
 def _um(v: str) -> float:
@@ -381,18 +360,53 @@ def case_key(c: Case) -> tuple:
     return (_dut(c), c.corner, c.vdd, c.vcc, c.clamp, c.load, round(c.iref * 1e6, 3))
 
 
+EVERY_CASE = ("dut", "corner", "VDD", "VCC", "clamp", "load", "IREF (uA)", "Vce max", "rev. Vbe max",
+              "dot high min", "dot low", "dot floating max", "safe", "function")
+
+
 def report_rows(path: Path = REPORT) -> dict[tuple, dict[str, str]]:
-    """The "Every case" table: case_key -> the row's columns as written."""
-    text = path.read_text()
-    part = text.split("## Every case", 1)[1].split("\n## ", 1)[0]
-    rows = [[x.strip() for x in ln.strip("|").split("|")] for ln in part.splitlines() if ln.startswith("| ")]
-    head, body = rows[0], rows[1:]
-    out = {}
-    for r in body:
-        d = dict(zip(head, r))
+    """The "Every case" table: case_key -> the row's columns as written. A missing section or
+    column, a row of another width, a number that does not parse, an unknown verdict or a case
+    twice is an error naming the file and line."""
+    lines = path.read_text().splitlines()
+    start = next((k for k, ln in enumerate(lines) if ln.strip() == "## Every case"), None)
+    if start is None:
+        raise ValueError(f"{path}: no '## Every case' section")
+    out: dict[tuple, dict[str, str]] = {}
+    head = None
+    for k in range(start + 1, len(lines)):
+        ln = lines[k]
+        if ln.startswith("## "):
+            break
+        if not ln.startswith("|"):
+            continue
+        cols = [x.strip() for x in ln.strip().strip("|").split("|")]
+        where = f"{path}:{k + 1}"
+        if head is None:
+            if tuple(cols) != EVERY_CASE:
+                raise ValueError(f"{where}: the table's columns are {cols}, not {list(EVERY_CASE)}")
+            head = cols
+            continue
+        if set(ln.replace("|", "").strip()) <= set("-"):
+            continue
+        if len(cols) != len(head):
+            raise ValueError(f"{where}: {len(cols)} columns, not {len(head)}")
+        d = dict(zip(head, cols))
+        try:
+            for c in ("VDD", "VCC", "IREF (uA)", "Vce max", "rev. Vbe max", "dot high min", "dot low", "dot floating max"):
+                if not math.isfinite(float(d[c])):
+                    raise ValueError(c)
+        except ValueError as e:
+            raise ValueError(f"{where}: {e}: not a number") from None
+        if d["clamp"] not in ("yes", "no") or d["safe"] not in ("ok", "VIOLATION") or d["function"] not in ("ok", "FAIL"):
+            raise ValueError(f"{where}: clamp / safe / function not one of the report's words")
         key = (d["dut"], d["corner"], float(d["VDD"]), float(d["VCC"]), d["clamp"] == "yes", d["load"],
                round(float(d["IREF (uA)"]), 3))
+        if key in out:
+            raise ValueError(f"{where}: case {key} twice")
         out[key] = d
+    if not out:
+        raise ValueError(f"{path}: the 'Every case' table has no rows")
     return out
 
 
@@ -420,7 +434,7 @@ def _dut(c: Case) -> str:
     return c.dut if c.source == "cdl" else f"{c.dut} ({c.source})"
 
 
-def report(outs: list[Outcome], damaged: list[tuple[str, Outcome]], elapsed: float) -> str:
+def report(outs: list[Outcome], elapsed: float) -> str:
     """The markdown report; tests/test_20_safety.py reads its digest and its "Every case" table."""
     irefs = sorted({o.case.iref for o in outs})
     sources = sorted({o.case.source for o in outs})
@@ -510,32 +524,12 @@ def report(outs: list[Outcome], damaged: list[tuple[str, Outcome]], elapsed: flo
                  f"{c.iref * 1e6:g} | {_fmt(o.vce_max)} | {_fmt(o.veb_max)} | {_fmt(o.dot_high_min)} | {_fmt(o.dot_low)} | "
                  f"{_fmt(max(o.off_levels.values()))} | {'ok' if not o.safety_violations() else 'VIOLATION'} | "
                  f"{'ok' if not o.function_errors() else 'FAIL'} |")
-    L += ["", "## Damaged netlists (text edits of copies in build/sim/)", "",
-          f"Functional check: every combination, sink on, transient and DC: a deselected dot above "
-          f"{DOT_VTH + DOT_GUARD:.2f} V, the selected dot below {DOT_VTH - DOT_GUARD:.2f} V "
-          f"(decision level {DOT_VTH} V +/- {DOT_GUARD} V).", "",
-          "| damage | case | Vce max | rev. Vbe max | safety bench | functional check |", "|---|---|---|---|---|---|"]
-    for what, o in damaged:
-        c = o.case
-        sv, fe = o.safety_violations(), o.function_errors()
-        L.append(f"| {what} | {c.dut} {c.corner} VDD={c.vdd} VCC={c.vcc} IREF={c.iref * 1e6:g}u | {_fmt(o.vce_max)} | {_fmt(o.veb_max)} | "
-                 f"{'caught: ' + sv[0] if sv else 'passes (not caught)'} | "
-                 f"{'caught: ' + fe[0] + (f' (+{len(fe) - 1} more)' if len(fe) > 1 else '') if fe else 'passes (not caught)'} |")
-    L += ["", f"Bench time: {elapsed:.0f} s wall for {len(outs) + len(damaged)} cases "
-          f"({2 * (len(outs) + len(damaged))} ngspice runs).", ""]
+    L += ["", f"Functional check (the function column): every combination, sink on, transient and DC: a deselected "
+          f"dot above {DOT_VTH + DOT_GUARD:.2f} V, the selected dot below {DOT_VTH - DOT_GUARD:.2f} V (decision level "
+          f"{DOT_VTH} V +/- {DOT_GUARD} V). tests/test_20_safety.py plants the test bugs it must catch (the clamp "
+          "diode cut off VCL, a follower's emitter opened); this bench measures the design only.", ""]
+    L += [f"Bench time: {elapsed:.0f} s wall for {len(outs)} cases ({2 * len(outs)} ngspice runs).", ""]
     return "\n".join(L)
-
-
-def damaged_cases(corner: str = "typ") -> list[tuple[str, Case]]:
-    lo, hi = vdd_limits()
-    clo, chi = vcc_limits()
-    out = []
-    for dut in DUTS:
-        out.append(("clamp diode cut off VCL (its VCL terminal open)",
-                    Case(dut, corner, hi, chi, edits={"gd_clamp": cut_clamp_diode}, tag="dmg_clampcut")))
-        out.append(("Q1 emitter contact removed (open)",
-                    Case(dut, corner, hi, chi, edits={dut: open_emitter(1)}, tag="dmg_q1open")))
-    return out
 
 
 def main(argv=None) -> int:
@@ -555,12 +549,8 @@ def main(argv=None) -> int:
         # the stated levels must hold for the layout too: the extracted slices with their clamp
         cases += matrix(clamps=(True,), netlists=pex_netlists(), source="kpex")
     outs = run_cases(cases)
-    dmg = damaged_cases()
-    for _, c in dmg:
-        c.netlists = netlists
-    douts = run_cases([c for _, c in dmg])
     elapsed = time.time() - t0
-    text = report(outs, [(w, o) for (w, _), o in zip(dmg, douts)], elapsed)
+    text = report(outs, elapsed)
     if a.report:
         a.report.parent.mkdir(parents=True, exist_ok=True)
         a.report.write_text(text)
@@ -571,12 +561,9 @@ def main(argv=None) -> int:
         if not o.case.clamp:
             for v in o.safety_violations():
                 print(f"note (without the clamp, comparison only) {o.case.name}: {v}", file=sys.stderr)
-    missed = [w for (w, _), o in zip(dmg, douts) if not (o.safety_violations() or o.function_errors())]
     for n, v in bad:
         print(f"FAIL {n}: {v}", file=sys.stderr)
-    for w in missed:
-        print(f"FAIL damaged netlist not caught: {w}", file=sys.stderr)
-    return 1 if bad or missed else 0
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -232,14 +232,15 @@ class Result:
 
 
 def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[str, Path] | None = None,
-             need: Iterable[str] = (), edits: Mapping[str, callable] | None = None,
-             root: Path | None = None, keep: Iterable[str] = ()) -> Result:
+             need: Iterable[str] = (), root: Path | None = None, keep: Iterable[str] = (),
+             optional: Iterable[str] = ()) -> Result:
     """Write deck + netlists into root/run, run ngspice -b, return the parsed values.
 
     cells: the cells whose netlists the deck includes as `<cell>.spice`.
     netlists: cell -> netlist file to use instead of views/cdl/<cell>.cdl (e.g. kpex output).
-    edits: cell -> function(text) -> text applied to the copy (damaged netlists).
     need: value names that must be present and finite.
+    optional: `meas` names that may fail (a delay of a node that may never switch): absent from
+    the values then. Any other failed measure is an error.
     keep: files the deck writes into its run folder (wrdata); kept beside the memo, so a bench
     that analyses waveforms gets them back when the run is not repeated (Result.files).
     """
@@ -253,11 +254,6 @@ def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[s
     (rdir / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     for cell in cells:
         text = netlist_path(cell, netlists).read_text()
-        if edits and cell in edits:
-            edited = edits[cell](text)
-            if edited == text:
-                raise SpiceError(f"{run}: the edit of {cell} changed nothing")
-            text = edited
         (rdir / f"{cell}.spice").write_text(to_ngspice(text))
     dpath = rdir / "deck.sp"
     dpath.write_text(deck)
@@ -277,7 +273,7 @@ def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[s
             result.files = {f: kept_dir / f for f in keep}
             result.seconds = kept.get("seconds", 0.0)
             return result
-        result = _simulate(run, rdir, root, need)
+        result = _simulate(run, rdir, root, need, optional)
         for f in keep:
             src = result.deck.parent / f
             if not src.is_file():
@@ -292,7 +288,11 @@ def run_deck(run: str, deck: str, cells: Iterable[str] = (), netlists: Mapping[s
     return result
 
 
-def _simulate(run: str, rdir: Path, root: Path, need: Iterable[str]) -> Result:
+# the two lines ngspice prints for a measure that found no crossing
+_MEAS_FAILED = re.compile(r"^\s*(?:meas\s+\w+\s+(\S+)\s.*\bfailed!?|Error: measure\s+(\S+)\s.*)\s*$", re.I)
+
+
+def _simulate(run: str, rdir: Path, root: Path, need: Iterable[str], optional: Iterable[str] = ()) -> Result:
     dpath = rdir / "deck.sp"
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT.parent), PDK=PDK_ROOT.name,
                OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
@@ -309,7 +309,9 @@ def _simulate(run: str, rdir: Path, root: Path, need: Iterable[str]) -> Result:
     except OSError:
         pass
     dpath = rdir / "deck.sp"
-    bad = [ln.strip() for ln in log.splitlines() if _BAD.search(ln) and not _FALLBACK.match(ln)]
+    may_fail = {k.lower() for k in optional}
+    bad = [ln.strip() for ln in log.splitlines() if _BAD.search(ln) and not _FALLBACK.match(ln)
+           and not ((m := _MEAS_FAILED.match(ln)) and (m.group(1) or m.group(2)).lower() in may_fail)]
     if p.returncode != 0 or bad:
         raise SpiceError(f"{dpath}: ngspice rc={p.returncode}; " + "; ".join(bad[:5] or log.splitlines()[-5:]))
     values: dict[str, float] = {}

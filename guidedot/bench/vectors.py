@@ -32,7 +32,7 @@ import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable, Mapping
+from typing import Mapping
 
 from guidedot.cache import pex_netlists
 from guidedot import tech as t
@@ -165,22 +165,6 @@ def run_icarus(bench: Bench, model: str | None = None, work: Path | None = None)
     return [tuple(int(c) if c in "01" else -1 for c in s) for s in samples]
 
 
-def invert_input(model: str, pin: str) -> str:
-    """A damaged model: `pin` read inverted by the function (lines between `// Function` and
-    `specify`, declarations untouched)."""
-    head, rest = model.split("// Function", 1)
-    func, tail = re.split(r"(?=^\s*specify\s*$)", rest, maxsplit=1, flags=re.M)
-    out = []
-    for ln in func.splitlines(keepends=True):
-        if not re.match(r"\s*(input|output|inout|reg|wire)\b", ln) and not ln.lstrip().startswith("//"):
-            ln = re.sub(rf"(?<![\w.]){pin}\b", f"(~{pin})", ln)
-        out.append(ln)
-    damaged = head + "// Function" + "".join(out) + tail
-    if damaged == model:
-        raise ValueError(f"{pin} is not read by the function")
-    return damaged
-
-
 # --- ngspice ------------------------------------------------------------------------------------
 def _levels(bench: Bench, corner: str) -> dict[str, tuple[float, float]]:
     """Input pin -> (voltage for 0, voltage for 1)."""
@@ -258,12 +242,11 @@ class SpiceRun:
     seconds: float
 
 
-def run_spice(bench: Bench, corner: str, netlists: Mapping[str, Path],
-              edits: Mapping[str, Callable[[str], str]] | None = None, tag: str = "",
+def run_spice(bench: Bench, corner: str, netlists: Mapping[str, Path], tag: str = "",
               iref: float = IREF) -> SpiceRun:
     text, cells, names = deck(bench, corner, iref)
     t0 = time.time()
-    r = run_deck(f"vec_{bench.cell}_{corner}_{iref * 1e6:g}u{tag}", text, cells=cells, netlists=netlists, need=names, edits=edits)
+    r = run_deck(f"vec_{bench.cell}_{corner}_{iref * 1e6:g}u{tag}", text, cells=cells, netlists=netlists, need=names)
     no = len(bench.outputs)
     flat = [r[nm] for nm in names]
     return SpiceRun([tuple(flat[k:k + no]) for k in range(0, len(flat), no)], time.time() - t0)
@@ -297,34 +280,6 @@ def compare(bench: Bench, corner: str, model: list[tuple[int, ...]], spice: Spic
             elif w == 1 and v < hi_min:
                 level.append(f"{where}: high {v:.3f} V below {hi_min:.3f} V")
     return logic, level
-
-
-# --- damaged netlists (text edits of the wrapper subcircuit that pexwrap / the CDL gives) --------
-def _top_line(text: str, cell: str) -> re.Match:
-    ms = list(re.finditer(rf"^\.SUBCKT\s+{cell}\s+(.*)$", text, re.M | re.I))
-    if not ms:
-        raise ValueError(f"no .SUBCKT {cell}")
-    return ms[-1]
-
-
-def swap_pins(cell: str, a: str, b: str) -> Callable[[str], str]:
-    """The cell's pins a and b swapped at its boundary (the wires to them crossed)."""
-    def edit(text: str) -> str:
-        m = _top_line(text, cell)
-        pins = m.group(1).split()
-        ia, ib = pins.index(a), pins.index(b)
-        pins[ia], pins[ib] = pins[ib], pins[ia]
-        return text[:m.start(1)] + " ".join(pins) + text[m.end(1):]
-    return edit
-
-
-def cut_pin(cell: str, pin: str) -> Callable[[str], str]:
-    """The cell's pin disconnected from its net inside (the port goes to a new, empty node)."""
-    def edit(text: str) -> str:
-        m = _top_line(text, cell)
-        pins = [f"{p}_cut" if p == pin else p for p in m.group(1).split()]
-        return text[:m.start(1)] + " ".join(pins) + text[m.end(1):]
-    return edit
 
 
 # --- timing arcs: the specify block against the Liberty ------------------------------------------

@@ -22,10 +22,10 @@ import argparse
 import sys
 import time
 from pathlib import Path
-from typing import Callable, Mapping
+from typing import Mapping
 
 from guidedot.bench.restorer import EDGE, IREF, SUPPLY
-from guidedot.bench.spice import CORNERS, ROOT, gate_cap, pwl, row_load, run_deck, run_many, template
+from guidedot.bench.spice import CORNERS, ROOT, SpiceError, gate_cap, pwl, row_load, run_deck, run_many, template
 from guidedot.cache import pex_netlists
 
 CELLS = ("gd_menand3", "gd_clamp", "gd_febias", "gd_vgref", "gd_wldrvclkh_0", "gd_wldrvclkh_1")
@@ -108,17 +108,14 @@ def _meas(vdd: float, acc: list[dict], tstop: float) -> tuple[list[str], list[st
     return lines, names
 
 
-def job(corner: str, nets: Mapping[str, Path] | None = None, edits: Mapping[str, Callable] | None = None,
-        tag: str = "", timing: bool = True) -> dict:
-    """The bench deck for run_deck. timing: also measure the delays (a damaged run whose wordline
-    never switches leaves them out and is judged by check())."""
+def job(corner: str, nets: Mapping[str, Path] | None = None, tag: str = "") -> dict:
+    """The bench deck for run_deck. The levels are needed; the delays t_* are absent where a
+    wordline never switches (check() judges the levels, delays() refuses such a run)."""
     c, vdd = CORNERS[corner], SUPPLY[corner]
     setup = SETUP[corner]
     acc = schedule(setup)
     tstop = acc[-1]["w1"] + 1.0e-9
     meas, names = _meas(vdd, acc, tstop)
-    if not timing:
-        meas = [m for m in meas if not m.split()[2].startswith("t_")]
     cg = gate_cap(corner, vdd)
     rows = []
     for r, (a0, a1, a2) in enumerate(INPUTS):
@@ -131,11 +128,12 @@ def job(corner: str, nets: Mapping[str, Path] | None = None, edits: Mapping[str,
                     temp=c.temp, vdd=vdd, vcc=vdd, iref=IREF, **_waves(vdd, acc), rows_text="\n".join(rows),
                     loads=loads, tstep=2e-12, tstop=tstop, meas="\n".join(meas))
     return dict(run=f"wldrvh_{corner}{tag}", deck=deck, cells=list(CELLS), netlists=dict(nets or pex_netlists(CELLS)),
-                edits=edits, need=[n for n in names if timing or not n.startswith("t_")])
+                need=[n for n in names if not n.startswith("t_")], optional=[n for n in names if n.startswith("t_")])
 
 
 def simulate(corner: str, **kw) -> dict[str, float]:
-    """One bench run; a delay whose wordline never switches is absent (check() reports the function)."""
+    """One bench run; a delay whose wordline never switches is absent (check() reports the
+    function, delays() refuses the run)."""
     return dict(run_deck(**job(corner, **kw)).values)
 
 
@@ -148,11 +146,18 @@ def check(v: Mapping[str, float], vdd: float) -> list[str]:
 
 
 def delays(v: Mapping[str, float]) -> dict[str, list[float]]:
-    """Select (from A0, from the opening clock) and deselect times (s), per clock: {'sel0': [...], ...}."""
+    """Select (from A0, from the opening clock) and deselect times (s), per clock: {'sel0': [...], ...}.
+    Every access has its clock's two, an access opened by an A0 edge its select from A0 too; a run
+    missing one (a wordline that never switched) is an error."""
+    acc = schedule(0.0)
+    want = [f"t_{m}_{a['k']}" for a in acc for m in ("se", "desel")] + [f"t_sel_{a['k']}" for a in acc if a["edge"]]
+    missing = [k for k in want if k not in v]
+    if missing:
+        raise SpiceError(f"no {missing[:6]}: a wordline never switched")
     out: dict[str, list[float]] = {}
-    for a in schedule(0.0):
+    for a in acc:
         k, h = a["k"], a["se"]
-        if f"t_sel_{k}" in v:
+        if a["edge"]:
             out.setdefault(f"sel{h}", []).append(v[f"t_sel_{k}"])
         out.setdefault(f"se{h}", []).append(v[f"t_se_{k}"] - EDGE / 2)
         out.setdefault(f"desel{h}", []).append(v[f"t_desel_{k}"] - EDGE / 2)

@@ -40,7 +40,7 @@ class LvsResult:
     log: Path
 
 
-CRASH = "Crash log written"  # KLayout's own segfault report (seen at exit, in its destructors)
+CRASH = "Crash log written"  # KLayout's own crash report (SIGSEGV seen at exit, in its destructors)
 # a klayout child killed by SIGSEGV mid-run, as the kit's run_drc.py reports it (seen once in CI)
 SEGV = "returned non-zero exit status 11."
 

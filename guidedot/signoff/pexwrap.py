@@ -17,7 +17,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from guidedot.tile import subckt_pins
+from guidedot.tile import CDL_DIR, subckt_pins
 
 
 KPEX = Path(sys.executable).parent / "kpex"
@@ -83,6 +83,29 @@ def canonical(pins: list[str], lines: list[str]) -> tuple[list[str], list[str]]:
     return sorted(pins), text
 
 
+def _model(ln: str) -> str:
+    """The device model of an element line: the word before its first parameter."""
+    tok = ln.split()
+    k = next((i for i, x in enumerate(tok) if "=" in x), len(tok))
+    return tok[k - 1]
+
+
+def check_elements(cell: str, extracted: Path, elements: list[str]) -> None:
+    """An extraction to simulate holds every device model of the cell's CDL and the wiring's
+    capacitance, and no line kpex does not write (devices as X, capacitors C, resistors R)."""
+    odd = [ln for ln in elements if ln[0].upper() not in "XCR"]
+    if odd:
+        raise SystemExit(f"{extracted}: lines that are no element kpex writes: {odd[:3]}")
+    models = {_model(ln) for ln in elements if ln[0].upper() == "X"}
+    cdl = [ln for ln in (CDL_DIR / f"{cell}.cdl").read_text().splitlines() if ln[:1].upper() in "MQDRX"]
+    missing = sorted({_model(ln) for ln in cdl} - models)
+    if not models or missing:
+        raise SystemExit(f"{extracted}: {cell}_pex holds {sorted(models) or 'no devices'}; "
+                         f"missing the CDL's {missing}")
+    if not any(ln[0].upper() == "C" for ln in elements):
+        raise SystemExit(f"{extracted}: {cell}_pex holds no capacitance (a cell extracted inside a hierarchy?)")
+
+
 def wrap(cell: str, extracted: Path, out: Path) -> None:
     text = extracted.read_text()
     m = re.search(rf"^\.SUBCKT\s+{cell}\s+(.*)$", text, re.M | re.I)
@@ -103,7 +126,9 @@ def wrap(cell: str, extracted: Path, out: Path) -> None:
         ext_pins = ext_pins + passing
     lines = text.splitlines()
     start = next(i for i, ln in enumerate(lines) if re.match(rf"\.SUBCKT\s+{cell}\s", ln, re.I))
-    end = next(i for i in range(start, len(lines)) if re.match(r"\.ENDS", lines[i], re.I))
+    end = next((i for i in range(start, len(lines)) if re.match(r"\.ENDS", lines[i], re.I)), None)
+    if end is None:
+        raise SystemExit(f"{extracted}: .SUBCKT {cell} has no .ENDS")
     head = [ln for ln in lines[:start] if ln.startswith("*")]
     elements: list[str] = []
     for ln in lines[start + 1:end]:
@@ -111,6 +136,7 @@ def wrap(cell: str, extracted: Path, out: Path) -> None:
             elements[-1] += " " + ln[1:].strip()
         elif ln.strip() and not ln.startswith("*"):
             elements.append(ln.strip())
+    check_elements(cell, extracted, elements)
     pins, body = canonical(ext_pins, elements)
     # written beside `out` and renamed into place: a reader never sees half a netlist
     tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")

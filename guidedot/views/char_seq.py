@@ -176,7 +176,7 @@ def _levels(corner: str) -> tuple[str, float, float, float, float]:
 Part = tuple[list[str], list[str], float]
 
 
-def _job(cell: str, corner: str, run: str, title: str, parts: list[Part], nets, edits) -> dict:
+def _job(cell: str, corner: str, run: str, title: str, parts: list[Part], nets) -> dict:
     sc, vdd, _, _, ref = _levels(corner)
     c = CORNERS[sc]
     copies = [f"VDD vdd 0 {vdd}"] + ([f"VREF ref 0 {ref}"] if cell == "gd_senseamp" else [])
@@ -187,7 +187,7 @@ def _job(cell: str, corner: str, run: str, title: str, parts: list[Part], nets, 
     deck = template("char_seq_sa.sp" if cell == "gd_senseamp" else "char_seq_ol.sp", title=title,
                     libs=c.lib_lines(), temp=c.temp, copies="\n".join(copies), measures="\n".join(measures),
                     tstep=TSTEP, tstop=f"{max(p[2] for p in parts):.6g}")
-    return dict(run=f"cs_{cell[3:]}_{sc}_{run}", deck=deck, cells=[cell], netlists=nets, edits=edits)
+    return dict(run=f"cs_{cell[3:]}_{sc}_{run}", deck=deck, cells=[cell], netlists=nets)
 
 
 def _energy_meas(k: str, vdd: float, edges_: list[tuple[str, float, float]]) -> list[str]:
@@ -251,7 +251,7 @@ SA_TAIL = 3.0e-9                      # after the slowest SAE fall: the precharg
 #                                       at 1 ns, ~0.07 uW at 3 ns) is in the edge's energy
 
 
-def sa_static_job(corner: str, nets=None, edits=None) -> dict:
+def sa_static_job(corner: str, nets=None) -> dict:
     """Function check, pin charges and the settled VDD current of three static states."""
     _, vdd, dl1, dl0, ref = _levels(corner)
     s = MPW_SLEW_NS
@@ -273,7 +273,7 @@ def sa_static_job(corner: str, nets=None, edits=None) -> dict:
     for k in ("lpre", "lone", "lzero"):
         m += [f"meas tran i_{k} avg i(vdd{k}) from=4n to=5n",
               f"meas tran q_{k} find v(q{k}) at=5n", f"meas tran qb_{k} find v(qb{k}) at=5n"]
-    return _job("gd_senseamp", corner, "static", f"static {corner}", [(cp, m, 5e-9)], nets, edits)
+    return _job("gd_senseamp", corner, "static", f"static {corner}", [(cp, m, 5e-9)], nets)
 
 
 def sa_static(corner: str, r: Result) -> dict:
@@ -332,14 +332,14 @@ def sa_energy(corner: str, results: list[Result]) -> dict[str, np.ndarray]:
     return out
 
 
-def sa_delay_jobs(corner: str, nets=None, edits=None, decks: int = 2) -> list[dict]:
+def sa_delay_jobs(corner: str, nets=None, decks: int = 2) -> list[dict]:
     _, _, dl1, dl0, _ = _levels(corner)
     rows = [(i, s) for i, s in enumerate(SA_SLEWS)]
     out = []
     for d in range(decks):
         part = [(cp, m, t) for i, s in rows[d::decks] for cp, m, t in [sa_delay_part(corner, s, f"s{i}")]]
         part[0][0][:0] = [f"VDL1 dl1 0 {dl1}", f"VDL0 dl0 0 {dl0}"]
-        out.append(_job("gd_senseamp", corner, f"delay{d}", f"delay {corner} part {d}", part, nets, edits))
+        out.append(_job("gd_senseamp", corner, f"delay{d}", f"delay {corner} part {d}", part, nets))
     return out
 
 
@@ -369,7 +369,7 @@ class Search:
     value: float | None = None
 
 
-def run_searches(cell: str, corner: str, groups: list[list[Search]], nets=None, edits=None,
+def run_searches(cell: str, corner: str, groups: list[list[Search]], nets=None,
                  workers: int = WORKERS) -> None:
     """Each group of searches shares one deck per round."""
     cands: dict[int, list[float]] = {}
@@ -379,7 +379,7 @@ def run_searches(cell: str, corner: str, groups: list[list[Search]], nets=None, 
         for gi, g in enumerate(groups):
             parts = [s.part(cands[id(s)], f"g{si}") for si, s in enumerate(g)]
             out.append(_job(cell, corner, f"search{gi}_{tag}", f"{tag} {' '.join(map(str, g[0].key))} ...",
-                            parts, nets, edits))
+                            parts, nets))
         return out
 
     for s in (s for g in groups for s in g):
@@ -444,10 +444,10 @@ def sa_constraint_part(corner: str, kind: str, dl_slew: float, sae_slew: float, 
 
 
 def sa_constraint_job(corner: str, kind: str, dl_slew: float, sae_slew: float, cands: list[float], tag: str,
-                      nets=None, edits=None) -> dict:
+                      nets=None) -> dict:
     """One constraint point alone (prefix "g0"), e.g. for a check of the criterion."""
     return _job("gd_senseamp", corner, f"{kind}_{dl_slew:g}_{sae_slew:g}_{tag}", f"{kind} {corner}",
-                [sa_constraint_part(corner, kind, dl_slew, sae_slew, cands, "g0")], nets, edits)
+                [sa_constraint_part(corner, kind, dl_slew, sae_slew, cands, "g0")], nets)
 
 
 def sa_constraint_passed(corner: str) -> Callable[[Result, str, int], bool]:
@@ -504,7 +504,7 @@ def _ol(k: str, s: str, r: str, load_pf: float, vdd: str = "vdd") -> str:
     return f"X{k} {s} {r} d{k} {vdd} 0 gd_outlatch\nCD{k} d{k} 0 {load_pf}p"
 
 
-def ol_static_job(corner: str, nets=None, edits=None) -> dict:
+def ol_static_job(corner: str, nets=None) -> dict:
     _, vdd, *_ = _levels(corner)
     s = MPW_SLEW_NS
     init = pulse(0, vdd, 0.3e-9, 0.5e-9, s)
@@ -520,7 +520,7 @@ def ol_static_job(corner: str, nets=None, edits=None) -> dict:
     m += ["meas tran set_cs find v(dcs) at=2.7n", "meas tran set_cr find v(dcr) at=2.7n"]
     for k in ("lzero", "lone"):
         m += [f"meas tran i_{k} avg i(vdd{k}) from=4n to=5n", f"meas tran v_{k} find v(d{k}) at=5n"]
-    return _job("gd_outlatch", corner, "static", f"static {corner}", [(cp, m, 5e-9)], nets, edits)
+    return _job("gd_outlatch", corner, "static", f"static {corner}", [(cp, m, 5e-9)], nets)
 
 
 def ol_static(corner: str, r: Result) -> dict:
@@ -568,9 +568,9 @@ def ol_energy(corner: str, results: list[Result]) -> dict[str, np.ndarray]:
                                             OL_TR + OL_HIGH - h, loads, vdd, False) * 1e12}
 
 
-def ol_delay_job(corner: str, nets=None, edits=None) -> dict:
+def ol_delay_job(corner: str, nets=None) -> dict:
     return _job("gd_outlatch", corner, "delay", f"delay {corner}",
-                [ol_delay_part(corner, s, f"s{i}") for i, s in enumerate(OL_SLEWS)], nets, edits)
+                [ol_delay_part(corner, s, f"s{i}") for i, s in enumerate(OL_SLEWS)], nets)
 
 
 def ol_mpw_search(corner: str, pin: str) -> Search:
@@ -611,13 +611,13 @@ def _nets(cell: str, nets) -> dict[str, Path]:
     return {cell: Path(nets[cell])} if nets and cell in nets else {cell: pex_netlist(cell)}
 
 
-def characterize(cell: str, corner: str, nets=None, edits=None, workers: int = WORKERS) -> SeqChar:
+def characterize(cell: str, corner: str, nets=None, workers: int = WORKERS) -> SeqChar:
     """Static deck (function check first: a wrong cell gives CharError, not tables), delay decks,
     then the searches; every deck of a stage runs at once, <= workers ngspice jobs."""
     t0 = time.time()
     n = _nets(cell, nets)
     if cell == "gd_senseamp":
-        res = _run_all([sa_static_job(corner, n, edits)] + sa_delay_jobs(corner, n, edits), workers)
+        res = _run_all([sa_static_job(corner, n)] + sa_delay_jobs(corner, n), workers)
         if isinstance(res[0], Exception):
             raise res[0]
         st = sa_static(corner, res[0])
@@ -631,7 +631,7 @@ def characterize(cell: str, corner: str, nets=None, edits=None, workers: int = W
         energy = sa_energy(corner, dres)
         groups = sa_constraint_groups(corner) + [[sa_mpw_search(corner)]]
     else:
-        res = _run_all([ol_static_job(corner, n, edits), ol_delay_job(corner, n, edits)], workers)
+        res = _run_all([ol_static_job(corner, n), ol_delay_job(corner, n)], workers)
         if isinstance(res[0], Exception):
             raise res[0]
         st = ol_static(corner, res[0])
@@ -641,7 +641,7 @@ def characterize(cell: str, corner: str, nets=None, edits=None, workers: int = W
                   "r_cell_fall": table(dres, "d_s{i}f{j}", *shape), "r_fall_transition": table(dres, "t_s{i}f{j}", *shape)}
         energy = ol_energy(corner, dres)
         groups = [[ol_mpw_search(corner, "S"), ol_mpw_search(corner, "R")]]
-    run_searches(cell, corner, groups, n, edits, workers)
+    run_searches(cell, corner, groups, n, workers)
     searches = [s for g in groups for s in g]
     con = {s.key: s.value * 1e9 for s in searches if not s.key[0].startswith("mpw")}
     mpw = {s.key[0][4:]: s.value * 1e9 for s in searches if s.key[0].startswith("mpw")}

@@ -64,7 +64,7 @@ against CMOS decoder paths after extraction: reports/me_vs_cmos.md), `make clean
 | `guidedot/views/` | LEF (`lef.py`), Liberty (`liberty.py`, sequential cells in `char_seq.py`), the macro's black-box Verilog (`verilog.py`) |
 | `guidedot/bench/` | ngspice runner (`spice.py`, decks in `sim/`) and every bench: the macro read from its pins (`macro_read.py`), safety, Monte Carlo (`mc.py`), column read, periphery, restorer, sizing, ME against CMOS (`me_vs_cmos.py`), Verilog against ngspice (`vectors.py`) |
 | `guidedot/signoff/` | the kit's run_drc.py / run_lvs.py (`kit.py`, refuses a run that did not happen; `lvs_in_order`: LVS that sees the port order; `drc_cells`: many layouts in one DRC run, a gallery 200 um apart, past the deck's longest rule distance, each marker given to its layout), kit-cell XOR, abutment arrays, kpex wrapper |
-| `tests/` | numbered by hierarchy (0x leaf cells, 1x content files and the macro, its read-back from the pins, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies; `tests/faults/` lists deliberate test bugs (LVS: `lvs.py`) |
+| `tests/` | numbered by hierarchy (0x leaf cells, 1x content files and the macro, its read-back from the pins, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies; `tests/faults/` holds the deliberate test bugs, each with the check that must catch it (index in its `__init__.py`: LVS, netlists, decks, models); `guidedot/` plants none |
 | `reports/` | measured reports; `reports/unmet.md` is the one list of figures not yet met |
 
 `pyproject.toml` declares the package and the `guidedot-rom` command (the macro); the

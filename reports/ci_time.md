@@ -32,6 +32,7 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | beside six to ten 64x16 read-backs on the other cores | 217d246 | 2 (0,1) | 1169 passed | 33 m 56 s | 61 min |
 | the 64x16 at typ in CI (test_14: two runs of 8 covering reads, 330 s each); beside six to eight 64x16 read-backs | 428e903 | 2 (0,1) | 1182 passed | 36 m 31 s | 65 min |
 | the same tests; beside six searches of the macro's limits (64x16 read-backs) | 10342ad | 2 (0,1) | 1182 passed | 33 m 11 s | 61 min |
+| the limits' reports; beside the kit LVS of every pin swap of every cell (5 processes, other cores) | 36a8fc2 | 2 (0,1) | 1188 passed | 29 m 58 s | 58 min |
 
 Two clean clones at once (69e31b9) inflate each other's CPU by about half: the macro read-backs
 are memory-bound ngspice runs (test 13's rom16x4 every-word read took 480 s beside the other run,
