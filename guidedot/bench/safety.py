@@ -528,7 +528,8 @@ def report(outs: list[Outcome], elapsed: float) -> str:
           f"dot above {DOT_VTH + DOT_GUARD:.2f} V, the selected dot below {DOT_VTH - DOT_GUARD:.2f} V (decision level "
           f"{DOT_VTH} V +/- {DOT_GUARD} V). tests/test_20_safety.py plants the test bugs it must catch (the clamp "
           "diode cut off VCL, a follower's emitter opened); this bench measures the design only.", ""]
-    L += [f"Bench time: {elapsed:.0f} s wall for {len(outs)} cases ({2 * len(outs)} ngspice runs).", ""]
+    L += [f"Bench time: {elapsed:.0f} s wall for {len(outs)} cases ({2 * len(outs)} decks; a deck already run with "
+          "the same inputs is read from build/memo, not run again).", ""]
     return "\n".join(L)
 
 
