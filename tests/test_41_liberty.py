@@ -233,7 +233,7 @@ def _fixture(cell: str, related: str, vdd: float) -> tuple[str, list[str]]:
                   "XC vcl vdd 0 gd_clamp", f"XDUT {ins} out vcc vb vcl vdd 0 {cell}"]
     elif spec.kind == "wldrv":
         cells = [cell, "gd_febias", "gd_vgref"]
-        lines += [f"IREF vdd iref {IREF}", "XF iref vdd vb vdd 0 gd_febias", "XV vb vg vdd vdd 0 gd_vgref",
+        lines += [f"IREF vdd iref {IREF}", "XF iref vdd vb vdd 0 gd_febias", "XV vb vg vdd vcl vdd 0 gd_vgref",
                   f"XDUT in vg out vdd 0 {cell}"]
     else:
         cells = [cell]

@@ -128,7 +128,8 @@ def _pmux_labels(grid: list[list[str]]) -> list:
 
 
 def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Path:
-    """The stack with these bits (data rows + reference row) over `mux`: kpex of the tiled GDS,
+    """The stack with these bits (data rows + reference row) over `mux`: kpex of the tiled GDS
+    flattened first (pexwrap.extract(flat=True): every leaf's wiring with its own capacitance),
     or the tiled CDL; cached by content in build/sim_column/. Returns the file (subckt
     `col_<hash>` for gd_colmux4, `colp_<hash>` for gd_colmux4p)."""
     from guidedot.signoff.abutment import col_labels, col_net
@@ -149,8 +150,8 @@ def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Pa
     if not pex:
         return cdl
     gds = cache.once(BUILD / f"{name}.gds", lambda tmp: tile_layout(name, grid, labels).write_gds(tmp))
-    return cache.once(BUILD / f"{name}.kpex.spice",
-                      lambda tmp: extract(gds, name, cdl, tmp, BUILD / f"{name}.kpex.log"))
+    return cache.once(BUILD / f"{name}.flat.kpex.spice",
+                      lambda tmp: extract(gds, name, cdl, tmp, BUILD / f"{name}.kpex.log", flat=True))
 
 
 def _leaf_digest(grid: list[list[str]]) -> bytes:
@@ -171,9 +172,9 @@ def _leaf_digest(grid: list[list[str]]) -> bytes:
 
 
 def _local(text: str, top: str, tag: str) -> str:
-    """Rename every subcircuit except `top` to <name>_<tag>: two stacks in one deck each bring
-    their own leaf subcircuits (kpex puts the wire capacitance on the top level), and a CDL
-    stack's .INCLUDE lines are replaced by the leaf CDLs themselves."""
+    """Rename every subcircuit except `top` to <name>_<tag>: two CDL stacks in one deck each
+    bring their own leaf subcircuits (their .INCLUDE lines replaced by the leaf CDLs
+    themselves); a flat extraction has none to rename."""
     def inline(m: re.Match) -> str:
         return Path(m.group(1)).read_text()
 
@@ -315,7 +316,8 @@ def col_job(corner: str, pat: str, read: int, pex: bool = True, t_sae: float = T
     if pmos:
         body.append("VPCHBDL pchbdl pchb 0")   # DL precharge on the bitline precharge's clock
     # one file per stack pair and reference: parallel runs (other t_sae, corners) share it
-    stacks = cache.once(BUILD / f"stacks_{dtop}_{rtop}_{'pex' if pex else 'cdl'}.sp", lambda tmp: tmp.write_text(
+    both = hashlib.sha1(dtext.encode() + b"\0" + rtext.encode()).hexdigest()[:10]   # the netlists, not their names
+    stacks = cache.once(BUILD / f"stacks_{dtop}_{rtop}_{'pex' if pex else 'cdl'}_{both}.sp", lambda tmp: tmp.write_text(
         _local(dtext, dtop, "d") + "\n" + _local(rtext, rtop, "r")))
     sa_net = {"gd_senseamp": cache.pex_netlist("gd_senseamp")} if pex else {}
     deck = template("col_read.sp", title=f"{corner} {pat} read {read}", rows=ROWS, merge=merge, refcells=refcells,

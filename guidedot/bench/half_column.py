@@ -86,7 +86,8 @@ def labels(kind: str) -> list:
 
 
 def stack_netlist(kind: str, blank_sel: bool = False) -> Path:
-    """kpex of the tiled stack, cached by content in build/sim_half/ (subckt <kind>col_<hash>)."""
+    """kpex of the tiled stack, flattened first (pexwrap.extract(flat=True): every leaf's wiring
+    with its own capacitance), cached by content in build/sim_half/ (subckt <kind>col_<hash>)."""
     from guidedot.signoff.pexwrap import extract
     from guidedot.tile import tile_layout, tile_netlist
 
@@ -96,8 +97,8 @@ def stack_netlist(kind: str, blank_sel: bool = False) -> Path:
     cdl = cache.once(BUILD / f"{name}.cdl",
                      lambda tmp: tmp.write_text(tile_netlist(name, grid, net(kind), [lb[0] for lb in lab])))
     gds = cache.once(BUILD / f"{name}.gds", lambda tmp: tile_layout(name, grid, lab).write_gds(tmp))
-    return cache.once(BUILD / f"{name}.kpex.spice",
-                      lambda tmp: extract(gds, name, cdl, tmp, BUILD / f"{name}.kpex.log"))
+    return cache.once(BUILD / f"{name}.flat.kpex.spice",
+                      lambda tmp: extract(gds, name, cdl, tmp, BUILD / f"{name}.kpex.log", flat=True))
 
 
 def discharge(kind: str = "half", blank_sel: bool = False, corner: str = "typ") -> dict[str, float]:

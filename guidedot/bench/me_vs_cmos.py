@@ -44,7 +44,7 @@ def _paths(n: int) -> list[dict]:
         f"X1 {' '.join(ins)} dot vcc vb vcl vdd 0 {me['cells'][0]}",
         "XC vcl vdd 0 gd_clamp",
         "IREF vdd iref {iref}", "XF iref vdd vb vdd 0 gd_febias",
-        "XV vb vg vcc vdd 0 gd_vgref", "XW dot vg wl vdd 0 gd_wldrv_2"])
+        "XV vb vg vcc vcl vdd 0 gd_vgref", "XW dot vg wl vdd 0 gd_wldrv_2"])
     out = [me]
     if n == 4:
         for late, tag in (("a0", "top"), ("a3", "bottom")):

@@ -51,12 +51,12 @@ DELAY_MEAS = (
 # candidate -> (bank reference line, row instance format: dot, wl, supply; extra kpex netlists)
 CANDIDATES = {
     "latch": ("XREF vb ref vcc vdd 0 gd_rref", "{dot} ref seb {wl} {sup} 0 gd_rclk", ()),
-    "cg": ("XV vb ref vcc vdd 0 gd_vgref", "{dot} ref se {wl} {sup} 0 gd_rcg", ("gd_vgref",)),
+    "cg": ("XV vb ref vcc vcl vdd 0 gd_vgref", "{dot} ref se {wl} {sup} 0 gd_rcg", ("gd_vgref",)),
 }
 # the laid-out cg restorers (gd_wldrvclk_<n>, pins as gd_rcg), every row from its kpex netlist
 LAID_OUT = ("gd_wldrvclk_1", "gd_wldrvclk_2")
 for _cell in LAID_OUT:
-    CANDIDATES[_cell] = ("XV vb ref vcc vdd 0 gd_vgref", "{dot} ref se {wl} {sup} 0 " + _cell, ("gd_vgref", _cell))
+    CANDIDATES[_cell] = ("XV vb ref vcc vcl vdd 0 gd_vgref", "{dot} ref se {wl} {sup} 0 " + _cell, ("gd_vgref", _cell))
 
 
 def _bank(rows: int, vdd: float, cand: str = "latch") -> str:

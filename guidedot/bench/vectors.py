@@ -195,7 +195,7 @@ def deck(bench: Bench, corner: str, iref: float = IREF) -> tuple[str, list[str],
                  "XF iref vdd vb vdd 0 gd_febias"]
     if bench.kind == "wldrv_me":
         cells.append("gd_vgref")
-        bias.append("XV vb vg vcc vdd 0 gd_vgref")
+        bias.append("XV vb vg vcc vcl vdd 0 gd_vgref")
     if bench.kind == "sa":
         bias.append(f"VREF ref 0 {vdd - BL_SWING / 2:g}")
     conn = ["0" if p == "vss" else p for p in pins]

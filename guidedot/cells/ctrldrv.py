@@ -165,9 +165,9 @@ def gd_rowctl() -> gf.Component:
     via(c, 1, xd, t.ROW_PITCH)
     label(c, "VSS", 3, w - 0.3, ROW_WL[1])
     row_frame(c, w)
-    # SE0 / SE1 start at their drivers' vias and run up into the driver column; the lines of
-    # the precharge row's cell below stay apart (VG passes from edge to edge)
-    spines(c, 0.0, t.ROW_PITCH, {"SE0": SE_VIA_Y[0] - 0.145, "SE1": SE_VIA_Y[1] - 0.145})
+    # SE0 / SE1 run from edge to edge like VG: the lines of the periphery cells below join them
+    # (cut off here they were wires on no net, a floating stub in every macro's extraction)
+    spines(c, 0.0, t.ROW_PITCH)
     return c
 
 

@@ -10,8 +10,8 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from guidedot import tech as t
-from guidedot.cells.menand import (CMOS_W, DOT_Y, NPN_GAP, NPN_Y, VB_Y, VCC_W, bipolar_frame, bipolar_width, sink,
-                                   vcl_spine)
+from guidedot.cells.menand import (CMOS_W, DOT_Y, NPN_GAP, NPN_Y, VB_Y, VCC_W, VCL_X, bipolar_frame, bipolar_width,
+                                   sink, vcl_spine)
 from guidedot.cells.wldrv import VG_Y, restorer
 from guidedot.devices import npn13g2, npn13g2_ports
 from guidedot.draw import label, rect, via, via_stack
@@ -46,8 +46,10 @@ def gd_vgref() -> gf.Component:
     via_stack(c, 1, 5, nx, cy, pad=(0.8, 0.2))
     for y in (cy, VB_Y, VG_Y):
         rect(c, t.METAL5, 0, y - (VCC_W / 2 if y == cy else 0.2), w, y + (VCC_W / 2 if y == cy else 0.2))
-    # VCL passes (the decoder column's spine; no VCL in this cell)
+    # VCL passes (the decoder column's spine from gd_clamp below to the slices above; no device
+    # of this cell on it): a pin, so the cell's extraction and netlist carry the line on its net
     vcl_spine(c, None)
+    label(c, "VCL", 4, VCL_X, t.ROW_PITCH / 2)
     for name, y in (("VCC", cy), ("VB", VB_Y), ("VG", VG_Y)):
         label(c, name, 5, 0.5 if name != "VG" else w - 0.5, y)
     return c

@@ -23,17 +23,153 @@ from guidedot.tile import CDL_DIR, subckt_pins
 KPEX = Path(sys.executable).parent / "kpex"
 
 
-def extract(gds: Path, cell: str, schematic: Path, out: Path, log: Path) -> None:
-    """kpex 2.5D (CC mode, one thread: tests run many at once) of `cell` in `gds` into `out`;
-    its run directory is <out>.d. Callers hold the lock of `out` (guidedot.cache). A fixed hash
-    seed keeps kpex's own Python set orders still; wrap() makes the rest canonical."""
+def flatten(gds: Path, cell: str, out: Path) -> Path:
+    """`cell` flattened into one cell of its name, written to `out`: every shape of every level,
+    and of the labels only the cell's own (a leaf cell's pin labels would name the nets they
+    sit on after that leaf's pins, "DOUT|DOUT0"). kpex then sees every wire and device of the
+    stack in one cell: every net gets its own capacitance, none is shared through a leaf."""
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None or top.dbbox().empty():
+        raise RuntimeError(f"{gds}: no cell {cell} with shapes")
+    own = [(li, s.text) for li in ly.layer_indexes() for s in top.shapes(li).each(db.Shapes.STexts)]
+    top.flatten(-1, True)
+    for li in ly.layer_indexes():
+        texts = list(top.shapes(li).each(db.Shapes.STexts))
+        for s in texts:
+            top.shapes(li).erase(s)
+    for li, text in own:
+        top.shapes(li).insert(text)
+    opt = db.SaveLayoutOptions()
+    opt.write_timestamps = False
+    opt.select_cell(top.cell_index())
+    ly.write(str(out), opt)
+    return out
+
+
+def extract(gds: Path, cell: str, schematic: Path, out: Path, log: Path, flat: bool = False,
+            threads: int = 1) -> None:
+    """kpex 2.5D (CC mode, one thread unless told: tests run many at once) of `cell` in `gds` into `out`;
+    its run directory is <out>.d. flat: extract the flattened layout (flatten(), beside `out`),
+    as every tiled stack and macro must be: kpex on a hierarchy leaves the leaf subcircuits
+    without capacitance and puts their wires on shared top-level nets. Callers hold the lock of
+    `out` (guidedot.cache). A fixed hash seed keeps kpex's own Python set orders still; wrap()
+    makes the rest canonical. The result is checked (extraction_problems) before it is kept."""
+    if flat:
+        gds = flatten(gds, cell, out.with_name(f"{out.name}.flat.gds"))
     with open(log, "w") as f:
-        p = subprocess.run([str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--2.5D", "--mode", "CC", "--threads", "1",
+        p = subprocess.run([str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--2.5D", "--mode", "CC", "--threads", str(threads),
                             "--gds", str(gds), "--cell", cell, "--schematic", str(schematic),
                             "--out-dir", f"{out}.d", "--out-netlist", str(out)], stdout=f, stderr=subprocess.STDOUT,
                            env={**os.environ, "PYTHONHASHSEED": "0"})
     if p.returncode != 0 or not out.is_file():
         raise RuntimeError(f"kpex failed on {cell}: see {log}")
+    bad = extraction_problems(out, pins=subckt_pins_of(schematic, cell), lvsdb=lvsdb_of(Path(f"{out}.d"), cell))
+    if bad:
+        out.rename(out.with_name(f"{out.name}.refused"))
+        raise RuntimeError(f"kpex netlist of {cell} refused: {'; '.join(bad[:5])} (see {out}.refused)")
+
+
+def subckt_pins_of(cdl: Path, cell: str) -> set[str]:
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", Path(cdl).read_text(), re.M | re.I)
+    return set(m.group(1).split()) if m else set()
+
+
+def lvsdb_of(run_dir: Path, cell: str) -> Path | None:
+    """The LVS database kpex wrote for `cell` under its run directory (the nets' shapes)."""
+    found = sorted(Path(run_dir).glob(f"*/{cell}.lvsdb.gz"))
+    return found[0] if found else None
+
+
+# --- what an extraction must be to be simulated ---------------------------------------------------
+def _subckts(text: str) -> dict[str, dict]:
+    """name -> {'pins', 'nets': net -> [kinds of element on it], 'devices', 'caps': [(a, b, F)]}."""
+    out: dict[str, dict] = {}
+    cur = None
+    for ln in re.sub(r"\n\+", " ", text).splitlines():
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        head = tok[0].upper()
+        if head == ".SUBCKT":
+            cur = out[tok[1]] = {"pins": tok[2:], "terminals": set(), "devices": 0, "caps": []}
+        elif head.startswith(".ENDS"):
+            cur = None
+        elif cur is not None and head[0] == "X":
+            kind, nets, _ = _element(ln)
+            cur["terminals"].update(nets)
+            cur["devices"] += 1
+        elif cur is not None and head[0] == "C":
+            cur["caps"].append((tok[1], tok[2], _farad(tok[3])))
+        elif cur is not None and head[0] == "R":
+            cur["terminals"].update(tok[1:3])
+    return out
+
+
+def _farad(v: str) -> float:
+    v = v.lower()
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    return float(v[:-1]) * scale[v[-1]] if v[-1] in scale else float(v)
+
+
+CONDUCTORS = re.compile(r"^(metal\d|topmetal\d|poly|cont|via\d|topvia\d)", re.I)
+
+
+def _well_only(lvsdb: Path, cell: str, nets: list[str]) -> set[str]:
+    """Of `nets`, those whose shapes in kpex's LVS database lie on no wire layer (metal, poly,
+    contact, via): the wells and buried layers a device is built in, not a wire."""
+    import klayout.db as db
+
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    circuit = lvs.netlist().circuit_by_name(cell)
+    wire_layers = [n for n in lvs.layer_names() if CONDUCTORS.match(n)]
+    out = set()
+    for n in nets:
+        net = circuit.net_by_name(n.replace("\\", "")) if circuit else None
+        if net is not None and all(lvs.shapes_of_net(net, lvs.layer_by_name(w), True).is_empty() for w in wire_layers):
+            out.add(n)
+    return out
+
+
+def extraction_problems(netlist: Path, pins: set[str] = frozenset(), lvsdb: Path | None = None) -> list[str]:
+    """Why an extracted netlist cannot be simulated as the layout: a subcircuit with devices but
+    no capacitor (a leaf extracted inside a hierarchy: its wiring has none), or a floating net (a
+    net with capacitance that reaches no device terminal and is no pin of the subcircuit or of
+    `pins`, the schematic's). A floating net that is a well region only (no wire layer in kpex's
+    LVS database, `lvsdb`) is part of a device, not a wire, and is not one."""
+    subs = _subckts(Path(netlist).read_text())
+    if not subs:
+        return [f"{netlist}: no subcircuit"]
+    bad = [f"{name}: {s['devices']} devices, no capacitance" for name, s in subs.items() if s["devices"] and not s["caps"]]
+    for name, s in subs.items():
+        cap_nets = {n for a, b, _ in s["caps"] for n in (a, b)}
+        floating = sorted(cap_nets - s["terminals"] - set(s["pins"]) - set(pins) - {"0"})
+        if floating and lvsdb is not None:
+            floating = sorted(set(floating) - _well_only(lvsdb, name, floating))
+        bad += [f"{name}: net {n} floats (capacitance, no device terminal, no pin)" for n in floating]
+    return bad
+
+
+def total_capacitance(netlist: Path) -> float:
+    """The sum of every capacitor in the netlist (F)."""
+    return sum(c for s in _subckts(Path(netlist).read_text()).values() for _, _, c in s["caps"])
+
+
+FLAT_TOTAL_TOL = 0.05
+
+
+def total_mismatch(netlist: Path, reference: Path, tol: float = FLAT_TOTAL_TOL) -> str | None:
+    """Why the total capacitance of `netlist` is not that of `reference` (the same layout
+    extracted another way: a flattening that lost wires, a hierarchy that lost a leaf's) within
+    `tol`; None when it is."""
+    a, b = total_capacitance(netlist), total_capacitance(reference)
+    if not (a > 0 and b > 0) or abs(a - b) > tol * b:
+        return f"total capacitance {a * 1e15:.2f} fF against {b * 1e15:.2f} fF ({reference.name}), past {tol:.0%}"
+    return None
 
 
 def _element(ln: str) -> tuple[str, list[str], str]:
@@ -137,6 +273,10 @@ def wrap(cell: str, extracted: Path, out: Path) -> None:
         elif ln.strip() and not ln.startswith("*"):
             elements.append(ln.strip())
     check_elements(cell, extracted, elements)
+    run_dir = next((d for d in (Path(f"{extracted}.d"), extracted.parent / cell) if lvsdb_of(d, cell)), None)
+    bad = extraction_problems(extracted, set(cdl_pins), lvsdb_of(run_dir, cell) if run_dir else None)
+    if bad:
+        raise SystemExit(f"{extracted}: " + "; ".join(bad[:5]))
     pins, body = canonical(ext_pins, elements)
     # written beside `out` and renamed into place: a reader never sees half a netlist
     tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")

@@ -209,7 +209,7 @@ def copy_netlist(spec: CellSpec, k: int, related: str, slew_ns: float, load_pf: 
                   f"X_{k} {' '.join(nets[p] for p in spec.inputs)} out_{k} vcc_{k} vb_{k} vcl_{k} vdd_{k} 0 {spec.name}"]
     elif spec.kind == "wldrv":
         lines += [f"IREF_{k} vddf iref_{k} {IREF:g}", f"XF_{k} iref_{k} vddf vb_{k} vddf 0 gd_febias",
-                  f"XV_{k} vb_{k} vg_{k} vddf vddf 0 gd_vgref",
+                  f"XV_{k} vb_{k} vg_{k} vddf vcl_{k} vddf 0 gd_vgref",
                   f"X_{k} in_{k} vg_{k} out_{k} vdd_{k} 0 {spec.name}"]
     else:
         lines.append(f"X_{k} {' '.join(nets[p] for p in spec.inputs)} out_{k} vdd_{k} 0 {spec.name}")

@@ -1,7 +1,7 @@
 * What-if of gd_vgref (not a cell of the library; reports/readback.md, "Bias nodes"): the VG
 * replica made about ten times stiffer. MPI 0.3/0.4 um instead of 0.3/4.0 um (about ten times
 * the current) and MREP as ten copies, so VG keeps about the same Vgs above RD.
-.SUBCKT gd_vgref VB VG VCC VDD VSS
+.SUBCKT gd_vgref VB VG VCC VCL VDD VSS
 *.PININFO VB:I VG:O VCC:B VDD:B VSS:B
 QREP VCC VDD RD VSS npn13G2 le=0.9u we=0.07u Nx=1
 MSREP RD VB VSS VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 m=1

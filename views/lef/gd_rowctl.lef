@@ -61,7 +61,7 @@ MACRO gd_rowctl
       LAYER Metal3 ;
         RECT 0.335 2.42 5.605 2.62 ;
       LAYER Metal4 ;
-        RECT 0.38 2.375 0.58 7.56 ;
+        RECT 0.38 0 0.58 7.56 ;
     END
   END SE0
   PIN SE1
@@ -82,7 +82,7 @@ MACRO gd_rowctl
       LAYER Metal3 ;
         RECT 0.815 4.94 5.605 5.14 ;
       LAYER Metal4 ;
-        RECT 0.86 4.895 1.06 7.56 ;
+        RECT 0.86 0 1.06 7.56 ;
     END
   END SE1
   PIN RWL

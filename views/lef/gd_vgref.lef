@@ -64,6 +64,14 @@ MACRO gd_vgref
         RECT 0 4.07 19.2 4.69 ;
     END
   END VCC
+  PIN VCL
+    DIRECTION INOUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal4 ;
+        RECT 4.7 0 4.9 7.56 ;
+    END
+  END VCL
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
@@ -147,8 +155,6 @@ MACRO gd_vgref
       RECT 13.095 4.285 13.285 4.475 ;
       RECT 13.925 3.685 14.115 3.875 ;
       RECT 18.755 3.685 18.945 3.875 ;
-    LAYER Metal4 ;
-      RECT 4.7 0 4.9 7.56 ;
     LAYER Via4 ;
       RECT 1.835 6.505 2.025 6.695 ;
       RECT 2.055 1.415 2.245 1.605 ;

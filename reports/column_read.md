@@ -22,26 +22,26 @@ Metal3 lines through every amp of the row, so each of the 16 amps on REF adds it
 line (kpex: 0.87 fF per amp on REF, 0.20 fF with the former bare gate pad).
 
 <!-- table:gd_colmux4p -->
-`python -m guidedot.bench.column --mux gd_colmux4p`: 16 runs, 141 s. VDD 1.2 / 1.08 V (typ / slow). REF: dummy column, 3 bitlines merged by its mux, 1 programmed bit in the reference row, shared by 16 sense amps. Margin at SAE + 35 ps (after the kickback). Pass: right decision and margin > 3 x offset sigma = 66 mV.
+`python -m guidedot.bench.column --mux gd_colmux4p`: 16 runs, 376 s. VDD 1.2 / 1.08 V (typ / slow). REF: dummy column, 3 bitlines merged by its mux, 1 programmed bit in the reference row, shared by 16 sense amps. Margin at SAE + 35 ps (after the kickback). Pass: right decision and margin > 3 x offset sigma = 66 mV.
 
 | corner | t_sae ps | pattern | read | BL at WL | BL swing | DL at WL | DL at SAE | REF at SAE | margin at SAE mV | DL regen | REF regen | margin mV | decision | WL->Q ps | pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 160 | checker | 1 | 1.345 | 0.754 | 1.338 | 0.783 | 1.157 | 374 | 0.680 | 0.898 | 218 | 1 | 390 | yes |
-| typ | 160 | checker | 0 | 1.342 | 0.269 | 1.336 | 1.104 | 1.157 | -53 | 1.022 | 0.898 | 123 | 0 | 390 | yes |
-| typ | 160 | adverse1 | 1 | 1.366 | 0.785 | 1.358 | 0.788 | 1.157 | 369 | 0.681 | 0.898 | 217 | 1 | 390 | yes |
-| typ | 160 | adverse0 | 0 | 1.326 | 0.254 | 1.322 | 1.102 | 1.157 | -55 | 1.022 | 0.898 | 124 | 0 | 390 | yes |
-| typ | 190 | checker | 1 | 1.345 | 0.921 | 1.338 | 0.717 | 1.110 | 393 | 0.631 | 0.856 | 225 | 1 | 448 | yes |
-| typ | 190 | checker | 0 | 1.342 | 0.316 | 1.336 | 1.058 | 1.110 | -52 | 0.978 | 0.857 | 121 | 0 | 421 | yes |
-| typ | 190 | adverse1 | 1 | 1.366 | 0.967 | 1.358 | 0.721 | 1.110 | 389 | 0.633 | 0.856 | 223 | 1 | 449 | yes |
-| typ | 190 | adverse0 | 0 | 1.326 | 0.296 | 1.322 | 1.060 | 1.110 | -50 | 0.982 | 0.857 | 125 | 0 | 419 | yes |
-| slow | 160 | checker | 1 | 1.213 | 0.399 | 1.206 | 0.900 | 1.135 | 235 | 0.819 | 0.926 | 107 | 1 | 542 | yes |
-| slow | 160 | checker | 0 | 1.210 | 0.148 | 1.204 | 1.093 | 1.135 | -42 | 1.026 | 0.927 | 99 | 0 | 544 | yes |
-| slow | 160 | adverse1 | 1 | 1.236 | 0.416 | 1.225 | 0.910 | 1.135 | 225 | 0.826 | 0.926 | 100 | 1 | 549 | yes |
-| slow | 160 | adverse0 | 0 | 1.195 | 0.139 | 1.191 | 1.085 | 1.135 | -51 | 1.020 | 0.927 | 93 | 0 | 549 | yes |
-| slow | 190 | checker | 1 | 1.213 | 0.488 | 1.206 | 0.834 | 1.108 | 274 | 0.753 | 0.902 | 149 | 1 | 549 | yes |
-| slow | 190 | checker | 0 | 1.210 | 0.179 | 1.204 | 1.063 | 1.108 | -45 | 0.997 | 0.903 | 94 | 0 | 573 | yes |
-| slow | 190 | adverse1 | 1 | 1.236 | 0.509 | 1.225 | 0.841 | 1.108 | 267 | 0.758 | 0.902 | 144 | 1 | 551 | yes |
-| slow | 190 | adverse0 | 0 | 1.195 | 0.168 | 1.191 | 1.057 | 1.108 | -51 | 0.993 | 0.903 | 90 | 0 | 577 | yes |
+| typ | 160 | checker | 1 | 1.355 | 0.793 | 1.346 | 0.774 | 1.161 | 387 | 0.671 | 0.899 | 228 | 1 | 389 | yes |
+| typ | 160 | checker | 0 | 1.352 | 0.306 | 1.344 | 1.082 | 1.161 | -79 | 0.995 | 0.899 | 96 | 0 | 406 | yes |
+| typ | 160 | adverse1 | 1 | 1.380 | 0.797 | 1.369 | 0.791 | 1.161 | 370 | 0.682 | 0.899 | 216 | 1 | 390 | yes |
+| typ | 160 | adverse0 | 0 | 1.335 | 0.306 | 1.329 | 1.065 | 1.161 | -96 | 0.981 | 0.899 | 82 | 0 | 416 | yes |
+| typ | 190 | checker | 1 | 1.355 | 0.967 | 1.346 | 0.711 | 1.113 | 403 | 0.626 | 0.857 | 231 | 1 | 449 | yes |
+| typ | 190 | checker | 0 | 1.352 | 0.357 | 1.344 | 1.033 | 1.114 | -81 | 0.948 | 0.857 | 91 | 0 | 439 | yes |
+| typ | 190 | adverse1 | 1 | 1.380 | 0.981 | 1.369 | 0.723 | 1.113 | 390 | 0.633 | 0.857 | 223 | 1 | 450 | yes |
+| typ | 190 | adverse0 | 0 | 1.335 | 0.353 | 1.329 | 1.019 | 1.114 | -95 | 0.937 | 0.857 | 80 | 0 | 447 | yes |
+| slow | 160 | checker | 1 | 1.223 | 0.421 | 1.213 | 0.895 | 1.141 | 246 | 0.810 | 0.929 | 118 | 1 | 531 | yes |
+| slow | 160 | checker | 0 | 1.220 | 0.169 | 1.212 | 1.085 | 1.141 | -56 | 1.014 | 0.929 | 85 | 0 | 560 | yes |
+| slow | 160 | adverse1 | 1 | 1.249 | 0.423 | 1.235 | 0.918 | 1.141 | 224 | 0.830 | 0.929 | 99 | 1 | 550 | yes |
+| slow | 160 | adverse0 | 0 | 1.203 | 0.169 | 1.197 | 1.068 | 1.141 | -74 | 0.999 | 0.929 | 70 | 0 | 579 | yes |
+| slow | 190 | checker | 1 | 1.223 | 0.514 | 1.213 | 0.827 | 1.113 | 287 | 0.744 | 0.904 | 161 | 1 | 542 | yes |
+| slow | 190 | checker | 0 | 1.220 | 0.204 | 1.212 | 1.052 | 1.114 | -62 | 0.982 | 0.905 | 77 | 0 | 594 | yes |
+| slow | 190 | adverse1 | 1 | 1.249 | 0.517 | 1.235 | 0.847 | 1.113 | 266 | 0.761 | 0.904 | 143 | 1 | 551 | yes |
+| slow | 190 | adverse0 | 0 | 1.203 | 0.204 | 1.197 | 1.034 | 1.114 | -79 | 0.967 | 0.905 | 62 | 0 | 614 | NO |
 <!-- end table -->
 
 ### Result with gd_colmux4p: every read passes at typ and slow, both t_sae (160, 190 ps)
