@@ -101,6 +101,13 @@ Build outputs (GDS, reports of the kit tools, extraction) go to `build/` and are
   slices' inputs; pass-through lines no device touches) say so in the cell's docstring
   ("Interchangeable pins:"); test 03 swaps them and needs a match. The Verilog models list
   outputs first, as the kit's sg13g2_stdcell.v, so their port order is not the CDL's.
+- Extraction: kpex 2.5D (CC). A cell alone as `make pex` runs it; a tiled stack or a macro flat
+  (`guidedot.signoff.pexwrap.extract(flat=True)`: the layout flattened, only its own labels kept),
+  since kpex on a hierarchy leaves every leaf's wiring without capacitance and merges wires of
+  cells that share an internal net name. Every netlist a bench simulates is checked before it is
+  kept (`extraction_problems`): a subcircuit with devices and no capacitor, or a net with
+  capacitance that reaches no device terminal and no pin, refuses it (a well region in kpex's LVS
+  database is part of a device, not such a net).
 - Half-row bit cells (`gd_rombit2_via` / `_blank`, `gd_tap2`, `gd_edge_row2`, 0.96 x 3.78) put
   two wordlines in a decoder row: the lower bit row R0, the upper one mirrored (grid entry
   `NAME:MX`) on the shared VDD rail; the pair has the rails, ties and NWell band of one 7.56 row.

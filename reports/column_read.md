@@ -4,7 +4,7 @@ The macro's REF has since gained a load in gd_sa_ref (a PMOS from VDD, gate on V
 closes the wordlines as SAE fires (reports/readback.md); the columns of this bench have neither,
 and stand for the column before that change.
 
-One sense amp's 64 bits (4 bitlines x 16 rows, kpex 2.5D CC netlists of the tiled column stack,
+One sense amp's 64 bits (4 bitlines x 16 rows, kpex 2.5D CC netlists of the tiled column stack, extracted flat,
 3 mux groups, the read group in the middle, plus the reference row) and the dummy column that makes
 REF; gd_senseamp from its own kpex netlist. guidedot/bench/column.py, sim/col_read.sp.
 Sense amp offset: 100-sample Monte Carlo (kpex, mos_tt_mismatch, REF 0.95 V): sigma 21.9 mV,
@@ -44,12 +44,43 @@ line (kpex: 0.87 fF per amp on REF, 0.20 fF with the former bare gate pad).
 | slow | 190 | adverse0 | 0 | 1.203 | 0.204 | 1.197 | 1.034 | 1.114 | -79 | 0.967 | 0.905 | 62 | 0 | 614 | NO |
 <!-- end table -->
 
-### Result with gd_colmux4p: every read passes at typ and slow, both t_sae (160, 190 ps)
+### Result with gd_colmux4p on the flat extraction: 31 of 32 reads pass; slow adverse0 at 190 ps misses (62 mV)
 
 Chosen: t_sae = 190 ps (WL 50 % -> SAE 50 %), MERGE 3, REFCELLS 1, NSHARE 16. Worst margins
-(regeneration point): read 1 223 mV typ / 144 mV slow; read 0 121 mV typ / 90 mV slow (adverse0).
-Budget at the worst read (slow, adverse0, 90 mV): 3-sigma offset 66 mV leaves 24 mV for the
-reference error. WL -> Q: 419..449 ps typ, 549..577 ps slow.
+(regeneration point, t_sae 190 ps): read 1 223 mV typ / 143 mV slow; read 0 80 mV typ / 62 mV
+slow (adverse0), under the 66 mV of 3 sigma: a row of reports/unmet.md. WL -> Q: 439..450 ps typ,
+542..614 ps slow.
+
+The table until now came from kpex run on the tiled hierarchy, which leaves every leaf cell's own
+wiring without capacitance and puts the wires of cells that share an internal net name on one
+top-level net (guidedot/signoff/pexwrap.py, extraction_problems). Extracted flat (the stack
+flattened, only its own labels kept; kpex took 55 s on one stack), every net carries its own
+wiring: at 190 ps the bitlines swing more (a 1 by 0.97 against 0.92 V typ), but so does a 0 line,
+pulled by its neighbours (0.36 against 0.32 V typ); the 0 reads lose 14..45 mV of margin, the 1
+reads move by -1..+12 mV.
+The table of the hierarchical extraction (the same bench, commit 36a8fc2), kept for comparison:
+
+| corner | t_sae ps | pattern | read | BL at WL | BL swing | DL at WL | DL at SAE | REF at SAE | margin at SAE mV | DL regen | REF regen | margin mV | decision | WL->Q ps | pass |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 160 | checker | 1 | 1.345 | 0.754 | 1.338 | 0.783 | 1.157 | 374 | 0.680 | 0.898 | 218 | 1 | 390 | yes |
+| typ | 160 | checker | 0 | 1.342 | 0.269 | 1.336 | 1.104 | 1.157 | -53 | 1.022 | 0.898 | 123 | 0 | 390 | yes |
+| typ | 160 | adverse1 | 1 | 1.366 | 0.785 | 1.358 | 0.788 | 1.157 | 369 | 0.681 | 0.898 | 217 | 1 | 390 | yes |
+| typ | 160 | adverse0 | 0 | 1.326 | 0.254 | 1.322 | 1.102 | 1.157 | -55 | 1.022 | 0.898 | 124 | 0 | 390 | yes |
+| typ | 190 | checker | 1 | 1.345 | 0.921 | 1.338 | 0.717 | 1.110 | 393 | 0.631 | 0.856 | 225 | 1 | 448 | yes |
+| typ | 190 | checker | 0 | 1.342 | 0.316 | 1.336 | 1.058 | 1.110 | -52 | 0.978 | 0.857 | 121 | 0 | 421 | yes |
+| typ | 190 | adverse1 | 1 | 1.366 | 0.967 | 1.358 | 0.721 | 1.110 | 389 | 0.633 | 0.856 | 223 | 1 | 449 | yes |
+| typ | 190 | adverse0 | 0 | 1.326 | 0.296 | 1.322 | 1.060 | 1.110 | -50 | 0.982 | 0.857 | 125 | 0 | 419 | yes |
+| slow | 160 | checker | 1 | 1.213 | 0.399 | 1.206 | 0.900 | 1.135 | 235 | 0.819 | 0.926 | 107 | 1 | 542 | yes |
+| slow | 160 | checker | 0 | 1.210 | 0.148 | 1.204 | 1.093 | 1.135 | -42 | 1.026 | 0.927 | 99 | 0 | 544 | yes |
+| slow | 160 | adverse1 | 1 | 1.236 | 0.416 | 1.225 | 0.910 | 1.135 | 225 | 0.826 | 0.926 | 100 | 1 | 549 | yes |
+| slow | 160 | adverse0 | 0 | 1.195 | 0.139 | 1.191 | 1.085 | 1.135 | -51 | 1.020 | 0.927 | 93 | 0 | 549 | yes |
+| slow | 190 | checker | 1 | 1.213 | 0.488 | 1.206 | 0.834 | 1.108 | 274 | 0.753 | 0.902 | 149 | 1 | 549 | yes |
+| slow | 190 | checker | 0 | 1.210 | 0.179 | 1.204 | 1.063 | 1.108 | -45 | 0.997 | 0.903 | 94 | 0 | 573 | yes |
+| slow | 190 | adverse1 | 1 | 1.236 | 0.509 | 1.225 | 0.841 | 1.108 | 267 | 0.758 | 0.902 | 144 | 1 | 551 | yes |
+| slow | 190 | adverse0 | 0 | 1.195 | 0.168 | 1.191 | 1.057 | 1.108 | -51 | 0.993 | 0.903 | 90 | 0 | 577 | yes |
+
+Everything below this point, down to the next section, was measured on the hierarchical
+extraction and stays as it was written.
 
 Before / after the abutment joins (t_sae 190 ps; before: separate REF / SAE pins, Metal5 routes
 drawn in the stack, MERGE 4):
@@ -144,6 +175,32 @@ sit at 0.58..1.0 V).
 | slow | 220 | adverse1 | 1 | 1.368 | 1.064 | 1.062 | 0.727 | 0.846 | 119 | none | - | NO |
 | slow | 220 | adverse0 | 0 | 1.311 | 0.349 | 0.802 | 0.673 | 0.844 | -171 | none | - | NO |
 
+The same mux on the present bench (VDD 1.08 V at slow, the select kept on, MERGE 3) and the flat
+extraction: still no read passes.
+
+<!-- table:gd_colmux4 -->
+`python -m guidedot.bench.column --mux gd_colmux4`: 16 runs, 478 s. VDD 1.2 / 1.08 V (typ / slow). REF: dummy column, 3 bitlines merged by its mux, 1 programmed bit in the reference row, shared by 16 sense amps. Margin at SAE + 35 ps (after the kickback). Pass: right decision and margin > 3 x offset sigma = 66 mV.
+
+| corner | t_sae ps | pattern | read | BL at WL | BL swing | DL at WL | DL at SAE | REF at SAE | margin at SAE mV | DL regen | REF regen | margin mV | decision | WL->Q ps | pass |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 160 | checker | 1 | 1.350 | 1.038 | 1.006 | 0.836 | 0.870 | 35 | 0.721 | 0.670 | -51 | none | 658 | NO |
+| typ | 160 | checker | 0 | 1.345 | 0.438 | 0.774 | 0.694 | 0.870 | -176 | 0.597 | 0.672 | -75 | none | - | NO |
+| typ | 160 | adverse1 | 1 | 1.386 | 1.092 | 1.009 | 0.859 | 0.870 | 12 | 0.745 | 0.670 | -75 | 0 | 581 | NO |
+| typ | 160 | adverse0 | 0 | 1.323 | 0.416 | 0.774 | 0.681 | 0.868 | -187 | 0.586 | 0.671 | -85 | none | - | NO |
+| typ | 190 | checker | 1 | 1.350 | 1.117 | 1.006 | 0.572 | 0.795 | 223 | 0.481 | 0.617 | 136 | none | - | NO |
+| typ | 190 | checker | 0 | 1.345 | 0.495 | 0.773 | 0.687 | 0.794 | -107 | 0.595 | 0.618 | -23 | none | - | NO |
+| typ | 190 | adverse1 | 1 | 1.386 | 1.165 | 1.009 | 0.590 | 0.795 | 205 | 0.500 | 0.617 | 116 | none | - | NO |
+| typ | 190 | adverse0 | 0 | 1.323 | 0.467 | 0.770 | 0.670 | 0.794 | -124 | 0.580 | 0.618 | -38 | none | - | NO |
+| slow | 160 | checker | 1 | 1.216 | 0.599 | 0.949 | 0.895 | 0.811 | -84 | 0.798 | 0.660 | -138 | none | 626 | NO |
+| slow | 160 | checker | 0 | 1.210 | 0.246 | 0.670 | 0.622 | 0.810 | -188 | 0.546 | 0.661 | -115 | none | - | NO |
+| slow | 160 | adverse1 | 1 | 1.252 | 0.637 | 0.953 | 0.914 | 0.812 | -102 | 0.818 | 0.660 | -158 | 0 | 578 | NO |
+| slow | 160 | adverse0 | 0 | 1.190 | 0.236 | 0.672 | 0.615 | 0.810 | -194 | 0.539 | 0.661 | -122 | none | - | NO |
+| slow | 190 | checker | 1 | 1.216 | 0.710 | 0.949 | 0.888 | 0.811 | -77 | 0.792 | 0.659 | -132 | none | 662 | NO |
+| slow | 190 | checker | 0 | 1.210 | 0.291 | 0.670 | 0.617 | 0.810 | -193 | 0.542 | 0.660 | -118 | none | - | NO |
+| slow | 190 | adverse1 | 1 | 1.252 | 0.756 | 0.953 | 0.909 | 0.811 | -98 | 0.814 | 0.660 | -154 | 0 | 612 | NO |
+| slow | 190 | adverse0 | 0 | 1.190 | 0.278 | 0.672 | 0.610 | 0.809 | -200 | 0.534 | 0.660 | -126 | none | - | NO |
+<!-- end table -->
+
 ### Result with gd_colmux4: the column does not read reliably (no pass at typ or slow)
 
 Sense amp offset, 100-sample Monte Carlo (kpex, mos_tt_mismatch, REF 0.95 V): mean -1.8 mV,
@@ -168,3 +225,4 @@ DL/REF precharge to VDD (DL then follows the bitline near VDD, where the NMOS-in
 fast and was benched: 500 mV swing, REF 0.95 V), or a PMOS-input sense amp; SAE from the dummy
 column (replica timing) instead of a fixed delay; a grounded shield or the bitline on alternate
 tracks against the neighbour coupling.
+

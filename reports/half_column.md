@@ -4,6 +4,17 @@
 
 | column | selected bit | column height um | BL at WL V | BL +100 ps V | BL +200 ps V | BL end V | neighbour (0) BL min V | WL -> BL VDD - 100 mV ps | WL -> BL 50 % ps |
 |---|---|---|---|---|---|---|---|---|---|
+| half | via | 60.48 | 1.341 | 0.518 | 0.040 | 0.000 | 1.141 | 39 | 90 |
+| full | via | 120.96 | 1.323 | 0.623 | 0.094 | 0.000 | 1.033 | 41 | 103 |
+| half | blank | 60.48 | 1.337 | 1.241 | 1.175 | 1.169 | 1.298 | - | - |
+
+The stack is extracted flat (guidedot/signoff/pexwrap.py: kpex on the tiled hierarchy left each
+leaf's own wiring without capacitance). The same bench on the hierarchical extraction (commit
+36a8fc2), kept for comparison: the bitlines now fall a little faster and a 0 neighbour dips 26..42 mV
+further.
+
+| column | selected bit | column height um | BL at WL V | BL +100 ps V | BL +200 ps V | BL end V | neighbour (0) BL min V | WL -> BL VDD - 100 mV ps | WL -> BL 50 % ps |
+|---|---|---|---|---|---|---|---|---|---|
 | half | via | 60.48 | 1.335 | 0.533 | 0.046 | 0.000 | 1.167 | 39 | 92 |
 | full | via | 120.96 | 1.315 | 0.646 | 0.115 | 0.000 | 1.075 | 41 | 107 |
 | half | blank | 60.48 | 1.331 | 1.245 | 1.186 | 1.180 | 1.310 | - | - |

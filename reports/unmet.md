@@ -6,6 +6,7 @@ it measures the target met (and the report it names says so).
 
 | figure | target | measured | where measured | command |
 |---|---|---|---|---|
+| Column read margin (column bench: one sense amp's 64 bits, flat-extracted stack, t_sae 190 ps) | every read: right decision and margin > 3 x offset sigma = 66 mV at typ and slow | slow, adverse0 (a 0 among leaking 1s): 62 mV; the other 15 reads 77..231 mV. On the hierarchical extraction, which left the leaves' wiring without capacitance, the same read gave 90 mV | reports/column_read.md | `python -m guidedot.bench.column --mux gd_colmux4p` |
 | ME-NAND4 select delay against the best CMOS NAND4 path (address -> wordline, after extraction) | ME faster by 35 % at the load where ME is meant to win; at least no slower | ME slower by 21-26 % (typ) and 16-20 % (slow) at 16/64/256 columns; no crossover up to 256 columns | reports/me_vs_cmos.md | `make report` |
 | Sense margin at the SAE instant (before regeneration, kickback excluded) | >= 6 sigma of the combined offset (sense amp, reference, bitline) at typ, slow and fast | -42..-55 mV on every 0 read (typ, slow); fast not run; reference error not measured apart | reports/column_read.md | `python -m guidedot.bench.column --mux gd_colmux4p` |
 | 64x16 macro area, goal | <= 7,500 um2 (the floor, <= 15,240 um2 of RM_IHPSG13_1P_64x16, is met) | 13,274 um2 (113.28 x 117.18 um, 12.96 um2 per bit; bits 28 %, column periphery 24 %, decoder 21 %, control 12 %) | docs/macro.md | `make macro` |
