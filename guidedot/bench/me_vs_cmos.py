@@ -154,7 +154,8 @@ def run(out: Path) -> Path:
                          f"({'faster' if me < rival else 'slower'}).")
     lines += ["", "Why, as measured here: the followers and the dot are fast, but at a 1.2 V supply (VCC "
               "must stay under BVceo 1.4 V min) the dot swings only about 0.4 V, so it cannot drive the "
-              "wordline the way the follower drives the load in 000_c4415c0bb4ad2868.txt; a restore stage "
+              "wordline the way the follower drives the load in "
+              "'MULTI-EMITTER BiCMOS Logic circuit family' (section BiCMOS CIRCUIT PERFORMANCE); a restore stage "
               "and the same inverter chain as the CMOS path follow it. The ME front (inverter, follower, "
               "dot pulled down by the mirrored sink, common-gate restorer) is slower than one NAND4 "
               "stage, and the gap the chain shares does not close with load, so the crossover the paper "

@@ -1,4 +1,5 @@
-"""gd_clamp: the reference-diode clamp (000_c4415c0bb4ad2868.txt, fig. 1b).
+"""gd_clamp: the reference-diode clamp ("MULTI-EMITTER BiCMOS Logic circuit family", section
+BENEFITS OF THE MULTI-EMITTER APPROACH).
 
 The kit's Schottky diode (schottky_nbl1, anode on VCL, cathode and substrate on VSS) holds
 VCL about 0.3 V above VSS; MBIAS, a long PMOS with its gate on VSS, sets its standing current.

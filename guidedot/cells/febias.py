@@ -1,4 +1,5 @@
-"""gd_febias: follower bias of one bank (after the switchable mirror in 001_acbdae2f54f36fc9.txt).
+"""gd_febias: follower bias of one bank (after the switchable mirror of "Using SiGe HBT BiCMOS to
+Create High Performance Programmable Gate Arrays", section V. Switchable Widlar Current Mirror).
 
 The macro's reference current enters IREF and the diode MREF; MTN passes the mirror gate
 voltage to the bank's VB rail while EN is high, MOFF pulls VB to VSS when the bank is idle so

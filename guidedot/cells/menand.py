@@ -1,8 +1,8 @@
 """Multi-emitter (ME) NAND decoder slices: gd_menand2, gd_menand3, gd_menand4_n1, gd_menand4_n2.
 
-After 000_c4415c0bb4ad2868.txt (fig. 1b): one CMOS inverter per input drives the base of its
-own npn13G2 emitter follower; the emitters are OR-dotted on DOT (Metal3). The slice is one row
-(ROW_PITCH) tall:
+After "MULTI-EMITTER BiCMOS Logic circuit family" (section BENEFITS OF THE MULTI-EMITTER APPROACH):
+one CMOS inverter per input drives the base of its own npn13G2 emitter follower; the emitters
+are OR-dotted on DOT (Metal3). The slice is one row (ROW_PITCH) tall:
 
   CMOS section (left)      inverters in the lower half-row (NMOS sources on the VCL bar),
                            dot sink (gate on VB) and keeper (gate on VCL) in the upper band.

@@ -29,8 +29,8 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   driver column's Metal4 spines); A[n-1:3] select the decoder row: its ME slice's inputs are
   tapped by one Via3 each to the true or complement line of the address bit (vertical Metal4 over
   the slices' CMOS section), so the dot falls only for that row's address (the multi-emitter
-  OR-dot of 000_c4415c0bb4ad2868.txt). A slice has at least two inputs: an input no address bit
-  needs is tapped to a line on VDD (16 words: one address bit; 4 and 8 words: none).
+  OR-dot of "MULTI-EMITTER BiCMOS Logic circuit family", section BENEFITS OF THE MULTI-EMITTER
+  APPROACH). A slice has at least two inputs: an input no address bit needs is tapped to a line on VDD (16 words: one address bit; 4 and 8 words: none).
 - Registers: gd_areg (positive-edge master-slave, static, Q and QB buffered for ~100 fF);
   reports/areg.md.
 - Decoder rows: gd_menand2/3 (64 words: gd_menand3, A5..A3) with a pair of half-row clocked

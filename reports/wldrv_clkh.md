@@ -44,23 +44,36 @@ times (largest value in the table).
 <!-- table: make wldrvclkh (build/sim/wldrvh_table.md) -->
 | corner | VDD V | setup ps | select A0->WL ps, lower | select A0->WL ps, upper | select SE->WL ps, lower | select SE->WL ps, upper | deselect SE->WL ps, lower | deselect SE->WL ps, upper | max unselected WL mV | dot high / low V | VG V | drivers idle nA | function |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 1.20 | 100 | 381 / 383 | 372 / 374 | 242 / 256 / 258 | 247 / 249 | 152 / 152 / 152 | 152 / 152 | 0.1 | 0.395 / 0.013 | 0.901 | 3.49 | ok |
-| slow | 1.08 | 126 | 574 / 583 | 559 / 567 | 385 / 423 / 432 | 408 / 416 | 247 / 247 / 247 | 247 / 247 | 0.1 | 0.381 / 0.011 | 0.848 | 18.40 | ok |
-| fast | 1.32 | 100 | 288 / 288 | 283 / 283 | 157 / 163 / 163 | 158 / 158 | 96 / 96 / 96 | 96 / 96 | 0.0 | 0.458 / 0.020 | 0.976 | 6.39 | ok |
+| typ | 1.20 | 100 | 390 / 405 | 359 / 367 | 251 / 265 / 280 | 234 / 242 | 152 / 152 / 152 | 152 / 152 | 0.1 | 0.395 / 0.014 | 0.901 | 3.49 | ok |
+| slow | 1.08 | 126 | 587 / 639 | 536 / 557 | 400 / 436 / 488 | 385 / 406 | 246 / 247 / 247 | 247 / 247 | 0.1 | 0.381 / 0.011 | 0.848 | 18.40 | ok |
+| fast | 1.32 | 100 | 293 / 296 | 276 / 278 | 162 / 168 / 171 | 151 / 153 | 96 / 96 / 96 | 96 / 96 | 0.0 | 0.458 / 0.020 | 0.976 | 6.39 | ok |
 <!-- end table -->
 
 (drivers idle: all eight drivers of the bank together, before the first window.)
+
+The table above was made again at 716e673 (`make wldrvclkh`, 38 s on 4 cores beside other runs),
+with every cell's extraction checked (guidedot/signoff/pexwrap.py). The one written with this
+report (f6ed063) predates later changes to gd_menand3, the half-row drivers' layout and gd_vgref;
+its rows, kept for comparison (select times moved by -13..+56 ps, the deselect, levels and
+currents not):
+
+| corner | VDD V | setup ps | select A0->WL ps, lower | select A0->WL ps, upper | select SE->WL ps, lower | select SE->WL ps, upper | deselect SE->WL ps, lower | deselect SE->WL ps, upper | max unselected WL mV | dot high / low V | VG V | drivers idle nA | function |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.20 | 100 | 381 / 383 | 372 / 374 | 242 / 256 / 258 | 247 / 249 | 152 / 152 / 152 | 152 / 152 | 0.1 | 0.395 / 0.013 | 0.901 | 3.49 | ok |
+| slow | 1.08 | 126 | 574 / 583 | 559 / 567 | 385 / 423 / 432 | 408 / 416 | 247 / 247 / 247 | 247 / 247 | 0.1 | 0.381 / 0.011 | 0.848 | 18.40 | ok |
+| fast | 1.32 | 100 | 288 / 288 | 283 / 283 | 157 / 163 / 163 | 158 / 158 | 96 / 96 / 96 | 96 / 96 | 0.0 | 0.458 / 0.020 | 0.976 | 6.39 | ok |
 
 ## Against gd_wldrvclk_1 (reports/wldrv_clk.md, 64 columns)
 
 | corner | A0->WL ps: clk_1 / clkh | SE->WL ps: clk_1 / clkh | deselect ps: clk_1 / clkh | idle per driver nA: clk_1 / clkh |
 |---|---|---|---|---|
-| typ | 385 / 372..383 | 260 / 242..258 | 152 / 152 | 0.43 / 0.44 |
-| slow | 579 / 559..583 | 428 / 385..432 | 243 / 247 | 2.24 / 2.30 |
-| fast | 292 / 283..288 | 167 / 157..163 | 97 / 96 | 0.80 / 0.80 |
+| typ | 385 / 359..405 | 260 / 234..280 | 152 / 152 | 0.43 / 0.44 |
+| slow | 579 / 536..639 | 429 / 385..488 | 243 / 247 | 2.24 / 2.30 |
+| fast | 292 / 276..296 | 167 / 151..171 | 97 / 96 | 0.80 / 0.80 |
 
-The same circuit gives the same times within a few percent, upper and lower cell alike: the
-half-row layout adds no wire that matters to X or the buffer. Differences of the benches: here
+The same circuit gives the same times within about 15 % (the lower cell's select up to 14 % slower
+at slow, the upper's up to 10 % faster): the half-row layout adds no wire that matters to X or the
+buffer. Differences of the benches: here
 the ME slice is gd_menand3 (gd_menand4_n1 there) and each of four rows has its own slice and two
 drivers on the dot (there 16 rows of one driver, 15 on one shared deselected dot), so the dot
 carries two common-gate sources here. Each wordline driver takes 44 % of gd_wldrvclk_1's area.
