@@ -33,6 +33,7 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | the 64x16 at typ in CI (test_14: two runs of 8 covering reads, 330 s each); beside six to eight 64x16 read-backs | 428e903 | 2 (0,1) | 1182 passed | 36 m 31 s | 65 min |
 | the same tests; beside six searches of the macro's limits (64x16 read-backs) | 10342ad | 2 (0,1) | 1182 passed | 33 m 11 s | 61 min |
 | the limits' reports; beside the kit LVS of every pin swap of every cell (5 processes, other cores) | 36a8fc2 | 2 (0,1) | 1188 passed | 29 m 58 s | 58 min |
+| LVS through the pin order wrapper, the deliberate test bugs in tests/faults; beside column benches, kpex of four macros and the Liberty made again (up to 6 processes on the other cores) | c104f7b | 2 (0,1) | 1286 passed, 1 failed (test_10: the macro's new stub file not in its list; mended in 716e673) | 41 m 31 s | 80 min |
 
 Two clean clones at once (69e31b9) inflate each other's CPU by about half: the macro read-backs
 are memory-bound ngspice runs (test 13's rom16x4 every-word read took 480 s beside the other run,
