@@ -30,14 +30,17 @@ both tables); the control, driver and safety benches read single cells, which pa
 
 ## kpex time and memory, flat
 
-| macro | bits | 2 threads, 2 cores: wall | max RSS |
-|---|---|---|---|
-| rom4x1 | 4 | 2 m 31 s | 1.16 GB |
-| rom16x4 | 64 | 5 m 34 s | 2.29 GB |
-| rom44x7 | 308 | 12 m 4 s | 4.48 GB |
-| rom64x16_checker | 1024 | RESULT_64 | RSS_64 |
+| macro | bits | 2 threads, 2 cores: wall | max RSS | 8 threads, 8 cores: wall | max RSS |
+|---|---|---|---|---|---|
+| rom4x1 | 4 | 2 m 31 s | 1.16 GB | 2 m 30 s | 1.16 GB |
+| rom16x4 | 64 | 5 m 34 s | 2.29 GB | 5 m 15 s | 2.29 GB |
+| rom44x7 | 308 | 12 m 4 s | 4.48 GB | not run | |
+| rom64x16_checker | 1024 | 24 m 57 s | 7.98 GB | not run | |
 
-Measured with `/usr/bin/time -v` (wall, the largest resident set of the process tree), the machine
-shared with other runs on its other cores. Time grows slower than the bits (4x1 to 64x16: 256x the
+Eight threads on eight cores gave rom4x1 and rom16x4 no gain (1 % and 6 %): kpex's 2.5D engine
+runs on one core for most of its time, so 44x7 and the 64x16 were not run again on eight.
+
+Measured with `/usr/bin/time -v` (wall, the largest resident set of the process tree); the 2-core
+runs shared the machine with other runs on its other cores, the 8-core ones had it alone. Time grows slower than the bits (4x1 to 64x16: 256x the
 bits); memory about with the layout's area. CI extracts no macro: the column stacks (about a
 minute each) and gd_abut_lvs both ways (about 20 s each).
