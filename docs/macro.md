@@ -162,7 +162,7 @@ energy from VCC. The first edge after CS rises is a wake-up edge (Interface).
 ## Times (this machine, 8 cores, one job)
 
 The 64x16 macro builds in 0.7 s (6.5 s with the Python imports); the read-back from its GDS takes
-0.05 s; the kit DRC (--no_density, flat) 21 s and the kit LVS (deep) 7 s (before the pin order
-wrapper; rom4x1's LVS through it takes 5 s). Reading every word from
+0.05 s; the kit DRC (--no_density, flat) 21 s and the kit LVS (deep) 7 s (through the pin order
+wrapper: 6.5 s for the damaged 64x16 copies of tests/test_12_macro.py at e745af9, 5 s for rom4x1). Reading every word from
 the pins on the CDL (`make readback`, one ngspice thread): rom16x4 (20 edges of 4 ns) 217..232 s
 at typ, slow and fast; rom64x16_checker (68 edges of 3 ns) 1946..2156 s at typ.
