@@ -34,6 +34,8 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | the same tests; beside six searches of the macro's limits (64x16 read-backs) | 10342ad | 2 (0,1) | 1182 passed | 33 m 11 s | 61 min |
 | the limits' reports; beside the kit LVS of every pin swap of every cell (5 processes, other cores) | 36a8fc2 | 2 (0,1) | 1188 passed | 29 m 58 s | 58 min |
 | LVS through the pin order wrapper, the deliberate test bugs in tests/faults; beside column benches, kpex of four macros and the Liberty made again (up to 6 processes on the other cores) | c104f7b | 2 (0,1) | 1286 passed, 1 failed (test_10: the macro's new stub file not in its list; mended in 716e673) | 41 m 31 s | 80 min |
+| flat extraction of the tiled stacks and its checks (test_11), alone | 25cfeab | 2 (0,1) | 1290 passed, 1 failed (reports/safety.md's input digest; made again in 9dc8e27) | 39 m 25 s | 76 min |
+| the same with the safety report made again, alone | 9dc8e27 | 2 (0,1) | 1291 passed | 39 m 29 s | 77 min |
 
 Two clean clones at once (69e31b9) inflate each other's CPU by about half: the macro read-backs
 are memory-bound ngspice runs (test 13's rom16x4 every-word read took 480 s beside the other run,
