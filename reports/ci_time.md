@@ -61,6 +61,9 @@ design): they must bring their own cuts or run outside CI with a digest. (The bu
 15 CPU-minutes of it.) A 64x16 read costs about 30 CPU-seconds per clock edge on the CDL (3 ns
 period): its 17 covering edges are one 9..12-minute ngspice run that no core count shortens,
 within the budget only if it starts first (conftest.LONG_FIRST) and nothing else is added.
+Measured alone at 9dc8e27 (the 64x16 read in CI, and since then the LVS order wrapper's cases, the
+garbled-input tests and the flat extraction's checks): 39 m 29 s wall, 77 CPU-minutes, 11 over
+bcaf475; about 5 minutes of wall time remain under the 45-minute target.
 What does not fit (every image at every corner and VCC, 1000-sample Monte Carlo) is made by a
 `make` target outside CI and committed with the digest of its inputs, as `make lib` and `make
 safety` are; CI checks the digest and makes a covering part again.
