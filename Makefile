@@ -195,7 +195,7 @@ areg: cells
 # --- Cell views for block designers ---------------------------------------------------
 # make views  -> views/lef/<cell>.lef (all cells) and views/lib/guidedot_<corner>.lib (logic
 #                cells, characterized in ngspice on the kpex netlists). views/verilog/ and
-#                views/cdl/ are hand-written. make sta / make block read them.
+#                views/cdl/ are written from the circuit, not derived from the layout. make sta / make block read them.
 .PHONY: views lef lib sta block
 views: lef lib
 lef: cells

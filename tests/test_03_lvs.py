@@ -1,4 +1,4 @@
-"""Kit LVS matches each cell with devices against its hand-written CDL, read through the pin
+"""Kit LVS matches each cell with devices against its CDL (written from the circuit), read through the pin
 order wrapper (the CDL's .SUBCKT line in the order of the cell's LEF, as `make lvs` runs it);
 the device-less slices (tap, edges, corner) are matched in context, in the gd_abut_lvs array (the
 half-row ones in gd_abut_half, tests/test_06_half_bits.py; the column periphery's gd_colfill,

@@ -184,7 +184,7 @@ def test_timer_bench_catches_csq_ignored(nets, tmp_path):
 
 
 def test_timer_bench_catches_level_sensitive_set(nets, tmp_path):
-    """On the hand-written netlist (device names to edit): intact it passes, level-sensitive the
+    """On the cell's CDL (its device names to edit): intact it passes, level-sensitive the
     long-CLK read runs for as long as CLK is high."""
     cdl = dict(nets, gd_timer=CDL / "gd_timer.cdl")
     assert B.timer_check(B.timer("typ", cdl, tag="_cdl"), B.SUPPLY["typ"]) == []
@@ -203,7 +203,7 @@ def test_rowctl_bench_catches_se_swap(nets, tmp_path):
 
 
 def test_iref_bench_catches_switch_bypassed(nets, tmp_path):
-    """The switch's gates on VSS (hand-written netlist): EN low no longer stops the current."""
+    """The switch's gates on VSS (the cell's CDL): EN low no longer stops the current."""
     cdl = dict(nets, gd_iref=CDL / "gd_iref.cdl")
     assert B.iref("typ", 1.2, en=False, nets=cdl, tag="_cdl")["iref"] < IREF_OFF
     bad = damaged("gd_iref", iref_switch_bypassed, tmp_path, cdl)

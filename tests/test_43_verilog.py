@@ -113,7 +113,7 @@ def test_arc_compare_catches_damaged_models(lib, cell):
 
 
 def test_arc_readers_agree_on_a_known_pair():
-    """Both readers on a small hand-written pair (runs without views/lib): the kit's clear
+    """Both readers on a small pair written in the test (runs without views/lib): the kit's clear
     style, setup/hold and unateness map to the same keys."""
     from liberty.parser import parse_liberty
 

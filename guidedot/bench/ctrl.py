@@ -277,7 +277,7 @@ def iref(corner: str, vdd: float, en: bool = True, nets=None, tag: str = "") -> 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--cdl", action="store_true", help="simulate the hand-written CDLs instead of kpex netlists")
+    ap.add_argument("--cdl", action="store_true", help="simulate the CDLs (written from the circuit) instead of kpex netlists")
     a = ap.parse_args(argv)
     pex = not a.cdl
     nets = netlists(pex, (*TIMER_CELLS, "gd_iref", "gd_febias"))

@@ -1,7 +1,7 @@
 """ngspice runner for the benches in sim/: one deck per run directory, never a silent pass.
 
 A bench is a template in sim/ filled with string.Template (``${name}``). `run_deck` writes the
-deck into build/sim/<worker>/<run>/, converts every netlist the deck includes (hand-written CDL by
+deck into build/sim/<worker>/<run>/, converts every netlist the deck includes (a CDL by
 default, a kpex-extracted netlist when the caller names one) into `<cell>.spice` beside it,
 copies the kit's ngspice .spiceinit (OSDI models, model search path), runs ``ngspice -b`` and
 parses the ``name = value`` lines that ``meas`` and ``echo`` print. It raises `SpiceError`,

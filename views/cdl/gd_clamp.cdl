@@ -1,4 +1,4 @@
-* gd_clamp: reference-diode clamp (after 000_c4415c0bb4ad2868.txt, fig. 1b). The kit's Schottky
+* gd_clamp: reference-diode clamp (after "MULTI-EMITTER BiCMOS Logic circuit family", section BENEFITS OF THE MULTI-EMITTER APPROACH). The kit's Schottky
 * diode holds VCL about 0.3 V above VSS; the decoder inverters return their lows to VCL, so a
 * deselected follower's base never sits far below the dot. MBIAS sets the standing current.
 .SUBCKT gd_clamp VCL VDD VSS

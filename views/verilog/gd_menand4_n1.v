@@ -1,7 +1,7 @@
 // gd_menand4_n1: multi-emitter NAND4 decoder slice (npn13G2 followers Nx=1), DOT = !(A0 & A1 & A2 & A3).
 // DOT is not a CMOS level: logic 0 = dot near 0 V (row selected), logic 1 = the dot high
 // level (a few hundred mV, see reports/safety.md); the wordline driver restores it.
-// Hand-written behavioural model (guidedot-rom). Pins as views/cdl/gd_menand4_n1.cdl; like the
+// Behavioural model written from the cell's function (guidedot-rom). Pins as views/cdl/gd_menand4_n1.cdl; like the
 // kit's sg13g2_stdcell.v the supply and bias pins (VCC, VB, VCL, VDD, VSS) are left out unless
 // USE_POWER_PINS is defined (then ports with the CDL's directions, not used by the function).
 // Timing arcs in the specify block match views/lib/guidedot_<corner>.lib (tests/test_43_verilog.py);

@@ -1,5 +1,5 @@
 // gd_nand4_cmos: CMOS NAND4 row decoder, Y = !(A & B & C & D).
-// Hand-written behavioural model (guidedot-rom). Pins as views/cdl/gd_nand4_cmos.cdl; like the
+// Behavioural model written from the cell's function (guidedot-rom). Pins as views/cdl/gd_nand4_cmos.cdl; like the
 // kit's sg13g2_stdcell.v the supply and bias pins (VDD, VSS) are left out unless
 // USE_POWER_PINS is defined (then ports with the CDL's directions, not used by the function).
 // Timing arcs in the specify block match views/lib/guidedot_<corner>.lib (tests/test_43_verilog.py);

@@ -1,5 +1,5 @@
 // gd_outlatch: set-reset latch of two NOR2 with an output inverter (behind gd_senseamp).
-// Hand-written behavioural model (guidedot-rom). Pins as views/cdl/gd_outlatch.cdl; like
+// Behavioural model written from the cell's function (guidedot-rom). Pins as views/cdl/gd_outlatch.cdl; like
 // the kit's sg13g2_stdcell.v the supply pins (VDD, VSS) are left out unless USE_POWER_PINS is
 // defined (then ports with the CDL's directions, not used by the function).
 // S = 1: DOUT = 1; R = 1 (S = 0): DOUT = 0; S = R = 0: hold. S = R = 1 (which the sense

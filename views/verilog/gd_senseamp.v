@@ -1,5 +1,5 @@
 // gd_senseamp: clocked StrongARM latch sense amplifier.
-// Hand-written behavioural model (guidedot-rom). Pins as views/cdl/gd_senseamp.cdl; like
+// Behavioural model written from the cell's function (guidedot-rom). Pins as views/cdl/gd_senseamp.cdl; like
 // the kit's sg13g2_stdcell.v the supply pins (VDD, VSS) are left out unless USE_POWER_PINS is
 // defined (then ports with the CDL's directions, not used by the function).
 //

@@ -59,7 +59,7 @@ against CMOS decoder paths after extraction: reports/me_vs_cmos.md), `make clean
 | `guidedot/tile.py` | abutment on the grid, and the netlist written from the same intent |
 | `guidedot/cache.py` | files under build/ that parallel workers share: one lock per file, atomic rename; kpex netlists |
 | `guidedot/cells/` | one generator per leaf cell (gdsfactory `@gf.cell`); `python -m guidedot.cells` writes them |
-| `views/cdl/<cell>.cdl` | hand-written CDL of each cell, from the circuit |
+| `views/cdl/<cell>.cdl` | the CDL of each cell, written from the circuit (not derived from the layout) |
 | `guidedot/rom/` | the macro: content file (`content.py`), configuration (`config.py`), address and column plan (`plan.py`), floorplan, placement and wiring (`macro.py`, `wiring.py`), the CDL from the circuit (`netlist.py`), read-back from the GDS (`readback.py`); docs/macro.md |
 | `guidedot/views/` | LEF (`lef.py`), Liberty (`liberty.py`, sequential cells in `char_seq.py`), the macro's black-box Verilog (`verilog.py`) |
 | `guidedot/bench/` | ngspice runner (`spice.py`, decks in `sim/`) and every bench: the macro read from its pins (`macro_read.py`), safety, Monte Carlo (`mc.py`), column read, periphery, restorer, sizing, ME against CMOS (`me_vs_cmos.py`), Verilog against ngspice (`vectors.py`) |
@@ -161,10 +161,10 @@ IHP's `libs.ref/<lib>/{cdl,lef,lib,verilog}` layout under `views/`:
 
 | view | how it is made | checked by |
 |---|---|---|
-| `views/cdl/<cell>.cdl` | hand-written from the circuit | kit LVS through the pin order wrapper: the .SUBCKT line in the LEF's pin order (test 03) |
+| `views/cdl/<cell>.cdl` | written from the circuit, not derived from the layout | kit LVS through the pin order wrapper: the .SUBCKT line in the LEF's pin order (test 03) |
 | `views/lef/<cell>.lef` | `make lef` (`guidedot/views/lef.py`) from the built GDS: SIZE on CoreSite (0.48 x 3.78; row cells are 2 rows high, the half-row bit cells 1), supply rails on the CoreSite rows (VSS on even, VDD on odd row boundaries), a pin = the labelled metal plus all metal joined to it through vias, everything else OBS (metal and cuts). USE POWER: VDD, VCC (read-path supply); GROUND: VSS; ANALOG: VB, VG, VCL, IREF | byte equality with a fresh run, pin shapes against the GDS, routed pins on tech-LEF tracks, abutment pins (bitlines) on the column grid edge to edge, OpenROAD reads them (test 40) |
 | `views/lib/guidedot_typ_1p20V_25C.lib`, `guidedot_slow_1p08V_125C.lib` | `make lib` (`guidedot/views/liberty.py`, `guidedot/views/char_seq.py`): NLDM tables from ngspice on the kpex netlists of the logic cells, written with liberty-parser | the inputs' digest (`revision`) is today's; gd_wldrv_cmos and gd_outlatch characterized afresh and parsed-equal (numbers at 5 digits); direct re-simulation of one arc per cell at a table point and an interpolated point within 10 %; OpenSTA reads them (tests 41, 42) |
-| `views/verilog/<cell>.v` | hand-written behavioural models with `specify` | arcs equal the Liberty arcs, Icarus against ngspice on the kpex netlists sample by sample at typ and slow (test 43) |
+| `views/verilog/<cell>.v` | behavioural models with `specify`, written from each cell's function (not generated) | arcs equal the Liberty arcs, Icarus against ngspice on the kpex netlists sample by sample at typ and slow (test 43) |
 
 The ME dot is not a CMOS level: the libraries declare `voltage_map VDOT` (the measured dot high at
 the corner) and the DOT pins use it as their signal level. The output latch is a `statetable`; the
