@@ -15,7 +15,8 @@ import re
 
 import pytest
 
-from guidedot.signoff.pexwrap import (extract, extraction_problems, subckt_pins_of, total_capacitance,
+from guidedot.signoff.kit import subckt_ports
+from guidedot.signoff.pexwrap import (extract, extraction_problems, total_capacitance,
                                      total_mismatch, wrap)
 
 from conftest import pex_netlist
@@ -85,7 +86,7 @@ def stack(abut, tmp_path_factory):
     with pytest.raises(RuntimeError) as refused:
         extract(gds, STACK, cdl, d / "hier.spice", d / "hier.log")
     extract(gds, STACK, cdl, d / "flat.spice", d / "flat.log", flat=True)
-    return d / "hier.spice.refused", str(refused.value), d / "flat.spice", subckt_pins_of(cdl, STACK)
+    return d / "hier.spice.refused", str(refused.value), d / "flat.spice", set(subckt_ports(cdl, STACK))
 
 
 def test_stack_extracted_in_its_hierarchy_is_refused(stack):

@@ -1,6 +1,6 @@
 """Safety bench and functional check of the ME-NAND decoder slice.
 
-One case = one DUT slice (hand-written CDL, or any netlist file given per cell) with gd_febias and
+One case = one DUT slice (its CDL, written from the circuit, or any netlist file given per cell) with gd_febias and
 gd_clamp (or VCL tied to VSS), one corner, one pair of supplies, one wordline load, one bias
 (IREF 20 uA, the weakest sink, and 150 uA, the decoder's operating point). `make safety` runs
 the CDL matrix and the kpex-extracted slices (with the clamp); the stated dot levels are the worst
@@ -74,7 +74,7 @@ class Case:
     netlists: Mapping[str, Path] = field(default_factory=dict)
     tag: str = ""
     iref: float = IREF
-    source: str = "cdl"                   # what `netlists` are: "cdl" (hand-written) or "kpex" (extracted)
+    source: str = "cdl"                   # what `netlists` are: "cdl" (views/cdl) or "kpex" (extracted)
 
     @property
     def name(self) -> str:
@@ -340,7 +340,7 @@ SOURCES = (Path(__file__), Path(spice.__file__), ROOT / "guidedot" / "bench" / "
 
 
 def inputs_digest() -> str:
-    """Digest of everything the full matrix depends on (code, decks, the hand-written and the
+    """Digest of everything the full matrix depends on (code, decks, the schematic and the
     extracted netlists of the slices, bias and clamp, the kit's models, ngspice): the report
     states it, so a report that `make safety` would not write today shows."""
     cells = (*DUTS, "gd_febias", "gd_clamp")
@@ -516,8 +516,7 @@ def report(outs: list[Outcome], elapsed: float) -> str:
           "clamp). A VIOLATION row below is a case without the clamp (the comparison); the design is the "
           "slice with its clamp, and `make safety` fails only on those.",
           "", "## Every case", "",
-          "| dut | corner | VDD | VCC | clamp | load | IREF (uA) | Vce max | rev. Vbe max | dot high min | dot low | dot floating max | safe | function |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          "| " + " | ".join(EVERY_CASE) + " |", "|" + "---|" * len(EVERY_CASE)]
     for o in outs:
         c = o.case
         L.append(f"| {_dut(c)} | {c.corner} | {c.vdd} | {c.vcc} | {'yes' if c.clamp else 'no'} | {c.load} | "

@@ -1,4 +1,4 @@
-"""Give a kpex netlist the pin order of the cell's hand-written CDL, so a bench can swap the
+"""Give a kpex netlist the pin order of the cell's CDL (views/cdl), so a bench can swap the
 extracted netlist for the schematic one by file name alone. The extracted subcircuit is kept
 as <cell>_pex and wrapped; a CDL pin the extraction dropped (a floating net) stays open.
 
@@ -17,6 +17,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from guidedot.signoff.kit import subckt_ports
 from guidedot.tile import CDL_DIR, subckt_pins
 
 
@@ -67,15 +68,10 @@ def extract(gds: Path, cell: str, schematic: Path, out: Path, log: Path, flat: b
                            env={**os.environ, "PYTHONHASHSEED": "0"})
     if p.returncode != 0 or not out.is_file():
         raise RuntimeError(f"kpex failed on {cell}: see {log}")
-    bad = extraction_problems(out, pins=subckt_pins_of(schematic, cell), lvsdb=lvsdb_of(Path(f"{out}.d"), cell))
+    bad = extraction_problems(out, pins=set(subckt_ports(schematic, cell)), lvsdb=lvsdb_of(Path(f"{out}.d"), cell))
     if bad:
         out.rename(out.with_name(f"{out.name}.refused"))
         raise RuntimeError(f"kpex netlist of {cell} refused: {'; '.join(bad[:5])} (see {out}.refused)")
-
-
-def subckt_pins_of(cdl: Path, cell: str) -> set[str]:
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", Path(cdl).read_text(), re.M | re.I)
-    return set(m.group(1).split()) if m else set()
 
 
 def lvsdb_of(run_dir: Path, cell: str) -> Path | None:

@@ -131,15 +131,19 @@ def weaken_drivers(fingers: int) -> Edit:
 
 
 # --- control cells -------------------------------------------------------------------------------
+def _boundary(text: str, cell: str) -> re.Match:
+    """The cell's last .SUBCKT line (the CDL's, or pexwrap's wrapper after its _pex subcircuit)."""
+    ms = list(re.finditer(rf"^\.SUBCKT\s+{cell}\s+(.*)$", text, re.M | re.I))
+    if not ms:
+        raise AssertionError(f"deliberate test bug: no .SUBCKT {cell}")
+    return ms[-1]
+
+
 def swap_pins(cell: str, a: str, b: str) -> Edit:
-    """Deliberate test bug: the cell's pins a and b swapped at its boundary (the last .SUBCKT line
-    of the cell: the CDL's, or pexwrap's wrapper). Caught by: the cell's bench check (test_08),
-    or Icarus against ngspice (test_43)."""
+    """Deliberate test bug: the cell's pins a and b swapped at its boundary. Caught by: the
+    cell's bench check (test_08, test_38), or Icarus against ngspice (test_43)."""
     def edit(text: str) -> str:
-        ms = list(re.finditer(rf"^\.SUBCKT\s+{cell}\s+(.*)$", text, re.M | re.I))
-        if not ms:
-            raise AssertionError(f"deliberate test bug: no .SUBCKT {cell}")
-        m = ms[-1]
+        m = _boundary(text, cell)
         pins = m.group(1).split()
         ia, ib = pins.index(a), pins.index(b)
         pins[ia], pins[ib] = pins[ib], pins[ia]
@@ -151,10 +155,7 @@ def cut_pin(cell: str, pin: str) -> Edit:
     """Deliberate test bug: the cell's pin disconnected inside (the port goes to a new, empty
     node). Caught by: Icarus against ngspice (test_43)."""
     def edit(text: str) -> str:
-        ms = list(re.finditer(rf"^\.SUBCKT\s+{cell}\s+(.*)$", text, re.M | re.I))
-        if not ms:
-            raise AssertionError(f"deliberate test bug: no .SUBCKT {cell}")
-        m = ms[-1]
+        m = _boundary(text, cell)
         pins = [f"{q}_cut" if q == pin else q for q in m.group(1).split()]
         return text[:m.start(1)] + " ".join(pins) + text[m.end(1):]
     return _named(f"cut_{pin}", edit)
