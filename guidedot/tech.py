@@ -77,7 +77,7 @@ NW_S_N = 0.31                        # NW.d   NWell to N+ Activ
 NW_INSET_NTAP = 0.24                 # NW.e   NWell over N+ Activ (NWell tie)
 LATCHUP = 20.0                       # LU.a/LU.b  max distance of Activ to its tie
 DRC_REACH = 150.0                    # the kit deck's longest rule distance between shapes (LBE.d)
-DRC_TILING_AREA = 1.0e6              # um2: above it the kit deck turns on its tiled rules (en_tiles)
+DRC_TILING_AREA = 1.0e6              # um2: above it (not at it) the kit deck turns on its tiled rules (en_tiles)
 
 # --- slice grid ---------------------------------------------------------------------------
 # Row pitch = two CoreSite rows (2 x 3.78) = 18 Metal1/Metal3 tracks (0.42): holds one npn13G2

@@ -179,6 +179,17 @@ def test_gallery_stays_under_the_tiling_area(tmp_path):
         kit.gallery(bars, tmp_path / "six.gds")
 
 
+def test_gallery_area_edge(tmp_path):
+    """Two bars 400 x 1000 um, 200 um apart: exactly the deck's 1 mm2, accepted (it tiles only above);
+    the second bar one grid step wider: past it, refused."""
+    a = _bar(tmp_path / "a.gds", "a", 400.0, 1000.0)
+    at = {"a": a, "b": _bar(tmp_path / "b.gds", "b", 400.0, 1000.0)}
+    past = {"a": a, "c": _bar(tmp_path / "c.gds", "c", 400.005, 1000.0)}
+    assert len(kit.gallery(at, tmp_path / "at.gds")) == 2
+    with pytest.raises(ValueError, match="tiles"):
+        kit.gallery(past, tmp_path / "past.gds")
+
+
 def test_gallery_marker_goes_to_the_nearest_layout():
     boxes = {"a": (0.0, 0.0, 10.0, 5.0), "b": (210.0, 0.0, 220.0, 5.0)}
     assert kit.nearest(boxes, [(5.0, 2.0)]) == "a"

@@ -347,6 +347,35 @@ def test_halved_delay_table_is_caught():
     assert len(mismatches(lib, cell, corner)) == 2
 
 
+def _scaled(cell: str, corner: str, k: float) -> Group:
+    """The committed library with the checked delay table of `cell` scaled by k."""
+    lib = read(LIB_DIR / f"guidedot_{corner}.lib")
+    related, table, _ = CHECK[cell]
+    v = table_of(lib, cell)[2]
+    out = next(p for p in lib.get_group("cell", cell).get_groups("pin") if p.get_attribute("direction") == "output")
+    t = next(t for t in out.get_groups("timing") if _norm(t["related_pin"]) == related)
+    t.get_group(table).set_array("values", v * k)
+    return lib
+
+
+@pytest.mark.parametrize("side", ["high", "low"])
+def test_tolerance_edge(side):
+    """The table scaled so that its worst checked point sits 0.5 % past the tolerance, on the
+    high side and on the low side, fails; 0.5 % inside it, passes. A check at 20 % would pass
+    the first."""
+    cell, corner = "gd_menand2", CORNER_NAMES[0]
+    x, y, v = table_of(read(LIB_DIR / f"guidedot_{corner}.lib"), cell)
+    ratios = [bilinear(x, y, v, s, ld) / sim for _, s, ld, sim in resim(cell, corner)]
+    eps = 0.005
+    if side == "high":
+        past, inside = (1 + TOL + eps) / max(ratios), (1 + TOL - eps) / max(ratios)
+    else:
+        past, inside = (1 - TOL - eps) / min(ratios), (1 - TOL + eps) / min(ratios)
+    assert all(abs(inside * r - 1) < TOL for r in ratios), ratios      # the other point stays inside
+    assert mismatches(_scaled(cell, corner, past), cell, corner)
+    assert mismatches(_scaled(cell, corner, inside), cell, corner) == []
+
+
 # --- (c) OpenSTA -----------------------------------------------------------------------------
 def sta_read(lib: Path, tmp: Path) -> str:
     script = tmp / "read.tcl"

@@ -108,8 +108,9 @@ _POINT = re.compile(r"(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?),(-?\d+(?:\.\d*)?(?:e[-+]?\
 
 def gallery(layouts: dict[str, Path], out: Path, gap: float = GALLERY_GAP) -> dict[str, tuple[float, ...]]:
     """One GDS (top GALLERY_TOP) with the top cell of every layout side by side, `gap` apart;
-    returns each one's box (x0, y0, x1, y1) in um. Its extent stays under the area at which the
-    deck turns on tiled rules (filler, seal ring) that a lone layout never meets."""
+    returns each one's box (x0, y0, x1, y1) in um. Its extent may not pass the area above which
+    the deck turns on tiled rules (filler, seal ring) that a lone layout never meets (the deck:
+    en_tiles = chip_area > 1_000_000.um2; at the area itself it does not tile)."""
     import klayout.db as db
 
     from guidedot import tech as t
@@ -132,10 +133,11 @@ def gallery(layouts: dict[str, Path], out: Path, gap: float = GALLERY_GAP) -> di
         top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - bb.left, -bb.bottom)))
         boxes[name] = (x, 0.0, x + bb.width(), bb.height())
         x = math.ceil((x + bb.width() + gap) / t.GRID - 1e-6) * t.GRID    # next cell on the drawing grid
-    area = (x - gap) * max(b[3] for b in boxes.values())
-    if area >= t.DRC_TILING_AREA:
-        raise ValueError(f"a DRC gallery of {len(boxes)} layouts spans {area:.4g} um2, not under the "
-                         f"{t.DRC_TILING_AREA:.4g} um2 where the kit deck tiles: check fewer at once")
+    bb = top.bbox()                          # the deck's extent, in database units (exact)
+    area = bb.width() * bb.height()
+    if area > round(t.DRC_TILING_AREA / ly.dbu ** 2):
+        raise ValueError(f"a DRC gallery of {len(boxes)} layouts spans {area * ly.dbu ** 2:.7g} um2, above the "
+                         f"{t.DRC_TILING_AREA:.7g} um2 over which the kit deck tiles: check fewer at once")
     ly.write(str(out))
     return boxes
 
