@@ -36,6 +36,7 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | LVS through the pin order wrapper, the deliberate test bugs in tests/faults; beside column benches, kpex of four macros and the Liberty made again (up to 6 processes on the other cores) | c104f7b | 2 (0,1) | 1286 passed, 1 failed (test_10: the macro's new stub file not in its list; mended in 716e673) | 41 m 31 s | 80 min |
 | flat extraction of the tiled stacks and its checks (test_11), alone | 25cfeab | 2 (0,1) | 1290 passed, 1 failed (reports/safety.md's input digest; made again in 9dc8e27) | 39 m 25 s | 76 min |
 | the same with the safety report made again, alone | 9dc8e27 | 2 (0,1) | 1291 passed | 39 m 29 s | 77 min |
+| the review's edge tests (Liberty tolerance, DRC gallery area), alone | 50b4a86 | 2 (0,1) | 1294 passed | 40 m 30 s | 78 min |
 
 Two clean clones at once (69e31b9) inflate each other's CPU by about half: the macro read-backs
 are memory-bound ngspice runs (test 13's rom16x4 every-word read took 480 s beside the other run,
