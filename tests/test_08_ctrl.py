@@ -6,10 +6,11 @@
     A0T / A0C swapped (gd_colsel), WIN's Metal2 to the RWL path cut (gd_rowctl), the upper half
     of the final stage cut off its input (gd_pchdrv, gd_saedrv), the resistor's riser cut (gd_iref);
 (c) benches on kpex netlists at typ / slow / fast (guidedot.bench.ctrl): gd_timer with the
-    drivers into their lines (a read with CLK high longer than the read, one with CLK high 0.3 ns,
-    an edge with CSQ low, a later edge); gd_colsel's truth table; gd_rowctl's SE0 / SE1 / RWL;
+    drivers into their lines and a replica bitline on TBL (a read with CLK high longer than the
+    read, one with CLK high 0.3 ns, an edge with CSQ low, a later edge, an edge whose replica no
+    wordline discharges); gd_colsel's truth table; gd_rowctl's SE0 / SE1 / RWL;
     gd_iref's current at VDD 1.08 / 1.2 / 1.32 V and with EN low;
-(d) damaged netlists fail the benches: WIN and SAEP swapped, CSQ ignored, the edge detector made
+(d) damaged netlists fail the benches: WIN and SAEB swapped, CSQ ignored, the edge detector made
     level-sensitive (gd_timer); A0T / A0C swapped (gd_colsel); SE0 / SE1 swapped (gd_rowctl); the
     EN switch bypassed (gd_iref).
 """
@@ -52,20 +53,28 @@ def test_lvs_matches(gds, cell, tmp_path):
     assert r.matched, r.log.read_text()[-2000:]
 
 
-def test_timer_stage_counts_are_parameters():
-    """The delay chain grows with N3 (one skewed NAND and one inverter per stage); SAE, the
-    wordlines' close and SAE's end take the stages they are given; bad counts fail."""
-    rows = ctrl.timer_gates(2, 3, 4, 6)
-    chain = [g.name for g in rows[1] if g.name[0] in "CD"]
-    assert chain == ["C1", "D1", "C2", "D2", "C3", "D3", "C4", "D4", "C5", "D5", "C6"]
-    assert [g.ins for g in rows[1] if g.name == "S1"] == [("T2", "A4", "CSQ")]
-    assert [g.ins for g in rows[2] if g.name == "W1"] == [("RUN", "A3", "CSQ")]
-    widths = [ctrl.timer(*counts, name=f"gd_timer_test_n{counts[-1]}").dbbox().width()
-              for counts in ((1, 2, 2, 4), (2, 3, 4, 6))]
-    assert widths[1] > widths[0]
-    for bad in ((0, 1, 2, 3), (2, 2, 3, 4), (2, 4, 3, 5), (2, 3, 4, 4)):
-        with pytest.raises(ValueError):
-            ctrl.timer_gates(*bad)
+def test_timer_fallback_chain_is_a_parameter():
+    """The fallback chain grows with n_fb (a pair of skewed inverters per stage) and ends on the
+    trip gate; the sense enable, the wordline window and the reset follow SAEF; no chain fails."""
+    rows = ctrl.timer_gates(3)
+    names = [g.name for r in rows for g in r]
+    assert [n for n in names if n[0] in "CD"] == ["C1", "D1", "C2", "D2", "C3"]
+    by = {g.name: g for r in rows for g in r}
+    assert by["F1"].ins == ("A3", "TBL")
+    assert by["S1"].ins == ("SAEW", "SAEF") and by["S1"].out == "SAEB"
+    assert by["W1"].ins == ("RUNI", "Q1", "CSQ")
+    assert [(by[n].ins, by[n].out) for n in ("R1", "R2", "R3")] == [(("SAEF",), "Q1"), (("U1",), "Q2"), (("U2",), "RSTB")]
+    widths = [ctrl.timer(n, name=f"gd_timer_test_fb{n}").dbbox().width() for n in (3, 5)]
+    assert widths[1] >= widths[0]
+    with pytest.raises(ValueError):
+        ctrl.timer_gates(0)
+
+
+def test_timer_cdl_is_its_gates():
+    """views/cdl/gd_timer.cdl lists, device for device, what gate_cdl writes from timer_gates()."""
+    want = sorted(ln for r in ctrl.timer_gates(ctrl.N_FB, ctrl.LC, ctrl.LC_FB) for g in r for ln in ctrl.gate_cdl(g))
+    have = sorted(ln for ln in (CDL / "gd_timer.cdl").read_text().splitlines() if ln.startswith("M"))
+    assert have == want
 
 
 # --- (b) damaged layouts ---------------------------------------------------------------------
@@ -87,7 +96,7 @@ def _via1_centres(gds_path, y: float) -> list[float]:
 
 def test_timer_reset_pad_via_removed_fails_lvs(gds, tmp_path):
     """N3's RSTB pad loses its Via1: the latch is never reset by the chain."""
-    rows = ctrl.timer_gates(ctrl.N_SAE, ctrl.N_WIN, ctrl.N_END, ctrl.N3, ctrl.LC)
+    rows = ctrl.timer_gates(ctrl.N_FB, ctrl.LC, ctrl.LC_FB)
     ctrl.logic_block(gf.Component(), rows, ctrl.TIMER_PINS)     # places the gates (pad positions)
     n3 = next(g for g in rows[0] if g.name == "N3")
     net, x, y = n3.pads[1]
@@ -173,8 +182,8 @@ def test_iref_current(nets, corner):
 
 
 # --- (d) damaged netlists --------------------------------------------------------------------
-def test_timer_bench_catches_win_saep_swap(nets, tmp_path):
-    v = B.timer("typ", damaged("gd_timer", swap_pins("gd_timer", "WIN", "SAEP"), tmp_path, nets), tag="_swap")
+def test_timer_bench_catches_win_saeb_swap(nets, tmp_path):
+    v = B.timer("typ", damaged("gd_timer", swap_pins("gd_timer", "WIN", "SAEB"), tmp_path, nets), tag="_swap")
     assert any("out of order" in p for p in B.timer_check(v, B.SUPPLY["typ"]))
 
 

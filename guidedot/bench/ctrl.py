@@ -1,10 +1,12 @@
 """Benches of the read control (guidedot/cells/ctrl.py, ctrldrv.py, iref.py) on ngspice.
 
 timer   sim/ctrl_timer.sp: gd_timer driving gd_pchdrv, gd_colsel, gd_rowctl and gd_saedrv into
-        their lines' loads. Four CLK edges: A (CLK high longer than the read), B (CLK high
+        their lines' loads, with a replica bitline on TBL (a bit whose wordline rises T_WL after
+        CLK, as the 64x16's). Five CLK edges: A (CLK high longer than the read), B (CLK high
         SHORT_HIGH only: the one-shot must still give a full read), C (CSQ low: nothing may move),
-        D (CSQ high again). D1 = CLK -> WIN, D2 = CLK -> SAEP, D3 = CLK -> PCHB_N rising (RUN's
-        end), each at the timer's pins and at the driven lines.
+        D (CSQ high again), E (no wordline reaches the replica: the fallback chain ends the read).
+        D1 = CLK -> WIN, D2 = CLK -> SAEB falling, D3 = CLK -> PCHB_N rising (RUN's end), each at
+        the timer's pins and at the driven lines.
 colsel  sim/ctrl_colsel.sp: gd_colsel's truth table (SELBk low only for (A1, A0) = k) and the
         data-line precharge PCHB = !PCHB_N, into the mux row's loads.
 rowctl  sim/ctrl_rowctl.sp: SE0 / SE1 / RWL for a WIN pulse with A2 = 0 and with A2 = 1, edges
@@ -36,18 +38,21 @@ TIMER_CELLS = ("gd_timer", "gd_pchdrv", "gd_rowctl", "gd_saedrv", "gd_colsel")
 
 # reads of the timer bench: name -> (CLK edge, CLK high time); CSQ low around read C
 SHORT_HIGH = 0.3e-9
-READS = {"a": (1e-9, 2.5e-9), "b": (5e-9, SHORT_HIGH), "c": (9e-9, 2e-9), "d": (13e-9, 2e-9)}
+READS = {"a": (1e-9, 2.5e-9), "b": (5e-9, SHORT_HIGH), "c": (9e-9, 2e-9), "d": (13e-9, 2e-9), "e": (17e-9, 2e-9)}
 CSQ_LOW = (8e-9, 12.5e-9)              # CSQ changes between reads, as a register would
-T_STOP = 17e-9
+T_STOP = 21e-9
+C_TBL = 30e-15                         # the replica bitline: 16 programmed bits and its Metal2
+T_WL = {"typ": 690e-12, "slow": 1100e-12, "fast": 480e-12}   # CLK -> the 64x16's wordline (CDL)
+FALLBACK_AFTER = 1.3                   # read e's SAE instant, at least this many times read a's
 # delay name -> (node, edge): at the timer's pins and on the driven lines (far ends)
-DELAYS = {"d0": ("pchb_n", "fall"), "d1": ("win", "rise"), "d2": ("saep", "rise"), "d3": ("pchb_n", "rise"),
-          "win_end": ("win", "fall"), "saep_end": ("saep", "fall"),
+DELAYS = {"d0": ("pchb_n", "fall"), "d1": ("win", "rise"), "d2": ("saeb", "fall"), "d3": ("pchb_n", "rise"),
+          "win_end": ("win", "fall"), "saeb_end": ("saeb", "rise"),
           "pch_off": ("pchb_far", "rise"), "pch_on": ("pchb_far", "fall"),
           "dlp_off": ("dlpchb", "rise"), "dlp_on": ("dlpchb", "fall"),
           "se0": ("se0", "rise"), "se0_end": ("se0", "fall"),
           "rwl": ("rwl_8", "rise"), "rwl_end": ("rwl_8", "fall"),
           "sae": ("sae_far", "rise"), "sae_end": ("sae_far", "fall")}
-QUIET = {"pchb_n": "min", "win": "max", "saep": "max", "pchb_far": "max", "dlpchb": "max", "se0": "max",
+QUIET = {"pchb_n": "min", "win": "max", "saeb": "min", "pchb_far": "max", "dlpchb": "max", "se0": "max",
          "se1": "max", "rwl_8": "max", "sae_far": "max"}
 
 
@@ -60,6 +65,17 @@ def _clk(vdd: float, short_high: float = SHORT_HIGH) -> str:
     for r, (t0, high) in READS.items():
         high = short_high if r == "b" else high
         pts += [(t0 - EDGE / 2, 0.0), (t0 + EDGE / 2, vdd), (t0 + high - EDGE / 2, vdd), (t0 + high + EDGE / 2, 0.0)]
+    return pwl(pts)
+
+
+def _replica_wordline(corner: str, vdd: float) -> str:
+    """The wordline of the replica's bit: T_WL after each CLK edge for 1 ns, except at read c
+    (CSQ low) and read e (no wordline)."""
+    pts = [(0.0, 0.0)]
+    for r, (t0, _) in READS.items():
+        if r not in ("c", "e"):
+            t1 = t0 + T_WL[corner]
+            pts += [(t1 - EDGE / 2, 0.0), (t1 + EDGE / 2, vdd), (t1 + 1e-9, vdd), (t1 + 1e-9 + EDGE, 0.0)]
     return pwl(pts)
 
 
@@ -93,7 +109,8 @@ def timer(corner: str, nets=None, tag: str = "", short_high: float = SHORT_HIGH)
                     edges=" ".join(f"{t0:g}" for t0, _ in READS.values()),
                     csq_text=f"low from {CSQ_LOW[0]:g} to {CSQ_LOW[1]:g} s", clk=_clk(vdd, short_high), csq=_csq(vdd),
                     c_wire=C_WIRE, r_pchb=R_PCHB, c_pchb=C_PCHB, c_se=C_SE, r_sae=R_SAE, c_sae=C_SAE,
-                    c_selb=C_SELB, c_dlpchb=C_DLPCHB, rwl_load=row_load("rwl", RWL_COLS, gate_cap(corner, vdd), tag="rwl"),
+                    c_selb=C_SELB, c_dlpchb=C_DLPCHB, c_tbl=C_TBL,
+                    t_wl_ps=f"{T_WL[corner] * 1e12:g}", wlr=_replica_wordline(corner, vdd), rwl_load=row_load("rwl", RWL_COLS, gate_cap(corner, vdd), tag="rwl"),
                     tstep=2e-12, tstop=T_STOP, measures=_timer_measures(vdd))
     need = [f"{n}_{r}" for r in READS if r != "c" for n in DELAYS] + [f"{k}_{n}_c" for n, k in QUIET.items()]
     res = run_deck(f"ctrl_timer_{corner}{tag}", deck, cells=TIMER_CELLS, netlists=nets, need=need)
@@ -104,7 +121,7 @@ def timer_check(v: dict[str, float], vdd: float) -> list[str]:
     """The read sequence, the one-shot and the quiet deselected edge; [] when all hold."""
     bad = []
     hi, lo = 0.9 * vdd, 0.1 * vdd
-    for r in ("a", "b", "d"):
+    for r in ("a", "b", "d", "e"):
         d = {n: v[f"{n}_{r}"] for n in DELAYS}
         if not 0 < d["d0"] < d["d1"] < d["d2"] < d["d3"]:
             bad.append(f"read {r}: PCHB_N fall, WIN, SAEP, RUN end out of order: {d['d0']:.3g} {d['d1']:.3g} "
@@ -113,8 +130,8 @@ def timer_check(v: dict[str, float], vdd: float) -> list[str]:
         if not d["d2"] - 50e-12 <= d["win_end"] < d["d3"]:
             bad.append(f"read {r}: WIN ends at {d['win_end']:.3g} s, not between SAEP {d['d2']:.3g} s "
                        f"and RUN's end {d['d3']:.3g} s")
-        if not d["saep_end"] < d["d3"]:
-            bad.append(f"read {r}: SAEP ends at {d['saep_end']:.3g} s, after RUN's end {d['d3']:.3g} s")
+        if not d["saeb_end"] < d["d3"]:
+            bad.append(f"read {r}: SAEB ends at {d['saeb_end']:.3g} s, after RUN's end {d['d3']:.3g} s")
         # on the lines: precharge off before the wordline, wordline before SAE, all end after SAE
         if not (d["pch_off"] < d["rwl"] and d["dlp_off"] < d["rwl"]):
             bad.append(f"read {r}: precharge still on when the wordline rises")
@@ -126,6 +143,10 @@ def timer_check(v: dict[str, float], vdd: float) -> list[str]:
             bad.append(f"read {r}: precharge back on before SAE has fallen")
         if v[f"en_{r}"] < hi:
             bad.append(f"read {r}: EN {v[f'en_{r}']:.3f} V with CSQ high")
+    # read e: no wordline reaches the replica; the fallback chain fires SAE and ends RUN, later
+    if not v["d2_e"] > FALLBACK_AFTER * v["d2_a"]:
+        bad.append(f"read e: the fallback's SAEB at {v['d2_e']:.4g} s, not {FALLBACK_AFTER} x the replica's "
+                   f"{v['d2_a']:.4g} s")
     for r in ("b", "d"):   # the one-shot: a short CLK high time and later edges read alike
         for n in ("d1", "d2", "d3"):
             if abs(v[f"{n}_{r}"] - v[f"{n}_a"]) > 0.03 * v[f"{n}_a"]:
@@ -183,7 +204,8 @@ def colsel(corner: str, nets=None, tag: str = "") -> dict[str, float]:
     deck = template("ctrl_colsel.sp", title=f"{corner}, VDD {vdd} V", libs=c.lib_lines(), temp=c.temp, vdd=vdd,
                     a0t=bit(0, 1), a0c=bit(0, 0), a1t=bit(1, 1), a1c=bit(1, 0),
                     pchb_n=_steps([vdd * (i % 2) for i in range(len(codes))], times),
-                    c_selb=C_SELB, c_dlpchb=C_DLPCHB, tstep=2e-12, tstop=times[-1] + STEP, measures="\n".join(meas))
+                    c_selb=C_SELB, c_dlpchb=C_DLPCHB, c_tbl=C_TBL,
+                    t_wl_ps=f"{T_WL[corner] * 1e12:g}", wlr=_replica_wordline(corner, vdd), tstep=2e-12, tstop=times[-1] + STEP, measures="\n".join(meas))
     names = [m.split()[2] for m in meas]
     res = run_deck(f"ctrl_colsel_{corner}{tag}", deck, cells=["gd_colsel"], netlists=nets,
                    need=[n for n in names if not n.startswith("t_")], optional=[n for n in names if n.startswith("t_")])

@@ -4,20 +4,25 @@ Circuit (views/cdl/gd_timer.cdl):
 - Edge detector: SETB = NAND(CLK, CKDB), CKDB = CLK through three inverters (the middle one long),
   so SETB pulses low for about 150 ps after CLK rises (shorter only if CLK falls sooner).
 - RUN latch: two NAND2 (RUNI = NAND(SETB, RUNB), two fingers; RUNB = NAND(RUNI, RSTB)), set by
-  the pulse and reset by the end of the delay chain; RUN = RUNI buffered (1 + 4 fingers).
-- Delay chain of N3 stages, each a skewed NAND2 (long NMOS on the chain input, RUN on the other
-  input) and a skewed inverter (long PMOS): a rising RUN crosses every stage slowly through the
-  long devices, a falling RUN resets all stages at once through the short ones, so the cell is
-  ready for the next edge about 100 ps after a read ends. Stage 1 is an inverter on RUN. Tap
-  T<k> is the output of stage k (T0 = RUN); stage N3's NAND output is RSTB, the latch's reset.
-- Outputs: PCHB_N = NAND(RUNI, CSQ) (the precharge drivers invert it); WIN = RUN & A<N_WIN> & CSQ:
-  the wordlines open with RUN and close at stage N_WIN, as the sense amps fire; SAEP = T<N_SAE> &
-  A<N_END> & CSQ (the SAE pre-driver): SAE rises at stage N_SAE and falls at stage N_END, a stage
-  before RUN ends, so the amps are off before the precharge returns (NAND3 and a 2-finger inverter
-  each); EN = CSQ. With CSQ low neither the precharge, the wordlines nor the amps move: DOUT keeps its
-  value.
-- Half rows: 0 the edge detector, the RUN latch, its buffer and EN; 2 the delay chain and SAEP;
-  3 PCHB_N and WIN.
+  the pulse and reset by RSTB; RUN = RUNI buffered (1 + 4 fingers).
+- The sense instant follows the array: TBL is the dummy group's fourth bitline, which a bit on
+  every data wordline discharges as the selected wordline discharges a data bitline (the
+  replica; gd_sa_ref, guidedot.rom.netlist). SAEF = NAND(A<N_FB>, TBL) rises when TBL has fallen
+  through F1's trip point (its NMOS is weak, so it trips high) or, when no wordline opens (CSQ
+  low, or an address beyond the words), when the fallback chain has run out.
+- Fallback chain of N_FB stages, skewed inverters in pairs (C<k>: long NMOS, D<k>: long PMOS,
+  LC_FB): a rising RUN crosses it slowly, a falling RUN resets it stage by stage through the
+  short devices. It is slower than TBL in the largest macro at every corner.
+- After SAEF three skewed stages (R1/V1, R2/V2, R3; long devices LC): Q1 closes the wordline
+  window (WIN = RUNI & Q1 & CSQ), Q2 ends SAE, R3's output RSTB resets the RUN latch. They reset
+  when SAEF falls (TBL precharged after RUN's end, or the fallback chain reset), so SAE cannot
+  fire again while the lines precharge.
+- SAE, three stages from TBL: SAEF, SAEB = NAND(SAEW, SAEF) (two fingers, SAEF nearest the
+  output), gd_saedrv's 16-finger inverter; SAEW = NOR(U2, ENB): the window, closed after stage 2
+  and whenever CSQ is low. PCHB_N = NAND(RUNI, CSQ) (the precharge drivers invert it); EN = CSQ.
+  With CSQ low neither the precharge, the wordlines nor the amps move: DOUT keeps its value.
+- Half rows: 0 the edge detector, the RUN latch, its buffer and EN; 2 the fallback chain, SAEF and
+  SAEB; 3 PCHB_N, WIN, the stages after SAEF and SAEW.
 
 Layout: 15.12 tall (two row frames). Devices in half rows 0, 2 and 3 (the third one mirrored),
 logic gates on a 0.96 contact pitch so every gate pad and contact column lies on a Metal2 track;
@@ -110,6 +115,8 @@ class G:
     out_y: float = 0.0
 
     def columns(self) -> list[str]:
+        if self.kind == "gap":
+            return ["  "]
         if self.kind.startswith("inv") and self.kind != "inv":
             n = int(self.kind[3:])
             return ["SS" if k % 2 == 0 else "YY" for k in range(n + 1)]
@@ -299,18 +306,21 @@ def pack(spans: dict[str, tuple[float, float]], ntracks: int, side: dict[str, in
 
 
 # --- gd_timer -------------------------------------------------------------------------------
-LC = 0.28                            # long devices of the delay stages (um)
+LC = 0.50                            # long devices of the stages after the sense instant (um)
+LC_FB = 0.50                         # long devices of the fallback chain
 L_PULSE = 0.50                       # the edge detector's middle inverter
 HR = (Half(0.0, 1), Half(t.ROW_PITCH, 1), Half(2 * t.ROW_PITCH, -1))   # device half rows 0, 2, 3
 CHANNEL = (t.VDD_Y + t.RAIL_W / 2, t.ROW_PITCH - t.RAIL_W / 2)        # half row 1
 
 
-def timer_gates(n_sae: int, n_win: int, n_end: int, n3: int, lc: float = LC) -> list[list[G]]:
-    """The gates of gd_timer by half row (see the module text): SAE rises at stage n_sae, the
-    wordline window closes at stage n_win, SAE falls at stage n_end and RUN ends at stage n3
-    (1 <= n_sae < n_win <= n_end < n3); lc: the long devices' length."""
-    if not 1 <= n_sae < n_win <= n_end < n3:
-        raise ValueError(f"stage counts must be 1 <= n_sae < n_win <= n_end < n3, got {n_sae}, {n_win}, {n_end}, {n3}")
+def timer_gates(n_fb: int, lc: float = LC, lc_fb: float = LC_FB) -> list[list[G]]:
+    """The gates of gd_timer by device half row (see the module text). Before the sense instant:
+    the fallback chain of n_fb stages from RUN (long devices lc_fb) and the trip gate SAEF =
+    NAND(A<n_fb>, TBL), high when the replica bitline TBL has fallen or the chain has run out.
+    After it, three stages (long devices lc) from SAEF: the wordlines close at the first
+    (Q1), SAE ends at the second (Q2), the third resets RUN (RSTB)."""
+    if n_fb < 1:
+        raise ValueError(f"the fallback chain needs at least one stage, got {n_fb}")
     sk = dict(wn=0.30, wp=0.50)
     edge = [G("I1", "inv", ("CLK",), "CK1"),
             G("I2", "inv", ("CK1",), "CK2", wn=0.30, wp=0.50, ln=(L_PULSE,), lp=(L_PULSE,)),
@@ -322,24 +332,68 @@ def timer_gates(n_sae: int, n_win: int, n_end: int, n3: int, lc: float = LC) -> 
             G("E2", "inv2", ("ENB",), "EN")]
     buf = [G("B1", "inv", ("RUNI",), "RUNBB"),
            G("B2", "inv4", ("RUNBB",), "RUN")]
-    chain = [G("C1", "inv", ("RUN",), "A1", ln=(lc,), **sk)]
-    for k in range(1, n3 + 1):
-        if k > 1:
-            chain.append(G(f"C{k}", "nand2", (f"T{k - 1}", "RUN"), "RSTB" if k == n3 else f"A{k}",
-                           wn=0.30, wp=0.50, ln=(lc, 0.13)))
-        if k < n3:
-            chain.append(G(f"D{k}", "inv", (f"A{k}",), f"T{k}", wn=0.50, wp=0.30, lp=(lc,)))
-    if n3 == 1:
-        chain[0].out = "RSTB"
+    # a plain skewed chain: a falling RUN resets it stage by stage through the short devices
+    fallback = [G("C1", "inv", ("RUN",), "A1", ln=(lc_fb,), **sk)]
+    for k in range(1, n_fb):
+        fallback.append(G(f"D{k}", "inv", (f"A{k}",), f"T{k}", wn=0.50, wp=0.30, lp=(lc_fb,)))
+        fallback.append(G(f"C{k + 1}", "inv", (f"T{k}",), f"A{k + 1}", ln=(lc_fb,), **sk))
+    trip = [G("F1", "nand2", (f"A{n_fb}", "TBL"), "SAEF", wn=0.30)]   # weak NMOS: trips high on TBL
+    # plain skewed stages too: they reset when SAEF falls (TBL precharged, or the fallback chain
+    # reset by RUN's end), so RSTB and the window hold until then and SAE cannot fire again
+    after = []
+    for k, (inp, out) in enumerate((("SAEF", "Q1"), ("U1", "Q2"), ("U2", "RSTB")), 1):
+        after.append(G(f"R{k}", "inv", (inp,), out, ln=(lc,), **sk))
+        if k < 3:
+            after.append(G(f"V{k}", "inv", (out,), f"U{k}", wn=0.50, wp=0.30, lp=(lc,)))
     outs = [G("P1", "nand2x2", ("RUNI", "CSQ"), "PCHB_N"),
-            G("W1", "nand3", ("RUN", f"A{n_win}", "CSQ"), "WINB"),
+            G("W1", "nand3", ("RUNI", "Q1", "CSQ"), "WINB"),
             G("W2", "inv2", ("WINB",), "WIN")]
-    sae = [G("S1", "nand3", (f"T{n_sae}", f"A{n_end}", "CSQ"), "SAEB"),
-           G("S2", "inv2", ("SAEB",), "SAEP")]
-    return [edge + buf, chain + sae, outs]
+    # the sense enable, three stages from TBL to SAE: SAEF, SAEB = NAND(window, SAEF) (the late
+    # input nearest the output), gd_saedrv's inverter. Window: after stage 2 SAE ends, and never
+    # with CSQ low (a deselected edge runs the fallback chain only to end RUN)
+    sae = [G("S0", "nor2", ("U2", "ENB"), "SAEW"),
+           G("S1", "nand2x2", ("SAEW", "SAEF"), "SAEB")]
+    # the orders the channel router can take (R3 after S0, both on U2)
+    return [edge + buf, fallback + trip + sae[1:], outs + after[:-1] + sae[:1] + after[-1:]]
 
 
-TIMER_PINS = {"CLK": "in", "CSQ": "in", "PCHB_N": "out", "WIN": "out", "SAEP": "out", "EN": "out"}
+def gate_cdl(g: G) -> list[str]:
+    """The CDL device lines of one gate (the NMOS stack from VSS in input order, inner nodes
+    <gate>_<k>), as views/cdl/gd_timer.cdl lists them."""
+    nets = g.gate_nets()
+    ln = g.ln or (0.13,) * len(nets)
+    lp = g.lp or (0.13,) * len(nets)
+
+    def dev(name, d, gate, s, kind, w, l):
+        b = "VSS" if kind == "n" else "VDD"
+        return f"M{name} {d} {gate} {s} {b} sg13_lv_{kind}mos w={w:g}u l={l:g}u ng=1 m=1"
+
+    if g.kind == "gap":
+        return []
+    if g.kind == "inv":
+        return [dev(f"{g.name}N", g.out, g.ins[0], "VSS", "n", g.wn, ln[0]),
+                dev(f"{g.name}P", g.out, g.ins[0], "VDD", "p", g.wp, lp[0])]
+    if g.kind.startswith("inv"):
+        return [x for k in range(len(nets)) for x in (dev(f"{g.name}N_{k}", g.out, g.ins[0], "VSS", "n", g.wn, ln[k]),
+                                                      dev(f"{g.name}P_{k}", g.out, g.ins[0], "VDD", "p", g.wp, lp[k]))]
+    if g.kind == "nor2":
+        a, b = g.ins
+        return [dev(f"{g.name}N0", g.out, a, "VSS", "n", g.wn, ln[0]), dev(f"{g.name}N1", g.out, b, "VSS", "n", g.wn, ln[1]),
+                dev(f"{g.name}P0", f"{g.name}_1", a, "VDD", "p", g.wp, lp[0]),
+                dev(f"{g.name}P1", g.out, b, f"{g.name}_1", "p", g.wp, lp[1])]
+    if g.kind == "nand2x2":
+        a, b = g.ins
+        n = [(f"{g.name}_1", a, "VSS"), (g.out, b, f"{g.name}_1"), (f"{g.name}_2", b, g.out), ("VSS", a, f"{g.name}_2")]
+    elif g.kind in ("nand2", "nand3"):
+        inner = [f"{g.name}_{k + 1}" for k in range(len(nets) - 1)]
+        n = list(zip([*inner, g.out], nets, ["VSS", *inner]))
+    else:
+        raise ValueError(f"{g.name}: no CDL for a {g.kind}")
+    return ([dev(f"{g.name}N{k}", d, gate, s, "n", g.wn, ln[k]) for k, (d, gate, s) in enumerate(n)]
+            + [dev(f"{g.name}P{k}", g.out, gate, "VDD", "p", g.wp, lp[k]) for k, gate in enumerate(nets)])
+
+
+TIMER_PINS = {"CLK": "in", "CSQ": "in", "TBL": "in", "PCHB_N": "out", "WIN": "out", "SAEB": "out", "EN": "out"}
 
 
 def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0.0) -> float:
@@ -353,6 +407,10 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
         x, prev = 0.0, None
         pmin, pmax = None, None
         for g in row:
+            if g.kind == "gap":          # an empty column: aligns the pads of two half rows
+                x += g.width
+                prev = None
+                continue
             draw_gate(c, h, g, x)
             lo, hi = g.x0 + HALF - 0.15, g.x0 + g.width - HALF + 0.15
             pmin = lo if pmin is None else pmin
@@ -487,15 +545,13 @@ def straps(c, w: float, plan: Metal2Plan, rows: int = 2) -> None:
         rect(c, t.METAL2, *box)
 
 
-# delay stages to SAE, to the wordlines' close, to SAE's end, to the end of RUN
-N_SAE, N_WIN, N_END, N3 = 2, 3, 4, 5
+N_FB = 5                             # stages of the fallback chain
 
 
-def timer(n_sae: int = N_SAE, n_win: int = N_WIN, n_end: int = N_END, n3: int = N3, lc: float = LC,
-          name: str | None = None) -> gf.Component:
-    """Read timer (see module text) with the stage counts of timer_gates."""
+def timer(n_fb: int = N_FB, lc: float = LC, lc_fb: float = LC_FB, name: str | None = None) -> gf.Component:
+    """Read timer (see module text) with the fallback chain of timer_gates."""
     c = gf.Component(name)
-    w = logic_block(c, timer_gates(n_sae, n_win, n_end, n3, lc), TIMER_PINS)
+    w = logic_block(c, timer_gates(n_fb, lc, lc_fb), TIMER_PINS)
     frame2(c, w, 2)
     return c
 

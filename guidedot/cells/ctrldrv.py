@@ -11,8 +11,10 @@ gd_pchdrv   precharge row of the driver column (11.52 x 7.56): PCHB = !PCHB_N th
 gd_colsel   mux row, beside the first gd_colmux4p: SELBk = NOR(A1x', A0x') then a 3-finger
             inverter (low when (A1, A0) = k), onto the mux's SELB0..3 tracks; its data-line
             precharge PCHB = !PCHB_N (5 fingers) onto the mux's PCHB track (y 6.30).
-gd_saedrv   sense-amp row, beside the first gd_senseamp (15.12 tall): SAE = SAEP through 4 and
-            8 + 8 fingers onto the sense amps' SAE line (Metal3, right edge, y = SAE_Y).
+gd_saedrv   sense-amp row, beside the first gd_senseamp (15.12 tall): SAE = !SAEB, one inverter
+            of 8 + 8 fingers onto the sense amps' SAE line (Metal3, right edge, y = SAE_Y); its
+            input is gd_timer's two-finger NAND, the second of the three stages from the replica
+            bitline to SAE.
 gd_rowctl, gd_pchdrv and gd_colsel lie under the driver column and pass its Metal4 lines SE0, SE1,
 VG (x = 0.48 / 0.96 / 1.44 from the column's left edge, which is the colsel's edge - 11.52) from
 edge to edge; gd_saedrv carries none. Inside: Metal1 / Metal2 only, besides those Metal4 lines,
@@ -228,6 +230,7 @@ def gd_colsel() -> gf.Component:
 
 # --- gd_saedrv ------------------------------------------------------------------------------
 SAEDRV_W = 9 * t.COL_PITCH           # 8.64
+SAEDRV_COL0 = 3.51                   # the inverter's first source column (where it stood behind a 4-finger one)
 
 
 @gf.cell
@@ -235,24 +238,20 @@ def gd_saedrv() -> gf.Component:
     c = gf.Component()
     w = SAEDRV_W
     plan = Metal2Plan()
-    pad_a, out_a, end_a = draw_inv_tight(c, LO, 2 * t.TRACK_V, 4)
-    col0 = end_a + t.ACT_S + 0.15
+    col0 = SAEDRV_COL0
     pad0, out0, end0 = draw_inv_tight(c, LO, col0, 8)
     pad1, out1, _ = draw_inv_tight(c, HI, col0, 8)
-    link(c, LO, out_a, pad0)
-    pdiff_strip(c, LO, pad_a - 0.15, end0, w)
+    pdiff_strip(c, LO, col0 - 0.15, end0, w)
     pdiff_strip(c, HI, col0 - 0.15, end0, w)
-    via(c, 1, pad0, LO.y(1.51))
     via(c, 1, pad1, HI.y(1.51))
-    plan.add(m2(c, pad0, LO.y(1.51), HI.y(1.51)), "X")
+    plan.add(m2(c, pad0, LO.y(1.51), HI.y(1.51)), "SAEB")
     # output: Via1 in the lower PMOS band (clear of the Via2 at SAE_Y) and on the upper jog
     out_landing(c, out0, OUT_VIA_P)
     out_landing(c, out1, HI.y(1.92))
     plan.add(m2(c, out0, SAE_Y, HI.y(1.92)), "SAE")
     to_metal3(c, out0, SAE_Y, w)
     label(c, "SAE", 3, w - 0.3, SAE_Y)
-    pin_stub(c, "SAEP", pad_a, LO.y(1.51), 1)
-    plan.add(Metal2Plan.vertical(pad_a, LO.y(1.51), LO.y(1.51) + PIN_STUB), "SAEP")
+    pin_stub(c, "SAEB", pad0, LO.y(1.51), 1)
     frame2(c, w, 2)
     straps(c, w, plan)
     return c

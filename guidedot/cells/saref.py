@@ -11,7 +11,13 @@ pulls it down through the dummy group's mux and the load holds it at the level t
 (about 0.9 V typ): below a data line that stays high (stored 0), above one that a programmed bit
 pulls towards |Vtp| through the PMOS mux (stored 1), and low in impedance against the kickback of
 every amp on REF (reports/readback.md). The drain drops on a Metal2 riser to the REF line; the
-gate's pad goes down to the VSS rail on Metal1."""
+gate's pad goes down to the VSS rail on Metal1. Its length (LOAD_L) sets REF's level: a shorter
+one holds REF higher, closer to a stored-0 data line.
+
+TBL: the dummy group's fourth bitline, which a bit on every data wordline discharges (the
+replica the read timer's sense instant follows), arrives on Metal2 at the top edge (x = BL_X +
+3 COL_PITCH) and stops on a Via2 pad at TBL_Y, where the macro's Metal3 to the timer lands; no
+device here."""
 from __future__ import annotations
 
 import gdsfactory as gf
@@ -24,6 +30,9 @@ from guidedot.draw import label, rect, via
 
 W, H = sa.W, sa.H
 LOAD_ROW = 2                         # half row of the load (beside the VDD rail at 11.34)
+LOAD_L = 0.25                        # the load's length (um)
+TBL_X = t.BL_X + 3 * t.COL_PITCH     # 3.60: the dummy group's fourth bitline
+TBL_Y = 12.20                        # its Via2 pad: clear of the straps' pads (11.34, 15.12)
 RISER_X = sa.cx(1)                   # its drain column: Via1 and the Metal2 riser to REF
 
 
@@ -42,7 +51,7 @@ def gd_sa_ref() -> gf.Component:
     sa.spine(c, sa.DL_X, sa.REF_Y, H)
     # the load: VDD | gate on VSS | REF
     sa.strip(c, LOAD_ROW, "p", ["VDD", "g", "REF"])
-    xg, yg = sa.gate(c, LOAD_ROW, 0, None, "VSS")["p"]
+    xg, yg = sa.gate(c, LOAD_ROW, 0, None, "VSS", length=LOAD_L)["p"]
     y_vss = sa.Y(LOAD_ROW, 0.0)
     rect(c, t.METAL1, xg - 0.08, min(y_vss, yg), xg + 0.08, max(y_vss, yg))
     y_via = sa.Y(LOAD_ROW, sa.VIA_P)
@@ -50,4 +59,8 @@ def gd_sa_ref() -> gf.Component:
     via(c, 1, RISER_X, y_via)
     m2v(c, RISER_X, sa.REF_Y, y_via)
     via(c, 2, RISER_X, sa.REF_Y)
+    # TBL: the replica bitline passes down to its pad
+    sa.m2v(c, TBL_X, TBL_Y, H - 0.1)
+    sa.v2(c, TBL_X, TBL_Y)
+    label(c, "TBL", 2, TBL_X, H - 0.5)
     return c

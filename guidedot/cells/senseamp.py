@@ -111,25 +111,26 @@ def _pad(c, x: float, y: float) -> None:
     rect(c, t.METAL1, x - 0.17, y - 0.145, x + 0.17, y + 0.145)
 
 
-def gate(c, h: int, k: int, n: str | None, p: str | None, pad_y: float = GPAD) -> tuple[float, float] | dict:
+def gate(c, h: int, k: int, n: str | None, p: str | None, pad_y: float = GPAD,
+         length: float = t.GAT_L) -> tuple[float, float] | dict:
     """Gate k of half-row h: the NMOS part (net n) and PMOS part (net p); one poly and one pad
     when n == p, else two. Returns the pad centre(s) in cell coordinates."""
     x = gx(k)
     nlo, phi = N_Y0 - t.GAT_EXT, P_Y1 + t.GAT_EXT
     if n is not None and n == p:
         a, b = rng(h, nlo, phi)
-        rect(c, t.GATPOLY, x - t.GAT_L / 2, a, x + t.GAT_L / 2, b)
+        rect(c, t.GATPOLY, x - length / 2, a, x + length / 2, b)
         _pad(c, x, Y(h, pad_y))
         return x, Y(h, pad_y)
     out = {}
     if n is not None:
         a, b = rng(h, nlo, NPAD)
-        rect(c, t.GATPOLY, x - t.GAT_L / 2, a, x + t.GAT_L / 2, b)
+        rect(c, t.GATPOLY, x - length / 2, a, x + length / 2, b)
         _pad(c, x, Y(h, NPAD))
         out["n"] = (x, Y(h, NPAD))
     if p is not None:
         a, b = rng(h, PPAD, phi)
-        rect(c, t.GATPOLY, x - t.GAT_L / 2, a, x + t.GAT_L / 2, b)
+        rect(c, t.GATPOLY, x - length / 2, a, x + length / 2, b)
         _pad(c, x, Y(h, PPAD))
         out["p"] = (x, Y(h, PPAD))
     return out

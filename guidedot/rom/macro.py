@@ -32,7 +32,7 @@ from pathlib import Path  # noqa: E402
 from guidedot import tech as t  # noqa: E402
 from guidedot.rom.config import read_config  # noqa: E402
 from guidedot.rom.content import RomInputError  # noqa: E402
-from guidedot.rom.plan import DRIVERS, EDGE, ROW, Y_ARRAY, Geometry, Plan, geometry, plan, width  # noqa: E402
+from guidedot.rom.plan import DRIVERS, EDGE, REPLICA_COLUMN, ROW, Y_ARRAY, Geometry, Plan, geometry, plan, width  # noqa: E402
 from guidedot.rom.readback import mismatches, read_words  # noqa: E402
 from guidedot.views.verilog import macro_stub  # noqa: E402
 
@@ -87,7 +87,7 @@ def periphery(fp: Floorplan, g: Geometry) -> None:
         bls = {f"BL{k}": bitline(s, k) for k in range(4)}
         if s == 0:        # the dummy group: REF
             rows["latch"] += [("gd_edge_sa", {})] * 4
-            rows["sa"].append(("gd_sa_ref", {}))
+            rows["sa"].append(("gd_sa_ref", {"TBL": bitline(0, REPLICA_COLUMN)}))
             rows["mux"].append(("gd_colmux4p_ref", {**bls, **sel, "DL": "REF", "PCHB": "PCHD"}))
         else:
             b = s - 1
@@ -221,6 +221,8 @@ AREG_SLOTS = (("A0", "A1", "A2", "CS"), ("A3", "A4", "A5"))   # rows r0, r1
 def control(fp: Floorplan, g: Geometry) -> dict[str, Placed]:
     """The registers (r0: A0 A1 A2 CS, r1: A3 ..), the bias current and follower bias (r1, right
     end), the timer and the SAE driver (r2-r3, right end, abutting the sense amps)."""
+    from guidedot.rom.netlist import bitline
+
     p = fp.p
     regs: dict[str, Placed] = {}
     wa = width("gd_areg")
@@ -244,7 +246,7 @@ def control(fp: Floorplan, g: Geometry) -> dict[str, Placed]:
     y = ROW["sa"]
     x_t = g.x_array - width("gd_saedrv") - width("gd_timer")
     x = fp.row("c2f", 0.0, y, fill_to(0.0, x_t, "gd_edge_sa"))
-    fp.place("timer", "gd_timer", x, y)
+    fp.place("timer", "gd_timer", x, y, TBL=bitline(0, REPLICA_COLUMN))
     fp.place("saedrv", "gd_saedrv", x + width("gd_timer"), y)
     return regs
 
@@ -420,12 +422,22 @@ def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
     h(c, 3, yr, x_win, xr)
     via(c, 2, xr, yr)
     sd = at["saedrv"]
-    _, xp, yp = pin(tm, "SAEP")
-    _, xs_, ys_ = pin(sd, "SAEP")
+    _, xp, yp = pin(tm, "SAEB")
+    _, xs_, ys_ = pin(sd, "SAEB")
     via(c, 2, xp, yp)
     h(c, 3, yp, xp, xs_)
     via(c, 3, xs_, yp)
-    down_to(sd, "SAEP", xs_, yp)
+    down_to(sd, "SAEB", xs_, yp)
+    # the replica bitline: up from the timer's TBL pin on Metal4, across on Metal3 to gd_sa_ref's
+    # pad, above the register outputs' jogs
+    from guidedot.cells import saref
+
+    sr = next(pl for pl in fp.cells if pl.cell == "gd_sa_ref")
+    x_pad, y_pad = sr.x + saref.TBL_X, sr.y + saref.TBL_Y
+    xt, yt = drop(tm, "TBL", 4)
+    v(c, 4, xt, yt, y_pad)
+    via(c, 3, xt, y_pad)
+    h(c, 3, y_pad, xt, x_pad)
     # bias enable: the reference current (gd_iref) and the follower bias (gd_febias)
     ir, fb = at["c1b_0"], at["c1b_1"]
     xe, ye = drop(tm, "EN", 4)

@@ -3,7 +3,7 @@ stands where and which net each of its pins takes; the leaf cells' own CDLs are 
 Nothing is read from the layout."""
 from __future__ import annotations
 
-from guidedot.rom.plan import REF_BITS, Plan
+from guidedot.rom.plan import REF_BITS, REPLICA_COLUMN, Plan
 from guidedot.tile import CDL_DIR, subckt_pins
 
 POWER = ("VDD", "VSS", "VCC")
@@ -28,8 +28,10 @@ def array_cell(p: Plan, half: int, g: int, k: int) -> str:
     """The bit cell at array half row `half`, group g, column k of the group."""
     if half == 0:
         on = g == 0 and REF_BITS[k]
-    elif half == 1 or g == 0:
+    elif half == 1:
         on = False
+    elif g == 0:
+        on = k == REPLICA_COLUMN
     else:
         on = p.bit(half - 2, 4 * (g - 1) + k)
     return "gd_rombit2_via" if on else "gd_rombit2_blank"

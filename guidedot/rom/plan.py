@@ -25,6 +25,7 @@ from guidedot.rom.content import COLUMN_MUX
 ME_SLICES = {2: "gd_menand2", 3: "gd_menand3", 4: "gd_menand4_n1"}
 GROUPS_PER_TAP = 4          # a tap column (Metal4 supply straps) after every 16 bit columns
 REF_BITS = (True, False, False, False)   # the reference row in the dummy group: one bit of four
+REPLICA_COLUMN = 3   # the dummy group's column with a bit on every data wordline: the timer's replica bitline
 
 
 @dataclass(frozen=True)
