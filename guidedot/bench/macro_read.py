@@ -138,6 +138,7 @@ class WordRead:
     t_cq: dict[int, float] = field(default_factory=dict)   # bit -> CLK 50 % to DOUT 50 % (s)
     energy: dict[str, float] = field(default_factory=dict)  # supply -> energy it gave in this cycle (J)
     no_cross: list[int] = field(default_factory=list)      # bits that should have changed and never crossed 50 %
+    ref_at_sae: float = float("nan")   # REF at the SAE instant (V)
 
 
 class UndecidedRead(RuntimeError):
@@ -386,8 +387,9 @@ def analyse(p: Plan, corner: str, vdd: float, vcc: float, period: float, reads: 
         for src, vs in supply.items():    # a source's current flows into its + terminal: a supply's is negative
             m = (t >= t_edge) & (t <= t_edge + period)
             energy[src] = -vs * float(np.trapezoid(i(src)[m], t[m]))
+        ref = float(np.interp(t_sae, t, v("xrom.ref"))) if t_sae is not None else float("nan")
         out.append(WordRead(k, rd.address, rd.cs, exp[k], got[k], margin, dl_ref,
-                            (t_sae - t_edge) if t_sae is not None else float("nan"), t_cq, energy, no_cross))
+                            (t_sae - t_edge) if t_sae is not None else float("nan"), t_cq, energy, no_cross, ref))
         prev = e
     reading = np.zeros_like(t, dtype=bool)      # the cycles of compared reads (the bias is on)
     for rd, t_edge, e in zip(reads, edges, exp):
