@@ -70,3 +70,24 @@ LONG_FIRST = ("test_34_column_read.py", "test_14_macro_corners.py", "test_13_mac
 def pytest_collection_modifyitems(items):
     rank = {name: i for i, name in enumerate(LONG_FIRST)}
     items.sort(key=lambda it: rank.get(it.path.name, len(LONG_FIRST)))
+
+
+# The combined sigma's terms that do not depend on the run (guidedot.bench.sense_margin): the
+# sense amp's offset (its extracted netlist) and the REF level's spread, N_SIGMA_CI samples each
+# (seeds 1..N) at the corner's nominal REF; the report's figures take 100 (reports/readback.md).
+N_SIGMA_CI = 30
+
+
+@pytest.fixture(scope="session")
+def sense_sigma():
+    """corner -> (sense amp offset sigma, REF sigma) in V, computed on first use."""
+    from guidedot.bench import refmc, sense_margin
+
+    cache: dict[str, tuple[float, float]] = {}
+
+    def terms(corner: str) -> tuple[float, float]:
+        if corner not in cache:
+            r = refmc.ref_spread(N_SIGMA_CI, corner)
+            cache[corner] = (sense_margin.sa_sigma(N_SIGMA_CI, corner, r.nominal), r.sigma)
+        return cache[corner]
+    return terms

@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 
 from guidedot.bench import macro_read as M
+from guidedot.bench import sense_margin as S
 from guidedot.rom.config import read_config
 from guidedot.rom.content import RomInputError
 from guidedot.rom.plan import plan
@@ -38,11 +39,15 @@ def test_every_word_reads_at_typ(rb):
     assert rb.errors() == []
 
 
-def test_every_amp_sees_the_right_side_at_sae(rb):
-    """DL - REF at SAE has the sign of the stored bit on every bit of every read, with room for
-    the amp's offset (3 sigma, reports/column_read.md: 66 mV)."""
-    worst = min(rb.margins)
-    assert worst > 0.066, f"worst margin at SAE {worst * 1e3:.0f} mV"
+def test_every_read_clears_six_sigma(rb, sense_sigma):
+    """DL - REF at the SAE instant has the sign of the stored bit on every bit of every read and
+    is at least 6 sigma of the combined offset (guidedot.bench.sense_margin: the sense amp's
+    Monte Carlo, the REF spread, REF over these reads), sigma computed here."""
+    sa, ref = sense_sigma("typ")
+    sigma = S.Budget(sa, ref, S.pattern_sigma(rb)).sigma
+    print(f"\nrom16x4 typ: least margin {S.least_margin(rb) * 1e3:.0f} mV = {S.least_margin(rb) / sigma:.1f} sigma "
+          f"(sigma {sigma * 1e3:.1f} mV: amp {sa * 1e3:.1f}, REF {ref * 1e3:.1f}, over the reads {S.pattern_sigma(rb) * 1e3:.1f})")
+    assert S.short_reads(rb, sigma) == []
 
 
 def test_every_changing_bit_reaches_dout(rb):

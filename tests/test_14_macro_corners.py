@@ -21,6 +21,7 @@ import re
 import pytest
 
 from guidedot.bench import macro_read as M
+from guidedot.bench import sense_margin as S
 from guidedot.rom.config import read_config
 from guidedot.rom.plan import plan
 
@@ -46,6 +47,20 @@ def test_rom16x4_reads_at_slow(slow16):
     print("\n" + M.summary(slow16))
     assert [w.address for w in slow16.words] == [0, 5, 11, 12]
     assert slow16.errors() == []
+
+
+def _six_sigma(rb, sense_sigma) -> list[str]:
+    sa, ref = sense_sigma(rb.corner)
+    sigma = S.Budget(sa, ref, S.pattern_sigma(rb)).sigma
+    print(f"\n{rb.p.name} {rb.corner}: least margin {S.least_margin(rb) * 1e3:.0f} mV = "
+          f"{S.least_margin(rb) / sigma:.1f} sigma (sigma {sigma * 1e3:.1f} mV)")
+    return S.short_reads(rb, sigma)
+
+
+def test_rom16x4_clears_six_sigma_at_slow(slow16, sense_sigma):
+    """Every read's least DL - REF at the SAE instant is at least 6 sigma of the combined offset
+    at slow (guidedot.bench.sense_margin), sigma computed here."""
+    assert _six_sigma(slow16, sense_sigma) == []
 
 
 def test_covering_subset_covers():
@@ -176,6 +191,13 @@ def test_64x16_half_rows_read_at_typ(request, name):
     print("\n" + M.summary(rb))
     assert [w.address for w in rb.words] == [r.address for r in M.covering_vectors(rb.p, HALVES[name])[1:]]
     assert rb.errors() == []
+
+
+@pytest.mark.parametrize("name", list(HALVES))
+def test_64x16_half_rows_clear_six_sigma_at_typ(request, name, sense_sigma):
+    """The 64x16's covering reads: every read's least margin at the SAE instant at least 6 sigma."""
+    rb = request.getfixturevalue({"rom64x16_checker": "checker64", "rom64x16_address": "address64"}[name])
+    assert _six_sigma(rb, sense_sigma) == []
 
 
 def test_half_rows_cover_together():

@@ -45,6 +45,8 @@ def pattern_sigma(rb: Readback) -> float:
     refs = [w.ref_at_sae for w in rb.words]
     if len(refs) < 2:
         raise ValueError(f"{rb.p.name} at {rb.corner}: {len(refs)} compared read(s), a spread needs two")
+    if not all(math.isfinite(r) for r in refs):
+        raise ValueError(f"{rb.p.name} at {rb.corner}: REF at the SAE instant is not a number in a read")
     return _finite(st.stdev(refs), f"REF spread over the reads of {rb.p.name} at {rb.corner}")
 
 
@@ -78,10 +80,15 @@ def least_margin(rb: Readback) -> float:
 
 
 def short_reads(rb: Readback, sigma: float, n_sigma: float = N_SIGMA) -> list[str]:
-    """The compared reads whose least margin is under n_sigma * sigma, one line each."""
+    """The compared reads whose least margin is under n_sigma * sigma (or not a number: SAE
+    never fired), one line each."""
     need = n_sigma * _finite(sigma, "sigma")
-    return [f"read {w.read} (address {w.address}): {min(w.margin) * 1e3:+.1f} mV < {n_sigma:g} x "
-            f"{sigma * 1e3:.1f} mV" for w in rb.words if min(w.margin) < need]
+    out = []
+    for w in rb.words:
+        m = min(w.margin) if all(math.isfinite(x) for x in w.margin) else float("nan")
+        if not m >= need:
+            out.append(f"read {w.read} (address {w.address}): {m * 1e3:+.1f} mV < {n_sigma:g} x {sigma * 1e3:.1f} mV")
+    return out
 
 
 def main(argv=None) -> int:

@@ -7,18 +7,21 @@ Circuit (views/cdl/gd_timer.cdl):
   the pulse and reset by RSTB; RUN = RUNI buffered (1 + 4 fingers).
 - The sense instant follows the array: TBL is the dummy group's fourth bitline, which a bit on
   every data wordline discharges as the selected wordline discharges a data bitline (the
-  replica; gd_sa_ref, guidedot.rom.netlist). SAEF = NAND(A<N_FB>, TBL) rises when TBL has fallen
-  through F1's trip point (its NMOS is weak, so it trips high) or, when no wordline opens (CSQ
-  low, or an address beyond the words), when the fallback chain has run out.
+  replica; gd_sa_ref, guidedot.rom.netlist). SAEF = NAND(A<N_FB>, CSQ, TBL) rises when TBL has
+  fallen through F1's trip point (its NMOS is weak, so it trips high), at once on a deselected
+  edge (CSQ low), and, when an address beyond the words opens no wordline, when the fallback
+  chain has run out.
 - Fallback chain of N_FB stages, skewed inverters in pairs (C<k>: long NMOS, D<k>: long PMOS,
   LC_FB): a rising RUN crosses it slowly, a falling RUN resets it stage by stage through the
-  short devices. It is slower than TBL in the largest macro at every corner.
-- After SAEF three skewed stages (R1/V1, R2/V2, R3; long devices LC): Q1 closes the wordline
-  window (WIN = RUNI & Q1 & CSQ), Q2 ends SAE, R3's output RSTB resets the RUN latch. They reset
+  short devices. It is slower than TBL in the largest macro at every corner (guidedot.bench.ctrl,
+  read e).
+- After SAEF four skewed stages (R1/V1 .. R3/V3, R4; long devices LC): Q1 closes the wordline
+  window (WIN = RUNI & Q1 & CSQ), U3 ends SAE, R4's output RSTB resets the RUN latch, so the
+  precharge returns after SAE has fallen. They reset
   when SAEF falls (TBL precharged after RUN's end, or the fallback chain reset), so SAE cannot
   fire again while the lines precharge.
 - SAE, three stages from TBL: SAEF, SAEB = NAND(SAEW, SAEF) (two fingers, SAEF nearest the
-  output), gd_saedrv's 16-finger inverter; SAEW = NOR(U2, ENB): the window, closed after stage 2
+  output), gd_saedrv's 16-finger inverter; SAEW = NOR(U3, ENB): the window, closed at stage 3
   and whenever CSQ is low. PCHB_N = NAND(RUNI, CSQ) (the precharge drivers invert it); EN = CSQ.
   With CSQ low neither the precharge, the wordlines nor the amps move: DOUT keeps its value.
 - Half rows: 0 the edge detector, the RUN latch, its buffer and EN; 2 the fallback chain, SAEF and
@@ -306,8 +309,8 @@ def pack(spans: dict[str, tuple[float, float]], ntracks: int, side: dict[str, in
 
 
 # --- gd_timer -------------------------------------------------------------------------------
-LC = 0.50                            # long devices of the stages after the sense instant (um)
-LC_FB = 0.50                         # long devices of the fallback chain
+LC = 0.28                            # long devices of the stages after the sense instant (um)
+LC_FB = 0.58                         # long devices of the fallback chain (the longest the 0.96 pitch takes)
 L_PULSE = 0.50                       # the edge detector's middle inverter
 HR = (Half(0.0, 1), Half(t.ROW_PITCH, 1), Half(2 * t.ROW_PITCH, -1))   # device half rows 0, 2, 3
 CHANNEL = (t.VDD_Y + t.RAIL_W / 2, t.ROW_PITCH - t.RAIL_W / 2)        # half row 1
@@ -317,8 +320,8 @@ def timer_gates(n_fb: int, lc: float = LC, lc_fb: float = LC_FB) -> list[list[G]
     """The gates of gd_timer by device half row (see the module text). Before the sense instant:
     the fallback chain of n_fb stages from RUN (long devices lc_fb) and the trip gate SAEF =
     NAND(A<n_fb>, TBL), high when the replica bitline TBL has fallen or the chain has run out.
-    After it, three stages (long devices lc) from SAEF: the wordlines close at the first
-    (Q1), SAE ends at the second (Q2), the third resets RUN (RSTB)."""
+    After it, four stages (long devices lc) from SAEF: the wordlines close at the first (Q1),
+    SAE ends at the third (U3), the fourth resets RUN (RSTB)."""
     if n_fb < 1:
         raise ValueError(f"the fallback chain needs at least one stage, got {n_fb}")
     sk = dict(wn=0.30, wp=0.50)
@@ -337,23 +340,24 @@ def timer_gates(n_fb: int, lc: float = LC, lc_fb: float = LC_FB) -> list[list[G]
     for k in range(1, n_fb):
         fallback.append(G(f"D{k}", "inv", (f"A{k}",), f"T{k}", wn=0.50, wp=0.30, lp=(lc_fb,)))
         fallback.append(G(f"C{k + 1}", "inv", (f"T{k}",), f"A{k + 1}", ln=(lc_fb,), **sk))
-    trip = [G("F1", "nand2", (f"A{n_fb}", "TBL"), "SAEF", wn=0.30)]   # weak NMOS: trips high on TBL
+    # weak NMOS: trips high on TBL; with CSQ low (a deselected edge) SAEF rises at once
+    trip = [G("F1", "nand3", (f"A{n_fb}", "CSQ", "TBL"), "SAEF", wn=0.30)]
     # plain skewed stages too: they reset when SAEF falls (TBL precharged, or the fallback chain
     # reset by RUN's end), so RSTB and the window hold until then and SAE cannot fire again
     after = []
-    for k, (inp, out) in enumerate((("SAEF", "Q1"), ("U1", "Q2"), ("U2", "RSTB")), 1):
+    for k, (inp, out) in enumerate((("SAEF", "Q1"), ("U1", "Q2"), ("U2", "Q3"), ("U3", "RSTB")), 1):
         after.append(G(f"R{k}", "inv", (inp,), out, ln=(lc,), **sk))
-        if k < 3:
+        if k < 4:
             after.append(G(f"V{k}", "inv", (out,), f"U{k}", wn=0.50, wp=0.30, lp=(lc,)))
     outs = [G("P1", "nand2x2", ("RUNI", "CSQ"), "PCHB_N"),
-            G("W1", "nand3", ("RUNI", "Q1", "CSQ"), "WINB"),
+            G("W1", "nand3", ("CSQ", "Q1", "RUNI"), "WINB"),     # RUNI, the late input, nearest the output
             G("W2", "inv2", ("WINB",), "WIN")]
     # the sense enable, three stages from TBL to SAE: SAEF, SAEB = NAND(window, SAEF) (the late
-    # input nearest the output), gd_saedrv's inverter. Window: after stage 2 SAE ends, and never
+    # input nearest the output), gd_saedrv's inverter. Window: after stage 3 SAE ends, and never
     # with CSQ low (a deselected edge runs the fallback chain only to end RUN)
-    sae = [G("S0", "nor2", ("U2", "ENB"), "SAEW"),
+    sae = [G("S0", "nor2", ("U3", "ENB"), "SAEW"),
            G("S1", "nand2x2", ("SAEW", "SAEF"), "SAEB")]
-    # the orders the channel router can take (R3 after S0, both on U2)
+    # an order the channel router can take
     return [edge + buf, fallback + trip + sae[1:], outs + after[:-1] + sae[:1] + after[-1:]]
 
 

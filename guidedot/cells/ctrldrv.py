@@ -3,8 +3,9 @@ of the periphery row it serves; circuits in views/cdl/<cell>.cdl.
 
 gd_rowctl   reference row of the driver column (11.52 x 7.56): SE0 = WIN & A2C, SE1 = WIN & A2T
             (NAND2 + 6-finger inverter each) onto the Metal4 spines at x = 0.48 / 0.96, from the
-            drivers up to the top edge, where the wordline drivers continue them; RWL = WIN (1 + 6-finger inverters) onto the reference
-            row's wordline (Metal3, right edge, y 1.45..1.75, 70 bit columns); the upper half row's
+            drivers up to the top edge, where the wordline drivers continue them; RWL = WIN (an
+            inverter with a weak NMOS, then 2 fingers: the row opens after the bitline precharge
+            is off) onto the reference row's wordline (Metal3, right edge, y 1.45..1.75, 70 bit columns); the upper half row's
             wordline (Metal3, right edge, y 5.81..6.11) on VSS: a blank dummy bit row.
 gd_pchdrv   precharge row of the driver column (11.52 x 7.56): PCHB = !PCHB_N through 1, 4 and
             8 + 8 fingers onto the precharge row's PCHB line (Metal3, right edge, y 1.45..1.75).
@@ -122,6 +123,9 @@ WIN_BAR_Y = 3.20                     # Metal2 from the WIN pin to the RWL path's
 SE_VIA_Y = (2.52, 5.04)              # Via2 / Metal3 of SE0 (lower half) and SE1 (upper half)
 
 
+RWL_WN, RWL_FINGERS = 0.30, 2          # the RWL path's first NMOS width, its output inverter
+
+
 @gf.cell
 def gd_rowctl() -> gf.Component:
     c = gf.Component()
@@ -132,9 +136,10 @@ def gd_rowctl() -> gf.Component:
         pad, out, end = draw_inv_tight(c, h, n.out_x + FINGER, 6)
         link(c, h, n.out_x, pad)
         outs.append((n, out, end))
-    # RWL path in the lower half, after SE0's
-    r1_pad, r1_out, r1_end = draw_inv_tight(c, LO, outs[0][2] + t.ACT_S + 0.15, 1)
-    r2_pad, r2_out, r2_end = draw_inv_tight(c, LO, r1_end + t.ACT_S + 0.15, 6)
+    # RWL path in the lower half, after SE0's: a weak first NMOS and a 2-finger output, so the
+    # reference row opens after the bitline precharge is off (WIN comes from the RUN latch itself)
+    r1_pad, r1_out, r1_end = draw_inv_tight(c, LO, outs[0][2] + t.ACT_S + 0.15, 1, wn=RWL_WN)
+    r2_pad, r2_out, r2_end = draw_inv_tight(c, LO, r1_end + t.ACT_S + 0.15, RWL_FINGERS)
     link(c, LO, r1_out, r2_pad)
     pdiff_strip(c, LO, 0.33, r2_end, w)
     pdiff_strip(c, HI, 0.33, outs[1][2], w)

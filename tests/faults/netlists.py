@@ -14,6 +14,7 @@ names the check that must catch the fault; none of them is reached from guidedot
                                 gd_senseamp, gd_outlatch, gd_wldrv_1: Icarus vs ngspice (test_43)
   csq_ignored                   gd_timer             timer check, read c (test_08)
   level_sensitive_set           gd_timer             timer check, read a against the long CLK (test_08)
+  replica_on_reference_bitline  a macro's CDL        6-sigma margin at the SAE instant (test_15)
   iref_switch_bypassed          gd_iref              EN-low current (test_08)
   drop_one_pmos_finger          gd_decap_*           capacitance floor (test_22)
   decap_gate_on_vdd             gd_decap_vg          capacitance floor (test_22)
@@ -171,6 +172,14 @@ def level_sensitive_set(text: str) -> str:
     """Deliberate test bug: gd_timer's N1 delayed-CLK input on VDD (SETB = !CLK: the latch is set
     as long as CLK is high). Caught by: the timer check (the long-CLK read differs from read a)."""
     return _one(r"^(MN1N0 \S+ )CKDB( )", r"\1VDD\2", text, "MN1N0 on CKDB")
+
+
+def replica_on_reference_bitline(text: str) -> str:
+    """Deliberate test bug: in a macro's CDL, gd_timer's replica input TBL on the reference row's
+    bitline RBL0 instead of the replica bitline RBL3. The reference row opens a wordline-driver
+    stage before the data wordlines, so SAE fires that much early. Caught by: the 6-sigma margin
+    at the SAE instant."""
+    return _one(r"^(Xtimer \S+ \S+ )RBL3( )", r"\1RBL0\2", text, "Xtimer with TBL on RBL3")
 
 
 def iref_switch_bypassed(text: str) -> str:

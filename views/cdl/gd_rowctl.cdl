@@ -1,7 +1,8 @@
 * gd_rowctl: the access window onto the driver column and the reference row (its slot in the
 * driver column). SE0 = WIN & A2C, SE1 = WIN & A2T (NAND2 and a 6-finger inverter each) onto the
-* Metal4 spines of the wordline drivers; RWL = WIN (inverters of 1 and 6 fingers) onto the
-* reference row's wordline. The upper half row's wordline is held at VSS (a blank dummy row);
+* Metal4 spines of the wordline drivers; RWL = WIN (an inverter with a weak NMOS, then one of 2
+* fingers) onto the reference row's wordline, which opens after the bitline precharge is off. The
+* upper half row's wordline is held at VSS (a blank dummy row);
 * VG passes from edge to edge.
 .SUBCKT gd_rowctl WIN A2T A2C SE0 SE1 RWL VG VDD VSS
 *.PININFO WIN:I A2T:I A2C:I SE0:O SE1:O RWL:O VG:B VDD:B VSS:B
@@ -37,18 +38,10 @@ MI1N_4 SE1 S1B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MI1P_4 SE1 S1B VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MI1N_5 SE1 S1B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MI1P_5 SE1 S1B VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MR1N RB WIN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MR1N RB WIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MR1P RB WIN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MR2N_0 RWL RB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MR2P_0 RWL RB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MR2N_1 RWL RB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MR2P_1 RWL RB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MR2N_2 RWL RB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MR2P_2 RWL RB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MR2N_3 RWL RB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MR2P_3 RWL RB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MR2N_4 RWL RB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MR2P_4 RWL RB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MR2N_5 RWL RB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MR2P_5 RWL RB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 .ENDS

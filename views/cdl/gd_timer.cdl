@@ -3,13 +3,14 @@
 * for about 150 ps after CLK rises (less if CLK falls sooner). RUN latch: RUNI = NAND(SETB, RUNB)
 * (two fingers), RUNB = NAND(RUNI, RSTB); RUN = RUNI through B1 and the four fingers of B2.
 * Sense instant from the replica bitline TBL (the dummy group's fourth bitline, discharged by a
-* bit on every data wordline): SAEF = NAND(A5, TBL), F1's NMOS weak so it trips high; A5 ends
-* the fallback chain C1 D1 .. C5 (skewed inverters, long devices 0.5 um) that stands in when no
-* wordline opens (CSQ low, an address beyond the words). After SAEF: R1 V1 R2 V2 R3 (skewed,
-* long devices 0.28 um): Q1 closes WIN, Q2 ends SAE, R3's output RSTB resets RUN; they reset when
-* SAEF falls. SAEB = NAND(SAEW, SAEF) (two fingers) into gd_saedrv's inverter: three stages from
-* TBL to SAE; SAEW = NOR(U2, ENB). WIN = RUNI & Q1 & CSQ; PCHB_N = NAND(RUNI, CSQ) (two
-* fingers); EN = CSQ (two inverters). Device lines: guidedot.cells.ctrl.gate_cdl of timer_gates().
+* bit on every data wordline): SAEF = NAND(A5, CSQ, TBL), F1's NMOS weak so it trips high; with
+* CSQ low it rises at once; A5 ends the fallback chain C1 D1 .. C5 (skewed inverters, long devices
+* 0.58 um) that stands in when no wordline opens (an address beyond the words). After SAEF:
+* R1 V1 .. R3 V3 R4 (skewed, long devices 0.28 um): Q1 closes WIN, U3 ends SAE, R4's output RSTB
+* resets RUN; they reset when SAEF falls. SAEB = NAND(SAEW, SAEF) (two fingers) into gd_saedrv's
+* inverter: three stages from TBL to SAE; SAEW = NOR(U3, ENB). WIN = RUNI & Q1 & CSQ; PCHB_N =
+* NAND(RUNI, CSQ) (two fingers); EN = CSQ (two inverters). Device lines: guidedot.cells.ctrl.gate_cdl
+* of timer_gates().
 .SUBCKT gd_timer CLK CSQ TBL PCHB_N WIN SAEB EN VDD VSS
 *.PININFO CLK:I CSQ:I TBL:I PCHB_N:O WIN:O SAEB:O EN:O VDD:B VSS:B
 MI1N CK1 CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
@@ -50,28 +51,30 @@ MB2N_2 RUN RUNBB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MB2P_2 RUN RUNBB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MB2N_3 RUN RUNBB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MB2P_3 RUN RUNBB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MC1N A1 RUN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+MC1N A1 RUN VSS VSS sg13_lv_nmos w=0.3u l=0.58u ng=1 m=1
 MC1P A1 RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MD1N T1 A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MD1P T1 A1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-MC2N A2 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+MD1P T1 A1 VDD VDD sg13_lv_pmos w=0.3u l=0.58u ng=1 m=1
+MC2N A2 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.58u ng=1 m=1
 MC2P A2 T1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MD2N T2 A2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MD2P T2 A2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-MC3N A3 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+MD2P T2 A2 VDD VDD sg13_lv_pmos w=0.3u l=0.58u ng=1 m=1
+MC3N A3 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.58u ng=1 m=1
 MC3P A3 T2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MD3N T3 A3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MD3P T3 A3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-MC4N A4 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+MD3P T3 A3 VDD VDD sg13_lv_pmos w=0.3u l=0.58u ng=1 m=1
+MC4N A4 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.58u ng=1 m=1
 MC4P A4 T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MD4N T4 A4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MD4P T4 A4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-MC5N A5 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+MD4P T4 A4 VDD VDD sg13_lv_pmos w=0.3u l=0.58u ng=1 m=1
+MC5N A5 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.58u ng=1 m=1
 MC5P A5 T4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MF1N0 F1_1 A5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF1N1 SAEF TBL F1_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF1N1 F1_2 CSQ F1_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF1N2 SAEF TBL F1_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MF1P0 SAEF A5 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MF1P1 SAEF TBL VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MF1P1 SAEF CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MF1P2 SAEF TBL VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MS1N0 S1_1 SAEW VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS1N1 SAEB SAEF S1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS1N2 S1_2 SAEF SAEB VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
@@ -88,28 +91,32 @@ MP1P0 PCHB_N RUNI VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MP1P1 PCHB_N CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MP1P2 PCHB_N CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MP1P3 PCHB_N RUNI VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MW1N0 W1_1 RUNI VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MW1N0 W1_1 CSQ VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MW1N1 W1_2 Q1 W1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MW1N2 WINB CSQ W1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MW1P0 WINB RUNI VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MW1N2 WINB RUNI W1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MW1P0 WINB CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MW1P1 WINB Q1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MW1P2 WINB CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MW1P2 WINB RUNI VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MW2N_0 WIN WINB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MW2P_0 WIN WINB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MW2N_1 WIN WINB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MW2P_1 WIN WINB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MR1N Q1 SAEF VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+MR1N Q1 SAEF VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
 MR1P Q1 SAEF VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MV1N U1 Q1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MV1P U1 Q1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-MR2N Q2 U1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+MV1P U1 Q1 VDD VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 m=1
+MR2N Q2 U1 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
 MR2P Q2 U1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MV2N U2 Q2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MV2P U2 Q2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
-MS0N0 SAEW U2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MV2P U2 Q2 VDD VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 m=1
+MR3N Q3 U2 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
+MR3P Q3 U2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MV3N U3 Q3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MV3P U3 Q3 VDD VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 m=1
+MS0N0 SAEW U3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS0N1 SAEW ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MS0P0 S0_1 U2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MS0P0 S0_1 U3 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MS0P1 SAEW ENB S0_1 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MR3N RSTB U2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
-MR3P RSTB U2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MR4N RSTB U3 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
+MR4P RSTB U3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 .ENDS

@@ -90,18 +90,13 @@ MACRO gd_rowctl
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.93 0.5 8.09 1.84 ;
-        RECT 7.93 1.84 9.92 2 ;
-        RECT 7.93 2 8.09 3.13 ;
-        RECT 8.95 0.5 9.11 1.84 ;
-        RECT 8.95 2 9.11 3.13 ;
-        RECT 9.92 1.775 10.18 2.065 ;
-        RECT 9.97 0.5 10.13 1.775 ;
-        RECT 9.97 2.065 10.13 3.13 ;
+        RECT 7.88 1.775 8.14 2.065 ;
+        RECT 7.93 0.5 8.09 1.775 ;
+        RECT 7.93 2.065 8.09 3.13 ;
       LAYER Metal2 ;
-        RECT 9.95 1.455 10.15 2.18 ;
+        RECT 7.91 1.455 8.11 2.18 ;
       LAYER Metal3 ;
-        RECT 9.905 1.45 11.52 1.75 ;
+        RECT 7.865 1.45 11.52 1.75 ;
     END
   END RWL
   PIN VG
@@ -133,8 +128,6 @@ MACRO gd_rowctl
         RECT 6.4 2.53 6.56 3.56 ;
         RECT 7.42 2.53 7.58 3.56 ;
         RECT 8.44 2.53 8.6 3.56 ;
-        RECT 9.46 2.53 9.62 3.56 ;
-        RECT 10.48 2.53 10.64 3.56 ;
     END
   END VDD
   PIN VSS
@@ -154,11 +147,9 @@ MACRO gd_rowctl
         RECT 4.87 6.46 5.03 7.34 ;
         RECT 5.89 0.22 6.05 1.1 ;
         RECT 5.89 6.46 6.05 7.34 ;
-        RECT 6.4 0.22 6.56 1.1 ;
+        RECT 6.4 0.22 6.56 0.76 ;
         RECT 7.42 0.22 7.58 1.1 ;
         RECT 8.44 0.22 8.6 1.1 ;
-        RECT 9.46 0.22 9.62 1.1 ;
-        RECT 10.48 0.22 10.64 1.1 ;
       LAYER Metal2 ;
         RECT 10.94 5.815 11.14 7.705 ;
       LAYER Metal3 ;
@@ -191,12 +182,12 @@ MACRO gd_rowctl
       RECT 5.365 1.825 5.555 2.015 ;
       RECT 5.365 5.545 5.555 5.735 ;
       RECT 6.385 1.415 6.575 1.605 ;
-      RECT 9.955 1.825 10.145 2.015 ;
+      RECT 7.915 1.825 8.105 2.015 ;
       RECT 10.945 7.465 11.135 7.655 ;
     LAYER Via2 ;
       RECT 5.365 2.425 5.555 2.615 ;
       RECT 5.365 4.945 5.555 5.135 ;
-      RECT 9.955 1.505 10.145 1.695 ;
+      RECT 7.915 1.505 8.105 1.695 ;
       RECT 10.945 5.865 11.135 6.055 ;
     LAYER Via3 ;
       RECT 0.385 2.425 0.575 2.615 ;

@@ -38,6 +38,17 @@ MACRO gd_sa_ref
         RECT 1.82 5.74 2.02 15.12 ;
     END
   END REF
+  PIN TBL
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.47 11.92 3.73 12.48 ;
+        RECT 3.5 12.48 3.7 15.12 ;
+      LAYER Metal3 ;
+        RECT 3.32 12.07 3.88 12.33 ;
+    END
+  END TBL
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
@@ -94,6 +105,7 @@ MACRO gd_sa_ref
       RECT 0.625 3.685 0.815 3.875 ;
       RECT 0.625 11.245 0.815 11.435 ;
       RECT 1.345 5.365 1.535 5.555 ;
+      RECT 3.505 12.105 3.695 12.295 ;
     LAYER Via3 ;
       RECT 0.145 -0.095 0.335 0.095 ;
       RECT 0.145 7.465 0.335 7.655 ;

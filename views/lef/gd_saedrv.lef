@@ -9,16 +9,17 @@ MACRO gd_saedrv
   SIZE 8.64 BY 15.12 ;
   SYMMETRY X ;
   SITE CoreSite ;
-  PIN SAEP
+  PIN SAEB
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.79 1.365 1.13 1.655 ;
+        RECT 3.34 1.365 3.68 1.655 ;
+        RECT 3.34 5.905 3.68 6.195 ;
       LAYER Metal2 ;
-        RECT 0.86 1.365 1.06 2.255 ;
+        RECT 3.41 1.365 3.61 6.195 ;
     END
-  END SAEP
+  END SAEB
   PIN SAE
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -57,9 +58,6 @@ MACRO gd_saedrv
       LAYER Metal1 ;
         RECT 0 3.56 7.51 4 ;
         RECT 0 11.12 8.64 11.56 ;
-        RECT 0.88 2.53 1.04 3.56 ;
-        RECT 1.9 2.53 2.06 3.56 ;
-        RECT 2.92 2.53 3.08 3.56 ;
         RECT 3.43 2.53 3.59 3.56 ;
         RECT 3.43 4 3.59 5.03 ;
         RECT 4.45 2.53 4.61 3.56 ;
@@ -82,9 +80,6 @@ MACRO gd_saedrv
         RECT 0 -0.22 8.64 0.22 ;
         RECT 0 7.34 8.64 7.78 ;
         RECT 0 14.9 8.64 15.34 ;
-        RECT 0.88 0.22 1.04 1.1 ;
-        RECT 1.9 0.22 2.06 1.1 ;
-        RECT 2.92 0.22 3.08 1.1 ;
         RECT 3.43 0.22 3.59 1.1 ;
         RECT 3.43 6.46 3.59 7.34 ;
         RECT 4.45 0.22 4.61 1.1 ;
@@ -100,17 +95,7 @@ MACRO gd_saedrv
     END
   END VSS
   OBS
-    LAYER Metal1 ;
-      RECT 1.39 0.5 1.55 1.84 ;
-      RECT 1.39 1.84 2.41 2 ;
-      RECT 1.39 2 1.55 3.13 ;
-      RECT 2.41 0.5 2.57 1.43 ;
-      RECT 2.41 1.43 3.34 1.59 ;
-      RECT 2.41 1.59 2.57 3.13 ;
-      RECT 3.34 1.365 3.68 1.655 ;
-      RECT 3.34 5.905 3.68 6.195 ;
     LAYER Via1 ;
-      RECT 0.865 1.415 1.055 1.605 ;
       RECT 3.415 1.415 3.605 1.605 ;
       RECT 3.415 5.955 3.605 6.145 ;
       RECT 6.985 2.475 7.175 2.665 ;
@@ -120,8 +105,6 @@ MACRO gd_saedrv
       RECT 8.065 -0.095 8.255 0.095 ;
       RECT 8.065 7.465 8.255 7.655 ;
       RECT 8.065 15.025 8.255 15.215 ;
-    LAYER Metal2 ;
-      RECT 3.41 1.365 3.61 6.195 ;
     LAYER Via2 ;
       RECT 6.985 2.005 7.175 2.195 ;
   END

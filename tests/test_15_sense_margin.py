@@ -1,0 +1,100 @@
+"""The read decision against its spread (guidedot.bench.sense_margin).
+
+(a) The gate at its edges: a read exactly at 6 sigma passes, 0.1 mV under fails, on either sign
+    of the miss; one bit of one read short among many fails that read alone; the sigma terms
+    combine as a root sum of squares, and a term that is not a number, or negative, raises; the
+    least margin and the REF spread are taken over every read whatever their order.
+(b) A deliberate test bug: the rom16x4's CDL with gd_timer's replica input on the reference
+    row's bitline (tests/faults/netlists.py, replica_on_reference_bitline): SAE fires a
+    wordline-driver stage early and the 6-sigma gate fails it; the design as built, the same
+    reads at typ, passes it (sigma computed here: tests/conftest.py, sense_sigma).
+The gate on the read-backs themselves: tests 13 (rom16x4, typ) and 14 (rom16x4 at slow, the
+64x16's covering reads at typ)."""
+from __future__ import annotations
+
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from guidedot.bench import macro_read as M
+from guidedot.bench import sense_margin as S
+from guidedot.rom.config import read_config
+from guidedot.rom.plan import plan
+
+from conftest import ROOT
+from faults.netlists import replica_on_reference_bitline
+
+SIGMA = 0.025
+
+
+def _run(*reads: list[float], refs: list[float] | None = None):
+    """A read-back stand-in: one list of bit margins (V) per compared read."""
+    refs = refs or [0.9 + 0.001 * k for k in range(len(reads))]
+    words = [SimpleNamespace(read=k, address=k, margin=list(m), ref_at_sae=r) for k, (m, r) in enumerate(zip(reads, refs))]
+    return SimpleNamespace(words=words, margins=[x for w in words for x in w.margin], corner="typ",
+                           p=SimpleNamespace(name="stand-in"))
+
+
+def test_gate_at_its_edge():
+    edge = S.N_SIGMA * SIGMA
+    assert S.short_reads(_run([edge, 0.3]), SIGMA) == []
+    assert len(S.short_reads(_run([edge - 1e-4, 0.3]), SIGMA)) == 1
+    assert len(S.short_reads(_run([-edge, 0.3]), SIGMA)) == 1           # the wrong side, by as much
+    assert len(S.short_reads(_run([float("nan"), 0.3]), SIGMA)) == 1    # SAE never fired
+
+
+def test_one_bit_of_one_read_short_among_many():
+    good = [0.3] * 16
+    runs = [good] * 7
+    assert S.short_reads(_run(*runs), SIGMA) == []
+    bad = [list(good) for _ in runs]
+    bad[4][11] = S.N_SIGMA * SIGMA - 1e-4
+    (line,) = S.short_reads(_run(*bad), SIGMA)
+    assert line.startswith("read 4 ")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_in_both_orders(order):
+    reads = [[0.25, 0.31], [0.18, 0.4], [0.33, 0.22]][::order]
+    assert S.least_margin(_run(*reads)) == pytest.approx(0.18)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ref_spread_over_the_reads_in_both_orders(order):
+    refs = [0.88, 0.90, 0.93][::order]
+    assert S.pattern_sigma(_run([0.3], [0.3], [0.3], refs=refs)) == pytest.approx(0.025166, rel=1e-4)
+    with pytest.raises(ValueError):
+        S.pattern_sigma(_run([0.3]))
+    with pytest.raises(ValueError):
+        S.pattern_sigma(_run([0.3], [0.3], refs=[0.9, float("nan")]))
+
+
+def test_terms_combine_and_refuse_garbage():
+    assert S.Budget(0.02, 0.005, 0.003).sigma == pytest.approx(math.sqrt(0.02 ** 2 + 0.005 ** 2 + 0.003 ** 2))
+    assert S.Budget(0.005, 0.02, 0.003).sigma == S.Budget(0.02, 0.005, 0.003).sigma
+    for bad in (float("nan"), -0.001, float("inf")):
+        with pytest.raises(ValueError):
+            S.Budget(0.02, bad, 0.003).sigma
+    with pytest.raises(ValueError):
+        S.short_reads(_run([0.3]), float("nan"))
+
+
+def test_sae_early_fails_the_gate(monkeypatch, sense_sigma):
+    """rom16x4, its covering reads at typ: as built every read clears 6 sigma; with the timer's
+    replica input on the reference row's bitline, SAE comes earlier and reads fall short."""
+    cfg = read_config(ROOT / "tests/cases/rom16x4.yaml")
+    reads = M.covering_vectors(plan(cfg))
+    sa, ref = sense_sigma("typ")
+    good = M.simulate(cfg, "typ", reads=reads)
+    assert good.errors() == []
+    assert S.short_reads(good, S.Budget(sa, ref, S.pattern_sigma(good)).sigma) == []
+    built = M.macro_cdl
+
+    def damaged(p):
+        text, leaves = built(p)
+        return replica_on_reference_bitline(text), leaves
+    monkeypatch.setattr(M, "macro_cdl", damaged)
+    bad = M.simulate(cfg, "typ", reads=reads, tag="_replica_on_rbl0")
+    assert max(w.t_sae for w in bad.words) < min(good.t_sae), "SAE did not come earlier"
+    assert S.short_reads(bad, S.Budget(sa, ref, S.pattern_sigma(bad)).sigma)
