@@ -94,10 +94,11 @@ SWAPS = [(c, "-".join(f"{a}>{b}" for a, b in m.items()), m)
 
 def test_interchangeable_pins_are_listed():
     """The cells found by swapping every pair of ports of every cell with devices through the
-    wrapper (773 kit LVS runs at the commit that brought the wrapper): only these matched."""
+    wrapper (773 kit LVS runs at the commit that brought the wrapper): only these matched; since,
+    gd_sa_ref's TBL passes through it beside SAE, both without a device there."""
     assert {c for c, _, _ in SWAPS} == {"gd_menand2", "gd_menand3", "gd_menand4_n1", "gd_menand4_n2",
                                          "gd_colmux4p_ref", "gd_colsel", "gd_pchdrv",
-                                         "gd_rombit_blank", "gd_rombit2_blank"}
+                                         "gd_rombit_blank", "gd_rombit2_blank", "gd_sa_ref"}
     for c in {c for c, _, _ in SWAPS}:
         listed = [q for group in interchangeable(c) for q in group]
         assert len(set(listed)) == len(listed) > 1 and set(listed) <= set(subckt_ports(CDL / f"{c}.cdl", c)), c

@@ -56,17 +56,16 @@ def test_lvs_matches(gds, cell, tmp_path):
 def test_timer_fallback_chain_is_a_parameter():
     """The fallback chain grows with n_fb (a pair of skewed inverters per stage) and ends on the
     trip gate; the sense enable, the wordline window and the reset follow SAEF (its window closes
-    at the third stage after it, RUN's reset at the fourth); no chain fails."""
+    at the second stage after it, RUN's reset at the third); no chain fails."""
     rows = ctrl.timer_gates(3)
     names = [g.name for r in rows for g in r]
     assert [n for n in names if n[0] in "CD"] == ["C1", "D1", "C2", "D2", "C3"]
     by = {g.name: g for r in rows for g in r}
     assert by["F1"].ins == ("A3", "CSQ", "TBL")
     assert by["S1"].ins == ("SAEW", "SAEF") and by["S1"].out == "SAEB"
-    assert by["S0"].ins == ("U3", "ENB") and by["S0"].out == "SAEW"
+    assert by["S0"].ins == ("U2", "ENB") and by["S0"].out == "SAEW"
     assert by["W1"].ins == ("CSQ", "Q1", "RUNI")
-    assert [(by[n].ins, by[n].out) for n in ("R1", "R2", "R3", "R4")] == [
-        (("SAEF",), "Q1"), (("U1",), "Q2"), (("U2",), "Q3"), (("U3",), "RSTB")]
+    assert [(by[n].ins, by[n].out) for n in ("R1", "R2", "R3")] == [(("SAEF",), "Q1"), (("U1",), "Q2"), (("U2",), "RSTB")]
     devices = [sum(len(ctrl.gate_cdl(g)) for r in ctrl.timer_gates(n) for g in r) for n in (4, 5)]
     assert devices[1] == devices[0] + 4
     assert ctrl.timer(4, name="gd_timer_test_fb4").dbbox().width() <= ctrl.timer().dbbox().width()

@@ -15,13 +15,13 @@ Circuit (views/cdl/gd_timer.cdl):
   LC_FB): a rising RUN crosses it slowly, a falling RUN resets it stage by stage through the
   short devices. It is slower than TBL in the largest macro at every corner (guidedot.bench.ctrl,
   read e).
-- After SAEF four skewed stages (R1/V1 .. R3/V3, R4; long devices LC): Q1 closes the wordline
-  window (WIN = RUNI & Q1 & CSQ), U3 ends SAE, R4's output RSTB resets the RUN latch, so the
+- After SAEF three skewed stages (R1/V1, R2/V2, R3; long devices LC): Q1 closes the wordline
+  window (WIN = RUNI & Q1 & CSQ), U2 ends SAE, R3's output RSTB resets the RUN latch, so the
   precharge returns after SAE has fallen. They reset
   when SAEF falls (TBL precharged after RUN's end, or the fallback chain reset), so SAE cannot
   fire again while the lines precharge.
 - SAE, three stages from TBL: SAEF, SAEB = NAND(SAEW, SAEF) (two fingers, SAEF nearest the
-  output), gd_saedrv's 16-finger inverter; SAEW = NOR(U3, ENB): the window, closed at stage 3
+  output), gd_saedrv's 16-finger inverter; SAEW = NOR(U2, ENB): the window, closed at stage 2
   and whenever CSQ is low. PCHB_N = NAND(RUNI, CSQ) (the precharge drivers invert it); EN = CSQ.
   With CSQ low neither the precharge, the wordlines nor the amps move: DOUT keeps its value.
 - Half rows: 0 the edge detector, the RUN latch, its buffer and EN; 2 the fallback chain, SAEF and
@@ -320,8 +320,8 @@ def timer_gates(n_fb: int, lc: float = LC, lc_fb: float = LC_FB) -> list[list[G]
     """The gates of gd_timer by device half row (see the module text). Before the sense instant:
     the fallback chain of n_fb stages from RUN (long devices lc_fb) and the trip gate SAEF =
     NAND(A<n_fb>, TBL), high when the replica bitline TBL has fallen or the chain has run out.
-    After it, four stages (long devices lc) from SAEF: the wordlines close at the first (Q1),
-    SAE ends at the third (U3), the fourth resets RUN (RSTB)."""
+    After it, three stages (long devices lc) from SAEF: the wordlines close at the first (Q1),
+    SAE ends at the second (U2), the third resets RUN (RSTB)."""
     if n_fb < 1:
         raise ValueError(f"the fallback chain needs at least one stage, got {n_fb}")
     sk = dict(wn=0.30, wp=0.50)
@@ -345,20 +345,21 @@ def timer_gates(n_fb: int, lc: float = LC, lc_fb: float = LC_FB) -> list[list[G]
     # plain skewed stages too: they reset when SAEF falls (TBL precharged, or the fallback chain
     # reset by RUN's end), so RSTB and the window hold until then and SAE cannot fire again
     after = []
-    for k, (inp, out) in enumerate((("SAEF", "Q1"), ("U1", "Q2"), ("U2", "Q3"), ("U3", "RSTB")), 1):
+    for k, (inp, out) in enumerate((("SAEF", "Q1"), ("U1", "Q2"), ("U2", "RSTB")), 1):
         after.append(G(f"R{k}", "inv", (inp,), out, ln=(lc,), **sk))
-        if k < 4:
+        if k < 3:
             after.append(G(f"V{k}", "inv", (out,), f"U{k}", wn=0.50, wp=0.30, lp=(lc,)))
     outs = [G("P1", "nand2x2", ("RUNI", "CSQ"), "PCHB_N"),
             G("W1", "nand3", ("CSQ", "Q1", "RUNI"), "WINB"),     # RUNI, the late input, nearest the output
             G("W2", "inv2", ("WINB",), "WIN")]
     # the sense enable, three stages from TBL to SAE: SAEF, SAEB = NAND(window, SAEF) (the late
-    # input nearest the output), gd_saedrv's inverter. Window: after stage 3 SAE ends, and never
+    # input nearest the output), gd_saedrv's inverter. Window: after stage 2 SAE ends, and never
     # with CSQ low (a deselected edge runs the fallback chain only to end RUN)
-    sae = [G("S0", "nor2", ("U3", "ENB"), "SAEW"),
+    sae = [G("S0", "nor2", ("U2", "ENB"), "SAEW"),
            G("S1", "nand2x2", ("SAEW", "SAEF"), "SAEB")]
-    # an order the channel router can take
-    return [edge + buf, fallback + trip + sae[1:], outs + after[:-1] + sae[:1] + after[-1:]]
+    # an order the channel router can take (one empty column first in half row 3)
+    gap = G("gap", "gap", (), "")
+    return [edge + buf, fallback + trip + sae[1:], [gap] + outs + after[:-1] + sae[:1] + after[-1:]]
 
 
 def gate_cdl(g: G) -> list[str]:

@@ -38,6 +38,8 @@ RISER_X = sa.cx(1)                   # its drain column: Via1 and the Metal2 ris
 
 @gf.cell
 def gd_sa_ref() -> gf.Component:
+    """The sense-amp row's slice under the dummy group: the REF load, REF and TBL passing.
+    Interchangeable pins: SAE, TBL (pass through; no device of the cell on them)"""
     c = gf.Component()
     # straps on gd_colfill's tracks: the bottom VSS stack (0.28 past the edge) then meets the top
     # one of a gd_colfill under it, or clears a latch's; on the amp's track (x = 3.36) it would

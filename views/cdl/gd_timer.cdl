@@ -6,9 +6,9 @@
 * bit on every data wordline): SAEF = NAND(A5, CSQ, TBL), F1's NMOS weak so it trips high; with
 * CSQ low it rises at once; A5 ends the fallback chain C1 D1 .. C5 (skewed inverters, long devices
 * 0.58 um) that stands in when no wordline opens (an address beyond the words). After SAEF:
-* R1 V1 .. R3 V3 R4 (skewed, long devices 0.28 um): Q1 closes WIN, U3 ends SAE, R4's output RSTB
+* R1 V1 R2 V2 R3 (skewed, long devices 0.28 um): Q1 closes WIN, U2 ends SAE, R3's output RSTB
 * resets RUN; they reset when SAEF falls. SAEB = NAND(SAEW, SAEF) (two fingers) into gd_saedrv's
-* inverter: three stages from TBL to SAE; SAEW = NOR(U3, ENB). WIN = RUNI & Q1 & CSQ; PCHB_N =
+* inverter: three stages from TBL to SAE; SAEW = NOR(U2, ENB). WIN = RUNI & Q1 & CSQ; PCHB_N =
 * NAND(RUNI, CSQ) (two fingers); EN = CSQ (two inverters). Device lines: guidedot.cells.ctrl.gate_cdl
 * of timer_gates().
 .SUBCKT gd_timer CLK CSQ TBL PCHB_N WIN SAEB EN VDD VSS
@@ -109,14 +109,10 @@ MR2N Q2 U1 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
 MR2P Q2 U1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MV2N U2 Q2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MV2P U2 Q2 VDD VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 m=1
-MR3N Q3 U2 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
-MR3P Q3 U2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-MV3N U3 Q3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MV3P U3 Q3 VDD VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 m=1
-MS0N0 SAEW U3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MS0N0 SAEW U2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS0N1 SAEW ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MS0P0 S0_1 U3 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MS0P0 S0_1 U2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MS0P1 SAEW ENB S0_1 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MR4N RSTB U3 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
-MR4P RSTB U3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MR3N RSTB U2 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
+MR3P RSTB U2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 .ENDS

@@ -46,23 +46,26 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   guidedot.bench.decap`) were placed in the fill slots right of gd_vgref and gd_clamp (3 + 3 in
   the 64x16): they narrowed VG's and VCL's swing but made the 64x16's worst margin at SAE 35..100
   mV worse and its slowest rising DOUT up to 125 ps later (reports/readback.md, "Bias nodes").
-- Read timing (gd_timer): CLK -> WIN (the wordlines open) with RUN; SAE after two delay stages,
-  when the selected data line has parted from REF; the wordlines close at stage 3, as the amps
-  fire; SAE falls at stage 4, a stage before RUN ends and PCHB (bitline and data-line precharge)
-  returns, so a precharging data line never meets a firing amp; the amps' outputs set the output
-  latches. Figures (gd_timer and its drivers on kpex into their lines' loads,
-  guidedot.bench.ctrl, test 08; typ 1.2 V / slow 1.08 V / fast 1.32 V): CLK -> WIN 478 / 766 /
-  320 ps, CLK -> SAEP 1052 / 1704 / 692 ps (SAE at the far amp 1198 / 1937 / 788 ps, falling at
-  1627 / 2681 / 1062 ps), WIN ends 1167 / 1920 / 762 ps, RUN ends 1905 / 3152 / 1244 ps, the
-  bitline precharge is back at 2137 / 3520 / 1396 ps (before: RUN ended at 1441 / 2365 ps, with
-  SAE high until then).
+- Read timing (gd_timer, guidedot/cells/ctrl.py): CLK -> WIN (the wordlines open) from the RUN
+  latch; the sense instant follows the array: the dummy group's fourth bitline (RBL3, the
+  timer's TBL) holds a programmed bit on every data wordline, so whichever wordline opens
+  discharges it as it discharges a data bitline, and SAE fires three stages after it falls
+  through the timer's trip gate (SAEF = NAND(A5, CSQ, TBL), a weak NMOS so it trips high; SAEB =
+  NAND(window, SAEF); gd_saedrv's 16-finger inverter). The signal at SAE is then set by the
+  array, not by a fixed chain: about the same at every size and corner (reports/readback.md).
+  After SAEF three skewed stages: the wordlines close at the first, SAE ends at the second, the
+  third resets RUN, so the precharge returns after SAE has fallen. A fallback chain (five stages
+  of 0.58 um devices) stands in for the replica when no wordline opens (an address beyond the
+  words), later than the replica of the largest macro at every corner (guidedot.bench.ctrl,
+  read e); with CSQ low the read ends at once. The reference row's wordline (gd_rowctl: a weak
+  NMOS, then 2 fingers) opens after the bitline precharge is off.
 - Column side: gd_precharge per bitline, gd_colmux4p per group (PMOS pass gates, data-line
   precharge), gd_senseamp and gd_outlatch per output bit, joined by abutment (Metal5 spines, SAE
   and REF on Metal3 edge to edge). The reference: a dummy group left of the data (gd_colmux4p_ref
   joins three of its bitlines onto REF at every read, the fourth off), a reference pair of half
   rows under the data (its lower row, RWL = WIN through two inverters, holds one programmed bit
   in the dummy group; its upper row is blank, its wordline on VSS) and the REF load in gd_sa_ref
-  (one PMOS from VDD, gate on VSS). REF is precharged with the data lines; at every read the
+  (one PMOS from VDD, gate on VSS, 0.25 um long). REF is precharged with the data lines; at every read the
   reference bit pulls it down against the load to the level the two set (CDL, typ: 0.99 V when
   SAE fires, 0.88 V settled), where it stays: below a stored-0 data line (1.16..1.19 V at SAE)
   and above a stored-1 one (0.69..0.73 V at SAE), which its bit pulls towards |Vtp| (0.45 V)
