@@ -8,7 +8,7 @@ Circuit (views/cdl/gd_timer.cdl):
 - The sense instant follows the array: TBL is the dummy group's fourth bitline, which a bit on
   every data wordline discharges as the selected wordline discharges a data bitline (the
   replica; gd_sa_ref, guidedot.rom.netlist). SAEF = NAND(A<N_FB>, CSQ, TBL) rises when TBL has
-  fallen through F1's trip point (its NMOS is weak, so it trips high), at once on a deselected
+  fallen through F1's trip point, at once on a deselected
   edge (CSQ low), and, when an address beyond the words opens no wordline, when the fallback
   chain has run out.
 - Fallback chain of N_FB stages, skewed inverters in pairs (C<k>: long NMOS, D<k>: long PMOS,
@@ -340,8 +340,8 @@ def timer_gates(n_fb: int, lc: float = LC, lc_fb: float = LC_FB) -> list[list[G]
     for k in range(1, n_fb):
         fallback.append(G(f"D{k}", "inv", (f"A{k}",), f"T{k}", wn=0.50, wp=0.30, lp=(lc_fb,)))
         fallback.append(G(f"C{k + 1}", "inv", (f"T{k}",), f"A{k + 1}", ln=(lc_fb,), **sk))
-    # weak NMOS: trips high on TBL; with CSQ low (a deselected edge) SAEF rises at once
-    trip = [G("F1", "nand3", (f"A{n_fb}", "CSQ", "TBL"), "SAEF", wn=0.30)]
+    # TBL nearest the output; with CSQ low (a deselected edge) SAEF rises at once
+    trip = [G("F1", "nand3", (f"A{n_fb}", "CSQ", "TBL"), "SAEF")]
     # plain skewed stages too: they reset when SAEF falls (TBL precharged, or the fallback chain
     # reset by RUN's end), so RSTB and the window hold until then and SAE cannot fire again
     after = []

@@ -3,7 +3,7 @@
 * for about 150 ps after CLK rises (less if CLK falls sooner). RUN latch: RUNI = NAND(SETB, RUNB)
 * (two fingers), RUNB = NAND(RUNI, RSTB); RUN = RUNI through B1 and the four fingers of B2.
 * Sense instant from the replica bitline TBL (the dummy group's fourth bitline, discharged by a
-* bit on every data wordline): SAEF = NAND(A5, CSQ, TBL), F1's NMOS weak so it trips high; with
+* bit on every data wordline): SAEF = NAND(A5, CSQ, TBL), TBL nearest the output; with
 * CSQ low it rises at once; A5 ends the fallback chain C1 D1 .. C5 (skewed inverters, long devices
 * 0.58 um) that stands in when no wordline opens (an address beyond the words). After SAEF:
 * R1 V1 R2 V2 R3 (skewed, long devices 0.28 um): Q1 closes WIN, U2 ends SAE, R3's output RSTB
@@ -69,9 +69,9 @@ MD4N T4 A4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MD4P T4 A4 VDD VDD sg13_lv_pmos w=0.3u l=0.58u ng=1 m=1
 MC5N A5 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.58u ng=1 m=1
 MC5P A5 T4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-MF1N0 F1_1 A5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF1N1 F1_2 CSQ F1_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF1N2 SAEF TBL F1_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF1N0 F1_1 A5 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MF1N1 F1_2 CSQ F1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MF1N2 SAEF TBL F1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MF1P0 SAEF A5 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MF1P1 SAEF CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MF1P2 SAEF TBL VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1

@@ -191,7 +191,7 @@ MACRO gd_timer
         RECT 15.76 7.78 15.92 8.32 ;
         RECT 16.72 0.22 16.88 1.1 ;
         RECT 16.72 14.36 16.88 14.9 ;
-        RECT 17.68 7.78 17.84 8.32 ;
+        RECT 17.68 7.78 17.84 8.66 ;
         RECT 18.64 0.22 18.8 1.1 ;
         RECT 18.64 14.36 18.8 14.9 ;
         RECT 20.56 0.22 20.72 1.1 ;
