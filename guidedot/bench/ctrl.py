@@ -38,9 +38,11 @@ TIMER_CELLS = ("gd_timer", "gd_pchdrv", "gd_rowctl", "gd_saedrv", "gd_colsel")
 
 # reads of the timer bench: name -> (CLK edge, CLK high time); CSQ low around read C
 SHORT_HIGH = 0.3e-9
-READS = {"a": (1e-9, 2.5e-9), "b": (5e-9, SHORT_HIGH), "c": (9e-9, 2e-9), "d": (13e-9, 2e-9), "e": (17e-9, 2e-9)}
-CSQ_LOW = (8e-9, 12.5e-9)              # CSQ changes between reads, as a register would
-T_STOP = 21e-9
+# 5 ns apart: a read with the sense instant from the replica, its reset waiting for the replica's
+# precharge, takes up to about 4 ns at slow on the extracted cells
+READS = {"a": (1e-9, 2.5e-9), "b": (6e-9, SHORT_HIGH), "c": (11e-9, 2e-9), "d": (16e-9, 2e-9), "e": (21e-9, 2e-9)}
+CSQ_LOW = (10e-9, 15.5e-9)             # CSQ changes between reads, as a register would
+T_STOP = 28e-9
 C_TBL = 18e-15                         # the replica bitline (the 64x16's falls to 0.6 V 85 ps after its wordline)
 T_WL = {"typ": 690e-12, "slow": 1100e-12, "fast": 480e-12}   # CLK -> the 64x16's wordline (CDL)
 FALLBACK_AFTER = 1.3                   # read e's SAE instant, at least this many times read a's

@@ -14,7 +14,12 @@ signed to the stored bit) against N_SIGMA times the combined offset sigma.
 A read passes when the least margin of its bits is at least N_SIGMA * sigma. Fixed seeds
 (1 .. n) and fixed sample counts; a sample or value that is not a number raises.
 
-`python -m guidedot.bench.sense_margin [--mc N] [--corners ...]` prints sa and ref per corner.
+`python -m guidedot.bench.sense_margin [--mc N] [--corners ...]` prints sa and ref per corner;
+with configurations (`CONFIG ... [--covering] [--period S] [--jobs N]`) it reads each at every
+corner and VCC point (guidedot.bench.macro_read.sweep, whose runs the memo keeps) and prints the
+least margin of each run in mV and in sigma and its sigma terms; and, from a run of the first
+four covering reads at each corner with the wordlines kept, the sense time (SAE 50 % after the
+selected wordline's 50 %, least and greatest).
 """
 from __future__ import annotations
 
@@ -71,6 +76,32 @@ class Budget:
         return math.sqrt(self.sa ** 2 + self.ref ** 2 + self.pattern ** 2)
 
 
+def sense_times(rb: Readback) -> list[float]:
+    """SAE 50 % after the selected wordline's 50 % (s) of every compared read (the wordlines are
+    in the run's waveforms: macro_read.probes)."""
+    import numpy as np
+
+    with rb.wave.open() as f:
+        names = [n.lower() for n in f.readline().split()]
+        data = np.loadtxt(f, ndmin=2)
+    col = {n: data[:, i] for i, n in enumerate(names)}
+    t, half = col["time"], rb.vdd / 2
+    out = []
+    for w in rb.words:
+        t0 = rb.period * (w.read + 1)
+        wl = col.get(f"v(xrom.wl{w.address // 4})")
+        if wl is None or w.address >= rb.p.cfg.words:
+            raise ValueError(f"{rb.wave}: no wordline for read {w.read} (address {w.address})")
+        m = (t >= t0) & (t <= t0 + rb.period)
+        k = np.nonzero(wl[m] > half)[0]
+        if not len(k):
+            raise ValueError(f"{rb.wave}: wordline {w.address // 4} never rose in read {w.read}")
+        i = np.nonzero(m)[0][k[0]]
+        t_wl = t[i - 1] + (t[i] - t[i - 1]) * (half - wl[i - 1]) / (wl[i] - wl[i - 1])
+        out.append(t0 + w.t_sae - t_wl)
+    return out
+
+
 def least_margin(rb: Readback) -> float:
     """The least margin (V) of any bit of any compared read."""
     m = rb.margins
@@ -92,17 +123,50 @@ def short_reads(rb: Readback, sigma: float, n_sigma: float = N_SIGMA) -> list[st
 
 
 def main(argv=None) -> int:
+    from pathlib import Path
+
+    from guidedot.bench import macro_read as M
+    from guidedot.rom.config import read_config
+
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("config", type=Path, nargs="*", help="macros whose read-backs to judge")
     ap.add_argument("--mc", type=int, default=100, help="samples per corner (seeds 1..N)")
     ap.add_argument("--corners", nargs="+", default=["typ", "slow", "fast"], choices=sorted(VDD))
+    ap.add_argument("--covering", action="store_true", help="the covering reads of each macro, not every word")
+    ap.add_argument("--period", type=float, default=M.PERIOD)
+    ap.add_argument("--jobs", type=int, default=1)
     a = ap.parse_args(argv)
     t0 = time.time()
-    print("| corner | VDD | REF nominal V | samples | sense amp sigma mV | REF sigma mV |\n|---|---|---|---|---|---|")
+    terms = {}
     for corner in a.corners:
         r = refmc.ref_spread(a.mc, corner)
-        sa = sa_sigma(a.mc, corner, r.nominal)
-        print(f"| {corner} | {VDD[corner]:g} | {r.nominal:.3f} | {a.mc} | {sa * 1e3:.1f} | {r.sigma * 1e3:.2f} |")
-    print(f"\n({a.mc} samples per term and corner, seeds 1..{a.mc}, {time.time() - t0:.0f} s)")
+        terms[corner] = (sa_sigma(a.mc, corner, r.nominal), r.sigma, r.nominal)
+    if not a.config:
+        print("| corner | VDD | REF nominal V | samples | sense amp sigma mV | REF sigma mV |\n|---|---|---|---|---|---|")
+        for corner, (sa, ref, nominal) in terms.items():
+            print(f"| {corner} | {VDD[corner]:g} | {nominal:.3f} | {a.mc} | {sa * 1e3:.1f} | {ref * 1e3:.2f} |")
+    else:
+        cfgs = [read_config(c) for c in a.config]
+        rbs = M.sweep(cfgs, a.corners, {c.name: a.period for c in cfgs}, a.jobs, covering="all" if a.covering else None)
+        sense = {}
+        for cfg in cfgs:
+            from guidedot.rom.plan import plan
+            reads = M.covering_vectors(plan(cfg))[:5]
+            for corner in a.corners:
+                rb = M.simulate(cfg, corner, a.period, reads, extra=tuple(sorted({f"wl{r.address // 4}" for r in reads})),
+                                tag="_wl")
+                sense[(cfg.name, corner)] = sense_times(rb)
+        print("| macro | corner | VCC V | reads | least margin mV | sigma mV (amp, REF, over the reads) | "
+              "least margin / sigma | sense time ps (VCC nominal) |\n|---|---|---|---|---|---|---|---|")
+        for rb in rbs:
+            sa, ref, _ = terms[rb.corner]
+            b = Budget(sa, ref, pattern_sigma(rb))
+            m = least_margin(rb)
+            st_ = sense[(rb.p.name, rb.corner)]
+            print(f"| {rb.p.name} | {rb.corner} | {rb.vcc:g} | {len(rb.words)} | {m * 1e3:+.0f} | {b.sigma * 1e3:.1f} "
+                  f"({sa * 1e3:.1f}, {ref * 1e3:.1f}, {b.pattern * 1e3:.1f}) | {m / b.sigma:.1f} | "
+                  f"{min(st_) * 1e12:.0f}..{max(st_) * 1e12:.0f} |")
+    print(f"\n({a.mc} samples per sigma term and corner, seeds 1..{a.mc}; {time.time() - t0:.0f} s)")
     return 0
 
 
