@@ -428,16 +428,20 @@ def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
     h(c, 3, yp, xp, xs_)
     via(c, 3, xs_, yp)
     down_to(sd, "SAEB", xs_, yp)
-    # the replica bitline: up from the timer's TBL pin on Metal4, across on Metal3 to gd_sa_ref's
-    # pad, above the register outputs' jogs
+    # the replica bitline: from the timer's TBL pin one column left on Metal3 (an address line's
+    # Metal4 may pass over the pin), up on Metal4, across on Metal3 above the register outputs'
+    # jogs to gd_sa_ref's pad
     from guidedot.cells import saref
 
     sr = next(pl for pl in fp.cells if pl.cell == "gd_sa_ref")
     x_pad, y_pad = sr.x + saref.TBL_X, sr.y + saref.TBL_Y
-    xt, yt = drop(tm, "TBL", 4)
-    v(c, 4, xt, yt, y_pad)
-    via(c, 3, xt, y_pad)
-    h(c, 3, y_pad, xt, x_pad)
+    xt, yt = drop(tm, "TBL", 3)
+    x_up = round(xt - 2 * t.TRACK_V, 4)
+    h(c, 3, yt, x_up, xt)
+    via(c, 3, x_up, yt)
+    v(c, 4, x_up, yt, y_pad)
+    via(c, 3, x_up, y_pad)
+    h(c, 3, y_pad, x_up, x_pad)
     # bias enable: the reference current (gd_iref) and the follower bias (gd_febias)
     ir, fb = at["c1b_0"], at["c1b_1"]
     xe, ye = drop(tm, "EN", 4)

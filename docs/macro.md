@@ -65,14 +65,16 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   joins three of its bitlines onto REF at every read, the fourth off), a reference pair of half
   rows under the data (its lower row, RWL = WIN through two inverters, holds one programmed bit
   in the dummy group; its upper row is blank, its wordline on VSS) and the REF load in gd_sa_ref
-  (one PMOS from VDD, gate on VSS, 0.25 um long). REF is precharged with the data lines; at every read the
-  reference bit pulls it down against the load to the level the two set (CDL, typ: 0.99 V when
-  SAE fires, 0.88 V settled), where it stays: below a stored-0 data line (1.16..1.19 V at SAE)
-  and above a stored-1 one (0.69..0.73 V at SAE), which its bit pulls towards |Vtp| (0.45 V)
-  through the PMOS mux; the load also holds REF against the kickback of every amp on it.
-  The decision does not hang on when RWL rises against the data wordline (reports/readback.md
-  keeps the schemes that did not read: a reference falling at a third of a data line's rate met
-  the stored-1 line at |Vtp| within 150 ps; a diode clamp at VDD - |Vtp| left the amps slow).
+  (one PMOS from VDD, gate on VSS, 0.25 um long). REF is precharged with the data lines; at every
+  read the reference bit pulls it down against the load to the level the two set (CDL, typ:
+  0.90 V when SAE fires; reports/readback.md), where it stays: below a stored-0 data line and
+  above a stored-1 one, which its bit pulls towards |Vtp| (0.45 V) through the PMOS mux; the
+  load also holds REF against the kickback of every amp on it. With SAE from the replica bitline
+  every read of rom4x1, rom16x4 and the 64x16's covering reads has +212..+411 mV at the SAE
+  instant at typ, slow and fast, at least 8.6 sigma of the combined offset (sense amp Monte
+  Carlo 23.6 mV, REF 4.8..6.4 mV; reports/readback.md). The fourth bitline of the dummy group
+  is the replica (TBL): a programmed bit on every data wordline, down through gd_sa_ref to the
+  timer. reports/readback.md keeps the reference schemes that did not read.
 - Supplies: every row's Metal1 rails run edge to edge across the macro; Metal4 straps over the tap
   columns (gd_tap2 in the bit rows, gd_tap in the precharge row, drawn through the rows below)
   join them.
