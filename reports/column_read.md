@@ -10,6 +10,18 @@ REF; gd_senseamp from its own kpex netlist. guidedot/bench/column.py, sim/col_re
 Sense amp offset: 100-sample Monte Carlo (kpex, mos_tt_mismatch, REF 0.95 V): sigma 21.9 mV,
 3 sigma = 66 mV.
 
+## The macro's sense instant and the offset budget since the replica timer (commit 5019c0f)
+
+This bench times SAE 190 ps after the wordline, as the fixed-chain timer did; the macro now fires
+SAE from a replica bitline (reports/readback.md), 296 ps (typ), 474 ps (slow), 200 ps (fast)
+after the wordline in the rom16x4, and its sense amps decide with at least 8.8 sigma of the
+combined offset on the CDL. The offset terms, `python -m guidedot.bench.sense_margin --mc 100`
+(seeds 1..100): the sense amp's input offset on its flat-extracted netlist at the corner's REF
+level (typ 0.898 V, slow 0.827 V, fast 0.959 V) 23.6 / 23.6 / 23.7 mV, REF's own spread 5.53 /
+4.77 / 6.35 mV. In those units the worst read above (slow, adverse0, 62 mV) is 2.6 sigma. The
+column stack has not been run with the replica's sense instant, flat-extracted or otherwise
+(reports/unmet.md).
+
 ## gd_colmux4p: PMOS pass gates, DL precharged to VDD (the column mux of the bench)
 
 Scheme: PCHB precharges the bitlines (gd_precharge) and DL / REF (gd_colmux4p's PCHB_DL, same clock)

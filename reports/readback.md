@@ -11,6 +11,172 @@ positive when the amp sees the right side (a stored 1 pulls DL below REF). Clock
 50 % to DOUT 50 %, for each bit whose value changes (r rising, f falling). Nothing internal is
 forced: the control, bias, reference current and clamp run inside; one thread per ngspice run.
 
+## The sense instant from a replica bitline (commit 5019c0f)
+
+Until 2abd9d6 SAE came from a fixed delay chain in gd_timer, whatever the macro's size: in the
+64x16 the wordline came later than in the rom16x4 and the stored-1 data lines were still near
+REF when SAE fired (the runs of commit 3f2bcfa below: -26..+169 mV at typ, a stored 1 up to
+96 mV on the wrong side at slow; every read settled right only during regeneration).
+
+What changed (guidedot/cells/ctrl.py, views/cdl/gd_timer.cdl, docs/macro.md "Read timing"):
+
+- **Replica bitline.** The dummy group's fourth bitline RBL3 (the timer's TBL) holds a
+  programmed bit on every data wordline (guidedot/rom/netlist.py, REPLICA_COLUMN), so whichever
+  wordline opens discharges it as it discharges a data bitline with every bit programmed (the
+  heaviest). It runs on Metal2 through gd_colmux4p_ref and gd_sa_ref (a Via2 pad) and on
+  Metal3/Metal4 to the timer.
+- **The timer.** SAEF = NAND(A5, CSQ, TBL) rises when TBL falls through its trip point; SAE
+  follows in three stages (SAEB = NAND(window, SAEF), two fingers; gd_saedrv, now one 16-finger
+  inverter). After SAEF three skewed stages: the wordlines close at the first, SAE ends at the
+  second, RUN's reset at the third; they reset when SAEF falls again (TBL precharged). A
+  fallback chain of five stages (0.58 um devices) stands in when no wordline opens (an address
+  beyond the words); with CSQ low SAEF rises at once and the edge ends. WIN now comes from the
+  RUN latch itself (RUNI, nearest the NAND's output), 60..80 ps earlier.
+- **gd_rowctl.** The reference wordline (RWL) through a weak NMOS and a 2-finger inverter, so
+  the reference row opens after the bitline precharge is off (with WIN earlier, it had opened
+  30 ps before).
+- **REF.** gd_sa_ref's load PMOS 0.25 um long (was 0.13): REF settles lower (0.90 V at typ
+  when SAE fires, against 0.99 V), between a stored-0 data line (1.15..1.19 V) and a stored 1.
+- Tried on the way and not kept (64x16, typ, CDL, five reads each): gd_saedrv with 8 or 10
+  fingers (SAE 25 / 15 ps earlier, clock-to-DOUT 20 ps earlier: not worth the slower edge at
+  the far amp); two reference bits with the 0.13 um load (margin +284..+366 against +261..+383
+  mV, clock-to-DOUT the same); the post-SAEF stages 0.5 um long, or four of them, or their
+  first one reset by RUN (the slow corner's cycle grew past 3.5 ns, or the timer's channel had
+  no route).
+
+### Margin at the SAE instant, in mV and in sigma
+
+Sigma of the combined offset (guidedot/bench/sense_margin.py): sqrt(amp^2 + REF^2 + over-the-reads^2)
+with the sense amplifier's input offset from a Monte Carlo of its flat-extracted netlist
+(gd_senseamp, klayout-pex 2.5D; the kit's mos_*_mismatch sections; seeds 1..100, DL = REF at the
+corner's nominal REF level), the REF level's own spread from a Monte Carlo of the reference row,
+mux and load (guidedot/bench/refmc.py, seeds 1..100), and REF's spread at the SAE instant over the
+reads of each run. `python -m guidedot.bench.sense_margin --mc 100`, commit 5019c0f:
+
+| corner | VDD | REF nominal V | samples | sense amp sigma mV | REF sigma mV |
+|---|---|---|---|---|---|
+| typ | 1.2 | 0.898 | 100 | 23.6 | 5.53 |
+| slow | 1.08 | 0.827 | 100 | 23.6 | 4.77 |
+| fast | 1.32 | 0.959 | 100 | 23.7 | 6.35 |
+
+(100 samples per term and corner, seeds 1..100, 555 s)
+
+Every read of each run against it (`python -m guidedot.bench.sense_margin tests/cases/rom16x4.yaml
+tests/cases/rom4x1.yaml --jobs 2`, commit 5019c0f: every word, periods 4 ns; the sense time from a
+run of the first four covering reads at each corner with the wordlines kept):
+
+| macro | corner | VCC V | reads | least margin mV | sigma mV (amp, REF, over the reads) | least margin / sigma | sense time ps (VCC nominal) |
+|---|---|---|---|---|---|---|---|
+| rom16x4 | typ | 1.08 | 17 | +247 | 24.2 (23.6, 5.5, 0.2) | 10.2 | 296..297 |
+| rom16x4 | typ | 1.2 | 17 | +247 | 24.2 (23.6, 5.5, 0.3) | 10.2 | 296..297 |
+| rom16x4 | typ | 1.32 | 17 | +247 | 24.2 (23.6, 5.5, 0.3) | 10.2 | 296..297 |
+| rom16x4 | slow | 1.08 | 17 | +212 | 24.1 (23.6, 4.8, 0.3) | 8.8 | 474..475 |
+| rom16x4 | slow | 1.2 | 17 | +212 | 24.1 (23.6, 4.8, 0.3) | 8.8 | 474..475 |
+| rom16x4 | slow | 1.32 | 17 | +212 | 24.1 (23.6, 4.8, 0.3) | 8.8 | 474..475 |
+| rom16x4 | fast | 1.08 | 17 | +286 | 24.6 (23.7, 6.4, 0.7) | 11.6 | 200..201 |
+| rom16x4 | fast | 1.2 | 17 | +286 | 24.6 (23.7, 6.4, 0.7) | 11.6 | 200..201 |
+| rom16x4 | fast | 1.32 | 17 | +286 | 24.6 (23.7, 6.4, 0.7) | 11.6 | 200..201 |
+| rom4x1 | typ | 1.08 | 5 | +257 | 24.2 (23.6, 5.5, 0.1) | 10.6 | 275..275 |
+| rom4x1 | typ | 1.2 | 5 | +257 | 24.2 (23.6, 5.5, 0.1) | 10.6 | 275..275 |
+| rom4x1 | typ | 1.32 | 5 | +257 | 24.2 (23.6, 5.5, 0.1) | 10.6 | 275..275 |
+| rom4x1 | slow | 1.08 | 5 | +222 | 24.0 (23.6, 4.8, 0.1) | 9.2 | 440..440 |
+| rom4x1 | slow | 1.2 | 5 | +222 | 24.0 (23.6, 4.8, 0.1) | 9.2 | 440..440 |
+| rom4x1 | slow | 1.32 | 5 | +222 | 24.0 (23.6, 4.8, 0.1) | 9.2 | 440..440 |
+| rom4x1 | fast | 1.08 | 5 | +294 | 24.5 (23.7, 6.4, 0.1) | 12.0 | 187..187 |
+| rom4x1 | fast | 1.2 | 5 | +294 | 24.5 (23.7, 6.4, 0.1) | 12.0 | 187..187 |
+| rom4x1 | fast | 1.32 | 5 | +294 | 24.5 (23.7, 6.4, 0.1) | 12.0 | 187..187 |
+
+(100 samples per sigma term and corner, seeds 1..100; 928 s)
+
+The 64x16's covering reads (both images) and rom44x7 at every corner are in the next section; CI
+holds rom16x4 at typ (every word) and slow (covering reads) and the 64x16's covering reads at typ
+to 6 sigma, sigma computed in the test from 30 samples per term (tests 13, 14, 15).
+
+### Every corner since the replica timer
+
+`python -m guidedot.bench.macro_read tests/cases/rom16x4.yaml tests/cases/rom4x1.yaml --sweep
+--jobs 3`, every word, VCC at nominal and its limits, period 4 ns:
+
+every word, VCC all, commit 5019c0f:
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom16x4 | typ | 1.2 | 1.08 | 4 | 17 / 17 | 2 / 2 | +247..+363 | 1206..1269 | 1253..1314 | 933..995 | 2.04..2.35 | 0.71..1.35 | 447 | 301 | 44.20 | 0.10 | 0.84..1.00 | 0.26..0.36 | 459 |
+| rom16x4 | typ | 1.2 | 1.2 | 4 | 17 / 17 | 2 / 2 | +247..+363 | 1206..1269 | 1253..1314 | 933..995 | 2.04..2.35 | 0.79..1.50 | 447 | 301 | 44.20 | 0.10 | 0.84..1.00 | 0.26..0.36 | 458 |
+| rom16x4 | typ | 1.2 | 1.32 | 4 | 17 / 17 | 2 / 2 | +247..+363 | 1206..1269 | 1253..1314 | 932..995 | 2.04..2.35 | 0.87..1.65 | 447 | 301 | 44.20 | 0.10 | 0.84..1.00 | 0.26..0.36 | 454 |
+| rom16x4 | slow | 1.08 | 1.08 | 4 | 17 / 17 | 2 / 2 | +212..+328 | 1930..2022 | 2009..2143 | 1492..1621 | 1.40..1.65 | 0.32..0.48 | 345 | 99 | 37.77 | 0.13 | 0.82..0.97 | 0.14..0.27 | 503 |
+| rom16x4 | slow | 1.08 | 1.2 | 4 | 17 / 17 | 2 / 2 | +212..+328 | 1930..2022 | 2009..2143 | 1492..1621 | 1.40..1.65 | 0.36..0.54 | 345 | 99 | 37.77 | 0.13 | 0.82..0.97 | 0.14..0.27 | 505 |
+| rom16x4 | slow | 1.08 | 1.32 | 4 | 17 / 17 | 2 / 2 | +212..+328 | 1930..2022 | 2009..2143 | 1492..1621 | 1.40..1.65 | 0.40..0.59 | 345 | 99 | 37.77 | 0.13 | 0.82..0.97 | 0.14..0.27 | 500 |
+| rom16x4 | fast | 1.32 | 1.08 | 4 | 17 / 17 | 2 / 2 | +286..+411 | 813..848 | 843..888 | 633..676 | 2.94..3.34 | 1.55..1.86 | 582 | 405 | 51.94 | 0.36 | 0.91..1.09 | 0.32..0.43 | 454 |
+| rom16x4 | fast | 1.32 | 1.2 | 4 | 17 / 17 | 2 / 2 | +286..+411 | 813..848 | 843..888 | 633..676 | 2.94..3.34 | 1.72..2.07 | 582 | 405 | 51.94 | 0.36 | 0.91..1.09 | 0.32..0.43 | 458 |
+| rom16x4 | fast | 1.32 | 1.32 | 4 | 17 / 17 | 2 / 2 | +286..+411 | 813..848 | 843..888 | 633..676 | 2.94..3.34 | 1.89..2.28 | 582 | 405 | 51.94 | 0.36 | 0.91..1.09 | 0.32..0.43 | 476 |
+| rom4x1 | typ | 1.2 | 1.08 | 4 | 5 / 5 | 2 / 2 | +257..+353 | 1159..1159 | 1232..1248 | 904..919 | 1.81..1.88 | 0.37..0.67 | 387 | 142 | 38.49 | 0.00 | 0.88..0.97 | 0.25..0.30 | 127 |
+| rom4x1 | typ | 1.2 | 1.2 | 4 | 5 / 5 | 2 / 2 | +257..+353 | 1159..1159 | 1231..1248 | 904..919 | 1.81..1.88 | 0.41..0.75 | 387 | 142 | 38.49 | 0.00 | 0.88..0.97 | 0.25..0.30 | 126 |
+| rom4x1 | typ | 1.2 | 1.32 | 4 | 5 / 5 | 2 / 2 | +257..+353 | 1159..1159 | 1231..1248 | 904..919 | 1.81..1.88 | 0.45..0.82 | 387 | 142 | 38.49 | 0.00 | 0.88..0.97 | 0.25..0.30 | 135 |
+| rom4x1 | slow | 1.08 | 1.08 | 4 | 5 / 5 | 2 / 2 | +222..+322 | 1863..1887 | 1985..1999 | 1451..1468 | 1.23..1.30 | 0.17..0.21 | 293 | 43 | 32.74 | 0.02 | 0.85..0.93 | 0.14..0.19 | 139 |
+| rom4x1 | slow | 1.08 | 1.2 | 4 | 5 / 5 | 2 / 2 | +222..+322 | 1863..1863 | 1985..1998 | 1451..1468 | 1.23..1.28 | 0.19..0.23 | 292 | 43 | 32.74 | 0.02 | 0.85..0.93 | 0.14..0.19 | 148 |
+| rom4x1 | slow | 1.08 | 1.32 | 4 | 5 / 5 | 2 / 2 | +222..+322 | 1863..1887 | 1985..1998 | 1451..1468 | 1.23..1.30 | 0.21..0.26 | 293 | 43 | 32.74 | 0.02 | 0.85..0.93 | 0.14..0.19 | 143 |
+| rom4x1 | fast | 1.32 | 1.08 | 4 | 5 / 5 | 2 / 2 | +294..+408 | 783..788 | 830..832 | 615..618 | 2.66..2.78 | 0.79..0.87 | 516 | 191 | 45.45 | 0.00 | 0.94..1.03 | 0.31..0.37 | 133 |
+| rom4x1 | fast | 1.32 | 1.2 | 4 | 5 / 5 | 2 / 2 | +294..+408 | 782..788 | 830..832 | 615..617 | 2.66..2.78 | 0.88..0.96 | 516 | 191 | 45.45 | 0.00 | 0.94..1.03 | 0.31..0.37 | 132 |
+| rom4x1 | fast | 1.32 | 1.32 | 4 | 5 / 5 | 2 / 2 | +294..+408 | 782..788 | 830..832 | 615..617 | 2.66..2.78 | 0.97..1.06 | 516 | 191 | 45.45 | 0.00 | 0.94..1.03 | 0.31..0.37 | 123 |
+
+### rom16x4 typ, the limits searched since the replica timer
+
+`python -m guidedot.bench.macro_read tests/cases/rom16x4.yaml --search period --range 800e-12
+6000e-12 --steps 6` and `--search setup --range -0.0000000003 1e-9 --steps 6` (the other limits
+below are of the fixed-chain timer and stand as history; reports/unmet.md):
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): period 1856 ps reads every word, 1775 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 fails, 1775 fails, 1938 ok, 1856 ok); commit 5019c0f
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 5019c0f (with uncommitted changes: the macro's wiring of TBL, reports and docs; no circuit)
+
+### rom16x4, typ, cdl, commit 5019c0f
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): 17 of 17 words read right, 2 of 2 CS-low edges kept DOUT; margin at SAE +247..+363 mV; clock-to-DOUT rise 1206..1269 ps, fall 1253..1314 ps; CLK -> SAE 933..995 ps; energy per read VDD 2.04..2.35 pJ, VCC 0.79..1.50 pJ; idle (CS low) VDD 44.20 uA, VCC 0.10 uA; reading VDD 447 uA, VCC 301 uA; VG 0.840..0.997 V, VCL 0.256..0.363 V, VB 0.753..1.012 V; ngspice 458 s
+
+
+| address | DOUT expected | DOUT read | DL - REF at SAE, bit 0.. (mV) | worst margin mV | clock-to-DOUT ps (bit: time) |
+|---|---|---|---|---|---|
+| 15 (wake-up) | - | C | - | - | - |
+| 0 | 3 | 3 | -359 -359 +273 +271 | +271 | 0r:1269 1r:1269 2f:1314 3f:1314 |
+| 1 | A | A | +247 -361 +258 -361 | +247 | 0f:1255 3r:1206 |
+| 2 | 1 | 1 | -360 +248 +257 +257 | +248 | 0r:1208 1f:1255 3f:1253 |
+| 3 | 8 | 8 | +247 +252 +257 -361 | +247 | 0f:1256 3r:1208 |
+| 4 | F | F | -360 -360 -363 -361 | +360 | 0r:1236 1r:1236 2r:1236 |
+| 5 | 6 | 6 | +248 -361 -362 +257 | +248 | 0f:1257 3f:1254 |
+| 6 | D | D | -361 +248 -362 -362 | +248 | 0r:1206 1f:1257 3r:1206 |
+| 7 | 4 | 4 | +247 +252 -362 +256 | +247 | 0f:1257 3f:1255 |
+| 8 | B | B | -359 -359 +272 -361 | +272 | 0r:1260 1r:1260 2f:1306 3r:1260 |
+| 9 | 2 | 2 | +248 -360 +258 +257 | +248 | 0f:1255 3f:1253 |
+| 10 | 9 | 9 | -360 +248 +257 -362 | +248 | 0r:1207 1f:1255 3r:1207 |
+| 11 | 0 | 0 | +247 +252 +257 +256 | +247 | 0f:1256 3f:1253 |
+| 12 | 7 | 7 | -359 -359 -362 +271 | +271 | 0r:1237 1r:1237 2r:1237 |
+| 13 | E | E | +247 -361 -362 -362 | +247 | 0f:1257 3r:1206 |
+| 14 | 5 | 5 | -360 +248 -362 +257 | +248 | 0r:1208 1f:1257 3f:1254 |
+| 15 | C | C | +247 +252 -362 -361 | +247 | 0f:1257 3r:1208 |
+| 0 (CS low) | C | C | - | - | - |
+| 0 (CS low) | C | C | - | - | - |
+| 1 (wake-up) | - | C | - | - | - |
+| 2 | 1 | 1 | -360 +247 +257 +256 | +247 | 0r:1227 2f:1272 3f:1272 |
+
+### The 64x16 in CI: the covering reads split between the two images, typ
+
+`python -m guidedot.bench.macro_read tests/cases/rom64x16_checker.yaml --period 3e-9 --covering
+lower` and `tests/cases/rom64x16_address.yaml --period 3e-9 --covering upper`, commit 5019c0f (the
+rows the command prints); tests/test_14_macro_corners.py makes both runs again and holds them to
+these rows and to 6 sigma at the SAE instant. The ngspice times are of runs sharing the machine
+with about eight others.
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom64x16_checker | typ | 1.2 | 1.2 | 3 | 8 / 8 | 0 / 0 | +254..+385 | 1392..1406 | 1376..1378 | 1056..1075 | 3.13..3.58 | 4.32..4.36 | 926 | 1204 | - | - | 0.83..0.99 | 0.16..0.53 | 739 |
+| rom64x16_address | typ | 1.2 | 1.2 | 3 | 8 / 8 | 0 / 0 | +229..+382 | 1406..1429 | 1372..1396 | 1052..1071 | 2.75..3.11 | 4.32..4.36 | 810 | 1204 | - | - | 0.83..0.99 | 0.16..0.53 | 722 |
+
+## Before the replica timer (the fixed-chain timer, commit 3f2bcfa and earlier)
+
+Everything below was measured with SAE from gd_timer's fixed delay chain; it stays as the record
+the figures above are compared with.
+
 ## Before: the macro did not read (commit afe7e5e, the same bench)
 
 rom16x4 at typ: **1 of 16 words** read right (the all-0 word); every stored 1 read 0; DL - REF at
@@ -389,7 +555,7 @@ the covering subset of reads, VCC limits, commit 3f2bcfa:
 | rom64x16_address | fast | 1.32 | 1.08 | 3 | 16 / 16 | 0 / 0 | -28..+285 | 754..765 | 766..775 | 562..562 | 3.65..4.11 | 4.10..5.16 | 972 | 1494 | - | - | 0.90..1.08 | 0.26..0.61 | 509 |
 | rom64x16_address | fast | 1.32 | 1.32 | 3 | 16 / 16 | 0 / 0 | -28..+285 | 754..765 | 766..775 | 562..562 | 3.65..4.11 | 5.01..6.31 | 972 | 1494 | - | - | 0.90..1.08 | 0.26..0.61 | 499 |
 
-### The 64x16 in CI: the covering reads split between the two images, typ
+### (fixed-chain timer) The 64x16 in CI: the covering reads split between the two images, typ
 
 `python -m guidedot.bench.macro_read tests/cases/rom64x16_checker.yaml --sweep --corners typ
 --vcc-points nominal --covering lower --period 3e-9` and the same for rom64x16_address with
