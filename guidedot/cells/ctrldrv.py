@@ -235,7 +235,7 @@ def gd_colsel() -> gf.Component:
 
 # --- gd_saedrv ------------------------------------------------------------------------------
 SAEDRV_W = 9 * t.COL_PITCH           # 8.64
-SAEDRV_COL0 = 3.51                   # the inverter's first source column (where it stood behind a 4-finger one)
+SAEDRV_COL0 = 7 * t.TRACK_V              # 3.36: the inverter's first source column, its input pad on a Metal2 track
 
 
 @gf.cell

@@ -16,8 +16,8 @@ one holds REF higher, closer to a stored-0 data line.
 
 TBL: the dummy group's fourth bitline, which a bit on every data wordline discharges (the
 replica the read timer's sense instant follows), arrives on Metal2 at the top edge (x = BL_X +
-3 COL_PITCH) and stops on a Via2 pad at TBL_Y, where the macro's Metal3 to the timer lands; no
-device here."""
+3 COL_PITCH) and stops on a Via2 pad at TBL_Y (on a Metal3 track, the pin), where the macro's
+Metal3 to the timer lands; no device here."""
 from __future__ import annotations
 
 import gdsfactory as gf
@@ -64,5 +64,5 @@ def gd_sa_ref() -> gf.Component:
     # TBL: the replica bitline passes down to its pad
     sa.m2v(c, TBL_X, TBL_Y, H - 0.1)
     sa.v2(c, TBL_X, TBL_Y)
-    label(c, "TBL", 2, TBL_X, H - 0.5)
+    label(c, "TBL", 3, TBL_X, TBL_Y)         # on the pad: a Metal3 track crosses it
     return c
