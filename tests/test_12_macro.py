@@ -16,7 +16,7 @@ import pytest
 from guidedot import tech as t
 from guidedot.cells import clamp, menand
 from guidedot.rom import macro
-from guidedot.rom.plan import plan
+from guidedot.rom.plan import REF_BITS, plan
 from guidedot.rom.config import read_config
 from guidedot.rom.readback import bit_positions, mismatches, read_words
 from guidedot.signoff.kit import drc, lvs_in_order, subckt_ports, view_pin_order
@@ -63,11 +63,15 @@ def test_readback_equals_content(built, case):
 
 
 def test_cdl_follows_the_content(built):
-    """One programmed bit per stored 1 (and the reference bit), every word on its wordline."""
+    """One programmed bit per stored 1, the reference bit, and one replica bit on every data
+    wordline (the dummy group's fourth column, the timer's TBL); every word on its wordline."""
     _, cdl, fp, _ = built("rom64x16_random")
     ones = sum(bin(w).count("1") for w in fp.p.cfg.content.words)
     text = cdl.read_text()
-    assert text.count(" gd_rombit2_via\n") == ones + 1
+    assert text.count(" gd_rombit2_via\n") == ones + sum(REF_BITS) + 2 * fp.p.pairs
+    replica = [ln.split()[2] for ln in text.splitlines() if ln.startswith("X") and ln.split()[1:2] == ["RBL3"]
+               and ln.endswith(" gd_rombit2_via")]
+    assert sorted(replica) == sorted(f"WL{r}" for r in range(2 * fp.p.pairs))
     assert all(f" WL{r} " in text for r in range(fp.p.rows))
 
 

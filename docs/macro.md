@@ -143,6 +143,24 @@ periphery instead of under the decoder would shrink.
 
 ## Read figures (CDL, from the pins; reports/readback.md)
 
+With the sense instant from the replica bitline (commit 5019c0f; `python -m guidedot.bench.macro_read
+... --sweep`, the searches and the CI rows of reports/readback.md):
+
+| figure | typ (1.2 V, 25 C) | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|---|
+| clock-to-DOUT, rom16x4 (rise / fall) | 1206..1269 / 1253..1314 ps | 1930..2022 / 2009..2143 ps | 813..848 / 843..888 ps |
+| clock-to-DOUT, rom4x1 (rise / fall) | 1159 / 1231..1248 ps | 1863..1887 / 1985..1999 ps | 782..788 / 830..832 ps |
+| clock-to-DOUT, 64x16 covering reads (rise / fall) | 1392..1429 / 1372..1396 ps | reports/readback.md | reports/readback.md |
+| margin at the SAE instant (every word, VCC limits and nominal) | rom16x4 +247..+363 mV, 10.2 sigma | +212..+328 mV, 8.8 sigma | +286..+411 mV, 11.6 sigma |
+| wordline -> SAE (sense time), rom16x4 | 296 ps | 474 ps | 200 ps |
+| shortest clock period, rom16x4 | 1856 ps | not searched | not searched |
+| A setup, rom16x4 | 66 ps | not searched | not searched |
+| energy per read, rom16x4 (VDD + VCC at 1.2 V) | 2.04..2.35 + 0.79..1.50 pJ | 1.40..1.65 + 0.36..0.54 pJ | 2.94..3.34 + 1.72..2.07 pJ |
+| energy per read, 64x16 covering reads (VDD + VCC) | 2.75..3.58 + 4.32..4.36 pJ | reports/readback.md | reports/readback.md |
+
+The same figures with the fixed-chain timer (commit 3f2bcfa), the record the ones above are
+compared with (reports/unmet.md: clock-to-DOUT and the shortest period are longer now):
+
 | figure | typ (1.2 V, 25 C) | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|---|
 | clock-to-DOUT, rom16x4 (rise / fall) | 1063..1065 / 1139..1147 ps | 1700..1703 / 1818..1834 ps | 712..713 / 763..769 ps |
