@@ -70,8 +70,8 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   0.90 V when SAE fires; reports/readback.md), where it stays: below a stored-0 data line and
   above a stored-1 one, which its bit pulls towards |Vtp| (0.45 V) through the PMOS mux; the
   load also holds REF against the kickback of every amp on it. With SAE from the replica bitline
-  every read of rom4x1, rom16x4 and the 64x16's covering reads has +212..+411 mV at the SAE
-  instant at typ, slow and fast, at least 8.8 sigma of the combined offset (sense amp Monte
+  every read of rom4x1, rom16x4 and the 64x16's covering reads has +196..+427 mV at the SAE
+  instant at typ, slow and fast, at least 8.1 sigma of the combined offset (sense amp Monte
   Carlo 23.6 mV, REF 4.8..6.4 mV; reports/readback.md). The fourth bitline of the dummy group
   is the replica (TBL): a programmed bit on every data wordline, down through gd_sa_ref to the
   timer. reports/readback.md keeps the reference schemes that did not read.

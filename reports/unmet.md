@@ -8,11 +8,11 @@ it measures the target met (and the report it names says so).
 |---|---|---|---|---|
 | Column read margin (column bench: one sense amp's 64 bits, flat-extracted stack, t_sae 190 ps) | every read: right decision and margin > 3 x offset sigma = 66 mV at typ and slow | slow, adverse0 (a 0 among leaking 1s): 62 mV; the other 15 reads 77..231 mV. On the hierarchical extraction, which left the leaves' wiring without capacitance, the same read gave 90 mV | reports/column_read.md | `python -m guidedot.bench.column --mux gd_colmux4p` |
 | ME-NAND4 select delay against the best CMOS NAND4 path (address -> wordline, after extraction) | ME faster by 35 % at the load where ME is meant to win; at least no slower | ME slower by 21-26 % (typ) and 16-20 % (slow) at 16/64/256 columns; no crossover up to 256 columns | reports/me_vs_cmos.md | `make report` |
-| Sense margin at the SAE instant, after extraction (before regeneration) | >= 6 sigma of the combined offset (sense amp, reference, spread over the reads) on the flat-extracted column stack and on the covering reads of the flat-extracted rom16x4 and 64x16 at typ and slow | not run on an extraction since the sense instant follows the replica bitline (commit 5019c0f); on the CDL every read of rom4x1, rom16x4 and the 64x16's covering reads clears it at typ, slow and fast and the VCC limits (least margin +212 mV = 8.8 sigma, rom16x4 slow; reports/readback.md); the column bench (reports/column_read.md) still times SAE 190 ps after the wordline, not by the replica | reports/readback.md | `python -m guidedot.rom.macro CONFIG` then the flat kpex of guidedot.signoff.pexwrap.extract and the read-back on it |
+| Sense margin at the SAE instant, after extraction (before regeneration) | >= 6 sigma of the combined offset (sense amp, reference, spread over the reads) on the flat-extracted column stack and on the covering reads of the flat-extracted rom16x4 and 64x16 at typ and slow | not run on an extraction since the sense instant follows the replica bitline (commit 5019c0f); on the CDL every read of rom4x1, rom16x4 and the 64x16's covering reads (both images) clears it at typ, slow and fast and the VCC limits (least margin +196 mV = 8.1 sigma, the 64x16 address image at slow; reports/readback.md); the column bench (reports/column_read.md) still times SAE 190 ps after the wordline, not by the replica | reports/readback.md | `python -m guidedot.rom.macro CONFIG` then the flat kpex of guidedot.signoff.pexwrap.extract and the read-back on it |
 | 64x16 macro area, goal | <= 7,500 um2 (the floor, <= 15,240 um2 of RM_IHPSG13_1P_64x16, is met) | 13,274 um2 (113.28 x 117.18 um, 12.96 um2 per bit; bits 28 %, column periphery 24 %, decoder 21 %, control 12 %) | docs/macro.md | `make macro` |
 | 64x16 clock-to-DOUT after extraction | <= 0.8 ns typ, <= 1.3 ns slow | not measured after extraction; on the CDL, with SAE from the replica bitline (commit 5019c0f), the 64x16's covering reads at typ 1.37..1.43 ns (rom16x4 every word 1.21..1.31 ns typ, 1.93..2.14 slow, 0.81..0.89 fast) | reports/readback.md | `make readback-corners CONFIGS=...` |
 | 64x16 energy per read after extraction | <= 5 pJ | not measured after extraction; on the CDL, since the replica timer (commit 5019c0f), the 64x16's covering reads at typ: VDD 2.8..3.6 pJ plus VCC 4.3 pJ (the wordlines stay open until the stage after SAE: VCC's share doubled from 1.9..2.6 pJ) | reports/readback.md | `make readback-corners CONFIGS=...` |
-| Read-back of every word of two images after extraction | zero errors at typ, slow, fast | not run after extraction; on the CDL (commit 5019c0f) every word of rom4x1 and rom16x4 at typ, slow, fast and the VCC limits, and the covering reads of both 64x16 images at every corner and VCC point, each decided with at least 8.8 sigma at the SAE instant (the 64x16 runs at every corner: reports/readback.md); the 64x16's every word not run since the replica timer | reports/readback.md | `make readback-corners CONFIGS=...` |
+| Read-back of every word of two images after extraction | zero errors at typ, slow, fast | not run after extraction; on the CDL (commit 5019c0f) every word of rom4x1 and rom16x4 at typ, slow, fast and the VCC limits, and the covering reads of both 64x16 images at every corner and VCC point, each decided with at least 8.1 sigma at the SAE instant (reports/readback.md; rom44x7 not run: stopped unfinished); the 64x16's every word not run since the replica timer | reports/readback.md | `make readback-corners CONFIGS=...` |
 | Monte Carlo of the decoder-plus-sense path | zero read errors, >= 1000 samples per corner | not run (no macro); the ME dot alone: reports/mc.md | - | - |
 | Reference current into gd_febias (gd_iref) inside the range the safety bench covers | 20..150 uA at typ, slow, fast and VDD 1.08..1.32 V | 86.8 (slow, 1.08 V) .. 235.1 uA (fast, 1.32 V); 149.8 uA typ 1.2 V, 184.1 typ 1.32 V, 192.5 fast 1.2 V: above 150 uA at 4 of 9 points (gd_febias's diode sits at ~0.95 V, leaving ~0.2 V across the resistor) | tests/test_08_ctrl.py (test_iref_current) | `python -m guidedot.bench.ctrl` |
 | VCL inside the range the safety bench covers, in the 64x16 | the clamp node's swing in a read (0.08..0.61 V over the corners) inside what the safety bench simulated (-0.07..0.48 V), or the npn13G2 limits checked in the macro's own transient | the low side (which sets the worst reverse Vbe) is covered at every corner; the top, 0.53 V typ and 0.61 V fast, is not (a higher VCL lowers the reverse Vbe; Vce does not depend on it). Four Schottky diodes or 190 fF of decoupling bring it to 0.52 V and move no read. VG: stiffening or holding it moves no read the right way (its level, not its swing, sets the restorers' speed), so nothing is added to it | reports/readback.md (Bias nodes) | `python -m guidedot.bench.macro_read tests/cases/rom64x16_address.yaml --corner fast --period 3e-9 --covering` |
