@@ -23,6 +23,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -262,28 +263,94 @@ def macro_cdl(p: Plan) -> tuple[str, list[str]]:
         sorted({pl.cell for pl in fp.cells})
 
 
+NETLISTS = ("cdl", "pex")     # the macro as its CDL, or as its flat klayout-pex extraction (pex_macro)
+PEX_MACRO = ROOT / "build" / "pex_macro"
+_pex_lock = threading.Lock()
+
+
+class ExtractionError(RuntimeError):
+    """The macro's extraction could not be made or read: kpex failed, its LVS did not match, a net
+    floats, a device model or the capacitance is missing, or a net the bench probes is not in it."""
+
+_pex_done: dict[tuple, Path] = {}
+
+
+def pex_macro(cfg: RomConfig) -> Path:
+    """The macro's flat extraction as ngspice reads it: the GDS and CDL built as `make macro`
+    builds them (guidedot.rom.macro.build), flattened and extracted by klayout-pex 2.5D
+    (pexwrap.extract(flat=True): its LVS must match, every net must have a device or a pin, the
+    leaves' wiring its capacitance), then the nets named by kpex's LVS cross-reference
+    (pexwrap.name_nets: SAE, REF, DL0, WL3 ... as in the CDL). Kept under build/pex_macro/ by
+    the digest of the GDS, the CDL with its leaf CDLs and the kpex version: made once, shared by
+    every run and test worker."""
+    from importlib.metadata import version
+
+    from guidedot.rom.macro import build
+    from guidedot.signoff.pexwrap import extract, lvsdb_of, name_nets
+
+    key = (str(cfg.path), cfg.name, tuple(cfg.content.words))
+    with _pex_lock:
+        if key in _pex_done:
+            return _pex_done[key]
+        work = cache.run_root(ROOT / "build" / "readback") / "macro"
+        gds, cdl_path, _, _ = build(cfg.path, work, log=lambda msg: None)
+        leaf_cdls = sorted(Path(f) for f in re.findall(r'^\.INCLUDE\s+"?([^"\s]+)"?', cdl_path.read_text(), re.M | re.I))
+        digest = cache.digest([gds, cdl_path, *leaf_cdls, version("klayout-pex")])[:16]
+        out = PEX_MACRO / f"{cfg.name}_{digest}.spice"
+
+        def make(tmp: Path) -> None:
+            d = PEX_MACRO / f"{cfg.name}_{digest}.d"
+            shutil.rmtree(d, ignore_errors=True)
+            d.mkdir(parents=True)
+            raw = d / f"{cfg.name}.kpex.spice"
+            extract(gds, cfg.name, cdl_path, raw, d / "kpex.log", flat=True)
+            lvsdb = lvsdb_of(Path(f"{raw}.d"), cfg.name)
+            if lvsdb is None:
+                raise RuntimeError(f"{raw}.d: kpex wrote no LVS database of {cfg.name}")
+            name_nets(cfg.name, raw, cdl_path, lvsdb, tmp)
+
+        try:
+            _pex_done[key] = cache.once(out, make)
+        except (RuntimeError, SystemExit) as e:
+            raise ExtractionError(f"extraction of {cfg.name} ({cfg.path}): {e}") from None
+        return _pex_done[key]
+
+
 def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads: list[Read] | None = None,
              vcc: float | None = None, cload: float = CLOAD, extra: tuple[str, ...] = (),
              netlists: dict[str, Path] | None = None, tag: str = "", setup: float = SETUP,
-             setup_cs: float | None = None, crosscheck: bool = False) -> Readback:
-    """Read every vector on ngspice; netlists: leaf cell -> netlist to use instead of its CDL;
+             setup_cs: float | None = None, crosscheck: bool = False, netlist: str = "cdl") -> Readback:
+    """Read every vector on ngspice; netlist: the macro as its CDL ("cdl") or its flat extraction
+    ("pex", pex_macro); netlists: leaf cell -> netlist to use instead of its CDL (CDL only);
     setup / setup_cs: how long before each edge A / CS take the read's value; crosscheck: ngspice's
     own measurements of each cycle's supply energy and of DOUT0's clock-to-DOUT beside the
     waveform analysis (Readback.ngspice), for a test to compare."""
+    if netlist not in NETLISTS:
+        raise ValueError(f"netlist {netlist!r}: one of {', '.join(NETLISTS)}")
+    if netlist == "pex" and netlists:
+        raise ValueError("leaf netlists replace cells of the CDL; the extracted macro is flat")
     p = plan(cfg)
     reads = reads or default_vectors(p)
     c = CORNERS[corner]
     vdd = VDD[corner]
     vcc = cfg.vcc_rp_nominal if vcc is None else vcc
-    text, leaves = macro_cdl(p)
-    run = f"readback_{p.name}_{corner}{tag}"
-    net_dir = cache.run_root(ROOT / "build" / "readback")      # one folder per test worker
-    net_dir.mkdir(parents=True, exist_ok=True)
-    cdl_path = net_dir / f"{p.name}.cdl"
-    # whole or not at all: runs of one macro at several corners write the same file at once
-    tmp = cdl_path.with_name(f".{cdl_path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
-    tmp.write_text(text)
-    tmp.replace(cdl_path)
+    run = f"readback_{p.name}_{corner}{'_pex' if netlist == 'pex' else ''}{tag}"
+    if netlist == "pex":
+        cdl_path, leaves = pex_macro(cfg), []
+        nets = _subckt_nets(cdl_path, p.name)
+        unmapped = [q for q in probes(p, extra) if q.startswith("xrom.") and q[5:] not in nets]
+        if unmapped:
+            raise ExtractionError(f"{cdl_path}: no net {', '.join(q[5:] for q in unmapped)} in the extracted macro "
+                                  "(kpex's LVS paired none of that name)")
+    else:
+        text, leaves = macro_cdl(p)
+        net_dir = cache.run_root(ROOT / "build" / "readback")      # one folder per test worker
+        net_dir.mkdir(parents=True, exist_ok=True)
+        cdl_path = net_dir / f"{p.name}.cdl"
+        # whole or not at all: runs of one macro at several corners write the same file at once
+        tmp = cdl_path.with_name(f".{cdl_path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+        tmp.write_text(text)
+        tmp.replace(cdl_path)
     port_nets = [q.lower() if q not in ("VSS",) else "0" for q in ports(p)]
     stim = stimulus(p, reads, period, vdd, setup, setup_cs)
     measures = crosscheck_measures(p, reads, period, vdd) if crosscheck else ""
@@ -300,6 +367,26 @@ def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads:
     rb = analyse(p, corner, vdd, vcc, period, reads, r.files["wave.txt"], r.seconds, r.deck)
     rb.ngspice = {k: v for k, v in r.values.items() if k.startswith(("e_", "tcq0_"))}
     return rb
+
+
+def _subckt_nets(netlist: Path, name: str) -> set[str]:
+    """Every net (lower case) of `.SUBCKT name` in a flat netlist: its pins and the nets of its elements."""
+    nets: set[str] = set()
+    inside = False
+    for ln in netlist.read_text().splitlines():
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        head = tok[0].upper()
+        if head == ".SUBCKT":
+            inside = tok[1].lower() == name.lower()
+            nets.update(t.lower() for t in tok[2:]) if inside else None
+        elif head.startswith(".ENDS"):
+            inside = False
+        elif inside:
+            k = next((i for i, x in enumerate(tok) if "=" in x), len(tok))
+            nets.update(t.lower() for t in (tok[1:k - 1] if head[0] == "X" else tok[1:3]))
+    return nets
 
 
 def crosscheck_measures(p: Plan, reads: list[Read], period: float, vdd: float) -> str:
@@ -410,16 +497,17 @@ VCC_POINTS = {"all": (0, 1, 2), "nominal": (1,), "limits": (0, 2)}   # indices i
 
 
 def sweep(cfgs: list[RomConfig], corners: list[str], periods: dict[str, float], jobs: int,
-          points: str = "all", covering: str | None = None) -> list[Readback]:
+          points: str = "all", covering: str | None = None, netlist: str = "cdl") -> list[Readback]:
     """Every configuration at every corner and VCC point (VCC_POINTS), `jobs` ngspice runs at
-    once (one thread each), every word (or the covering subset); results in the order asked."""
+    once (one thread each), every word (or the covering subset), on the CDL or the extraction
+    (`netlist`); results in the order asked."""
     from concurrent.futures import ThreadPoolExecutor
 
     runs = [(cfg, c, vcc_points(cfg)[i]) for cfg in cfgs for c in corners for i in VCC_POINTS[points]]
 
     def one(r):
         reads = covering_vectors(plan(r[0]), covering) if covering else None
-        return simulate(r[0], r[1], periods.get(r[0].name, PERIOD), reads, vcc=r[2])
+        return simulate(r[0], r[1], periods.get(r[0].name, PERIOD), reads, vcc=r[2], netlist=netlist)
 
     with ThreadPoolExecutor(max(1, jobs)) as ex:
         return list(ex.map(one, runs))
@@ -473,16 +561,18 @@ class Search:
 
 
 def search(cfg: RomConfig, kind: str, lo: float, hi: float, steps: int, corner: str = "typ",
-           period: float = PERIOD, vcc: float | None = None) -> Search:
+           period: float = PERIOD, vcc: float | None = None, netlist: str = "cdl") -> Search:
     """Bisection of `steps` runs between lo (must fail) and hi (must pass); both ends are run
-    first, so a range that does not bracket the limit is an error, not a result."""
+    first, so a range that does not bracket the limit is an error, not a result. A step passes
+    when every compared read gives its word and is decided (SAE fired, every changing bit
+    crossed)."""
     vectors, kw = SEARCHES[kind]
     reads = vectors(plan(cfg))
 
     def ok(x: float) -> bool:
-        rb = simulate(cfg, corner, reads=reads, vcc=vcc, tag=f"_{kind}_{x * 1e12:.0f}ps",
+        rb = simulate(cfg, corner, reads=reads, vcc=vcc, tag=f"_{kind}_{x * 1e12:.0f}ps", netlist=netlist,
                       **{"period": period, **kw(x, period)})
-        return not rb.errors()
+        return not rb.errors() and not rb.undecided()
 
     done = [(lo, ok(lo)), (hi, ok(hi))]
     if done[0][1] or not done[1][1]:
@@ -611,7 +701,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--covering", nargs="?", const="all", choices=COVERING_ROWS,
                     help="the covering subset of reads only (one run or --sweep); lower / upper: its half rows")
     ap.add_argument("--corner", choices=sorted(CORNERS), default="typ")
-    ap.add_argument("--netlist", choices=["cdl"], default="cdl")
+    ap.add_argument("--netlist", choices=NETLISTS, default="cdl",
+                    help="the macro's CDL, or its flat klayout-pex extraction (made once, kept under build/pex_macro/)")
     ap.add_argument("--period", type=float, default=PERIOD, help="CLK period (s)")
     ap.add_argument("--vectors", type=Path, help="vector file (default: warm-up, then every address)")
     ap.add_argument("--probe", nargs="*", default=[], help="internal nets to keep in wave.txt as well")
@@ -640,8 +731,8 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     if a.sweep:
         try:
-            rbs = sweep(cfgs, a.corners, {c.name: a.period for c in cfgs}, a.jobs, a.vcc_points, a.covering)
-        except SpiceError as e:
+            rbs = sweep(cfgs, a.corners, {c.name: a.period for c in cfgs}, a.jobs, a.vcc_points, a.covering, a.netlist)
+        except (SpiceError, ExtractionError) as e:
             print(f"error: {e}", file=sys.stderr)
             return 2
         undecided = [x for rb in rbs for x in rb.undecided()]
@@ -662,8 +753,8 @@ def main(argv: list[str] | None = None) -> int:
             print("error: --search needs --range FAIL PASS", file=sys.stderr)
             return 2
         try:
-            r = search(cfg, a.search, *a.range, a.steps, a.corner, a.period, a.vcc)
-        except (SpiceError, ValueError) as e:
+            r = search(cfg, a.search, *a.range, a.steps, a.corner, a.period, a.vcc, a.netlist)
+        except (SpiceError, ExtractionError, ValueError) as e:
             print(f"error: {e}", file=sys.stderr)
             return 2
         line = (f"{p.name} at {a.corner} (VDD {VDD[a.corner]:g} V, VCC {a.vcc or cfg.vcc_rp_nominal:g} V, "
@@ -677,8 +768,8 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     try:
         rb = simulate(cfg, a.corner, a.period, reads, vcc=a.vcc, extra=tuple(a.probe), netlists=leaves,
-                      tag="".join(f"_{Path(f).stem}" for f in leaves.values()))
-    except SpiceError as e:
+                      tag="".join(f"_{Path(f).stem}" for f in leaves.values()), netlist=a.netlist)
+    except (SpiceError, ExtractionError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     print(table(rb))

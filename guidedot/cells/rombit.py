@@ -20,6 +20,7 @@ CNT_X = 0.48
 # wordline gate contact (poly pad left of the Activ, above it)
 WLPAD_X0, WLPAD_Y0 = 0.10, 1.45
 WL_X, WL_Y = 0.25, t.WL_Y
+WL_PAD = (0.12, 0.32)                # the wordline strap's Metal2 pad: half width, half height
 DEVICE_W = ACT_X1 - ACT_X0
 
 
@@ -44,7 +45,7 @@ def bit_device(c: gf.Component, programmed: bool) -> None:
     # wordline: Metal1 pad -> Via1 -> Metal2 pad -> Via2 -> Metal3 wordline
     rect(c, t.METAL1, WLPAD_X0, WL_Y - 0.17, WLPAD_X0 + 0.30, WL_Y + 0.17)
     via(c, 1, WL_X, WL_Y)
-    rect(c, t.METAL2, WL_X - 0.12, WL_Y - 0.32, WL_X + 0.12, WL_Y + 0.32)
+    rect(c, t.METAL2, WL_X - WL_PAD[0], WL_Y - WL_PAD[1], WL_X + WL_PAD[0], WL_Y + WL_PAD[1])
     via(c, 2, WL_X, WL_Y)
     rect(c, t.METAL3, 0, WL_Y - 0.15, W, WL_Y + 0.15)
 

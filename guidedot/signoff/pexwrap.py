@@ -284,3 +284,103 @@ def wrap(cell: str, extracted: Path, out: Path) -> None:
 
 if __name__ == "__main__":
     wrap(sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3]))
+
+
+# --- a flat-extracted macro under the schematic's names -------------------------------------------
+def schematic_names(lvsdb: Path, cell: str) -> dict[str, str]:
+    """Layout net (as kpex names it in its netlist, `$73`) -> the schematic net it was paired
+    with by kpex's own LVS (`SAE`), for the top-level nets of the schematic (names without a
+    hierarchy dot). An LVS that did not match is an error, not a mapping."""
+    import klayout.db as db
+
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref = lvs.xref()
+    pairs = [cp for cp in xref.each_circuit_pair()
+             if cp.first() is not None and cp.first().name.upper() == cell.upper()]
+    if len(pairs) != 1:
+        raise RuntimeError(f"{lvsdb}: no layout circuit {cell} in kpex's LVS")
+    status = str(pairs[0].status())
+    if not status.startswith("Match"):
+        raise RuntimeError(f"{lvsdb}: kpex's LVS of {cell} did not match ({status})")
+    out: dict[str, str] = {}
+    for np_ in xref.each_net_pair(pairs[0]):
+        a, b = np_.first(), np_.second()
+        if a is None or b is None:
+            raise RuntimeError(f"{lvsdb}: a net of {cell} without a partner "
+                               f"({a.expanded_name() if a else '-'} / {b.expanded_name() if b else '-'})")
+        if "." not in b.expanded_name():
+            out[a.expanded_name()] = b.expanded_name()
+    return out
+
+
+def name_nets(cell: str, extracted: Path, schematic: Path, lvsdb: Path, out: Path) -> None:
+    """Write the flat extraction of `cell` as `.SUBCKT cell` with the schematic's pin order and
+    the schematic's name on every top-level net kpex's LVS paired (SAE, REF, DL0, WL3 ...), so a
+    bench probes `xrom.sae` in the extracted macro as in its CDL; the nets inside the leaf cells
+    get canonical names (canonical()). The extraction must hold every device model of the
+    schematic's leaves and capacitance (check_elements's rules) and no line kpex does not write."""
+    text = re.sub(r"\n\+", " ", extracted.read_text())
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise RuntimeError(f"{extracted}: no .SUBCKT {cell}")
+    names = schematic_names(lvsdb, cell)
+    lines = text.splitlines()
+    start = next(i for i, ln in enumerate(lines) if re.match(rf"\.SUBCKT\s+{re.escape(cell)}\s", ln, re.I))
+    end = next((i for i in range(start, len(lines)) if re.match(r"\.ENDS", lines[i], re.I)), None)
+    if end is None:
+        raise RuntimeError(f"{extracted}: .SUBCKT {cell} has no .ENDS")
+    elements = [ln.strip() for ln in lines[start + 1:end] if ln.strip() and not ln.lstrip().startswith("*")]
+    odd = [ln for ln in elements if ln[0].upper() not in "XCR"]
+    if odd:
+        raise RuntimeError(f"{extracted}: lines that are no element kpex writes: {odd[:3]}")
+    if not any(ln[0].upper() == "C" for ln in elements):
+        raise RuntimeError(f"{extracted}: {cell} holds no capacitance")
+    leaf_models = {_model(ln) for ln in _schematic_devices(schematic)}
+    models = {_model(ln) for ln in elements if ln[0].upper() == "X"}
+    if not models or leaf_models - models:
+        raise RuntimeError(f"{extracted}: {cell} holds {sorted(models)}, missing {sorted(leaf_models - models)}")
+
+    def rename(n: str) -> str:
+        return names.get(n.replace("\\", ""), n)
+
+    # a net with capacitance on no device terminal and no pin is a device's well region (kpex's
+    # LVS database: no wire layer; extraction_problems refuses any other): no DC path, so ngspice
+    # cannot solve it. Its capacitors are left out and counted in the header.
+    parsed = [_element(ln) for ln in elements]
+    terminals = {n for kind, nets, _ in parsed if kind == "X" for n in nets} | set(m.group(1).split()) | {"0"}
+    cap_only = {n for kind, nets, _ in parsed if kind == "C" for n in nets} - terminals
+    not_wells = sorted(cap_only - _well_only(lvsdb, cell, sorted(cap_only))) if cap_only else []
+    if not_wells:
+        raise RuntimeError(f"{extracted}: nets {not_wells[:5]} float (capacitance, no device terminal, no pin)")
+    renamed, dropped = [], []
+    for ln, (kind, nets, rest) in zip(elements, parsed):
+        if kind == "C" and cap_only & set(nets):
+            dropped.append(_farad(rest.split()[0]))
+            continue
+        renamed.append(f"{ln.split()[0]} {' '.join(rename(n) for n in nets)} {rest}".rstrip())
+    pins = subckt_ports(schematic, cell)
+    ext_pins = [rename(p) for p in m.group(1).split()]
+    if sorted(ext_pins) != sorted(pins):
+        raise RuntimeError(f"{extracted}: pins {ext_pins} are not the schematic's {pins}")
+    fixed = sorted(set(names.values()))
+    _, body = canonical(fixed, renamed)
+    tmp = out.with_name(f".{out.name}.{os.getpid()}.tmp")
+    note = (f"* left out: {len(dropped)} capacitors ({sum(dropped) * 1e15:.3f} fF) of {len(cap_only)} well-only "
+            f"nets ({', '.join(sorted(cap_only))}), which have no device terminal")
+    tmp.write_text("\n".join([f"* {cell}: flat klayout-pex 2.5D extraction (CC), nets named by kpex's LVS", note,
+                              f".SUBCKT {cell} {' '.join(pins)}", *body, f".ENDS {cell}"]) + "\n")
+    tmp.replace(out)
+
+
+def _schematic_devices(schematic: Path) -> list[str]:
+    """The device lines (M, Q, D, R) of a CDL and of the files it includes."""
+    out = []
+    for ln in Path(schematic).read_text().splitlines():
+        inc = re.match(r'^\.INCLUDE\s+"?([^"\s]+)"?', ln, re.I)
+        if inc:
+            f = Path(inc.group(1))
+            out += _schematic_devices(f if f.is_absolute() else Path(schematic).parent / f)
+        elif ln[:1].upper() in "MQDR":
+            out.append(ln)
+    return out

@@ -4,7 +4,8 @@
 
 Good images: 64x16 checkerboard, all zero, all one, a 16x4 image with every row different,
 64x16 random words from a fixed seed, 64x16 words equal to their address, the smallest macro
-(4x1) and an odd size (44x7). Bad inputs: one file per error the readers must
+(4x1), an odd size (44x7), and the adverse pattern for a stored 0 at 64x16 and 64x4 (every
+stored-0 bit has both neighbouring bitlines programmed on its wordline). Bad inputs: one file per error the readers must
 report (tests/test_10_romfile.py holds the file and line each must name)."""
 from __future__ import annotations
 
@@ -23,6 +24,25 @@ def checker(words: int, bits: int) -> list[int]:
     return [ones if (w // MUX + w % MUX) % 2 == 0 else 0 for w in range(words)]
 
 
+def adverse(words: int, bits: int, seed: int) -> list[int]:
+    """Every stored 0 between two stored 1s on its wordline: along each wordline's data bitlines
+    (bit column c = 4 b + w % 4, left to right) no two 0s are adjacent and the last bitline holds
+    a 1 (it has no neighbour on its right); the first bitline's left neighbour is the dummy
+    group's replica bitline, programmed on every data wordline. Within that rule the bits are
+    drawn from a fixed seed, so the words differ and each bit column holds both values."""
+    rng = random.Random(seed)
+    out = [0] * words
+    for r in range(words // MUX):
+        prev = 1
+        for c in range(MUX * bits):
+            last = c == MUX * bits - 1
+            bit = 1 if (prev == 0 or last) else rng.getrandbits(1)
+            if bit:
+                out[MUX * r + c % MUX] |= 1 << (c // MUX)
+            prev = bit
+    return out
+
+
 def good_images() -> dict[str, tuple[int, list[int]]]:
     rng = random.Random(SEED)
     return {
@@ -34,6 +54,8 @@ def good_images() -> dict[str, tuple[int, list[int]]]:
         "rom64x16_address": (16, list(range(64))),              # each word its own address
         "rom4x1": (1, [1, 0, 0, 1]),                            # the smallest macro
         "rom44x7": (7, [rng.getrandbits(7) for _ in range(44)]),  # an odd size: 11 wordlines
+        "rom64x16_adverse": (16, adverse(64, 16, SEED + 1)),    # each stored 0 between two 1s
+        "rom64x4_adverse": (4, adverse(64, 4, SEED + 2)),       # bitlines as long as the 64x16's
     }
 
 

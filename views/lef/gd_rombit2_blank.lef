@@ -37,6 +37,8 @@ MACRO gd_rombit2_blank
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 0.96 4 ;
+      LAYER Metal2 ;
+        RECT 0.14 2.13 0.34 3.925 ;
     END
   END VDD
   PIN VSS
@@ -46,12 +48,16 @@ MACRO gd_rombit2_blank
       LAYER Metal1 ;
         RECT 0 -0.22 0.96 0.22 ;
         RECT 0.4 0.22 0.56 0.68 ;
+      LAYER Metal2 ;
+        RECT 0.14 -0.145 0.34 1.07 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.35 0.93 0.865 1.19 ;
     LAYER Via1 ;
+      RECT 0.145 -0.095 0.335 0.095 ;
+      RECT 0.145 3.685 0.335 3.875 ;
       RECT 0.155 1.505 0.345 1.695 ;
     LAYER Via2 ;
       RECT 0.155 1.505 0.345 1.695 ;

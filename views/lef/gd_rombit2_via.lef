@@ -39,6 +39,8 @@ MACRO gd_rombit2_via
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 0.96 4 ;
+      LAYER Metal2 ;
+        RECT 0.14 2.13 0.34 3.925 ;
     END
   END VDD
   PIN VSS
@@ -48,10 +50,14 @@ MACRO gd_rombit2_via
       LAYER Metal1 ;
         RECT 0 -0.22 0.96 0.22 ;
         RECT 0.4 0.22 0.56 0.68 ;
+      LAYER Metal2 ;
+        RECT 0.14 -0.145 0.34 1.07 ;
     END
   END VSS
   OBS
     LAYER Via1 ;
+      RECT 0.145 -0.095 0.335 0.095 ;
+      RECT 0.145 3.685 0.335 3.875 ;
       RECT 0.155 1.505 0.345 1.695 ;
       RECT 0.625 0.965 0.815 1.155 ;
     LAYER Via2 ;
