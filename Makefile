@@ -151,6 +151,22 @@ CONFIGS ?= tests/cases/rom16x4.yaml tests/cases/rom4x1.yaml
 readback-corners: $(VENV)/.done
 	$(PY) -m guidedot.bench.macro_read $(CONFIGS) --sweep --jobs $(JOBS) --period $(PERIOD) \
 	  --report $(BUILD)/readback/corners.md
+# make readback-pex [CONFIG=...] [CORNER=typ]  -> the macro's flat klayout-pex extraction (made once, kept
+#   under build/pex_macro/ by the digest of its GDS and CDL), its nets named by kpex's LVS, read from its
+#   pins on its covering reads at the corner's extracted period: build/readback/<name>_<corner>_pex.md
+# make readback-extracted  -> reports/readback_extracted.md: rom16x4 every word, the covering reads of the
+#   64x16 images and the adverse pattern, each flat-extracted, at typ and slow and every VCC point, the least
+#   margin of each side in mV and sigma (guidedot.bench.sense_margin; hours on 2 cores, not in CI)
+EXTRACTED_64 ?= tests/cases/rom64x16_checker.yaml tests/cases/rom64x16_address.yaml tests/cases/rom64x16_adverse.yaml
+.PHONY: readback-pex readback-extracted
+readback-pex: $(VENV)/.done
+	$(PY) -m guidedot.bench.macro_read $(CONFIG) --netlist pex --corner $(CORNER) --covering \
+	  --report $(BUILD)/readback/$(basename $(notdir $(CONFIG)))_$(CORNER)_pex.md
+readback-extracted: $(VENV)/.done
+	$(PY) -m guidedot.bench.sense_margin tests/cases/rom16x4.yaml --netlist pex --corners typ slow \
+	  --jobs $(JOBS) --report reports/readback_extracted.md
+	$(PY) -m guidedot.bench.sense_margin $(EXTRACTED_64) --netlist pex --covering --corners typ slow \
+	  --jobs $(JOBS) --report reports/readback_extracted.md
 readback: $(VENV)/.done
 	$(PY) -m guidedot.bench.macro_read $(CONFIG) --corner $(CORNER) --netlist $(NETLIST) --period $(PERIOD) \
 	  --report $(BUILD)/readback/$(basename $(notdir $(CONFIG)))_$(CORNER).md

@@ -263,8 +263,14 @@ def macro_cdl(p: Plan) -> tuple[str, list[str]]:
         sorted({pl.cell for pl in fp.cells})
 
 
-NETLISTS = ("cdl", "pex")     # the macro as its CDL, or as its flat klayout-pex extraction (pex_macro)
+# The extracted macro (thousands of coupling capacitors) on ngspice's KLU sparse solver: about
+# half the time of the default one on the 64x4's extraction, the same reads within a few ps.
+SOLVER = {"cdl": "", "pex": ".options klu"}
+NETLISTS = tuple(SOLVER)     # the macro as its CDL, or as its flat klayout-pex extraction (pex_macro)
 PEX_MACRO = ROOT / "build" / "pex_macro"
+# The clock period of every extracted run, per corner: the 64x16's shortest extracted period
+# (docs/macro.md, reports/readback.md) with room; the CDL runs keep PERIOD.
+PEX_PERIOD = {"typ": 4e-9, "slow": 6e-9, "fast": 4e-9}
 _pex_lock = threading.Lock()
 
 
@@ -316,6 +322,11 @@ def pex_macro(cfg: RomConfig) -> Path:
         return _pex_done[key]
 
 
+def default_period(corner: str, netlist: str) -> float:
+    """The clock period of a run nobody chose one for: PERIOD on the CDL, PEX_PERIOD on the extraction."""
+    return PEX_PERIOD[corner] if netlist == "pex" else PERIOD
+
+
 def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads: list[Read] | None = None,
              vcc: float | None = None, cload: float = CLOAD, extra: tuple[str, ...] = (),
              netlists: dict[str, Path] | None = None, tag: str = "", setup: float = SETUP,
@@ -359,7 +370,7 @@ def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads:
         setup_ps=f"{setup * 1e12:g}" + ("" if setup_cs is None else f" (CS {setup_cs * 1e12:g})"), cload_ff=f"{cload * 1e15:g}", libs=c.lib_lines(), temp=c.temp,
         includes="\n".join(f".include {cell}.spice" for cell in [*leaves, p.name]),
         vdd=vdd, vcc=vcc, ports=" ".join(port_nets), loads="\n".join(f"CL{b} dout{b} 0 {cload:g}" for b in range(cfg.bits)),
-        tstep=f"{TSTEP:g}", tstop=f"{period * (len(reads) + 1):g}",
+        tstep=f"{TSTEP:g}", tstop=f"{period * (len(reads) + 1):g}", solver=SOLVER[netlist],
         probes=" ".join([*(f"v({q})" for q in probes(p, extra)), *(f"i({q})" for q in SUPPLIES)]),
         measures=measures, **stim)
     r = run_deck(run, deck, cells=[*leaves, p.name], netlists={**(netlists or {}), p.name: cdl_path}, keep=["wave.txt"],
@@ -507,7 +518,8 @@ def sweep(cfgs: list[RomConfig], corners: list[str], periods: dict[str, float], 
 
     def one(r):
         reads = covering_vectors(plan(r[0]), covering) if covering else None
-        return simulate(r[0], r[1], periods.get(r[0].name, PERIOD), reads, vcc=r[2], netlist=netlist)
+        period = periods.get(r[0].name) or default_period(r[1], netlist)
+        return simulate(r[0], r[1], period, reads, vcc=r[2], netlist=netlist)
 
     with ThreadPoolExecutor(max(1, jobs)) as ex:
         return list(ex.map(one, runs))
@@ -703,7 +715,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", choices=sorted(CORNERS), default="typ")
     ap.add_argument("--netlist", choices=NETLISTS, default="cdl",
                     help="the macro's CDL, or its flat klayout-pex extraction (made once, kept under build/pex_macro/)")
-    ap.add_argument("--period", type=float, default=PERIOD, help="CLK period (s)")
+    ap.add_argument("--period", type=float, help="CLK period (s; default: PERIOD on the CDL, PEX_PERIOD of the "
+                    "corner on the extraction)")
     ap.add_argument("--vectors", type=Path, help="vector file (default: warm-up, then every address)")
     ap.add_argument("--probe", nargs="*", default=[], help="internal nets to keep in wave.txt as well")
     ap.add_argument("--vcc", type=float, help="read-path supply (V; default: the configuration's nominal)")
@@ -744,7 +757,7 @@ def main(argv: list[str] | None = None) -> int:
         if a.report:
             with a.report.open("a") as f:
                 what = ("the covering subset of reads" + ("" if a.covering == "all" else f" ({a.covering} half rows)")
-                        if a.covering else "every word")
+                        if a.covering else "every word") + (", the flat extraction" if a.netlist == "pex" else "")
                 f.write(f"\n{what}, VCC {a.vcc_points}, commit {commit(a.report)}:\n\n{ROW_HEAD}\n"
                         + "\n".join(row(rb) for rb in rbs) + "\n")
         return 1 if any(rb.errors() for rb in rbs) else 0
@@ -753,12 +766,13 @@ def main(argv: list[str] | None = None) -> int:
             print("error: --search needs --range FAIL PASS", file=sys.stderr)
             return 2
         try:
-            r = search(cfg, a.search, *a.range, a.steps, a.corner, a.period, a.vcc, a.netlist)
+            period = a.period or default_period(a.corner, a.netlist)
+            r = search(cfg, a.search, *a.range, a.steps, a.corner, period, a.vcc, a.netlist)
         except (SpiceError, ExtractionError, ValueError) as e:
             print(f"error: {e}", file=sys.stderr)
             return 2
         line = (f"{p.name} at {a.corner} (VDD {VDD[a.corner]:g} V, VCC {a.vcc or cfg.vcc_rp_nominal:g} V, "
-                f"period {a.period * 1e9:g} ns): {a.search} {round(r.passing * 1e12)} ps reads every word, "
+                f"{a.netlist}, period {period * 1e9:g} ns): {a.search} {round(r.passing * 1e12)} ps reads every word, "
                 f"{round(r.failing * 1e12)} ps does not ({len(r.steps)} runs: "      # round(): no '-0'
                 + ", ".join(f"{round(x * 1e12)} {'ok' if g else 'fails'}" for x, g in r.steps) + ")")
         print(line)
@@ -767,7 +781,7 @@ def main(argv: list[str] | None = None) -> int:
                 f.write(f"\n{line}; commit {commit(a.report)}\n")
         return 0
     try:
-        rb = simulate(cfg, a.corner, a.period, reads, vcc=a.vcc, extra=tuple(a.probe), netlists=leaves,
+        rb = simulate(cfg, a.corner, a.period or default_period(a.corner, a.netlist), reads, vcc=a.vcc, extra=tuple(a.probe), netlists=leaves,
                       tag="".join(f"_{Path(f).stem}" for f in leaves.values()), netlist=a.netlist)
     except (SpiceError, ExtractionError) as e:
         print(f"error: {e}", file=sys.stderr)

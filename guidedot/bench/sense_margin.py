@@ -15,11 +15,13 @@ A read passes when the least margin of its bits is at least N_SIGMA * sigma. Fix
 (1 .. n) and fixed sample counts; a sample or value that is not a number raises.
 
 `python -m guidedot.bench.sense_margin [--mc N] [--corners ...]` prints sa and ref per corner;
-with configurations (`CONFIG ... [--covering] [--period S] [--jobs N]`) it reads each at every
-corner and VCC point (guidedot.bench.macro_read.sweep, whose runs the memo keeps) and prints the
-least margin of each run in mV and in sigma and its sigma terms; and, from a run of the first
+with configurations (`CONFIG ... [--covering] [--netlist cdl|pex] [--period S] [--jobs N]`) it
+reads each at every corner and VCC point (guidedot.bench.macro_read.sweep, whose runs the memo
+keeps), on the CDL or the flat extraction, and prints the least margin of the stored 0s and of
+the stored 1s of each run in mV and in sigma with its sigma terms; and, from a run of the first
 four covering reads at each corner with the wordlines kept, the sense time (SAE 50 % after the
-selected wordline's 50 %, least and greatest).
+selected wordline's 50 %, least and greatest). It exits 1 naming each run and side short of
+N_SIGMA, or each wrong word.
 """
 from __future__ import annotations
 
@@ -110,6 +112,33 @@ def least_margin(rb: Readback) -> float:
     return min(m)
 
 
+SIDES = {0: "stored 0", 1: "stored 1"}
+
+
+def least_by_side(rb: Readback) -> dict[int, float]:
+    """The least margin (V) of the bits that store a 0 (their line holds its precharge against REF)
+    and of those that store a 1 (their line falls below REF), over every compared read; a side
+    without a bit is an error, not a pass."""
+    out: dict[int, float] = {}
+    for w in rb.words:
+        for b, m in enumerate(w.margin):
+            side = (w.expected >> b) & 1
+            if not math.isfinite(m):
+                raise ValueError(f"{rb.p.name} at {rb.corner}: read {w.read} bit {b}: margin is not a number")
+            out[side] = min(out.get(side, m), m)
+    missing = [SIDES[s] for s in SIDES if s not in out]
+    if missing:
+        raise ValueError(f"{rb.p.name} at {rb.corner}: no compared bit {' or '.join(missing)}")
+    return out
+
+
+def short_sides(rb: Readback, sigma: float, n_sigma: float = N_SIGMA) -> list[str]:
+    """The sides (stored 0, stored 1) whose least margin is under n_sigma * sigma, one line each."""
+    need = n_sigma * _finite(sigma, "sigma")
+    return [f"{SIDES[s]}: {m * 1e3:+.1f} mV < {n_sigma:g} x {sigma * 1e3:.1f} mV"
+            for s, m in sorted(least_by_side(rb).items()) if not m >= need]
+
+
 def short_reads(rb: Readback, sigma: float, n_sigma: float = N_SIGMA) -> list[str]:
     """The compared reads whose least margin is under n_sigma * sigma (or not a number: SAE
     never fired), one line each."""
@@ -127,46 +156,67 @@ def main(argv=None) -> int:
 
     from guidedot.bench import macro_read as M
     from guidedot.rom.config import read_config
+    from guidedot.rom.plan import plan
 
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("config", type=Path, nargs="*", help="macros whose read-backs to judge")
     ap.add_argument("--mc", type=int, default=100, help="samples per corner (seeds 1..N)")
     ap.add_argument("--corners", nargs="+", default=["typ", "slow", "fast"], choices=sorted(VDD))
     ap.add_argument("--covering", action="store_true", help="the covering reads of each macro, not every word")
-    ap.add_argument("--period", type=float, default=M.PERIOD)
+    ap.add_argument("--period", type=float, help="CLK period (s; default: the read-back's for the netlist)")
+    ap.add_argument("--netlist", choices=M.NETLISTS, default="cdl", help="the macro's CDL or its flat extraction")
+    ap.add_argument("--vcc-points", choices=sorted(M.VCC_POINTS), default="all")
     ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--report", type=Path, help="append the table, with its run (commit, command, extractions), here")
     a = ap.parse_args(argv)
     t0 = time.time()
     terms = {}
     for corner in a.corners:
         r = refmc.ref_spread(a.mc, corner)
         terms[corner] = (sa_sigma(a.mc, corner, r.nominal), r.sigma, r.nominal)
+    short: list[str] = []
     if not a.config:
         print("| corner | VDD | REF nominal V | samples | sense amp sigma mV | REF sigma mV |\n|---|---|---|---|---|---|")
         for corner, (sa, ref, nominal) in terms.items():
             print(f"| {corner} | {VDD[corner]:g} | {nominal:.3f} | {a.mc} | {sa * 1e3:.1f} | {ref * 1e3:.2f} |")
     else:
         cfgs = [read_config(c) for c in a.config]
-        rbs = M.sweep(cfgs, a.corners, {c.name: a.period for c in cfgs}, a.jobs, covering="all" if a.covering else None)
+        rbs = M.sweep(cfgs, a.corners, {c.name: a.period for c in cfgs}, a.jobs, a.vcc_points,
+                      covering="all" if a.covering else None, netlist=a.netlist)
         sense = {}
         for cfg in cfgs:
-            from guidedot.rom.plan import plan
             reads = M.covering_vectors(plan(cfg))[:5]
             for corner in a.corners:
-                rb = M.simulate(cfg, corner, a.period, reads, extra=tuple(sorted({f"wl{r.address // 4}" for r in reads})),
-                                tag="_wl")
+                rb = M.simulate(cfg, corner, a.period or M.default_period(corner, a.netlist), reads,
+                                extra=tuple(sorted({f"wl{r.address // 4}" for r in reads})), tag="_wl", netlist=a.netlist)
                 sense[(cfg.name, corner)] = sense_times(rb)
-        print("| macro | corner | VCC V | reads | least margin mV | sigma mV (amp, REF, over the reads) | "
-              "least margin / sigma | sense time ps (VCC nominal) |\n|---|---|---|---|---|---|---|---|")
+        lines = ["| macro | netlist | corner | period ns | VCC V | reads | least margin stored 0 / stored 1 mV | "
+                 "sigma mV (amp, REF, over the reads) | stored 0 / stored 1 in sigma | sense time ps (VCC nominal) |",
+                 "|---" * 10 + "|"]
         for rb in rbs:
             sa, ref, _ = terms[rb.corner]
             b = Budget(sa, ref, pattern_sigma(rb))
-            m = least_margin(rb)
+            side = least_by_side(rb)
             st_ = sense[(rb.p.name, rb.corner)]
-            print(f"| {rb.p.name} | {rb.corner} | {rb.vcc:g} | {len(rb.words)} | {m * 1e3:+.0f} | {b.sigma * 1e3:.1f} "
-                  f"({sa * 1e3:.1f}, {ref * 1e3:.1f}, {b.pattern * 1e3:.1f}) | {m / b.sigma:.1f} | "
-                  f"{min(st_) * 1e12:.0f}..{max(st_) * 1e12:.0f} |")
+            lines.append(f"| {rb.p.name} | {a.netlist} | {rb.corner} | {rb.period * 1e9:g} | {rb.vcc:g} | {len(rb.words)} | "
+                         f"{side[0] * 1e3:+.0f} / {side[1] * 1e3:+.0f} | {b.sigma * 1e3:.1f} "
+                         f"({sa * 1e3:.1f}, {ref * 1e3:.1f}, {b.pattern * 1e3:.1f}) | "
+                         f"{side[0] / b.sigma:.1f} / {side[1] / b.sigma:.1f} | {min(st_) * 1e12:.0f}..{max(st_) * 1e12:.0f} |")
+            short += [f"{rb.p.name} {rb.corner} VCC {rb.vcc:g}: {x}" for x in short_sides(rb, b.sigma)]
+            short += [f"{rb.p.name} {rb.corner} VCC {rb.vcc:g}: wrong word at read {w.read}" for w in rb.errors()]
+        print("\n".join(lines))
+        if a.report:
+            what = "the covering reads" if a.covering else "every word"
+            made = "; ".join(f"{c.name}: {M.pex_macro(c).name}" for c in cfgs) if a.netlist == "pex" else "-"
+            with a.report.open("a") as f:
+                f.write(f"\n{what}, {a.netlist}; commit {M.commit(a.report)}; command `python -m "
+                        f"guidedot.bench.sense_margin {' '.join(argv if argv is not None else sys.argv[1:])}`; "
+                        f"extractions (name_digest of their inputs) {made}; {a.mc} samples per sigma term:\n\n"
+                        + "\n".join(lines) + "\n")
     print(f"\n({a.mc} samples per sigma term and corner, seeds 1..{a.mc}; {time.time() - t0:.0f} s)")
+    if short:
+        print("error: short of the gate (" + f"{N_SIGMA} sigma): " + "; ".join(short), file=sys.stderr)
+        return 1
     return 0
 
 

@@ -15,6 +15,7 @@ names the check that must catch the fault; none of them is reached from guidedot
   csq_ignored                   gd_timer             timer check, read c (test_08)
   level_sensitive_set           gd_timer             timer check, read a against the long CLK (test_08)
   replica_on_reference_bitline  a macro's CDL        6-sigma margin at the SAE instant (test_15)
+  coupled_lines(net, nbrs, ff)  a macro's extraction 6-sigma margin of the stored 0s after extraction (test_16)
   iref_switch_bypassed          gd_iref              EN-low current (test_08)
   drop_one_pmos_finger          gd_decap_*           capacitance floor (test_22)
   decap_gate_on_vdd             gd_decap_vg          capacitance floor (test_22)
@@ -180,6 +181,24 @@ def replica_on_reference_bitline(text: str) -> str:
     stage before the data wordlines, so SAE fires that much early. Caught by: the 6-sigma margin
     at the SAE instant."""
     return _one(r"^(Xtimer \S+ \S+ )RBL3( )", r"\1RBL0\2", text, "Xtimer with TBL on RBL3")
+
+
+def coupled_lines(net: str, neighbours: tuple[str, ...], ff: float) -> Edit:
+    """Deliberate test bug: in a macro's flat extraction (macro_read.pex_macro), `ff` fF of
+    coupling added between bitline `net` and each of `neighbours`, the side-wall coupling a
+    bitline had to each neighbour before the bit cells' shield (2.0 fF in all over 16 rows, of
+    which the shield leaves 0.6-0.7). A stored-0 line between two neighbours that discharge
+    is pulled down at the sense instant. Caught by: the 6-sigma margin of the stored 0s
+    after extraction (test_16)."""
+    def edit(text: str) -> str:
+        caps = "".join(f"Cdeliberate_bug_{k} {net} {n} {ff:g}f\n" for k, n in enumerate(neighbours))
+        for n in (net, *neighbours):
+            if not re.search(rf"\s{re.escape(n)}\s", text):
+                raise AssertionError(f"deliberate test bug: no net {n} in the extraction")
+        text = _one(r"^(\.ENDS\b.*)$", lambda m: caps + m.group(1), text, ".ENDS of the macro")
+        return (f"* DELIBERATE TEST BUG (tests/faults/netlists.py, coupled_lines): {ff:g} fF from {net} "
+                f"to each of {', '.join(neighbours)}\n" + text)
+    return _named(f"coupled_{net}", edit)
 
 
 def iref_switch_bypassed(text: str) -> str:
