@@ -47,6 +47,10 @@ CLOAD = 10e-15             # on each DOUT
 SAMPLE_BEFORE = 100e-12    # DOUT is sampled this long before the next rising edge
 PERIOD = 4e-9
 TSTEP = 5e-12
+# ngspice stops 2 ps past the last cycle: on the flat extraction at slow the time step collapsed
+# ("timestep too small") on the very last point of some runs that ended on the cycle itself
+# (rom16x4, 4.425 ns), and ran to the end 2 ps later; nothing before the end moves.
+TSTOP_PAST = 2e-12
 
 
 @dataclass(frozen=True)
@@ -370,7 +374,7 @@ def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads:
         setup_ps=f"{setup * 1e12:g}" + ("" if setup_cs is None else f" (CS {setup_cs * 1e12:g})"), cload_ff=f"{cload * 1e15:g}", libs=c.lib_lines(), temp=c.temp,
         includes="\n".join(f".include {cell}.spice" for cell in [*leaves, p.name]),
         vdd=vdd, vcc=vcc, ports=" ".join(port_nets), loads="\n".join(f"CL{b} dout{b} 0 {cload:g}" for b in range(cfg.bits)),
-        tstep=f"{TSTEP:g}", tstop=f"{period * (len(reads) + 1):g}", solver=SOLVER[netlist],
+        tstep=f"{TSTEP:g}", tstop=f"{period * (len(reads) + 1) + TSTOP_PAST:g}", solver=SOLVER[netlist],
         probes=" ".join([*(f"v({q})" for q in probes(p, extra)), *(f"i({q})" for q in SUPPLIES)]),
         measures=measures, **stim)
     r = run_deck(run, deck, cells=[*leaves, p.name], netlists={**(netlists or {}), p.name: cdl_path}, keep=["wave.txt"],

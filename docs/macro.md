@@ -75,6 +75,14 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   Carlo 23.6 mV, REF 4.8..6.4 mV; reports/readback.md). The fourth bitline of the dummy group
   is the replica (TBL): a programmed bit on every data wordline, down through gd_sa_ref to the
   timer. reports/readback.md keeps the reference schemes that did not read.
+- Bitline shield: in every half-row bit (gd_rombit2_via / _blank) the column's other Metal2
+  track carries a supply line between each two bitlines (VSS under the VSS rail, VDD under the
+  VDD rail, each tied by a Via1; broken around the wordline's Metal2 pad on the same track). In
+  the flat extraction of a 16-wordline macro a bitline's side-wall coupling to each neighbour
+  falls from 2.0 to 0.6-0.7 fF and its whole capacitance rises from 11.8 to 16.6 fF: a stored 0
+  between two bitlines that discharge in the same read (the adverse pattern) kept +99 mV at the
+  SAE instant without the shield and keeps +247 mV with it (rom64x4_adverse, typ;
+  reports/readback.md, "After extraction"). The CDL holds no wiring, so no CDL run shows either.
 - Supplies: every row's Metal1 rails run edge to edge across the macro; Metal4 straps over the tap
   columns (gd_tap2 in the bit rows, gd_tap in the precharge row, drawn through the rows below)
   join them.
