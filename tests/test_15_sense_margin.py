@@ -98,3 +98,47 @@ def test_sae_early_fails_the_gate(monkeypatch, sense_sigma):
     bad = M.simulate(cfg, "typ", reads=reads, tag="_replica_on_rbl0")
     assert max(w.t_sae for w in bad.words) < min(good.t_sae), "SAE did not come earlier"
     assert S.short_reads(bad, S.Budget(sa, ref, S.pattern_sigma(bad)).sigma)
+
+
+def _sided(*reads: tuple[int, list[float]]):
+    """A read-back stand-in whose reads each have an expected word and one margin (V) per bit."""
+    words = [SimpleNamespace(read=k, address=k, expected=e, margin=list(m)) for k, (e, m) in enumerate(reads)]
+    return SimpleNamespace(words=words, corner="typ", p=SimpleNamespace(name="stand-in"))
+
+
+EDGE = 6 * SIGMA      # the gate as docs/macro.md states it, not the bench's constant
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_each_side_at_its_edge(side):
+    """Word 0b01: bit 0 stores a 1, bit 1 a 0. One side exactly at 6 sigma passes, 0.1 mV under
+    fails that side alone, whichever side it is; the other side far above."""
+    bit = 1 - side           # the bit that stores `side`
+    at = [0.3, 0.3]
+    at[bit] = EDGE
+    assert S.short_sides(_sided((0b01, at)), SIGMA) == []
+    under = [0.3, 0.3]
+    under[bit] = EDGE - 1e-4
+    (line,) = S.short_sides(_sided((0b01, at), (0b01, under), (0b01, [0.3, 0.3])), SIGMA)
+    assert line.startswith(S.SIDES[side])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_by_side_in_both_orders(order):
+    reads = [(0b01, [0.21, 0.35]), (0b01, [0.30, 0.18]), (0b10, [0.25, 0.40])][::order]
+    assert S.least_by_side(_sided(*reads)) == {0: pytest.approx(0.18), 1: pytest.approx(0.21)}
+
+
+def test_a_side_without_a_bit_or_a_margin_that_is_no_number_is_an_error():
+    with pytest.raises(ValueError, match="no compared bit stored 0"):
+        S.least_by_side(_sided((0b11, [0.3, 0.3])))
+    with pytest.raises(ValueError, match="no compared bit stored 0 or stored 1"):
+        S.least_by_side(_sided())
+    with pytest.raises(ValueError, match="not a number"):
+        S.least_by_side(_sided((0b01, [0.3, float("nan")])))
+
+
+def test_the_gate_is_six_sigma():
+    """The bench's constant is the 6 sigma docs/macro.md states; a widened copy would fail here."""
+    assert S.N_SIGMA == 6
+    assert S.short_sides(_sided((0b01, [EDGE - 1e-4, 0.3])), SIGMA)
