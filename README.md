@@ -43,7 +43,7 @@ and its result committed.
 
 Other targets: `make cells` (every leaf cell: build/gds/<cell>.gds), `make list-cells`, `make drc`,
 `make lvs`, `make pex` (klayout-pex 2.5D), `make xor`, `make abut` (abutment arrays), `make views`
-(LEF + Liberty, below), `make block` (routed OpenROAD block), `make sta`, `make wldrvclk` (clocked
+(LEF + Liberty, below), `make block` (routed OpenROAD block), `make sta`, `make readback` / `make readback-corners` (the macro read from its pins on its CDL), `make readback-pex` (the same on the macro's flat klayout-pex extraction, nets named by its LVS) and `make readback-extracted` (every extracted read at typ and slow judged at 6 sigma on each side: reports/readback_extracted.md), `make wldrvclk` (clocked
 wordline drivers on kpex: reports/wldrv_clk.md), `make wldrvclkh` (half-row clocked drivers:
 reports/wldrv_clkh.md), `make areg` (the address register on kpex: reports/areg.md), `make safety`
 / `make mc` / `make sizing` (decoder benches: reports/safety.md, reports/mc.md), `make report` (ME
@@ -64,7 +64,7 @@ against CMOS decoder paths after extraction: reports/me_vs_cmos.md), `make clean
 | `guidedot/views/` | LEF (`lef.py`), Liberty (`liberty.py`, sequential cells in `char_seq.py`), the macro's black-box Verilog (`verilog.py`) |
 | `guidedot/bench/` | ngspice runner (`spice.py`, decks in `sim/`) and every bench: the macro read from its pins (`macro_read.py`), safety, Monte Carlo (`mc.py`), column read, periphery, restorer, sizing, ME against CMOS (`me_vs_cmos.py`), Verilog against ngspice (`vectors.py`) |
 | `guidedot/signoff/` | the kit's run_drc.py / run_lvs.py (`kit.py`, refuses a run that did not happen; `lvs_in_order`: LVS that sees the port order; `drc_cells`: many layouts in one DRC run, a gallery 200 um apart, past the deck's longest rule distance, each marker given to its layout), kit-cell XOR, abutment arrays, kpex wrapper |
-| `tests/` | numbered by hierarchy (0x leaf cells, 1x content files and the macro, its read-back from the pins, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies; `tests/faults/` holds the deliberate test bugs, each with the check that must catch it (index in its `__init__.py`: LVS, netlists, decks, models); `guidedot/` plants none |
+| `tests/` | numbered by hierarchy (0x leaf cells, 1x content files and the macro, its read-back from the pins on the CDL and on its flat extraction, 2x decoder benches, 3x periphery, 4x views, 5x block); `tests/damage.py` makes the damaged copies; `tests/faults/` holds the deliberate test bugs, each with the check that must catch it (index in its `__init__.py`: LVS, netlists, decks, models); `guidedot/` plants none |
 | `reports/` | measured reports; `reports/unmet.md` is the one list of figures not yet met |
 
 `pyproject.toml` declares the package and the `guidedot-rom` command (the macro); the

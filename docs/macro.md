@@ -166,6 +166,25 @@ With the sense instant from the replica bitline (commit 5019c0f; `python -m guid
 | energy per read, rom16x4 (VDD + VCC at 1.2 V) | 2.04..2.35 + 0.79..1.50 pJ | 1.40..1.65 + 0.36..0.54 pJ | 2.94..3.34 + 1.72..2.07 pJ |
 | energy per read, 64x16 covering reads (VDD + VCC) | 2.75..3.58 + 4.32..4.36 pJ | reports/readback.md | reports/readback.md |
 
+After flat extraction (`python -m guidedot.bench.macro_read CONFIG --netlist pex`, `make
+readback-pex`, `make readback-extracted`; klayout-pex 2.5D of the whole macro, nets named by its
+LVS; commits 842b716 / 8b792d8 / 8b34ca1; reports/readback.md, "After extraction"):
+
+| figure | typ (1.2 V, 25 C) | slow (1.08 V, 125 C) |
+|---|---|---|
+| shortest clock period, rom16x4 | 2750 ps | 4425 ps |
+| shortest clock period, 64x16 | 3062 ps | 5000 ps |
+| the period every extracted run uses (macro_read.PEX_PERIOD) | 4 ns | 6 ns |
+| least margin at SAE, stored 0 / stored 1, rom16x4 every word | +249 / +355 mV (10.3 / 14.7 sigma) | +209 / +324 mV (8.7 / 13.5 sigma) |
+| least margin at SAE, stored 0 / stored 1, 64x16 covering reads (checkerboard, address, adverse) | +215 / +388 mV (8.8 / 16.0 sigma) | +177 / +354 mV (7.4 / 14.7 sigma) |
+| clock-to-DOUT, 64x16 covering reads | 1894..2023 ps | 3051..3295 ps |
+| energy per read, 64x16 covering reads (VDD + VCC at 1.2 V) | 4.00..5.78 + 2.48..3.69 pJ | 3.16..4.63 + 1.72..2.80 pJ |
+
+The gate is 6 sigma of the combined offset on each side (guidedot.bench.sense_margin.N_SIGMA):
+a read passes when its stored 0s and its stored 1s each clear it. A period shorter than the
+searched one loses reads (at slow, 4 ns: the timer is not reset when the next edge comes, as the
+replica bitline is still being precharged; the read cycle after extraction is about 4.4 ns).
+
 The same figures with the fixed-chain timer (commit 3f2bcfa), the record the ones above are
 compared with (reports/unmet.md: clock-to-DOUT and the shortest period are longer now):
 

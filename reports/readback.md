@@ -11,6 +11,116 @@ positive when the amp sees the right side (a stored 1 pulls DL below REF). Clock
 50 % to DOUT 50 %, for each bit whose value changes (r rising, f falling). Nothing internal is
 forced: the control, bias, reference current and clamp run inside; one thread per ngspice run.
 
+## After extraction: the bitline shield and the flat-extracted read-back (commits 1ce8993..8b792d8)
+
+The same bench reads the macro's flat extraction (`python -m guidedot.bench.macro_read CONFIG
+--netlist pex`, `make readback-pex`): the macro built as `make macro` builds it, flattened and
+extracted by klayout-pex 2.5D in CC mode (one thread; kpex's LVS must match, every net must reach
+a device or a pin), the nets named by kpex's LVS cross-reference (SAE, REF, DL*, WL*, RBL3 as in
+the CDL; guidedot.signoff.pexwrap.name_nets) and kept under build/pex_macro/ by the digest of the
+GDS, the CDL with its leaf CDLs and the kpex version. Two well-only nets per macro (gd_clamp's
+Schottky wells: no device terminal) lose their 14 capacitors, 0.39 fF in all, which ngspice
+could not solve (no DC path); the netlist's header says so. ngspice runs the extraction on its
+KLU solver (the same reads within a few ps, about half the time on the 64x4); CDL runs keep the
+default solver. kpex 2.5D in CC mode writes no resistors: no wire's RC is in either netlist.
+
+### The coupling that pulled the stored 0s down, confirmed, and the shield
+
+rom64x4_adverse (tests/cases: 16 wordlines, bitlines as long as the 64x16's; every stored 0
+between two stored 1s on its wordline), flat-extracted, covering reads at typ, 4 ns. Before: the
+layout of 02be2cf (gd_rombit2 as it was: `git checkout 02be2cf -- guidedot/cells/rombit2.py`, then
+the command below); after: 1ce8993. Command: `python -m guidedot.bench.macro_read
+tests/cases/rom64x4_adverse.yaml --netlist pex --covering --period 4e-9 --probe wl0 wl1 wl2 rbl3
+bl0 bl1 bl2 bl3 bl4 bl5` (the read-back code of 1ce8993 in both).
+
+| extraction | bitline to each neighbour (Metal2 side wall, 16 rows) | a bitline in all | replica RBL3 in all | bitline-to-bitline capacitors |
+|---|---|---|---|---|
+| without the shield (02be2cf's bit) | 1.93..2.11 fF | 11.2..11.8 fF | 14.4 fF | 21, 37.6 fF |
+| with the shield (1ce8993) | 0.60..0.70 fF | 15.3..16.6 fF | 19.2 fF | 21, 11.8 fF |
+
+Least margin at the SAE instant of each covering read (mV; a stored 0 sees REF from above):
+
+| address | 0 | 5 | 11 | 12 | 18 | 23 | 25 | 30 | 32 | 37 | 43 | 44 | 50 | 55 | 57 | 62 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| without the shield | +357 | +111 | +104 | +180 | +100 | +356 | +132 | +361 | +207 | +111 | +358 | +358 | +99 | +358 | +133 | +105 |
+| with the shield | +363 | +259 | +255 | +278 | +248 | +365 | +271 | +365 | +296 | +259 | +363 | +364 | +247 | +366 | +274 | +247 |
+
+The reads whose least margin is a stored 0 (all but 0, 23, 30, 43, 44, 55, which hold only 1s)
+gain 89..152 mV; the most where both neighbours discharge (address 5, bit 3: BL13 between BL12
+and BL14, +111 -> +259 mV), the least where one does (address 32: +207 -> +296). The stored 1s
+move by under 10 mV (-356..-365 -> -363..-372). The shield costs time: every bitline, the
+replica among them, carries 40 % more, and SAE fires 45..52 ps later (CLK -> SAE 1283..1388 ->
+1335..1432 ps; clock-to-DOUT 1652..1873 -> 1702..1866 ps). The mechanism is the one the issue's
+runs named (the neighbours' swing times their share of the selected line's capacitance); the
+CDL, without wiring, shows none of it. Tried: only the shield (docs/macro.md, "Bitline shield");
+neighbours that do not swing (a precharge per selected column) and an earlier sense instant were
+not built.
+
+### Every read after extraction, in mV and in sigma, beside the CDL
+
+Sigma as above (sense amp Monte Carlo 23.6 mV, REF 5.5 / 4.8 mV at typ / slow, 100 samples, and
+REF over each run's reads). Extracted runs at the extracted period (typ 4 ns, slow 6 ns:
+macro_read.PEX_PERIOD), every VCC point (1.08, 1.2, 1.32 V: the margins do not move with VCC).
+Runs: `python -m guidedot.bench.sense_margin CONFIG ... --netlist pex [--covering] --corners typ
+slow`, rom16x4 and the 64x16 checkerboard and adverse images at 842b716 (ngspice stopping at the
+last cycle; their decks are those of 8b34ca1 less its 2 ps), the 64x16 address image at 8b792d8;
+clock-to-DOUT, CLK -> SAE and energy from `python -m guidedot.bench.macro_read CONFIG --netlist
+pex --sweep --corners typ slow [--covering]` on the same runs. The CDL columns are the figures
+of "Every corner since the replica timer" below (commit 5019c0f, 4 ns), unchanged: the shield
+has no device and the CDL no wiring.
+
+| macro, reads | corner | extracted: least stored 0 / stored 1 mV (sigma) | CDL: least margin mV (sigma) | sense time, WL -> SAE, extracted ps | CLK -> SAE extracted ps | clock-to-DOUT extracted ps (rise / fall) | energy per read extracted, VDD + VCC at 1.2 V pJ |
+|---|---|---|---|---|---|---|---|
+| rom4x1, every word | typ | +310..+340 (5 reads, both sides; 1ce8993) | +257 (10.6) | - | 1149..1172 | 1523 / 1601 | 2.13..2.20 + 0.37..0.75 |
+| rom16x4, every word | typ | +249 (10.3) / +355 (14.7) | +247 (10.2) | 444..447 | 1188..1281 | 1555..1651 / 1618..1705 | 2.54..2.90 + 0.69..1.65 |
+| rom16x4, every word | slow | +209 (8.7) / +324 (13.5) | +212 (8.8) | 722..726 | 1933..2093 | 2534..2686 / 2639..2796 | 2.00..2.29 + 0.49..0.72 |
+| rom64x4_adverse, covering | typ | +247 / +363 (test_16 gates it at 6 sigma) | not run | - | 1335..1432 | 1702..1800 / 1765..1866 | 2.99..3.58 + 5.65..6.23 |
+| rom64x16_checker, covering | typ | +234 (9.6) / +393 (16.2) | +229 (9.4), both images | 625..635 | 1471..1575 | 1977..1984 / 1992..2011 | 4.74..5.78 + 2.48..3.69 |
+| rom64x16_checker, covering | slow | +195 (8.1) / +359 (14.9) | +196 (8.1), both images | 1022..1039 | 2364..2564 | 3200..3219 / 3228..3276 | 3.77..4.63 + 1.72..2.80 |
+| rom64x16_address, covering | typ | +226 (9.3) / +388 (16.0) | (above) | 624..629 | 1465..1572 | 1896..2008 / 1896..2004 | 4.00..4.59 + 2.48..3.69 |
+| rom64x16_address, covering | slow | +187 (7.8) / +354 (14.7) | (above) | 1019..1027 | 2355..2559 | 3052..3265 / 3059..3263 | 3.16..3.66 + 1.72..2.80 |
+| rom64x16_adverse, covering | typ | +215 (8.8) / +392 (16.1) | CDL_ADVERSE_TYP | 634..638 | 1469..1585 | 1894..2013 / 1905..2021 | 5.28..5.75 + 2.48..3.69 |
+| rom64x16_adverse, covering | slow | +177 (7.4) / +358 (14.9) | CDL_ADVERSE_SLOW | 1038..1044 | 2361..2580 | 3051..3277 / 3073..3295 | 4.20..4.61 + 1.72..2.80 |
+
+Every one of these reads gives its word and clears 6 sigma on both sides; the least, 7.4 sigma, is
+a stored 0 of the adverse image at slow. Not run after extraction: the fast corner, rom44x7, and
+the 64x16's every word (its covering reads meet every wordline, decoder row, mux phase and amp).
+The per-read tables, the full sigma tables with each run's commit, command and extraction
+digest: reports/readback_extracted.md.
+
+### The shortest period after extraction, and why a read was lost at slow with 4 ns
+
+`python -m guidedot.bench.macro_read CONFIG --netlist pex --search period --corner C --range FAIL
+PASS --steps N` (the covering reads; a step passes when every read gives its word and is decided):
+
+| macro | corner | reads every word | does not | runs | commit |
+|---|---|---|---|---|---|
+| rom16x4 | typ | 2750 ps | 2672 ps | 1500 fails, 4000 ok, 2750 ok, 2125, 2438, 2594, 2672 fail | 842b716 |
+| rom16x4 | slow | 4425 ps | 4312 ps | 2400 fails, 6000 ok, 4200 fails, 5100 ok, 4650 ok, 4425 ok, 4312 fails | 8b34ca1 |
+| rom64x16_checker | typ | 3062 ps | 2875 ps | 2500 fails, 4000 ok, 3250 ok, 2875 fails, 3062 ok | 8b34ca1 |
+| rom64x16_checker | slow | 5000 ps | 4750 ps | 4000 fails, 6000 ok, 5000 ok, 4500 fails, 4750 fails | 8b34ca1 |
+
+Against the CDL (rom16x4 typ 1856 ps with the replica timer; the fixed chain's 1288 ps) the
+extracted macro needs half again as long. Every extracted run uses 4 ns at typ and 6 ns at slow
+(macro_read.PEX_PERIOD; docs/macro.md). Why the 64x16 at slow loses every second read at 4 ns
+(8b34ca1, its first five covering reads with the timer's nets probed): after the read of the
+edge at 8 ns, WIN falls at 10.56 ns, SAE at 11.58 ns, the bitline precharge is back on at
+11.77..12.12 ns and the replica bitline TBL (RBL3, 19 fF) is precharged past its trip point only at
+12.39 ns; the edge at 12 ns finds the timer not reset (SAEF still high on a low TBL), so WIN
+never rises, no wordline opens, SAE never fires and DOUT keeps the last word; the edge at 16 ns
+reads again. The read cycle at slow after extraction is about 4.4 ns from CLK to TBL's return.
+The rom16x4's period search at slow first stopped on an ngspice failure at the run's last
+point (4425 ps: "timestep too small" at tstop, with either solver); runs now end 2 ps past the
+last cycle (macro_read.TSTOP_PAST), which nothing before the end sees.
+
+### Times
+
+kpex 2.5D CC flat, one thread, 8-core machine under load: rom4x1 2 min (1.2 GB), rom64x4 7.5 min,
+64x16 28 min (9.1 GB peak). ngspice (one thread, KLU): rom64x4 covering reads (17 edges of 4 ns)
+610..660 s with the default solver, 517 s with KLU beside other runs; a 64x16 covering run 905..925 s
+at typ (17 edges of 4 ns), 1240..1365 s at slow (6 ns); the issue's runs without KLU took 1325 s for
+9 edges of 3 ns.
+
 ## The sense instant from a replica bitline (commit 5019c0f)
 
 Until 2abd9d6 SAE came from a fixed delay chain in gd_timer, whatever the macro's size: in the

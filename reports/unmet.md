@@ -8,14 +8,14 @@ it measures the target met (and the report it names says so).
 |---|---|---|---|---|
 | Column read margin (column bench: one sense amp's 64 bits, flat-extracted stack, t_sae 190 ps) | every read: right decision and margin > 3 x offset sigma = 66 mV at typ and slow | slow, adverse0 (a 0 among leaking 1s): 62 mV; the other 15 reads 77..231 mV. On the hierarchical extraction, which left the leaves' wiring without capacitance, the same read gave 90 mV | reports/column_read.md | `python -m guidedot.bench.column --mux gd_colmux4p` |
 | ME-NAND4 select delay against the best CMOS NAND4 path (address -> wordline, after extraction) | ME faster by 35 % at the load where ME is meant to win; at least no slower | ME slower by 21-26 % (typ) and 16-20 % (slow) at 16/64/256 columns; no crossover up to 256 columns | reports/me_vs_cmos.md | `make report` |
-| Sense margin at the SAE instant, after extraction (before regeneration) | >= 6 sigma of the combined offset (sense amp, reference, spread over the reads) on the flat-extracted column stack and on the covering reads of the flat-extracted rom16x4 and 64x16 at typ and slow | not run on an extraction since the sense instant follows the replica bitline (commit 5019c0f); on the CDL every read of rom4x1, rom16x4 and the 64x16's covering reads (both images) clears it at typ, slow and fast and the VCC limits (least margin +196 mV = 8.1 sigma, the 64x16 address image at slow; reports/readback.md); the column bench (reports/column_read.md) still times SAE 190 ps after the wordline, not by the replica | reports/readback.md | `python -m guidedot.rom.macro CONFIG` then the flat kpex of guidedot.signoff.pexwrap.extract and the read-back on it |
+| Sense margin at the SAE instant on the flat-extracted column stack (column bench) | >= 6 sigma of the combined offset | not run since the sense instant follows the replica bitline: the column bench (reports/column_read.md) still times SAE 190 ps after the wordline. On the flat-extracted macro it is met at typ and slow (commits 842b716, 8b792d8): rom16x4 every word, stored 0 / stored 1 at least +249 / +355 mV typ (10.3 / 14.7 sigma) and +209 / +324 slow (8.7 / 13.5); the 64x16 checkerboard, address and adverse images' covering reads +215 / +388 typ (8.8 / 16.0) and +177 / +354 slow (7.4 / 14.7); fast not run after extraction | reports/readback.md (After extraction), reports/column_read.md | `python -m guidedot.bench.column --mux gd_colmux4p` |
 | 64x16 macro area, goal | <= 7,500 um2 (the floor, <= 15,240 um2 of RM_IHPSG13_1P_64x16, is met) | 13,274 um2 (113.28 x 117.18 um, 12.96 um2 per bit; bits 28 %, column periphery 24 %, decoder 21 %, control 12 %) | docs/macro.md | `make macro` |
-| 64x16 clock-to-DOUT after extraction | <= 0.8 ns typ, <= 1.3 ns slow | not measured after extraction; on the CDL, with SAE from the replica bitline (commit 5019c0f), the 64x16's covering reads at typ 1.37..1.43 ns (rom16x4 every word 1.21..1.31 ns typ, 1.93..2.14 slow, 0.81..0.89 fast) | reports/readback.md | `make readback-corners CONFIGS=...` |
-| 64x16 energy per read after extraction | <= 5 pJ | not measured after extraction; on the CDL, since the replica timer (commit 5019c0f), the 64x16's covering reads at typ: VDD 2.8..3.6 pJ plus VCC 4.3 pJ (the wordlines stay open until the stage after SAE: VCC's share doubled from 1.9..2.6 pJ) | reports/readback.md | `make readback-corners CONFIGS=...` |
-| Read-back of every word of two images after extraction | zero errors at typ, slow, fast | not run after extraction; on the CDL (commit 5019c0f) every word of rom4x1 and rom16x4 at typ, slow, fast and the VCC limits, and the covering reads of both 64x16 images at every corner and VCC point, each decided with at least 8.1 sigma at the SAE instant (reports/readback.md; rom44x7 not run: stopped unfinished); the 64x16's every word not run since the replica timer | reports/readback.md | `make readback-corners CONFIGS=...` |
+| 64x16 clock-to-DOUT after extraction | <= 0.8 ns typ, <= 1.3 ns slow | the flat extraction's covering reads (three images, commits 842b716 / 8b792d8): typ 1.89..2.02 ns, slow 3.05..3.30 ns (CLK -> SAE 1.47..1.59 / 2.36..2.58 ns; the bit cells' shield adds about 50 ps: every bitline, the replica among them, carries 40 % more) | reports/readback.md (After extraction) | `make readback-extracted` |
+| 64x16 energy per read after extraction | <= 5 pJ | the flat extraction's covering reads at typ, VCC 1.2 V: VDD 4.00..5.78 pJ + VCC 2.48..3.69 pJ (slow: 3.16..4.63 + 1.72..2.80 pJ); rom16x4 every word typ 2.54..2.90 + 0.69..1.65 pJ | reports/readback_extracted.md | `make readback-extracted` |
+| Read-back of every word of two images after extraction | zero errors at typ, slow, fast | zero errors where run: rom16x4 every word and the covering reads of the 64x16 checkerboard, address and adverse images, flat-extracted, at typ (4 ns) and slow (6 ns) and every VCC point; not run: the 64x16's every word after extraction (each run of 68 edges about an hour of one core at typ) and the fast corner after extraction | reports/readback.md (After extraction) | `make readback-extracted` |
 | Monte Carlo of the decoder-plus-sense path | zero read errors, >= 1000 samples per corner | not run (no macro); the ME dot alone: reports/mc.md | - | - |
 | Reference current into gd_febias (gd_iref) inside the range the safety bench covers | 20..150 uA at typ, slow, fast and VDD 1.08..1.32 V | 86.8 (slow, 1.08 V) .. 235.1 uA (fast, 1.32 V); 149.8 uA typ 1.2 V, 184.1 typ 1.32 V, 192.5 fast 1.2 V: above 150 uA at 4 of 9 points (gd_febias's diode sits at ~0.95 V, leaving ~0.2 V across the resistor) | tests/test_08_ctrl.py (test_iref_current) | `python -m guidedot.bench.ctrl` |
 | VCL inside the range the safety bench covers, in the 64x16 | the clamp node's swing in a read (0.08..0.61 V over the corners) inside what the safety bench simulated (-0.07..0.48 V), or the npn13G2 limits checked in the macro's own transient | the low side (which sets the worst reverse Vbe) is covered at every corner; the top, 0.53 V typ and 0.61 V fast, is not (a higher VCL lowers the reverse Vbe; Vce does not depend on it). Four Schottky diodes or 190 fF of decoupling bring it to 0.52 V and move no read. VG: stiffening or holding it moves no read the right way (its level, not its swing, sets the restorers' speed), so nothing is added to it | reports/readback.md (Bias nodes) | `python -m guidedot.bench.macro_read tests/cases/rom64x16_address.yaml --corner fast --period 3e-9 --covering` |
-| Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | since the replica timer (commit 5019c0f) only rom16x4 at typ: period 1856 ps, A setup (reports/readback.md); every other limit of reports/readback.md is of the fixed-chain timer (commit 3f2bcfa and before) and stands as history; rom44x7 never searched | reports/readback.md | `python -m guidedot.bench.macro_read CONFIG --search ... --range FAIL PASS` |
-| The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | rom16x4 every word at typ and its covering reads at slow (every word at slow not in CI: the 2-core budget); the 64x16 at typ on its covering reads split between the images (checkerboard lower half rows, address image upper; every wordline once, every amp both values) and the address image with words 5 and 12 swapped failing at exactly those reads | tests/test_14_macro_corners.py, reports/ci_time.md | `make test` |
+| Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | since the replica timer (commit 5019c0f) only rom16x4 at typ: period 1856 ps, A setup (reports/readback.md); every other limit of reports/readback.md is of the fixed-chain timer (commit 3f2bcfa and before) and stands as history; rom44x7 never searched. After extraction (8b34ca1): rom16x4 2750 ps typ, 4425 ps slow; the 64x16 3062 ps typ, 5000 ps slow; setup and hold not searched after extraction, fast not searched | reports/readback.md | `python -m guidedot.bench.macro_read CONFIG --search ... --range FAIL PASS` |
+| The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | rom16x4 every word at typ and its covering reads at slow (every word at slow not in CI: the 2-core budget); the 64x16 at typ on its covering reads split between the images (checkerboard lower half rows, address image upper; every wordline once, every amp both values) and the address image with words 5 and 12 swapped failing at exactly those reads ; after extraction, rom64x4_adverse's covering reads at typ at 6 sigma on both sides and the coupling put back failing (test_16) | tests/test_14_macro_corners.py, tests/test_16_macro_extracted.py, reports/ci_time.md | `make test` |
 | Clock-to-DOUT and the shortest period with the sense instant from the replica bitline | no later than with the fixed chain: 64x16 typ clock-to-DOUT <= 1.12..1.17 ns; shortest period no longer (rom16x4 typ 1288 ps) | 64x16 covering reads at typ 1.37..1.43 ns (SAE 1.05..1.08 ns after CLK against 0.835 ns; the replica trips 85 ps after the wordline and SAE follows 280 ps later: the trip gate waits for TBL's slope, the NAND into gd_saedrv's 16 fingers, the 17 amps; the amp resolves 175 ps after SAE as the stored-1 line has fallen to 0.45 V); rom16x4 typ shortest period 1856 ps (the timer resets only when the replica's precharge has brought TBL back: a pull-up on TBL at RUN's end, or a reset from RUN, would take it out) | reports/readback.md | `python -m guidedot.bench.macro_read CONFIG --search period --range FAIL PASS` |
