@@ -67,7 +67,9 @@ last cycle; their decks are those of 8b34ca1 less its 2 ps), the 64x16 address i
 clock-to-DOUT, CLK -> SAE and energy from `python -m guidedot.bench.macro_read CONFIG --netlist
 pex --sweep --corners typ slow [--covering]` on the same runs. The CDL columns are the figures
 of "Every corner since the replica timer" below (commit 5019c0f, 4 ns), unchanged: the shield
-has no device and the CDL no wiring.
+has no device and the CDL no wiring; the adverse image's, new, at 8b792d8 (`python -m
+guidedot.bench.sense_margin tests/cases/rom64x16_adverse.yaml --covering --corners typ slow fast`,
+reports/readback_extracted.md), stored 0 / stored 1.
 
 | macro, reads | corner | extracted: least stored 0 / stored 1 mV (sigma) | CDL: least margin mV (sigma) | sense time, WL -> SAE, extracted ps | CLK -> SAE extracted ps | clock-to-DOUT extracted ps (rise / fall) | energy per read extracted, VDD + VCC at 1.2 V pJ |
 |---|---|---|---|---|---|---|---|
@@ -79,8 +81,8 @@ has no device and the CDL no wiring.
 | rom64x16_checker, covering | slow | +195 (8.1) / +359 (14.9) | +196 (8.1), both images | 1022..1039 | 2364..2564 | 3200..3219 / 3228..3276 | 3.77..4.63 + 1.72..2.80 |
 | rom64x16_address, covering | typ | +226 (9.3) / +388 (16.0) | (above) | 624..629 | 1465..1572 | 1896..2008 / 1896..2004 | 4.00..4.59 + 2.48..3.69 |
 | rom64x16_address, covering | slow | +187 (7.8) / +354 (14.7) | (above) | 1019..1027 | 2355..2559 | 3052..3265 / 3059..3263 | 3.16..3.66 + 1.72..2.80 |
-| rom64x16_adverse, covering | typ | +215 (8.8) / +392 (16.1) | CDL_ADVERSE_TYP | 634..638 | 1469..1585 | 1894..2013 / 1905..2021 | 5.28..5.75 + 2.48..3.69 |
-| rom64x16_adverse, covering | slow | +177 (7.4) / +358 (14.9) | CDL_ADVERSE_SLOW | 1038..1044 | 2361..2580 | 3051..3277 / 3073..3295 | 4.20..4.61 + 1.72..2.80 |
+| rom64x16_adverse, covering | typ | +215 (8.8) / +392 (16.1) | +255 / +380 (10.5 / 15.6); fast +311 / +417 (12.6 / 16.9) | 634..638 | 1469..1585 | 1894..2013 / 1905..2021 | 5.28..5.75 + 2.48..3.69 |
+| rom64x16_adverse, covering | slow | +177 (7.4) / +358 (14.9) | +215 / +347 (8.9 / 14.4) | 1038..1044 | 2361..2580 | 3051..3277 / 3073..3295 | 4.20..4.61 + 1.72..2.80 |
 
 Every one of these reads gives its word and clears 6 sigma on both sides; the least, 7.4 sigma, is
 a stored 0 of the adverse image at slow. Not run after extraction: the fast corner, rom44x7, and

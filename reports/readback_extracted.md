@@ -54,6 +54,22 @@ extractions rom64x16_address: rom64x16_address_fea625eb8467922c.spice:
 | rom64x16_address | pex | slow | 6 | 1.2 | 16 | +187 / +354 | 24.1 (23.6, 4.8, 1.3) | 7.8 / 14.7 | 1019..1027 |
 | rom64x16_address | pex | slow | 6 | 1.32 | 16 | +187 / +354 | 24.1 (23.6, 4.8, 1.3) | 7.8 / 14.7 | 1019..1027 |
 
+The adverse image on its CDL, for comparison (every corner): the covering reads, cdl; commit
+8b792d8; command `python -m guidedot.bench.sense_margin tests/cases/rom64x16_adverse.yaml
+--covering --corners typ slow fast --jobs 3`:
+
+| macro | netlist | corner | period ns | VCC V | reads | least margin stored 0 / stored 1 mV | sigma mV (amp, REF, over the reads) | stored 0 / stored 1 in sigma | sense time ps (VCC nominal) |
+|---|---|---|---|---|---|---|---|---|---|
+| rom64x16_adverse | cdl | typ | 4 | 1.08 | 16 | +255 / +380 | 24.3 (23.6, 5.5, 1.4) | 10.5 / 15.6 | 385..386 |
+| rom64x16_adverse | cdl | typ | 4 | 1.2 | 16 | +255 / +380 | 24.2 (23.6, 5.5, 0.3) | 10.5 / 15.7 | 385..386 |
+| rom64x16_adverse | cdl | typ | 4 | 1.32 | 16 | +255 / +380 | 24.3 (23.6, 5.5, 1.4) | 10.5 / 15.6 | 385..386 |
+| rom64x16_adverse | cdl | slow | 4 | 1.08 | 16 | +215 / +347 | 24.1 (23.6, 4.8, 1.0) | 8.9 / 14.4 | 619..619 |
+| rom64x16_adverse | cdl | slow | 4 | 1.2 | 16 | +215 / +347 | 24.1 (23.6, 4.8, 1.0) | 8.9 / 14.4 | 619..619 |
+| rom64x16_adverse | cdl | slow | 4 | 1.32 | 16 | +215 / +347 | 24.1 (23.6, 4.8, 1.0) | 8.9 / 14.4 | 619..619 |
+| rom64x16_adverse | cdl | fast | 4 | 1.08 | 16 | +311 / +417 | 24.6 (23.7, 6.4, 1.7) | 12.6 / 16.9 | 257..257 |
+| rom64x16_adverse | cdl | fast | 4 | 1.2 | 16 | +311 / +417 | 24.6 (23.7, 6.4, 1.7) | 12.6 / 16.9 | 257..257 |
+| rom64x16_adverse | cdl | fast | 4 | 1.32 | 16 | +311 / +417 | 24.6 (23.7, 6.4, 1.7) | 12.6 / 16.9 | 257..257 |
+
 ## The same runs, read-back rows
 
 `python -m guidedot.bench.macro_read CONFIG --netlist pex --sweep --corners typ slow [--covering]`
