@@ -133,7 +133,11 @@ def test_naming_the_design_works(cfg, extraction, tmp_path):
     assert out.read_text() == extraction.read_text()
 
 
-@pytest.mark.parametrize("garble", ["no capacitance", "a pin gone", "no element", "no lvsdb"])
+GARBLES = {"no capacitance": "no capacitance", "a pin gone": "not the schematic's",
+           "no element": "no element kpex writes", "no lvsdb": ""}
+
+
+@pytest.mark.parametrize("garble", list(GARBLES))
 def test_garbled_extraction_is_refused(cfg, extraction, tmp_path, garble):
     raw, lvsdb, cdl = _raw(cfg, extraction)
     text = raw.read_text()
@@ -147,7 +151,7 @@ def test_garbled_extraction_is_refused(cfg, extraction, tmp_path, garble):
         lvsdb = tmp_path / "none.lvsdb"
     bad = tmp_path / "garbled.kpex.spice"
     bad.write_text("* DELIBERATE TEST BUG: a garbled copy of kpex's netlist\n" + text)
-    with pytest.raises(Exception):
+    with pytest.raises(RuntimeError, match=GARBLES[garble]):
         pexwrap.name_nets(cfg.name, bad, cdl, lvsdb, tmp_path / "out.spice")
     assert not (tmp_path / "out.spice").exists()
 

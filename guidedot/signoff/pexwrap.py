@@ -222,14 +222,16 @@ def _model(ln: str) -> str:
     return tok[k - 1]
 
 
-def check_elements(cell: str, extracted: Path, elements: list[str]) -> None:
-    """An extraction to simulate holds every device model of the cell's CDL and the wiring's
-    capacitance, and no line kpex does not write (devices as X, capacitors C, resistors R)."""
+def check_elements(cell: str, extracted: Path, elements: list[str], devices: list[str] | None = None) -> None:
+    """An extraction to simulate holds every device model of the cell's CDL (or of `devices`,
+    the schematic's device lines) and the wiring's capacitance, and no line kpex does not write
+    (devices as X, capacitors C, resistors R)."""
     odd = [ln for ln in elements if ln[0].upper() not in "XCR"]
     if odd:
         raise SystemExit(f"{extracted}: lines that are no element kpex writes: {odd[:3]}")
     models = {_model(ln) for ln in elements if ln[0].upper() == "X"}
-    cdl = [ln for ln in (CDL_DIR / f"{cell}.cdl").read_text().splitlines() if ln[:1].upper() in "MQDRX"]
+    cdl = devices if devices is not None else \
+        [ln for ln in (CDL_DIR / f"{cell}.cdl").read_text().splitlines() if ln[:1].upper() in "MQDRX"]
     missing = sorted({_model(ln) for ln in cdl} - models)
     if not models or missing:
         raise SystemExit(f"{extracted}: {cell}_pex holds {sorted(models) or 'no devices'}; "
@@ -331,15 +333,10 @@ def name_nets(cell: str, extracted: Path, schematic: Path, lvsdb: Path, out: Pat
     if end is None:
         raise RuntimeError(f"{extracted}: .SUBCKT {cell} has no .ENDS")
     elements = [ln.strip() for ln in lines[start + 1:end] if ln.strip() and not ln.lstrip().startswith("*")]
-    odd = [ln for ln in elements if ln[0].upper() not in "XCR"]
-    if odd:
-        raise RuntimeError(f"{extracted}: lines that are no element kpex writes: {odd[:3]}")
-    if not any(ln[0].upper() == "C" for ln in elements):
-        raise RuntimeError(f"{extracted}: {cell} holds no capacitance")
-    leaf_models = {_model(ln) for ln in _schematic_devices(schematic)}
-    models = {_model(ln) for ln in elements if ln[0].upper() == "X"}
-    if not models or leaf_models - models:
-        raise RuntimeError(f"{extracted}: {cell} holds {sorted(models)}, missing {sorted(leaf_models - models)}")
+    try:
+        check_elements(cell, extracted, elements, _schematic_devices(schematic))
+    except SystemExit as e:
+        raise RuntimeError(str(e)) from None
 
     def rename(n: str) -> str:
         return names.get(n.replace("\\", ""), n)
