@@ -272,11 +272,15 @@ def test_period_vectors_show_a_read_that_did_not_happen(case, covering):
 
 
 class _FakeRead:
-    def __init__(self, good: bool):
-        self._good = good
+    """A read-back stand-in: its words right or wrong, and decided or not (SAE never fired)."""
+    def __init__(self, good: bool, decided: bool = True):
+        self._good, self._decided = good, decided
 
     def errors(self):
         return [] if self._good else ["wrong"]
+
+    def undecided(self):
+        return [] if self._decided else ["read 1 (address 0): SAE never fired"]
 
 
 @pytest.mark.parametrize("kind, limit", [("period", 2.3e-9), ("setup", 40e-12), ("hold", 90e-12)])
@@ -285,7 +289,7 @@ def test_search_bisects_to_the_limit_with_a_fixed_count(monkeypatch, kind, limit
     (hi - lo) / 2**6, each step one run; a range that does not bracket the limit is an error."""
     calls = []
 
-    def fake(cfg, corner, reads=None, vcc=None, tag="", period=M.PERIOD, setup=M.SETUP, setup_cs=None):
+    def fake(cfg, corner, reads=None, vcc=None, tag="", period=M.PERIOD, setup=M.SETUP, setup_cs=None, netlist="cdl"):
         x = {"period": period, "setup": setup, "hold": period - setup}[kind]
         calls.append(x)
         return _FakeRead(x >= limit - 1e-18)
@@ -299,6 +303,17 @@ def test_search_bisects_to_the_limit_with_a_fixed_count(monkeypatch, kind, limit
         M.search(read_config(CASE), kind, limit, hi, 2)     # the lower end reads right: no bracket
     with pytest.raises(ValueError, match="must fail"):
         M.search(read_config(CASE), kind, lo, limit - (hi - lo) / 100, 2)   # the upper end fails
+
+
+def test_search_step_with_an_undecided_read_fails(monkeypatch):
+    """Below 2.3 ns every word is right on DOUT (the last word held) but a read is undecided (SAE
+    never fired): such a step fails, so the search finds 2.3 ns, not the lower end."""
+    def fake(cfg, corner, reads=None, vcc=None, tag="", period=M.PERIOD, setup=M.SETUP, setup_cs=None, netlist="cdl"):
+        return _FakeRead(True, decided=period >= 2.3e-9 - 1e-18)
+
+    monkeypatch.setattr(M, "simulate", fake)
+    r = M.search(read_config(CASE), "period", 1e-9, 4e-9, 6)
+    assert r.failing < 2.3e-9 <= r.passing
 
 
 # --- a what-if netlist for one leaf cell (--leaf CELL=NETLIST) --------------------------------

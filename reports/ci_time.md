@@ -37,6 +37,8 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | flat extraction of the tiled stacks and its checks (test_11), alone | 25cfeab | 2 (0,1) | 1290 passed, 1 failed (reports/safety.md's input digest; made again in 9dc8e27) | 39 m 25 s | 76 min |
 | the same with the safety report made again, alone | 9dc8e27 | 2 (0,1) | 1291 passed | 39 m 29 s | 77 min |
 | the review's edge tests (Liberty tolerance, DRC gallery area), alone | 50b4a86 | 2 (0,1) | 1294 passed | 40 m 30 s | 78 min |
+| the replica timer's tests (as measured on issue 47, which gives no more of the run) | 02be2cf | 2 | 1307 passed | 50 m 34 s | 98 min |
+| the flat-extracted 64x4 read at typ in CI (test_16: kpex of the macro, 17 covering edges on KLU, the coupling put back on 3 edges), alone | 62b0292 | 2 (0,1) | 1325 passed, 3 failed (test_13's search stand-in lacked the search's new `netlist` keyword; mended in the next commit) | 43 m 25 s | 85 min (82 user + 3 system) |
 
 Two clean clones at once (69e31b9) inflate each other's CPU by about half: the macro read-backs
 are memory-bound ngspice runs (test 13's rom16x4 every-word read took 480 s beside the other run,
@@ -140,6 +142,15 @@ clean-clone runs from 428e903 on include it. No other check has left CI.
   under build/sim/<worker>/ and the DRC gallery under build/drc_gallery/<worker>/; results the
   workers share (kpex netlists, ngspice values, DRC and LVS verdicts, characterizations) are
   made once under a lock and renamed into place (guidedot/cache.py; the kpex wrapper too).
+
+At 62b0292 the slowest tests on 2 cores alone (pytest's --durations, wall): test_16's setup
+(kpex of rom64x4_adverse, flat, and its covering reads at typ on the extraction) 809 s;
+test_14's two 64x16 half-row reads 299 s and 287 s; test_14's corner table 195 s; test_15's
+SAE-early bench 195 s; test_34's checker column 131 s; test_41's library check 120 s; test_14's
+setup limits 105 s; test_16's coupling put back 68 s. test_16 starts first (conftest.LONG_FIRST),
+so its 15 minutes on one worker run beside the rest. Why the run takes 13 CPU-minutes less than
+the 98 stated for 02be2cf is not known here: the tests added since then only add work, so that
+run most likely shared the machine.
 
 ## Ten slowest tests (2 cores, alone, bcaf475; pytest's --durations, wall per test)
 
