@@ -134,7 +134,7 @@ def test_naming_the_design_works(cfg, extraction, tmp_path):
 
 
 GARBLES = {"no capacitance": "no capacitance", "a pin gone": "not the schematic's",
-           "no element": "no element kpex writes", "no lvsdb": ""}
+           "no element": "no element kpex writes", "no lvsdb": "no LVS database"}
 
 
 @pytest.mark.parametrize("garble", list(GARBLES))

@@ -295,6 +295,8 @@ def schematic_names(lvsdb: Path, cell: str) -> dict[str, str]:
     hierarchy dot). An LVS that did not match is an error, not a mapping."""
     import klayout.db as db
 
+    if lvsdb is None or not Path(lvsdb).is_file():
+        raise RuntimeError(f"{lvsdb}: no LVS database of {cell}")
     lvs = db.LayoutVsSchematic()
     lvs.read(str(lvsdb))
     xref = lvs.xref()
