@@ -33,9 +33,15 @@ MACHINE_TOOLS = klayout ngspice openroad sta yosys
 # Tools a fresh machine may lack that Debian packages: installed (apt) when missing.
 APT_TOOLS = iverilog:iverilog vvp:iverilog
 
-CELLS = $(shell test -x $(PY) && $(PY) -m guidedot.cells --list)
-# Cells with devices are checked alone; device-less slices (tap, edges, corner) in gd_abut_lvs / gd_abut_half.
-DEVICE_CELLS = $(basename $(notdir $(shell grep -lE '^[MXQRCD]' views/cdl/*.cdl)))
+# The cell lists are read by the recipe's own shell, so a listing that fails or lists nothing
+# fails the rule instead of checking nothing: `$(LIST_CELLS)` sets $$cells to every drawn cell,
+# `$(LIST_DEVICE_CELLS)` to those with devices (checked alone; the device-less slices, tap, edges
+# and corner, in gd_abut_lvs / gd_abut_half).
+LIST_CELLS = cells="$$($(PY) -m guidedot.cells --list)" && test -n "$$cells" \
+  || { echo "error: '$(PY) -m guidedot.cells --list' failed or listed no cell: nothing to check" >&2; exit 2; }
+LIST_DEVICE_CELLS = cdls="$$(grep -lE '^[MXQRCD]' views/cdl/*.cdl)" && test -n "$$cdls" \
+  || { echo "error: no CDL in views/cdl with a device (grep failed or found none): nothing to check" >&2; exit 2; }; \
+  cells="$$(for f in $$cdls; do basename $$f .cdl; done)"
 export PDK := ihp-sg13g2
 
 .DELETE_ON_ERROR:
@@ -79,9 +85,11 @@ abut: cells
 
 # One kit DRC / LVS run per cell, in parallel: make -j drc
 drc: cells abut
-	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(CELLS) $(ABUT_DRC)))
+	@$(LIST_CELLS); set -x; $(MAKE) -j$(JOBS) $$(for c in $$cells; do echo $(BUILD)/drc/$$c.ok; done) \
+	  $(addprefix $(BUILD)/drc/,$(addsuffix .ok,$(ABUT_DRC)))
 lvs: cells abut
-	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(DEVICE_CELLS) $(ABUT_LVS)))
+	@$(LIST_DEVICE_CELLS); set -x; $(MAKE) -j$(JOBS) $$(for c in $$cells; do echo $(BUILD)/lvs/$$c.ok; done) \
+	  $(addprefix $(BUILD)/lvs/,$(addsuffix .ok,$(ABUT_LVS)))
 
 ABUT_DEC = gd_abut_dec_menand3 gd_abut_dec_menand4_n1
 ABUT_LVS = gd_abut_lvs gd_abut_me_lvs gd_abut_meclk_lvs gd_abut_half gd_abut_drvh_lvs $(ABUT_DEC)
@@ -105,7 +113,7 @@ $(BUILD)/lvs/%.ok: $(BUILD)/gds/%.gds $(CDL_DIR)/%.cdl $(LEF_DIR)/%.lef
 # has the CDL's pin order, so benches swap it for views/cdl/<cell>.cdl by file name, and a canonical
 # inner form (guidedot/signoff/pexwrap.py): the same layout gives the same netlist every run.
 pex: cells
-	$(MAKE) -j$(JOBS) $(addprefix $(BUILD)/pex/,$(addsuffix .spice,$(DEVICE_CELLS)))
+	@$(LIST_DEVICE_CELLS); set -x; $(MAKE) -j$(JOBS) $$(for c in $$cells; do echo $(BUILD)/pex/$$c.spice; done)
 $(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds views/cdl/%.cdl guidedot/signoff/pexwrap.py
 	mkdir -p $(BUILD)/pex
 	PYTHONHASHSEED=0 $(VENV)/bin/kpex extract --pdk ihp_sg13g2 --2.5D --mode CC --threads 1 --gds $< --cell $* \

@@ -1,4 +1,7 @@
-"""Make damaged copies of a built GDS: each edit is one fault a check exists to catch."""
+"""Deliberate test bugs: damaged copies of a built GDS, each edit one fault a check exists to catch.
+
+Every copy written here is a deliberate test bug, written to a test's own folder and never into
+build/ or views/; tests/faults/__init__.py indexes them with the check that catches each."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -32,6 +35,14 @@ class Damaged:
         assert hits, f"nothing on {layer} at ({x}, {y})"
         for s in hits:
             self.cell.shapes(self._li(layer)).erase(s)
+        self.edits += 1
+        return self
+
+    def drop_layer(self, layer) -> "Damaged":
+        """Delete the layer from the whole layout, every cell."""
+        li = self.ly.find_layer(layer.layer, layer.datatype)
+        assert li is not None, f"no layer {layer} in the layout"
+        self.ly.delete_layer(li)
         self.edits += 1
         return self
 

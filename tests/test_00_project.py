@@ -105,6 +105,56 @@ def test_ci_fails_a_run_that_writes_into_home(tmp_path):
     assert "reports/unmet.md" in good.stdout and "CI time: wall" in good.stdout
 
 
+def test_ci_fails_a_run_whose_home_cannot_be_searched(tmp_path):
+    """HOME removed by the run (deliberate test bug): the search for what was written fails, and so
+    does the run, never 'nothing written'."""
+    bad = _ci_copy(tmp_path / "bad", "rm -rf $$HOME")
+    assert bad.returncode != 0 and "cannot search HOME" in bad.stdout, bad.stdout
+
+
+def test_an_empty_parameter_list_fails_the_run(tmp_path):
+    """The project's pytest settings on a test module whose parametrize list came out empty (a
+    deliberate test bug: a glob that matched no file): the run fails at collection."""
+    (tmp_path / "test_empty.py").write_text(
+        "# deliberate test bug: a parameter list built from files that match nothing\n"
+        "import pytest\n\n\n@pytest.mark.parametrize('cell', [])\ndef test_cell(cell):\n    pass\n")
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-c", str(ROOT / "pyproject.toml"),
+                        "--rootdir", str(tmp_path), str(tmp_path / "test_empty.py")], capture_output=True, text=True)
+    assert p.returncode != 0 and "Empty parameter set" in p.stdout, p.stdout
+
+
+# --- the cell lists of make drc / lvs / pex ---------------------------------------------------------
+@pytest.mark.parametrize("verb, fault", [("drc", "listing fails"), ("drc", "lists nothing"),
+                                         ("lvs", "no CDL with a device"), ("pex", "no CDL with a device")])
+def test_a_cell_list_that_fails_checks_nothing_and_fails(tmp_path, verb, fault):
+    """make drc / lvs / pex in a copy whose cell listing fails or lists nothing (deliberate test
+    bugs: a stand-in Python, a CDL folder without devices): the verb fails naming why. `make -n`
+    with cells and abut taken as made: only the verb's own recipe runs."""
+    (tmp_path / "views" / "cdl").mkdir(parents=True)
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    (tmp_path / "views" / "cdl" / "gd_blank.cdl").write_text(".SUBCKT gd_blank A\n.ENDS\n")
+    fake = tmp_path / "python"
+    fake.write_text("#!/bin/sh\n# deliberate test bug: a cell listing that "
+                    + ("fails\nexit 3\n" if fault == "listing fails" else "lists nothing\nexit 0\n"))
+    fake.chmod(0o755)
+    p = subprocess.run([MAKE, "-n", "-o", "cells", "-o", "abut", verb, f"PY={fake}"], cwd=tmp_path,
+                       env=bare_env(tmp_path), capture_output=True, text=True)
+    why = "failed or listed no cell" if verb == "drc" else "no CDL in views/cdl with a device"
+    assert p.returncode != 0 and f"error: " in p.stderr and why in p.stderr, p.stderr
+
+
+def test_the_cell_lists_name_the_cells():
+    """The same recipes in the tree: the sub-make that drc starts (its trace) names every drawn
+    cell, the one of lvs and pex those with devices and not the device-less tap."""
+    for verb, target, has, lacks in (("drc", "drc/{}.ok", "gd_tap", None), ("lvs", "lvs/{}.ok", "gd_senseamp", "gd_tap"),
+                                     ("pex", "pex/{}.spice", "gd_senseamp", "gd_tap")):
+        p = subprocess.run([MAKE, "-n", "-o", "cells", "-o", "abut", verb], cwd=ROOT, capture_output=True, text=True)
+        trace = [ln for ln in p.stderr.splitlines() if ln.startswith("+ ") and " -j" in ln]
+        assert len(trace) == 1 and "error: " not in p.stderr, p.stderr[-800:]
+        assert f"build/{target.format(has)}" in trace[0]
+        assert lacks is None or f"build/{target.format(lacks)}" not in trace[0]
+
+
 # --- the machine's tools, checked up front ----------------------------------------------------
 MACHINE_TOOLS = ("klayout", "ngspice", "openroad", "sta", "yosys", "iverilog", "vvp")
 
@@ -150,28 +200,44 @@ def test_kit_python_without_klayout_named(tmp_path):
 
 
 # --- limits by count, never by the clock ------------------------------------------------------
-CLOCK_LIMIT = re.compile(r"time" r"out *=|HANG_" r"SECONDS")
+CLOCK_LIMIT = re.compile(r"(?i)time-?" r"out|HANG_" r"SECONDS|\bsignal\.al" r"arm\b|\bulimit\s+-\w*t")
 
 
 def clock_limits(text: str) -> list[int]:
-    """Lines (1-based) that give a run a wall-clock limit."""
+    """Lines (1-based) that give a run a wall-clock limit (a keyword, a command, a CI setting)."""
     return [i for i, ln in enumerate(text.splitlines(), 1) if CLOCK_LIMIT.search(ln)]
 
 
-def tracked_python() -> list[Path]:
-    out = subprocess.run(["git", "ls-files", "*.py"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
-    return [ROOT / f for f in out.split()]
+def tracked_files() -> list[Path]:
+    """Every tracked file: code, Makefile, .ci, sim/ decks, block/ scripts, docs, views."""
+    out = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    files = [ROOT / f for f in out.split("\0") if f]
+    assert {"Makefile", ".ci/run", "block/flow.tcl"} <= {f.relative_to(ROOT).as_posix() for f in files}
+    assert any(f.parts[-2] == "sim" for f in files)
+    return files
 
 
 def test_no_wall_clock_limit_decides_a_result():
-    found = {str(f.relative_to(ROOT)): clock_limits(f.read_text()) for f in tracked_python()}
+    found = {str(f.relative_to(ROOT)): clock_limits(f.read_text()) for f in tracked_files()}
     assert {f: ls for f, ls in found.items() if ls} == {}
 
 
-def test_clock_limit_is_caught():
-    assert clock_limits("p = subprocess.run(cmd, " + "time" + "out=300)") == [1]
-    assert clock_limits("x = 1\n" + "HANG_" + "SECONDS = 900") == [2]
+@pytest.mark.parametrize("line", [
+    "p = subprocess.run(cmd, " + "time" + "out=300)",          # Python
+    "\t" + "time" + "out 600 ngspice -b deck.sp",                # a Makefile recipe
+    "    " + "time" + "out-minutes: 60",                         # a CI setting
+    "python -m pytest --" + "time" + "out=900 tests",           # a pytest plug-in
+    "signal.al" + "arm(120)",
+    "ulimit" + " -t 3600",
+    "HANG_" + "SECONDS = 900",
+])
+def test_clock_limit_is_caught(line):
+    assert clock_limits("x = 1\n" + line) == [2]
+
+
+def test_words_about_time_are_not_a_limit():
     assert clock_limits("# ngspice runs to its end; a tool that hangs meets CI's own limit") == []
+    assert clock_limits("print(f'{corner}: {len(jobs)} decks in {time.time() - t0:.0f} s wall')") == []
 
 
 # --- one run folder per worker, one thread per ngspice run ---------------------------------------

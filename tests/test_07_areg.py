@@ -232,3 +232,21 @@ def test_tie_short_of_the_edge_fails_abutted_drc(gds, abutted, kind, tmp_path):
     path, top = abutted[kind]
     bad = Damaged(path, CELL).cut(t.ACTIV, *window).write(tmp_path / "d.gds")
     assert "Act.b" in drc(bad, top, tmp_path / "drc").violations
+
+
+def test_function_check_refuses_a_run_with_samples_missing():
+    """function_errors on values written from the bench's own plan (Q and QB at their wanted
+    levels): the whole sequence passes; one sample's Q, or its QB, missing is an error naming it,
+    not a sample skipped; a run with no sample at all is an error too."""
+    vdd = ab.SUPPLY["typ"]
+    full = {}
+    for name, _, want in ab.function_plan()[2]:
+        full[f"q_{name}"], full[f"qb_{name}"] = (vdd, 0.0) if want else (0.0, vdd)
+    assert ab.function_errors(full, "typ") == []
+    name = ab.function_plan()[2][3][0]
+    for k in (f"q_{name}", f"qb_{name}"):
+        cut = {x: y for x, y in full.items() if x != k}
+        with pytest.raises(ValueError, match=f"1 sample.s. missing from the run: {k}"):
+            ab.function_errors(cut, "typ")
+    with pytest.raises(ValueError, match="no samples to check"):
+        ab.function_errors({}, "typ")

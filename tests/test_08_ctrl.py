@@ -152,6 +152,28 @@ def test_timer_sequence(nets, corner):
     assert B.timer_check(v, B.SUPPLY[corner]) == []
 
 
+
+def _timer_stand_in(edge: float):
+    """A timer bench stand-in whose short-CLK read (b) equals read a from `edge` seconds of CLK
+    high on, 10 % slower below it."""
+    def timer(corner, nets=None, tag="", short_high=None):
+        slow = 1.0 if short_high >= edge else 1.1
+        return {**{f"{n}_a": 1e-10 for n in ("d1", "d2", "d3")}, **{f"{n}_b": slow * 1e-10 for n in ("d1", "d2", "d3")}}
+    return timer
+
+
+def test_min_clk_high_needs_a_bracket(monkeypatch):
+    """The bisection on a stand-in timer whose edge is 130 ps: found within its resolution with
+    the bracket 50..250 ps; a bracket whose low end already reads (edge 40 ps), or whose high end
+    does not (edge 260 ps), is an error, not a number."""
+    monkeypatch.setattr(B, "timer", _timer_stand_in(130e-12))
+    x = B.min_clk_high("typ", lo=50e-12, hi=250e-12, steps=5)
+    assert 130e-12 <= x < 130e-12 + 200e-12 / 2 ** 5
+    for edge in (40e-12, 260e-12):
+        monkeypatch.setattr(B, "timer", _timer_stand_in(edge))
+        with pytest.raises(ValueError, match="the bracket holds no edge"):
+            B.min_clk_high("typ", lo=50e-12, hi=250e-12)
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_colsel_truth_table(nets, corner):
     v = B.colsel(corner, nets)

@@ -18,7 +18,7 @@ from guidedot.cells import clamp, menand
 from guidedot.rom import macro
 from guidedot.rom.plan import REF_BITS, plan
 from guidedot.rom.config import read_config
-from guidedot.rom.readback import bit_positions, mismatches, read_words
+from guidedot.rom.readback import ReadbackError, bit_positions, mismatches, read_words, via_positions
 from guidedot.signoff.kit import drc, lvs_in_order, subckt_ports, view_pin_order
 
 from conftest import ROOT
@@ -60,6 +60,26 @@ def test_macro_lvs_matches(built, case, tmp_path):
 def test_readback_equals_content(built, case):
     gds, _, fp, _ = built(case)
     assert read_words(gds, fp.p) == list(fp.p.cfg.content.words)
+
+
+def test_readback_refuses_a_layout_without_via1(built, tmp_path):
+    """The all-zeros image on a copy whose Via1 layer is gone: refused, not read as its content
+    (deliberate test bug: the programming layer deleted)."""
+    gds, _, fp, _ = built("rom64x16_zeros")
+    assert read_words(gds, fp.p) == [0] * fp.p.cfg.words
+    bad = Damaged(gds).drop_layer(t.VIA1).write(tmp_path / "novia1.gds")
+    with pytest.raises(ReadbackError, match="no Via1 layer"):
+        read_words(bad, fp.p)
+
+
+def test_readback_refuses_a_lost_replica_via(built, tmp_path):
+    """One replica-column via of the all-zeros image turned blank (deliberate test bug): the
+    layer is there but a via that every layout holds is not, so the read is refused."""
+    gds, _, fp, _ = built("rom64x16_zeros")
+    x, y = via_positions(fp.p)[1][5]
+    bad = Damaged(gds).replace_at(x, y, "gd_rombit2_via", "gd_rombit2_blank").write(tmp_path / "d.gds")
+    with pytest.raises(ReadbackError, match="replica column's Via1 is missing on 1 of 32 wordlines .first: wordline 5"):
+        read_words(bad, fp.p)
 
 
 def test_cdl_follows_the_content(built):

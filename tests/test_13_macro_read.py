@@ -351,3 +351,13 @@ def test_variants_are_not_the_cells():
         devices = [[ln for ln in path.read_text().splitlines() if ln[:1] not in ("*", "")]
                    for path in (f, CDL_DIR / f"{cell}.cdl")]
         assert devices[0] != devices[1], f
+
+
+def test_a_run_names_its_commit_or_fails(monkeypatch, tmp_path):
+    """A report's run is named by git; outside a repository (git fails) it is an error, never
+    'unknown'."""
+    assert re.fullmatch(r"[0-9a-f]{7,}( \(with uncommitted changes\))?", M.commit())
+    monkeypatch.setattr(M, "ROOT", tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(RuntimeError, match="cannot name the commit of this run"):
+        M.commit()

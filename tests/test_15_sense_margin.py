@@ -26,6 +26,7 @@ from conftest import ROOT
 from faults.netlists import replica_on_reference_bitline
 
 SIGMA = 0.025
+EDGE = 6 * SIGMA      # the gate as docs/macro.md states it (6 sigma), not the bench's constant
 
 
 def _run(*reads: list[float], refs: list[float] | None = None):
@@ -37,7 +38,7 @@ def _run(*reads: list[float], refs: list[float] | None = None):
 
 
 def test_gate_at_its_edge():
-    edge = S.N_SIGMA * SIGMA
+    edge = EDGE
     assert S.short_reads(_run([edge, 0.3]), SIGMA) == []
     assert len(S.short_reads(_run([edge - 1e-4, 0.3]), SIGMA)) == 1
     assert len(S.short_reads(_run([-edge, 0.3]), SIGMA)) == 1           # the wrong side, by as much
@@ -49,7 +50,7 @@ def test_one_bit_of_one_read_short_among_many():
     runs = [good] * 7
     assert S.short_reads(_run(*runs), SIGMA) == []
     bad = [list(good) for _ in runs]
-    bad[4][11] = S.N_SIGMA * SIGMA - 1e-4
+    bad[4][11] = EDGE - 1e-4
     (line,) = S.short_reads(_run(*bad), SIGMA)
     assert line.startswith("read 4 ")
 
@@ -102,11 +103,10 @@ def test_sae_early_fails_the_gate(monkeypatch, sense_sigma):
 
 def _sided(*reads: tuple[int, list[float]]):
     """A read-back stand-in whose reads each have an expected word and one margin (V) per bit."""
-    words = [SimpleNamespace(read=k, address=k, expected=e, margin=list(m)) for k, (e, m) in enumerate(reads)]
-    return SimpleNamespace(words=words, corner="typ", p=SimpleNamespace(name="stand-in"))
-
-
-EDGE = 6 * SIGMA      # the gate as docs/macro.md states it, not the bench's constant
+    words = [SimpleNamespace(read=k, address=k, expected=e, margin=list(m), ref_at_sae=0.9 + 0.001 * k)
+             for k, (e, m) in enumerate(reads)]
+    return SimpleNamespace(words=words, corner="typ", p=SimpleNamespace(name="stand-in"), vcc=1.2, period=4e-9,
+                           errors=lambda: [], undecided=lambda: [])
 
 
 @pytest.mark.parametrize("side", [0, 1])
@@ -142,3 +142,94 @@ def test_the_gate_is_six_sigma():
     """The bench's constant is the 6 sigma docs/macro.md states; a widened copy would fail here."""
     assert S.N_SIGMA == 6
     assert S.short_sides(_sided((0b01, [EDGE - 1e-4, 0.3])), SIGMA)
+
+
+# --- the command's verdict: python -m guidedot.bench.sense_margin CONFIG -------------------------
+TERMS = {"typ": (0.020, 0.005, 0.9)}       # sense amp and REF sigma (V), REF nominal
+SENSE = {("stand-in", "typ"): [3e-10, 3.2e-10]}
+
+
+def _budget(run) -> float:
+    return S.Budget(0.020, 0.005, S.pattern_sigma(run)).sigma
+
+
+def test_judge_passes_a_run_clear_of_the_gate():
+    run = _sided((0b01, [0.3, 0.3]), (0b10, [0.31, 0.29]))
+    lines, short = S.judge([run], TERMS, SENSE, "cdl")
+    assert short == [] and len(lines) == 3
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_judge_names_a_short_side(side):
+    """One bit of one side 0.1 mV under 6 sigma of the run's own budget; the rest far above."""
+    run = _sided((0b01, [0.3, 0.3]), (0b10, [0.31, 0.29]))
+    bit = 1 - side
+    run.words[0].margin[bit] = 6 * _budget(run) - 1e-4
+    _, short = S.judge([run], TERMS, SENSE, "cdl")
+    (line,) = short
+    assert line.startswith("stand-in typ VCC 1.2: " + S.SIDES[side])
+
+
+def test_judge_refuses_what_it_cannot_judge():
+    """No run; a run without a compared read; an undecided read; a wrong word; a corner without
+    its sigma terms: each a miss naming the run, never a pass."""
+    assert S.judge([], TERMS, SENSE, "cdl")[1] == ["no run to judge"]
+    empty = _sided()
+    (line,) = S.judge([empty], TERMS, SENSE, "cdl")[1]
+    assert line.startswith("stand-in typ VCC 1.2: no read to judge")
+    undecided = _sided((0b01, [0.3, 0.3]), (0b10, [0.31, 0.29]))
+    undecided.undecided = lambda: ["read 1 (address 1): SAE never fired"]
+    (line,) = S.judge([undecided], TERMS, SENSE, "cdl")[1]
+    assert "no read to judge" in line and "SAE never fired" in line
+    wrong = _sided((0b01, [0.3, 0.3]), (0b10, [0.31, 0.29]))
+    wrong.errors = lambda: [wrong.words[1]]
+    assert S.judge([wrong], TERMS, SENSE, "cdl")[1] == ["stand-in typ VCC 1.2: wrong word at read 1"]
+    good = _sided((0b01, [0.3, 0.3]), (0b10, [0.31, 0.29]))
+    (line,) = S.judge([good], {"slow": TERMS["typ"]}, SENSE, "cdl")[1]
+    assert "no read to judge" in line
+
+
+@pytest.mark.parametrize("case", ["clear", "short", "no read"])
+def test_command_exit_status(case, monkeypatch, capsys):
+    """The command on a stand-in sweep: 0 when clear of the gate, 1 naming the run when short or
+    when it has no read to judge."""
+    from guidedot.bench import refmc
+
+    run = {"clear": _sided((0b01, [0.3, 0.3]), (0b10, [0.31, 0.29])),
+           "short": _sided((0b01, [0.05, 0.3]), (0b10, [0.31, 0.29])),
+           "no read": _sided()}[case]
+    run.p.name = "rom4x1"                  # the configuration the command is given
+    monkeypatch.setattr(refmc, "ref_spread", lambda n, corner: SimpleNamespace(nominal=0.9, sigma=0.005))
+    monkeypatch.setattr(S, "sa_sigma", lambda n, corner, ref: 0.020)
+    monkeypatch.setattr(M, "sweep", lambda *a, **k: [run])
+    monkeypatch.setattr(M, "simulate", lambda *a, **k: None)
+    monkeypatch.setattr(S, "sense_times", lambda rb: [3e-10])
+    code = S.main([str(ROOT / "tests/cases/rom4x1.yaml"), "--corners", "typ", "--mc", "3"])
+    err = capsys.readouterr().err
+    if case == "clear":
+        assert code == 0 and err == ""
+    else:
+        assert code == 1 and "rom4x1 typ VCC 1.2: " + ("stored 1" if case == "short" else "no read to judge") in err
+
+
+def test_amp_sigma_refuses_undecided_or_repeated_samples(monkeypatch):
+    """sa_sigma on stand-in Monte Carlo batches: distinct and decided passes; one undecided sample,
+    or two samples alike (the seed did not reach the mismatch), raises."""
+    from guidedot.bench import periph
+
+    monkeypatch.setattr(S, "pex_netlists", lambda cells: {})
+
+    def batch(undecided=0, same=False):
+        offs = [0.01, -0.02, 0.015, 0.03]
+        if same:
+            offs[1] = offs[0]
+        return lambda *a, **k: periph.Offset(offs, undecided, [1e-15 * (1 + (i if not same or i != 1 else 0))
+                                                                 for i in range(4)])
+    monkeypatch.setattr(periph, "sa_offset", batch())
+    assert S.sa_sigma(4, "typ", 0.9) == pytest.approx(0.0209662, rel=1e-4)   # stdev of the four
+    monkeypatch.setattr(periph, "sa_offset", batch(undecided=1))
+    with pytest.raises(ValueError, match="1 of 4 samples had an evaluation that did not resolve"):
+        S.sa_sigma(4, "typ", 0.9)
+    monkeypatch.setattr(periph, "sa_offset", batch(same=True))
+    with pytest.raises(ValueError, match="3 distinct samples of 4"):
+        S.sa_sigma(4, "typ", 0.9)

@@ -12,6 +12,7 @@ slices) is simulated again and must give the report's numbers."""
 from __future__ import annotations
 
 import itertools
+import os
 
 import pytest
 
@@ -199,6 +200,21 @@ def test_runner_reads_values():
 def test_runner_refuses_a_deck_that_did_not_run(deck, need, what):
     with pytest.raises(SpiceError, match="deck.sp"):
         run_deck("t_runner_bad_" + what.replace(" ", "_"), deck, need=need)
+
+
+@pytest.mark.parametrize("script", ["exit 1", "echo '******'; exit 0"])
+def test_digest_refuses_an_ngspice_that_names_no_version(script, tmp_path, monkeypatch):
+    """The digest of a committed result holds ngspice's version: an `ngspice -v` that fails, or
+    that prints no version, is an error (deliberate test bug: a stand-in ngspice first on PATH)."""
+    from guidedot.bench.spice import simulator_inputs
+
+    assert any(isinstance(x, str) and x.startswith("ngspice-") for x in simulator_inputs())
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\n# deliberate test bug: a stand-in ngspice without a version\n" + script + "\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(SpiceError, match="named no ngspice version"):
+        simulator_inputs()
 
 
 def test_bias_range_is_the_operating_range():

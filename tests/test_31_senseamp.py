@@ -10,16 +10,14 @@ from guidedot import tech as t
 from guidedot.cells import outlatch as ol, senseamp as sa
 from guidedot.signoff.kit import drc, lvs
 from guidedot.signoff.pexwrap import extract, wrap
-from guidedot.bench.periph import (OFFSET_BUDGET, REF, VDD, decision, ol_function, sa_eval, sa_function,
-                                 sa_offset)
+from guidedot.bench.periph import (OFFSET_BUDGET, REF, VDD, OffsetError, decision, ol_function, sa_eval,
+                                 sa_function, sa_offset)
 
 from conftest import CDL, pex_netlist
 from damage import Damaged
 
 CELLS = ["gd_senseamp", "gd_outlatch"]
 MC_N = 24
-
-
 
 
 def _kpex(gds: Path, cell: str, tmp: Path) -> Path:
@@ -75,6 +73,21 @@ def test_offset_mc_batch(pex):
     assert o.distinct() == MC_N, "samples repeat: mismatch not in effect"
     assert o.undecided == 0
     assert 1e-3 < o.sigma < OFFSET_BUDGET, (o.sigma, o.samples)
+
+
+def test_offset_outside_its_bracket_is_refused(pex):
+    """The batch's sample farthest from zero, run again with the bisection's bracket 20 % narrower
+    than its offset: refused, naming the seed (not returned as the bracket's end); 25 % wider:
+    the same offset within the bisection's resolution."""
+    nets = {"gd_senseamp": pex["gd_senseamp"]}
+    o = sa_offset(MC_N, "typ", first_seed=2001, nets=nets)
+    k = max(range(MC_N), key=lambda i: abs(o.samples[i]))
+    off = o.samples[k]
+    assert abs(off) > 0.01, o.samples
+    with pytest.raises(OffsetError, match=f"outside the bracket in 1 of 1 samples: seed {2001 + k} "):
+        sa_offset(1, "typ", first_seed=2001 + k, nets=nets, span=0.8 * abs(off))
+    again = sa_offset(1, "typ", first_seed=2001 + k, nets=nets, span=1.25 * abs(off))
+    assert again.samples[0] == pytest.approx(off, abs=2.5 * abs(off) / 2 ** 13)
 
 
 def test_swapped_inputs_fail_lvs_and_invert_the_decision(gds, tmp_path):

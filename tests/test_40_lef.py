@@ -202,7 +202,10 @@ def off_track(m: Macro, dbu: float, tracks: dict[str, L.Track], labels: Labels,
     for name, pin in m.pins.items():
         if pin.use in ("POWER", "GROUND") or name in abutment:
             continue
-        for lname, p in sorted(labels.get(name, []), key=lambda lp: (lp[0], lp[1].x, lp[1].y)):
+        if not labels.get(name):
+            bad.append(f"{name}: no label in the layout, so no pin shape of it is judged")
+            continue
+        for lname, p in sorted(labels[name], key=lambda lp: (lp[0], lp[1].x, lp[1].y)):
             under = [poly for poly in _region(pin.rects, lname, dbu).each() if poly.inside(p)]
             if not under:
                 bad.append(f"{name} {lname} no pin shape at label {p.to_dtype(dbu)}")
@@ -223,7 +226,10 @@ def abutment_problems(m: Macro, cell: str, dbu: float, labels: Labels) -> list[s
         if name not in m.pins:
             bad.append(f"{name}: listed in tech.ABUTMENT_PINS but not a pin")
             continue
-        for lname in sorted({l for l, _ in labels.get(name, [])}):
+        if not labels.get(name):
+            bad.append(f"{name}: no label in the layout, so no pin shape of it is judged")
+            continue
+        for lname in sorted({l for l, _ in labels[name]}):
             for poly in _region(m.pins[name].rects, lname, dbu).each():
                 b = poly.bbox()
                 k0 = -((bl_x - b.left) // grid)  # first grid line at or right of the shape's left edge
@@ -502,6 +508,19 @@ def test_damaged_abutment_list_naming_no_pin_is_caught(gds, monkeypatch):
     monkeypatch.setitem(t.ABUTMENT_PINS, "gd_rombit_via", frozenset({"BLX"}))
     assert abutment_problems(_macro("gd_rombit_via"), "gd_rombit_via", 0.001, drawn("gd_rombit_via").labels) == \
         ["BLX: listed in tech.ABUTMENT_PINS but not a pin"]
+
+
+@pytest.mark.parametrize("check", ["track", "abutment"])
+def test_a_pin_without_its_label_is_caught(gds, tracks, check):
+    """gd_rombit_via's labels less WL (a track pin) or BL (an abutment pin), a deliberate test bug:
+    the pin is named as not judged, never passed unseen; the other pins stay clean."""
+    cell, pin = "gd_rombit_via", {"track": "WL", "abutment": "BL"}[check]
+    labels = {n: ls for n, ls in drawn(cell).labels.items() if n != pin}
+    if check == "track":
+        bad = off_track(_macro(cell), 0.001, tracks, labels, t.ABUTMENT_PINS.get(cell, frozenset()))
+    else:
+        bad = abutment_problems(_macro(cell), cell, 0.001, labels)
+    assert bad == [f"{pin}: no label in the layout, so no pin shape of it is judged"]
 
 
 @pytest.mark.parametrize("cell, pin", [("gd_menand2", "A0"), ("gd_nand4_cmos", "A"), ("gd_wldrv_cmos", "A"),

@@ -43,7 +43,8 @@ from conftest import ROOT, pex_netlist
 
 LIB_DIR = ROOT / "views" / "lib"
 CORNER_NAMES = list(L.LIB_CORNERS)
-TOL = 0.10
+TOL = 0.10             # the gate of (b): what mismatches() reads
+STATED_TOL = 0.10      # the README's "within 10 %": the edge cases are written from this, not TOL
 IREF = 150e-6          # the decoder benches' reference current (guidedot/bench/me_vs_cmos.py)
 
 # The arc checked per cell: (related pin, table, the related input's edge). The select edge:
@@ -322,7 +323,7 @@ def test_delay_error_of_a_delay_that_is_not_one():
     """A negative, zero or NaN delay on either side fails at any tolerance; a delay 1 % off does not."""
     assert delay_error(0.101, 0.1) == pytest.approx(0.01)
     for want, sim in ((0.1, -0.1), (-0.1, 0.1), (0.1, 0.0), (0.0, 0.1), (0.1, math.nan), (math.nan, 0.1)):
-        assert delay_error(want, sim) > TOL, (want, sim)
+        assert delay_error(want, sim) == math.inf, (want, sim)
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
@@ -360,18 +361,18 @@ def _scaled(cell: str, corner: str, k: float) -> Group:
 
 @pytest.mark.parametrize("side", ["high", "low"])
 def test_tolerance_edge(side):
-    """The table scaled so that its worst checked point sits 0.5 % past the tolerance, on the
-    high side and on the low side, fails; 0.5 % inside it, passes. A check at 20 % would pass
-    the first."""
+    """The table scaled so that its worst checked point sits 0.5 % past the stated 10 %, on the
+    high side and on the low side, fails; 0.5 % inside it, passes. Written from the stated
+    number: a gate widened to 20 % passes the first and fails here."""
     cell, corner = "gd_menand2", CORNER_NAMES[0]
     x, y, v = table_of(read(LIB_DIR / f"guidedot_{corner}.lib"), cell)
     ratios = [bilinear(x, y, v, s, ld) / sim for _, s, ld, sim in resim(cell, corner)]
     eps = 0.005
     if side == "high":
-        past, inside = (1 + TOL + eps) / max(ratios), (1 + TOL - eps) / max(ratios)
+        past, inside = (1 + STATED_TOL + eps) / max(ratios), (1 + STATED_TOL - eps) / max(ratios)
     else:
-        past, inside = (1 - TOL - eps) / min(ratios), (1 - TOL + eps) / min(ratios)
-    assert all(abs(inside * r - 1) < TOL for r in ratios), ratios      # the other point stays inside
+        past, inside = (1 - STATED_TOL - eps) / min(ratios), (1 - STATED_TOL + eps) / min(ratios)
+    assert all(abs(inside * r - 1) < STATED_TOL for r in ratios), ratios      # the other point stays inside
     assert mismatches(_scaled(cell, corner, past), cell, corner)
     assert mismatches(_scaled(cell, corner, inside), cell, corner) == []
 
@@ -413,3 +414,43 @@ def test_equality_admits_only_a_last_digit_rounding():
     assert not _same((0.022183,), (0.0110915,))
     assert not _same((0.022183, "x"), (0.022183, "y"))
     assert not _same((0.1, 0.2), (0.1,))
+
+
+def test_the_gate_is_the_stated_tolerance():
+    """The constant the gate reads is the README's 10 %; a copy that widens it fails here and in
+    test_tolerance_edge."""
+    assert TOL == STATED_TOL == 0.10
+
+
+# --- the writer refuses what is not a number ------------------------------------------------------
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_writer_refuses_a_value_that_is_not_a_finite_number(bad):
+    """A table with one NaN or infinite value (a deliberate test bug: a measure that failed):
+    refused by both writers naming the cell, the table and the row, never written as 0; the
+    same table with the value finite is written."""
+    values = np.array([[0.1, 0.2], [0.3, 0.4]])
+    assert str(L._table("cell_rise", "t", [0.01, 0.1], [0.001, 0.01], values)).count("0.4") == 1
+    values[1, 0] = bad
+    with pytest.raises(char_seq.LibertyValueError, match=r"cell_rise values row 1\[0\] is -?(nan|inf)"):
+        L._table("cell_rise", "t", [0.01, 0.1], [0.001, 0.01], values)
+    with pytest.raises(char_seq.LibertyValueError, match=r"rise_constraint values row 1\[0\]"):
+        char_seq._table("rise_constraint", "t", [0.01, 0.1], [0.01, 0.1], values)
+    with pytest.raises(char_seq.LibertyValueError, match="index_2"):
+        L._table("cell_rise", "t", [0.01, 0.1], [0.001, bad], np.ones((2, 2)))
+    with pytest.raises(char_seq.LibertyValueError, match="setup_rising"):
+        char_seq._scalar("setup_rising", bad)
+    assert L.fmt(0.0) == "0" and L.fmt(-1.234567e-3) == "-0.0012346"
+
+
+def test_writer_names_the_cell_of_a_bad_value():
+    """A combinational cell's group built from the committed library's numbers with one arc's
+    delay NaN: refused naming the cell (a deliberate test bug on a copy of the arcs)."""
+    corner = CORNER_NAMES[0]
+    cell = "gd_wldrv_cmos"
+    arcs, static = L.comb_char(cell, corner, L.vdot_at(corner))
+    good = L.cell_group(L.SPECS[cell], arcs, static, L.vdot_at(corner), L._area(cell))
+    assert good.group_name == "cell"
+    bad = copy.deepcopy(arcs)
+    bad[0].cell_rise[0, 0] = math.nan
+    with pytest.raises(char_seq.LibertyValueError, match=f"^{cell}: cell_rise values row 0.0. is nan"):
+        L.cell_group(L.SPECS[cell], bad, static, L.vdot_at(corner), L._area(cell))

@@ -184,9 +184,14 @@ def function_errors(v: dict[str, float], corner: str) -> list[str]:
     captured value or QB not its complement (10 % of VDD)."""
     vdd, bad = SUPPLY[corner], []
     plans = [function_plan()] + [retention_plan(*r) for r in RETENTION]
-    samples = [s for p in plans for s in p[2] if f"q_{s[0]}" in v]
-    if not samples:
+    # a run holds the sequence or retention phases; every sample of a phase it holds is judged
+    held = [p[2] for p in plans if any(f"q_{s[0]}" in v or f"qb_{s[0]}" in v for s in p[2])]
+    if not held:
         raise ValueError("no samples to check")
+    samples = [s for phase in held for s in phase]
+    missing = [k for name, _, _ in samples for k in (f"q_{name}", f"qb_{name}") if k not in v]
+    if missing:
+        raise ValueError(f"{len(missing)} sample(s) missing from the run: {', '.join(missing[:6])}")
     for name, _, want in samples:
         q, qb = v[f"q_{name}"], v[f"qb_{name}"]
         ok = (q > 0.9 * vdd and qb < 0.1 * vdd) if want else (q < 0.1 * vdd and qb > 0.9 * vdd)

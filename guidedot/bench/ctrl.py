@@ -168,7 +168,12 @@ def one_shot_ok(v: dict[str, float]) -> bool:
 
 
 def min_clk_high(corner: str, nets=None, lo: float = 50e-12, hi: float = SHORT_HIGH, steps: int = 5) -> float:
-    """Shortest CLK high time (bisection, s) that still starts a full read."""
+    """Shortest CLK high time (bisection, s) that still starts a full read. The bracket is run
+    first: lo must not start a full read and hi must, else there is no edge between them to find."""
+    ends = {x: one_shot_ok(timer(corner, nets, tag=f"_high{x * 1e12:.0f}", short_high=x)) for x in (lo, hi)}
+    if ends[lo] or not ends[hi]:
+        raise ValueError(f"timer {corner}: CLK high {lo * 1e12:.0f} ps must fail and {hi * 1e12:.0f} ps must "
+                         f"read in full, got {ends[lo]} and {ends[hi]}: the bracket holds no edge")
     for _ in range(steps):
         mid = (lo + hi) / 2
         if one_shot_ok(timer(corner, nets, tag=f"_high{mid * 1e12:.0f}", short_high=mid)):

@@ -604,11 +604,15 @@ def search(cfg: RomConfig, kind: str, lo: float, hi: float, steps: int, corner: 
 def commit(report: Path | None = None) -> str:
     """HEAD, marked when tracked files other than the report being written differ from it."""
     r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True).stdout.splitlines()
+    s = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                       capture_output=True, text=True)
+    if r.returncode or s.returncode or not r.stdout.strip():
+        why = (r.stderr or s.stderr).strip().splitlines()[:1] or ["no output"]
+        raise RuntimeError(f"git in {ROOT} cannot name the commit of this run (exit {r.returncode or s.returncode}: "
+                           f"{why[0]}); a report's figures name the run that made them")
     mine = report.resolve().relative_to(ROOT).as_posix() if report and report.resolve().is_relative_to(ROOT) else None
-    dirty = [ln for ln in changed if ln[3:] != mine]
-    return (r.stdout.strip() or "unknown") + (" (with uncommitted changes)" if dirty else "")
+    dirty = [ln for ln in s.stdout.splitlines() if ln[3:] != mine]
+    return r.stdout.strip() + (" (with uncommitted changes)" if dirty else "")
 
 
 def table(rb: Readback) -> str:

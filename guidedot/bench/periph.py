@@ -69,15 +69,25 @@ def decision(v: dict[str, float]) -> int | None:
     return None
 
 
-def offset_job(corner: str, seed: int, nets=None, ref: float = REF, vdd: float = VDD) -> dict:
+OFFSET_SPAN = 0.15        # V: the bisection's bracket, DL - REF from -span to +span
+OFFSET_STEPS = 14         # bisection steps: span / 2**13 = 18 uV resolution
+
+
+class OffsetError(ValueError):
+    """A Monte Carlo sample whose trip point was not found inside the bracket."""
+
+
+def offset_job(corner: str, seed: int, nets=None, ref: float = REF, vdd: float = VDD,
+               span: float = OFFSET_SPAN) -> dict:
     """One Monte Carlo sample; ref: the common mode of DL and REF at the decision."""
     c = CORNERS[corner]
     deck = template("sa_offset.sp", seed=seed, title=f"{corner} REF={ref:g}", libs=c.lib_lines(mismatch=True),
                     temp=c.temp, vdd=vdd, ref=ref, t_on=T_ON, t_on_e=T_ON + EDGE, cload=CLOAD, tstop=T_STOP,
-                    vhalf=vdd / 2, span=0.15, iters=14)
+                    vhalf=vdd / 2, span=span, iters=OFFSET_STEPS)
     tag = "" if (ref, vdd) == (REF, VDD) else f"_cm{ref * 1e3:.0f}_{vdd * 1e3:.0f}"
+    tag += "" if span == OFFSET_SPAN else f"_span{span * 1e3:g}"
     return dict(run=f"sa_offset_{corner}{tag}_s{seed:05d}", deck=deck, cells=["gd_senseamp"], netlists=nets,
-                need=["offset", "qsup"])
+                need=["offset", "qsup", "bracket_lo_reads", "bracket_hi_reads"])
 
 
 @dataclass
@@ -100,8 +110,16 @@ class Offset:
 
 
 def sa_offset(n: int, corner: str = "typ", first_seed: int = 1, nets=None, ref: float = REF,
-              vdd: float = VDD) -> Offset:
-    res = run_many([offset_job(corner, first_seed + i, nets, ref, vdd) for i in range(n)])
+              vdd: float = VDD, span: float = OFFSET_SPAN) -> Offset:
+    """n samples (seeds first_seed ..); a sample whose trip point lies outside +-span is an
+    OffsetError naming it, never an offset of about span."""
+    res = run_many([offset_job(corner, first_seed + i, nets, ref, vdd, span) for i in range(n)])
+    outside = [f"seed {first_seed + i} (DL - REF = -{span * 1e3:g} mV reads {r['bracket_lo_reads']:g}, "
+               f"+{span * 1e3:g} mV reads {r['bracket_hi_reads']:g})"
+               for i, r in enumerate(res) if (r["bracket_lo_reads"], r["bracket_hi_reads"]) != (1, 0)]
+    if outside:
+        raise OffsetError(f"sense amp offset at {corner}: trip point outside the bracket in {len(outside)} of "
+                          f"{n} samples: " + "; ".join(outside[:5]))
     return Offset([r["offset"] for r in res], sum(1 for r in res if "undecided" in r.values), [r["qsup"] for r in res])
 
 

@@ -21,7 +21,7 @@ keeps), on the CDL or the flat extraction, and prints the least margin of the st
 the stored 1s of each run in mV and in sigma with its sigma terms; and, from a run of the first
 four covering reads at each corner with the wordlines kept, the sense time (SAE 50 % after the
 selected wordline's 50 %, least and greatest). It exits 1 naming each run and side short of
-N_SIGMA, or each wrong word.
+N_SIGMA, each wrong word, and each run with no read to judge (none compared, an undecided read).
 """
 from __future__ import annotations
 
@@ -36,7 +36,7 @@ from guidedot.bench import periph, refmc
 from guidedot.bench.macro_read import VDD, Readback
 from guidedot.cache import pex_netlists
 
-N_SIGMA = 6
+N_SIGMA = 6      # the gate: a read's least margin at least 6 sigma (docs/macro.md)
 
 
 def sa_sigma(n: int, corner: str, ref_level: float) -> float:
@@ -44,6 +44,9 @@ def sa_sigma(n: int, corner: str, ref_level: float) -> float:
     off = periph.sa_offset(n, corner, nets=pex_netlists(["gd_senseamp"]), ref=ref_level, vdd=VDD[corner])
     if off.distinct() < n:
         raise ValueError(f"sense amp Monte Carlo at {corner}: {off.distinct()} distinct samples of {n}")
+    if off.undecided:
+        raise ValueError(f"sense amp Monte Carlo at {corner}: {off.undecided} of {n} samples had an "
+                         "evaluation that did not resolve to full swing")
     return _finite(off.sigma, f"sense amp offset sigma at {corner}")
 
 
@@ -151,6 +154,43 @@ def short_reads(rb: Readback, sigma: float, n_sigma: float = N_SIGMA) -> list[st
     return out
 
 
+def judge(rbs: list[Readback], terms: dict, sense: dict, netlist: str) -> tuple[list[str], list[str]]:
+    """The table of the runs' least margins and the gate's misses, one line each: a side short of
+    N_SIGMA, a wrong word, or a run with no read to judge (none compared, a margin or REF that is
+    not a number, an undecided read); no run at all is a miss too."""
+    from guidedot.bench.macro_read import UndecidedRead
+
+    lines = ["| macro | netlist | corner | period ns | VCC V | reads | least margin stored 0 / stored 1 mV | "
+             "sigma mV (amp, REF, over the reads) | stored 0 / stored 1 in sigma | sense time ps (VCC nominal) |",
+             "|---" * 10 + "|"]
+    short = [] if rbs else ["no run to judge"]
+    for rb in rbs:
+        run = f"{rb.p.name} {rb.corner} VCC {rb.vcc:g}"
+        try:
+            undecided = rb.undecided()
+            if undecided:
+                raise UndecidedRead("; ".join(undecided))
+            sa, ref, _ = terms[rb.corner]
+            b = Budget(sa, ref, pattern_sigma(rb))
+            side = least_by_side(rb)
+            miss = short_sides(rb, b.sigma)
+            st_ = sense[(rb.p.name, rb.corner)]
+            if not st_:
+                raise ValueError("no sense time")
+        except (ValueError, KeyError, UndecidedRead) as e:
+            short.append(f"{run}: no read to judge ({e})")
+            lines.append(f"| {rb.p.name} | {netlist} | {rb.corner} | {rb.period * 1e9:g} | {rb.vcc:g} | "
+                         f"{len(rb.words)} | no read to judge | | | |")
+            continue
+        lines.append(f"| {rb.p.name} | {netlist} | {rb.corner} | {rb.period * 1e9:g} | {rb.vcc:g} | {len(rb.words)} | "
+                     f"{side[0] * 1e3:+.0f} / {side[1] * 1e3:+.0f} | {b.sigma * 1e3:.1f} "
+                     f"({sa * 1e3:.1f}, {ref * 1e3:.1f}, {b.pattern * 1e3:.1f}) | "
+                     f"{side[0] / b.sigma:.1f} / {side[1] / b.sigma:.1f} | {min(st_) * 1e12:.0f}..{max(st_) * 1e12:.0f} |")
+        short += [f"{run}: {x}" for x in miss]
+        short += [f"{run}: wrong word at read {w.read}" for w in rb.errors()]
+    return lines, short
+
+
 def main(argv=None) -> int:
     from pathlib import Path
 
@@ -190,20 +230,7 @@ def main(argv=None) -> int:
                 rb = M.simulate(cfg, corner, a.period or M.default_period(corner, a.netlist), reads,
                                 extra=tuple(sorted({f"wl{r.address // 4}" for r in reads})), tag="_wl", netlist=a.netlist)
                 sense[(cfg.name, corner)] = sense_times(rb)
-        lines = ["| macro | netlist | corner | period ns | VCC V | reads | least margin stored 0 / stored 1 mV | "
-                 "sigma mV (amp, REF, over the reads) | stored 0 / stored 1 in sigma | sense time ps (VCC nominal) |",
-                 "|---" * 10 + "|"]
-        for rb in rbs:
-            sa, ref, _ = terms[rb.corner]
-            b = Budget(sa, ref, pattern_sigma(rb))
-            side = least_by_side(rb)
-            st_ = sense[(rb.p.name, rb.corner)]
-            lines.append(f"| {rb.p.name} | {a.netlist} | {rb.corner} | {rb.period * 1e9:g} | {rb.vcc:g} | {len(rb.words)} | "
-                         f"{side[0] * 1e3:+.0f} / {side[1] * 1e3:+.0f} | {b.sigma * 1e3:.1f} "
-                         f"({sa * 1e3:.1f}, {ref * 1e3:.1f}, {b.pattern * 1e3:.1f}) | "
-                         f"{side[0] / b.sigma:.1f} / {side[1] / b.sigma:.1f} | {min(st_) * 1e12:.0f}..{max(st_) * 1e12:.0f} |")
-            short += [f"{rb.p.name} {rb.corner} VCC {rb.vcc:g}: {x}" for x in short_sides(rb, b.sigma)]
-            short += [f"{rb.p.name} {rb.corner} VCC {rb.vcc:g}: wrong word at read {w.read}" for w in rb.errors()]
+        lines, short = judge(rbs, terms, sense, a.netlist)
         print("\n".join(lines))
         if a.report:
             what = "the covering reads" if a.covering else "every word"
@@ -215,7 +242,7 @@ def main(argv=None) -> int:
                         + "\n".join(lines) + "\n")
     print(f"\n({a.mc} samples per sigma term and corner, seeds 1..{a.mc}; {time.time() - t0:.0f} s)")
     if short:
-        print("error: short of the gate (" + f"{N_SIGMA} sigma): " + "; ".join(short), file=sys.stderr)
+        print(f"error: {len(short)} miss(es) of the {N_SIGMA}-sigma gate:\n  " + "\n  ".join(short), file=sys.stderr)
         return 1
     return 0
 

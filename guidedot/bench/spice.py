@@ -82,8 +82,11 @@ def simulator_inputs() -> list:
     """What every ngspice result here depends on besides its deck and netlists: the kit's model
     cards and OSDI models, its .spiceinit and the ngspice build. A committed result (a library, a
     report) records the digest of these with its own inputs, so a kit or simulator update shows."""
-    out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    version = next((ln.strip("* ") for ln in out.splitlines() if "ngspice-" in ln), out)
+    r = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    version = next((ln.strip("* ") for ln in r.stdout.splitlines() if "ngspice-" in ln), None)
+    if r.returncode or version is None:
+        raise SpiceError(f"`ngspice -v` (exit {r.returncode}) named no ngspice version: the digest of a "
+                         "committed result needs the simulator's")
     files = sorted(p for d in (MODELS, NGSPICE_DIR / "osdi") for p in d.iterdir() if p.is_file())
     return [SPICEINIT, *files, version]
 

@@ -10,6 +10,7 @@
 Every error names the YAML file and the line of the offending key (from the YAML node marks)."""
 from __future__ import annotations
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -70,6 +71,8 @@ def _scalar(path: Path, key: yaml.Node, value: yaml.Node, kind: type):
     v = yaml.constructor.SafeConstructor().construct_object(value)
     if isinstance(v, bool) or not (isinstance(v, kind) or (kind is float and isinstance(v, int))):
         raise RomInputError(path, _line(key), f"'{key.value}' must be {KINDS[kind]}, not {type(v).__name__} {v!r}")
+    if kind is float and not math.isfinite(v):
+        raise RomInputError(path, _line(key), f"'{key.value}' must be a finite number, not {v!r}")
     return float(v) if kind is float else v
 
 

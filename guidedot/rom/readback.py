@@ -18,35 +18,46 @@ from guidedot import tech as t
 from guidedot.cells import rombit
 from guidedot.rom.config import read_config
 from guidedot.rom.content import COLUMN_MUX, RomInputError
-from guidedot.rom.plan import Y_ARRAY, Plan, geometry, plan
+from guidedot.rom.plan import REPLICA_COLUMN, Y_ARRAY, Plan, geometry, plan
 
 
 class ReadbackError(RuntimeError):
     """The GDS is not the macro the configuration describes."""
 
 
-def bit_positions(p: Plan) -> dict[tuple[int, int], tuple[float, float]]:
-    """(wordline, bit column) -> where the programming via of that bit sits (um)."""
+def via_positions(p: Plan) -> tuple[dict[tuple[int, int], tuple[float, float]], list[tuple[float, float]]]:
+    """Where the programming Via1 of each bit sits (um): (wordline, bit column) -> position for the
+    data bits, and the replica column's (a bit on every data wordline) in wordline order."""
     g = geometry(p)
-    out = {}
+    data, replica = {}, []
     x = g.x_array
     for s in p.group_columns():
         if s == "tap":
             x += t.COL_PITCH
             continue
         for k in range(COLUMN_MUX):
-            if s:
-                col = COLUMN_MUX * (s - 1) + k
+            if s or k == REPLICA_COLUMN:
                 for r in range(p.rows):
                     half = 2 + r
                     y0 = Y_ARRAY + half * t.HALF_ROW
                     y = y0 + (t.HALF_ROW - rombit.DRN_Y if half % 2 else rombit.DRN_Y)
-                    out[(r, col)] = (round(x + k * t.COL_PITCH + t.BL_X, 4), round(y, 4))
+                    xy = (round(x + k * t.COL_PITCH + t.BL_X, 4), round(y, 4))
+                    if s:
+                        data[(r, COLUMN_MUX * (s - 1) + k)] = xy
+                    else:
+                        replica.append(xy)
         x += COLUMN_MUX * t.COL_PITCH
-    return out
+    return data, replica
+
+
+def bit_positions(p: Plan) -> dict[tuple[int, int], tuple[float, float]]:
+    """(wordline, bit column) -> where the programming via of that bit sits (um)."""
+    return via_positions(p)[0]
 
 
 def read_words(gds: Path, p: Plan) -> list[int]:
+    """The words the layout stores. The replica column stores a 1 on every wordline whatever the
+    content, so a layout whose programming layer is gone or moved is refused, not read as zeros."""
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(p.name)
@@ -58,14 +69,22 @@ def read_words(gds: Path, p: Plan) -> list[int]:
         raise ReadbackError(f"{gds}: macro is {pr.width()} x {pr.height()} um, {p.cfg.words} words x "
                             f"{p.cfg.bits} bits make {g.width:.2f} x {g.height:.2f} um")
     dbu = ly.dbu
-    vias = set()
     li = ly.find_layer(t.VIA1.layer, t.VIA1.datatype)
-    if li is not None:
-        for it in top.begin_shapes_rec(li):
-            c = it.shape().bbox().transformed(it.trans()).center()
-            vias.add((c.x, c.y))
+    if li is None:
+        raise ReadbackError(f"{gds} has no Via1 layer ({t.VIA1.layer}/{t.VIA1.datatype}): "
+                            "the programming layer the read-back reads is not there")
+    vias = set()
+    for it in top.begin_shapes_rec(li):
+        c = it.shape().bbox().transformed(it.trans()).center()
+        vias.add((c.x, c.y))
+    data, replica = via_positions(p)
+    lost = [r for r, (x, y) in enumerate(replica) if (round(x / dbu), round(y / dbu)) not in vias]
+    if lost:
+        raise ReadbackError(f"{gds}: the replica column's Via1 is missing on {len(lost)} of {len(replica)} "
+                            f"wordlines (first: wordline {lost[0]}); a layout without its programming vias "
+                            "where they belong cannot be read")
     words = [0] * p.cfg.words
-    for (r, col), (x, y) in bit_positions(p).items():
+    for (r, col), (x, y) in data.items():
         if (round(x / dbu), round(y / dbu)) in vias:
             words[r * COLUMN_MUX + col % COLUMN_MUX] |= 1 << (col // COLUMN_MUX)
     return words

@@ -57,6 +57,7 @@ C_load * VDD * VDD on rising outputs.
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -649,11 +650,25 @@ def characterize(cell: str, corner: str, nets=None, workers: int = WORKERS) -> S
 
 
 # --- Liberty --------------------------------------------------------------------------------------
-def fmt(v: float) -> str:
-    """Fixed rounding: DIGITS significant digits (as guidedot.views.liberty)."""
-    if v == 0 or not np.isfinite(v):
+class LibertyValueError(ValueError):
+    """A number bound for a Liberty file that is not a finite number."""
+
+
+def fmt(v: float, what: str = "a value") -> str:
+    """Fixed rounding: DIGITS significant digits, no exponent noise between runs (every number of
+    both libraries' writers goes through here). NaN or inf is refused, naming `what`: written as
+    a number it would read as a measured cell."""
+    v = float(v)
+    if not math.isfinite(v):
+        raise LibertyValueError(f"{what} is {v!r}, not a finite number")
+    if v == 0:
         return "0"
     return f"{float(f'{v:.{DIGITS}g}'):.{DIGITS}g}"
+
+
+def numbers(values, what: str) -> str:
+    """A Liberty number list: "a, b, c", every one through fmt (what[k] names a refused one)."""
+    return ", ".join(fmt(x, f"{what}[{k}]") for k, x in enumerate(values))
 
 
 def _esc(s: str) -> EscapedString:
@@ -673,15 +688,16 @@ def _attrs(g: Group, **kv) -> Group:
 
 def _table(name: str, tmpl: str, idx1, idx2, values: np.ndarray | None) -> Group:
     g = Group(name, [tmpl])
-    g.attributes.append(Attribute("index_1", [_esc(", ".join(fmt(x) for x in idx1))]))
+    g.attributes.append(Attribute("index_1", [_esc(numbers(idx1, f"{name} index_1"))]))
     if idx2 is not None:
-        g.attributes.append(Attribute("index_2", [_esc(", ".join(fmt(x) for x in idx2))]))
-    g.attributes.append(Attribute("values", [_esc(", ".join(fmt(v) for v in row)) for row in np.atleast_2d(values)]))
+        g.attributes.append(Attribute("index_2", [_esc(numbers(idx2, f"{name} index_2"))]))
+    g.attributes.append(Attribute("values", [_esc(numbers(row, f"{name} values row {i}"))
+                                             for i, row in enumerate(np.atleast_2d(values))]))
     return g
 
 
 def _scalar(name: str, v: float) -> Group:
-    return _attrs(Group(name, ["scalar"]), values=[_esc(fmt(v))])
+    return _attrs(Group(name, ["scalar"]), values=[_esc(fmt(v, name))])
 
 
 T_SA = f"gd_seq_delay_{len(SA_SLEWS)}x{len(SA_LOADS)}_sa"
@@ -730,6 +746,13 @@ def _leak(g: Group, states: list[tuple[str, float]], cell_value: float) -> None:
 
 
 def group_from(ch: SeqChar, area: float | None = None) -> Group:
+    try:
+        return _group_from(ch, area)
+    except LibertyValueError as e:
+        raise LibertyValueError(f"{ch.cell} at {ch.corner}: {e}") from None
+
+
+def _group_from(ch: SeqChar, area: float | None = None) -> Group:
     g = Group("cell", [ch.cell])
     if area is not None:
         _attrs(g, area=fmt(area))

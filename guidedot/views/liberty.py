@@ -21,7 +21,6 @@ The sense amp and output latch come as whole cell groups from guidedot.views.cha
 from __future__ import annotations
 
 import argparse
-import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -34,7 +33,7 @@ from liberty.types import Attribute, EscapedString, Group
 
 from guidedot.cache import digest, memo, pex_netlists
 from guidedot.views import char_seq
-from guidedot.views.char_seq import LIB_CORNERS, QUIET, edge_energy
+from guidedot.views.char_seq import DIGITS, LIB_CORNERS, QUIET, LibertyValueError, edge_energy, fmt, numbers  # noqa: F401  (DIGITS: the one rounding of both writers)
 from guidedot.bench.spice import CORNERS, Result, run_deck, simulator_inputs, template
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -57,7 +56,6 @@ LOADS_WL_PF = (0.005, 0.012, 0.025, 0.05, 0.1)
 T1 = 0.5e-9                        # first edge of the related input
 SETTLE = {"me": 3e-9, "wldrv": 3e-9, "cmos": 2e-9}   # after the slowest ramp, before the next edge
 DECK_SECONDS: dict[tuple[str, str], float] = {}   # (cell, corner) -> summed ngspice wall time
-DIGITS = 5                         # significant digits written for every table value
 
 
 @dataclass(frozen=True)
@@ -366,18 +364,12 @@ def characterize(cells: list[str], corner: str, vdot: float, workers: int = 3) -
 
 
 # --- Liberty groups --------------------------------------------------------------------------
-def fmt(v: float) -> str:
-    """Fixed rounding: DIGITS significant digits, no exponent noise between runs."""
-    if v == 0 or not math.isfinite(v):
-        return "0"
-    return f"{float(f'{v:.{DIGITS}g}'):.{DIGITS}g}"
-
-
 def _table(name: str, template_name: str, slews, loads, values: np.ndarray) -> Group:
     g = Group(name, [template_name])
-    g.attributes.append(Attribute("index_1", [EscapedString(", ".join(fmt(s) for s in slews))]))
-    g.attributes.append(Attribute("index_2", [EscapedString(", ".join(fmt(x) for x in loads))]))
-    g.attributes.append(Attribute("values", [EscapedString(", ".join(fmt(v) for v in row)) for row in values]))
+    g.attributes.append(Attribute("index_1", [EscapedString(numbers(slews, f"{name} index_1"))]))
+    g.attributes.append(Attribute("index_2", [EscapedString(numbers(loads, f"{name} index_2"))]))
+    g.attributes.append(Attribute("values", [EscapedString(numbers(row, f"{name} values row {i}"))
+                                             for i, row in enumerate(values)]))
     return g
 
 
@@ -399,6 +391,14 @@ def _esc(s: str) -> EscapedString:
 
 
 def cell_group(spec: CellSpec, arcs: list[Arc], static: dict[str, float], vdot: float, area: float) -> Group:
+    """The cell's group; a number that is not finite is refused naming the cell and the table."""
+    try:
+        return _cell_group(spec, arcs, static, vdot, area)
+    except LibertyValueError as e:
+        raise LibertyValueError(f"{spec.name}: {e}") from None
+
+
+def _cell_group(spec: CellSpec, arcs: list[Arc], static: dict[str, float], vdot: float, area: float) -> Group:
     ns, pf, pj, pw = 1e9, 1e12, 1e12, 1e12
     g = Group("cell", [spec.name])
     _attrs(g, area=fmt(area))
