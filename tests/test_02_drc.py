@@ -34,6 +34,16 @@ def test_drc_that_did_not_run_is_an_error(gds, tmp_path):
         drc(gds / "gd_tap.gds", "no_such_cell", tmp_path)
 
 
+def test_a_second_run_into_the_same_folder_gives_its_own_verdict(gds, tmp_path):
+    """The kit DRC (the uncached runner, as `make drc` reruns it) into one folder twice: first a
+    copy of gd_tap with a Metal1 sliver (a deliberate test bug) has violations, then the cell as
+    drawn is clean: the folder's earlier report neither stops the run nor leaks into it."""
+    bad = Damaged(gds / "gd_tap.gds").add(t.METAL1, 0.3, 1.0, 0.35, 1.5).write(tmp_path / "bad" / "gd_tap.gds")
+    run = tmp_path / "run"
+    assert kit._run_drc(bad, "gd_tap", run).violations
+    assert kit._run_drc(gds / "gd_tap.gds", "gd_tap", run).violations == {}
+
+
 def test_empty_layout_is_refused(tmp_path):
     """A top cell without shapes (and a file that is no layout) is refused before the kit runs:
     the deck would find nothing wrong with it."""

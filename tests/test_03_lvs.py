@@ -128,6 +128,23 @@ def test_pin_order_of_a_lef_and_a_verilog_view(tmp_path):
             view_pin_order(tmp_path / name, "gd_nand4_cmos")
 
 
+def test_a_second_run_into_the_same_folders_gives_its_own_verdict(gds, tmp_path):
+    """The order wrapper written twice into one folder is the same bytes; the kit LVS (the
+    uncached runner, as `make lvs` reruns it) into one folder twice: first a copy of
+    gd_nand4_cmos's CDL with MN1 5 nm wider (a deliberate test bug, tests/faults/lvs.py) differs,
+    then the CDL as written matches: the earlier run neither stops the second nor leaks into it."""
+    cell = "gd_nand4_cmos"
+    order = view_pin_order(LEF / f"{cell}.lef", cell)
+    first = [p.read_bytes() for p in order_wrapper(gds / f"{cell}.gds", CDL / f"{cell}.cdl", cell, order, tmp_path / "w")[:2]]
+    again = [p.read_bytes() for p in order_wrapper(gds / f"{cell}.gds", CDL / f"{cell}.cdl", cell, order, tmp_path / "w")[:2]]
+    assert first == again
+    fault = next(f for f in LEAF_FAULTS if f.name == "nand4_nmos_w_plus_5nm")
+    bad = fault.apply(CDL / f"{cell}.cdl", tmp_path / "cdl")
+    run = tmp_path / "run"
+    assert not kit._run_lvs(gds / f"{cell}.gds", bad, cell, run).matched
+    assert kit._run_lvs(gds / f"{cell}.gds", CDL / f"{cell}.cdl", cell, run).matched
+
+
 def test_a_view_with_other_pins_is_refused(gds, tmp_path):
     """A pin missing from the order, one more, or one twice: no wrapper is written."""
     for order in (["A", "B", "C", "D", "Y", "VDD"], ["A", "B", "C", "D", "Y", "VDD", "VSS", "E"],

@@ -20,40 +20,43 @@ from make_cases import good_images  # noqa: E402
 
 # bad file -> (line the error must name, words it must say)
 BAD_HEX = {
-    "header_missing.hex": (2, "no '// width: N' header"),
-    "width_missing.hex": (2, "word before the '// width: N' header"),
-    "depth_missing.hex": (2, "word before the '// depth: N' header"),
-    "width_contradicts.hex": (3, "width 8 contradicts line 1"),
-    "depth_repeated.hex": (3, "depth 4 repeats line 2"),
-    "header_after_words.hex": (5, "header after the first word"),
-    "width_not_a_number.hex": (1, "width 'four' is not a decimal number"),
-    "word_too_wide.hex": (5, "word '1F' is wider than 4 bits"),
-    "not_hex.hex": (8, "word 'G1' is not hexadecimal"),
-    "address_not_supported.hex": (3, "word '@0' is not hexadecimal"),
-    "two_words_on_a_line.hex": (3, "2 words on one line"),
-    "too_few_words.hex": (10, "7 words, header says depth 8"),
-    "too_many_words.hex": (7, "more than depth 4 words"),
-    "width_0.hex": (1, "width 0 is out of range 1..16"),
-    "width_17.hex": (1, "width 17 is out of range 1..16"),
-    "depth_68.hex": (2, "depth 68 is out of range 2..64"),
-    "depth_6.hex": (2, "depth 6 is not a multiple of 4"),
-    "depth_2.hex": (2, "depth 2 is not a multiple of 4"),
+    "header_missing.hex": (3, "no '// width: N' header"),
+    "width_missing.hex": (3, "word before the '// width: N' header"),
+    "depth_missing.hex": (3, "word before the '// depth: N' header"),
+    "width_contradicts.hex": (4, "width 8 contradicts line 2"),
+    "depth_repeated.hex": (4, "depth 4 repeats line 3"),
+    "header_after_words.hex": (6, "header after the first word"),
+    "width_not_a_number.hex": (2, "width 'four' is not a decimal number"),
+    "word_too_wide.hex": (6, "word '1F' is wider than 4 bits"),
+    "not_hex.hex": (9, "word 'G1' is not hexadecimal"),
+    "address_not_supported.hex": (4, "word '@0' is not hexadecimal"),
+    "two_words_on_a_line.hex": (4, "2 words on one line"),
+    "too_few_words.hex": (11, "7 words, header says depth 8"),
+    "too_many_words.hex": (8, "more than depth 4 words"),
+    "width_0.hex": (2, "width 0 is out of range 1..16"),
+    "width_17.hex": (2, "width 17 is out of range 1..16"),
+    "depth_68.hex": (3, "depth 68 is out of range 2..64"),
+    "depth_6.hex": (3, "depth 6 is not a multiple of 4"),
+    "depth_2.hex": (3, "depth 2 is not a multiple of 4"),
 }
 BAD_YAML = {
-    "words_disagree.yaml": ("words_disagree.yaml", 2, "words 32 disagrees with tests/cases/rom16x4.hex depth 16"),
-    "bits_disagree.yaml": ("bits_disagree.yaml", 3, "bits 8 disagrees with tests/cases/rom16x4.hex width 4"),
-    "vcc_rp_past_bvceo.yaml": ("vcc_rp_past_bvceo.yaml", 5, "vcc_rp max 1.365 V"),
-    "vcc_rp_at_limit.yaml": ("vcc_rp_at_limit.yaml", 5, "BVceo"),
-    "vcc_rp_tolerance_negative.yaml": ("vcc_rp_tolerance_negative.yaml", 5, "tolerance -0.1"),
-    "column_mux_8.yaml": ("column_mux_8.yaml", 4, "column_mux 8: only 4"),
-    "bits_is_text.yaml": ("bits_is_text.yaml", 3, "'bits' must be an integer"),
-    "name_not_a_cell_name.yaml": ("name_not_a_cell_name.yaml", 1, "name '16x4'"),
-    "unknown_key.yaml": ("unknown_key.yaml", 7, "unknown key 'colum_mux'"),
-    "repeated_key.yaml": ("repeated_key.yaml", 7, "key 'bits' repeats line 3"),
-    "content_missing_key.yaml": ("content_missing_key.yaml", 1, "has no 'content'"),
-    "content_not_found.yaml": ("content_not_found.yaml", 6, "no_such_file.hex not found"),
-    "content_is_bad.yaml": ("not_hex.hex", 8, "word 'G1' is not hexadecimal"),  # the hex is blamed
-    "not_yaml.yaml": ("not_yaml.yaml", 2, "not valid YAML"),
+    "words_disagree.yaml": ("words_disagree.yaml", 3, "words 32 disagrees with tests/cases/rom16x4.hex depth 16"),
+    "bits_disagree.yaml": ("bits_disagree.yaml", 4, "bits 8 disagrees with tests/cases/rom16x4.hex width 4"),
+    "vcc_rp_past_bvceo.yaml": ("vcc_rp_past_bvceo.yaml", 6, "vcc_rp max 1.365 V"),
+    "vcc_rp_at_limit.yaml": ("vcc_rp_at_limit.yaml", 6, "BVceo"),
+    "vcc_rp_tolerance_negative.yaml": ("vcc_rp_tolerance_negative.yaml", 6, "tolerance -0.1"),
+    "vcc_rp_nominal_nan.yaml": ("vcc_rp_nominal_nan.yaml", 6, "'nominal' must be a finite number, not nan"),
+    "vcc_rp_tolerance_inf.yaml": ("vcc_rp_tolerance_inf.yaml", 6, "'tolerance' must be a finite number, not inf"),
+    "vcc_rp_nominal_minus_inf.yaml": ("vcc_rp_nominal_minus_inf.yaml", 6, "'nominal' must be a finite number, not -inf"),
+    "column_mux_8.yaml": ("column_mux_8.yaml", 5, "column_mux 8: only 4"),
+    "bits_is_text.yaml": ("bits_is_text.yaml", 4, "'bits' must be an integer"),
+    "name_not_a_cell_name.yaml": ("name_not_a_cell_name.yaml", 2, "name '16x4'"),
+    "unknown_key.yaml": ("unknown_key.yaml", 8, "unknown key 'colum_mux'"),
+    "repeated_key.yaml": ("repeated_key.yaml", 8, "key 'bits' repeats line 4"),
+    "content_missing_key.yaml": ("content_missing_key.yaml", 2, "has no 'content'"),
+    "content_not_found.yaml": ("content_not_found.yaml", 7, "no_such_file.hex not found"),
+    "content_is_bad.yaml": ("not_hex.hex", 9, "word 'G1' is not hexadecimal"),  # the hex is blamed
+    "not_yaml.yaml": ("not_yaml.yaml", 3, "not valid YAML"),
 }
 
 
@@ -114,7 +117,7 @@ def test_cli_error_is_one_line_without_traceback(tmp_path):
     r = subprocess.run([sys.executable, "-m", "guidedot.rom.macro", "tests/cases/bad/content_is_bad.yaml",
                         "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 2
-    assert r.stderr == "error: tests/cases/bad/not_hex.hex:8: word 'G1' is not hexadecimal\n"
+    assert r.stderr == "error: tests/cases/bad/not_hex.hex:9: word 'G1' is not hexadecimal\n"
     assert not (tmp_path / "out").exists()
 
 

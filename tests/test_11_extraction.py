@@ -16,7 +16,7 @@ import re
 import pytest
 
 from guidedot.signoff.kit import subckt_ports
-from guidedot.signoff.pexwrap import (extract, extraction_problems, total_capacitance,
+from guidedot.signoff.pexwrap import (canonical, extract, extraction_problems, total_capacitance,
                                      total_mismatch, wrap)
 
 from conftest import pex_netlist
@@ -112,3 +112,57 @@ def test_total_check_catches_lost_capacitance(stack, tmp_path):
     halved = tmp_path / "halved.spice"
     halved.write_text("\n".join(ln for ln in flat.read_text().splitlines() if not ln.startswith("C") or ln in keep) + "\n")
     assert total_mismatch(halved, hier) is not None
+
+
+# --- the reader of extractions on small netlists written here -------------------------------------
+SMALL = """* a small extraction written by hand
+.SUBCKT cellx A Y VSS
+X1 A n1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+R1 n1 n2 12.5
+C1 n2 VSS 1.5f
+C2 Y VSS 2f
+X2 n2 Y VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ENDS cellx
+.END
+"""
+
+
+def test_a_net_reached_through_a_resistor_does_not_float(tmp_path):
+    """n2 holds a capacitor and reaches a device; n1 reaches X1 and, through R1, n2: nothing
+    floats. Without R1's ends counted as joined, or with a resistor outside every subcircuit read
+    into one, the verdict changes: R1 moved to the top level (a deliberate test bug) leaves n2
+    on X2 alone and n1 on X1 alone, still not floating, and the stray line is not read."""
+    good = tmp_path / "good.spice"
+    good.write_text(SMALL)
+    assert extraction_problems(good, {"A", "Y", "VSS"}) == []
+    only_r = tmp_path / "only_r.spice"      # deliberate test bug: n3 reached by a resistor and a capacitor only
+    only_r.write_text(SMALL.replace("C1 n2 VSS 1.5f", "C1 n2 VSS 1.5f\nR2 n2 n3 4.0\nC3 n3 VSS 0.5f"))
+    assert extraction_problems(only_r, {"A", "Y", "VSS"}) == []
+    cut = tmp_path / "cut.spice"            # deliberate test bug: the capacitor's net reaches nothing
+    cut.write_text(SMALL.replace("C1 n2 VSS 1.5f", "C1 n2 VSS 1.5f\nC3 n3 VSS 0.5f"))
+    assert extraction_problems(cut, {"A", "Y", "VSS"}) == ["cellx: net n3 floats (capacitance, no device terminal, no pin)"]
+    top = tmp_path / "top.spice"            # deliberate test bug: a resistor line outside the subcircuit
+    top.write_text(SMALL.replace(".END\n", "R9 a b 1.0\n.END\n"))
+    assert extraction_problems(top, {"A", "Y", "VSS"}) == []
+
+
+def test_a_line_that_is_no_element_inside_a_subcircuit_is_refused(tmp_path):
+    """A diode line and a truncated capacitor line inside the subcircuit (deliberate test bugs)."""
+    for line in ("D1 n1 VSS dantenna", "C9 n1"):
+        bad = tmp_path / "bad.spice"
+        bad.write_text(SMALL.replace("C2 Y VSS 2f", f"C2 Y VSS 2f\n{line}"))
+        assert extraction_problems(bad, {"A", "Y", "VSS"}) == [f"cellx: a line that is no element kpex writes: {line}"]
+
+
+def test_canonical_names_do_not_follow_the_raw_ones():
+    """Two inner nets alike but for their capacitance (1 fF and 2 fF): the canonical netlist is
+    the same whichever raw name each had, so a capacitor's value decides which is n1."""
+    lines = ["X1 A p VSS VSS sg13_lv_nmos w=1u l=0.13u", "X2 A q VSS VSS sg13_lv_nmos w=1u l=0.13u",
+             "C1 p VSS 1f", "C2 q VSS 2f"]
+    swapped = [ln.replace(" p ", " @ ").replace(" q ", " p ").replace(" @ ", " q ") for ln in lines]
+    assert swapped != lines
+    a, b = canonical(["A", "VSS"], lines), canonical(["A", "VSS"], swapped)
+    assert a == b, (a, b)
+    def net_of(value: str) -> set[str]:
+        return {n for ln in a[1] if ln.startswith("C") and ln.endswith(value) for n in ln.split()[1:3]} - {"VSS"}
+    assert len(net_of(" 1f")) == 1 and net_of(" 1f") != net_of(" 2f")

@@ -78,7 +78,7 @@ def test_readback_refuses_a_lost_replica_via(built, tmp_path):
     gds, _, fp, _ = built("rom64x16_zeros")
     x, y = via_positions(fp.p)[1][5]
     bad = Damaged(gds).replace_at(x, y, "gd_rombit2_via", "gd_rombit2_blank").write(tmp_path / "d.gds")
-    with pytest.raises(ReadbackError, match="replica column's Via1 is missing on 1 of 32 wordlines .first: wordline 5"):
+    with pytest.raises(ReadbackError, match=f"replica column.s Via1 is missing on 1 of {fp.p.rows} wordlines .first: wordline 5"):
         read_words(bad, fp.p)
 
 

@@ -76,8 +76,8 @@ def _run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1, mode: str = "flat"
     """One run of the kit's run_drc.py (--no_density) into run_dir, and its markers."""
     layout_with_shapes(gds, top)
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in [*run_dir.glob("*.lyrdb"), run_dir / "run_drc.out"]:
-        old.unlink(missing_ok=True)
+    for old in [*run_dir.glob("*.lyrdb"), *run_dir.glob("*.log"), run_dir / "run_drc.out"]:
+        old.unlink(missing_ok=True)            # an earlier run's results are not this run's
     cmd = [KIT_PYTHON, str(KIT / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
            "--no_density", f"--run_dir={run_dir}", f"--mp={mp}", f"--run_mode={mode}",
            f"--density_thr={len(os.sched_getaffinity(0))}"]   # KLayout's threads: the cores we may use
@@ -231,7 +231,8 @@ def _run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) 
     if not Path(cdl).is_file():
         raise ToolDidNotRun(f"LVS of {top}: no netlist {cdl}")
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in [*run_dir.glob("*_extracted.cir"), run_dir / "run_lvs.out"]:
+    # run_lvs.py reads every *.log of its run folder as its own: an earlier run's would decide this one
+    for old in [*run_dir.glob("*_extracted.cir"), *run_dir.glob("*.lvsdb"), *run_dir.glob("*.log"), run_dir / "run_lvs.out"]:
         old.unlink(missing_ok=True)
     cmd = [KIT_PYTHON, str(KIT / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={top}", f"--run_dir={run_dir}", f"--run_mode={'deep' if deep else 'flat'}"]

@@ -82,7 +82,9 @@ def lvsdb_of(run_dir: Path, cell: str) -> Path | None:
 
 # --- what an extraction must be to be simulated ---------------------------------------------------
 def _subckts(text: str) -> dict[str, dict]:
-    """name -> {'pins', 'nets': net -> [kinds of element on it], 'devices', 'caps': [(a, b, F)]}."""
+    """name -> {'pins', 'terminals': nets on a device or resistor, 'devices', 'caps': [(a, b, F)],
+    'odd': lines inside it that are none of X, C, R}. Lines outside every subcircuit are not
+    read (a file's .END, its includes)."""
     out: dict[str, dict] = {}
     cur = None
     for ln in re.sub(r"\n\+", " ", text).splitlines():
@@ -91,17 +93,23 @@ def _subckts(text: str) -> dict[str, dict]:
             continue
         head = tok[0].upper()
         if head == ".SUBCKT":
-            cur = out[tok[1]] = {"pins": tok[2:], "terminals": set(), "devices": 0, "caps": []}
-        elif head.startswith(".ENDS"):
+            cur = out[tok[1]] = {"pins": tok[2:], "terminals": set(), "devices": 0, "caps": [], "odd": []}
+            continue
+        if head.startswith(".ENDS"):
             cur = None
-        elif cur is not None and head[0] == "X":
+            continue
+        if cur is None:
+            continue
+        if head[0] == "X":
             kind, nets, _ = _element(ln)
             cur["terminals"].update(nets)
             cur["devices"] += 1
-        elif cur is not None and head[0] == "C":
+        elif head[0] == "C" and len(tok) >= 4:
             cur["caps"].append((tok[1], tok[2], _farad(tok[3])))
-        elif cur is not None and head[0] == "R":
-            cur["terminals"].update(tok[1:3])
+        elif head[0] == "R" and len(tok) >= 4:
+            cur["terminals"].update(tok[1:3])      # a wire's resistance: its ends are joined, not floating
+        else:
+            cur["odd"].append(ln)
     return out
 
 
@@ -141,6 +149,7 @@ def extraction_problems(netlist: Path, pins: set[str] = frozenset(), lvsdb: Path
     if not subs:
         return [f"{netlist}: no subcircuit"]
     bad = [f"{name}: {s['devices']} devices, no capacitance" for name, s in subs.items() if s["devices"] and not s["caps"]]
+    bad += [f"{name}: a line that is no element kpex writes: {ln}" for name, s in subs.items() for ln in s["odd"][:3]]
     for name, s in subs.items():
         cap_nets = {n for a, b, _ in s["caps"] for n in (a, b)}
         floating = sorted(cap_nets - s["terminals"] - set(s["pins"]) - set(pins) - {"0"})

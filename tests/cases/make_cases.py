@@ -103,6 +103,9 @@ BAD_YAML = {
     "vcc_rp_past_bvceo.yaml": yaml_text("bad_vcc", 16, 4, GOOD16, nominal=1.3, tol=0.05),
     "vcc_rp_at_limit.yaml": yaml_text("bad_vcc", 16, 4, GOOD16, nominal=1.35, tol=0.0),
     "vcc_rp_tolerance_negative.yaml": yaml_text("bad_vcc", 16, 4, GOOD16, tol=-0.1),
+    "vcc_rp_nominal_nan.yaml": yaml_text("bad_vcc", 16, 4, GOOD16, nominal=".nan"),
+    "vcc_rp_tolerance_inf.yaml": yaml_text("bad_vcc", 16, 4, GOOD16, tol=".inf"),
+    "vcc_rp_nominal_minus_inf.yaml": yaml_text("bad_vcc", 16, 4, GOOD16, nominal="-.inf"),
     "column_mux_8.yaml": yaml_text("bad_mux", 16, 4, GOOD16, mux=8),
     "bits_is_text.yaml": yaml_text("bad_bits", 16, '"4"', GOOD16),
     "name_not_a_cell_name.yaml": yaml_text("16x4", 16, 4, GOOD16),
@@ -115,13 +118,23 @@ BAD_YAML = {
 }
 
 
+# The first line of every bad file says what it is (the line numbers the tests expect count it).
+BAD_LINE = "deliberate test bug: a bad input the reader must refuse, naming this file and line (tests/test_10_romfile.py)"
+
+
+def bad_files() -> dict[str, str]:
+    out = {name: f"// {BAD_LINE}\n" + text for name, text in BAD_HEX.items()}
+    out.update({name: f"# {BAD_LINE}\n" + text for name, text in BAD_YAML.items()})
+    return out
+
+
 def main() -> None:
     for name, (width, words) in good_images().items():
         (HERE / f"{name}.hex").write_text(hex_text(name, width, words))
         (HERE / f"{name}.yaml").write_text(yaml_text(name, len(words), width, f"{name}.hex"))
     bad = HERE / "bad"
     bad.mkdir(exist_ok=True)
-    for name, text in {**BAD_HEX, **BAD_YAML}.items():
+    for name, text in bad_files().items():
         (bad / name).write_text(text)
 
 

@@ -1,3 +1,4 @@
+# deliberate test bug: a bad input the reader must refuse, naming this file and line (tests/test_10_romfile.py)
 name: bad_vcc
 words: 16
 bits: 4

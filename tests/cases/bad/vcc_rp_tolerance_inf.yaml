@@ -1,0 +1,7 @@
+# deliberate test bug: a bad input the reader must refuse, naming this file and line (tests/test_10_romfile.py)
+name: bad_vcc
+words: 16
+bits: 4
+column_mux: 4
+vcc_rp: {nominal: 1.2, tolerance: .inf}
+content: ../rom16x4.hex
