@@ -1,7 +1,8 @@
 """Deliberate test bugs: damaged copies of a built GDS, each edit one fault a check exists to catch.
 
 Every copy written here is a deliberate test bug, written to a test's own folder and never into
-build/ or views/; tests/faults/__init__.py indexes them with the check that catches each."""
+build/ or views/; tests/faults/INDEX.md lists the tests that make them, with the check that
+catches each."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -10,7 +11,8 @@ import klayout.db as db
 
 
 class Damaged:
-    """Open a GDS, edit one cell (default: the top cell), write the copy elsewhere."""
+    """Deliberate test bug builder: open a GDS, edit one cell (default: the top cell), write the
+    copy elsewhere."""
 
     def __init__(self, src: Path, cell: str | None = None):
         self.ly = db.Layout()

@@ -45,8 +45,8 @@ def test_python312_found_with_an_empty_home(tmp_path):
 
 
 def test_python_other_than_312_is_not_taken(tmp_path):
-    """PY312 naming a 3.11 or 3.13 is passed over (just past the version on each side); no
-    Python 3.12 anywhere gives an empty choice."""
+    """Deliberate test bug: PY312 naming a 3.11 or 3.13; it is passed over (just past the version on
+    each side); no Python 3.12 anywhere gives an empty choice."""
     others = [p for p in ("/usr/bin/python3.11", "/usr/bin/python3.13", sys.executable) if Path(p).is_file()]
     assert len(others) >= 2
     path = f"{tmp_path}:/usr/bin:/bin"
@@ -61,7 +61,8 @@ def test_python_other_than_312_is_not_taken(tmp_path):
 
 
 def test_no_python312_stops_with_one_clear_line(tmp_path):
-    """`make venv` without any Python 3.12 says so in one line and creates nothing."""
+    """Deliberate test bug: a PATH without any Python 3.12; `make venv` says so in one line and
+    creates nothing."""
     work = tmp_path / "clone"
     work.mkdir()
     for f in ("Makefile", "requirements.lock", "requirements-nodeps.txt", "pyproject.toml"):
@@ -98,6 +99,8 @@ def _ci_copy(tmp_path: Path, recipe: str) -> subprocess.CompletedProcess:
 
 
 def test_ci_fails_a_run_that_writes_into_home(tmp_path):
+    """Deliberate test bug: a stand-in `make test` that writes into HOME; .ci/run must fail it, and
+    pass the same run writing under build/."""
     bad = _ci_copy(tmp_path / "bad", "mkdir -p $$HOME/.cache/tool && touch $$HOME/.cache/tool/settings")
     assert bad.returncode != 0 and "wrote into HOME" in bad.stdout and ".cache/tool/settings" in bad.stdout
     good = _ci_copy(tmp_path / "good", "mkdir -p build/home && touch build/home/settings")
@@ -106,15 +109,15 @@ def test_ci_fails_a_run_that_writes_into_home(tmp_path):
 
 
 def test_ci_fails_a_run_whose_home_cannot_be_searched(tmp_path):
-    """HOME removed by the run (deliberate test bug): the search for what was written fails, and so
+    """Deliberate test bug: HOME removed by the run; the search for what was written fails, and so
     does the run, never 'nothing written'."""
     bad = _ci_copy(tmp_path / "bad", "rm -rf $$HOME")
     assert bad.returncode != 0 and "cannot search HOME" in bad.stdout, bad.stdout
 
 
 def test_an_empty_parameter_list_fails_the_run(tmp_path):
-    """The project's pytest settings on a test module whose parametrize list came out empty (a
-    deliberate test bug: a glob that matched no file): the run fails at collection."""
+    """Deliberate test bug: a test module whose parametrize list came out empty (a glob that matched
+    no file); under the project's pytest settings the run fails at collection."""
     (tmp_path / "test_empty.py").write_text(
         "# deliberate test bug: a parameter list built from files that match nothing\n"
         "import pytest\n\n\n@pytest.mark.parametrize('cell', [])\ndef test_cell(cell):\n    pass\n")
@@ -127,9 +130,9 @@ def test_an_empty_parameter_list_fails_the_run(tmp_path):
 @pytest.mark.parametrize("verb, fault", [("drc", "listing fails"), ("drc", "lists nothing"),
                                          ("lvs", "no CDL with a device"), ("pex", "no CDL with a device")])
 def test_a_cell_list_that_fails_checks_nothing_and_fails(tmp_path, verb, fault):
-    """make drc / lvs / pex in a copy whose cell listing fails or lists nothing (deliberate test
-    bugs: a stand-in Python, a CDL folder without devices): the verb fails naming why. `make -n`
-    with cells and abut taken as made: only the verb's own recipe runs."""
+    """Deliberate test bugs: a stand-in Python whose cell listing fails or lists nothing, a CDL
+    folder without devices; make drc / lvs / pex in that copy fails naming why. `make -n` with cells
+    and abut taken as made: only the verb's own recipe runs."""
     (tmp_path / "views" / "cdl").mkdir(parents=True)
     shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
     (tmp_path / "views" / "cdl" / "gd_blank.cdl").write_text(".SUBCKT gd_blank A\n.ENDS\n")
@@ -182,16 +185,21 @@ def test_machine_tools_present():
 
 @pytest.mark.parametrize("tool", ["ngspice", "openroad", "klayout"])
 def test_missing_machine_tool_named(tmp_path, tool):
+    """Deliberate test bug: a PATH holding the machine's tools less one; `make tools` must fail
+    naming it."""
     p = _tools_run(tmp_path, drop=tool)
     assert p.returncode != 0 and f"'{tool}' is not on PATH" in p.stderr, p.stderr
 
 
 def test_missing_kit_named(tmp_path):
+    """Deliberate test bug: PDK_ROOT pointing at no kit; `make tools` must fail naming it."""
     p = _tools_run(tmp_path, PDK_ROOT=str(tmp_path / "nokit"))
     assert p.returncode != 0 and "no ihp-sg13g2 kit" in p.stderr, p.stderr
 
 
 def test_kit_python_without_klayout_named(tmp_path):
+    """Deliberate test bug: the kit's Python set to /usr/bin/python3, which may lack klayout; `make
+    tools` must fail, naming it, exactly when it does."""
     p = _tools_run(tmp_path, PYTHON_EXE="/usr/bin/python3")
     has_klayout = subprocess.run(["/usr/bin/python3", "-c", "import klayout.db"], capture_output=True).returncode == 0
     assert (p.returncode == 0) == has_klayout, p.stderr
@@ -232,6 +240,8 @@ def test_no_wall_clock_limit_decides_a_result():
     "HANG_" + "SECONDS = 900",
 ])
 def test_clock_limit_is_caught(line):
+    """Deliberate test bug: one line that gives a run a wall-clock limit (each form in turn);
+    clock_limits must name its line."""
     assert clock_limits("x = 1\n" + line) == [2]
 
 
@@ -305,7 +315,8 @@ def test_no_import_circle():
 
 
 def test_import_circle_is_caught(tmp_path):
-    """A pair that imports each other only inside functions is a circle too."""
+    """Deliberate test bug: a package whose pair of modules import each other only inside functions;
+    that is a circle too, and the package without it has none."""
     pkg = tmp_path / "pkg"
     pkg.mkdir()
     (pkg / "__init__.py").write_text("")
@@ -332,3 +343,175 @@ def test_sources_are_not_ignored():
     sources = ["guidedot/tech.py", "sim/col_read.sp", "views/lef/gd_tap.lef", "reports/unmet.md",
                "views/lib/guidedot_typ_1p20V_25C.lib", "tests/cases/rom16x4.hex"]
     assert ignored(sources) == set()
+
+
+# --- every deliberate test bug says so, and tests/faults/INDEX.md lists it ------------------------
+LABEL = "deliberate test bug"
+PLANTING_MODULES = ("damage", "faults")       # tests/damage.py, tests/faults/*.py
+INDEX = ROOT / "tests" / "faults" / "INDEX.md"
+INDEX_HEAD = ["test", "deliberate test bug", "check that catches it"]
+
+
+def _planting_imports(tree: ast.Module) -> set[str]:
+    """Names a module binds by importing from damage, faults or faults.* (at the top or inside a
+    function)."""
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and not node.level and (node.module or "").split(".")[0] in PLANTING_MODULES:
+            names |= {a.asname or a.name for a in node.names}
+        elif isinstance(node, ast.Import):
+            names |= {a.asname or a.name.split(".")[0] for a in node.names if a.name.split(".")[0] in PLANTING_MODULES}
+    return names
+
+
+def _test_functions(tree: ast.Module) -> list[ast.FunctionDef]:
+    """The module's test functions: top level, or in a class."""
+    found = []
+    for node in tree.body:
+        body = node.body if isinstance(node, ast.ClassDef) else [node]
+        found += [f for f in body if isinstance(f, (ast.FunctionDef, ast.AsyncFunctionDef)) and f.name.startswith("test_")]
+    return found
+
+
+def _plants(func: ast.FunctionDef, imported: set[str]) -> bool:
+    """The function (its name, body, decorators and parameters) uses a name imported from damage
+    or faults, or a name with 'garble' in it (any case), or takes a garble parameter. Decorators
+    count: a fault list often reaches the test only through its parametrize."""
+    if "garble" in func.name.lower():
+        return True
+    for node in ast.walk(func):
+        if isinstance(node, ast.Name) and (node.id in imported or "garble" in node.id.lower()):
+            return True
+        if isinstance(node, ast.Attribute) and "garble" in node.attr.lower():
+            return True
+        if isinstance(node, ast.arg) and "garble" in node.arg.lower():
+            return True
+    return False
+
+
+def planted_and_labelled(source: str) -> tuple[set[str], set[str]]:
+    """Of one test module's text: (the test functions that plant a deliberate test bug by the names
+    they use, the test functions whose docstring says 'deliberate test bug', any case and wrapped
+    across lines or not)."""
+    tree = ast.parse(source)
+    imported = _planting_imports(tree)
+    funcs = _test_functions(tree)
+    return ({f.name for f in funcs if _plants(f, imported)},
+            {f.name for f in funcs if LABEL in " ".join((ast.get_docstring(f) or "").split()).lower()})
+
+
+def index_rows(text: str) -> list[str]:
+    """The `test` column (file::function) of the one Markdown table of INDEX.md's text, a row per
+    entry; a text without that table, or with a second one, is an error."""
+    tables, run = [], []
+    for ln in [*text.splitlines(), ""]:
+        if ln.lstrip().startswith("|"):
+            run.append([c.strip() for c in ln.strip().strip("|").split("|")])
+        elif run:
+            tables, run = [*tables, run], []
+    if len(tables) != 1:
+        raise ValueError(f"{len(tables)} tables, need one")
+    (table,) = tables
+    if table[0] != INDEX_HEAD or len(table) < 2 or not all(set(c) <= set("-: ") for c in table[1]):
+        raise ValueError(f"the table's head is {table[0]}, need {INDEX_HEAD} and a rule under it")
+    bad = [r for r in table[2:] if len(r) != len(INDEX_HEAD) or not re.fullmatch(r"`?tests/test_\w+\.py::\w+`?", r[0])]
+    if bad:
+        raise ValueError(f"rows that are not file::function and two more cells: {bad[:3]}")
+    return [r[0].strip("`") for r in table[2:]]
+
+
+def deliberate_bug_problems(sources: dict[str, str], index: str) -> list[str]:
+    """sources: tests/test_*.py path -> its text. A planting function whose docstring does not say
+    so; a labelled function the index lacks; a row twice; a row naming no labelled function."""
+    problems, labelled = [], set()
+    for path, text in sorted(sources.items()):
+        planted, said = planted_and_labelled(text)
+        problems += [f"{path}::{f}: plants a deliberate test bug, its docstring does not say so" for f in sorted(planted - said)]
+        labelled |= {f"{path}::{f}" for f in said}
+    try:
+        rows = index_rows(index)
+    except ValueError as e:
+        return [*problems, f"index: {e}"]
+    problems += [f"{r}: indexed {rows.count(r)} times" for r in sorted(set(rows)) if rows.count(r) > 1]
+    problems += [f"{r}: labelled, not in the index" for r in sorted(labelled - set(rows))]
+    problems += [f"{r}: in the index, not a test labelled '{LABEL}'" for r in sorted(set(rows) - labelled)]
+    return problems
+
+
+def test_every_deliberate_test_bug_is_labelled_and_indexed():
+    """Each test whose code uses a name from damage or faults, or a garble, is labelled (LABEL in
+    its docstring); tests/faults/INDEX.md lists exactly the labelled tests."""
+    sources = {f"tests/{p.name}": p.read_text() for p in sorted((ROOT / "tests").glob("test_*.py"))}
+    planted = {f"{path}::{f}" for path, text in sources.items() for f in planted_and_labelled(text)[0]}
+    assert {"tests/test_03_lvs.py::test_leaf_fault_fails_the_make_rule", "tests/test_05_damaged_copies.py::test_rom_via_removed_fails_lvs",
+            "tests/test_02_drc.py::test_garbled_drc_run_is_not_a_verdict"} <= planted, "the name rules found nothing"
+    assert deliberate_bug_problems(sources, INDEX.read_text()) == []
+
+
+SMALL_MODULE = '''\
+import faults.lvs
+import pytest
+from damage import Damaged
+from faults.netlists import swap_pins as swap
+
+
+def test_labelled(gds):
+    """Deliberate test bug: a via removed in a copy."""
+    Damaged(gds)
+
+
+def test_unlabelled(gds):
+    """A via removed in a copy."""
+    Damaged(gds)
+
+
+def test_aliased():
+    swap("gd_x", "A", "B")
+
+
+@pytest.mark.parametrize("fault", faults.lvs.LEAF_FAULTS)
+def test_in_a_decorator(fault):
+    """Each fault."""
+
+
+def test_garbled_report(tmp_path):
+    """A report cut short."""
+
+
+def test_fixture(garble):
+    """Each garble."""
+
+
+def test_design(gds):
+    """The design as built."""
+'''
+SMALL_INDEX = """A table of one labelled test and one that does not exist:
+
+| test | deliberate test bug | check that catches it |
+|---|---|---|
+| `tests/test_small.py::test_labelled` | a via removed | LVS fails |
+| `tests/test_small.py::test_ghost` | none | none |
+"""
+
+
+def test_unlabelled_or_unindexed_deliberate_test_bug_is_caught():
+    """Deliberate test bugs in text: a small module whose planting functions lack the label (a name
+    from damage, an alias from faults.netlists, a fault list in a decorator, a garble in a name or a
+    parameter), and an index row naming no test; the checker names each, and passes the module
+    labelled with its index complete. A second table, a head other than the index's, a row twice:
+    each named too."""
+    unlabelled = ["test_aliased", "test_fixture", "test_garbled_report", "test_in_a_decorator", "test_unlabelled"]
+    assert deliberate_bug_problems({"tests/test_small.py": SMALL_MODULE}, SMALL_INDEX) == [
+        *(f"tests/test_small.py::{f}: plants a deliberate test bug, its docstring does not say so" for f in unlabelled),
+        f"tests/test_small.py::test_ghost: in the index, not a test labelled '{LABEL}'"]
+    fixed = re.sub(r'(def (test_\w+)\([^)]*\):\n    """)', lambda m: m.group(1)
+                   + ("Deliberate test bug: " if m.group(2) in unlabelled else ""), SMALL_MODULE)
+    fixed = fixed.replace('def test_aliased():\n', 'def test_aliased():\n    """Deliberate test bug: two pins swapped."""\n')
+    assert planted_and_labelled(fixed)[1] == {"test_labelled", *unlabelled}
+    rows = "".join(f"| `tests/test_small.py::{f}` | x | y |\n" for f in ["test_labelled", *unlabelled])
+    head = "| test | deliberate test bug | check that catches it |\n|---|---|---|\n"
+    assert deliberate_bug_problems({"tests/test_small.py": fixed}, head + rows) == []
+    assert deliberate_bug_problems({"tests/test_small.py": fixed}, head + rows + rows.splitlines(keepends=True)[0]) == \
+        ["tests/test_small.py::test_labelled: indexed 2 times"]
+    assert deliberate_bug_problems({}, head + "\nand\n\n" + head) == ["index: 2 tables, need one"]
+    assert deliberate_bug_problems({}, head.replace("check that catches it", "check")).pop().startswith("index: the table's head")

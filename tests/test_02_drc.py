@@ -35,8 +35,8 @@ def test_drc_that_did_not_run_is_an_error(gds, tmp_path):
 
 
 def test_a_second_run_into_the_same_folder_gives_its_own_verdict(gds, tmp_path):
-    """The kit DRC (the uncached runner, as `make drc` reruns it) into one folder twice: first a
-    copy of gd_tap with a Metal1 sliver (a deliberate test bug) has violations, then the cell as
+    """Deliberate test bug: a copy of gd_tap with a Metal1 sliver. The kit DRC (the uncached runner,
+    as `make drc` reruns it) into one folder twice: first the copy has violations, then the cell as
     drawn is clean: the folder's earlier report neither stops the run nor leaks into it."""
     bad = Damaged(gds / "gd_tap.gds").add(t.METAL1, 0.3, 1.0, 0.35, 1.5).write(tmp_path / "bad" / "gd_tap.gds")
     run = tmp_path / "run"
@@ -45,8 +45,8 @@ def test_a_second_run_into_the_same_folder_gives_its_own_verdict(gds, tmp_path):
 
 
 def test_empty_layout_is_refused(tmp_path):
-    """A top cell without shapes (and a file that is no layout) is refused before the kit runs:
-    the deck would find nothing wrong with it."""
+    """Deliberate test bugs: a top cell without shapes, and a file that is no layout; each is
+    refused before the kit runs: the deck would find nothing wrong with it."""
     import klayout.db as db
 
     ly = db.Layout()
@@ -61,7 +61,8 @@ def test_empty_layout_is_refused(tmp_path):
 
 @pytest.fixture(scope="module")
 def drc_run(tmp_path_factory):
-    """A real kit DRC run of gd_nand4_cmos (clean) and of a copy with a Metal1 notch (markers)."""
+    """Deliberate test bug: a copy of gd_nand4_cmos with a Metal1 notch (markers), run by the real
+    kit DRC beside the cell as drawn (clean)."""
     d = tmp_path_factory.mktemp("drc_run")
     clean = kit._run_drc(GDS / "gd_nand4_cmos.gds", "gd_nand4_cmos", d / "clean")     # runs, not a kept verdict
     bad_gds = Damaged(GDS / "gd_nand4_cmos.gds").add(t.METAL1, 0.0, 1.0, 0.05, 1.05).write(d / "bad.gds")   # M1.a
@@ -82,6 +83,9 @@ def _copy_run(result, dst: Path) -> Path:
                                     "log without verdict", "log passes with markers", "log fails without markers",
                                     "exit 1 without markers", "exit 2"])
 def test_garbled_drc_run_is_not_a_verdict(drc_run, tmp_path, garble):
+    """Deliberate test bugs: a real DRC run's report or log garbled (each garble in turn: a file
+    gone, not XML, another top cell, no rule categories, the verdict gone or contradicting the
+    markers, a failing exit code); drc_report must refuse it, never give a verdict."""
     clean, bad = drc_run
     src = bad if garble in ("log passes with markers",) else clean
     d = _copy_run(src, tmp_path / "run")
@@ -115,8 +119,9 @@ def test_garbled_drc_run_is_not_a_verdict(drc_run, tmp_path, garble):
 
 
 def test_crashed_tool_is_run_again_then_not_a_verdict(tmp_path):
-    """A KLayout crash is run again, counted: two crashes then a verdict give the verdict; a
-    crash on every run is a tool failure, never a pass."""
+    """Deliberate test bug: stand-in tools (sh scripts) that print KLayout's crash lines. A KLayout
+    crash is run again, counted: two crashes then a verdict give the verdict; a crash on every run
+    is a tool failure, never a pass."""
     from guidedot.signoff import kit
 
     count = tmp_path / "runs"
@@ -141,8 +146,8 @@ def test_gallery_gap_past_the_deck_reach():
 
 
 def test_gallery_fault_found_as_alone(gds, tmp_path):
-    """A damaged cell among clean ones: the gallery gives it the markers of its own lone run,
-    and its neighbours none."""
+    """Deliberate test bug: a copy of gd_nand4_cmos with input A's Metal1 pad grown (M1.b) among
+    clean cells: the gallery gives it the markers of its own lone run, and its neighbours none."""
     from guidedot import tech as t
     from guidedot.cells import nand4_cmos as nand4
 
@@ -157,8 +162,9 @@ def test_gallery_fault_found_as_alone(gds, tmp_path):
 
 
 def test_gallery_too_close_sees_across_cells(gds, tmp_path):
-    """Two clean cells 0.1 um apart (under the Metal1 space): the deck sees them as one layout and
-    flags what neither has alone. The gallery's gap is what keeps them apart."""
+    """Deliberate test bug: a gallery of two clean cells built 0.1 um apart (under the Metal1
+    space): the deck sees them as one layout and flags what neither has alone. The gallery's gap is
+    what keeps them apart."""
     layouts = {"gd_tap": gds / "gd_tap.gds", "gd_rombit_via": gds / "gd_rombit_via.gds"}
     kit.gallery(layouts, tmp_path / "close.gds", gap=0.1)
     r = drc(tmp_path / "close.gds", kit.GALLERY_TOP, tmp_path / "close")

@@ -57,6 +57,9 @@ def make_lvs(cell: str, cdl_dir: Path, build: Path) -> tuple[bool, str]:
 
 @pytest.mark.parametrize("fault", LEAF_FAULTS, ids=lambda f: f.name)
 def test_leaf_fault_fails_the_make_rule(gds, fault, tmp_path):
+    """Deliberate test bug: each leaf fault of tests/faults/lvs.py (a device 5 nm off, two ports
+    swapped) in a copy of the cell's CDL; `make lvs`'s rule must fail, with a compare that ran and
+    differed."""
     bad = fault.apply(CDL / f"{fault.cell}.cdl", tmp_path / "cdl")
     passed, log = make_lvs(fault.cell, bad.parent, tmp_path / "build")
     assert not passed
@@ -65,6 +68,8 @@ def test_leaf_fault_fails_the_make_rule(gds, fault, tmp_path):
 
 @pytest.mark.parametrize("cell", sorted({f.cell for f in LEAF_FAULTS}))
 def test_undamaged_copy_passes_the_make_rule(gds, cell, tmp_path):
+    """Control of the deliberate test bugs of LEAF_FAULTS: an undamaged copy of each faulted cell's
+    CDL passes the same rule, so their failures are the faults'."""
     (tmp_path / "cdl").mkdir()
     (tmp_path / "cdl" / f"{cell}.cdl").write_text((CDL / f"{cell}.cdl").read_text())
     passed, log = make_lvs(cell, tmp_path / "cdl", tmp_path / "build")
@@ -106,6 +111,8 @@ def test_interchangeable_pins_are_listed():
 
 @pytest.mark.parametrize("cell,moves,ports_map", SWAPS, ids=[f"{c}:{m}" for c, m, _ in SWAPS])
 def test_interchangeable_pins_swapped_match(gds, cell, moves, ports_map, tmp_path):
+    """Interchangeable pins exchanged inline (str.replace) in a copy's .SUBCKT line: not a fault,
+    the copy must still match through the pin order wrapper."""
     ports = subckt_ports(CDL / f"{cell}.cdl", cell)
     moved = [ports_map.get(q, q) for q in ports]
     text = (CDL / f"{cell}.cdl").read_text().replace(f".SUBCKT {cell} {' '.join(ports)}",
@@ -118,6 +125,9 @@ def test_interchangeable_pins_swapped_match(gds, cell, moves, ports_map, tmp_pat
 
 # --- the order view: read whole or refused ------------------------------------------------------
 def test_pin_order_of_a_lef_and_a_verilog_view(tmp_path):
+    """Deliberate test bugs: order views written wrong (another MACRO, a module without ports, a
+    plain text file, an unclosed port list) are refused; the real LEF and Verilog views give their
+    pin order."""
     assert view_pin_order(LEF / "gd_nand4_cmos.lef", "gd_nand4_cmos") == ["A", "B", "C", "D", "Y", "VDD", "VSS"]
     assert view_pin_order(ROOT / "views" / "verilog" / "gd_nand4_cmos.v", "gd_nand4_cmos") == \
         ["Y", "A", "B", "C", "D", "VDD", "VSS"]
@@ -129,10 +139,10 @@ def test_pin_order_of_a_lef_and_a_verilog_view(tmp_path):
 
 
 def test_a_second_run_into_the_same_folders_gives_its_own_verdict(gds, tmp_path):
-    """The order wrapper written twice into one folder is the same bytes; the kit LVS (the
-    uncached runner, as `make lvs` reruns it) into one folder twice: first a copy of
-    gd_nand4_cmos's CDL with MN1 5 nm wider (a deliberate test bug, tests/faults/lvs.py) differs,
-    then the CDL as written matches: the earlier run neither stops the second nor leaks into it."""
+    """Deliberate test bug: a copy of gd_nand4_cmos's CDL with MN1 5 nm wider (tests/faults/lvs.py).
+    The order wrapper written twice into one folder is the same bytes; the kit LVS (the uncached
+    runner, as `make lvs` reruns it) into one folder twice: first the damaged copy differs, then the
+    CDL as written matches: the earlier run neither stops the second nor leaks into it."""
     cell = "gd_nand4_cmos"
     order = view_pin_order(LEF / f"{cell}.lef", cell)
     first = [p.read_bytes() for p in order_wrapper(gds / f"{cell}.gds", CDL / f"{cell}.cdl", cell, order, tmp_path / "w")[:2]]
@@ -146,7 +156,8 @@ def test_a_second_run_into_the_same_folders_gives_its_own_verdict(gds, tmp_path)
 
 
 def test_a_view_with_other_pins_is_refused(gds, tmp_path):
-    """A pin missing from the order, one more, or one twice: no wrapper is written."""
+    """Deliberate test bugs: a pin order with a pin missing, one more, or one twice; no wrapper is
+    written."""
     for order in (["A", "B", "C", "D", "Y", "VDD"], ["A", "B", "C", "D", "Y", "VDD", "VSS", "E"],
                   ["A", "A", "C", "D", "Y", "VDD", "VSS"]):
         with pytest.raises(PinOrderError):
@@ -171,8 +182,9 @@ def test_every_plain_cell_is_in_the_lvs_array():
 
 @pytest.fixture(scope="module")
 def lvs_run(tmp_path_factory):
-    """Real kit LVS runs of gd_nand4_cmos: against its CDL (match) and against a copy 5 nm off
-    (differ); run here, not kept verdicts, so the folders hold their own logs."""
+    """Deliberate test bug: a copy of gd_nand4_cmos's CDL 5 nm off (LEAF_FAULTS[0]). Real kit LVS
+    runs of gd_nand4_cmos against its CDL (match) and against that copy (differ); run here, not kept
+    verdicts, so the folders hold their own logs."""
     d = tmp_path_factory.mktemp("lvs_run")
     good = kit._run_lvs(GDS / "gd_nand4_cmos.gds", CDL / "gd_nand4_cmos.cdl", "gd_nand4_cmos", d / "match")
     bad_cdl = LEAF_FAULTS[0].apply(CDL / "gd_nand4_cmos.cdl", d / "cdl")
@@ -185,7 +197,9 @@ def lvs_run(tmp_path_factory):
                                     "both verdicts", "other top cell", "no top cell", "run failed", "exit 1"])
 @pytest.mark.parametrize("which", ["match", "differ"])
 def test_garbled_lvs_run_is_not_a_verdict(lvs_run, tmp_path, garble, which):
-    """Each garble of a real run's folder, of a match and of a difference: no verdict at all."""
+    """Deliberate test bugs: each garble of a real LVS run's folder (the log or the extracted
+    netlist gone or emptied, the verdict gone or doubled, another or no top cell, a failed run, exit
+    1), of a match and of a difference: no verdict at all."""
     src = lvs_run[which == "differ"].log.parent
     d = tmp_path / "run"
     shutil.copytree(src, d)
@@ -215,6 +229,8 @@ def test_garbled_lvs_run_is_not_a_verdict(lvs_run, tmp_path, garble, which):
 
 
 def test_lvs_without_its_netlist_or_layout_is_an_error(gds, tmp_path):
+    """Deliberate test bugs: an LVS against a CDL that does not exist, and one of a layout whose top
+    cell holds no shapes; each is an error, never a verdict."""
     import klayout.db as db
 
     with pytest.raises(ToolDidNotRun):

@@ -19,6 +19,8 @@ def test_no_cell_is_a_kit_cell(gds, kit):
 
 
 def test_a_renamed_kit_cell_is_found(kit, tmp_path):
+    """Deliberate test bug: the kit's sg13g2_nand4_1 copied and renamed gd_fake_nand4; copies() must
+    name the kit cell it equals."""
     fake = Damaged(t.STDCELL_GDS, "sg13g2_nand4_1")
     fake.ly.delete_cells([c.cell_index() for c in fake.ly.top_cells() if c.name != "sg13g2_nand4_1"])
     path = fake.rename_top("gd_fake_nand4").write(tmp_path / "gd_fake_nand4.gds")

@@ -42,12 +42,15 @@ def test_cell_lvs_matches(gds, cell, tmp_path):
 
 
 def test_damaged_bit_without_its_via_fails_lvs(gds, tmp_path):
+    """Deliberate test bug: the programming Via1 removed from a copy of gd_rombit2_via; the kit LVS
+    must not match."""
     bad = Damaged(gds / "gd_rombit2_via.gds").remove(t.VIA1, t.BL_X, rombit.DRN_Y).write(tmp_path / "d.gds")
     assert not lvs(bad, CDL / "gd_rombit2_via.cdl", "gd_rombit2_via", tmp_path / "lvs").matched
 
 
 def test_damaged_tap_with_straps_too_close_fails_drc(gds, tmp_path):
-    """The VSS strap widened by 0.1 to the right: 0.18 from the VDD strap (M4.b 0.21)."""
+    """Deliberate test bug: gd_tap2's VSS strap widened by 0.1 to the right in a copy: 0.18 from the
+    VDD strap (M4.b 0.21)."""
     from guidedot.cells import tap
 
     bad = Damaged(gds / "gd_tap2.gds").grow_right(t.METAL4, tap.VSS_X, t.HALF_ROW / 2, 0.1).write(tmp_path / "d.gds")
@@ -99,7 +102,8 @@ def test_via_and_blank_differ_by_one_via1(gds):
 
 
 def test_damaged_blank_with_a_second_difference_is_caught(gds, tmp_path):
-    """A blank that also lost its source contact differs on Cont too."""
+    """Deliberate test bug: a copy of gd_rombit2_blank that also lost its source contact; it differs
+    on Cont too, and rom_via_problems must say so."""
     bad = Damaged(gds / "gd_rombit2_blank.gds").remove(t.CONT, rombit.CNT_X, rombit.SRC_Y).write(tmp_path / "b.gds")
     problems = rom_via_problems(gds / "gd_rombit2_via.gds", bad)
     assert problems == [f"layer {(t.CONT.layer, t.CONT.datatype)} differs"], problems
@@ -144,8 +148,8 @@ def test_pair_is_the_row_frame(gds, cell, tmp_path):
 
 @pytest.mark.parametrize("cell", ["gd_edge_row2", "gd_tap2"])
 def test_damaged_cell_with_a_tie_gap_is_not_the_row_frame(gds, cell, tmp_path):
-    """The NWell tie stopped 0.09 short of the left edge: alone the cell is clean (see the patch
-    test below), in the pair the frame differs on Activ."""
+    """Deliberate test bug: the NWell tie stopped 0.09 short of the left edge in a copy of the cell:
+    alone the cell is clean (see the patch test below), in the pair the frame differs on Activ."""
     bad = Damaged(gds / f"{cell}.gds").cut(t.ACTIV, 0.0, t.HALF_ROW - 0.2, 0.09, t.HALF_ROW + 0.2) \
         .write(tmp_path / "d" / f"{cell}.gds")
     assert list(frame_diff(bad, cell, gds, tmp_path)) == [(t.ACTIV.layer, t.ACTIV.datatype)]
@@ -170,6 +174,8 @@ def grid_problems(g: list[list[str]]) -> list[str]:
 
 
 def test_patch_grid_is_the_intent():
+    """Deliberate test bug: a copy of the patch grid with an upper half row left unmirrored, which
+    grid_problems must name; the grid as built has no problem."""
     g = ab.half_grid()
     assert grid_problems(g) == []
     g[4] = [e.split(":")[0] for e in g[4]]   # an upper half row left unmirrored
@@ -200,15 +206,17 @@ def _via_bit(grid: list[list[str]], mirrored: bool) -> tuple[float, float]:
 
 @pytest.mark.parametrize("mirrored", [False, True])
 def test_damaged_patch_with_one_rom_via_removed_fails_lvs(patches, mirrored, tmp_path):
-    """One programmed bit (in an R0 or an MX row) loses its Via1: it becomes a gd_rombit2_blank,
-    which is the same cell without that via (test_via_and_blank_differ_by_one_via1)."""
+    """Deliberate test bug: one programmed bit (in an R0 or an MX row) of a copy of gd_abut_half
+    loses its Via1: it becomes a gd_rombit2_blank, which is the same cell without that via
+    (test_via_and_blank_differ_by_one_via1)."""
     x, y = _via_bit(ab.half_grid(), mirrored)
     bad = Damaged(patches / "gd_abut_half.gds").replace_at(x, y, "gd_rombit2_via", "gd_rombit2_blank").write(tmp_path / "bad.gds")
     assert not lvs(bad, patches / "gd_abut_half.cdl", "gd_abut_half", tmp_path / "bad", deep=True).matched
 
 
 def test_damaged_patch_with_a_tie_gap_fails_drc(patches, gds, tmp_path):
-    """gd_tap2's NWell tie stopped 0.09 short of its left edge: clean alone, Act.b beside the bit."""
+    """Deliberate test bug: gd_tap2's NWell tie stopped 0.09 short of its left edge, alone and in a
+    copy of gd_abut_half: clean alone, Act.b beside the bit."""
     cut = (t.ACTIV, 0.0, t.HALF_ROW - 0.2, 0.09, t.HALF_ROW + 0.2)
     alone = Damaged(gds / "gd_tap2.gds").cut(*cut).write(tmp_path / "gd_tap2.gds")
     assert drc(alone, "gd_tap2", tmp_path / "alone").clean
@@ -217,8 +225,8 @@ def test_damaged_patch_with_a_tie_gap_fails_drc(patches, gds, tmp_path):
 
 
 def test_damaged_mix_with_half_rows_off_by_one_fails_drc(patches, tmp_path):
-    """The half-row block moved up one half row: its VDD rails meet the ROW_PITCH cells' VSS
-    rails, and NWell bands and ties no longer line up."""
+    """Deliberate test bug: the half-row block of a copy of gd_abut_half_mix moved up one half row:
+    its VDD rails meet the ROW_PITCH cells' VSS rails, and NWell bands and ties no longer line up."""
     bad = Damaged(patches / "gd_abut_half_mix.gds").move("gd_abut_half_mix_h", 0, t.HALF_ROW).write(tmp_path / "bad.gds")
     v = drc(bad, "gd_abut_half_mix", tmp_path / "drc").violations
     assert {"NW.d", "pSD.c"} <= set(v), v
@@ -249,7 +257,8 @@ def test_selected_bit_discharges_the_extracted_bitline():
 
 
 def test_damaged_column_with_the_selected_bit_blank_is_caught():
-    """The selected bit without its via: the bitline stays up, the read fails the check."""
+    """Deliberate test bug: the selected bit without its via (the bench's blank_sel): the bitline
+    stays up, the read fails the check."""
     from guidedot.bench import half_column as hc
 
     v = hc.discharge("half", blank_sel=True)

@@ -139,8 +139,8 @@ def test_function_and_timing(nets, corner):
 
 
 def test_a_run_without_an_edge_has_no_timing(nets):
-    """edges() of a function run with one clock-to-output left out (Q never made that edge) is an
-    error, not a run with one delay fewer."""
+    """Deliberate test bug: a function run's values with one clock-to-output left out (Q never made
+    that edge); edges() of them is an error, not a run with one delay fewer."""
     f = ab.function("typ", nets)
     assert set(ab.edges(f)) == set(ab.EDGES)
     for k in ab.EDGES:
@@ -183,18 +183,26 @@ def _slave_fb_window() -> tuple[float, float, float, float]:
 
 
 def test_slave_feedback_cut_fails_lvs(gds, tmp_path):
+    """Deliberate test bug: Metal1 rows A and C cut between the slave's VSS column and its forward
+    gate in a copy of gd_areg (the feedback's only wires); still Metal1 / Metal2 only, the kit LVS
+    must not match."""
     bad = Damaged(gds / f"{CELL}.gds").cut(t.METAL1, *_slave_fb_window()).write(tmp_path / "d.gds")
     assert metal_problems(bad) == []
     assert not lvs(bad, CDL / f"{CELL}.cdl", CELL, tmp_path / "lvs").matched
 
 
 def test_slave_feedback_cut_fails_retention(nets, tmp_path):
+    """Deliberate test bug: gd_areg's slave feedback cut in a copy of its netlist
+    (cut_slave_feedback); the retention check must fail, on slave samples only."""
     v = ab.retention("typ", damaged(CELL, cut_slave_feedback, tmp_path, nets), tag="_fbcut")
     bad = ab.function_errors(v, "typ")
     assert bad and all(b.startswith("slave") for b in bad), bad
 
 
 def test_d_clk_swapped_fails_function(nets, tmp_path):
+    """Deliberate test bug: gd_areg's D and CLK swapped in a copy of its netlist (swap_d_clk); the
+    function check must fail, the setup bisection find no bracket and the leakage states not be
+    reached."""
     bad_nets = damaged(CELL, swap_d_clk, tmp_path, nets)
     f = ab.function("typ", bad_nets, tag="_swap")
     bad = ab.function_errors(f, "typ")
@@ -206,17 +214,23 @@ def test_d_clk_swapped_fails_function(nets, tmp_path):
 
 
 def test_weak_drivers_fail_the_edge_check(nets, tmp_path):
+    """Deliberate test bug: three fingers of each gd_areg output driver removed in a copy of its
+    netlist (weaken_drivers); the function still passes, the edge check must flag all four edges."""
     f = ab.function("typ", damaged(CELL, weaken_drivers(areg.FINGERS), tmp_path, nets), tag="_weak")
     assert ab.function_errors(f, "typ") == []
     assert len(edge_problems(f)) == 4, edge_problems(f)
 
 
 def test_metal3_shape_is_caught(gds, tmp_path):
+    """Deliberate test bug: a Metal3 shape drawn in a copy of gd_areg; metal_problems must name
+    Metal3."""
     bad = Damaged(gds / f"{CELL}.gds").add(t.METAL3, 1.0, 3.5, 3.0, 3.7).write(tmp_path / "d.gds")
     assert metal_problems(bad) == ["Metal3"]
 
 
 def test_cut_back_pin_is_caught(gds, tmp_path):
+    """Deliberate test bug: the D pin's Metal2 cut back in a copy of gd_areg; pin_problems must say
+    it holds no Via2 landing on a track."""
     x, y = 6 * t.TRACK_V, areg.uy(areg.RA)           # the D pin
     bad = Damaged(gds / f"{CELL}.gds").cut(t.METAL2, x - 0.2, y + 0.1, x + 0.2, y + 0.3).write(tmp_path / "d.gds")
     assert pin_problems(bad) == [f"D: no {areg.PIN_W} x {areg.PIN_H} Metal2 on a track under its label"]
@@ -224,8 +238,9 @@ def test_cut_back_pin_is_caught(gds, tmp_path):
 
 @pytest.mark.parametrize("kind", ["kit", "rows"])
 def test_tie_short_of_the_edge_fails_abutted_drc(gds, abutted, kind, tmp_path):
-    """The VDD (NWell) tie of gd_areg stopped 0.09 um short of its left edge: clean alone, but the
-    neighbour's tie beside it breaks Act.b."""
+    """Deliberate test bug: the VDD (NWell) tie of gd_areg stopped 0.09 um short of its left edge,
+    alone and in a copy of the abutted layout: clean alone, but the neighbour's tie beside it breaks
+    Act.b."""
     window = (0.0, t.VDD_Y - 0.2, 0.09, t.VDD_Y + 0.2)
     alone = Damaged(gds / f"{CELL}.gds").cut(t.ACTIV, *window).write(tmp_path / "alone.gds")
     assert drc(alone, CELL, tmp_path / "drc_alone").clean
@@ -235,7 +250,8 @@ def test_tie_short_of_the_edge_fails_abutted_drc(gds, abutted, kind, tmp_path):
 
 
 def test_function_check_refuses_a_run_with_samples_missing():
-    """function_errors on values written from the bench's own plan (Q and QB at their wanted
+    """Deliberate test bugs: a run's values with one sample's Q, or its QB, missing, and a run with
+    no sample. function_errors on values written from the bench's own plan (Q and QB at their wanted
     levels): the whole sequence passes; one sample's Q, or its QB, missing is an error naming it,
     not a sample skipped; a run with no sample at all is an error too."""
     vdd = ab.SUPPLY["typ"]

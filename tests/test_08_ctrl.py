@@ -98,7 +98,8 @@ def _via1_centres(gds_path, y: float) -> list[float]:
 
 
 def test_timer_reset_pad_via_removed_fails_lvs(gds, tmp_path):
-    """N3's RSTB pad loses its Via1: the latch is never reset by the chain."""
+    """Deliberate test bug: N3's RSTB pad loses its Via1 in a copy of gd_timer: the latch is never
+    reset by the chain."""
     rows = ctrl.timer_gates(ctrl.N_FB, ctrl.LC, ctrl.LC_FB)
     ctrl.logic_block(gf.Component(), rows, ctrl.TIMER_PINS)     # places the gates (pad positions)
     n3 = next(g for g in rows[0] if g.name == "N3")
@@ -109,12 +110,15 @@ def test_timer_reset_pad_via_removed_fails_lvs(gds, tmp_path):
 
 
 def test_colsel_decode_swapped_fails_lvs(gds, tmp_path):
+    """Deliberate test bug: labels A0T and A0C swapped in a copy of gd_colsel; the kit LVS must not
+    match."""
     bad = Damaged(gds / "gd_colsel.gds").swap_labels("A0T", "A0C").write(tmp_path / "d.gds")
     assert not _lvs(bad, "gd_colsel", tmp_path).matched
 
 
 def test_rowctl_win_bar_cut_fails_lvs(gds, tmp_path):
-    """The Metal2 bar from the WIN pin to the RWL path's first inverter is cut."""
+    """Deliberate test bug: the Metal2 bar from the WIN pin to the RWL path's first inverter cut in
+    a copy of gd_rowctl; the kit LVS must not match."""
     x = 2 * t.COL_PITCH
     y = ctrldrv.WIN_BAR_Y
     bad = Damaged(gds / "gd_rowctl.gds").cut(t.METAL2, x, y - 0.15, x + 0.3, y + 0.15).write(tmp_path / "d.gds")
@@ -123,7 +127,8 @@ def test_rowctl_win_bar_cut_fails_lvs(gds, tmp_path):
 
 @pytest.mark.parametrize("cell", ["gd_pchdrv", "gd_saedrv"])
 def test_upper_final_stage_cut_off_fails_lvs(gds, cell, tmp_path):
-    """The Via1 on the upper half row's final-stage pad is removed: those fingers float."""
+    """Deliberate test bug: the Via1 on the upper half row's final-stage pad removed in a copy of
+    the cell: those fingers float."""
     y = ctrldrv.HI.y(ctrl.PAD)
     (x,) = _via1_centres(gds / f"{cell}.gds", y)
     bad = Damaged(gds / f"{cell}.gds").remove(t.VIA1, x, y).write(tmp_path / "d.gds")
@@ -131,7 +136,8 @@ def test_upper_final_stage_cut_off_fails_lvs(gds, cell, tmp_path):
 
 
 def test_iref_riser_cut_fails_lvs(gds, tmp_path):
-    """The Metal2 riser from the switch's drains to the resistor's head is cut."""
+    """Deliberate test bug: the Metal2 riser from the switch's drains to the resistor's head cut in
+    a copy of gd_iref; the kit LVS must not match."""
     ly = db.Layout()
     ly.read(str(gds / "gd_iref.gds"))
     li = ly.find_layer(t.METAL2.layer, t.METAL2.datatype)
@@ -163,9 +169,10 @@ def _timer_stand_in(edge: float):
 
 
 def test_min_clk_high_needs_a_bracket(monkeypatch):
-    """The bisection on a stand-in timer whose edge is 130 ps: found within its resolution with
-    the bracket 50..250 ps; a bracket whose low end already reads (edge 40 ps), or whose high end
-    does not (edge 260 ps), is an error, not a number."""
+    """Deliberate test bugs: stand-in timers (monkeypatched) whose edge, 40 or 260 ps, lies outside
+    the bracket 50..250 ps: a bracket whose low end already reads, or whose high end does not, is an
+    error, not a number. On a stand-in timer whose edge is 130 ps the bisection finds it within its
+    resolution."""
     monkeypatch.setattr(B, "timer", _timer_stand_in(130e-12))
     x = B.min_clk_high("typ", lo=50e-12, hi=250e-12, steps=5)
     assert 130e-12 <= x < 130e-12 + 200e-12 / 2 ** 5
@@ -208,18 +215,23 @@ def test_iref_current(nets, corner):
 
 # --- (d) damaged netlists --------------------------------------------------------------------
 def test_timer_bench_catches_win_saeb_swap(nets, tmp_path):
+    """Deliberate test bug: gd_timer's WIN and SAEB swapped in a copy of its netlist (swap_pins);
+    the timer check must find its lines out of order."""
     v = B.timer("typ", damaged("gd_timer", swap_pins("gd_timer", "WIN", "SAEB"), tmp_path, nets), tag="_swap")
     assert any("out of order" in p for p in B.timer_check(v, B.SUPPLY["typ"]))
 
 
 def test_timer_bench_catches_csq_ignored(nets, tmp_path):
+    """Deliberate test bug: gd_timer's CSQ tied to VDD in a copy of its wrapper (csq_ignored); the
+    timer check must fail read c."""
     v = B.timer("typ", damaged("gd_timer", csq_ignored, tmp_path, nets), tag="_csq")
     assert any(p.startswith("read c") for p in B.timer_check(v, B.SUPPLY["typ"]))
 
 
 def test_timer_bench_catches_level_sensitive_set(nets, tmp_path):
-    """On the cell's CDL (its device names to edit): intact it passes, level-sensitive the
-    long-CLK read runs for as long as CLK is high."""
+    """Deliberate test bug: gd_timer's set made level-sensitive in a copy of its CDL
+    (level_sensitive_set). On the cell's CDL (its device names to edit): intact it passes,
+    level-sensitive the long-CLK read runs for as long as CLK is high."""
     cdl = dict(nets, gd_timer=CDL / "gd_timer.cdl")
     assert B.timer_check(B.timer("typ", cdl, tag="_cdl"), B.SUPPLY["typ"]) == []
     v = B.timer("typ", damaged("gd_timer", level_sensitive_set, tmp_path, cdl), tag="_level")
@@ -227,17 +239,22 @@ def test_timer_bench_catches_level_sensitive_set(nets, tmp_path):
 
 
 def test_colsel_bench_catches_decode_swap(nets, tmp_path):
+    """Deliberate test bug: gd_colsel's A0T and A0C swapped in a copy of its netlist (swap_pins);
+    the truth-table check must fail."""
     v = B.colsel("typ", damaged("gd_colsel", swap_pins("gd_colsel", "A0T", "A0C"), tmp_path, nets), tag="_swap")
     assert B.colsel_check(v, B.SUPPLY["typ"])
 
 
 def test_rowctl_bench_catches_se_swap(nets, tmp_path):
+    """Deliberate test bug: gd_rowctl's SE0 and SE1 swapped in a copy of its netlist (swap_pins);
+    the window check must fail."""
     v = B.rowctl("typ", damaged("gd_rowctl", swap_pins("gd_rowctl", "SE0", "SE1"), tmp_path, nets), tag="_swap")
     assert B.rowctl_check(v, B.SUPPLY["typ"])
 
 
 def test_iref_bench_catches_switch_bypassed(nets, tmp_path):
-    """The switch's gates on VSS (the cell's CDL): EN low no longer stops the current."""
+    """Deliberate test bug: gd_iref's switch gates on VSS in a copy of its CDL
+    (iref_switch_bypassed): EN low no longer stops the current."""
     cdl = dict(nets, gd_iref=CDL / "gd_iref.cdl")
     assert B.iref("typ", 1.2, en=False, nets=cdl, tag="_cdl")["iref"] < IREF_OFF
     bad = damaged("gd_iref", iref_switch_bypassed, tmp_path, cdl)
@@ -327,7 +344,8 @@ def test_periphery_rows_lvs(abut_array, tmp_path):
 
 
 def test_periphery_rows_lvs_catches_a_moved_select(abut_array, tmp_path):
-    """SELB1's line cut at the colsel's right edge: the muxes' SELB1 loses its driver."""
+    """Deliberate test bug: SELB1's line cut at the colsel's right edge in a copy of gd_abut_ctrl:
+    the muxes' SELB1 loses its driver."""
     y = ctrldrv.SELB_Y[1]
     bad = Damaged(abut_array[0], "gd_colsel").cut(t.METAL3, ctrldrv.COLSEL_W - 0.3, y - 0.15,
                                                     ctrldrv.COLSEL_W, y + 0.15).write(tmp_path / "d.gds")

@@ -101,6 +101,8 @@ def test_track_plan_on_the_metal4_grid_inside_the_cmos_section():
     (lambda p: (*p[:4], (3.5, 3.9, 4.5, 5.0)), "too close"),                  # stubs 0.40 apart
     (lambda p: (*p[:4], (3.3, 4.0, 4.5, 5.0)), "dot bar")])
 def test_damaged_track_plan_is_caught(damage, found):
+    """Deliberate test bugs: copies of the track plan with VB between two tracks, VB on VG's track,
+    two stubs too close, a stub too near the dot bar; plan_problems must name each."""
     assert any(found in p for p in plan_problems(*damage(PLAN)))
 
 
@@ -110,7 +112,8 @@ def test_reserved_tracks_free_of_cell_metal4(gds, cell):
 
 
 def test_damaged_spine_near_a_track_is_caught(gds, tmp_path):
-    """The VCL spine widened by 0.1 um: still DRC clean alone, but within Mn.b of the A3 true line."""
+    """Deliberate test bug: the VCL spine of a copy of gd_menand4_n1 widened by 0.1 um: still DRC
+    clean alone, but within Mn.b of the A3 true line."""
     bad = Damaged(gds / "gd_menand4_n1.gds").grow_right(t.METAL4, menand.VCL_X, 2.0, 0.1).write(tmp_path / "d.gds")
     assert any("x = 5.28" in p for p in track_intrusions(bad, "gd_menand4_n1"))
 
@@ -121,6 +124,8 @@ def test_vcc_rail_holds_a_topvia1(gds, cell):
 
 
 def test_damaged_narrow_vcc_rail_is_caught(gds, tmp_path):
+    """Deliberate test bug: the VCC Metal5 rail of a copy of gd_menand2 narrowed; vcc_rail_problems
+    must report it."""
     cy = menand.NPN_Y + sum(_collector()) / 2
     w = cell_size("gd_menand2")[0]
     bad = Damaged(gds / "gd_menand2.gds").cut(t.METAL5, 0, cy + 0.25, w, cy + 0.4).write(tmp_path / "d.gds")
@@ -147,7 +152,8 @@ def _lvs_fails(dec, bad, tmp_path) -> bool:
 
 
 def test_damaged_tap_on_the_wrong_line_fails_lvs(dec, tmp_path):
-    """Row 0 (address 0) has A0 on the complement line; its Via3 moved onto the true line."""
+    """Deliberate test bug: row 0 (address 0) has A0 on the complement line; its Via3 moved onto the
+    true line in a copy of the decoder column, whose deep LVS must not match."""
     tr, cp = menand.ADDR_X[0]
     y = dec_row_y(DEC_SLICE0) + menand.TAP_Y[0]
     bad = Damaged(dec / f"{COL}.gds").move_shape(t.VIA3, cp, y, tr - cp, 0).write(tmp_path / "d.gds")
@@ -155,19 +161,23 @@ def test_damaged_tap_on_the_wrong_line_fails_lvs(dec, tmp_path):
 
 
 def test_damaged_a0_a2_lines_swapped_fails_lvs(dec, tmp_path):
+    """Deliberate test bug: labels A0T / A2T and A0C / A2C swapped in a copy of the decoder column;
+    its deep LVS must not match."""
     bad = Damaged(dec / f"{COL}.gds").swap_labels("A0T", "A2T").swap_labels("A0C", "A2C").write(tmp_path / "d.gds")
     assert _lvs_fails(dec, bad, tmp_path)
 
 
 def test_damaged_vcl_spine_cut_in_vgref_fails_lvs(dec, tmp_path):
-    """VCL reaches the slices from gd_clamp only through gd_vgref's spine."""
+    """Deliberate test bug: gd_vgref's VCL spine cut in a copy of the decoder column. VCL reaches
+    the slices from gd_clamp only through that spine, so the deep LVS must not match."""
     x = menand.VCL_X
     bad = Damaged(dec / f"{COL}.gds", "gd_vgref").cut(t.METAL4, x - 0.2, 3.0, x + 0.2, 3.5).write(tmp_path / "d.gds")
     assert _lvs_fails(dec, bad, tmp_path)
 
 
 def test_damaged_narrow_vcc_rail_fails_column_drc(dec, tmp_path):
-    """The slices' VCC rail back at 0.50 um: the TopVia1 of the VCC strap loses its enclosure."""
+    """Deliberate test bug: the slices' VCC rail back at 0.50 um in a copy of the decoder column:
+    the TopVia1 of the VCC strap loses its enclosure."""
     cy = menand.NPN_Y + sum(_collector()) / 2
     w = cell_size("gd_menand3")[0]
     bad = Damaged(dec / f"{COL}.gds", "gd_menand3").cut(t.METAL5, 0, cy + 0.25, w, cy + 0.4).write(tmp_path / "d.gds")

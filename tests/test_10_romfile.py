@@ -18,6 +18,7 @@ BAD = CASES / "bad"
 sys.path.insert(0, str(CASES))
 from make_cases import good_images  # noqa: E402
 
+# deliberate test bugs: the bad content files of tests/cases/bad, each refused naming file and line
 # bad file -> (line the error must name, words it must say)
 BAD_HEX = {
     "header_missing.hex": (3, "no '// width: N' header"),
@@ -39,6 +40,7 @@ BAD_HEX = {
     "depth_6.hex": (3, "depth 6 is not a multiple of 4"),
     "depth_2.hex": (3, "depth 2 is not a multiple of 4"),
 }
+# deliberate test bugs: the bad configurations of tests/cases/bad, each refused naming the blamed file and line
 BAD_YAML = {
     "words_disagree.yaml": ("words_disagree.yaml", 3, "words 32 disagrees with tests/cases/rom16x4.hex depth 16"),
     "bits_disagree.yaml": ("bits_disagree.yaml", 4, "bits 8 disagrees with tests/cases/rom16x4.hex width 4"),
@@ -71,6 +73,8 @@ def test_every_bad_file_is_tested():
 
 @pytest.mark.parametrize("name", BAD_HEX)
 def test_bad_content_file_names_file_and_line(name):
+    """Deliberate test bugs: each bad content file of tests/cases/bad (BAD_HEX); read_rom must
+    refuse it naming file and line."""
     line, words = BAD_HEX[name]
     path = (BAD / name).relative_to(ROOT)
     with pytest.raises(RomInputError) as e:
@@ -81,6 +85,8 @@ def test_bad_content_file_names_file_and_line(name):
 
 @pytest.mark.parametrize("name", BAD_HEX)
 def test_bad_content_file_through_cli_writes_nothing(name, tmp_path, capsys):
+    """Deliberate test bugs: each bad content file (BAD_HEX) through the CLI; exit 2, one error
+    naming file and line, no traceback, nothing written."""
     line, words = BAD_HEX[name]
     config = tmp_path / "c.yaml"
     config.write_text(f"name: bad\nwords: 16\nbits: 4\ncolumn_mux: 4\n"
@@ -94,6 +100,8 @@ def test_bad_content_file_through_cli_writes_nothing(name, tmp_path, capsys):
 
 @pytest.mark.parametrize("name", BAD_YAML)
 def test_bad_configuration_names_file_and_line(name, monkeypatch, tmp_path, capsys):
+    """Deliberate test bugs: each bad configuration of tests/cases/bad (BAD_YAML) through the CLI;
+    exit 2, an error naming the blamed file and line, no traceback, nothing written."""
     blamed, line, words = BAD_YAML[name]
     monkeypatch.chdir(ROOT)
     rc, io = _cli(f"tests/cases/bad/{name}", tmp_path / "out", capsys)
@@ -114,6 +122,9 @@ def test_good_configuration_writes_the_macro(tmp_path, capsys):
 
 
 def test_cli_error_is_one_line_without_traceback(tmp_path):
+    """Deliberate test bug: tests/cases/bad/content_is_bad.yaml given to `python -m
+    guidedot.rom.macro`; stderr is exactly one error line naming the hex file and line, and nothing
+    is written."""
     r = subprocess.run([sys.executable, "-m", "guidedot.rom.macro", "tests/cases/bad/content_is_bad.yaml",
                         "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 2

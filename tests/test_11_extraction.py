@@ -51,6 +51,7 @@ def _drop(text: str, pattern: str) -> str:
     return "\n".join(out) + "\n"
 
 
+# deliberate test bugs: garbled copies of gd_menand2's kpex output, each refused by wrap()
 GARBLES = {
     "no subcircuit": lambda t: t.replace(f".SUBCKT {CELL} ", ".SUBCKT other "),
     "no end": lambda t: re.sub(r"^\.ENDS.*$", "", t, flags=re.M),
@@ -65,6 +66,8 @@ GARBLES = {
 
 @pytest.mark.parametrize("garble", list(GARBLES))
 def test_garbled_extraction_is_refused(kpex_text, tmp_path, garble):
+    """Deliberate test bugs: each GARBLES edit of gd_menand2's kpex output; wrap() must refuse it
+    and write nothing."""
     _, text = kpex_text
     bad = GARBLES[garble](text)
     assert bad != text
@@ -80,7 +83,8 @@ STACK = "gd_abut_lvs"
 
 @pytest.fixture(scope="module")
 def stack(abut, tmp_path_factory):
-    """gd_abut_lvs extracted both ways: (the refused hierarchical netlist, its error, the flat one)."""
+    """Deliberate test bug: gd_abut_lvs extracted inside its hierarchy, which must be refused.
+    gd_abut_lvs extracted both ways: (the refused hierarchical netlist, its error, the flat one)."""
     d = tmp_path_factory.mktemp("stack")
     gds, cdl = abut / f"{STACK}.gds", abut / f"{STACK}.cdl"
     with pytest.raises(RuntimeError) as refused:
@@ -90,6 +94,8 @@ def stack(abut, tmp_path_factory):
 
 
 def test_stack_extracted_in_its_hierarchy_is_refused(stack):
+    """Deliberate test bug: the stack extracted inside its hierarchy; refused, its bit cells holding
+    no capacitance and a top-level net floating."""
     hier, error, _, pins = stack
     assert "no capacitance" in error and "floats" in error, error
     bad = extraction_problems(hier, pins)
@@ -106,6 +112,8 @@ def test_stack_extracted_flat_is_clean_and_loses_no_capacitance(stack):
 
 
 def test_total_check_catches_lost_capacitance(stack, tmp_path):
+    """Deliberate test bug: a copy of the flat extraction with every second capacitor dropped;
+    total_mismatch against the hierarchical total must flag it."""
     hier, _, flat, _ = stack
     caps = [ln for ln in flat.read_text().splitlines() if ln.startswith("C")]
     keep = set(caps[::2])
@@ -128,10 +136,12 @@ X2 n2 Y VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 
 def test_a_net_reached_through_a_resistor_does_not_float(tmp_path):
-    """n2 holds a capacitor and reaches a device; n1 reaches X1 and, through R1, n2: nothing
-    floats. Without R1's ends counted as joined, or with a resistor outside every subcircuit read
-    into one, the verdict changes: R1 moved to the top level (a deliberate test bug) leaves n2
-    on X2 alone and n1 on X1 alone, still not floating, and the stray line is not read."""
+    """Deliberate test bugs in copies of a small extraction: a net reached by a resistor and a
+    capacitor only, a capacitor's net that reaches nothing (it floats), a resistor line outside the
+    subcircuit (not read). n2 holds a capacitor and reaches a device; n1 reaches X1 and, through R1,
+    n2: nothing floats. Without R1's ends counted as joined, or with a resistor outside every
+    subcircuit read into one, the verdict changes: R1 moved to the top level (a deliberate test bug)
+    leaves n2 on X2 alone and n1 on X1 alone, still not floating, and the stray line is not read."""
     good = tmp_path / "good.spice"
     good.write_text(SMALL)
     assert extraction_problems(good, {"A", "Y", "VSS"}) == []
@@ -147,7 +157,8 @@ def test_a_net_reached_through_a_resistor_does_not_float(tmp_path):
 
 
 def test_a_line_that_is_no_element_inside_a_subcircuit_is_refused(tmp_path):
-    """A diode line and a truncated capacitor line inside the subcircuit (deliberate test bugs)."""
+    """Deliberate test bugs: a diode line and a truncated capacitor line inside the subcircuit of a
+    small extraction; each is refused as a line that is no element."""
     for line in ("D1 n1 VSS dantenna", "C9 n1"):
         bad = tmp_path / "bad.spice"
         bad.write_text(SMALL.replace("C2 Y VSS 2f", f"C2 Y VSS 2f\n{line}"))

@@ -63,8 +63,8 @@ def test_readback_equals_content(built, case):
 
 
 def test_readback_refuses_a_layout_without_via1(built, tmp_path):
-    """The all-zeros image on a copy whose Via1 layer is gone: refused, not read as its content
-    (deliberate test bug: the programming layer deleted)."""
+    """Deliberate test bug: the programming layer (Via1) deleted from a copy of the all-zeros image;
+    the read-back refuses it, not read as its content."""
     gds, _, fp, _ = built("rom64x16_zeros")
     assert read_words(gds, fp.p) == [0] * fp.p.cfg.words
     bad = Damaged(gds).drop_layer(t.VIA1).write(tmp_path / "novia1.gds")
@@ -73,8 +73,8 @@ def test_readback_refuses_a_layout_without_via1(built, tmp_path):
 
 
 def test_readback_refuses_a_lost_replica_via(built, tmp_path):
-    """One replica-column via of the all-zeros image turned blank (deliberate test bug): the
-    layer is there but a via that every layout holds is not, so the read is refused."""
+    """Deliberate test bug: one replica-column via of the all-zeros image turned blank in a copy:
+    the layer is there but a via that every layout holds is not, so the read is refused."""
     gds, _, fp, _ = built("rom64x16_zeros")
     x, y = via_positions(fp.p)[1][5]
     bad = Damaged(gds).replace_at(x, y, "gd_rombit2_via", "gd_rombit2_blank").write(tmp_path / "d.gds")
@@ -117,6 +117,9 @@ def _lvs_fails(bad, cdl, fp, tmp_path) -> bool:
 
 
 def test_removed_rom_via_is_caught(built, tmp_path):
+    """Deliberate test bug: the first stored 1's via turned blank in a copy of the 64x16
+    checkerboard; the read-back must show that word's bit lost, and LVS against the untouched CDL
+    must not match."""
     gds, cdl, fp, _ = built("rom64x16_checker")
     word, col, x, y = _programmed(fp)
     bad = Damaged(gds).replace_at(x, y, "gd_rombit2_via", "gd_rombit2_blank").write(tmp_path / "d.gds")
@@ -126,7 +129,8 @@ def test_removed_rom_via_is_caught(built, tmp_path):
 
 
 def test_dotted_emitter_contact_removed_is_caught(built, tmp_path):
-    """The Via2 that joins one follower's emitter plate to the dot bar is its only contact."""
+    """Deliberate test bug: the Via2 that joins one follower's emitter plate to the dot bar (its
+    only contact) removed in a copy of the 64x16; LVS must not match."""
     gds, cdl, fp, g = built("rom64x16_checker")
     me = next(pl for pl in fp.cells if pl.inst == "me0")
     y = me.y + menand.DOT_Y
@@ -139,14 +143,16 @@ def test_dotted_emitter_contact_removed_is_caught(built, tmp_path):
 
 
 def test_swapped_address_bits_are_caught(built, tmp_path):
-    """A0 (column select) and A3 (decoder) exchanged at the pins."""
+    """Deliberate test bug: A0 (column select) and A3 (decoder) exchanged at the pins of a copy of
+    the 64x16; LVS must not match."""
     gds, cdl, fp, _ = built("rom64x16_checker")
     bad = Damaged(gds).swap_labels("A0", "A3").write(tmp_path / "d.gds")
     assert _lvs_fails(bad, cdl, fp, tmp_path)
 
 
 def test_cut_clamp_diode_is_caught(built, tmp_path):
-    """The Via2 from the Schottky's anode plate up to the VCL rail removed."""
+    """Deliberate test bug: the Via2 from the Schottky's anode plate up to the VCL rail removed in a
+    copy of the 64x16; LVS must not match."""
     gds, cdl, fp, _ = built("rom64x16_checker")
     cl = next(pl for pl in fp.cells if pl.cell == "gd_clamp")
     x, y = cl.x + clamp.anode_x(), cl.y + clamp.DIODE_Y - 1.2
@@ -155,7 +161,8 @@ def test_cut_clamp_diode_is_caught(built, tmp_path):
 
 
 def test_untouched_copy_passes(built, tmp_path):
-    """The control of the damaged copies: the same read and write of the GDS, no edit."""
+    """Control of the deliberate test bugs above: the same read and write of the GDS through
+    Damaged, no edit; LVS matches."""
     gds, cdl, fp, _ = built("rom64x16_checker")
     same = Damaged(gds).write(tmp_path / "same.gds")
     assert not _lvs_fails(same, cdl, fp, tmp_path)
@@ -186,6 +193,9 @@ def test_stub_lists_the_cdl_ports_in_order(built, tmp_path):
 
 @pytest.mark.parametrize("fault", MACRO_FAULTS, ids=lambda f: f.name)
 def test_macro_fault_fails_the_signoff(built, fault, tmp_path):
+    """Deliberate test bug: each MACRO_FAULTS edit (two ports swapped in rom4x1's top line, a device
+    5 nm off in a leaf CDL it includes) in a copy of the CDL; the sign-off of `make macro-signoff`
+    must fail, with a compare that ran and differed."""
     gds, cdl, fp, _ = built("rom4x1")
     if fault.cell == "rom4x1":
         bad = fault.apply(cdl, tmp_path / "cdl")

@@ -63,8 +63,8 @@ def test_every_changing_bit_reaches_dout(rb):
 
 
 def test_swapped_content_fails_the_comparison(rb):
-    """The expectation with words 1 and 2 swapped (0xA and 0x1): the same reads differ there
-    (and at the last read, of address 2)."""
+    """Deliberate test bug: the expectation with words 1 and 2 swapped (0xA and 0x1): the same reads
+    differ there (and at the last read, of address 2)."""
     words = list(rb.p.cfg.content.words)
     assert words[1] != words[2]
     words[1], words[2] = words[2], words[1]
@@ -123,8 +123,9 @@ def test_untouched_waveforms_analyse_the_same(rb, tmp_path):
 
 @pytest.mark.parametrize("net, what", [("xrom.sae", "SAE never fired"), ("dout0", "never crossed")])
 def test_a_read_without_its_crossing_is_undecided(rb, tmp_path, net, what):
-    """SAE held low, or DOUT0 held low: the reads lack a measure, and no margin, delay or summary
-    is given (a NaN or a left-out crossing would otherwise drop out of the worst values)."""
+    """Deliberate test bug: this run's waveforms with SAE, or DOUT0, held low in a copy: the reads
+    lack a measure, and no margin, delay or summary is given (a NaN or a left-out crossing would
+    otherwise drop out of the worst values)."""
     def flat(names, data):
         data = data.copy()
         data[:, [n.lower() for n in names].index(f"v({net})")] = 0.0
@@ -140,6 +141,8 @@ def test_a_read_without_its_crossing_is_undecided(rb, tmp_path, net, what):
 
 @pytest.mark.parametrize("garble", ["column", "nan", "short", "text"])
 def test_garbled_waveforms_are_refused(rb, tmp_path, garble):
+    """Deliberate test bugs: this run's waveform file with DOUT1's column gone, a NaN, the run cut
+    short, or a garbled line; the analysis must refuse it."""
     def edit(names, data):
         if garble == "column":          # DOUT1 not written
             k = [n.lower() for n in names].index("v(dout1)")
@@ -185,6 +188,8 @@ def test_crossing_finds_the_edge_asked_for():
     ("0 15\n1 15 extra\n", 2, "CS ADDRESS"),
 ])
 def test_bad_vector_file_names_file_and_line(tmp_path, text, line, what):
+    """Deliberate test bugs: vector files with a field that is no number, a CS that is not 0 or 1,
+    an address past the pins, an extra field; read_vectors must name file and line."""
     p = plan(read_config(CASE))
     f = tmp_path / "reads.txt"
     f.write_text(text)
@@ -202,6 +207,7 @@ def test_vector_file_just_inside_reads(tmp_path):
 
 
 def test_empty_vector_file_is_an_error(tmp_path):
+    """Deliberate test bug: a vector file with no read; an error, not an empty run."""
     p = plan(read_config(CASE))
     f = tmp_path / "reads.txt"
     f.write_text("# nothing\n")
@@ -306,8 +312,9 @@ def test_search_bisects_to_the_limit_with_a_fixed_count(monkeypatch, kind, limit
 
 
 def test_search_step_with_an_undecided_read_fails(monkeypatch):
-    """Below 2.3 ns every word is right on DOUT (the last word held) but a read is undecided (SAE
-    never fired): such a step fails, so the search finds 2.3 ns, not the lower end."""
+    """Deliberate test bug: a stand-in read-back (monkeypatched) whose every word below 2.3 ns is
+    right on DOUT (the last word held) but with a read undecided (SAE never fired): such a step
+    fails, so the search finds 2.3 ns, not the lower end."""
     def fake(cfg, corner, reads=None, vcc=None, tag="", period=M.PERIOD, setup=M.SETUP, setup_cs=None, netlist="cdl"):
         return _FakeRead(True, decided=period >= 2.3e-9 - 1e-18)
 
@@ -354,8 +361,8 @@ def test_variants_are_not_the_cells():
 
 
 def test_a_run_names_its_commit_or_fails(monkeypatch, tmp_path):
-    """A report's run is named by git; outside a repository (git fails) it is an error, never
-    'unknown'."""
+    """Deliberate test bug: ROOT moved outside any repository (git fails). A report's run is named
+    by git; there it is an error, never 'unknown'."""
     assert re.fullmatch(r"[0-9a-f]{7,}( \(with uncommitted changes\))?", M.commit())
     monkeypatch.setattr(M, "ROOT", tmp_path)
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))

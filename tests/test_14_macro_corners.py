@@ -216,8 +216,8 @@ def test_half_rows_cover_together():
 
 
 def test_address_image_with_two_words_swapped_fails(address64):
-    """Words 5 and 12 (0x05, 0x0C) swapped in the expected data: the reads of exactly those two
-    addresses differ, the others do not."""
+    """Deliberate test bug: words 5 and 12 (0x05, 0x0C) swapped in the expected data: the reads of
+    exactly those two addresses differ, the others do not."""
     words = list(address64.p.cfg.content.words)
     assert words[5] != words[12] and {5, 12} <= {w.address for w in address64.words}
     words[5], words[12] = words[12], words[5]
@@ -245,8 +245,9 @@ def test_64x16_report_rows_state_these_runs(request, name):
 
 
 def test_report_row_check_catches_a_wrong_row(tmp_path):
-    """The committed checkerboard row against itself passes; with the energy doubled, rise and
-    fall swapped, the margin's or the rise's ends swapped, a word count changed, or the section
+    """Deliberate test bugs: copies of the committed checkerboard row and of the report, each wrong
+    in one way. The committed checkerboard row against itself passes; with the energy doubled, rise
+    and fall swapped, the margin's or the rise's ends swapped, a word count changed, or the section
     gone, it fails."""
     row = _ci64_row("rom64x16_checker")
     assert _row_mismatches(row, row) == []

@@ -82,8 +82,10 @@ def test_terms_combine_and_refuse_garbage():
 
 
 def test_sae_early_fails_the_gate(monkeypatch, sense_sigma):
-    """rom16x4, its covering reads at typ: as built every read clears 6 sigma; with the timer's
-    replica input on the reference row's bitline, SAE comes earlier and reads fall short."""
+    """Deliberate test bug: gd_timer's replica input on the reference row's bitline in a copy of
+    rom16x4's CDL (replica_on_reference_bitline, monkeypatched into macro_cdl). rom16x4, its
+    covering reads at typ: as built every read clears 6 sigma; with the copy, SAE comes earlier and
+    reads fall short."""
     cfg = read_config(ROOT / "tests/cases/rom16x4.yaml")
     reads = M.covering_vectors(plan(cfg))
     sa, ref = sense_sigma("typ")
@@ -171,8 +173,8 @@ def test_judge_names_a_short_side(side):
 
 
 def test_judge_refuses_what_it_cannot_judge():
-    """No run; a run without a compared read; an undecided read; a wrong word; a corner without
-    its sigma terms: each a miss naming the run, never a pass."""
+    """Deliberate test bugs in stand-in sweeps: no run; a run without a compared read; an undecided
+    read; a wrong word; a corner without its sigma terms: each a miss naming the run, never a pass."""
     assert S.judge([], TERMS, SENSE, "cdl")[1] == ["no run to judge"]
     empty = _sided()
     (line,) = S.judge([empty], TERMS, SENSE, "cdl")[1]
@@ -191,7 +193,8 @@ def test_judge_refuses_what_it_cannot_judge():
 
 @pytest.mark.parametrize("case", ["clear", "short", "no read"])
 def test_command_exit_status(case, monkeypatch, capsys):
-    """The command on a stand-in sweep: 0 when clear of the gate, 1 naming the run when short or
+    """Deliberate test bugs: stand-in sweeps (monkeypatched) short of the gate, or with no read to
+    judge. The command on a stand-in sweep: 0 when clear of the gate, 1 naming the run when short or
     when it has no read to judge."""
     from guidedot.bench import refmc
 
@@ -213,8 +216,9 @@ def test_command_exit_status(case, monkeypatch, capsys):
 
 
 def test_amp_sigma_refuses_undecided_or_repeated_samples(monkeypatch):
-    """sa_sigma on stand-in Monte Carlo batches: distinct and decided passes; one undecided sample,
-    or two samples alike (the seed did not reach the mismatch), raises."""
+    """Deliberate test bugs: stand-in Monte Carlo batches (monkeypatched) with an undecided sample,
+    or with two samples alike (the seed did not reach the mismatch): sa_sigma raises; distinct and
+    decided samples pass."""
     from guidedot.bench import periph
 
     monkeypatch.setattr(S, "pex_netlists", lambda cells: {})

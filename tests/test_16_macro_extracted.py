@@ -97,9 +97,10 @@ def test_shield_in_the_extraction(cfg, extraction):
 
 
 def test_coupling_put_back_fails_the_gate(cfg, typ, extraction, tmp_path, monkeypatch, sense_sigma):
-    """Address 5 holds a 0 in bit 3 (bitline BL13) between BL12 and BL14, which both discharge:
-    with 2.5 fF to each put back in a copy of the extraction, that read's stored 0 falls short;
-    the design's same read clears the gate."""
+    """Deliberate test bug: 2.5 fF of pre-shield coupling from BL13 to each of BL12 and BL14 put
+    back in a copy of the extraction (coupled_lines). Address 5 holds a 0 in bit 3 (bitline BL13)
+    between BL12 and BL14, which both discharge: in the copy that read's stored 0 falls short; the
+    design's same read clears the gate."""
     reads = M.covering_vectors(plan(cfg))[:3]
     assert [r.address for r in reads] == [62, 0, 5]
     assert not (cfg.content.words[5] >> 3) & 1 and (cfg.content.words[5] >> 2) & 1 and (cfg.content.words[6] >> 3) & 1
@@ -133,12 +134,16 @@ def test_naming_the_design_works(cfg, extraction, tmp_path):
     assert out.read_text() == extraction.read_text()
 
 
+# deliberate test bugs: kpex's macro netlist garbled (or its LVS database gone), each refused by name_nets in these words
 GARBLES = {"no capacitance": "no capacitance", "a pin gone": "not the schematic's",
            "no element": "no element kpex writes", "no lvsdb": "no LVS database"}
 
 
 @pytest.mark.parametrize("garble", list(GARBLES))
 def test_garbled_extraction_is_refused(cfg, extraction, tmp_path, garble):
+    """Deliberate test bugs: kpex's netlist of the macro with no capacitance, a pin gone or a line
+    that is no element, or no LVS database; name_nets must refuse each in its own words and write
+    nothing."""
     raw, lvsdb, cdl = _raw(cfg, extraction)
     text = raw.read_text()
     if garble == "no capacitance":
@@ -157,8 +162,8 @@ def test_garbled_extraction_is_refused(cfg, extraction, tmp_path, garble):
 
 
 def test_lvs_that_did_not_match_is_refused(gds, tmp_path):
-    """A kit LVS database of a bit cell compared with a CDL whose device is 5 nm wider (a
-    DELIBERATE TEST BUG in the copy): no names are taken from it."""
+    """Deliberate test bug: a copy of a bit cell's CDL with one device 5 nm wider. A kit LVS
+    database of the cell compared with it did not match: no names are taken from it."""
     from guidedot.signoff.kit import lvs_in_order
 
     cell = "gd_rombit2_via"

@@ -61,6 +61,8 @@ def test_safety_report_covers_the_matrix_and_passes():
 
 
 def test_report_check_catches_a_bad_report(tmp_path):
+    """Deliberate test bugs: copies of reports/safety.md with one case marked VIOLATION, and with
+    one case removed; report_faults must flag both."""
     text = REPORT.read_text()
     row = next(ln for ln in text.splitlines() if ln.startswith("| gd_menand4_n1 | slow | 1.32 | 1.32 | yes |"))
     unsafe = tmp_path / "unsafe.md"
@@ -73,7 +75,9 @@ def test_report_check_catches_a_bad_report(tmp_path):
 @pytest.mark.parametrize("garble", ["no section", "other columns", "a column short", "not a number",
                                     "unknown verdict", "a case twice"])
 def test_garbled_report_is_refused(tmp_path, garble):
-    """The "Every case" table is read whole or refused with its file and line, never in part."""
+    """Deliberate test bugs: copies of reports/safety.md with the section renamed, a column renamed,
+    a column short, a number garbled, an unknown verdict, a case twice. The "Every case" table is
+    read whole or refused with its file and line, never in part."""
     text = REPORT.read_text()
     row = next(ln for ln in text.splitlines() if ln.startswith("| gd_menand4_n1 | slow | 1.32 | 1.32 | yes |"))
     bad = {"no section": lambda: text.replace("## Every case", "## Some cases"),
@@ -128,7 +132,8 @@ def test_safety_limits_and_clamp_benefit(dut, corner):
 
 
 def test_reproduction_check_catches_a_changed_number():
-    """A report row whose reverse Vbe is 5 mV off what the bench gives is caught."""
+    """Deliberate test bug: a copy of a report row whose reverse Vbe is 5 mV off what the bench
+    gives; row_mismatches must catch it."""
     (o,) = run_cases([ci_cases(DUTS[0], "typ")[0]])
     row = dict(report_rows()[case_key(o.case)])
     assert not row_mismatches(o, row)
@@ -138,9 +143,10 @@ def test_reproduction_check_catches_a_changed_number():
 
 @pytest.mark.parametrize("dut", DUTS)
 def test_clamp_diode_cut_is_caught(dut, tmp_path):
-    """Cutting the clamp diode off VCL leaves VCL to MBIAS (pulled to VDD): the inverter lows no
-    longer pull the bases down and the selected dot stays high. The functional check catches it
-    (the safety bench does not: bases sit higher, reverse Vbe falls)."""
+    """Deliberate test bug: gd_clamp's diode cut off VCL in a copy of its netlist (cut_clamp_diode).
+    Cutting the clamp diode off VCL leaves VCL to MBIAS (pulled to VDD): the inverter lows no longer
+    pull the bases down and the selected dot stays high. The functional check catches it (the safety
+    bench does not: bases sit higher, reverse Vbe falls)."""
     lo, hi = vdd_limits()
     bad = damaged("gd_clamp", cut_clamp_diode, tmp_path)
     (o,) = run_cases([Case(dut, "typ", hi, vcc_limits()[1], netlists=bad, tag="t_clampcut")])
@@ -150,8 +156,9 @@ def test_clamp_diode_cut_is_caught(dut, tmp_path):
 
 @pytest.mark.parametrize("dut,corner", [(d, c) for d in DUTS for c in ("typ", "slow")])
 def test_open_dotted_emitter_is_caught(dut, corner, tmp_path):
-    """Q1's emitter contact removed: input A1 alone low no longer lifts the dot, so that address
-    term is lost; the functional truth table flags exactly the combination A=1011 (A0..A3)."""
+    """Deliberate test bug: Q1's emitter contact removed in a copy of the slice's netlist
+    (open_emitter): input A1 alone low no longer lifts the dot, so that address term is lost; the
+    functional truth table flags exactly the combination A=1011 (A0..A3)."""
     lo, hi = vdd_limits()
     bad = damaged(dut, open_emitter(1), tmp_path)
     (o,) = run_cases([Case(dut, corner, lo, vcc_limits()[0], netlists=bad, tag="t_q1open")])
@@ -198,14 +205,16 @@ def test_runner_reads_values():
     (DECK_OK.replace("let x = v(a)", "meas op nothing find v(zz) at=0\nlet x = v(a)"), ["x_val"], "failed measure"),
 ])
 def test_runner_refuses_a_deck_that_did_not_run(deck, need, what):
+    """Deliberate test bugs: inline edits (str.replace) of a good deck: a resistor without a model,
+    a value it never prints, no sim_done line, a failing measure; run_deck must refuse each."""
     with pytest.raises(SpiceError, match="deck.sp"):
         run_deck("t_runner_bad_" + what.replace(" ", "_"), deck, need=need)
 
 
-@pytest.mark.parametrize("script", ["exit 1", "echo '******'; exit 0"])
+@pytest.mark.parametrize("script", ["exit 1", "echo '******'; exit 0", "echo '** ngspice-45 : Circuit level simulation program'; exit 1"])
 def test_digest_refuses_an_ngspice_that_names_no_version(script, tmp_path, monkeypatch):
-    """The digest of a committed result holds ngspice's version: an `ngspice -v` that fails, or
-    that prints no version, is an error (deliberate test bug: a stand-in ngspice first on PATH)."""
+    """Deliberate test bug: a stand-in ngspice first on PATH whose `ngspice -v` fails, or prints no
+    version. The digest of a committed result holds ngspice's version: that is an error."""
     from guidedot.bench.spice import simulator_inputs
 
     assert any(isinstance(x, str) and x.startswith("ngspice-") for x in simulator_inputs())
@@ -229,9 +238,10 @@ def test_bias_range_is_the_operating_range():
 
 
 def test_stated_dot_high_is_the_minimum_over_the_bias_range(tmp_path):
-    """reports/safety.md's "dot high min" (read by guidedot.bench.vectors for the Verilog comparison) is
-    the lowest over both biases: the operating bias gives the lower dot. Damaged copy: a report of
-    the weak-sink bias alone states a level the operating point does not reach, and is caught."""
+    """Deliberate test bug: a report of the weak-sink bias alone states a dot high the operating
+    point does not reach, and is caught. reports/safety.md's "dot high min" (read by
+    guidedot.bench.vectors for the Verilog comparison) is the lowest over both biases: the operating
+    bias gives the lower dot."""
     from guidedot.bench import vectors
     from guidedot.bench.safety import report
     lo, clo = vdd_limits()[0], vcc_limits()[0]

@@ -60,8 +60,10 @@ def test_capacitance_over_the_swing(cell, corner):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_floor_just_under_fails(cell, tmp_path):
-    """Three fingers of four (a cell 25 % short) are under the floor at the node's level, at the
-    corner where the cell holds the most; all four are over it at the corner where it holds least."""
+    """Deliberate test bug: one PMOS finger dropped in a copy of the cell's kpex netlist
+    (drop_one_pmos_finger). Three fingers of four (a cell 25 % short) are under the floor at the
+    node's level, at the corner where the cell holds the most; all four are over it at the corner
+    where it holds least."""
     level, (lo, hi) = LEVELS[cell]
     short = capacitance(cell, "fast", level, nets=damaged(cell, drop_one_pmos_finger, tmp_path, {cell: pex_netlist(cell)}),
                         tag="_3f")
@@ -71,15 +73,16 @@ def test_floor_just_under_fails(cell, tmp_path):
 
 
 def test_vg_cell_with_gate_on_vdd_is_caught(tmp_path):
-    """gd_decap_vg with its gate on VDD instead of VSS sees |Vgs| = VDD - VG: depleted, not
-    inverted, far under the floor."""
+    """Deliberate test bug: gd_decap_vg with its gate on VDD instead of VSS, in a copy of its CDL
+    (decap_gate_on_vdd), sees |Vgs| = VDD - VG: depleted, not inverted, far under the floor."""
     c = capacitance("gd_decap_vg", "typ", LEVELS["gd_decap_vg"][0], pex=False,
                     nets=damaged("gd_decap_vg", decap_gate_on_vdd, tmp_path), tag="_gvdd")
     assert not meets_floor("gd_decap_vg", c), c
 
 
 def test_cut_gate_riser_fails_lvs(gds, tmp_path):
-    """gd_decap_vcl with the Metal2 riser from the VCL bus to its gates cut: the kit LVS sees it."""
+    """Deliberate test bug: a copy of gd_decap_vcl with the Metal2 riser from the VCL bus to its
+    gates cut: the kit LVS sees it."""
     gx = (decap.SD_X[0] + decap.SD_X[1]) / 2
     bad = Damaged(gds / "gd_decap_vcl.gds").cut(t.METAL2, gx - 0.2, 1.0, gx + 0.2, 1.2).write(tmp_path / "d.gds")
     assert not lvs(bad, CDL / "gd_decap_vcl.cdl", "gd_decap_vcl", tmp_path / "lvs").matched

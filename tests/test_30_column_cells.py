@@ -74,7 +74,8 @@ def test_lvs_array(col_abut, tmp_path):
 
 # --- (d) damaged copies --------------------------------------------------------------------
 def test_mux_dl_bar_cut_fails_lvs(col_gds, tmp_path):
-    """The DL bar between the two diffusion pairs is cut: DL splits into two nodes."""
+    """Deliberate test bug: the DL bar between the two diffusion pairs cut in a copy of gd_colmux4:
+    DL splits into two nodes."""
     x = (colmux._cx(0, 2) + colmux._cx(1, 0)) / 2
     bad = Damaged(col_gds / "gd_colmux4.gds").cut(t.METAL1, x - 0.1, colmux.DL_BAR[0] - 0.01, x + 0.1,
                                                    colmux.DL_BAR[1] + 0.01).write(tmp_path / "d.gds")
@@ -82,7 +83,8 @@ def test_mux_dl_bar_cut_fails_lvs(col_gds, tmp_path):
 
 
 def test_precharge_gate_strap_cut_fails_lvs(col_gds, tmp_path):
-    """The Metal2 strap joining the two PMOS gates is cut above the PCHB via: the upper gate floats."""
+    """Deliberate test bug: the Metal2 strap joining the two PMOS gates cut above the PCHB via in a
+    copy of gd_precharge: the upper gate floats."""
     x, y = precharge.PAD_X, t.VDD_Y
     bad = Damaged(col_gds / "gd_precharge.gds").cut(t.METAL2, x - 0.15, y - 0.1, x + 0.15, y + 0.1) \
         .write(tmp_path / "d.gds")
@@ -90,6 +92,8 @@ def test_precharge_gate_strap_cut_fails_lvs(col_gds, tmp_path):
 
 
 def test_mux_sel0_sel1_swapped_fails_lvs(col_gds, tmp_path):
+    """Deliberate test bug: labels SEL0 and SEL1 swapped in a copy of gd_colmux4; the kit LVS must
+    not match."""
     bad = Damaged(col_gds / "gd_colmux4.gds").swap_labels("SEL0", "SEL1").write(tmp_path / "d.gds")
     assert not lvs(bad, CDL / "gd_colmux4.cdl", "gd_colmux4", tmp_path / "lvs").matched
 
@@ -162,7 +166,8 @@ def test_dc_extracted(pex_netlists, corner):
 
 
 def test_dc_test_sees_a_dead_pass_gate(pex_netlists, tmp_path):
-    """The DC test fails when a pass gate does not conduct (its gate tied to VSS in the netlist)."""
+    """Deliberate test bug: the SEL2 pass gate's gate tied to VSS in a copy of gd_colmux4's kpex
+    netlist (sel2_gate_on_vss); it does not conduct, and the DC test must fail."""
     from faults import damaged
     from faults.netlists import sel2_gate_on_vss
 

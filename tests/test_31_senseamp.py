@@ -91,6 +91,8 @@ def test_offset_outside_its_bracket_is_refused(pex):
 
 
 def test_swapped_inputs_fail_lvs_and_invert_the_decision(gds, tmp_path):
+    """Deliberate test bug: gd_senseamp's DL and REF labels swapped in a copy; LVS must fail and,
+    extracted, the decision invert."""
     bad = Damaged(gds / "gd_senseamp.gds").swap_labels("DL", "REF").write(tmp_path / "gd_senseamp.gds")
     assert not lvs(bad, CDL / "gd_senseamp.cdl", "gd_senseamp", tmp_path / "lvs").matched
     net = _kpex(bad, "gd_senseamp", tmp_path)
@@ -99,7 +101,8 @@ def test_swapped_inputs_fail_lvs_and_invert_the_decision(gds, tmp_path):
 
 
 def test_inner_node_cut_fails_lvs(gds, tmp_path):
-    """TAIL: the Metal3 from the lower tail column to the Metal2 riser is cut."""
+    """Deliberate test bug: TAIL's Metal3 from the lower tail column to the Metal2 riser cut in a
+    copy of gd_senseamp; the kit LVS must not match."""
     y = sa.Y(0, sa.VIA_N)
     x = (sa.cx(2) + sa.cx(3)) / 2
     bad = Damaged(gds / "gd_senseamp.gds").cut(t.METAL3, x - 0.1, y - 0.2, x + 0.1, y + 0.2) \
@@ -108,7 +111,8 @@ def test_inner_node_cut_fails_lvs(gds, tmp_path):
 
 
 def test_outlatch_feedback_cut_fails_lvs(gds, tmp_path):
-    """QI's Metal2 riser (cross-coupling of the two NOR2) is cut."""
+    """Deliberate test bug: QI's Metal2 riser (cross-coupling of the two NOR2) cut in a copy of
+    gd_outlatch; the kit LVS must not match."""
     x, y = sa.cx(1), (sa.Y(ol.HR_R, sa.VIA_N) + sa.Y(ol.HR_S, sa.GPAD)) / 2
     bad = Damaged(gds / "gd_outlatch.gds").cut(t.METAL2, x - 0.2, y - 0.1, x + 0.2, y + 0.1) \
         .write(tmp_path / "d.gds")

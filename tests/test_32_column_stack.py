@@ -53,15 +53,16 @@ def test_lvs(colsa, tmp_path):
 
 
 def test_dl_cut_between_mux_and_senseamp_fails_lvs(colsa, tmp_path):
-    """The drawn Metal5 DL route of mux 0 is cut where it comes down onto the sense amp's spine:
-    the mux's DL and the sense amp's input become two nets."""
+    """Deliberate test bug: the drawn Metal5 DL route of mux 0 cut in a copy of the stack where it
+    comes down onto the sense amp's spine: the mux's DL and the sense amp's input become two nets."""
     x, y = sa.DL_X, 2 * sa.H + DL_MUX_Y / 2
     bad = Damaged(colsa[0]).cut(t.METAL5, x - 0.3, y - 0.1, x + 0.3, y + 0.1).write(tmp_path / "d.gds")
     assert not lvs(bad, colsa[1], TOP, tmp_path / "lvs", deep=True).matched
 
 
 def test_q_cut_between_senseamp_and_latch_fails_lvs(colsa, tmp_path):
-    """The Metal5 Q spine of column 0 is cut in the sense amp just above the latch's top edge."""
+    """Deliberate test bug: the Metal5 Q spine of column 0 cut in a copy of the stack, in the sense
+    amp just above the latch's top edge."""
     x, y = sa.Q_X, sa.H
     bad = Damaged(colsa[0]).flatten_at(x, y + 0.5).cut(t.METAL5, x - 0.3, y, x + 0.3, y + 0.3) \
         .write(tmp_path / "d.gds")

@@ -102,8 +102,9 @@ def test_bench_extracted(wl_pex, cell, corner, ncol):
 
 
 def test_bench_sees_a_dead_restorer(wl_pex, tmp_path):
-    """The bench's level check fails when the common-gate device's gate is on VSS (it never
-    conducts): the selected wordline stays low."""
+    """Deliberate test bug: gd_wldrv_1's common-gate device with its gate on VSS in a copy of its
+    netlist (wldrv_vg_on_vss): it never conducts, and the bench's level check must fail: the
+    selected wordline stays low."""
     v = run_wl("gd_wldrv_1", "typ", 16, damaged("gd_wldrv_1", wldrv_vg_on_vss, tmp_path, wl_pex), tag="dead")
     assert any("selected WL" in b for b in check(v, SUPPLY["typ"])), v
 
@@ -130,6 +131,8 @@ def _stages(cell: str):
 
 @pytest.mark.parametrize("cell", ME_CELLS)
 def test_cg_gate_contact_removed_fails_lvs(gds, cell, tmp_path):
+    """Deliberate test bug: the common-gate transistor's gate contact removed in a copy of the
+    driver; the kit LVS must not match."""
     from guidedot.cells import wldrv
 
     gx = 1.0 - 0.45          # restorer(x0 = 1.0): gate contact at x0 - 0.45, on PAD_Y
@@ -140,8 +143,9 @@ def test_cg_gate_contact_removed_fails_lvs(gds, cell, tmp_path):
 @pytest.mark.parametrize("stage", [1, 2])
 @pytest.mark.parametrize("cell", CELLS)
 def test_stage_output_strap_cut_fails_lvs(gds, cell, stage, tmp_path):
-    """Stage 1: its output link to the last stage's input is cut. Last stage: its Metal2 strap
-    is cut between its first and second drain (the first finger's drain floats off WL)."""
+    """Deliberate test bug: an inverter stage's output strap cut in a copy of the driver; the kit
+    LVS must not match. Stage 1: its output link to the last stage's input is cut. Last stage: its
+    Metal2 strap is cut between its first and second drain (the first finger's drain floats off WL)."""
     from guidedot.cells import wldrv
 
     st = _stages(cell)

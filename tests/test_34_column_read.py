@@ -51,6 +51,8 @@ def test_margin(sa_pex, corner, pat, read):
 
 
 def test_dl_ref_swapped_fails(sa_pex, tmp_path):
+    """Deliberate test bug: the sense amp's DL and REF pins swapped in a copy of its extracted
+    netlist (swap_dl_ref); the column read's margin check must fail."""
     job = sc.col_job("typ", "checker", 1, tag="_swap")
     job["netlists"] = damaged("gd_senseamp", swap_dl_ref, tmp_path, job["netlists"])
     v = sc.col_values(run_deck(**job), "typ", 1)
@@ -58,8 +60,9 @@ def test_dl_ref_swapped_fails(sa_pex, tmp_path):
 
 
 def test_reference_at_wrong_level_fails(sa_pex):
-    """REF held at VDD (a dummy column that never discharges): a 0, whose DL sags by neighbour
-    coupling and kickback, is no longer read with margin."""
+    """Deliberate test bug: REF held at VDD in a copy of the deck (ref_held_at_vdd: a dummy column
+    that never discharges): a 0, whose DL sags by neighbour coupling and kickback, is no longer read
+    with margin."""
     job = sc.col_job("typ", "checker", 0, tag="_refvdd")
     job["deck"] = ref_held_at_vdd(job["deck"])
     v = sc.col_values(run_deck(**job), "typ", 0)

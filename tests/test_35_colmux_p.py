@@ -71,7 +71,8 @@ def test_routed_pins_on_tracks(gds):
 
 
 def test_pin_off_track_is_caught(gds, tmp_path):
-    """The DL pad moved up by 0.10 um (label and metal): no longer on a track."""
+    """Deliberate test bug: the DL pad of a copy of gd_colmux4p moved up by 0.10 um (label and
+    metal); off_track_pins must say it is no longer on a track."""
     bad = Damaged(gds / f"{CELL}.gds").cut(t.METAL3, mp.DL_X - 0.5, mp.DL_PIN_Y - 0.2, mp.DL_X + 0.5,
                                             mp.DL_PIN_Y + 0.2)
     ly, cell = bad.ly, bad.cell
@@ -86,12 +87,15 @@ def test_pin_off_track_is_caught(gds, tmp_path):
 
 
 def test_selb0_selb1_swapped_fails_lvs(gds, tmp_path):
+    """Deliberate test bug: labels SELB0 and SELB1 swapped in a copy of gd_colmux4p; the kit LVS
+    must not match."""
     bad = Damaged(gds / f"{CELL}.gds").swap_labels("SELB0", "SELB1").write(tmp_path / "d.gds")
     assert not lvs(bad, CDL / f"{CELL}.cdl", CELL, tmp_path / "lvs").matched
 
 
 def test_dl_riser_cut_fails_lvs(gds, tmp_path):
-    """The Metal2 DL riser cut over the VDD rail: pass gates and DL precharge on two nets."""
+    """Deliberate test bug: the Metal2 DL riser cut over the VDD rail in a copy of gd_colmux4p: pass
+    gates and DL precharge on two nets."""
     bad = Damaged(gds / f"{CELL}.gds").cut(t.METAL2, mp.DL_X - 0.15, t.VDD_Y - 0.1, mp.DL_X + 0.15,
                                             t.VDD_Y + 0.1).write(tmp_path / "d.gds")
     assert not lvs(bad, CDL / f"{CELL}.cdl", CELL, tmp_path / "lvs").matched

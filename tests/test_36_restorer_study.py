@@ -38,6 +38,9 @@ def test_function_typ(nets):
 
 
 def test_swapped_latch_inputs_caught(nets, tmp_path):
+    """Deliberate test bug: DOT and REF swapped on gd_rclk's latch input pair in a copy of its
+    netlist (swap_latch_inputs, shown first on two lines); the restorer check must fail the selected
+    and the deselected row."""
     assert swap_latch_inputs("MPD X1 DOT TAIL VDD m\nMPR X2 REF TAIL VDD m\n") == \
         "MPD X1 REF TAIL VDD m\nMPR X2 DOT TAIL VDD m\n"
     v = sr.simulate(CORNER, NCOL, nets=damaged(sr.RESTORER, swap_latch_inputs, tmp_path, nets), tag="_swapped")

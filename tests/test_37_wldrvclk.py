@@ -55,6 +55,9 @@ def test_bench_extracted(nets, cell, corner):
 
 @pytest.mark.parametrize("edit", [restorer_vg_on_vss, drop_precharge], ids=["dead_restorer", "no_precharge"])
 def test_bench_sees_the_damage(nets, edit, tmp_path):
+    """Deliberate test bugs: gd_wldrvclk_1's common-gate device gate on VSS, or its precharge MPRE
+    removed, in a copy of its netlist (restorer_vg_on_vss, drop_precharge); the restorer check must
+    fail."""
     cell = "gd_wldrvclk_1"
     v = run(cell, "typ", damaged(cell, edit, tmp_path, nets), tag=f"_{edit.__name__}")
     assert sr.check(v, sr.SUPPLY["typ"]), v
@@ -69,6 +72,8 @@ def _foot() -> tuple[float, float, float]:
 
 @pytest.mark.parametrize("cell", LOADS)
 def test_nx_strap_cut_fails_lvs(gds, cell, tmp_path):
+    """Deliberate test bug: the NX Metal2 strap cut in a copy of the cell (one foot finger's source
+    floats); the kit LVS must not match."""
     u0, u1, u2 = _foot()
     bad = Damaged(gds / f"{cell}.gds").cut(t.METAL2, u1 + 0.15, wldrv.NX_Y - 0.15, u2 - 0.2,
                                            wldrv.NX_Y + 0.15).write(tmp_path / "d.gds")
@@ -77,5 +82,7 @@ def test_nx_strap_cut_fails_lvs(gds, cell, tmp_path):
 
 @pytest.mark.parametrize("cell", LOADS)
 def test_se_contact_removed_fails_lvs(gds, cell, tmp_path):
+    """Deliberate test bug: the SE gate contact removed in a copy of the cell; the kit LVS must not
+    match."""
     bad = Damaged(gds / f"{cell}.gds").remove(t.CONT, wldrv.SE_X, wldrv.U_PAD).write(tmp_path / "d.gds")
     assert not lvs(bad, CDL / f"{cell}.cdl", cell, tmp_path / "lvs").matched

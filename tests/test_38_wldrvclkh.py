@@ -53,6 +53,8 @@ def test_cell_lvs_matches(gds, cell, tmp_path):
 
 
 def test_lower_cell_is_not_the_upper_one(gds, tmp_path):
+    """Deliberate test bug: gd_wldrvclkh_0's layout renamed gd_wldrvclkh_1 in a copy; LVS against
+    _1's CDL must not match (the clock its foot takes is told apart)."""
     bad = Damaged(gds / "gd_wldrvclkh_0.gds").rename_top("gd_wldrvclkh_1").write(tmp_path / "d.gds")
     assert not lvs(bad, CDL / "gd_wldrvclkh_1.cdl", "gd_wldrvclkh_1", tmp_path / "lvs").matched
 
@@ -94,6 +96,7 @@ def test_abutment_shapes(gds, cell):
     assert edge_problems(gds / f"{cell}.gds", cell) == []
 
 
+# deliberate test bugs: edits of a copy of gd_wldrvclkh_0, each with the pin edge_problems must name
 DAMAGES = {
     "metal5": (lambda d: d.add(t.METAL5, 0.0, 0.35, 1.0, 0.75), "Metal5"),
     "dot_riser_short": (lambda d: d.cut(t.METAL2, 0.2, H - 0.3, 0.5, H), "DOT"),
@@ -104,6 +107,8 @@ DAMAGES = {
 
 @pytest.mark.parametrize("damage", DAMAGES)
 def test_damaged_abutment_shapes_are_caught(gds, damage, tmp_path):
+    """Deliberate test bugs: each DAMAGES edit (Metal5 drawn, the DOT riser short, the SE1 spine
+    cut, WL short of the edge) in a copy of gd_wldrvclkh_0; edge_problems must name the pin."""
     edit, pin = DAMAGES[damage]
     bad = edit(Damaged(gds / "gd_wldrvclkh_0.gds")).write(tmp_path / "d.gds")
     found = edge_problems(bad, "gd_wldrvclkh_0")
@@ -129,6 +134,8 @@ def test_array_lvs_matches(array, tmp_path):
 
 
 def test_array_with_upper_cell_built_as_lower_fails_lvs(array, tmp_path):
+    """Deliberate test bug: the driver array built with one upper cell as gd_wldrvclkh_0; its deep
+    LVS against the intended netlist must not match."""
     upper = [DRVH[1]] * DRVH_ROWS
     upper[1] = DRVH[0]
     drvh_layout("gd_abut_drvh_bad", tuple(upper)).write_gds(tmp_path / "b.gds")
@@ -160,6 +167,9 @@ def test_bench_extracted(nets, corner):
     ("gd_wldrvclkh_0", wrapper_pin_on("gd_wldrvclkh_0", "VG", "VSS"), "access"),   # the lower wordlines never fire
 ], ids=["upper_foot_on_se0", "lower_vg_on_vss"])
 def test_bench_sees_the_damage(nets, cell, edit, sign, tmp_path):
+    """Deliberate test bugs: _1's SE0 and SE1 swapped, and _0's VG tied to VSS in its wrapper, in
+    copies of their netlists; the bench check must fail (an upper wordline in an SE0 window; no
+    access fires, and no delays are given)."""
     v = bench.simulate("typ", nets=damaged(cell, edit, tmp_path, nets), tag=f"_{edit.__name__}")
     bad = bench.check(v, bench.SUPPLY["typ"])
     assert any(sign in b for b in bad), bad

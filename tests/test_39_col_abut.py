@@ -98,8 +98,9 @@ def test_pins_reach_the_edges_they_join_at(gds):
 
 
 def test_a_spine_stopped_short_of_the_edge_is_caught(gds, tmp_path):
-    """The sense amp's Q spine ending 0.1 um above its bottom edge, and the SAE line stopped
-    0.1 um short of gd_colfill's right edge, are reported."""
+    """Deliberate test bugs: a copy of gd_senseamp with its Q spine ending 0.1 um above its bottom
+    edge, and of gd_colfill with the SAE line stopped 0.1 um short of its right edge; both are
+    reported."""
     bad_sa = Damaged(gds / "gd_senseamp.gds").cut(t.METAL5, sa.Q_X - 0.2, -0.1, sa.Q_X + 0.2, 0.1) \
         .write(tmp_path / "gd_senseamp.gds")
     bad_cf = Damaged(gds / "gd_colfill.gds").cut(t.METAL3, t.COL_PITCH - 0.1, sa.SAE_Y - 0.2, t.COL_PITCH,
@@ -116,7 +117,8 @@ def _x(grid, r: int, cell: str, k: int = 0) -> float:
 
 
 def test_dl_cut_at_senseamp_top_edge_fails_lvs(stack, tmp_path):
-    """The DL spine of the second sense amp cut for its top 0.3 um: its mux's DL reaches no amp."""
+    """Deliberate test bug: the DL spine of the second sense amp cut for its top 0.3 um in a copy of
+    gd_abut_colper: its mux's DL reaches no amp."""
     grid = colper_grid()
     x, y = _x(grid, 1, "gd_senseamp", 1) + sa.DL_X, 2 * sa.H
     bad = Damaged(stack[0]).flatten_at(x, y - 1.0).cut(t.METAL5, x - 0.3, y - 0.3, x + 0.3, y) \
@@ -125,7 +127,8 @@ def test_dl_cut_at_senseamp_top_edge_fails_lvs(stack, tmp_path):
 
 
 def test_sae_cut_in_the_tap_column_fails_lvs(stack, tmp_path):
-    """The SAE line cut inside gd_colfill: the amps right of the tap column lose SAE."""
+    """Deliberate test bug: the SAE line cut inside gd_colfill in a copy of gd_abut_colper: the amps
+    right of the tap column lose SAE."""
     grid = colper_grid()
     x, y = _x(grid, 1, "gd_colfill") + t.COL_PITCH / 2, sa.H + sa.SAE_Y
     bad = Damaged(stack[0]).flatten_at(x, sa.H + 7.0).cut(t.METAL3, x - 0.1, y - 0.2, x + 0.1, y + 0.2) \
@@ -134,7 +137,8 @@ def test_sae_cut_in_the_tap_column_fails_lvs(stack, tmp_path):
 
 
 def test_dummy_dl_off_ref_fails_lvs(stack, tmp_path):
-    """gd_sa_ref's spine cut above the REF line: the dummy column no longer drives REF."""
+    """Deliberate test bug: gd_sa_ref's spine cut above the REF line in a copy of gd_abut_colper:
+    the dummy column no longer drives REF."""
     grid = colper_grid()
     x, y = _x(grid, 1, "gd_sa_ref") + sa.DL_X, sa.H + (sa.REF_Y + sa.H) / 2
     bad = Damaged(stack[0]).flatten_at(x, y).cut(t.METAL5, x - 0.3, y - 0.2, x + 0.3, y + 0.2) \

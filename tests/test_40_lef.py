@@ -361,7 +361,7 @@ def _first_rect(text: str, pin: str, layer: str = "Metal1") -> re.Match:
 
 
 def _move_first_rect(text: str, pin: str, dx: float, layer: str = "Metal1") -> str:
-    """Shift the first RECT of the pin on the layer by dx um."""
+    """Deliberate test bug: the first RECT of the pin on the layer shifted by dx um."""
     m = _first_rect(text, pin, layer)
     x0, y0, x1, y1 = (float(v) for v in m.groups())
     moved = f"RECT {x0 + dx:g} {y0:g} {x1 + dx:g} {y1:g} ;"
@@ -369,18 +369,22 @@ def _move_first_rect(text: str, pin: str, dx: float, layer: str = "Metal1") -> s
 
 
 def _drop_pin(text: str, pin: str) -> str:
+    """Deliberate test bug: the pin's PIN block removed from LEF text."""
     out, n = re.subn(rf"  PIN {pin}\n.*?  END {pin}\n", "", text, flags=re.S)
     assert n == 1
     return out
 
 
 def _set_use(text: str, pin: str, use: str) -> str:
+    """Deliberate test bug: the pin's USE set to `use` in LEF text."""
     out, n = re.subn(rf"(  PIN {pin}\n    DIRECTION \S+ ;\n    USE )\S+", rf"\g<1>{use}", text)
     assert n == 1
     return out
 
 
 def test_damaged_pin_rect_moved_off_its_shape_is_caught(gds):
+    """Deliberate test bug: pin A's first Metal1 rect moved 0.5 um in a copy of gd_nand4_cmos's LEF;
+    geometry_problems must say it is not on the drawn metal."""
     text = (LEF_DIR / "gd_nand4_cmos.lef").read_text()
     g = drawn("gd_nand4_cmos")
     assert geometry_problems(read_lef(text), g) == []
@@ -389,8 +393,8 @@ def test_damaged_pin_rect_moved_off_its_shape_is_caught(gds):
 
 
 def test_damaged_pin_without_its_joined_metal_is_caught(gds):
-    """gd_febias EN: the Metal2 joined by Via1 to the labelled Metal1 pad written as OBS (the
-    old writer's fault: the router found no access point to EN)."""
+    """Deliberate test bug: in a copy of gd_febias's LEF, EN's Metal2 joined by Via1 to the labelled
+    Metal1 pad written as OBS (the old writer's fault: the router found no access point to EN)."""
     text = (LEF_DIR / "gd_febias.lef").read_text()
     g = drawn("gd_febias")
     assert geometry_problems(read_lef(text), g) == []
@@ -405,6 +409,8 @@ def test_damaged_pin_without_its_joined_metal_is_caught(gds):
 
 
 def test_damaged_missing_cut_obstruction_is_caught(gds):
+    """Deliberate test bug: one Via1 OBS rect removed from a copy of gd_febias's LEF;
+    geometry_problems must say the OBS differs from the drawn cuts."""
     text = (LEF_DIR / "gd_febias.lef").read_text()
     bad_text = re.sub(r"(    LAYER Via1 ;\n)      RECT [^\n]*\n", r"\1", text, count=1)
     assert bad_text != text
@@ -412,18 +418,23 @@ def test_damaged_missing_cut_obstruction_is_caught(gds):
 
 
 def test_damaged_missing_pin_is_caught():
+    """Deliberate test bug: pin VB removed from a copy of gd_menand2's LEF; pin_problems must name
+    it missing."""
     bad = pin_problems(read_lef(_drop_pin((LEF_DIR / "gd_menand2.lef").read_text(), "VB")), "gd_menand2")
     assert bad == ["VB: missing"]
 
 
 @pytest.mark.parametrize("pin, use", [("VCC", "SIGNAL"), ("VSS", "POWER"), ("VB", "POWER")])
 def test_damaged_wrong_use_is_caught(pin, use):
+    """Deliberate test bug: a pin's USE changed in a copy of gd_menand2's LEF (VCC SIGNAL, VSS
+    POWER, VB POWER); pin_problems must name it."""
     bad = pin_problems(read_lef(_set_use((LEF_DIR / "gd_menand2.lef").read_text(), pin, use)), "gd_menand2")
     assert len(bad) == 1 and bad[0].startswith(f"{pin}: USE"), bad
 
 
 def test_damaged_pin_off_track_is_caught(gds, tracks):
-    """A Metal3 wordline pin moved by half a pitch leaves every Metal3 track."""
+    """Deliberate test bug: a Metal3 wordline pin moved in a copy of gd_rombit_via's LEF by half a
+    pitch; it leaves every Metal3 track."""
     text = (LEF_DIR / "gd_rombit_via.lef").read_text()
     labels = drawn("gd_rombit_via").labels
     m = _first_rect(text, "WL", "Metal3")
@@ -437,8 +448,9 @@ def test_damaged_pin_off_track_is_caught(gds, tracks):
 
 @pytest.mark.parametrize("cell", ["gd_edge_row2", "gd_edge_row"])
 def test_damaged_rails_swapped_is_caught(cell):
-    """VDD and VSS pins swapped: a one-row cell with VDD at the bottom (it would short the
-    rails of the row it is placed in), a two-row cell with VDD on both edges."""
+    """Deliberate test bug: VDD and VSS pins swapped in a copy of the LEF: a one-row cell with VDD
+    at the bottom (it would short the rails of the row it is placed in), a two-row cell with VDD on
+    both edges."""
     text = (LEF_DIR / f"{cell}.lef").read_text()
     swapped = text.replace("PIN VDD", "PIN TMP").replace("END VDD", "END TMP").replace("PIN VSS", "PIN VDD") \
         .replace("END VSS", "END VDD").replace("PIN TMP", "PIN VSS").replace("END TMP", "END VSS")
@@ -448,13 +460,16 @@ def test_damaged_rails_swapped_is_caught(cell):
 
 
 def test_damaged_lef_with_unknown_layer_is_caught_by_openroad(tmp_path):
+    """Deliberate test bug: the first Metal1 of a copy of gd_nand4_cmos's LEF renamed Metal9;
+    OpenROAD must complain."""
     bad_lef = tmp_path / "gd_nand4_cmos.lef"
     bad_lef.write_text((LEF_DIR / "gd_nand4_cmos.lef").read_text().replace("LAYER Metal1 ;", "LAYER Metal9 ;", 1))
     assert openroad_problems([bad_lef], tmp_path)
 
 
 def test_damaged_gds_with_a_label_off_metal_stops_the_writer(gds, tmp_path):
-    """The writer refuses a label with no metal under it rather than write a pin without a port."""
+    """Deliberate test bug: the Metal1 under label A removed in a copy of gd_nand4_cmos's GDS. The
+    writer refuses a label with no metal under it rather than write a pin without a port."""
     from damage import Damaged
 
     ok = L.extract("gd_nand4_cmos", gds / "gd_nand4_cmos.gds", CDL / "gd_nand4_cmos.cdl")
@@ -466,7 +481,7 @@ def test_damaged_gds_with_a_label_off_metal_stops_the_writer(gds, tmp_path):
 
 
 def _set_first_rect(text: str, pin: str, edit, layer: str = "Metal1") -> str:
-    """Replace the first RECT of the pin on the layer by edit(x0, y0, x1, y1)."""
+    """Deliberate test bug: the first RECT of the pin on the layer replaced by edit(x0, y0, x1, y1)."""
     m = _first_rect(text, pin, layer)
     x0, y0, x1, y1 = edit(*(float(v) for v in m.groups()))
     return text[:m.start()] + f"RECT {x0:g} {y0:g} {x1:g} {y1:g} ;" + text[m.end():]
@@ -474,8 +489,9 @@ def _set_first_rect(text: str, pin: str, edit, layer: str = "Metal1") -> str:
 
 @pytest.mark.parametrize("cell, pin", [("gd_rombit_via", "BL"), ("gd_colmux4", "BL2")])
 def test_damaged_abutment_pin_off_the_column_grid_is_caught(gds, tracks, cell, pin):
-    """Moved by half a track (0.24) the bitline sits on a Metal2 track, which the track check
-    would pass; off the column grid it no longer meets its neighbours' bitline."""
+    """Deliberate test bug: the bitline pin moved by half a track (0.24) in a copy of the LEF: it
+    sits on a Metal2 track, which the track check would pass; off the column grid it no longer meets
+    its neighbours' bitline."""
     text = (LEF_DIR / f"{cell}.lef").read_text()
     labels = drawn(cell).labels
     assert abutment_problems(read_lef(text), cell, 0.001, labels) == []
@@ -496,6 +512,8 @@ def test_damaged_abutment_pin_off_the_column_grid_is_caught(gds, tracks, cell, p
 @pytest.mark.parametrize("cell", ["gd_rombit_via", "gd_rombit2_via", "gd_edge_col", "gd_precharge"])
 @pytest.mark.parametrize("end", ["bottom", "top"])
 def test_damaged_abutment_pin_short_of_the_edge_is_caught(gds, cell, end):
+    """Deliberate test bug: the BL pin's first Metal2 rect cut 0.1 um short of the bottom or the top
+    edge in a copy of the LEF; abutment_problems must say it has no edge-to-edge wire."""
     text = (LEF_DIR / f"{cell}.lef").read_text()
     cut = (lambda x0, y0, x1, y1: (x0, y0 + 0.1, x1, y1)) if end == "bottom" \
         else (lambda x0, y0, x1, y1: (x0, y0, x1, y1 - 0.1))
@@ -504,7 +522,8 @@ def test_damaged_abutment_pin_short_of_the_edge_is_caught(gds, cell, end):
 
 
 def test_damaged_abutment_list_naming_no_pin_is_caught(gds, monkeypatch):
-    """A misspelt entry in tech.ABUTMENT_PINS would silently exempt nothing and check nothing."""
+    """Deliberate test bug: a misspelt entry (BLX) monkeypatched into tech.ABUTMENT_PINS, which
+    would silently exempt nothing and check nothing; abutment_problems must name it."""
     monkeypatch.setitem(t.ABUTMENT_PINS, "gd_rombit_via", frozenset({"BLX"}))
     assert abutment_problems(_macro("gd_rombit_via"), "gd_rombit_via", 0.001, drawn("gd_rombit_via").labels) == \
         ["BLX: listed in tech.ABUTMENT_PINS but not a pin"]
@@ -512,7 +531,7 @@ def test_damaged_abutment_list_naming_no_pin_is_caught(gds, monkeypatch):
 
 @pytest.mark.parametrize("check", ["track", "abutment"])
 def test_a_pin_without_its_label_is_caught(gds, tracks, check):
-    """gd_rombit_via's labels less WL (a track pin) or BL (an abutment pin), a deliberate test bug:
+    """Deliberate test bug: gd_rombit_via's labels less WL (a track pin) or BL (an abutment pin);
     the pin is named as not judged, never passed unseen; the other pins stay clean."""
     cell, pin = "gd_rombit_via", {"track": "WL", "abutment": "BL"}[check]
     labels = {n: ls for n, ls in drawn(cell).labels.items() if n != pin}
@@ -526,8 +545,9 @@ def test_a_pin_without_its_label_is_caught(gds, tracks, check):
 @pytest.mark.parametrize("cell, pin", [("gd_menand2", "A0"), ("gd_nand4_cmos", "A"), ("gd_wldrv_cmos", "A"),
                                        ("gd_febias", "EN"), ("gd_senseamp", "DL"), ("gd_senseamp", "REF")])
 def test_damaged_input_pad_cut_back_to_the_contact_row_is_caught(gds, tracks, cell, pin):
-    """The pads as they were before the stretch (Metal1 y 1.36 .. 1.64 around the contact row,
-    between the tracks 1.26 and 1.68; mirrored in the sense amp's upper half row) leave every track."""
+    """Deliberate test bug: the labelled input pad in a copy of the LEF cut back as the pads were
+    before the stretch (Metal1 y 1.36 .. 1.64 around the contact row, between the tracks 1.26 and
+    1.68; mirrored in the sense amp's upper half row); it leaves every track."""
     text = (LEF_DIR / f"{cell}.lef").read_text()
     labels = drawn(cell).labels
     mine = lambda bad: [p for p in bad if p.startswith(f"{pin} ")]  # noqa: E731

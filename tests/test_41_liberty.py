@@ -144,8 +144,8 @@ def test_committed_library_is_current(corner):
 
 
 def test_digest_sees_a_changed_netlist(tmp_path):
-    """One device width changed in a copy of an extracted netlist changes the digest; its comment
-    lines (kpex's date) do not."""
+    """Deliberate test bug: one device width changed in a copy of an extracted netlist changes the
+    digest; its comment lines (kpex's date) do not."""
     net = pex_netlist("gd_wldrv_cmos")
     text = net.read_text()
     dated, wider = tmp_path / "dated.spice", tmp_path / "wider.spice"
@@ -156,9 +156,10 @@ def test_digest_sees_a_changed_netlist(tmp_path):
 
 
 def test_extracted_netlist_is_canonical(tmp_path):
-    """kpex's inner net names and pin order move from run to run: the wrapped netlist does not.
-    The same extraction with its inner nets renumbered and its pins in another order wraps to the
-    same text; one device made wider does not."""
+    """Deliberate test bug: one device made wider in a copy of the extraction, which must wrap to
+    other text. kpex's inner net names and pin order move from run to run: the wrapped netlist does
+    not. The same extraction with its inner nets renumbered and its pins in another order wraps to
+    the same text; one device made wider does not."""
     from guidedot.signoff.pexwrap import wrap
 
     cell = "gd_wldrv_cmos"
@@ -206,7 +207,8 @@ def test_committed_library_equals_regenerated(corner):
 
 
 def test_missing_pin_is_caught(tmp_path):
-    """A library with one pin removed differs from the committed one (the check of (a))."""
+    """Deliberate test bug: a copy of the library with one pin removed; it differs from the
+    committed one (the check of (a))."""
     lib = read(LIB_DIR / f"guidedot_{CORNER_NAMES[0]}.lib")
     damaged = copy.deepcopy(lib)
     cell = damaged.get_group("cell", "gd_menand2")
@@ -335,7 +337,8 @@ def test_arc_resimulated(cell, corner):
 
 
 def test_halved_delay_table_is_caught():
-    """A library whose checked delay table is halved fails the re-simulation check."""
+    """Deliberate test bug: a library whose checked delay table is halved; it fails the
+    re-simulation check."""
     cell, corner = "gd_menand2", CORNER_NAMES[0]
     lib = read(LIB_DIR / f"guidedot_{corner}.lib")
     _, table, _ = CHECK[cell]
@@ -349,7 +352,8 @@ def test_halved_delay_table_is_caught():
 
 
 def _scaled(cell: str, corner: str, k: float) -> Group:
-    """The committed library with the checked delay table of `cell` scaled by k."""
+    """Deliberate test bug (k past the tolerance): the committed library with the checked delay
+    table of `cell` scaled by k."""
     lib = read(LIB_DIR / f"guidedot_{corner}.lib")
     related, table, _ = CHECK[cell]
     v = table_of(lib, cell)[2]
@@ -361,9 +365,9 @@ def _scaled(cell: str, corner: str, k: float) -> Group:
 
 @pytest.mark.parametrize("side", ["high", "low"])
 def test_tolerance_edge(side):
-    """The table scaled so that its worst checked point sits 0.5 % past the stated 10 %, on the
-    high side and on the low side, fails; 0.5 % inside it, passes. Written from the stated
-    number: a gate widened to 20 % passes the first and fails here."""
+    """Deliberate test bug: the table scaled so that its worst checked point sits 0.5 % past the
+    stated 10 %, on the high side and on the low side, fails; 0.5 % inside it, passes. Written from
+    the stated number: a gate widened to 20 % passes the first and fails here."""
     cell, corner = "gd_menand2", CORNER_NAMES[0]
     x, y, v = table_of(read(LIB_DIR / f"guidedot_{corner}.lib"), cell)
     ratios = [bilinear(x, y, v, s, ld) / sim for _, s, ld, sim in resim(cell, corner)]
@@ -397,7 +401,8 @@ def test_opensta_reads(corner, tmp_path):
 
 
 def test_opensta_sees_a_broken_library(tmp_path):
-    """A delay table with one row fewer than its index_1 makes OpenSTA complain."""
+    """Deliberate test bug: a copy of the library with one delay table a row short of its index_1;
+    OpenSTA must complain."""
     text = (LIB_DIR / f"guidedot_{CORNER_NAMES[0]}.lib").read_text()
     lines = text.splitlines(keepends=True)
     first = next(n for n, ln in enumerate(lines) if ln.strip().startswith("values (")) + 1
@@ -425,9 +430,9 @@ def test_the_gate_is_the_stated_tolerance():
 # --- the writer refuses what is not a number ------------------------------------------------------
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
 def test_writer_refuses_a_value_that_is_not_a_finite_number(bad):
-    """A table with one NaN or infinite value (a deliberate test bug: a measure that failed):
-    refused by both writers naming the cell, the table and the row, never written as 0; the
-    same table with the value finite is written."""
+    """Deliberate test bug: a table with one NaN or infinite value (a measure that failed); refused
+    by both writers naming the cell, the table and the row, never written as 0; the same table with
+    the value finite is written."""
     values = np.array([[0.1, 0.2], [0.3, 0.4]])
     assert str(L._table("cell_rise", "t", [0.01, 0.1], [0.001, 0.01], values)).count("0.4") == 1
     values[1, 0] = bad
@@ -443,8 +448,8 @@ def test_writer_refuses_a_value_that_is_not_a_finite_number(bad):
 
 
 def test_writer_names_the_cell_of_a_bad_value():
-    """A combinational cell's group built from the committed library's numbers with one arc's
-    delay NaN: refused naming the cell (a deliberate test bug on a copy of the arcs)."""
+    """Deliberate test bug: one arc's delay NaN in a copy of a combinational cell's arcs (from the
+    committed library's numbers); its group is refused naming the cell."""
     corner = CORNER_NAMES[0]
     cell = "gd_wldrv_cmos"
     arcs, static = L.comb_char(cell, corner, L.vdot_at(corner))

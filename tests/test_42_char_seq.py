@@ -70,6 +70,8 @@ def _resim_clk_to_q(nets, slew_ns: float, load_pf: float) -> float:
 
 @pytest.mark.parametrize("slew, load", [(0.05, 0.004), (0.075, 0.003)], ids=["table", "interpolated"])
 def test_clk_to_q_matches_resim(sa, nets, slew, load):
+    """Deliberate test bug beside the check: the clock-to-Q table halved must miss the re-simulation
+    that the committed table meets within 10 %."""
     lib = _bilinear(cs.SA_SLEWS, cs.SA_LOADS, sa.tables["q_cell_rise"], slew, load)
     sim = _resim_clk_to_q(nets, slew, load)
     assert abs(lib - sim) <= 0.1 * sim, (lib, sim)
@@ -96,14 +98,17 @@ def test_constraint_criterion_separates(sa, nets, kind):
 
 
 def test_swapped_dl_ref_is_caught(nets, tmp_path):
-    """DL and REF swapped where the wrapper feeds the extracted sense amp: the characterization
-    must refuse (Q polarity), not write tables of an inverted cell."""
+    """Deliberate test bug: DL and REF swapped where the wrapper feeds the extracted sense amp, in a
+    copy (wrapper_pin_on): the characterization must refuse (Q polarity), not write tables of an
+    inverted cell."""
     bad = damaged("gd_senseamp", wrapper_pin_on("gd_senseamp", "DL", "REF", swap=True), tmp_path, nets)
     with pytest.raises(cs.CharError, match="polarity"):
         cs.characterize("gd_senseamp", CORNER, bad)
 
 
 def test_opensta_reads_the_groups(sa, ol, tmp_path):
+    """Deliberate test bug: a copy of the groups' library without its table templates must not read
+    cleanly; as written, OpenSTA reads it and times a path through both cells."""
     sc, vdd = cs.LIB_CORNERS[CORNER]
     lib = "\n".join([
         f"library (t42_{CORNER}) {{",
@@ -172,6 +177,8 @@ def _energy_faults(tables: dict[str, np.ndarray]) -> list[str]:
 
 
 def test_energy_is_physical(sa, ol):
+    """Deliberate test bug: a copy of a rising energy table with the load's C * VDD^2 taken off once
+    more must be seen; the committed tables are physical."""
     for ch in (sa, ol):
         tables = {k: ch.energy[k] for k in ENERGY[ch.cell]}
         assert not _energy_faults(tables), _energy_faults(tables)
@@ -197,9 +204,9 @@ def _inverter_input(netlist: Path, cell: str, out: str) -> str:
                                               ("gd_outlatch", "DOUT", "r_fall_power")],
                          ids=["sa_q_driver_gate", "ol_qib"])
 def test_internal_cap_costs_energy(sa, ol, nets, cell, out, table, tmp_path):
-    """5 fF more on the node the edge recharges (sense amp: Q's inverter input, charged on the
-    precharge; latch: QIB, DOUT's inverter input, charged on the reset) must cost >= half of
-    C * VDD^2 more, everywhere."""
+    """Deliberate test bug: 5 fF more, in a copy of the kpex netlist (extra_cap), on the node the
+    edge recharges (sense amp: Q's inverter input, charged on the precharge; latch: QIB, DOUT's
+    inverter input, charged on the reset) must cost >= half of C * VDD^2 more, everywhere."""
     _, vdd = cs.LIB_CORNERS[CORNER]
     c_ff = 5.0
     bad = damaged(cell, extra_cap(cell, _inverter_input(nets[cell], cell, out), c_ff), tmp_path, nets)

@@ -68,6 +68,8 @@ def test_ports_are_the_cdl_pins(cell):
 
 
 def test_port_check_catches_a_wrong_direction():
+    """Deliberate test bug: REF made an inout inline (str.replace) in a copy of gd_senseamp's model;
+    its ports must no longer equal the CDL's."""
     model = vec.model_text("gd_senseamp").replace("input DL, REF, SAE;", "input DL, SAE;\n\tinout REF;")
     assert model_ports(model, power=False) != {p: d for p, d in cdl_pininfo("gd_senseamp").items()
                                                  if p not in POWER_PINS}
@@ -93,7 +95,8 @@ def test_specify_arcs_match_liberty(lib, cell):
 
 
 def _damaged_arcs(cell: str) -> list[str]:
-    """Copies of the model: its first specify line dropped; every `-=>` turned `+=>` (or back)."""
+    """Deliberate test bugs: copies of the model with its first specify line dropped, and with every
+    `-=>` turned `+=>` (or back)."""
     model = vec.model_text(cell)
     body = re.split(r"^\s*specify\s*$", model, maxsplit=1, flags=re.M)[1]
     first = next(ln for ln in body.splitlines() if ln.strip() and not ln.strip().startswith("//"))
@@ -106,6 +109,8 @@ def _damaged_arcs(cell: str) -> list[str]:
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_arc_compare_catches_damaged_models(lib, cell):
+    """Deliberate test bugs: the model's first specify arc dropped, and its unateness flipped
+    (_damaged_arcs); its arcs must differ from the Liberty's."""
     want = vec.liberty_arcs(lib, cell)
     for damaged in _damaged_arcs(cell):
         assert damaged != vec.model_text(cell)
@@ -113,8 +118,10 @@ def test_arc_compare_catches_damaged_models(lib, cell):
 
 
 def test_arc_readers_agree_on_a_known_pair():
-    """Both readers on a small pair written in the test (runs without views/lib): the kit's clear
-    style, setup/hold and unateness map to the same keys."""
+    """Deliberate test bugs: the small model with its unateness flipped, and with a clock edge
+    reversed, inline (str.replace); each must differ. Both readers on a small pair written in the
+    test (runs without views/lib): the kit's clear style, setup/hold and unateness map to the same
+    keys."""
     from liberty.parser import parse_liberty
 
     lib = parse_liberty("""library (t) { cell (c) {
@@ -185,6 +192,8 @@ def test_dot_reaches_the_stated_levels(nets, cell, corner, iref):
 # --- (d) damaged copies ---------------------------------------------------------------------------
 @pytest.mark.parametrize("cell", CELLS)
 def test_model_with_an_input_inverted_fails(nets, cell):
+    """Deliberate test bug: the model's first input inverted in a copy (invert_input); Icarus
+    against ngspice must show a logic mismatch."""
     bench = vec.BENCHES[cell]
     bad = invert_input(vec.model_text(cell), bench.inputs[0])
     logic, _ = vec.compare(bench, "typ", vec.run_icarus(bench, bad), spice(cell, "typ", nets))
@@ -192,14 +201,15 @@ def test_model_with_an_input_inverted_fails(nets, cell):
 
 
 def test_icarus_sample_count_is_checked():
-    """A model that stops the simulation early gives fewer samples than vectors: an error, not a
-    shorter comparison."""
+    """Deliberate test bug: a copy of the model that stops the simulation early (inline edit) gives
+    fewer samples than vectors: an error, not a shorter comparison."""
     bench = vec.BENCHES["gd_nand4_cmos"]
     stops = vec.model_text("gd_nand4_cmos").replace("endmodule", "\tinitial #1 $finish;\nendmodule")
     with pytest.raises(RuntimeError, match="samples for"):
         vec.run_icarus(bench, stops)
 
 
+# deliberate test bugs: the netlist fault per cell (tests/faults/netlists.py) for test_damaged_netlist_fails
 # Symmetric NANDs and single-input drivers have no swap that changes their function: their
 # output is cut instead.
 NETLIST_DAMAGE = {
@@ -215,6 +225,8 @@ NETLIST_DAMAGE = {
 
 @pytest.mark.parametrize("cell", list(NETLIST_DAMAGE))
 def test_damaged_netlist_fails(nets, cell, tmp_path):
+    """Deliberate test bug: two inputs swapped, or the output cut, in a copy of the cell's kpex
+    netlist (NETLIST_DAMAGE); Icarus against ngspice must show a logic mismatch."""
     bench = vec.BENCHES[cell]
     how, *pins = NETLIST_DAMAGE[cell]
     edit = swap_pins(cell, *pins) if how == "swap" else cut_pin(cell, *pins)

@@ -327,8 +327,9 @@ def test_path_through_our_cells(openroad_run, corner, name):
 
 @pytest.mark.parametrize("garble", ["number", "pin line", "no arrival", "no header"])
 def test_report_parser_refuses_a_garbled_path(openroad_run, garble):
-    """The path report as OpenROAD wrote it parses; with a number garbled, a step line cut, the
-    arrival line or the column header gone, it is an error (a step is never dropped)."""
+    """Deliberate test bugs: copies of the path report as OpenROAD wrote it (which parses) with a
+    number garbled, a step line cut, the arrival line or the column header gone, and an SAE line
+    with a field too many: each is an error (a step is never dropped)."""
     text = openroad_run["path dl_setup"]
     parse_path(text)
     assert clock_slew(text) == 0.0
@@ -356,7 +357,8 @@ def test_openroad_and_sta_agree(openroad_run, corner, tmp_path):
 
 
 def halve_delays(src: Path, dst: Path, cell: str) -> Path:
-    """A copy of the library with every cell_rise / cell_fall table of `cell` halved."""
+    """Deliberate test bug: a copy of the library with every cell_rise / cell_fall table of `cell`
+    halved."""
     from liberty.parser import parse_liberty
 
     lib = parse_liberty(src.read_text())
@@ -377,6 +379,8 @@ def halve_delays(src: Path, dst: Path, cell: str) -> Path:
 @pytest.mark.parametrize("cell, name", [("gd_wldrv_cmos", "cmos"), ("gd_menand4_n1", "me"),
                                         ("gd_outlatch", "read")])
 def test_halved_delay_is_caught(openroad_run, corner, cell, name, tmp_path):
+    """Deliberate test bug: one cell's delay tables halved in a copy of the library (halve_delays);
+    the path arrives earlier and check_path must name the cell."""
     good_lib = our_libs()[corner]
     damaged = halve_delays(good_lib, tmp_path / "lib" / good_lib.name, cell)
     out = run_tool("openroad", corner, damaged, tmp_path)

@@ -101,8 +101,8 @@ def test_flow_runs_and_routes_clean(block):
                                  "BLOCK die {0 0 60 60} core {2 2 58 58} drvs 0 runtime_s 30\n"
                                  "BLOCK die {0 0 60 60} core {2 2 58 58} drvs 3 runtime_s 31"])
 def test_garbled_block_line_is_refused(log):
-    """No BLOCK line, a count that is no number, a line cut short, two lines: an error; the line
-    as the flow writes it gives its count."""
+    """Deliberate test bugs: flow logs with no BLOCK line, a count that is no number, a line cut
+    short, two lines: each an error; the line as the flow writes it gives its count."""
     assert routed_violations("x\nBLOCK die {0 0 60 60} core {2 2 58 58} drvs 7 runtime_s 30\n") == 7
     with pytest.raises(AssertionError):
         routed_violations(log)
@@ -113,6 +113,8 @@ def test_every_row_cell_instantiated(block):
 
 
 def test_missing_cell_is_noticed(block, tmp_path):
+    """Deliberate test bug: every gd_clamp instance deleted from a copy of the block's GDS;
+    missing_row_cells must name gd_clamp."""
     ly = db.Layout()
     ly.read(str(OUT / "gd_block.gds"))
     top = ly.cell("gd_block")
@@ -135,7 +137,8 @@ def test_merged_block_lvs_matches(block):
 
 
 def test_swapped_nets_in_block_netlist_fail_lvs(block, tmp_path):
-    """Bias current input and enable of gd_febias exchanged in the block netlist."""
+    """Deliberate test bug: the bias current input and the enable of gd_febias exchanged inline in a
+    copy of the block netlist; the deep LVS must not match."""
     text = (OUT / "gd_block.cdl").read_text()
     line = re.search(r"^Xfebias iref en_b .*$", text, re.M)
     assert line, "gd_febias instance line not found"
@@ -156,7 +159,8 @@ def test_supplies_apart_vcc_on_metal5_only(block):
 
 
 def _damage_net(def_text: str, net: str, old: str, new: str) -> str:
-    """Replace the first `old` layer token in the net's SPECIALNETS entry by `new`."""
+    """Deliberate test bug: the first `old` layer token in the net's SPECIALNETS entry replaced by
+    `new`."""
     sec = re.search(r"^SPECIALNETS.*?^END SPECIALNETS", def_text, re.M | re.S)
     entry = re.search(rf"^\s*- {net} .*?;\s*$", sec.group(0), re.M | re.S)
     assert entry and f" {old} " in entry.group(0), f"{net}: no {old} wire to damage"
@@ -167,12 +171,15 @@ def _damage_net(def_text: str, net: str, old: str, new: str) -> str:
 @pytest.mark.parametrize("net, old, new", [("VDD", "Metal4", "Metal5"), ("VSS", "Metal1", "TopMetal1"),
                                            ("vcc", "Metal5", "Metal4")])
 def test_damaged_supply_layer_is_caught(block, net, old, new):
+    """Deliberate test bug: a supply wire moved to a layer its net may not use, in a copy of the
+    block's DEF (_damage_net); supply_problems must name it."""
     bad = supply_problems(_damage_net((OUT / "gd_block.def").read_text(), net, old, new))
     assert len(bad) == 1 and bad[0].startswith(f"{net}: on ") and new in bad[0], bad
 
 
 def test_damaged_supply_via_onto_metal5_is_caught(block):
-    """A VDD via stack up to Metal5 (a Via4 via of the tech LEF on one VDD wire)."""
+    """Deliberate test bug: a VDD via stack up to Metal5 (a Via4 via of the tech LEF on one VDD
+    wire) in a copy of the block's DEF; supply_problems must name Via4."""
     text = (OUT / "gd_block.def").read_text()
     via4 = next(n for n, ls in _via_layers(text).items() if "Via4" in ls)
     sec = re.search(r"^SPECIALNETS.*?^END SPECIALNETS", text, re.M | re.S)

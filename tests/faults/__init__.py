@@ -9,7 +9,9 @@ the design they are given, and a test hands them a damaged copy.
   decks.py     faults in a deck a bench wrote (a node held at a supply)
 
 Layout faults (a shape cut, moved or removed in a copy of a GDS) are made with tests/damage.py
-where each test needs them; each such test names the check that catches it."""
+where each test needs them; each such test names the check that catches it.
+
+tests/faults/INDEX.md lists every test that plants a deliberate test bug, with the check that catches it."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -20,8 +22,9 @@ from guidedot.bench.spice import netlist_path
 
 def damaged(cell: str, edit: Callable[[str], str], out: Path,
             netlists: Mapping[str, Path] | None = None) -> dict[str, Path]:
-    """`netlists` with `cell`'s netlist (the one a bench would simulate: the given one, else the
-    CDL) replaced by a copy in `out` that `edit` changed; an edit that changes nothing is an error."""
+    """Deliberate test bug: `netlists` with `cell`'s netlist (the one a bench would simulate: the
+    given one, else the CDL) replaced by a copy in `out` that `edit` changed; an edit that changes
+    nothing is an error."""
     src = netlist_path(cell, netlists)
     text = src.read_text()
     bad = edit(text)

@@ -16,6 +16,8 @@ from pathlib import Path
 
 @dataclass(frozen=True)
 class Fault:
+    """Deliberate test bug: one text edit of a CDL (`old` -> `new`, once) in a copy, with the check
+    that must catch it."""
     name: str
     cell: str        # the leaf cell whose CDL the fault edits (inside a macro: the included copy)
     old: str         # text the edit replaces: it must occur exactly once
@@ -50,6 +52,7 @@ class Fault:
 LEAF = "the kit LVS of the cell (make lvs: build/lvs/<cell>.ok, flat, LEF pin order)"
 MACRO = "the kit LVS of the macro (make macro-signoff: deep, the stub's pin order)"
 
+# deliberate test bugs: faults in a leaf cell's CDL, each caught by the kit LVS of `make lvs`
 # In a leaf cell's own CDL.
 LEAF_FAULTS = [
     Fault("nand4_nmos_w_plus_5nm", "gd_nand4_cmos", "MN1 N1 B N2 VSS sg13_lv_nmos w=0.74u",
@@ -64,6 +67,7 @@ LEAF_FAULTS = [
           ".SUBCKT gd_nand4_cmos B A C D Y", LEAF),               # A next to Y, B one down the stack
 ]
 
+# deliberate test bugs: faults in a macro's CDL, each caught by the kit LVS of `make macro-signoff`
 # In rom4x1 (the smallest macro): its top line, or a leaf CDL it includes.
 MACRO_FAULTS = [
     Fault("macro_ports_a0_a1_swapped", "rom4x1", ".SUBCKT rom4x1 CLK CS A0 A1 DOUT0",
