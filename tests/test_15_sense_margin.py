@@ -140,6 +140,13 @@ def test_a_side_without_a_bit_or_a_margin_that_is_no_number_is_an_error():
         S.least_by_side(_sided((0b01, [0.3, float("nan")])))
 
 
+def test_the_stated_gate_is_six_sigma():
+    """The edge cases here are written from docs/macro.md's number, read from it."""
+    import re
+    m = re.search(r"The gate is (\d+) sigma of the combined offset", (ROOT / "docs" / "macro.md").read_text())
+    assert m and int(m.group(1)) * SIGMA == EDGE
+
+
 def test_the_gate_is_six_sigma():
     """The bench's constant is the 6 sigma docs/macro.md states; a widened copy would fail here."""
     assert S.N_SIGMA == 6

@@ -421,6 +421,12 @@ def test_equality_admits_only_a_last_digit_rounding():
     assert not _same((0.1, 0.2), (0.1,))
 
 
+def test_the_stated_tolerance_is_the_readmes():
+    """STATED_TOL is the README's number for the re-simulation, read from it."""
+    m = re.search(r"interpolated point within (\d+) %", (ROOT / "README.md").read_text())
+    assert m and int(m.group(1)) / 100 == STATED_TOL
+
+
 def test_the_gate_is_the_stated_tolerance():
     """The constant the gate reads is the README's 10 %; a copy that widens it fails here and in
     test_tolerance_edge."""
