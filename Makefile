@@ -140,7 +140,16 @@ clean:
 # make macro [CONFIG=tests/cases/rom64x16_checker.yaml]  -> build/macro/<name>/<name>.gds, .cdl, build.log
 # make macro-signoff [CONFIG=...]                        -> the same, then the kit DRC and LVS on it
 CONFIG ?= tests/cases/rom64x16_checker.yaml
-.PHONY: macro macro-signoff
+.PHONY: macro macro-signoff macro-views
+# The small views of the signed test macros (LEF, stub) committed under views/macro/<name>/.
+VIEW_MACROS = rom4x1 rom16x4 rom44x7 rom64x16_checker
+MACRO_VIEWS = %.lef %_stub.v
+macro-views: $(VENV)/.done
+	for m in $(VIEW_MACROS); do \
+	  $(PY) -m guidedot.rom.macro tests/cases/$$m.yaml --out $(BUILD)/macro > /dev/null || exit 1; \
+	  mkdir -p views/macro/$$m; \
+	  for v in $(MACRO_VIEWS); do cp $(BUILD)/macro/$$m/$$(echo $$v | sed "s/%/$$m/") views/macro/$$m/ || exit 1; done; \
+	done
 macro: $(VENV)/.done
 	$(PY) -m guidedot.rom.macro $(CONFIG) --out $(BUILD)/macro
 macro-signoff: $(VENV)/.done

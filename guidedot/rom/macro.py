@@ -32,8 +32,10 @@ from pathlib import Path  # noqa: E402
 from guidedot import tech as t  # noqa: E402
 from guidedot.rom.config import read_config  # noqa: E402
 from guidedot.rom.content import RomInputError  # noqa: E402
-from guidedot.rom.plan import DRIVERS, EDGE, REPLICA_COLUMN, ROW, Y_ARRAY, Geometry, Plan, geometry, plan, width  # noqa: E402
+from guidedot.rom.plan import (BLOCK_MARGIN_Y, DRIVERS, EDGE, REPLICA_COLUMN, ROW, Y_ARRAY, Geometry, Plan,  # noqa: E402
+                               geometry, plan, width)
 from guidedot.rom.readback import mismatches, read_words  # noqa: E402
+from guidedot.views import lef  # noqa: E402
 from guidedot.views.verilog import macro_stub  # noqa: E402
 
 
@@ -283,6 +285,7 @@ def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
 
     # --- register inputs: pins on Metal4 at the bottom edge; the clock --------------------------
     clk_x, clk_ys = 0.48, []
+    pin_x: dict[str, float] = {}         # the input pins' Metal4 wires at the bottom edge
     for r, names in enumerate(AREG_SLOTS):
         xs_clk = []
         for name in names:
@@ -296,6 +299,7 @@ def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
             h(c, 3, yd, xp, xd)
             via(c, 2, xd, yd)
             label(c, name, 4, xp, 0.3)
+            pin_x[name] = xp
             _, xk, yk = pin(pl, "CLK")
             via(c, 2, xk, yk)
             xs_clk.append(xk)
@@ -310,6 +314,7 @@ def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
     h(c, 3, yt, clk_x, xt)
     via(c, 2, xt, yt)
     label(c, "CLK", 4, clk_x, 0.3)
+    pin_x["CLK"] = clk_x
 
     # --- register outputs ---------------------------------------------------------------------
     jog = {n: JOG0 + k * JOG_PITCH for k, n in enumerate([n for n in JOG_ORDER if n[:2] in regs])}
@@ -488,12 +493,17 @@ def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
                 for y in rails:
                     stack(c, 1, 4, x + dx, y)
         x += t.COL_PITCH if s == "tap" else 4 * t.COL_PITCH
-    label(c, "VSS", 4, taps[0] + 0.24, 1.0)
-    label(c, "VDD", 4, taps[0] + 0.72, 1.0)
+    for x in taps:                      # every strap a pin shape: the block's grid may land on any
+        label(c, "VSS", 4, x + 0.24, 1.0)
+        label(c, "VDD", 4, x + 0.72, 1.0)
     # outputs: the latches' DOUT at the bottom edge
     for b in range(p.cfg.bits):
         _, xo, yo = pin(at[next(pl.inst for pl in fp.cells if pl.nets.get("DOUT") == f"DOUT{b}")], "DOUT")
         label(c, f"DOUT{b}", 2, xo, yo)
+        rect(c, t.METAL2, xo - W / 2, -BLOCK_MARGIN_Y, xo + W / 2, yo)
+    # the inputs' Metal4 pins down to the block's edge (the output latch's pad reaches below y = 0)
+    for name, xp in pin_x.items():
+        rect(c, t.METALS[4][0], xp - W / 2, -BLOCK_MARGIN_Y, xp + W / 2, CAP)
 
 
 # gd_febias's EN input is a Metal2 wire (febias.EN_Y) under its ENB run on Metal3: a Via2 left of that run
@@ -523,7 +533,18 @@ def build(config: Path, out: Path, log=print) -> tuple[Path, Path, Floorplan, Ge
     _write_atomic(gds, comp.write_gds)
     _write_atomic(cdl_path, lambda f: f.write_text(netlist))
     _write_atomic(stub_path(gds), lambda f: f.write_text(stub))
+    t2 = time.perf_counter()
+    block = lef.block_lef_text(lef.block_extract(cfg.name, gds, cdl_path),
+                               f"block LEF of the ROM macro ({cfg.words} words x {cfg.bits} bits), written by "
+                               f"guidedot.rom.macro from {cfg.path.name}")
+    _write_atomic(lef_path(gds), lambda f: f.write_text(block))
+    log(f"views: LEF ({time.perf_counter() - t2:.2f} s)")
     return gds, cdl_path, fp, g
+
+
+def lef_path(gds: Path) -> Path:
+    """The block LEF beside a macro's GDS."""
+    return gds.with_suffix(".lef")
 
 
 def stub_path(gds: Path) -> Path:
@@ -579,7 +600,7 @@ def main(argv: list[str] | None = None) -> int:
     ok = not bad
     if ok and a.signoff:
         ok = signoff(gds, cdl_path, fp.p.name, log)
-    log(f"{gds}\n{cdl_path}\n{stub_path(gds)}\ntotal {time.perf_counter() - START:.1f} s with imports")
+    log(f"{gds}\n{cdl_path}\n{stub_path(gds)}\n{lef_path(gds)}\ntotal {time.perf_counter() - START:.1f} s with imports")
     (gds.parent / "build.log").write_text("\n".join(lines) + "\n")
     return 0 if ok else 1
 

@@ -25,6 +25,11 @@ from guidedot.rom.content import COLUMN_MUX
 ME_SLICES = {2: "gd_menand2", 3: "gd_menand3", 4: "gd_menand4_n1"}
 GROUPS_PER_TAP = 4          # a tap column (Metal4 supply straps) after every 16 bit columns
 REF_BITS = (True, False, False, False)   # the reference row in the dummy group: one bit of four
+# The block's edge (its LEF) lies beyond the footprint: the leaf cells' wells, rails and the
+# output latch's pad reach 0.24 / 0.28 um past it, rounded out to the routing pitch (Metal2 and
+# Metal4 0.48 um, Metal3 and Metal5 0.42 um) so that the pins stay on tracks on that grid; the
+# signal pins at the bottom edge are drawn down to it.
+BLOCK_MARGIN_Y = 0.42
 REPLICA_COLUMN = 3   # the dummy group's column with a bit on every data wordline: the timer's replica bitline
 
 

@@ -246,6 +246,100 @@ def write_lef(cell: str, out_dir: Path, gds_dir: Path = ROOT / "build" / "gds",
     return path
 
 
+# --- the macro as a block ---------------------------------------------------------------------------
+# Layers the macro's cells and wiring fill: blocked over the whole block but for the pins (a
+# router crosses above on Metal5 where the macro draws nothing, on TopMetal1 beside the VCC strap,
+# and on TopMetal2).
+BLOCK_FULL_OBS = ("Metal1", "Metal2", "Metal3", "Metal4")
+SPACING = {"Metal1": t.M1_S, **{f"Metal{n}": t.MN_S for n in (2, 3, 4, 5)}, "TopMetal1": t.TM1_W}
+
+
+def _round_out(box: db.Box, px: int, py: int) -> db.Box:
+    """The box grown to the next multiples of (px, py) database units on every side."""
+    return db.Box(box.left // px * px, box.bottom // py * py, -(-box.right // px) * px, -(-box.top // py) * py)
+
+
+def block_extract(top: str, gds: Path, cdl: Path, tracks: dict[str, Track] | None = None) -> Abstract:
+    """A macro's GDS and CDL into an Abstract for a CLASS BLOCK LEF: the size is every shape's
+    bounding box rounded out to the routing pitch (Metal2 across, Metal3 up); each pin is the
+    drawn polygon under each of its labels; OBS covers BLOCK_FULL_OBS whole but for the pins
+    (grown by the layer's spacing), and the macro's own shapes on the layers above."""
+    tracks = tech_tracks() if tracks is None else tracks
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ValueError(f"{gds}: no cell {top}")
+    dbu = ly.dbu
+    every = cell.bbox()
+    if every.empty():
+        raise ValueError(f"{gds}: {top} has no shapes")
+    size = _round_out(every, round(tracks["Metal2"].pitch / dbu), round(tracks["Metal3"].pitch / dbu))
+    ab = Abstract(top, dbu, size, pininfo(cdl))
+    metal = {lname: _region(ly, cell, drawing) for lname, (drawing, _text) in LEF_METALS.items()}
+    for lname, (_drawing, text) in LEF_METALS.items():
+        ti = ly.find_layer(text.layer, text.datatype)
+        for sh in ([] if ti is None else cell.shapes(ti).each()):
+            if not sh.is_text():
+                continue
+            name, p = sh.text_string, db.Point(sh.text.x, sh.text.y)
+            if name not in ab.pins:
+                raise ValueError(f"{top}: label {name} on {lname} is not a *.PININFO pin")
+            hit = [poly for poly in metal[lname].each() if poly.inside(p)]
+            if not hit:
+                raise ValueError(f"{top}: label {name} at {p.to_dtype(dbu)} has no {lname} under it")
+            ab.ports.setdefault(name, {}).setdefault(lname, db.Region()).insert(hit)
+            ab.labels.setdefault(name, []).append((lname, p))
+    missing = [p for p in ab.pins if p not in ab.ports]
+    if missing:
+        raise ValueError(f"{top}: *.PININFO pins without a label on drawn metal: {missing}")
+    for port in ab.ports.values():
+        for lname in port:
+            port[lname].merge()
+    whole = db.Region(size)
+    for lname in LEF_METALS:
+        pins = db.Region()
+        for port in ab.ports.values():
+            pins += port.get(lname, db.Region())
+        keep = pins.sized(round(SPACING[lname] / dbu))
+        obs = (whole if lname in BLOCK_FULL_OBS else metal[lname]) - keep if lname in BLOCK_FULL_OBS \
+            else metal[lname] - pins
+        if not obs.is_empty():
+            ab.obs[lname] = obs.merged()
+    for cname, (layer, lo, hi) in LEF_CUTS.items():
+        if lo in BLOCK_FULL_OBS and hi in BLOCK_FULL_OBS:
+            continue                      # under blocked metal on both sides: no via can land there
+        cuts = _region(ly, cell, layer)
+        if not cuts.is_empty():
+            ab.obs[cname] = cuts
+    return ab
+
+
+def block_lef_text(ab: Abstract, what: str, tracks: dict[str, Track] | None = None) -> str:
+    """CLASS BLOCK LEF of a macro: the origin is the GDS's, the size box reaches below and left of
+    it (ORIGIN), geometry in the GDS's coordinates."""
+    tracks = tech_tracks() if tracks is None else tracks
+    d = ab.dbu
+    crossing = [m for m in LEF_ORDER if m.startswith(("Metal", "TopMetal")) and m not in BLOCK_FULL_OBS] + ["TopMetal2"]
+    lines = [f"# {ab.name}: {what}",
+             f"# Blocked over the whole block but for the pins: {', '.join(BLOCK_FULL_OBS)}. A router may "
+             f"cross above on {', '.join(crossing)} (the first two where OBS leaves room).",
+             "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {ab.name}", "  CLASS BLOCK ;", f"  ORIGIN {_num(-ab.size.left, d)} {_num(-ab.size.bottom, d)} ;",
+             f"  FOREIGN {ab.name} 0 0 ;",
+             f"  SIZE {_num(ab.size.width(), d)} BY {_num(ab.size.height(), d)} ;", "  SYMMETRY X Y ;"]
+    for name, direction in ab.pins.items():
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {pin_use(name)} ;", "    PORT"]
+        _geometry(lines, ab.ports[name], d, tracks, "      ")
+        lines += ["    END", f"  END {name}"]
+    if ab.obs:
+        lines.append("  OBS")
+        _geometry(lines, ab.obs, d, tracks, "    ")
+        lines.append("  END")
+    lines += [f"END {ab.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
 def main(argv: list[str] | None = None) -> int:
     from guidedot.cells import CELLS
 

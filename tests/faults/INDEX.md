@@ -122,6 +122,7 @@ table and those docstrings agree.
 | `tests/test_16_macro_extracted.py::test_coupling_put_back_fails_the_gate` | coupled_lines: 2.5 fF from BL13 to BL12 and BL14 in the extraction | 6-sigma gate: address 5's stored 0 falls short |
 | `tests/test_16_macro_extracted.py::test_garbled_extraction_is_refused` | kpex's macro netlist garbled (four GARBLES) | name_nets: RuntimeError in its own words |
 | `tests/test_16_macro_extracted.py::test_lvs_that_did_not_match_is_refused` | a device 5 nm wider in a copy of gd_rombit2_via's CDL | kit LVS: no match; schematic_names refuses |
+| `tests/test_18_macro_verilog.py::test_model_with_address_bits_swapped_fails` | A0 and A1 swapped in a copy of rom16x4's behavioural model (its read of mem) | Icarus against ngspice, edge by edge: exactly the edges whose word the swap changes |
 | `tests/test_20_safety.py::test_report_check_catches_a_bad_report` | reports/safety.md with a case VIOLATION; a case removed | report_faults: both flagged |
 | `tests/test_20_safety.py::test_garbled_report_is_refused` | reports/safety.md garbled (six garbles) | report_rows: ValueError naming the file |
 | `tests/test_20_safety.py::test_reproduction_check_catches_a_changed_number` | a report row's reverse Vbe 5 mV off | row_mismatches: caught |
@@ -202,3 +203,8 @@ table and those docstrings agree.
 | `tests/test_50_block.py::test_swapped_nets_in_block_netlist_fail_lvs` | iref and en_b swapped on Xfebias in the block netlist | deep LVS: no match |
 | `tests/test_50_block.py::test_damaged_supply_layer_is_caught` | _damage_net: a VDD, VSS or vcc wire on a layer it may not use | supply_problems: names the layer |
 | `tests/test_50_block.py::test_damaged_supply_via_onto_metal5_is_caught` | a Via4 via on a VDD wire in the block DEF | supply_problems: Via4 |
+| `tests/test_19_datasheet.py::test_changed_report_number_is_caught` | one number of a cited row changed in a copy of reports/readback.md (the 64x16 clock-to-DOUT rise at typ) | compare_to_report: names that figure alone |
+| `tests/test_19_datasheet.py::test_garbled_report_row_is_refused` | a row of a copy of reports/readback.md garbled (five garbles: a cell dropped, a range no number, a corner unknown, an energy cut, a limit line cut) | read_figures: ReportError naming the copy and the line |
+| `tests/test_17_macro_lef.py::test_a_moved_pin_is_caught` | rom16x4's A0 pin moved one track (0.48 um) or half a track (0.24 um) in a copy of its block LEF | the pin-shape check against the GDS (both); the track check (the half-track move) |
+| `tests/test_17_macro_lef.py::test_a_size_cut_short_is_caught` | the 64x16's block LEF with SIZE 0.42 um shorter and ORIGIN at the footprint's bottom | the SIZE-box check: GDS shapes outside the box |
+| `tests/test_17_macro_lef.py::test_obs_over_a_pin_is_caught` | an OBS rectangle of Metal2 over rom16x4's DOUT0 pin | the OBS check: OBS within spacing of a pin |
