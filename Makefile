@@ -141,9 +141,10 @@ clean:
 # make macro-signoff [CONFIG=...]                        -> the same, then the kit DRC and LVS on it
 CONFIG ?= tests/cases/rom64x16_checker.yaml
 .PHONY: macro macro-signoff macro-views
-# The small views of the signed test macros (LEF, stub) committed under views/macro/<name>/.
+# The small views of the signed test macros (block LEF, black-box stub, behavioural model,
+# datasheet; not the GDS or the datasheet's picture) committed under views/macro/<name>/.
 VIEW_MACROS = rom4x1 rom16x4 rom44x7 rom64x16_checker
-MACRO_VIEWS = %.lef %_stub.v
+MACRO_VIEWS = %.lef %_stub.v %.v %_datasheet.md
 macro-views: $(VENV)/.done
 	for m in $(VIEW_MACROS); do \
 	  $(PY) -m guidedot.rom.macro tests/cases/$$m.yaml --out $(BUILD)/macro > /dev/null || exit 1; \

@@ -116,7 +116,8 @@ def test_good_configuration_writes_the_macro(tmp_path, capsys):
     rc, io = _cli(CASES / "rom16x4.yaml", tmp_path / "out", capsys)
     assert rc == 0, io.err
     written = sorted(p.name for p in (tmp_path / "out" / "rom16x4").iterdir())
-    assert written == ["build.log", "rom16x4.cdl", "rom16x4.gds", "rom16x4_stub.v"]
+    assert written == ["build.log", "rom16x4.cdl", "rom16x4.gds", "rom16x4.hex", "rom16x4.lef", "rom16x4.png",
+                       "rom16x4.v", "rom16x4_datasheet.md", "rom16x4_stub.v"]
     assert "read-back from the GDS: equals the content" in io.out
     assert (tmp_path / "out" / "rom16x4" / "build.log").read_text().splitlines()[0].startswith("plan: ")
 

@@ -221,10 +221,14 @@ def test_openroad_reads_every_block_lef(built, tmp_path):
 
 @pytest.mark.parametrize("case", MACROS)
 def test_committed_views_are_what_make_macro_writes(built, case):
-    """views/macro/<name>/: `make macro-views` copies the small views of the test macros there."""
+    """views/macro/<name>/: `make macro-views` copies the small views of the test macros there
+    (block LEF, stub, model, datasheet), each what `make macro` writes now."""
     gds, _, text = built(case)
     assert (VIEWS / case / f"{case}.lef").read_text() == text
-    assert (VIEWS / case / f"{case}_stub.v").read_text() == macro.stub_path(gds).read_text()
+    for made in (macro.stub_path(gds), macro.model_path(gds), macro.datasheet_path(gds)):
+        assert (VIEWS / case / made.name).read_text() == made.read_text(), f"views/macro/{case}/{made.name}"
+    assert sorted(p.name for p in (VIEWS / case).iterdir()) == \
+        sorted([f"{case}.lef", f"{case}_stub.v", f"{case}.v", f"{case}_datasheet.md"])
 
 
 # --- deliberate test bugs on copies of the LEF text ------------------------------------------------------

@@ -35,8 +35,8 @@ from guidedot.rom.content import RomInputError  # noqa: E402
 from guidedot.rom.plan import (BLOCK_MARGIN_Y, DRIVERS, EDGE, REPLICA_COLUMN, ROW, Y_ARRAY, Geometry, Plan,  # noqa: E402
                                geometry, plan, width)
 from guidedot.rom.readback import mismatches, read_words  # noqa: E402
-from guidedot.views import lef  # noqa: E402
-from guidedot.views.verilog import macro_stub  # noqa: E402
+from guidedot.views import datasheet, lef  # noqa: E402
+from guidedot.views.verilog import macro_model, macro_stub  # noqa: E402
 
 
 @dataclass
@@ -534,12 +534,32 @@ def build(config: Path, out: Path, log=print) -> tuple[Path, Path, Floorplan, Ge
     _write_atomic(cdl_path, lambda f: f.write_text(netlist))
     _write_atomic(stub_path(gds), lambda f: f.write_text(stub))
     t2 = time.perf_counter()
-    block = lef.block_lef_text(lef.block_extract(cfg.name, gds, cdl_path),
-                               f"block LEF of the ROM macro ({cfg.words} words x {cfg.bits} bits), written by "
-                               f"guidedot.rom.macro from {cfg.path.name}")
+    ab = lef.block_extract(cfg.name, gds, cdl_path)
+    block = lef.block_lef_text(ab, f"block LEF of the ROM macro ({cfg.words} words x {cfg.bits} bits), written by "
+                                   f"guidedot.rom.macro from {cfg.path.name}")
     _write_atomic(lef_path(gds), lambda f: f.write_text(block))
-    log(f"views: LEF ({time.perf_counter() - t2:.2f} s)")
+    t3 = time.perf_counter()
+    png = datasheet.render_picture(gds, cfg.name, d / f"{cfg.name}.png")
+    pins = [(n, dr, lef.pin_use(n), ", ".join(sorted(ab.ports[n]))) for n, dr in ab.pins.items()]
+    page = datasheet.datasheet(p, g, datasheet.read_figures(cfg.name), png.name, pins,
+                               block=(ab.size.width() * ab.dbu, ab.size.height() * ab.dbu))
+    _write_atomic(datasheet_path(gds), lambda f: f.write_text(page))
+    timing, source = datasheet.model_timing(datasheet.read_figures(cfg.name), cfg.vcc_rp_nominal)
+    model = macro_model(p, timing, source=source)
+    _write_atomic(model_path(gds), lambda f: f.write_text(model))
+    _write_atomic(d / cfg.content.path.name, lambda f: f.write_text(cfg.content.path.read_text()))
+    log(f"views: LEF ({t3 - t2:.2f} s), datasheet, picture and model ({time.perf_counter() - t3:.2f} s)")
     return gds, cdl_path, fp, g
+
+
+def model_path(gds: Path) -> Path:
+    """The behavioural Verilog model beside a macro's GDS (its content file, which it reads, beside it)."""
+    return gds.with_suffix(".v")
+
+
+def datasheet_path(gds: Path) -> Path:
+    """The one-page datasheet beside a macro's GDS (its picture, <name>.png, beside it)."""
+    return gds.with_name(f"{gds.stem}_datasheet.md")
 
 
 def lef_path(gds: Path) -> Path:
@@ -600,7 +620,7 @@ def main(argv: list[str] | None = None) -> int:
     ok = not bad
     if ok and a.signoff:
         ok = signoff(gds, cdl_path, fp.p.name, log)
-    log(f"{gds}\n{cdl_path}\n{stub_path(gds)}\n{lef_path(gds)}\ntotal {time.perf_counter() - START:.1f} s with imports")
+    log(f"{gds}\n{cdl_path}\n{stub_path(gds)}\n{lef_path(gds)}\n{model_path(gds)}\n{datasheet_path(gds)}\ntotal {time.perf_counter() - START:.1f} s with imports")
     (gds.parent / "build.log").write_text("\n".join(lines) + "\n")
     return 0 if ok else 1
 

@@ -526,10 +526,10 @@ def _kit_section(p, g, notes: _Notes, kit: Path) -> list[str]:
 
 
 def datasheet(p, g, figures: Figures, picture: str | None, pins: list[tuple[str, str, str, str]] | None = None,
-              kit: Path = SRAM_DIR) -> str:
+              kit: Path = SRAM_DIR, block: tuple[float, float] | None = None) -> str:
     """The page for macro p (guidedot.rom.plan.Plan) of geometry g, its report rows `figures`
-    (read_figures(p.name)), the layout picture's file name if there is one, and its pins as
-    (name, direction, use, layer) (default: default_pins(p))."""
+    (read_figures(p.name)), the layout picture's file name if there is one, its pins as
+    (name, direction, use, layer) (default: default_pins(p)) and the block LEF's SIZE if written."""
     cfg = p.cfg
     if figures.name != p.name:
         raise ValueError(f"figures of {figures.name} given for {p.name}")
@@ -545,6 +545,8 @@ def datasheet(p, g, figures: Figures, picture: str | None, pins: list[tuple[str,
         out += [f"![layout]({picture})", ""]
     out += ["## Size, grid and metals", "", "| figure | value | source |", "|---|---|---|",
             f"| size W x H | {g.width:.2f} x {g.height:.2f} um | the footprint, its PR boundary (guidedot.rom.plan.geometry) |",
+            *([f"| block (LEF SIZE) W x H | {block[0]:g} x {block[1]:g} um = {block[0] * block[1]:,.0f} um2 | "
+               f"{p.name}.lef: every drawn shape, rounded out to the routing pitch |"] if block else []),
             f"| area | {area:,.0f} um2 | W x H |",
             f"| area per bit | {area / bits:.2f} um2 | area / ({cfg.words} x {cfg.bits}) |",
             f"| row pitch | {t.ROW_PITCH:g} um | guidedot/tech.py ROW_PITCH (two CoreSite rows) |",
@@ -557,6 +559,9 @@ def datasheet(p, g, figures: Figures, picture: str | None, pins: list[tuple[str,
             f"| VCC and bias VB | {use['read-path supply VCC_RP and bias VB']} | guidedot/tech.py METAL_USE |", ""]
     out += ["## Pins", "", "| pin | direction | use | layer |", "|---|---|---|---|",
             *(f"| {n} | {d} | {u} | {layer} |" for n, d, u, layer in _pin_rows(pins or default_pins(p))), ""]
+    if block:
+        out += [f"Signal pins at the bottom edge; {p.name}.lef blocks Metal1 to Metal4 over the whole block but for "
+                "the pins; a router crosses above on Metal5 and TopMetal1 where its OBS leaves room, and on TopMetal2.", ""]
     out += ["## Supplies", "", "| supply | min V | nominal V | max V | source |", "|---|---|---|---|---|",
             f"| VDD (CMOS core) | {t.VDD_NOM * (1 - t.VDD_TOL):.2f} | {t.VDD_NOM:.2f} | {t.VDD_NOM * (1 + t.VDD_TOL):.2f} "
             f"| guidedot/tech.py VDD_NOM, VDD_TOL ({t.VDD_TOL:.0%}) |",
@@ -573,6 +578,37 @@ def datasheet(p, g, figures: Figures, picture: str | None, pins: list[tuple[str,
             *_figure_rows(figures, notes, cfg.vcc_rp_nominal, PEX_SPEC), ""]
     out += ["## Against the kit's SRAM macros", "", *_kit_section(p, g, notes, kit), ""]
     return "\n".join([*out, *notes.lines()]) + "\n"
+
+
+# --- the Verilog model's timing --------------------------------------------------------------------
+def _worst(text: str) -> float:
+    """The greatest of a report cell "a..b" or "a" (ps), in seconds."""
+    return max(float(x) for x in text.split("..")) * 1e-12
+
+
+def model_timing(f: Figures, vcc: float, corner: str = "typ") -> tuple[dict[str, float | None], str]:
+    """The timing the behavioural model's specify block takes from the reports, at `corner`:
+    clock-to-DOUT the slowest of the read-back after extraction (else of the CDL run at VCC
+    nominal), the period after extraction (else the CDL search), setup and hold of A and CS from
+    the CDL searches; None where the report has none. The second value names the rows used."""
+    out: dict[str, float | None] = dict.fromkeys(("t_cq_rise", "t_cq_fall", "setup_a", "hold_a", "setup_cs",
+                                                  "hold_cs", "period", "width_high", "width_low"))
+    used = []
+    r = _pick(f.extracted, corner) or _pick(f.corners, corner, vcc=vcc)
+    if r is not None:
+        out["t_cq_rise"], out["t_cq_fall"] = _worst(r.cells["dout_rise"]), _worst(r.cells["dout_fall"])
+        used.append(f"clock-to-DOUT: {_row_cite(r)}")
+    r = _pick(f.periods, corner)
+    if r is not None:
+        out["period"] = float(r.cells["passes"]) * 1e-12
+        used.append(f"period: {_row_cite(r)}")
+    for key, kind in (("period", "period"), ("setup_a", "setup"), ("hold_a", "hold"), ("setup_cs", "cs-setup"),
+                      ("hold_cs", "cs-hold")):
+        r = _pick([x for x in f.limits if x.cells["kind"] == kind], corner)
+        if r is not None and out[key] is None:
+            out[key] = float(r.cells["value"]) * 1e-12
+            used.append(f"{key}: {_row_cite(r)}")
+    return out, f"{corner}; " + ("; ".join(used) if used else f"no row of {f.name} in {_show(f.readback)}")
 
 
 # --- the picture ------------------------------------------------------------------------------------

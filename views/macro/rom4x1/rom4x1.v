@@ -1,0 +1,45 @@
+// rom4x1: behavioural model of the ROM macro (4 words of 1 bit) for logic simulation;
+// written by guidedot.views.verilog.macro_model from rom4x1.yaml. The words are read from
+// MEMFILE, default rom4x1.hex (the content file, $readmemh format): copy it beside the simulation.
+// On the rising CLK A and CS are registered. CS high: DOUT takes the word at A (0 at an address
+// at or beyond 4); CS low: DOUT holds. The first edge, and the first CS-high edge after a
+// CS-low one, only wakes the read path's bias, which CS switches: DOUT is X after it, and X
+// before the first edge. A CS or an address that is not 0 or 1 gives X.
+// Timing: the figures given to macro_model (typ; clock-to-DOUT: reports/readback.md line 76, "Every read after extraction, in mV and in sigma, beside the CDL", commit 1ce8993: the row rom4x1, typ (every word)), not measured by it:
+// clock-to-DOUT 1.523 rise / 1.601 fall, period not measured, CLK high not measured / low not measured,
+// A setup not measured / hold not measured, CS setup not measured / hold not measured (ns).
+// Not measured, so not in the specify block: setup_a, hold_a, setup_cs, hold_cs, period, width_high, width_low.
+// The path delays apply when the simulator reads specify blocks (iverilog -gspecify).
+`timescale 1ns/1ps
+module rom4x1 (CLK, CS, A0, A1, DOUT0
+`ifdef USE_POWER_PINS
+    , VDD, VSS, VCC
+`endif
+);
+    parameter MEMFILE = "rom4x1.hex";
+    input CLK, CS, A0, A1;
+    output DOUT0;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS, VCC;
+`endif
+    reg [0:0] mem [0:3];
+    reg [0:0] dout;
+    reg awake;      // CS was high at the edge before: the bias is up, this edge reads
+    wire [1:0] addr = {A1, A0};
+    initial begin
+        $readmemh(MEMFILE, mem);
+        dout = {1{1'bx}};
+        awake = 1'b0;
+    end
+    always @(posedge CLK) begin
+        if (CS === 1'b1)
+            dout <= awake !== 1'b1 ? {1{1'bx}} : addr < 4 ? mem[addr] : 1'b0;
+        else if (CS !== 1'b0)
+            dout <= {1{1'bx}};    // a read that may or may not have happened
+        awake <= CS;
+    end
+    assign DOUT0 = dout[0];
+    specify
+        (posedge CLK => (DOUT0 : {A1, A0})) = (1.523, 1.601);
+    endspecify
+endmodule
