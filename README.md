@@ -180,6 +180,23 @@ gd_colmux4, the recorded negative of the column read, is left out) with OpenROAD
 (`build/block/`, test 50). The read-path supply VCC is its own Metal5 net, VDD/VSS stay on
 Metal1-Metal4 (checked on the routed DEF).
 
+## Macro views
+
+`make macro` (or `guidedot-rom CONFIG.yaml`) writes into `build/macro/<name>/`:
+
+| file | what | checked by |
+|---|---|---|
+| `<name>.gds`, `<name>.cdl` | the layout (top cell `<name>`) and the netlist written from the circuit | kit DRC and deep LVS through the stub's pin order (`make macro-signoff`; test 12) |
+| `<name>.lef` | CLASS BLOCK: SIZE is every drawn shape rounded out to the routing pitch (0.48 across, 0.42 up; ORIGIN puts the GDS origin inside it); CLK, CS, A on Metal4 and DOUT on Metal2 at the bottom edge, on tracks; VDD / VSS the Metal4 straps (POWER / GROUND), VCC the TopMetal1 strap (POWER); Metal1 to Metal4 blocked but for the pins, Metal5 and TopMetal1 shapes as OBS, TopMetal2 free | OpenROAD reads it with the kit's tech LEF; pin shapes equal the GDS's; pins at the edge on tracks; OBS clear of the pins and over everything else (test 17) |
+| `<name>.v`, `<name>.hex` | behavioural model (`$readmemh` of the content file beside it; A and CS registered on the rising CLK; DOUT holds with CS low; the wake-up edge leaves DOUT X) with a `specify` block of the figures reports/readback.md has for it (after extraction where run), each other figure named "not measured" | Icarus against ngspice on the CDL edge by edge, a model with two address bits swapped failing (test 18) |
+| `<name>_stub.v` | black box for synthesis (supplies under `USE_POWER_PINS`) | its pin order is the LVS order; the model's ports equal it (tests 12, 18) |
+| `<name>_datasheet.md`, `<name>.png` | one page: size, grid, metals, pins, supplies (VCC's margin to BVceo), timing and energy per corner from the reports (each with its line and commit, or "not measured" and why), IHP's installed SRAM macros beside it, the layout rendered by KLayout at build time | its numbers read back against the report rows they cite (test 19) |
+
+`make macro-views` copies the LEF, stub, model and datasheet of rom4x1, rom16x4, rom44x7 and
+rom64x16_checker to `views/macro/<name>/` (not the GDS or the picture); test 17 compares them with
+what `make macro` writes now, so a change of the layout or of reports/readback.md (the datasheet
+cites its lines) is followed by `make macro-views`.
+
 ## Clocked wordline drivers
 
 `gd_wldrvclk_1` / `gd_wldrvclk_2` (pins DOT VG SE WL): the static restorer of gd_wldrv_1/_2 with
