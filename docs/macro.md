@@ -142,12 +142,17 @@ The bits alone (0.96 x 3.78 each) are 3,716 um2, 28 % of the macro. IHP's RM_IHP
 block are what a shorter sense amp / latch pair, an 8:1 mux or a control block beside the
 periphery instead of under the decoder would shrink.
 
-| macro | size um | area um2 | leaf cells |
-|---|---|---|---|
-| rom64x16_checker | 113.28 x 117.18 | 13,274 | 1,719 |
-| rom44x7 (odd: 11 wordlines, the 12th blank) | 75.84 x 102.06 | 7,740 | 755 |
-| rom16x4 | 58.56 x 71.82 | 4,206 | 326 |
-| rom4x1 (the smallest the front end accepts) | 47.04 x 64.26 | 3,023 | 209 |
+| macro | size um | area um2 | leaf cells | block LEF SIZE um (area um2) |
+|---|---|---|---|---|
+| rom64x16_checker | 113.28 x 117.18 | 13,274 | 1,719 | 114.24 x 117.6 (13,435) |
+| rom44x7 (odd: 11 wordlines, the 12th blank) | 75.84 x 102.06 | 7,740 | 755 | 76.8 x 102.48 (7,870) |
+| rom16x4 | 58.56 x 71.82 | 4,206 | 326 | 59.52 x 72.24 (4,300) |
+| rom4x1 (the smallest the front end accepts) | 47.04 x 64.26 | 3,023 | 209 | 48 x 64.68 (3,105) |
+
+The block LEF (`make macro`, commit 2934c4e; views/macro/) holds every drawn shape: the edge
+cells' wells reach 0.24 um past the footprint left and right and the output latch's pad 0.28 um
+below it, and the box is rounded out to the routing pitch (0.48 um across, 0.42 um up) so that
+the pins, drawn down to its bottom edge, stay on tracks.
 
 ## Read figures (CDL, from the pins; reports/readback.md)
 
