@@ -368,3 +368,33 @@ def test_a_run_names_its_commit_or_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
     with pytest.raises(RuntimeError, match="cannot name the commit of this run"):
         M.commit()
+
+
+def test_stage_times_of_a_read(tmp_path):
+    """guidedot.bench.stages on a stand-in wave, then a deliberate test bug (the wordline held low):
+    CLK at 1 ns, the wordline through half VDD at
+    1.7 ns, the replica bitline falling through it at 1.75 ns, SAE at 2.0 ns, DOUT at 2.3 ns: the
+    stages are those differences; a read whose wordline never rises is an error naming it; a read
+    that changes no DOUT bit has no DOUT stage."""
+    from types import SimpleNamespace
+
+    from guidedot.bench import stages
+
+    t = np.linspace(0, 3e-9, 3001)
+    wl = np.clip((t - 1.6e-9) / 0.2e-9, 0, 1) * 1.2             # 50 % at 1.7 ns
+    tbl = 1.2 - np.clip((t - 1.7e-9) / 0.1e-9, 0, 1) * 1.2      # 50 % at 1.75 ns
+    wave = tmp_path / "wave.txt"
+
+    def write(wl_col):
+        wave.write_text("time v(xrom.wl0) v(xrom.rbl3)\n" + "".join(f"{a:.6e} {b:.6e} {c:.6e}\n" for a, b, c in zip(t, wl_col, tbl)))
+    write(wl)
+    words = [SimpleNamespace(read=0, address=1, t_sae=1.0e-9, t_cq={0: 1.3e-9}),
+             SimpleNamespace(read=0, address=2, t_sae=1.0e-9, t_cq={})]
+    rb = SimpleNamespace(wave=wave, vdd=1.2, period=1e-9, words=words)
+    got = stages.stage_times(rb)
+    want = {"CLK -> WL": 0.7e-9, "WL -> trip": 0.05e-9, "trip -> SAE": 0.25e-9, "SAE -> DOUT": 0.3e-9, "CLK -> DOUT": 1.3e-9}
+    assert got[0].times == pytest.approx(want, abs=2e-12)
+    assert "SAE -> DOUT" not in got[1].times and stages.summary(got)["CLK -> DOUT"] == pytest.approx((1.3e-9, 1.3e-9))
+    write(np.zeros_like(t))            # deliberate test bug: the wordline never rises
+    with pytest.raises(ValueError, match="read 0 .address 1.: wordline None"):
+        stages.stage_times(rb)

@@ -223,23 +223,31 @@ def test_command_exit_status(case, monkeypatch, capsys):
 
 
 def test_amp_sigma_refuses_undecided_or_repeated_samples(monkeypatch):
-    """Deliberate test bugs: stand-in Monte Carlo batches (monkeypatched) with an undecided sample,
-    or with two samples alike (the seed did not reach the mismatch): sa_sigma raises; distinct and
-    decided samples pass."""
+    """Deliberate test bugs: stand-in Monte Carlo batches for sa_sigma. Distinct and decided passes; an evaluation short of
+    full swing only once the bracket was 0.99 mV wide passes; at 1.01 mV wide (just past the 1 mV
+    the bench states), or of unknown width, raises; two samples alike (the seed did not reach the
+    mismatch) raise."""
     from guidedot.bench import periph
 
     monkeypatch.setattr(S, "pex_netlists", lambda cells: {})
+    assert S.DECIDED_WITHIN == 1e-3
 
-    def batch(undecided=0, same=False):
+    def batch(spans=(0.0, 0.0, 0.0, 0.0), same=False):
         offs = [0.01, -0.02, 0.015, 0.03]
         if same:
             offs[1] = offs[0]
-        return lambda *a, **k: periph.Offset(offs, undecided, [1e-15 * (1 + (i if not same or i != 1 else 0))
-                                                                 for i in range(4)])
+        qsup = [1e-15 * (1 + (i if not same or i != 1 else 0)) for i in range(4)]
+        return lambda *a, **k: periph.Offset(offs, sum(1 for x in spans if x != 0), qsup, list(spans))
     monkeypatch.setattr(periph, "sa_offset", batch())
     assert S.sa_sigma(4, "typ", 0.9) == pytest.approx(0.0209662, rel=1e-4)   # stdev of the four
-    monkeypatch.setattr(periph, "sa_offset", batch(undecided=1))
-    with pytest.raises(ValueError, match="1 of 4 samples had an evaluation that did not resolve"):
+    monkeypatch.setattr(periph, "sa_offset", batch((0.0, 0.99e-3, 18e-6, 0.0)))
+    assert S.sa_sigma(4, "typ", 0.9) == pytest.approx(0.0209662, rel=1e-4)
+    for spans in ((0.0, 1.01e-3, 0.0, 0.0), (0.0, 0.0, 0.0, float("nan"))):
+        monkeypatch.setattr(periph, "sa_offset", batch(spans))
+        with pytest.raises(ValueError, match="1 of 4 samples had an evaluation that did not resolve"):
+            S.sa_sigma(4, "typ", 0.9)
+    monkeypatch.setattr(periph, "sa_offset", batch((0.0, 0.0, 0.0)))
+    with pytest.raises(ValueError, match="3 undecided spans for 4 samples"):
         S.sa_sigma(4, "typ", 0.9)
     monkeypatch.setattr(periph, "sa_offset", batch(same=True))
     with pytest.raises(ValueError, match="3 distinct samples of 4"):

@@ -21,7 +21,7 @@ import argparse
 import statistics as st
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from guidedot.cache import pex_netlists
@@ -71,6 +71,9 @@ def decision(v: dict[str, float]) -> int | None:
 
 OFFSET_SPAN = 0.15        # V: the bisection's bracket, DL - REF from -span to +span
 OFFSET_STEPS = 14         # bisection steps: span / 2**13 = 18 uV resolution
+# Each evaluation runs this long: a few microvolts from its trip point the latch takes over 1.5 ns
+# to reach full swing at slow (2.5 ns left evaluations of 12 slow samples short of it; 4 ns none)
+OFFSET_T_STOP = 4e-9
 
 
 class OffsetError(ValueError):
@@ -82,19 +85,20 @@ def offset_job(corner: str, seed: int, nets=None, ref: float = REF, vdd: float =
     """One Monte Carlo sample; ref: the common mode of DL and REF at the decision."""
     c = CORNERS[corner]
     deck = template("sa_offset.sp", seed=seed, title=f"{corner} REF={ref:g}", libs=c.lib_lines(mismatch=True),
-                    temp=c.temp, vdd=vdd, ref=ref, t_on=T_ON, t_on_e=T_ON + EDGE, cload=CLOAD, tstop=T_STOP,
+                    temp=c.temp, vdd=vdd, ref=ref, t_on=T_ON, t_on_e=T_ON + EDGE, cload=CLOAD, tstop=OFFSET_T_STOP,
                     vhalf=vdd / 2, span=span, iters=OFFSET_STEPS)
     tag = "" if (ref, vdd) == (REF, VDD) else f"_cm{ref * 1e3:.0f}_{vdd * 1e3:.0f}"
     tag += "" if span == OFFSET_SPAN else f"_span{span * 1e3:g}"
     return dict(run=f"sa_offset_{corner}{tag}_s{seed:05d}", deck=deck, cells=["gd_senseamp"], netlists=nets,
-                need=["offset", "qsup", "bracket_lo_reads", "bracket_hi_reads"])
+                need=["offset", "qsup", "bracket_lo_reads", "bracket_hi_reads", "undecided_span"])
 
 
 @dataclass
 class Offset:
     samples: list[float]
-    undecided: int
+    undecided: int                # samples with an evaluation short of full swing
     qsup: list[float]
+    undecided_span: list[float] = field(default_factory=list)   # per sample: the widest bracket (V) at which one was
 
     def distinct(self) -> int:
         """Samples that differ (offset, supply charge): the seed reached the mismatch."""
@@ -120,7 +124,8 @@ def sa_offset(n: int, corner: str = "typ", first_seed: int = 1, nets=None, ref: 
     if outside:
         raise OffsetError(f"sense amp offset at {corner}: trip point outside the bracket in {len(outside)} of "
                           f"{n} samples: " + "; ".join(outside[:5]))
-    return Offset([r["offset"] for r in res], sum(1 for r in res if "undecided" in r.values), [r["qsup"] for r in res])
+    return Offset([r["offset"] for r in res], sum(1 for r in res if "undecided" in r.values), [r["qsup"] for r in res],
+                  [r["undecided_span"] for r in res])
 
 
 # --- output latch ---------------------------------------------------------------------------

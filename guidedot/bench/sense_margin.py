@@ -36,6 +36,10 @@ from guidedot.bench import periph, refmc
 from guidedot.bench.macro_read import VDD, Readback
 from guidedot.cache import pex_netlists
 
+# Near its trip point the latch resolves slowly, and an evaluation a few microvolts from it may
+# end short of full swing; a sample counts when that happened only once the bisection's bracket
+# was narrower than this (V), 4 % of the ~24 mV offset sigma: its trip point is known to that.
+DECIDED_WITHIN = 1e-3
 N_SIGMA = 6      # the gate: a read's least margin at least 6 sigma (docs/macro.md)
 
 
@@ -44,9 +48,13 @@ def sa_sigma(n: int, corner: str, ref_level: float) -> float:
     off = periph.sa_offset(n, corner, nets=pex_netlists(["gd_senseamp"]), ref=ref_level, vdd=VDD[corner])
     if off.distinct() < n:
         raise ValueError(f"sense amp Monte Carlo at {corner}: {off.distinct()} distinct samples of {n}")
-    if off.undecided:
-        raise ValueError(f"sense amp Monte Carlo at {corner}: {off.undecided} of {n} samples had an "
-                         "evaluation that did not resolve to full swing")
+    if len(off.undecided_span) != n:
+        raise ValueError(f"sense amp Monte Carlo at {corner}: {len(off.undecided_span)} undecided spans for {n} samples")
+    wide = [s for s in off.undecided_span if not s <= DECIDED_WITHIN]
+    if wide:
+        raise ValueError(f"sense amp Monte Carlo at {corner}: {len(wide)} of {n} samples had an evaluation that did "
+                         f"not resolve to full swing while the bisection's bracket was wider than "
+                         f"{DECIDED_WITHIN * 1e3:g} mV (widest {max(wide) * 1e3:.3g} mV): their trip point is not known")
     return _finite(off.sigma, f"sense amp offset sigma at {corner}")
 
 

@@ -208,3 +208,4 @@ table and those docstrings agree.
 | `tests/test_17_macro_lef.py::test_a_moved_pin_is_caught` | rom16x4's A0 pin moved one track (0.48 um) or half a track (0.24 um) in a copy of its block LEF | the pin-shape check against the GDS (both); the track check (the half-track move) |
 | `tests/test_17_macro_lef.py::test_a_size_cut_short_is_caught` | the 64x16's block LEF with SIZE 0.42 um shorter and ORIGIN at the footprint's bottom | the SIZE-box check: GDS shapes outside the box |
 | `tests/test_17_macro_lef.py::test_obs_over_a_pin_is_caught` | an OBS rectangle of Metal2 over rom16x4's DOUT0 pin | the OBS check: OBS within spacing of a pin |
+| `tests/test_13_macro_read.py::test_stage_times_of_a_read` | a stand-in wave whose wordline never rises | stages.stage_times: names the read and the missing wordline crossing |
