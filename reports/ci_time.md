@@ -40,6 +40,8 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | the replica timer's tests (as measured on issue 47, which gives no more of the run) | 02be2cf | 2 | 1307 passed | 50 m 34 s | 98 min |
 | the flat-extracted 64x4 read at typ in CI (test_16: kpex of the macro, 17 covering edges on KLU, the coupling put back on 3 edges), alone | 62b0292 | 2 (0,1) | 1325 passed, 3 failed (test_13's search stand-in lacked the search's new `netlist` keyword; mended in the next commit) | 43 m 25 s | 85 min (82 user + 3 system) |
 | the same, the stand-in mended, alone | 32d765b | 2 (0,1) | 1329 passed | 41 m 40 s | 81 min (79 user + 3 system) |
+| the landing of db3d406 (CI as the project's stop ran it; `issues stops`) | db3d406 | 2 | passed | 22 m 30 s | not given |
+| checks that decide, second pass (Liberty and safety made again), beside sims on cores 2-7 | bac2567 | 2 (0,1) | 1378 passed, 1 failed (test_14's slow sigma: every offset sample had an evaluation short of full swing at 2.5 ns; each now runs 4 ns) | 49 m 25 s | 96 min (93 user + 3 system) |
 
 Two clean clones at once (69e31b9) inflate each other's CPU by about half: the macro read-backs
 are memory-bound ngspice runs (test 13's rom16x4 every-word read took 480 s beside the other run,
