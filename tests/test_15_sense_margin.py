@@ -45,6 +45,11 @@ def test_gate_at_its_edge():
     assert len(S.short_reads(_run([float("nan"), 0.3]), SIGMA)) == 1    # SAE never fired
 
 
+def test_a_run_without_a_compared_read_is_not_a_pass():
+    with pytest.raises(ValueError, match="no compared read to judge"):
+        S.short_reads(_run(), SIGMA)
+
+
 def test_one_bit_of_one_read_short_among_many():
     good = [0.3] * 16
     runs = [good] * 7

@@ -152,8 +152,10 @@ def short_sides(rb: Readback, sigma: float, n_sigma: float = N_SIGMA) -> list[st
 
 def short_reads(rb: Readback, sigma: float, n_sigma: float = N_SIGMA) -> list[str]:
     """The compared reads whose least margin is under n_sigma * sigma (or not a number: SAE
-    never fired), one line each."""
+    never fired), one line each; a run without a compared read is an error, not a pass."""
     need = n_sigma * _finite(sigma, "sigma")
+    if not rb.words:
+        raise ValueError(f"{rb.p.name} at {rb.corner}: no compared read to judge")
     out = []
     for w in rb.words:
         m = min(w.margin) if all(math.isfinite(x) for x in w.margin) else float("nan")
