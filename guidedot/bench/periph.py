@@ -72,8 +72,9 @@ def decision(v: dict[str, float]) -> int | None:
 OFFSET_SPAN = 0.15        # V: the bisection's bracket, DL - REF from -span to +span
 OFFSET_STEPS = 14         # bisection steps: span / 2**13 = 18 uV resolution
 # Each evaluation runs this long: a few microvolts from its trip point the latch takes over 1.5 ns
-# to reach full swing at slow (2.5 ns left evaluations of 12 slow samples short of it; 4 ns none)
-OFFSET_T_STOP = 4e-9
+# to reach full swing at slow (2.5 ns left evaluations of 12 slow samples short of it, 4 ns none;
+# typ and fast resolved within 2.5 ns). sa_sigma refuses a sample that did not.
+OFFSET_T_STOP = {"typ": T_STOP, "fast": T_STOP, "slow": 4e-9}
 
 
 class OffsetError(ValueError):
@@ -85,7 +86,7 @@ def offset_job(corner: str, seed: int, nets=None, ref: float = REF, vdd: float =
     """One Monte Carlo sample; ref: the common mode of DL and REF at the decision."""
     c = CORNERS[corner]
     deck = template("sa_offset.sp", seed=seed, title=f"{corner} REF={ref:g}", libs=c.lib_lines(mismatch=True),
-                    temp=c.temp, vdd=vdd, ref=ref, t_on=T_ON, t_on_e=T_ON + EDGE, cload=CLOAD, tstop=OFFSET_T_STOP,
+                    temp=c.temp, vdd=vdd, ref=ref, t_on=T_ON, t_on_e=T_ON + EDGE, cload=CLOAD, tstop=OFFSET_T_STOP[corner],
                     vhalf=vdd / 2, span=span, iters=OFFSET_STEPS)
     tag = "" if (ref, vdd) == (REF, VDD) else f"_cm{ref * 1e3:.0f}_{vdd * 1e3:.0f}"
     tag += "" if span == OFFSET_SPAN else f"_span{span * 1e3:g}"

@@ -47,8 +47,11 @@ Other targets: `make cells` (every leaf cell: build/gds/<cell>.gds), `make list-
 wordline drivers on kpex: reports/wldrv_clk.md), `make wldrvclkh` (half-row clocked drivers:
 reports/wldrv_clkh.md), `make areg` (the address register on kpex: reports/areg.md), `make safety`
 / `make mc` / `make sizing` (decoder benches: reports/safety.md, reports/mc.md), `make report` (ME
-against CMOS decoder paths after extraction: reports/me_vs_cmos.md), `make clean`. Decks live in
-`sim/` (see sim/README.md).
+against CMOS decoder paths after extraction: reports/me_vs_cmos.md), `make macro-views` (the
+test macros' LEF, stub, model and datasheet into views/macro/), `make clean`. Decks live in
+`sim/` (see sim/README.md). Where a read's time goes: `python -m guidedot.bench.stages CONFIG
+--corner C` (CLK -> wordline -> replica trip -> SAE -> DOUT); leaf-cell variants of that path
+before layout: `python -m guidedot.bench.speed_study` (reports/read_speed.md).
 
 ## Layout of the repository
 

@@ -42,6 +42,7 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | the same, the stand-in mended, alone | 32d765b | 2 (0,1) | 1329 passed | 41 m 40 s | 81 min (79 user + 3 system) |
 | the landing of db3d406 (CI as the project's stop ran it; `issues stops`) | db3d406 | 2 | passed | 22 m 30 s | not given |
 | checks that decide, second pass (Liberty and safety made again), beside sims on cores 2-7 | bac2567 | 2 (0,1) | 1378 passed, 1 failed (test_14's slow sigma: every offset sample had an evaluation short of full swing at 2.5 ns; each now runs 4 ns) | 49 m 25 s | 96 min (93 user + 3 system) |
+| the block LEF, model and datasheet (tests 17-19), the offset at 4 ns per evaluation, beside 4 ngspice runs on cores 4-7 | b966b1e | 2 (0,1) | 1442 passed | 55 m 31 s | 109 min (106 user + 3 system) |
 
 Two clean clones at once (69e31b9) inflate each other's CPU by about half: the macro read-backs
 are memory-bound ngspice runs (test 13's rom16x4 every-word read took 480 s beside the other run,
