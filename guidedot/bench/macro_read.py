@@ -434,10 +434,9 @@ def _crossing(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float, 
     return None
 
 
-def analyse(p: Plan, corner: str, vdd: float, vcc: float, period: float, reads: list[Read], wave: Path,
-            sim_s: float, deck: Path) -> Readback:
-    """The reads in the waveforms. A wave file without a vector the analysis needs, with a value
-    that is not a number, or ending before the last cycle is refused (SpiceError)."""
+def wave_columns(wave: Path) -> dict[str, np.ndarray]:
+    """The run's wave.txt as name (lower case) -> column; a table that cannot be read whole, or
+    that holds a value that is not a number, is refused (SpiceError)."""
     with wave.open() as f:
         names = f.readline().split()
         try:
@@ -446,7 +445,14 @@ def analyse(p: Plan, corner: str, vdd: float, vcc: float, period: float, reads: 
             raise SpiceError(f"{wave}: unreadable waveform table ({e})") from None
     if data.shape[1:] != (len(names),) or not np.isfinite(data).all():
         raise SpiceError(f"{wave}: {data.shape} values under {len(names)} names, or values that are not numbers")
-    col = {n.lower(): data[:, i] for i, n in enumerate(names)}
+    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+
+
+def analyse(p: Plan, corner: str, vdd: float, vcc: float, period: float, reads: list[Read], wave: Path,
+            sim_s: float, deck: Path) -> Readback:
+    """The reads in the waveforms. A wave file without a vector the analysis needs, with a value
+    that is not a number, or ending before the last cycle is refused (SpiceError)."""
+    col = wave_columns(wave)
     need = ["time", *(f"v({n})" for n in probes(p)), *SUPPLIES]
     missing = [n for n in need if n not in col and f"i({n})" not in col and f"{n}#branch" not in col]
     if missing:

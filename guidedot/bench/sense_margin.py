@@ -94,10 +94,9 @@ def sense_times(rb: Readback) -> list[float]:
     in the run's waveforms: macro_read.probes)."""
     import numpy as np
 
-    with rb.wave.open() as f:
-        names = [n.lower() for n in f.readline().split()]
-        data = np.loadtxt(f, ndmin=2)
-    col = {n: data[:, i] for i, n in enumerate(names)}
+    from guidedot.bench.macro_read import wave_columns
+
+    col = wave_columns(rb.wave)
     t, half = col["time"], rb.vdd / 2
     out = []
     for w in rb.words:

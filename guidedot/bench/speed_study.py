@@ -4,13 +4,14 @@ draw later), read on the macro's CDL beside the base. Pre-layout only: the macro
 other leaf stay as they are, no layout is made or read.
 
     python -m guidedot.bench.speed_study CONFIG [--corner typ] --variants base s1x2 ... [--jobs 4]
-        [--work DIR] [--report FILE] [--detail] [--list]
+        [--wake edge|cs-low] [--work DIR] [--report FILE] [--detail] [--list]
 
-Each run: the covering reads (macro_read.covering_vectors) at macro_read.PERIOD; the stages of
-guidedot.bench.stages (CLK -> WL -> trip -> SAE -> DOUT) and a finer chain (CLK -> WIN -> SE ->
-WL -> trip -> SAEF -> SAEB -> SAE -> amp output -> DOUT, each 50 % to 50 %, on the read's last
-DOUT bit); the least margin of each side (sense_margin.least_by_side) in mV and in sigma;
-the words right; clock-to-DOUT of every bit that changes. A variant that loses stays in the table.
+Each run: the covering reads (macro_read.covering_vectors; with --wake cs-low after one CS-low
+edge, see WAKES) at macro_read.PERIOD; the stages of guidedot.bench.stages (CLK -> WL -> trip ->
+SAE -> DOUT) and a finer chain (CLK -> WIN -> SE -> WL -> trip -> SAEF -> SAEB -> SAE -> amp
+output -> DOUT, each 50 % to 50 %); CLK to the read's last amp output; the least margin of each
+side (sense_margin.least_by_side) in mV and in sigma; the words right; clock-to-DOUT of every
+bit that changes (DOUT_FROM). A variant that loses stays in the table.
 """
 from __future__ import annotations
 
@@ -40,11 +41,13 @@ N_SIGMA = 6
 
 @dataclass(frozen=True)
 class Edit:
-    """New W (um) and/or m (parallel fingers) of the devices of `cell` whose names match `devices`."""
+    """New W (um) and/or m (parallel fingers) of the devices of `cell` whose names match `devices`;
+    or, with `add`, one device line added to `cell` (devices then names the new device)."""
     cell: str
     devices: str
     w: float | None = None
     m: int | None = None
+    add: str | None = None
 
 
 @dataclass(frozen=True)
@@ -69,13 +72,13 @@ _WL = ("gd_wldrvclkh_0", "gd_wldrvclkh_1")
 VARIANTS: dict[str, Variant] = {v.name: v for v in [
     _v("base", "the tree's CDLs", "-"),
     # (a) the SAEB NAND drives gd_saedrv's 16 fingers from two
-    _v("s1x2", "timer S1 (SAEB NAND2) 2 -> 4 fingers", "gd_timer: S1 a four-finger NAND2 (two more columns in half row 2)",
+    _v("s1x2", "timer S1 (SAEB NAND2) 2 -> 4 fingers", "gd_timer: S1 a four-finger NAND2 (half row 2 grows)",
        _S1(2)),
-    _v("s1x4", "timer S1 (SAEB NAND2) 2 -> 8 fingers", "gd_timer: S1 an eight-finger NAND2 (six more columns in half row 2)",
+    _v("s1x4", "timer S1 (SAEB NAND2) 2 -> 8 fingers", "gd_timer: S1 an eight-finger NAND2 (half row 2 grows)",
        _S1(4)),
     # (b) the trip gate's threshold on TBL raised: SAEF rises earlier on a falling TBL
     _v("f1skew", "timer F1: TBL PMOS 1 -> 2 fingers, NMOS stack W 0.74 -> 0.5", "gd_timer: F1 a skewed NAND3 "
-       "(TBL's PMOS two fingers, the NMOS stack 0.5 um; one more column)", *_F1SKEW),
+       "(TBL's PMOS two fingers, the NMOS stack 0.5 um)", *_F1SKEW),
     # (c) both
     _v("f1skew_s1x2", "f1skew + s1x2", "gd_timer: F1 skewed as f1skew, S1 a four-finger NAND2", *_F1SKEW, _S1(2)),
     _v("f1skew_s1x4", "f1skew + s1x4", "gd_timer: F1 skewed as f1skew, S1 an eight-finger NAND2", *_F1SKEW, _S1(4)),
@@ -118,8 +121,16 @@ VARIANTS: dict[str, Variant] = {v.name: v for v in [
        Edit("gd_outlatch", r"MP[0-3]", m=2)),
     _v("latch_qib", "out latch QIB's NOR PMOS 1 -> 2, DOUT NMOS 1 -> 2 fingers", "gd_outlatch: MP0, MP1 and "
        "MN4 two fingers (the falling DOUT's path)", Edit("gd_outlatch", r"MP[01]|MN4", m=2)),
+    _v("latch_qib1", "out latch MP1 (QI-gated PMOS of QIB's NOR) 1 -> 2, DOUT NMOS 1 -> 2 fingers", "gd_outlatch: "
+       "MP1 and MN4 two fingers (no more load on the amp's Q)", Edit("gd_outlatch", r"MP1|MN4", m=2)),
     _v("sa_out2", "sense amp Q / QB inverters 1 -> 2 fingers", "gd_senseamp: MN6/MP6, MN7/MP7 two fingers",
        Edit("gd_senseamp", r"M[NP][67]", m=2)),
+    # REF carries every amp's input: the kickback of 16 amps at SAE pulls it from ~0.90 to ~0.65 V
+    # and the stored-1 decisions wait for it to come back; an NMOS gate capacitor on REF in
+    # gd_sa_ref (3.84 x 15.12 um, one device today) holds it
+    *(_v(f"ref_cap{a}", f"REF capacitor {a} um2 (NMOS gate on REF)", f"gd_sa_ref: an NMOS capacitor "
+         f"{a} um2 on REF", Edit("gd_sa_ref", "MCREF", add=f"MCREF VSS REF VSS VSS sg13_lv_nmos w={a / 2:g}u l=2u "
+                                 "ng=1 m=1")) for a in (8, 16, 32)),
     _v("latch_p2_dout2", "out latch NOR PMOS 1 -> 2, DOUT inverter 1 -> 2 fingers", "gd_outlatch: MP0..MP3 "
        "and MN4/MP4 two fingers", Edit("gd_outlatch", r"MP[0-4]|MN4", m=2)),
 ]}
@@ -140,7 +151,17 @@ VARIANTS.update({v.name: v for v in [
             what="f1skew_s1x2 + se_nand2 + wl_mcg3_yskew + latch_qib"),
     combine("best", "f1x2_s1x4", "se_nand2", "wl_mcg3_yskew", "latch_qib",
             what="f1x2_s1x4 + se_nand2 + wl_mcg3_yskew + latch_qib"),
+    # on the 64x16 the slowest read is a rising DOUT after the amp's slowest decision, which
+    # latch_qib's wider MP0 (on the amp's Q) and MN4 (on QIB) delay: best without it, or with the
+    # PMOS off Q's side only
+    combine("best_nolatch", "f1x2_s1x4", "se_nand2", "wl_mcg3_yskew", what="f1x2_s1x4 + se_nand2 + wl_mcg3_yskew"),
+    combine("best_q1", "f1x2_s1x4", "se_nand2", "wl_mcg3_yskew", "latch_qib1",
+            what="f1x2_s1x4 + se_nand2 + wl_mcg3_yskew + latch_qib1"),
 ]})
+
+
+VARIANTS.update({v.name: v for v in [
+    combine(f"best_nolatch_ref{a}", "best_nolatch", f"ref_cap{a}") for a in (8, 16, 32)]})
 
 
 def variant_netlists(v: Variant, work: Path) -> dict[str, Path]:
@@ -152,6 +173,11 @@ def variant_netlists(v: Variant, work: Path) -> dict[str, Path]:
         text = texts.get(e.cell) or (CDL / f"{e.cell}.cdl").read_text()
         hit = 0
         lines = []
+        if e.add is not None:
+            if not e.add.split()[0].upper() == e.devices.upper() or re.search(rf"^{e.devices}\s", text, re.I | re.M):
+                raise ValueError(f"variant {v.name}: {e.add!r} must add a new device named {e.devices}")
+            text = re.sub(r"^\.ENDS", lambda m: e.add + "\n" + m.group(0), text, count=1, flags=re.I | re.M)
+            hit = 1
         for ln in text.splitlines():
             tok = ln.split()
             if tok and tok[0][0] in "Mm" and re.fullmatch(e.devices, tok[0], re.I):
@@ -207,24 +233,24 @@ FINE = ("CLK -> WIN", "WIN -> SE", "SE -> WL", "WL -> trip", "trip -> SAEF", "SA
 # not a stage: how long after the bitline precharge is off (PCHB rises) the wordline opens; a
 # faster wordline must not open into a precharge still on
 PCH = "PCHB -> WL"
-
-
-def _load(wave: Path) -> dict[str, np.ndarray]:
-    with wave.open() as f:
-        names = [n.lower() for n in f.readline().split()]
-        data = np.loadtxt(f, ndmin=2)
-    return {n: data[:, i] for i, n in enumerate(names)}
+AMP = "CLK -> amp"
+# DOUT's figures leave out the first compared read: the edge before it (the wake-up) leaves on
+# DOUT whatever the bias and the latches started from, so whether that read changes DOUT, and is
+# timed at all, differs from run to run; its amp outputs rise at every read and are kept.
+DOUT_FROM = 1
 
 
 def fine_stages(rb: M.Readback, col: dict[str, np.ndarray] | None = None) -> list[dict[str, float]]:
     """The finer chain of every compared read (s); trip -> SAEF is negative when SAEF rises before
-    TBL reaches VDD / 2 (a trip gate whose threshold on TBL is above half the supply)."""
-    col = col or _load(rb.wave)
+    TBL reaches VDD / 2 (a trip gate whose threshold on TBL is above half the supply). amp: the
+    last of the read's amp outputs to rise (Q for a 1, QB for a 0: one per bit at every read).
+    amp -> DOUT only on the reads that change DOUT, after the first (see DOUT_FROM)."""
+    col = col or M.wave_columns(rb.wave)
     t, half = col["time"], rb.vdd / 2
     drv = drivers(rb.p)
 
     def at(net: str, t0: float, rising: bool) -> float:
-        x = S._cross(t, col[f"v(xrom.{net})"], half, t0, t0 + rb.period, rising)
+        x = M._crossing(t, col[f"v(xrom.{net})"], half, t0, t0 + rb.period, rising)
         if x is None:
             raise ValueError(f"{rb.wave}: {net} never {'rose' if rising else 'fell'} after {t0:.4g} s")
         return x
@@ -233,8 +259,6 @@ def fine_stages(rb: M.Readback, col: dict[str, np.ndarray] | None = None) -> lis
     for w in rb.words:
         t0 = rb.period * (w.read + 1)
         r = w.address // rb.p.cfg.column_mux
-        b = max(w.t_cq, key=w.t_cq.get)               # the read's last DOUT bit
-        amp = f"q{b}" if (w.expected >> b) & 1 else f"qb{b}"
         win = at("win", t0, True)
         se = at(drv[r][1], t0, True)
         wl = at(f"wl{r}", t0, True)
@@ -242,11 +266,14 @@ def fine_stages(rb: M.Readback, col: dict[str, np.ndarray] | None = None) -> lis
         saef = at("xtimer.saef", wl, True)
         saeb = at("saeb", t0, False)
         sae = t0 + w.t_sae
-        q = at(amp, t0, True)
-        dout = t0 + w.t_cq[b]
         pch = at("pchb", t0, True)
-        out.append(dict(zip((*FINE, PCH), (win - t0, se - win, wl - se, trip - wl, saef - trip, saeb - saef,
-                                           sae - saeb, q - sae, dout - q, wl - pch))))
+        amp = {b: at(f"q{b}" if (w.expected >> b) & 1 else f"qb{b}", t0, True) for b in range(rb.p.cfg.bits)}
+        f = dict(zip((*FINE[:8], PCH, AMP), (win - t0, se - win, wl - se, trip - wl, saef - trip, saeb - saef,
+                                             sae - saeb, max(amp.values()) - sae, wl - pch, max(amp.values()) - t0)))
+        if w.t_cq and w is not rb.words[0]:
+            b = max(w.t_cq, key=w.t_cq.get)           # the read's last DOUT bit
+            f["amp -> DOUT"] = t0 + w.t_cq[b] - amp[b]
+        out.append(f)
     return out
 
 
@@ -267,6 +294,8 @@ class Result:
     side: dict[str, float] = field(default_factory=dict)            # "0" / "1" -> least margin (V)
     other_wl: float = float("nan")                                  # highest deselected wordline in a read (V)
     vg: list[float] = field(default_factory=list)                   # VG [min, max] over the compared reads (V)
+    vb: list[float] = field(default_factory=list)                   # VB [min, max] over the compared reads (V)
+    wake: str = "edge"
     seconds: float = 0.0
     wave: str = ""
     note: str = ""
@@ -276,26 +305,44 @@ def _span(x) -> list[float]:
     return [min(x), max(x)]
 
 
-def run(cfg, corner: str, v: Variant, work: Path, period: float = M.PERIOD, detail: bool = False) -> Result:
-    p = plan(cfg)
+# The bias the dot sinks mirror (VB, gd_febias) starts from the CS register's state in ngspice's
+# operating point, which a latch leaves to the solver: with CSQ high there, VB begins at its DC
+# level; with CSQ low, the wake-up edge passes it through MTN and it creeps up for tens of ns,
+# every dot sink weaker. "cs-low" puts one CS-low edge first, so every run starts the same way.
+WAKES = ("edge", "cs-low")
+
+
+def vectors(p, wake: str = "edge") -> list[M.Read]:
+    """The covering reads; with wake "cs-low", one CS-low edge (its DOUT not judged) before them."""
     reads = M.covering_vectors(p)
+    return reads if wake == "edge" else [M.Read(0, reads[0].address)] + reads
+
+
+def run(cfg, corner: str, v: Variant, work: Path, period: float = M.PERIOD, detail: bool = False,
+        wake: str = "edge") -> Result:
+    p = plan(cfg)
+    reads = vectors(p, wake)
     nets = variant_netlists(v, work)
     rb = M.simulate(cfg, corner, period, reads, extra=probes(p, reads, detail), netlists=nets,
-                    tag=f"_speed_{v.name}")
-    res = Result(v.name, v.what, p.name, corner, period, len(rb.words), len(rb.words) - len(rb.errors()),
-                 rb.undecided(), seconds=rb.sim_seconds, wave=str(rb.wave))
+                    tag=f"_speed_{v.name}" + ("" if wake == "edge" else "_csl"))
+    wrong = [w for w in rb.errors() if w.cs]     # a CS-low edge first keeps a DOUT the solver chose
+    res = Result(v.name, v.what, p.name, corner, period, len(rb.words), len(rb.words) - len(wrong),
+                 rb.undecided(), seconds=rb.sim_seconds, wave=str(rb.wave), wake=wake)
     if res.undecided:
         return res
-    col = _load(rb.wave)
+    col = M.wave_columns(rb.wave)
+    first = rb.words[0].read
     st = S.stage_times(rb)
-    res.stages = {k: _span([s.times[k] for s in st]) for k in S.STAGES}
+    res.stages = {k: _span([s.times[k] for s in st if k in s.times and (k in S.STAGES[:3] or s.read != first)])
+                  for k in S.STAGES}
     fine = fine_stages(rb, col)
-    res.fine = {k: _span([f[k] for f in fine]) for k in (*FINE, PCH)}
-    res.cq = _span(rb.t_cq(True) + rb.t_cq(False))
+    res.fine = {k: _span([f[k] for f in fine if k in f]) for k in (*FINE, PCH, AMP)}
+    res.cq = _span([tc for w in rb.words[DOUT_FROM:] for tc in w.t_cq.values()])
     res.t_sae = _span(rb.t_sae)
     res.side = {str(k): m for k, m in least_by_side(rb).items()}
     res.other_wl = other_wordlines(rb, col)
     res.vg = list(rb.bias["vg"])
+    res.vb = list(rb.bias["vb"])
     if detail:
         res.note = detail_lines(rb, col)
     return res
@@ -324,7 +371,7 @@ def detail_lines(rb: M.Readback, col: dict[str, np.ndarray]) -> str:
         cells = []
         for n in nets:
             v = col[f"v(xrom.{n})"]
-            x = S._cross(t, v, half, t0, t0 + rb.period, bool(v[np.searchsorted(t, t0)] < half))
+            x = M._crossing(t, v, half, t0, t0 + rb.period, bool(v[np.searchsorted(t, t0)] < half))
             if x is not None:
                 cells.append(f"{n} {(x - t0) * 1e12:.0f}")
         lines.append(f"read {w.read} (address {w.address}): " + ", ".join(cells))
@@ -341,28 +388,31 @@ def table(results: list[Result]) -> str:
     base = next((r for r in results if r.variant == "base" and r.cq), None)
     sig = SIGMA.get(results[0].corner)
     head = ("| variant | what changed | " + " | ".join(f"{k} ps" for k in S.STAGES[:4])
-            + " | clock-to-DOUT ps | CLK -> SAE ps | least margin stored 0 / stored 1 mV (sigma) | words right | "
-              "vs base: worst clock-to-DOUT / stored 0 / stored 1 |")
+            + " | clock-to-DOUT ps | CLK -> amp ps, every read | CLK -> SAE ps | least margin stored 0 / stored 1 mV "
+              "(sigma) | words right | vs base: worst clock-to-DOUT / worst CLK -> amp / stored 0 / stored 1 |")
     lines = [head, "|---" * (head.count("|") - 1) + "|"]
     for r in results:
         if not r.cq:
             lines.append(f"| {r.variant} | {r.what} | " + " | ".join("-" * 1 for _ in S.STAGES[:4])
-                         + f" | - | - | undecided: {'; '.join(r.undecided)} | {r.right} / {r.words} | - |")
+                         + f" | - | - | - | undecided: {'; '.join(r.undecided)} | {r.right} / {r.words} | - |")
             continue
         m0, m1 = r.side["0"], r.side["1"]
         ms = (f"{m0 * 1e3:+.0f} / {m1 * 1e3:+.0f}" + (f" ({m0 / sig:.1f} / {m1 / sig:.1f})" if sig else ""))
         d = "-"
         if base and r is not base:
-            d = (f"{(r.cq[1] - base.cq[1]) * 1e12:+.0f} ps / {(m0 - base.side['0']) * 1e3:+.0f} mV / "
-                 f"{(m1 - base.side['1']) * 1e3:+.0f} mV")
+            d = (f"{(r.cq[1] - base.cq[1]) * 1e12:+.0f} ps / {(r.fine[AMP][1] - base.fine[AMP][1]) * 1e12:+.0f} ps / "
+                 f"{(m0 - base.side['0']) * 1e3:+.0f} mV / {(m1 - base.side['1']) * 1e3:+.0f} mV")
         lines.append(f"| {r.variant} | {r.what} | " + " | ".join(_ps(r.stages[k]) for k in S.STAGES[:4])
-                     + f" | {_ps(r.cq)} | {_ps(r.t_sae)} | {ms} | {r.right} / {r.words} | {d} |")
-    fhead = "| variant | " + " | ".join(f"{k} ps" for k in FINE) + f" | {PCH} ps | deselected WL max mV | VG V | ngspice s |"
+                     + f" | {_ps(r.cq)} | {_ps(r.fine[AMP])} | {_ps(r.t_sae)} | {ms} | {r.right} / {r.words}"
+                     f" | {d} |")
+    fhead = ("| variant | " + " | ".join(f"{k} ps" for k in FINE)
+             + f" | {PCH} ps | deselected WL max mV | VG V | VB V | ngspice s |")
     lines += ["", fhead, "|---" * (fhead.count("|") - 1) + "|"]
     for r in results:
         if r.fine:
             lines.append(f"| {r.variant} | " + " | ".join(_ps(r.fine[k]) for k in (*FINE, PCH))
-                         + f" | {r.other_wl * 1e3:.0f} | {r.vg[0]:.2f}..{r.vg[1]:.2f} | {r.seconds:.0f} |")
+                         + f" | {r.other_wl * 1e3:.0f} | {r.vg[0]:.2f}..{r.vg[1]:.2f} | {r.vb[0]:.2f}..{r.vb[1]:.2f} "
+                         f"| {r.seconds:.0f} |")
     return "\n".join(lines)
 
 
@@ -377,6 +427,8 @@ def main(argv: list[str] | None = None) -> int:
                     help="where the variants' leaf copies and each run's figures (JSON) go")
     ap.add_argument("--detail", action="store_true", help="probe the drivers' inner nodes too; print each "
                     "net's crossing per read (diagnosis, not for the report)")
+    ap.add_argument("--wake", choices=WAKES, default="edge", help="edge: the covering reads as they are; cs-low: "
+                    "one CS-low edge before them, so the bias starts the same way in every run")
     ap.add_argument("--report", type=Path, help="append the tables, with their run, here")
     ap.add_argument("--list", action="store_true", help="print the variants and what the layout would draw")
     a = ap.parse_args(argv)
@@ -398,8 +450,9 @@ def main(argv: list[str] | None = None) -> int:
     a.work.mkdir(parents=True, exist_ok=True)
 
     def one(v: Variant) -> Result:
-        r = run(cfg, a.corner, v, a.work, a.period, a.detail)
-        (a.work / f"{cfg.name}_{a.corner}_{v.name}.json").write_text(json.dumps(asdict(r), indent=1))
+        r = run(cfg, a.corner, v, a.work, a.period, a.detail, a.wake)
+        suffix = "" if a.wake == "edge" else "_csl"
+        (a.work / f"{cfg.name}_{a.corner}_{v.name}{suffix}.json").write_text(json.dumps(asdict(r), indent=1))
         print(f"{v.name}: {r.right} / {r.words} words, clock-to-DOUT {_ps(r.cq)} ps, "
               f"least margin {', '.join(f'{k}: {m * 1e3:+.0f} mV' for k, m in r.side.items())}, "
               f"ngspice {r.seconds:.0f} s", flush=True)
@@ -416,7 +469,8 @@ def main(argv: list[str] | None = None) -> int:
         run_of = f"commit {before}" if before == after else f"commit {before} at the start, {after} at the end"
         sig = SIGMA.get(a.corner)
         with a.report.open("a") as f:
-            f.write(f"\n### {cfg.name}, {a.corner}, CDL, period {a.period * 1e9:g} ns, covering reads\n\n"
+            what = "covering reads" + ("" if a.wake == "edge" else " after one CS-low edge")
+            f.write(f"\n### {cfg.name}, {a.corner}, CDL, period {a.period * 1e9:g} ns, {what}\n\n"
                     f"Run: {run_of}; command `{cmd}`; sigma "
                     + (f"{sig * 1e3:.1f} mV (reports/readback.md), gate {N_SIGMA} sigma = {N_SIGMA * sig * 1e3:.0f} mV"
                        if sig else "not stated for this corner") + ".\n\n" + text + "\n")

@@ -33,20 +33,8 @@ class Stages:
     times: dict[str, float]        # stage -> s (CLK -> DOUT: the last bit that changes)
 
 
-def _cross(t: np.ndarray, v: np.ndarray, level: float, t0: float, t1: float, rising: bool) -> float | None:
-    m = np.nonzero((t >= t0) & (t <= t1))[0]
-    for i in m[1:]:
-        a, b = v[i - 1], v[i]
-        if (rising and a < level <= b) or (not rising and a > level >= b):
-            return float(t[i - 1] + (t[i] - t[i - 1]) * (level - a) / (b - a))
-    return None
-
-
 def stage_times(rb: M.Readback) -> list[Stages]:
-    with rb.wave.open() as f:
-        names = [n.lower() for n in f.readline().split()]
-        data = np.loadtxt(f, ndmin=2)
-    col = {n: data[:, i] for i, n in enumerate(names)}
+    col = M.wave_columns(rb.wave)
     t, half = col["time"], rb.vdd / 2
     out = []
     for w in rb.words:
@@ -54,8 +42,8 @@ def stage_times(rb: M.Readback) -> list[Stages]:
         wl, tbl = col.get(f"v(xrom.wl{w.address // 4})"), col.get(f"v(xrom.{TBL})")
         if wl is None or tbl is None:
             raise ValueError(f"{rb.wave}: wordline {w.address // 4} or {TBL} not kept for read {w.read}")
-        t_wl = _cross(t, wl, half, t0, t0 + rb.period, rising=True)
-        t_trip = None if t_wl is None else _cross(t, tbl, half, t_wl, t0 + rb.period, rising=False)
+        t_wl = M._crossing(t, wl, half, t0, t0 + rb.period, rising=True)
+        t_trip = None if t_wl is None else M._crossing(t, tbl, half, t_wl, t0 + rb.period, rising=False)
         t_sae = t0 + w.t_sae if np.isfinite(w.t_sae) else None
         if t_wl is None or t_trip is None or t_sae is None:
             raise ValueError(f"{rb.wave}: read {w.read} (address {w.address}): wordline {t_wl}, trip {t_trip}, "

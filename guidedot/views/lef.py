@@ -131,6 +131,24 @@ def _grid_multiple(v: int, unit: float, dbu: float) -> bool:
     return v % u == 0
 
 
+def _ports_under_labels(ab: Abstract, ly: db.Layout, cell: db.Cell, metal: dict[str, db.Region]) -> None:
+    """Each label on a metal's text layer of the cell: the drawn polygon under it joins the pin's
+    port on that layer; a label that names no pin, or has no metal under it, is an error."""
+    for lname, (_drawing, text) in LEF_METALS.items():
+        ti = ly.find_layer(text.layer, text.datatype)
+        for sh in ([] if ti is None else cell.shapes(ti).each()):
+            if not sh.is_text():
+                continue
+            name, p = sh.text_string, db.Point(sh.text.x, sh.text.y)
+            if name not in ab.pins:
+                raise ValueError(f"{ab.name}: label {name} on {lname} is not a *.PININFO pin")
+            hit = [poly for poly in metal[lname].each() if poly.inside(p)]
+            if not hit:
+                raise ValueError(f"{ab.name}: label {name} at {p.to_dtype(ly.dbu)} has no {lname} under it")
+            ab.ports.setdefault(name, {}).setdefault(lname, db.Region()).insert(hit)
+            ab.labels.setdefault(name, []).append((lname, p))
+
+
 def extract(cell: str, gds: Path, cdl: Path) -> Abstract:
     """Read the cell's GDS and CDL into an Abstract; any inconsistency raises ValueError."""
     ly = db.Layout()
@@ -147,19 +165,7 @@ def extract(cell: str, gds: Path, cdl: Path) -> Abstract:
     ab = Abstract(cell, ly.dbu, size, pininfo(cdl))
     metal = {lname: _region(ly, top, drawing) for lname, (drawing, _text) in LEF_METALS.items()}
     cuts = {cname: _region(ly, top, layer) for cname, (layer, _lo, _hi) in LEF_CUTS.items()}
-    for lname, (_drawing, text) in LEF_METALS.items():
-        ti = ly.find_layer(text.layer, text.datatype)
-        for s in ([] if ti is None else top.shapes(ti).each()):
-            if not s.is_text():
-                continue
-            name, p = s.text_string, db.Point(s.text.x, s.text.y)
-            if name not in ab.pins:
-                raise ValueError(f"{cell}: label {name} on {lname} is not a *.PININFO pin")
-            hit = [poly for poly in metal[lname].each() if poly.inside(p)]
-            if not hit:
-                raise ValueError(f"{cell}: label {name} at {p.to_dtype(ly.dbu)} has no {lname} under it")
-            ab.ports.setdefault(name, {}).setdefault(lname, db.Region()).insert(hit)
-            ab.labels.setdefault(name, []).append((lname, p))
+    _ports_under_labels(ab, ly, top, metal)
     for name, port in ab.ports.items():
         _join_through_vias(port, metal, cuts)
     # one piece of metal in two pins is a short the LEF must not hide
@@ -277,19 +283,7 @@ def block_extract(top: str, gds: Path, cdl: Path, tracks: dict[str, Track] | Non
     size = _round_out(every, round(tracks["Metal2"].pitch / dbu), round(tracks["Metal3"].pitch / dbu))
     ab = Abstract(top, dbu, size, pininfo(cdl))
     metal = {lname: _region(ly, cell, drawing) for lname, (drawing, _text) in LEF_METALS.items()}
-    for lname, (_drawing, text) in LEF_METALS.items():
-        ti = ly.find_layer(text.layer, text.datatype)
-        for sh in ([] if ti is None else cell.shapes(ti).each()):
-            if not sh.is_text():
-                continue
-            name, p = sh.text_string, db.Point(sh.text.x, sh.text.y)
-            if name not in ab.pins:
-                raise ValueError(f"{top}: label {name} on {lname} is not a *.PININFO pin")
-            hit = [poly for poly in metal[lname].each() if poly.inside(p)]
-            if not hit:
-                raise ValueError(f"{top}: label {name} at {p.to_dtype(dbu)} has no {lname} under it")
-            ab.ports.setdefault(name, {}).setdefault(lname, db.Region()).insert(hit)
-            ab.labels.setdefault(name, []).append((lname, p))
+    _ports_under_labels(ab, ly, cell, metal)
     missing = [p for p in ab.pins if p not in ab.ports]
     if missing:
         raise ValueError(f"{top}: *.PININFO pins without a label on drawn metal: {missing}")
