@@ -131,6 +131,9 @@ VARIANTS: dict[str, Variant] = {v.name: v for v in [
     *(_v(f"ref_cap{a}", f"REF capacitor {a} um2 (NMOS gate on REF)", f"gd_sa_ref: an NMOS capacitor "
          f"{a} um2 on REF", Edit("gd_sa_ref", "MCREF", add=f"MCREF VSS REF VSS VSS sg13_lv_nmos w={a / 2:g}u l=2u "
                                  "ng=1 m=1")) for a in (8, 16, 32)),
+    # CLK -> WIN: the window's inverter W2 (two fingers) drives both SE NAND2s, the RWL path and the line to them
+    _v("win_x2", "timer W2 (WIN inverter) 2 -> 4 fingers", "gd_timer: W2 a four-finger inverter (half row 3 has "
+       "two columns free)", Edit("gd_timer", r"MW2[NP]_\d", m=2)),
     _v("latch_p2_dout2", "out latch NOR PMOS 1 -> 2, DOUT inverter 1 -> 2 fingers", "gd_outlatch: MP0..MP3 "
        "and MN4/MP4 two fingers", Edit("gd_outlatch", r"MP[0-4]|MN4", m=2)),
 ]}
@@ -161,7 +164,8 @@ VARIANTS.update({v.name: v for v in [
 
 
 VARIANTS.update({v.name: v for v in [
-    combine(f"best_nolatch_ref{a}", "best_nolatch", f"ref_cap{a}") for a in (8, 16, 32)]})
+    *(combine(f"best_nolatch_ref{a}", "best_nolatch", f"ref_cap{a}") for a in (8, 16, 32)),
+    combine("best_nolatch_win", "best_nolatch", "win_x2")]})
 
 
 def variant_netlists(v: Variant, work: Path) -> dict[str, Path]:
