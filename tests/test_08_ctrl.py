@@ -10,7 +10,7 @@
     read, one with CLK high 0.3 ns, an edge with CSQ low, a later edge, an edge whose replica no
     wordline discharges); gd_colsel's truth table; gd_rowctl's SE0 / SE1 / RWL;
     gd_iref's current at VDD 1.08 / 1.2 / 1.32 V and with EN low;
-(d) damaged netlists fail the benches: WIN and SAEB swapped, CSQ ignored, the edge detector made
+(d) damaged netlists fail the benches: WIN and SAEF swapped, CSQ ignored, the edge detector made
     level-sensitive (gd_timer); A0T / A0C swapped (gd_colsel); SE0 / SE1 swapped (gd_rowctl); the
     EN switch bypassed (gd_iref).
 """
@@ -61,8 +61,8 @@ def test_timer_fallback_chain_is_a_parameter():
     names = [g.name for r in rows for g in r]
     assert [n for n in names if n[0] in "CD"] == ["C1", "D1", "C2", "D2", "C3"]
     by = {g.name: g for r in rows for g in r}
-    assert by["F1"].ins == ("A3", "CSQ", "TBL")
-    assert by["S1"].ins == ("SAEW", "SAEF") and by["S1"].out == "SAEB"
+    assert by["F1"].ins == ("A3", "CSQ", "TBL") and by["F1"].kind == "nand3p"
+    assert "S1" not in by           # SAEB's NAND is gd_saedrv's
     assert by["S0"].ins == ("U2", "ENB") and by["S0"].out == "SAEW"
     assert by["W1"].ins == ("CSQ", "Q1", "RUNI")
     assert [(by[n].ins, by[n].out) for n in ("R1", "R2", "R3")] == [(("SAEF",), "Q1"), (("U1",), "Q2"), (("U2",), "RSTB")]
@@ -214,10 +214,10 @@ def test_iref_current(nets, corner):
 
 
 # --- (d) damaged netlists --------------------------------------------------------------------
-def test_timer_bench_catches_win_saeb_swap(nets, tmp_path):
-    """Deliberate test bug: gd_timer's WIN and SAEB swapped in a copy of its netlist (swap_pins);
+def test_timer_bench_catches_win_saef_swap(nets, tmp_path):
+    """Deliberate test bug: gd_timer's WIN and SAEF swapped in a copy of its netlist (swap_pins);
     the timer check must find its lines out of order."""
-    v = B.timer("typ", damaged("gd_timer", swap_pins("gd_timer", "WIN", "SAEB"), tmp_path, nets), tag="_swap")
+    v = B.timer("typ", damaged("gd_timer", swap_pins("gd_timer", "WIN", "SAEF"), tmp_path, nets), tag="_swap")
     assert any("out of order" in p for p in B.timer_check(v, B.SUPPLY["typ"]))
 
 

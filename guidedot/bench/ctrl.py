@@ -5,8 +5,10 @@ timer   sim/ctrl_timer.sp: gd_timer driving gd_pchdrv, gd_colsel, gd_rowctl and 
         CLK, as the 64x16's). Five CLK edges: A (CLK high longer than the read), B (CLK high
         SHORT_HIGH only: the one-shot must still give a full read), C (CSQ low: nothing may move),
         D (CSQ high again), E (no wordline reaches the replica: the fallback chain ends the read).
-        D1 = CLK -> WIN, D2 = CLK -> SAEB falling, D3 = CLK -> PCHB_N rising (RUN's end), each at
-        the timer's pins and at the driven lines.
+        D1 = CLK -> WIN, D2 = CLK -> SAEF rising (the sense instant leaves the timer; gd_saedrv's
+        NAND and inverter make SAE of it), D3 = CLK -> PCHB_N rising (RUN's end), each at the
+        timer's pins, and the driven lines' edges. gd_saedrv abuts the timer: SAEW / SAEF carry
+        no wire.
 colsel  sim/ctrl_colsel.sp: gd_colsel's truth table (SELBk low only for (A1, A0) = k) and the
         data-line precharge PCHB = !PCHB_N, into the mux row's loads.
 rowctl  sim/ctrl_rowctl.sp: SE0 / SE1 / RWL for a WIN pulse with A2 = 0 and with A2 = 1, edges
@@ -47,14 +49,15 @@ C_TBL = 18e-15                         # the replica bitline (the 64x16's falls 
 T_WL = {"typ": 690e-12, "slow": 1100e-12, "fast": 480e-12}   # CLK -> the 64x16's wordline (CDL)
 FALLBACK_AFTER = 1.3                   # read e's SAE instant, at least this many times read a's
 # delay name -> (node, edge): at the timer's pins and on the driven lines (far ends)
-DELAYS = {"d0": ("pchb_n", "fall"), "d1": ("win", "rise"), "d2": ("saeb", "fall"), "d3": ("pchb_n", "rise"),
-          "win_end": ("win", "fall"), "saeb_end": ("saeb", "rise"),
+DELAYS = {"d0": ("pchb_n", "fall"), "d1": ("win", "rise"), "d2": ("saef", "rise"), "d3": ("pchb_n", "rise"),
+          "win_end": ("win", "fall"), "saew_end": ("saew", "fall"),
           "pch_off": ("pchb_far", "rise"), "pch_on": ("pchb_far", "fall"),
           "dlp_off": ("dlpchb", "rise"), "dlp_on": ("dlpchb", "fall"),
           "se0": ("se0", "rise"), "se0_end": ("se0", "fall"),
           "rwl": ("rwl_8", "rise"), "rwl_end": ("rwl_8", "fall"),
           "sae": ("sae_far", "rise"), "sae_end": ("sae_far", "fall")}
-QUIET = {"pchb_n": "min", "win": "max", "saeb": "min", "pchb_far": "max", "dlpchb": "max", "se0": "max",
+# with CSQ low SAEF rises at once (the trip gate's CSQ input); the window SAEW holds SAE off
+QUIET = {"pchb_n": "min", "win": "max", "saew": "max", "pchb_far": "max", "dlpchb": "max", "se0": "max",
          "se1": "max", "rwl_8": "max", "sae_far": "max"}
 
 
@@ -126,14 +129,14 @@ def timer_check(v: dict[str, float], vdd: float) -> list[str]:
     for r in ("a", "b", "d", "e"):
         d = {n: v[f"{n}_{r}"] for n in DELAYS}
         if not 0 < d["d0"] < d["d1"] < d["d2"] < d["d3"]:
-            bad.append(f"read {r}: PCHB_N fall, WIN, SAEP, RUN end out of order: {d['d0']:.3g} {d['d1']:.3g} "
+            bad.append(f"read {r}: PCHB_N fall, WIN, SAEF, RUN end out of order: {d['d0']:.3g} {d['d1']:.3g} "
                        f"{d['d2']:.3g} {d['d3']:.3g}")
         # the wordlines close as SAE fires; SAE falls before RUN ends
         if not d["d2"] - 50e-12 <= d["win_end"] < d["d3"]:
-            bad.append(f"read {r}: WIN ends at {d['win_end']:.3g} s, not between SAEP {d['d2']:.3g} s "
+            bad.append(f"read {r}: WIN ends at {d['win_end']:.3g} s, not between SAEF {d['d2']:.3g} s "
                        f"and RUN's end {d['d3']:.3g} s")
-        if not d["saeb_end"] < d["d3"]:
-            bad.append(f"read {r}: SAEB ends at {d['saeb_end']:.3g} s, after RUN's end {d['d3']:.3g} s")
+        if not d["saew_end"] < d["d3"]:
+            bad.append(f"read {r}: the window SAEW closes at {d['saew_end']:.3g} s, after RUN's end {d['d3']:.3g} s")
         # on the lines: precharge off before the wordline, wordline before SAE, all end after SAE
         if not (d["pch_off"] < d["rwl"] and d["dlp_off"] < d["rwl"]):
             bad.append(f"read {r}: precharge still on when the wordline rises")
@@ -147,7 +150,7 @@ def timer_check(v: dict[str, float], vdd: float) -> list[str]:
             bad.append(f"read {r}: EN {v[f'en_{r}']:.3f} V with CSQ high")
     # read e: no wordline reaches the replica; the fallback chain fires SAE and ends RUN, later
     if not v["d2_e"] > FALLBACK_AFTER * v["d2_a"]:
-        bad.append(f"read e: the fallback's SAEB at {v['d2_e']:.4g} s, not {FALLBACK_AFTER} x the replica's "
+        bad.append(f"read e: the fallback's SAEF at {v['d2_e']:.4g} s, not {FALLBACK_AFTER} x the replica's "
                    f"{v['d2_a']:.4g} s")
     for r in ("b", "d"):   # the one-shot: a short CLK high time and later edges read alike
         for n in ("d1", "d2", "d3"):

@@ -12,6 +12,11 @@ SAE -> DOUT) and a finer chain (CLK -> WIN -> SE -> WL -> trip -> SAEF -> SAEB -
 output -> DOUT, each 50 % to 50 %); CLK to the read's last amp output; the least margin of each
 side (sense_margin.least_by_side) in mV and in sigma; the words right; clock-to-DOUT of every
 bit that changes (DOUT_FROM). A variant that loses stays in the table.
+
+The variants were written against the leaf CDLs of commit 1c690fe (reports/read_speed.md). The
+tree now draws best_nolatch's rowctl and wordline-driver changes and its timer change with SAEB's
+NAND moved into gd_saedrv at four fingers, so base is that circuit, and a variant that names a
+device the tree no longer has (gd_timer's S1, MF1P2 as a single finger, MCG) stops with an error.
 """
 from __future__ import annotations
 
@@ -222,7 +227,7 @@ def probes(p, reads, detail: bool = False) -> tuple[str, ...]:
     """The internal nets the stages need (and, with detail, the selected drivers' and the row
     control's inner nodes)."""
     rows = sorted({r.address // p.cfg.column_mux for r in reads if r.cs})
-    out = [f"wl{r}" for r in rows] + [S.TBL, "win", "se0", "se1", "xtimer.saef", "saeb", "pchb"]
+    out = [f"wl{r}" for r in rows] + [S.TBL, "win", "se0", "se1", "saef", "xsaedrv.saeb", "pchb"]
     out += [f"{q}{b}" for b in range(p.cfg.bits) for q in ("q", "qb")]
     if detail:
         drv = drivers(p)
@@ -267,8 +272,8 @@ def fine_stages(rb: M.Readback, col: dict[str, np.ndarray] | None = None) -> lis
         se = at(drv[r][1], t0, True)
         wl = at(f"wl{r}", t0, True)
         trip = at(S.TBL, wl, False)
-        saef = at("xtimer.saef", wl, True)
-        saeb = at("saeb", t0, False)
+        saef = at("saef", wl, True)
+        saeb = at("xsaedrv.saeb", t0, False)
         sae = t0 + w.t_sae
         pch = at("pchb", t0, True)
         amp = {b: at(f"q{b}" if (w.expected >> b) & 1 else f"qb{b}", t0, True) for b in range(rb.p.cfg.bits)}

@@ -10,7 +10,8 @@ Circuit (views/cdl/gd_timer.cdl):
   replica; gd_sa_ref, guidedot.rom.netlist). SAEF = NAND(A<N_FB>, CSQ, TBL) rises when TBL has
   fallen through F1's trip point, at once on a deselected
   edge (CSQ low), and, when an address beyond the words opens no wordline, when the fallback
-  chain has run out.
+  chain has run out. F1's pull-up is strong (PMOS fingers 2, 2, 3 on A<N_FB>, CSQ, TBL; one NMOS
+  per input): SAEF rises early on TBL's slope and drives gd_saedrv's four-finger NAND.
 - Fallback chain of N_FB stages, skewed inverters in pairs (C<k>: long NMOS, D<k>: long PMOS,
   LC_FB): a rising RUN crosses it slowly, a falling RUN resets it stage by stage through the
   short devices. It is slower than TBL in the largest macro at every corner (guidedot.bench.ctrl,
@@ -20,19 +21,21 @@ Circuit (views/cdl/gd_timer.cdl):
   precharge returns after SAE has fallen. They reset
   when SAEF falls (TBL precharged after RUN's end, or the fallback chain reset), so SAE cannot
   fire again while the lines precharge.
-- SAE, three stages from TBL: SAEF, SAEB = NAND(SAEW, SAEF) (two fingers, SAEF nearest the
-  output), gd_saedrv's 16-finger inverter; SAEW = NOR(U2, ENB): the window, closed at stage 2
-  and whenever CSQ is low. PCHB_N = NAND(RUNI, CSQ) (the precharge drivers invert it); EN = CSQ.
+- SAE, three stages from TBL: SAEF, then in gd_saedrv SAEB = NAND(SAEW, SAEF) (four fingers,
+  SAEF nearest the output) and its 16-finger inverter; SAEW = NOR(U2, ENB): the window, closed
+  at stage 2 and whenever CSQ is low. SAEW and SAEF leave at the right edge, where gd_saedrv
+  abuts (SAE_EDGE_Y). PCHB_N = NAND(RUNI, CSQ) (the precharge drivers invert it); EN = CSQ.
   With CSQ low neither the precharge, the wordlines nor the amps move: DOUT keeps its value.
-- Half rows: 0 the edge detector, the RUN latch, its buffer and EN; 2 the fallback chain, SAEF and
-  SAEB; 3 PCHB_N, WIN, the stages after SAEF and SAEW.
+- Half rows: 0 the edge detector, the RUN latch, its buffer and EN; 2 the fallback chain and
+  SAEF; 3 PCHB_N, WIN, the stages after SAEF and SAEW.
 
 Layout: 15.12 tall (two row frames). Devices in half rows 0, 2 and 3 (the third one mirrored),
 logic gates on a 0.96 contact pitch so every gate pad and contact column lies on a Metal2 track;
 half row 1 is a routing channel of Metal1 tracks between the VDD rail (3.78) and the VSS rail
 (7.56). A gate's output joins the next gate's first input by a Metal1 bar in the gate contact
 row; every other connection drops on Metal2 (vertical, on a track) into the channel. Pins: Metal2
-on Metal2 tracks (x = 0.48 k), each long enough for a Via2 from above.
+on Metal2 tracks (x = 0.48 k), each long enough for a Via2 from above; SAEW and SAEF rise from
+the channel on the tracks 26.88 / 27.36 and run on to the right edge at SAE_EDGE_Y.
 """
 from __future__ import annotations
 
@@ -93,16 +96,20 @@ KINDS = {
     "inv": ["SS", "YY"],
     "nand2": ["SS", "MY", "YS"],
     "nand3": ["SS", "MY", "MS", "YY"],
-    "nand2x2": ["SS", "MY", "YS", "MY", "SS"],     # two fingers: inputs a, b, b, a
     "nor2": ["SS", "YM", "SY"],
+    # NAND3 with a strong pull-up: PMOS gates a a b b c c c, NMOS only under the second, third
+    # and fifth (" ": no NMOS there; the stack's diffusion runs on under the fourth)
+    "nand3p": [" Y", "SS", "MY", "MS", "MY", "YS", " Y", " S"],
 }
+NMOS_GATES = {"nand3p": (False, True, True, False, True, False, False)}   # gates with an NMOS
 
 
 @dataclass
 class G:
-    """One static CMOS gate: kind (inv, inv<n> = n fingers, nand2, nand3), inputs in gate order
-    (left to right; the NMOS stack runs VSS, first input, ..., last input, output), output net.
-    ln / lp: channel length of each input's NMOS / PMOS; wn / wp: widths."""
+    """One static CMOS gate: kind (inv, inv<n> = n fingers, nand2, nand3, nand2x<n> = n NAND2
+    fingers on inputs a, b, b, a, ..., nand3p), inputs in gate order (left to right; the NMOS
+    stack runs VSS, first input, ..., last input, output), output net. ln / lp: channel length of
+    each gate's NMOS / PMOS (one per gate of gate_nets); wn / wp: widths."""
     name: str
     kind: str
     ins: tuple[str, ...]
@@ -123,14 +130,27 @@ class G:
         if self.kind.startswith("inv") and self.kind != "inv":
             n = int(self.kind[3:])
             return ["SS" if k % 2 == 0 else "YY" for k in range(n + 1)]
+        if self.kind.startswith("nand2x"):
+            n = int(self.kind[6:])
+            if n < 2 or n % 2:
+                raise ValueError(f"{self.name}: {self.kind}: an even number of fingers")
+            return ["SS", "MY", "YS", "MY"] * (n // 2) + ["SS"]
         return KINDS[self.kind]
 
     def gate_nets(self) -> list[str]:
         if self.kind.startswith("inv"):
             return [self.ins[0]] * (len(self.columns()) - 1)
-        if self.kind == "nand2x2":
-            return [self.ins[0], self.ins[1], self.ins[1], self.ins[0]]
+        if self.kind.startswith("nand2x"):
+            a, b = self.ins
+            return [a, b, b, a] * (int(self.kind[6:]) // 2)
+        if self.kind == "nand3p":
+            a, b, c = self.ins
+            return [a, a, b, b, c, c, c]
         return list(self.ins)
+
+    def nmos_gates(self) -> tuple[bool, ...]:
+        """Whether each gate of gate_nets has an NMOS under it (all but a nand3p's extra PMOS)."""
+        return NMOS_GATES.get(self.kind, (True,) * len(self.gate_nets()))
 
     @property
     def width(self) -> float:
@@ -155,12 +175,14 @@ def draw_gate(c, h: Half, g: G, x0: float) -> G:
     cx = [x0 + HALF + k * PITCH for k in range(len(cols))]
     gx = [x + HALF for x in cx[:-1]]
     a0, a1 = cx[0] - 0.15, cx[-1] + 0.15
-    h.box(c, t.ACTIV, a0, N_Y0, a1, N_Y0 + g.wn)
+    ncols = [x for x, (nk, _) in zip(cx, cols) if nk != " "]
+    h.box(c, t.ACTIV, ncols[0] - 0.15, N_Y0, ncols[-1] + 0.15, N_Y0 + g.wn)
     h.box(c, t.ACTIV, a0, P_Y1 - g.wp, a1, P_Y1)
     ncont, pcont = _conts_n(g.wn), _conts_p(g.wp)
     # gates: the NMOS part up to the contact row, the PMOS part from it (lengths may differ)
-    for x, a, b in zip(gx, ln, lp):
-        h.box(c, t.GATPOLY, x - a / 2, N_Y0 - t.GAT_EXT, x + a / 2, PAD)
+    for x, a, b, n in zip(gx, ln, lp, g.nmos_gates()):
+        if n:
+            h.box(c, t.GATPOLY, x - a / 2, N_Y0 - t.GAT_EXT, x + a / 2, PAD)
         h.box(c, t.GATPOLY, x - b / 2, PAD, x + b / 2, P_Y1 + t.GAT_EXT)
     # pads: one per run of gates on the same net (a poly bar joins a run under the columns)
     g.pads = []
@@ -177,7 +199,7 @@ def draw_gate(c, h: Half, g: G, x0: float) -> G:
     # contact columns and their Metal1
     ys = []
     for x, (nk, pk) in zip(cx, cols):
-        if nk != "M":
+        if nk not in "M ":
             for y in ncont:
                 cont(c, x, h.y(y))
         if pk != "M":
@@ -319,7 +341,7 @@ CHANNEL = (t.VDD_Y + t.RAIL_W / 2, t.ROW_PITCH - t.RAIL_W / 2)        # half row
 def timer_gates(n_fb: int, lc: float = LC, lc_fb: float = LC_FB) -> list[list[G]]:
     """The gates of gd_timer by device half row (see the module text). Before the sense instant:
     the fallback chain of n_fb stages from RUN (long devices lc_fb) and the trip gate SAEF =
-    NAND(A<n_fb>, TBL), high when the replica bitline TBL has fallen or the chain has run out.
+    NAND(A<n_fb>, CSQ, TBL), high when the replica bitline TBL has fallen or the chain has run out.
     After it, three stages (long devices lc) from SAEF: the wordlines close at the first (Q1),
     SAE ends at the second (U2), the third resets RUN (RSTB)."""
     if n_fb < 1:
@@ -340,8 +362,9 @@ def timer_gates(n_fb: int, lc: float = LC, lc_fb: float = LC_FB) -> list[list[G]
     for k in range(1, n_fb):
         fallback.append(G(f"D{k}", "inv", (f"A{k}",), f"T{k}", wn=0.50, wp=0.30, lp=(lc_fb,)))
         fallback.append(G(f"C{k + 1}", "inv", (f"T{k}",), f"A{k + 1}", ln=(lc_fb,), **sk))
-    # TBL nearest the output; with CSQ low (a deselected edge) SAEF rises at once
-    trip = [G("F1", "nand3", (f"A{n_fb}", "CSQ", "TBL"), "SAEF")]
+    # TBL nearest the output; with CSQ low (a deselected edge) SAEF rises at once. Its PMOS
+    # fingers (2, 2, 3) pull SAEF up early on TBL's slope, into gd_saedrv's four-finger NAND
+    trip = [G("F1", "nand3p", (f"A{n_fb}", "CSQ", "TBL"), "SAEF")]
     # plain skewed stages too: they reset when SAEF falls (TBL precharged, or the fallback chain
     # reset by RUN's end), so RSTB and the window hold until then and SAE cannot fire again
     after = []
@@ -352,14 +375,13 @@ def timer_gates(n_fb: int, lc: float = LC, lc_fb: float = LC_FB) -> list[list[G]
     outs = [G("P1", "nand2x2", ("RUNI", "CSQ"), "PCHB_N"),
             G("W1", "nand3", ("CSQ", "Q1", "RUNI"), "WINB"),     # RUNI, the late input, nearest the output
             G("W2", "inv2", ("WINB",), "WIN")]
-    # the sense enable, three stages from TBL to SAE: SAEF, SAEB = NAND(window, SAEF) (the late
-    # input nearest the output), gd_saedrv's inverter. Window: after stage 2 SAE ends, and never
-    # with CSQ low (a deselected edge runs the fallback chain only to end RUN)
-    sae = [G("S0", "nor2", ("U2", "ENB"), "SAEW"),
-           G("S1", "nand2x2", ("SAEW", "SAEF"), "SAEB")]
-    # an order the channel router can take (one empty column first in half row 3)
+    # the sense enable's window SAEW, into gd_saedrv's NAND(SAEW, SAEF): after stage 2 SAE ends,
+    # and never with CSQ low (a deselected edge runs the fallback chain only to end RUN)
+    sae = [G("S0", "nor2", ("U2", "ENB"), "SAEW")]
+    # an order the channel router can take (one empty column first in half row 3; S0 last, so
+    # SAEW's channel track runs only from it to the edge pin)
     gap = G("gap", "gap", (), "")
-    return [edge + buf, fallback + trip + sae[1:], [gap] + outs + after[:-1] + sae[:1] + after[-1:]]
+    return [edge + buf, fallback + trip, [gap] + outs + after + sae]
 
 
 def gate_cdl(g: G) -> list[str]:
@@ -386,24 +408,36 @@ def gate_cdl(g: G) -> list[str]:
         return [dev(f"{g.name}N0", g.out, a, "VSS", "n", g.wn, ln[0]), dev(f"{g.name}N1", g.out, b, "VSS", "n", g.wn, ln[1]),
                 dev(f"{g.name}P0", f"{g.name}_1", a, "VDD", "p", g.wp, lp[0]),
                 dev(f"{g.name}P1", g.out, b, f"{g.name}_1", "p", g.wp, lp[1])]
-    if g.kind == "nand2x2":
-        a, b = g.ins
-        n = [(f"{g.name}_1", a, "VSS"), (g.out, b, f"{g.name}_1"), (f"{g.name}_2", b, g.out), ("VSS", a, f"{g.name}_2")]
-    elif g.kind in ("nand2", "nand3"):
-        inner = [f"{g.name}_{k + 1}" for k in range(len(nets) - 1)]
-        n = list(zip([*inner, g.out], nets, ["VSS", *inner]))
+    if g.kind.startswith("nand2x"):
+        # device k between columns k and k + 1: VSS, <g>_1, out, <g>_2, VSS, <g>_3, out, ...
+        node, j = [], 0
+        for nk, _ in g.columns():
+            j += nk == "M"
+            node.append({"S": "VSS", "Y": g.out, "M": f"{g.name}_{j}"}[nk])
+        n = [(node[k + 1], gate, node[k]) for k, gate in enumerate(nets)]
+        nl = ln
+    elif g.kind in ("nand2", "nand3", "nand3p"):
+        on = [k for k, m in enumerate(g.nmos_gates()) if m]
+        inner = [f"{g.name}_{k + 1}" for k in range(len(on) - 1)]
+        n = list(zip([*inner, g.out], [nets[k] for k in on], ["VSS", *inner]))
+        nl = [ln[k] for k in on]
     else:
         raise ValueError(f"{g.name}: no CDL for a {g.kind}")
-    return ([dev(f"{g.name}N{k}", d, gate, s, "n", g.wn, ln[k]) for k, (d, gate, s) in enumerate(n)]
+    return ([dev(f"{g.name}N{k}", d, gate, s, "n", g.wn, nl[k]) for k, (d, gate, s) in enumerate(n)]
             + [dev(f"{g.name}P{k}", g.out, gate, "VDD", "p", g.wp, lp[k]) for k, gate in enumerate(nets)])
 
 
-TIMER_PINS = {"CLK": "in", "CSQ": "in", "TBL": "in", "PCHB_N": "out", "WIN": "out", "SAEB": "out", "EN": "out"}
+TIMER_PINS = {"CLK": "in", "CSQ": "in", "TBL": "in", "PCHB_N": "out", "WIN": "out", "SAEW": "out", "SAEF": "out",
+              "EN": "out"}
+# gd_saedrv abuts the timer's right edge: SAEW and SAEF meet its pins there, Metal2 0.2 tall
+SAE_EDGE_Y = {"SAEF": t.ROW_PITCH + 0.84, "SAEW": 2 * t.ROW_PITCH - 0.84}     # 8.40, 14.28
 
 
-def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0.0) -> float:
+def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0.0,
+                edge: dict[str, float] | None = None) -> float:
     """Place the gates of each device half row (HR) left to right, join chained gates in the
-    contact row and every other connection through the channel; returns the cell width."""
+    contact row and every other connection through the channel; returns the cell width.
+    edge: pins that run on to the right edge at a y above the channel (net -> y)."""
     widths = [sum(g.width for g in r) for r in rows]
     w = math.ceil((max(widths) + extra_x) / t.COL_PITCH - 1e-9) * t.COL_PITCH
     # terminals: net -> list of (half-row index, x, y, kind); a chained input is covered locally
@@ -431,6 +465,14 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
             x += g.width
             prev = g
         pdiff_strip(c, h, pmin, pmax, w)
+    # an edge pin: a terminal on a track near the right edge (index 3: routed first, straight up
+    # from the channel); the highest pin takes the innermost track, so each one's stub to the
+    # edge passes over the rises right of it
+    edge = edge or {}
+    for k, net in enumerate(sorted(edge, key=edge.get)):
+        if edge[net] < CHANNEL[1] + PIN_STUB:
+            raise ValueError(f"edge pin {net} at y {edge[net]}: not above the channel")
+        term.setdefault(net, []).append((3, round(w - (k + 1) * t.TRACK_V, 4), edge[net], "edge"))
     # nets that need the channel: more than one terminal (a chained output counts once)
     drops = {net: ts for net, ts in term.items() if len(ts) > 1}
     tracks = channel_tracks(*CHANNEL)
@@ -439,8 +481,8 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
         if net not in drops:
             i, x, y, *k = term[net][0]
             plan.add(plan.vertical(x, y, y + (PIN_STUB if i == 0 else -PIN_STUB)), net)
-    # drops from half row 2 first (they cross nothing), then 0, then 3 (through half row 2)
-    order = [(i, net, tt) for i in (1, 0, 2) for net, ts in drops.items() for tt in ts if tt[0] == i]
+    # edge pins first, then drops from half row 2 (they cross nothing), 0, 3 (through half row 2)
+    order = [(i, net, tt) for i in (3, 1, 0, 2) for net, ts in drops.items() for tt in ts if tt[0] == i]
     spans: dict[str, tuple[float, float]] = {}
     for _, net, tt in order:
         a, b = spans.get(net, (tt[1], tt[1]))
@@ -453,6 +495,16 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
     landed: dict[str, list[float]] = {}
     for i, net, (r, x, y, *kind) in order:
         ty = tracks[assign[net]]
+        if kind == ["edge"]:
+            boxes = [plan.vertical(x, y, ty), (round(x - 0.10, 4), round(y - 0.10, 4), w, round(y + 0.10, 4))]
+            if not all(plan.free(b, net) for b in boxes):
+                raise ValueError(f"no straight Metal2 from the channel to the edge pin {net}")
+            for b in boxes:
+                plan.add(b, net)
+                rect(c, t.METAL2, *b)
+            landed.setdefault(net, []).append(x)
+            via(c, 1, x, ty)
+            continue
         # other nets' terminals a jog must not cross: in its own half row, and for half row 3
         # in half row 2 too (its drops pass through it)
         near = {0: {0}, 1: {1}, 2: {1, 2}}[r]
@@ -469,9 +521,12 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
     for net, xs2 in landed.items():
         ty = tracks[assign[net]]
         rect(c, t.METAL1, min(xs2) - 0.145, ty - CH_W / 2, max(xs2) + 0.145, ty + CH_W / 2)
-    # pins: the label on the stub or on the drop
+    # pins: the label on the stub, on the drop, or at the edge
     for net in pins:
         i, x, y, *k = term[net][0]
+        if net in edge:
+            label(c, net, 2, w - EDGE_LABEL_IN, edge[net])
+            continue
         if net not in drops:
             (out_landing if k else via1)(c, x, y)
             rect(c, t.METAL2, *plan.vertical(x, y, y + (PIN_STUB if i == 0 else -PIN_STUB)))
@@ -481,6 +536,7 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
 
 
 PIN_STUB = 0.60                      # a pin's Metal2 beyond its Via1 (room for a Via2 from above)
+EDGE_LABEL_IN = 0.24                 # an edge pin's label, this far in from the edge
 JOG_REACH = 3                        # tracks a drop may jog sideways
 SPAN_MARGIN = t.TRACK_V              # a net's channel track reaches this far past its terminals
 DROP_JOG = ((2.70, 3.10, 2.30),                                   # per device half row: where a
@@ -556,7 +612,7 @@ N_FB = 5                             # stages of the fallback chain
 def timer(n_fb: int = N_FB, lc: float = LC, lc_fb: float = LC_FB, name: str | None = None) -> gf.Component:
     """Read timer (see module text) with the fallback chain of timer_gates."""
     c = gf.Component(name)
-    w = logic_block(c, timer_gates(n_fb, lc, lc_fb), TIMER_PINS)
+    w = logic_block(c, timer_gates(n_fb, lc, lc_fb), TIMER_PINS, edge=SAE_EDGE_Y)
     frame2(c, w, 2)
     return c
 

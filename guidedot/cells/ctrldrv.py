@@ -2,7 +2,7 @@
 of the periphery row it serves; circuits in views/cdl/<cell>.cdl.
 
 gd_rowctl   reference row of the driver column (11.52 x 7.56): SE0 = WIN & A2C, SE1 = WIN & A2T
-            (NAND2 + 6-finger inverter each) onto the Metal4 spines at x = 0.48 / 0.96, from the
+            (two-finger NAND2 + 6-finger inverter each) onto the Metal4 spines at x = 0.48 / 0.96, from the
             drivers up to the top edge, where the wordline drivers continue them; RWL = WIN (an
             inverter with a weak NMOS, then 2 fingers: the row opens after the bitline precharge
             is off) onto the reference row's wordline (Metal3, right edge, y 1.45..1.75, 70 bit columns); the upper half row's
@@ -12,10 +12,12 @@ gd_pchdrv   precharge row of the driver column (11.52 x 7.56): PCHB = !PCHB_N th
 gd_colsel   mux row, beside the first gd_colmux4p: SELBk = NOR(A1x', A0x') then a 3-finger
             inverter (low when (A1, A0) = k), onto the mux's SELB0..3 tracks; its data-line
             precharge PCHB = !PCHB_N (5 fingers) onto the mux's PCHB track (y 6.30).
-gd_saedrv   sense-amp row, beside the first gd_senseamp (15.12 tall): SAE = !SAEB, one inverter
-            of 8 + 8 fingers onto the sense amps' SAE line (Metal3, right edge, y = SAE_Y); its
-            input is gd_timer's two-finger NAND, the second of the three stages from the replica
-            bitline to SAE.
+gd_saedrv   sense-amp row, beside the first gd_senseamp (15.12 tall): SAE = !SAEB, SAEB =
+            NAND(SAEW, SAEF): the NAND's four fingers in the upper row (2 + 2), the inverter's
+            8 + 8 in the lower row, onto the sense amps' SAE line (Metal3, right edge, y =
+            SAE_Y); the last two of the three stages from the replica bitline to SAE. SAEW and
+            SAEF come from gd_timer, which it abuts: Metal2 pins at its left edge, at
+            ctrl.SAE_EDGE_Y as the timer's at its right edge.
 gd_rowctl, gd_pchdrv and gd_colsel lie under the driver column and pass its Metal4 lines SE0, SE1,
 VG (x = 0.48 / 0.96 / 1.44 from the column's left edge, which is the colsel's edge - 11.52) from
 edge to edge; gd_saedrv carries none. Inside: Metal1 / Metal2 only, besides those Metal4 lines,
@@ -26,8 +28,8 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from guidedot import tech as t
-from guidedot.cells.ctrl import (FINGER, G, Half, Metal2Plan, draw_gate, draw_inv_tight, frame2, link,
-                                 out_landing, pdiff_strip, straps)
+from guidedot.cells.ctrl import (EDGE_LABEL_IN, FINGER, HALF, JOG, OUT_VIA, PAD, SAE_EDGE_Y, G, Half, Metal2Plan,
+                                 draw_gate, draw_inv_tight, frame2, link, out_landing, pdiff_strip, straps)
 from guidedot.draw import label, rect, row_frame, via
 
 DRV_W = 12 * t.COL_PITCH             # 11.52: the driver column
@@ -132,9 +134,12 @@ def gd_rowctl() -> gf.Component:
     w = DRV_W
     outs = []
     for h, a2 in ((LO, "A2C"), (HI, "A2T")):
-        n = draw_gate(c, h, G("N", "nand2", ("WIN", a2), "SB"), 0.0)
-        pad, out, end = draw_inv_tight(c, h, n.out_x + FINGER, 6)
-        link(c, h, n.out_x, pad)
+        # a two-finger NAND2 (WIN, A2, A2, WIN); its output leaves on the drain jog, over its
+        # last (supply) column, and drops to the inverter's pad
+        n = draw_gate(c, h, G("N", "nand2x2", ("WIN", a2), "SB"), 0.0)
+        pad, out, end = draw_inv_tight(c, h, n.x0 + n.width - HALF + FINGER, 6)
+        h.box(c, t.METAL1, n.out_x, JOG[0], pad + 0.08, JOG[1])
+        h.box(c, t.METAL1, pad - 0.08, PAD, pad + 0.08, JOG[1])
         outs.append((n, out, end))
     # RWL path in the lower half, after SE0's: a weak first NMOS and a 2-finger output, so the
     # reference row opens after the bitline precharge is off (WIN comes from the RUN latch itself)
@@ -150,6 +155,11 @@ def gd_rowctl() -> gf.Component:
     via(c, 1, xw, HI.y(1.51))
     m2(c, xw, LO.y(1.51), HI.y(1.51))
     rect(c, t.METAL2, xw - 0.10, WIN_BAR_Y - 0.10, r1_pad + 0.10, WIN_BAR_Y + 0.10)
+    # each two-finger NAND's second WIN pad drops onto the bar
+    for n, h in ((n0, LO), (n1, HI)):
+        xs = n.pads[2][1]
+        via(c, 1, xs, h.y(1.51))
+        m2(c, xs, h.y(1.51), WIN_BAR_Y)
     via(c, 1, r1_pad, LO.y(1.51))
     m2(c, r1_pad, LO.y(1.51), WIN_BAR_Y)
     label(c, "WIN", 2, xw, WIN_BAR_Y)
@@ -236,27 +246,60 @@ def gd_colsel() -> gf.Component:
 # --- gd_saedrv ------------------------------------------------------------------------------
 SAEDRV_W = 9 * t.COL_PITCH           # 8.64
 SAEDRV_COL0 = 7 * t.TRACK_V              # 3.36: the inverter's first source column, its input pad on a Metal2 track
+NAND_HALVES = (Half(t.ROW_PITCH, 1), Half(2 * t.ROW_PITCH, -1))   # the upper row's half rows
+SAEB_BAR_Y = 6.30                    # Metal2 from the NAND's output down to the inverter's input
 
 
 @gf.cell
 def gd_saedrv() -> gf.Component:
+    """SAE = !NAND(SAEW, SAEF): the NAND (G kind nand2x2, two fingers in each half row of the
+    upper row: gates SAEW, SAEF, SAEF, SAEW, SAEF nearest the output), the inverter of 8 + 8
+    fingers in the lower row. Metal2 in the upper row: SAEW rises from its pads to a bar over the
+    upper NMOS band (its pin), SAEF drops from its pads to a bar over the lower one (its pin),
+    SAEB leaves both outputs on the track between them and drops to the inverter's input."""
     c = gf.Component()
     w = SAEDRV_W
     plan = Metal2Plan()
+    # the NAND: both halves alike, so each input's pads sit on one Metal2 track in both
+    nand = [draw_gate(c, h, G("S1", "nand2x2", ("SAEW", "SAEF"), "SAEB"), 0.0) for h in NAND_HALVES]
+    for h, g in zip(NAND_HALVES, nand):
+        pdiff_strip(c, h, g.x0 + HALF - 0.15, g.x0 + g.width - HALF + 0.15, w)
+    lo_pad, hi_pad = (h.y(PAD) for h in NAND_HALVES)
+    pads = {net: [x for n, x, _ in nand[0].pads if n == net] for net in ("SAEW", "SAEF")}
+    for net, y_bar, ya in (("SAEW", SAE_EDGE_Y["SAEW"], lo_pad), ("SAEF", SAE_EDGE_Y["SAEF"], hi_pad)):
+        for x in pads[net]:
+            via(c, 1, x, lo_pad)
+            via(c, 1, x, hi_pad)
+            plan.add(m2(c, x, ya, y_bar), net)
+        bar = (0.0, y_bar - TRACK_WIRE / 2, max(pads[net]) + 0.10, y_bar + TRACK_WIRE / 2)
+        rect(c, t.METAL2, *bar)
+        plan.add(bar, net)
+        label(c, net, 2, EDGE_LABEL_IN, y_bar)
+    # the inverter: 8 + 8 fingers, its input pads on one Metal2 track
     col0 = SAEDRV_COL0
-    pad0, out0, end0 = draw_inv_tight(c, LO, col0, 8)
-    pad1, out1, _ = draw_inv_tight(c, HI, col0, 8)
+    pad0, _, end0 = draw_inv_tight(c, LO, col0, 8)
+    pad1, _, _ = draw_inv_tight(c, HI, col0, 8)
     pdiff_strip(c, LO, col0 - 0.15, end0, w)
     pdiff_strip(c, HI, col0 - 0.15, end0, w)
-    via(c, 1, pad1, HI.y(1.51))
-    plan.add(m2(c, pad0, LO.y(1.51), HI.y(1.51)), "SAEB")
-    # output: Via1 in the lower PMOS band (clear of the Via2 at SAE_Y) and on the upper jog
-    out_landing(c, out0, OUT_VIA_P)
-    out_landing(c, out1, HI.y(1.92))
-    plan.add(m2(c, out0, SAE_Y, HI.y(1.92)), "SAE")
-    to_metal3(c, out0, SAE_Y, w)
+    via(c, 1, pad0, LO.y(PAD))
+    via(c, 1, pad1, HI.y(PAD))
+    plan.add(m2(c, pad0, LO.y(PAD), SAEB_BAR_Y), "SAEB")
+    # SAEB: both NAND outputs on one track, down to a bar over to the inverter's input track
+    xo = nand[0].out_x
+    for g in nand:
+        out_landing(c, xo, g.out_y)
+    plan.add(m2(c, xo, SAEB_BAR_Y, nand[1].out_y), "SAEB")
+    bar = (pad0 - 0.10, SAEB_BAR_Y - 0.10, xo + 0.10, SAEB_BAR_Y + 0.10)
+    rect(c, t.METAL2, *bar)
+    plan.add(bar, "SAEB")
+    # output: the drain column before the last (the last one's track is the VDD strap's), Via1
+    # in the lower PMOS band (clear of the Via2 at SAE_Y) and on the upper jog
+    xs = col0 + 5 * FINGER
+    out_landing(c, xs, OUT_VIA_P)
+    out_landing(c, xs, HI.y(OUT_VIA))
+    plan.add(m2(c, xs, SAE_Y, HI.y(OUT_VIA)), "SAE")
+    to_metal3(c, xs, SAE_Y, w)
     label(c, "SAE", 3, w - 0.3, SAE_Y)
-    pin_stub(c, "SAEB", pad0, LO.y(1.51), 1)
     frame2(c, w, 2)
     straps(c, w, plan)
     return c

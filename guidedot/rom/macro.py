@@ -426,22 +426,16 @@ def wire(c, fp: Floorplan, g: Geometry, regs: dict[str, Placed]) -> None:
     via(c, 3, x_win, yr)
     h(c, 3, yr, x_win, xr)
     via(c, 2, xr, yr)
-    sd = at["saedrv"]
-    _, xp, yp = pin(tm, "SAEB")
-    _, xs_, ys_ = pin(sd, "SAEB")
-    via(c, 2, xp, yp)
-    h(c, 3, yp, xp, xs_)
-    via(c, 3, xs_, yp)
-    down_to(sd, "SAEB", xs_, yp)
-    # the replica bitline: from the timer's TBL pin one column left on Metal3 (an address line's
-    # Metal4 may pass over the pin), up on Metal4, across on Metal3 above the register outputs'
-    # jogs to gd_sa_ref's pad
+    # SAEW and SAEF: the timer's right-edge pins meet gd_saedrv's left-edge pins by abutment
+    # the replica bitline: from the timer's TBL pin one track left on Metal3 (an address line's
+    # Metal4 may pass over the pin or a column left of it), up on Metal4, across on
+    # Metal3 above the register outputs' jogs to gd_sa_ref's pad
     from guidedot.cells import saref
 
     sr = next(pl for pl in fp.cells if pl.cell == "gd_sa_ref")
     x_pad, y_pad = sr.x + saref.TBL_X, sr.y + saref.TBL_Y
     xt, yt = drop(tm, "TBL", 3)
-    x_up = round(xt - 2 * t.TRACK_V, 4)
+    x_up = round(xt - t.TRACK_V, 4)
     h(c, 3, yt, x_up, xt)
     via(c, 3, x_up, yt)
     v(c, 4, x_up, yt, y_pad)

@@ -3,16 +3,17 @@
 * for about 150 ps after CLK rises (less if CLK falls sooner). RUN latch: RUNI = NAND(SETB, RUNB)
 * (two fingers), RUNB = NAND(RUNI, RSTB); RUN = RUNI through B1 and the four fingers of B2.
 * Sense instant from the replica bitline TBL (the dummy group's fourth bitline, discharged by a
-* bit on every data wordline): SAEF = NAND(A5, CSQ, TBL), TBL nearest the output; with
+* bit on every data wordline): SAEF = NAND(A5, CSQ, TBL), TBL nearest the output, its PMOS two
+* fingers on A5 and on CSQ and three on TBL (one NMOS per input); with
 * CSQ low it rises at once; A5 ends the fallback chain C1 D1 .. C5 (skewed inverters, long devices
 * 0.58 um) that stands in when no wordline opens (an address beyond the words). After SAEF:
 * R1 V1 R2 V2 R3 (skewed, long devices 0.28 um): Q1 closes WIN, U2 ends SAE, R3's output RSTB
-* resets RUN; they reset when SAEF falls. SAEB = NAND(SAEW, SAEF) (two fingers) into gd_saedrv's
-* inverter: three stages from TBL to SAE; SAEW = NOR(U2, ENB). WIN = RUNI & Q1 & CSQ; PCHB_N =
-* NAND(RUNI, CSQ) (two fingers); EN = CSQ (two inverters). Device lines: guidedot.cells.ctrl.gate_cdl
-* of timer_gates().
-.SUBCKT gd_timer CLK CSQ TBL PCHB_N WIN SAEB EN VDD VSS
-*.PININFO CLK:I CSQ:I TBL:I PCHB_N:O WIN:O SAEB:O EN:O VDD:B VSS:B
+* resets RUN; they reset when SAEF falls. SAEW = NOR(U2, ENB): the window. SAEF and SAEW go to
+* gd_saedrv (abutted at the right edge): SAE = !NAND(SAEW, SAEF), three stages from TBL to SAE.
+* WIN = RUNI & Q1 & CSQ; PCHB_N = NAND(RUNI, CSQ) (two fingers); EN = CSQ (two inverters).
+* Device lines: guidedot.cells.ctrl.gate_cdl of timer_gates().
+.SUBCKT gd_timer CLK CSQ TBL PCHB_N WIN SAEW SAEF EN VDD VSS
+*.PININFO CLK:I CSQ:I TBL:I PCHB_N:O WIN:O SAEW:O SAEF:O EN:O VDD:B VSS:B
 MI1N CK1 CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MI1P CK1 CLK VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MI2N CK2 CK1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
@@ -73,16 +74,12 @@ MF1N0 F1_1 A5 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MF1N1 F1_2 CSQ F1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MF1N2 SAEF TBL F1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MF1P0 SAEF A5 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MF1P1 SAEF CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MF1P2 SAEF TBL VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MS1N0 S1_1 SAEW VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MS1N1 SAEB SAEF S1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MS1N2 S1_2 SAEF SAEB VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MS1N3 VSS SAEW S1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MS1P0 SAEB SAEW VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MS1P1 SAEB SAEF VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MS1P2 SAEB SAEF VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MS1P3 SAEB SAEW VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MF1P1 SAEF A5 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MF1P2 SAEF CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MF1P3 SAEF CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MF1P4 SAEF TBL VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MF1P5 SAEF TBL VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MF1P6 SAEF TBL VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MP1N0 P1_1 RUNI VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP1N1 PCHB_N CSQ P1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP1N2 P1_2 CSQ PCHB_N VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
@@ -109,10 +106,10 @@ MR2N Q2 U1 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
 MR2P Q2 U1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MV2N U2 Q2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MV2P U2 Q2 VDD VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 m=1
+MR3N RSTB U2 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
+MR3P RSTB U2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MS0N0 SAEW U2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS0N1 SAEW ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS0P0 S0_1 U2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MS0P1 SAEW ENB S0_1 VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MR3N RSTB U2 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
-MR3P RSTB U2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 .ENDS

@@ -28,15 +28,15 @@ MACRO gd_timer
     PORT
       LAYER Metal1 ;
         RECT 2.71 13.465 3.05 13.755 ;
-        RECT 2.735 5.94 19.345 6.15 ;
+        RECT 2.735 5.94 20.305 6.15 ;
         RECT 6.55 13.465 6.89 13.755 ;
         RECT 17.11 1.365 17.45 1.655 ;
-        RECT 19.03 8.925 19.37 9.215 ;
+        RECT 19.99 8.925 20.33 9.215 ;
       LAYER Metal2 ;
         RECT 2.78 5.9 2.98 13.755 ;
         RECT 6.62 5.9 6.82 13.755 ;
         RECT 17.18 1.365 17.38 6.19 ;
-        RECT 19.1 5.9 19.3 9.215 ;
+        RECT 20.06 5.9 20.26 9.215 ;
     END
   END CSQ
   PIN TBL
@@ -44,9 +44,9 @@ MACRO gd_timer
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 19.99 8.925 20.33 9.215 ;
+        RECT 21.91 8.925 22.25 9.215 ;
       LAYER Metal2 ;
-        RECT 20.06 8.325 20.26 9.215 ;
+        RECT 21.98 8.325 22.18 9.215 ;
     END
   END TBL
   PIN PCHB_N
@@ -76,21 +76,45 @@ MACRO gd_timer
         RECT 10.94 12.455 11.14 13.345 ;
     END
   END WIN
-  PIN SAEB
+  PIN SAEW
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 22.48 9.4 24.4 9.56 ;
-        RECT 22.48 9.56 22.64 10.69 ;
-        RECT 23.39 9.335 23.65 9.4 ;
-        RECT 23.39 9.56 23.65 9.625 ;
-        RECT 23.44 8.06 23.6 9.335 ;
-        RECT 24.4 9.4 24.56 10.69 ;
+        RECT 23.375 5.94 27.025 6.15 ;
+        RECT 23.39 13.055 23.65 13.12 ;
+        RECT 23.39 13.12 23.65 13.345 ;
+        RECT 23.44 13.345 23.6 14.62 ;
+        RECT 23.65 13.12 24.56 13.28 ;
+        RECT 24.4 11.99 24.56 13.12 ;
       LAYER Metal2 ;
-        RECT 23.42 8.735 23.62 9.625 ;
+        RECT 23.42 5.9 23.62 13.345 ;
+        RECT 26.78 5.9 26.98 14.425 ;
+        RECT 26.98 14.18 27.84 14.38 ;
     END
-  END SAEB
+  END SAEW
+  PIN SAEF
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 13.27 13.465 13.61 13.755 ;
+        RECT 13.295 6.37 27.505 6.58 ;
+        RECT 17.68 9.4 23.44 9.56 ;
+        RECT 17.68 9.56 17.84 10.69 ;
+        RECT 19.6 9.56 19.76 10.69 ;
+        RECT 21.52 9.56 21.68 10.69 ;
+        RECT 22.43 9.335 22.69 9.4 ;
+        RECT 22.43 9.56 22.69 9.625 ;
+        RECT 22.48 8.06 22.64 9.335 ;
+        RECT 23.44 9.4 23.6 10.69 ;
+      LAYER Metal2 ;
+        RECT 13.34 6.33 13.54 13.755 ;
+        RECT 22.46 6.33 22.66 9.625 ;
+        RECT 27.26 6.33 27.46 8.545 ;
+        RECT 27.46 8.3 27.84 8.5 ;
+    END
+  END SAEF
   PIN EN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -140,22 +164,21 @@ MACRO gd_timer
         RECT 15.76 10.43 15.92 11.12 ;
         RECT 16.72 2.53 16.88 3.56 ;
         RECT 16.72 11.56 16.88 12.25 ;
-        RECT 17.68 10.09 17.84 11.12 ;
         RECT 18.64 2.53 18.8 3.56 ;
+        RECT 18.64 10.09 18.8 11.12 ;
         RECT 18.64 11.56 18.8 12.25 ;
-        RECT 19.6 10.09 19.76 11.12 ;
         RECT 20.56 2.53 20.72 3.56 ;
-        RECT 20.56 11.56 20.72 12.59 ;
+        RECT 20.56 10.09 20.72 11.12 ;
+        RECT 20.56 11.56 20.72 12.25 ;
         RECT 21.52 2.53 21.68 3.56 ;
-        RECT 21.52 10.09 21.68 11.12 ;
+        RECT 22.48 10.09 22.64 11.12 ;
+        RECT 22.48 11.56 22.64 12.59 ;
         RECT 23.44 2.53 23.6 3.56 ;
-        RECT 23.44 10.09 23.6 11.12 ;
-        RECT 23.44 11.56 23.6 12.25 ;
+        RECT 24.4 10.09 24.56 11.12 ;
         RECT 25.36 2.53 25.52 3.56 ;
-        RECT 25.36 10.09 25.52 11.12 ;
         RECT 27.28 2.53 27.44 3.56 ;
       LAYER Metal2 ;
-        RECT 26.78 3.635 26.98 11.485 ;
+        RECT 25.34 3.635 25.54 11.485 ;
     END
   END VDD
   PIN VSS
@@ -191,21 +214,19 @@ MACRO gd_timer
         RECT 15.76 7.78 15.92 8.32 ;
         RECT 16.72 0.22 16.88 1.1 ;
         RECT 16.72 14.36 16.88 14.9 ;
-        RECT 17.68 7.78 17.84 8.66 ;
         RECT 18.64 0.22 18.8 1.1 ;
+        RECT 18.64 7.78 18.8 8.66 ;
         RECT 18.64 14.36 18.8 14.9 ;
         RECT 20.56 0.22 20.72 1.1 ;
-        RECT 20.56 14.02 20.72 14.9 ;
+        RECT 20.56 14.36 20.72 14.9 ;
         RECT 21.52 0.22 21.68 1.1 ;
-        RECT 21.52 7.78 21.68 8.66 ;
         RECT 22.48 14.02 22.64 14.9 ;
         RECT 23.44 0.22 23.6 1.1 ;
-        RECT 23.44 14.36 23.6 14.9 ;
+        RECT 24.4 14.02 24.56 14.9 ;
         RECT 25.36 0.22 25.52 1.1 ;
-        RECT 25.36 7.78 25.52 8.66 ;
         RECT 27.28 0.22 27.44 1.1 ;
       LAYER Metal2 ;
-        RECT 27.26 -0.145 27.46 15.265 ;
+        RECT 25.82 -0.145 26.02 15.265 ;
     END
   END VSS
   OBS
@@ -219,7 +240,7 @@ MACRO gd_timer
       RECT 1.36 8.99 2.71 9.15 ;
       RECT 1.36 9.15 1.52 10.69 ;
       RECT 1.75 13.465 2.09 13.755 ;
-      RECT 1.775 5.51 21.745 5.72 ;
+      RECT 1.775 5.51 22.225 5.72 ;
       RECT 2.71 1.365 3.05 1.655 ;
       RECT 2.71 8.925 3.05 9.215 ;
       RECT 3.28 0.5 3.44 1.43 ;
@@ -280,8 +301,6 @@ MACRO gd_timer
       RECT 12.88 8.06 13.04 8.99 ;
       RECT 12.88 8.99 14.23 9.15 ;
       RECT 12.88 9.15 13.04 10.69 ;
-      RECT 13.27 13.465 13.61 13.755 ;
-      RECT 13.295 6.37 23.185 6.58 ;
       RECT 13.79 13.055 14.05 13.345 ;
       RECT 13.84 11.99 14 13.055 ;
       RECT 13.84 13.345 14 13.53 ;
@@ -296,7 +315,7 @@ MACRO gd_timer
       RECT 14.8 9.15 14.96 10.69 ;
       RECT 15.19 1.365 15.53 1.655 ;
       RECT 15.19 13.465 15.53 13.755 ;
-      RECT 15.215 4.65 24.625 4.86 ;
+      RECT 15.215 4.65 21.745 4.86 ;
       RECT 15.71 1.775 15.97 2.065 ;
       RECT 15.76 0.5 15.92 1.775 ;
       RECT 15.76 11.99 15.92 13.53 ;
@@ -307,7 +326,7 @@ MACRO gd_timer
       RECT 16.72 8.99 18.07 9.15 ;
       RECT 16.72 9.15 16.88 10.69 ;
       RECT 17.11 13.465 17.45 13.755 ;
-      RECT 17.615 4.22 22.705 4.43 ;
+      RECT 17.615 4.22 24.145 4.43 ;
       RECT 17.63 1.775 17.89 2.065 ;
       RECT 17.68 0.5 17.84 1.43 ;
       RECT 17.68 1.43 19.03 1.59 ;
@@ -317,42 +336,28 @@ MACRO gd_timer
       RECT 17.68 13.53 19.03 13.69 ;
       RECT 17.68 13.69 17.84 14.62 ;
       RECT 18.07 8.925 18.41 9.215 ;
-      RECT 18.64 9.4 20.51 9.56 ;
-      RECT 18.64 9.56 18.8 10.69 ;
       RECT 19.03 1.365 19.37 1.655 ;
       RECT 19.03 13.465 19.37 13.755 ;
-      RECT 19.535 6.8 24.145 7.01 ;
+      RECT 19.535 6.8 23.185 7.01 ;
       RECT 19.55 13.055 19.81 13.345 ;
       RECT 19.6 11.99 19.76 13.055 ;
       RECT 19.6 13.345 19.76 13.53 ;
       RECT 19.6 13.53 20.95 13.69 ;
       RECT 19.6 13.69 19.76 14.62 ;
-      RECT 20.51 9.335 20.77 9.625 ;
-      RECT 20.56 8.06 20.72 9.335 ;
-      RECT 20.56 9.625 20.72 10.69 ;
       RECT 20.95 13.465 21.29 13.755 ;
-      RECT 20.975 5.94 25.105 6.15 ;
-      RECT 21.47 13.055 21.73 13.12 ;
-      RECT 21.47 13.12 21.73 13.345 ;
+      RECT 21.47 13.055 21.73 13.345 ;
+      RECT 21.52 11.99 21.68 13.055 ;
       RECT 21.52 13.345 21.68 14.62 ;
-      RECT 21.73 13.12 22.64 13.28 ;
       RECT 21.91 1.365 22.25 1.655 ;
-      RECT 21.91 8.925 22.25 9.215 ;
-      RECT 21.91 13.465 22.25 13.755 ;
       RECT 22.48 0.5 22.64 1.43 ;
       RECT 22.48 1.43 23.83 1.59 ;
       RECT 22.48 1.59 22.64 3.13 ;
-      RECT 22.48 11.99 22.64 13.12 ;
-      RECT 22.87 8.925 23.21 9.215 ;
+      RECT 22.87 13.465 23.21 13.755 ;
       RECT 23.83 1.365 24.17 1.655 ;
       RECT 23.83 13.465 24.17 13.755 ;
-      RECT 24.35 13.055 24.61 13.345 ;
       RECT 24.4 0.5 24.56 1.84 ;
       RECT 24.4 1.84 26.27 2 ;
       RECT 24.4 2 24.56 3.13 ;
-      RECT 24.4 11.99 24.56 13.055 ;
-      RECT 24.4 13.345 24.56 14.62 ;
-      RECT 24.79 8.925 25.13 9.215 ;
       RECT 26.27 1.775 26.53 2.065 ;
       RECT 26.32 0.5 26.48 1.775 ;
       RECT 26.32 2.065 26.48 3.13 ;
@@ -399,38 +404,33 @@ MACRO gd_timer
       RECT 17.185 5.95 17.375 6.14 ;
       RECT 17.665 1.825 17.855 2.015 ;
       RECT 17.665 4.23 17.855 4.42 ;
-      RECT 19.105 5.95 19.295 6.14 ;
-      RECT 19.105 8.975 19.295 9.165 ;
       RECT 19.585 1.825 19.775 2.015 ;
       RECT 19.585 6.81 19.775 7 ;
       RECT 19.585 13.105 19.775 13.295 ;
+      RECT 20.065 5.95 20.255 6.14 ;
       RECT 20.065 8.975 20.255 9.165 ;
-      RECT 20.545 6.38 20.735 6.57 ;
-      RECT 20.545 9.385 20.735 9.575 ;
-      RECT 21.025 5.95 21.215 6.14 ;
-      RECT 21.505 5.52 21.695 5.71 ;
+      RECT 21.505 4.66 21.695 4.85 ;
       RECT 21.505 13.105 21.695 13.295 ;
       RECT 21.985 1.415 22.175 1.605 ;
-      RECT 21.985 5.95 22.175 6.14 ;
+      RECT 21.985 5.52 22.175 5.71 ;
       RECT 21.985 8.975 22.175 9.165 ;
-      RECT 21.985 13.515 22.175 13.705 ;
-      RECT 22.465 4.23 22.655 4.42 ;
-      RECT 22.945 6.38 23.135 6.57 ;
-      RECT 22.945 8.975 23.135 9.165 ;
-      RECT 23.425 9.385 23.615 9.575 ;
-      RECT 23.905 6.81 24.095 7 ;
+      RECT 22.465 6.38 22.655 6.57 ;
+      RECT 22.465 9.385 22.655 9.575 ;
+      RECT 22.945 6.81 23.135 7 ;
+      RECT 22.945 13.515 23.135 13.705 ;
+      RECT 23.425 5.95 23.615 6.14 ;
+      RECT 23.425 13.105 23.615 13.295 ;
+      RECT 23.905 4.23 24.095 4.42 ;
       RECT 23.905 13.515 24.095 13.705 ;
-      RECT 24.385 4.66 24.575 4.85 ;
-      RECT 24.385 13.105 24.575 13.295 ;
-      RECT 24.865 5.95 25.055 6.14 ;
-      RECT 24.865 8.975 25.055 9.165 ;
+      RECT 25.345 3.685 25.535 3.875 ;
+      RECT 25.345 11.245 25.535 11.435 ;
+      RECT 25.825 -0.095 26.015 0.095 ;
+      RECT 25.825 7.465 26.015 7.655 ;
+      RECT 25.825 15.025 26.015 15.215 ;
       RECT 26.305 1.825 26.495 2.015 ;
       RECT 26.305 5.09 26.495 5.28 ;
-      RECT 26.785 3.685 26.975 3.875 ;
-      RECT 26.785 11.245 26.975 11.435 ;
-      RECT 27.265 -0.095 27.455 0.095 ;
-      RECT 27.265 7.465 27.455 7.655 ;
-      RECT 27.265 15.025 27.455 15.215 ;
+      RECT 26.785 5.95 26.975 6.14 ;
+      RECT 27.265 6.38 27.455 6.57 ;
     LAYER Metal2 ;
       RECT 0.86 5.04 1.06 9.215 ;
       RECT 1.82 5.47 2.02 13.755 ;
@@ -441,28 +441,16 @@ MACRO gd_timer
       RECT 10.46 1.365 10.66 4.47 ;
       RECT 10.94 1.775 11.14 5.76 ;
       RECT 12.38 1.365 12.58 4.9 ;
-      RECT 13.34 6.33 13.54 13.755 ;
       RECT 13.82 6.76 14.02 13.345 ;
       RECT 14.3 1.365 14.5 5.76 ;
       RECT 15.26 1.365 15.46 4.9 ;
       RECT 15.74 1.775 15.94 4.47 ;
       RECT 17.66 1.775 17.86 4.47 ;
       RECT 19.58 6.76 19.78 13.345 ;
-      RECT 20.54 6.33 20.74 9.625 ;
-      RECT 21.02 5.9 21.22 10.405 ;
-      RECT 21.22 10.16 21.5 10.36 ;
-      RECT 21.5 2.555 21.7 5.76 ;
-      RECT 21.5 10.115 21.7 13.345 ;
-      RECT 21.7 2.6 21.98 2.8 ;
-      RECT 21.98 1.365 22.18 2.845 ;
-      RECT 21.98 5.9 22.18 9.215 ;
-      RECT 21.98 10.115 22.18 13.755 ;
-      RECT 22.18 10.16 22.46 10.36 ;
-      RECT 22.46 4.18 22.66 10.405 ;
-      RECT 22.94 6.33 23.14 9.215 ;
-      RECT 23.9 6.76 24.1 13.755 ;
-      RECT 24.38 4.61 24.58 13.345 ;
-      RECT 24.86 5.9 25.06 9.215 ;
+      RECT 21.5 4.61 21.7 13.345 ;
+      RECT 21.98 1.365 22.18 5.76 ;
+      RECT 22.94 6.76 23.14 13.755 ;
+      RECT 23.9 4.18 24.1 13.755 ;
       RECT 26.3 1.775 26.5 5.33 ;
   END
 END gd_timer

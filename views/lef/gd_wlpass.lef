@@ -6,7 +6,7 @@ MACRO gd_wlpass
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN gd_wlpass 0 0 ;
-  SIZE 3.84 BY 3.78 ;
+  SIZE 2.88 BY 3.78 ;
   SYMMETRY X ;
   SITE CoreSite ;
   PIN WL
@@ -14,7 +14,7 @@ MACRO gd_wlpass
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.45 3.84 1.75 ;
+        RECT 0 1.45 2.88 1.75 ;
     END
   END WL
   PIN VDD
@@ -22,7 +22,7 @@ MACRO gd_wlpass
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 3.84 4 ;
+        RECT 0 3.56 2.88 4 ;
     END
   END VDD
   PIN VSS
@@ -30,7 +30,7 @@ MACRO gd_wlpass
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.84 0.22 ;
+        RECT 0 -0.22 2.88 0.22 ;
     END
   END VSS
 END gd_wlpass

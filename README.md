@@ -212,7 +212,7 @@ SE is a Metal4 spine from cell edge to cell edge; one SE per decoder column. Num
 reports/wldrv_clk.md; no Liberty view yet.
 
 `gd_wldrvclkh_0` / `gd_wldrvclkh_1` (pins DOT VG SE0 SE1 WL): the same circuit in one half row
-(7.68 x 3.78), for two half-row bit rows per decoder row. The driver column holds per row _0 as
+(8.64 x 3.78), for two half-row bit rows per decoder row. The driver column holds per row _0 as
 drawn (WL at y 1.60) and _1 mirrored above it (WL at 5.96); both restore the row's dot, SE0 fires
 the lower wordline and SE1 the upper. SE0, SE1 and VG are Metal4 spines edge to edge (x 0.48,
 0.96, 1.44); the dot enters on Metal3 at the left edge and rises on Metal2 to the mirrored cell.

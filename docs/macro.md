@@ -34,7 +34,7 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
 - Registers: gd_areg (positive-edge master-slave, static, Q and QB buffered for ~100 fF);
   reports/areg.md.
 - Decoder rows: gd_menand2/3 (64 words: gd_menand3, A5..A3) with a pair of half-row clocked
-  wordline drivers gd_wldrvclkh_0 / _1 (reports/wldrv_clkh.md) and gd_wlpass (3.84 um, the
+  wordline drivers gd_wldrvclkh_0 / _1 (reports/wldrv_clkh.md) and gd_wlpass (2.88 um, the
   wordlines to the bits, so the driver column is as wide as the control cells under it).
 - Bias: gd_vgref and gd_clamp in the two rows under the slices (bipolar sections stack on
   bipolar sections), gd_febias and gd_iref in the register rows; VB rises on a Metal4 strap with a

@@ -50,7 +50,7 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | gd_febias | 6.72 x 7.56 | 50.8 |
 | gd_wldrv_1 / gd_wldrv_2 / gd_wldrv_cmos | 10.56 / 13.44 / 9.60 x 7.56 | 79.8 / 101.6 / 72.6 |
 | gd_wldrvclk_1 / gd_wldrvclk_2 | 8.64 / 12.48 x 7.56 | 65.3 / 94.3 |
-| gd_wldrvclkh_0 / gd_wldrvclkh_1 (half row, one wordline each) | 7.68 x 3.78 | 29.0 |
+| gd_wldrvclkh_0 / gd_wldrvclkh_1 (half row, one wordline each) | 8.64 x 3.78 | 32.7 |
 | gd_areg | 7.68 x 7.56 | 58.1 |
 | gd_precharge | 0.96 x 7.56 | 7.26 |
 | gd_colmux4, gd_colmux4p | 3.84 x 7.56 | 29.03 |

@@ -9,9 +9,10 @@ wordline. Pins DOT VG SE0 SE1 WL VDD VSS in both (the other clock passes through
 
 | cell | size um | area um2 | per wordline |
 |---|---|---|---|
-| gd_wldrvclkh_0 / _1 | 7.68 x 3.78 | 29.0 | 29.0 um2 (gd_wldrvclk_1: 8.64 x 7.56, 65.3 um2) |
+| gd_wldrvclkh_0 / _1 | 8.64 x 3.78 | 32.7 | 32.7 um2 (gd_wldrvclk_1: 8.64 x 7.56, 65.3 um2) |
 
-Layout (guidedot/cells/wldrvh.py): NMOS strip DOT | VG | NX | SE | X | SE | NX; MPRE shares the
+Layout (guidedot/cells/wldrvh.py): NMOS strip DOT | VG | NX | VG | DOT | VG | NX | SE | X | SE | NX
+(the common gate MCG in three fingers); Y's PMOS in two fingers; MPRE shares the
 second foot finger's poly; the keeper lies left of MPRE along the top of the PMOS band from 0.10 um
 off the left edge (the ME slice keeps its devices 2 um from its edge) and shares MPRE's X
 diffusion, its gate dropping on Metal1 to the VSS rail left of the NMOS; the common gate reaches
@@ -44,15 +45,28 @@ times (largest value in the table).
 <!-- table: make wldrvclkh (build/sim/wldrvh_table.md) -->
 | corner | VDD V | setup ps | select A0->WL ps, lower | select A0->WL ps, upper | select SE->WL ps, lower | select SE->WL ps, upper | deselect SE->WL ps, lower | deselect SE->WL ps, upper | max unselected WL mV | dot high / low V | VG V | drivers idle nA | function |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 1.20 | 100 | 390 / 405 | 359 / 367 | 251 / 265 / 280 | 234 / 242 | 152 / 152 / 152 | 152 / 152 | 0.1 | 0.395 / 0.014 | 0.901 | 3.49 | ok |
-| slow | 1.08 | 126 | 587 / 639 | 536 / 557 | 400 / 436 / 488 | 385 / 406 | 246 / 247 / 247 | 247 / 247 | 0.1 | 0.381 / 0.011 | 0.848 | 18.40 | ok |
-| fast | 1.32 | 100 | 293 / 296 | 276 / 278 | 162 / 168 / 171 | 151 / 153 | 96 / 96 / 96 | 96 / 96 | 0.0 | 0.458 / 0.020 | 0.976 | 6.39 | ok |
+| typ | 1.20 | 100 | 318 / 323 | 310 / 314 | 173 / 193 / 198 | 185 / 189 | 165 / 165 / 165 | 166 / 166 | 0.1 | 0.396 / 0.013 | 0.901 | 3.84 | ok |
+| slow | 1.08 | 126 | 478 / 490 | 465 / 472 | 280 / 327 / 339 | 314 / 321 | 267 / 267 / 267 | 267 / 268 | 0.2 | 0.382 / 0.011 | 0.848 | 21.53 | ok |
+| fast | 1.32 | 100 | 247 / 248 | 243 / 244 | 111 / 122 / 123 | 118 / 119 | 105 / 105 / 105 | 105 / 105 | 0.1 | 0.459 / 0.020 | 0.976 | 6.59 | ok |
+
 <!-- end table -->
 
 (drivers idle: all eight drivers of the bank together, before the first window.)
 
-The table above was made again at 716e673 (`make wldrvclkh`, 38 s on 4 cores beside other runs),
-with every cell's extraction checked (guidedot/signoff/pexwrap.py). The one written with this
+The table above was made at COMMIT_X (`make wldrvclkh`), with the common gate MCG in three
+fingers and Y's PMOS in two (reports/read_speed.md, wl_mcg3_yskew): select 58..82 ps earlier at typ
+(A0->WL 390..405 -> 318..323 ps, SE->WL 234..280 -> 173..198 ps), deselect 13 ps later (152 -> 165
+ps; 246 -> 267 ps at slow, as X's precharge now lifts three MCG drains), the unselected wordlines
+and the dot levels as before, idle current 10..17 % higher. The one-finger table, made at 716e673
+(`make wldrvclkh`, 38 s on 4 cores beside other runs):
+
+| corner | VDD V | setup ps | select A0->WL ps, lower | select A0->WL ps, upper | select SE->WL ps, lower | select SE->WL ps, upper | deselect SE->WL ps, lower | deselect SE->WL ps, upper | max unselected WL mV | dot high / low V | VG V | drivers idle nA | function |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 1.20 | 100 | 390 / 405 | 359 / 367 | 251 / 265 / 280 | 234 / 242 | 152 / 152 / 152 | 152 / 152 | 0.1 | 0.395 / 0.014 | 0.901 | 3.49 | ok |
+| slow | 1.08 | 126 | 587 / 639 | 536 / 557 | 400 / 436 / 488 | 385 / 406 | 246 / 247 / 247 | 247 / 247 | 0.1 | 0.381 / 0.011 | 0.848 | 18.40 | ok |
+| fast | 1.32 | 100 | 293 / 296 | 276 / 278 | 162 / 168 / 171 | 151 / 153 | 96 / 96 / 96 | 96 / 96 | 0.0 | 0.458 / 0.020 | 0.976 | 6.39 | ok |
+
+Every cell's extraction in both was checked (guidedot/signoff/pexwrap.py). The one written with this
 report (f6ed063) predates later changes to gd_menand3, the half-row drivers' layout and gd_vgref;
 its rows, kept for comparison (select times moved by -13..+56 ps, the deselect, levels and
 currents not):
@@ -65,18 +79,22 @@ currents not):
 
 ## Against gd_wldrvclk_1 (reports/wldrv_clk.md, 64 columns)
 
+gd_wldrvclk_1 is the one-finger circuit; clkh columns: the three-finger table above (the one-finger
+half-row cells in brackets).
+
 | corner | A0->WL ps: clk_1 / clkh | SE->WL ps: clk_1 / clkh | deselect ps: clk_1 / clkh | idle per driver nA: clk_1 / clkh |
 |---|---|---|---|---|
-| typ | 385 / 359..405 | 260 / 234..280 | 152 / 152 | 0.43 / 0.44 |
-| slow | 579 / 536..639 | 429 / 385..488 | 243 / 247 | 2.24 / 2.30 |
-| fast | 292 / 276..296 | 167 / 151..171 | 97 / 96 | 0.80 / 0.80 |
+| typ | 385 / 310..323 (359..405) | 260 / 173..198 (234..280) | 152 / 165 (152) | 0.43 / 0.48 (0.44) |
+| slow | 579 / 465..490 (536..639) | 429 / 280..339 (385..488) | 243 / 267 (247) | 2.24 / 2.69 (2.30) |
+| fast | 292 / 243..248 (276..296) | 167 / 111..123 (151..171) | 97 / 105 (96) | 0.80 / 0.82 (0.80) |
 
-The same circuit gives the same times within about 15 % (the lower cell's select up to 14 % slower
-at slow, the upper's up to 10 % faster): the half-row layout adds no wire that matters to X or the
-buffer. Differences of the benches: here
+With one finger the same circuit gave the same times within about 15 % (the lower cell's select up
+to 14 % slower at slow, the upper's up to 10 % faster): the half-row layout adds no wire that
+matters to X or the buffer. Differences of the benches: here
 the ME slice is gd_menand3 (gd_menand4_n1 there) and each of four rows has its own slice and two
 drivers on the dot (there 16 rows of one driver, 15 on one shared deselected dot), so the dot
-carries two common-gate sources here. Each wordline driver takes 44 % of gd_wldrvclk_1's area.
+carries two common-gate sources here. Each wordline driver takes 50 % of gd_wldrvclk_1's area
+(44 % with one finger).
 
 Not done: no Liberty view; no mismatch Monte Carlo; gd_abut_std (kit cells around each row cell)
 does not take half-row cells yet (its islands assume a VSS rail on both edges); the driver column
