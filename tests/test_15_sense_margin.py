@@ -4,10 +4,13 @@
     of the miss; one bit of one read short among many fails that read alone; the sigma terms
     combine as a root sum of squares, and a term that is not a number, or negative, raises; the
     least margin and the REF spread are taken over every read whatever their order.
-(b) A deliberate test bug: the rom16x4's CDL with gd_timer's replica input on the reference
-    row's bitline (tests/faults/netlists.py, replica_on_reference_bitline): SAE fires a
-    wordline-driver stage early and the 6-sigma gate fails it; the design as built, the same
-    reads at typ, passes it (sigma computed here: tests/conftest.py, sense_sigma).
+(b) Deliberate test bugs in the rom16x4's CDL (tests/faults/netlists.py): gd_timer's replica
+    input on its own PCHB_N (replica_on_precharge_signal): SAE fires before any wordline opens
+    and the 6-sigma gate fails it; the design as built, the same reads at typ, passes it (sigma
+    computed here: tests/conftest.py, sense_sigma). The replica input on the reference row's
+    bitline (replica_on_reference_bitline) fires SAE a wordline-driver stage (about 100 ps)
+    early; since 8fcf56b those reads still clear 6 sigma, so the gate does not catch it: a row of
+    reports/unmet.md, and the test checks that the row still holds.
 The gate on the read-backs themselves: tests 13 (rom16x4, typ) and 14 (rom16x4 at slow, the
 64x16's covering reads at typ)."""
 from __future__ import annotations
@@ -23,7 +26,7 @@ from guidedot.rom.config import read_config
 from guidedot.rom.plan import plan
 
 from conftest import ROOT
-from faults.netlists import replica_on_reference_bitline
+from faults.netlists import replica_on_precharge_signal, replica_on_reference_bitline
 
 SIGMA = 0.025
 EDGE = 6 * SIGMA      # the gate as docs/macro.md states it (6 sigma), not the bench's constant
@@ -86,26 +89,51 @@ def test_terms_combine_and_refuse_garbage():
         S.short_reads(_run([0.3]), float("nan"))
 
 
-def test_sae_early_fails_the_gate(monkeypatch, sense_sigma):
-    """Deliberate test bug: gd_timer's replica input on the reference row's bitline in a copy of
-    rom16x4's CDL (replica_on_reference_bitline, monkeypatched into macro_cdl). rom16x4, its
-    covering reads at typ: as built every read clears 6 sigma; with the copy, SAE comes earlier and
-    reads fall short."""
+@pytest.fixture(scope="module")
+def covering16():
+    """rom16x4's covering reads at typ on the CDL as built, and the configuration."""
     cfg = read_config(ROOT / "tests/cases/rom16x4.yaml")
-    reads = M.covering_vectors(plan(cfg))
-    sa, ref = sense_sigma("typ")
-    good = M.simulate(cfg, "typ", reads=reads)
-    assert good.errors() == []
-    assert S.short_reads(good, S.Budget(sa, ref, S.pattern_sigma(good)).sigma) == []
+    return cfg, M.simulate(cfg, "typ", reads=M.covering_vectors(plan(cfg)))
+
+
+def _with_fault(monkeypatch, cfg, fault, tag):
+    """The covering reads at typ on a copy of the macro's CDL that `fault` damaged."""
     built = M.macro_cdl
 
     def damaged(p):
         text, leaves = built(p)
-        return replica_on_reference_bitline(text), leaves
+        return fault(text), leaves
     monkeypatch.setattr(M, "macro_cdl", damaged)
-    bad = M.simulate(cfg, "typ", reads=reads, tag="_replica_on_rbl0")
+    return M.simulate(cfg, "typ", reads=M.covering_vectors(plan(cfg)), tag=tag)
+
+
+def test_sae_before_the_wordline_fails_the_gate(monkeypatch, sense_sigma, covering16):
+    """Deliberate test bug: gd_timer's replica input on PCHB_N in a copy of rom16x4's CDL
+    (replica_on_precharge_signal, monkeypatched into macro_cdl). rom16x4, its covering reads at
+    typ: as built every read clears 6 sigma; with the copy, SAE comes earlier and reads fall
+    short."""
+    cfg, good = covering16
+    sa, ref = sense_sigma("typ")
+    assert good.errors() == []
+    assert S.short_reads(good, S.Budget(sa, ref, S.pattern_sigma(good)).sigma) == []
+    bad = _with_fault(monkeypatch, cfg, replica_on_precharge_signal, "_replica_on_pchb_n")
     assert max(w.t_sae for w in bad.words) < min(good.t_sae), "SAE did not come earlier"
     assert S.short_reads(bad, S.Budget(sa, ref, S.pattern_sigma(bad)).sigma)
+
+
+def test_sae_a_stage_early_is_an_unmet_row(monkeypatch, sense_sigma, covering16):
+    """Deliberate test bug that the gate no longer catches (reports/unmet.md, "Damaged copy: SAE a
+    wordline-driver stage early"): gd_timer's replica input on the reference row's bitline in a
+    copy of rom16x4's CDL (replica_on_reference_bitline). SAE still comes earlier; its reads still
+    clear 6 sigma. When they stop clearing it, the row goes and this case returns to the caught
+    ones."""
+    cfg, good = covering16
+    sa, ref = sense_sigma("typ")
+    bad = _with_fault(monkeypatch, cfg, replica_on_reference_bitline, "_replica_on_rbl0")
+    assert max(w.t_sae for w in bad.words) < min(good.t_sae), "SAE did not come earlier"
+    short = S.short_reads(bad, S.Budget(sa, ref, S.pattern_sigma(bad)).sigma)
+    assert not short, f"now caught ({short}): the row of reports/unmet.md goes"
+    assert "SAE a wordline-driver stage early" in (ROOT / "reports/unmet.md").read_text()
 
 
 def _sided(*reads: tuple[int, list[float]]):

@@ -14,7 +14,9 @@ names the check that must catch the fault; none of them is reached from guidedot
                                 gd_senseamp, gd_outlatch, gd_wldrv_1: Icarus vs ngspice (test_43)
   csq_ignored                   gd_timer             timer check, read c (test_08)
   level_sensitive_set           gd_timer             timer check, read a against the long CLK (test_08)
-  replica_on_reference_bitline  a macro's CDL        6-sigma margin at the SAE instant (test_15)
+  replica_on_reference_bitline  a macro's CDL        not caught since 8fcf56b: the reads clear 6 sigma (a row
+                                of reports/unmet.md; test_15 checks the row still holds)
+  replica_on_precharge_signal   a macro's CDL        6-sigma margin at the SAE instant (test_15)
   coupled_lines(net, nbrs, ff)  a macro's extraction 6-sigma margin of the stored 0s after extraction (test_16)
   iref_switch_bypassed          gd_iref              EN-low current (test_08)
   drop_one_pmos_finger          gd_decap_*           capacitance floor (test_22)
@@ -181,6 +183,14 @@ def replica_on_reference_bitline(text: str) -> str:
     stage before the data wordlines, so SAE fires that much early. Caught by: the 6-sigma margin
     at the SAE instant."""
     return _one(r"^(Xtimer \S+ \S+ )RBL3( )", r"\1RBL0\2", text, "Xtimer with TBL on RBL3")
+
+
+def replica_on_precharge_signal(text: str) -> str:
+    """Deliberate test bug: in a macro's CDL, gd_timer's replica input TBL on its own PCHB_N
+    instead of the replica bitline RBL3. PCHB_N falls as the read begins, before any wordline
+    opens, so SAE fires before the bitlines have moved. Caught by: the 6-sigma margin at the SAE
+    instant."""
+    return _one(r"^(Xtimer \S+ \S+ )RBL3( )", r"\1PCHB_N\2", text, "Xtimer with TBL on RBL3")
 
 
 def coupled_lines(net: str, neighbours: tuple[str, ...], ff: float) -> Edit:

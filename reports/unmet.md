@@ -19,3 +19,4 @@ it measures the target met (and the report it names says so).
 | Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | since the replica timer (commit 5019c0f) only rom16x4 at typ: period 1856 ps, A setup (reports/readback.md); every other limit of reports/readback.md is of the fixed-chain timer (commit 3f2bcfa and before) and stands as history; rom44x7 never searched. After extraction (8b34ca1): rom16x4 2750 ps typ, 4425 ps slow; the 64x16 3062 ps typ, 5000 ps slow; setup and hold not searched after extraction, fast not searched | reports/readback.md | `python -m guidedot.bench.macro_read CONFIG --search ... --range FAIL PASS` |
 | The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | rom16x4 every word at typ and its covering reads at slow (every word at slow not in CI: the 2-core budget); the 64x16 at typ on its covering reads split between the images (checkerboard lower half rows, address image upper; every wordline once, every amp both values) and the address image with words 5 and 12 swapped failing at exactly those reads ; after extraction, rom64x4_adverse's covering reads at typ at 6 sigma on both sides and the coupling put back failing (test_16) | tests/test_14_macro_corners.py, tests/test_16_macro_extracted.py, reports/ci_time.md | `make test` |
 | Clock-to-DOUT and the shortest period with the sense instant from the replica bitline | no later than with the fixed chain: 64x16 typ clock-to-DOUT <= 1.12..1.17 ns; shortest period no longer (rom16x4 typ 1288 ps) | 64x16 covering reads at typ 1.37..1.43 ns (SAE 1.05..1.08 ns after CLK against 0.835 ns; the replica trips 85 ps after the wordline and SAE follows 280 ps later: the trip gate waits for TBL's slope, the NAND into gd_saedrv's 16 fingers, the 17 amps; the amp resolves 175 ps after SAE as the stored-1 line has fallen to 0.45 V); rom16x4 typ shortest period 1856 ps (the timer resets only when the replica's precharge has brought TBL back: a pull-up on TBL at RUN's end, or a reset from RUN, would take it out). Where the time goes (guidedot.bench.stages, covering reads, 4 ns, the circuit of b240ae1): 64x16 CDL typ CLK -> WL 701..729, WL -> replica trip 93..95, trip -> SAE 291, SAE -> DOUT 318..332, clock-to-DOUT 1429..1445 ps; CDL slow 1119..1203 / 152..155 / 464..465 / 510..526 / 2297..2328 ps; flat-extracted typ 838..948 / 210..219 / 415..417 / 422..436 / 1979..2011 ps. Leaf-cell variants before layout (reports/read_speed.md) take up to 223 ps back on rom16x4 at typ on the CDL with both sides still above 9.9 sigma; none is drawn | reports/readback.md, reports/read_speed.md | `python -m guidedot.bench.stages CONFIG --corner C [--netlist pex]`; `python -m guidedot.bench.macro_read CONFIG --search period --range FAIL PASS` |
+| Damaged copy: SAE a wordline-driver stage early (gd_timer's replica input on the reference row's bitline RBL0 in a copy of rom16x4's CDL) | caught by the 6-sigma margin at the SAE instant (tests/faults/netlists.py, replica_on_reference_bitline) | not caught since the read path was drawn faster (commit 8fcf56b): SAE comes 81..107 ps earlier (707 ps after CLK against 788..818), and the covering reads at typ still clear 6 sigma (least margin stored 0 +241 mV, stored 1 +264 mV against +242 / +343 mV as built; the gate 141 mV): the stored-1 side's surplus takes the stage. A copy with SAE before any wordline (the replica input on PCHB_N) is caught; this one still runs and is checked to stay a miss | tests/test_15_sense_margin.py | `python -m pytest tests/test_15_sense_margin.py -k sae` |

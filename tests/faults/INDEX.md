@@ -115,7 +115,8 @@ table and those docstrings agree.
 | `tests/test_13_macro_read.py::test_a_run_names_its_commit_or_fails` | ROOT outside any repository | commit(): RuntimeError |
 | `tests/test_14_macro_corners.py::test_address_image_with_two_words_swapped_fails` | words 5 and 12 swapped in the expectation | errors(): exactly those two reads |
 | `tests/test_14_macro_corners.py::test_report_row_check_catches_a_wrong_row` | the committed 64x16 checkerboard row with the energy doubled, edges or ends swapped, a count changed, a number garbled; the section gone, a column short, the row twice | _row_mismatches, _ci64_row: each caught |
-| `tests/test_15_sense_margin.py::test_sae_early_fails_the_gate` | replica_on_reference_bitline in rom16x4's CDL | 6-sigma gate: reads fall short |
+| `tests/test_15_sense_margin.py::test_sae_before_the_wordline_fails_the_gate` | replica_on_precharge_signal in rom16x4's CDL | 6-sigma gate: reads fall short |
+| `tests/test_15_sense_margin.py::test_sae_a_stage_early_is_an_unmet_row` | replica_on_reference_bitline in rom16x4's CDL | not caught since 8fcf56b (reads clear 6 sigma): a row of reports/unmet.md, checked to hold |
 | `tests/test_15_sense_margin.py::test_judge_refuses_what_it_cannot_judge` | stand-in sweeps: no run, no compared read, undecided, a wrong word, a corner without terms | judge: a miss naming the run |
 | `tests/test_15_sense_margin.py::test_command_exit_status` | stand-in sweeps short of the gate or with no read | sense_margin command: exit 1 naming the run |
 | `tests/test_15_sense_margin.py::test_amp_sigma_refuses_undecided_or_repeated_samples` | stand-in Monte Carlo batches: an undecided sample, two alike | sa_sigma: ValueError |
