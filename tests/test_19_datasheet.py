@@ -289,7 +289,7 @@ def test_report_as_it_stands_reads():
     figs = read_figures("rom16x4")
     assert figs.corners and figs.extracted and figs.periods and figs.limits
     assert all(r.source.commit for r in figs.corners + figs.periods + figs.limits)
-    assert {r.source.commit for r in figs.corners if r.source.current} == {"5019c0f"}
+    assert {r.source.commit for r in figs.corners if r.source.current} == {"c8962d0", "5019c0f"}
 
 
 @pytest.mark.parametrize("case", MEASURED)

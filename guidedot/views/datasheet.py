@@ -540,23 +540,20 @@ def datasheet(p, g, figures: Figures, picture: str | None, pins: list[tuple[str,
     use = t.METAL_USE
     out = [f"# {p.name}: ROM, {cfg.words} words x {cfg.bits} bits", "",
            f"Content `{_show(cfg.content.path)}`, configuration `{_show(cfg.path)}`. Written by "
-           "guidedot.views.datasheet; every figure names its source (a source column or a footnote).", ""]
-    if picture:
-        out += [f"![layout]({picture})", ""]
+           "guidedot.views.datasheet; every figure names its source (a source column or a footnote)."
+           + (f" ![layout]({picture})" if picture else ""), ""]
     out += ["## Size, grid and metals", "", "| figure | value | source |", "|---|---|---|",
             f"| size W x H | {g.width:.2f} x {g.height:.2f} um | the footprint, its PR boundary (guidedot.rom.plan.geometry) |",
             *([f"| block (LEF SIZE) W x H | {block[0]:g} x {block[1]:g} um = {block[0] * block[1]:,.0f} um2 | "
                f"{p.name}.lef: every drawn shape, rounded out to the routing pitch |"] if block else []),
             f"| area | {area:,.0f} um2 | W x H |",
             f"| area per bit | {area / bits:.2f} um2 | area / ({cfg.words} x {cfg.bits}) |",
-            f"| row pitch | {t.ROW_PITCH:g} um | guidedot/tech.py ROW_PITCH (two CoreSite rows) |",
-            f"| column pitch | {t.COL_PITCH:g} um | guidedot/tech.py COL_PITCH |",
-            f"| bit row (half row) | {t.HALF_ROW:g} um | guidedot/tech.py HALF_ROW |",
+            f"| row / column pitch, bit row | {t.ROW_PITCH:g} / {t.COL_PITCH:g} / {t.HALF_ROW:g} um | guidedot/tech.py "
+            "ROW_PITCH (two CoreSite rows), COL_PITCH, HALF_ROW |",
             f"| column mux | {cfg.column_mux}:1 | the configuration (column_mux) |",
-            f"| wordlines | {use['wordline']} | guidedot/tech.py METAL_USE |",
-            f"| bitlines | {use['bitline']} | guidedot/tech.py METAL_USE |",
-            f"| VDD / VSS | {use['VDD/VSS']} | guidedot/tech.py METAL_USE |",
-            f"| VCC and bias VB | {use['read-path supply VCC_RP and bias VB']} | guidedot/tech.py METAL_USE |", ""]
+            f"| wordlines / bitlines | {use['wordline']} / {use['bitline']} | guidedot/tech.py METAL_USE |",
+            f"| VDD / VSS; VCC and bias VB | {use['VDD/VSS']}; {use['read-path supply VCC_RP and bias VB']} | "
+            "guidedot/tech.py METAL_USE |", ""]
     out += ["## Pins", "", "| pin | direction | use | layer |", "|---|---|---|---|",
             *(f"| {n} | {d} | {u} | {layer} |" for n, d, u, layer in _pin_rows(pins or default_pins(p))), ""]
     if block:
@@ -577,6 +574,8 @@ def datasheet(p, g, figures: Figures, picture: str | None, pins: list[tuple[str,
     out += ["## Read from the pins after flat extraction", "", "| figure | typ | slow | fast |", "|---|---|---|---|",
             *_figure_rows(figures, notes, cfg.vcc_rp_nominal, PEX_SPEC), ""]
     out += ["## Against the kit's SRAM macros", "", *_kit_section(p, g, notes, kit), ""]
+    # a table follows its heading directly: the page stays within one page as footnotes grow
+    out = [ln for k, ln in enumerate(out) if not (ln == "" and k and out[k - 1].startswith("#"))]
     return "\n".join([*out, *notes.lines()]) + "\n"
 
 

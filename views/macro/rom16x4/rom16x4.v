@@ -5,10 +5,11 @@
 // at or beyond 16); CS low: DOUT holds. The first edge, and the first CS-high edge after a
 // CS-low one, only wakes the read path's bias, which CS switches: DOUT is X after it, and X
 // before the first edge. A CS or an address that is not 0 or 1 gives X.
-// Timing: the figures given to macro_model (typ; clock-to-DOUT: reports/readback.md line 77, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 61, names its runs'): the row rom16x4, typ (every word); period: reports/readback.md line 100, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 842b716: the row rom16x4, typ (runs 1500 fails, 4000 ok, 2750 ok, 2125, 2438, 2594, 2672 fail); setup_a: reports/readback.md line 299, "rom16x4 typ, the limits searched since the replica timer", commit 5019c0f (with uncommitted changes: the macro's wiring of TBL, reports and docs; no circuit): the row rom16x4, typ (setup search, VDD 1.2 V, VCC 1.2 V)), not measured by it:
+// Timing: the figures given to macro_model (typ; clock-to-DOUT: reports/readback.md line 242, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 226, names its runs'): the row rom16x4, typ (every word); period: reports/readback.md line 265, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 842b716: the row rom16x4, typ (runs 1500 fails, 4000 ok, 2750 ok, 2125, 2438, 2594, 2672 fail); setup_a: reports/readback.md line 144, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (setup search, VDD 1.2 V, VCC 1.2 V); hold_a: reports/readback.md line 146, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (hold search, VDD 1.2 V, VCC 1.2 V); setup_cs: reports/readback.md line 148, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (cs-setup search, VDD 1.2 V, VCC 1.2 V); hold_cs: reports/readback.md line 150, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (cs-hold search, VDD 1.2 V, VCC 1.2 V)), not measured by it:
 // clock-to-DOUT 1.651 rise / 1.705 fall, period 2.750, CLK high not measured / low not measured,
-// A setup 0.066 / hold not measured, CS setup not measured / hold not measured (ns).
-// Not measured, so not in the specify block: hold_a, setup_cs, hold_cs, width_high, width_low.
+// A setup 0.066 / hold 0.005, CS setup 0.045 / hold -0.016 (ns).
+// hold_cs given negative: written 0 ($setup / $hold take no negative limit).
+// Not measured, so not in the specify block: width_high, width_low.
 // The path delays apply when the simulator reads specify blocks (iverilog -gspecify).
 `timescale 1ns/1ps
 module rom16x4 (CLK, CS, A0, A1, A2, A3, DOUT0, DOUT1, DOUT2, DOUT3
@@ -51,6 +52,12 @@ module rom16x4 (CLK, CS, A0, A1, A2, A3, DOUT0, DOUT1, DOUT2, DOUT3
         $setup(A1, posedge CLK, 0.066);
         $setup(A2, posedge CLK, 0.066);
         $setup(A3, posedge CLK, 0.066);
+        $hold(posedge CLK, A0, 0.005);
+        $hold(posedge CLK, A1, 0.005);
+        $hold(posedge CLK, A2, 0.005);
+        $hold(posedge CLK, A3, 0.005);
+        $setup(CS, posedge CLK, 0.045);
+        $hold(posedge CLK, CS, 0.000);
         $period(posedge CLK, 2.750);
     endspecify
 endmodule

@@ -222,16 +222,19 @@ the lower wordline and SE1 the upper. SE0, SE1 and VG are Metal4 spines edge to 
 ## Read control
 
 One rising CLK edge per read (guidedot/cells/ctrl.py, ctrldrv.py, iref.py; test 08; benches
-`python -m guidedot.bench.ctrl`). `gd_timer` (23.04 x 15.12): an edge detector sets the RUN latch,
-a resettable delay chain of skewed stages resets it (stage counts N1 / N2 / N3 = 0 / 2 / 4 and
-the long devices' length are generator parameters); outputs PCHB_N, WIN, SAEP (SAE pre-driver)
-gated by CSQ, and EN = CSQ. Drivers in their rows' slots: `gd_rowctl` (reference row of the
-driver column: SE0 / SE1 = WIN & A2C / A2T onto the Metal4 spines, RWL = WIN, the upper
+`python -m guidedot.bench.ctrl`). `gd_timer` (27.84 x 15.12): an edge detector sets the RUN latch; the sense instant follows the
+replica bitline TBL through the trip gate SAEF = NAND(A5, CSQ, TBL) (PMOS in 2 / 2 / 3 fingers); three
+skewed stages after SAEF close the wordlines, end SAE and reset RUN; a five-stage fallback chain
+stands in when no wordline opens. Outputs PCHB_N, WIN, SAEW and SAEF (to gd_saedrv, abutted at the
+edge), EN = CSQ. Drivers in their rows' slots: `gd_rowctl` (reference row of the
+driver column: SE0 / SE1 = WIN & A2C / A2T, two-finger NAND2s, onto the Metal4 spines, RWL = WIN, the upper
 half-row wordline on VSS), `gd_pchdrv` (precharge row: PCHB), `gd_colsel` (mux row: SELB0..3 and
-the data-line PCHB), `gd_saedrv` (sense-amp row: SAE at `ctrldrv.SAE_Y`). `gd_iref`: the bias
-reference current into gd_febias's IREF, from a kit rppd, off while EN is low. After kpex, typ
-1.2 V: D1 (CLK -> WIN) 485 ps, D2 (CLK -> SAEP) 1009 ps, D3 (CLK -> end of RUN) 1441 ps; slow
-777 / 1633 / 2365 ps; fast 325 / 666 / 945 ps; shortest CLK high time 175 / 284 / 120 ps.
+the data-line PCHB), `gd_saedrv` (sense-amp row: SAE = NAND(SAEW, SAEF), four fingers, then a
+16-finger inverter onto the SAE line at `ctrldrv.SAE_Y`). `gd_iref`: the bias
+reference current into gd_febias's IREF, from a kit rppd, off while EN is low. After kpex, with
+the 64x16's replica load (guidedot.bench.ctrl, commit 8fcf56b): D1 (CLK -> WIN) 370 / 589 / 249 ps,
+D2 (CLK -> SAEF) 913 / 1473 / 625 ps, SAE at the far amp 1090 / 1757 / 744 ps, D3 (CLK -> end of
+RUN) 1891 / 3076 / 1262 ps at typ / slow / fast.
 
 ## Column read
 

@@ -50,8 +50,8 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   latch; the sense instant follows the array: the dummy group's fourth bitline (RBL3, the
   timer's TBL) holds a programmed bit on every data wordline, so whichever wordline opens
   discharges it as it discharges a data bitline, and SAE fires three stages after it falls
-  through the timer's trip gate (SAEF = NAND(A5, CSQ, TBL); SAEB =
-  NAND(window, SAEF); gd_saedrv's 16-finger inverter). The signal at SAE is then set by the
+  through the timer's trip gate (SAEF = NAND(A5, CSQ, TBL), its PMOS in 2 / 2 / 3 fingers;
+  gd_saedrv's SAEB = NAND(window, SAEF), four fingers, and its 16-finger inverter). The signal at SAE is then set by the
   array, not by a fixed chain: about the same at every size and corner (reports/readback.md).
   After SAEF three skewed stages: the wordlines close at the first, SAE ends at the second, the
   third resets RUN, so the precharge returns after SAE has fallen. A fallback chain (five stages

@@ -398,3 +398,62 @@ To take best_nolatch, the layout would change three cells and nothing else:
 The margin it costs is stored-0 only: -21 mV at typ and -16 mV at slow, against the 6-sigma gate's
 145 mV, leaving 91 mV (typ) and 56 mV (slow) of room. Then the extraction of that layout would
 show what the wiring leaves of the 168 ps; this study did not run it.
+
+## REF capacitor on REF (runs not tabled here)
+
+Variants best_nolatch_ref8 / _ref16 / _ref32 (best_nolatch plus an NMOS gate capacitor of 8, 16
+or 32 um2 on REF in gd_sa_ref, to hold REF when the 16 amps draw through it at SAE), on the tree of
+24491f4 with the leaf CDLs of 1c690fe, `python -m guidedot.bench.speed_study
+tests/cases/rom64x16_checker.yaml --corner typ --variants best_nolatch best_nolatch_ref8
+best_nolatch_ref16 best_nolatch_ref32 --wake cs-low --jobs 4 --work build/s49/variants`. Their table
+was not written into this report; the figures are those the runs printed (clock-to-DOUT, least
+margin stored 0 / stored 1): best_nolatch 1250..1289 ps, +236 / +383 mV; ref8 1212..1282 ps,
++186 / +421 mV; ref16 1190..1304 ps, +122 / +483 mV; ref32 1178..1356 ps, +63 / +548 mV. A
+negative: the capacitor slows REF's fall from its VDD precharge, so REF sits higher at SAE and the
+stored-0 side loses what the stored-1 side gains (ref16 and ref32 fall below the 6-sigma gate's
+145 mV). win_x2 and best_nolatch_win (the WIN inverter W2 in four fingers) were started and not
+run to the end: no figure.
+
+## Drawn: commit 8fcf56b
+
+The layout now draws best_nolatch with one change: SAEB's NAND left gd_timer for gd_saedrv (SAEW
+and SAEF abut at the two cells' shared edge), in four fingers instead of eight. With eight,
+SAEF's load (its own seven PMOS drains and S1's eight fingers) made SAEF fall so slowly once CSQ
+returned high after a deselected cycle that, on the cells' kpex netlists at slow, the timer bench's
+read d (CSQ high 500 ps before CLK) lost its RUN (test_08); with four it passes at every corner,
+and SAE comes 8 ps (typ) / 14 ps (slow) later in that bench. gd_rowctl: N0 and N1 two-finger
+NAND2s. gd_wldrvclkh_0 / _1: MCG three fingers, Y's PMOS two (8.64 um wide; gd_wlpass 2.88 um,
+the driver column still 11.52 um). Every cell DRC clean and LVS matched; rom4x1, rom16x4, rom44x7
+and rom64x16_checker DRC clean and LVS matched (`make macro-signoff`).
+
+The 64x16 checkerboard's covering reads at 4 ns on the CDL (guidedot.bench.stages, no CS-low edge
+first; the study's figures above are after one), before (the unmet row's runs, circuit of
+b240ae1) and drawn (commit 8fcf56b, `python -m guidedot.bench.stages
+tests/cases/rom64x16_checker.yaml --corner C`):
+
+| corner | circuit | CLK -> WL ps | WL -> trip ps | trip -> SAE ps | SAE -> DOUT ps | clock-to-DOUT ps |
+|---|---|---|---|---|---|---|
+| typ | before | 701..729 | 93..95 | 291 | 318..332 | 1429..1445 |
+| typ | drawn | 594..633 | 105..107 | 208..209 | 311..335 | 1248..1281 |
+| slow | before | 1119..1203 | 152..155 | 464..465 | 510..526 | 2297..2328 |
+| slow | drawn | 949..1108 | 170..173 | 335..337 | 499..529 | 2034..2104 |
+
+Against the study's best_nolatch (CS-low edge first: 1250..1289 ps typ, 2011..2086 ps slow) the
+drawn circuit is within 8 ps at typ and 18 ps slower at slow (four S1 fingers, not eight). The
+targets (1.17 ns typ, 1.93 ns slow on the CDL) are not met: 111 ps and 174 ps short.
+
+## The shortest period on the drawn circuit: what holds it, and a what-if
+
+The drawn circuit's rom16x4 period at typ is 1856 ps (reports/readback.md, "The limits searched on
+the drawn circuit"), against the fixed chain's 1288 ps. The timer's reset waits on the replica
+bitline (the probed read there): after SAEF, five skewed stages with 0.28 um devices hold RUN for
+535 ps; the precharge returns 253 ps after RUN's end; SAEF falls 293 ps after the replica's
+half-swing; RSTB is high again 243 ps later.
+
+What-if on the CDL (no layout): gd_timer's CDL replaced in a scratch worktree of 8fcf56b by
+`ctrl.gate_cdl` of `ctrl.timer_gates(N_FB, lc=0.20)` (the post-SAEF stages' long devices 0.20 um
+instead of 0.28), `python -m guidedot.bench.macro_read tests/cases/rom16x4.yaml --corner typ
+--search period --range 800e-12 6000e-12 --steps 6`: period 1694 ps reads every word, 1612 ps
+does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 fails, 1775 ok, 1612 fails, 1694
+ok). -162 ps, not enough alone; its SAE pulse is shorter too (not measured), which the extracted
+amp at slow needs (SAE -> DOUT 670..700 ps there).

@@ -11,6 +11,171 @@ positive when the amp sees the right side (a stored 1 pulls DL below REF). Clock
 50 % to DOUT 50 %, for each bit whose value changes (r rising, f falling). Nothing internal is
 forced: the control, bias, reference current and clamp run inside; one thread per ngspice run.
 
+## The read path drawn faster (commit 8fcf56b)
+
+What changed (reports/read_speed.md, "Drawn"): gd_rowctl's SE NAND2s in two fingers;
+gd_wldrvclkh_0 / _1 with the common gate MCG in three fingers and Y's PMOS in two; gd_timer's
+trip gate F1 with PMOS fingers 2 / 2 / 3 on A5 / CSQ / TBL; SAEB's NAND moved into gd_saedrv in
+four fingers (SAEW and SAEF abut at the cells' shared edge). Kit DRC clean and LVS matched:
+every changed cell, and rom4x1, rom16x4, rom44x7, rom64x16_checker (`make macro-signoff`).
+Runs below: the circuit of 8fcf56b (c8962d0 after it changed tests and reports only).
+
+### Where the read's time goes, before and drawn
+
+`python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner C [--netlist pex]`
+(the covering reads, 16 compared; 50 % to 50 %; the wordline, the replica bitline RBL3's fall
+through VDD / 2, SAE, the read's last changing DOUT bit). "Before": the circuit of b240ae1
+(reports/unmet.md's row, the same command); the extracted slow run before was not made. The
+extraction is flat (kpex 2.5D, guidedot.bench.macro_read.pex_macro); its period is the corner's
+PEX_PERIOD (4 ns typ, 6 ns slow). Least margin per side at the SAE instant
+(sense_margin.least_by_side, the same runs).
+
+| netlist | corner | circuit | CLK -> WL ps | WL -> trip ps | trip -> SAE ps | SAE -> DOUT ps | clock-to-DOUT ps | least margin stored 0 / stored 1 mV | words right |
+|---|---|---|---|---|---|---|---|---|---|
+| cdl | typ | before | 701..729 | 93..95 | 291 | 318..332 | 1429..1445 | +257 / +384 | 16 / 16 |
+| cdl | typ | drawn | 594..633 | 105..107 | 208..209 | 311..335 | 1248..1281 | +242 / +381 | 16 / 16 |
+| cdl | slow | before | 1119..1203 | 152..155 | 464..465 | 510..526 | 2297..2328 | +217 / +352 | 16 / 16 |
+| cdl | slow | drawn | 949..1108 | 170..173 | 335..337 | 499..529 | 2034..2104 | +206 / +345 | 16 / 16 |
+| pex | typ | before | 838..948 | 210..219 | 415..417 | 422..436 | 1979..2011 | - | - |
+| pex | typ | drawn | 742..853 | 223..233 | 295..296 | 411..429 | 1747..1782 | +211 / +395 | 16 / 16 |
+| pex | slow | drawn | 1179..1403 | 369..384 | 485..488 | 670..700 | 2847..2927 | +177 / +357 | 16 / 16 |
+
+The drawn rows, with their runs:
+
+| macro | netlist | corner | period ns | reads | CLK -> WL ps | WL -> trip ps | trip -> SAE ps | SAE -> DOUT ps | CLK -> DOUT ps |
+|---|---|---|---|---|---|---|---|---|---|
+| rom64x16_checker | cdl | typ | 4 | 16 | 594..633 | 105..107 | 208..209 | 311..335 | 1248..1281 |  <!-- circuit of 8fcf56b, the run began before its commit; `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner typ` -->
+| rom64x16_checker | cdl | slow | 4 | 16 | 949..1108 | 170..173 | 335..337 | 499..529 | 2034..2104 |  <!-- circuit of 8fcf56b, the run began before its commit; `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner slow` -->
+| rom64x16_checker | pex | typ | 4 | 16 | 742..853 | 223..233 | 295..296 | 411..429 | 1747..1782 |  <!-- commit c8962d0; `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner typ --netlist pex` -->
+| rom64x16_checker | pex | slow | 6 | 16 | 1179..1403 | 369..384 | 485..488 | 670..700 | 2847..2927 |  <!-- commit c8962d0; `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner slow --netlist pex` -->
+
+Before-rows' margins: reports/readback.md's 64x16 sweep at 9ce9f81 (CDL; the same reads). The
+summary lines of the drawn runs (`M.summary` of the same runs, read from the memo):
+
+CDL typ: rom64x16_checker at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): 16 of 16 words read right; margin at SAE +242..+383 mV; clock-to-DOUT rise 1274..1281 ps, fall 1248..1251 ps; CLK -> SAE 907..947 ps; energy per read VDD 3.09..3.91 pJ, VCC 5.74..5.78 pJ; reading VDD 702 uA, VCC 1199 uA; VG 0.857..1.020 V, VCL 0.164..0.534 V, VB 0.930..0.979 V; ngspice 2107 s
+
+CDL slow: rom64x16_checker at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): 16 of 16 words read right; margin at SAE +206..+346 mV; clock-to-DOUT rise 2081..2104 ps, fall 2034..2080 ps; CLK -> SAE 1456..1614 ps; energy per read VDD 2.24..2.91 pJ, VCC 1.17..1.89 pJ; reading VDD 565 uA, VCC 345 uA; VG 0.828..1.006 V, VCL 0.062..0.448 V, VB 0.613..0.745 V; ngspice 2155 s
+
+extracted typ: rom64x16_checker at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): 16 of 16 words read right; margin at SAE +211..+409 mV; clock-to-DOUT rise 1745..1756 ps, fall 1754..1782 ps; CLK -> SAE 1269..1371 ps; energy per read VDD 4.86..5.87 pJ, VCC 2.45..3.66 pJ; reading VDD 1080 uA, VCC 650 uA; VG 0.803..1.068 V, VCL 0.212..0.538 V, VB 0.645..0.830 V; ngspice 1904 s
+
+extracted slow: rom64x16_checker at slow (VDD 1.08 V, VCC 1.2 V, period 6 ns): 16 of 16 words read right; margin at SAE +177..+371 mV; clock-to-DOUT rise 2842..2870 ps, fall 2852..2927 ps; CLK -> SAE 2048..2258 ps; energy per read VDD 3.84..4.69 pJ, VCC 1.71..2.79 pJ; reading VDD 635 uA, VCC 321 uA; VG 0.767..1.018 V, VCL 0.098..0.452 V, VB 0.562..0.757 V; ngspice 2779 s
+
+Not met: clock-to-DOUT at typ 1.25..1.28 ns on the CDL against 1.17, 1.75..1.78 ns extracted
+against 1.62; at slow 2.03..2.10 ns on the CDL against the fixed chain's 1.93. Every read keeps
+6 sigma (about 145 mV) on both sides: CDL typ 10.0 / 15.7 sigma, slow 8.5 / 14.3; extracted typ
+8.7 / 16.3, slow 7.3 / 14.8 (sigma 24.2 / 24.1 mV, the amp and REF terms of this report). The
+extraction still adds 0.15..0.22 ns before the wordline, 0.12 ns from the wordline to the
+replica's trip and 0.09..0.10 ns each after.
+
+### The 64x16 in CI: the covering reads split between the two images, typ
+
+`python -m guidedot.bench.macro_read tests/cases/rom64x16_checker.yaml --period 3e-9 --covering
+lower` and `tests/cases/rom64x16_address.yaml --period 3e-9 --covering upper`, circuit of 8fcf56b
+(the rows the command prints);
+tests/test_14_macro_corners.py makes both runs again and holds them to these rows and to 6 sigma
+at the SAE instant. The ngspice times are of runs sharing the machine with about eight others.
+The address image's run started with the decoder bias low (VB 0.70..0.81 V; reports/read_speed.md,
+"The bias start"), the checkerboard's high (0.93..0.98 V): the runs are deterministic, so each
+is held to its own row.
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom64x16_checker | typ | 1.2 | 1.2 | 3 | 8 / 8 | 0 / 0 | +241..+381 | 1247..1261 | 1217..1219 | 903..928 | 3.20..3.64 | 4.31..4.34 | 944 | 1200 | - | - | 0.86..1.02 | 0.16..0.53 | 912 |
+| rom64x16_address | typ | 1.2 | 1.2 | 3 | 8 / 8 | 0 / 0 | +216..+379 | 1289..1315 | 1247..1291 | 933..963 | 2.82..3.27 | 1.92..2.56 | 834 | 648 | - | - | 0.87..1.07 | 0.19..0.53 | 578 |
+
+### Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits
+
+`python -m guidedot.bench.macro_read tests/cases/rom16x4.yaml tests/cases/rom4x1.yaml --sweep
+--jobs 3`, period 4 ns, the circuit of 8fcf56b (the command's table, headed with the commit it ran
+at: c8962d0, whose uncommitted changes were reports only). Against the replica timer's rows of
+5019c0f below: rom16x4 clock-to-DOUT at typ 1047..1131 ps (was 1206..1314), slow 1684..1890 (was
+1930..2143), fast 705..765 (was 813..888); least margin 6..15 mV lower on each corner.
+
+every word, VCC all, commit c8962d0 (uncommitted: reports only):
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom16x4 | typ | 1.2 | 1.08 | 4 | 17 / 17 | 2 / 2 | +241..+348 | 1047..1096 | 1083..1131 | 769..818 | 2.08..2.39 | 0.71..1.35 | 456 | 300 | 44.39 | 0.06 | 0.81..1.07 | 0.25..0.37 | 583 |
+| rom16x4 | typ | 1.2 | 1.2 | 4 | 17 / 17 | 2 / 2 | +241..+348 | 1047..1096 | 1083..1131 | 769..818 | 2.08..2.39 | 0.79..1.50 | 456 | 301 | 44.39 | 0.06 | 0.81..1.07 | 0.25..0.37 | 625 |
+| rom16x4 | typ | 1.2 | 1.32 | 4 | 17 / 17 | 2 / 2 | +241..+348 | 1047..1096 | 1083..1131 | 769..818 | 2.08..2.39 | 0.87..1.65 | 456 | 301 | 44.39 | 0.06 | 0.81..1.07 | 0.25..0.37 | 641 |
+| rom16x4 | slow | 1.08 | 1.08 | 4 | 17 / 17 | 2 / 2 | +207..+314 | 1684..1771 | 1745..1890 | 1239..1380 | 1.44..1.69 | 0.32..0.48 | 353 | 98 | 37.86 | 0.14 | 0.81..1.04 | 0.13..0.28 | 607 |
+| rom16x4 | slow | 1.08 | 1.2 | 4 | 17 / 17 | 2 / 2 | +207..+314 | 1684..1771 | 1745..1890 | 1239..1380 | 1.44..1.69 | 0.36..0.54 | 353 | 98 | 37.86 | 0.14 | 0.81..1.04 | 0.13..0.28 | 684 |
+| rom16x4 | slow | 1.08 | 1.32 | 4 | 17 / 17 | 2 / 2 | +207..+314 | 1684..1771 | 1745..1890 | 1239..1381 | 1.44..1.69 | 0.39..0.59 | 353 | 98 | 37.86 | 0.14 | 0.81..1.05 | 0.13..0.28 | 703 |
+| rom16x4 | fast | 1.32 | 1.08 | 4 | 17 / 17 | 2 / 2 | +279..+395 | 705..734 | 728..755 | 521..557 | 2.98..3.38 | 1.55..1.86 | 589 | 405 | 52.29 | 0.19 | 0.89..1.18 | 0.32..0.44 | 610 |
+| rom16x4 | fast | 1.32 | 1.2 | 4 | 17 / 17 | 2 / 2 | +279..+395 | 705..734 | 728..765 | 521..557 | 2.98..3.38 | 1.72..2.07 | 589 | 405 | 52.29 | 0.19 | 0.89..1.18 | 0.32..0.44 | 554 |
+| rom16x4 | fast | 1.32 | 1.32 | 4 | 17 / 17 | 2 / 2 | +279..+395 | 705..747 | 728..755 | 521..557 | 2.98..3.38 | 1.89..2.27 | 590 | 405 | 52.29 | 0.19 | 0.89..1.18 | 0.32..0.44 | 566 |
+| rom4x1 | typ | 1.2 | 1.08 | 4 | 5 / 5 | 2 / 2 | +255..+333 | 998..998 | 1061..1076 | 740..752 | 1.85..1.92 | 0.37..0.67 | 394 | 142 | 38.60 | 0.00 | 0.85..1.04 | 0.24..0.32 | 163 |
+| rom4x1 | typ | 1.2 | 1.2 | 4 | 5 / 5 | 2 / 2 | +255..+333 | 998..998 | 1061..1076 | 740..752 | 1.85..1.92 | 0.41..0.75 | 394 | 142 | 38.60 | 0.00 | 0.85..1.04 | 0.24..0.32 | 174 |
+| rom4x1 | typ | 1.2 | 1.32 | 4 | 5 / 5 | 2 / 2 | +255..+333 | 998..998 | 1061..1076 | 740..752 | 1.85..1.92 | 0.45..0.82 | 394 | 142 | 38.60 | 0.00 | 0.85..1.04 | 0.24..0.32 | 181 |
+| rom4x1 | slow | 1.08 | 1.08 | 4 | 5 / 5 | 2 / 2 | +220..+303 | 1616..1638 | 1721..1732 | 1198..1212 | 1.26..1.33 | 0.17..0.21 | 300 | 44 | 32.85 | 0.02 | 0.81..1.00 | 0.13..0.21 | 166 |
+| rom4x1 | slow | 1.08 | 1.2 | 4 | 5 / 5 | 2 / 2 | +220..+303 | 1615..1638 | 1721..1732 | 1198..1212 | 1.26..1.33 | 0.19..0.23 | 300 | 44 | 32.85 | 0.02 | 0.81..1.00 | 0.13..0.21 | 172 |
+| rom4x1 | slow | 1.08 | 1.32 | 4 | 5 / 5 | 2 / 2 | +220..+303 | 1615..1638 | 1721..1732 | 1198..1212 | 1.26..1.33 | 0.21..0.26 | 300 | 44 | 32.85 | 0.02 | 0.81..1.00 | 0.13..0.21 | 169 |
+| rom4x1 | fast | 1.32 | 1.08 | 4 | 5 / 5 | 2 / 2 | +294..+385 | 674..674 | 714..716 | 502..505 | 2.69..2.78 | 0.79..0.87 | 520 | 191 | 45.60 | 0.00 | 0.90..1.11 | 0.31..0.39 | 152 |
+| rom4x1 | fast | 1.32 | 1.2 | 4 | 5 / 5 | 2 / 2 | +294..+385 | 674..674 | 714..716 | 502..505 | 2.69..2.78 | 0.88..0.96 | 520 | 191 | 45.60 | 0.00 | 0.90..1.11 | 0.31..0.39 | 151 |
+| rom4x1 | fast | 1.32 | 1.32 | 4 | 5 / 5 | 2 / 2 | +294..+385 | 674..674 | 714..716 | 502..505 | 2.69..2.78 | 0.97..1.06 | 520 | 191 | 45.60 | 0.00 | 0.90..1.11 | 0.31..0.39 | 152 |
+
+The typ, nominal-VCC run's summary (tests/test_13_macro_read.py holds its own run to it):
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): 17 of 17 words read right, 2 of 2 CS-low edges kept DOUT; margin at SAE +241..+348 mV; clock-to-DOUT rise 1047..1096 ps, fall 1083..1131 ps; CLK -> SAE 769..818 ps; energy per read VDD 2.08..2.39 pJ, VCC 0.79..1.50 pJ; idle (CS low) VDD 44.39 uA, VCC 0.06 uA; reading VDD 456 uA, VCC 301 uA; VG 0.814..1.073 V, VCL 0.255..0.371 V, VB 0.753..1.012 V; ngspice 625 s
+
+### The limits searched on the drawn circuit (CDL)
+
+`python -m guidedot.bench.macro_read CONFIG --corner C --search KIND --range FAIL PASS --steps 6`,
+the ranges of the fixed chain's searches below (period 800..6000 ps, the others -300..1000 ps;
+8 runs each, at most three at once beside other runs); vectors as in "Limits of rom16x4" below.
+Against the fixed chain (1288 / 2100 / 881 ps at typ / slow / fast) the period is not met at
+any corner: 1856 / 2994 / 1206 ps. The setup and hold of A and CS are those of the fixed chain at
+every corner, to the searches' resolution.
+
+Why the period (rom16x4, typ, one covering read at 4 ns with the timer's nets probed,
+`python -m guidedot.bench.macro_read tests/cases/rom16x4.yaml --corner typ --covering --probe
+xtimer.runi xtimer.rstb saef rbl3 xtimer.q1 xtimer.u2 sae pchb pchb_n saew win`, circuit of
+8fcf56b; ps after CLK, 50 % points): RUN 109, WIN 264, the replica falls 644, SAEF 695, SAE 818;
+Q1 753 (WIN ends 869), U2 1027 (SAE ends 1273), RSTB falls 1102, RUN ends 1230; the precharge
+returns 1483 (PCHB at its far end); the replica is back at half VDD at 1539, SAEF falls only at
+1832 (F1's strong pull-up and three-high NMOS stack need TBL close to VDD, and SAEF carries
+gd_saedrv's NAND), and RSTB is high again at 2075. A read 1775 ps after the last finds RSTB still
+low when its set pulse ends. The reset waits on the replica: the precharge driver's 253 ps
+after RUN's end, then F1's 293 ps from the replica's half-swing to SAEF's fall, then the five
+reset stages' 243 ps.
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): period 1856 ps reads every word, 1775 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 fails, 1775 fails, 1938 ok, 1856 ok); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): hold 5 ps reads every word, -16 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 ok); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): cs-setup 45 ps reads every word, 25 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 ok); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): period 2994 ps reads every word, 2912 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 fails, 2750 fails, 3075 ok, 2912 fails, 2994 ok); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): setup 106 ps reads every word, 86 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 fails, 86 fails); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): cs-setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, period 4 ns): cs-hold -36 ps reads every word, -56 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 ok); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): period 1206 ps reads every word, 1125 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 ok, 1125 fails, 1288 ok, 1206 ok); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): setup 45 ps reads every word, 25 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 ok); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): hold 5 ps reads every word, -16 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 ok); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): cs-setup 25 ps reads every word, 5 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 fails); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): period 1775 ps reads every word, 1694 ps does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 fails, 1775 ok, 1612 fails, 1694 fails); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only)
+
+rom4x1's other limits, rom44x7's and the 64x16's were not searched on the drawn circuit (their
+runs did not end within this commit); reports/unmet.md.
+
 ## After extraction: the bitline shield and the flat-extracted read-back (commits 1ce8993..8b792d8)
 
 The same bench reads the macro's flat extraction (`python -m guidedot.bench.macro_read CONFIG
@@ -327,7 +492,7 @@ rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): 17 of 17 words read right, 2
 | 1 (wake-up) | - | C | - | - | - |
 | 2 | 1 | 1 | -360 +247 +257 +256 | +247 | 0r:1227 2f:1272 3f:1272 |
 
-### The 64x16 in CI: the covering reads split between the two images, typ
+### (replica timer of commit 5019c0f) The 64x16 in CI: the covering reads split between the two images, typ
 
 `python -m guidedot.bench.macro_read tests/cases/rom64x16_checker.yaml --period 3e-9 --covering
 lower` and `tests/cases/rom64x16_address.yaml --period 3e-9 --covering upper`, commit 5019c0f (the

@@ -53,7 +53,7 @@ times (largest value in the table).
 
 (drivers idle: all eight drivers of the bank together, before the first window.)
 
-The table above was made at COMMIT_X (`make wldrvclkh`), with the common gate MCG in three
+The table above was made at 8fcf56b (`make wldrvclkh`), with the common gate MCG in three
 fingers and Y's PMOS in two (reports/read_speed.md, wl_mcg3_yskew): select 58..82 ps earlier at typ
 (A0->WL 390..405 -> 318..323 ps, SE->WL 234..280 -> 173..198 ps), deselect 13 ps later (152 -> 165
 ps; 246 -> 267 ps at slow, as X's precharge now lifts three MCG drains), the unselected wordlines

@@ -75,7 +75,7 @@ table and those docstrings agree.
 | `tests/test_08_ctrl.py::test_upper_final_stage_cut_off_fails_lvs` | the upper final-stage pad's Via1 removed (gd_pchdrv, gd_saedrv) | kit LVS: no match |
 | `tests/test_08_ctrl.py::test_iref_riser_cut_fails_lvs` | gd_iref's Metal2 riser to the resistor cut | kit LVS: no match |
 | `tests/test_08_ctrl.py::test_min_clk_high_needs_a_bracket` | stand-in timers whose edge lies outside the bracket | min_clk_high: ValueError, no number |
-| `tests/test_08_ctrl.py::test_timer_bench_catches_win_saeb_swap` | swap_pins WIN / SAEB in gd_timer's netlist | timer check: lines out of order |
+| `tests/test_08_ctrl.py::test_timer_bench_catches_win_saef_swap` | swap_pins WIN / SAEF in gd_timer's netlist | timer check: lines out of order |
 | `tests/test_08_ctrl.py::test_timer_bench_catches_csq_ignored` | csq_ignored: CSQ tied to VDD in gd_timer's wrapper | timer check: read c fails |
 | `tests/test_08_ctrl.py::test_timer_bench_catches_level_sensitive_set` | level_sensitive_set in gd_timer's CDL | timer check: long-CLK read differs from read a |
 | `tests/test_08_ctrl.py::test_colsel_bench_catches_decode_swap` | swap_pins A0T / A0C in gd_colsel's netlist | colsel truth-table check fails |

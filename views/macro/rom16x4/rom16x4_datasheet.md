@@ -1,28 +1,19 @@
 # rom16x4: ROM, 16 words x 4 bits
-
-Content `tests/cases/rom16x4.hex`, configuration `tests/cases/rom16x4.yaml`. Written by guidedot.views.datasheet; every figure names its source (a source column or a footnote).
-
-![layout](rom16x4.png)
+Content `tests/cases/rom16x4.hex`, configuration `tests/cases/rom16x4.yaml`. Written by guidedot.views.datasheet; every figure names its source (a source column or a footnote). ![layout](rom16x4.png)
 
 ## Size, grid and metals
-
 | figure | value | source |
 |---|---|---|
 | size W x H | 58.56 x 71.82 um | the footprint, its PR boundary (guidedot.rom.plan.geometry) |
 | block (LEF SIZE) W x H | 59.52 x 72.24 um = 4,300 um2 | rom16x4.lef: every drawn shape, rounded out to the routing pitch |
 | area | 4,206 um2 | W x H |
 | area per bit | 65.72 um2 | area / (16 x 4) |
-| row pitch | 7.56 um | guidedot/tech.py ROW_PITCH (two CoreSite rows) |
-| column pitch | 0.96 um | guidedot/tech.py COL_PITCH |
-| bit row (half row) | 3.78 um | guidedot/tech.py HALF_ROW |
+| row / column pitch, bit row | 7.56 / 0.96 / 3.78 um | guidedot/tech.py ROW_PITCH (two CoreSite rows), COL_PITCH, HALF_ROW |
 | column mux | 4:1 | the configuration (column_mux) |
-| wordlines | Metal3 (horizontal, one per row) | guidedot/tech.py METAL_USE |
-| bitlines | Metal2 (vertical, one per column) | guidedot/tech.py METAL_USE |
-| VDD / VSS | Metal1 rails (horizontal), Metal4 straps (vertical) in tap slices | guidedot/tech.py METAL_USE |
-| VCC and bias VB | Metal5 (horizontal), TopMetal1 straps; never on Metal1 rails | guidedot/tech.py METAL_USE |
+| wordlines / bitlines | Metal3 (horizontal, one per row) / Metal2 (vertical, one per column) | guidedot/tech.py METAL_USE |
+| VDD / VSS; VCC and bias VB | Metal1 rails (horizontal), Metal4 straps (vertical) in tap slices; Metal5 (horizontal), TopMetal1 straps; never on Metal1 rails | guidedot/tech.py METAL_USE |
 
 ## Pins
-
 | pin | direction | use | layer |
 |---|---|---|---|
 | CLK | INPUT | SIGNAL | Metal4 |
@@ -36,7 +27,6 @@ Content `tests/cases/rom16x4.hex`, configuration `tests/cases/rom16x4.yaml`. Wri
 Signal pins at the bottom edge; rom16x4.lef blocks Metal1 to Metal4 over the whole block but for the pins; a router crosses above on Metal5 and TopMetal1 where its OBS leaves room, and on TopMetal2.
 
 ## Supplies
-
 | supply | min V | nominal V | max V | source |
 |---|---|---|---|---|
 | VDD (CMOS core) | 1.08 | 1.20 | 1.32 | guidedot/tech.py VDD_NOM, VDD_TOL (10%) |
@@ -46,57 +36,65 @@ Signal pins at the bottom edge; rom16x4.lef blocks Metal1 to Metal4 over the who
 VCC max 1.32 V is 80 mV below npn13G2 BVceo 1.4 V min (guidedot/tech.py BVCEO_MIN); the configuration reader refuses a max at or above 1.35 V (VCC_RP_MAX).
 
 ## Read from the pins on the CDL (no wiring), VCC at the nominal 1.2 V
-
 | figure | typ | slow | fast |
 |---|---|---|---|
-| A setup (ps) | 66 [^1] | not measured [^2] | not measured [^2] |
-| A hold (ps) | not measured [^3] | not measured [^3] | not measured [^3] |
-| CS setup (ps) | not measured [^3] | not measured [^3] | not measured [^3] |
-| CS hold (ps) | not measured [^3] | not measured [^3] | not measured [^3] |
-| minimum period (ps) | 1856 [^4] | not measured [^2] | not measured [^2] |
-| clock-to-DOUT rise (ps) | 1206..1269 [^5] | 1930..2022 [^6] | 813..848 [^7] |
-| clock-to-DOUT fall (ps) | 1253..1314 [^5] | 2009..2143 [^6] | 843..888 [^7] |
-| margin at SAE (mV) | +247..+363 [^5] | +212..+328 [^6] | +286..+411 [^7] |
-| energy per read, VDD (pJ) | 2.04..2.35 [^5] | 1.40..1.65 [^6] | 2.94..3.34 [^7] |
-| energy per read, VCC (pJ) | 0.79..1.50 [^5] | 0.36..0.54 [^6] | 1.72..2.07 [^7] |
-| current while reading, VDD (uA) | 447 [^5] | 345 [^6] | 582 [^7] |
-| current while reading, VCC (uA) | 301 [^5] | 99 [^6] | 405 [^7] |
-| idle (CS low, CLK running), VDD (uA) | 44.20 [^5] | 37.77 [^6] | 51.94 [^7] |
-| idle (CS low, CLK running), VCC (uA) | 0.10 [^5] | 0.13 [^6] | 0.36 [^7] |
+| A setup (ps) | 66 [^1] | 106 [^2] | 45 [^3] |
+| A hold (ps) | 5 [^4] | -16 [^5] | 5 [^6] |
+| CS setup (ps) | 45 [^7] | 66 [^8] | 25 [^9] |
+| CS hold (ps) | -16 [^10] | -36 [^11] | -16 [^12] |
+| minimum period (ps) | 1856 [^13] | 2994 [^14] | 1206 [^15] |
+| clock-to-DOUT rise (ps) | 1047..1096 [^16] | 1684..1771 [^17] | 705..734 [^18] |
+| clock-to-DOUT fall (ps) | 1083..1131 [^16] | 1745..1890 [^17] | 728..765 [^18] |
+| margin at SAE (mV) | +241..+348 [^16] | +207..+314 [^17] | +279..+395 [^18] |
+| energy per read, VDD (pJ) | 2.08..2.39 [^16] | 1.44..1.69 [^17] | 2.98..3.38 [^18] |
+| energy per read, VCC (pJ) | 0.79..1.50 [^16] | 0.36..0.54 [^17] | 1.72..2.07 [^18] |
+| current while reading, VDD (uA) | 456 [^16] | 353 [^17] | 589 [^18] |
+| current while reading, VCC (uA) | 301 [^16] | 98 [^17] | 405 [^18] |
+| idle (CS low, CLK running), VDD (uA) | 44.39 [^16] | 37.86 [^17] | 52.29 [^18] |
+| idle (CS low, CLK running), VCC (uA) | 0.06 [^16] | 0.14 [^17] | 0.19 [^18] |
 
 ## Read from the pins after flat extraction
-
 | figure | typ | slow | fast |
 |---|---|---|---|
-| minimum period (ps) | 2750 [^8] | 4425 [^9] | not measured [^10] |
-| clock-to-DOUT rise (ps) | 1555..1651 [^11] | 2534..2686 [^12] | not measured [^13] |
-| clock-to-DOUT fall (ps) | 1618..1705 [^11] | 2639..2796 [^12] | not measured [^13] |
-| energy per read, VDD (pJ) | 2.54..2.90 [^11] | 2.00..2.29 [^12] | not measured [^13] |
-| energy per read, VCC (pJ) | 0.69..1.65 [^11] | 0.49..0.72 [^12] | not measured [^13] |
+| minimum period (ps) | 2750 [^19] | 4425 [^20] | not measured [^21] |
+| clock-to-DOUT rise (ps) | 1555..1651 [^22] | 2534..2686 [^23] | not measured [^24] |
+| clock-to-DOUT fall (ps) | 1618..1705 [^22] | 2639..2796 [^23] | not measured [^24] |
+| energy per read, VDD (pJ) | 2.54..2.90 [^22] | 2.00..2.29 [^23] | not measured [^24] |
+| energy per read, VCC (pJ) | 0.69..1.65 [^22] | 0.49..0.72 [^23] | not measured [^24] |
 
 ## Against the kit's SRAM macros
-
 IHP's single-port SRAM macros (RAM: write port, BIST) nearest in words and bits, read from the kit when this page was written: size from the LEF, the rest from the typ Liberty (1.20 V, 25 C; CLK -> DOUT at the table's sharpest CLK edge and the load nearest 10 fF, setup / hold at the sharpest edges, energy of a read's CLK edge).
 
 | kit macro | words x bits | size um | area um2 | um2 per bit | this macro's area / kit's | clock-to-DOUT rise / fall ns | A setup / hold ns | energy per read pJ |
 |---|---|---|---|---|---|---|---|---|
-| RM_IHPSG13_1P_256x8_c3_bm_bist [^14] | 256 x 8 | 236.8 x 74.1 | 17,547 | 8.57 | 0.24 | 2.976 / 2.911 | -0.331 / 0.525 | 10.21 |
-| RM_IHPSG13_1P_256x16_c2_bm_bist [^15] | 256 x 16 | 236.8 x 118.78 | 28,127 | 6.87 | 0.15 | 2.994 / 2.929 | -0.331 / 0.525 | 14.19 |
-| RM_IHPSG13_1P_512x8_c3_bm_bist [^16] | 512 x 8 | 236.8 x 110.38 | 26,138 | 6.38 | 0.16 | 2.977 / 2.912 | -0.331 / 0.525 | 12.13 |
+| RM_IHPSG13_1P_256x8_c3_bm_bist [^25] | 256 x 8 | 236.8 x 74.1 | 17,547 | 8.57 | 0.24 | 2.976 / 2.911 | -0.331 / 0.525 | 10.21 |
+| RM_IHPSG13_1P_256x16_c2_bm_bist [^26] | 256 x 16 | 236.8 x 118.78 | 28,127 | 6.87 | 0.15 | 2.994 / 2.929 | -0.331 / 0.525 | 14.19 |
+| RM_IHPSG13_1P_512x8_c3_bm_bist [^27] | 512 x 8 | 236.8 x 110.38 | 26,138 | 6.38 | 0.16 | 2.977 / 2.912 | -0.331 / 0.525 | 12.13 |
 
-[^1]: reports/readback.md line 299, "rom16x4 typ, the limits searched since the replica timer", commit 5019c0f (with uncommitted changes: the macro's wiring of TBL, reports and docs; no circuit): the row rom16x4, typ (setup search, VDD 1.2 V, VCC 1.2 V)
-[^2]: not measured: rom16x4 has no search of this limit on the CDL at this corner in reports/readback.md; its runs from "## Before the replica timer (the fixed-chain timer, commit 3f2bcfa and earlier)" on are of the earlier design and not carried
-[^3]: not measured: rom16x4 has no search of this limit on the CDL in reports/readback.md; its runs from "## Before the replica timer (the fixed-chain timer, commit 3f2bcfa and earlier)" on are of the earlier design and not carried
-[^4]: reports/readback.md line 297, "rom16x4 typ, the limits searched since the replica timer", commit 5019c0f: the row rom16x4, typ (period search, VDD 1.2 V, VCC 1.2 V)
-[^5]: reports/readback.md line 217, "Every corner since the replica timer", commit 5019c0f: the row rom16x4, typ (VDD 1.2 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
-[^6]: reports/readback.md line 220, "Every corner since the replica timer", commit 5019c0f: the row rom16x4, slow (VDD 1.08 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
-[^7]: reports/readback.md line 223, "Every corner since the replica timer", commit 5019c0f: the row rom16x4, fast (VDD 1.32 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
-[^8]: reports/readback.md line 100, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 842b716: the row rom16x4, typ (runs 1500 fails, 4000 ok, 2750 ok, 2125, 2438, 2594, 2672 fail)
-[^9]: reports/readback.md line 101, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 8b34ca1: the row rom16x4, slow (runs 2400 fails, 6000 ok, 4200 fails, 5100 ok, 4650 ok, 4425 ok, 4312 fails)
-[^10]: not measured: rom16x4 has no period search after extraction at this corner in reports/readback.md
-[^11]: reports/readback.md line 77, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 61, names its runs'): the row rom16x4, typ (every word)
-[^12]: reports/readback.md line 78, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 61, names its runs'): the row rom16x4, slow (every word)
-[^13]: not measured: rom16x4 has no read-back run after extraction at this corner in reports/readback.md
-[^14]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x8_c3_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x8_c3_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
-[^15]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x16_c2_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x16_c2_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
-[^16]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_512x8_c3_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_512x8_c3_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1477, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
+[^1]: reports/readback.md line 144, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (setup search, VDD 1.2 V, VCC 1.2 V)
+[^2]: reports/readback.md line 154, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (setup search, VDD 1.08 V, VCC 1.2 V)
+[^3]: reports/readback.md line 164, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (setup search, VDD 1.32 V, VCC 1.2 V)
+[^4]: reports/readback.md line 146, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (hold search, VDD 1.2 V, VCC 1.2 V)
+[^5]: reports/readback.md line 156, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (hold search, VDD 1.08 V, VCC 1.2 V)
+[^6]: reports/readback.md line 166, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (hold search, VDD 1.32 V, VCC 1.2 V)
+[^7]: reports/readback.md line 148, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (cs-setup search, VDD 1.2 V, VCC 1.2 V)
+[^8]: reports/readback.md line 158, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (cs-setup search, VDD 1.08 V, VCC 1.2 V)
+[^9]: reports/readback.md line 168, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (cs-setup search, VDD 1.32 V, VCC 1.2 V)
+[^10]: reports/readback.md line 150, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (cs-hold search, VDD 1.2 V, VCC 1.2 V)
+[^11]: reports/readback.md line 160, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (cs-hold search, VDD 1.08 V, VCC 1.2 V)
+[^12]: reports/readback.md line 170, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (cs-hold search, VDD 1.32 V, VCC 1.2 V)
+[^13]: reports/readback.md line 142, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (period search, VDD 1.2 V, VCC 1.2 V)
+[^14]: reports/readback.md line 152, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (period search, VDD 1.08 V, VCC 1.2 V)
+[^15]: reports/readback.md line 162, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (period search, VDD 1.32 V, VCC 1.2 V)
+[^16]: reports/readback.md line 99, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit c8962d0: the row rom16x4, typ (VDD 1.2 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
+[^17]: reports/readback.md line 102, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit c8962d0: the row rom16x4, slow (VDD 1.08 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
+[^18]: reports/readback.md line 105, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit c8962d0: the row rom16x4, fast (VDD 1.32 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
+[^19]: reports/readback.md line 265, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 842b716: the row rom16x4, typ (runs 1500 fails, 4000 ok, 2750 ok, 2125, 2438, 2594, 2672 fail)
+[^20]: reports/readback.md line 266, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 8b34ca1: the row rom16x4, slow (runs 2400 fails, 6000 ok, 4200 fails, 5100 ok, 4650 ok, 4425 ok, 4312 fails)
+[^21]: not measured: rom16x4 has no period search after extraction at this corner in reports/readback.md
+[^22]: reports/readback.md line 242, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 226, names its runs'): the row rom16x4, typ (every word)
+[^23]: reports/readback.md line 243, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 226, names its runs'): the row rom16x4, slow (every word)
+[^24]: not measured: rom16x4 has no read-back run after extraction at this corner in reports/readback.md
+[^25]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x8_c3_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x8_c3_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
+[^26]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x16_c2_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x16_c2_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
+[^27]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_512x8_c3_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_512x8_c3_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1477, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)

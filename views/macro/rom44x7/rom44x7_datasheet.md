@@ -1,28 +1,19 @@
 # rom44x7: ROM, 44 words x 7 bits
-
-Content `tests/cases/rom44x7.hex`, configuration `tests/cases/rom44x7.yaml`. Written by guidedot.views.datasheet; every figure names its source (a source column or a footnote).
-
-![layout](rom44x7.png)
+Content `tests/cases/rom44x7.hex`, configuration `tests/cases/rom44x7.yaml`. Written by guidedot.views.datasheet; every figure names its source (a source column or a footnote). ![layout](rom44x7.png)
 
 ## Size, grid and metals
-
 | figure | value | source |
 |---|---|---|
 | size W x H | 75.84 x 102.06 um | the footprint, its PR boundary (guidedot.rom.plan.geometry) |
 | block (LEF SIZE) W x H | 76.8 x 102.48 um = 7,870 um2 | rom44x7.lef: every drawn shape, rounded out to the routing pitch |
 | area | 7,740 um2 | W x H |
 | area per bit | 25.13 um2 | area / (44 x 7) |
-| row pitch | 7.56 um | guidedot/tech.py ROW_PITCH (two CoreSite rows) |
-| column pitch | 0.96 um | guidedot/tech.py COL_PITCH |
-| bit row (half row) | 3.78 um | guidedot/tech.py HALF_ROW |
+| row / column pitch, bit row | 7.56 / 0.96 / 3.78 um | guidedot/tech.py ROW_PITCH (two CoreSite rows), COL_PITCH, HALF_ROW |
 | column mux | 4:1 | the configuration (column_mux) |
-| wordlines | Metal3 (horizontal, one per row) | guidedot/tech.py METAL_USE |
-| bitlines | Metal2 (vertical, one per column) | guidedot/tech.py METAL_USE |
-| VDD / VSS | Metal1 rails (horizontal), Metal4 straps (vertical) in tap slices | guidedot/tech.py METAL_USE |
-| VCC and bias VB | Metal5 (horizontal), TopMetal1 straps; never on Metal1 rails | guidedot/tech.py METAL_USE |
+| wordlines / bitlines | Metal3 (horizontal, one per row) / Metal2 (vertical, one per column) | guidedot/tech.py METAL_USE |
+| VDD / VSS; VCC and bias VB | Metal1 rails (horizontal), Metal4 straps (vertical) in tap slices; Metal5 (horizontal), TopMetal1 straps; never on Metal1 rails | guidedot/tech.py METAL_USE |
 
 ## Pins
-
 | pin | direction | use | layer |
 |---|---|---|---|
 | CLK | INPUT | SIGNAL | Metal4 |
@@ -36,7 +27,6 @@ Content `tests/cases/rom44x7.hex`, configuration `tests/cases/rom44x7.yaml`. Wri
 Signal pins at the bottom edge; rom44x7.lef blocks Metal1 to Metal4 over the whole block but for the pins; a router crosses above on Metal5 and TopMetal1 where its OBS leaves room, and on TopMetal2.
 
 ## Supplies
-
 | supply | min V | nominal V | max V | source |
 |---|---|---|---|---|
 | VDD (CMOS core) | 1.08 | 1.20 | 1.32 | guidedot/tech.py VDD_NOM, VDD_TOL (10%) |
@@ -46,7 +36,6 @@ Signal pins at the bottom edge; rom44x7.lef blocks Metal1 to Metal4 over the who
 VCC max 1.32 V is 80 mV below npn13G2 BVceo 1.4 V min (guidedot/tech.py BVCEO_MIN); the configuration reader refuses a max at or above 1.35 V (VCC_RP_MAX).
 
 ## Read from the pins on the CDL (no wiring), VCC at the nominal 1.2 V
-
 | figure | typ | slow | fast |
 |---|---|---|---|
 | A setup (ps) | not measured [^1] | not measured [^1] | not measured [^1] |
@@ -65,7 +54,6 @@ VCC max 1.32 V is 80 mV below npn13G2 BVceo 1.4 V min (guidedot/tech.py BVCEO_MI
 | idle (CS low, CLK running), VCC (uA) | not measured [^2] | not measured [^2] | not measured [^2] |
 
 ## Read from the pins after flat extraction
-
 | figure | typ | slow | fast |
 |---|---|---|---|
 | minimum period (ps) | not measured [^3] | not measured [^3] | not measured [^3] |
@@ -75,7 +63,6 @@ VCC max 1.32 V is 80 mV below npn13G2 BVceo 1.4 V min (guidedot/tech.py BVCEO_MI
 | energy per read, VCC (pJ) | not measured [^4] | not measured [^4] | not measured [^4] |
 
 ## Against the kit's SRAM macros
-
 IHP's single-port SRAM macros (RAM: write port, BIST) nearest in words and bits, read from the kit when this page was written: size from the LEF, the rest from the typ Liberty (1.20 V, 25 C; CLK -> DOUT at the table's sharpest CLK edge and the load nearest 10 fF, setup / hold at the sharpest edges, energy of a read's CLK edge).
 
 | kit macro | words x bits | size um | area um2 | um2 per bit | this macro's area / kit's | clock-to-DOUT rise / fall ns | A setup / hold ns | energy per read pJ |
