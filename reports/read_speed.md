@@ -457,3 +457,14 @@ instead of 0.28), `python -m guidedot.bench.macro_read tests/cases/rom16x4.yaml 
 does not (8 runs: 800 fails, 6000 ok, 3400 ok, 2100 ok, 1450 fails, 1775 ok, 1612 fails, 1694
 ok). -162 ps, not enough alone; its SAE pulse is shorter too (not measured), which the extracted
 amp at slow needs (SAE -> DOUT 670..700 ps there).
+
+Two more what-ifs of the same kind (scratch worktrees of 8fcf56b, gd_timer's CDL edited, the same
+search command; 8 runs each):
+- v1: F1's NMOS stack in two fingers per input (m=2: SAEF falls sooner once the replica is back)
+  and R3 a NAND2 of U2 and SAEF (RSTB rises as soon as SAEF falls, without waiting for the four
+  stages before it): 1775 ps reads every word, 1694 ps does not (800 fails, 6000 ok, 3400 ok, 2100
+  ok, 1450 fails, 1775 ok, 1612 fails, 1694 fails): -81 ps.
+- v2: v1 with the post-SAEF stages at 0.20 um: 1694 ps reads every word, 1612 ps does not (the
+  same runs as the 0.20 um what-if alone): nothing more at this resolution (81 ps).
+So neither the replica's reset nor RSTB's return is what holds the period once the stages are
+shorter; what does was not traced. None of the three reaches 1288 ps; none was drawn.
