@@ -16,7 +16,7 @@ it measures the target met (and the report it names says so).
 | Monte Carlo of the decoder-plus-sense path | zero read errors, >= 1000 samples per corner | not run (no macro); the ME dot alone: reports/mc.md | - | - |
 | Reference current into gd_febias (gd_iref) inside the range the safety bench covers | 20..150 uA at typ, slow, fast and VDD 1.08..1.32 V | 86.8 (slow, 1.08 V) .. 235.1 uA (fast, 1.32 V); 149.8 uA typ 1.2 V, 184.1 typ 1.32 V, 192.5 fast 1.2 V: above 150 uA at 4 of 9 points (gd_febias's diode sits at ~0.95 V, leaving ~0.2 V across the resistor) | tests/test_08_ctrl.py (test_iref_current) | `python -m guidedot.bench.ctrl` |
 | VCL inside the range the safety bench covers, in the 64x16 | the clamp node's swing in a read (0.08..0.61 V over the corners) inside what the safety bench simulated (-0.07..0.48 V), or the npn13G2 limits checked in the macro's own transient | the low side (which sets the worst reverse Vbe) is covered at every corner; the top, 0.53 V typ and 0.61 V fast, is not (a higher VCL lowers the reverse Vbe; Vce does not depend on it). Four Schottky diodes or 190 fF of decoupling bring it to 0.52 V and move no read. VG: stiffening or holding it moves no read the right way (its level, not its swing, sets the restorers' speed), so nothing is added to it | reports/readback.md (Bias nodes) | `python -m guidedot.bench.macro_read tests/cases/rom64x16_address.yaml --corner fast --period 3e-9 --covering` |
-| Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | on the drawn circuit (commit 8fcf56b, CDL): rom16x4 every limit at typ, slow and fast (period 1856 / 2994 / 1206 ps; A setup 66 / 106 / 45, hold 5 / -16 / 5; CS setup 45 / 66 / 25, hold -16 / -36 / -16 ps); rom4x1 period and A setup at typ (1775 / 66 ps). Not searched on it: rom4x1's other limits and corners, rom44x7 (never searched), the 64x16 (its limits in reports/readback.md are of the fixed-chain timer, commit 3f2bcfa and earlier) | reports/readback.md (The limits searched on the drawn circuit) | `python -m guidedot.bench.macro_read CONFIG --corner C --search KIND --range FAIL PASS --steps N` |
+| Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | on the drawn circuit (commit 8fcf56b, CDL): rom16x4 every limit at typ, slow and fast (period 1856 / 2994 / 1206 ps; A setup 66 / 106 / 45, hold 5 / -16 / 5; CS setup 45 / 66 / 25, hold -16 / -36 / -16 ps; reports/readback.md). After that commit, the same command (8 runs each; the lines are not yet in reports/readback.md, whose rows the datasheets cite by line): rom4x1 period 1775 / 2831 / 1206 ps, A setup 66 / 106 / 45, hold 5 / -16 / 5, CS setup 45 / 66 / 25, hold -16 / -36 / -16 ps; rom44x7 period at typ 1938 ps (1856 fails); the 64x16 address image's period at typ 1938 ps (1875 fails; 7 runs, range 1000..3000 ps, 3 ns clock). Not searched on it: rom44x7's other limits and corners, the 64x16's other limits and corners (its limits in reports/readback.md are of the fixed-chain timer, commit 3f2bcfa and earlier) | reports/readback.md (The limits searched on the drawn circuit) | `python -m guidedot.bench.macro_read CONFIG --corner C --search KIND --range FAIL PASS --steps N` |
 | The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | rom16x4 every word at typ and its covering reads at slow (every word at slow not in CI: the 2-core budget); the 64x16 at typ on its covering reads split between the images (checkerboard lower half rows, address image upper; every wordline once, every amp both values) and the address image with words 5 and 12 swapped failing at exactly those reads ; after extraction, rom64x4_adverse's covering reads at typ at 6 sigma on both sides and the coupling put back failing (test_16) | tests/test_14_macro_corners.py, tests/test_16_macro_extracted.py, reports/ci_time.md | `make test` |
-| Clock-to-DOUT and the shortest period with the sense instant from the replica bitline | no later than with the fixed chain, and 6 sigma on both sides kept: 64x16 typ clock-to-DOUT <= 1.17 ns on the CDL and <= 1.62 ns after extraction; slow <= 1.93 ns on the CDL; shortest period no longer (rom16x4 typ 1288 ps, 64x16 typ 1375 ps) | with the read path drawn faster (commit 8fcf56b: SE NAND2s two fingers, the wordline drivers' MCG three fingers and Y's PMOS two, F1's PMOS 2 / 2 / 3, SAEB's NAND in gd_saedrv at four fingers), the 64x16 checkerboard's covering reads: CDL typ 1248..1281 ps (was 1429..1445), CDL slow 2034..2104 ps (was 2297..2328), extracted typ 1747..1782 ps (was 1979..2011), extracted slow 2847..2927 ps at 6 ns; least margin stored 0 / stored 1 +242 / +381 mV CDL typ, +211 / +395 extracted typ, +177 / +357 extracted slow (all above 6 sigma). Stages (CLK -> WL, WL -> trip, trip -> SAE, SAE -> DOUT): CDL typ 594..633 / 105..107 / 208..209 / 311..335 ps, extracted typ 742..853 / 223..233 / 295..296 / 411..429 ps. Shortest period not met: rom16x4 1856 / 2994 / 1206 ps at typ / slow / fast (fixed chain 1288 / 2100 / 881): the timer's reset waits on the replica's precharge (RUN's end -> precharge 253 ps, the replica's half-swing -> SAEF's fall 293 ps, five reset stages 243 ps; the post-SAEF stages' 0.28 um devices hold RUN 535 ps after SAEF). Pre-layout what-if: those stages at 0.20 um give 1694 ps at typ. Negatives kept in reports/read_speed.md (REF capacitor: stored-0 margin falls to +63 mV at 32 um2) | reports/readback.md (The read path drawn faster), reports/read_speed.md | `python -m guidedot.bench.stages CONFIG --corner C [--netlist pex]`; `python -m guidedot.bench.macro_read CONFIG --search period --range FAIL PASS` |
+| Clock-to-DOUT and the shortest period with the sense instant from the replica bitline | no later than with the fixed chain, and 6 sigma on both sides kept: 64x16 typ clock-to-DOUT <= 1.17 ns on the CDL and <= 1.62 ns after extraction; slow <= 1.93 ns on the CDL; shortest period no longer (rom16x4 typ 1288 ps, 64x16 typ 1375 ps) | with the read path drawn faster (commit 8fcf56b: SE NAND2s two fingers, the wordline drivers' MCG three fingers and Y's PMOS two, F1's PMOS 2 / 2 / 3, SAEB's NAND in gd_saedrv at four fingers), the 64x16 checkerboard's covering reads: CDL typ 1248..1281 ps (was 1429..1445), CDL slow 2034..2104 ps (was 2297..2328), extracted typ 1747..1782 ps (was 1979..2011), extracted slow 2847..2927 ps at 6 ns; least margin stored 0 / stored 1 +242 / +381 mV CDL typ, +211 / +395 extracted typ, +177 / +357 extracted slow (all above 6 sigma). Stages (CLK -> WL, WL -> trip, trip -> SAE, SAE -> DOUT): CDL typ 594..633 / 105..107 / 208..209 / 311..335 ps, extracted typ 742..853 / 223..233 / 295..296 / 411..429 ps. Shortest period not met: rom16x4 1856 / 2994 / 1206 ps at typ / slow / fast (fixed chain 1288 / 2100 / 881), the 64x16 at typ 1938 ps (fixed chain 1375): the timer's reset waits on the replica's precharge (RUN's end -> precharge 253 ps, the replica's half-swing -> SAEF's fall 293 ps, five reset stages 243 ps; the post-SAEF stages' 0.28 um devices hold RUN 535 ps after SAEF). Pre-layout what-if: those stages at 0.20 um give 1694 ps at typ. Negatives kept in reports/read_speed.md (REF capacitor: stored-0 margin falls to +63 mV at 32 um2) | reports/readback.md (The read path drawn faster), reports/read_speed.md | `python -m guidedot.bench.stages CONFIG --corner C [--netlist pex]`; `python -m guidedot.bench.macro_read CONFIG --search period --range FAIL PASS` |
 | Damaged copy: SAE a wordline-driver stage early (gd_timer's replica input on the reference row's bitline RBL0 in a copy of rom16x4's CDL) | caught by the 6-sigma margin at the SAE instant (tests/faults/netlists.py, replica_on_reference_bitline) | not caught since the read path was drawn faster (commit 8fcf56b): SAE comes 81..107 ps earlier (707 ps after CLK against 788..818), and the covering reads at typ still clear 6 sigma (least margin stored 0 +241 mV, stored 1 +264 mV against +242 / +343 mV as built; the gate 141 mV): the stored-1 side's surplus takes the stage. A copy with SAE before any wordline (the replica input on PCHB_N) is caught; this one still runs and is checked to stay a miss | tests/test_15_sense_margin.py | `python -m pytest tests/test_15_sense_margin.py -k sae` |
