@@ -468,3 +468,9 @@ search command; 8 runs each):
   same runs as the 0.20 um what-if alone): nothing more at this resolution (81 ps).
 So neither the replica's reset nor RSTB's return is what holds the period once the stages are
 shorter; what does was not traced. None of the three reaches 1288 ps; none was drawn.
+
+The extracted slow run before the drawing, made afterwards in a scratch worktree of e2b00cd (its
+cells and macro built there, flat kpex, `python -m guidedot.bench.stages
+tests/cases/rom64x16_checker.yaml --corner slow --netlist pex`, 6 ns): CLK -> WL 1329..1538 ps,
+WL -> trip 348..362, trip -> SAE 674..677, SAE -> DOUT 686..712, clock-to-DOUT 3205..3276 ps;
+drawn (reports/readback.md): 1179..1403 / 369..384 / 485..488 / 670..700 / 2847..2927 ps.
