@@ -43,6 +43,9 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | the landing of db3d406 (CI as the project's stop ran it; `issues stops`) | db3d406 | 2 | passed | 22 m 30 s | not given |
 | checks that decide, second pass (Liberty and safety made again), beside sims on cores 2-7 | bac2567 | 2 (0,1) | 1378 passed, 1 failed (test_14's slow sigma: every offset sample had an evaluation short of full swing at 2.5 ns; each now runs 4 ns) | 49 m 25 s | 96 min (93 user + 3 system) |
 | the block LEF, model and datasheet (tests 17-19), the offset at 4 ns per evaluation, beside 4 ngspice runs on cores 4-7 | b966b1e | 2 (0,1) | 1442 passed | 55 m 31 s | 109 min (106 user + 3 system) |
+| the read path drawn faster (issue 49), beside up to six limit searches, two flat kpex extractions of the 64x16 and their reads on cores 2-7 (load 7 to 12 for the first 70 min) | 47765f0 | 2 (0,1) | 1444 passed | 104 m 8 s | 203 min (199 user + 4 system) |
+
+The 47765f0 run took twice the CPU of b966b1e's with the same tests but for test_15's third rom16x4 read: the machine's other cores ran memory-bound ngspice and kpex throughout; its alone time is not measured, and whether a 2-core machine alone stays within 60 min is not shown by it.
 
 Two clean clones at once (69e31b9) inflate each other's CPU by about half: the macro read-backs
 are memory-bound ngspice runs (test 13's rom16x4 every-word read took 480 s beside the other run,
