@@ -123,7 +123,7 @@ def test_total_check_catches_lost_capacitance(stack, tmp_path):
 
 
 # --- the reader of extractions on small netlists written here -------------------------------------
-SMALL = """* a small extraction written by hand
+SMALL = """* a small extraction written for this test, not made by kpex
 .SUBCKT cellx A Y VSS
 X1 A n1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 R1 n1 n2 12.5
