@@ -39,3 +39,22 @@ to each check this round added or mended.
 | pytest's `empty_parameter_set_mark` removed | pyproject.toml | test_00 empty_parameter | caught |
 
 Not planted this round: a change in every other check of the tree; the list above is what was run.
+
+## Round of 2026-12-20 (worktree of 9f15ea4)
+
+The five review findings that 9f15ea4 wrote into reports/unmet.md, each planted again as its row
+described it, alone, in a worktree of 9f15ea4 (its build/ the tree's, pytest worker `mut`):
+
+| change | file | tests run | result |
+|---|---|---|---|
+| `N_SIGMA = 6` made 3 | guidedot/bench/sense_margin.py | test_15 `not macro and not rom` | caught (test_gate_at_its_edge) |
+| `short_sides` / `short_reads` default `n_sigma` made 3 | guidedot/bench/sense_margin.py | test_15 `not macro and not rom` | caught (9 tests, among them test_each_side_at_its_edge, test_the_gate_is_six_sigma) |
+| `TOL = 0.10` made 0.20 | tests/test_41_liberty.py | test_41 `tolerance or gate_is` | caught (test_tolerance_edge high and low, test_the_gate_is_the_stated_tolerance) |
+| the R branch's `and` made `or` | guidedot/signoff/pexwrap.py | test_11 `resistor or no_element or canonical` | caught (test_a_line_that_is_no_element_inside_a_subcircuit_is_refused) |
+| the C branch's `and` made `or` | guidedot/signoff/pexwrap.py | same | caught (two tests) |
+| the canonical signature without the capacitors' values | guidedot/signoff/pexwrap.py | same | caught (test_canonical_names_do_not_follow_the_raw_ones) |
+| `_run_drc`'s folder `exist_ok=True` made False | guidedot/signoff/kit.py | test_02 / test_03 `second_run` | caught (test_02's second run into one folder) |
+| `_run_lvs`'s folder `exist_ok=True` made False | guidedot/signoff/kit.py | same | caught (test_03's second run into one folder) |
+
+Each was caught, so the five rows left reports/unmet.md: they restated findings the round of
+2026-12-18 had mended. Not planted this round: any other change.

@@ -20,8 +20,3 @@ it measures the target met (and the report it names says so).
 | The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | rom16x4 every word at typ and its covering reads at slow (every word at slow not in CI: the 2-core budget); the 64x16 at typ on its covering reads split between the images (checkerboard lower half rows, address image upper; every wordline once, every amp both values) and the address image with words 5 and 12 swapped failing at exactly those reads ; after extraction, rom64x4_adverse's covering reads at typ at 6 sigma on both sides and the coupling put back failing (test_16) | tests/test_14_macro_corners.py, tests/test_16_macro_extracted.py, reports/ci_time.md | `make test` |
 | Clock-to-DOUT and the shortest period with the sense instant from the replica bitline | no later than with the fixed chain, and 6 sigma on both sides kept: 64x16 typ clock-to-DOUT <= 1.17 ns on the CDL and <= 1.62 ns after extraction; slow <= 1.93 ns on the CDL; shortest period no longer (rom16x4 typ 1288 ps, 64x16 typ 1375 ps) | with the read path drawn faster (commit 8fcf56b: SE NAND2s two fingers, the wordline drivers' MCG three fingers and Y's PMOS two, F1's PMOS 2 / 2 / 3, SAEB's NAND in gd_saedrv at four fingers), the 64x16 checkerboard's covering reads: CDL typ 1248..1281 ps (was 1429..1445), CDL slow 2034..2104 ps (was 2297..2328), extracted typ 1747..1782 ps (was 1979..2011), extracted slow 2847..2927 ps at 6 ns; least margin stored 0 / stored 1 +242 / +381 mV CDL typ, +211 / +395 extracted typ, +177 / +357 extracted slow (all above 6 sigma). Stages (CLK -> WL, WL -> trip, trip -> SAE, SAE -> DOUT): CDL typ 594..633 / 105..107 / 208..209 / 311..335 ps, extracted typ 742..853 / 223..233 / 295..296 / 411..429 ps. Shortest period not met: rom16x4 1856 / 2994 / 1206 ps at typ / slow / fast (fixed chain 1288 / 2100 / 881), the 64x16 at typ 1938 ps (fixed chain 1375): the timer's reset waits on the replica's precharge (RUN's end -> precharge 253 ps, the replica's half-swing -> SAEF's fall 293 ps, five reset stages 243 ps; the post-SAEF stages' 0.28 um devices hold RUN 535 ps after SAEF). Pre-layout what-if: those stages at 0.20 um give 1694 ps at typ. Negatives kept in reports/read_speed.md (REF capacitor: stored-0 margin falls to +63 mV at 32 um2) | reports/readback.md (The read path drawn faster), reports/read_speed.md | `python -m guidedot.bench.stages CONFIG --corner C [--netlist pex]`; `python -m guidedot.bench.macro_read CONFIG --search period --range FAIL PASS` |
 | Damaged copy: SAE a wordline-driver stage early (gd_timer's replica input on the reference row's bitline RBL0 in a copy of rom16x4's CDL) | caught by the 6-sigma margin at the SAE instant (tests/faults/netlists.py, replica_on_reference_bitline) | not caught since the read path was drawn faster (commit 8fcf56b): SAE comes 81..107 ps earlier (707 ps after CLK against 788..818), and the covering reads at typ still clear 6 sigma (least margin stored 0 +241 mV, stored 1 +264 mV against +242 / +343 mV as built; the gate 141 mV): the stored-1 side's surplus takes the stage. A copy with SAE before any wordline (the replica input on PCHB_N) is caught; this one still runs and is checked to stay a miss | tests/test_15_sense_margin.py | `python -m pytest tests/test_15_sense_margin.py -k sae` |
-| Liberty re-simulation gate held at its 10 % | a test whose cases fail if the tolerance is widened (cases built from the spec's 10 %, not from the test's own TOL) | not held: tests/test_41_liberty.py builds its edge cases from its own TOL, so with TOL = 0.20 every case still passes (review finding, not yet mended) | tests/test_41_liberty.py | `python -m pytest tests/test_41_liberty.py` |
-| 6-sigma read gate held at 6 | the gate's edge cases fail if S.N_SIGMA is lowered (cases built from docs/macro.md's 6, not from the bench's constant) | not held: tests/test_15_sense_margin.py builds some cases from S.N_SIGMA; with N_SIGMA = 3 every test still passes (review finding, not yet mended) | tests/test_15_sense_margin.py | `python -m pytest tests/test_15_sense_margin.py` |
-| pexwrap's resistor branch tested | a netlist with a resistor fed to the subcircuit reader, failing when its condition is changed | not tested: guidedot/signoff/pexwrap.py's resistor branch is never fed a resistor ('and' made 'or' passes test_11) (review finding) | tests/test_11_extraction.py | `python -m pytest tests/test_11_extraction.py` |
-| pexwrap canonical() independent of raw net names | one netlist written twice under other raw net names gives the same canonical text, and a change of a capacitor's value changes it | not tested: no test renames the raw nets; dropping the capacitors' values from the signature passes test_11 (review finding) | tests/test_11_extraction.py | `python -m pytest tests/test_11_extraction.py` |
-| Kit runs never reuse a run folder | a test that fails when a DRC / LVS run goes into a folder that exists | not tested: guidedot/signoff/kit.py with exist_ok=False passes tests 02, 03 and 05, so nothing shows whether a run can land in an old folder (review finding) | tests/test_02_drc.py, tests/test_03_lvs.py | `python -m pytest tests/test_02_drc.py tests/test_03_lvs.py` |
