@@ -474,3 +474,66 @@ cells and macro built there, flat kpex, `python -m guidedot.bench.stages
 tests/cases/rom64x16_checker.yaml --corner slow --netlist pex`, 6 ns): CLK -> WL 1329..1538 ps,
 WL -> trip 348..362, trip -> SAE 674..677, SAE -> DOUT 686..712, clock-to-DOUT 3205..3276 ps;
 drawn (reports/readback.md): 1179..1403 / 369..384 / 485..488 / 670..700 / 2847..2927 ps.
+
+## The period's reset traced (commit f612ff9, circuit of 8fcf56b): what holds SAEF, and timer what-ifs
+
+Runs: each is one step of a period search done by hand: `macro_read.simulate` on
+`macro_read.period_vectors` (rom16x4: its covering reads, 4 compared; the 64x16 checkerboard: 16)
+at one period, with gd_timer's CDL replaced by a variant (`netlists={"gd_timer": FILE}`, as
+`--leaf gd_timer=FILE` does), and the timer's nets kept in the wave file. The caller is a scratch
+script outside the tree (/tmp/runs/wi/trace.py; its variants written by /tmp/runs/wi/mk.py from
+`ctrl.timer_gates` and `ctrl.gate_cdl`, the base one byte for byte views/cdl/gd_timer.cdl). CDL
+only, period as named, CLK edges 50 ps, one thread per run, up to six runs at once beside a CI
+run. "passes" = every compared word right and decided, as a search step counts it. No layout was
+drawn for any variant.
+
+**What holds the period on the drawn circuit** (rom16x4, typ, 1901 ps, the second read; times
+after its CLK edge, 50 % crossings): RUN rises 208, TBL falls 648, SAEF rises 698, SAE 823 to
+1273, RSTB falls 1103, RUN falls 1343, PCHB_N rises 1308, TBL back through half 1543. The
+fallback chain's last stage A5 falls at **1393, 50 ps after RUN has fallen**: the chain (about
+1185 ps from RUN's rise to A5) is as long as RUN's high time, so its slow wave reaches A5 just as
+RUN ends, and A5 is high again only at 1699, once the reset has run down five stage pairs. SAEF =
+NAND(A5, CSQ, TBL) falls at 1834, 135 ps after A5 and 291 ps after TBL; RSTB is high again 2027
+(127 ps into the next cycle). So SAEF waits on A5 first and TBL second: TBL's precharge (PCHB_N
+to TBL's half swing 235 ps, two 0.34 um PMOS per bitline) and the five-stage reset after SAEF
+(RSTB high 193..243 ps after SAEF falls) come next.
+
+Variants (each a change of gd_timer's CDL only):
+- lc20: the stages after SAEF with 0.20 um long devices (0.28);
+- c5: the chain's last stage C5 a NAND2 of RUN and T4 (long NMOS on T4, as before): A5 rises as
+  soon as RUN falls; call: every C stage but C1 so;
+- pu / pu2: a pull-up on TBL in the timer, four / two PMOS 0.9 / 0.13 um from VDD with the gate
+  on RUN (on only while RUN is low);
+- rungate: F1's seven PMOS from a node that four PMOS gated by RUNBB (RUN's complement) join to
+  VDD, and one NMOS from SAEF to VSS gated by RUNBB: SAEF falls when RUN ends;
+- nr: Q1 = NAND(RUNI, SAEF) (the stages after SAEF reset when RUN ends) and SAEW = NOR(U2,
+  PCHB_N) (no SAE outside a selected RUN); r3: RSTB = NAND(SAEF, U2).
+
+| variant | rom16x4 typ: passes / fails at (ps) | rom16x4 slow | 64x16 checker typ | SAE of the second read (typ, ps after CLK; base 823) | what the traces show |
+|---|---|---|---|---|---|
+| base (drawn) | 1856 / 1775 (reports/readback.md's search) | 2994 | 1938 (reports/unmet.md) | 823 | above |
+| lc20 | 1694 / 1612 (read_speed's what-if above); fails 1400 | - | - | - | A5 still resets after RUN |
+| pu | fails 1500 | - | - | - | TBL back 29 ps after RUN falls, SAEF still waits 466 ps on A5 |
+| rungate | 1500 / 1400 | - | - | 848 | at 1400 SAEF rises again at the next RUN (TBL not back) |
+| rungate + lc20 | 1350 / 1300 | - | - | - | at 1350 the words are right, but SAEF pulses 278..367 ps into two reads before its real rise: a hazard, not a pass to draw |
+| nr, nr + lc20, nr + pu | fail 1500, 1400 / 1350, 1300 / 1250 | - | - | - | Q1 falls again when the next RUNI rises while SAEF is still high (A5 or TBL not back) and ends that read's RUN |
+| c5 + lc20 | 1650 / 1500 | - | - | 827 | SAEF waits on TBL's precharge (292 ps into the next cycle at 1500) |
+| c5 + pu | 1550 / 1475 | 2700 passes | 1650 passes | 843 | SAEF falls 125 ps after TBL; RSTB high 240 ps after SAEF |
+| c5 + pu + lc20 | 1400 / 1351 | 2600 / 2300 | 1500 / 1401 | 843 | the same chain, 90 ps shorter; SAE 360 ps wide (455 with 0.28 um) |
+| c5 + pu2 + lc20 | 1400 and 1450 pass | - | - | 833 | two pull-up fingers: TBL back 34 ps after RUN, SAE 10 ps later than base |
+| call + pu (+ lc20) | fails 1450 (1400 passes) | - | - | - | no better than c5 |
+| c5 + pu + r3 (+ lc20) | fails 1450, 1350 (1350, 1300, 1250) | - | - | - | RSTB's NAND stack falls later (RUN ends 30..50 ps later) and Q1, so WIN, rises late in the next read |
+| c5 + pu + nr, call + pu + nr (+ lc20) | fail 1320, 1250 (1250, 1200, 1150) | - | - | - | as nr |
+
+What they say: two changes take 450 ps off rom16x4's period at typ without touching the read path
+but for TBL's load: C5 reset by RUN's end and a RUN-gated pull-up on TBL (c5 + pu2 + lc20: 1400
+ps, against 1856; c5 + pu + lc20 at slow 2600 against 2994, on the 64x16 at typ 1500 against
+1938). Each pull-up finger on TBL delays the replica's trip, so SAE comes 10 ps (two fingers) to
+20 ps (four) later on every read. None reaches the fixed chain's 1288 ps: after them the cycle is
+SAE's width (360 ps at 0.20 um, which the extracted slow amp also needs: SAE -> DOUT 670..700 ps
+there, not run with 0.20 um), RSTB's fall to RUN's (about 240 ps through the RUN latch and its
+buffer), TBL's return, SAEF's fall after it (125 ps: F1's pull-up is strong so that it trips
+early on TBL's fall) and the five-stage reset to RSTB (240 ps). Gating the reset on RUN instead
+of SAEF (nr, r3) or gating SAEF itself (rungate) only moves the hazard: SAEF must be low before
+the next RUN, and it is not sooner than TBL and A5 allow. Not run: any variant's layout or
+extraction, fast, setup and hold, the 64x16's other images, the extracted slow SAE width.
