@@ -15,8 +15,13 @@ Circuit (views/cdl/gd_timer.cdl):
 - Fallback chain of N_FB stages, skewed inverters in pairs (C<k>: long NMOS, D<k>: long PMOS,
   LC_FB): a rising RUN crosses it slowly, a falling RUN resets it stage by stage through the
   short devices. It is slower than TBL in the largest macro at every corner (guidedot.bench.ctrl,
-  read e).
-- After SAEF three skewed stages (R1/V1, R2/V2, R3; long devices LC): Q1 closes the wordline
+  read e). Its last stage C<N_FB> is a NAND2 of T<N_FB-1> and RUN: the chain is about as long
+  as RUN's high time, and without it the slow edge reached A<N_FB> just after RUN fell and held
+  SAEF high for the whole reset (reports/read_speed.md, "The period's reset traced").
+- TU: two PMOS from VDD onto TBL with the gate on RUN: the replica bitline is back above F1's
+  trip point about 30 ps after RUN ends (through the precharge row alone about 0.2 ns), so SAEF
+  falls and the stages after it reset before the next edge.
+- After SAEF three skewed stages (R1/V1, R2/V2, R3; long devices LC, 0.20 um): Q1 closes the wordline
   window (WIN = RUNI & Q1 & CSQ), U2 ends SAE, R3's output RSTB resets the RUN latch, so the
   precharge returns after SAE has fallen. They reset
   when SAEF falls (TBL precharged after RUN's end, or the fallback chain reset), so SAE cannot
@@ -26,8 +31,8 @@ Circuit (views/cdl/gd_timer.cdl):
   at stage 2 and whenever CSQ is low. SAEW and SAEF leave at the right edge, where gd_saedrv
   abuts (SAE_EDGE_Y). PCHB_N = NAND(RUNI, CSQ) (the precharge drivers invert it); EN = CSQ.
   With CSQ low neither the precharge, the wordlines nor the amps move: DOUT keeps its value.
-- Half rows: 0 the edge detector, the RUN latch, its buffer and EN; 2 the fallback chain and
-  SAEF; 3 PCHB_N, WIN, the stages after SAEF and SAEW.
+- Half rows: 0 the edge detector, the RUN latch, its buffer and EN; 2 the fallback chain, SAEF
+  and TU; 3 PCHB_N, WIN, the stages after SAEF and SAEW.
 
 Layout: 15.12 tall (two row frames). Devices in half rows 0, 2 and 3 (the third one mirrored),
 logic gates on a 0.96 contact pitch so every gate pad and contact column lies on a Metal2 track;
@@ -102,12 +107,13 @@ KINDS = {
     "nand3p": [" Y", "SS", "MY", "MS", "MY", "YS", " Y", " S"],
 }
 NMOS_GATES = {"nand3p": (False, True, True, False, True, False, False)}   # gates with an NMOS
+# pup<n>: n PMOS fingers from VDD onto the output, no NMOS (a pull-up on a line another cell drives)
 
 
 @dataclass
 class G:
     """One static CMOS gate: kind (inv, inv<n> = n fingers, nand2, nand3, nand2x<n> = n NAND2
-    fingers on inputs a, b, b, a, ..., nand3p), inputs in gate order (left to right; the NMOS
+    fingers on inputs a, b, b, a, ..., nand3p, pup<n> = n PMOS fingers only), inputs in gate order (left to right; the NMOS
     stack runs VSS, first input, ..., last input, output), output net. ln / lp: channel length of
     each gate's NMOS / PMOS (one per gate of gate_nets); wn / wp: widths."""
     name: str
@@ -130,6 +136,8 @@ class G:
         if self.kind.startswith("inv") and self.kind != "inv":
             n = int(self.kind[3:])
             return ["SS" if k % 2 == 0 else "YY" for k in range(n + 1)]
+        if self.kind.startswith("pup"):
+            return [" S" if k % 2 == 0 else " Y" for k in range(int(self.kind[3:]) + 1)]
         if self.kind.startswith("nand2x"):
             n = int(self.kind[6:])
             if n < 2 or n % 2:
@@ -138,7 +146,7 @@ class G:
         return KINDS[self.kind]
 
     def gate_nets(self) -> list[str]:
-        if self.kind.startswith("inv"):
+        if self.kind.startswith(("inv", "pup")):
             return [self.ins[0]] * (len(self.columns()) - 1)
         if self.kind.startswith("nand2x"):
             a, b = self.ins
@@ -150,6 +158,8 @@ class G:
 
     def nmos_gates(self) -> tuple[bool, ...]:
         """Whether each gate of gate_nets has an NMOS under it (all but a nand3p's extra PMOS)."""
+        if self.kind.startswith("pup"):
+            return (False,) * len(self.gate_nets())
         return NMOS_GATES.get(self.kind, (True,) * len(self.gate_nets()))
 
     @property
@@ -176,7 +186,8 @@ def draw_gate(c, h: Half, g: G, x0: float) -> G:
     gx = [x + HALF for x in cx[:-1]]
     a0, a1 = cx[0] - 0.15, cx[-1] + 0.15
     ncols = [x for x, (nk, _) in zip(cx, cols) if nk != " "]
-    h.box(c, t.ACTIV, ncols[0] - 0.15, N_Y0, ncols[-1] + 0.15, N_Y0 + g.wn)
+    if ncols:
+        h.box(c, t.ACTIV, ncols[0] - 0.15, N_Y0, ncols[-1] + 0.15, N_Y0 + g.wn)
     h.box(c, t.ACTIV, a0, P_Y1 - g.wp, a1, P_Y1)
     ncont, pcont = _conts_n(g.wn), _conts_p(g.wp)
     # gates: the NMOS part up to the contact row, the PMOS part from it (lengths may differ)
@@ -221,8 +232,9 @@ def draw_gate(c, h: Half, g: G, x0: float) -> G:
             ys.append(x)
     if len(ys) > 1:
         h.box(c, t.METAL1, ys[0] - 0.08, JOG[0], ys[-1] + 0.08, JOG[1])
-    # the output leaves from the last column with an NMOS drain (it crosses the contact row)
-    g.out_x = max(x for x, (nk, _) in zip(cx, cols) if nk == "Y")
+    # the output leaves from the last column with an NMOS drain (it crosses the contact row), or
+    # a pull-up's last drain
+    g.out_x = max(x for x, (nk, pk) in zip(cx, cols) if nk == "Y" or (not ncols and pk == "Y"))
     g.out_y = h.y(OUT_VIA)
     return g
 
@@ -331,7 +343,7 @@ def pack(spans: dict[str, tuple[float, float]], ntracks: int, side: dict[str, in
 
 
 # --- gd_timer -------------------------------------------------------------------------------
-LC = 0.28                            # long devices of the stages after the sense instant (um)
+LC = 0.20                            # long devices of the stages after the sense instant (um)
 LC_FB = 0.58                         # long devices of the fallback chain (the longest the 0.96 pitch takes)
 L_PULSE = 0.50                       # the edge detector's middle inverter
 HR = (Half(0.0, 1), Half(t.ROW_PITCH, 1), Half(2 * t.ROW_PITCH, -1))   # device half rows 0, 2, 3
@@ -357,11 +369,15 @@ def timer_gates(n_fb: int, lc: float = LC, lc_fb: float = LC_FB) -> list[list[G]
             G("E2", "inv2", ("ENB",), "EN")]
     buf = [G("B1", "inv", ("RUNI",), "RUNBB"),
            G("B2", "inv4", ("RUNBB",), "RUN")]
-    # a plain skewed chain: a falling RUN resets it stage by stage through the short devices
+    # a plain skewed chain: a falling RUN resets it stage by stage through the short devices.
+    # Its last stage is a NAND with RUN: the chain is about as long as RUN's high time, so its
+    # slow edge can reach the end just after RUN falls; RUN's end resets that stage at once
     fallback = [G("C1", "inv", ("RUN",), "A1", ln=(lc_fb,), **sk)]
     for k in range(1, n_fb):
         fallback.append(G(f"D{k}", "inv", (f"A{k}",), f"T{k}", wn=0.50, wp=0.30, lp=(lc_fb,)))
-        fallback.append(G(f"C{k + 1}", "inv", (f"T{k}",), f"A{k + 1}", ln=(lc_fb,), **sk))
+        last = k + 1 == n_fb
+        fallback.append(G(f"C{k + 1}", "nand2" if last else "inv", (f"T{k}", "RUN") if last else (f"T{k}",),
+                          f"A{k + 1}", ln=(lc_fb, 0.13) if last else (lc_fb,), lp=(0.13, 0.13) if last else None, **sk))
     # TBL nearest the output; with CSQ low (a deselected edge) SAEF rises at once. Its PMOS
     # fingers (2, 2, 3) pull SAEF up early on TBL's slope, into gd_saedrv's four-finger NAND
     trip = [G("F1", "nand3p", (f"A{n_fb}", "CSQ", "TBL"), "SAEF")]
@@ -372,16 +388,23 @@ def timer_gates(n_fb: int, lc: float = LC, lc_fb: float = LC_FB) -> list[list[G]
         after.append(G(f"R{k}", "inv", (inp,), out, ln=(lc,), **sk))
         if k < 3:
             after.append(G(f"V{k}", "inv", (out,), f"U{k}", wn=0.50, wp=0.30, lp=(lc,)))
+    # TBL pulled up while RUN is low: the replica is back above F1's trip point soon after RUN
+    # ends (the precharge row alone takes about 0.25 ns), so SAEF can fall before the next read
+    pull = G("TU", "pup2", ("RUN",), "TBL", lp=(0.13, 0.13))
     outs = [G("P1", "nand2x2", ("RUNI", "CSQ"), "PCHB_N"),
             G("W1", "nand3", ("CSQ", "Q1", "RUNI"), "WINB"),     # RUNI, the late input, nearest the output
             G("W2", "inv2", ("WINB",), "WIN")]
     # the sense enable's window SAEW, into gd_saedrv's NAND(SAEW, SAEF): after stage 2 SAE ends,
     # and never with CSQ low (a deselected edge runs the fallback chain only to end RUN)
     sae = [G("S0", "nor2", ("U2", "ENB"), "SAEW")]
-    # an order the channel router can take (one empty column first in half row 3; S0 last, so
-    # SAEW's channel track runs only from it to the edge pin)
+    # an order the channel router can take (one empty column first in half row 3 and one before
+    # S0, so U2's drop clears TBL's pin; S0 last, so SAEW's channel track runs only from it to
+    # the edge pin; the pull-up after F1, beside TBL's pads)
     gap = G("gap", "gap", (), "")
-    return [edge + buf, fallback + trip, [gap] + outs + after + sae]
+    # a shorter chain starts with empty columns: the trip gate and the pull-up keep their places
+    # under half row 3, the only ones the channel router was found to take
+    pad = [G("gap", "gap", (), "") for _ in range(4 * max(0, N_FB - n_fb))]
+    return [edge + buf, pad + fallback + trip + [pull], [gap] + outs + after + [gap] + sae]
 
 
 def gate_cdl(g: G) -> list[str]:
@@ -403,6 +426,8 @@ def gate_cdl(g: G) -> list[str]:
     if g.kind.startswith("inv"):
         return [x for k in range(len(nets)) for x in (dev(f"{g.name}N_{k}", g.out, g.ins[0], "VSS", "n", g.wn, ln[k]),
                                                       dev(f"{g.name}P_{k}", g.out, g.ins[0], "VDD", "p", g.wp, lp[k]))]
+    if g.kind.startswith("pup"):
+        return [dev(f"{g.name}P_{k}", g.out, g.ins[0], "VDD", "p", g.wp, lp[k]) for k in range(len(nets))]
     if g.kind == "nor2":
         a, b = g.ins
         return [dev(f"{g.name}N0", g.out, a, "VSS", "n", g.wn, ln[0]), dev(f"{g.name}N1", g.out, b, "VSS", "n", g.wn, ln[1]),
@@ -531,10 +556,11 @@ def logic_block(c, rows: list[list[G]], pins: dict[str, str], extra_x: float = 0
             (out_landing if k else via1)(c, x, y)
             rect(c, t.METAL2, *plan.vertical(x, y, y + (PIN_STUB if i == 0 else -PIN_STUB)))
         label(c, net, 2, x, y)
-    straps(c, w, plan)
+    straps(c, w, plan, edge_inset=STRAP_EDGE_INSET)
     return w
 
 
+STRAP_EDGE_INSET = 0.11             # a rail strap's Via1 on an edge rail: 0.015 inside the rail's Metal1
 PIN_STUB = 0.60                      # a pin's Metal2 beyond its Via1 (room for a Via2 from above)
 EDGE_LABEL_IN = 0.24                 # an edge pin's label, this far in from the edge
 JOG_REACH = 3                        # tracks a drop may jog sideways
@@ -589,11 +615,16 @@ class Metal2Plan:
         raise ValueError(f"no Metal2 route for {net} from ({x}, {y})")
 
 
-def straps(c, w: float, plan: Metal2Plan, rows: int = 2) -> None:
+def straps(c, w: float, plan: Metal2Plan, rows: int = 2, edge_inset: float = 0.0) -> None:
     """Metal2 straps joining the VSS rails (0, 7.56, ...) and the VDD rails (3.78, ...) of `rows`
-    stacked rows, on the rightmost Metal2 tracks where they meet no other Metal2."""
+    stacked rows, on the rightmost Metal2 tracks where they meet no other Metal2. edge_inset:
+    the Via1 on a rail at the cell's bottom or top edge moves this far into the cell, so the
+    strap ends at most 0.035 past the edge (a neighbour's Metal2 0.25 inside its own edge stays
+    M2.b apart)."""
+    top = rows * t.ROW_PITCH
     for net, first in (("VSS", 0.0), ("VDD", t.VDD_Y)):
         ys = [first + k * t.ROW_PITCH for k in range(rows + (net == "VSS"))]
+        ys = [y + edge_inset if abs(y) < 1e-9 else y - edge_inset if abs(y - top) < 1e-9 else y for y in ys]
         for k in range(round(w / t.TRACK_V) - 1, 0, -1):
             box = plan.vertical(k * t.TRACK_V, ys[0], ys[-1])
             if plan.free(box, net):

@@ -5,15 +5,17 @@
 * Sense instant from the replica bitline TBL (the dummy group's fourth bitline, discharged by a
 * bit on every data wordline): SAEF = NAND(A5, CSQ, TBL), TBL nearest the output, its PMOS two
 * fingers on A5 and on CSQ and three on TBL (one NMOS per input); with
-* CSQ low it rises at once; A5 ends the fallback chain C1 D1 .. C5 (skewed inverters, long devices
-* 0.58 um) that stands in when no wordline opens (an address beyond the words). After SAEF:
-* R1 V1 R2 V2 R3 (skewed, long devices 0.28 um): Q1 closes WIN, U2 ends SAE, R3's output RSTB
+* CSQ low it rises at once; A5 ends the fallback chain C1 D1 .. C5 (skewed, long devices 0.58 um)
+* that stands in when no wordline opens (an address beyond the words); C5 is a NAND of T4 and
+* RUN, so RUN's end resets A5 at once. TU: two PMOS pulling TBL up while RUN is low, so the
+* replica is back above F1's trip point soon after RUN ends. After SAEF:
+* R1 V1 R2 V2 R3 (skewed, long devices 0.20 um): Q1 closes WIN, U2 ends SAE, R3's output RSTB
 * resets RUN; they reset when SAEF falls. SAEW = NOR(U2, ENB): the window. SAEF and SAEW go to
 * gd_saedrv (abutted at the right edge): SAE = !NAND(SAEW, SAEF), three stages from TBL to SAE.
 * WIN = RUNI & Q1 & CSQ; PCHB_N = NAND(RUNI, CSQ) (two fingers); EN = CSQ (two inverters).
 * Device lines: guidedot.cells.ctrl.gate_cdl of timer_gates().
 .SUBCKT gd_timer CLK CSQ TBL PCHB_N WIN SAEW SAEF EN VDD VSS
-*.PININFO CLK:I CSQ:I TBL:I PCHB_N:O WIN:O SAEW:O SAEF:O EN:O VDD:B VSS:B
+*.PININFO CLK:I CSQ:I TBL:B PCHB_N:O WIN:O SAEW:O SAEF:O EN:O VDD:B VSS:B
 MI1N CK1 CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MI1P CK1 CLK VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MI2N CK2 CK1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
@@ -68,8 +70,10 @@ MC4N A4 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.58u ng=1 m=1
 MC4P A4 T3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MD4N T4 A4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MD4P T4 A4 VDD VDD sg13_lv_pmos w=0.3u l=0.58u ng=1 m=1
-MC5N A5 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.58u ng=1 m=1
-MC5P A5 T4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MC5N0 C5_1 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.58u ng=1 m=1
+MC5N1 A5 RUN C5_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MC5P0 A5 T4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MC5P1 A5 RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MF1N0 F1_1 A5 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MF1N1 F1_2 CSQ F1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MF1N2 SAEF TBL F1_2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
@@ -80,6 +84,8 @@ MF1P3 SAEF CSQ VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MF1P4 SAEF TBL VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MF1P5 SAEF TBL VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MF1P6 SAEF TBL VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MTUP_0 TBL RUN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+MTUP_1 TBL RUN VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MP1N0 P1_1 RUNI VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP1N1 PCHB_N CSQ P1_1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP1N2 P1_2 CSQ PCHB_N VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
@@ -98,15 +104,15 @@ MW2N_0 WIN WINB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MW2P_0 WIN WINB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 MW2N_1 WIN WINB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MW2P_1 WIN WINB VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-MR1N Q1 SAEF VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
+MR1N Q1 SAEF VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
 MR1P Q1 SAEF VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MV1N U1 Q1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MV1P U1 Q1 VDD VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 m=1
-MR2N Q2 U1 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
+MV1P U1 Q1 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
+MR2N Q2 U1 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
 MR2P Q2 U1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MV2N U2 Q2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MV2P U2 Q2 VDD VDD sg13_lv_pmos w=0.3u l=0.28u ng=1 m=1
-MR3N RSTB U2 VSS VSS sg13_lv_nmos w=0.3u l=0.28u ng=1 m=1
+MV2P U2 Q2 VDD VDD sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
+MR3N RSTB U2 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
 MR3P RSTB U2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MS0N0 SAEW U2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MS0N1 SAEW ENB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

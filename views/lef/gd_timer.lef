@@ -6,7 +6,7 @@ MACRO gd_timer
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN gd_timer 0 0 ;
-  SIZE 27.84 BY 15.12 ;
+  SIZE 28.8 BY 15.12 ;
   SYMMETRY X ;
   SITE CoreSite ;
   PIN CLK
@@ -28,25 +28,31 @@ MACRO gd_timer
     PORT
       LAYER Metal1 ;
         RECT 2.71 13.465 3.05 13.755 ;
-        RECT 2.735 5.94 20.305 6.15 ;
+        RECT 2.735 5.94 21.265 6.15 ;
         RECT 6.55 13.465 6.89 13.755 ;
         RECT 17.11 1.365 17.45 1.655 ;
-        RECT 19.99 8.925 20.33 9.215 ;
+        RECT 20.95 8.925 21.29 9.215 ;
       LAYER Metal2 ;
         RECT 2.78 5.9 2.98 13.755 ;
         RECT 6.62 5.9 6.82 13.755 ;
-        RECT 17.18 1.365 17.38 6.19 ;
-        RECT 20.06 5.9 20.26 9.215 ;
+        RECT 16.7 2.555 16.9 6.19 ;
+        RECT 16.9 2.6 17.18 2.8 ;
+        RECT 17.18 1.365 17.38 2.845 ;
+        RECT 21.02 5.9 21.22 9.215 ;
     END
   END CSQ
   PIN TBL
-    DIRECTION INPUT ;
+    DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 21.91 8.925 22.25 9.215 ;
+        RECT 22.87 8.925 23.21 9.215 ;
+        RECT 22.895 5.94 27.505 6.15 ;
+        RECT 27.23 9.335 27.49 9.625 ;
+        RECT 27.28 9.625 27.44 10.69 ;
       LAYER Metal2 ;
-        RECT 21.98 8.325 22.18 9.215 ;
+        RECT 22.94 5.9 23.14 9.215 ;
+        RECT 27.26 5.9 27.46 9.625 ;
     END
   END TBL
   PIN PCHB_N
@@ -81,16 +87,16 @@ MACRO gd_timer
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 23.375 5.94 27.025 6.15 ;
-        RECT 23.39 13.055 23.65 13.12 ;
-        RECT 23.39 13.12 23.65 13.345 ;
-        RECT 23.44 13.345 23.6 14.62 ;
-        RECT 23.65 13.12 24.56 13.28 ;
-        RECT 24.4 11.99 24.56 13.12 ;
+        RECT 24.335 5.51 27.985 5.72 ;
+        RECT 24.35 13.055 24.61 13.12 ;
+        RECT 24.35 13.12 24.61 13.345 ;
+        RECT 24.4 13.345 24.56 14.62 ;
+        RECT 24.61 13.12 25.52 13.28 ;
+        RECT 25.36 11.99 25.52 13.12 ;
       LAYER Metal2 ;
-        RECT 23.42 5.9 23.62 13.345 ;
-        RECT 26.78 5.9 26.98 14.425 ;
-        RECT 26.98 14.18 27.84 14.38 ;
+        RECT 24.38 5.47 24.58 13.345 ;
+        RECT 27.74 5.47 27.94 14.425 ;
+        RECT 27.94 14.18 28.8 14.38 ;
     END
   END SAEW
   PIN SAEF
@@ -99,20 +105,20 @@ MACRO gd_timer
     PORT
       LAYER Metal1 ;
         RECT 13.27 13.465 13.61 13.755 ;
-        RECT 13.295 6.37 27.505 6.58 ;
-        RECT 17.68 9.4 23.44 9.56 ;
-        RECT 17.68 9.56 17.84 10.69 ;
-        RECT 19.6 9.56 19.76 10.69 ;
-        RECT 21.52 9.56 21.68 10.69 ;
-        RECT 22.43 9.335 22.69 9.4 ;
-        RECT 22.43 9.56 22.69 9.625 ;
-        RECT 22.48 8.06 22.64 9.335 ;
-        RECT 23.44 9.4 23.6 10.69 ;
+        RECT 13.295 6.37 28.465 6.58 ;
+        RECT 18.64 9.4 24.4 9.56 ;
+        RECT 18.64 9.56 18.8 10.69 ;
+        RECT 20.56 9.56 20.72 10.69 ;
+        RECT 22.48 9.56 22.64 10.69 ;
+        RECT 23.39 9.335 23.65 9.4 ;
+        RECT 23.39 9.56 23.65 9.625 ;
+        RECT 23.44 8.06 23.6 9.335 ;
+        RECT 24.4 9.4 24.56 10.69 ;
       LAYER Metal2 ;
         RECT 13.34 6.33 13.54 13.755 ;
-        RECT 22.46 6.33 22.66 9.625 ;
-        RECT 27.26 6.33 27.46 8.545 ;
-        RECT 27.46 8.3 27.84 8.5 ;
+        RECT 23.42 6.33 23.62 9.625 ;
+        RECT 28.22 6.33 28.42 8.545 ;
+        RECT 28.42 8.3 28.8 8.5 ;
     END
   END SAEF
   PIN EN
@@ -132,8 +138,8 @@ MACRO gd_timer
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 27.84 4 ;
-        RECT 0 11.12 27.84 11.56 ;
+        RECT 0 3.56 28.8 4 ;
+        RECT 0 11.12 28.8 11.56 ;
         RECT 0.4 2.53 0.56 3.56 ;
         RECT 0.4 10.43 0.56 11.12 ;
         RECT 1.36 11.56 1.52 12.59 ;
@@ -164,19 +170,22 @@ MACRO gd_timer
         RECT 15.76 10.43 15.92 11.12 ;
         RECT 16.72 2.53 16.88 3.56 ;
         RECT 16.72 11.56 16.88 12.25 ;
+        RECT 17.68 10.43 17.84 11.12 ;
         RECT 18.64 2.53 18.8 3.56 ;
-        RECT 18.64 10.09 18.8 11.12 ;
         RECT 18.64 11.56 18.8 12.25 ;
+        RECT 19.6 10.09 19.76 11.12 ;
         RECT 20.56 2.53 20.72 3.56 ;
-        RECT 20.56 10.09 20.72 11.12 ;
         RECT 20.56 11.56 20.72 12.25 ;
         RECT 21.52 2.53 21.68 3.56 ;
-        RECT 22.48 10.09 22.64 11.12 ;
-        RECT 22.48 11.56 22.64 12.59 ;
+        RECT 21.52 10.09 21.68 11.12 ;
         RECT 23.44 2.53 23.6 3.56 ;
-        RECT 24.4 10.09 24.56 11.12 ;
+        RECT 23.44 10.09 23.6 11.12 ;
+        RECT 23.44 11.56 23.6 12.59 ;
         RECT 25.36 2.53 25.52 3.56 ;
+        RECT 25.36 10.09 25.52 11.12 ;
+        RECT 26.32 10.09 26.48 11.12 ;
         RECT 27.28 2.53 27.44 3.56 ;
+        RECT 28.24 10.09 28.4 11.12 ;
       LAYER Metal2 ;
         RECT 25.34 3.635 25.54 11.485 ;
     END
@@ -186,9 +195,9 @@ MACRO gd_timer
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 27.84 0.22 ;
-        RECT 0 7.34 27.84 7.78 ;
-        RECT 0 14.9 27.84 15.34 ;
+        RECT 0 -0.22 28.8 0.22 ;
+        RECT 0 7.34 28.8 7.78 ;
+        RECT 0 14.9 28.8 15.34 ;
         RECT 0.4 0.22 0.56 1.1 ;
         RECT 0.4 7.78 0.56 8.32 ;
         RECT 1.36 14.02 1.52 14.9 ;
@@ -215,24 +224,24 @@ MACRO gd_timer
         RECT 16.72 0.22 16.88 1.1 ;
         RECT 16.72 14.36 16.88 14.9 ;
         RECT 18.64 0.22 18.8 1.1 ;
-        RECT 18.64 7.78 18.8 8.66 ;
         RECT 18.64 14.36 18.8 14.9 ;
+        RECT 19.6 7.78 19.76 8.66 ;
         RECT 20.56 0.22 20.72 1.1 ;
         RECT 20.56 14.36 20.72 14.9 ;
         RECT 21.52 0.22 21.68 1.1 ;
-        RECT 22.48 14.02 22.64 14.9 ;
         RECT 23.44 0.22 23.6 1.1 ;
-        RECT 24.4 14.02 24.56 14.9 ;
+        RECT 23.44 14.02 23.6 14.9 ;
         RECT 25.36 0.22 25.52 1.1 ;
+        RECT 25.36 14.02 25.52 14.9 ;
         RECT 27.28 0.22 27.44 1.1 ;
       LAYER Metal2 ;
-        RECT 25.82 -0.145 26.02 15.265 ;
+        RECT 25.82 -0.035 26.02 15.155 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.79 8.925 1.13 9.215 ;
-      RECT 0.815 5.08 26.545 5.29 ;
+      RECT 0.815 5.08 27.025 5.29 ;
       RECT 1.36 0.5 1.52 1.43 ;
       RECT 1.36 1.43 2.71 1.59 ;
       RECT 1.36 1.59 1.52 3.13 ;
@@ -322,23 +331,26 @@ MACRO gd_timer
       RECT 15.76 13.53 17.11 13.69 ;
       RECT 15.76 13.69 15.92 14.62 ;
       RECT 16.15 8.925 16.49 9.215 ;
-      RECT 16.72 8.06 16.88 8.99 ;
-      RECT 16.72 8.99 18.07 9.15 ;
-      RECT 16.72 9.15 16.88 10.69 ;
+      RECT 16.72 9.4 16.88 10.69 ;
+      RECT 16.88 9.4 17.68 9.56 ;
+      RECT 17.11 8.925 17.45 9.215 ;
       RECT 17.11 13.465 17.45 13.755 ;
-      RECT 17.615 4.22 24.145 4.43 ;
+      RECT 17.615 4.22 25.105 4.43 ;
       RECT 17.63 1.775 17.89 2.065 ;
       RECT 17.68 0.5 17.84 1.43 ;
       RECT 17.68 1.43 19.03 1.59 ;
       RECT 17.68 1.59 17.84 1.775 ;
       RECT 17.68 2.065 17.84 3.13 ;
+      RECT 17.68 8.06 17.84 8.99 ;
+      RECT 17.68 8.99 19.03 9.15 ;
+      RECT 17.68 9.15 17.84 9.56 ;
       RECT 17.68 11.99 17.84 13.53 ;
       RECT 17.68 13.53 19.03 13.69 ;
       RECT 17.68 13.69 17.84 14.62 ;
-      RECT 18.07 8.925 18.41 9.215 ;
       RECT 19.03 1.365 19.37 1.655 ;
+      RECT 19.03 8.925 19.37 9.215 ;
       RECT 19.03 13.465 19.37 13.755 ;
-      RECT 19.535 6.8 23.185 7.01 ;
+      RECT 19.535 6.8 24.145 7.01 ;
       RECT 19.55 13.055 19.81 13.345 ;
       RECT 19.6 11.99 19.76 13.055 ;
       RECT 19.6 13.345 19.76 13.53 ;
@@ -352,15 +364,16 @@ MACRO gd_timer
       RECT 22.48 0.5 22.64 1.43 ;
       RECT 22.48 1.43 23.83 1.59 ;
       RECT 22.48 1.59 22.64 3.13 ;
-      RECT 22.87 13.465 23.21 13.755 ;
       RECT 23.83 1.365 24.17 1.655 ;
       RECT 23.83 13.465 24.17 13.755 ;
       RECT 24.4 0.5 24.56 1.84 ;
       RECT 24.4 1.84 26.27 2 ;
       RECT 24.4 2 24.56 3.13 ;
+      RECT 24.79 13.465 25.13 13.755 ;
       RECT 26.27 1.775 26.53 2.065 ;
       RECT 26.32 0.5 26.48 1.775 ;
       RECT 26.32 2.065 26.48 3.13 ;
+      RECT 26.71 8.925 27.05 9.215 ;
     LAYER Via1 ;
       RECT 0.865 1.415 1.055 1.605 ;
       RECT 0.865 4.23 1.055 4.42 ;
@@ -400,37 +413,44 @@ MACRO gd_timer
       RECT 15.265 4.66 15.455 4.85 ;
       RECT 15.745 1.825 15.935 2.015 ;
       RECT 15.745 4.23 15.935 4.42 ;
+      RECT 16.705 5.95 16.895 6.14 ;
       RECT 17.185 1.415 17.375 1.605 ;
-      RECT 17.185 5.95 17.375 6.14 ;
+      RECT 17.185 5.09 17.375 5.28 ;
+      RECT 17.185 8.975 17.375 9.165 ;
       RECT 17.665 1.825 17.855 2.015 ;
       RECT 17.665 4.23 17.855 4.42 ;
       RECT 19.585 1.825 19.775 2.015 ;
       RECT 19.585 6.81 19.775 7 ;
       RECT 19.585 13.105 19.775 13.295 ;
-      RECT 20.065 5.95 20.255 6.14 ;
-      RECT 20.065 8.975 20.255 9.165 ;
+      RECT 21.025 5.95 21.215 6.14 ;
+      RECT 21.025 8.975 21.215 9.165 ;
       RECT 21.505 4.66 21.695 4.85 ;
       RECT 21.505 13.105 21.695 13.295 ;
       RECT 21.985 1.415 22.175 1.605 ;
       RECT 21.985 5.52 22.175 5.71 ;
-      RECT 21.985 8.975 22.175 9.165 ;
-      RECT 22.465 6.38 22.655 6.57 ;
-      RECT 22.465 9.385 22.655 9.575 ;
-      RECT 22.945 6.81 23.135 7 ;
-      RECT 22.945 13.515 23.135 13.705 ;
-      RECT 23.425 5.95 23.615 6.14 ;
-      RECT 23.425 13.105 23.615 13.295 ;
-      RECT 23.905 4.23 24.095 4.42 ;
+      RECT 22.945 5.95 23.135 6.14 ;
+      RECT 22.945 8.975 23.135 9.165 ;
+      RECT 23.425 6.38 23.615 6.57 ;
+      RECT 23.425 9.385 23.615 9.575 ;
+      RECT 23.905 6.81 24.095 7 ;
       RECT 23.905 13.515 24.095 13.705 ;
+      RECT 24.385 5.52 24.575 5.71 ;
+      RECT 24.385 13.105 24.575 13.295 ;
+      RECT 24.865 4.23 25.055 4.42 ;
+      RECT 24.865 13.515 25.055 13.705 ;
       RECT 25.345 3.685 25.535 3.875 ;
       RECT 25.345 11.245 25.535 11.435 ;
-      RECT 25.825 -0.095 26.015 0.095 ;
+      RECT 25.825 0.015 26.015 0.205 ;
       RECT 25.825 7.465 26.015 7.655 ;
-      RECT 25.825 15.025 26.015 15.215 ;
+      RECT 25.825 14.915 26.015 15.105 ;
       RECT 26.305 1.825 26.495 2.015 ;
       RECT 26.305 5.09 26.495 5.28 ;
-      RECT 26.785 5.95 26.975 6.14 ;
-      RECT 27.265 6.38 27.455 6.57 ;
+      RECT 26.785 5.09 26.975 5.28 ;
+      RECT 26.785 8.975 26.975 9.165 ;
+      RECT 27.265 5.95 27.455 6.14 ;
+      RECT 27.265 9.385 27.455 9.575 ;
+      RECT 27.745 5.52 27.935 5.71 ;
+      RECT 28.225 6.38 28.415 6.57 ;
     LAYER Metal2 ;
       RECT 0.86 5.04 1.06 9.215 ;
       RECT 1.82 5.47 2.02 13.755 ;
@@ -445,13 +465,15 @@ MACRO gd_timer
       RECT 14.3 1.365 14.5 5.76 ;
       RECT 15.26 1.365 15.46 4.9 ;
       RECT 15.74 1.775 15.94 4.47 ;
+      RECT 17.18 5.04 17.38 9.215 ;
       RECT 17.66 1.775 17.86 4.47 ;
       RECT 19.58 6.76 19.78 13.345 ;
       RECT 21.5 4.61 21.7 13.345 ;
       RECT 21.98 1.365 22.18 5.76 ;
-      RECT 22.94 6.76 23.14 13.755 ;
-      RECT 23.9 4.18 24.1 13.755 ;
+      RECT 23.9 6.76 24.1 13.755 ;
+      RECT 24.86 4.18 25.06 13.755 ;
       RECT 26.3 1.775 26.5 5.33 ;
+      RECT 26.78 5.04 26.98 9.215 ;
   END
 END gd_timer
 
