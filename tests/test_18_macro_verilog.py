@@ -14,7 +14,9 @@ compared edge by edge with ngspice reading rom16x4's CDL at typ.
 (e) Icarus reads the model's specify block (-gspecify): DOUT moves the given clock-to-DOUT after
     each edge, and the words sampled are the same.
 
-The ngspice run is the shared `M.simulate(cfg, "typ")` (kept under build/memo)."""
+The ngspice run is rom16x4's every word at typ with ngspice's own measurements, the deck of
+tests/test_13_macro_read.py and test_14's corner table: one run (kept under build/memo) serves
+the three modules."""
 from __future__ import annotations
 
 import math
@@ -51,7 +53,7 @@ def cfg():
 
 @pytest.fixture(scope="module")
 def rb(cfg):
-    return M.simulate(cfg, "typ")
+    return M.simulate(cfg, "typ", crosscheck=True)
 
 
 # --- Icarus -------------------------------------------------------------------------------------
@@ -267,8 +269,8 @@ def test_specify_block_delays_dout(cfg, tmp_path):
 @pytest.mark.parametrize("case", ["rom16x4", "rom44x7"])
 def test_the_model_make_macro_writes_reads_as_predicted(case, tmp_path):
     """The model `make macro` writes (its timing from the reports: rom16x4 has clock-to-DOUT,
-    period and A setup, rom44x7 none) runs with -gspecify and reads the predicted words; a
-    figure the reports lack is named in its header, not written."""
+    period and A setup, rom44x7 only its period) runs with -gspecify and reads the predicted words;
+    a figure the reports lack is named in its header, not written."""
     from guidedot.rom import macro
     from guidedot.views import datasheet
 
@@ -284,7 +286,8 @@ def test_the_model_make_macro_writes_reads_as_predicted(case, tmp_path):
     if case == "rom16x4":
         assert timing["t_cq_rise"] and timing["period"] and timing["setup_a"]
     else:
-        assert missing == list(timing) and "specify" not in text.split("`timescale")[1]
+        assert timing["period"] and missing == [k for k in timing if k != "period"]
+        assert f"$period(posedge CLK, {timing['period'] * 1e9:.3f});" in text
     reads = M.default_vectors(p)
     out = run_icarus(tmp_path, p, text, bench_verilog(p, reads, M.PERIOD, M.SETUP), specify=True)
     assert samples(out, len(reads)) == predicted(list(p.cfg.content.words), reads, p.cfg.bits)

@@ -19,7 +19,7 @@ from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
 MEASURED = ["rom64x16_checker", "rom16x4"]
-UNMEASURED = "rom44x7"                  # no run of it in reports/readback.md
+UNMEASURED = "rom64x16_ones"            # no run of it in reports/readback.md (rom44x7 has its period since 9bb5074)
 CORNERS = ("typ", "slow", "fast")
 FIGURE_SECTIONS = ("## Read from the pins on the CDL", "## Read from the pins after flat extraction")
 KIT_SECTION = "## Against the kit's SRAM macros"
@@ -204,7 +204,7 @@ def test_geometry_and_supplies_read_back(built, pages, case):
 
 
 def test_unmeasured_macro_says_not_measured(built, pages):
-    """rom44x7 has no run in the report: every per-corner figure is "not measured" with a reason
+    """rom64x16_ones has no run in the report: every per-corner figure is "not measured" with a reason
     naming the macro, and no footnote cites a report line (nothing carried from another macro)."""
     md, notes = pages[UNMEASURED], footnotes(pages[UNMEASURED])
     figs = read_figures(UNMEASURED)
@@ -266,12 +266,13 @@ GARBLES = {
     "an unknown corner": ("| rom64x16_checker | slow | 5000 ps |", "| rom64x16_checker | slowest | 5000 ps |"),
     "an extracted energy without its VCC part": ("| 4.74..5.78 + 2.48..3.69 |", "| 4.74..5.78 |"),
     "a limit line with its value cut": ("period 1856 ps reads every word", "period ps reads every word"),
+    "a limit line of the extraction among the CDL's": ("VCC 1.2 V, cdl, period 4 ns): period", "VCC 1.2 V, pex, period 4 ns): period"),
 }
 
 
 @pytest.mark.parametrize("garble", GARBLES, ids=list(GARBLES))
 def test_garbled_report_row_is_refused(garble, tmp_path):
-    """Deliberate test bug: one row of a copy of reports/readback.md garbled (five garbles, in
+    """Deliberate test bug: one row of a copy of reports/readback.md garbled (six garbles, in
     rows of other macros too); read_figures refuses it, naming the copy and the line."""
     old, new = GARBLES[garble]
     lines = READBACK.read_text().splitlines(keepends=True)
@@ -289,7 +290,7 @@ def test_report_as_it_stands_reads():
     figs = read_figures("rom16x4")
     assert figs.corners and figs.extracted and figs.periods and figs.limits
     assert all(r.source.commit for r in figs.corners + figs.periods + figs.limits)
-    assert {r.source.commit for r in figs.corners if r.source.current} == {"c8962d0", "5019c0f"}
+    assert {r.source.commit for r in figs.corners if r.source.current} == {"9bb5074", "c8962d0", "5019c0f"}
 
 
 @pytest.mark.parametrize("case", MEASURED)

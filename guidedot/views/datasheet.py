@@ -73,7 +73,7 @@ TABLES: dict[str, tuple[tuple[str, ...], tuple[tuple[str, str], ...]]] = {
 LIMIT_KINDS = ("period", "setup", "hold", "cs-setup", "cs-hold")
 _LIMIT = re.compile(
     rf"(?P<macro>[A-Za-z]\w*) at (?P<corner>{KIND['corner']}) \(VDD (?P<vdd>{_NUM}) V, VCC (?P<vcc>{_NUM}) V, "
-    rf"period (?P<period>{_NUM}) ns\): (?P<kind>{'|'.join(LIMIT_KINDS)}) (?P<value>-?\d+) ps reads every word, "
+    rf"(?:(?P<netlist>cdl), )?period (?P<period>{_NUM}) ns\): (?P<kind>{'|'.join(LIMIT_KINDS)}) (?P<value>-?\d+) ps reads every word, "
     rf"(?P<fails>-?\d+) ps does not \(\d+ runs: [^)]*\); commit (?P<commit>{_HASH})(?: \((?P<note>.*)\))?")
 _LIMIT_LINE = re.compile(r"[A-Za-z]\w* at \w+ \(VDD .*reads every word")     # a line that must match _LIMIT
 _HASHES = re.compile(r"\b(?=[0-9a-f]*[a-f])(?=[0-9a-f]*\d)[0-9a-f]{7,40}\b")

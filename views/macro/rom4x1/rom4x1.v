@@ -5,8 +5,8 @@
 // at or beyond 4); CS low: DOUT holds. The first edge, and the first CS-high edge after a
 // CS-low one, only wakes the read path's bias, which CS switches: DOUT is X after it, and X
 // before the first edge. A CS or an address that is not 0 or 1 gives X.
-// Timing: the figures given to macro_model (typ; clock-to-DOUT: reports/readback.md line 241, "Every read after extraction, in mV and in sigma, beside the CDL", commit 1ce8993: the row rom4x1, typ (every word); period: reports/readback.md line 172, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom4x1, typ (period search, VDD 1.2 V, VCC 1.2 V); setup_a: reports/readback.md line 174, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom4x1, typ (setup search, VDD 1.2 V, VCC 1.2 V)), not measured by it:
-// clock-to-DOUT 1.523 rise / 1.601 fall, period 1.775, CLK high not measured / low not measured,
+// Timing: the figures given to macro_model (typ; clock-to-DOUT: reports/readback.md line 392, "Every read after extraction, in mV and in sigma, beside the CDL", commit 1ce8993: the row rom4x1, typ (every word); period: reports/readback.md line 147, "The limits searched (CDL)", commit 9bb5074: the row rom4x1, typ (period search, VDD 1.2 V, VCC 1.2 V); setup_a: reports/readback.md line 325, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom4x1, typ (setup search, VDD 1.2 V, VCC 1.2 V)), not measured by it:
+// clock-to-DOUT 1.523 rise / 1.601 fall, period 1.344, CLK high not measured / low not measured,
 // A setup 0.066 / hold not measured, CS setup not measured / hold not measured (ns).
 // Not measured, so not in the specify block: hold_a, setup_cs, hold_cs, width_high, width_low.
 // The path delays apply when the simulator reads specify blocks (iverilog -gspecify).
@@ -43,6 +43,6 @@ module rom4x1 (CLK, CS, A0, A1, DOUT0
         (posedge CLK => (DOUT0 : {A1, A0})) = (1.523, 1.601);
         $setup(A0, posedge CLK, 0.066);
         $setup(A1, posedge CLK, 0.066);
-        $period(posedge CLK, 1.775);
+        $period(posedge CLK, 1.344);
     endspecify
 endmodule

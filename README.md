@@ -222,10 +222,11 @@ the lower wordline and SE1 the upper. SE0, SE1 and VG are Metal4 spines edge to 
 ## Read control
 
 One rising CLK edge per read (guidedot/cells/ctrl.py, ctrldrv.py, iref.py; test 08; benches
-`python -m guidedot.bench.ctrl`). `gd_timer` (27.84 x 15.12): an edge detector sets the RUN latch; the sense instant follows the
+`python -m guidedot.bench.ctrl`). `gd_timer` (28.80 x 15.12): an edge detector sets the RUN latch; the sense instant follows the
 replica bitline TBL through the trip gate SAEF = NAND(A5, CSQ, TBL) (PMOS in 2 / 2 / 3 fingers); three
 skewed stages after SAEF close the wordlines, end SAE and reset RUN; a five-stage fallback chain
-stands in when no wordline opens. Outputs PCHB_N, WIN, SAEW and SAEF (to gd_saedrv, abutted at the
+stands in when no wordline opens, its last stage reset at once by RUN's end; two PMOS pull TBL
+up while RUN is low. Outputs PCHB_N, WIN, SAEW and SAEF (to gd_saedrv, abutted at the
 edge), EN = CSQ. Drivers in their rows' slots: `gd_rowctl` (reference row of the
 driver column: SE0 / SE1 = WIN & A2C / A2T, two-finger NAND2s, onto the Metal4 spines, RWL = WIN, the upper
 half-row wordline on VSS), `gd_pchdrv` (precharge row: PCHB), `gd_colsel` (mux row: SELB0..3 and

@@ -53,11 +53,14 @@ gd_vgref, all inside. Addresses beyond `words` read 0 (no row selected, the bitl
   through the timer's trip gate (SAEF = NAND(A5, CSQ, TBL), its PMOS in 2 / 2 / 3 fingers;
   gd_saedrv's SAEB = NAND(window, SAEF), four fingers, and its 16-finger inverter). The signal at SAE is then set by the
   array, not by a fixed chain: about the same at every size and corner (reports/readback.md).
-  After SAEF three skewed stages: the wordlines close at the first, SAE ends at the second, the
-  third resets RUN, so the precharge returns after SAE has fallen. A fallback chain (five stages
-  of 0.58 um devices) stands in for the replica when no wordline opens (an address beyond the
-  words), later than the replica of the largest macro at every corner (guidedot.bench.ctrl,
-  read e); with CSQ low the read ends at once. The reference row's wordline (gd_rowctl: a weak
+  After SAEF three skewed stages (0.20 um long devices): the wordlines close at the first, SAE
+  ends at the second, the third resets RUN, so the precharge returns after SAE has fallen. A
+  fallback chain (five stages of 0.58 um devices) stands in for the replica when no wordline
+  opens (an address beyond the words), later than the replica of the largest macro at every
+  corner (guidedot.bench.ctrl, read e); its last stage is a NAND with RUN, so RUN's end resets
+  it at once; with CSQ low the read ends at once. Between reads two PMOS in the timer gated by
+  RUN pull TBL up, so the replica is back above the trip point about 30 ps after RUN ends and
+  the next read can start (reports/read_speed.md, "The period's reset traced"). The reference row's wordline (gd_rowctl: a weak
   NMOS, then 2 fingers) opens after the bitline precharge is off.
 - Column side: gd_precharge per bitline, gd_colmux4p per group (PMOS pass gates, data-line
   precharge), gd_senseamp and gd_outlatch per output bit, joined by abutment (Metal5 spines, SAE

@@ -56,7 +56,7 @@ its own `make_tracks`, so pins inside our slices land on tracks.
 | gd_colmux4, gd_colmux4p | 3.84 x 7.56 | 29.03 |
 | gd_senseamp, gd_outlatch, gd_sa_ref | 3.84 x 15.12 | 58.06 |
 | gd_colfill7 / gd_colfill | 0.96 x 7.56 / 15.12 | 7.26 / 14.52 |
-| gd_timer | 27.84 x 15.12 | 420.9 |
+| gd_timer | 28.80 x 15.12 | 435.5 |
 | gd_rowctl / gd_pchdrv | 11.52 x 7.56 | 87.1 |
 | gd_colsel | 14.40 x 7.56 | 108.9 |
 | gd_saedrv | 8.64 x 15.12 | 130.6 |

@@ -44,6 +44,8 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | checks that decide, second pass (Liberty and safety made again), beside sims on cores 2-7 | bac2567 | 2 (0,1) | 1378 passed, 1 failed (test_14's slow sigma: every offset sample had an evaluation short of full swing at 2.5 ns; each now runs 4 ns) | 49 m 25 s | 96 min (93 user + 3 system) |
 | the block LEF, model and datasheet (tests 17-19), the offset at 4 ns per evaluation, beside 4 ngspice runs on cores 4-7 | b966b1e | 2 (0,1) | 1442 passed | 55 m 31 s | 109 min (106 user + 3 system) |
 | the read path drawn faster (issue 49), beside up to six limit searches, two flat kpex extractions of the 64x16 and their reads on cores 2-7 (load 7 to 12 for the first 70 min) | 47765f0 | 2 (0,1) | 1444 passed | 104 m 8 s | 203 min (199 user + 4 system) |
+| the landing of 9f15ea4 (CI as the project's stop ran it; `issues stops`, stop 51) | 9f15ea4 | 2 | passed | 69 m 29 s (4169 s): over the 60 min budget | not given |
+| a clean clone of 9f15ea4, beside the timer what-ifs (up to six ngspice runs on cores 2-7); stopped at 74 % after about 75 min to give the cores to the runs of 9bb5074 | 9f15ea4 | 2 (0,1) | no verdict (stopped) | - | - |
 
 The 47765f0 run took twice the CPU of b966b1e's with the same tests but for test_15's third rom16x4 read: the machine's other cores ran memory-bound ngspice and kpex throughout; its alone time is not measured, and whether a 2-core machine alone stays within 60 min is not shown by it.
 

@@ -537,3 +537,19 @@ early on TBL's fall) and the five-stage reset to RSTB (240 ps). Gating the reset
 of SAEF (nr, r3) or gating SAEF itself (rungate) only moves the hazard: SAEF must be low before
 the next RUN, and it is not sooner than TBL and A5 allow. Not run: any variant's layout or
 extraction, fast, setup and hold, the 64x16's other images, the extracted slow SAE width.
+
+### Drawn: commit 9bb5074
+
+gd_timer draws c5 + pu2 + lc20 above (C5 = NAND(T4, RUN), TU two PMOS on RUN, the stages after
+SAEF at 0.20 um); its channel router took the pull-up only after F1 at the end of half row 2
+(the cell 0.96 um wider) with an empty column before S0. The searches on the drawn circuit are in
+reports/readback.md ("The reset out of the cycle"): rom16x4 typ 1375 ps (1359 fails; the what-if
+gave 1400 passing with its coarser steps), slow 2325, fast 919; rom4x1 typ 1344.
+
+One more what-if on the drawn circuit (the same scratch caller, rom16x4 typ): R3 as a plain
+inverter (0.74 / 0.90 um, 0.13 um long) to sharpen RSTB's fall: 1300 and 1250 ps fail, as the
+drawn circuit does. RSTB's 50 % crossing comes 12 ps later, not earlier: its input U2 rises
+slowly through V2's long PMOS, and from RSTB's fall to RUN's the RUN latch and its buffer take
+about 230 ps (N3, N2 with RUNI's load of P1, W1, B1 and N3, then B1 and B2). At 1375 ps the next
+read starts before the last one has reset: SAEF falls 48..53 ps after the next edge and WIN opens
+35..40 ps late, which the reads absorb; at 1359 ps they do not.

@@ -11,6 +11,157 @@ positive when the amp sees the right side (a stored 1 pulls DL below REF). Clock
 50 % to DOUT 50 %, for each bit whose value changes (r rising, f falling). Nothing internal is
 forced: the control, bias, reference current and clamp run inside; one thread per ngspice run.
 
+## The reset out of the cycle (commit 9bb5074)
+
+What changed (gd_timer only; reports/read_speed.md, "The period's reset traced"): the fallback
+chain's last stage C5 is a NAND of T4 and RUN, so RUN's end resets A5 at once (the chain's slow
+edge reached A5 just after RUN fell and held SAEF high through the chain's whole reset); TU, two
+PMOS gated by RUN, pulls TBL up between reads (the replica back above F1's trip point about 30 ps
+after RUN ends, against about 0.2 ns through the precharge row alone); the stages after SAEF have
+0.20 um long devices (0.28). gd_timer is 28.80 um wide (27.84) and its rail straps' Via1 on the
+edge rails sit 0.11 um inside them. Kit DRC clean and LVS matched: gd_timer, and rom4x1, rom16x4,
+rom44x7 and rom64x16_checker (`make macro-signoff`, commit 9bb5074). The cost: TU's drains load the
+replica, which trips 8 ps later, and clock-to-DOUT is about 10 ps later on every read.
+
+### Where the read's time goes, drawn and with the reset out of the cycle
+
+`python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner C [--netlist pex]`,
+the 64x16 checkerboard's covering reads as in "The read path drawn faster" below; runs at commit
+9bb5074, up to twelve ngspice runs and a kpex extraction sharing the machine's 8 cores.
+
+| macro | netlist | corner | period ns | reads | CLK -> WL ps | WL -> trip ps | trip -> SAE ps | SAE -> DOUT ps | CLK -> DOUT ps |
+|---|---|---|---|---|---|---|---|---|---|
+| rom64x16_checker | cdl | typ | 4 | 16 | 594..633 | 113..115 | 210..211 | 311..334 | 1259..1291 |  <!-- commit 9bb5074; `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner typ` -->
+| rom64x16_checker | cdl | slow | 4 | 16 | 949..1108 | 184..187 | 339..341 | 499..528 | 2052..2121 |  <!-- commit 9bb5074; `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner slow` -->
+
+Margins at the SAE instant (sense_margin.least_by_side, the same runs): CDL typ +242 / +383 mV,
+slow +206 / +348 mV (stored 0 / stored 1; 8fcf56b: +242 / +381, +206 / +345). Not run at 9bb5074: the
+flat extraction (its kpex of the 64x16 was stopped after 88 minutes on the loaded machine to give
+the cores to the searches; the extracted rows below are of 8fcf56b).
+
+### The 64x16 in CI: the covering reads split between the two images, typ
+
+`python -m guidedot.bench.macro_read tests/cases/rom64x16_checker.yaml --period 3e-9 --covering
+lower` and `tests/cases/rom64x16_address.yaml --period 3e-9 --covering upper`, commit 9bb5074 (the rows
+the commands print); tests/test_14_macro_corners.py makes both runs again and holds them to these
+rows and to 6 sigma at the SAE instant. The ngspice times are of runs sharing the machine with
+about twelve others. Both runs started with the decoder bias high (VB 0.93..0.98 V; the address
+image's run of 8fcf56b below started low).
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom64x16_checker | typ | 1.2 | 1.2 | 3 | 8 / 8 | 0 / 0 | +241..+384 | 1256..1271 | 1227..1229 | 913..938 | 3.19..3.64 | 4.31..4.34 | 943 | 1200 | - | - | 0.86..1.02 | 0.16..0.53 | 895 |
+| rom64x16_address | typ | 1.2 | 1.2 | 3 | 8 / 8 | 0 / 0 | +215..+382 | 1263..1292 | 1222..1252 | 908..933 | 2.81..3.17 | 4.31..4.34 | 827 | 1200 | - | - | 0.86..1.02 | 0.16..0.53 | 842 |
+
+### Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits
+
+`python -m guidedot.bench.macro_read CONFIG --sweep --corners C --jobs 1 --report FILE` for each
+of tests/cases/rom16x4.yaml and rom4x1.yaml and each corner, period 4 ns, commit 9bb5074 (each table
+as the command wrote it, its lead naming the commit). rom16x4 at fast and VCC 1.32 V did not
+run: ngspice found no operating point ("trouble with" xrom.xme0.xq0, an ME slice's npn13G2; at
+8fcf56b the same point ran). The deck read with `.options gminsteps=100` finds it (gmin
+stepping, then source stepping), but the runner counts ngspice's "spice3 gmin stepping failed"
+line as an error, and guidedot/bench/spice.py is an input of the safety and Liberty reports'
+digests, so the runner was not changed here (reports/unmet.md). Against 8fcf56b's rows below:
+clock-to-DOUT 10 ps later at typ (1056..1141 ps), margins within 3 mV.
+
+every word, VCC all, commit 9bb5074:
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom16x4 | typ | 1.2 | 1.08 | 4 | 17 / 17 | 2 / 2 | +241..+351 | 1057..1106 | 1094..1141 | 779..829 | 2.08..2.39 | 0.71..1.35 | 455 | 300 | 45.50 | 0.06 | 0.81..1.07 | 0.25..0.37 | 694 |
+| rom16x4 | typ | 1.2 | 1.2 | 4 | 17 / 17 | 2 / 2 | +241..+351 | 1056..1106 | 1094..1141 | 779..829 | 2.08..2.39 | 0.79..1.50 | 455 | 301 | 45.50 | 0.06 | 0.81..1.07 | 0.25..0.37 | 831 |
+| rom16x4 | typ | 1.2 | 1.32 | 4 | 17 / 17 | 2 / 2 | +241..+351 | 1056..1106 | 1094..1141 | 779..829 | 2.08..2.39 | 0.87..1.65 | 455 | 301 | 45.50 | 0.06 | 0.81..1.07 | 0.25..0.37 | 901 |
+
+every word, VCC all, commit 9bb5074:
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom16x4 | slow | 1.08 | 1.08 | 4 | 17 / 17 | 2 / 2 | +207..+318 | 1701..1857 | 1764..1908 | 1258..1399 | 1.44..1.69 | 0.32..0.48 | 353 | 98 | 38.82 | 0.14 | 0.81..1.04 | 0.13..0.28 | 766 |
+| rom16x4 | slow | 1.08 | 1.2 | 4 | 17 / 17 | 2 / 2 | +207..+318 | 1701..1857 | 1764..1909 | 1258..1399 | 1.44..1.69 | 0.36..0.54 | 353 | 98 | 38.82 | 0.14 | 0.81..1.04 | 0.13..0.28 | 902 |
+| rom16x4 | slow | 1.08 | 1.32 | 4 | 17 / 17 | 2 / 2 | +207..+318 | 1701..1857 | 1764..1909 | 1258..1399 | 1.44..1.69 | 0.39..0.59 | 353 | 98 | 38.82 | 0.14 | 0.81..1.05 | 0.13..0.28 | 877 |
+
+every word, VCC 1.08 and 1.2 V (the run at 1.32 V did not start: its operating point), commit 9bb5074:
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom16x4 | fast | 1.32 | 1.08 | 4 | 17 / 17 | 2 / 2 | +279..+398 | 709..741 | 732..762 | 525..556 | 2.97..3.37 | 1.55..2.21 | 589 | 498 | 53.52 | 0.19 | 0.88..1.17 | 0.32..0.44 | 805 |
+| rom16x4 | fast | 1.32 | 1.2 | 4 | 17 / 17 | 2 / 2 | +279..+398 | 709..741 | 732..762 | 525..556 | 2.97..3.37 | 1.72..2.46 | 589 | 499 | 53.52 | 0.19 | 0.88..1.17 | 0.32..0.44 | 862 |
+
+every word, VCC all, commit 9bb5074:
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom4x1 | typ | 1.2 | 1.08 | 4 | 5 / 5 | 2 / 2 | +255..+336 | 1008..1008 | 1071..1086 | 750..763 | 1.85..1.91 | 0.37..0.67 | 393 | 142 | 39.72 | 0.00 | 0.85..1.04 | 0.24..0.32 | 241 |
+| rom4x1 | typ | 1.2 | 1.2 | 4 | 5 / 5 | 2 / 2 | +255..+336 | 1008..1008 | 1071..1086 | 750..763 | 1.85..1.91 | 0.41..0.75 | 393 | 142 | 39.72 | 0.00 | 0.85..1.04 | 0.24..0.32 | 261 |
+| rom4x1 | typ | 1.2 | 1.32 | 4 | 5 / 5 | 2 / 2 | +255..+336 | 1008..1008 | 1071..1086 | 750..763 | 1.85..1.91 | 0.45..0.82 | 393 | 142 | 39.72 | 0.00 | 0.85..1.04 | 0.24..0.32 | 221 |
+
+every word, VCC all, commit 9bb5074:
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom4x1 | slow | 1.08 | 1.08 | 4 | 5 / 5 | 2 / 2 | +219..+308 | 1633..1655 | 1740..1750 | 1217..1230 | 1.26..1.33 | 0.17..0.21 | 300 | 44 | 33.81 | 0.02 | 0.81..1.00 | 0.13..0.21 | 218 |
+| rom4x1 | slow | 1.08 | 1.2 | 4 | 5 / 5 | 2 / 2 | +219..+308 | 1633..1633 | 1740..1750 | 1217..1230 | 1.26..1.31 | 0.19..0.23 | 298 | 44 | 33.81 | 0.02 | 0.81..1.00 | 0.13..0.21 | 161 |
+| rom4x1 | slow | 1.08 | 1.32 | 4 | 5 / 5 | 2 / 2 | +219..+308 | 1633..1633 | 1740..1750 | 1217..1230 | 1.26..1.31 | 0.21..0.26 | 298 | 44 | 33.81 | 0.02 | 0.81..1.00 | 0.13..0.21 | 162 |
+
+every word, VCC all, commit 9bb5074:
+
+| macro | corner | VDD V | VCC V | period ns | words right | CS-low kept | margin at SAE mV | clock-to-DOUT rise ps | fall ps | CLK -> SAE ps | energy / read VDD pJ | VCC pJ | reading VDD uA | VCC uA | idle VDD uA | VCC uA | VG V | VCL V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rom4x1 | fast | 1.32 | 1.08 | 4 | 5 / 5 | 2 / 2 | +293..+389 | 680..680 | 720..722 | 508..511 | 2.69..2.78 | 0.79..0.87 | 519 | 191 | 46.83 | 0.00 | 0.90..1.11 | 0.31..0.39 | 200 |
+| rom4x1 | fast | 1.32 | 1.2 | 4 | 5 / 5 | 2 / 2 | +293..+389 | 680..680 | 720..722 | 508..511 | 2.69..2.78 | 0.88..0.96 | 519 | 191 | 46.83 | 0.00 | 0.90..1.11 | 0.31..0.39 | 157 |
+| rom4x1 | fast | 1.32 | 1.32 | 4 | 5 / 5 | 2 / 2 | +293..+389 | 680..680 | 720..722 | 508..511 | 2.69..2.78 | 0.97..1.06 | 519 | 191 | 46.83 | 0.00 | 0.90..1.11 | 0.31..0.39 | 153 |
+
+The typ, nominal-VCC run's summary (tests/test_13_macro_read.py holds its own run to it):
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, period 4 ns): 17 of 17 words read right, 2 of 2 CS-low edges kept DOUT; margin at SAE +241..+351 mV; clock-to-DOUT rise 1056..1106 ps, fall 1094..1141 ps; CLK -> SAE 779..829 ps; energy per read VDD 2.08..2.39 pJ, VCC 0.79..1.50 pJ; idle (CS low) VDD 45.50 uA, VCC 0.06 uA; reading VDD 455 uA, VCC 301 uA; VG 0.814..1.073 V, VCL 0.255..0.371 V, VB 0.753..1.012 V; ngspice 831 s
+
+### The limits searched (CDL)
+
+`python -m guidedot.bench.macro_read CONFIG --corner C --search KIND --range FAIL PASS --steps 6`,
+commit 9bb5074, 8 runs each; ranges: the period 1000..2000 ps at typ, 1600..3200 at slow, 700..1400
+at fast (rom44x7 1000..2200), the others -300..1000 ps; vectors as in "Limits of rom16x4" below
+(the 64x16: its address image, the covering reads at 3 ns). Up to twelve runs shared the 8 cores.
+Each line as the command printed it, with its commit.
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): period 1375 ps reads every word, 1359 ps does not (8 runs: 1000 fails, 2000 ok, 1500 ok, 1250 fails, 1375 ok, 1313 fails, 1344 fails, 1359 fails); commit 9bb5074
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 9bb5074
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): hold 5 ps reads every word, -16 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 ok); commit 9bb5074
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): cs-setup 45 ps reads every word, 25 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 ok); commit 9bb5074
+
+rom16x4 at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 9bb5074
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, cdl, period 4 ns): period 2325 ps reads every word, 2300 ps does not (8 runs: 1600 fails, 3200 ok, 2400 ok, 2000 fails, 2200 fails, 2300 fails, 2350 ok, 2325 ok); commit 9bb5074
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, cdl, period 4 ns): setup 106 ps reads every word, 86 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 fails, 86 fails); commit 9bb5074
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, cdl, period 4 ns): hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 9bb5074
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): period 919 ps reads every word, 908 ps does not (8 runs: 700 fails, 1400 ok, 1050 ok, 875 fails, 962 ok, 919 ok, 897 fails, 908 fails); commit 9bb5074
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): setup 45 ps reads every word, 25 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 ok); commit 9bb5074
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): period 1344 ps reads every word, 1328 ps does not (8 runs: 1000 fails, 2000 ok, 1500 ok, 1250 fails, 1375 ok, 1313 fails, 1344 ok, 1328 fails); commit 9bb5074
+
+rom4x1 at slow (VDD 1.08 V, VCC 1.2 V, cdl, period 4 ns): period 2175 ps reads every word, 2150 ps does not (8 runs: 1600 fails, 3200 ok, 2400 ok, 2000 fails, 2200 ok, 2100 fails, 2150 fails, 2175 ok); commit 9bb5074
+
+rom4x1 at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): period 897 ps reads every word, 886 ps does not (8 runs: 700 fails, 1400 ok, 1050 ok, 875 fails, 962 ok, 919 ok, 897 ok, 886 fails); commit 9bb5074
+
+rom44x7 at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): period 1431 ps reads every word, 1412 ps does not (8 runs: 1000 fails, 2200 ok, 1600 ok, 1300 fails, 1450 ok, 1375 fails, 1412 fails, 1431 ok); commit 9bb5074
+
+rom64x16_address at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): period 1500 ps reads every word, 1484 ps does not (8 runs: 1000 fails, 2000 ok, 1500 ok, 1250 fails, 1375 fails, 1438 fails, 1469 fails, 1484 fails); commit 9bb5074
+
+rom64x16_address at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): period 995 ps reads every word, 984 ps does not (8 runs: 700 fails, 1400 ok, 1050 ok, 875 fails, 962 fails, 1006 ok, 984 fails, 995 ok); commit 9bb5074
+
+Against the drawn circuit of 8fcf56b (below) and the fixed chain: rom16x4's period 1375 / 2325 /
+919 ps at typ / slow / fast (8fcf56b 1856 / 2994 / 1206, fixed chain 1288 / 2100 / 881); rom4x1
+1344 / 2175 / 897 (8fcf56b 1775 / 2831 / 1206); rom44x7 at typ 1431 (1938); the 64x16 at typ 1500
+(1938; fixed chain 1375) and at fast 995 (fixed chain 906). A's and CS's setup and hold of rom16x4, where searched, are 8fcf56b's to
+the step. Not run to their end in this session (stopped to give CI the machine): rom16x4 slow cs-setup, rom16x4 slow cs-hold, rom16x4 fast hold, rom16x4 fast cs-setup, rom16x4 fast cs-hold, the 64x16 address image slow period.
+
 ## The read path drawn faster (commit 8fcf56b)
 
 What changed (reports/read_speed.md, "Drawn"): gd_rowctl's SE NAND2s in two fingers;
@@ -67,7 +218,7 @@ against 1.62; at slow 2.03..2.10 ns on the CDL against the fixed chain's 1.93. E
 extraction still adds 0.15..0.22 ns before the wordline, 0.12 ns from the wordline to the
 replica's trip and 0.09..0.10 ns each after.
 
-### The 64x16 in CI: the covering reads split between the two images, typ
+### (drawn faster, commit 8fcf56b) The 64x16 in CI: the covering reads split between the two images, typ
 
 `python -m guidedot.bench.macro_read tests/cases/rom64x16_checker.yaml --period 3e-9 --covering
 lower` and `tests/cases/rom64x16_address.yaml --period 3e-9 --covering upper`, circuit of 8fcf56b

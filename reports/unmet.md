@@ -16,7 +16,9 @@ it measures the target met (and the report it names says so).
 | Monte Carlo of the decoder-plus-sense path | zero read errors, >= 1000 samples per corner | not run (no macro); the ME dot alone: reports/mc.md | - | - |
 | Reference current into gd_febias (gd_iref) inside the range the safety bench covers | 20..150 uA at typ, slow, fast and VDD 1.08..1.32 V | 86.8 (slow, 1.08 V) .. 235.1 uA (fast, 1.32 V); 149.8 uA typ 1.2 V, 184.1 typ 1.32 V, 192.5 fast 1.2 V: above 150 uA at 4 of 9 points (gd_febias's diode sits at ~0.95 V, leaving ~0.2 V across the resistor) | tests/test_08_ctrl.py (test_iref_current) | `python -m guidedot.bench.ctrl` |
 | VCL inside the range the safety bench covers, in the 64x16 | the clamp node's swing in a read (0.08..0.61 V over the corners) inside what the safety bench simulated (-0.07..0.48 V), or the npn13G2 limits checked in the macro's own transient | the low side (which sets the worst reverse Vbe) is covered at every corner; the top, 0.53 V typ and 0.61 V fast, is not (a higher VCL lowers the reverse Vbe; Vce does not depend on it). Four Schottky diodes or 190 fF of decoupling bring it to 0.52 V and move no read. VG: stiffening or holding it moves no read the right way (its level, not its swing, sets the restorers' speed), so nothing is added to it | reports/readback.md (Bias nodes) | `python -m guidedot.bench.macro_read tests/cases/rom64x16_address.yaml --corner fast --period 3e-9 --covering` |
-| Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | on the drawn circuit (commit 8fcf56b, CDL): rom16x4 every limit at typ, slow and fast (period 1856 / 2994 / 1206 ps; A setup 66 / 106 / 45, hold 5 / -16 / 5; CS setup 45 / 66 / 25, hold -16 / -36 / -16 ps; reports/readback.md). After that commit, the same command (8 runs each; the lines are not yet in reports/readback.md, whose rows the datasheets cite by line): rom4x1 period 1775 / 2831 / 1206 ps, A setup 66 / 106 / 45, hold 5 / -16 / 5, CS setup 45 / 66 / 25, hold -16 / -36 / -16 ps; rom44x7 period at typ 1938 ps (1856 fails); the 64x16 address image's period at typ 1938 ps (1875 fails; 7 runs, range 1000..3000 ps, 3 ns clock). Not searched on it: rom44x7's other limits and corners, the 64x16's other limits and corners (its limits in reports/readback.md are of the fixed-chain timer, commit 3f2bcfa and earlier) | reports/readback.md (The limits searched on the drawn circuit) | `python -m guidedot.bench.macro_read CONFIG --corner C --search KIND --range FAIL PASS --steps N` |
+| Shortest period, setup and hold of A and CS for every macro | searched at every corner for every size | with the reset out of the cycle (commit 9bb5074, CDL; reports/readback.md, "The reset out of the cycle"): rom16x4 period 1375 / 2325 / 919 ps at typ / slow / fast, A setup 66 / 106 / 45 ps, hold 5 / -16 / - ps, CS setup 45 / - / - ps, CS hold -16 / - / - ps (- : not run to its end); rom4x1 period 1344 / 2175 / 897 ps; rom44x7 period at typ 1431 ps; the 64x16 address image's period at typ 1500 ps, at fast 995 ps. Not searched on 9bb5074 (or not run to their end): rom16x4's CS setup and hold at slow and fast and A hold at fast, rom4x1's and rom44x7's other limits, rom44x7 at slow and fast, the 64x16 at slow and its setup and hold (its limits in reports/readback.md are of the fixed-chain timer, commit 3f2bcfa and earlier) | reports/readback.md (The reset out of the cycle) | `python -m guidedot.bench.macro_read CONFIG --corner C --search KIND --range FAIL PASS --steps N` |
 | The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | rom16x4 every word at typ and its covering reads at slow (every word at slow not in CI: the 2-core budget); the 64x16 at typ on its covering reads split between the images (checkerboard lower half rows, address image upper; every wordline once, every amp both values) and the address image with words 5 and 12 swapped failing at exactly those reads ; after extraction, rom64x4_adverse's covering reads at typ at 6 sigma on both sides and the coupling put back failing (test_16) | tests/test_14_macro_corners.py, tests/test_16_macro_extracted.py, reports/ci_time.md | `make test` |
-| Clock-to-DOUT and the shortest period with the sense instant from the replica bitline | no later than with the fixed chain, and 6 sigma on both sides kept: 64x16 typ clock-to-DOUT <= 1.17 ns on the CDL and <= 1.62 ns after extraction; slow <= 1.93 ns on the CDL; shortest period no longer (rom16x4 typ 1288 ps, 64x16 typ 1375 ps) | with the read path drawn faster (commit 8fcf56b: SE NAND2s two fingers, the wordline drivers' MCG three fingers and Y's PMOS two, F1's PMOS 2 / 2 / 3, SAEB's NAND in gd_saedrv at four fingers), the 64x16 checkerboard's covering reads: CDL typ 1248..1281 ps (was 1429..1445), CDL slow 2034..2104 ps (was 2297..2328), extracted typ 1747..1782 ps (was 1979..2011), extracted slow 2847..2927 ps at 6 ns; least margin stored 0 / stored 1 +242 / +381 mV CDL typ, +211 / +395 extracted typ, +177 / +357 extracted slow (all above 6 sigma). Stages (CLK -> WL, WL -> trip, trip -> SAE, SAE -> DOUT): CDL typ 594..633 / 105..107 / 208..209 / 311..335 ps, extracted typ 742..853 / 223..233 / 295..296 / 411..429 ps. Shortest period not met: rom16x4 1856 / 2994 / 1206 ps at typ / slow / fast (fixed chain 1288 / 2100 / 881), the 64x16 at typ 1938 ps (fixed chain 1375): the timer's reset waits on the replica's precharge (RUN's end -> precharge 253 ps, the replica's half-swing -> SAEF's fall 293 ps, five reset stages 243 ps; the post-SAEF stages' 0.28 um devices hold RUN 535 ps after SAEF). Pre-layout what-if: those stages at 0.20 um give 1694 ps at typ. Negatives kept in reports/read_speed.md (REF capacitor: stored-0 margin falls to +63 mV at 32 um2) | reports/readback.md (The read path drawn faster), reports/read_speed.md | `python -m guidedot.bench.stages CONFIG --corner C [--netlist pex]`; `python -m guidedot.bench.macro_read CONFIG --search period --range FAIL PASS` |
+| Clock-to-DOUT and the shortest period with the sense instant from the replica bitline | no later than with the fixed chain, and 6 sigma on both sides kept: 64x16 typ clock-to-DOUT <= 1.17 ns on the CDL and <= 1.62 ns after extraction; slow <= 1.93 ns on the CDL; shortest period no longer (rom16x4 typ 1288 ps, 64x16 typ 1375 ps) | with the reset out of the cycle (commit 9bb5074: the fallback chain's last stage reset by RUN's end, a RUN-gated pull-up on TBL, the stages after SAEF at 0.20 um): shortest period rom16x4 1375 / 2325 / 919 ps at typ / slow / fast (the drawn circuit of 8fcf56b: 1856 / 2994 / 1206; fixed chain 1288 / 2100 / 881), the 64x16 at typ 1500 ps (8fcf56b 1938, fixed chain 1375): 87 ps (rom16x4) and 125 ps (64x16) short at typ. What holds it now: the RUN latch from RSTB's fall to RUN's (about 230 ps), SAEF's fall after TBL is back (about 120 ps, F1's strong pull-up) and the five-stage reset to RSTB (about 190 ps); R3 as a plain inverter does not help (reports/read_speed.md). Clock-to-DOUT, the 64x16 checkerboard's covering reads on the CDL: typ 1259..1291 ps, slow 2052..2121 ps (8fcf56b 1248..1281 / 2034..2104: the pull-up's drains load the replica, about 10 ps); least margin stored 0 / stored 1 +242 / +383 mV typ, +206 / +348 mV slow (above 6 sigma). After extraction (8fcf56b; 9bb5074 not extracted): typ 1747..1782 ps, slow 2847..2927 ps at 6 ns, +211 / +395 and +177 / +357 mV. Stages at 9bb5074 (CLK -> WL, WL -> trip, trip -> SAE, SAE -> DOUT): CDL typ 594..633 / 113..115 / 210..211 / 311..334 ps. Negatives kept in reports/read_speed.md (REF capacitor; the timer what-ifs) | reports/readback.md (The reset out of the cycle; The read path drawn faster), reports/read_speed.md | `python -m guidedot.bench.stages CONFIG --corner C [--netlist pex]`; `python -m guidedot.bench.macro_read CONFIG --search period --range FAIL PASS` |
 | Damaged copy: SAE a wordline-driver stage early (gd_timer's replica input on the reference row's bitline RBL0 in a copy of rom16x4's CDL) | caught by the 6-sigma margin at the SAE instant (tests/faults/netlists.py, replica_on_reference_bitline) | not caught since the read path was drawn faster (commit 8fcf56b): SAE comes 81..107 ps earlier (707 ps after CLK against 788..818), and the covering reads at typ still clear 6 sigma (least margin stored 0 +241 mV, stored 1 +264 mV against +242 / +343 mV as built; the gate 141 mV): the stored-1 side's surplus takes the stage. A copy with SAE before any wordline (the replica input on PCHB_N) is caught; this one still runs and is checked to stay a miss | tests/test_15_sense_margin.py | `python -m pytest tests/test_15_sense_margin.py -k sae` |
+| CI on a clean clone with an empty HOME, 2 cores | within 60 min (the project's rule) | 69 m 29 s at stop 51 (9f15ea4, as the stop ran it); 104 m on a loaded machine at 47765f0; the alone run of this commit is in reports/ci_time.md. The longest items (47765f0, loaded): test_16's flat extraction of rom64x4_adverse and its covering reads (one worker, 36 min), test_14's two 64x16 half-row reads (11-12 min each), rom16x4's every word at typ (8 min), test_18's every word (8 min; since shared with test_13's run) | reports/ci_time.md | `CI=true HOME=$(mktemp -d) bash .ci/run` |
+| rom16x4 read at fast with VCC at its upper limit (1.32 V) | every word read, as at every other corner and VCC point | not run on the timer of 9bb5074: ngspice finds no operating point ("trouble with" xrom.xme0.xq0, an ME slice's npn13G2; dynamic, true gmin and source stepping fail). The same deck with `.options gminsteps=100` finds it, but the runner counts ngspice's "spice3 gmin stepping failed" line as an error, and guidedot/bench/spice.py is an input of the safety and Liberty reports' digests (both to be made again with it) | reports/readback.md (The reset out of the cycle, Every corner) | `python -m guidedot.bench.macro_read tests/cases/rom16x4.yaml --sweep --corners fast` |

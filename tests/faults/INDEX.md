@@ -205,7 +205,7 @@ table and those docstrings agree.
 | `tests/test_50_block.py::test_damaged_supply_layer_is_caught` | _damage_net: a VDD, VSS or vcc wire on a layer it may not use | supply_problems: names the layer |
 | `tests/test_50_block.py::test_damaged_supply_via_onto_metal5_is_caught` | a Via4 via on a VDD wire in the block DEF | supply_problems: Via4 |
 | `tests/test_19_datasheet.py::test_changed_report_number_is_caught` | one number of a cited row changed in a copy of reports/readback.md (the 64x16 clock-to-DOUT rise at typ) | compare_to_report: names that figure alone |
-| `tests/test_19_datasheet.py::test_garbled_report_row_is_refused` | a row of a copy of reports/readback.md garbled (five garbles: a cell dropped, a range no number, a corner unknown, an energy cut, a limit line cut) | read_figures: ReportError naming the copy and the line |
+| `tests/test_19_datasheet.py::test_garbled_report_row_is_refused` | a row of a copy of reports/readback.md garbled (six garbles: a cell dropped, a range no number, a corner unknown, an energy cut, a limit line cut, a limit line of the extraction) | read_figures: ReportError naming the copy and the line |
 | `tests/test_17_macro_lef.py::test_a_moved_pin_is_caught` | rom16x4's A0 pin moved one track (0.48 um) or half a track (0.24 um) in a copy of its block LEF | the pin-shape check against the GDS (both); the track check (the half-track move) |
 | `tests/test_17_macro_lef.py::test_a_size_cut_short_is_caught` | the 64x16's block LEF with SIZE 0.42 um shorter and ORIGIN at the footprint's bottom | the SIZE-box check: GDS shapes outside the box |
 | `tests/test_17_macro_lef.py::test_obs_over_a_pin_is_caught` | an OBS rectangle of Metal2 over rom16x4's DOUT0 pin | the OBS check: OBS within spacing of a pin |

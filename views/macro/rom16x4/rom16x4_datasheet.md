@@ -42,15 +42,15 @@ VCC max 1.32 V is 80 mV below npn13G2 BVceo 1.4 V min (guidedot/tech.py BVCEO_MI
 | A hold (ps) | 5 [^4] | -16 [^5] | 5 [^6] |
 | CS setup (ps) | 45 [^7] | 66 [^8] | 25 [^9] |
 | CS hold (ps) | -16 [^10] | -36 [^11] | -16 [^12] |
-| minimum period (ps) | 1856 [^13] | 2994 [^14] | 1206 [^15] |
-| clock-to-DOUT rise (ps) | 1047..1096 [^16] | 1684..1771 [^17] | 705..734 [^18] |
-| clock-to-DOUT fall (ps) | 1083..1131 [^16] | 1745..1890 [^17] | 728..765 [^18] |
-| margin at SAE (mV) | +241..+348 [^16] | +207..+314 [^17] | +279..+395 [^18] |
-| energy per read, VDD (pJ) | 2.08..2.39 [^16] | 1.44..1.69 [^17] | 2.98..3.38 [^18] |
-| energy per read, VCC (pJ) | 0.79..1.50 [^16] | 0.36..0.54 [^17] | 1.72..2.07 [^18] |
-| current while reading, VDD (uA) | 456 [^16] | 353 [^17] | 589 [^18] |
-| current while reading, VCC (uA) | 301 [^16] | 98 [^17] | 405 [^18] |
-| idle (CS low, CLK running), VDD (uA) | 44.39 [^16] | 37.86 [^17] | 52.29 [^18] |
+| minimum period (ps) | 1375 [^13] | 2325 [^14] | 919 [^15] |
+| clock-to-DOUT rise (ps) | 1056..1106 [^16] | 1701..1857 [^17] | 709..741 [^18] |
+| clock-to-DOUT fall (ps) | 1094..1141 [^16] | 1764..1909 [^17] | 732..762 [^18] |
+| margin at SAE (mV) | +241..+351 [^16] | +207..+318 [^17] | +279..+398 [^18] |
+| energy per read, VDD (pJ) | 2.08..2.39 [^16] | 1.44..1.69 [^17] | 2.97..3.37 [^18] |
+| energy per read, VCC (pJ) | 0.79..1.50 [^16] | 0.36..0.54 [^17] | 1.72..2.46 [^18] |
+| current while reading, VDD (uA) | 455 [^16] | 353 [^17] | 589 [^18] |
+| current while reading, VCC (uA) | 301 [^16] | 98 [^17] | 499 [^18] |
+| idle (CS low, CLK running), VDD (uA) | 45.50 [^16] | 38.82 [^17] | 53.52 [^18] |
 | idle (CS low, CLK running), VCC (uA) | 0.06 [^16] | 0.14 [^17] | 0.19 [^18] |
 
 ## Read from the pins after flat extraction
@@ -71,29 +71,29 @@ IHP's single-port SRAM macros (RAM: write port, BIST) nearest in words and bits,
 | RM_IHPSG13_1P_256x16_c2_bm_bist [^26] | 256 x 16 | 236.8 x 118.78 | 28,127 | 6.87 | 0.15 | 2.994 / 2.929 | -0.331 / 0.525 | 14.19 |
 | RM_IHPSG13_1P_512x8_c3_bm_bist [^27] | 512 x 8 | 236.8 x 110.38 | 26,138 | 6.38 | 0.16 | 2.977 / 2.912 | -0.331 / 0.525 | 12.13 |
 
-[^1]: reports/readback.md line 144, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (setup search, VDD 1.2 V, VCC 1.2 V)
-[^2]: reports/readback.md line 154, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (setup search, VDD 1.08 V, VCC 1.2 V)
-[^3]: reports/readback.md line 164, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (setup search, VDD 1.32 V, VCC 1.2 V)
-[^4]: reports/readback.md line 146, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (hold search, VDD 1.2 V, VCC 1.2 V)
-[^5]: reports/readback.md line 156, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (hold search, VDD 1.08 V, VCC 1.2 V)
-[^6]: reports/readback.md line 166, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (hold search, VDD 1.32 V, VCC 1.2 V)
-[^7]: reports/readback.md line 148, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (cs-setup search, VDD 1.2 V, VCC 1.2 V)
-[^8]: reports/readback.md line 158, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (cs-setup search, VDD 1.08 V, VCC 1.2 V)
-[^9]: reports/readback.md line 168, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (cs-setup search, VDD 1.32 V, VCC 1.2 V)
-[^10]: reports/readback.md line 150, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (cs-hold search, VDD 1.2 V, VCC 1.2 V)
-[^11]: reports/readback.md line 160, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (cs-hold search, VDD 1.08 V, VCC 1.2 V)
-[^12]: reports/readback.md line 170, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (cs-hold search, VDD 1.32 V, VCC 1.2 V)
-[^13]: reports/readback.md line 142, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, typ (period search, VDD 1.2 V, VCC 1.2 V)
-[^14]: reports/readback.md line 152, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (period search, VDD 1.08 V, VCC 1.2 V)
-[^15]: reports/readback.md line 162, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (period search, VDD 1.32 V, VCC 1.2 V)
-[^16]: reports/readback.md line 99, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit c8962d0: the row rom16x4, typ (VDD 1.2 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
-[^17]: reports/readback.md line 102, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit c8962d0: the row rom16x4, slow (VDD 1.08 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
-[^18]: reports/readback.md line 105, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit c8962d0: the row rom16x4, fast (VDD 1.32 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
-[^19]: reports/readback.md line 265, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 842b716: the row rom16x4, typ (runs 1500 fails, 4000 ok, 2750 ok, 2125, 2438, 2594, 2672 fail)
-[^20]: reports/readback.md line 266, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 8b34ca1: the row rom16x4, slow (runs 2400 fails, 6000 ok, 4200 fails, 5100 ok, 4650 ok, 4425 ok, 4312 fails)
+[^1]: reports/readback.md line 129, "The limits searched (CDL)", commit 9bb5074: the row rom16x4, typ (setup search, VDD 1.2 V, VCC 1.2 V)
+[^2]: reports/readback.md line 139, "The limits searched (CDL)", commit 9bb5074: the row rom16x4, slow (setup search, VDD 1.08 V, VCC 1.2 V)
+[^3]: reports/readback.md line 145, "The limits searched (CDL)", commit 9bb5074: the row rom16x4, fast (setup search, VDD 1.32 V, VCC 1.2 V)
+[^4]: reports/readback.md line 131, "The limits searched (CDL)", commit 9bb5074: the row rom16x4, typ (hold search, VDD 1.2 V, VCC 1.2 V)
+[^5]: reports/readback.md line 141, "The limits searched (CDL)", commit 9bb5074: the row rom16x4, slow (hold search, VDD 1.08 V, VCC 1.2 V)
+[^6]: reports/readback.md line 317, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (hold search, VDD 1.32 V, VCC 1.2 V)
+[^7]: reports/readback.md line 133, "The limits searched (CDL)", commit 9bb5074: the row rom16x4, typ (cs-setup search, VDD 1.2 V, VCC 1.2 V)
+[^8]: reports/readback.md line 309, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (cs-setup search, VDD 1.08 V, VCC 1.2 V)
+[^9]: reports/readback.md line 319, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (cs-setup search, VDD 1.32 V, VCC 1.2 V)
+[^10]: reports/readback.md line 135, "The limits searched (CDL)", commit 9bb5074: the row rom16x4, typ (cs-hold search, VDD 1.2 V, VCC 1.2 V)
+[^11]: reports/readback.md line 311, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, slow (cs-hold search, VDD 1.08 V, VCC 1.2 V)
+[^12]: reports/readback.md line 321, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom16x4, fast (cs-hold search, VDD 1.32 V, VCC 1.2 V)
+[^13]: reports/readback.md line 127, "The limits searched (CDL)", commit 9bb5074: the row rom16x4, typ (period search, VDD 1.2 V, VCC 1.2 V)
+[^14]: reports/readback.md line 137, "The limits searched (CDL)", commit 9bb5074: the row rom16x4, slow (period search, VDD 1.08 V, VCC 1.2 V)
+[^15]: reports/readback.md line 143, "The limits searched (CDL)", commit 9bb5074: the row rom16x4, fast (period search, VDD 1.32 V, VCC 1.2 V)
+[^16]: reports/readback.md line 73, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit 9bb5074: the row rom16x4, typ (VDD 1.2 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
+[^17]: reports/readback.md line 81, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit 9bb5074: the row rom16x4, slow (VDD 1.08 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
+[^18]: reports/readback.md line 89, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit 9bb5074: the row rom16x4, fast (VDD 1.32 V, VCC 1.2 V, period 4 ns, 17 / 17 words right)
+[^19]: reports/readback.md line 416, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 842b716: the row rom16x4, typ (runs 1500 fails, 4000 ok, 2750 ok, 2125, 2438, 2594, 2672 fail)
+[^20]: reports/readback.md line 417, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 8b34ca1: the row rom16x4, slow (runs 2400 fails, 6000 ok, 4200 fails, 5100 ok, 4650 ok, 4425 ok, 4312 fails)
 [^21]: not measured: rom16x4 has no period search after extraction at this corner in reports/readback.md
-[^22]: reports/readback.md line 242, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 226, names its runs'): the row rom16x4, typ (every word)
-[^23]: reports/readback.md line 243, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 226, names its runs'): the row rom16x4, slow (every word)
+[^22]: reports/readback.md line 393, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 377, names its runs'): the row rom16x4, typ (every word)
+[^23]: reports/readback.md line 394, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 377, names its runs'): the row rom16x4, slow (every word)
 [^24]: not measured: rom16x4 has no read-back run after extraction at this corner in reports/readback.md
 [^25]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x8_c3_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x8_c3_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
 [^26]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x16_c2_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x16_c2_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)

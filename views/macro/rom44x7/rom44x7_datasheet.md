@@ -42,39 +42,41 @@ VCC max 1.32 V is 80 mV below npn13G2 BVceo 1.4 V min (guidedot/tech.py BVCEO_MI
 | A hold (ps) | not measured [^1] | not measured [^1] | not measured [^1] |
 | CS setup (ps) | not measured [^1] | not measured [^1] | not measured [^1] |
 | CS hold (ps) | not measured [^1] | not measured [^1] | not measured [^1] |
-| minimum period (ps) | not measured [^1] | not measured [^1] | not measured [^1] |
-| clock-to-DOUT rise (ps) | not measured [^2] | not measured [^2] | not measured [^2] |
-| clock-to-DOUT fall (ps) | not measured [^2] | not measured [^2] | not measured [^2] |
-| margin at SAE (mV) | not measured [^2] | not measured [^2] | not measured [^2] |
-| energy per read, VDD (pJ) | not measured [^2] | not measured [^2] | not measured [^2] |
-| energy per read, VCC (pJ) | not measured [^2] | not measured [^2] | not measured [^2] |
-| current while reading, VDD (uA) | not measured [^2] | not measured [^2] | not measured [^2] |
-| current while reading, VCC (uA) | not measured [^2] | not measured [^2] | not measured [^2] |
-| idle (CS low, CLK running), VDD (uA) | not measured [^2] | not measured [^2] | not measured [^2] |
-| idle (CS low, CLK running), VCC (uA) | not measured [^2] | not measured [^2] | not measured [^2] |
+| minimum period (ps) | 1431 [^2] | not measured [^3] | not measured [^3] |
+| clock-to-DOUT rise (ps) | not measured [^4] | not measured [^4] | not measured [^4] |
+| clock-to-DOUT fall (ps) | not measured [^4] | not measured [^4] | not measured [^4] |
+| margin at SAE (mV) | not measured [^4] | not measured [^4] | not measured [^4] |
+| energy per read, VDD (pJ) | not measured [^4] | not measured [^4] | not measured [^4] |
+| energy per read, VCC (pJ) | not measured [^4] | not measured [^4] | not measured [^4] |
+| current while reading, VDD (uA) | not measured [^4] | not measured [^4] | not measured [^4] |
+| current while reading, VCC (uA) | not measured [^4] | not measured [^4] | not measured [^4] |
+| idle (CS low, CLK running), VDD (uA) | not measured [^4] | not measured [^4] | not measured [^4] |
+| idle (CS low, CLK running), VCC (uA) | not measured [^4] | not measured [^4] | not measured [^4] |
 
 ## Read from the pins after flat extraction
 | figure | typ | slow | fast |
 |---|---|---|---|
-| minimum period (ps) | not measured [^3] | not measured [^3] | not measured [^3] |
-| clock-to-DOUT rise (ps) | not measured [^4] | not measured [^4] | not measured [^4] |
-| clock-to-DOUT fall (ps) | not measured [^4] | not measured [^4] | not measured [^4] |
-| energy per read, VDD (pJ) | not measured [^4] | not measured [^4] | not measured [^4] |
-| energy per read, VCC (pJ) | not measured [^4] | not measured [^4] | not measured [^4] |
+| minimum period (ps) | not measured [^5] | not measured [^5] | not measured [^5] |
+| clock-to-DOUT rise (ps) | not measured [^6] | not measured [^6] | not measured [^6] |
+| clock-to-DOUT fall (ps) | not measured [^6] | not measured [^6] | not measured [^6] |
+| energy per read, VDD (pJ) | not measured [^6] | not measured [^6] | not measured [^6] |
+| energy per read, VCC (pJ) | not measured [^6] | not measured [^6] | not measured [^6] |
 
 ## Against the kit's SRAM macros
 IHP's single-port SRAM macros (RAM: write port, BIST) nearest in words and bits, read from the kit when this page was written: size from the LEF, the rest from the typ Liberty (1.20 V, 25 C; CLK -> DOUT at the table's sharpest CLK edge and the load nearest 10 fF, setup / hold at the sharpest edges, energy of a read's CLK edge).
 
 | kit macro | words x bits | size um | area um2 | um2 per bit | this macro's area / kit's | clock-to-DOUT rise / fall ns | A setup / hold ns | energy per read pJ |
 |---|---|---|---|---|---|---|---|---|
-| RM_IHPSG13_1P_256x8_c3_bm_bist [^5] | 256 x 8 | 236.8 x 74.1 | 17,547 | 8.57 | 0.44 | 2.976 / 2.911 | -0.331 / 0.525 | 10.21 |
-| RM_IHPSG13_1P_256x16_c2_bm_bist [^6] | 256 x 16 | 236.8 x 118.78 | 28,127 | 6.87 | 0.28 | 2.994 / 2.929 | -0.331 / 0.525 | 14.19 |
-| RM_IHPSG13_1P_64x64_c2_bm_bist [^7] | 64 x 64 | 784.48 x 64.36 | 50,489 | 12.33 | 0.15 | 3.090 / 3.026 | -0.331 / 0.525 | 39.05 |
+| RM_IHPSG13_1P_256x8_c3_bm_bist [^7] | 256 x 8 | 236.8 x 74.1 | 17,547 | 8.57 | 0.44 | 2.976 / 2.911 | -0.331 / 0.525 | 10.21 |
+| RM_IHPSG13_1P_256x16_c2_bm_bist [^8] | 256 x 16 | 236.8 x 118.78 | 28,127 | 6.87 | 0.28 | 2.994 / 2.929 | -0.331 / 0.525 | 14.19 |
+| RM_IHPSG13_1P_64x64_c2_bm_bist [^9] | 64 x 64 | 784.48 x 64.36 | 50,489 | 12.33 | 0.15 | 3.090 / 3.026 | -0.331 / 0.525 | 39.05 |
 
 [^1]: not measured: rom44x7 has no search of this limit on the CDL in reports/readback.md
-[^2]: not measured: rom44x7 has no read-back run on the CDL in reports/readback.md
-[^3]: not measured: rom44x7 has no period search after extraction in reports/readback.md
-[^4]: not measured: rom44x7 has no read-back run after extraction in reports/readback.md
-[^5]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x8_c3_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x8_c3_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
-[^6]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x16_c2_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x16_c2_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
-[^7]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_64x64_c2_bm_bist.lef line 27 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_64x64_c2_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1458, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
+[^2]: reports/readback.md line 153, "The limits searched (CDL)", commit 9bb5074: the row rom44x7, typ (period search, VDD 1.2 V, VCC 1.2 V)
+[^3]: not measured: rom44x7 has no search of this limit on the CDL at this corner in reports/readback.md
+[^4]: not measured: rom44x7 has no read-back run on the CDL in reports/readback.md
+[^5]: not measured: rom44x7 has no period search after extraction in reports/readback.md
+[^6]: not measured: rom44x7 has no read-back run after extraction in reports/readback.md
+[^7]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x8_c3_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x8_c3_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
+[^8]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x16_c2_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x16_c2_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
+[^9]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_64x64_c2_bm_bist.lef line 27 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_64x64_c2_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1458, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)

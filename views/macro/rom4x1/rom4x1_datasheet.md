@@ -42,45 +42,47 @@ VCC max 1.32 V is 80 mV below npn13G2 BVceo 1.4 V min (guidedot/tech.py BVCEO_MI
 | A hold (ps) | not measured [^3] | not measured [^3] | not measured [^3] |
 | CS setup (ps) | not measured [^3] | not measured [^3] | not measured [^3] |
 | CS hold (ps) | not measured [^3] | not measured [^3] | not measured [^3] |
-| minimum period (ps) | 1775 [^4] | not measured [^2] | not measured [^2] |
-| clock-to-DOUT rise (ps) | 998..998 [^5] | 1615..1638 [^6] | 674..674 [^7] |
-| clock-to-DOUT fall (ps) | 1061..1076 [^5] | 1721..1732 [^6] | 714..716 [^7] |
-| margin at SAE (mV) | +255..+333 [^5] | +220..+303 [^6] | +294..+385 [^7] |
-| energy per read, VDD (pJ) | 1.85..1.92 [^5] | 1.26..1.33 [^6] | 2.69..2.78 [^7] |
-| energy per read, VCC (pJ) | 0.41..0.75 [^5] | 0.19..0.23 [^6] | 0.88..0.96 [^7] |
-| current while reading, VDD (uA) | 394 [^5] | 300 [^6] | 520 [^7] |
-| current while reading, VCC (uA) | 142 [^5] | 44 [^6] | 191 [^7] |
-| idle (CS low, CLK running), VDD (uA) | 38.60 [^5] | 32.85 [^6] | 45.60 [^7] |
-| idle (CS low, CLK running), VCC (uA) | 0.00 [^5] | 0.02 [^6] | 0.00 [^7] |
+| minimum period (ps) | 1344 [^4] | 2175 [^5] | 897 [^6] |
+| clock-to-DOUT rise (ps) | 1008..1008 [^7] | 1633..1633 [^8] | 680..680 [^9] |
+| clock-to-DOUT fall (ps) | 1071..1086 [^7] | 1740..1750 [^8] | 720..722 [^9] |
+| margin at SAE (mV) | +255..+336 [^7] | +219..+308 [^8] | +293..+389 [^9] |
+| energy per read, VDD (pJ) | 1.85..1.91 [^7] | 1.26..1.31 [^8] | 2.69..2.78 [^9] |
+| energy per read, VCC (pJ) | 0.41..0.75 [^7] | 0.19..0.23 [^8] | 0.88..0.96 [^9] |
+| current while reading, VDD (uA) | 393 [^7] | 298 [^8] | 519 [^9] |
+| current while reading, VCC (uA) | 142 [^7] | 44 [^8] | 191 [^9] |
+| idle (CS low, CLK running), VDD (uA) | 39.72 [^7] | 33.81 [^8] | 46.83 [^9] |
+| idle (CS low, CLK running), VCC (uA) | 0.00 [^7] | 0.02 [^8] | 0.00 [^9] |
 
 ## Read from the pins after flat extraction
 | figure | typ | slow | fast |
 |---|---|---|---|
-| minimum period (ps) | not measured [^8] | not measured [^8] | not measured [^8] |
-| clock-to-DOUT rise (ps) | 1523 [^9] | not measured [^10] | not measured [^10] |
-| clock-to-DOUT fall (ps) | 1601 [^9] | not measured [^10] | not measured [^10] |
-| energy per read, VDD (pJ) | 2.13..2.20 [^9] | not measured [^10] | not measured [^10] |
-| energy per read, VCC (pJ) | 0.37..0.75 [^9] | not measured [^10] | not measured [^10] |
+| minimum period (ps) | not measured [^10] | not measured [^10] | not measured [^10] |
+| clock-to-DOUT rise (ps) | 1523 [^11] | not measured [^12] | not measured [^12] |
+| clock-to-DOUT fall (ps) | 1601 [^11] | not measured [^12] | not measured [^12] |
+| energy per read, VDD (pJ) | 2.13..2.20 [^11] | not measured [^12] | not measured [^12] |
+| energy per read, VCC (pJ) | 0.37..0.75 [^11] | not measured [^12] | not measured [^12] |
 
 ## Against the kit's SRAM macros
 IHP's single-port SRAM macros (RAM: write port, BIST) nearest in words and bits, read from the kit when this page was written: size from the LEF, the rest from the typ Liberty (1.20 V, 25 C; CLK -> DOUT at the table's sharpest CLK edge and the load nearest 10 fF, setup / hold at the sharpest edges, energy of a read's CLK edge).
 
 | kit macro | words x bits | size um | area um2 | um2 per bit | this macro's area / kit's | clock-to-DOUT rise / fall ns | A setup / hold ns | energy per read pJ |
 |---|---|---|---|---|---|---|---|---|
-| RM_IHPSG13_1P_256x8_c3_bm_bist [^11] | 256 x 8 | 236.8 x 74.1 | 17,547 | 8.57 | 0.17 | 2.976 / 2.911 | -0.331 / 0.525 | 10.21 |
-| RM_IHPSG13_1P_256x16_c2_bm_bist [^12] | 256 x 16 | 236.8 x 118.78 | 28,127 | 6.87 | 0.11 | 2.994 / 2.929 | -0.331 / 0.525 | 14.19 |
-| RM_IHPSG13_1P_512x8_c3_bm_bist [^13] | 512 x 8 | 236.8 x 110.38 | 26,138 | 6.38 | 0.12 | 2.977 / 2.912 | -0.331 / 0.525 | 12.13 |
+| RM_IHPSG13_1P_256x8_c3_bm_bist [^13] | 256 x 8 | 236.8 x 74.1 | 17,547 | 8.57 | 0.17 | 2.976 / 2.911 | -0.331 / 0.525 | 10.21 |
+| RM_IHPSG13_1P_256x16_c2_bm_bist [^14] | 256 x 16 | 236.8 x 118.78 | 28,127 | 6.87 | 0.11 | 2.994 / 2.929 | -0.331 / 0.525 | 14.19 |
+| RM_IHPSG13_1P_512x8_c3_bm_bist [^15] | 512 x 8 | 236.8 x 110.38 | 26,138 | 6.38 | 0.12 | 2.977 / 2.912 | -0.331 / 0.525 | 12.13 |
 
-[^1]: reports/readback.md line 174, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom4x1, typ (setup search, VDD 1.2 V, VCC 1.2 V)
+[^1]: reports/readback.md line 325, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom4x1, typ (setup search, VDD 1.2 V, VCC 1.2 V)
 [^2]: not measured: rom4x1 has no search of this limit on the CDL at this corner in reports/readback.md; its runs from "## Before the replica timer (the fixed-chain timer, commit 3f2bcfa and earlier)" on are of the earlier design and not carried
 [^3]: not measured: rom4x1 has no search of this limit on the CDL in reports/readback.md; its runs from "## Before the replica timer (the fixed-chain timer, commit 3f2bcfa and earlier)" on are of the earlier design and not carried
-[^4]: reports/readback.md line 172, "The limits searched on the drawn circuit (CDL)", commit 8fcf56b (the circuit and bench of every run; c8962d0 after it changed tests and reports only): the row rom4x1, typ (period search, VDD 1.2 V, VCC 1.2 V)
-[^5]: reports/readback.md line 108, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit c8962d0: the row rom4x1, typ (VDD 1.2 V, VCC 1.2 V, period 4 ns, 5 / 5 words right)
-[^6]: reports/readback.md line 111, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit c8962d0: the row rom4x1, slow (VDD 1.08 V, VCC 1.2 V, period 4 ns, 5 / 5 words right)
-[^7]: reports/readback.md line 114, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit c8962d0: the row rom4x1, fast (VDD 1.32 V, VCC 1.2 V, period 4 ns, 5 / 5 words right)
-[^8]: not measured: rom4x1 has no period search after extraction in reports/readback.md
-[^9]: reports/readback.md line 241, "Every read after extraction, in mV and in sigma, beside the CDL", commit 1ce8993: the row rom4x1, typ (every word)
-[^10]: not measured: rom4x1 has no read-back run after extraction at this corner in reports/readback.md
-[^11]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x8_c3_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x8_c3_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
-[^12]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x16_c2_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x16_c2_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
-[^13]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_512x8_c3_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_512x8_c3_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1477, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
+[^4]: reports/readback.md line 147, "The limits searched (CDL)", commit 9bb5074: the row rom4x1, typ (period search, VDD 1.2 V, VCC 1.2 V)
+[^5]: reports/readback.md line 149, "The limits searched (CDL)", commit 9bb5074: the row rom4x1, slow (period search, VDD 1.08 V, VCC 1.2 V)
+[^6]: reports/readback.md line 151, "The limits searched (CDL)", commit 9bb5074: the row rom4x1, fast (period search, VDD 1.32 V, VCC 1.2 V)
+[^7]: reports/readback.md line 96, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit 9bb5074: the row rom4x1, typ (VDD 1.2 V, VCC 1.2 V, period 4 ns, 5 / 5 words right)
+[^8]: reports/readback.md line 104, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit 9bb5074: the row rom4x1, slow (VDD 1.08 V, VCC 1.2 V, period 4 ns, 5 / 5 words right)
+[^9]: reports/readback.md line 112, "Every corner: rom16x4 and rom4x1, every word, VCC at nominal and its limits", commit 9bb5074: the row rom4x1, fast (VDD 1.32 V, VCC 1.2 V, period 4 ns, 5 / 5 words right)
+[^10]: not measured: rom4x1 has no period search after extraction in reports/readback.md
+[^11]: reports/readback.md line 392, "Every read after extraction, in mV and in sigma, beside the CDL", commit 1ce8993: the row rom4x1, typ (every word)
+[^12]: not measured: rom4x1 has no read-back run after extraction at this corner in reports/readback.md
+[^13]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x8_c3_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x8_c3_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
+[^14]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x16_c2_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x16_c2_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
+[^15]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_512x8_c3_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_512x8_c3_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1477, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
