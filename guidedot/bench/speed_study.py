@@ -136,6 +136,24 @@ VARIANTS: dict[str, Variant] = {v.name: v for v in [
     *(_v(f"ref_cap{a}", f"REF capacitor {a} um2 (NMOS gate on REF)", f"gd_sa_ref: an NMOS capacitor "
          f"{a} um2 on REF", Edit("gd_sa_ref", "MCREF", add=f"MCREF VSS REF VSS VSS sg13_lv_nmos w={a / 2:g}u l=2u "
                                  "ng=1 m=1")) for a in (8, 16, 32)),
+    # the same kickback met by a push the other way: an NMOS gate on REF with its source and drain
+    # on SAE, inverted while SAE is low; SAE's rise empties its channel and lifts REF as the amps'
+    # tails pull it down
+    *(_v(f"ref_kick{a}", f"REF kick cap {a} um2 (NMOS gate on REF, channel on SAE)", f"gd_sa_ref: an NMOS "
+         f"{a} um2, gate REF, source and drain SAE", Edit("gd_sa_ref", "MKREF", add=f"MKREF SAE REF SAE VSS "
+                                                    f"sg13_lv_nmos w={a:g}u l=1u ng=1 m=1")) for a in (1, 2, 4)),
+    # a falling DOUT passes R -> QI -> QIB (a series PMOS pair) -> DOUT: an NMOS on R pulls DOUT
+    # down at once, against the output PMOS until QIB has risen
+    *(_v(f"latch_rdirect{m}", f"out latch NMOS on R pulling DOUT down, {m} finger{'s' if m > 1 else ''}",
+         f"gd_outlatch: an NMOS from DOUT to VSS gated by R, {m} finger{'s' if m > 1 else ''}",
+         Edit("gd_outlatch", "MN5", add=f"MN5 DOUT R VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m={m}"))
+      for m in (1, 2)),
+    # CLK -> A: the register's slave drives QI and QBI through its transmission gate, and QI the
+    # six-finger output stage
+    _v("areg_qi2", "address register QI / QBI predrivers 1 -> 2 fingers", "gd_areg: MNQI/MPQI and MNQBI/MPQBI "
+       "two fingers", Edit("gd_areg", r"M[NP]QB?I", m=2)),
+    _v("areg_m2_qi2", "address register master inverter M2 and QI / QBI 1 -> 2 fingers", "gd_areg: MNM/MPM, "
+       "MNQI/MPQI and MNQBI/MPQBI two fingers", Edit("gd_areg", r"M[NP]M|M[NP]QB?I", m=2)),
     # CLK -> WIN: the window's inverter W2 (two fingers) drives both SE NAND2s, the RWL path and the line to them
     _v("win_x2", "timer W2 (WIN inverter) 2 -> 4 fingers", "gd_timer: W2 a four-finger inverter (half row 3 has "
        "two columns free)", Edit("gd_timer", r"MW2[NP]_\d", m=2)),
