@@ -553,3 +553,58 @@ slowly through V2's long PMOS, and from RSTB's fall to RUN's the RUN latch and i
 about 230 ps (N3, N2 with RUNI's load of P1, W1, B1 and N3, then B1 and B2). At 1375 ps the next
 read starts before the last one has reset: SAEF falls 48..53 ps after the next edge and WIN opens
 35..40 ps late, which the reads absorb; at 1359 ps they do not.
+
+### rom64x16_checker, typ, CDL, period 4 ns, covering reads after one CS-low edge
+
+Run: commit 5c9ca32; command `python -m guidedot.bench.speed_study tests/cases/rom64x16_checker.yaml --corner typ --variants base ref_kick1 ref_kick2 ref_kick4 latch_rdirect1 latch_rdirect2 areg_qi2 areg_m2_qi2 --wake cs-low --jobs 4 --work build/s49b/variants --report reports/read_speed.md`; sigma 24.2 mV (reports/readback.md), gate 6 sigma = 145 mV.
+
+| variant | what changed | CLK -> WL ps | WL -> trip ps | trip -> SAE ps | SAE -> DOUT ps | clock-to-DOUT ps | CLK -> amp ps, every read | CLK -> SAE ps | least margin stored 0 / stored 1 mV (sigma) | words right | vs base: worst clock-to-DOUT / worst CLK -> amp / stored 0 / stored 1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| base | the tree's CDLs | 601..660 | 113..115 | 210..211 | 311..334 | 1273..1309 | 1054..1240 | 925..984 | +243 / +383 (10.0 / 15.8) | 16 / 16 | - |
+| ref_kick1 | REF kick cap 1 um2 (NMOS gate on REF, channel on SAE) | 601..661 | 113..115 | 213..214 | 301..318 | 1271..1296 | 1061..1209 | 927..987 | +96 / +529 (4.0 / 21.9) | 16 / 16 | -13 ps / -31 ps / -146 mV / +146 mV |
+| ref_kick2 | REF kick cap 2 um2 (NMOS gate on REF, channel on SAE) | 601..660 | 113..115 | 215..216 | 270..335 | 1242..1314 | 1079..1176 | 930..989 | +4 / +618 (0.2 / 25.5) | 16 / 16 | +5 ps / -64 ps / -238 mV / +235 mV |
+| ref_kick4 | REF kick cap 4 um2 (NMOS gate on REF, channel on SAE) | - | - | - | - | - | - | - | undecided: read 4 (address 11): DOUT bit(s) [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] never crossed; read 6 (address 18): DOUT bit(s) [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] never crossed; read 8 (address 25): DOUT bit(s) [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] never crossed; read 10 (address 32): DOUT bit(s) [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] never crossed; read 12 (address 43): DOUT bit(s) [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] never crossed; read 14 (address 50): DOUT bit(s) [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] never crossed; read 16 (address 57): DOUT bit(s) [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15] never crossed | 8 / 16 | - |
+| latch_rdirect1 | out latch NMOS on R pulling DOUT down, 1 finger | 601..660 | 113..115 | 210..211 | 219..337 | 1181..1311 | 1060..1240 | 925..984 | +243 / +383 (10.0 / 15.8) | 16 / 16 | +3 ps / +0 ps / -0 mV / +0 mV |
+| latch_rdirect2 | out latch NMOS on R pulling DOUT down, 2 fingers | 601..660 | 113..115 | 210..211 | 192..339 | 1154..1314 | 1065..1240 | 925..984 | +243 / +383 (10.0 / 15.8) | 16 / 16 | +5 ps / +0 ps / -0 mV / +0 mV |
+| areg_qi2 | address register QI / QBI predrivers 1 -> 2 fingers | 639..713 | 113..115 | 210..211 | 309..335 | 1312..1371 | 1090..1287 | 964..1036 | +259 / +382 (10.7 / 15.8) | 16 / 16 | +62 ps / +48 ps / +16 mV / -1 mV |
+| areg_m2_qi2 | address register master inverter M2 and QI / QBI 1 -> 2 fingers | 584..687 | 113..115 | 210..211 | 308..335 | 1281..1345 | 1034..1258 | 908..1010 | +239 / +381 (9.9 / 15.8) | 16 / 16 | +36 ps / +18 ps / -3 mV / -1 mV |
+
+| variant | CLK -> WIN ps | WIN -> SE ps | SE -> WL ps | WL -> trip ps | trip -> SAEF ps | SAEF -> SAEB ps | SAEB -> SAE ps | SAE -> amp ps | amp -> DOUT ps | PCHB -> WL ps | deselected WL max mV | VG V | VB V | ngspice s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| base | 262..264 | 150..175 | 188..222 | 113..115 | 64..65 | 80..80 | 65..65 | 125..256 | 107..186 | 207..266 | 42 | 0.87..1.06 | 0.72..0.83 | 2238 |
+| ref_kick1 | 262..264 | 150..174 | 188..222 | 113..115 | 64..65 | 80..80 | 68..68 | 129..222 | 107..187 | 207..266 | 42 | 0.87..1.05 | 0.72..0.83 | 3138 |
+| ref_kick2 | 262..264 | 150..175 | 188..222 | 113..115 | 64..65 | 80..80 | 70..70 | 142..187 | 106..188 | 207..266 | 42 | 0.87..1.06 | 0.72..0.83 | 2348 |
+| latch_rdirect1 | 262..264 | 150..175 | 188..222 | 113..115 | 64..65 | 80..80 | 65..65 | 130..256 | 89..109 | 207..266 | 42 | 0.87..1.06 | 0.72..0.83 | 3363 |
+| latch_rdirect2 | 262..264 | 150..175 | 188..222 | 113..115 | 64..65 | 80..80 | 65..65 | 135..256 | 56..112 | 207..266 | 42 | 0.87..1.06 | 0.72..0.83 | 3268 |
+| areg_qi2 | 263..264 | 159..221 | 195..231 | 113..115 | 64..65 | 80..80 | 65..65 | 123..256 | 107..186 | 245..318 | 42 | 0.86..1.06 | 0.72..0.84 | 3279 |
+| areg_m2_qi2 | 262..264 | 134..192 | 188..231 | 113..115 | 64..65 | 80..80 | 65..65 | 122..256 | 107..186 | 190..292 | 42 | 0.86..1.06 | 0.72..0.84 | 3257 |
+
+What these runs say (CDL only, no layout drawn for any of them; the runs were made at 5190b25
+with the variants of 5c9ca32 not yet committed, up to eleven ngspice and kpex processes sharing
+the 8 cores, and the tables above written at 5c9ca32 from the kept results):
+- **REF's kickback is what holds the stored-1 decisions, and a push back on REF costs the stored-0
+  side.** ref_kick1 / ref_kick2 take the slowest amp decision from 256 to 222 / 187 ps after SAE,
+  but the NMOS gate is inverted while SAE is low and adds its capacitance to REF while REF falls
+  from its precharge: REF is higher at SAE and the stored-0 margin falls to +96 / +4 mV (4.0 /
+  0.2 sigma, the gate is 6). ref_kick4 leaves half the reads undecided. Negative, as the REF
+  capacitor of "REF capacitor on REF" was: anything on REF that holds it against the kick also
+  slows its fall.
+- **A falling DOUT in one stage after R**: latch_rdirect2 takes amp -> DOUT from 107..186 to
+  56..112 ps and the fastest clock-to-DOUT from 1273 to 1154 ps, margins unchanged; the slowest
+  stays (1314 ps against 1309): it is a read whose DOUT rises after the amp's slowest decision
+  (SAE -> amp up to 256 ps), which this change does not touch. A positive to keep for when the
+  stored-1 decision is faster; alone it does not move the worst read.
+- **The address register's predrivers**: larger QI / QBI load the slave node S1, which the master
+  drives through the transmission gate, and CLK -> WL gets later (areg_qi2 +62 ps worst); with
+  the master inverter M2 doubled as well (areg_m2_qi2) some reads get earlier (CLK -> WL from 584
+  ps) and the worst is still 36 ps later. Negative.
+- Not run: any of these at slow or fast, after extraction, or in a shortest-period or setup /
+  hold search; no amp offset Monte Carlo of a variant (none changes the amp).
+So on the CDL the 64x16's worst read (1309 ps on these runs, 1291 ps without the CS-low edge first)
+is set at both ends: CLK -> WL (601..660 ps; the SE NAND waits for the A2 register's output,
+about 320 ps after CLK in "What the runs say" above) and the stored-1 decision with REF kicked
+down by the 16 amps.
+Reaching 1.17 ns needs both moved: a REF that is stiff at SAE without more capacitance while it
+falls (a stronger reference row with a stronger load at the same level, so REF settles sooner and
+recovers sooner), or an amp whose decision does not slow when both inputs are low, with the
+falling DOUT in one stage as above.

@@ -21,4 +21,4 @@ it measures the target met (and the report it names says so).
 | Clock-to-DOUT and the shortest period with the sense instant from the replica bitline | no later than with the fixed chain, and 6 sigma on both sides kept: 64x16 typ clock-to-DOUT <= 1.17 ns on the CDL and <= 1.62 ns after extraction; slow <= 1.93 ns on the CDL; shortest period no longer (rom16x4 typ 1288 ps, 64x16 typ 1375 ps) | with the reset out of the cycle (commit 9bb5074: the fallback chain's last stage reset by RUN's end, a RUN-gated pull-up on TBL, the stages after SAEF at 0.20 um): shortest period rom16x4 1375 / 2325 / 919 ps at typ / slow / fast (the drawn circuit of 8fcf56b: 1856 / 2994 / 1206; fixed chain 1288 / 2100 / 881), the 64x16 at typ 1500 ps (8fcf56b 1938, fixed chain 1375): 87 ps (rom16x4) and 125 ps (64x16) short at typ. What holds it now: the RUN latch from RSTB's fall to RUN's (about 230 ps), SAEF's fall after TBL is back (about 120 ps, F1's strong pull-up) and the five-stage reset to RSTB (about 190 ps); R3 as a plain inverter does not help (reports/read_speed.md). Clock-to-DOUT, the 64x16 checkerboard's covering reads on the CDL: typ 1259..1291 ps, slow 2052..2121 ps (8fcf56b 1248..1281 / 2034..2104: the pull-up's drains load the replica, about 10 ps); least margin stored 0 / stored 1 +242 / +383 mV typ, +206 / +348 mV slow (above 6 sigma). After extraction (8fcf56b; 9bb5074 not extracted): typ 1747..1782 ps, slow 2847..2927 ps at 6 ns, +211 / +395 and +177 / +357 mV. Stages at 9bb5074 (CLK -> WL, WL -> trip, trip -> SAE, SAE -> DOUT): CDL typ 594..633 / 113..115 / 210..211 / 311..334 ps. Negatives kept in reports/read_speed.md (REF capacitor; the timer what-ifs) | reports/readback.md (The reset out of the cycle; The read path drawn faster), reports/read_speed.md | `python -m guidedot.bench.stages CONFIG --corner C [--netlist pex]`; `python -m guidedot.bench.macro_read CONFIG --search period --range FAIL PASS` |
 | Damaged copy: SAE a wordline-driver stage early (gd_timer's replica input on the reference row's bitline RBL0 in a copy of rom16x4's CDL) | caught by the 6-sigma margin at the SAE instant (tests/faults/netlists.py, replica_on_reference_bitline) | not caught since the read path was drawn faster (commit 8fcf56b): SAE comes 81..107 ps earlier (707 ps after CLK against 788..818), and the covering reads at typ still clear 6 sigma (least margin stored 0 +241 mV, stored 1 +264 mV against +242 / +343 mV as built; the gate 141 mV): the stored-1 side's surplus takes the stage. A copy with SAE before any wordline (the replica input on PCHB_N) is caught; this one still runs and is checked to stay a miss | tests/test_15_sense_margin.py | `python -m pytest tests/test_15_sense_margin.py -k sae` |
 | CI on a clean clone with an empty HOME, 2 cores | within 60 min (the project's rule) | 69 m 29 s at stop 51 (9f15ea4, as the stop ran it); 104 m on a loaded machine at 47765f0; the alone run of this commit is in reports/ci_time.md. The longest items (47765f0, loaded): test_16's flat extraction of rom64x4_adverse and its covering reads (one worker, 36 min), test_14's two 64x16 half-row reads (11-12 min each), rom16x4's every word at typ (8 min), test_18's every word (8 min; since shared with test_13's run) | reports/ci_time.md | `CI=true HOME=$(mktemp -d) bash .ci/run` |
-| rom16x4 read at fast with VCC at its upper limit (1.32 V) | every word read, as at every other corner and VCC point | not run on the timer of 9bb5074: ngspice finds no operating point ("trouble with" xrom.xme0.xq0, an ME slice's npn13G2; dynamic, true gmin and source stepping fail). The same deck with `.options gminsteps=100` finds it, but the runner counts ngspice's "spice3 gmin stepping failed" line as an error, and guidedot/bench/spice.py is an input of the safety and Liberty reports' digests (both to be made again with it) | reports/readback.md (The reset out of the cycle, Every corner) | `python -m guidedot.bench.macro_read tests/cases/rom16x4.yaml --sweep --corners fast` |
+| rom16x4 read at fast with VCC at its upper limit (1.32 V) | every word read, as at every other corner and VCC point | not run on the timer of 9bb5074: ngspice finds no operating point ("trouble with" xrom.xme0.xq0, an ME slice's npn13G2; dynamic, true gmin and source stepping fail). The same deck with `.options gminsteps=100` finds it, but the runner counts ngspice's "spice3 gmin stepping failed" line as an error, and guidedot/bench/spice.py is an input of the safety and Liberty reports' digests (both to be made again with it). Found since (commit 5c9ca32, not taken into the bench): the same every-word run with `.option gmin=1e-13` in the deck (a tenth of ngspice's default junction conductance; `macro_read.SOLVER["cdl"]` set so in a scratch call, `macro_read.simulate(rom16x4, "fast", vcc=1.32)`) finds its operating point through source stepping and reads 17 of 17 words, 2 of 2 CS-low edges kept, margin +279..+398 mV, clock-to-DOUT rise 709..741 ps, fall 732..762 ps (as at VCC 1.2 V); an operating point-only deck of the same circuit (`op` in place of `tran`, the sources at their values at 0 s) converges through source stepping with the default gmin, the transient's own operating point does not. Taking either into the bench changes every recorded read's deck | reports/readback.md (The reset out of the cycle, Every corner) | `python -m guidedot.bench.macro_read tests/cases/rom16x4.yaml --sweep --corners fast` |
