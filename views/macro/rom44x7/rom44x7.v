@@ -5,7 +5,7 @@
 // at or beyond 44); CS low: DOUT holds. The first edge, and the first CS-high edge after a
 // CS-low one, only wakes the read path's bias, which CS switches: DOUT is X after it, and X
 // before the first edge. A CS or an address that is not 0 or 1 gives X.
-// Timing: the figures given to macro_model (typ; period: reports/readback.md line 153, "The limits searched (CDL)", commit 9bb5074: the row rom44x7, typ (period search, VDD 1.2 V, VCC 1.2 V)), not measured by it:
+// Timing: the figures given to macro_model (typ; period: reports/readback.md line 163, "The limits searched (CDL)", commit 9bb5074: the row rom44x7, typ (period search, VDD 1.2 V, VCC 1.2 V)), not measured by it:
 // clock-to-DOUT not measured rise / not measured fall, period 1.431, CLK high not measured / low not measured,
 // A setup not measured / hold not measured, CS setup not measured / hold not measured (ns).
 // Not measured, so not in the specify block: t_cq_rise, t_cq_fall, setup_a, hold_a, setup_cs, hold_cs, width_high, width_low.

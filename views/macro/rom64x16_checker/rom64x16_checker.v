@@ -5,7 +5,7 @@
 // at or beyond 64); CS low: DOUT holds. The first edge, and the first CS-high edge after a
 // CS-low one, only wakes the read path's bias, which CS switches: DOUT is X after it, and X
 // before the first edge. A CS or an address that is not 0 or 1 gives X.
-// Timing: the figures given to macro_model (typ; clock-to-DOUT: reports/readback.md line 396, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 377, names its runs'): the row rom64x16_checker, typ (covering); period: reports/readback.md line 418, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 8b34ca1: the row rom64x16_checker, typ (runs 2500 fails, 4000 ok, 3250 ok, 2875 fails, 3062 ok)), not measured by it:
+// Timing: the figures given to macro_model (typ; clock-to-DOUT: reports/readback.md line 457, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 438, names its runs'): the row rom64x16_checker, typ (covering); period: reports/readback.md line 479, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 8b34ca1: the row rom64x16_checker, typ (runs 2500 fails, 4000 ok, 3250 ok, 2875 fails, 3062 ok)), not measured by it:
 // clock-to-DOUT 1.984 rise / 2.011 fall, period 3.062, CLK high not measured / low not measured,
 // A setup not measured / hold not measured, CS setup not measured / hold not measured (ns).
 // Not measured, so not in the specify block: setup_a, hold_a, setup_cs, hold_cs, width_high, width_low.

@@ -27,17 +27,27 @@ replica, which trips 8 ps later, and clock-to-DOUT is about 10 ps later on every
 
 `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner C [--netlist pex]`,
 the 64x16 checkerboard's covering reads as in "The read path drawn faster" below; runs at commit
-9bb5074, up to twelve ngspice runs and a kpex extraction sharing the machine's 8 cores.
+9bb5074 (CDL) and 5190b25 (pex: the same circuit), up to twelve ngspice runs and a kpex extraction
+sharing the machine's 8 cores.
 
 | macro | netlist | corner | period ns | reads | CLK -> WL ps | WL -> trip ps | trip -> SAE ps | SAE -> DOUT ps | CLK -> DOUT ps |
 |---|---|---|---|---|---|---|---|---|---|
 | rom64x16_checker | cdl | typ | 4 | 16 | 594..633 | 113..115 | 210..211 | 311..334 | 1259..1291 |  <!-- commit 9bb5074; `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner typ` -->
 | rom64x16_checker | cdl | slow | 4 | 16 | 949..1108 | 184..187 | 339..341 | 499..528 | 2052..2121 |  <!-- commit 9bb5074; `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner slow` -->
+| rom64x16_checker | pex | typ | 4 | 16 | 735..804 | 242..252 | 306..307 | 411..429 | 1753..1764 |  <!-- commit 5190b25 (the circuit of 9bb5074); `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner typ --netlist pex` -->
+| rom64x16_checker | pex | slow | 6 | 16 | 1180..1404 | 400..417 | 506..508 | 672..699 | 2901..2980 |  <!-- commit 5190b25 (the circuit of 9bb5074); `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner slow --netlist pex` -->
 
 Margins at the SAE instant (sense_margin.least_by_side, the same runs): CDL typ +242 / +383 mV,
-slow +206 / +348 mV (stored 0 / stored 1; 8fcf56b: +242 / +381, +206 / +345). Not run at 9bb5074: the
-flat extraction (its kpex of the 64x16 was stopped after 88 minutes on the loaded machine to give
-the cores to the searches; the extracted rows below are of 8fcf56b).
+slow +206 / +348 mV (stored 0 / stored 1; 8fcf56b: +242 / +381, +206 / +345). The flat extraction
+(kpex 2.5D of the 64x16 at 5190b25, 1 h 54 min wall with its read beside ten other processes on
+the 8 cores, 9.35 GB peak) at typ: every word right, +213 / +400 mV (8fcf56b: +211 / +395),
+clock-to-DOUT of every changing bit 1751..1764 ps (8fcf56b: 1747..1782), CLK -> SAE 1291..1353 ps, energy per read VDD
+4.89..5.90 pJ and VCC 5.61..6.20 pJ (the run's summary line, `macro_read.summary` of the same
+run read back from its kept result); at slow (6 ns, macro_read.PEX_PERIOD): every word right,
++180 / +361 mV (8fcf56b: +177 / +357), clock-to-DOUT 2897..2980 ps (8fcf56b: 2847..2927), CLK -> SAE
+2101..2311 ps: the shorter SAE pulse of the 0.20 um stages leaves the extracted amp at slow its
+672..699 ps. Both extracted runs were started at 5190b25 and their rows written at fc1bc25
+(speed_study.py and reports between: no change to the circuit or the bench).
 
 ### The 64x16 in CI: the covering reads split between the two images, typ
 
@@ -156,11 +166,62 @@ rom64x16_address at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): period 1500 ps
 
 rom64x16_address at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): period 995 ps reads every word, 984 ps does not (8 runs: 700 fails, 1400 ok, 1050 ok, 875 fails, 962 fails, 1006 ok, 984 fails, 995 ok); commit 9bb5074
 
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, cdl, period 4 ns): cs-setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 5190b25
+
+rom16x4 at slow (VDD 1.08 V, VCC 1.2 V, cdl, period 4 ns): cs-hold -36 ps reads every word, -56 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 ok); commit 5190b25
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): hold 5 ps reads every word, -16 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 ok); commit 5190b25
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): cs-setup 25 ps reads every word, 5 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 fails); commit 5190b25
+
+rom16x4 at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 5190b25
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 5190b25
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): hold 5 ps reads every word, -16 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 ok); commit 5190b25
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): cs-setup 45 ps reads every word, 25 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 ok); commit 5190b25
+
+rom4x1 at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 5190b25
+
+rom4x1 at slow (VDD 1.08 V, VCC 1.2 V, cdl, period 4 ns): setup 106 ps reads every word, 86 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 fails, 86 fails); commit 5190b25
+
+rom4x1 at slow (VDD 1.08 V, VCC 1.2 V, cdl, period 4 ns): hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 5190b25
+
+rom4x1 at slow (VDD 1.08 V, VCC 1.2 V, cdl, period 4 ns): cs-setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 5190b25
+
+rom4x1 at slow (VDD 1.08 V, VCC 1.2 V, cdl, period 4 ns): cs-hold -36 ps reads every word, -56 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 ok); commit 5190b25
+
+rom4x1 at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): setup 45 ps reads every word, 25 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 ok); commit 5190b25
+
+rom4x1 at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): hold 5 ps reads every word, -16 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 ok); commit 5190b25
+
+rom4x1 at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): cs-setup 25 ps reads every word, 5 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 fails); commit 5190b25
+
+rom4x1 at fast (VDD 1.32 V, VCC 1.2 V, cdl, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 5190b25
+
+rom64x16_address at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): setup 66 ps reads every word, 45 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 fails); commit 5190b25
+
+rom64x16_address at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): hold 5 ps reads every word, -16 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 fails, 5 ok); commit 5190b25
+
+rom64x16_address at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): cs-setup 45 ps reads every word, 25 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 fails, 188 ok, 106 ok, 66 ok, 45 ok); commit 5190b25
+
+rom64x16_address at typ (VDD 1.2 V, VCC 1.2 V, cdl, period 4 ns): cs-hold -16 ps reads every word, -36 ps does not (8 runs: -300 fails, 1000 ok, 350 ok, 25 ok, -138 fails, -56 fails, -16 ok, -36 fails); commit 5190b25
+
+rom64x16_address at slow (VDD 1.08 V, VCC 1.2 V, cdl, period 4 ns): period 2550 ps reads every word, 2525 ps does not (8 runs: 1600 fails, 3200 ok, 2400 fails, 2800 ok, 2600 ok, 2500 fails, 2550 ok, 2525 fails); commit 5190b25
+
 Against the drawn circuit of 8fcf56b (below) and the fixed chain: rom16x4's period 1375 / 2325 /
 919 ps at typ / slow / fast (8fcf56b 1856 / 2994 / 1206, fixed chain 1288 / 2100 / 881); rom4x1
 1344 / 2175 / 897 (8fcf56b 1775 / 2831 / 1206); rom44x7 at typ 1431 (1938); the 64x16 at typ 1500
 (1938; fixed chain 1375) and at fast 995 (fixed chain 906). A's and CS's setup and hold of rom16x4, where searched, are 8fcf56b's to
-the step. Not run to their end in this session (stopped to give CI the machine): rom16x4 slow cs-setup, rom16x4 slow cs-hold, rom16x4 fast hold, rom16x4 fast cs-setup, rom16x4 fast cs-hold, the 64x16 address image slow period.
+the step. The lines ending "commit 5190b25" were searched on the same circuit at 5190b25 (reports, docs and
+tests only after 9bb5074), with the same ranges and steps, up to eleven ngspice and kpex processes sharing
+the 8 cores: rom16x4's CS setup and hold at slow and fast and A hold at fast equal 8fcf56b's to the step;
+rom4x1's setup and hold equal rom16x4's at every corner; the 64x16 address image's at typ equal
+rom16x4's (A 66 / 5, CS 45 / -16 ps); its period at slow is 2550 ps (fixed chain 2203 ps, at a 3 ns
+search period). Not searched on this circuit: rom44x7's setup and hold at every corner and its period
+at slow and fast, the 64x16's setup and hold at slow and fast (the searches were stopped
+unrun to give the machine to CI).
 
 ## The read path drawn faster (commit 8fcf56b)
 

@@ -72,7 +72,7 @@ IHP's single-port SRAM macros (RAM: write port, BIST) nearest in words and bits,
 | RM_IHPSG13_1P_64x64_c2_bm_bist [^9] | 64 x 64 | 784.48 x 64.36 | 50,489 | 12.33 | 0.15 | 3.090 / 3.026 | -0.331 / 0.525 | 39.05 |
 
 [^1]: not measured: rom44x7 has no search of this limit on the CDL in reports/readback.md
-[^2]: reports/readback.md line 153, "The limits searched (CDL)", commit 9bb5074: the row rom44x7, typ (period search, VDD 1.2 V, VCC 1.2 V)
+[^2]: reports/readback.md line 163, "The limits searched (CDL)", commit 9bb5074: the row rom44x7, typ (period search, VDD 1.2 V, VCC 1.2 V)
 [^3]: not measured: rom44x7 has no search of this limit on the CDL at this corner in reports/readback.md
 [^4]: not measured: rom44x7 has no read-back run on the CDL in reports/readback.md
 [^5]: not measured: rom44x7 has no period search after extraction in reports/readback.md

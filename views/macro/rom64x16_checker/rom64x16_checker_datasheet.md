@@ -72,15 +72,15 @@ IHP's single-port SRAM macros (RAM: write port, BIST) nearest in words and bits,
 | RM_IHPSG13_1P_256x8_c3_bm_bist [^14] | 256 x 8 | 236.8 x 74.1 | 17,547 | 8.57 | 0.76 | 2.976 / 2.911 | -0.331 / 0.525 | 10.21 |
 
 [^1]: not measured: rom64x16_checker has no search of this limit on the CDL in reports/readback.md
-[^2]: reports/readback.md line 561, "Every corner since the replica timer", commit 9ce9f81: the row rom64x16_checker, typ (VDD 1.2 V, VCC 1.2 V, period 4 ns, 16 / 16 words right)
-[^3]: reports/readback.md line 564, "Every corner since the replica timer", commit 9ce9f81: the row rom64x16_checker, slow (VDD 1.08 V, VCC 1.2 V, period 4 ns, 16 / 16 words right)
-[^4]: reports/readback.md line 567, "Every corner since the replica timer", commit 9ce9f81: the row rom64x16_checker, fast (VDD 1.32 V, VCC 1.2 V, period 4 ns, 16 / 16 words right)
+[^2]: reports/readback.md line 622, "Every corner since the replica timer", commit 9ce9f81: the row rom64x16_checker, typ (VDD 1.2 V, VCC 1.2 V, period 4 ns, 16 / 16 words right)
+[^3]: reports/readback.md line 625, "Every corner since the replica timer", commit 9ce9f81: the row rom64x16_checker, slow (VDD 1.08 V, VCC 1.2 V, period 4 ns, 16 / 16 words right)
+[^4]: reports/readback.md line 628, "Every corner since the replica timer", commit 9ce9f81: the row rom64x16_checker, fast (VDD 1.32 V, VCC 1.2 V, period 4 ns, 16 / 16 words right)
 [^5]: not measured: the run cited in this column has no CS-low edge ('-' in its row)
-[^6]: reports/readback.md line 418, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 8b34ca1: the row rom64x16_checker, typ (runs 2500 fails, 4000 ok, 3250 ok, 2875 fails, 3062 ok)
-[^7]: reports/readback.md line 419, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 8b34ca1: the row rom64x16_checker, slow (runs 4000 fails, 6000 ok, 5000 ok, 4500 fails, 4750 fails)
+[^6]: reports/readback.md line 479, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 8b34ca1: the row rom64x16_checker, typ (runs 2500 fails, 4000 ok, 3250 ok, 2875 fails, 3062 ok)
+[^7]: reports/readback.md line 480, "The shortest period after extraction, and why a read was lost at slow with 4 ns", commit 8b34ca1: the row rom64x16_checker, slow (runs 4000 fails, 6000 ok, 5000 ok, 4500 fails, 4750 fails)
 [^8]: not measured: rom64x16_checker has no period search after extraction at this corner in reports/readback.md
-[^9]: reports/readback.md line 396, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 377, names its runs'): the row rom64x16_checker, typ (covering)
-[^10]: reports/readback.md line 397, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 377, names its runs'): the row rom64x16_checker, slow (covering)
+[^9]: reports/readback.md line 457, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 438, names its runs'): the row rom64x16_checker, typ (covering)
+[^10]: reports/readback.md line 458, "Every read after extraction, in mV and in sigma, beside the CDL", the row names no commit (the paragraph above its table, line 438, names its runs'): the row rom64x16_checker, slow (covering)
 [^11]: not measured: rom64x16_checker has no read-back run after extraction at this corner in reports/readback.md
 [^12]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_256x16_c2_bm_bist.lef line 28 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x16_c2_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1471, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
 [^13]: $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lef/RM_IHPSG13_1P_64x64_c2_bm_bist.lef line 27 (SIZE); $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_64x64_c2_bm_bist_typ_1p20V_25C.lib (A_DOUT's CLK arc at line 1458, CLK transition 0.0056 ns, load 0.01 pF; A_ADDR setup_rising / hold_rising; A_CLK internal_power when A_MEN & !A_WEN & A_REN)
