@@ -159,8 +159,33 @@ the pins, drawn down to its bottom edge, stay on tracks.
 
 ## Read figures (CDL, from the pins; reports/readback.md)
 
-With the sense instant from the replica bitline (commit 5019c0f; `python -m guidedot.bench.macro_read
-... --sweep`, the searches and the CI rows of reports/readback.md):
+The circuit as drawn now: the read path drawn faster (commit 8fcf56b) and the timer's reset out of
+the cycle (commit 9bb5074); reports/readback.md, "The reset out of the cycle" (every word of rom16x4
+and rom4x1 at each corner with `python -m guidedot.bench.macro_read CONFIG --sweep`, at 9bb5074; the
+64x16 from its CI rows at a 3 ns period and its stages at 4 ns; the searches at 9bb5074 and 5190b25):
+
+| figure | typ (1.2 V, 25 C) | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|---|
+| clock-to-DOUT, rom16x4 (rise / fall) | 1056..1106 / 1094..1141 ps | 1701..1857 / 1764..1909 ps | 709..741 / 732..762 ps |
+| clock-to-DOUT, rom4x1 (rise / fall) | 1008 / 1071..1086 ps | 1633..1655 / 1740..1750 ps | 680 / 720..722 ps |
+| clock-to-DOUT, 64x16 covering reads | 1222..1292 ps (rise 1256..1292, fall 1222..1252) | 2052..2121 ps | not run |
+| margin at the SAE instant, rom16x4 every word (VCC limits and nominal) | +241..+351 mV | +207..+318 mV | +279..+398 mV (VCC 1.08 and 1.2 V) |
+| shortest clock period, rom16x4 / rom4x1 | 1375 / 1344 ps | 2325 / 2175 ps | 919 / 897 ps |
+| shortest clock period, 64x16 (address image) / rom44x7 | 1500 / 1431 ps | 2550 ps / not searched | 995 ps / not searched |
+| A setup / hold, rom16x4 and rom4x1 | 66 / 5 ps | 106 / -16 ps | 45 / 5 ps |
+| CS setup / hold, rom16x4 and rom4x1 | 45 / -16 ps | 66 / -36 ps | 25 / -16 ps |
+| A setup / hold and CS setup / hold, 64x16 | 66 / 5 and 45 / -16 ps | not searched | not searched |
+| energy per read, rom16x4 (VDD + VCC at 1.2 V) | 2.08..2.39 + 0.79..1.50 pJ | 1.44..1.69 + 0.36..0.54 pJ | 2.97..3.37 + 1.72..2.46 pJ |
+| energy per read, 64x16 covering reads (VDD + VCC) | 2.81..3.64 + 4.31..4.34 pJ | not stated at 9bb5074 | not run |
+
+After flat extraction, the 64x16 checkerboard's covering reads on the same circuit (runs at
+5190b25, `python -m guidedot.bench.stages tests/cases/rom64x16_checker.yaml --corner C --netlist
+pex`): clock-to-DOUT 1751..1764 ps at typ (4 ns) and 2897..2980 ps at slow (6 ns), least margin
+stored 0 / stored 1 +213 / +400 and +180 / +361 mV, energy per read VDD + VCC 4.89..5.90 + 5.61..6.20
+pJ at typ. rom16x4 at fast with VCC 1.32 V finds no operating point on this circuit (reports/unmet.md).
+
+With the sense instant from the replica bitline as first drawn (commit 5019c0f; `python -m
+guidedot.bench.macro_read ... --sweep`, the searches and the CI rows of reports/readback.md):
 
 | figure | typ (1.2 V, 25 C) | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|---|
@@ -213,7 +238,7 @@ compared with (reports/unmet.md: clock-to-DOUT and the shortest period are longe
 
 Searches: bisection with a fixed count of runs (rom4x1 and rom16x4: resolution 20 ps for setup and
 hold, 81 ps for the period; the 64x16, on the address image: 25 ps, 31..62 ps); rom4x1's limits
-equal rom16x4's at every point tried (they are the control's); rom44x7 is not searched. Every word
+equal rom16x4's at every point tried (they are the control's); rom44x7 has its period at typ only. Every word
 of the four macros reads at each corner with VCC at 1.08, 1.2 and 1.32 V; VCC moves only the
 energy from VCC. The first edge after CS rises is a wake-up edge (Interface).
 
