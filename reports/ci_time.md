@@ -47,6 +47,7 @@ check dropped or made weaker. `.ci/run` prints the wall and CPU time of each run
 | the landing of 9f15ea4 (CI as the project's stop ran it; `issues stops`, stop 51) | 9f15ea4 | 2 | passed | 69 m 29 s (4169 s): over the 60 min budget | not given |
 | a clean clone of 9f15ea4, beside the timer what-ifs (up to six ngspice runs on cores 2-7); stopped at 74 % after about 75 min to give the cores to the runs of 9bb5074 | 9f15ea4 | 2 (0,1) | no verdict (stopped) | - | - |
 | a clean clone of 5190b25 (the reset out of the cycle, 9bb5074), beside up to five limit searches, a flat kpex of the 64x16 and its two extracted reads, and up to five speed-study ngspice runs on cores 2-7 (load 11 to 13 on 8 cores for most of the run). Longest (pytest's --durations): test_16's setup 2966 s, test_18's setup 851 s, test_14's two 64x16 half-row reads 717 s and 612 s, test_34's checker column 693 s | 5190b25 | 2 (0,1) | 1445 passed | 158 m 38 s | 243 min (238 user + 6 system) |
+| a clean clone of c9d9c52, alone (nothing else on the machine but `duplicates` and two short pytest runs of reports' tests in its first minutes); at 78 % with no failure after 93 min when the session ended, so no verdict and no wall time here | c9d9c52 | 2 (0,1) | no verdict (session ended) | over 93 min | - |
 
 The 47765f0 run took twice the CPU of b966b1e's with the same tests but for test_15's third rom16x4 read: the machine's other cores ran memory-bound ngspice and kpex throughout; its alone time is not measured, and whether a 2-core machine alone stays within 60 min is not shown by it.
 
