@@ -129,3 +129,62 @@ def via_stack(c: gf.Component, lo: int, hi: int, x: float, y: float, pad: tuple[
         via(c, n, x, y)
     for m in range(lo + 1, hi):
         rect(c, t.METALS[m][0], x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
+
+
+def write_gds(c: gf.Component, path) -> None:
+    """Write c and the cells it calls to path, the same bytes for the same layout whatever the
+    process drew before: gdsfactory writes cells (and so their bytes) in the order the process
+    made them, so results kept by the digest of a GDS (an extraction) were made again per test
+    worker. Here cells go out by name, layers by number, shapes and instances sorted, no
+    timestamp and no context record."""
+    import klayout.db as kdb
+
+    src, top = c.kdb_cell.layout(), c.kdb_cell
+    cells = [src.cell(i) for i in top.called_cells()] + [top]
+    names = [x.name for x in cells]
+    twice = sorted({n for n in names if names.count(n) > 1})
+    if twice:
+        raise ValueError(f"{c.name}: cells named alike ({', '.join(twice)}): no one order to write them in")
+    dst = kdb.Layout()
+    dst.dbu = src.dbu
+    new = {n: dst.create_cell(n) for n in sorted(names)}
+    index = {x.cell_index(): new[x.name].cell_index() for x in cells}
+    infos = sorted((src.get_info(i).layer, src.get_info(i).datatype, src.get_info(i).name, i) for i in src.layer_indexes())
+    layers = {i: dst.layer(src.get_info(i)) for *_, i in infos}
+
+    def props(pid: int) -> int:
+        return dst.properties_id(src.properties(pid)) if pid else 0
+
+    for x in cells:
+        y = new[x.name]
+        for li, lo in layers.items():
+            objs = []
+            for s in x.shapes(li).each():
+                if s.is_box():
+                    o = s.box
+                elif s.is_polygon() or s.is_simple_polygon():
+                    o = s.polygon
+                elif s.is_path():
+                    o = s.path
+                elif s.is_text():
+                    o = s.text
+                else:
+                    raise ValueError(f"{c.name}/{x.name}: a shape GDS cannot hold ({s})")
+                objs.append((str(o), props(s.prop_id), o))
+            objs.sort(key=lambda e: e[:2])
+            shapes = y.shapes(lo)
+            for _, pid, o in objs:
+                shapes.insert(o, pid) if pid else shapes.insert(o)
+        insts = []
+        for inst in x.each_inst():
+            a = inst.cell_inst.dup()
+            a.cell_index = index[inst.cell_index]
+            insts.append((str(a), props(inst.prop_id), a))
+        insts.sort(key=lambda e: e[:2])
+        for _, pid, a in insts:
+            y.insert(a, pid) if pid else y.insert(a)
+    opt = kdb.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_write_timestamps = False
+    opt.write_context_info = False
+    dst.write(str(path), opt)

@@ -26,6 +26,7 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.bench import areg as ab
+from guidedot.draw import write_gds
 from guidedot.bench.spice import SpiceError
 from guidedot.cells import areg
 from guidedot.signoff.abutment import build_std
@@ -114,7 +115,7 @@ def abutted(gds, tmp_path_factory):
     our cells. Made once per process (gdsfactory keeps one cell per name)."""
     out = tmp_path_factory.mktemp("areg_abut")
     (kit,) = build_std(out, (CELL,), "gd_abut_std_areg")
-    tile_layout("gd_abut_areg", ROW_GRID).write_gds(out / "gd_abut_areg.gds")
+    write_gds(tile_layout("gd_abut_areg", ROW_GRID), out / "gd_abut_areg.gds")
     return {"kit": (kit, "gd_abut_std_areg"), "rows": (out / "gd_abut_areg.gds", "gd_abut_areg")}
 
 

@@ -23,6 +23,7 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.bench import ctrl as B
+from guidedot.draw import write_gds
 from guidedot.cells import ctrl, ctrldrv
 from guidedot.signoff.kit import drc, lvs
 
@@ -326,7 +327,7 @@ def abut_array(gds, tmp_path_factory):
     grid = abut_grid()
     labels = abut_labels(grid)
     assert sorted(lb[0] for lb in labels) == sorted(ABUT_PORTS)
-    tile_layout("gd_abut_ctrl", grid, labels).write_gds(out / "gd_abut_ctrl.gds")
+    write_gds(tile_layout("gd_abut_ctrl", grid, labels), out / "gd_abut_ctrl.gds")
     (out / "gd_abut_ctrl.cdl").write_text(tile_netlist("gd_abut_ctrl", grid, abut_net, ABUT_PORTS))
     return out / "gd_abut_ctrl.gds", out / "gd_abut_ctrl.cdl"
 

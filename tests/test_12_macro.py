@@ -213,3 +213,48 @@ def test_undamaged_macro_passes_the_signoff(built, tmp_path):
     same.write_text(cdl.read_text())
     ok, log = _signoff(gds, same, tmp_path)
     assert ok and "Congratulations" in log, log[-2000:]
+
+
+# --- one extraction per layout: the key results are kept under -----------------------------------
+KEY_SCRIPT = """
+import sys
+from pathlib import Path
+from guidedot.bench.macro_read import pex_key
+from guidedot.rom.config import read_config
+print(pex_key(read_config(Path(sys.argv[1])), Path(sys.argv[2]))[2])
+"""
+
+
+def test_same_layout_same_extraction_key(tmp_path):
+    """The key of a macro's extraction (macro_read.pex_key) is the same for the same layout
+    whatever the process built before: rom16x4 built, then rom4x1, then rom16x4 again in this
+    process, and rom16x4 in a fresh process (its leaf cells made in another order) give one key."""
+    from guidedot.bench.macro_read import pex_key
+
+    cfg = read_config(CASES / "rom16x4.yaml")
+    first = pex_key(cfg, tmp_path / "a")[2]
+    pex_key(read_config(CASES / "rom4x1.yaml"), tmp_path / "b")
+    again = pex_key(cfg, tmp_path / "c")[2]
+    fresh = subprocess.run([str(ROOT / ".venv/bin/python"), "-c", KEY_SCRIPT, str(cfg.path), str(tmp_path / "d")],
+                           cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    assert first == again == fresh, (first, again, fresh)
+
+
+def test_one_shape_more_gives_another_key(tmp_path, monkeypatch):
+    """Deliberate test bug: one Metal1 square more in a copy of rom16x4's layout (the drawing
+    function wrapped in this test). The extraction key differs, so the copy is extracted anew and
+    never reads the design's extraction."""
+    from guidedot.bench import macro_read as M
+    from guidedot.draw import rect
+
+    cfg = read_config(CASES / "rom16x4.yaml")
+    good = M.pex_key(cfg, tmp_path / "good")[2]
+    realize = macro.realize
+
+    def one_more(*a, **k):
+        c = realize(*a, **k)
+        rect(c, t.METAL1, 1.0, 1.0, 1.2, 1.2)
+        return c
+    monkeypatch.setattr(macro, "realize", one_more)
+    bad = M.pex_key(cfg, tmp_path / "bad")[2]
+    assert bad != good

@@ -23,6 +23,7 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.bench import wldrvh as bench
+from guidedot.draw import write_gds
 from guidedot.bench.spice import SpiceError
 from guidedot.cells.wldrvh import W
 from guidedot.signoff.abutment import DRVH, DRVH_ROWS, drvh_layout
@@ -138,7 +139,7 @@ def test_array_with_upper_cell_built_as_lower_fails_lvs(array, tmp_path):
     LVS against the intended netlist must not match."""
     upper = [DRVH[1]] * DRVH_ROWS
     upper[1] = DRVH[0]
-    drvh_layout("gd_abut_drvh_bad", tuple(upper)).write_gds(tmp_path / "b.gds")
+    write_gds(drvh_layout("gd_abut_drvh_bad", tuple(upper)), tmp_path / "b.gds")
     bad = Damaged(tmp_path / "b.gds").rename_top("gd_abut_drvh_lvs").write(tmp_path / "d.gds")
     assert not lvs(bad, array[1], "gd_abut_drvh_lvs", tmp_path / "lvs", deep=True).matched
 

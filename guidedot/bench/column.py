@@ -53,6 +53,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from guidedot import cache
+from guidedot.draw import write_gds
 from guidedot.bench.spice import CORNERS, ROOT, pwl, run_deck, run_many, template, to_ngspice
 
 VDD = 1.2
@@ -149,7 +150,7 @@ def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Pa
                      lambda tmp: tmp.write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels])))
     if not pex:
         return cdl
-    gds = cache.once(BUILD / f"{name}.gds", lambda tmp: tile_layout(name, grid, labels).write_gds(tmp))
+    gds = cache.once(BUILD / f"{name}.gds", lambda tmp: write_gds(tile_layout(name, grid, labels), tmp))
     return cache.once(BUILD / f"{name}.flat.kpex.spice",
                       lambda tmp: extract(gds, name, cdl, tmp, BUILD / f"{name}.kpex.log", flat=True))
 
@@ -166,7 +167,7 @@ def _leaf_digest(grid: list[list[str]]) -> bytes:
     with tempfile.TemporaryDirectory() as d:
         for n in sorted({leaf(e)[0] for row in grid for e in row}):
             f = Path(d) / f"{n}.gds"
-            CELLS[n]().write_gds(f)
+            write_gds(CELLS[n](), f)
             h.update(n.encode() + b"\0" + f.read_bytes() + (CDL_DIR / f"{n}.cdl").read_bytes())
     return h.digest()
 

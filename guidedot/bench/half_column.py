@@ -20,6 +20,7 @@ import time
 from pathlib import Path
 
 from guidedot import cache, tech as t
+from guidedot.draw import write_gds
 from guidedot.bench.spice import CORNERS, ROOT, parse_subckt, pwl, run_deck, template, to_ngspice
 
 ROWS, COLS, READ = 16, 3, 1
@@ -96,7 +97,7 @@ def stack_netlist(kind: str, blank_sel: bool = False) -> Path:
     name = f"{kind}col_{hashlib.sha1(repr((grid, lab)).encode()).hexdigest()[:10]}"
     cdl = cache.once(BUILD / f"{name}.cdl",
                      lambda tmp: tmp.write_text(tile_netlist(name, grid, net(kind), [lb[0] for lb in lab])))
-    gds = cache.once(BUILD / f"{name}.gds", lambda tmp: tile_layout(name, grid, lab).write_gds(tmp))
+    gds = cache.once(BUILD / f"{name}.gds", lambda tmp: write_gds(tile_layout(name, grid, lab), tmp))
     return cache.once(BUILD / f"{name}.flat.kpex.spice",
                       lambda tmp: extract(gds, name, cdl, tmp, BUILD / f"{name}.kpex.log", flat=True))
 

@@ -285,27 +285,34 @@ class ExtractionError(RuntimeError):
 _pex_done: dict[tuple, Path] = {}
 
 
-def pex_macro(cfg: RomConfig) -> Path:
-    """The macro's flat extraction as ngspice reads it: the GDS and CDL built as `make macro`
-    builds them (guidedot.rom.macro.build), flattened and extracted by klayout-pex 2.5D
-    (pexwrap.extract(flat=True): its LVS must match, every net must have a device or a pin, the
-    leaves' wiring its capacitance), then the nets named by kpex's LVS cross-reference
-    (pexwrap.name_nets: SAE, REF, DL0, WL3 ... as in the CDL). Kept under build/pex_macro/ by
-    the digest of the GDS, the CDL with its leaf CDLs and the kpex version: made once, shared by
-    every run and test worker."""
+def pex_key(cfg: RomConfig, work: Path) -> tuple[Path, Path, str]:
+    """Build the macro into `work` as `make macro` does; its GDS, its CDL and the key its
+    extraction is kept under: the digest of the GDS (written the same, byte for byte, for the same
+    layout whatever the process built before: guidedot.draw.write_gds), the CDL with its leaf
+    CDLs and the kpex version. So every test worker and run shares one extraction of a layout."""
     from importlib.metadata import version
 
     from guidedot.rom.macro import build
+
+    gds, cdl_path, _, _ = build(cfg.path, work, log=lambda msg: None)
+    leaf_cdls = sorted(Path(f) for f in re.findall(r'^\.INCLUDE\s+"?([^"\s]+)"?', cdl_path.read_text(), re.M | re.I))
+    return gds, cdl_path, cache.digest([gds, cdl_path, *leaf_cdls, version("klayout-pex")])[:16]
+
+
+def pex_macro(cfg: RomConfig) -> Path:
+    """The macro's flat extraction as ngspice reads it: the GDS and CDL built as `make macro`
+    builds them (pex_key), flattened and extracted by klayout-pex 2.5D (pexwrap.extract(flat=True):
+    its LVS must match, every net must have a device or a pin, the leaves' wiring its
+    capacitance), then the nets named by kpex's LVS cross-reference (pexwrap.name_nets: SAE, REF,
+    DL0, WL3 ... as in the CDL). Kept under build/pex_macro/ by pex_key: made once, shared by
+    every run and test worker."""
     from guidedot.signoff.pexwrap import extract, lvsdb_of, name_nets
 
     key = (str(cfg.path), cfg.name, tuple(cfg.content.words))
     with _pex_lock:
         if key in _pex_done:
             return _pex_done[key]
-        work = cache.run_root(ROOT / "build" / "readback") / "macro"
-        gds, cdl_path, _, _ = build(cfg.path, work, log=lambda msg: None)
-        leaf_cdls = sorted(Path(f) for f in re.findall(r'^\.INCLUDE\s+"?([^"\s]+)"?', cdl_path.read_text(), re.M | re.I))
-        digest = cache.digest([gds, cdl_path, *leaf_cdls, version("klayout-pex")])[:16]
+        gds, cdl_path, digest = pex_key(cfg, cache.run_root(ROOT / "build" / "readback") / "macro")
         out = PEX_MACRO / f"{cfg.name}_{digest}.spice"
 
         def make(tmp: Path) -> None:

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from guidedot.cells import CELLS
+from guidedot.draw import write_gds
 
 
 def write_cell(name: str, out_dir: Path) -> Path:
@@ -15,7 +16,7 @@ def write_cell(name: str, out_dir: Path) -> Path:
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{name}.gds"
     tmp = path.with_name(f".{name}.tmp.gds")
-    comp.write_gds(tmp)
+    write_gds(comp, tmp)
     tmp.replace(path)  # never leave a partial GDS behind
     return path
 

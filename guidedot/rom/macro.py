@@ -30,6 +30,7 @@ from dataclasses import dataclass, field  # noqa: E402
 from pathlib import Path  # noqa: E402
 
 from guidedot import tech as t  # noqa: E402
+from guidedot.draw import write_gds  # noqa: E402
 from guidedot.rom.config import read_config  # noqa: E402
 from guidedot.rom.content import RomInputError  # noqa: E402
 from guidedot.rom.plan import (BLOCK_MARGIN_Y, DRIVERS, EDGE, REPLICA_COLUMN, ROW, Y_ARRAY, Geometry, Plan,  # noqa: E402
@@ -524,7 +525,7 @@ def build(config: Path, out: Path, log=print) -> tuple[Path, Path, Floorplan, Ge
     d = out / cfg.name
     d.mkdir(parents=True, exist_ok=True)
     gds, cdl_path = d / f"{cfg.name}.gds", d / f"{cfg.name}.cdl"
-    _write_atomic(gds, comp.write_gds)
+    _write_atomic(gds, lambda f: write_gds(comp, f))
     _write_atomic(cdl_path, lambda f: f.write_text(netlist))
     _write_atomic(stub_path(gds), lambda f: f.write_text(stub))
     t2 = time.perf_counter()

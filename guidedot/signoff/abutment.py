@@ -40,6 +40,7 @@ from pathlib import Path
 from klayout import db as kdb
 
 from guidedot import tech as t
+from guidedot.draw import write_gds
 from guidedot.tile import cell_size, leaf, subckt_pins, tile_layout, tile_netlist, tiles_netlist
 
 BIT = ("gd_rombit_via", "gd_rombit_blank")
@@ -173,11 +174,11 @@ def lvs_labels(grid: list[list[str]]) -> list:
 def build(out: Path) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     mix = tile_layout("gd_abut_mix", mix_grid())
-    mix.write_gds(out / "gd_abut_mix.gds")
+    write_gds(mix, out / "gd_abut_mix.gds")
     for sl in ME_SLICES:
-        tile_layout(f"gd_abut_{sl[3:]}", me_grid(sl)).write_gds(out / f"gd_abut_{sl[3:]}.gds")
+        write_gds(tile_layout(f"gd_abut_{sl[3:]}", me_grid(sl)), out / f"gd_abut_{sl[3:]}.gds")
     grid = lvs_grid()
-    tile_layout("gd_abut_lvs", grid, lvs_labels(grid)).write_gds(out / "gd_abut_lvs.gds")
+    write_gds(tile_layout("gd_abut_lvs", grid, lvs_labels(grid)), out / "gd_abut_lvs.gds")
     bls = sorted({lvs_net(n, "BL", r, c) for r, row in enumerate(grid) for c, n in enumerate(row)
                   if n in (*BIT, "gd_edge_col")}, key=lambda s: int(s[2:]))
     ports = [*(f"WL{r}" for r in range(len(grid) - 2)), *bls, "VDD", "VSS"]
@@ -185,7 +186,7 @@ def build(out: Path) -> list[Path]:
     for name, driver in ME_LVS_ARRAYS.items():
         grid = me_lvs_grid(driver=driver)
         labels = me_lvs_labels(grid)
-        tile_layout(name, grid, labels).write_gds(out / f"{name}.gds")
+        write_gds(tile_layout(name, grid, labels), out / f"{name}.gds")
         (out / f"{name}.cdl").write_text(tile_netlist(name, grid, me_lvs_net, [lb[0] for lb in labels]))
     col = build_col(out)
     col += build_colsa(out)
@@ -294,7 +295,7 @@ def build_dec(out: Path, slices: tuple[str, ...] = DEC_SLICES) -> list[Path]:
     for sl in slices:
         name, grid = f"gd_abut_dec_{sl[3:]}", dec_grid(sl)
         labels = dec_labels(grid)
-        tile_layout(name, grid, labels, draw=functools.partial(dec_draw, slice_=sl)).write_gds(out / f"{name}.gds")
+        write_gds(tile_layout(name, grid, labels, draw=functools.partial(dec_draw, slice_=sl)), out / f"{name}.gds")
         (out / f"{name}.cdl").write_text(tile_netlist(name, grid, dec_net, [lb[0] for lb in labels]))
         files += [out / f"{name}.gds", out / f"{name}.cdl"]
     return files
@@ -363,7 +364,7 @@ def col_labels(grid: list[list[str]]) -> list:
 def build_col(out: Path) -> list[Path]:
     grid = col_grid()
     labels = col_labels(grid)
-    tile_layout("gd_abut_col", grid, labels).write_gds(out / "gd_abut_col.gds")
+    write_gds(tile_layout("gd_abut_col", grid, labels), out / "gd_abut_col.gds")
     (out / "gd_abut_col.cdl").write_text(tile_netlist("gd_abut_col", grid, col_net, [lb[0] for lb in labels]))
     return [out / "gd_abut_col.gds", out / "gd_abut_col.cdl"]
 
@@ -459,7 +460,7 @@ def _build_stack(out: Path, name: str, grid, labels, routes, net) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     draw = functools.partial(routes, muxes=len(grid[0])) if routes else None
     c = tile_layout(name, grid, labels, draw=draw)
-    c.write_gds(out / f"{name}.gds")
+    write_gds(c, out / f"{name}.gds")
     (out / f"{name}.cdl").write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels]))
     return [out / f"{name}.gds", out / f"{name}.cdl"]
 
@@ -708,9 +709,9 @@ def build_half(out: Path) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     grid = half_grid()
     labels = half_labels(grid)
-    tile_layout("gd_abut_half", grid, labels).write_gds(out / "gd_abut_half.gds")
+    write_gds(tile_layout("gd_abut_half", grid, labels), out / "gd_abut_half.gds")
     (out / "gd_abut_half.cdl").write_text(tile_netlist("gd_abut_half", grid, half_net, [lb[0] for lb in labels]))
-    half_mix().write_gds(out / "gd_abut_half_mix.gds")
+    write_gds(half_mix(), out / "gd_abut_half_mix.gds")
     return [out / "gd_abut_half.gds", out / "gd_abut_half.cdl", out / "gd_abut_half_mix.gds"]
 
 
@@ -815,7 +816,7 @@ def build_std(out: Path, cells: tuple[str, ...] = STD_ROW_CELLS, name: str = "gd
             for mirrored in (False, True):
                 y = std_island(c, cell, y, mirrored, k) + STD_ISLAND_GAP + t.CORESITE_H
         _STD_BUILT[name] = (tuple(cells), c)
-    c.write_gds(out / f"{name}.gds")
+    write_gds(c, out / f"{name}.gds")
     return [out / f"{name}.gds"]
 
 
@@ -928,7 +929,7 @@ def drvh_netlist(name: str = "gd_abut_drvh_lvs", rows: int = DRVH_ROWS) -> str:
 
 def build_drvh(out: Path) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
-    drvh_layout().write_gds(out / "gd_abut_drvh_lvs.gds")
+    write_gds(drvh_layout(), out / "gd_abut_drvh_lvs.gds")
     (out / "gd_abut_drvh_lvs.cdl").write_text(drvh_netlist())
     return [out / "gd_abut_drvh_lvs.gds", out / "gd_abut_drvh_lvs.cdl"]
 

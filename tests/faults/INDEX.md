@@ -106,6 +106,7 @@ table and those docstrings agree.
 | `tests/test_12_macro.py::test_cut_clamp_diode_is_caught` | the clamp's anode-to-VCL Via2 removed in the 64x16 | macro LVS: no match |
 | `tests/test_12_macro.py::test_untouched_copy_passes` | none: the control, a copy written through Damaged with no edit | macro LVS: matches |
 | `tests/test_12_macro.py::test_macro_fault_fails_the_signoff` | MACRO_FAULTS: rom4x1's ports swapped, a leaf device 5 nm off | `make macro-signoff` sign-off: fails, compare differed |
+| `tests/test_12_macro.py::test_one_shape_more_gives_another_key` | one Metal1 square more in a copy of rom16x4's layout | macro_read.pex_key: another key |
 | `tests/test_13_macro_read.py::test_swapped_content_fails_the_comparison` | words 1 and 2 swapped in the expectation | errors(): reads 1, 2, 2 |
 | `tests/test_13_macro_read.py::test_a_read_without_its_crossing_is_undecided` | SAE or DOUT0 held low in a copy of the waveforms | analysis: undecided, UndecidedRead |
 | `tests/test_13_macro_read.py::test_garbled_waveforms_are_refused` | the wave file with a column gone, a NaN, cut short, a garbled line | analysis: SpiceError |
