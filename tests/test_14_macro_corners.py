@@ -5,12 +5,15 @@ the shortest clock period and A's setup time at typ; the report's rom16x4 typ ro
 run; the bench's waveform analysis against ngspice's own meas on the same run (every word at typ,
 the run of tests/test_13_macro_read.py).
 
-The 64x16 at typ on the covering reads split between its two images (2-core budget,
-reports/ci_time.md: one run of 8 reads each, about 9 CPU-minutes for both): the checkerboard on
-the wordlines of the lower half rows, the address image on those of the upper ones. Each run
-meets every decoder row and every mux phase twice; together they meet every wordline; on the
-checkerboard every amp reads a 0 and a 1; the address image with two words swapped as the
-expected data fails at exactly those reads; the report's rows of both runs against these.
+The 64x16 at typ on the covering reads split between its two images (the checkerboard on the
+wordlines of the lower half rows, the address image on those of the upper ones; together every
+wordline, every amp both values) is kept by digest in reports/read_proof.md (`make read-proof`,
+guidedot.bench.read_proof): here its digest is today's, every row and group passes the gate, and
+the parts that decide it (the read of each side's least margin) are made again and
+must equal the report and clear 6 sigma; two words swapped in the expected data fail exactly
+those reads. The report's checks are tested on reports written here (a gate
+just past and at its limit, one wrong word among right ones, least values in both orders, every
+garble refused).
 
 Not in CI: every word at slow, the 64x16's every word and its other corners (reports/readback.md,
 `make readback-corners`)."""
@@ -21,6 +24,8 @@ import re
 import pytest
 
 from guidedot.bench import macro_read as M
+from guidedot.bench import proof
+from guidedot.bench import read_proof as R
 from guidedot.bench import sense_margin as S
 from guidedot.rom.config import read_config
 from guidedot.rom.plan import plan
@@ -164,43 +169,64 @@ def test_waveform_analysis_agrees_with_ngspice_meas(typ16):
     assert n_tcq == len(written) >= 2
 
 
-# --- the 64x16 at typ: the covering reads split between the two images ----------------------
+# --- the 64x16 at typ: kept by digest (reports/read_proof.md), its deciding parts made again -----
 PERIOD64 = 3e-9
 HALVES = {"rom64x16_checker": "lower", "rom64x16_address": "upper"}
-CI64_HEAD = "### The 64x16 in CI"
+G64 = R.group("64x16 CDL typ")
 
 
-def _typ64(name: str):
-    cfg = _cfg(name)
-    return M.simulate(cfg, "typ", period=PERIOD64, reads=M.covering_vectors(plan(cfg), HALVES[name]))
+def test_read_proof_is_current():
+    """reports/read_proof.md was made from today's inputs (bench, decks, CDLs, extraction keys,
+    kit models, ngspice); else `make read-proof` is to be run and the report committed."""
+    proof.check_current(R.REPORT, R.inputs_digest())
+
+
+def test_read_proof_states_every_part_and_passes():
+    """Every part of every group has its row once, every word is right, each side of each group
+    clears 6 sigma with the report's sigma terms, and each group row is what its reads give."""
+    assert R.report_problems() == []
+
+
+def test_64x16_parts_are_the_half_rows():
+    assert [p.key for p in G64.parts] == [
+        (name, "typ", "cdl", a.address, b.address) for name, rows in HALVES.items()
+        for v in [M.covering_vectors(plan(_cfg(name)), rows)] for a, b in zip(v, v[1:])]
+    assert {p.period for p in G64.parts} == {PERIOD64}
 
 
 @pytest.fixture(scope="module")
-def checker64():
-    return _typ64("rom64x16_checker")
+def rerun64():
+    """The parts that decide the 64x16 group (the read of each side's least margin), made again:
+    part -> (Readback, figures)."""
+    stated = [r for r in R.report_reads() if r.group == G64.name]
+    out = {}
+    for part in R.deciding_parts(G64, stated):
+        rb = R.simulate_part(part)
+        out[part] = (rb, R.figures(G64, part, rb))
+    return out
 
 
-@pytest.fixture(scope="module")
-def address64():
-    return _typ64("rom64x16_address")
+def test_64x16_deciding_parts_read_as_the_report_states(rerun64):
+    stated = {r.key: r for r in R.report_reads() if r.group == G64.name}
+    assert 1 <= len(rerun64) <= 2
+    for part, (rb, f) in rerun64.items():
+        print("\n" + M.summary(rb))
+        assert rb.errors() == [], part
+        assert R.mismatches(stated[part.key], f) == [], part
 
 
-@pytest.mark.parametrize("name", list(HALVES))
-def test_64x16_half_rows_read_at_typ(request, name):
-    rb = request.getfixturevalue({"rom64x16_checker": "checker64", "rom64x16_address": "address64"}[name])
-    print("\n" + M.summary(rb))
-    assert [w.address for w in rb.words] == [r.address for r in M.covering_vectors(rb.p, HALVES[name])[1:]]
-    assert rb.errors() == []
+def test_64x16_deciding_parts_clear_six_sigma(rerun64, sense_sigma):
+    """The deciding reads against the gate with this run's sigma terms and the report's REF spread
+    over the group's reads."""
+    row = next(r for r in proof.table(R.REPORT, R.GROUP_HEAD, R.GROUP_COLS) if r["group"] == G64.name)
+    sa, ref = sense_sigma("typ")
+    v = R.judge(G64.name, [f for _, f in rerun64.values()], sa * 1e3, ref * 1e3,
+                pattern_mv=proof.number(row["REF spread over the reads mV"], G64.name))
+    print(f"\n64x16 typ deciding reads: stored 0 {v.least0:+.0f} mV, stored 1 {v.least1:+.0f} mV, sigma {v.sigma:.1f} mV")
+    assert v.short == []
 
 
-@pytest.mark.parametrize("name", list(HALVES))
-def test_64x16_half_rows_clear_six_sigma_at_typ(request, name, sense_sigma):
-    """The 64x16's covering reads: every read's least margin at the SAE instant at least 6 sigma."""
-    rb = request.getfixturevalue({"rom64x16_checker": "checker64", "rom64x16_address": "address64"}[name])
-    assert _six_sigma(rb, sense_sigma) == []
-
-
-def test_half_rows_cover_together():
+def test_covering_subset_covers_with_halves():
     """Each half alone: every decoder row once and each mux phase twice; both: every wordline;
     the checkerboard's half: every amp reads a 0 and a 1. A half that is not one is an error."""
     p = plan(_cfg("rom64x16_checker"))
@@ -215,66 +241,120 @@ def test_half_rows_cover_together():
         M.covering_vectors(p, "middle")
 
 
-def test_address_image_with_two_words_swapped_fails(address64):
-    """Deliberate test bug: words 5 and 12 (0x05, 0x0C) swapped in the expected data: the reads of
-    exactly those two addresses differ, the others do not."""
-    words = list(address64.p.cfg.content.words)
-    assert words[5] != words[12] and {5, 12} <= {w.address for w in address64.words}
-    words[5], words[12] = words[12], words[5]
-    assert sorted(w.address for w in address64.errors(words)) == [5, 12]
+def test_64x16_with_two_words_swapped_fails(rerun64):
+    """Deliberate test bug: in the expected data of a rerun read's image, its word swapped with
+    another address's word that differs: exactly the reads of those two addresses differ."""
+    part = next(iter(rerun64))
+    runs = [rb for p, (rb, _) in rerun64.items() if p.case == part.case]
+    compared = [w.address for rb in runs for w in rb.words]
+    words = list(runs[0].p.cfg.content.words)
+    a = compared[0]
+    b = next(x for x in [*compared[1:], *range(len(words))] if x != a and words[x] != words[a])
+    words[a], words[b] = words[b], words[a]
+    failed = sorted(w.address for rb in runs for w in rb.errors(words))
+    assert failed == sorted(x for x in compared if x in (a, b)) and a in failed, failed
 
 
-def _ci64_row(macro: str, report=REPORT) -> list[str]:
-    text = report.read_text()
-    assert CI64_HEAD in text, f"no section '{CI64_HEAD}' in {report}"
-    section = text.split(CI64_HEAD, 1)[1].split("\n#", 1)[0]
-    rows = [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in section.splitlines() if ln.startswith("|")]
-    rows = [r for r in rows if r[:2] == [macro, "typ"]]
-    assert len(rows) == 1 and len(rows[0]) == 20, f"{len(rows)} {macro} typ rows under '{CI64_HEAD}' in {report}, " \
-        f"need one of 20 columns"
-    return rows[0]
+# --- the kept report's checks, on reports written here ----------------------------------------
+def _fig(address: int, least0, least1, ref=900.0, got=None, case="rom64x16_address", group="g", before=0):
+    words = _cfg(case).content.words
+    exp = words[address]
+    return R.ReadFigures(group, case, "typ", "cdl", 3.0, before, address, exp, exp if got is None else got,
+                         least0, least1, ref, 1000.0, {"0r": 1200.0})
 
 
-@pytest.mark.parametrize("name", list(HALVES))
-def test_64x16_report_rows_state_these_runs(request, name):
-    """The rows of reports/readback.md for these two runs: words, margin, clock-to-DOUT, CLK -> SAE,
-    energy per read, currents and the VG / VCL ranges, each within its rounding (ROW_TOL)."""
-    rb = request.getfixturevalue({"rom64x16_checker": "checker64", "rom64x16_address": "address64"}[name])
-    got = [c.strip() for c in M.row(rb).strip().strip("|").split("|")]
-    assert _row_mismatches(_ci64_row(name), got) == []
+def test_judge_at_the_gate_passes_and_just_under_fails():
+    """A side exactly at 6 sigma passes; 0.01 mV under fails, on each side alone."""
+    sa, ref, pat = 20.0, 5.0, 2.0
+    sigma = S.Budget(sa, ref, pat).sigma
+    at = 6 * sigma
+    assert R.judge("g", [_fig(6, at, at + 50), _fig(5, at + 10, at)], sa, ref, pattern_mv=pat).short == []
+    for lo0, lo1 in ((at - 0.01, at), (at, at - 0.01)):
+        v = R.judge("g", [_fig(6, lo0, at + 50), _fig(5, at + 10, lo1)], sa, ref, pattern_mv=pat)
+        assert len(v.short) == 1, v.short
 
 
-def test_report_row_check_catches_a_wrong_row(tmp_path):
-    """Deliberate test bugs: copies of the committed checkerboard row and of the report, each wrong
-    in one way. The committed checkerboard row against itself passes; with the energy doubled, rise
-    and fall swapped, the margin's or the rise's ends swapped, a word count changed, or the section
-    gone, it fails."""
-    row = _ci64_row("rom64x16_checker")
-    assert _row_mismatches(row, row) == []
-    doubled = list(row)
-    doubled[11] = "..".join(f"{2 * float(x):.2f}" for x in row[11].split(".."))
-    swapped = list(row)
-    swapped[8], swapped[9] = row[9], row[8]
-    ends = list(row)
-    lo, hi = row[7].split("..")
-    ends[7] = f"{hi}..{lo}"
-    rise = list(row)
-    lo, hi = row[8].split("..")
-    rise[8] = f"{hi}..{lo}"
-    words = list(row)
-    words[5] = "7 / 8"
-    garbled = list(row)
-    garbled[12] = row[12].replace(".", "x", 1)
-    for wrong in (doubled, swapped, ends, rise, words, garbled):
-        assert _row_mismatches(wrong, row), wrong
-    gone = tmp_path / "readback.md"
-    gone.write_text(REPORT.read_text().replace(CI64_HEAD, "### Something else"))
-    with pytest.raises(AssertionError, match="no section"):
-        _ci64_row("rom64x16_checker", gone)
-    line = next(ln for ln in REPORT.read_text().split(CI64_HEAD, 1)[1].splitlines()
-                if ln.startswith("| rom64x16_checker | typ |"))
-    for text in (REPORT.read_text().replace(line, line.rsplit("|", 2)[0] + "|"),      # a column short
-                 REPORT.read_text().replace(line, line + "\n" + line)):                # the row twice
-        (tmp_path / "bad.md").write_text(text)
-        with pytest.raises(AssertionError, match="typ rows"):
-            _ci64_row("rom64x16_checker", tmp_path / "bad.md")
+def test_judge_one_wrong_word_among_right_ones_fails():
+    rows = [_fig(6, 300.0, 300.0), _fig(5, 300.0, 300.0), _fig(11, 300.0, 300.0, got=0x1234)]
+    v = R.judge("g", rows, 20.0, 5.0, pattern_mv=2.0)
+    assert v.wrong == 1 and len(v.short) == 1 and "address 11" in v.short[0]
+
+
+def test_least_of_side_and_deciding_parts_in_both_orders():
+    """Unequal margins in both orders: the least is taken, never the greatest; a side no read has is an error."""
+    g = R.group("64x16 CDL typ")
+    p0, p1 = g.parts[0], g.parts[1]
+    a = R.ReadFigures(g.name, p0.case, "typ", "cdl", 3.0, p0.before, p0.address, 0, 0, 200.0, 400.0, 900.0, 1.0, {})
+    b = R.ReadFigures(g.name, p1.case, "typ", "cdl", 3.0, p1.before, p1.address, 0, 0, 300.0, 350.0, 900.0, 1.0, {})
+    for rows in ([a, b], [b, a]):
+        assert R.least_of_side(rows, 0) is a and R.least_of_side(rows, 1) is b
+        assert R.deciding_parts(R.Group(g.name, (p0, p1)), rows) == [p0, p1]
+    with pytest.raises(ValueError, match="no read with a stored 0"):
+        R.least_of_side([R.ReadFigures(g.name, p0.case, "typ", "cdl", 3.0, 0, 0, 0, 0, None, 1.0, 1.0, 1.0, {})], 0)
+
+
+def test_rerun_mismatch_catches_each_figure():
+    """A rerun read equal to its row passes; a margin, REF or CLK -> SAE 1.1 mV / ps off, a doubled
+    delay, a swapped side, another bit moving, a wrong word: each is a mismatch. 0.9 off passes."""
+    a = _fig(5, 200.0, 400.0)
+    assert R.mismatches(a, a) == []
+    close = R.ReadFigures(**{**a.__dict__, "least0": 200.9})
+    assert R.mismatches(a, close) == []
+    for change in ({"least0": 201.1}, {"least1": 398.9}, {"ref_mv": 901.1}, {"t_sae_ps": 2000.0},
+                   {"least0": 400.0, "least1": 200.0}, {"t_cq_ps": {"0r": 2400.0}}, {"t_cq_ps": {"0r": 1200.0, "1f": 1.0}},
+                   {"got": a.got ^ 1}, {"least0": None}):
+        assert R.mismatches(a, R.ReadFigures(**{**a.__dict__, **change})), change
+
+
+def _report(tmp_path, rows, terms=None, name="r.md"):
+    g = R.Group("g", tuple(R.Part(r.case, "typ", "cdl", 3e-9, r.before, r.address) for r in rows))
+    terms = terms or {"typ": (20.0, 5.0)}
+    v = R.judge("g", rows, *terms["typ"])
+    path = tmp_path / name
+    R.write_report(path, "0" * 40, "abc1234", terms, {}, [v])
+    text = path.read_text() + "".join(R.read_row(r, 4) + "\n" for r in rows)
+    path.write_text(text)
+    return path, g
+
+
+def test_a_written_report_reads_back_and_passes(tmp_path):
+    rows = [_fig(5, 300.0, 320.0, ref=900.0), _fig(12, 310.0, 330.0, ref=903.0, before=5)]
+    path, g = _report(tmp_path, rows)
+    assert [r.key for r in R.report_reads(path)] == [r.key for r in rows]
+    assert R.report_problems(path, (g,)) == []
+    assert proof.stated(path).digest == "0" * 40
+
+
+def test_garbled_read_proof_is_refused(tmp_path):
+    """Deliberate test bugs: copies of a written report with the digest line gone, the reads table
+    gone, a column gone, a NaN, a dash where the word has that side, a row cut, a row twice, a
+    group's least margin misstated, a stale digest: each raises or is a problem."""
+    rows = [_fig(5, 300.0, 320.0), _fig(12, 310.0, 330.0, before=5)]
+    path, g = _report(tmp_path, rows)
+    text = path.read_text()
+    line = R.read_row(rows[1], 4)
+    raising = {
+        "no digest": text.replace(proof.DIGEST_LINE, "Digest: "),
+        "no reads": text.replace(f"## {R.READ_HEAD}", "## Other"),
+        "a column gone": text.replace(" | CLK -> SAE ps", "", 1),
+        "a NaN": text.replace(line, line.replace("+310.0", "nan")),
+        "a dash for a side the word has": text.replace(line, line.replace("+310.0", "-")),
+    }
+    for what, bad in raising.items():
+        path.write_text(bad)
+        with pytest.raises(proof.ProofError):
+            R.report_problems(path, (g,)) if what != "no digest" else proof.stated(path)
+    problems = {
+        "a row cut": text.replace(line + "\n", ""),
+        "a row twice": text.replace(line, line + "\n" + line),
+        "a least margin misstated": text.replace("| +300.0 | +320.0 |", "| +301.0 | +320.0 |", 1),
+    }
+    for what, bad in problems.items():
+        path.write_text(bad)
+        assert R.report_problems(path, (g,)), what
+    path.write_text(text)
+    with pytest.raises(proof.ProofError, match="other inputs"):
+        proof.check_current(path, "1" * 40)
+    proof.check_current(path, "0" * 40)
+    with pytest.raises(proof.ProofError, match="no such report"):
+        proof.stated(tmp_path / "none.md")

@@ -1,23 +1,28 @@
 """The macro after extraction (guidedot.bench.macro_read --netlist pex): the flat klayout-pex
 extraction of a macro whose bitlines are as long as the 64x16's (rom64x4_adverse: 16 wordlines),
 holding the adverse pattern (every stored 0 between two stored 1s on its wordline, so both
-neighbouring bitlines discharge while it is sensed), read from its pins at typ on its covering
-reads.
+neighbouring bitlines discharge while it is sensed), read from its pins at typ.
 
-(a) Every covering read gives its word, and each side (stored 0, stored 1) clears 6 sigma of the
-    combined offset at the SAE instant (sigma: tests/conftest.py sense_sigma, and the REF spread
-    over these reads).
-(b) The bit cells' shield is in the extraction: each bitline's coupling to its neighbour is under
-    1 fF (2.0 fF without it).
-(c) A deliberate test bug: a copy of the extraction with the pre-shield coupling put back around
-    bit 3's line at address 5 (tests/faults/netlists.py, coupled_lines): its stored 0 falls short
-    of the gate while the design's same read clears it.
-(d) Extractions that cannot be simulated as the layout are refused: no capacitance, a pin gone,
+Its every covering read is kept by digest in reports/read_proof.md (`make read-proof`, group
+"64x4 adverse extracted typ": guidedot.bench.read_proof). Here:
+(a) the report's digest is today's and every row passes the gate (test_14 checks the whole report;
+    here the group);
+(b) the parts that decide the gate (the read of the least stored-0 margin, which is a 0 between two
+    discharging neighbours, and that of the least stored-1 margin) are made again on the
+    extraction: each gives its word, equals its report row (read_proof.TOL) and each side clears
+    6 sigma of the combined offset (sigma: tests/conftest.py sense_sigma, and the report's REF spread
+    over the group's reads);
+(c) the bit cells' shield is in the extraction: each bitline's coupling to its neighbour is under
+    1 fF (2.0 fF without it);
+(d) a deliberate test bug: a copy of the extraction with the pre-shield coupling put back around
+    the bitline of the least stored-0 margin: that read falls short of the gate while the design's
+    same read clears it;
+(e) extractions that cannot be simulated as the layout are refused: no capacitance, a pin gone,
     a line that is no element, no LVS database, kpex's LVS not matched, a probed net the
     extraction does not have.
 
-Not in CI (reports/readback.md, `make readback-pex`): rom16x4's every word, the 64x16 images,
-slow and fast, the VCC limits."""
+The extraction is made once per run whatever the number of workers (macro_read.pex_key: the
+layout's GDS is written the same for the same drawing; tests/test_12_macro.py)."""
 from __future__ import annotations
 
 import re
@@ -26,6 +31,8 @@ from pathlib import Path
 import pytest
 
 from guidedot.bench import macro_read as M
+from guidedot.bench import proof
+from guidedot.bench import read_proof as R
 from guidedot.bench import sense_margin as S
 from guidedot.rom.config import read_config
 from guidedot.rom.plan import plan
@@ -35,7 +42,8 @@ from conftest import ROOT
 from faults import damaged
 from faults.netlists import coupled_lines
 
-CFG = ROOT / "tests/cases/rom64x4_adverse.yaml"
+GROUP = R.group("64x4 adverse extracted typ")
+CFG = ROOT / "tests/cases" / f"{GROUP.parts[0].case}.yaml"
 N_SIGMA = 6        # the gate docs/macro.md states; the bench's own constant is checked against it
 
 
@@ -50,29 +58,55 @@ def extraction(cfg) -> Path:
 
 
 @pytest.fixture(scope="module")
-def typ(cfg, extraction):
-    return M.simulate(cfg, "typ", period=M.PEX_PERIOD["typ"], reads=M.covering_vectors(plan(cfg)), netlist="pex")
+def stated():
+    """The group's reads as reports/read_proof.md states them, by part."""
+    return {r.key: r for r in R.report_reads() if r.group == GROUP.name}
 
 
-def test_every_covering_read_gives_its_word(typ):
-    print("\n" + M.summary(typ))
-    assert [w.address for w in typ.words] == [r.address for r in M.covering_vectors(typ.p)[1:]]
-    assert typ.errors() == []
+@pytest.fixture(scope="module")
+def rerun(extraction, stated):
+    """The deciding parts made again on the extraction: part -> (Readback, figures)."""
+    out = {}
+    for part in R.deciding_parts(GROUP, list(stated.values())):
+        rb = R.simulate_part(part)
+        out[part] = (rb, R.figures(GROUP, part, rb))
+    return out
 
 
-def _sigma(rb, sense_sigma) -> float:
-    sa, ref = sense_sigma(rb.corner)
-    return S.Budget(sa, ref, S.pattern_sigma(rb)).sigma
+def test_report_is_current_and_the_group_passes():
+    proof.check_current(R.REPORT, R.inputs_digest())
+    assert R.report_problems(groups=(GROUP,)) == []
 
 
-def test_both_sides_clear_six_sigma(typ, sense_sigma):
+def test_deciding_reads_give_their_words(rerun):
+    for part, (rb, _) in rerun.items():
+        print("\n" + M.summary(rb))
+        assert rb.errors() == [], part
+
+
+def test_deciding_reads_equal_the_report(rerun, stated):
+    assert len(rerun) >= 1
+    for part, (_, f) in rerun.items():
+        assert R.mismatches(stated[part.key], f) == [], part
+
+
+def _pattern_mv() -> float:
+    row = next(r for r in proof.table(R.REPORT, R.GROUP_HEAD, R.GROUP_COLS) if r["group"] == GROUP.name)
+    return proof.number(row["REF spread over the reads mV"], GROUP.name)
+
+
+def _sigma_mv(sense_sigma) -> float:
+    sa, ref = sense_sigma(GROUP.parts[0].corner)
+    return S.Budget(sa * 1e3, ref * 1e3, _pattern_mv()).sigma
+
+
+def test_both_sides_clear_six_sigma(rerun, sense_sigma):
     assert S.N_SIGMA == N_SIGMA
-    sigma = _sigma(typ, sense_sigma)
-    sides = S.least_by_side(typ)
-    print(f"\nleast margin: stored 0 {sides[0] * 1e3:+.0f} mV ({sides[0] / sigma:.1f} sigma), "
-          f"stored 1 {sides[1] * 1e3:+.0f} mV ({sides[1] / sigma:.1f} sigma), sigma {sigma * 1e3:.1f} mV")
-    assert S.short_sides(typ, sigma, N_SIGMA) == []
-    assert S.short_reads(typ, sigma, N_SIGMA) == []
+    sa, ref = sense_sigma(GROUP.parts[0].corner)
+    v = R.judge(GROUP.name, [f for _, f in rerun.values()], sa * 1e3, ref * 1e3, N_SIGMA, pattern_mv=_pattern_mv())
+    print(f"\nleast margin: stored 0 {v.least0:+.0f} mV ({v.least0 / v.sigma:.1f} sigma), "
+          f"stored 1 {v.least1:+.0f} mV ({v.least1 / v.sigma:.1f} sigma), sigma {v.sigma:.1f} mV")
+    assert v.short == []
 
 
 def _coupling(netlist: Path) -> dict[tuple[str, str], float]:
@@ -96,26 +130,33 @@ def test_shield_in_the_extraction(cfg, extraction):
     assert max(c.values()) < 1.0, c
 
 
-def test_coupling_put_back_fails_the_gate(cfg, typ, extraction, tmp_path, monkeypatch, sense_sigma):
-    """Deliberate test bug: 2.5 fF of pre-shield coupling from BL13 to each of BL12 and BL14 put
-    back in a copy of the extraction (coupled_lines). Address 5 holds a 0 in bit 3 (bitline BL13)
-    between BL12 and BL14, which both discharge: in the copy that read's stored 0 falls short; the
-    design's same read clears the gate."""
-    reads = M.covering_vectors(plan(cfg))[:3]
-    assert [r.address for r in reads] == [62, 0, 5]
-    assert not (cfg.content.words[5] >> 3) & 1 and (cfg.content.words[5] >> 2) & 1 and (cfg.content.words[6] >> 3) & 1
-    sigma = _sigma(typ, sense_sigma)
-    good = next(w for w in typ.words if w.address == 5)
-    assert min(good.margin) >= N_SIGMA * sigma
-    bad_net = damaged(cfg.name, coupled_lines("BL13", ("BL12", "BL14"), 2.5), tmp_path, {cfg.name: extraction})[cfg.name]
+def _weakest_zero(rerun) -> tuple[R.Part, int]:
+    """The rerun part of the least stored-0 margin and the bit that holds it."""
+    part = min((p for p, (_, f) in rerun.items() if f.least0 is not None), key=lambda p: rerun[p][1].least0)
+    w = rerun[part][0].words[0]
+    return part, min((b for b in range(len(w.margin)) if not (w.expected >> b) & 1), key=lambda b: w.margin[b])
+
+
+def test_coupling_put_back_fails_the_gate(cfg, rerun, extraction, tmp_path, monkeypatch, sense_sigma):
+    """Deliberate test bug: 2.5 fF of pre-shield coupling put back in a copy of the extraction from
+    the bitline of the least stored-0 margin to each of its neighbouring data bitlines
+    (coupled_lines), which both discharge in the adverse pattern: in the copy that read's stored 0
+    falls short of the gate; the design's same read clears it."""
+    part, bit = _weakest_zero(rerun)
+    line = 4 * bit + part.address % 4
+    assert not (cfg.content.words[part.address] >> bit) & 1
+    neighbours = tuple(f"BL{k}" for k in (line - 1, line + 1) if 0 <= k < 4 * cfg.bits)
+    sigma = _sigma_mv(sense_sigma)
+    good = rerun[part][0].words[0]
+    assert good.margin[bit] * 1e3 >= N_SIGMA * sigma
+    bad_net = damaged(cfg.name, coupled_lines(f"BL{line}", neighbours, 2.5), tmp_path, {cfg.name: extraction})[cfg.name]
     assert bad_net.read_text().startswith("* DELIBERATE TEST BUG")
     monkeypatch.setattr(M, "pex_macro", lambda c: bad_net)
-    bad = M.simulate(cfg, "typ", period=M.PEX_PERIOD["typ"], reads=reads, netlist="pex", tag="_coupled_bl13")
-    (short,) = [w for w in bad.words if w.address == 5]
-    print(f"\naddress 5, bit 3: {good.margin[3] * 1e3:+.0f} mV as built, {short.margin[3] * 1e3:+.0f} mV damaged "
-          f"(gate {N_SIGMA * sigma * 1e3:.0f} mV)")
-    assert short.margin[3] < N_SIGMA * sigma
-    assert [ln.split(":")[0] for ln in S.short_reads(bad, sigma, N_SIGMA)] == [f"read {short.read} (address 5)"]
+    bad = R.simulate_part(part, tag=f"_coupled_bl{line}")
+    (short,) = bad.words
+    print(f"\naddress {part.address}, bit {bit} (BL{line}): {good.margin[bit] * 1e3:+.0f} mV as built, "
+          f"{short.margin[bit] * 1e3:+.0f} mV damaged (gate {N_SIGMA * sigma:.0f} mV)")
+    assert short.margin[bit] * 1e3 < N_SIGMA * sigma
 
 
 # --- extractions that cannot be simulated are refused -------------------------------------------

@@ -17,7 +17,10 @@ def write_cell(name: str, out_dir: Path) -> Path:
     path = out_dir / f"{name}.gds"
     tmp = path.with_name(f".{name}.tmp.gds")
     write_gds(comp, tmp)
-    tmp.replace(path)  # never leave a partial GDS behind
+    if path.is_file() and path.read_bytes() == tmp.read_bytes():
+        tmp.unlink()        # the same layout: the file and its time stay, so make keeps what was made from it
+    else:
+        tmp.replace(path)   # never leave a partial GDS behind
     return path
 
 
