@@ -515,3 +515,59 @@ def test_unlabelled_or_unindexed_deliberate_test_bug_is_caught():
         ["tests/test_small.py::test_labelled: indexed 2 times"]
     assert deliberate_bug_problems({}, head + "\nand\n\n" + head) == ["index: 2 tables, need one"]
     assert deliberate_bug_problems({}, head.replace("check that catches it", "check")).pop().startswith("index: the table's head")
+
+
+# --- every unbuilt part of the mission stands in reports/unmet.md -------------------------------
+# row name (its first cell begins so) -> the test whose existence is the part's own check; until
+# that test exists the row stands and says "not built"
+UNBUILT = {
+    "The macro's Liberty at typ and slow": "tests/test_45_macro_liberty.py",
+    "Monte Carlo of the extracted decoder-plus-sense path, CI batch": "tests/test_23_macro_mc.py",
+    "Monte Carlo of the extracted decoder-plus-sense path, full samples": "tests/test_23_macro_mc.py",
+    "The macro placed and routed in an OpenROAD block": "tests/test_51_macro_block.py",
+    "The four damaged macros caught in simulation": "tests/test_26_damaged_macros.py",
+    "Device safety in the macro transient": "tests/test_25_macro_safety.py",
+    "Read-back of every word of two images after extraction": "tests/test_16_every_word_extracted.py",
+    "Liberty and Verilog of the cells that have none": "tests/test_45_cell_views.py",
+    "The fast corner of the cells' Liberty": "tests/test_45_cell_views.py",
+    "A PDF datasheet": "tests/test_19_datasheet_pdf.py",
+    "Next release: a latch-array register file": "tests/test_60_regfile.py",
+    "Next release: a small CAM": "tests/test_61_cam.py",
+}
+
+
+def unbuilt_missing(text: str, root: Path = ROOT) -> list[str]:
+    """Unbuilt parts whose own test does not exist yet and that have no row of the unmet list
+    saying 'not built' (a row's first cell begins with the part's name)."""
+    rows = [ln for ln in text.splitlines() if ln.startswith("| ")]
+    out = []
+    for name, test in UNBUILT.items():
+        if (root / test).exists():
+            continue
+        mine = [ln for ln in rows if ln[2:].startswith(name)]
+        if len(mine) != 1 or "not built" not in mine[0]:
+            out.append(f"{name}: {len(mine)} row(s){'' if not mine else ', none saying not built'} (its test {test} does not exist)")
+    return out
+
+
+def test_every_unbuilt_part_stands_in_the_unmet_list():
+    assert unbuilt_missing((ROOT / "reports" / "unmet.md").read_text()) == []
+
+
+def test_an_unbuilt_part_left_out_of_the_list_is_caught(tmp_path):
+    """Deliberate test bug: copies of the unmet list with one part's row cut, with its 'not built'
+    gone, and with it twice; each is caught. A row may go once its part's own test exists."""
+    text = (ROOT / "reports" / "unmet.md").read_text()
+    row = next(ln for ln in text.splitlines() if ln.startswith("| A PDF datasheet"))
+    for bad in (text.replace(row + "\n", ""), text.replace(row, row.replace("not built", "partly")),
+                text.replace(row, row + "\n" + row)):
+        assert [m.split(":")[0] for m in unbuilt_missing(bad)] == ["A PDF datasheet"]
+    (tmp_path / "tests").mkdir()
+    (tmp_path / UNBUILT["A PDF datasheet"]).write_text("")
+    assert "A PDF datasheet" not in " ".join(unbuilt_missing(text.replace(row + "\n", ""), tmp_path))
+
+
+def test_ci_prints_the_unmet_list_last():
+    """.ci/run prints reports/unmet.md after the run, pass or fail, and fails if it cannot."""
+    run = (ROOT / ".ci" / "run").read_text()
+    assert run.rstrip().splitlines()[-2:] == ["cat reports/unmet.md || status=1", 'exit "$status"']
