@@ -5,7 +5,7 @@ file and the line; reports/readback.md states what this run measures.
 
 One ngspice run of the whole macro (19 edges, about 5 CPU-minutes), kept by content; it carries
 ngspice's own measurements too, which tests/test_14_macro_corners.py compares with the waveform
-analysis on the same run (the same deck, so the two modules share it)."""
+analysis on the same run (the same deck: tests 14, 15 and 18 share it through the memo)."""
 from __future__ import annotations
 
 import re

@@ -9,12 +9,15 @@
     and the 6-sigma gate fails it; the design as built, the same reads at typ, passes it (sigma
     computed here: tests/conftest.py, sense_sigma). The replica input on the reference row's
     bitline (replica_on_reference_bitline) fires SAE a wordline-driver stage (about 100 ps)
-    early; since 8fcf56b those reads still clear 6 sigma, so the gate does not catch it: a row of
-    reports/unmet.md, and the test checks that the row still holds.
+    early; since 8fcf56b its covering reads still clear 6 sigma, so the gate does not catch it: a
+    row of reports/unmet.md, and the test checks that the row still holds. The design's reads
+    are test_13's every-word run at typ (the same deck, kept once under build/memo), so only the
+    damaged copies cost ngspice time here.
 The gate on the read-backs themselves: tests 13 (rom16x4, typ) and 14 (rom16x4 at slow, the
 64x16's covering reads at typ)."""
 from __future__ import annotations
 
+import dataclasses
 import math
 from types import SimpleNamespace
 
@@ -90,48 +93,71 @@ def test_terms_combine_and_refuse_garbage():
 
 
 @pytest.fixture(scope="module")
-def covering16():
-    """rom16x4's covering reads at typ on the CDL as built, and the configuration."""
+def every16():
+    """rom16x4's every word at typ on the CDL as built (the call, hence the deck, of
+    tests/test_13_macro_read.py: one run for both), and the configuration."""
     cfg = read_config(ROOT / "tests/cases/rom16x4.yaml")
-    return cfg, M.simulate(cfg, "typ", reads=M.covering_vectors(plan(cfg)))
+    return cfg, M.simulate(cfg, "typ", crosscheck=True)
 
 
-def _with_fault(monkeypatch, cfg, fault, tag):
-    """The covering reads at typ on a copy of the macro's CDL that `fault` damaged."""
+def _first(rb, reads: list[M.Read]):
+    """The run cut to its first len(reads) edges, which must be `reads`: the same stimulus until A
+    moves for the next read (SETUP before its edge, long after the last cut read's SAE), so the
+    same reads."""
+    assert [M.Read(w.cs, w.address) for w in rb.reads[:len(reads)]] == reads, "not a prefix of the run's reads"
+    return dataclasses.replace(rb, reads=rb.reads[:len(reads)])
+
+
+def _with_fault(monkeypatch, cfg, fault, tag, reads):
+    """`reads` at typ on a copy of the macro's CDL that `fault` damaged."""
     built = M.macro_cdl
 
     def damaged(p):
         text, leaves = built(p)
         return fault(text), leaves
     monkeypatch.setattr(M, "macro_cdl", damaged)
-    return M.simulate(cfg, "typ", reads=M.covering_vectors(plan(cfg)), tag=tag)
+    return M.simulate(cfg, "typ", reads=reads, tag=tag)
 
 
-def test_sae_before_the_wordline_fails_the_gate(monkeypatch, sense_sigma, covering16):
-    """Deliberate test bug: gd_timer's replica input on PCHB_N in a copy of rom16x4's CDL
-    (replica_on_precharge_signal, monkeypatched into macro_cdl). rom16x4, its covering reads at
-    typ: as built every read clears 6 sigma; with the copy, SAE comes earlier and reads fall
-    short."""
-    cfg, good = covering16
+def _short(rb, sense_sigma) -> list[str]:
     sa, ref = sense_sigma("typ")
+    return S.short_reads(rb, S.Budget(sa, ref, S.pattern_sigma(rb)).sigma)
+
+
+def test_sae_before_the_wordline_fails_the_gate(monkeypatch, sense_sigma, every16):
+    """Deliberate test bug: gd_timer's replica input on PCHB_N in a copy of rom16x4's CDL
+    (replica_on_precharge_signal, monkeypatched into macro_cdl). The first three edges of
+    default_vectors at typ (the wake-up edge on address 15, then addresses 0 and 1: two compared
+    reads, the fewest a REF spread takes, each storing both values): as built both clear 6 sigma
+    (test_13's run cut to those edges: the same reads); with the copy, SAE comes earlier and
+    reads fall short."""
+    cfg, every = every16
+    reads = M.default_vectors(plan(cfg))[:3]
+    good = _first(every, reads)
     assert good.errors() == []
-    assert S.short_reads(good, S.Budget(sa, ref, S.pattern_sigma(good)).sigma) == []
-    bad = _with_fault(monkeypatch, cfg, replica_on_precharge_signal, "_replica_on_pchb_n")
+    assert _short(good, sense_sigma) == []
+    bad = _with_fault(monkeypatch, cfg, replica_on_precharge_signal, "_replica_on_pchb_n", reads)
+    least = min(m for w in bad.words for m in w.margin)      # not least_margin: DOUT bits never cross (undecided)
+    print(f"\nSAE on PCHB_N: least margin {least * 1e3:+.0f} mV, as built {S.least_margin(good) * 1e3:+.0f} mV; "
+          f"ngspice {bad.sim_seconds:.0f} s")
     assert max(w.t_sae for w in bad.words) < min(good.t_sae), "SAE did not come earlier"
-    assert S.short_reads(bad, S.Budget(sa, ref, S.pattern_sigma(bad)).sigma)
+    assert _short(bad, sense_sigma)
 
 
-def test_sae_a_stage_early_is_an_unmet_row(monkeypatch, sense_sigma, covering16):
+def test_sae_a_stage_early_is_an_unmet_row(monkeypatch, sense_sigma, every16):
     """Deliberate test bug that the gate no longer catches (reports/unmet.md, "Damaged copy: SAE a
     wordline-driver stage early"): gd_timer's replica input on the reference row's bitline in a
-    copy of rom16x4's CDL (replica_on_reference_bitline). SAE still comes earlier; its reads still
-    clear 6 sigma. When they stop clearing it, the row goes and this case returns to the caught
-    ones."""
-    cfg, good = covering16
-    sa, ref = sense_sigma("typ")
-    bad = _with_fault(monkeypatch, cfg, replica_on_reference_bitline, "_replica_on_rbl0")
-    assert max(w.t_sae for w in bad.words) < min(good.t_sae), "SAE did not come earlier"
-    short = S.short_reads(bad, S.Budget(sa, ref, S.pattern_sigma(bad)).sigma)
+    copy of rom16x4's CDL (replica_on_reference_bitline). Its covering reads at typ, all of them
+    (the row's claim is about them: every wordline, every mux phase, every amp): SAE still comes
+    earlier than on any read of the design's every word (test_13's run); the reads still clear 6
+    sigma. When they stop clearing it, the row goes and this case returns to the caught ones."""
+    cfg, every = every16
+    bad = _with_fault(monkeypatch, cfg, replica_on_reference_bitline, "_replica_on_rbl0",
+                      M.covering_vectors(plan(cfg)))
+    least = min(m for w in bad.words for m in w.margin)
+    print(f"\nSAE on RBL0: least margin {least * 1e3:+.0f} mV; ngspice {bad.sim_seconds:.0f} s")
+    assert max(w.t_sae for w in bad.words) < min(every.t_sae), "SAE did not come earlier"
+    short = _short(bad, sense_sigma)
     assert not short, f"now caught ({short}): the row of reports/unmet.md goes"
     assert "SAE a wordline-driver stage early" in (ROOT / "reports/unmet.md").read_text()
 

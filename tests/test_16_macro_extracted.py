@@ -1,13 +1,15 @@
 """The macro after extraction (guidedot.bench.macro_read --netlist pex): the flat klayout-pex
-extraction of a macro whose bitlines are as long as the 64x16's (rom64x4_adverse: 16 wordlines),
-holding the adverse pattern (every stored 0 between two stored 1s on its wordline, so both
-neighbouring bitlines discharge while it is sensed), read from its pins at typ.
+extraction of a macro whose bitlines are as long as the 64x16's (16 wordlines), holding the
+adverse pattern (every stored 0 between two stored 1s on its wordline, so both neighbouring
+bitlines discharge while it is sensed), read from its pins at typ.
 
-Its every covering read is kept by digest in reports/read_proof.md (`make read-proof`, group
-"64x4 adverse extracted typ": guidedot.bench.read_proof). Here:
-(a) the report's digest is today's and every row passes the gate (test_14 checks the whole report;
-    here the group);
-(b) the parts that decide the gate (the read of the least stored-0 margin, which is a 0 between two
+Every covering read of rom64x4_adverse and of rom64x1_adverse (the same pattern with one amp) is
+kept by digest in reports/read_proof.md (`make read-proof`, guidedot.bench.read_proof;
+tests/test_14_macro_corners.py checks the whole report). CI extracts rom64x1_adverse: the kpex of
+rom64x4_adverse alone is the longest chain of a run (about 20 minutes of one core, against about
+15: the decoder and control dominate kpex's time, not the array). Here:
+(a) the report's digest is today's and the group passes the gate;
+(b) the parts that decide the gate (the read of the least stored-0 margin, a 0 between two
     discharging neighbours, and that of the least stored-1 margin) are made again on the
     extraction: each gives its word, equals its report row (read_proof.TOL) and each side clears
     6 sigma of the combined offset (sigma: tests/conftest.py sense_sigma, and the report's REF spread
@@ -42,7 +44,7 @@ from conftest import ROOT
 from faults import damaged
 from faults.netlists import coupled_lines
 
-GROUP = R.group("64x4 adverse extracted typ")
+GROUP = R.group("64x1 adverse extracted typ")
 CFG = ROOT / "tests/cases" / f"{GROUP.parts[0].case}.yaml"
 N_SIGMA = 6        # the gate docs/macro.md states; the bench's own constant is checked against it
 

@@ -15,8 +15,8 @@ compared edge by edge with ngspice reading rom16x4's CDL at typ.
     each edge, and the words sampled are the same.
 
 The ngspice run is rom16x4's every word at typ with ngspice's own measurements, the deck of
-tests/test_13_macro_read.py and test_14's corner table: one run (kept under build/memo) serves
-the three modules."""
+tests/test_13_macro_read.py, test_14's corner table and test_15's controls: one run (kept under
+build/memo) serves the four modules; this module runs no deck of its own."""
 from __future__ import annotations
 
 import math

@@ -81,6 +81,8 @@ GROUPS = (
           + covering_parts("rom64x16_address", "typ", "cdl", 3e-9, "upper")),
     # flat-extracted: 16-row bitlines, every stored 0 between two stored 1s (both neighbours discharge)
     Group("64x4 adverse extracted typ", covering_parts("rom64x4_adverse", "typ", "pex", M.PEX_PERIOD["typ"])),
+    # the same pattern with one amp: the extraction CI makes (kpex of the 64x4 is the longest chain of a run)
+    Group("64x1 adverse extracted typ", covering_parts("rom64x1_adverse", "typ", "pex", M.PEX_PERIOD["typ"])),
 )
 
 

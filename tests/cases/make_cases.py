@@ -4,7 +4,7 @@
 
 Good images: 64x16 checkerboard, all zero, all one, a 16x4 image with every row different,
 64x16 random words from a fixed seed, 64x16 words equal to their address, the smallest macro
-(4x1), an odd size (44x7), and the adverse pattern for a stored 0 at 64x16 and 64x4 (every
+(4x1), an odd size (44x7), and the adverse pattern for a stored 0 at 64x16, 64x4 and 64x1 (every
 stored-0 bit has both neighbouring bitlines programmed on its wordline). Bad inputs: one file per error the readers must
 report (tests/test_10_romfile.py holds the file and line each must name)."""
 from __future__ import annotations
@@ -56,6 +56,7 @@ def good_images() -> dict[str, tuple[int, list[int]]]:
         "rom44x7": (7, [rng.getrandbits(7) for _ in range(44)]),  # an odd size: 11 wordlines
         "rom64x16_adverse": (16, adverse(64, 16, SEED + 1)),    # each stored 0 between two 1s
         "rom64x4_adverse": (4, adverse(64, 4, SEED + 2)),       # bitlines as long as the 64x16's
+        "rom64x1_adverse": (1, adverse(64, 1, SEED + 3)),       # the same with one amp: CI's extraction
     }
 
 
