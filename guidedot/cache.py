@@ -68,6 +68,21 @@ def pex_netlists(cells) -> dict[str, Path]:
     return {c: pex_netlist(c) for c in cells}
 
 
+def pex_inputs(cells) -> list:
+    """What the cells' kpex netlists are made from, for the digest of a committed result: each
+    cell's GDS (written the same, byte for byte, for the same layout), its CDL, the wrapper and
+    kpex's version. A committed result is keyed on its inputs, never on a file a run built."""
+    from importlib.metadata import version
+
+    out: list = []
+    for c in cells:
+        gds = BUILD / "gds" / f"{c}.gds"
+        if not gds.is_file():
+            raise FileNotFoundError(f"{gds}: not built (make cells): a digest needs the layout")
+        out += [gds, ROOT / "views" / "cdl" / f"{c}.cdl"]
+    return out + [ROOT / "guidedot" / "signoff" / "pexwrap.py", version("klayout-pex")]
+
+
 NETLISTS = (".spice", ".cdl", ".sp")
 
 

@@ -223,7 +223,7 @@ def inputs_digest(groups=GROUPS, samples: int = MC_SAMPLES) -> str:
     sense amp's layout and CDL (its offset Monte Carlo runs on its extraction), the parts, the
     sample count, the kit's models and ngspice."""
     from guidedot.bench import periph, refmc, spice
-    from guidedot.cache import run_root
+    from guidedot.cache import pex_inputs, run_root
     from guidedot.rom.plan import plan
 
     code = [Path(__file__), Path(M.__file__), Path(S.__file__), Path(spice.__file__), Path(refmc.__file__),
@@ -238,7 +238,7 @@ def inputs_digest(groups=GROUPS, samples: int = MC_SAMPLES) -> str:
             items += [text, *(cdl / f"{leaf}.cdl" for leaf in leaves)]
         else:
             items.append(M.pex_key(c, run_root(ROOT / "build" / "readback") / "macro")[2])
-    items += [ROOT / "build" / "gds" / "gd_senseamp.gds", cdl / "gd_senseamp.cdl", *spice.simulator_inputs()]
+    items += [*pex_inputs(["gd_senseamp"]), *spice.simulator_inputs()]
     return proof.digest(items)
 
 

@@ -340,11 +340,11 @@ SOURCES = (Path(__file__), Path(spice.__file__), ROOT / "guidedot" / "bench" / "
 
 
 def inputs_digest() -> str:
-    """Digest of everything the full matrix depends on (code, decks, the schematic and the
-    extracted netlists of the slices, bias and clamp, the kit's models, ngspice): the report
-    states it, so a report that `make safety` would not write today shows."""
+    """Digest of everything the full matrix depends on (code, decks, the schematic netlists of
+    the slices, bias and clamp and what their extractions are made from, the kit's models,
+    ngspice): the report states it, so a report that `make safety` would not write today shows."""
     cells = (*DUTS, "gd_febias", "gd_clamp")
-    return cache.digest([*SOURCES, *(netlist_path(c) for c in cells), *pex_netlists(cells).values(),
+    return cache.digest([*SOURCES, *(netlist_path(c) for c in cells), *cache.pex_inputs(cells),
                          *spice.simulator_inputs()])
 
 

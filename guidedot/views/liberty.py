@@ -31,7 +31,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from guidedot.cache import digest, memo, pex_netlists
+from guidedot.cache import digest, memo, pex_inputs, pex_netlists
 from guidedot.views import char_seq
 from guidedot.views.char_seq import DIGITS, LIB_CORNERS, QUIET, LibertyValueError, edge_energy, fmt, numbers  # noqa: F401  (DIGITS: the one rounding of both writers)
 from guidedot.bench.spice import CORNERS, Result, run_deck, simulator_inputs, template
@@ -104,12 +104,12 @@ def _inputs(corner: str, cells) -> list:
 
 
 def inputs_digest(corner: str) -> str:
-    """Digest of everything a corner's library is made from (code, decks, the extracted netlists
-    of every cell and fixture, cell areas, the kit's models and ngspice): written into the library
+    """Digest of everything a corner's library is made from (code, decks, the layouts and CDLs
+    every cell's and fixture's extraction is made from, cell areas, the kit's models and ngspice): written into the library
     as its revision, so a committed library that is not what `make lib` would make now shows."""
     cells = sorted({*SPECS, *SEQ_CELLS, *(f for fx in FIXTURES.values() for f in fx)})
     areas = [(c, _area(c)) for c in [*SPECS, *SEQ_CELLS]]
-    return digest([corner, *SOURCES, *pex_netlists(cells).values(), *simulator_inputs(), areas])
+    return digest([corner, *SOURCES, *pex_inputs(cells), *simulator_inputs(), areas])
 
 
 def vdot_at(corner: str) -> float:
