@@ -89,12 +89,14 @@ def labels(kind: str) -> list:
 def stack_netlist(kind: str, blank_sel: bool = False) -> Path:
     """kpex of the tiled stack, flattened first (pexwrap.extract(flat=True): every leaf's wiring
     with its own capacitance), cached by content in build/sim_half/ (subckt <kind>col_<hash>)."""
+    from guidedot.bench.column import _leaf_digest
     from guidedot.signoff.pexwrap import extract
     from guidedot.tile import tile_layout, tile_netlist
 
     grid = stack_grid(kind, blank_sel)
     lab = labels(kind)
-    name = f"{kind}col_{hashlib.sha1(repr((grid, lab)).encode()).hexdigest()[:10]}"
+    # the leaf cells' layouts and CDLs are part of the key: a changed cell is extracted anew
+    name = f"{kind}col_{hashlib.sha1(repr((grid, lab)).encode() + _leaf_digest(grid)).hexdigest()[:10]}"
     cdl = cache.once(BUILD / f"{name}.cdl",
                      lambda tmp: tmp.write_text(tile_netlist(name, grid, net(kind), [lb[0] for lb in lab])))
     gds = cache.once(BUILD / f"{name}.gds", lambda tmp: write_gds(tile_layout(name, grid, lab), tmp))
