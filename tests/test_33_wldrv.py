@@ -1,50 +1,41 @@
 """Wordline drivers: gd_wldrv_1, gd_wldrv_2, gd_wldrv_cmos on their kpex netlists.
 
-(a) bench (sim/wl_drv.sp) at typ and slow, driving 16 and 64 columns of wordline
-    (spice.row_load with the measured bit-cell gate capacitance): gd_wldrv_1 / _2 take an ME dot
-    from an ideal PWL source between the dot-high level of reports/safety.md at that corner
-    (deselected; the lowest dot high over DUTs, supplies and loads, the worst case for the
-    common-gate input) and 0 V (selected), VG = 0.75 V ideal; gd_wldrv_cmos takes a full-swing A.
-    The far end of the wordline must reach > 0.9 VDD selected and < 0.1 VDD deselected (before
-    the selection and after it); the delays are recorded (printed, and in build/sim/wl_*).
-(b) damaged copies that must fail kit LVS: the common-gate transistor's gate contact removed,
-    and the output strap of an inverter stage cut (stage 1 and the last stage, one copy each).
+(a) bench, kept by digest: `make wldrvclk` (guidedot.bench.wldrv, sim/wl_drv.sp) runs every driver
+    at typ and slow into 16 and 64 columns of wordline (spice.row_load with the measured bit-cell
+    gate capacitance) and writes the static table of reports/wldrv_clk.md: gd_wldrv_1 / _2 take an
+    ME dot from an ideal PWL source between the dot-high level of reports/safety.md at that corner
+    (the lowest dot high, the worst case for the common-gate input) and 0 V, VG = 0.75 V ideal;
+    gd_wldrv_cmos takes a full-swing A. The far end of the wordline must reach > 0.9 VDD selected
+    and < 0.1 VDD deselected (before the selection and after it), both edges inside their window.
+    Here: the digest is today's, every figure meets its limit (wldrv.STATIC_GATES), and per limit
+    the case the report shows closest to it is simulated again and must give the report's figures
+    within wldrv.tolerance; the dot-high levels the report used are today's of reports/safety.md.
+    The undamaged control of (c) is a report row too, and is compared with it.
+(b) the checks of (a) fail on a garbled static table and on a figure just past its limit (first,
+    middle or last row); the rerun comparison catches a doubled figure and swapped edges.
+(c) damaged copies: the common-gate device's gate on VSS fails the bench (typ, 16 columns, the
+    smallest case; the undamaged copy passes it); the common-gate transistor's gate contact
+    removed and the output strap of an inverter stage cut (stage 1 and the last stage, one copy
+    each) fail kit LVS.
 """
 from __future__ import annotations
 
-import subprocess
-from pathlib import Path
+import math
 
 import pytest
 
 from guidedot import tech as t
+from guidedot.bench import proof, wldrv as bench
 from guidedot.signoff.kit import lvs
-from guidedot.bench.spice import CORNERS, gate_cap, row_load, run_deck, template
 
-from conftest import CDL, ROOT, pex_netlist
+from conftest import CDL, pex_netlist
 from damage import Damaged
 from faults import damaged
 from faults.netlists import wldrv_vg_on_vss
 
-CELLS = ("gd_wldrv_1", "gd_wldrv_2", "gd_wldrv_cmos")
-ME_CELLS = ("gd_wldrv_1", "gd_wldrv_2")
-SUPPLY = {"typ": t.VDD_NOM, "slow": t.VDD_NOM * (1 - t.VDD_TOL)}
-VG = 0.75
-NCOLS = (16, 64)
-T1, T2, EDGE, TSTOP = 3e-9, 8e-9, 50e-12, 16e-9
-SEGS = 8
-SAFETY = ROOT / "reports" / "safety.md"
-
-
-def dot_high(corner: str) -> float:
-    """Lowest dot-high level of the corner, with the clamp, from reports/safety.md."""
-    for ln in SAFETY.read_text().splitlines():
-        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if len(cols) > 6 and cols[0] == corner and cols[1] == "yes":
-            return float(cols[6].split("/")[0])
-    raise AssertionError(f"{SAFETY}: no worst-case row for corner {corner} with the clamp")
-
-
+CELLS = bench.STATIC
+ME_CELLS = bench.ME_CELLS
+GATES = {g.name: g for g in bench.STATIC_GATES}
 
 
 @pytest.fixture(scope="session")
@@ -52,61 +43,147 @@ def wl_pex():
     return {c: pex_netlist(c) for c in CELLS}
 
 
-def run_wl(cell: str, corner: str, ncol: int, netlists=None, tag: str = "pex") -> dict:
-    """The levels (needed) and the delays t_sel / t_desel (absent where WL never switches)."""
-    c, vdd = CORNERS[corner], SUPPLY[corner]
-    if cell in ME_CELLS:
-        vin_hi = dot_high(corner)
-        fixture = f"VVG vg 0 {VG}\nXDUT in vg wl vdd 0 {cell}"
-    else:
-        vin_hi = vdd
-        fixture = f"XDUT in wl vdd 0 {cell}"
-    far = f"wl_{min(SEGS, ncol)}"
-    deck = template("wl_drv.sp", title=f"{cell} {corner} {ncol} columns ({tag})", libs=c.lib_lines(),
-                    temp=c.temp, cell=cell, vdd=vdd, vin_hi=vin_hi, vin_mid=vin_hi / 2, vhalf=vdd / 2,
-                    t1=T1, t1e=T1 + EDGE, t2=T2, t2e=T2 + EDGE, tstop=TSTOP, fixture=fixture, ncol=ncol,
-                    load=row_load("wl", ncol, gate_cap(corner, vdd), segs=SEGS), far=far,
-                    t_selq0=T2 - 1.5e-9, t_selq=T2 - 0.1e-9, t_idle0=T1 - 1.5e-9)
-    need = ["wl_hi", "wl_lo", "wl_lo0", "i_vdd_sel", "i_vdd_desel"]
-    r = run_deck(f"wl_{cell}_{corner}_{ncol}_{tag}", deck, cells=[cell], netlists=netlists, need=need,
-                 optional=["t_sel", "t_desel"])
-    return r.values
+@pytest.fixture(scope="module")
+def rows():
+    return bench.read_static()
 
 
-def check(v: dict, vdd: float) -> list[str]:
-    bad = []
-    if not v["wl_hi"] > 0.9 * vdd:
-        bad.append(f"selected WL {v['wl_hi']:.3f} V not above 0.9 VDD")
-    for k in ("wl_lo0", "wl_lo"):
-        if not v[k] < 0.1 * vdd:
-            bad.append(f"deselected WL ({k}) {v[k]:.3f} V not below 0.1 VDD")
-    for k, limit in (("t_sel", T2 - T1), ("t_desel", TSTOP - T2)):
-        if k not in v:
-            bad.append(f"{k}: WL never crossed VDD/2")
-        elif not 0 < v[k] < limit:
-            bad.append(f"{k} = {v[k]} s outside (0, {limit})")
-    return bad
+# --- (a) the kept report ------------------------------------------------------------------------
+def test_report_is_current():
+    proof.check_current(bench.REPORT, bench.inputs_digest())
 
 
-@pytest.mark.parametrize("ncol", NCOLS)
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-@pytest.mark.parametrize("cell", CELLS)
-def test_bench_extracted(wl_pex, cell, corner, ncol):
-    v, vdd = run_wl(cell, corner, ncol, wl_pex), SUPPLY[corner]
-    assert {"t_sel", "t_desel"} <= set(v), sorted(v)        # both edges measured
-    print(f"\n{cell} {corner} {ncol} col: t_sel {v['t_sel'] * 1e12:.1f} ps, t_desel {v['t_desel'] * 1e12:.1f} ps, "
-          f"WL hi {v['wl_hi']:.3f} V, lo {v['wl_lo']:.4f} V, I(VDD) sel {-v['i_vdd_sel'] * 1e6:.2f} uA, "
-          f"desel {-v['i_vdd_desel'] * 1e6:.3f} uA")
-    bad = check(v, vdd)
-    assert not bad, bad
+def test_every_figure_meets_its_limit(rows):
+    assert not bench.limit_faults(rows, bench.STATIC_GATES, bench.static_key)
 
 
-def test_bench_sees_a_dead_restorer(wl_pex, tmp_path):
+def test_dot_high_is_todays(rows):
+    for r in rows:
+        if r["cell"] in ME_CELLS:
+            assert r["input high V"] == pytest.approx(bench.dot_high(r["corner"]), abs=1e-4), r
+
+
+@pytest.mark.parametrize("gate", GATES)
+def test_tightest_case_runs_again_as_reported(wl_pex, rows, gate):
+    row = bench.tightest(rows, GATES[gate], bench.static_key)
+    cell, corner, ncol = bench.static_key(row)
+    v = bench.run_wl(cell, corner, ncol, wl_pex)
+    sim = bench.static_row(cell, corner, ncol, v)
+    print(f"\n{gate}: {cell} {corner} {ncol} col, margin {GATES[gate].margin(row):g} to {GATES[gate].columns}")
+    assert not bench.check_static(v, bench.STATIC_SUPPLY[corner])
+    assert not bench.limit_faults([sim], bench.STATIC_GATES, bench.static_key)
+    assert not bench.mismatches(row, sim, bench.STATIC_FLOORS)
+
+
+# --- (b) the checks catch what they exist for -----------------------------------------------------
+def garble_table(text: str, how: str) -> str:
+    """A copy of the report's text with the static table garbled one way."""
+    lines = text.splitlines()
+    at = lines.index(f"## {bench.STATIC_HEAD}")
+    head = next(i for i in range(at, len(lines)) if lines[i].startswith("|"))
+    end = next((i for i in range(head + 2, len(lines)) if not lines[i].startswith("|")), len(lines))
+    mid = (head + 2 + end) // 2
+    cells = lines[mid].strip("|").split("|")
+    if how == "row cut":
+        del lines[mid]
+    elif how == "row twice":
+        lines.insert(mid, lines[mid])
+    elif how in ("NaN cell", "a dash"):
+        cells[5] = " nan " if how == "NaN cell" else " - "
+        lines[mid] = "|" + "|".join(cells) + "|"
+    elif how == "column gone":
+        for i in range(head, end):
+            lines[i] = "|" + "|".join(lines[i].strip("|").split("|")[:-1]) + "|"
+    elif how == "section renamed":
+        lines[at] += " (before)"
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("garble", ["row cut", "row twice", "NaN cell", "a dash", "column gone", "section renamed"])
+def test_garbled_static_table_fails(tmp_path, garble):
+    """Deliberate test bugs: copies of reports/wldrv_clk.md with the static table garbled (a row cut,
+    a row twice, a NaN cell, a dash, a column gone, the section renamed); reading it for the limits
+    and the rerun must refuse each (ProofError), and read the copy as it is."""
+    text = bench.REPORT.read_text()
+    good, bad = tmp_path / "good.md", tmp_path / "bad.md"
+    good.write_text(text)
+    bad.write_text(garble_table(text, garble))
+    assert bad.read_text() != text
+    assert bench.read_static(good)
+    with pytest.raises(proof.ProofError, match="bad.md"):
+        bench.read_static(bad)
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+@pytest.mark.parametrize("gate", GATES)
+def test_figure_at_its_limit(rows, gate, side):
+    """Deliberate test bugs: in a copy of the static rows, one row's figure set one step (the
+    column's resolution) past its limit, and one step inside it, as the first, middle and last row;
+    past, limit_faults names that row and figure alone; inside, it passes. For a figure with two
+    limits, both."""
+    g = GATES[gate]
+    for col in g.columns:
+        for at in (0, len(rows) // 2, len(rows) - 1):
+            for limit, sign in ((g.lo(rows[at]), -1), (g.hi(rows[at]), +1)):
+                if not math.isfinite(limit):
+                    continue
+                rs = [dict(r) for r in rows]
+                rs[at][col] = limit + sign * bench.STATIC_FLOORS[col] * (1 if side == "past" else -1)
+                found = bench.limit_faults(rs, bench.STATIC_GATES, bench.static_key)
+                if side == "past":
+                    key = " ".join(map(str, bench.static_key(rs[at])))
+                    assert len(found) == 1 and found[0].startswith(f"{key}: {col} "), found
+                else:
+                    assert found == []
+
+
+@pytest.mark.parametrize("gate", GATES)
+def test_tightest_is_found_in_either_order(rows, gate):
+    """Deliberate test bug: a copy of the static rows with the first or the last row made the closest
+    to the gate's limit; tightest picks it with the rows in order and reversed."""
+    g = GATES[gate]
+    least = min(g.margin(r) for r in rows)
+    for col in g.columns:
+        for at in (0, len(rows) - 1):
+            rs = [dict(r) for r in rows]
+            lo, hi = g.lo(rs[at]), g.hi(rs[at])
+            near_lo = math.isfinite(lo) and (not math.isfinite(hi) or rs[at][col] - lo < hi - rs[at][col])
+            rs[at][col] = lo + least / 2 if near_lo else hi - least / 2
+            for order in (rs, rs[::-1]):
+                assert bench.static_key(bench.tightest(order, g, bench.static_key)) == bench.static_key(rs[at])
+
+
+def test_rerun_comparison_catches(rows):
+    """Deliberate test bugs: a rerun's figures made from each report row with each figure doubled in
+    turn (each figure above twice its tolerance: the levels of a wordline held low sit below
+    ngspice's 1 uV resolution), and with select and deselect swapped; mismatches names each, and
+    passes the row as it is."""
+    row = rows[0]
+    assert bench.mismatches(row, row, bench.STATIC_FLOORS) == []
+    for r in rows:
+        for col, floor in bench.STATIC_FLOORS.items():
+            if abs(r[col]) > 2 * bench.tolerance(r[col], floor):
+                assert bench.mismatches(r, {**r, col: 2 * r[col]}, bench.STATIC_FLOORS), (r, col)
+    swapped = {**row, "select ps": row["deselect ps"], "deselect ps": row["select ps"]}
+    assert len(bench.mismatches(row, swapped, bench.STATIC_FLOORS)) == 2
+
+
+# --- (c) damaged copies ----------------------------------------------------------------------------
+@pytest.mark.parametrize("edit", [None, wldrv_vg_on_vss], ids=["control", "dead_restorer"])
+def test_bench_sees_a_dead_restorer(wl_pex, rows, edit, tmp_path):
     """Deliberate test bug: gd_wldrv_1's common-gate device with its gate on VSS in a copy of its
     netlist (wldrv_vg_on_vss): it never conducts, and the bench's level check must fail: the
-    selected wordline stays low."""
-    v = run_wl("gd_wldrv_1", "typ", 16, damaged("gd_wldrv_1", wldrv_vg_on_vss, tmp_path, wl_pex), tag="dead")
-    assert any("selected WL" in b for b in check(v, SUPPLY["typ"])), v
+    selected wordline stays low. The undamaged netlist (control) passes the same bench and gives
+    the report's row."""
+    nets = wl_pex if edit is None else damaged("gd_wldrv_1", edit, tmp_path, wl_pex)
+    v = bench.run_wl("gd_wldrv_1", "typ", 16, nets, tag="pex" if edit is None else "dead")
+    bad = bench.check_static(v, bench.STATIC_SUPPLY["typ"])
+    if edit is None:
+        assert not bad, bad
+        (row,) = [r for r in rows if bench.static_key(r) == ("gd_wldrv_1", "typ", 16)]
+        assert not bench.mismatches(row, bench.static_row("gd_wldrv_1", "typ", 16, v), bench.STATIC_FLOORS)
+    else:
+        assert any("selected WL" in b for b in bad), v
 
 
 # --- (b) damaged copies ------------------------------------------------------------------------

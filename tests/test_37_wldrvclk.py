@@ -1,25 +1,34 @@
 """Clocked wordline drivers gd_wldrvclk_1 / _2: the cg restorer of
 reports/restorer_study.md, laid out.
 
-(a) bench (sim/restorer_tran.sp through guidedot.bench.restorer) on kpex netlists only: the ME slice
-    gd_menand4_n1 with gd_clamp / gd_febias / gd_vgref and a 16-row bank of the cell on one SE
-    clock and VG (every row its kpex netlist), at typ and slow; gd_wldrvclk_1 into 16 columns,
-    gd_wldrvclk_2 into 64. The far end of the wordline stays low in a deselected row's window and
-    in the window after the selection, is high at the end of the selected row's window and low
-    after the access. The clock opens SETUP after the address (the study's operating point).
-(b) damaged copies: the bench fails with the common-gate device's gate on VSS (no restore) and
-    with the precharge MPRE removed (X not restored between windows); kit LVS fails with the NX
-    strap cut (an inner node: one foot finger's source floats) and with the SE gate contact
-    removed.
+(a) bench, kept by digest: `make wldrvclk` (guidedot.bench.wldrv) runs the clocked bench on kpex
+    netlists only (the ME slice gd_menand4_n1 with gd_clamp / gd_febias / gd_vgref and a 16-row
+    bank of the cell on one SE clock and VG, every row its kpex netlist) for both cells at typ, slow
+    and fast, 16 and 64 columns, the clock opening SETUP after the address, and writes
+    reports/wldrv_clk.md. The far end of the wordline stays low in a deselected row's window and in
+    the window after the selection, is high at the end of the selected row's window and low after
+    the access; each delay falls inside its window. Here: the report's digest is today's; every
+    figure meets its limit (wldrv.CLK_GATES); per limit, the case the report shows closest to it is
+    simulated again and must give the report's figures within wldrv.tolerance.
+(b) the checks of (a) fail on a garbled or missing report, on a figure just past its limit (and
+    pass just inside it), whatever the rows' order; the rerun comparison catches a figure off by a
+    factor of 2 and two edges swapped.
+(c) damaged netlists, on the smallest bench that tells them (one row, no bank, typ, 16 columns): the
+    common-gate device's gate on VSS (no restore) and the precharge MPRE removed (X not restored
+    between windows) fail the restorer check; the undamaged copy passes it.
+(d) kit LVS fails with the NX strap cut (an inner node: one foot finger's source floats) and with
+    the SE gate contact removed.
 """
 from __future__ import annotations
 
+import math
+import re
 
 import pytest
 
-from guidedot.bench import restorer as sr
+from guidedot.bench import proof, restorer as sr, wldrv
 from guidedot import tech as t
-from guidedot.cells import wldrv
+from guidedot.cells import wldrv as wldrv_cell
 from guidedot.signoff.kit import lvs
 
 from conftest import CDL, pex_netlist
@@ -27,62 +36,248 @@ from damage import Damaged
 from faults import damaged
 from faults.netlists import drop_precharge, restorer_vg_on_vss
 
-LOADS = {"gd_wldrvclk_1": 16, "gd_wldrvclk_2": 64}
-SETUP = 100e-12
+GATES = {g.name: g for g in wldrv.CLK_GATES}
 
 
 @pytest.fixture(scope="module")
 def nets():
-    out = {c: pex_netlist(c) for c in (*sr.FRONT, "gd_vgref", *LOADS)}
+    out = {c: pex_netlist(c) for c in (*sr.FRONT, "gd_vgref", *wldrv.CLOCKED)}
     out[sr.RESTORER] = sr.SIM / f"{sr.RESTORER}.cdl"
     return out
 
 
-def run(cell: str, corner: str, nets, **kw) -> dict:
-    return sr.simulate(corner, LOADS[cell], nets=nets, cand=cell, setup1=SETUP, setup2=SETUP, **kw)
+@pytest.fixture(scope="module")
+def rows():
+    return wldrv.read_clk()
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-@pytest.mark.parametrize("cell", LOADS)
-def test_bench_extracted(nets, cell, corner):
-    v = run(cell, corner, nets, tag="_test", delays=True)
-    bad = sr.check(v, sr.SUPPLY[corner])
-    print(f"\n{cell} {corner} {LOADS[cell]} col: A0->WL {v['t_sel_a'] * 1e12:.0f} ps, "
-          f"SE->WL {(v['t_sel_c'] - sr.EDGE / 2) * 1e12:.0f} ps, deselect {(v['t_desel'] - sr.EDGE / 2) * 1e12:.0f} ps, "
-          f"dot {v['dot_hi']:.3f}/{v['dot_lo']:.3f} V, VG {v['ref_lvl']:.3f} V, idle {-v['i_vddr_idle'] * 1e9:.2f} nA")
-    assert not bad, bad
+# --- (a) the kept report ------------------------------------------------------------------------
+def test_report_is_current():
+    proof.check_current(wldrv.REPORT, wldrv.inputs_digest())
 
 
-@pytest.mark.parametrize("edit", [restorer_vg_on_vss, drop_precharge], ids=["dead_restorer", "no_precharge"])
-def test_bench_sees_the_damage(nets, edit, tmp_path):
+def test_every_figure_meets_its_limit(rows):
+    assert not wldrv.limit_faults(rows, wldrv.CLK_GATES, wldrv.clk_key)
+
+
+@pytest.mark.parametrize("gate", GATES)
+def test_tightest_case_runs_again_as_reported(nets, rows, gate):
+    row = wldrv.tightest(rows, GATES[gate], wldrv.clk_key)
+    cell, corner, ncol = wldrv.clk_key(row)
+    v = wldrv.run_clk(cell, corner, ncol, nets)
+    sim = wldrv.clk_row(cell, corner, ncol, v)
+    print(f"\n{gate}: {cell} {corner} {ncol} col, margin {GATES[gate].margin(row):g} to {GATES[gate].columns}")
+    assert not sr.check(v, sr.SUPPLY[corner])
+    assert not wldrv.limit_faults([sim], wldrv.CLK_GATES, wldrv.clk_key)
+    assert not wldrv.mismatches(row, sim, wldrv.CLK_FLOORS)
+
+
+# --- (b) the checks catch what they exist for -----------------------------------------------------
+def table_lines(text: str, heading: str) -> tuple[list[str], int, list[int]]:
+    """The report's lines, the header line of the table under `## heading` and its row lines."""
+    lines = text.splitlines()
+    head = next(i for i in range(lines.index(f"## {heading}"), len(lines)) if lines[i].startswith("|"))
+    end = next((i for i in range(head + 2, len(lines)) if not lines[i].startswith("|")), len(lines))
+    return lines, head, list(range(head + 2, end))
+
+
+def garble_table(text: str, heading: str, how: str) -> str:
+    """A copy of the report's text with the table under `heading` garbled one way."""
+    lines, head, body = table_lines(text, heading)
+    mid = body[len(body) // 2]
+    cells = lines[mid].strip("|").split("|")
+    if how == "row cut":
+        del lines[mid]
+    elif how == "row twice":
+        lines.insert(mid, lines[mid])
+    elif how in ("NaN cell", "a dash", "not a number"):
+        cells[6] = {"NaN cell": " nan ", "a dash": " - ", "not a number": " 1.2x "}[how]
+        lines[mid] = "|" + "|".join(cells) + "|"
+    elif how == "column gone":
+        for i in (head, head + 1, *body):
+            lines[i] = "|" + "|".join(lines[i].strip("|").split("|")[:-1]) + "|"
+    elif how == "section renamed":
+        lines[lines.index(f"## {heading}")] += " (before)"
+    return "\n".join(lines) + "\n"
+
+
+TABLE_GARBLES = ("row cut", "row twice", "NaN cell", "a dash", "not a number", "column gone", "section renamed")
+
+
+def gate_limits(path):
+    """The limits gate on a report: ProofError if unreadable, AssertionError on a figure past its limit."""
+    assert not wldrv.limit_faults(wldrv.read_clk(path), wldrv.CLK_GATES, wldrv.clk_key)
+
+
+def gate_rerun_choice(path):
+    """The rerun gate's choice of cases from a report."""
+    rows = wldrv.read_clk(path)
+    return [wldrv.tightest(rows, g, wldrv.clk_key) for g in wldrv.CLK_GATES]
+
+
+@pytest.mark.parametrize("garble", TABLE_GARBLES)
+@pytest.mark.parametrize("gate", [gate_limits, gate_rerun_choice], ids=["limits", "rerun"])
+def test_garbled_table_fails_the_gate(tmp_path, gate, garble):
+    """Deliberate test bugs: copies of reports/wldrv_clk.md with the clocked table garbled (a row
+    cut, a row twice, a NaN cell, a dash, a cell no number, a column gone, the section renamed); the
+    limits gate and the rerun gate must refuse each (ProofError), and pass the copy as it is."""
+    text = wldrv.REPORT.read_text()
+    good, bad = tmp_path / "good.md", tmp_path / "bad.md"
+    good.write_text(text)
+    bad.write_text(garble_table(text, wldrv.CLK_HEAD, garble))
+    assert bad.read_text() != text
+    gate(good)
+    with pytest.raises(proof.ProofError, match="bad.md"):
+        gate(bad)
+
+
+@pytest.mark.parametrize("garble", ["report missing", "digest stale", "digest line gone", "run line gone"])
+def test_garbled_digest_fails_the_gate(tmp_path, garble):
+    """Deliberate test bugs: a copy of reports/wldrv_clk.md with today's digest passes the digest
+    gate; missing, with another digest, without its digest line or without its run line, it fails."""
+    today = wldrv.inputs_digest()
+    text = re.sub(r"^(" + re.escape(proof.DIGEST_LINE) + r")`[0-9a-f]{40}`$", rf"\1`{today}`",
+                  wldrv.REPORT.read_text(), flags=re.M)
+    good, bad = tmp_path / "good.md", tmp_path / "bad.md"
+    good.write_text(text)
+    proof.check_current(good, today)
+    lines = text.splitlines()
+    if garble != "report missing":
+        k = next(i for i, ln in enumerate(lines) if ln.startswith(
+            proof.DIGEST_LINE if garble != "run line gone" else proof.RUN_LINE))
+        if garble == "digest stale":
+            lines[k] = f"{proof.DIGEST_LINE}`{'0' * 40}`"
+        else:
+            del lines[k]
+        bad.write_text("\n".join(lines) + "\n")
+    with pytest.raises(proof.ProofError):
+        proof.check_current(bad, today)
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+@pytest.mark.parametrize("gate", GATES)
+def test_figure_at_its_limit(rows, gate, side):
+    """Deliberate test bugs: in a copy of the report's rows, one row's figure set one step (the
+    column's resolution) past each of its limits, and one step inside it, as the first, middle and
+    last row, for each figure the gate holds; past, limit_faults names that row and figure alone;
+    inside, it passes."""
+    g = GATES[gate]
+    for col in g.columns:
+        for at in (0, len(rows) // 2, len(rows) - 1):
+            for limit, sign in ((g.lo(rows[at]), -1), (g.hi(rows[at]), +1)):
+                if not math.isfinite(limit):
+                    continue
+                rs = [dict(r) for r in rows]
+                rs[at][col] = limit + sign * wldrv.CLK_FLOORS[col] * (1 if side == "past" else -1)
+                found = wldrv.limit_faults(rs, wldrv.CLK_GATES, wldrv.clk_key)
+                if side == "past":
+                    key = " ".join(map(str, wldrv.clk_key(rs[at])))
+                    assert len(found) == 1 and found[0].startswith(f"{key}: {col} "), found
+                else:
+                    assert found == []
+
+
+@pytest.mark.parametrize("gate", GATES)
+def test_past_limit_through_the_text(tmp_path, gate):
+    """Deliberate test bug: a copy of reports/wldrv_clk.md whose last clocked row has a figure of the
+    gate written one step past its limit (each figure in turn); read back, the limits gate fails
+    naming that figure alone."""
+    g = GATES[gate]
+    text = wldrv.REPORT.read_text()
+    row = wldrv.read_clk()[-1]
+    for col in g.columns:
+        lines, head, body = table_lines(text, wldrv.CLK_HEAD)
+        lo, hi = g.lo(row), g.hi(row)
+        x = lo - wldrv.CLK_FLOORS[col] if math.isfinite(lo) else hi + wldrv.CLK_FLOORS[col]
+        cells = [c.strip() for c in lines[body[-1]].strip("|").split("|")]
+        cells[wldrv.CLK_COLS.index(col)] = wldrv.fig(x)
+        lines[body[-1]] = "| " + " | ".join(cells) + " |"
+        bad = tmp_path / "bad.md"
+        bad.write_text("\n".join(lines) + "\n")
+        found = wldrv.limit_faults(wldrv.read_clk(bad), wldrv.CLK_GATES, wldrv.clk_key)
+        assert len(found) == 1 and col in found[0], found
+
+
+@pytest.mark.parametrize("gate", GATES)
+def test_tightest_is_found_in_either_order(rows, gate):
+    """Deliberate test bug: a copy of the report's rows with the first or the last row made the
+    closest to the gate's limit (half the least margin from it, in each figure the gate holds);
+    tightest picks it with the rows in order and reversed."""
+    g = GATES[gate]
+    least = min(g.margin(r) for r in rows)
+    for col in g.columns:
+        for at in (0, len(rows) - 1):
+            rs = [dict(r) for r in rows]
+            lo, hi = g.lo(rs[at]), g.hi(rs[at])
+            near_lo = math.isfinite(lo) and (not math.isfinite(hi) or rs[at][col] - lo < hi - rs[at][col])
+            rs[at][col] = lo + least / 2 if near_lo else hi - least / 2
+            for order in (rs, rs[::-1]):
+                assert wldrv.clk_key(wldrv.tightest(order, g, wldrv.clk_key)) == wldrv.clk_key(rs[at])
+
+
+@pytest.mark.parametrize("fault", ["factor 2", "swapped edges"])
+def test_rerun_comparison_catches(rows, fault):
+    """Deliberate test bugs: a rerun's figures made from each report row with each figure doubled in
+    turn (each figure above twice its tolerance: the levels of a wordline held low sit below
+    ngspice's 1 uV resolution), and with the select and deselect delays swapped; mismatches must
+    name each, and pass the row as it is."""
+    row = wldrv.tightest(rows, GATES["selected"], wldrv.clk_key)
+    assert wldrv.mismatches(row, row, wldrv.CLK_FLOORS) == []
+    if fault == "factor 2":
+        for r in rows:
+            for col, floor in wldrv.CLK_FLOORS.items():
+                if abs(r[col]) > 2 * wldrv.tolerance(r[col], floor):
+                    assert wldrv.mismatches(r, {**r, col: 2 * r[col]}, wldrv.CLK_FLOORS), (r, col)
+    else:
+        swapped = {**row, "select SE->WL ps": row["deselect SE->WL ps"], "deselect SE->WL ps": row["select SE->WL ps"]}
+        assert len(wldrv.mismatches(row, swapped, wldrv.CLK_FLOORS)) == 2
+
+
+# --- (c) damaged netlists on the smallest bench -------------------------------------------------------
+CHEAP = dict(cell="gd_wldrvclk_1", corner="typ", ncol=16, bank_rows=1)
+
+
+@pytest.mark.parametrize("edit,sign", [(None, None), (restorer_vg_on_vss, "selected row (w1)"),
+                                       (drop_precharge, "row just deselected (w2)")],
+                         ids=["control", "dead_restorer", "no_precharge"])
+def test_smallest_bench_sees_the_damage(nets, edit, sign, tmp_path):
     """Deliberate test bugs: gd_wldrvclk_1's common-gate device gate on VSS, or its precharge MPRE
-    removed, in a copy of its netlist (restorer_vg_on_vss, drop_precharge); the restorer check must
-    fail."""
-    cell = "gd_wldrvclk_1"
-    v = run(cell, "typ", damaged(cell, edit, tmp_path, nets), tag=f"_{edit.__name__}")
-    assert sr.check(v, sr.SUPPLY["typ"]), v
+    removed, in a copy of its netlist (restorer_vg_on_vss, drop_precharge); on the one-row bench
+    (no bank) the restorer check must fail, naming the window it fails in (the selected wordline
+    stays low; the wordline stays high into the next window). The undamaged netlist (control)
+    passes the same bench."""
+    cell, corner = CHEAP["cell"], CHEAP["corner"]
+    n = nets if edit is None else damaged(cell, edit, tmp_path, nets)
+    tag = "_cheap" if edit is None else f"_cheap_{edit.__name__}"
+    v = wldrv.run_clk(cell, corner, CHEAP["ncol"], n, bank_rows=CHEAP["bank_rows"], delays=False, tag=tag)
+    bad = sr.check(v, sr.SUPPLY[corner])
+    if edit is None:
+        assert not bad, (bad, v)
+    else:
+        assert any(b.startswith(sign) for b in bad), (bad, v)
 
 
+# --- (d) damaged layouts --------------------------------------------------------------------------
 def _foot() -> tuple[float, float, float]:
     """The MFT columns (NX, X, NX) as wldrv.clock_foot draws them for the clocked cells."""
-    drn = wldrv._col(wldrv.CLK_X0, 1)
+    drn = wldrv_cell._col(wldrv_cell.CLK_X0, 1)
     xu = drn - t.CNT / 2 - t.CNT_ACT_ENC
-    return tuple(wldrv._col(xu, k) for k in range(3))
+    return tuple(wldrv_cell._col(xu, k) for k in range(3))
 
 
-@pytest.mark.parametrize("cell", LOADS)
+@pytest.mark.parametrize("cell", wldrv.CLOCKED)
 def test_nx_strap_cut_fails_lvs(gds, cell, tmp_path):
     """Deliberate test bug: the NX Metal2 strap cut in a copy of the cell (one foot finger's source
     floats); the kit LVS must not match."""
     u0, u1, u2 = _foot()
-    bad = Damaged(gds / f"{cell}.gds").cut(t.METAL2, u1 + 0.15, wldrv.NX_Y - 0.15, u2 - 0.2,
-                                           wldrv.NX_Y + 0.15).write(tmp_path / "d.gds")
+    bad = Damaged(gds / f"{cell}.gds").cut(t.METAL2, u1 + 0.15, wldrv_cell.NX_Y - 0.15, u2 - 0.2,
+                                           wldrv_cell.NX_Y + 0.15).write(tmp_path / "d.gds")
     assert not lvs(bad, CDL / f"{cell}.cdl", cell, tmp_path / "lvs").matched
 
 
-@pytest.mark.parametrize("cell", LOADS)
+@pytest.mark.parametrize("cell", wldrv.CLOCKED)
 def test_se_contact_removed_fails_lvs(gds, cell, tmp_path):
     """Deliberate test bug: the SE gate contact removed in a copy of the cell; the kit LVS must not
     match."""
-    bad = Damaged(gds / f"{cell}.gds").remove(t.CONT, wldrv.SE_X, wldrv.U_PAD).write(tmp_path / "d.gds")
+    bad = Damaged(gds / f"{cell}.gds").remove(t.CONT, wldrv_cell.SE_X, wldrv_cell.U_PAD).write(tmp_path / "d.gds")
     assert not lvs(bad, CDL / f"{cell}.cdl", cell, tmp_path / "lvs").matched

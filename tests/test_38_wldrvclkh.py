@@ -9,20 +9,28 @@ of gd_wldrvclk_1 in one half row, two per decoder row (_0 as drawn below, _1 mir
 (c) gd_abut_drvh_lvs (`make abut`): three decoder rows of gd_edge_row | gd_menand3 | driver pair |
     wordline stubs over gd_edge_row, kit DRC clean and deep LVS matched against the netlist written
     from the same intent; the array with one upper cell built as _0 fails LVS.
-(d) bench (guidedot.bench.wldrvh) on kpex netlists at typ / slow / fast: a bank of four gd_menand3
-    rows with both drivers each, 64 columns per wordline; each window fires only the selected
-    row's wordline of its clock, every other wordline stays below 0.1 x VDD. Damaged netlists
-    fail it: _1's foot on SE0 (its wordline fires in SE0 windows) and _0's common gate on VSS.
+(d) bench (guidedot.bench.wldrvh) on kpex netlists, kept by digest: `make wldrvclkh` runs it at
+    typ / slow / fast (a bank of four gd_menand3 rows with both drivers each, 64 columns per
+    wordline) and writes reports/wldrv_clkh.md: each window fires only the selected row's wordline
+    of its clock, every other wordline stays below 0.1 x VDD, each delay inside its window. Here:
+    the digest is today's, every figure meets its limit, and per limit the corner the report shows
+    closest to it is simulated again and must give all its figures within wldrv.tolerance; the
+    checks fail on a garbled report and a figure just past its limit, the comparison on a doubled
+    figure, swapped edges and the least unselected level taken for the largest. Damaged netlists
+    fail the smallest bench (bench.CHEAP) that the undamaged ones pass: _1's foot on SE0 (its
+    wordline fires in the SE0 window) and _0's common gate on VSS.
 """
 from __future__ import annotations
 
+import math
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from guidedot import tech as t
-from guidedot.bench import wldrvh as bench
+from guidedot.bench import proof, wldrvh as bench
 from guidedot.draw import write_gds
 from guidedot.bench.spice import SpiceError
 from guidedot.cells.wldrvh import W
@@ -144,36 +152,204 @@ def test_array_with_upper_cell_built_as_lower_fails_lvs(array, tmp_path):
     assert not lvs(bad, array[1], "gd_abut_drvh_lvs", tmp_path / "lvs", deep=True).matched
 
 
-# --- (d) bench on the extracted netlists ----------------------------------------------------
+# --- (d) bench on the extracted netlists, kept by digest -------------------------------------
 @pytest.fixture(scope="module")
 def nets():
     return {c: pex_netlist(c) for c in bench.CELLS}
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
-def test_bench_extracted(nets, corner):
-    v = bench.simulate(corner, nets=nets)
-    bad = bench.check(v, bench.SUPPLY[corner])
-    d = bench.delays(v)
-    ps = lambda k: "/".join(f"{x * 1e12:.0f}" for x in d[k])  # noqa: E731
-    print(f"\n{corner} {bench.NCOL} col: A0->WL lower {ps('sel0')} upper {ps('sel1')} ps, SE->WL lower "
-          f"{ps('se0')} upper {ps('se1')} ps, deselect lower {ps('desel0')} upper {ps('desel1')} ps, "
-          f"dot {v['dot_hi']:.3f}/{v['dot_lo']:.3f} V, VG {v['vg_lvl']:.3f} V")
+@pytest.fixture(scope="module")
+def kept():
+    return bench.read()
+
+
+TABLES = {  # gate name -> (which of read()'s tables, the gate, its key, its floors)
+    **{g.name: (0, g, bench.corner_key, bench.CORNER_FLOORS) for g in bench.CORNER_GATES},
+    **{g.name: (1, g, bench.access_key, bench.ACCESS_FLOORS) for g in bench.ACCESS_GATES},
+    **{g.name: (2, g, bench.access_key, bench.A0_FLOORS) for g in bench.A0_GATES},
+}
+
+
+def test_report_is_current():
+    proof.check_current(bench.REPORT, bench.inputs_digest())
+
+
+def test_every_figure_meets_its_limit(kept):
+    assert not bench.limit_faults(*kept)
+
+
+@pytest.mark.parametrize("gate", TABLES)
+def test_tightest_corner_runs_again_as_reported(nets, kept, gate):
+    """The corner the report shows closest to the gate's limit, simulated again: the function
+    holds, and every figure of that corner (all three tables) equals the report's within tolerance."""
+    table, g, key, _ = TABLES[gate]
+    worst = bench.kept.tightest(kept[table], g, key)
+    corner = worst["corner"]
+    v = bench.simulate(corner, nets=nets, tag=bench.TAG)
+    print(f"\n{gate}: {corner}, margin {g.margin(worst):g} to {g.columns}")
+    assert not bench.check(v, bench.SUPPLY[corner])
+    crow, arows, a0rows = bench.tables(corner, v)
+    assert not bench.limit_faults([crow], arows, a0rows)
+    bad = []
+    for rep, sim, k, floors in ((kept[0], [crow], bench.corner_key, bench.CORNER_FLOORS),
+                                (kept[1], arows, bench.access_key, bench.ACCESS_FLOORS),
+                                (kept[2], a0rows, bench.access_key, bench.A0_FLOORS)):
+        mine = [r for r in rep if r["corner"] == corner]
+        assert [k(r) for r in mine] == [k(r) for r in sim]
+        bad += [f"{k(r)} {m}" for r, s in zip(mine, sim) for m in bench.kept.mismatches(r, s, floors)]
+        bad += [f"{k(r)} wordline {r['wordline']} != {s['wordline']}" for r, s in zip(mine, sim)
+                if "wordline" in r and r["wordline"] != s["wordline"]]
     assert not bad, bad
-    assert len(d["sel0"]) == 2 and len(d["sel1"]) == 2
+
+
+def garble_table(text: str, heading: str, how: str) -> str:
+    """A copy of the report's text with the table under `heading` garbled one way."""
+    lines = text.splitlines()
+    at = lines.index(f"## {heading}")
+    head = next(i for i in range(at, len(lines)) if lines[i].startswith("|"))
+    end = next((i for i in range(head + 2, len(lines)) if not lines[i].startswith("|")), len(lines))
+    mid = (head + 2 + end) // 2
+    cells = lines[mid].strip("|").split("|")
+    if how == "row cut":
+        del lines[mid]
+    elif how == "row twice":
+        lines.insert(mid, lines[mid])
+    elif how in ("NaN cell", "a dash"):
+        cells[-1] = " nan " if how == "NaN cell" else " - "
+        lines[mid] = "|" + "|".join(cells) + "|"
+    elif how == "column gone":
+        for i in range(head, end):
+            lines[i] = "|" + "|".join(lines[i].strip("|").split("|")[:-1]) + "|"
+    elif how == "section renamed":
+        lines[at] += " (before)"
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("garble", ["row cut", "row twice", "NaN cell", "a dash", "column gone", "section renamed"])
+@pytest.mark.parametrize("heading", [bench.CORNER_HEAD, bench.ACCESS_HEAD, bench.A0_HEAD])
+def test_garbled_table_fails(tmp_path, heading, garble):
+    """Deliberate test bugs: copies of reports/wldrv_clkh.md with one kept table garbled (a row cut,
+    a row twice, a NaN cell, a dash, a column gone, the section renamed); reading the report for
+    the limits and the rerun must refuse each (ProofError), and read the copy as it is."""
+    text = bench.REPORT.read_text()
+    good, bad = tmp_path / "good.md", tmp_path / "bad.md"
+    good.write_text(text)
+    bad.write_text(garble_table(text, heading, garble))
+    assert bad.read_text() != text
+    assert all(bench.read(good))
+    with pytest.raises(proof.ProofError, match="bad.md"):
+        bench.read(bad)
+
+
+@pytest.mark.parametrize("garble", ["report missing", "digest stale", "digest line gone", "run line gone"])
+def test_garbled_digest_fails(tmp_path, garble):
+    """Deliberate test bugs: a copy of reports/wldrv_clkh.md with today's digest passes the digest
+    gate; missing, with another digest, without its digest line or its run line, it fails."""
+    today = bench.inputs_digest()
+    text = re.sub(r"^(" + re.escape(proof.DIGEST_LINE) + r")`[0-9a-f]{40}`$", rf"\1`{today}`",
+                  bench.REPORT.read_text(), flags=re.M)
+    good, bad = tmp_path / "good.md", tmp_path / "bad.md"
+    good.write_text(text)
+    proof.check_current(good, today)
+    if garble != "report missing":
+        lines = text.splitlines()
+        k = next(i for i, ln in enumerate(lines)
+                 if ln.startswith(proof.RUN_LINE if garble == "run line gone" else proof.DIGEST_LINE))
+        if garble == "digest stale":
+            lines[k] = f"{proof.DIGEST_LINE}`{'0' * 40}`"
+        else:
+            del lines[k]
+        bad.write_text("\n".join(lines) + "\n")
+    with pytest.raises(proof.ProofError):
+        proof.check_current(bad, today)
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+@pytest.mark.parametrize("gate", TABLES)
+def test_figure_at_its_limit(kept, gate, side):
+    """Deliberate test bugs: in a copy of the report's rows, one row's figure set one step (the
+    column's resolution) past each of its limits, and one step inside, as the first, middle and last
+    row of its table; past, limit_faults names that row and figure alone; inside, it passes."""
+    table, g, key, floors = TABLES[gate]
+    (col,) = g.columns
+    for at in (0, len(kept[table]) // 2, len(kept[table]) - 1):
+        for limit, sign in ((g.lo(kept[table][at]), -1), (g.hi(kept[table][at]), +1)):
+            if not math.isfinite(limit):
+                continue
+            ts = [[dict(r) for r in rs] for rs in kept]
+            ts[table][at][col] = limit + sign * floors[col] * (1 if side == "past" else -1)
+            found = bench.limit_faults(*ts)
+            if side == "past":
+                name = " ".join(map(str, key(ts[table][at])))
+                assert len(found) == 1 and found[0].startswith(f"{name}: {col} "), found
+            else:
+                assert found == []
+
+
+@pytest.mark.parametrize("gate", TABLES)
+def test_tightest_is_found_in_either_order(kept, gate):
+    """Deliberate test bug: a copy of the report's rows with the first or the last row of the gate's
+    table made the closest to its limit; tightest picks it with the rows in order and reversed."""
+    table, g, key, _ = TABLES[gate]
+    (col,) = g.columns
+    rows = kept[table]
+    least = min(g.margin(r) for r in rows)
+    for at in (0, len(rows) - 1):
+        rs = [dict(r) for r in rows]
+        lo, hi = g.lo(rs[at]), g.hi(rs[at])
+        near_lo = math.isfinite(lo) and (not math.isfinite(hi) or rs[at][col] - lo < hi - rs[at][col])
+        rs[at][col] = lo + least / 2 if near_lo else hi - least / 2
+        for order in (rs, rs[::-1]):
+            assert key(bench.kept.tightest(order, g, key)) == key(rs[at])
+
+
+def test_rerun_comparison_catches(kept):
+    """Deliberate test bugs: a rerun's figures made from the report's rows with each figure doubled
+    in turn, select and deselect swapped, and the smallest unselected wordline level taken for the
+    largest; mismatches names each, and passes the rows as they are."""
+    for rows, floors in ((kept[0], bench.CORNER_FLOORS), (kept[1], bench.ACCESS_FLOORS), (kept[2], bench.A0_FLOORS)):
+        for r in rows:
+            assert bench.kept.mismatches(r, r, floors) == []
+            for col, floor in floors.items():
+                assert abs(r[col]) > 2 * bench.kept.tolerance(r[col], floor), (r, col)   # every figure resolved
+                assert bench.kept.mismatches(r, {**r, col: 2 * r[col]}, floors), (r, col)
+    for r in kept[1]:
+        swapped = {**r, "select SE->WL ps": r["deselect SE->WL ps"], "deselect SE->WL ps": r["select SE->WL ps"]}
+        assert len(bench.kept.mismatches(r, swapped, bench.ACCESS_FLOORS)) == 2, r
+
+
+def test_max_taken_as_min_is_caught(nets, kept):
+    """Deliberate test bug: the tightest corner's unselected-wordline figure made from the smallest of
+    the run's lo_ levels instead of the largest; the comparison with the report must catch it."""
+    g = bench.CORNER_GATES[0]
+    (col,) = g.columns
+    row = bench.kept.tightest(kept[0], g, bench.corner_key)
+    v = bench.simulate(row["corner"], nets=nets, tag=bench.TAG)
+    crow = bench.tables(row["corner"], v)[0]
+    assert not bench.kept.mismatches(row, crow, bench.CORNER_FLOORS)
+    low = min(x for k, x in v.items() if k.startswith("lo_")) * 1e3
+    assert bench.kept.mismatches(row, {**crow, col: low}, bench.CORNER_FLOORS)
 
 
 @pytest.mark.parametrize("cell,edit,sign", [
+    ("gd_wldrvclkh_1", None, None),                                          # the control
     ("gd_wldrvclkh_1", swap_pins("gd_wldrvclkh_1", "SE0", "SE1"), "wl1_"),   # an upper wordline rises in an SE0 window
-    ("gd_wldrvclkh_0", wrapper_pin_on("gd_wldrvclkh_0", "VG", "VSS"), "access"),   # the lower wordlines never fire
-], ids=["upper_foot_on_se0", "lower_vg_on_vss"])
-def test_bench_sees_the_damage(nets, cell, edit, sign, tmp_path):
+    ("gd_wldrvclkh_0", wrapper_pin_on("gd_wldrvclkh_0", "VG", "VSS"), "access"),   # the lower wordline never fires
+], ids=["control", "upper_foot_on_se0", "lower_vg_on_vss"])
+def test_smallest_bench_sees_the_damage(nets, cell, edit, sign, tmp_path):
     """Deliberate test bugs: _1's SE0 and SE1 swapped, and _0's VG tied to VSS in its wrapper, in
-    copies of their netlists; the bench check must fail (an upper wordline in an SE0 window; no
-    access fires, and no delays are given)."""
-    v = bench.simulate("typ", nets=damaged(cell, edit, tmp_path, nets), tag=f"_{edit.__name__}")
-    bad = bench.check(v, bench.SUPPLY["typ"])
+    copies of their netlists; on the smallest bench (bench.CHEAP: rows 0 and 1, the first access,
+    row 1's lower wordline on SE0) the check must fail (an upper wordline in the SE0 window; the
+    access does not fire, and no delays are given). The undamaged netlists (control) pass it."""
+    n = nets if edit is None else damaged(cell, edit, tmp_path, nets)
+    tag = "_cheap" if edit is None else f"_cheap_{edit.__name__}"
+    v = bench.simulate("typ", nets=n, tag=tag, **bench.CHEAP)
+    bad = bench.check(v, bench.SUPPLY["typ"], bench.CHEAP["accesses"])
+    if edit is None:
+        assert not bad, bad
+        assert all(len(x) == 1 for x in bench.delays(v, bench.CHEAP["accesses"]).values())
+        return
     assert any(sign in b for b in bad), bad
     if sign == "access":                 # no wordline edge: no delays from such a run
         with pytest.raises(SpiceError, match="never switched"):
-            bench.delays(v)
+            bench.delays(v, bench.CHEAP["accesses"])
