@@ -1,23 +1,36 @@
-"""Column read worst case: one sense amp's 64 bits on kpex netlists of the tiled
-column stack, extracted flat, REF from the dummy column (guidedot/bench/column.py, sim/col_read.sp).
+"""Column read worst case: one sense amp's 64 bits on kpex netlists of the tiled column stack,
+extracted flat, REF from the dummy column (guidedot/bench/column.py, sim/col_read.sp).
 
-(a) margin at typ and slow for checkerboard reads of 1 and 0 and the adverse patterns (a 1
-    among 0s; a 0 among leaking 1s with both neighbour bitlines discharging): the sense amp
-    decides right and DL - REF at SAE exceeds 3 x the offset sigma of the Monte Carlo (the reads of
-    MISSES do not, and are rows of reports/unmet.md);
-(b) deliberate test bugs (tests/faults/) that must fail the same check: the sense amp's DL and
-    REF swapped in its extracted netlist, and REF held at VDD (a dummy column that never
-    discharges) in the deck.
-Each run extracts two column stacks (cached in build/sim_column/) and simulates two read cycles.
+The gate: at typ and slow, for checkerboard reads of 1 and 0 and the adverse patterns (a 1 among
+0s; a 0 among leaking 1s with both neighbour bitlines discharging), the sense amp decides right
+and DL - REF while it regenerates exceeds 3 x the offset sigma of the Monte Carlo; the reads of
+MISSES do not, and are rows of reports/unmet.md.
+
+Every read of that matrix is `make column-proof` (minutes of kpex and ngspice), which keeps its
+figures in reports/column_proof.md with the digest of every input. Here:
+(a) that digest is today's;
+(b) every row of the report meets its gate, the MISSES rows still miss;
+(c) the reads that decide the gates run again (the passing read of least margin at each corner,
+    and each read of MISSES) and give the report's figures within column.TOL_V / TOL_T;
+(d) the deliberate test bugs (tests/faults/) still fail the check, on the read whose stacks (c)
+    already extracts (typ adverse0 read 0), with that read undamaged passing: the sense amp's DL
+    and REF swapped in its extracted netlist, and REF held at VDD (a dummy column that never
+    discharges) in the deck;
+(e) a report garbled or cut, (f) figures just past or just inside each limit, one failing row
+    among passing ones, the least margin found in either order.
 The column mux is gd_colmux4p (PMOS pass gates, DL precharged to VDD); the NMOS gd_colmux4 fails
-this check (reports/column_read.md keeps its table as the recorded negative). The margin is DL - REF
-as the input pair sees it while regenerating, after the kickback of the 16 amps sharing REF.
+this check (reports/column_read.md keeps its table as the recorded negative).
 """
 from __future__ import annotations
+
+import dataclasses
+import re
 
 import pytest
 
 from guidedot.bench import column as sc
+from guidedot.bench import proof
+from guidedot.bench.proof import ProofError
 from guidedot.bench.spice import run_deck
 
 from conftest import pex_netlist
@@ -27,6 +40,12 @@ from faults.netlists import swap_dl_ref
 
 SIGMA = 21.9e-3          # sense amp offset sigma, 100-sample MC on kpex (reports/column_read.md)
 NEED = 3 * SIGMA
+# Reads that miss the margin on the flat extraction: each is a row of reports/unmet.md ("Column
+# read margin ..."). They still run and must still miss (the row stays true); every other read passes.
+MISSES = {("slow", "adverse0", 0)}
+# The damaged copies' read: its stacks (adverse0, the dummy column) are extracted for MISSES anyway,
+# and it passes undamaged at typ.
+DAMAGE_READ = ("typ", "adverse0", 0)
 
 
 @pytest.fixture(scope="module")
@@ -34,42 +53,221 @@ def sa_pex():
     return pex_netlist("gd_senseamp")
 
 
-# Reads that miss the margin on the flat extraction: each is a row of reports/unmet.md ("Column
-# read margin ..."). They still run and must still miss (the row stays true); every other read passes.
-MISSES = {("slow", "adverse0", 0)}
+@pytest.fixture(scope="module")
+def rows():
+    return sc.proof_rows(sc.PROOF)
 
 
+def test_the_bench_gates_what_the_test_says():
+    """The kept report is judged by the bench's limit and list of misses: they are this test's."""
+    assert sc.NEED == pytest.approx(NEED, abs=1e-12) and set(sc.MISSES) == MISSES
+    assert set(sc.MATRIX) == {(c, p, r) for c in ("typ", "slow") for p, r in sc.READS}
+
+
+# --- (a), (b): the kept report ------------------------------------------------------------------
+def test_report_is_current():
+    proof.check_current(sc.PROOF, sc.inputs_digest())
+
+
+def test_every_read_of_the_report_meets_its_gate(rows):
+    assert not sc.gate_faults(rows, MISSES, NEED), sc.gate_faults(rows, MISSES, NEED)
+
+
+# --- (c): the reads that decide the gates, run again --------------------------------------------
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-@pytest.mark.parametrize("pat,read", sc.READS)
-def test_margin(sa_pex, corner, pat, read):
+def test_least_margin_read_gives_the_reports_figures(sa_pex, rows, corner):
+    key = sc.least_margin(rows, corner, MISSES)
+    v = sc.col_read(*key)
+    assert not sc.mismatches(v, rows[key]), (key, sc.mismatches(v, rows[key]))
+    assert sc.ok(v, key[2], NEED), (key, v)
+
+
+@pytest.mark.parametrize("corner,pat,read", sorted(MISSES))
+def test_missed_read_still_misses(sa_pex, rows, corner, pat, read):
     v = sc.col_read(corner, pat, read)
-    ok = v["decision"] == read and v["margin"] > NEED
-    if (corner, pat, read) in MISSES:
-        assert not ok, f"{corner} {pat} {read} now passes ({v['margin'] * 1e3:.0f} mV): its row of reports/unmet.md goes"
-    else:
-        assert ok, (v["margin"], v)
+    assert not sc.mismatches(v, rows[(corner, pat, read)]), sc.mismatches(v, rows[(corner, pat, read)])
+    assert not sc.ok(v, read, NEED), f"{corner} {pat} {read} now passes ({v['margin'] * 1e3:.0f} mV): its row of reports/unmet.md goes"
 
 
+# --- (d): damaged copies ------------------------------------------------------------------------
 def test_dl_ref_swapped_fails(sa_pex, tmp_path):
-    """Deliberate test bug: the sense amp's DL and REF pins swapped in a copy of its extracted
-    netlist (swap_dl_ref); the column read's margin check must fail."""
-    job = sc.col_job("typ", "checker", 1, tag="_swap")
+    """Deliberate test bug: the sense amp's DL and REF pins swapped (swap_dl_ref) in a copy of its
+    extracted netlist; the column read's margin check must fail."""
+    corner, pat, read = DAMAGE_READ
+    job = sc.col_job(corner, pat, read, tag="_swap")
     job["netlists"] = damaged("gd_senseamp", swap_dl_ref, tmp_path, job["netlists"])
-    v = sc.col_values(run_deck(**job), "typ", 1)
-    assert not sc.ok(v, 1, NEED), v
+    v = sc.col_values(run_deck(**job), corner, read)
+    assert not sc.ok(v, read, NEED), v
 
 
 def test_reference_at_wrong_level_fails(sa_pex):
     """Deliberate test bug: REF held at VDD in a copy of the deck (ref_held_at_vdd: a dummy column
     that never discharges): a 0, whose DL sags by neighbour coupling and kickback, is no longer read
     with margin."""
-    job = sc.col_job("typ", "checker", 0, tag="_refvdd")
+    corner, pat, read = DAMAGE_READ
+    assert read == 0
+    job = sc.col_job(corner, pat, read, tag="_refvdd")
     job["deck"] = ref_held_at_vdd(job["deck"])
-    v = sc.col_values(run_deck(**job), "typ", 0)
-    assert not sc.ok(v, 0, NEED), v
+    v = sc.col_values(run_deck(**job), corner, read)
+    assert not sc.ok(v, read, NEED), v
 
 
 def test_right_reference_passes_the_same_read(sa_pex):
-    """The same read with the dummy column passes: the failure above is the reference's."""
-    v = sc.col_read("typ", "checker", 0)
-    assert sc.ok(v, 0, NEED), v
+    """The read of both damaged copies, undamaged, passes: their failures are the damage's."""
+    v = sc.col_read(*DAMAGE_READ)
+    assert sc.ok(v, DAMAGE_READ[2], NEED), v
+
+
+# --- (e): a report that cannot prove anything ---------------------------------------------------
+def verdict(path, today: str) -> list[str]:
+    """What CI makes of a kept report: ProofError if it is stale or cannot be read, else its gate
+    faults (none for a report that proves the gate)."""
+    proof.check_current(path, today)
+    return sc.gate_faults(sc.proof_rows(path), MISSES, NEED)
+
+
+def _row_line(text: str, key) -> str:
+    c, p, r = key
+    (ln,) = [ln for ln in text.splitlines() if ln.startswith(f"| {c} | {p} | {r} |")]
+    return ln
+
+
+def _cell(line: str, column: str, new: str) -> str:
+    cells = line.strip().strip("|").split("|")
+    cells[sc.PROOF_COLUMNS.index(column)] = f" {new} "
+    return "|" + "|".join(cells) + "|"
+
+
+def _drop_column(text: str, column: str) -> str:
+    i = sc.PROOF_COLUMNS.index(column)
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("|"):
+            cells = ln.strip().strip("|").split("|")
+            ln = "|" + "|".join(cells[:i] + cells[i + 1:]) + "|"
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+# garble -> what the refusal must name (a ProofError's message, or one of the gate faults)
+GARBLES = {"report missing": "no such report", "digest stale": "made from other inputs",
+           "digest line gone": "no inputs digest line", "run line gone": "no run line",
+           "heading renamed": "no section", "a row cut": "missing", "a row twice": "the read twice",
+           "a NaN cell": "not a finite number", "a dash cell": "is no number", "a column gone": "has columns",
+           "a column renamed": "has columns", "a row short": "cells in a table of", "decision unknown": "decision 'yes'",
+           "verdict flipped": "states pass yes", "limit changed": "need 60.0 mV", "table emptied": "an empty table"}
+
+
+@pytest.mark.parametrize("garble", GARBLES)
+def test_garbled_report_fails(tmp_path, garble):
+    """Deliberate test bug: copies of reports/column_proof.md missing, stale, cut or garbled (the
+    digest, run line or heading gone, a row cut or twice, a NaN or dash for a figure, a column gone
+    or renamed, a row short, an unknown decision, a verdict its figures do not give, another limit,
+    no rows). Each is a ProofError or a gate fault naming what is wrong, never a pass."""
+    text = sc.PROOF.read_text()
+    today = proof.stated(sc.PROOF).digest
+    assert not verdict(sc.PROOF, today)
+    least = sc.least_margin(sc.proof_rows(sc.PROOF), "typ", MISSES)
+    row = _row_line(text, least)
+    miss = _row_line(text, sorted(MISSES)[0])
+    table = [ln for ln in text.splitlines() if ln.startswith("|")]
+    bad = {
+        "report missing": None,
+        "digest stale": lambda: text.replace(today, "0" * 40),
+        "digest line gone": lambda: re.sub(rf"^{re.escape(proof.DIGEST_LINE)}.*\n", "", text, flags=re.M),
+        "run line gone": lambda: re.sub(rf"^{re.escape(proof.RUN_LINE)}.*\n", "", text, flags=re.M),
+        "heading renamed": lambda: text.replace(f"## {sc.PROOF_HEADING}\n", "## Some reads\n"),
+        "a row cut": lambda: text.replace(row + "\n", ""),
+        "a row twice": lambda: text.replace(row, row + "\n" + row),
+        "a NaN cell": lambda: text.replace(row, _cell(row, "margin mV", "nan")),
+        "a dash cell": lambda: text.replace(row, _cell(row, "REF regen V", "-")),
+        "a column gone": lambda: _drop_column(text, "margin mV"),
+        "a column renamed": lambda: text.replace("| margin mV |", "| margin |", 1),
+        "a row short": lambda: text.replace(row, row.rsplit("|", 2)[0] + "|"),
+        "decision unknown": lambda: text.replace(row, _cell(row, "decision", "yes")),
+        "verdict flipped": lambda: text.replace(miss, _cell(miss, "pass", "yes")),
+        "limit changed": lambda: text.replace(row, _cell(row, "need mV", "60.0")),
+        "table emptied": lambda: text.replace("\n".join(table[2:]) + "\n", ""),
+    }[garble]
+    path = tmp_path / "column_proof.md"
+    if bad is not None:
+        new = bad()
+        assert new != text, garble
+        path.write_text(new)
+    try:
+        said = " ".join(verdict(path, today))
+    except ProofError as e:
+        said = str(e)
+    assert GARBLES[garble] in said, f"{garble}: {said or 'read as a proof'}"
+
+
+# --- (c), (f): the limits, one row among many, the comparison's tolerance -----------------------
+def _with(row, **values):
+    v = {**row.values, **values}
+    return dataclasses.replace(row, values=v, verdict=sc.ok(v, row.read, NEED))
+
+
+def test_margin_just_past_and_inside_the_limit(rows):
+    """Deliberate test bug: copies of the kept rows with the margin moved to 1 mV under 3 sigma,
+    to 3 sigma itself (the gate is strictly above) and 0.1 mV over, each row in turn. Under and at
+    fail; over passes, and for a read of MISSES the other way round (it must still miss)."""
+    for key, row in rows.items():
+        for margin, passes in ((NEED - 1e-3, False), (NEED, False), (NEED + 0.1e-3, True)):
+            faults = sc.gate_faults({**rows, key: _with(row, margin=margin, decision=key[2])}, MISSES, NEED)
+            expect_fault = passes if key in MISSES else not passes
+            assert bool(faults) == expect_fault, (key, margin, faults)
+            assert all(str(key) in f for f in faults), faults
+
+
+def test_wrong_or_no_decision_fails_with_any_margin(rows):
+    """Deliberate test bug: copies of the kept rows with the decision wrong or unresolved and the
+    margin 100 mV over the limit: each is a miss."""
+    for key, row in rows.items():
+        if key in MISSES:
+            continue
+        for dec in (1 - key[2], -1):
+            faults = sc.gate_faults({**rows, key: _with(row, margin=NEED + 0.1, decision=dec)}, MISSES, NEED)
+            assert faults and all(str(key) in f for f in faults), (key, dec, faults)
+
+
+def test_one_failing_row_among_passing_ones_is_named(rows):
+    """Deliberate test bug: one kept row at a time moved 1 mV under the limit, the others as
+    kept: exactly that row is named."""
+    for key, row in rows.items():
+        if key in MISSES:
+            continue
+        faults = sc.gate_faults({**rows, key: _with(row, margin=NEED - 1e-3)}, MISSES, NEED)
+        assert len(faults) == 1 and str(key) in faults[0], (key, faults)
+
+
+def test_least_margin_in_either_order(rows):
+    """The read that decides a corner is the least margin whatever the order of the rows: the
+    kept rows forward and reversed, and each row in turn made the least (placed first and last)."""
+    for corner in ("typ", "slow"):
+        mine = [k for k in rows if k[0] == corner and k not in MISSES]
+        want = min(mine, key=lambda k: rows[k].values["margin"])
+        assert sc.least_margin(rows, corner, MISSES) == want
+        assert sc.least_margin(dict(reversed(list(rows.items()))), corner, MISSES) == want
+        for k in mine:
+            low = {**rows, k: _with(rows[k], margin=rows[want].values["margin"] - 1e-3)}
+            for order in (list(low.items()), list(reversed(list(low.items())))):
+                assert sc.least_margin(dict(order), corner, MISSES) == k
+        # a read of MISSES (lower still at slow) never decides the passing gate
+        assert want not in MISSES
+
+
+def test_comparison_catches_a_changed_figure(rows):
+    """Deliberate test bug: a kept row compared with figures changed from it: within the tolerance
+    (0.9 mV, 1.9 ps) it matches; 1.1 mV or 2.1 ps off, the margin doubled or of the other sign, the
+    decision flipped, or another read's figures (the largest margin for the least) do not."""
+    key = sc.least_margin(rows, "typ", MISSES)
+    row = rows[key]
+    most = max((k for k in rows if k[0] == "typ"), key=lambda k: rows[k].values["margin"])
+    v = dict(row.values)
+    assert not sc.mismatches(v, row)
+    assert not sc.mismatches({**v, "margin": v["margin"] + 0.9e-3, "t_read": v["t_read"] + 1.9e-12}, row)
+    changed = [{**v, "margin": v["margin"] + 1.1e-3}, {**v, "dl_res": v["dl_res"] - 1.1e-3},
+               {**v, "t_read": v["t_read"] + 2.1e-12}, {**v, "margin": 2 * v["margin"]},
+               {**v, "margin": -v["margin"]}, {**v, "decision": 1 - key[2]}, dict(rows[most].values)]
+    for c in changed:
+        assert sc.mismatches(c, row), c

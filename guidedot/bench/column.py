@@ -40,6 +40,8 @@ DL), the second is measured: bitline / DL / REF at SAE, margin (REF - DL for a 1
 for a 0), sense amp decision, read time WL 50 % -> Q or QB 50 %.
 
 `python -m guidedot.bench.column` prints every number and writes reports/column_read.md.
+`make column-proof` (`--proof`) runs the reads tests/test_34 gates (t_sae = T_SAE) and keeps them in
+reports/column_proof.md with the digest of their inputs (proof_inputs).
 """
 from __future__ import annotations
 
@@ -133,9 +135,22 @@ def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Pa
     flattened first (pexwrap.extract(flat=True): every leaf's wiring with its own capacitance),
     or the tiled CDL; cached by content in build/sim_column/. Returns the file (subckt
     `col_<hash>` for gd_colmux4, `colp_<hash>` for gd_colmux4p)."""
-    from guidedot.signoff.abutment import col_labels, col_net
     from guidedot.signoff.pexwrap import extract
     from guidedot.tile import tile_layout, tile_netlist
+
+    name, grid, labels, net = _stack(bits, mux)
+    cdl = cache.once(BUILD / f"{name}.cdl",
+                     lambda tmp: tmp.write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels])))
+    if not pex:
+        return cdl
+    gds = cache.once(BUILD / f"{name}.gds", lambda tmp: write_gds(tile_layout(name, grid, labels), tmp))
+    return cache.once(BUILD / f"{name}.flat.kpex.spice",
+                      lambda tmp: extract(gds, name, cdl, tmp, BUILD / f"{name}.kpex.log", flat=True))
+
+
+def _stack(bits: list[list[int]], mux: str = MUX) -> tuple[str, list[list[str]], list, object]:
+    """(subckt name, grid, labels, net rule) of the stack with these bits over `mux`."""
+    from guidedot.signoff.abutment import col_labels, col_net
 
     full = bits if len(bits) == ROWS + 1 else bits + [[0] * (4 * MUXES)]
     if mux == "gd_colmux4":
@@ -145,14 +160,7 @@ def stack_netlist(bits: list[list[int]], pex: bool = True, mux: str = MUX) -> Pa
     grid = stack_grid(full, mux)
     # the leaf cells' layouts and CDLs are part of the key: a changed cell is extracted anew
     name = f"{name_of}_{hashlib.sha1(key.encode() + _leaf_digest(grid)).hexdigest()[:10]}"
-    labels = labels_of(grid)
-    cdl = cache.once(BUILD / f"{name}.cdl",
-                     lambda tmp: tmp.write_text(tile_netlist(name, grid, net, [lb[0] for lb in labels])))
-    if not pex:
-        return cdl
-    gds = cache.once(BUILD / f"{name}.gds", lambda tmp: write_gds(tile_layout(name, grid, labels), tmp))
-    return cache.once(BUILD / f"{name}.flat.kpex.spice",
-                      lambda tmp: extract(gds, name, cdl, tmp, BUILD / f"{name}.kpex.log", flat=True))
+    return name, grid, labels_of(grid), net
 
 
 def _leaf_digest(grid: list[list[str]]) -> bytes:
@@ -380,19 +388,239 @@ def ok(v: dict[str, float], read: int, need: float) -> bool:
     return v["decision"] == read and v["margin"] > need
 
 
+# --- the kept proof: reports/column_proof.md ------------------------------------------------
+# `make column-proof` runs every read test_34 gates (both corners, every pattern and read value,
+# t_sae = T_SAE) and keeps their figures with the digest of every input; CI checks the digest,
+# every row against its gate, and runs again the reads that decide the gates (tests/test_34).
+OFFSET_SIGMA = 21.9e-3    # sense amp offset sigma, 100-sample MC on kpex (reports/column_read.md)
+NEED = 3 * OFFSET_SIGMA   # a read passes with the right decision and DL - REF above this
+MATRIX = [(c, p, r) for c in ("typ", "slow") for p, r in READS]
+# Reads that miss on the flat extraction: each is a row of reports/unmet.md ("Column read
+# margin ..."); they stay in the matrix and must still miss while that row stands.
+MISSES = frozenset({("slow", "adverse0", 0)})
+PROOF = ROOT / "reports" / "column_proof.md"
+PROOF_COMMAND = "make column-proof"
+PROOF_HEADING = "Every read"
+# (value key, column, scale to the unit of the column, decimals)
+FIGURES = (("bl_wl", "BL at WL V", 1, 4), ("bl_swing", "BL swing V", 1, 4), ("dl_wl", "DL at WL V", 1, 4),
+           ("dl_sae", "DL at SAE V", 1, 4), ("ref_sae", "REF at SAE V", 1, 4),
+           ("margin_sae", "margin at SAE mV", 1e3, 1), ("dl_res", "DL regen V", 1, 4),
+           ("ref_res", "REF regen V", 1, 4), ("margin", "margin mV", 1e3, 1))
+PROOF_COLUMNS = ("corner", "pattern", "read", "t_sae ps", *(f[1] for f in FIGURES), "need mV", "decision",
+                 "WL->Q ps", "pass")
+# A read run again must give the report's figures within these: the same deck gives the same
+# numbers (printed to 0.1 mV / 0.1 ps), another machine's rounding stays far inside; a factor 2,
+# a swapped sign or another read's figures (the least margin is 62..80 mV, the largest 231) do not.
+TOL_V = 1.0e-3
+TOL_T = 2.0e-12
+DECISIONS = {"1": 1, "0": 0, "none": -1}
+
+
+def proof_inputs(tmp: Path) -> list:
+    """What the kept figures are made from: the bench (this file, the runner), the deck, the layout
+    and schematic of every stack and of the sense amp (GDS written byte-stable by write_gds into
+    `tmp`, the CDL with its leaf CDLs), the extractor (pexwrap's flattening and kpex's version) and
+    the kit's models and ngspice. The extractions themselves are not read: they are made from these."""
+    from importlib.metadata import version
+
+    from guidedot.cells import CELLS
+    from guidedot.signoff import pexwrap
+    from guidedot.tile import CDL_DIR, leaf, tile_layout, tile_netlist
+
+    from guidedot.bench import spice
+
+    items: list = [Path(__file__), Path(spice.__file__), Path(pexwrap.__file__), spice.SIM / "col_read.sp"]
+    leaves = set()
+    # every stack the matrix reads (checker's bits are the same for both read values)
+    stacks = {repr(b): b for b in [pattern(p, r)[0] for p, r in READS] + [ref_bits_for(REFCELLS)]}
+    for bits in stacks.values():
+        name, grid, labels, net = _stack(bits, MUX)
+        gds = tmp / f"{name}.gds"
+        write_gds(tile_layout(name, grid, labels), gds)
+        # the CDL names its leaves by absolute path: keyed by the leaf files' content instead
+        cdl = tile_netlist(name, grid, net, [lb[0] for lb in labels]).replace(f"{CDL_DIR}/", "views/cdl/")
+        items += [name, gds, cdl]
+        leaves |= {leaf(e)[0] for row in grid for e in row}
+    items += [CDL_DIR / f"{n}.cdl" for n in sorted(leaves)]
+    sa = tmp / "gd_senseamp.gds"
+    write_gds(CELLS["gd_senseamp"](), sa)
+    items += [sa, CDL_DIR / "gd_senseamp.cdl", f"klayout-pex {version('klayout-pex')}", *spice.simulator_inputs()]
+    return items
+
+
+def inputs_digest() -> str:
+    """The digest the kept report must state to be today's (proof_inputs)."""
+    import tempfile
+
+    from guidedot.bench import proof
+
+    with tempfile.TemporaryDirectory() as d:
+        return proof.digest(proof_inputs(Path(d)))
+
+
+@dataclass(frozen=True)
+class ProofRow:
+    corner: str
+    pattern: str
+    read: int
+    t_sae: float
+    values: dict          # as col_values gives them (V, s; 'decision' 1 / 0 / -1; 't_read' if resolved)
+    need: float
+    verdict: bool         # the report's pass column
+
+
+def proof_cells(corner: str, pat: str, read: int, v: dict[str, float], need: float = NEED) -> list[str]:
+    """A read's row of the kept table."""
+    dec = {1: "1", 0: "0", -1: "none"}[int(v["decision"])]
+    tr = f"{v['t_read'] * 1e12:.1f}" if v.get("t_read") is not None and dec != "none" else "none"
+    return [corner, pat, str(read), f"{T_SAE * 1e12:.0f}",
+            *(f"{v[k] * scale:.{dec_}f}" for k, _, scale, dec_ in FIGURES),
+            f"{need * 1e3:.1f}", dec, tr, "yes" if ok(v, read, need) else "NO"]
+
+
+def proof_rows(report: Path = PROOF) -> dict[tuple[str, str, int], ProofRow]:
+    """The kept table, read strictly: (corner, pattern, read) -> ProofRow. A missing report,
+    heading or column, a cell that is no number (a dash, NaN), an unknown corner, pattern,
+    decision or verdict, a read twice: ProofError naming the file."""
+    from guidedot.bench import proof
+
+    if not Path(report).is_file():
+        raise proof.ProofError(f"{report}: no such report (run `{PROOF_COMMAND}`)")
+    out: dict[tuple[str, str, int], ProofRow] = {}
+    for cells in proof.table(report, PROOF_HEADING, PROOF_COLUMNS):
+        where = f"{report}: row {cells['corner']} {cells['pattern']} {cells['read']}"
+        if cells["corner"] not in SUPPLY or cells["pattern"] not in PATTERNS or cells["read"] not in ("0", "1"):
+            raise proof.ProofError(f"{where}: no read of the bench")
+        if cells["decision"] not in DECISIONS or cells["pass"] not in ("yes", "NO"):
+            raise proof.ProofError(f"{where}: decision '{cells['decision']}', pass '{cells['pass']}'")
+        key = (cells["corner"], cells["pattern"], int(cells["read"]))
+        if key in out:
+            raise proof.ProofError(f"{where}: the read twice")
+        v: dict = {k: proof.number(cells[col], f"{where}, {col}") / scale for k, col, scale, _ in FIGURES}
+        v["decision"] = DECISIONS[cells["decision"]]
+        # no read time only where the amp did not resolve
+        if cells["WL->Q ps"] != "none" or cells["decision"] != "none":
+            v["t_read"] = proof.number(cells["WL->Q ps"], f"{where}, WL->Q ps") * 1e-12
+        out[key] = ProofRow(*key, proof.number(cells["t_sae ps"], f"{where}, t_sae ps") * 1e-12, v,
+                            proof.number(cells["need mV"], f"{where}, need mV") * 1e-3, cells["pass"] == "yes")
+    return out
+
+
+def gate_faults(rows: dict, misses=MISSES, need: float = NEED) -> list[str]:
+    """What keeps the kept table from proving the column read: a read of the matrix missing or one
+    outside it, a row of another t_sae or limit, a verdict other than its figures give, a read that
+    misses (right decision and margin > need) outside `misses`, one of `misses` that passes."""
+    bad = [f"{k}: missing" for k in MATRIX if k not in rows]
+    bad += [f"{k}: not a read of the matrix" for k in rows if k not in MATRIX]
+    for k, r in rows.items():
+        if abs(r.t_sae - T_SAE) > 0.5e-12 or abs(r.need - need) > 0.05e-3:
+            bad.append(f"{k}: t_sae {r.t_sae * 1e12:.1f} ps, need {r.need * 1e3:.1f} mV "
+                       f"(the gate: {T_SAE * 1e12:.0f} ps, {need * 1e3:.1f} mV)")
+        good = ok(r.values, k[2], need)
+        if r.verdict != good:
+            bad.append(f"{k}: states pass {'yes' if r.verdict else 'NO'}, its figures give {'yes' if good else 'NO'}")
+        if k in misses and good:
+            bad.append(f"{k}: now passes ({r.values['margin'] * 1e3:.1f} mV): its row of reports/unmet.md goes")
+        elif k not in misses and not good:
+            bad.append(f"{k}: misses (decision {r.values['decision']}, margin {r.values['margin'] * 1e3:.1f} mV "
+                       f"against {need * 1e3:.1f})")
+    return bad
+
+
+def least_margin(rows: dict, corner: str, misses=MISSES) -> tuple[str, str, int]:
+    """The passing read of `corner` with the least margin (the one that decides the corner's
+    gate); ties go to the first key in sorted order, whatever the order of `rows`."""
+    keys = sorted(k for k in rows if k[0] == corner and k not in misses)
+    if not keys:
+        from guidedot.bench import proof
+        raise proof.ProofError(f"no passing read of {corner} in the kept table")
+    return min(keys, key=lambda k: rows[k].values["margin"])
+
+
+def mismatches(v: dict[str, float], row: ProofRow) -> list[str]:
+    """A read run again against its kept row: each figure within TOL_V (WL->Q within TOL_T), the
+    same decision."""
+    bad = [f"{col}: report {row.values[k] * scale:.4g}, run {v[k] * scale:.4g}"
+           for k, col, scale, _ in FIGURES if not abs(v[k] - row.values[k]) <= TOL_V]
+    if int(v["decision"]) != row.values["decision"]:
+        bad.append(f"decision: report {row.values['decision']}, run {int(v['decision'])}")
+    a = v.get("t_read") if int(v["decision"]) != -1 else None    # as proof_cells writes it
+    b = row.values.get("t_read")
+    if (a is None) != (b is None) or (a is not None and not abs(a - b) <= TOL_T):
+        bad.append(f"WL->Q: report {b}, run {a}")
+    return bad
+
+
+def write_proof(report: Path, jobs: int) -> list[str]:
+    """Run the matrix (at most `jobs` ngspice at once), write the kept report; its gate faults."""
+    from guidedot.bench import proof
+    from guidedot.bench.macro_read import commit
+
+    from concurrent.futures import ThreadPoolExecutor
+
+    today = inputs_digest()
+    t0 = time.time()
+    for _, p, r in MATRIX:        # kpex one stack at a time (runs must not share a directory)
+        stack_netlist(pattern(p, r)[0])
+        stack_netlist(ref_bits_for(REFCELLS))
+    with ThreadPoolExecutor(jobs) as ex:
+        runs = list(ex.map(lambda k: run_deck(**col_job(*k)), MATRIX))
+    res = [col_values(run, c, r) for run, (c, _, r) in zip(runs, MATRIX)]
+    seconds = time.time() - t0
+    lines = [proof.head(
+        "Column read: every read the CI gates, kept by digest", PROOF_COMMAND, commit(report), today,
+        "One sense amp's 64 bits on the flat kpex extraction of the tiled column stack (gd_colmux4p), REF from "
+        f"the dummy column (MERGE {MERGE}, REFCELLS {REFCELLS}, shared by {NSHARE} sense amps), SAE "
+        f"{T_SAE * 1e12:.0f} ps after the wordline: guidedot/bench/column.py, sim/col_read.sp. "
+        "reports/column_read.md tells how the bench came to be; this file keeps the figures tests/test_34 "
+        "checks. Generated; do not edit by hand."),
+        f"## {PROOF_HEADING}", "",
+        "| " + " | ".join(PROOF_COLUMNS) + " |", "|" + "---|" * len(PROOF_COLUMNS)]
+    lines += ["| " + " | ".join(proof_cells(c, p, r, v)) + " |" for (c, p, r), v in zip(MATRIX, res)]
+    rows = {k: v for k, v in zip(MATRIX, res)}
+    worst = {c: min((k for k in MATRIX if k[0] == c and k not in MISSES), key=lambda k: rows[k]["margin"])
+             for c in SUPPLY if any(k[0] == c for k in MATRIX)}
+    lines += ["", "## How the gate is read", "",
+              f"A read passes with the right decision (Q / QB settled apart past 90 / 10 % of VDD) and margin > need "
+              f"= 3 x the sense amp's offset sigma {OFFSET_SIGMA * 1e3:.1f} mV (100-sample Monte Carlo, "
+              f"reports/column_read.md). Margin: DL - REF (a 0) or REF - DL (a 1) {T_RES * 1e12:.0f} ps after SAE "
+              "50 %, while the amp regenerates. VDD 1.2 V typ (25 C), 1.08 V slow (125 C).",
+              "Reads that miss and stay rows of reports/unmet.md: "
+              + ", ".join(f"{c} {p} read {r}" for c, p, r in sorted(MISSES)) + ".",
+              "CI (tests/test_34_column_read.py) runs again the passing read of least margin of each corner ("
+              + ", ".join(f"{c}: {k[1]} read {k[2]}, {rows[k]['margin'] * 1e3:.1f} mV" for c, k in worst.items())
+              + ") and every read that misses, and compares each figure with this table within "
+              f"{TOL_V * 1e3:.0f} mV ({TOL_T * 1e12:.0f} ps for WL->Q).",
+              f"The run: {len(MATRIX)} reads, {seconds:.0f} s wall with {jobs} ngspice at a time (the stacks "
+              "extracted first, one at a time; a read or extraction already made is taken from build/); ngspice "
+              f"took {sum(run.seconds for run in runs):.0f} s over the {len(MATRIX)} reads when each ran "
+              f"({min(run.seconds for run in runs):.0f}..{max(run.seconds for run in runs):.0f} s a read, "
+              "kept with its result)."]
+    report.write_text("\n".join(lines) + "\n")
+    return gate_faults(proof_rows(report))
+
+
 def main(argv=None) -> int:
     """Run the reads and write their table into the report between the markers
     <!-- table:MUX --> and <!-- end table --> (the text around them is kept)."""
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--t-sae", type=float, nargs="+", default=[0.16e-9, 0.19e-9])
     ap.add_argument("--mux", default=MUX, choices=["gd_colmux4p", "gd_colmux4"])
-    ap.add_argument("--offset-sigma", type=float, default=21.9e-3, help="sense amp offset sigma (100-sample MC)")
+    ap.add_argument("--offset-sigma", type=float, default=OFFSET_SIGMA, help="sense amp offset sigma (100-sample MC)")
     ap.add_argument("--report", type=Path, default=ROOT / "reports" / "column_read.md")
+    ap.add_argument("--proof", type=Path, help="run the gated matrix instead and write its kept report here")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     a = ap.parse_args(argv)
+    if a.proof:
+        bad = write_proof(a.proof, a.jobs)
+        print(f"wrote {a.proof}")
+        for b in bad:
+            print(f"gate: {b}", file=sys.stderr)
+        return 1 if bad else 0
     t0 = time.time()
     jobs = [(c, p, r, dict(t_sae=ts, tag=f"_{ts * 1e12:.0f}", mux=a.mux)) for c in ("typ", "slow") for ts in a.t_sae
             for p, r in READS]
-    res = run_set(jobs)
+    res = run_set(jobs, a.jobs)
     need = 3 * a.offset_sigma
     lines = [f"`python -m guidedot.bench.column --mux {a.mux}`: {len(jobs)} runs, {time.time() - t0:.0f} s. "
              f"VDD {SUPPLY['typ']} / {SUPPLY['slow']} V (typ / slow). REF: dummy column, {MERGE} bitlines merged "

@@ -10,6 +10,9 @@ REF; gd_senseamp from its own kpex netlist. guidedot/bench/column.py, sim/col_re
 Sense amp offset: 100-sample Monte Carlo (kpex, mos_tt_mismatch, REF 0.95 V): sigma 21.9 mV,
 3 sigma = 66 mV.
 
+The reads CI gates (t_sae 190 ps, typ and slow) are kept, with the run and the digest of their inputs, in
+reports/column_proof.md (`make column-proof`); the tables here are the bench's history and sweeps.
+
 ## The macro's sense instant and the offset budget since the replica timer (commit 5019c0f)
 
 This bench times SAE 190 ps after the wordline, as the fixed-chain timer did; the macro now fires
