@@ -60,11 +60,13 @@ def leaf_drc(gds, abut):
     return drc_cells(layouts, run_root(BUILD / "drc_gallery"))
 
 
-# The longest modules first (kpex of the extracted macro and the column stacks, the macro read-backs, characterization,
-# the safety matrix, the routed block), so that no worker is left with one of them at the end.
-LONG_FIRST = ("test_16_macro_extracted.py", "test_34_column_read.py", "test_14_macro_corners.py", "test_13_macro_read.py", "test_41_liberty.py", "test_20_safety.py", "test_42_char_seq.py",
-              "test_50_block.py", "test_33_wldrv.py", "test_37_wldrvclk.py", "test_38_wldrvclkh.py", "test_31_senseamp.py",
-              "test_30_column_cells.py", "test_36_restorer_study.py", "test_07_areg.py")
+# The longest modules first (the flat kpex of the adverse macro and its reads, the column stacks,
+# the macro read-backs, characterization, the safety matrix, the routed block), so that no worker
+# is left with one of them at the end.
+LONG_FIRST = ("test_16_macro_extracted.py", "test_34_column_read.py", "test_14_macro_corners.py", "test_13_macro_read.py",
+              "test_08_ctrl.py", "test_41_liberty.py", "test_20_safety.py", "test_42_char_seq.py", "test_50_block.py",
+              "test_31_senseamp.py", "test_07_areg.py", "test_36_restorer_study.py", "test_38_wldrvclkh.py",
+              "test_30_column_cells.py", "test_37_wldrvclk.py")
 
 
 def pytest_collection_modifyitems(items):
