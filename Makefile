@@ -185,6 +185,12 @@ readback-extracted: $(VENV)/.done
 	  --jobs $(JOBS) --report reports/readback_extracted.md
 	$(PY) -m guidedot.bench.sense_margin $(EXTRACTED_64) --netlist pex --covering --corners typ slow \
 	  --jobs $(JOBS) --report reports/readback_extracted.md
+# make read-proof -> reports/read_proof.md: the reads too long for every CI run (the 64x16's covering
+#   reads on its CDL, the flat-extracted adverse macro's), one part per read, with the digest of every
+#   input; CI checks the digest and every row and makes the deciding parts again (tests 14, 16)
+.PHONY: read-proof
+read-proof: cells
+	$(PY) -m guidedot.bench.read_proof --jobs $(JOBS)
 readback: $(VENV)/.done
 	$(PY) -m guidedot.bench.macro_read $(CONFIG) --corner $(CORNER) --netlist $(NETLIST) --period $(PERIOD) \
 	  --report $(BUILD)/readback/$(basename $(notdir $(CONFIG)))_$(CORNER).md
@@ -208,17 +214,20 @@ mc: $(VENV)/.done
 sizing: $(VENV)/.done
 	$(PY) -m guidedot.bench.sizing $(SIM_ARGS) --out $(BUILD)/sim/sizing.md
 
-# Clocked wordline drivers on their kpex netlists (16-row bank, typ/slow/fast): the table of
-# reports/wldrv_clk.md is written to build/sim/wldrvclk_table.md
+# Wordline drivers of the 7.56 row on their kpex netlists: the clocked ones in the 16-row bank and
+# the static ones alone, every corner and load; writes the kept report reports/wldrv_clk.md (run,
+# inputs digest, figures), which tests 33 and 37 check and partly run again. Each bench makes the
+# kpex netlists it needs.
 .PHONY: wldrvclk
-wldrvclk: pex
-	$(PY) -m guidedot.bench.restorer --cands gd_wldrvclk_1 gd_wldrvclk_2 --jobs $(JOBS) --out $(BUILD)/sim/wldrvclk_table.md
+wldrvclk: cells
+	$(PY) -m guidedot.bench.wldrv --jobs $(JOBS) --report reports/wldrv_clk.md
 
 # Half-row clocked drivers (two wordlines per decoder row) on their kpex netlists, typ/slow/fast:
-# the table of reports/wldrv_clkh.md is written to build/sim/wldrvh_table.md
+# writes the kept report reports/wldrv_clkh.md (run, inputs digest, figures), which test 38 checks
+# and partly runs again.
 .PHONY: wldrvclkh
-wldrvclkh: pex
-	$(PY) -m guidedot.bench.wldrvh --out $(BUILD)/sim/wldrvh_table.md
+wldrvclkh: cells
+	$(PY) -m guidedot.bench.wldrvh --jobs $(JOBS) --report reports/wldrv_clkh.md
 
 # Address / chip-select register gd_areg on its kpex netlist (typ/slow/fast): the table of
 # reports/areg.md is written to build/sim/areg_table.md
@@ -282,3 +291,18 @@ $(BUILD)/block/gd_block.ok: block/gd_block.v block/flow.tcl block/write_cdl.tcl 
 	$(PY) -m guidedot.signoff.kit lvs gd_block --deep --gds $(BUILD)/block/gd_block.gds --cdl $(BUILD)/block/gd_block.cdl \
 	  --run-dir $(BUILD)/block/lvs
 	touch $@
+
+# Column read, every read tests/test_34 gates (typ and slow, every pattern and read value; kpex
+# of the column stacks, then ngspice, JOBS at once): reports/column_proof.md with the run and the
+# digest of its inputs. CI checks the digest and every row, and runs again the deciding reads.
+.PHONY: column-proof
+column-proof: cells
+	$(PY) -m guidedot.bench.column --proof reports/column_proof.md --jobs $(JOBS)
+
+# Read control, every bench tests/test_08 gates (the timer sequence, colsel and rowctl at typ / slow /
+# fast, iref at each corner and VDD point; kpex of the control cells, then ngspice, JOBS at once):
+# reports/ctrl.md with the run and the digest of its inputs. CI checks the digest and every figure,
+# and runs again the timer at the corner of least margin and the short benches.
+.PHONY: ctrl-proof
+ctrl-proof: cells
+	$(PY) -m guidedot.bench.ctrl --report reports/ctrl.md --jobs $(JOBS)

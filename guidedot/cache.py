@@ -68,10 +68,22 @@ def pex_netlists(cells) -> dict[str, Path]:
     return {c: pex_netlist(c) for c in cells}
 
 
+def pex_rule(makefile: Path = ROOT / "Makefile") -> str:
+    """The Makefile's rule that extracts a cell (target line and recipe: kpex's options, the
+    wrapper): an input of every extracted figure, where the rest of the Makefile is not."""
+    lines = makefile.read_text().splitlines()
+    at = [i for i, ln in enumerate(lines) if ln.startswith("$(BUILD)/pex/%.spice:")]
+    if len(at) != 1:
+        raise RuntimeError(f"{makefile}: {len(at)} rules for $(BUILD)/pex/%.spice, not one")
+    end = next((i for i in range(at[0] + 1, len(lines)) if not lines[i].startswith("\t")), len(lines))
+    return "\n".join(lines[at[0]:end])
+
+
 def pex_inputs(cells) -> list:
     """What the cells' kpex netlists are made from, for the digest of a committed result: each
-    cell's GDS (written the same, byte for byte, for the same layout), its CDL, the wrapper and
-    kpex's version. A committed result is keyed on its inputs, never on a file a run built."""
+    cell's GDS (written the same, byte for byte, for the same layout), its CDL, the Makefile's
+    extraction rule, the wrapper and the kpex and KLayout versions. A committed result is keyed
+    on its inputs, never on a file a run built."""
     from importlib.metadata import version
 
     out: list = []
@@ -79,8 +91,8 @@ def pex_inputs(cells) -> list:
         gds = BUILD / "gds" / f"{c}.gds"
         if not gds.is_file():
             raise FileNotFoundError(f"{gds}: not built (make cells): a digest needs the layout")
-        out += [gds, ROOT / "views" / "cdl" / f"{c}.cdl"]
-    return out + [ROOT / "guidedot" / "signoff" / "pexwrap.py", version("klayout-pex")]
+        out += [c, gds, ROOT / "views" / "cdl" / f"{c}.cdl"]
+    return out + [pex_rule(), ROOT / "guidedot" / "signoff" / "pexwrap.py", version("klayout-pex"), version("klayout")]
 
 
 NETLISTS = (".spice", ".cdl", ".sp")

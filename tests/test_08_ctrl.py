@@ -9,13 +9,24 @@
     drivers into their lines and a replica bitline on TBL (a read with CLK high longer than the
     read, one with CLK high 0.3 ns, an edge with CSQ low, a later edge, an edge whose replica no
     wordline discharges); gd_colsel's truth table; gd_rowctl's SE0 / SE1 / RWL;
-    gd_iref's current at VDD 1.08 / 1.2 / 1.32 V and with EN low;
-(d) damaged netlists fail the benches: WIN and SAEF swapped, CSQ ignored, the edge detector made
-    level-sensitive (gd_timer); A0T / A0C swapped (gd_colsel); SE0 / SE1 swapped (gd_rowctl); the
-    EN switch bypassed (gd_iref).
+    gd_iref's current at VDD 1.08 / 1.2 / 1.32 V and with EN low. Every one of them is
+    `make ctrl-proof`, which keeps the figures in reports/ctrl.md with the digest of every input;
+    here that digest is today's, every kept figure meets its limit, and the parts that decide the
+    gates run again and give the kept figures (the timer at the corner of least timing margin,
+    colsel, rowctl and iref at every corner);
+(d) damaged netlists fail the benches, the timer's on the shortest bench that catches each (the
+    undamaged netlists pass the same): WIN and SAEF swapped (read a alone), CSQ ignored (read c
+    alone), the edge detector made level-sensitive (reads a, b) (gd_timer); A0T / A0C swapped
+    (gd_colsel); SE0 / SE1 swapped (gd_rowctl); the EN switch bypassed (gd_iref);
+(e) a kept report missing, stale, cut or garbled fails; (f) figures just past and just inside each
+    limit, one failing among passing ones, the worst found in either order, the comparison's
+    tolerance;
+(g) the driver column's periphery rows by abutment, and the cells beside sg13g2_stdcell cells.
 """
 from __future__ import annotations
 
+
+import re
 
 import gdsfactory as gf
 import klayout.db as db
@@ -23,6 +34,8 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.bench import ctrl as B
+from guidedot.bench import proof
+from guidedot.bench.proof import ProofError
 from guidedot.draw import write_gds
 from guidedot.cells import ctrl, ctrldrv
 from guidedot.signoff.kit import drc, lvs
@@ -148,16 +161,58 @@ def test_iref_riser_cut_fails_lvs(gds, tmp_path):
     assert not _lvs(bad, "gd_iref", tmp_path).matched
 
 
-# --- (c) benches -----------------------------------------------------------------------------
-@pytest.mark.parametrize("corner", CORNERS)
-def test_timer_sequence(nets, corner):
+# --- (c) benches: the kept report, and the part of it CI runs again -----------------------------
+# The full benches (the timer sequence, colsel, rowctl at each corner, iref at each corner and VDD
+# point) are `make ctrl-proof`, which keeps their figures in reports/ctrl.md with the digest of
+# every input. Here: that digest is today's; every figure meets its limit; the timer's full
+# sequence at the corner of least timing margin, colsel, rowctl and iref at every corner (a few
+# seconds each) run again and give the kept figures within ctrl.TOL_T / TOL_V / TOL_I_*.
+# The limits the report is judged by are the bench's; these are the project's (README).
+IREF_TYP, IREF_TOL = 150e-6, 0.10
+IREF_OFF = 10e-9
+
+
+@pytest.fixture(scope="module")
+def kept():
+    return B.proof_values(B.PROOF)
+
+
+def test_the_bench_gates_what_the_test_says():
+    """The kept report is judged by the bench's limits: they are these; the full timer bench is
+    today's reads (the short ones are its first reads at the same times)."""
+    assert (B.IREF_TYP, B.IREF_TOL, B.IREF_OFF) == (IREF_TYP, IREF_TOL, IREF_OFF)
+    assert (B.SAE_MIN_HIGH, B.WIN_EARLY, B.ONE_SHOT_TOL, B.FALLBACK_AFTER) == (150e-12, 50e-12, 0.03, 1.3)
+    assert B.SUPPLY == {"typ": 1.2, "slow": 1.08, "fast": 1.32} and B.IREF_VDD == (1.08, 1.2, 1.32)
+    full = {"a": (1e-9, 2.5e-9), "b": (6e-9, 0.3e-9), "c": (11e-9, 2e-9), "d": (16e-9, 2e-9), "e": (21e-9, 2e-9)}
+    assert list(B.READS) == list(full) and all(B.READS[r] == pytest.approx(full[r], rel=1e-9) for r in full)
+    assert B.CSQ_LOW == pytest.approx((10e-9, 15.5e-9)) and B.T_STOP == pytest.approx(28e-9)
+    for reads in ("a", "ab", "abc"):
+        assert all(B.schedule(reads)[r] == B.READS[r] for r in reads)
+    assert B.schedule("c")["c"][0] == B.READS["a"][0] and B.csq_low("c") == pytest.approx((0.0, 5.5e-9))
+    for bad in ("", "aa", "x", "abcdef"):
+        with pytest.raises(ValueError):
+            B.schedule(bad)
+
+
+def test_report_is_current():
+    proof.check_current(B.PROOF, B.inputs_digest())
+
+
+def test_every_figure_of_the_report_meets_its_limit(kept):
+    assert B.gate_faults(kept, B.PROOF) == []
+
+
+def test_timer_sequence_at_the_tightest_corner(nets, kept):
+    """The full sequence at the corner of the kept figures' least timing margin: the kept figures,
+    every limit met."""
+    corner = B.tightest_corner(kept)
     v = B.timer(corner, nets)
     ps = {k: round(v[k] * 1e12) for k in v if k.endswith("_a")}
     print(f"\ngd_timer {corner}: D1 {ps['d1_a']} D2 {ps['d2_a']} D3 {ps['d3_a']} ps (PCHB_N falls {ps['d0_a']}); "
           f"lines: PCHB off {ps['pch_off_a']}, RWL {ps['rwl_a']}, SE0 {ps['se0_a']}, SAE {ps['sae_a']}..{ps['sae_end_a']}, "
           f"PCHB on {ps['pch_on_a']} ps")
+    assert B.mismatches("timer", v, kept["timer", corner]) == []
     assert B.timer_check(v, B.SUPPLY[corner]) == []
-
 
 
 def _timer_stand_in(edge: float):
@@ -182,61 +237,74 @@ def test_min_clk_high_needs_a_bracket(monkeypatch):
         with pytest.raises(ValueError, match="the bracket holds no edge"):
             B.min_clk_high("typ", lo=50e-12, hi=250e-12)
 
+
 @pytest.mark.parametrize("corner", CORNERS)
-def test_colsel_truth_table(nets, corner):
+def test_colsel_truth_table(nets, kept, corner):
     v = B.colsel(corner, nets)
     print(f"\ngd_colsel {corner}: address -> SELB {[round(v[f't_sel_{i}'] * 1e12) for i in range(1, 5)]} ps")
+    assert B.mismatches("colsel", v, kept["colsel", corner]) == []
     assert B.colsel_check(v, B.SUPPLY[corner]) == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_rowctl_windows(nets, corner):
+def test_rowctl_windows(nets, kept, corner):
     v = B.rowctl(corner, nets)
     print(f"\ngd_rowctl {corner}: WIN -> SE rise/fall {v['t_se_rise_0'] * 1e12:.0f}/{v['t_se_fall_0'] * 1e12:.0f} ps "
           f"(10-90 {v['tr_se_0'] * 1e12:.0f}/{v['tf_se_0'] * 1e12:.0f}), WIN -> RWL far end "
           f"{v['t_rwl_rise_0'] * 1e12:.0f}/{v['t_rwl_fall_0'] * 1e12:.0f} ps")
+    assert B.mismatches("rowctl", v, kept["rowctl", corner]) == []
     assert B.rowctl_check(v, B.SUPPLY[corner]) == []
 
 
-IREF_TYP, IREF_TOL = 150e-6, 0.10
-IREF_OFF = 10e-9
-
-
 @pytest.mark.parametrize("corner", CORNERS)
-def test_iref_current(nets, corner):
-    on = {vdd: B.iref(corner, vdd, nets=nets)["iref"] for vdd in (1.08, 1.2, 1.32)}
-    off = B.iref(corner, 1.32, en=False, nets=nets)
+def test_iref_current(nets, kept, corner):
+    pts = {(vdd, en): B.iref(corner, vdd, en=en, nets=nets) for vdd, en in B.iref_points()}
+    on = {vdd: pts[vdd, True]["iref"] for vdd in B.IREF_VDD}
+    off = pts[B.IREF_VDD[-1], False]
     print(f"\ngd_iref {corner}: IREF {', '.join(f'{v:g} V {i * 1e6:.1f} uA' for v, i in on.items())}; "
           f"EN low {off['iref'] * 1e9:.2f} nA")
-    assert 0 < on[1.08] < on[1.2] < on[1.32]
-    assert off["iref"] < IREF_OFF and off["i_vdd"] < IREF_OFF
-    if corner == "typ":
-        assert abs(on[1.2] - IREF_TYP) < IREF_TOL * IREF_TYP
+    assert B.mismatches("iref", pts, kept["iref", corner]) == []
+    assert B.iref_check(corner, on, off) == []
 
 
-# --- (d) damaged netlists --------------------------------------------------------------------
+# --- (d) damaged netlists, each on the shortest bench that catches it --------------------------
+# The timer's: read a alone (the sequence), read c alone (CSQ low from the start) and reads a, b
+# (the one-shot), at typ; the undamaged netlists pass the same short benches.
+def _cdl_timer(nets):
+    return dict(nets, gd_timer=CDL / "gd_timer.cdl")
+
+
+@pytest.mark.parametrize("reads,netlist", [("a", "kpex"), ("c", "kpex"), ("ab", "cdl")])
+def test_short_timer_bench_passes_undamaged(nets, reads, netlist):
+    """The short benches the damaged timers fail, on the undamaged netlists (gd_timer's CDL for the
+    level-sensitive set, whose device names it edits): every limit they judge is met."""
+    n = _cdl_timer(nets) if netlist == "cdl" else nets
+    v = B.timer("typ", n, tag="_cdl" if netlist == "cdl" else "", reads=reads)
+    assert B.timer_check(v, B.SUPPLY["typ"], reads) == []
+
+
 def test_timer_bench_catches_win_saef_swap(nets, tmp_path):
     """Deliberate test bug: gd_timer's WIN and SAEF swapped in a copy of its netlist (swap_pins);
-    the timer check must find its lines out of order."""
-    v = B.timer("typ", damaged("gd_timer", swap_pins("gd_timer", "WIN", "SAEF"), tmp_path, nets), tag="_swap")
-    assert any("out of order" in p for p in B.timer_check(v, B.SUPPLY["typ"]))
+    on read a alone, the timer check must find its lines out of order."""
+    v = B.timer("typ", damaged("gd_timer", swap_pins("gd_timer", "WIN", "SAEF"), tmp_path, nets), tag="_swap", reads="a")
+    assert any(": in order: " in p for p in B.timer_check(v, B.SUPPLY["typ"], "a"))
 
 
 def test_timer_bench_catches_csq_ignored(nets, tmp_path):
-    """Deliberate test bug: gd_timer's CSQ tied to VDD in a copy of its wrapper (csq_ignored); the
-    timer check must fail read c."""
-    v = B.timer("typ", damaged("gd_timer", csq_ignored, tmp_path, nets), tag="_csq")
-    assert any(p.startswith("read c") for p in B.timer_check(v, B.SUPPLY["typ"]))
+    """Deliberate test bug: gd_timer's CSQ tied to VDD in a copy of its wrapper (csq_ignored); on
+    read c alone (CSQ low), the timer check must find the lines moving."""
+    v = B.timer("typ", damaged("gd_timer", csq_ignored, tmp_path, nets), tag="_csq", reads="c")
+    bad = B.timer_check(v, B.SUPPLY["typ"], "c")
+    assert bad and all(p.startswith("read c") for p in bad)
 
 
 def test_timer_bench_catches_level_sensitive_set(nets, tmp_path):
     """Deliberate test bug: gd_timer's set made level-sensitive in a copy of its CDL
-    (level_sensitive_set). On the cell's CDL (its device names to edit): intact it passes,
-    level-sensitive the long-CLK read runs for as long as CLK is high."""
-    cdl = dict(nets, gd_timer=CDL / "gd_timer.cdl")
-    assert B.timer_check(B.timer("typ", cdl, tag="_cdl"), B.SUPPLY["typ"]) == []
-    v = B.timer("typ", damaged("gd_timer", level_sensitive_set, tmp_path, cdl), tag="_level")
-    assert any("differs from read a" in p for p in B.timer_check(v, B.SUPPLY["typ"]))
+    (level_sensitive_set). On reads a and b: the long-CLK read a runs for as long as CLK is high,
+    and the short-CLK read b differs from it (test_short_timer_bench_passes_undamaged: intact, the
+    same bench passes)."""
+    v = B.timer("typ", damaged("gd_timer", level_sensitive_set, tmp_path, _cdl_timer(nets)), tag="_level", reads="ab")
+    assert any("within 3 % of read a's" in p for p in B.timer_check(v, B.SUPPLY["typ"], "ab"))
 
 
 def test_colsel_bench_catches_decode_swap(nets, tmp_path):
@@ -262,7 +330,326 @@ def test_iref_bench_catches_switch_bypassed(nets, tmp_path):
     assert B.iref("typ", 1.2, en=False, nets=bad, tag="_bypass")["iref"] > IREF_OFF
 
 
-# --- (e) abutment: the driver column's periphery rows, and beside sg13g2_stdcell cells ---------
+# --- (e) a kept report that cannot prove anything ----------------------------------------------
+def verdict(path, today: str) -> list[str]:
+    """What CI makes of a kept report: ProofError if it is stale or cannot be read, else its gate
+    faults (none for a report that proves the gates)."""
+    proof.check_current(path, today)
+    return B.gate_faults(B.proof_values(path), path)
+
+
+def _line(text: str, start: str) -> str:
+    (ln,) = [ln for ln in text.splitlines() if ln.startswith(start)]
+    return ln
+
+
+def _cell(line: str, columns, column: str, new: str) -> str:
+    cells = line.strip().strip("|").split("|")
+    cells[columns.index(column)] = f" {new} "
+    return "|" + "|".join(cells) + "|"
+
+
+def _drop_column(text: str, heading: str, column: str, columns) -> str:
+    """The column gone from the table under `heading` only."""
+    i, out, inside = columns.index(column), [], False
+    for ln in text.splitlines():
+        if ln.startswith("## "):
+            inside = ln == f"## {heading}"
+        if inside and ln.startswith("|"):
+            cells = ln.strip().strip("|").split("|")
+            ln = "|" + "|".join(cells[:i] + cells[i + 1:]) + "|"
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def _rows_of(text: str, heading: str) -> list[str]:
+    lines = text.splitlines()
+    at = lines.index(f"## {heading}")
+    rows = []
+    for ln in lines[at + 1:]:
+        if ln.startswith("## "):
+            break
+        if ln.startswith("|"):
+            rows.append(ln)
+    return rows[2:]
+
+
+GARBLES = ("report missing", "digest stale", "digest line gone", "run line gone", "heading renamed",
+           "a timer row cut", "a read c row cut", "a colsel row cut", "a rowctl row cut", "an iref row cut",
+           "a row twice", "a NaN cell", "an inf cell", "a dash cell", "a column gone", "a column renamed",
+           "a row short", "an unknown corner", "a read renamed", "another step's code", "a delay at step 0",
+           "a level past its limit", "EN-low current over its limit", "least margin changed", "least table cut",
+           "timer table emptied")
+
+
+@pytest.mark.parametrize("garble", GARBLES)
+def test_garbled_report_fails(tmp_path, garble):
+    """Deliberate test bug: copies of reports/ctrl.md missing, stale, cut or garbled (the digest, run
+    line or a heading gone, a row of each table cut, a row twice, a NaN, inf or dash for a figure, a
+    column gone or renamed, a row short, an unknown corner or read, another step's address, a delay
+    where the bench has no edge, a level or current past its limit, the least-margin table not the
+    figures' or cut, no rows). Each is a ProofError or a gate fault, never a pass."""
+    text = B.PROOF.read_text()
+    today = proof.stated(B.PROOF).digest
+    assert not verdict(B.PROOF, today)
+    t_row = _line(text, "| typ | a |")
+    c_row = _rows_of(text, B.H_QUIET)[0]
+    s_row = _rows_of(text, B.H_COLSEL)[2]
+    s0_row = _rows_of(text, B.H_COLSEL)[0]
+    r_row = _rows_of(text, B.H_ROWCTL)[1]
+    i_rows = _rows_of(text, B.H_IREF)
+    i_low = next(r for r in i_rows if "| low |" in r)
+    least = _rows_of(text, B.H_LEAST)[0]
+    bad = {
+        "report missing": None,
+        "digest stale": lambda: text.replace(today, "0" * 40),
+        "digest line gone": lambda: re.sub(rf"^{re.escape(proof.DIGEST_LINE)}.*\n", "", text, flags=re.M),
+        "run line gone": lambda: re.sub(rf"^{re.escape(proof.RUN_LINE)}.*\n", "", text, flags=re.M),
+        "heading renamed": lambda: text.replace(f"## {B.H_ROWCTL}\n", "## Row drivers\n"),
+        "a timer row cut": lambda: text.replace(t_row + "\n", ""),
+        "a read c row cut": lambda: text.replace(c_row + "\n", ""),
+        "a colsel row cut": lambda: text.replace(s_row + "\n", ""),
+        "a rowctl row cut": lambda: text.replace(r_row + "\n", ""),
+        "an iref row cut": lambda: text.replace(i_low + "\n", ""),
+        "a row twice": lambda: text.replace(t_row, t_row + "\n" + t_row),
+        "a NaN cell": lambda: text.replace(t_row, _cell(t_row, B.C_TIMER, "d2 ps", "nan")),
+        "an inf cell": lambda: text.replace(r_row, _cell(r_row, B.C_ROWCTL, "on V", "inf")),
+        "a dash cell": lambda: text.replace(s_row, _cell(s_row, B.C_COLSEL, "selb1 V", "-")),
+        "a column gone": lambda: _drop_column(text, B.H_TIMER, "sae_end ps", B.C_TIMER),
+        "a column renamed": lambda: text.replace("| max win V |", "| win V |", 1),
+        "a row short": lambda: text.replace(i_low, i_low.rsplit("|", 2)[0] + "|"),
+        "an unknown corner": lambda: text.replace(t_row, t_row.replace("| typ |", "| nom |", 1)),
+        "a read renamed": lambda: text.replace(t_row, t_row.replace("| a |", "| c |", 1)),
+        "another step's code": lambda: text.replace(s_row, _cell(s_row, B.C_COLSEL, "A1A0", "3")),
+        "a delay at step 0": lambda: text.replace(s0_row, _cell(s0_row, B.C_COLSEL, "t_sel ps", "100.0")),
+        "a level past its limit": lambda: text.replace(r_row, _cell(r_row, B.C_ROWCTL, "off V", "0.5000")),
+        "EN-low current over its limit": lambda: text.replace(i_low, _cell(i_low, B.C_IREF, "iref uA", "0.011000")),
+        "least margin changed": lambda: text.replace(least, _cell(least, B.C_LEAST, "timing margin ps", "999.9")),
+        "least table cut": lambda: text.replace(least + "\n", ""),
+        "timer table emptied": lambda: text.replace("\n".join(_rows_of(text, B.H_TIMER)) + "\n", ""),
+    }[garble]
+    path = tmp_path / "ctrl.md"
+    if bad is not None:
+        new = bad()
+        assert new != text, garble
+        path.write_text(new)
+    try:
+        faults = verdict(path, today)
+    except ProofError:
+        return
+    assert faults, f"{garble}: read as a proof"
+
+
+def test_gate_faults_name_each_bench_and_corner(kept):
+    """Deliberate test bug: copies of the kept figures with one figure past its limit, each bench at
+    each corner in turn (read a's SAE 100 ps high, a SELB level at VDD / 2, SE1 at VDD / 2 with A2 =
+    0, IREF with EN low at 1 uA): the gate names that bench and corner, and nothing else."""
+    for c, vdd in B.SUPPLY.items():
+        t, s, r, i = (kept[b, c] for b in ("timer", "colsel", "rowctl", "iref"))
+        low = (B.IREF_VDD[-1], False)
+        for bench, new in (("timer", {**t, "sae_end_a": t["sae_a"] + 100e-12}),
+                           ("colsel", {**s, "selb2_1": vdd / 2}), ("rowctl", {**r, "off_0": vdd / 2}),
+                           ("iref", {**i, low: {**i[low], "iref": 1e-6}})):
+            faults = B.gate_faults({**kept, (bench, c): new})
+            assert faults and all(f.startswith(f"{bench} {c}") for f in faults), (bench, c, faults)
+
+
+# --- (f) the limits: just past and just inside, one among many, either order, the comparison ---
+def _margins(v, corner):
+    t, lv = B.timer_margins(v, B.SUPPLY[corner])
+    return {**{(n, False): m for n, m in t.items()}, **{(n, True): m for n, m in lv.items()}}
+
+
+def _set_margin(v: dict, corner: str, key, target: float) -> dict:
+    """v with one figure moved so that the margin `key` ((name, level)) is `target`: of the figures
+    it depends on, the one whose move leaves the most other limits met."""
+    base = _margins(v, corner)[key]
+    level = key[1]
+    figures = [k for k in v if (k.rsplit("_", 1)[0] in B.DELAYS) != level]
+    step = 1e-3 if level else 1e-12
+    best = None
+    for k in figures:
+        slope = (_margins({**v, k: v[k] + step}, corner)[key] - base) / step
+        if abs(slope) < 1e-3:
+            continue
+        w = {**v, k: v[k] + (target - base) / slope}
+        m = _margins(w, corner)
+        others = sum(not B.holds(n, x, lv) for (n, lv), x in m.items() if (n, lv) != key)
+        if abs(m[key] - target) <= 1e-6 * abs(target) and (best is None or others < best[0]):
+            best = (others, w)
+    assert best is not None, key
+    return best[1]
+
+
+# Limits no move of one figure can miss alone: SAEF's and RUN's order moves a figure that the
+# window, the fallback or the one-shot also judges; read b's one-shot moves read a's or b's d1,
+# close to read d's limit too.
+COUPLED = {"in order: SAEF rises after WIN", "in order: RUN ends after SAEF rises", "d1 within 3 % of read a's"}
+
+
+def test_timer_limits_just_past_and_inside(kept):
+    """Deliberate test bug: copies of the kept timer figures with one figure moved so that one limit
+    is missed by 1 fs (1 uV for a level), or met by as little, each limit at each corner in turn.
+    Past, that limit is named, and it alone where the move leaves the others met (every limit but
+    COUPLED's); inside, it is not named."""
+    coupled = set()
+    for corner, vdd in B.SUPPLY.items():
+        v = kept["timer", corner]
+        assert B.timer_check(v, vdd) == []
+        for key in _margins(v, corner):
+            d = 1e-6 if key[1] else 1e-15
+            past = B.timer_check(_set_margin(v, corner, key, -d), vdd)
+            inside = B.timer_check(_set_margin(v, corner, key, +d), vdd)
+            assert any(p.startswith(key[0] + ":") for p in past), (corner, key, past)
+            assert not any(p.startswith(key[0] + ":") for p in inside), (corner, key, inside)
+            if inside:
+                coupled.add(key[0].split(": ", 1)[1])
+            else:
+                assert len(past) == 1, (corner, key, past)
+    assert coupled <= COUPLED, coupled
+
+
+def test_timer_limits_at_equality(kept):
+    """A margin of exactly 0 misses a strict limit ("<") and meets the two met at equality (WIN
+    ending 50 ps before SAEF, the one-shot's 3 %) and every level limit; a NaN meets none."""
+    t, lv = B.timer_margins(kept["timer", "typ"], B.SUPPLY["typ"])
+    at_least = {n for n in t if n.endswith(B.AT_LEAST)}
+    assert {n.split(": ", 1)[1] for n in at_least} == {"WIN ends no sooner than 50 ps before SAEF", "d1 within 3 % of read a's",
+                                                       "d2 within 3 % of read a's", "d3 within 3 % of read a's"}
+    for n in t:
+        assert B.holds(n, 0.0) == (n in at_least) and B.holds(n, 1e-18) and not B.holds(n, -1e-18)
+        assert not B.holds(n, float("nan"))
+    for n in lv:
+        assert B.holds(n, 0.0, level=True) and not B.holds(n, -1e-9, level=True)
+        assert not B.holds(n, float("nan"), level=True)
+
+
+def test_earlier_of_two_in_either_order(kept):
+    """Deliberate test bug: copies of the kept typ read a with one of two lines judged together 1 fs
+    past its limit and the other kept, each of the two in turn: PCHB's and the DL precharge's return
+    after SAE falls, SE0 and the wordline before SAE. Each miss is named."""
+    v, vdd = kept["timer", "typ"], B.SUPPLY["typ"]
+    pairs = ((("pch_on_a", "PCHB back on after SAE falls"), ("dlp_on_a", "DL precharge back on after SAE falls"), "sae_end_a", -1),
+             (("se0_a", "SE0 rises before SAE"), ("rwl_a", "the wordline rises before SAE"), "sae_a", +1))
+    for one, two, ref, sign in pairs:
+        for (miss, name), (_, other) in ((one, two), (two, one)):
+            bad = B.timer_check({**v, miss: v[ref] + sign * 1e-15}, vdd)
+            assert any(p.startswith(f"read a: {name}:") for p in bad), (miss, bad)
+            assert not any(p.startswith(f"read a: {other}:") for p in bad), (miss, bad)
+
+
+def test_colsel_limits_just_past_and_inside(kept):
+    """Deliberate test bug: copies of the kept colsel levels with one SELB or DL precharge level 1 uV
+    past its limit (10 % / 90 % of VDD), at it, 1 uV inside, or NaN, each level at each corner in
+    turn: past and NaN name that step and line alone, at and inside pass."""
+    for corner, vdd in B.SUPPLY.items():
+        v = kept["colsel", corner]
+        assert B.colsel_check(v, vdd) == []
+        for i, k in enumerate(v["codes"]):
+            lines = [(f"selb{s}_{i}", s == k, f"SELB{s} ") for s in range(4)] + [(f"dlpchb_{i}", i % 2 == 1, "PCHB ")]
+            for key, low, what in lines:
+                lim, d = (0.1 * vdd, 1e-6) if low else (0.9 * vdd, -1e-6)
+                for x in (lim + d, float("nan")):
+                    past = B.colsel_check({**v, key: x}, vdd)
+                    assert len(past) == 1 and past[0].startswith(f"step {i}") and what in past[0], (corner, key, past)
+                for x in (lim, lim - d):
+                    assert B.colsel_check({**v, key: x}, vdd) == [], (corner, key, x)
+
+
+def test_rowctl_limits_just_past_and_inside(kept):
+    """Deliberate test bug: copies of the kept rowctl levels with one level 1 uV past its limit, at
+    it, 1 uV inside, or NaN, each at each corner: past and NaN name that pulse and line alone."""
+    for corner, vdd in B.SUPPLY.items():
+        v = kept["rowctl", corner]
+        assert B.rowctl_check(v, vdd) == []
+        for i in range(2):
+            for key, low in ((f"on_{i}", False), (f"off_{i}", True), (f"rwl_max_{i}", False)):
+                lim, d = (0.1 * vdd, 1e-6) if low else (0.9 * vdd, -1e-6)
+                for x in (lim + d, float("nan")):
+                    past = B.rowctl_check({**v, f"{key}": x}, vdd)
+                    assert len(past) == 1 and past[0].startswith(f"A2 = {i}"), (corner, key, past)
+                for x in (lim, lim - d):
+                    assert B.rowctl_check({**v, key: x}, vdd) == [], (corner, key, x)
+
+
+def test_iref_limits_just_past_and_inside(kept):
+    """Deliberate test bug: copies of the kept IREF figures: two VDD points' currents swapped or
+    made equal (both orders), the EN-low currents 1 pA past 10 nA either way or NaN, the typ
+    current 1 pA past 150 uA +- 10 % either side; each fails, 1 pA inside passes."""
+    for corner in B.SUPPLY:
+        pts = kept["iref", corner]
+        on = {vdd: pts[vdd, True]["iref"] for vdd in B.IREF_VDD}
+        off = pts[B.IREF_VDD[-1], False]
+        assert B.iref_check(corner, on, off) == []
+        for a, b in ((1.08, 1.2), (1.2, 1.32), (1.08, 1.32)):
+            for w in ({**on, a: on[b], b: on[a]}, {**on, a: on[b]}, {**on, b: on[a]}):
+                assert B.iref_check(corner, w, off), (corner, a, b, w)
+        for k in ("iref", "i_vdd"):
+            for x in (IREF_OFF + 1e-12, -IREF_OFF - 1e-12, float("nan")):
+                assert B.iref_check(corner, on, {**off, k: x}), (corner, k, x)
+            for x in (IREF_OFF - 1e-12, -IREF_OFF + 1e-12):
+                assert B.iref_check(corner, on, {**off, k: x}) == [], (corner, k, x)
+    off = kept["iref", "typ"][B.IREF_VDD[-1], False]
+    hi, lo = IREF_TYP * (1 + IREF_TOL), IREF_TYP * (1 - IREF_TOL)
+    for x, ok in ((hi + 1e-12, False), (hi - 1e-12, True), (lo - 1e-12, False), (lo + 1e-12, True)):
+        w = {1.08: 0.5 * x, 1.2: x, 1.32: 2 * x}
+        assert (B.iref_check("typ", w, off) == []) == ok, x
+        assert B.iref_check("slow", w, off) == []       # 150 uA is typ's figure only
+
+
+def test_tightest_corner_in_either_order(kept):
+    """Deliberate test bug: copies of the kept timer figures with each corner's least timing margin
+    in turn made the least of all (0.1 ps under the others): that corner is the one run again,
+    whatever the order of the figures; as kept, the least of the three."""
+    least = {c: min(B.timer_margins(kept["timer", c], vdd)[0].values()) for c, vdd in B.SUPPLY.items()}
+    want = min(B.SUPPLY, key=least.get)
+    assert B.tightest_corner(kept) == want
+    assert B.tightest_corner(dict(reversed(list(kept.items())))) == want
+    for c, vdd in B.SUPPLY.items():
+        t = B.timer_margins(kept["timer", c], vdd)[0]
+        name = min(t, key=t.get)
+        low = {**kept, ("timer", c): _set_margin(kept["timer", c], c, (name, False), min(least.values()) - 0.1e-12)}
+        for order in (list(low.items()), list(reversed(list(low.items())))):
+            assert B.tightest_corner(dict(order)) == c, c
+
+
+def test_comparison_catches_a_changed_figure(kept):
+    """Deliberate test bug: the kept figures compared with figures changed from them: within the
+    tolerance (0.9 ps, 0.4 mV, 0.5e-4 of a current) they match; 1.1 ps or 0.6 mV off, a delay doubled,
+    a rise taken for a fall, the precharge's end for its start or SE0's end for RWL's (swapped
+    edges, the closest 3 ps apart), a line's rest level for another's peak, another corner's
+    figures, another step's or pulse's levels, the EN-low point for an EN-high one, or a figure
+    missing from the run do not."""
+    v = kept["timer", "typ"]
+    assert B.mismatches("timer", v, v) == []
+    assert B.mismatches("timer", {**v, "d1_a": v["d1_a"] + 0.9e-12, "en_a": v["en_a"] + 0.4e-3}, v) == []
+    other = next(c for c in B.SUPPLY if c != "typ")
+    changed = [{**v, "d1_a": v["d1_a"] + 1.1e-12}, {**v, "en_a": v["en_a"] - 0.6e-3}, {**v, "d2_e": 2 * v["d2_e"]},
+               {**v, "se0_a": v["se0_end_a"], "se0_end_a": v["se0_a"]},
+               {**v, "pch_off_b": v["pch_on_b"], "pch_on_b": v["pch_off_b"]},
+               {**v, "max_sae_far_c": v["min_pchb_n_c"]}, dict(kept["timer", other]),
+               {k: x for k, x in v.items() if k != "sae_e"}]
+    for w in changed:
+        assert B.mismatches("timer", w, v), w
+    f = kept["timer", "fast"]        # the closest two edges of a read: SE0's and RWL's ends, 3 ps apart
+    assert B.mismatches("timer", {**f, "se0_end_a": f["rwl_end_a"], "rwl_end_a": f["se0_end_a"]}, f)
+    s = kept["colsel", "typ"]
+    assert B.mismatches("colsel", s, s) == []
+    assert B.mismatches("colsel", {**s, "selb0_0": s["selb0_1"], "selb0_1": s["selb0_0"]}, s)
+    assert B.mismatches("colsel", {**s, "codes": [0, 2, 1, 3, 0]}, s)
+    r = kept["rowctl", "typ"]
+    assert B.mismatches("rowctl", {**r, "on_0": r["off_0"], "off_0": r["on_0"]}, r)
+    assert B.mismatches("rowctl", {**r, "t_se_rise_1": 2 * r["t_se_rise_1"]}, r)
+    p = kept["iref", "typ"]
+    hi, lo = (1.32, True), (1.32, False)
+    assert B.mismatches("iref", p, p) == []
+    assert B.mismatches("iref", {**p, hi: {**p[hi], "iref": p[hi]["iref"] * (1 + 0.5e-4)}}, p) == []
+    for w in ({**p, hi: p[lo], lo: p[hi]}, {**p, hi: {**p[hi], "iref": 2 * p[hi]["iref"]}},
+              {**p, (1.2, True): p[1.08, True]}, {k: x for k, x in p.items() if k != lo}):
+        assert B.mismatches("iref", w, p), w
+
+
+# --- (g) abutment: the driver column's periphery rows, and beside sg13g2_stdcell cells ---------
 FILL = "gd_edge_row"                 # 0.96 wide row cell: the colsel's extra width over the column
 EDGE_FILL = round((ctrldrv.COLSEL_W - ctrldrv.DRV_W) / t.COL_PITCH)
 # top-level ports: (driver, its pin) -> port; the two PCHB_N inputs are routed by the macro

@@ -419,11 +419,9 @@ DECISIONS = {"1": 1, "0": 0, "none": -1}
 def proof_inputs(tmp: Path) -> list:
     """What the kept figures are made from: the bench (this file, the runner), the deck, the layout
     and schematic of every stack and of the sense amp (GDS written byte-stable by write_gds into
-    `tmp`, the CDL with its leaf CDLs), the extractor (pexwrap's flattening and kpex's version) and
-    the kit's models and ngspice. The extractions themselves are not read: they are made from these."""
-    from importlib.metadata import version
-
-    from guidedot.cells import CELLS
+    `tmp`, the CDL with its leaf CDLs; the sense amp's through cache.pex_inputs), the extractor
+    (pexwrap's flattening, the kpex and KLayout versions) and the kit's models and ngspice. The
+    extractions themselves are not read: they are made from these."""
     from guidedot.signoff import pexwrap
     from guidedot.tile import CDL_DIR, leaf, tile_layout, tile_netlist
 
@@ -442,9 +440,7 @@ def proof_inputs(tmp: Path) -> list:
         items += [name, gds, cdl]
         leaves |= {leaf(e)[0] for row in grid for e in row}
     items += [CDL_DIR / f"{n}.cdl" for n in sorted(leaves)]
-    sa = tmp / "gd_senseamp.gds"
-    write_gds(CELLS["gd_senseamp"](), sa)
-    items += [sa, CDL_DIR / "gd_senseamp.cdl", f"klayout-pex {version('klayout-pex')}", *spice.simulator_inputs()]
+    items += [*cache.pex_inputs(["gd_senseamp"]), *spice.simulator_inputs()]
     return items
 
 

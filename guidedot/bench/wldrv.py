@@ -20,7 +20,7 @@ at every corner and load and writes the kept report: the run, the digest of ever
 (STATIC_GATES, CLK_GATES), and runs again, per gate, the case the report shows closest to its limit,
 whose figures must equal the report's within tolerance().
 
-The helpers for such kept tables (fig, Gate, limit_faults, tightest, mismatches, pex_keys) are
+The helpers for such kept tables (fig, Gate, limit_faults, tightest, mismatches) are
 shared with guidedot/bench/wldrvh.py.
 """
 from __future__ import annotations
@@ -29,15 +29,14 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from importlib.metadata import version
 from pathlib import Path
 from typing import Callable, Mapping
 
-from guidedot import tech
+from guidedot import cache, tech
 from guidedot.bench import proof, restorer as sr, spice
 from guidedot.bench.spice import (CORNERS, ROOT, SIM, gate_cap, row_load, run_deck, run_many,
                                   simulator_inputs, template)
-from guidedot.cache import BUILD, pex_netlists
+from guidedot.cache import pex_netlists
 
 REPORT = ROOT / "reports" / "wldrv_clk.md"
 COMMAND = "make wldrvclk"
@@ -137,26 +136,6 @@ def read_table(report: Path, heading: str, columns: tuple[str, ...], text_cols: 
 def markdown(columns: tuple[str, ...], rows: list[list[str]]) -> str:
     return "\n".join(["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns),
                       *("| " + " | ".join(r) + " |" for r in rows)])
-
-
-def pex_rule() -> str:
-    """The Makefile's kpex rule (target line and recipe): how every build/pex netlist is made."""
-    lines = (ROOT / "Makefile").read_text().splitlines()
-    at = next(i for i, ln in enumerate(lines) if ln.startswith("$(BUILD)/pex/%.spice:"))
-    end = next((i for i in range(at + 1, len(lines)) if not lines[i].startswith("\t")), len(lines))
-    return "\n".join(lines[at:end])
-
-
-def pex_keys(cells) -> list:
-    """What a kpex netlist is made from, never the netlist itself: the cell's GDS (written the same,
-    byte for byte, for the same layout: guidedot.draw.write_gds), its CDL, the kpex rule, pexwrap and
-    the kpex and KLayout versions."""
-    gds = BUILD / "gds"
-    missing = [c for c in cells if not (gds / f"{c}.gds").is_file()]
-    if missing:
-        raise proof.ProofError(f"no layout of {missing} in {gds} (run `make cells`): no inputs digest")
-    return [*(x for c in sorted(cells) for x in (c, gds / f"{c}.gds", ROOT / "views" / "cdl" / f"{c}.cdl")),
-            pex_rule(), ROOT / "guidedot" / "signoff" / "pexwrap.py", version("klayout-pex"), version("klayout")]
 
 
 def commit(report: Path) -> str:
@@ -344,13 +323,13 @@ def clk_nets() -> dict[str, Path]:
 def inputs_digest() -> str:
     """Digest of everything the full run depends on: the bench code and decks, the limits and
     operating points, the dot-high levels read from reports/safety.md (the values, not the file),
-    what each kpex netlist is made from (pex_keys), the kit's models and ngspice."""
+    what each kpex netlist is made from (cache.pex_inputs), the kit's models and ngspice."""
     code = [Path(__file__), Path(sr.__file__), Path(spice.__file__)]
     decks = [SIM / "wl_drv.sp", SIM / "restorer_tran.sp", SIM / f"{sr.RESTORER}.cdl", SIM / "gatecap.sp"]
     ops = [STATIC_SUPPLY, VG, NCOLS, (T1, T2, EDGE, TSTOP, SEGS), {k: dot_high(k) for k in STATIC_CORNERS},
            CLK_CORNERS, SETUP, CLK_TAG, SIG]
     cells = (*STATIC, *sr.FRONT, "gd_vgref", *CLOCKED)
-    return proof.digest([*code, *decks, *ops, *pex_keys(cells), *simulator_inputs()])
+    return proof.digest([*code, *decks, *ops, *cache.pex_inputs(sorted(cells)), *simulator_inputs()])
 
 
 def full_run(jobs: int) -> tuple[list[dict], list[dict]]:

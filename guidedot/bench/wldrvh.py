@@ -30,6 +30,7 @@ from guidedot.bench import proof, wldrv as kept
 from guidedot.bench.restorer import EDGE, IREF, SUPPLY
 from guidedot.bench.spice import (CORNERS, ROOT, SpiceError, gate_cap, pwl, row_load, run_deck, run_many,
                                   simulator_inputs, template)
+from guidedot import cache
 from guidedot.cache import pex_netlists
 
 CELLS = ("gd_menand3", "gd_clamp", "gd_febias", "gd_vgref", "gd_wldrvclkh_0", "gd_wldrvclkh_1")
@@ -248,12 +249,12 @@ def limit_faults(corners: list[dict], accesses: list[dict], a0: list[dict]) -> l
 
 def inputs_digest() -> str:
     """Digest of everything the full run depends on: the bench code and deck, the operating points
-    and limits, what each kpex netlist is made from (kept.pex_keys), the kit's models and ngspice."""
+    and limits, what each kpex netlist is made from (cache.pex_inputs), the kit's models and ngspice."""
     from guidedot.bench import spice
 
     ops = [INPUTS, ACCESSES, SETUP, TW, T_FIRST, T_ACC, FALL, NCOL, SEGS, EDGE, IREF, SUPPLY, CORNERS_RUN, TAG, kept.SIG]
     return proof.digest([Path(__file__), Path(spice.__file__), ROOT / "sim" / "wldrvh_tran.sp", ROOT / "sim" / "gatecap.sp",
-                         *ops, *kept.pex_keys(CELLS), *simulator_inputs()])
+                         *ops, *cache.pex_inputs(sorted(CELLS)), *simulator_inputs()])
 
 
 def full_run(workers: int) -> list[tuple[dict, list[dict], list[dict]]]:
