@@ -31,21 +31,31 @@ CONFIG.yaml [--signoff]` is the same command as `make macro` (`make macro-signof
 DRC and LVS). Results that tests share (kpex netlists, ngspice values, kit DRC/LVS verdicts,
 characterizations) are kept under build/ by the content of their inputs; `make clean` drops them.
 
-Two results are too long to make again in every CI run on two cores, so they are committed with
-the digest (sha1) of every input they are made from (code, decks, netlists, the kit's model cards
-and OSDI models, the ngspice build): the Liberty libraries (`make lib`, the digest is each
-library's `revision`) and the safety report (`make safety`, reports/safety.md). CI checks that
-the digest is today's, checks every number the report states against its limits, and makes a
-covering part again, which must give the committed numbers: one combinational and one
-sequential cell per library, and per slice and corner the supply, load, bias and clamp cases
-that bound the report (tests 20, 41, 42). A change to any input fails CI until the command is run
-and its result committed.
+Results too long to make again in every CI run on two cores are committed with the run that
+made them (commit and command) and the digest (sha1) of every input they are made from (code,
+decks, CDLs, the layouts and CDLs each extraction is made from with kpex's rule and version, the
+kit's model cards and OSDI models, the ngspice build; never a file a run built itself):
+
+| command | report | CI makes again (tests) |
+|---|---|---|
+| `make lib` | views/lib/*.lib (the digest is each library's `revision`) | one combinational and one sequential cell per library (41, 42) |
+| `make safety` | reports/safety.md | per slice and corner the supply, load, bias and clamp cases that bound it (20) |
+| `make read-proof` | reports/read_proof.md: the 64x16's half-row reads on its CDL, the flat-extracted 64x4 and 64x1 adverse macros' covering reads, one part per read | the parts of each side's least margin: the 64x16's, and on the extraction of rom64x1_adverse (14, 16) |
+| `make column-proof` | reports/column_proof.md: every gated column read | the least-margin read per corner and the read that misses (34) |
+| `make ctrl-proof` | reports/ctrl.md: the timer, colsel, rowctl and iref benches at every corner | the timer at its tightest corner, colsel, rowctl, iref (08) |
+| `make wldrvclk`, `make wldrvclkh` | reports/wldrv_clk.md, reports/wldrv_clkh.md: the wordline drivers at every corner and load | the case closest to each limit (33, 37, 38) |
+
+CI checks that each digest is today's, checks every number the report states against its limit,
+and makes the covering part again, which must give the committed numbers; every damaged copy is
+still planted and caught in every run. A change to any input fails CI until the command is run and
+its result committed (guidedot/bench/proof.py reads a kept report strictly).
 
 Other targets: `make cells` (every leaf cell: build/gds/<cell>.gds), `make list-cells`, `make drc`,
 `make lvs`, `make pex` (klayout-pex 2.5D), `make xor`, `make abut` (abutment arrays), `make views`
 (LEF + Liberty, below), `make block` (routed OpenROAD block), `make sta`, `make readback` / `make readback-corners` (the macro read from its pins on its CDL), `make readback-pex` (the same on the macro's flat klayout-pex extraction, nets named by its LVS) and `make readback-extracted` (every extracted read at typ and slow judged at 6 sigma on each side: reports/readback_extracted.md), `make wldrvclk` (clocked
-wordline drivers on kpex: reports/wldrv_clk.md), `make wldrvclkh` (half-row clocked drivers:
-reports/wldrv_clkh.md), `make areg` (the address register on kpex: reports/areg.md), `make safety`
+and static wordline drivers on kpex: reports/wldrv_clk.md), `make wldrvclkh` (half-row clocked drivers:
+reports/wldrv_clkh.md), `make read-proof`, `make column-proof`, `make ctrl-proof` (the kept
+proofs above), `make areg` (the address register on kpex: reports/areg.md), `make safety`
 / `make mc` / `make sizing` (decoder benches: reports/safety.md, reports/mc.md), `make report` (ME
 against CMOS decoder paths after extraction: reports/me_vs_cmos.md), `make macro-views` (the
 test macros' LEF, stub, model and datasheet into views/macro/), `make clean`. Decks live in
