@@ -1,14 +1,18 @@
-"""Kit DRC (run_drc.py --no_density) is clean on every cell and on the abutment arrays."""
+"""Kit DRC (run_drc.py --no_density) is clean on every cell and on the abutment arrays; a DRC
+run that did not judge the layout is never a verdict; a gallery (many layouts in one run) gives
+each layout the markers of its lone run."""
+import shutil
 from pathlib import Path
 
 import pytest
 
-from guidedot import tech as t
+from guidedot.cache import BUILD, digest, memo
 from guidedot.signoff import kit
 from guidedot.signoff.kit import ToolDidNotRun, drc
 
-from conftest import CELLS, GDS, drc_arrays
-from damage import Damaged
+from conftest import CELLS, drc_arrays
+from damage import NAND4_PAD_A_GROWN, PAIR_TOO_CLOSE
+from drc_batch import batch_drc  # noqa: F401  (a fixture: the tests' layouts in one kit run)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -34,14 +38,46 @@ def test_drc_that_did_not_run_is_an_error(gds, tmp_path):
         drc(gds / "gd_tap.gds", "no_such_cell", tmp_path)
 
 
-def test_a_second_run_into_the_same_folder_gives_its_own_verdict(gds, tmp_path):
-    """Deliberate test bug: a copy of gd_tap with a Metal1 sliver. The kit DRC (the uncached runner,
-    as `make drc` reruns it) into one folder twice: first the copy has violations, then the cell as
-    drawn is clean: the folder's earlier report neither stops the run nor leaks into it."""
-    bad = Damaged(gds / "gd_tap.gds").add(t.METAL1, 0.3, 1.0, 0.35, 1.5).write(tmp_path / "bad" / "gd_tap.gds")
-    run = tmp_path / "run"
-    assert kit._run_drc(bad, "gd_tap", run).violations
-    assert kit._run_drc(gds / "gd_tap.gds", "gd_tap", run).violations == {}
+def _copy_results(src: Path, dst: Path) -> Path:
+    """A kit DRC run's results (reports, logs) copied from src into dst, as that run left them."""
+    dst.mkdir(parents=True)
+    for f in [*src.glob("*.lyrdb"), *src.glob("*.log"), src / "run_drc.out"]:
+        shutil.copy2(f, dst / f.name)
+    return dst
+
+
+@pytest.fixture(scope="module")
+def lone(leaf_drc, batch_drc):
+    """The kit DRC of NAND4_PAD_A_GROWN's copy (the gallery's, byte for byte) alone, by the
+    uncached runner (as `make drc` reruns it), into a folder holding a real earlier run: a copy of
+    the leaf gallery's (clean, other layouts). Kept once per CI run by their digests; returns
+    the earlier run's copy (`earlier`), the run's folder and verdict, and the files left in it."""
+    gds, top = batch_drc.layout(NAND4_PAD_A_GROWN)
+    inputs = [gds, top, leaf_drc["gd_tap"].report]
+    earlier = leaf_drc["gd_tap"].report.parent
+
+    def run() -> dict:
+        d = BUILD / "drc_batch" / f"lone_{digest(inputs)[:16]}"
+        shutil.rmtree(d, ignore_errors=True)
+        kept = _copy_results(earlier, d / "earlier")
+        r = kit._run_drc(gds, top, _copy_results(earlier, d / "run"))
+        return {"earlier": str(kept), "run": str(d / "run"), "violations": r.violations, "report": str(r.report),
+                "files": sorted(f.name for f in (d / "run").iterdir())}
+
+    return memo("drc_lone", inputs, run)
+
+
+def test_a_second_run_into_the_same_folder_gives_its_own_verdict(lone):
+    """Deliberate test bug: NAND4_PAD_A_GROWN, a copy of gd_nand4_cmos with a Metal1 pad grown (M1.b),
+    checked by the uncached runner into a folder that holds a real earlier run on other layouts
+    (the leaf gallery's, clean): the earlier report neither stops the run nor leaks into it. The
+    verdict is the copy's own and its report the only one left."""
+    earlier = kit.drc_report(lone["earlier"], kit.GALLERY_TOP)
+    assert earlier.clean                     # what a leak would have read
+    assert "M1.b" in lone["violations"]
+    assert [f for f in lone["files"] if f.endswith(".lyrdb")] == [Path(lone["report"]).name] != [earlier.report.name]
+    assert not (set(lone["files"]) - {"run_drc.out"}) & {f.name for f in Path(lone["earlier"]).iterdir()}
+    assert kit.drc_report(lone["run"], NAND4_PAD_A_GROWN.top).violations == lone["violations"]
 
 
 def test_empty_layout_is_refused(tmp_path):
@@ -60,23 +96,19 @@ def test_empty_layout_is_refused(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def drc_run(tmp_path_factory):
-    """Deliberate test bug: a copy of gd_nand4_cmos with a Metal1 notch (markers), run by the real
-    kit DRC beside the cell as drawn (clean)."""
-    d = tmp_path_factory.mktemp("drc_run")
-    clean = kit._run_drc(GDS / "gd_nand4_cmos.gds", "gd_nand4_cmos", d / "clean")     # runs, not a kept verdict
-    bad_gds = Damaged(GDS / "gd_nand4_cmos.gds").add(t.METAL1, 0.0, 1.0, 0.05, 1.05).write(d / "bad.gds")   # M1.a
-    bad = kit._run_drc(bad_gds, "gd_nand4_cmos", d / "bad")
-    assert clean.clean and not bad.clean
-    return clean, bad
+def drc_run(lone):
+    """Two real kit DRC runs made anyway, no run of their own: the leaf gallery's (clean; its copy)
+    and the lone run of NAND4_PAD_A_GROWN (M1.b markers): (folder, top cell) of each."""
+    return (Path(lone["earlier"]), kit.GALLERY_TOP), (Path(lone["run"]), NAND4_PAD_A_GROWN.top)
 
 
-def _copy_run(result, dst: Path) -> Path:
-    """The report and the log of a DRC run, copied into dst (the run may be another worker's)."""
+def _copy_run(src: Path, top: str, dst: Path) -> tuple[Path, Path, kit.DrcResult]:
+    """The report and the log of a DRC run copied into dst: (report, log, the run's result)."""
+    result = kit.drc_report(src, top)
     dst.mkdir(parents=True)
     (dst / result.report.name).write_bytes(result.report.read_bytes())
-    (dst / "run_drc.out").write_bytes((result.report.parent / "run_drc.out").read_bytes())
-    return dst
+    (dst / "run_drc.out").write_bytes((src / "run_drc.out").read_bytes())
+    return dst / result.report.name, dst / "run_drc.out", result
 
 
 @pytest.mark.parametrize("garble", ["no report", "no log", "not xml", "other top cell", "no rule categories",
@@ -85,12 +117,14 @@ def _copy_run(result, dst: Path) -> Path:
 def test_garbled_drc_run_is_not_a_verdict(drc_run, tmp_path, garble):
     """Deliberate test bugs: a real DRC run's report or log garbled (each garble in turn: a file
     gone, not XML, another top cell, no rule categories, the verdict gone or contradicting the
-    markers, a failing exit code); drc_report must refuse it, never give a verdict."""
+    markers, a failing exit code); drc_report must refuse it, never give a verdict. The runs are
+    the leaf gallery's and the lone run of test_02 (drc_run): none is made for this test."""
     clean, bad = drc_run
-    src = bad if garble in ("log passes with markers",) else clean
-    d = _copy_run(src, tmp_path / "run")
-    rep, log = d / src.report.name, d / "run_drc.out"
-    assert kit.drc_report(d, "gd_nand4_cmos").violations == src.violations       # the copy as it is: read the same
+    src, top = bad if garble in ("log passes with markers",) else clean
+    d = tmp_path / "run"
+    rep, log, was = _copy_run(src, top, d)
+    assert was.clean == (src == clean[0])                      # the run as the garble needs it
+    assert kit.drc_report(d, top).violations == was.violations       # the copy as it is: read the same
     rc = None
     if garble == "no report":
         rep.unlink()
@@ -99,7 +133,9 @@ def test_garbled_drc_run_is_not_a_verdict(drc_run, tmp_path, garble):
     elif garble == "not xml":
         rep.write_text(rep.read_text()[: len(rep.read_text()) // 2])
     elif garble == "other top cell":
-        rep.write_text(rep.read_text().replace("<top-cell>gd_nand4_cmos</top-cell>", "<top-cell>gd_other</top-cell>"))
+        text = rep.read_text()
+        assert f"<top-cell>{top}</top-cell>" in text
+        rep.write_text(text.replace(f"<top-cell>{top}</top-cell>", "<top-cell>gd_other</top-cell>"))
     elif garble == "no rule categories":
         text = rep.read_text()
         rep.write_text(text[: text.index("<categories>")] + "<categories>\n </categories>" +
@@ -115,7 +151,7 @@ def test_garbled_drc_run_is_not_a_verdict(drc_run, tmp_path, garble):
     else:
         rc = 2
     with pytest.raises(ToolDidNotRun):
-        kit.drc_report(d, "gd_nand4_cmos", rc)
+        kit.drc_report(d, top, rc)
 
 
 def test_crashed_tool_is_run_again_then_not_a_verdict(tmp_path):
@@ -145,31 +181,23 @@ def test_gallery_gap_past_the_deck_reach():
     assert kit.GALLERY_GAP > t.DRC_REACH
 
 
-def test_gallery_fault_found_as_alone(gds, tmp_path):
-    """Deliberate test bug: a copy of gd_nand4_cmos with input A's Metal1 pad grown (M1.b) among
-    clean cells: the gallery gives it the markers of its own lone run, and its neighbours none."""
-    from guidedot import tech as t
-    from guidedot.cells import nand4_cmos as nand4
-
-    x, y = nand4._gate(4) + t.GAT_L / 2 - 0.15, nand4.PAD_Y     # input A's gate pad (test_05)
-    bad = Damaged(gds / "gd_nand4_cmos.gds").grow_right(t.METAL1, x, y, 0.06).write(tmp_path / "d.gds")
-    alone = drc(bad, "gd_nand4_cmos", tmp_path / "alone").violations
-    assert "M1.b" in alone
-    got = kit.drc_cells({"gd_tap": gds / "gd_tap.gds", "gd_nand4_cmos": bad,
-                         "gd_rombit_via": gds / "gd_rombit_via.gds"}, tmp_path / "gallery")
-    assert got["gd_nand4_cmos"].violations == alone
-    assert got["gd_tap"].clean and got["gd_rombit_via"].clean
+def test_gallery_fault_found_as_alone(lone, batch_drc):
+    """Deliberate test bug: NAND4_PAD_A_GROWN, a copy of gd_nand4_cmos with input A's Metal1 pad
+    grown (M1.b), among the tests' layouts in the shared gallery (tests/drc_batch.py): the gallery
+    gives it exactly the markers of its own lone run, and the clean layouts beside it none."""
+    assert "M1.b" in lone["violations"]
+    assert batch_drc[NAND4_PAD_A_GROWN].violations == lone["violations"]
+    beside = batch_drc.neighbours(NAND4_PAD_A_GROWN)
+    assert len(beside) == 2 and all(batch_drc[n].clean for n in beside), {n: batch_drc[n].violations for n in beside}
 
 
-def test_gallery_too_close_sees_across_cells(gds, tmp_path):
-    """Deliberate test bug: a gallery of two clean cells built 0.1 um apart (under the Metal1
-    space): the deck sees them as one layout and flags what neither has alone. The gallery's gap is
-    what keeps them apart."""
-    layouts = {"gd_tap": gds / "gd_tap.gds", "gd_rombit_via": gds / "gd_rombit_via.gds"}
-    kit.gallery(layouts, tmp_path / "close.gds", gap=0.1)
-    r = drc(tmp_path / "close.gds", kit.GALLERY_TOP, tmp_path / "close")
-    assert not r.clean
-    assert all(x.clean for x in kit.drc_cells(layouts, tmp_path / "apart").values())
+def test_gallery_too_close_sees_across_cells(batch_drc, leaf_drc):
+    """Deliberate test bug: PAIR_TOO_CLOSE, gd_tap and gd_rombit_via in a gallery built with a 0.1 um
+    gap (under the Metal1 space), checked in the shared gallery: the deck sees them as one layout
+    and flags what neither has alone; 200 um apart (the leaf gallery) both are clean. The gallery's
+    gap is what keeps them apart."""
+    assert not batch_drc[PAIR_TOO_CLOSE].clean
+    assert leaf_drc["gd_tap"].clean and leaf_drc["gd_rombit_via"].clean
 
 
 def _bar(path: Path, name: str, w: float, h: float) -> Path:

@@ -3,27 +3,22 @@ from guidedot import tech as t
 from guidedot.cells import menand, nand4_cmos as nand4
 from guidedot.cells import rombit
 from guidedot.devices import npn13g2_ports
-from guidedot.signoff.kit import drc, lvs
+from guidedot.signoff.kit import lvs
 
 from conftest import CDL
-from damage import Damaged
+from damage import NAND4_PAD_A_GROWN, STD_NAND4_TIE_GAP, Damaged
+from drc_batch import batch_drc  # noqa: F401  (a fixture: the tests' layouts in one kit run)
 
 
 def _lvs(path, cell, tmp_path, cdl=None, deep=False):
     return lvs(path, cdl or CDL / f"{cell}.cdl", cell, tmp_path / "lvs", deep)
 
 
-def _pad_a():
-    """Centre of input A's gate contact in gd_nand4_cmos."""
-    return nand4._gate(4) + t.GAT_L / 2 - 0.15, nand4.PAD_Y
-
-
-def test_spacing_below_rule_fails_drc(gds, tmp_path):
+def test_spacing_below_rule_fails_drc(batch_drc):
     """Deliberate test bug: input A's Metal1 pad in a copy of gd_nand4_cmos grown 0.06 um to the
-    right; the kit DRC must flag M1.b."""
-    x, y = _pad_a()
-    bad = Damaged(gds / "gd_nand4_cmos.gds").grow_right(t.METAL1, x, y, 0.06).write(tmp_path / "d.gds")
-    r = drc(bad, "gd_nand4_cmos", tmp_path / "drc")
+    right (NAND4_PAD_A_GROWN); the kit DRC must flag M1.b on it (the shared gallery of
+    tests/drc_batch.py)."""
+    r = batch_drc[NAND4_PAD_A_GROWN]
     assert "M1.b" in r.violations, r.violations
 
 
@@ -100,15 +95,11 @@ def test_dot_cut_between_slice_and_driver_fails_array_lvs(abut, tmp_path):
     assert not _lvs(bad, "gd_abut_me_lvs", tmp_path, cdl=abut / "gd_abut_me_lvs.cdl", deep=True).matched
 
 
-def test_tie_gap_beside_a_kit_cell_fails_drc(tmp_path):
-    """Deliberate test bug: a copy of gd_nand4_cmos among kit cells with its VDD (NWell) tie stopped
-    0.09 um short of its left edge again (as it was drawn before the stdcell abutment): clean alone,
-    but the kit cell's tie beside it breaks Act.b. (The VSS ties are not used: the kit row under the
-    cell shares that rail and fills a gap.)"""
-    from guidedot.signoff.abutment import build_std
-
-    top = "gd_abut_std_nand4"
-    (good,) = build_std(tmp_path / "good", ("gd_nand4_cmos",), top)
-    assert "Act.b" not in drc(good, top, tmp_path / "drc_good").violations
-    bad = Damaged(good, "gd_nand4_cmos").cut(t.ACTIV, 0.0, t.VDD_Y - 0.2, 0.09, t.VDD_Y + 0.2).write(tmp_path / "d.gds")
-    assert "Act.b" in drc(bad, top, tmp_path / "drc").violations
+def test_tie_gap_beside_a_kit_cell_fails_drc(batch_drc):
+    """Deliberate test bug: a copy of gd_nand4_cmos among kit cells (gd_abut_std_nand4) with its VDD
+    (NWell) tie stopped 0.09 um short of its left edge again (as it was drawn before the stdcell
+    abutment, STD_NAND4_TIE_GAP): clean alone, but the kit cell's tie beside it breaks Act.b; the
+    island as drawn has no Act.b. (The VSS ties are not used: the kit row under the cell shares
+    that rail and fills a gap.) Both in the shared gallery of tests/drc_batch.py."""
+    assert "Act.b" not in batch_drc[STD_NAND4_TIE_GAP.top].violations
+    assert "Act.b" in batch_drc[STD_NAND4_TIE_GAP].violations

@@ -13,10 +13,11 @@ import pytest
 from guidedot import tech as t
 from guidedot.cells import rombit
 from guidedot.signoff import abutment as ab
-from guidedot.signoff.kit import drc, lvs
+from guidedot.signoff.kit import lvs
 
 from conftest import CDL
-from damage import Damaged
+from damage import HALF_MIX_SHIFTED, HALF_TIE_GAP_IN_PATCH, TAP2_STRAPS_CLOSE, TAP2_TIE_GAP, Damaged
+from drc_batch import batch_drc  # noqa: F401  (a fixture: the tests' layouts in one kit run)
 
 HALF_CELLS = ["gd_rombit2_via", "gd_rombit2_blank", "gd_tap2", "gd_edge_row2"]
 DEVICE_CELLS = ["gd_rombit2_via", "gd_rombit2_blank"]
@@ -48,13 +49,11 @@ def test_damaged_bit_without_its_via_fails_lvs(gds, tmp_path):
     assert not lvs(bad, CDL / "gd_rombit2_via.cdl", "gd_rombit2_via", tmp_path / "lvs").matched
 
 
-def test_damaged_tap_with_straps_too_close_fails_drc(gds, tmp_path):
-    """Deliberate test bug: gd_tap2's VSS strap widened by 0.1 to the right in a copy: 0.18 from the
-    VDD strap (M4.b 0.21)."""
-    from guidedot.cells import tap
-
-    bad = Damaged(gds / "gd_tap2.gds").grow_right(t.METAL4, tap.VSS_X, t.HALF_ROW / 2, 0.1).write(tmp_path / "d.gds")
-    assert "M4.b" in drc(bad, "gd_tap2", tmp_path / "drc").violations
+def test_damaged_tap_with_straps_too_close_fails_drc(batch_drc):
+    """Deliberate test bug: gd_tap2's VSS strap widened by 0.1 to the right in a copy
+    (TAP2_STRAPS_CLOSE): 0.18 from the VDD strap (M4.b 0.21). Kit DRC in the shared gallery of
+    tests/drc_batch.py."""
+    assert "M4.b" in batch_drc[TAP2_STRAPS_CLOSE].violations
 
 
 # --- via / blank --------------------------------------------------------------------------------
@@ -183,8 +182,9 @@ def test_patch_grid_is_the_intent():
 
 
 @pytest.mark.parametrize("patch", ["gd_abut_half", "gd_abut_half_mix"])
-def test_patch_drc_clean(patches, patch, tmp_path):
-    r = drc(patches / f"{patch}.gds", patch, tmp_path)
+def test_patch_drc_clean(batch_drc, patch):
+    """The patches as ab.build_half draws them, in the shared gallery of tests/drc_batch.py."""
+    r = batch_drc[patch]
     assert r.clean, f"{patch}: {r.violations} ({r.report})"
 
 
@@ -214,21 +214,19 @@ def test_damaged_patch_with_one_rom_via_removed_fails_lvs(patches, mirrored, tmp
     assert not lvs(bad, patches / "gd_abut_half.cdl", "gd_abut_half", tmp_path / "bad", deep=True).matched
 
 
-def test_damaged_patch_with_a_tie_gap_fails_drc(patches, gds, tmp_path):
-    """Deliberate test bug: gd_tap2's NWell tie stopped 0.09 short of its left edge, alone and in a
-    copy of gd_abut_half: clean alone, Act.b beside the bit."""
-    cut = (t.ACTIV, 0.0, t.HALF_ROW - 0.2, 0.09, t.HALF_ROW + 0.2)
-    alone = Damaged(gds / "gd_tap2.gds").cut(*cut).write(tmp_path / "gd_tap2.gds")
-    assert drc(alone, "gd_tap2", tmp_path / "alone").clean
-    bad = Damaged(patches / "gd_abut_half.gds", "gd_tap2").cut(*cut).write(tmp_path / "bad.gds")
-    assert "Act.b" in drc(bad, "gd_abut_half", tmp_path / "drc").violations
+def test_damaged_patch_with_a_tie_gap_fails_drc(batch_drc):
+    """Deliberate test bug: gd_tap2's NWell tie stopped 0.09 short of its left edge, alone
+    (TAP2_TIE_GAP) and in a copy of gd_abut_half (HALF_TIE_GAP_IN_PATCH): clean alone, Act.b beside
+    the bit. Kit DRC in the shared gallery of tests/drc_batch.py."""
+    assert batch_drc[TAP2_TIE_GAP].clean, batch_drc[TAP2_TIE_GAP].violations
+    assert "Act.b" in batch_drc[HALF_TIE_GAP_IN_PATCH].violations
 
 
-def test_damaged_mix_with_half_rows_off_by_one_fails_drc(patches, tmp_path):
-    """Deliberate test bug: the half-row block of a copy of gd_abut_half_mix moved up one half row:
-    its VDD rails meet the ROW_PITCH cells' VSS rails, and NWell bands and ties no longer line up."""
-    bad = Damaged(patches / "gd_abut_half_mix.gds").move("gd_abut_half_mix_h", 0, t.HALF_ROW).write(tmp_path / "bad.gds")
-    v = drc(bad, "gd_abut_half_mix", tmp_path / "drc").violations
+def test_damaged_mix_with_half_rows_off_by_one_fails_drc(batch_drc):
+    """Deliberate test bug: the half-row block of a copy of gd_abut_half_mix moved up one half row
+    (HALF_MIX_SHIFTED): its VDD rails meet the ROW_PITCH cells' VSS rails, and NWell bands and ties
+    no longer line up. Kit DRC in the shared gallery of tests/drc_batch.py."""
+    v = batch_drc[HALF_MIX_SHIFTED].violations
     assert {"NW.d", "pSD.c"} <= set(v), v
 
 

@@ -26,15 +26,14 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.bench import areg as ab
-from guidedot.draw import write_gds
 from guidedot.bench.spice import SpiceError
 from guidedot.cells import areg
-from guidedot.signoff.abutment import build_std
-from guidedot.signoff.kit import drc, lvs
-from guidedot.tile import cell_size, tile_layout
+from guidedot.signoff.kit import lvs
+from guidedot.tile import cell_size
 
 from conftest import CDL, pex_netlist
-from damage import Damaged
+from damage import AREG_TIE_GAP, ROWS_AREG_TIE_GAP, STD_AREG_TIE_GAP, Damaged
+from drc_batch import batch_drc  # noqa: F401  (a fixture: the tests' layouts in one kit run)
 from faults import damaged
 from faults.netlists import cut_slave_feedback, swap_d_clk, weaken_drivers
 
@@ -105,25 +104,15 @@ def test_pins_hold_a_via2_landing_on_a_track(gds):
             if p not in ("VDD", "VSS")] == list(PINS)
 
 
-ROW_GRID = [["gd_nand4_cmos", CELL, CELL, "gd_wldrv_1"],
-            [f"{CELL}:MX", "gd_wldrvclk_1", CELL, "gd_nand4_cmos", "gd_tap", "gd_edge_row"]]
-
-
-@pytest.fixture(scope="module")
-def abutted(gds, tmp_path_factory):
-    """kind -> (GDS, top cell): beside kit cells (both edges, both orientations) and in rows of
-    our cells. Made once per process (gdsfactory keeps one cell per name)."""
-    out = tmp_path_factory.mktemp("areg_abut")
-    (kit,) = build_std(out, (CELL,), "gd_abut_std_areg")
-    write_gds(tile_layout("gd_abut_areg", ROW_GRID), out / "gd_abut_areg.gds")
-    return {"kit": (kit, "gd_abut_std_areg"), "rows": (out / "gd_abut_areg.gds", "gd_abut_areg")}
+# The abutted layouts (tests/drc_batch.py): gd_abut_std_areg, beside kit cells on both edges in
+# both orientations; gd_abut_areg, in rows of our cells (drc_batch.AREG_ROWS, one copy mirrored).
+ABUTTED = {"kit": "gd_abut_std_areg", "rows": "gd_abut_areg"}
 
 
 @pytest.mark.parametrize("kind", ["kit", "rows"])
-def test_abutted_drc_clean(abutted, kind, tmp_path):
-    path, top = abutted[kind]
-    r = drc(path, top, tmp_path / "drc")
-    assert r.clean, f"{top}: {r.violations} ({r.report})"
+def test_abutted_drc_clean(batch_drc, kind):
+    r = batch_drc[ABUTTED[kind]]
+    assert r.clean, f"{ABUTTED[kind]}: {r.violations} ({r.report})"
 
 
 # --- (b) bench on the kpex netlist -----------------------------------------------------------
@@ -238,16 +227,15 @@ def test_cut_back_pin_is_caught(gds, tmp_path):
 
 
 @pytest.mark.parametrize("kind", ["kit", "rows"])
-def test_tie_short_of_the_edge_fails_abutted_drc(gds, abutted, kind, tmp_path):
+def test_tie_short_of_the_edge_fails_abutted_drc(batch_drc, kind):
     """Deliberate test bug: the VDD (NWell) tie of gd_areg stopped 0.09 um short of its left edge,
-    alone and in a copy of the abutted layout: clean alone, but the neighbour's tie beside it breaks
-    Act.b."""
-    window = (0.0, t.VDD_Y - 0.2, 0.09, t.VDD_Y + 0.2)
-    alone = Damaged(gds / f"{CELL}.gds").cut(t.ACTIV, *window).write(tmp_path / "alone.gds")
-    assert drc(alone, CELL, tmp_path / "drc_alone").clean
-    path, top = abutted[kind]
-    bad = Damaged(path, CELL).cut(t.ACTIV, *window).write(tmp_path / "d.gds")
-    assert "Act.b" in drc(bad, top, tmp_path / "drc").violations
+    alone (AREG_TIE_GAP) and in a copy of the abutted layout (STD_AREG_TIE_GAP, ROWS_AREG_TIE_GAP):
+    clean alone, but the neighbour's tie beside it breaks Act.b. Kit DRC in the shared gallery of
+    tests/drc_batch.py."""
+    assert batch_drc[AREG_TIE_GAP].clean, batch_drc[AREG_TIE_GAP].violations
+    bad = {"kit": STD_AREG_TIE_GAP, "rows": ROWS_AREG_TIE_GAP}[kind]
+    assert bad.top == ABUTTED[kind]
+    assert "Act.b" in batch_drc[bad].violations
 
 
 def test_function_check_refuses_a_run_with_samples_missing():

@@ -9,10 +9,11 @@ import pytest
 from guidedot import tech as t
 from guidedot.cells import menand
 from guidedot.signoff.abutment import DEC_SLICE0, DEC_SLICES, DEC_VGREF, ME_SLICES, build_dec, dec_row_y
-from guidedot.signoff.kit import drc, lvs
+from guidedot.signoff.kit import lvs
 from guidedot.tile import cell_size
 
-from damage import Damaged
+from damage import DEC_VCC_NARROW, Damaged
+from drc_batch import batch_drc  # noqa: F401  (a fixture: the tests' layouts in one kit run)
 
 COLUMN_CELLS = (*ME_SLICES, "gd_clamp", "gd_vgref", "gd_fill_dec", "gd_edge_dec", "gd_corner")
 COL = "gd_abut_dec_menand3"          # the damaged copies are made of this column
@@ -134,9 +135,10 @@ def test_damaged_narrow_vcc_rail_is_caught(gds, tmp_path):
 
 # --- the decoder column -----------------------------------------------------------------------
 @pytest.mark.parametrize("sl", DEC_SLICES)
-def test_decoder_column_drc_clean(dec, sl, tmp_path):
+def test_decoder_column_drc_clean(batch_drc, sl):
+    """The column as build_dec draws it, in the shared gallery of tests/drc_batch.py."""
     name = f"gd_abut_dec_{sl[3:]}"
-    r = drc(dec / f"{name}.gds", name, tmp_path)
+    r = batch_drc[name]
     assert r.clean, f"{name}: {r.violations} ({r.report})"
 
 
@@ -175,11 +177,9 @@ def test_damaged_vcl_spine_cut_in_vgref_fails_lvs(dec, tmp_path):
     assert _lvs_fails(dec, bad, tmp_path)
 
 
-def test_damaged_narrow_vcc_rail_fails_column_drc(dec, tmp_path):
-    """Deliberate test bug: the slices' VCC rail back at 0.50 um in a copy of the decoder column:
-    the TopVia1 of the VCC strap loses its enclosure."""
-    cy = menand.NPN_Y + sum(_collector()) / 2
-    w = cell_size("gd_menand3")[0]
-    bad = Damaged(dec / f"{COL}.gds", "gd_menand3").cut(t.METAL5, 0, cy + 0.25, w, cy + 0.4).write(tmp_path / "d.gds")
-    assert "TV1.c" in drc(bad, COL, tmp_path / "drc").violations
-
+def test_damaged_narrow_vcc_rail_fails_column_drc(batch_drc):
+    """Deliberate test bug: the slices' VCC rail back at 0.50 um in a copy of the decoder column
+    (DEC_VCC_NARROW): the TopVia1 of the VCC strap loses its enclosure. Kit DRC in the shared
+    gallery of tests/drc_batch.py."""
+    assert DEC_VCC_NARROW.top == COL
+    assert "TV1.c" in batch_drc[DEC_VCC_NARROW].violations

@@ -19,10 +19,11 @@ from guidedot.rom import macro
 from guidedot.rom.plan import REF_BITS, plan
 from guidedot.rom.config import read_config
 from guidedot.rom.readback import ReadbackError, bit_positions, mismatches, read_words, via_positions
-from guidedot.signoff.kit import drc, lvs_in_order, subckt_ports, view_pin_order
+from guidedot.signoff.kit import lvs_in_order, subckt_ports, view_pin_order
 
 from conftest import ROOT
 from damage import Damaged
+from drc_batch import gallery_drc
 from faults.lvs import MACRO_FAULTS
 
 CASES = ROOT / "tests" / "cases"
@@ -43,9 +44,11 @@ def built(tmp_path_factory):
 
 
 @pytest.mark.parametrize("case", SIGNED)
-def test_macro_drc_clean(built, case, tmp_path):
-    gds, _, fp, _ = built(case)
-    r = drc(gds, fp.p.name, tmp_path)
+def test_macro_drc_clean(built, case):
+    """Every signed macro in one kit DRC gallery (tests/drc_batch.gallery_drc: 0.1 mm2, each
+    GALLERY_GAP from the next), kept by their digest: one run per CI run, not one per macro."""
+    layouts = {c: (built(c)[0], built(c)[2].p.name) for c in SIGNED}
+    r = gallery_drc(layouts)[case]
     assert r.clean, f"{case}: {r.violations} ({r.report})"
 
 

@@ -17,11 +17,12 @@ import pytest
 
 from guidedot import tech as t
 from guidedot.cells import colmux, precharge
-from guidedot.signoff.kit import drc, lvs
+from guidedot.signoff.kit import lvs
 from guidedot.bench.spice import CORNERS, run_deck, template
 
 from conftest import ABUT, CDL, ROOT, pex_netlist
 from damage import Damaged
+from drc_batch import batch_drc  # noqa: F401  (a fixture: the tests' layouts in one kit run)
 
 CELLS = ("gd_precharge", "gd_colmux4")
 CBL = "50f"
@@ -55,8 +56,10 @@ def test_drc_alone(leaf_drc, cell):
     assert r.clean, r.violations
 
 
-def test_drc_abutted(col_abut, tmp_path):
-    r = drc(col_abut / "gd_abut_col.gds", "gd_abut_col", tmp_path)
+def test_drc_abutted(col_abut, batch_drc):
+    """gd_abut_col (build/abut), in the shared gallery of tests/drc_batch.py."""
+    r = batch_drc["gd_abut_col"]
+    assert batch_drc.layout("gd_abut_col")[0] == col_abut / "gd_abut_col.gds"
     assert r.clean, r.violations
 
 

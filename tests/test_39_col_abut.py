@@ -19,10 +19,11 @@ import pytest
 from guidedot import tech as t
 from guidedot.cells import colmux_p as mp, outlatch as ol, senseamp as sa
 from guidedot.signoff.abutment import _slots, build_colper, colper_grid
-from guidedot.signoff.kit import drc, lvs
+from guidedot.signoff.kit import lvs
 
 from conftest import ABUT
 from damage import Damaged
+from drc_batch import batch_drc  # noqa: F401  (a fixture: the tests' layouts in one kit run)
 
 TOP = "gd_abut_colper"
 
@@ -32,8 +33,9 @@ def stack():
     return build_colper(ABUT)
 
 
-def test_drc(stack, tmp_path):
-    r = drc(stack[0], TOP, tmp_path)
+def test_drc(batch_drc):
+    """The stack as build_colper draws it, in the shared gallery of tests/drc_batch.py."""
+    r = batch_drc[TOP]
     assert r.clean, r.violations
 
 

@@ -106,9 +106,18 @@ GALLERY_TOP = "gd_drc_gallery"
 _POINT = re.compile(r"(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?),(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)")
 
 
-def gallery(layouts: dict[str, Path], out: Path, gap: float = GALLERY_GAP) -> dict[str, tuple[float, ...]]:
+GalleryLayout = Path | tuple[Path, str]    # a GDS whose top cell is the layout's name, or (GDS, its top cell)
+
+
+def _source(name: str, layout: GalleryLayout) -> tuple[Path, str]:
+    return (Path(layout[0]), layout[1]) if isinstance(layout, tuple) else (Path(layout), name)
+
+
+def gallery(layouts: dict[str, GalleryLayout], out: Path, gap: float = GALLERY_GAP) -> dict[str, tuple[float, ...]]:
     """One GDS (top GALLERY_TOP) with the top cell of every layout side by side, `gap` apart;
-    returns each one's box (x0, y0, x1, y1) in um. Its extent may not pass the area above which
+    returns each one's box (x0, y0, x1, y1) in um. A layout is a GDS whose top cell is its name,
+    or (GDS, top cell): a damaged copy beside the cell it was made from (their cells are copied
+    apart, under names made unique). Its extent may not pass the area above which
     the deck turns on tiled rules (filler, seal ring) that a lone layout never meets (the deck:
     en_tiles = chip_area > 1_000_000.um2; at the area itself it does not tile)."""
     import klayout.db as db
@@ -119,17 +128,18 @@ def gallery(layouts: dict[str, Path], out: Path, gap: float = GALLERY_GAP) -> di
     ly.dbu = 0.001
     top = ly.create_cell(GALLERY_TOP)
     boxes, x = {}, 0.0
-    for name, path in layouts.items():
+    for name, layout in layouts.items():
+        path, cell_name = _source(name, layout)
         src = db.Layout()
         src.read(str(path))
-        cell = src.cell(name)
+        cell = src.cell(cell_name)
         if cell is None:
-            raise ToolDidNotRun(f"{path} has no cell {name}")
-        copy = ly.create_cell(name)
+            raise ToolDidNotRun(f"{path} has no cell {cell_name}")
+        copy = ly.create_cell(cell_name)
         copy.copy_tree(cell)
         bb = copy.dbbox()
         if bb.empty():
-            raise ToolDidNotRun(f"{path}: cell {name} is empty")
+            raise ToolDidNotRun(f"{path}: cell {cell_name} is empty")
         top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - bb.left, -bb.bottom)))
         boxes[name] = (x, 0.0, x + bb.width(), bb.height())
         x = math.ceil((x + bb.width() + gap) / t.GRID - 1e-6) * t.GRID    # next cell on the drawing grid
@@ -142,10 +152,11 @@ def gallery(layouts: dict[str, Path], out: Path, gap: float = GALLERY_GAP) -> di
     return boxes
 
 
-def drc_cells(layouts: dict[str, Path], run_dir: Path) -> dict[str, DrcResult]:
-    """Kit DRC of many layouts (name -> GDS whose top cell is `name`) in one run: a gallery of
-    them GALLERY_GAP apart, each marker given to the layout nearest to it. The deck's own start-up
-    (about 10 s, most of a small cell's run) is paid once instead of once per layout."""
+def drc_cells(layouts: dict[str, GalleryLayout], run_dir: Path) -> dict[str, DrcResult]:
+    """Kit DRC of many layouts (name -> GDS whose top cell is `name`, or name -> (GDS, top cell))
+    in one run: a gallery of them GALLERY_GAP apart, each marker given to the layout nearest to
+    it. The deck's own start-up (about 10 s, most of a small cell's run) is paid once instead of
+    once per layout."""
     run_dir = Path(run_dir)
 
     def run() -> dict:
@@ -161,7 +172,9 @@ def drc_cells(layouts: dict[str, Path], run_dir: Path) -> dict[str, DrcResult]:
             raise ToolDidNotRun(f"DRC gallery: markers lost on the way to their cells ({whole.report})")
         return {"counts": counts, "report": str(whole.report)}
 
-    kept = _once(["drc_cells", *(x for name, path in layouts.items() for x in (name, Path(path))), GALLERY_GAP], run)
+    kept = _once(["drc_cells", *(x for name, lay in layouts.items()
+                                 for x in ((name, *_source(name, lay)) if isinstance(lay, tuple) else (name, Path(lay)))),
+                  GALLERY_GAP], run)
     return {name: DrcResult(kept["counts"][name], Path(kept["report"])) for name in layouts}
 
 
@@ -309,7 +322,7 @@ def order_wrapper(gds: Path, cdl: Path, top: str, order: list[str], out: Path) -
             wrap.shapes(li).insert(s.text)
     out.mkdir(parents=True, exist_ok=True)
     opt = db.SaveLayoutOptions()
-    opt.write_timestamps = False          # the same wrapper, byte for byte, every run
+    opt.gds2_write_timestamps = False     # the same wrapper, byte for byte, every run
     ly.write(str(out / f"{name}.gds"), opt)
     (out / f"{name}.cdl").write_text(
         f"* {name}: {top} instantiated by position in the pin order of its other view\n"

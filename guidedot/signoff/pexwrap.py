@@ -45,7 +45,7 @@ def flatten(gds: Path, cell: str, out: Path) -> Path:
     for li, text in own:
         top.shapes(li).insert(text)
     opt = db.SaveLayoutOptions()
-    opt.write_timestamps = False
+    opt.gds2_write_timestamps = False
     opt.select_cell(top.cell_index())
     ly.write(str(out), opt)
     return out

@@ -20,18 +20,19 @@ table and those docstrings agree.
 | `tests/test_00_project.py::test_ci_fails_a_run_whose_home_cannot_be_searched` | HOME removed by the run | .ci/run: fails, cannot search HOME |
 | `tests/test_00_project.py::test_an_empty_parameter_list_fails_the_run` | a parametrize list that came out empty | pytest settings: the run fails at collection |
 | `tests/test_00_project.py::test_a_cell_list_that_fails_checks_nothing_and_fails` | a stand-in Python whose cell listing fails or is empty; a CDL folder without devices (drc, lvs, pex) | make drc / lvs / pex: fails naming why |
+| `tests/test_00_project.py::test_an_unbuilt_part_left_out_of_the_list_is_caught` | copies of reports/unmet.md with an unbuilt part's row cut, its 'not built' gone, or the row twice | unbuilt_missing: names the part |
 | `tests/test_00_project.py::test_missing_machine_tool_named` | a PATH without ngspice, openroad or klayout | `make tools`: fails naming the tool |
 | `tests/test_00_project.py::test_missing_kit_named` | PDK_ROOT pointing at no kit | `make tools`: fails naming the kit |
 | `tests/test_00_project.py::test_kit_python_without_klayout_named` | the kit's Python set to /usr/bin/python3 | `make tools`: fails if it cannot import klayout |
 | `tests/test_00_project.py::test_clock_limit_is_caught` | a line giving a run a wall-clock limit (seven forms) | clock_limits: names the line |
 | `tests/test_00_project.py::test_import_circle_is_caught` | a package whose modules import each other inside functions | circles: names the pair |
 | `tests/test_00_project.py::test_unlabelled_or_unindexed_deliberate_test_bug_is_caught` | planting tests without the label, an index row naming no test, a second table, a wrong head, a row twice (in text) | deliberate_bug_problems: names each |
-| `tests/test_02_drc.py::test_a_second_run_into_the_same_folder_gives_its_own_verdict` | a Metal1 sliver in a copy of gd_tap | kit DRC into one folder: violations, then clean |
+| `tests/test_02_drc.py::test_a_second_run_into_the_same_folder_gives_its_own_verdict` | a copy of gd_nand4_cmos with input A's Metal1 pad grown (damage.NAND4_PAD_A_GROWN), run into a folder holding the leaf gallery's earlier (clean) run | kit DRC into a used folder: its own M1.b, the earlier report gone |
 | `tests/test_02_drc.py::test_empty_layout_is_refused` | a top cell without shapes; a file that is no layout | drc: ToolDidNotRun before the kit runs |
-| `tests/test_02_drc.py::test_garbled_drc_run_is_not_a_verdict` | a real DRC run's report or log garbled (ten garbles) | drc_report: ToolDidNotRun, no verdict |
+| `tests/test_02_drc.py::test_garbled_drc_run_is_not_a_verdict` | a real DRC run's report or log garbled (ten garbles; the leaf gallery's run and test_02's lone run) | drc_report: ToolDidNotRun, no verdict |
 | `tests/test_02_drc.py::test_crashed_tool_is_run_again_then_not_a_verdict` | stand-in tools printing KLayout's crash lines | kit._run: reruns, then ToolDidNotRun |
-| `tests/test_02_drc.py::test_gallery_fault_found_as_alone` | input A's Metal1 pad grown in a copy of gd_nand4_cmos | DRC gallery: the lone run's M1.b markers, neighbours clean |
-| `tests/test_02_drc.py::test_gallery_too_close_sees_across_cells` | a gallery built with a 0.1 um gap | kit DRC: not clean |
+| `tests/test_02_drc.py::test_gallery_fault_found_as_alone` | input A's Metal1 pad grown in a copy of gd_nand4_cmos (damage.NAND4_PAD_A_GROWN), in the tests' shared gallery | DRC gallery: the lone run's M1.b markers, neighbours clean |
+| `tests/test_02_drc.py::test_gallery_too_close_sees_across_cells` | a gallery built with a 0.1 um gap (damage.PAIR_TOO_CLOSE) | kit DRC (shared gallery): not clean |
 | `tests/test_03_lvs.py::test_leaf_fault_fails_the_make_rule` | LEAF_FAULTS: a device 5 nm off, two ports swapped, in a copy of a CDL | `make lvs` rule: fails, compare differed |
 | `tests/test_03_lvs.py::test_undamaged_copy_passes_the_make_rule` | none: the control, an undamaged copy of each faulted CDL | `make lvs` rule: passes |
 | `tests/test_03_lvs.py::test_pin_order_of_a_lef_and_a_verilog_view` | order views written wrong (another MACRO, no ports, plain text, unclosed list) | view_pin_order: PinOrderError |
@@ -40,7 +41,7 @@ table and those docstrings agree.
 | `tests/test_03_lvs.py::test_garbled_lvs_run_is_not_a_verdict` | a real LVS run's folder garbled (nine garbles, match and differ) | lvs_report: ToolDidNotRun, no verdict |
 | `tests/test_03_lvs.py::test_lvs_without_its_netlist_or_layout_is_an_error` | a CDL that does not exist; a layout without shapes | lvs: ToolDidNotRun |
 | `tests/test_04_kit_xor.py::test_a_renamed_kit_cell_is_found` | sg13g2_nand4_1 copied and renamed gd_fake_nand4 | kit XOR copies(): names the kit cell |
-| `tests/test_05_damaged_copies.py::test_spacing_below_rule_fails_drc` | input A's Metal1 pad grown 0.06 um in a copy of gd_nand4_cmos | kit DRC: M1.b |
+| `tests/test_05_damaged_copies.py::test_spacing_below_rule_fails_drc` | input A's Metal1 pad grown 0.06 um in a copy of gd_nand4_cmos (damage.NAND4_PAD_A_GROWN) | kit DRC (shared gallery): M1.b |
 | `tests/test_05_damaged_copies.py::test_only_contact_of_a_node_removed_fails_lvs` | gd_rombit_via's source contact removed | kit LVS: no match |
 | `tests/test_05_damaged_copies.py::test_swapped_inputs_of_nand4_fail_lvs` | labels A and D swapped in gd_nand4_cmos | kit LVS: no match |
 | `tests/test_05_damaged_copies.py::test_inner_node_cut_fails_lvs` | gd_nand4_cmos's output bar cut | kit LVS: no match |
@@ -50,15 +51,15 @@ table and those docstrings agree.
 | `tests/test_05_damaged_copies.py::test_dotted_emitter_off_the_dot_fails_lvs` | a follower's emitter Via2 removed in gd_menand4_n1 | kit LVS: no match |
 | `tests/test_05_damaged_copies.py::test_clamp_diode_cut_fails_lvs` | gd_clamp's diode-to-VCL Metal3 cut | kit LVS: no match |
 | `tests/test_05_damaged_copies.py::test_dot_cut_between_slice_and_driver_fails_array_lvs` | the dot's Metal3 cut in gd_wldrv_2 in gd_abut_me_lvs | deep LVS of the array: no match |
-| `tests/test_05_damaged_copies.py::test_tie_gap_beside_a_kit_cell_fails_drc` | gd_nand4_cmos's VDD tie 0.09 um short of its edge, among kit cells | kit DRC: Act.b |
+| `tests/test_05_damaged_copies.py::test_tie_gap_beside_a_kit_cell_fails_drc` | gd_nand4_cmos's VDD tie 0.09 um short of its edge, among kit cells (damage.STD_NAND4_TIE_GAP) | kit DRC (shared gallery): Act.b |
 | `tests/test_06_half_bits.py::test_damaged_bit_without_its_via_fails_lvs` | gd_rombit2_via's programming Via1 removed | kit LVS: no match |
-| `tests/test_06_half_bits.py::test_damaged_tap_with_straps_too_close_fails_drc` | gd_tap2's VSS strap widened 0.1 um | kit DRC: M4.b |
+| `tests/test_06_half_bits.py::test_damaged_tap_with_straps_too_close_fails_drc` | gd_tap2's VSS strap widened 0.1 um (damage.TAP2_STRAPS_CLOSE) | kit DRC (shared gallery): M4.b |
 | `tests/test_06_half_bits.py::test_damaged_blank_with_a_second_difference_is_caught` | gd_rombit2_blank without its source contact | rom_via_problems: Cont differs |
 | `tests/test_06_half_bits.py::test_damaged_cell_with_a_tie_gap_is_not_the_row_frame` | the NWell tie 0.09 short of the edge (gd_edge_row2, gd_tap2) | frame_diff: Activ differs |
 | `tests/test_06_half_bits.py::test_patch_grid_is_the_intent` | the patch grid with an upper half row unmirrored | grid_problems: names the row |
 | `tests/test_06_half_bits.py::test_damaged_patch_with_one_rom_via_removed_fails_lvs` | a programmed bit of gd_abut_half made blank (R0 and MX row) | deep LVS: no match |
-| `tests/test_06_half_bits.py::test_damaged_patch_with_a_tie_gap_fails_drc` | gd_tap2's NWell tie 0.09 short, alone and in gd_abut_half | kit DRC: clean alone, Act.b in the patch |
-| `tests/test_06_half_bits.py::test_damaged_mix_with_half_rows_off_by_one_fails_drc` | the half-row block of gd_abut_half_mix moved up a half row | kit DRC: NW.d and pSD.c |
+| `tests/test_06_half_bits.py::test_damaged_patch_with_a_tie_gap_fails_drc` | gd_tap2's NWell tie 0.09 short, alone and in gd_abut_half (damage.TAP2_TIE_GAP, HALF_TIE_GAP_IN_PATCH) | kit DRC (shared gallery): clean alone, Act.b in the patch |
+| `tests/test_06_half_bits.py::test_damaged_mix_with_half_rows_off_by_one_fails_drc` | the half-row block of gd_abut_half_mix moved up a half row (damage.HALF_MIX_SHIFTED) | kit DRC (shared gallery): NW.d and pSD.c |
 | `tests/test_06_half_bits.py::test_damaged_column_with_the_selected_bit_blank_is_caught` | the selected bit blank in the bench's column (blank_sel) | read_problems: the bitline stays up |
 | `tests/test_07_areg.py::test_a_run_without_an_edge_has_no_timing` | a function run's values with one clock-to-output left out | edges(): SpiceError |
 | `tests/test_07_areg.py::test_slave_feedback_cut_fails_lvs` | gd_areg's slave feedback wires cut (Metal1) | kit LVS: no match |
@@ -67,7 +68,7 @@ table and those docstrings agree.
 | `tests/test_07_areg.py::test_weak_drivers_fail_the_edge_check` | weaken_drivers: three fingers of each output driver removed | edge check: four edges too slow |
 | `tests/test_07_areg.py::test_metal3_shape_is_caught` | a Metal3 shape in a copy of gd_areg | metal_problems: Metal3 |
 | `tests/test_07_areg.py::test_cut_back_pin_is_caught` | gd_areg's D pin Metal2 cut back | pin_problems: no Via2 landing on a track |
-| `tests/test_07_areg.py::test_tie_short_of_the_edge_fails_abutted_drc` | gd_areg's VDD tie 0.09 um short of its edge (kit and row neighbours) | kit DRC: clean alone, Act.b abutted |
+| `tests/test_07_areg.py::test_tie_short_of_the_edge_fails_abutted_drc` | gd_areg's VDD tie 0.09 um short of its edge (kit and row neighbours; damage.AREG_TIE_GAP, STD_AREG_TIE_GAP, ROWS_AREG_TIE_GAP) | kit DRC (shared gallery): clean alone, Act.b abutted |
 | `tests/test_07_areg.py::test_function_check_refuses_a_run_with_samples_missing` | a run's values with one sample's Q or QB missing; no samples | function_errors: ValueError naming the sample |
 | `tests/test_08_ctrl.py::test_timer_reset_pad_via_removed_fails_lvs` | gd_timer's RSTB pad Via1 removed | kit LVS: no match |
 | `tests/test_08_ctrl.py::test_colsel_decode_swapped_fails_lvs` | labels A0T and A0C swapped in gd_colsel | kit LVS: no match |
@@ -75,12 +76,21 @@ table and those docstrings agree.
 | `tests/test_08_ctrl.py::test_upper_final_stage_cut_off_fails_lvs` | the upper final-stage pad's Via1 removed (gd_pchdrv, gd_saedrv) | kit LVS: no match |
 | `tests/test_08_ctrl.py::test_iref_riser_cut_fails_lvs` | gd_iref's Metal2 riser to the resistor cut | kit LVS: no match |
 | `tests/test_08_ctrl.py::test_min_clk_high_needs_a_bracket` | stand-in timers whose edge lies outside the bracket | min_clk_high: ValueError, no number |
-| `tests/test_08_ctrl.py::test_timer_bench_catches_win_saef_swap` | swap_pins WIN / SAEF in gd_timer's netlist | timer check: lines out of order |
-| `tests/test_08_ctrl.py::test_timer_bench_catches_csq_ignored` | csq_ignored: CSQ tied to VDD in gd_timer's wrapper | timer check: read c fails |
-| `tests/test_08_ctrl.py::test_timer_bench_catches_level_sensitive_set` | level_sensitive_set in gd_timer's CDL | timer check: long-CLK read differs from read a |
+| `tests/test_08_ctrl.py::test_timer_bench_catches_win_saef_swap` | swap_pins WIN / SAEF in gd_timer's netlist | timer check on read a alone: lines out of order |
+| `tests/test_08_ctrl.py::test_timer_bench_catches_csq_ignored` | csq_ignored: CSQ tied to VDD in gd_timer's wrapper | timer check on read c alone: the lines move with CSQ low |
+| `tests/test_08_ctrl.py::test_timer_bench_catches_level_sensitive_set` | level_sensitive_set in gd_timer's CDL | timer check on reads a, b: the short-CLK read differs from read a |
 | `tests/test_08_ctrl.py::test_colsel_bench_catches_decode_swap` | swap_pins A0T / A0C in gd_colsel's netlist | colsel truth-table check fails |
 | `tests/test_08_ctrl.py::test_rowctl_bench_catches_se_swap` | swap_pins SE0 / SE1 in gd_rowctl's netlist | rowctl window check fails |
 | `tests/test_08_ctrl.py::test_iref_bench_catches_switch_bypassed` | iref_switch_bypassed in gd_iref's CDL | EN-low current above 10 nA |
+| `tests/test_08_ctrl.py::test_garbled_report_fails` | copies of reports/ctrl.md missing, stale, cut or garbled (26 garbles: digest, run line, heading, a row of each table, NaN / inf / dash, a column gone or renamed, an unknown corner or read, a level past its limit, the least-margin table changed or cut) | ctrl.proof_values / gate_faults: ProofError or a gate fault |
+| `tests/test_08_ctrl.py::test_gate_faults_name_each_bench_and_corner` | kept figures with one past its limit (timer, colsel, rowctl, iref), each corner | ctrl.gate_faults: names that bench and corner alone |
+| `tests/test_08_ctrl.py::test_timer_limits_just_past_and_inside` | kept timer figures with one figure moved 1 fs (1 uV) past or inside each limit, each corner | timer_check: the limit named past (alone where the rest hold), not inside |
+| `tests/test_08_ctrl.py::test_earlier_of_two_in_either_order` | kept read a with PCHB's or the DL precharge's return, SE0 or the wordline 1 fs past its limit, the other kept | timer_check: names the one that misses |
+| `tests/test_08_ctrl.py::test_colsel_limits_just_past_and_inside` | kept colsel levels 1 uV past, at or inside 10 / 90 % of VDD, or NaN | colsel_check: that step and line alone past and NaN |
+| `tests/test_08_ctrl.py::test_rowctl_limits_just_past_and_inside` | kept rowctl levels 1 uV past, at or inside their limit, or NaN | rowctl_check: that pulse alone past and NaN |
+| `tests/test_08_ctrl.py::test_iref_limits_just_past_and_inside` | kept IREF figures: VDD points swapped or equal, EN-low currents 1 pA past 10 nA or NaN, typ 1 pA past 150 uA +- 10 % | iref_check: fails past, passes inside |
+| `tests/test_08_ctrl.py::test_tightest_corner_in_either_order` | kept timer figures with each corner's least margin made the least, in both orders | tightest_corner: that corner |
+| `tests/test_08_ctrl.py::test_comparison_catches_a_changed_figure` | kept figures changed past the tolerance, doubled, edges swapped, another corner's, step's or point's, a figure missing | ctrl.mismatches: not empty |
 | `tests/test_08_ctrl.py::test_periphery_rows_lvs_catches_a_moved_select` | SELB1's Metal3 line cut at gd_colsel's edge in gd_abut_ctrl | deep LVS: no match |
 | `tests/test_09_me_taps.py::test_damaged_track_plan_is_caught` | the track plan with VB off grid or on VG's track, stubs too close or near the dot bar | plan_problems: names each |
 | `tests/test_09_me_taps.py::test_damaged_spine_near_a_track_is_caught` | gd_menand4_n1's VCL spine widened 0.1 um | track_intrusions: on the A3 true track |
@@ -88,7 +98,7 @@ table and those docstrings agree.
 | `tests/test_09_me_taps.py::test_damaged_tap_on_the_wrong_line_fails_lvs` | a Via3 tap moved onto the true line in the decoder column | deep LVS: no match |
 | `tests/test_09_me_taps.py::test_damaged_a0_a2_lines_swapped_fails_lvs` | labels A0 and A2 swapped in the decoder column | deep LVS: no match |
 | `tests/test_09_me_taps.py::test_damaged_vcl_spine_cut_in_vgref_fails_lvs` | gd_vgref's VCL spine cut in the decoder column | deep LVS: no match |
-| `tests/test_09_me_taps.py::test_damaged_narrow_vcc_rail_fails_column_drc` | the slices' VCC rail back at 0.50 um in the decoder column | kit DRC: TV1.c |
+| `tests/test_09_me_taps.py::test_damaged_narrow_vcc_rail_fails_column_drc` | the slices' VCC rail back at 0.50 um in the decoder column (damage.DEC_VCC_NARROW) | kit DRC (shared gallery): TV1.c |
 | `tests/test_10_romfile.py::test_bad_content_file_names_file_and_line` | each bad content file of tests/cases/bad (BAD_HEX) | read_rom: RomInputError naming file and line |
 | `tests/test_10_romfile.py::test_bad_content_file_through_cli_writes_nothing` | each bad content file (BAD_HEX) through the CLI | CLI: exit 2, file and line, nothing written |
 | `tests/test_10_romfile.py::test_bad_configuration_names_file_and_line` | each bad configuration of tests/cases/bad (BAD_YAML) | CLI: exit 2, the blamed file and line, nothing written |
@@ -114,14 +124,14 @@ table and those docstrings agree.
 | `tests/test_13_macro_read.py::test_empty_vector_file_is_an_error` | a vector file with no read | read_vectors: RomInputError |
 | `tests/test_13_macro_read.py::test_search_step_with_an_undecided_read_fails` | a stand-in read-back undecided below 2.3 ns | search: such a step fails |
 | `tests/test_13_macro_read.py::test_a_run_names_its_commit_or_fails` | ROOT outside any repository | commit(): RuntimeError |
-| `tests/test_14_macro_corners.py::test_address_image_with_two_words_swapped_fails` | words 5 and 12 swapped in the expectation | errors(): exactly those two reads |
-| `tests/test_14_macro_corners.py::test_report_row_check_catches_a_wrong_row` | the committed 64x16 checkerboard row with the energy doubled, edges or ends swapped, a count changed, a number garbled; the section gone, a column short, the row twice | _row_mismatches, _ci64_row: each caught |
-| `tests/test_15_sense_margin.py::test_sae_before_the_wordline_fails_the_gate` | replica_on_precharge_signal in rom16x4's CDL | 6-sigma gate: reads fall short |
-| `tests/test_15_sense_margin.py::test_sae_a_stage_early_is_an_unmet_row` | replica_on_reference_bitline in rom16x4's CDL | not caught since 8fcf56b (reads clear 6 sigma): a row of reports/unmet.md, checked to hold |
+| `tests/test_14_macro_corners.py::test_64x16_with_two_words_swapped_fails` | two differing words of a 64x16 image swapped in the expectation of its rerun reads | errors(): exactly the reads of those addresses |
+| `tests/test_14_macro_corners.py::test_garbled_read_proof_is_refused` | a written read-proof report with the digest line, the reads table or a column gone, a NaN, a dash for a side the word has, a row cut or twice, a group's margin misstated, a stale digest | proof.stated / report_problems / check_current: each caught |
+| `tests/test_15_sense_margin.py::test_sae_before_the_wordline_fails_the_gate` | replica_on_precharge_signal in rom16x4's CDL | 6-sigma gate on the first two reads of default_vectors: they fall short (the design's same reads, in test_13's run, pass) |
+| `tests/test_15_sense_margin.py::test_sae_a_stage_early_is_an_unmet_row` | replica_on_reference_bitline in rom16x4's CDL | not caught since 8fcf56b (its covering reads clear 6 sigma): a row of reports/unmet.md, checked to hold |
 | `tests/test_15_sense_margin.py::test_judge_refuses_what_it_cannot_judge` | stand-in sweeps: no run, no compared read, undecided, a wrong word, a corner without terms | judge: a miss naming the run |
 | `tests/test_15_sense_margin.py::test_command_exit_status` | stand-in sweeps short of the gate or with no read | sense_margin command: exit 1 naming the run |
 | `tests/test_15_sense_margin.py::test_amp_sigma_refuses_undecided_or_repeated_samples` | stand-in Monte Carlo batches: an undecided sample, two alike | sa_sigma: ValueError |
-| `tests/test_16_macro_extracted.py::test_coupling_put_back_fails_the_gate` | coupled_lines: 2.5 fF from BL13 to BL12 and BL14 in the extraction | 6-sigma gate: address 5's stored 0 falls short |
+| `tests/test_16_macro_extracted.py::test_coupling_put_back_fails_the_gate` | coupled_lines: 2.5 fF from the bitline of the least stored-0 margin to its neighbours in the extraction | 6-sigma gate: that read's stored 0 falls short |
 | `tests/test_16_macro_extracted.py::test_garbled_extraction_is_refused` | kpex's macro netlist garbled (four GARBLES) | name_nets: RuntimeError in its own words |
 | `tests/test_16_macro_extracted.py::test_lvs_that_did_not_match_is_refused` | a device 5 nm wider in a copy of gd_rombit2_via's CDL | kit LVS: no match; schematic_names refuses |
 | `tests/test_18_macro_verilog.py::test_model_with_address_bits_swapped_fails` | A0 and A1 swapped in a copy of rom16x4's behavioural model (its read of mem) | Icarus against ngspice, edge by edge: exactly the edges whose word the swap changes |
@@ -145,22 +155,43 @@ table and those docstrings agree.
 | `tests/test_31_senseamp.py::test_outlatch_feedback_cut_fails_lvs` | gd_outlatch's QI riser cut | kit LVS: no match |
 | `tests/test_32_column_stack.py::test_dl_cut_between_mux_and_senseamp_fails_lvs` | the Metal5 DL route cut in gd_abut_colsa | deep LVS: no match |
 | `tests/test_32_column_stack.py::test_q_cut_between_senseamp_and_latch_fails_lvs` | the Metal5 Q spine cut in gd_abut_colsa | deep LVS: no match |
-| `tests/test_33_wldrv.py::test_bench_sees_a_dead_restorer` | wldrv_vg_on_vss in gd_wldrv_1's netlist | wordline bench: selected WL stays low |
+| `tests/test_33_wldrv.py::test_bench_sees_a_dead_restorer` | wldrv_vg_on_vss in gd_wldrv_1's netlist; the undamaged copy as control | wordline bench (typ, 16 columns): selected WL stays low; the control passes and gives the report's row |
+| `tests/test_33_wldrv.py::test_garbled_static_table_fails` | copies of reports/wldrv_clk.md with the static table garbled (row cut, row twice, NaN, dash, column gone, section renamed) | wldrv.read_static: ProofError |
+| `tests/test_33_wldrv.py::test_figure_at_its_limit` | a static row's figure one step past / inside each limit (first, middle, last row) | wldrv.limit_faults: names that row alone / passes |
+| `tests/test_33_wldrv.py::test_tightest_is_found_in_either_order` | the first or last static row made the closest to a limit | wldrv.tightest: picks it in either order |
+| `tests/test_33_wldrv.py::test_rerun_comparison_catches` | a rerun row with a figure doubled, select and deselect swapped | wldrv.mismatches: names each |
 | `tests/test_33_wldrv.py::test_cg_gate_contact_removed_fails_lvs` | the common-gate contact removed (gd_wldrv_1, _2) | kit LVS: no match |
 | `tests/test_33_wldrv.py::test_stage_output_strap_cut_fails_lvs` | an inverter stage's output strap cut (stages 1 and 2, three drivers) | kit LVS: no match |
 | `tests/test_34_column_read.py::test_dl_ref_swapped_fails` | swap_dl_ref in the sense amp's extracted netlist | column read: decision or margin fails |
 | `tests/test_34_column_read.py::test_reference_at_wrong_level_fails` | ref_held_at_vdd in the column read's deck | column read: a stored 0 without margin |
+| `tests/test_34_column_read.py::test_garbled_report_fails` | reports/column_proof.md missing, stale or garbled (sixteen garbles) | proof reading and gate_faults: ProofError or a fault |
+| `tests/test_34_column_read.py::test_margin_just_past_and_inside_the_limit` | a kept row's margin 1 mV under, at and 0.1 mV over 3 sigma, each row in turn | gate_faults: under and at fail, over passes (MISSES the other way) |
+| `tests/test_34_column_read.py::test_wrong_or_no_decision_fails_with_any_margin` | a kept row's decision wrong or unresolved, margin 100 mV over | gate_faults: names the row |
+| `tests/test_34_column_read.py::test_one_failing_row_among_passing_ones_is_named` | one kept row 1 mV under the limit among passing rows | gate_faults: exactly that row |
+| `tests/test_34_column_read.py::test_comparison_catches_a_changed_figure` | a kept row's figures off by 1.1 mV / 2.1 ps, doubled, of the other sign, another read's | mismatches: caught; 0.9 mV / 1.9 ps pass |
 | `tests/test_35_colmux_p.py::test_pin_off_track_is_caught` | gd_colmux4p's DL pad moved 0.10 um | off_track_pins: DL |
 | `tests/test_35_colmux_p.py::test_selb0_selb1_swapped_fails_lvs` | labels SELB0 and SELB1 swapped in gd_colmux4p | kit LVS: no match |
 | `tests/test_35_colmux_p.py::test_dl_riser_cut_fails_lvs` | gd_colmux4p's DL riser cut | kit LVS: no match |
 | `tests/test_36_restorer_study.py::test_swapped_latch_inputs_caught` | swap_latch_inputs in gd_rclk's netlist | restorer check: both rows fail |
-| `tests/test_37_wldrvclk.py::test_bench_sees_the_damage` | restorer_vg_on_vss, drop_precharge in gd_wldrvclk_1's netlist | restorer check fails |
+| `tests/test_37_wldrvclk.py::test_smallest_bench_sees_the_damage` | restorer_vg_on_vss, drop_precharge in gd_wldrvclk_1's netlist; the undamaged copy as control | restorer check on the one-row bench fails; the control passes |
+| `tests/test_37_wldrvclk.py::test_garbled_table_fails_the_gate` | copies of reports/wldrv_clk.md with the clocked table garbled (row cut, row twice, NaN, dash, no number, column gone, section renamed) | limits and rerun gates: ProofError |
+| `tests/test_37_wldrvclk.py::test_garbled_digest_fails_the_gate` | a copy of reports/wldrv_clk.md missing, with another digest, without its digest or run line | proof.check_current: ProofError |
+| `tests/test_37_wldrvclk.py::test_figure_at_its_limit` | a clocked row's figure one step past / inside its limit (first, middle, last row) | wldrv.limit_faults: names that row alone / passes |
+| `tests/test_37_wldrvclk.py::test_past_limit_through_the_text` | a report copy's last clocked row written one step past a limit | read_clk + limit_faults: names it |
+| `tests/test_37_wldrvclk.py::test_tightest_is_found_in_either_order` | the first or last clocked row made the closest to a limit | wldrv.tightest: picks it in either order |
+| `tests/test_37_wldrvclk.py::test_rerun_comparison_catches` | a rerun row with a figure doubled, select and deselect swapped | wldrv.mismatches: names each |
 | `tests/test_37_wldrvclk.py::test_nx_strap_cut_fails_lvs` | the NX strap cut (gd_wldrvclk_1, _2) | kit LVS: no match |
 | `tests/test_37_wldrvclk.py::test_se_contact_removed_fails_lvs` | the SE gate contact removed (gd_wldrvclk_1, _2) | kit LVS: no match |
 | `tests/test_38_wldrvclkh.py::test_lower_cell_is_not_the_upper_one` | gd_wldrvclkh_0 renamed gd_wldrvclkh_1 | kit LVS against _1's CDL: no match |
 | `tests/test_38_wldrvclkh.py::test_damaged_abutment_shapes_are_caught` | DAMAGES in gd_wldrvclkh_0: Metal5, DOT riser short, SE1 spine cut, WL short | edge_problems: names the pin |
 | `tests/test_38_wldrvclkh.py::test_array_with_upper_cell_built_as_lower_fails_lvs` | the driver array with one upper cell built as _0 | deep LVS: no match |
-| `tests/test_38_wldrvclkh.py::test_bench_sees_the_damage` | swap_pins SE0 / SE1 in _1; wrapper_pin_on VG to VSS in _0 | bench check fails; delays() refuses |
+| `tests/test_38_wldrvclkh.py::test_smallest_bench_sees_the_damage` | swap_pins SE0 / SE1 in _1; wrapper_pin_on VG to VSS in _0; the undamaged copies as control | check on bench.CHEAP fails, delays() refuses; the control passes |
+| `tests/test_38_wldrvclkh.py::test_garbled_table_fails` | copies of reports/wldrv_clkh.md with a kept table garbled (row cut, row twice, NaN, dash, column gone, section renamed) | wldrvh.read: ProofError |
+| `tests/test_38_wldrvclkh.py::test_garbled_digest_fails` | a copy of reports/wldrv_clkh.md missing, with another digest, without its digest or run line | proof.check_current: ProofError |
+| `tests/test_38_wldrvclkh.py::test_figure_at_its_limit` | a row's figure one step past / inside each limit (first, middle, last row of its table) | wldrvh.limit_faults: names that row alone / passes |
+| `tests/test_38_wldrvclkh.py::test_tightest_is_found_in_either_order` | the first or last row of a gate's table made the closest to its limit | tightest: picks it in either order |
+| `tests/test_38_wldrvclkh.py::test_rerun_comparison_catches` | report rows with a figure doubled, select and deselect swapped | mismatches: names each |
+| `tests/test_38_wldrvclkh.py::test_max_taken_as_min_is_caught` | the unselected-wordline figure made from the least lo_ level | mismatches against the report: names it |
 | `tests/test_39_col_abut.py::test_a_spine_stopped_short_of_the_edge_is_caught` | gd_senseamp's Q spine and gd_colfill's SAE line short of the edge | abutment_problems: both |
 | `tests/test_39_col_abut.py::test_dl_cut_at_senseamp_top_edge_fails_lvs` | a sense amp's DL spine cut at its top edge in gd_abut_colper | deep LVS: no match |
 | `tests/test_39_col_abut.py::test_sae_cut_in_the_tap_column_fails_lvs` | the SAE line cut in gd_colfill in gd_abut_colper | deep LVS: no match |
