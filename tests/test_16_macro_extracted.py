@@ -67,12 +67,14 @@ def stated():
 
 @pytest.fixture(scope="module")
 def rerun(extraction, stated):
-    """The deciding parts made again on the extraction: part -> (Readback, figures)."""
-    out = {}
-    for part in R.deciding_parts(GROUP, list(stated.values())):
-        rb = R.simulate_part(part)
-        out[part] = (rb, R.figures(GROUP, part, rb))
-    return out
+    """The deciding parts made again on the extraction, side by side (the extraction and these
+    reads are a run's longest chain): part -> (Readback, figures)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    parts = R.deciding_parts(GROUP, list(stated.values()))
+    with ThreadPoolExecutor(len(parts)) as ex:
+        rbs = list(ex.map(R.simulate_part, parts))
+    return {part: (rb, R.figures(GROUP, part, rb)) for part, rb in zip(parts, rbs)}
 
 
 def test_report_is_current_and_the_group_passes():
