@@ -25,9 +25,6 @@
 """
 from __future__ import annotations
 
-
-import re
-
 import gdsfactory as gf
 import klayout.db as db
 import pytest
@@ -35,7 +32,6 @@ import pytest
 from guidedot import tech as t
 from guidedot.bench import ctrl as B
 from guidedot.bench import proof
-from guidedot.bench.proof import ProofError
 from guidedot.draw import write_gds
 from guidedot.cells import ctrl, ctrldrv
 from guidedot.signoff.kit import drc, lvs
@@ -44,6 +40,7 @@ from conftest import CDL, pex_netlist
 from damage import Damaged
 from faults import damaged
 from faults.netlists import csq_ignored, iref_switch_bypassed, level_sensitive_set, swap_pins
+from kept import REPORT_GARBLES, TABLE_GARBLES, garbled, said, with_cell, written
 
 CELLS = ("gd_timer", "gd_rowctl", "gd_pchdrv", "gd_colsel", "gd_saedrv", "gd_iref")
 CORNERS = tuple(B.SUPPLY)
@@ -338,106 +335,45 @@ def verdict(path, today: str) -> list[str]:
     return B.gate_faults(B.proof_values(path), path)
 
 
-def _line(text: str, start: str) -> str:
-    (ln,) = [ln for ln in text.splitlines() if ln.startswith(start)]
-    return ln
-
-
-def _cell(line: str, columns, column: str, new: str) -> str:
-    cells = line.strip().strip("|").split("|")
-    cells[columns.index(column)] = f" {new} "
-    return "|" + "|".join(cells) + "|"
-
-
-def _drop_column(text: str, heading: str, column: str, columns) -> str:
-    """The column gone from the table under `heading` only."""
-    i, out, inside = columns.index(column), [], False
-    for ln in text.splitlines():
-        if ln.startswith("## "):
-            inside = ln == f"## {heading}"
-        if inside and ln.startswith("|"):
-            cells = ln.strip().strip("|").split("|")
-            ln = "|" + "|".join(cells[:i] + cells[i + 1:]) + "|"
-        out.append(ln)
-    return "\n".join(out) + "\n"
-
-
-def _rows_of(text: str, heading: str) -> list[str]:
-    lines = text.splitlines()
-    at = lines.index(f"## {heading}")
-    rows = []
-    for ln in lines[at + 1:]:
-        if ln.startswith("## "):
-            break
-        if ln.startswith("|"):
-            rows.append(ln)
-    return rows[2:]
-
-
-GARBLES = ("report missing", "digest stale", "digest line gone", "run line gone", "heading renamed",
-           "a timer row cut", "a read c row cut", "a colsel row cut", "a rowctl row cut", "an iref row cut",
-           "a row twice", "a NaN cell", "an inf cell", "a dash cell", "a column gone", "a column renamed",
-           "a row short", "an unknown corner", "a read renamed", "another step's code", "a delay at step 0",
-           "a level past its limit", "EN-low current over its limit", "least margin changed", "least table cut",
-           "timer table emptied")
+T_READ = (B.H_TIMER, "| typ | a |")                          # the timer's read a at typ
+I_LOW = f"| typ | {B.IREF_VDD[-1]:g} | low |"                 # IREF with EN low at typ
+# where each standard garble of a table (tests/kept.py) is made: heading, row, column
+AT = {"heading renamed": (B.H_ROWCTL,), "a row cut": T_READ, "a row twice": T_READ, "a NaN cell": (*T_READ, "d2 ps"),
+      "an inf cell": (B.H_ROWCTL, 1, "on V"), "a dash cell": (B.H_COLSEL, 2, "selb1 V"),
+      "a cell no number": (*T_READ, "d2 ps"), "a column gone": (B.H_TIMER, 0, "sae_end ps"),
+      "a column renamed": (B.H_QUIET, 0, "max win V"), "a row short": (B.H_IREF, I_LOW), "table emptied": (B.H_TIMER,)}
+# the garbles of this report alone
+OWN = {
+    "a read c row cut": lambda t: garbled(t, "a row cut", B.H_QUIET, 0),
+    "a colsel row cut": lambda t: garbled(t, "a row cut", B.H_COLSEL, 2),
+    "a rowctl row cut": lambda t: garbled(t, "a row cut", B.H_ROWCTL, 1),
+    "an iref row cut": lambda t: garbled(t, "a row cut", B.H_IREF, I_LOW),
+    "an unknown corner": lambda t: with_cell(t, *T_READ, "corner", "nom"),
+    "a read renamed": lambda t: with_cell(t, *T_READ, "read", "c"),
+    "another step's code": lambda t: with_cell(t, B.H_COLSEL, 2, "A1A0", "3"),
+    "a delay at step 0": lambda t: with_cell(t, B.H_COLSEL, 0, "t_sel ps", "100.0"),
+    "a level past its limit": lambda t: with_cell(t, B.H_ROWCTL, 1, "off V", "0.5000"),
+    "EN-low current over its limit": lambda t: with_cell(t, B.H_IREF, I_LOW, "iref uA", "0.011000"),
+    "least margin changed": lambda t: with_cell(t, B.H_LEAST, 0, "timing margin ps", "999.9"),
+    "least table cut": lambda t: garbled(t, "a row cut", B.H_LEAST, 0),
+}
+GARBLES = (*REPORT_GARBLES, *TABLE_GARBLES, *OWN)
 
 
 @pytest.mark.parametrize("garble", GARBLES)
 def test_garbled_report_fails(tmp_path, garble):
-    """Deliberate test bug: copies of reports/ctrl.md missing, stale, cut or garbled (the digest, run
-    line or a heading gone, a row of each table cut, a row twice, a NaN, inf or dash for a figure, a
-    column gone or renamed, a row short, an unknown corner or read, another step's address, a delay
-    where the bench has no edge, a level or current past its limit, the least-margin table not the
-    figures' or cut, no rows). Each is a ProofError or a gate fault, never a pass."""
+    """Deliberate test bug: copies of reports/ctrl.md missing, stale, cut or garbled (tests/kept.py's
+    garbles: the digest, run line or a heading gone, a row cut or twice, a NaN, inf, dash or no
+    number for a figure, a column gone or renamed, a row short, the timer table emptied; and a row
+    of each other table cut, an unknown corner or read, another step's address, a delay where the
+    bench has no edge, a level or current past its limit, the least-margin table not the figures'
+    or cut). Each is a ProofError or a gate fault, never a pass."""
     text = B.PROOF.read_text()
     today = proof.stated(B.PROOF).digest
     assert not verdict(B.PROOF, today)
-    t_row = _line(text, "| typ | a |")
-    c_row = _rows_of(text, B.H_QUIET)[0]
-    s_row = _rows_of(text, B.H_COLSEL)[2]
-    s0_row = _rows_of(text, B.H_COLSEL)[0]
-    r_row = _rows_of(text, B.H_ROWCTL)[1]
-    i_rows = _rows_of(text, B.H_IREF)
-    i_low = next(r for r in i_rows if "| low |" in r)
-    least = _rows_of(text, B.H_LEAST)[0]
-    bad = {
-        "report missing": None,
-        "digest stale": lambda: text.replace(today, "0" * 40),
-        "digest line gone": lambda: re.sub(rf"^{re.escape(proof.DIGEST_LINE)}.*\n", "", text, flags=re.M),
-        "run line gone": lambda: re.sub(rf"^{re.escape(proof.RUN_LINE)}.*\n", "", text, flags=re.M),
-        "heading renamed": lambda: text.replace(f"## {B.H_ROWCTL}\n", "## Row drivers\n"),
-        "a timer row cut": lambda: text.replace(t_row + "\n", ""),
-        "a read c row cut": lambda: text.replace(c_row + "\n", ""),
-        "a colsel row cut": lambda: text.replace(s_row + "\n", ""),
-        "a rowctl row cut": lambda: text.replace(r_row + "\n", ""),
-        "an iref row cut": lambda: text.replace(i_low + "\n", ""),
-        "a row twice": lambda: text.replace(t_row, t_row + "\n" + t_row),
-        "a NaN cell": lambda: text.replace(t_row, _cell(t_row, B.C_TIMER, "d2 ps", "nan")),
-        "an inf cell": lambda: text.replace(r_row, _cell(r_row, B.C_ROWCTL, "on V", "inf")),
-        "a dash cell": lambda: text.replace(s_row, _cell(s_row, B.C_COLSEL, "selb1 V", "-")),
-        "a column gone": lambda: _drop_column(text, B.H_TIMER, "sae_end ps", B.C_TIMER),
-        "a column renamed": lambda: text.replace("| max win V |", "| win V |", 1),
-        "a row short": lambda: text.replace(i_low, i_low.rsplit("|", 2)[0] + "|"),
-        "an unknown corner": lambda: text.replace(t_row, t_row.replace("| typ |", "| nom |", 1)),
-        "a read renamed": lambda: text.replace(t_row, t_row.replace("| a |", "| c |", 1)),
-        "another step's code": lambda: text.replace(s_row, _cell(s_row, B.C_COLSEL, "A1A0", "3")),
-        "a delay at step 0": lambda: text.replace(s0_row, _cell(s0_row, B.C_COLSEL, "t_sel ps", "100.0")),
-        "a level past its limit": lambda: text.replace(r_row, _cell(r_row, B.C_ROWCTL, "off V", "0.5000")),
-        "EN-low current over its limit": lambda: text.replace(i_low, _cell(i_low, B.C_IREF, "iref uA", "0.011000")),
-        "least margin changed": lambda: text.replace(least, _cell(least, B.C_LEAST, "timing margin ps", "999.9")),
-        "least table cut": lambda: text.replace(least + "\n", ""),
-        "timer table emptied": lambda: text.replace("\n".join(_rows_of(text, B.H_TIMER)) + "\n", ""),
-    }[garble]
-    path = tmp_path / "ctrl.md"
-    if bad is not None:
-        new = bad()
-        assert new != text, garble
-        path.write_text(new)
-    try:
-        faults = verdict(path, today)
-    except ProofError:
-        return
-    assert faults, f"{garble}: read as a proof"
+    new = OWN[garble](text) if garble in OWN else garbled(text, garble, *AT.get(garble, ()))
+    path = written(tmp_path / "ctrl.md", text, new)
+    assert said(lambda p: verdict(p, today), path), f"{garble}: read as a proof"
 
 
 def test_gate_faults_name_each_bench_and_corner(kept):

@@ -31,6 +31,7 @@ from guidedot.rom.config import read_config
 from guidedot.rom.plan import plan
 
 from conftest import ROOT
+import kept
 
 CASES = ROOT / "tests/cases"
 REPORT = ROOT / "reports/readback.md"
@@ -198,12 +199,12 @@ def test_64x16_parts_are_the_half_rows():
 def rerun64():
     """The parts that decide the 64x16 group (the read of each side's least margin), made again:
     part -> (Readback, figures)."""
-    stated = [r for r in R.report_reads() if r.group == G64.name]
-    out = {}
-    for part in R.deciding_parts(G64, stated):
-        rb = R.simulate_part(part)
-        out[part] = (rb, R.figures(G64, part, rb))
-    return out
+    from concurrent.futures import ThreadPoolExecutor
+
+    parts = R.deciding_parts(G64, [r for r in R.report_reads() if r.group == G64.name])
+    with ThreadPoolExecutor(len(parts)) as ex:      # side by side: the 64x16's edges are slow
+        rbs = list(ex.map(R.simulate_part, parts))
+    return {part: (rb, R.figures(G64, part, rb)) for part, rb in zip(parts, rbs)}
 
 
 def test_64x16_deciding_parts_read_as_the_report_states(rerun64):
@@ -325,36 +326,34 @@ def test_a_written_report_reads_back_and_passes(tmp_path):
     assert proof.stated(path).digest == "0" * 40
 
 
-def test_garbled_read_proof_is_refused(tmp_path):
-    """Deliberate test bugs: copies of a written report with the digest line gone, the reads table
-    gone, a column gone, a NaN, a dash where the word has that side, a row cut, a row twice, a
-    group's least margin misstated, a stale digest: each raises or is a problem."""
+# the garbles report_problems names (the others raise ProofError, saying what SAYS says)
+PROBLEMS = ("a row cut", "a row twice", "a least margin misstated")
+SAYS = {**kept.SAYS, "a dash cell": "but its margin is -"}     # the dash: in a side the word has
+
+
+@pytest.mark.parametrize("garble", (*kept.REPORT_GARBLES, *kept.TABLE_GARBLES, "a least margin misstated"))
+def test_garbled_read_proof_is_refused(tmp_path, garble):
+    """Deliberate test bugs: copies of a written report garbled (tests/kept.py's garbles: missing, a
+    stale digest, the digest or run line gone, the reads table's heading renamed, a row cut or twice,
+    a NaN, inf, dash (where the word has that side) or no number for a margin, a column gone or
+    renamed, a row short, the table emptied; and a group's least margin misstated): each raises
+    (ProofError saying why) or is a problem; the report as written passes."""
     rows = [_fig(5, 300.0, 320.0), _fig(12, 310.0, 330.0, before=5)]
     path, g = _report(tmp_path, rows)
     text = path.read_text()
-    line = R.read_row(rows[1], 4)
-    raising = {
-        "no digest": text.replace(proof.DIGEST_LINE, "Digest: "),
-        "no reads": text.replace(f"## {R.READ_HEAD}", "## Other"),
-        "a column gone": text.replace(" | CLK -> SAE ps", "", 1),
-        "a NaN": text.replace(line, line.replace("+310.0", "nan")),
-        "a dash for a side the word has": text.replace(line, line.replace("+310.0", "-")),
-    }
-    for what, bad in raising.items():
-        path.write_text(bad)
-        with pytest.raises(proof.ProofError):
-            R.report_problems(path, (g,)) if what != "no digest" else proof.stated(path)
-    problems = {
-        "a row cut": text.replace(line + "\n", ""),
-        "a row twice": text.replace(line, line + "\n" + line),
-        "a least margin misstated": text.replace("| +300.0 | +320.0 |", "| +301.0 | +320.0 |", 1),
-    }
-    for what, bad in problems.items():
-        path.write_text(bad)
-        assert R.report_problems(path, (g,)), what
-    path.write_text(text)
-    with pytest.raises(proof.ProofError, match="other inputs"):
-        proof.check_current(path, "1" * 40)
-    proof.check_current(path, "0" * 40)
-    with pytest.raises(proof.ProofError, match="no such report"):
-        proof.stated(tmp_path / "none.md")
+
+    def verdict(p):
+        proof.check_current(p, "0" * 40)
+        return R.report_problems(p, (g,))
+
+    assert verdict(path) == []
+    if garble == "a least margin misstated":
+        new = text.replace("| +300.0 | +320.0 |", "| +301.0 | +320.0 |", 1)
+    else:
+        new = kept.garbled(text, garble, R.READ_HEAD, R.read_row(rows[1], 4), "least margin stored 0 mV")
+    bad = kept.written(tmp_path / "bad.md", text, new)
+    if garble in PROBLEMS:
+        assert verdict(bad), garble
+    else:
+        with pytest.raises(proof.ProofError, match=re.escape(SAYS[garble])):
+            verdict(bad)

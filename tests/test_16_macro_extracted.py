@@ -65,16 +65,42 @@ def stated():
     return {r.key: r for r in R.report_reads() if r.group == GROUP.name}
 
 
+def _zero_lines(cfg, address: int) -> list[int]:
+    """The data bitlines of the word's stored-0 bits (bit b, mux column address % 4: BL<4 b + col>)."""
+    return [4 * b + address % 4 for b in range(cfg.bits) if not (cfg.content.words[address] >> b) & 1]
+
+
+def _coupled_copy(cfg, extraction: Path, address: int, out: Path) -> Path:
+    """Deliberate test bug: a copy of the extraction with 2.5 fF of pre-shield coupling from each
+    stored-0 bitline of the word at `address` to each of its neighbouring data bitlines."""
+    nets = {cfg.name: extraction}
+    for line in _zero_lines(cfg, address):
+        neighbours = tuple(f"BL{k}" for k in (line - 1, line + 1) if 0 <= k < 4 * cfg.bits)
+        nets = damaged(cfg.name, coupled_lines(f"BL{line}", neighbours, 2.5), out / f"bl{line}", nets)
+    return nets[cfg.name]
+
+
 @pytest.fixture(scope="module")
-def rerun(extraction, stated):
-    """The deciding parts made again on the extraction, side by side (the extraction and these
-    reads are a run's longest chain): part -> (Readback, figures)."""
+def runs(cfg, extraction, stated, tmp_path_factory):
+    """Side by side (the extraction and these reads are a run's longest chain): the deciding parts
+    made again on the extraction, part -> (Readback, figures), and the part of the least stored-0
+    margin on the coupled copy (_coupled_copy), (part, Readback)."""
     from concurrent.futures import ThreadPoolExecutor
 
     parts = R.deciding_parts(GROUP, list(stated.values()))
-    with ThreadPoolExecutor(len(parts)) as ex:
-        rbs = list(ex.map(R.simulate_part, parts))
-    return {part: (rb, R.figures(GROUP, part, rb)) for part, rb in zip(parts, rbs)}
+    zero = next(p for p in GROUP.parts if p.key == R.least_of_side(list(stated.values()), 0).key)
+    bad_net = _coupled_copy(cfg, extraction, zero.address, tmp_path_factory.mktemp("coupled"))
+    assert bad_net.read_text().startswith("* DELIBERATE TEST BUG")
+    with ThreadPoolExecutor(len(parts) + 1) as ex:
+        good = [ex.submit(R.simulate_part, part) for part in parts]
+        bad = ex.submit(R.simulate_part, zero, f"_coupled_a{zero.address}", bad_net)
+        rbs = [f.result() for f in good]
+        return {part: (rb, R.figures(GROUP, part, rb)) for part, rb in zip(parts, rbs)}, (zero, bad.result())
+
+
+@pytest.fixture(scope="module")
+def rerun(runs):
+    return runs[0]
 
 
 def test_report_is_current_and_the_group_passes():
@@ -134,33 +160,22 @@ def test_shield_in_the_extraction(cfg, extraction):
     assert max(c.values()) < 1.0, c
 
 
-def _weakest_zero(rerun) -> tuple[R.Part, int]:
-    """The rerun part of the least stored-0 margin and the bit that holds it."""
-    part = min((p for p, (_, f) in rerun.items() if f.least0 is not None), key=lambda p: rerun[p][1].least0)
-    w = rerun[part][0].words[0]
-    return part, min((b for b in range(len(w.margin)) if not (w.expected >> b) & 1), key=lambda b: w.margin[b])
-
-
-def test_coupling_put_back_fails_the_gate(cfg, rerun, extraction, tmp_path, monkeypatch, sense_sigma):
-    """Deliberate test bug: 2.5 fF of pre-shield coupling put back in a copy of the extraction from
-    the bitline of the least stored-0 margin to each of its neighbouring data bitlines
-    (coupled_lines), which both discharge in the adverse pattern: in the copy that read's stored 0
-    falls short of the gate; the design's same read clears it."""
-    part, bit = _weakest_zero(rerun)
-    line = 4 * bit + part.address % 4
-    assert not (cfg.content.words[part.address] >> bit) & 1
-    neighbours = tuple(f"BL{k}" for k in (line - 1, line + 1) if 0 <= k < 4 * cfg.bits)
-    sigma = _sigma_mv(sense_sigma)
+def test_coupling_put_back_fails_the_gate(cfg, runs, sense_sigma):
+    """Deliberate test bug (_coupled_copy): 2.5 fF of pre-shield coupling put back in a copy of the
+    extraction from each stored-0 bitline of the read of the least stored-0 margin to its
+    neighbouring data bitlines, which both discharge in the adverse pattern: in the copy that
+    read's stored 0 falls short of the gate; the design's same read clears it."""
+    rerun, (part, bad) = runs
     good = rerun[part][0].words[0]
-    assert good.margin[bit] * 1e3 >= N_SIGMA * sigma
-    bad_net = damaged(cfg.name, coupled_lines(f"BL{line}", neighbours, 2.5), tmp_path, {cfg.name: extraction})[cfg.name]
-    assert bad_net.read_text().startswith("* DELIBERATE TEST BUG")
-    monkeypatch.setattr(M, "pex_macro", lambda c: bad_net)
-    bad = R.simulate_part(part, tag=f"_coupled_bl{line}")
     (short,) = bad.words
-    print(f"\naddress {part.address}, bit {bit} (BL{line}): {good.margin[bit] * 1e3:+.0f} mV as built, "
-          f"{short.margin[bit] * 1e3:+.0f} mV damaged (gate {N_SIGMA * sigma:.0f} mV)")
-    assert short.margin[bit] * 1e3 < N_SIGMA * sigma
+    zeros = [b for b in range(cfg.bits) if not (cfg.content.words[part.address] >> b) & 1]
+    assert zeros and [4 * b + part.address % 4 for b in zeros] == _zero_lines(cfg, part.address)
+    sigma = _sigma_mv(sense_sigma)
+    least_good, least_bad = min(good.margin[b] for b in zeros) * 1e3, min(short.margin[b] for b in zeros) * 1e3
+    print(f"\naddress {part.address}, stored 0s {zeros}: {least_good:+.0f} mV as built, {least_bad:+.0f} mV damaged "
+          f"(gate {N_SIGMA * sigma:.0f} mV)")
+    assert least_good >= N_SIGMA * sigma
+    assert least_bad < N_SIGMA * sigma
 
 
 # --- extractions that cannot be simulated are refused -------------------------------------------

@@ -20,8 +20,6 @@
 """
 from __future__ import annotations
 
-import math
-
 import pytest
 
 from guidedot import tech as t
@@ -32,6 +30,7 @@ from conftest import CDL, pex_netlist
 from damage import Damaged
 from faults import damaged
 from faults.netlists import wldrv_vg_on_vss
+import kept
 
 CELLS = bench.STATIC
 ME_CELLS = bench.ME_CELLS
@@ -65,53 +64,20 @@ def test_dot_high_is_todays(rows):
 
 @pytest.mark.parametrize("gate", GATES)
 def test_tightest_case_runs_again_as_reported(wl_pex, rows, gate):
-    row = bench.tightest(rows, GATES[gate], bench.static_key)
-    cell, corner, ncol = bench.static_key(row)
-    v = bench.run_wl(cell, corner, ncol, wl_pex)
-    sim = bench.static_row(cell, corner, ncol, v)
-    print(f"\n{gate}: {cell} {corner} {ncol} col, margin {GATES[gate].margin(row):g} to {GATES[gate].columns}")
-    assert not bench.check_static(v, bench.STATIC_SUPPLY[corner])
-    assert not bench.limit_faults([sim], bench.STATIC_GATES, bench.static_key)
-    assert not bench.mismatches(row, sim, bench.STATIC_FLOORS)
+    kept.check_tightest_runs_again(rows, bench.STATIC_GATES, gate, bench.static_key, bench.STATIC_FLOORS,
+                                   lambda *case: bench.run_wl(*case, wl_pex), bench.static_row,
+                                   lambda v, corner: bench.check_static(v, bench.STATIC_SUPPLY[corner]))
 
 
 # --- (b) the checks catch what they exist for -----------------------------------------------------
-def garble_table(text: str, how: str) -> str:
-    """A copy of the report's text with the static table garbled one way."""
-    lines = text.splitlines()
-    at = lines.index(f"## {bench.STATIC_HEAD}")
-    head = next(i for i in range(at, len(lines)) if lines[i].startswith("|"))
-    end = next((i for i in range(head + 2, len(lines)) if not lines[i].startswith("|")), len(lines))
-    mid = (head + 2 + end) // 2
-    cells = lines[mid].strip("|").split("|")
-    if how == "row cut":
-        del lines[mid]
-    elif how == "row twice":
-        lines.insert(mid, lines[mid])
-    elif how in ("NaN cell", "a dash"):
-        cells[5] = " nan " if how == "NaN cell" else " - "
-        lines[mid] = "|" + "|".join(cells) + "|"
-    elif how == "column gone":
-        for i in range(head, end):
-            lines[i] = "|" + "|".join(lines[i].strip("|").split("|")[:-1]) + "|"
-    elif how == "section renamed":
-        lines[at] += " (before)"
-    return "\n".join(lines) + "\n"
-
-
-@pytest.mark.parametrize("garble", ["row cut", "row twice", "NaN cell", "a dash", "column gone", "section renamed"])
+@pytest.mark.parametrize("garble", kept.TABLE_GARBLES)
 def test_garbled_static_table_fails(tmp_path, garble):
-    """Deliberate test bugs: copies of reports/wldrv_clk.md with the static table garbled (a row cut,
-    a row twice, a NaN cell, a dash, a column gone, the section renamed); reading it for the limits
-    and the rerun must refuse each (ProofError), and read the copy as it is."""
-    text = bench.REPORT.read_text()
-    good, bad = tmp_path / "good.md", tmp_path / "bad.md"
-    good.write_text(text)
-    bad.write_text(garble_table(text, garble))
-    assert bad.read_text() != text
-    assert bench.read_static(good)
-    with pytest.raises(proof.ProofError, match="bad.md"):
-        bench.read_static(bad)
+    """Deliberate test bugs: copies of reports/wldrv_clk.md with the static table garbled (tests/kept.py's
+    table garbles: the heading renamed, a row cut or twice, a NaN, inf, dash or no number for a
+    figure, a column gone or renamed, a row short, the table emptied); reading it for the limits and
+    the rerun must refuse each (ProofError), and read the copy as it is."""
+    assert kept.refuses(bench.read_static, tmp_path, bench.REPORT.read_text(), garble,
+                        heading=bench.STATIC_HEAD, column="select ps")
 
 
 @pytest.mark.parametrize("side", ["past", "inside"])
@@ -121,51 +87,24 @@ def test_figure_at_its_limit(rows, gate, side):
     column's resolution) past its limit, and one step inside it, as the first, middle and last row;
     past, limit_faults names that row and figure alone; inside, it passes. For a figure with two
     limits, both."""
-    g = GATES[gate]
-    for col in g.columns:
-        for at in (0, len(rows) // 2, len(rows) - 1):
-            for limit, sign in ((g.lo(rows[at]), -1), (g.hi(rows[at]), +1)):
-                if not math.isfinite(limit):
-                    continue
-                rs = [dict(r) for r in rows]
-                rs[at][col] = limit + sign * bench.STATIC_FLOORS[col] * (1 if side == "past" else -1)
-                found = bench.limit_faults(rs, bench.STATIC_GATES, bench.static_key)
-                if side == "past":
-                    key = " ".join(map(str, bench.static_key(rs[at])))
-                    assert len(found) == 1 and found[0].startswith(f"{key}: {col} "), found
-                else:
-                    assert found == []
+    kept.check_at_limits(rows, GATES[gate], bench.STATIC_FLOORS, side,
+                         lambda rs: bench.limit_faults(rs, bench.STATIC_GATES, bench.static_key), bench.static_key)
 
 
 @pytest.mark.parametrize("gate", GATES)
 def test_tightest_is_found_in_either_order(rows, gate):
     """Deliberate test bug: a copy of the static rows with the first or the last row made the closest
     to the gate's limit; tightest picks it with the rows in order and reversed."""
-    g = GATES[gate]
-    least = min(g.margin(r) for r in rows)
-    for col in g.columns:
-        for at in (0, len(rows) - 1):
-            rs = [dict(r) for r in rows]
-            lo, hi = g.lo(rs[at]), g.hi(rs[at])
-            near_lo = math.isfinite(lo) and (not math.isfinite(hi) or rs[at][col] - lo < hi - rs[at][col])
-            rs[at][col] = lo + least / 2 if near_lo else hi - least / 2
-            for order in (rs, rs[::-1]):
-                assert bench.static_key(bench.tightest(order, g, bench.static_key)) == bench.static_key(rs[at])
+    kept.check_tightest_in_either_order(rows, GATES[gate], bench.static_key)
 
 
 def test_rerun_comparison_catches(rows):
     """Deliberate test bugs: a rerun's figures made from each report row with each figure doubled in
     turn (each figure above twice its tolerance: the levels of a wordline held low sit below
     ngspice's 1 uV resolution), and with select and deselect swapped; mismatches names each, and
-    passes the row as it is."""
-    row = rows[0]
-    assert bench.mismatches(row, row, bench.STATIC_FLOORS) == []
-    for r in rows:
-        for col, floor in bench.STATIC_FLOORS.items():
-            if abs(r[col]) > 2 * bench.tolerance(r[col], floor):
-                assert bench.mismatches(r, {**r, col: 2 * r[col]}, bench.STATIC_FLOORS), (r, col)
-    swapped = {**row, "select ps": row["deselect ps"], "deselect ps": row["select ps"]}
-    assert len(bench.mismatches(row, swapped, bench.STATIC_FLOORS)) == 2
+    passes each row as it is."""
+    kept.check_doubled_is_caught(rows, bench.STATIC_FLOORS)
+    kept.check_swapped_is_caught(rows[0], "select ps", "deselect ps", bench.STATIC_FLOORS)
 
 
 # --- (c) damaged copies ----------------------------------------------------------------------------

@@ -24,19 +24,18 @@ this check (reports/column_read.md keeps its table as the recorded negative).
 from __future__ import annotations
 
 import dataclasses
-import re
 
 import pytest
 
 from guidedot.bench import column as sc
 from guidedot.bench import proof
-from guidedot.bench.proof import ProofError
 from guidedot.bench.spice import run_deck
 
 from conftest import pex_netlist
 from faults import damaged
 from faults.decks import ref_held_at_vdd
 from faults.netlists import swap_dl_ref
+import kept
 
 SIGMA = 21.9e-3          # sense amp offset sigma, 100-sample MC on kpex (reports/column_read.md)
 NEED = 3 * SIGMA
@@ -126,78 +125,39 @@ def verdict(path, today: str) -> list[str]:
     return sc.gate_faults(sc.proof_rows(path), MISSES, NEED)
 
 
-def _row_line(text: str, key) -> str:
+def _row_start(key) -> str:
     c, p, r = key
-    (ln,) = [ln for ln in text.splitlines() if ln.startswith(f"| {c} | {p} | {r} |")]
-    return ln
-
-
-def _cell(line: str, column: str, new: str) -> str:
-    cells = line.strip().strip("|").split("|")
-    cells[sc.PROOF_COLUMNS.index(column)] = f" {new} "
-    return "|" + "|".join(cells) + "|"
-
-
-def _drop_column(text: str, column: str) -> str:
-    i = sc.PROOF_COLUMNS.index(column)
-    out = []
-    for ln in text.splitlines():
-        if ln.startswith("|"):
-            cells = ln.strip().strip("|").split("|")
-            ln = "|" + "|".join(cells[:i] + cells[i + 1:]) + "|"
-        out.append(ln)
-    return "\n".join(out) + "\n"
+    return f"| {c} | {p} | {r} |"
 
 
 # garble -> what the refusal must name (a ProofError's message, or one of the gate faults)
-GARBLES = {"report missing": "no such report", "digest stale": "made from other inputs",
-           "digest line gone": "no inputs digest line", "run line gone": "no run line",
-           "heading renamed": "no section", "a row cut": "missing", "a row twice": "the read twice",
-           "a NaN cell": "not a finite number", "a dash cell": "is no number", "a column gone": "has columns",
-           "a column renamed": "has columns", "a row short": "cells in a table of", "decision unknown": "decision 'yes'",
-           "verdict flipped": "states pass yes", "limit changed": "need 60.0 mV", "table emptied": "an empty table"}
+GARBLES = {**kept.SAYS, "a row cut": "missing", "a row twice": "the read twice", "decision unknown": "decision 'yes'",
+           "verdict flipped": "states pass yes", "limit changed": "need 60.0 mV"}
+# the column each cell garble is made in, if not the margin
+COLUMN = {"a dash cell": "REF regen V"}
 
 
 @pytest.mark.parametrize("garble", GARBLES)
 def test_garbled_report_fails(tmp_path, garble):
-    """Deliberate test bug: copies of reports/column_proof.md missing, stale, cut or garbled (the
-    digest, run line or heading gone, a row cut or twice, a NaN or dash for a figure, a column gone
-    or renamed, a row short, an unknown decision, a verdict its figures do not give, another limit,
-    no rows). Each is a ProofError or a gate fault naming what is wrong, never a pass."""
+    """Deliberate test bug: copies of reports/column_proof.md missing, stale, cut or garbled (tests/kept.py's
+    garbles: the digest, run line or heading gone, a row cut or twice, a NaN, inf, dash or no number
+    for a figure, a column gone or renamed, a row short, no rows; and an unknown decision, a verdict
+    its figures do not give, another limit). Each is a ProofError or a gate fault naming what is
+    wrong, never a pass."""
     text = sc.PROOF.read_text()
     today = proof.stated(sc.PROOF).digest
     assert not verdict(sc.PROOF, today)
-    least = sc.least_margin(sc.proof_rows(sc.PROOF), "typ", MISSES)
-    row = _row_line(text, least)
-    miss = _row_line(text, sorted(MISSES)[0])
-    table = [ln for ln in text.splitlines() if ln.startswith("|")]
-    bad = {
-        "report missing": None,
-        "digest stale": lambda: text.replace(today, "0" * 40),
-        "digest line gone": lambda: re.sub(rf"^{re.escape(proof.DIGEST_LINE)}.*\n", "", text, flags=re.M),
-        "run line gone": lambda: re.sub(rf"^{re.escape(proof.RUN_LINE)}.*\n", "", text, flags=re.M),
-        "heading renamed": lambda: text.replace(f"## {sc.PROOF_HEADING}\n", "## Some reads\n"),
-        "a row cut": lambda: text.replace(row + "\n", ""),
-        "a row twice": lambda: text.replace(row, row + "\n" + row),
-        "a NaN cell": lambda: text.replace(row, _cell(row, "margin mV", "nan")),
-        "a dash cell": lambda: text.replace(row, _cell(row, "REF regen V", "-")),
-        "a column gone": lambda: _drop_column(text, "margin mV"),
-        "a column renamed": lambda: text.replace("| margin mV |", "| margin |", 1),
-        "a row short": lambda: text.replace(row, row.rsplit("|", 2)[0] + "|"),
-        "decision unknown": lambda: text.replace(row, _cell(row, "decision", "yes")),
-        "verdict flipped": lambda: text.replace(miss, _cell(miss, "pass", "yes")),
-        "limit changed": lambda: text.replace(row, _cell(row, "need mV", "60.0")),
-        "table emptied": lambda: text.replace("\n".join(table[2:]) + "\n", ""),
-    }[garble]
-    path = tmp_path / "column_proof.md"
-    if bad is not None:
-        new = bad()
-        assert new != text, garble
-        path.write_text(new)
-    try:
-        said = " ".join(verdict(path, today))
-    except ProofError as e:
-        said = str(e)
+    row = _row_start(sc.least_margin(sc.proof_rows(sc.PROOF), "typ", MISSES))
+    miss = _row_start(sorted(MISSES)[0])
+    own = {
+        "decision unknown": lambda: kept.with_cell(text, sc.PROOF_HEADING, row, "decision", "yes"),
+        "verdict flipped": lambda: kept.with_cell(text, sc.PROOF_HEADING, miss, "pass", "yes"),
+        "limit changed": lambda: kept.with_cell(text, sc.PROOF_HEADING, row, "need mV", "60.0"),
+    }
+    new = own[garble]() if garble in own else kept.garbled(text, garble, sc.PROOF_HEADING, row,
+                                                          COLUMN.get(garble, "margin mV"))
+    path = kept.written(tmp_path / "column_proof.md", text, new)
+    said = kept.said(lambda p: verdict(p, today), path)
     assert GARBLES[garble] in said, f"{garble}: {said or 'read as a proof'}"
 
 

@@ -22,7 +22,6 @@ reports/restorer_study.md, laid out.
 from __future__ import annotations
 
 import math
-import re
 
 import pytest
 
@@ -35,6 +34,7 @@ from conftest import CDL, pex_netlist
 from damage import Damaged
 from faults import damaged
 from faults.netlists import drop_precharge, restorer_vg_on_vss
+import kept
 
 GATES = {g.name: g for g in wldrv.CLK_GATES}
 
@@ -62,48 +62,12 @@ def test_every_figure_meets_its_limit(rows):
 
 @pytest.mark.parametrize("gate", GATES)
 def test_tightest_case_runs_again_as_reported(nets, rows, gate):
-    row = wldrv.tightest(rows, GATES[gate], wldrv.clk_key)
-    cell, corner, ncol = wldrv.clk_key(row)
-    v = wldrv.run_clk(cell, corner, ncol, nets)
-    sim = wldrv.clk_row(cell, corner, ncol, v)
-    print(f"\n{gate}: {cell} {corner} {ncol} col, margin {GATES[gate].margin(row):g} to {GATES[gate].columns}")
-    assert not sr.check(v, sr.SUPPLY[corner])
-    assert not wldrv.limit_faults([sim], wldrv.CLK_GATES, wldrv.clk_key)
-    assert not wldrv.mismatches(row, sim, wldrv.CLK_FLOORS)
+    kept.check_tightest_runs_again(rows, wldrv.CLK_GATES, gate, wldrv.clk_key, wldrv.CLK_FLOORS,
+                                   lambda *case: wldrv.run_clk(*case, nets), wldrv.clk_row,
+                                   lambda v, corner: sr.check(v, sr.SUPPLY[corner]))
 
 
 # --- (b) the checks catch what they exist for -----------------------------------------------------
-def table_lines(text: str, heading: str) -> tuple[list[str], int, list[int]]:
-    """The report's lines, the header line of the table under `## heading` and its row lines."""
-    lines = text.splitlines()
-    head = next(i for i in range(lines.index(f"## {heading}"), len(lines)) if lines[i].startswith("|"))
-    end = next((i for i in range(head + 2, len(lines)) if not lines[i].startswith("|")), len(lines))
-    return lines, head, list(range(head + 2, end))
-
-
-def garble_table(text: str, heading: str, how: str) -> str:
-    """A copy of the report's text with the table under `heading` garbled one way."""
-    lines, head, body = table_lines(text, heading)
-    mid = body[len(body) // 2]
-    cells = lines[mid].strip("|").split("|")
-    if how == "row cut":
-        del lines[mid]
-    elif how == "row twice":
-        lines.insert(mid, lines[mid])
-    elif how in ("NaN cell", "a dash", "not a number"):
-        cells[6] = {"NaN cell": " nan ", "a dash": " - ", "not a number": " 1.2x "}[how]
-        lines[mid] = "|" + "|".join(cells) + "|"
-    elif how == "column gone":
-        for i in (head, head + 1, *body):
-            lines[i] = "|" + "|".join(lines[i].strip("|").split("|")[:-1]) + "|"
-    elif how == "section renamed":
-        lines[lines.index(f"## {heading}")] += " (before)"
-    return "\n".join(lines) + "\n"
-
-
-TABLE_GARBLES = ("row cut", "row twice", "NaN cell", "a dash", "not a number", "column gone", "section renamed")
-
-
 def gate_limits(path):
     """The limits gate on a report: ProofError if unreadable, AssertionError on a figure past its limit."""
     assert not wldrv.limit_faults(wldrv.read_clk(path), wldrv.CLK_GATES, wldrv.clk_key)
@@ -115,43 +79,23 @@ def gate_rerun_choice(path):
     return [wldrv.tightest(rows, g, wldrv.clk_key) for g in wldrv.CLK_GATES]
 
 
-@pytest.mark.parametrize("garble", TABLE_GARBLES)
+@pytest.mark.parametrize("garble", kept.TABLE_GARBLES)
 @pytest.mark.parametrize("gate", [gate_limits, gate_rerun_choice], ids=["limits", "rerun"])
 def test_garbled_table_fails_the_gate(tmp_path, gate, garble):
-    """Deliberate test bugs: copies of reports/wldrv_clk.md with the clocked table garbled (a row
-    cut, a row twice, a NaN cell, a dash, a cell no number, a column gone, the section renamed); the
-    limits gate and the rerun gate must refuse each (ProofError), and pass the copy as it is."""
-    text = wldrv.REPORT.read_text()
-    good, bad = tmp_path / "good.md", tmp_path / "bad.md"
-    good.write_text(text)
-    bad.write_text(garble_table(text, wldrv.CLK_HEAD, garble))
-    assert bad.read_text() != text
-    gate(good)
-    with pytest.raises(proof.ProofError, match="bad.md"):
-        gate(bad)
+    """Deliberate test bugs: copies of reports/wldrv_clk.md with the clocked table garbled (tests/kept.py's
+    table garbles: the heading renamed, a row cut or twice, a NaN, inf, dash or no number for a
+    figure, a column gone or renamed, a row short, the table emptied); the limits gate and the rerun
+    gate must refuse each (ProofError), and pass the copy as it is."""
+    kept.refuses(gate, tmp_path, wldrv.REPORT.read_text(), garble, heading=wldrv.CLK_HEAD, column="WL selected V")
 
 
-@pytest.mark.parametrize("garble", ["report missing", "digest stale", "digest line gone", "run line gone"])
+@pytest.mark.parametrize("garble", kept.REPORT_GARBLES)
 def test_garbled_digest_fails_the_gate(tmp_path, garble):
     """Deliberate test bugs: a copy of reports/wldrv_clk.md with today's digest passes the digest
     gate; missing, with another digest, without its digest line or without its run line, it fails."""
     today = wldrv.inputs_digest()
-    text = re.sub(r"^(" + re.escape(proof.DIGEST_LINE) + r")`[0-9a-f]{40}`$", rf"\1`{today}`",
-                  wldrv.REPORT.read_text(), flags=re.M)
-    good, bad = tmp_path / "good.md", tmp_path / "bad.md"
-    good.write_text(text)
-    proof.check_current(good, today)
-    lines = text.splitlines()
-    if garble != "report missing":
-        k = next(i for i, ln in enumerate(lines) if ln.startswith(
-            proof.DIGEST_LINE if garble != "run line gone" else proof.RUN_LINE))
-        if garble == "digest stale":
-            lines[k] = f"{proof.DIGEST_LINE}`{'0' * 40}`"
-        else:
-            del lines[k]
-        bad.write_text("\n".join(lines) + "\n")
-    with pytest.raises(proof.ProofError):
-        proof.check_current(bad, today)
+    kept.refuses(lambda p: proof.check_current(p, today), tmp_path, kept.stating(wldrv.REPORT.read_text(), today),
+                 garble)
 
 
 @pytest.mark.parametrize("side", ["past", "inside"])
@@ -161,20 +105,8 @@ def test_figure_at_its_limit(rows, gate, side):
     column's resolution) past each of its limits, and one step inside it, as the first, middle and
     last row, for each figure the gate holds; past, limit_faults names that row and figure alone;
     inside, it passes."""
-    g = GATES[gate]
-    for col in g.columns:
-        for at in (0, len(rows) // 2, len(rows) - 1):
-            for limit, sign in ((g.lo(rows[at]), -1), (g.hi(rows[at]), +1)):
-                if not math.isfinite(limit):
-                    continue
-                rs = [dict(r) for r in rows]
-                rs[at][col] = limit + sign * wldrv.CLK_FLOORS[col] * (1 if side == "past" else -1)
-                found = wldrv.limit_faults(rs, wldrv.CLK_GATES, wldrv.clk_key)
-                if side == "past":
-                    key = " ".join(map(str, wldrv.clk_key(rs[at])))
-                    assert len(found) == 1 and found[0].startswith(f"{key}: {col} "), found
-                else:
-                    assert found == []
+    kept.check_at_limits(rows, GATES[gate], wldrv.CLK_FLOORS, side,
+                         lambda rs: wldrv.limit_faults(rs, wldrv.CLK_GATES, wldrv.clk_key), wldrv.clk_key)
 
 
 @pytest.mark.parametrize("gate", GATES)
@@ -186,14 +118,10 @@ def test_past_limit_through_the_text(tmp_path, gate):
     text = wldrv.REPORT.read_text()
     row = wldrv.read_clk()[-1]
     for col in g.columns:
-        lines, head, body = table_lines(text, wldrv.CLK_HEAD)
         lo, hi = g.lo(row), g.hi(row)
         x = lo - wldrv.CLK_FLOORS[col] if math.isfinite(lo) else hi + wldrv.CLK_FLOORS[col]
-        cells = [c.strip() for c in lines[body[-1]].strip("|").split("|")]
-        cells[wldrv.CLK_COLS.index(col)] = wldrv.fig(x)
-        lines[body[-1]] = "| " + " | ".join(cells) + " |"
         bad = tmp_path / "bad.md"
-        bad.write_text("\n".join(lines) + "\n")
+        bad.write_text(kept.with_cell(text, wldrv.CLK_HEAD, -1, col, wldrv.fig(x)))
         found = wldrv.limit_faults(wldrv.read_clk(bad), wldrv.CLK_GATES, wldrv.clk_key)
         assert len(found) == 1 and col in found[0], found
 
@@ -203,16 +131,7 @@ def test_tightest_is_found_in_either_order(rows, gate):
     """Deliberate test bug: a copy of the report's rows with the first or the last row made the
     closest to the gate's limit (half the least margin from it, in each figure the gate holds);
     tightest picks it with the rows in order and reversed."""
-    g = GATES[gate]
-    least = min(g.margin(r) for r in rows)
-    for col in g.columns:
-        for at in (0, len(rows) - 1):
-            rs = [dict(r) for r in rows]
-            lo, hi = g.lo(rs[at]), g.hi(rs[at])
-            near_lo = math.isfinite(lo) and (not math.isfinite(hi) or rs[at][col] - lo < hi - rs[at][col])
-            rs[at][col] = lo + least / 2 if near_lo else hi - least / 2
-            for order in (rs, rs[::-1]):
-                assert wldrv.clk_key(wldrv.tightest(order, g, wldrv.clk_key)) == wldrv.clk_key(rs[at])
+    kept.check_tightest_in_either_order(rows, GATES[gate], wldrv.clk_key)
 
 
 @pytest.mark.parametrize("fault", ["factor 2", "swapped edges"])
@@ -224,13 +143,9 @@ def test_rerun_comparison_catches(rows, fault):
     row = wldrv.tightest(rows, GATES["selected"], wldrv.clk_key)
     assert wldrv.mismatches(row, row, wldrv.CLK_FLOORS) == []
     if fault == "factor 2":
-        for r in rows:
-            for col, floor in wldrv.CLK_FLOORS.items():
-                if abs(r[col]) > 2 * wldrv.tolerance(r[col], floor):
-                    assert wldrv.mismatches(r, {**r, col: 2 * r[col]}, wldrv.CLK_FLOORS), (r, col)
+        kept.check_doubled_is_caught(rows, wldrv.CLK_FLOORS)
     else:
-        swapped = {**row, "select SE->WL ps": row["deselect SE->WL ps"], "deselect SE->WL ps": row["select SE->WL ps"]}
-        assert len(wldrv.mismatches(row, swapped, wldrv.CLK_FLOORS)) == 2
+        kept.check_swapped_is_caught(row, "select SE->WL ps", "deselect SE->WL ps", wldrv.CLK_FLOORS)
 
 
 # --- (c) damaged netlists on the smallest bench -------------------------------------------------------

@@ -22,8 +22,6 @@ of gd_wldrvclk_1 in one half row, two per decoder row (_0 as drawn below, _1 mir
 """
 from __future__ import annotations
 
-import math
-import re
 from pathlib import Path
 
 import klayout.db as db
@@ -41,6 +39,8 @@ from conftest import ABUT, CDL, pex_netlist
 from damage import Damaged
 from faults import damaged
 from faults.netlists import swap_pins, wrapper_pin_on
+from kept import (REPORT_GARBLES, TABLE_GARBLES, check_at_limits, check_doubled_is_caught, check_swapped_is_caught,
+                  check_tightest_in_either_order, refuses, stating)
 
 H = t.HALF_ROW
 DOT_Y0, DOT_Y1 = 2.75, 3.15          # the ME slice's DOT bar at its right edge
@@ -202,66 +202,27 @@ def test_tightest_corner_runs_again_as_reported(nets, kept, gate):
     assert not bad, bad
 
 
-def garble_table(text: str, heading: str, how: str) -> str:
-    """A copy of the report's text with the table under `heading` garbled one way."""
-    lines = text.splitlines()
-    at = lines.index(f"## {heading}")
-    head = next(i for i in range(at, len(lines)) if lines[i].startswith("|"))
-    end = next((i for i in range(head + 2, len(lines)) if not lines[i].startswith("|")), len(lines))
-    mid = (head + 2 + end) // 2
-    cells = lines[mid].strip("|").split("|")
-    if how == "row cut":
-        del lines[mid]
-    elif how == "row twice":
-        lines.insert(mid, lines[mid])
-    elif how in ("NaN cell", "a dash"):
-        cells[-1] = " nan " if how == "NaN cell" else " - "
-        lines[mid] = "|" + "|".join(cells) + "|"
-    elif how == "column gone":
-        for i in range(head, end):
-            lines[i] = "|" + "|".join(lines[i].strip("|").split("|")[:-1]) + "|"
-    elif how == "section renamed":
-        lines[at] += " (before)"
-    return "\n".join(lines) + "\n"
-
-
-@pytest.mark.parametrize("garble", ["row cut", "row twice", "NaN cell", "a dash", "column gone", "section renamed"])
+@pytest.mark.parametrize("garble", TABLE_GARBLES)
 @pytest.mark.parametrize("heading", [bench.CORNER_HEAD, bench.ACCESS_HEAD, bench.A0_HEAD])
 def test_garbled_table_fails(tmp_path, heading, garble):
-    """Deliberate test bugs: copies of reports/wldrv_clkh.md with one kept table garbled (a row cut,
-    a row twice, a NaN cell, a dash, a column gone, the section renamed); reading the report for
-    the limits and the rerun must refuse each (ProofError), and read the copy as it is."""
-    text = bench.REPORT.read_text()
-    good, bad = tmp_path / "good.md", tmp_path / "bad.md"
-    good.write_text(text)
-    bad.write_text(garble_table(text, heading, garble))
-    assert bad.read_text() != text
-    assert all(bench.read(good))
-    with pytest.raises(proof.ProofError, match="bad.md"):
-        bench.read(bad)
+    """Deliberate test bugs: copies of reports/wldrv_clkh.md with one kept table garbled (tests/kept.py's
+    table garbles: the heading renamed, a row cut or twice, a NaN, inf, dash or no number for a
+    figure, a column gone or renamed, a row short, the table emptied); reading the report for the
+    limits and the rerun must refuse each (ProofError), and read the copy as it is."""
+    assert all(refuses(bench.read, tmp_path, bench.REPORT.read_text(), garble, heading=heading))
 
 
-@pytest.mark.parametrize("garble", ["report missing", "digest stale", "digest line gone", "run line gone"])
+@pytest.mark.parametrize("garble", REPORT_GARBLES)
 def test_garbled_digest_fails(tmp_path, garble):
     """Deliberate test bugs: a copy of reports/wldrv_clkh.md with today's digest passes the digest
     gate; missing, with another digest, without its digest line or its run line, it fails."""
     today = bench.inputs_digest()
-    text = re.sub(r"^(" + re.escape(proof.DIGEST_LINE) + r")`[0-9a-f]{40}`$", rf"\1`{today}`",
-                  bench.REPORT.read_text(), flags=re.M)
-    good, bad = tmp_path / "good.md", tmp_path / "bad.md"
-    good.write_text(text)
-    proof.check_current(good, today)
-    if garble != "report missing":
-        lines = text.splitlines()
-        k = next(i for i, ln in enumerate(lines)
-                 if ln.startswith(proof.RUN_LINE if garble == "run line gone" else proof.DIGEST_LINE))
-        if garble == "digest stale":
-            lines[k] = f"{proof.DIGEST_LINE}`{'0' * 40}`"
-        else:
-            del lines[k]
-        bad.write_text("\n".join(lines) + "\n")
-    with pytest.raises(proof.ProofError):
-        proof.check_current(bad, today)
+    refuses(lambda p: proof.check_current(p, today), tmp_path, stating(bench.REPORT.read_text(), today), garble)
+
+
+def _with_table(kept, table: int, rows: list[dict]) -> list[list[dict]]:
+    """The report's three tables with one of them replaced by `rows`."""
+    return [rows if i == table else rs for i, rs in enumerate(kept)]
 
 
 @pytest.mark.parametrize("side", ["past", "inside"])
@@ -271,19 +232,7 @@ def test_figure_at_its_limit(kept, gate, side):
     column's resolution) past each of its limits, and one step inside, as the first, middle and last
     row of its table; past, limit_faults names that row and figure alone; inside, it passes."""
     table, g, key, floors = TABLES[gate]
-    (col,) = g.columns
-    for at in (0, len(kept[table]) // 2, len(kept[table]) - 1):
-        for limit, sign in ((g.lo(kept[table][at]), -1), (g.hi(kept[table][at]), +1)):
-            if not math.isfinite(limit):
-                continue
-            ts = [[dict(r) for r in rs] for rs in kept]
-            ts[table][at][col] = limit + sign * floors[col] * (1 if side == "past" else -1)
-            found = bench.limit_faults(*ts)
-            if side == "past":
-                name = " ".join(map(str, key(ts[table][at])))
-                assert len(found) == 1 and found[0].startswith(f"{name}: {col} "), found
-            else:
-                assert found == []
+    check_at_limits(kept[table], g, floors, side, lambda rs: bench.limit_faults(*_with_table(kept, table, rs)), key)
 
 
 @pytest.mark.parametrize("gate", TABLES)
@@ -291,16 +240,7 @@ def test_tightest_is_found_in_either_order(kept, gate):
     """Deliberate test bug: a copy of the report's rows with the first or the last row of the gate's
     table made the closest to its limit; tightest picks it with the rows in order and reversed."""
     table, g, key, _ = TABLES[gate]
-    (col,) = g.columns
-    rows = kept[table]
-    least = min(g.margin(r) for r in rows)
-    for at in (0, len(rows) - 1):
-        rs = [dict(r) for r in rows]
-        lo, hi = g.lo(rs[at]), g.hi(rs[at])
-        near_lo = math.isfinite(lo) and (not math.isfinite(hi) or rs[at][col] - lo < hi - rs[at][col])
-        rs[at][col] = lo + least / 2 if near_lo else hi - least / 2
-        for order in (rs, rs[::-1]):
-            assert key(bench.kept.tightest(order, g, key)) == key(rs[at])
+    check_tightest_in_either_order(kept[table], g, key)
 
 
 def test_rerun_comparison_catches(kept):
@@ -308,14 +248,9 @@ def test_rerun_comparison_catches(kept):
     in turn, select and deselect swapped, and the smallest unselected wordline level taken for the
     largest; mismatches names each, and passes the rows as they are."""
     for rows, floors in ((kept[0], bench.CORNER_FLOORS), (kept[1], bench.ACCESS_FLOORS), (kept[2], bench.A0_FLOORS)):
-        for r in rows:
-            assert bench.kept.mismatches(r, r, floors) == []
-            for col, floor in floors.items():
-                assert abs(r[col]) > 2 * bench.kept.tolerance(r[col], floor), (r, col)   # every figure resolved
-                assert bench.kept.mismatches(r, {**r, col: 2 * r[col]}, floors), (r, col)
+        check_doubled_is_caught(rows, floors, every=True)      # every figure resolved
     for r in kept[1]:
-        swapped = {**r, "select SE->WL ps": r["deselect SE->WL ps"], "deselect SE->WL ps": r["select SE->WL ps"]}
-        assert len(bench.kept.mismatches(r, swapped, bench.ACCESS_FLOORS)) == 2, r
+        check_swapped_is_caught(r, "select SE->WL ps", "deselect SE->WL ps", bench.ACCESS_FLOORS)
 
 
 def test_max_taken_as_min_is_caught(nets, kept):

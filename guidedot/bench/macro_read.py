@@ -341,9 +341,11 @@ def default_period(corner: str, netlist: str) -> float:
 def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads: list[Read] | None = None,
              vcc: float | None = None, cload: float = CLOAD, extra: tuple[str, ...] = (),
              netlists: dict[str, Path] | None = None, tag: str = "", setup: float = SETUP,
-             setup_cs: float | None = None, crosscheck: bool = False, netlist: str = "cdl") -> Readback:
+             setup_cs: float | None = None, crosscheck: bool = False, netlist: str = "cdl",
+             extraction: Path | None = None) -> Readback:
     """Read every vector on ngspice; netlist: the macro as its CDL ("cdl") or its flat extraction
-    ("pex", pex_macro); netlists: leaf cell -> netlist to use instead of its CDL (CDL only);
+    ("pex": `extraction` if given, else pex_macro's); netlists: leaf cell -> netlist to use
+    instead of its CDL (CDL only);
     setup / setup_cs: how long before each edge A / CS take the read's value; crosscheck: ngspice's
     own measurements of each cycle's supply energy and of DOUT0's clock-to-DOUT beside the
     waveform analysis (Readback.ngspice), for a test to compare."""
@@ -351,6 +353,8 @@ def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads:
         raise ValueError(f"netlist {netlist!r}: one of {', '.join(NETLISTS)}")
     if netlist == "pex" and netlists:
         raise ValueError("leaf netlists replace cells of the CDL; the extracted macro is flat")
+    if extraction is not None and netlist != "pex":
+        raise ValueError("an extraction is read with netlist='pex'")
     p = plan(cfg)
     reads = reads or default_vectors(p)
     c = CORNERS[corner]
@@ -358,7 +362,7 @@ def simulate(cfg: RomConfig, corner: str = "typ", period: float = PERIOD, reads:
     vcc = cfg.vcc_rp_nominal if vcc is None else vcc
     run = f"readback_{p.name}_{corner}{'_pex' if netlist == 'pex' else ''}{tag}"
     if netlist == "pex":
-        cdl_path, leaves = pex_macro(cfg), []
+        cdl_path, leaves = extraction or pex_macro(cfg), []
         nets = _subckt_nets(cdl_path, p.name)
         unmapped = [q for q in probes(p, extra) if q.startswith("xrom.") and q[5:] not in nets]
         if unmapped:

@@ -117,9 +117,11 @@ class ReadFigures:
         return (self.case, self.corner, self.netlist, self.before, self.address)
 
 
-def simulate_part(part: Part, tag: str = "") -> M.Readback:
-    """The part's two edges read from the macro's pins (tag: a damaged copy's run name)."""
-    return M.simulate(cfg(part.case), part.corner, period=part.period, reads=part.reads, netlist=part.netlist, tag=tag)
+def simulate_part(part: Part, tag: str = "", extraction: Path | None = None) -> M.Readback:
+    """The part's two edges read from the macro's pins (extraction: another flat extraction to
+    read, such as a test's damaged copy, named by `tag`)."""
+    return M.simulate(cfg(part.case), part.corner, period=part.period, reads=part.reads, netlist=part.netlist,
+                      tag=tag, extraction=extraction)
 
 
 def run_part(g: Group, part: Part) -> ReadFigures:

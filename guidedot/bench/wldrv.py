@@ -20,8 +20,8 @@ at every corner and load and writes the kept report: the run, the digest of ever
 (STATIC_GATES, CLK_GATES), and runs again, per gate, the case the report shows closest to its limit,
 whose figures must equal the report's within tolerance().
 
-The helpers for such kept tables (fig, Gate, limit_faults, tightest, mismatches) are
-shared with guidedot/bench/wldrvh.py.
+The helpers for such kept tables (fig, Gate, limit_faults, tightest, mismatches, write_kept) and
+the full run's command line (kept_main) are shared with guidedot/bench/wldrvh.py.
 """
 from __future__ import annotations
 
@@ -152,6 +152,27 @@ def write_kept(report: Path, title: str, command: str, digest: str, body: str, h
     kept = old.split(hand, 1)[1].lstrip("\n") if old else ""
     report.write_text(proof.head(title, command, commit(report), digest) + "\n" + body.rstrip("\n") + "\n\n"
                       + hand + "\n\n" + kept)
+
+
+def kept_main(argv: list[str] | None, doc: str, jobs: int, jobs_help: str, report: Path, title: str, command: str,
+              hand: str, inputs_digest: Callable[[], str], full_run: Callable[[int], object],
+              body: Callable[[object], str], faults: Callable[[object], list[str]]) -> int:
+    """The command line of a kept report's full run (here and in guidedot/bench/wldrvh.py): run it
+    (full_run(jobs)), write the report (write_kept), print its text and every figure past its limit
+    (faults); 1 if any, or if the inputs changed during the run."""
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=jobs, help=jobs_help)
+    ap.add_argument("--report", type=Path, default=report)
+    a = ap.parse_args(argv)
+    digest = inputs_digest()
+    runs = full_run(a.jobs)
+    write_kept(a.report, title, command, digest, body(runs), hand)
+    bad = faults(runs)
+    if digest != inputs_digest():
+        bad.append("the inputs changed during the run: run it again")
+    print(a.report.read_text().split(hand)[0])
+    print("\n".join(bad) or "every figure within its limit")
+    return 1 if bad else 0
 
 
 # --- static drivers (test 33) --------------------------------------------------------------------
@@ -379,20 +400,10 @@ def body(static: list[dict], clocked: list[dict]) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=sr.WORKERS, help="ngspice runs at once")
-    ap.add_argument("--report", type=Path, default=REPORT)
-    a = ap.parse_args(argv)
-    digest = inputs_digest()
-    static, clocked = full_run(a.jobs)
-    write_kept(a.report, "Wordline drivers of the 7.56 um row after extraction: clocked gd_wldrvclk_1 / _2, "
-               "static gd_wldrv_1 / _2 / _cmos", COMMAND, digest, body(static, clocked), HAND)
-    bad = (limit_faults(clocked, CLK_GATES, clk_key) + limit_faults(static, STATIC_GATES, static_key))
-    if digest != inputs_digest():
-        bad.append("the inputs changed during the run: run it again")
-    print(a.report.read_text().split(HAND)[0])
-    print("\n".join(bad) or "every figure within its limit")
-    return 1 if bad else 0
+    return kept_main(argv, __doc__, sr.WORKERS, "ngspice runs at once", REPORT,
+                     "Wordline drivers of the 7.56 um row after extraction: clocked gd_wldrvclk_1 / _2, "
+                     "static gd_wldrv_1 / _2 / _cmos", COMMAND, HAND, inputs_digest, full_run, lambda r: body(*r),
+                     lambda r: limit_faults(r[1], CLK_GATES, clk_key) + limit_faults(r[0], STATIC_GATES, static_key))
 
 
 if __name__ == "__main__":

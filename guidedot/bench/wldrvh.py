@@ -20,7 +20,6 @@ figures, which CI (test 38) checks and partly runs again (as guidedot/bench/wldr
 """
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -248,12 +247,14 @@ def limit_faults(corners: list[dict], accesses: list[dict], a0: list[dict]) -> l
 
 
 def inputs_digest() -> str:
-    """Digest of everything the full run depends on: the bench code and deck, the operating points
-    and limits, what each kpex netlist is made from (cache.pex_inputs), the kit's models and ngspice."""
-    from guidedot.bench import spice
+    """Digest of everything the full run depends on: the bench code (with wldrv.py, whose table
+    writer it uses) and deck, the operating points and limits, what each kpex netlist is made from
+    (cache.pex_inputs), the kit's models and ngspice."""
+    from guidedot.bench import restorer, spice
 
     ops = [INPUTS, ACCESSES, SETUP, TW, T_FIRST, T_ACC, FALL, NCOL, SEGS, EDGE, IREF, SUPPLY, CORNERS_RUN, TAG, kept.SIG]
-    return proof.digest([Path(__file__), Path(spice.__file__), ROOT / "sim" / "wldrvh_tran.sp", ROOT / "sim" / "gatecap.sp",
+    return proof.digest([Path(__file__), Path(kept.__file__), Path(restorer.__file__), Path(spice.__file__),
+                         ROOT / "sim" / "wldrvh_tran.sp", ROOT / "sim" / "gatecap.sp",
                          *ops, *cache.pex_inputs(sorted(CELLS)), *simulator_inputs()])
 
 
@@ -295,20 +296,11 @@ def body(runs) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=WORKERS, help="corners simulated at once")
-    ap.add_argument("--report", type=Path, default=REPORT)
-    a = ap.parse_args(argv)
-    digest = inputs_digest()
-    runs = full_run(a.jobs)
-    kept.write_kept(a.report, "Half-row clocked wordline drivers gd_wldrvclkh_0 / _1 after extraction", COMMAND,
-                    digest, body(runs), HAND)
-    bad = limit_faults([r[0] for r in runs], [x for r in runs for x in r[1]], [x for r in runs for x in r[2]])
-    if digest != inputs_digest():
-        bad.append("the inputs changed during the run: run it again")
-    print(a.report.read_text().split(HAND)[0])
-    print("\n".join(bad) or "every figure within its limit")
-    return 1 if bad else 0
+    return kept.kept_main(argv, __doc__, WORKERS, "corners simulated at once", REPORT,
+                          "Half-row clocked wordline drivers gd_wldrvclkh_0 / _1 after extraction", COMMAND, HAND,
+                          inputs_digest, full_run, body,
+                          lambda runs: limit_faults([r[0] for r in runs], [x for r in runs for x in r[1]],
+                                                    [x for r in runs for x in r[2]]))
 
 
 if __name__ == "__main__":

@@ -82,7 +82,7 @@ table and those docstrings agree.
 | `tests/test_08_ctrl.py::test_colsel_bench_catches_decode_swap` | swap_pins A0T / A0C in gd_colsel's netlist | colsel truth-table check fails |
 | `tests/test_08_ctrl.py::test_rowctl_bench_catches_se_swap` | swap_pins SE0 / SE1 in gd_rowctl's netlist | rowctl window check fails |
 | `tests/test_08_ctrl.py::test_iref_bench_catches_switch_bypassed` | iref_switch_bypassed in gd_iref's CDL | EN-low current above 10 nA |
-| `tests/test_08_ctrl.py::test_garbled_report_fails` | copies of reports/ctrl.md missing, stale, cut or garbled (26 garbles: digest, run line, heading, a row of each table, NaN / inf / dash, a column gone or renamed, an unknown corner or read, a level past its limit, the least-margin table changed or cut) | ctrl.proof_values / gate_faults: ProofError or a gate fault |
+| `tests/test_08_ctrl.py::test_garbled_report_fails` | copies of reports/ctrl.md missing, stale, cut or garbled (27 garbles: tests/kept.py's (digest, run line, heading, a row cut or twice, NaN / inf / dash / no number, a column gone or renamed, a row short, the timer table emptied), a row of each other table, an unknown corner or read, a level past its limit, the least-margin table changed or cut) | ctrl.proof_values / gate_faults: ProofError or a gate fault |
 | `tests/test_08_ctrl.py::test_gate_faults_name_each_bench_and_corner` | kept figures with one past its limit (timer, colsel, rowctl, iref), each corner | ctrl.gate_faults: names that bench and corner alone |
 | `tests/test_08_ctrl.py::test_timer_limits_just_past_and_inside` | kept timer figures with one figure moved 1 fs (1 uV) past or inside each limit, each corner | timer_check: the limit named past (alone where the rest hold), not inside |
 | `tests/test_08_ctrl.py::test_earlier_of_two_in_either_order` | kept read a with PCHB's or the DL precharge's return, SE0 or the wordline 1 fs past its limit, the other kept | timer_check: names the one that misses |
@@ -125,7 +125,7 @@ table and those docstrings agree.
 | `tests/test_13_macro_read.py::test_search_step_with_an_undecided_read_fails` | a stand-in read-back undecided below 2.3 ns | search: such a step fails |
 | `tests/test_13_macro_read.py::test_a_run_names_its_commit_or_fails` | ROOT outside any repository | commit(): RuntimeError |
 | `tests/test_14_macro_corners.py::test_64x16_with_two_words_swapped_fails` | two differing words of a 64x16 image swapped in the expectation of its rerun reads | errors(): exactly the reads of those addresses |
-| `tests/test_14_macro_corners.py::test_garbled_read_proof_is_refused` | a written read-proof report with the digest line, the reads table or a column gone, a NaN, a dash for a side the word has, a row cut or twice, a group's margin misstated, a stale digest | proof.stated / report_problems / check_current: each caught |
+| `tests/test_14_macro_corners.py::test_garbled_read_proof_is_refused` | a written read-proof report garbled (tests/kept.py's garbles: missing, a stale digest, the digest or run line gone, the reads table's heading renamed, a row cut or twice, a NaN / inf / dash for a side the word has / no number, a column gone or renamed, a row short, the table emptied) or a group's margin misstated | proof.stated / report_problems / check_current: each caught |
 | `tests/test_15_sense_margin.py::test_sae_before_the_wordline_fails_the_gate` | replica_on_precharge_signal in rom16x4's CDL | 6-sigma gate on the first two reads of default_vectors: they fall short (the design's same reads, in test_13's run, pass) |
 | `tests/test_15_sense_margin.py::test_sae_a_stage_early_is_an_unmet_row` | replica_on_reference_bitline in rom16x4's CDL | not caught since 8fcf56b (its covering reads clear 6 sigma): a row of reports/unmet.md, checked to hold |
 | `tests/test_15_sense_margin.py::test_judge_refuses_what_it_cannot_judge` | stand-in sweeps: no run, no compared read, undecided, a wrong word, a corner without terms | judge: a miss naming the run |
@@ -156,7 +156,7 @@ table and those docstrings agree.
 | `tests/test_32_column_stack.py::test_dl_cut_between_mux_and_senseamp_fails_lvs` | the Metal5 DL route cut in gd_abut_colsa | deep LVS: no match |
 | `tests/test_32_column_stack.py::test_q_cut_between_senseamp_and_latch_fails_lvs` | the Metal5 Q spine cut in gd_abut_colsa | deep LVS: no match |
 | `tests/test_33_wldrv.py::test_bench_sees_a_dead_restorer` | wldrv_vg_on_vss in gd_wldrv_1's netlist; the undamaged copy as control | wordline bench (typ, 16 columns): selected WL stays low; the control passes and gives the report's row |
-| `tests/test_33_wldrv.py::test_garbled_static_table_fails` | copies of reports/wldrv_clk.md with the static table garbled (row cut, row twice, NaN, dash, column gone, section renamed) | wldrv.read_static: ProofError |
+| `tests/test_33_wldrv.py::test_garbled_static_table_fails` | copies of reports/wldrv_clk.md with the static table garbled (tests/kept.py's table garbles: heading renamed, a row cut or twice, NaN / inf / dash / no number, a column gone or renamed, a row short, the table emptied) | wldrv.read_static: ProofError |
 | `tests/test_33_wldrv.py::test_figure_at_its_limit` | a static row's figure one step past / inside each limit (first, middle, last row) | wldrv.limit_faults: names that row alone / passes |
 | `tests/test_33_wldrv.py::test_tightest_is_found_in_either_order` | the first or last static row made the closest to a limit | wldrv.tightest: picks it in either order |
 | `tests/test_33_wldrv.py::test_rerun_comparison_catches` | a rerun row with a figure doubled, select and deselect swapped | wldrv.mismatches: names each |
@@ -164,7 +164,7 @@ table and those docstrings agree.
 | `tests/test_33_wldrv.py::test_stage_output_strap_cut_fails_lvs` | an inverter stage's output strap cut (stages 1 and 2, three drivers) | kit LVS: no match |
 | `tests/test_34_column_read.py::test_dl_ref_swapped_fails` | swap_dl_ref in the sense amp's extracted netlist | column read: decision or margin fails |
 | `tests/test_34_column_read.py::test_reference_at_wrong_level_fails` | ref_held_at_vdd in the column read's deck | column read: a stored 0 without margin |
-| `tests/test_34_column_read.py::test_garbled_report_fails` | reports/column_proof.md missing, stale or garbled (sixteen garbles) | proof reading and gate_faults: ProofError or a fault |
+| `tests/test_34_column_read.py::test_garbled_report_fails` | reports/column_proof.md missing, stale or garbled (eighteen garbles: tests/kept.py's and three of its own) | proof reading and gate_faults: ProofError or a fault |
 | `tests/test_34_column_read.py::test_margin_just_past_and_inside_the_limit` | a kept row's margin 1 mV under, at and 0.1 mV over 3 sigma, each row in turn | gate_faults: under and at fail, over passes (MISSES the other way) |
 | `tests/test_34_column_read.py::test_wrong_or_no_decision_fails_with_any_margin` | a kept row's decision wrong or unresolved, margin 100 mV over | gate_faults: names the row |
 | `tests/test_34_column_read.py::test_one_failing_row_among_passing_ones_is_named` | one kept row 1 mV under the limit among passing rows | gate_faults: exactly that row |
@@ -174,7 +174,7 @@ table and those docstrings agree.
 | `tests/test_35_colmux_p.py::test_dl_riser_cut_fails_lvs` | gd_colmux4p's DL riser cut | kit LVS: no match |
 | `tests/test_36_restorer_study.py::test_swapped_latch_inputs_caught` | swap_latch_inputs in gd_rclk's netlist | restorer check: both rows fail |
 | `tests/test_37_wldrvclk.py::test_smallest_bench_sees_the_damage` | restorer_vg_on_vss, drop_precharge in gd_wldrvclk_1's netlist; the undamaged copy as control | restorer check on the one-row bench fails; the control passes |
-| `tests/test_37_wldrvclk.py::test_garbled_table_fails_the_gate` | copies of reports/wldrv_clk.md with the clocked table garbled (row cut, row twice, NaN, dash, no number, column gone, section renamed) | limits and rerun gates: ProofError |
+| `tests/test_37_wldrvclk.py::test_garbled_table_fails_the_gate` | copies of reports/wldrv_clk.md with the clocked table garbled (tests/kept.py's table garbles: heading renamed, a row cut or twice, NaN / inf / dash / no number, a column gone or renamed, a row short, the table emptied) | limits and rerun gates: ProofError |
 | `tests/test_37_wldrvclk.py::test_garbled_digest_fails_the_gate` | a copy of reports/wldrv_clk.md missing, with another digest, without its digest or run line | proof.check_current: ProofError |
 | `tests/test_37_wldrvclk.py::test_figure_at_its_limit` | a clocked row's figure one step past / inside its limit (first, middle, last row) | wldrv.limit_faults: names that row alone / passes |
 | `tests/test_37_wldrvclk.py::test_past_limit_through_the_text` | a report copy's last clocked row written one step past a limit | read_clk + limit_faults: names it |
@@ -186,7 +186,7 @@ table and those docstrings agree.
 | `tests/test_38_wldrvclkh.py::test_damaged_abutment_shapes_are_caught` | DAMAGES in gd_wldrvclkh_0: Metal5, DOT riser short, SE1 spine cut, WL short | edge_problems: names the pin |
 | `tests/test_38_wldrvclkh.py::test_array_with_upper_cell_built_as_lower_fails_lvs` | the driver array with one upper cell built as _0 | deep LVS: no match |
 | `tests/test_38_wldrvclkh.py::test_smallest_bench_sees_the_damage` | swap_pins SE0 / SE1 in _1; wrapper_pin_on VG to VSS in _0; the undamaged copies as control | check on bench.CHEAP fails, delays() refuses; the control passes |
-| `tests/test_38_wldrvclkh.py::test_garbled_table_fails` | copies of reports/wldrv_clkh.md with a kept table garbled (row cut, row twice, NaN, dash, column gone, section renamed) | wldrvh.read: ProofError |
+| `tests/test_38_wldrvclkh.py::test_garbled_table_fails` | copies of reports/wldrv_clkh.md with a kept table garbled (tests/kept.py's table garbles: heading renamed, a row cut or twice, NaN / inf / dash / no number, a column gone or renamed, a row short, the table emptied) | wldrvh.read: ProofError |
 | `tests/test_38_wldrvclkh.py::test_garbled_digest_fails` | a copy of reports/wldrv_clkh.md missing, with another digest, without its digest or run line | proof.check_current: ProofError |
 | `tests/test_38_wldrvclkh.py::test_figure_at_its_limit` | a row's figure one step past / inside each limit (first, middle, last row of its table) | wldrvh.limit_faults: names that row alone / passes |
 | `tests/test_38_wldrvclkh.py::test_tightest_is_found_in_either_order` | the first or last row of a gate's table made the closest to its limit | tightest: picks it in either order |
