@@ -1,8 +1,8 @@
 # Safety bench: ME-NAND4 decoder slice
 
-Generated at commit ef6b781 by `make safety` (guidedot/bench/safety.py, decks in sim/); do not edit by hand.
+Generated at commit 59cd158 by `make safety` (guidedot/bench/safety.py, decks in sim/); do not edit by hand.
 
-Inputs (sha1 of the bench code, decks, netlists, kit models and ngspice): `1f9c7e9416f5a8ec2059cc78bd8ebe54dd965dfc`
+Inputs (sha1 of the bench code, decks, netlists, kit models and ngspice): `02dd455bb58e926abca06c56f167d7ce2811ffb5`
 
 Circuit: views/cdl/<dut>.cdl + gd_febias.cdl (IREF = 20 and 150 uA into MREF, mirrored into MSINK with W ratio 1.35) + gd_clamp.cdl, or VCL tied to VSS ("no clamp"); `(kpex)` rows: the same three cells extracted (build/pex/<cell>.spice, klayout-pex 2.5D), with the clamp only. Loads on DOT: `rc` = 200 ohm + 60 fF; `row64` = 64-column wordline (8-section RC ladder, per column 0.544 fF bit-cell gate (measured, typ) + 0.100 fF Metal3, 0.42 ohm; estimate in guidedot/bench/spice.py).
 Corners: typ = mos_tt + hbt_typ 25 C, slow = mos_ss + hbt_wcs 125 C, fast = mos_ff + hbt_bcs -40 C; every corner at the four supply limits VDD 1.08/1.32 V x VCC_RP 1.08/1.32 V.
@@ -350,4 +350,4 @@ The worst reverse Vbe is set by the floating dot (EN low, sink off): the dot ris
 
 Functional check (the function column): every combination, sink on, transient and DC: a deselected dot above 0.18 V, the selected dot below 0.08 V (decision level 0.13 V +/- 0.05 V). tests/test_20_safety.py plants the test bugs it must catch (the clamp diode cut off VCL, a follower's emitter opened); this bench measures the design only.
 
-Bench time: 145 s wall for 288 cases (576 decks; a deck already run with the same inputs is read from build/memo, not run again).
+Bench time: 493 s wall for 288 cases (576 decks; a deck already run with the same inputs is read from build/memo, not run again).
