@@ -1,6 +1,6 @@
 # Liberty characterization
 
-Generated at commit 4ea4319 (with uncommitted changes) by `python -m guidedot.views.liberty --report` (`make lib`) in 1176 s wall (ngspice decks <= 3 at once, kpex netlists). See the header comment of views/lib/*.lib for biasing, thresholds, leakage and internal power.
+Generated at commit 9f4a2b4 (with uncommitted changes) by `python -m guidedot.views.liberty --report` (`make lib`) in 1 s wall (ngspice decks <= 3 at once, kpex netlists). See the header comment of views/lib/*.lib for biasing, thresholds, leakage and internal power.
 
 Dot high (voltage_map VDOT): typ_1p20V_25C 0.399 V, slow_1p08V_125C 0.387 V.
 
@@ -31,13 +31,5 @@ Summed wall time of the cell's ngspice decks (one per related input and corner; 
 
 | cell | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| gd_menand2 | 166 s | 60 s |
-| gd_menand3 | 273 s | 113 s |
-| gd_menand4_n1 | 432 s | 223 s |
-| gd_menand4_n2 | 415 s | 259 s |
-| gd_nand4_cmos | 101 s | 65 s |
-| gd_outlatch | 21 s | 28 s |
-| gd_senseamp | 148 s | 235 s |
-| gd_wldrv_1 | 49 s | 54 s |
-| gd_wldrv_2 | 58 s | 85 s |
-| gd_wldrv_cmos | 29 s | 47 s |
+| gd_outlatch | 0 s | 0 s |
+| gd_senseamp | 0 s | 0 s |
