@@ -2,9 +2,9 @@
 
 One sense amp's 64 bits on the flat kpex extraction of the tiled column stack (gd_colmux4p), REF from the dummy column (MERGE 3, REFCELLS 1, shared by 16 sense amps), SAE 190 ps after the wordline: guidedot/bench/column.py, sim/col_read.sp. reports/column_read.md tells how the bench came to be; this file keeps the figures tests/test_34 checks. Generated; do not edit by hand.
 
-Run: commit `80df222 (with uncommitted changes)`, command `make column-proof`.
+Run: commit `d4dc9bf`, command `make column-proof`.
 
-Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models and ngspice): `d064132967220bf5a2fa647dc272f150d8b4254d`
+Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models and ngspice): `27920a43b14035aa96128f1f124fe424a14f7c2a`
 
 ## Every read
 
@@ -24,4 +24,4 @@ Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models
 A read passes with the right decision (Q / QB settled apart past 90 / 10 % of VDD) and margin > need = 3 x the sense amp's offset sigma 21.9 mV (100-sample Monte Carlo, reports/column_read.md). Margin: DL - REF (a 0) or REF - DL (a 1) 35 ps after SAE 50 %, while the amp regenerates. VDD 1.2 V typ (25 C), 1.08 V slow (125 C).
 Reads that miss and stay rows of reports/unmet.md: slow adverse0 read 0.
 CI (tests/test_34_column_read.py) runs again the passing read of least margin of each corner (typ: adverse0 read 0, 79.7 mV, slow: checker read 0, 76.9 mV) and every read that misses, and compares each figure with this table within 1 mV (2 ps for WL->Q).
-The run: 8 reads, 2 s wall with 2 ngspice at a time (the stacks extracted first, one at a time; a read or extraction already made is taken from build/); ngspice took 490 s over the 8 reads when each ran (51..67 s a read, kept with its result).
+The run: 8 reads, 137 s wall with 3 ngspice at a time (the stacks extracted first, one at a time; a read or extraction already made is taken from build/); ngspice took 522 s over the 8 reads when each ran (59..70 s a read, kept with its result).
