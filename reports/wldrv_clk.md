@@ -1,8 +1,8 @@
 # Wordline drivers of the 7.56 um row after extraction: clocked gd_wldrvclk_1 / _2, static gd_wldrv_1 / _2 / _cmos
 
-Run: commit `d262a1e (with uncommitted changes)`, command `make wldrvclk`.
+Run: commit `d96afcb (with uncommitted changes)`, command `make wldrvclk`.
 
-Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models and ngspice): `96bf73bc27f1bf3b2774bca22c5984a2b9dbd45d`
+Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models and ngspice): `979ed474ec2133024ad7ff686e71e43b07777196`
 
 Every figure below is made by the command above and read by CI (tests 33 and 37): the digest
 must be today's, every figure must meet its limit, and per limit the case closest to it is
