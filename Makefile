@@ -77,11 +77,13 @@ tools:
 list-cells: $(VENV)/.done
 	@$(PY) -m guidedot.cells --list
 
+MAKE_CELLS = $(PY) -m guidedot.cells --out $(BUILD)/gds
+MAKE_ABUT = $(PY) -m guidedot.signoff.abutment --out $(BUILD)/abut
 cells: $(VENV)/.done
-	$(PY) -m guidedot.cells --out $(BUILD)/gds
+	$(MAKE_CELLS)
 
 abut: cells
-	$(PY) -m guidedot.signoff.abutment --out $(BUILD)/abut
+	$(MAKE_ABUT)
 
 # One kit DRC / LVS run per cell, in parallel: make -j drc
 drc: cells abut
@@ -129,8 +131,17 @@ xor: cells
 	$(PY) -m guidedot.signoff.kitxor $(BUILD)/gds/*.gds
 
 # One scratch folder per test worker under build/pytest (pytest-xdist: build/pytest/popen-gw<N>).
-test: cells abut
-	$(PY) -m pytest -n $(JOBS) --dist worksteal --durations=25 --basetemp=$(BUILD)/pytest tests
+# The run's longest chain, the flat extraction of the macro test_16 reads (read_proof's group
+# "64x1 adverse extracted typ"), starts at once beside the cells and the other tests; test_16
+# waits for it under its lock (guidedot.cache.once) and, if it failed, makes it again and fails.
+# One shell, so the extraction is waited for and its CPU counted with the run's (.ci/run).
+CI_EXTRACTION := rom64x1_adverse
+test: $(VENV)/.done
+	mkdir -p $(BUILD); \
+	$(PY) -m guidedot.bench.read_proof --extract $(CI_EXTRACTION) > $(BUILD)/ci_extraction.log 2>&1 & bg=$$!; \
+	$(MAKE_CELLS) && $(MAKE_ABUT) && \
+	$(PY) -m pytest -n $(JOBS) --dist worksteal --durations=25 --basetemp=$(BUILD)/pytest tests; \
+	status=$$?; wait $$bg || echo "the extraction started beside the tests failed: $(BUILD)/ci_extraction.log"; exit $$status
 
 # Results go; the download cache (build/home) stays.
 clean:

@@ -387,7 +387,12 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once (one thread each)")
     ap.add_argument("--report", type=Path, default=REPORT)
+    ap.add_argument("--extract", metavar="CASE", help="only make the flat extraction of tests/cases/CASE.yaml "
+                    "(kept as pex_macro keeps it: `make test` starts CI's at once, its longest chain)")
     a = ap.parse_args(argv)
+    if a.extract:
+        print(M.pex_macro(cfg(a.extract)))
+        return 0
     t0 = time.time()
     digest = inputs_digest()
     terms = {}
