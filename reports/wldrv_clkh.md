@@ -1,8 +1,8 @@
 # Half-row clocked wordline drivers gd_wldrvclkh_0 / _1 after extraction
 
-Run: commit `d262a1e (with uncommitted changes)`, command `make wldrvclkh`.
+Run: commit `361905b`, command `make wldrvclkh`.
 
-Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models and ngspice): `45eb3dbc993d6e6f81dfd6f1ce7d32ab7f752da4`
+Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models and ngspice): `0fd38d1b42094e957fc989c02418aab65a20adb5`
 
 Every figure below is made by the command above and read by CI (test 38): the digest must be
 today's, every figure must meet its limit, and per limit the corner closest to it is simulated
