@@ -2,7 +2,7 @@
 
 gd_timer with gd_pchdrv, gd_colsel, gd_rowctl and gd_saedrv into their lines' loads (sim/ctrl_timer.sp), gd_colsel's truth table (sim/ctrl_colsel.sp), gd_rowctl's SE0 / SE1 / RWL (sim/ctrl_rowctl.sp) and gd_iref into gd_febias (sim/ctrl_iref.sp), every cell as kpex extracts it (build/pex/<cell>.spice, `make` rule), at typ (tt, 25 C, 1.2 V), slow (ss, 125 C, 1.08 V) and fast (ff, -40 C, 1.32 V): guidedot/bench/ctrl.py. tests/test_08_ctrl.py checks this file. Generated; do not edit by hand.
 
-Run: commit `e263081 (with uncommitted changes)`, command `make ctrl-proof`.
+Run: commit `6e352a0`, command `make ctrl-proof`.
 
 Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models and ngspice): `90c60a5af62c8e1cff27d4667c8c65874c756a57`
 
@@ -95,4 +95,4 @@ Column select: SELBk under 10 % of VDD only for (A1, A0) = k, over 90 % otherwis
 
 CI runs again: the timer's full sequence at the corner of the least timing margin (now fast), colsel, rowctl and iref at every corner (seconds each), and compares every figure with this file within 1 ps, 0.5 mV, 1e-04 of a current (+ 5 pA); the damaged netlists run on the short timer benches (reads a, c or a b) with their undamaged controls.
 
-The run: 21 decks, 502 s of ngspice (each deck's own time when it was simulated, one thread each); this command took 192 s wall (0 s of it the extractions) with 3 ngspice at a time, a deck or extraction already made being taken from build/.
+The run: 21 decks, 502 s of ngspice (each deck's own time when it was simulated, one thread each); this command took 0 s wall (0 s of it the extractions) with 3 ngspice at a time, a deck or extraction already made being taken from build/.
