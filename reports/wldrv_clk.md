@@ -1,6 +1,6 @@
 # Wordline drivers of the 7.56 um row after extraction: clocked gd_wldrvclk_1 / _2, static gd_wldrv_1 / _2 / _cmos
 
-Run: commit `d96afcb (with uncommitted changes)`, command `make wldrvclk`.
+Run: commit `22056dd`, command `make wldrvclk`.
 
 Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models and ngspice): `979ed474ec2133024ad7ff686e71e43b07777196`
 
