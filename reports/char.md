@@ -1,6 +1,6 @@
 # Liberty characterization
 
-Generated at commit 9f4a2b4 (with uncommitted changes) by `python -m guidedot.views.liberty --report` (`make lib`) in 1 s wall (ngspice decks <= 3 at once, kpex netlists). See the header comment of views/lib/*.lib for biasing, thresholds, leakage and internal power.
+Generated at commit 05da618 by `python -m guidedot.views.liberty --report` (`make lib`) in 1 s wall (ngspice decks <= 3 at once, kpex netlists). See the header comment of views/lib/*.lib for biasing, thresholds, leakage and internal power.
 
 Dot high (voltage_map VDOT): typ_1p20V_25C 0.399 V, slow_1p08V_125C 0.387 V.
 
