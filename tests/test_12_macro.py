@@ -243,6 +243,37 @@ def test_same_layout_same_extraction_key(tmp_path):
     assert first == again == fresh, (first, again, fresh)
 
 
+ELSEWHERE_SCRIPT = """
+import sys
+from pathlib import Path
+from guidedot.bench.macro_read import pex_key
+from guidedot.rom import netlist
+from guidedot.rom.config import read_config
+netlist.CDL_DIR = Path(sys.argv[3])
+gds, cdl, key = pex_key(read_config(Path(sys.argv[1])), Path(sys.argv[2]))
+assert sys.argv[3] in cdl.read_text(), "the CDL does not name the copy"
+print(key)
+"""
+
+
+def test_extraction_key_is_the_same_in_another_checkout(tmp_path):
+    """The key holds the leaf CDLs by content, not by the absolute path the macro's CDL names them
+    by: the leaf CDLs read from a copy elsewhere (a fresh process) give the same key, so a clean
+    clone in CI finds the digest that reports/read_proof.md states."""
+    import shutil
+
+    from guidedot.bench.macro_read import pex_key
+
+    cfg = read_config(CASES / "rom16x4.yaml")
+    here = pex_key(cfg, tmp_path / "here")[2]
+    copy = tmp_path / "elsewhere" / "views" / "cdl"
+    shutil.copytree(ROOT / "views" / "cdl", copy)
+    there = subprocess.run([str(ROOT / ".venv/bin/python"), "-c", ELSEWHERE_SCRIPT, str(cfg.path), str(tmp_path / "there"),
+                            str(copy)], cwd=ROOT, capture_output=True, text=True)
+    assert there.returncode == 0, there.stderr[-2000:]
+    assert here == there.stdout.strip()
+
+
 def test_one_shape_more_gives_another_key(tmp_path, monkeypatch):
     """Deliberate test bug: one Metal1 square more in a copy of rom16x4's layout (the drawing
     function wrapped in this test). The extraction key differs, so the copy is extracted anew and

@@ -295,8 +295,12 @@ def pex_key(cfg: RomConfig, work: Path) -> tuple[Path, Path, str]:
     from guidedot.rom.macro import build
 
     gds, cdl_path, _, _ = build(cfg.path, work, log=lambda msg: None)
-    leaf_cdls = sorted(Path(f) for f in re.findall(r'^\.INCLUDE\s+"?([^"\s]+)"?', cdl_path.read_text(), re.M | re.I))
-    return gds, cdl_path, cache.digest([gds, cdl_path, *leaf_cdls, version("klayout-pex")])[:16]
+    text = cdl_path.read_text()
+    leaf_cdls = sorted(Path(f) for f in re.findall(r'^\.INCLUDE\s+"?([^"\s]+)"?', text, re.M | re.I))
+    # the .INCLUDE lines name the leaf CDLs by absolute path: keyed by their content instead, so a
+    # checkout anywhere gives the same key
+    own = "\n".join(ln for ln in text.splitlines() if not ln.upper().startswith(".INCLUDE"))
+    return gds, cdl_path, cache.digest([gds, own, *leaf_cdls, version("klayout-pex")])[:16]
 
 
 def pex_macro(cfg: RomConfig) -> Path:
