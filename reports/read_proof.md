@@ -2,9 +2,9 @@
 
 Each read is one part: a wake-up edge on the read before it in the covering sequence, then the compared read (guidedot/bench/read_proof.py). The gate per group: every word right and the least margin of each side at least 6 sigma at the SAE instant. Margins in mV, signed to the stored bit; sigma from the sense amp's offset and REF's Monte Carlo (100 samples, seeds 1..100) and the spread of REF at SAE over the group's reads. CI checks this digest, every row, and makes again the parts that decide each group (tests 14 and 16).
 
-Run: commit `282bb69`, command `make read-proof`.
+Run: commit `713383f`, command `make read-proof`.
 
-Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models and ngspice): `ade11c9aa45c6e6df4c680ce4b0d4175f08d6675`
+Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models and ngspice): `e34fed614df3093639e5e38b48a65f620bb3bb6b`
 
 ## Sigma terms
 
