@@ -75,21 +75,42 @@ def pytest_collection_modifyitems(items):
 
 
 # The combined sigma's terms that do not depend on the run (guidedot.bench.sense_margin): the
-# sense amp's offset (its extracted netlist) and the REF level's spread, N_SIGMA_CI samples each
-# (seeds 1..N) at the corner's nominal REF; the report's figures take 100 (reports/readback.md).
-N_SIGMA_CI = 30
+# sense amp's offset (its extracted netlist) and REF's spread, kept by digest with every sample in
+# reports/read_proof.md (100 samples per term and corner, `make read-proof`). A run checks the
+# digest and makes the first read_proof.MC_RERUN samples of each term and REF's nominal level again,
+# which must equal the report's (MC_TOL, mV: the report's rounding; the same deck gives the same
+# numbers); the terms are then the report's.
+MC_TOL = 0.0002
+
+
+def sigma_mismatches(corner: str, stated, sa_mv: list[float], ref_mv: list[float], nominal: float) -> list[str]:
+    """Rerun samples (seeds 1..) against the report's: each beyond MC_TOL, one line each."""
+    bad = [] if abs(nominal - stated.nominal) <= 1e-6 else [f"{corner}: REF nominal {nominal:.6f} V, report {stated.nominal:.6f}"]
+    for name, got, want in (("sense amp offset", sa_mv, stated.sa), ("REF", ref_mv, stated.ref)):
+        bad += [f"{corner}: {name} seed {k + 1}: {g:.4f} mV, report {w:.4f}" for k, (g, w) in enumerate(zip(got, want))
+                if not abs(g - w) <= MC_TOL]
+    return bad
 
 
 @pytest.fixture(scope="session")
 def sense_sigma():
-    """corner -> (sense amp offset sigma, REF sigma) in V, computed on first use."""
-    from guidedot.bench import refmc, sense_margin
+    """corner -> (sense amp offset sigma, REF sigma) in V: the report's, once its digest is today's
+    and its first samples were made again equal."""
+    from guidedot.bench import proof, refmc
+    from guidedot.bench import read_proof as R
+    from guidedot.bench import sense_margin as S
 
+    proof.check_current(R.REPORT, R.inputs_digest())
+    terms = R.report_terms()
     cache: dict[str, tuple[float, float]] = {}
 
-    def terms(corner: str) -> tuple[float, float]:
+    def get(corner: str) -> tuple[float, float]:
         if corner not in cache:
-            r = refmc.ref_spread(N_SIGMA_CI, corner)
-            cache[corner] = (sense_margin.sa_sigma(N_SIGMA_CI, corner, r.nominal), r.sigma)
+            t = terms[corner]
+            r = refmc.ref_spread(R.MC_RERUN, corner)
+            off = S.sa_samples(R.MC_RERUN, corner, r.nominal)
+            bad = sigma_mismatches(corner, t, [x * 1e3 for x in off.samples], [x * 1e3 for x in r.samples], r.nominal)
+            assert not bad, "the report's Monte Carlo samples are not made again: " + "; ".join(bad)
+            cache[corner] = (t.sa_sigma * 1e-3, t.ref_sigma * 1e-3)
         return cache[corner]
-    return terms
+    return get

@@ -307,10 +307,18 @@ def test_rerun_mismatch_catches_each_figure():
         assert R.mismatches(a, R.ReadFigures(**{**a.__dict__, **change})), change
 
 
+def _terms() -> dict:
+    """Terms for every corner the report keeps: MC_SAMPLES samples alternating about 0 (sigma about
+    20 mV for the amp, 5 mV for REF)."""
+    n = R.MC_SAMPLES
+    return {c: R.Terms(0.9, [(-1) ** k * 20.0 + k * 1e-3 for k in range(n)], [900.0 + (-1) ** k * 5.0 for k in range(n)])
+            for c in R.SIGMA_CORNERS}
+
+
 def _report(tmp_path, rows, terms=None, name="r.md"):
     g = R.Group("g", tuple(R.Part(r.case, "typ", "cdl", 3e-9, r.before, r.address) for r in rows))
-    terms = terms or {"typ": (20.0, 5.0)}
-    v = R.judge("g", rows, *terms["typ"])
+    terms = terms or _terms()
+    v = R.judge("g", rows, terms["typ"].sa_sigma, terms["typ"].ref_sigma)
     path = tmp_path / name
     R.write_report(path, "0" * 40, "abc1234", terms, {}, [v])
     text = path.read_text() + "".join(R.read_row(r, 4) + "\n" for r in rows)
@@ -357,3 +365,40 @@ def test_garbled_read_proof_is_refused(tmp_path, garble):
     else:
         with pytest.raises(proof.ProofError, match=re.escape(SAYS[garble])):
             verdict(bad)
+
+
+def test_garbled_sigma_samples_are_refused(tmp_path):
+    """Deliberate test bugs: copies of a written report with a sigma sample row cut, a seed out of
+    order, a corner's samples gone, a stated sigma that is not its samples' spread, a sample that
+    is no number: each raises ProofError; the report as written reads back its terms."""
+    rows = [_fig(5, 300.0, 320.0), _fig(12, 310.0, 330.0, before=5)]
+    path, _ = _report(tmp_path, rows)
+    text = path.read_text()
+    terms = R.report_terms(path)
+    assert set(terms) == set(R.SIGMA_CORNERS) and abs(terms["typ"].sa_sigma - _terms()["typ"].sa_sigma) < 1e-3
+    line = next(ln for ln in text.splitlines() if ln.startswith("| slow | 7 |"))
+    stated = next(ln for ln in text.splitlines() if ln.startswith("| typ | 100 |"))
+    for bad in (text.replace(line + "\n", ""), text.replace("| slow | 7 |", "| slow | 70 |"),
+                "\n".join(ln for ln in text.splitlines() if not ln.startswith("| slow |")) + "\n",
+                text.replace(stated, stated.rsplit("|", 3)[0] + "| 40.0000 | 5.0251 |"),
+                text.replace(line, line.replace(line.split("|")[3], " nan "))):
+        (tmp_path / "bad.md").write_text(bad)
+        with pytest.raises(proof.ProofError):
+            R.report_terms(tmp_path / "bad.md")
+
+
+def test_sigma_rerun_mismatch_each_way():
+    """A rerun sample at the report's value passes; 0.0003 mV off on any one sample of either
+    term, or REF's nominal level 2 uV off, fails, naming it."""
+    from conftest import sigma_mismatches
+
+    t = _terms()["typ"]
+    sa, ref = t.sa[:3], t.ref[:3]
+    assert sigma_mismatches("typ", t, sa, ref, t.nominal) == []
+    assert sigma_mismatches("typ", t, [x + 0.0001 for x in sa], ref, t.nominal) == []
+    for k in range(3):
+        off = [x + (0.0003 if i == k else 0) for i, x in enumerate(sa)]
+        assert [m.split(":")[1].strip() for m in sigma_mismatches("typ", t, off, ref, t.nominal)] == [f"sense amp offset seed {k + 1}"]
+        off = [x - (0.0003 if i == k else 0) for i, x in enumerate(ref)]
+        assert [m.split(":")[1].strip() for m in sigma_mismatches("typ", t, sa, off, t.nominal)] == [f"REF seed {k + 1}"]
+    assert len(sigma_mismatches("typ", t, sa, ref, t.nominal + 2e-6)) == 1

@@ -31,7 +31,10 @@ ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 REPORT = ROOT / "reports" / "read_proof.md"
 COMMAND = "make read-proof"
-MC_SAMPLES = 100          # per sigma term and corner, seeds 1..N (the report's; CI's gate takes its own)
+MC_SAMPLES = 100          # per sigma term and corner, seeds 1..N
+# the corners whose sigma terms the report keeps: the groups' and rom16x4's covering reads at slow (test_14)
+SIGMA_CORNERS = ("typ", "slow")
+MC_RERUN = 3              # CI makes the first samples of each term again and compares them (sense_sigma)
 # a rerun read against its report row: mV (margins, REF) and ps (CLK -> SAE, clock-to-DOUT);
 # ngspice on the same deck gives the same numbers, so this is rounding, far under a factor of 2
 TOL_MV, TOL_PS = 1.0, 1.0
@@ -208,7 +211,9 @@ def deciding_parts(g: Group, rows: list[ReadFigures]) -> list[Part]:
 
 # --- the report -------------------------------------------------------------------------------
 SIGMA_HEAD = "Sigma terms"
-SIGMA_COLS = ("corner", "samples", "sense amp sigma mV", "REF sigma mV")
+SIGMA_COLS = ("corner", "samples", "REF nominal V", "sense amp sigma mV", "REF sigma mV")
+SAMPLE_HEAD = "Sigma samples"
+SAMPLE_COLS = ("corner", "seed", "sense amp offset mV", "REF mV")
 GROUP_HEAD = "Groups"
 GROUP_COLS = ("group", "reads", "wrong words", "least margin stored 0 mV", "least margin stored 1 mV",
               "REF spread over the reads mV", "sigma mV", "stored 0 in sigma", "stored 1 in sigma")
@@ -222,16 +227,18 @@ def inputs_digest(groups=GROUPS, samples: int = MC_SAMPLES) -> str:
     """sha1 of what the report's figures are made from: the bench code and decks, each macro's
     CDL as the bench writes it and its leaf CDLs (CDL parts) or its extraction key (the layout
     written the same for the same drawing, its CDL, kpex's version: macro_read.pex_key), the
-    sense amp's layout and CDL (its offset Monte Carlo runs on its extraction), the parts, the
-    sample count, the kit's models and ngspice."""
+    sense amp's layout and CDL (its offset Monte Carlo runs on its extraction), the reference
+    column's CDLs (REF's), the parts, the sample count and corners, the kit's models and ngspice."""
     from guidedot.bench import periph, refmc, spice
     from guidedot.cache import pex_inputs, run_root
     from guidedot.rom.plan import plan
 
     code = [Path(__file__), Path(M.__file__), Path(S.__file__), Path(spice.__file__), Path(refmc.__file__),
             Path(periph.__file__), Path(proof.__file__), *(ROOT / "sim" / f for f in ("macro_read.sp", "ref_mc.sp", "sa_offset.sp"))]
-    items: list = [*code, repr([(g.name, [p.key + (p.period,) for p in g.parts]) for g in groups]), samples]
+    items: list = [*code, repr([(g.name, [p.key + (p.period,) for p in g.parts]) for g in groups]), samples,
+                   SIGMA_CORNERS]
     cdl = ROOT / "views" / "cdl"
+    items += [cdl / f"{c}.cdl" for c in refmc.CELLS]         # REF's Monte Carlo runs on their CDLs
     for case, netlist in dict.fromkeys((p.case, p.netlist) for g in groups for p in g.parts):
         c = cfg(case)
         items += [c.path, c.content.path]
@@ -255,7 +262,32 @@ def read_row(r: ReadFigures, digits: int) -> str:
             f"{r.t_sae_ps:.1f} | {cq} |")
 
 
-def write_report(path: Path, digest: str, run: str, terms: dict[str, tuple[float, float]],
+@dataclass
+class Terms:
+    """One corner's sigma terms (mV) and the samples they are the spread of (seeds 1..N)."""
+    nominal: float            # REF with the nominal models (V): the level the amp's offset is found at
+    sa: list[float]           # the sense amp's offset per sample (mV)
+    ref: list[float]          # REF per sample (mV)
+
+    @property
+    def sa_sigma(self) -> float:
+        return st.stdev(self.sa)
+
+    @property
+    def ref_sigma(self) -> float:
+        return st.stdev(self.ref)
+
+
+def sigma_terms(corner: str, n: int = MC_SAMPLES) -> Terms:
+    """The corner's terms from n samples (guidedot.bench.sense_margin, refmc)."""
+    from guidedot.bench import refmc
+
+    r = refmc.ref_spread(n, corner)
+    off = S.sa_samples(n, corner, r.nominal)
+    return Terms(r.nominal, [x * 1e3 for x in off.samples], [x * 1e3 for x in r.samples])
+
+
+def write_report(path: Path, digest: str, run: str, terms: dict[str, Terms],
                  rows: dict[str, list[ReadFigures]], verdicts: list[Verdict]) -> None:
     intro = ("Each read is one part: a wake-up edge on the read before it in the covering sequence, then the "
              "compared read (guidedot/bench/read_proof.py). The gate per group: every word right and the least "
@@ -265,7 +297,9 @@ def write_report(path: Path, digest: str, run: str, terms: dict[str, tuple[float
              "every row, and makes again the parts that decide each group (tests 14 and 16).")
     out = [proof.head("The macro's long read-backs, kept by digest", COMMAND, run, digest, intro)]
     out += [f"## {SIGMA_HEAD}", "", "| " + " | ".join(SIGMA_COLS) + " |", "|---" * len(SIGMA_COLS) + "|"]
-    out += [f"| {c} | {MC_SAMPLES} | {sa:.2f} | {ref:.2f} |" for c, (sa, ref) in terms.items()]
+    out += [f"| {c} | {len(t.sa)} | {t.nominal:.6f} | {t.sa_sigma:.4f} | {t.ref_sigma:.4f} |" for c, t in terms.items()]
+    out += ["", f"## {SAMPLE_HEAD}", "", "| " + " | ".join(SAMPLE_COLS) + " |", "|---" * len(SAMPLE_COLS) + "|"]
+    out += [f"| {c} | {k + 1} | {a:+.4f} | {r:.4f} |" for c, t in terms.items() for k, (a, r) in enumerate(zip(t.sa, t.ref))]
     out += ["", f"## {GROUP_HEAD}", "", "| " + " | ".join(GROUP_COLS) + " |", "|---" * len(GROUP_COLS) + "|"]
     out += [f"| {v.group} | {v.reads} | {v.wrong} | {v.least0:+.1f} | {v.least1:+.1f} | {v.pattern:.2f} | "
             f"{v.sigma:.2f} | {v.least0 / v.sigma:.2f} | {v.least1 / v.sigma:.2f} |" for v in verdicts]
@@ -282,13 +316,37 @@ def _side(cell: str, where: str) -> float | None:
     return None if cell == "-" else proof.number(cell, where)
 
 
-def report_terms(path: Path = REPORT) -> dict[str, tuple[float, float]]:
-    out = {}
+def report_terms(path: Path = REPORT) -> dict[str, Terms]:
+    """corner -> Terms as the report states them: every corner of SIGMA_CORNERS, MC_SAMPLES samples
+    of seeds 1..N each, and each stated sigma the spread of its samples."""
+    stated = {}
     for i, r in enumerate(proof.table(path, SIGMA_HEAD, SIGMA_COLS)):
         where = f"{path} {SIGMA_HEAD} row {i + 1}"
-        if proof.number(r["samples"], where) != MC_SAMPLES:
-            raise proof.ProofError(f"{where}: {r['samples']} samples, the bench takes {MC_SAMPLES}")
-        out[r["corner"]] = (proof.number(r["sense amp sigma mV"], where), proof.number(r["REF sigma mV"], where))
+        stated[r["corner"]] = (proof.number(r["samples"], where), proof.number(r["REF nominal V"], where),
+                               proof.number(r["sense amp sigma mV"], where), proof.number(r["REF sigma mV"], where))
+    samples: dict[str, list[tuple[int, float, float]]] = {}
+    for i, r in enumerate(proof.table(path, SAMPLE_HEAD, SAMPLE_COLS)):
+        where = f"{path} {SAMPLE_HEAD} row {i + 1}"
+        samples.setdefault(r["corner"], []).append((int(proof.number(r["seed"], where)),
+                                                    proof.number(r["sense amp offset mV"], where),
+                                                    proof.number(r["REF mV"], where)))
+    out = {}
+    for corner in SIGMA_CORNERS:
+        if corner not in stated or corner not in samples:
+            raise proof.ProofError(f"{path}: no sigma terms or samples at {corner}")
+        n, nominal, sa, ref = stated[corner]
+        got = samples[corner]
+        if n != MC_SAMPLES or [x[0] for x in got] != list(range(1, MC_SAMPLES + 1)):
+            raise proof.ProofError(f"{path}: {corner}: {len(got)} samples of seeds {got[0][0]}..{got[-1][0]}, "
+                                   f"stated {n:g}; the bench takes seeds 1..{MC_SAMPLES}")
+        t = Terms(nominal, [x[1] for x in got], [x[2] for x in got])
+        for name, want, have in (("sense amp", sa, t.sa_sigma), ("REF", ref, t.ref_sigma)):
+            if not abs(want - have) <= 0.0051:
+                raise proof.ProofError(f"{path}: {corner}: {name} sigma stated {want} mV, its samples give {have:.4f}")
+        out[corner] = t
+    extra = sorted(set(stated) - set(SIGMA_CORNERS))
+    if extra:
+        raise proof.ProofError(f"{path}: sigma terms at corners the bench does not keep: {extra}")
     return out
 
 
@@ -342,7 +400,7 @@ def report_problems(path: Path = REPORT, groups=GROUPS) -> list[str]:
             bad.append(f"{g.name}: no sigma terms at {corner}")
             continue
         try:
-            v = judge(g.name, mine, *terms[corner])
+            v = judge(g.name, mine, terms[corner].sa_sigma, terms[corner].ref_sigma)
         except ValueError as e:           # too few reads, a side no read has, a figure not a number
             bad.append(f"{g.name}: no verdict ({e})")
             continue
@@ -382,8 +440,6 @@ def mismatches(stated: ReadFigures, got: ReadFigures) -> list[str]:
 
 # --- the command ------------------------------------------------------------------------------
 def main(argv: list[str] | None = None) -> int:
-    from guidedot.bench import refmc
-
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once (one thread each)")
     ap.add_argument("--report", type=Path, default=REPORT)
@@ -395,10 +451,7 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     t0 = time.time()
     digest = inputs_digest()
-    terms = {}
-    for corner in dict.fromkeys(p.corner for g in GROUPS for p in g.parts):
-        r = refmc.ref_spread(MC_SAMPLES, corner)
-        terms[corner] = (S.sa_sigma(MC_SAMPLES, corner, r.nominal) * 1e3, r.sigma * 1e3)
+    terms = {corner: sigma_terms(corner) for corner in SIGMA_CORNERS}
     for g in GROUPS:                     # the extractions first, one at a time (each is one long kpex)
         for case in dict.fromkeys(p.case for p in g.parts if p.netlist == "pex"):
             M.pex_macro(cfg(case))
@@ -408,7 +461,8 @@ def main(argv: list[str] | None = None) -> int:
     rows: dict[str, list[ReadFigures]] = {}
     for (g, _), f in zip(jobs, done):
         rows.setdefault(g.name, []).append(f)
-    verdicts = [judge(g.name, rows[g.name], *terms[g.parts[0].corner]) for g in GROUPS]
+    verdicts = [judge(g.name, rows[g.name], terms[g.parts[0].corner].sa_sigma, terms[g.parts[0].corner].ref_sigma)
+                for g in GROUPS]
     write_report(a.report, digest, M.commit(a.report), terms, rows, verdicts)
     short = [f"{v.group}: {s}" for v in verdicts for s in v.short]
     for v in verdicts:

@@ -45,8 +45,15 @@ N_SIGMA = 6      # the gate: a read's least margin at least 6 sigma (docs/macro.
 
 def sa_sigma(n: int, corner: str, ref_level: float) -> float:
     """Offset sigma (V) of gd_senseamp's extracted netlist, n samples at DL = REF = ref_level."""
-    off = periph.sa_offset(n, corner, nets=pex_netlists(["gd_senseamp"]), ref=ref_level, vdd=VDD[corner])
-    if off.distinct() < n:
+    return _finite(sa_samples(n, corner, ref_level).sigma, f"sense amp offset sigma at {corner}")
+
+
+def sa_samples(n: int, corner: str, ref_level: float, first_seed: int = 1) -> periph.Offset:
+    """The offset samples (seeds first_seed ..) of gd_senseamp's extracted netlist at DL = REF =
+    ref_level, each one decided (see DECIDED_WITHIN) and, for n > 1, all distinct."""
+    off = periph.sa_offset(n, corner, first_seed=first_seed, nets=pex_netlists(["gd_senseamp"]), ref=ref_level,
+                           vdd=VDD[corner])
+    if n > 1 and off.distinct() < n:
         raise ValueError(f"sense amp Monte Carlo at {corner}: {off.distinct()} distinct samples of {n}")
     if len(off.undecided_span) != n:
         raise ValueError(f"sense amp Monte Carlo at {corner}: {len(off.undecided_span)} undecided spans for {n} samples")
@@ -55,7 +62,9 @@ def sa_sigma(n: int, corner: str, ref_level: float) -> float:
         raise ValueError(f"sense amp Monte Carlo at {corner}: {len(wide)} of {n} samples had an evaluation that did "
                          f"not resolve to full swing while the bisection's bracket was wider than "
                          f"{DECIDED_WITHIN * 1e3:g} mV (widest {max(wide) * 1e3:.3g} mV): their trip point is not known")
-    return _finite(off.sigma, f"sense amp offset sigma at {corner}")
+    for k, x in enumerate(off.samples):
+        _finite(x, f"sense amp offset at {corner}, seed {first_seed + k}")
+    return off
 
 
 def pattern_sigma(rb: Readback) -> float:

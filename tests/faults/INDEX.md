@@ -126,6 +126,7 @@ table and those docstrings agree.
 | `tests/test_13_macro_read.py::test_a_run_names_its_commit_or_fails` | ROOT outside any repository | commit(): RuntimeError |
 | `tests/test_14_macro_corners.py::test_64x16_with_two_words_swapped_fails` | two differing words of a 64x16 image swapped in the expectation of its rerun reads | errors(): exactly the reads of those addresses |
 | `tests/test_14_macro_corners.py::test_garbled_read_proof_is_refused` | a written read-proof report garbled (tests/kept.py's garbles: missing, a stale digest, the digest or run line gone, the reads table's heading renamed, a row cut or twice, a NaN / inf / dash for a side the word has / no number, a column gone or renamed, a row short, the table emptied) or a group's margin misstated | proof.stated / report_problems / check_current: each caught |
+| `tests/test_14_macro_corners.py::test_garbled_sigma_samples_are_refused` | a written read-proof report with a sigma sample row cut, a seed out of order, a corner's samples gone, a sigma misstated, a NaN sample | report_terms: ProofError |
 | `tests/test_15_sense_margin.py::test_sae_before_the_wordline_fails_the_gate` | replica_on_precharge_signal in rom16x4's CDL | 6-sigma gate on the first two reads of default_vectors: they fall short (the design's same reads, in test_13's run, pass) |
 | `tests/test_15_sense_margin.py::test_sae_a_stage_early_is_an_unmet_row` | replica_on_reference_bitline in rom16x4's CDL | not caught since 8fcf56b (its covering reads clear 6 sigma): a row of reports/unmet.md, checked to hold |
 | `tests/test_15_sense_margin.py::test_judge_refuses_what_it_cannot_judge` | stand-in sweeps: no run, no compared read, undecided, a wrong word, a corner without terms | judge: a miss naming the run |
