@@ -42,7 +42,7 @@ def test_every_word_reads_at_typ(rb):
 def test_every_read_clears_six_sigma(rb, sense_sigma):
     """DL - REF at the SAE instant has the sign of the stored bit on every bit of every read and
     is at least 6 sigma of the combined offset (guidedot.bench.sense_margin: the sense amp's
-    Monte Carlo, the REF spread, REF over these reads), sigma computed here."""
+    Monte Carlo and the REF spread kept in reports/read_proof.md, REF over these reads; conftest sense_sigma)."""
     sa, ref = sense_sigma("typ")
     sigma = S.Budget(sa, ref, S.pattern_sigma(rb)).sigma
     print(f"\nrom16x4 typ: least margin {S.least_margin(rb) * 1e3:.0f} mV = {S.least_margin(rb) / sigma:.1f} sigma "

@@ -65,7 +65,7 @@ def _six_sigma(rb, sense_sigma) -> list[str]:
 
 def test_rom16x4_clears_six_sigma_at_slow(slow16, sense_sigma):
     """Every read's least DL - REF at the SAE instant is at least 6 sigma of the combined offset
-    at slow (guidedot.bench.sense_margin), sigma computed here."""
+    at slow (guidedot.bench.sense_margin; the terms kept in reports/read_proof.md: conftest sense_sigma)."""
     assert _six_sigma(slow16, sense_sigma) == []
 
 

@@ -7,7 +7,7 @@
 (b) Deliberate test bugs in the rom16x4's CDL (tests/faults/netlists.py): gd_timer's replica
     input on its own PCHB_N (replica_on_precharge_signal): SAE fires before any wordline opens
     and the 6-sigma gate fails it; the design as built, the same reads at typ, passes it (sigma
-    computed here: tests/conftest.py, sense_sigma). The replica input on the reference row's
+    terms kept in reports/read_proof.md: tests/conftest.py, sense_sigma). The replica input on the reference row's
     bitline (replica_on_reference_bitline) fires SAE a wordline-driver stage (about 100 ps)
     early; since 8fcf56b its covering reads still clear 6 sigma, so the gate does not catch it: a
     row of reports/unmet.md, and the test checks that the row still holds. The design's reads
