@@ -21,7 +21,7 @@ it measures the target met (and the report it names says so).
 | The corner read-backs in CI (a 2-core run within 45 min) | rom16x4 every word at typ and slow, the 64x16 checkerboard (or its covering reads) at typ, the address image with two words swapped failing | in every CI run: rom16x4 every word at typ (one run that tests 13, 14, 15 and 18 share) and its covering reads at slow; the 64x16's half-row reads at typ kept by digest (reports/read_proof.md) with the parts of each side's least margin made again; after extraction, rom64x1_adverse (16-row bitlines, both neighbours, the replica) extracted and its deciding parts read at typ at 6 sigma on both sides, the coupling put back failing; rom64x4_adverse's covering reads after extraction kept by digest; two differing words of a rerun 64x16 image swapped in the expected data fail exactly those reads. Not in CI: rom16x4's every word at slow (the 2-core budget), the address image's own swap unless a part of it decides the gate | tests/test_13_macro_read.py, tests/test_14_macro_corners.py, tests/test_16_macro_extracted.py, reports/read_proof.md, reports/ci_time.md | `make test`; `make read-proof` |
 | Clock-to-DOUT and the shortest period with the sense instant from the replica bitline | no later than with the fixed chain, and 6 sigma on both sides kept: 64x16 typ clock-to-DOUT <= 1.17 ns on the CDL and <= 1.62 ns after extraction; slow <= 1.93 ns on the CDL; shortest period no longer (rom16x4 typ 1288 ps, 64x16 typ 1375 ps) | with the reset out of the cycle (commit 9bb5074: the fallback chain's last stage reset by RUN's end, a RUN-gated pull-up on TBL, the stages after SAEF at 0.20 um): shortest period rom16x4 1375 / 2325 / 919 ps at typ / slow / fast (the drawn circuit of 8fcf56b: 1856 / 2994 / 1206; fixed chain 1288 / 2100 / 881), the 64x16 at typ 1500 ps (8fcf56b 1938, fixed chain 1375), at slow 2550 ps (fixed chain 2203, searched at a 3 ns period): 87 ps (rom16x4) and 125 ps (64x16) short at typ. What holds it now: the RUN latch from RSTB's fall to RUN's (about 230 ps), SAEF's fall after TBL is back (about 120 ps, F1's strong pull-up) and the five-stage reset to RSTB (about 190 ps); R3 as a plain inverter does not help (reports/read_speed.md). Clock-to-DOUT, the 64x16 checkerboard's covering reads on the CDL: typ 1259..1291 ps, slow 2052..2121 ps (8fcf56b 1248..1281 / 2034..2104: the pull-up's drains load the replica, about 10 ps); least margin stored 0 / stored 1 +242 / +383 mV typ, +206 / +348 mV slow (above 6 sigma). After extraction (the circuit of 9bb5074, runs at 5190b25): typ 1751..1764 ps, slow 2897..2980 ps at 6 ns, least margin +213 / +400 and +180 / +361 mV; stages typ 735..804 / 242..252 / 306..307 / 411..429 ps, slow 1180..1404 / 400..417 / 506..508 / 672..699 ps (8fcf56b: 1747..1782 and 2847..2927 ps). Tried on the CDL since (reports/read_speed.md, commit fc1bc25): a push back on REF against the amps' kickback (the stored-1 decisions 34..69 ps sooner, the stored-0 margin down to +96 / +4 mV: negative), the address register's predrivers (later: negative), an NMOS on R pulling DOUT down (the falling reads up to 119 ps sooner, the worst read not: it rises after the slowest stored-1 decision). Stages at 9bb5074 (CLK -> WL, WL -> trip, trip -> SAE, SAE -> DOUT): CDL typ 594..633 / 113..115 / 210..211 / 311..334 ps. Negatives kept in reports/read_speed.md (REF capacitor; the timer what-ifs) | reports/readback.md (The reset out of the cycle; The read path drawn faster), reports/read_speed.md | `python -m guidedot.bench.stages CONFIG --corner C [--netlist pex]`; `python -m guidedot.bench.macro_read CONFIG --search period --range FAIL PASS` |
 | Damaged copy: SAE a wordline-driver stage early (gd_timer's replica input on the reference row's bitline RBL0 in a copy of rom16x4's CDL) | caught by the 6-sigma margin at the SAE instant (tests/faults/netlists.py, replica_on_reference_bitline) | not caught since the read path was drawn faster (commit 8fcf56b): at today's tree SAE comes at 720 ps after CLK with the copy, against 798..829 ps for the design's compared reads, and the covering reads at typ still clear 6 sigma (least margin stored 0 +240 mV, stored 1 +281 mV, against +242 / +347 mV as built; the gate about 141 mV: amp sigma 22.7 mV, REF sigma 5.8 mV): the stored-1 side's surplus takes the stage. A copy with SAE before any wordline (the replica input on PCHB_N) is caught, on three edges; this one still runs on its covering reads in every CI run and is checked to stay a miss | tests/test_15_sense_margin.py | `python -m pytest tests/test_15_sense_margin.py -k sae` |
-| CI on a clean clone with an empty HOME, 2 cores | within 60 min (the project's rule) | 69 m 29 s at stop 51 (9f15ea4, as the stop ran it); 104 m on a loaded machine at 47765f0; 158 m 38 s at 5190b25 (1445 passed) beside 9 to 11 other simulation and extraction processes on the 8 cores; no run alone since stop 51 is recorded here. The longest items (47765f0, loaded): test_16's flat extraction of rom64x4_adverse and its covering reads (one worker, 36 min), test_14's two 64x16 half-row reads (11-12 min each), rom16x4's every word at typ (8 min), test_18's every word (8 min; since shared with test_13's run) | reports/ci_time.md | `CI=true HOME=$(mktemp -d) bash .ci/run` |
+| CI on a clean clone with an empty HOME, 2 cores | within 45 min alone on 2 cores (a third of it kept free for the macro Liberty, the Monte Carlo batch and the routed block), within 20 min on 8; the project's rule is 60 min | 82 m 57 s alone on 2 cores at 5e8031e (161 CPU-min: 1665 passed, 2 failed on a digest since mended), down from 354 CPU-min at cbfa47a (78 m 38 s on 6 cores; two hours or more on 2); the 8-core run not measured on the final tree yet. What is left in every run: rom64x1_adverse's flat kpex (about 15 CPU-min, the longest chain), the macro read-backs (rom16x4 every word at typ and covering at slow, the 64x16's and the extracted macro's deciding parts, rom16x4's limits), the kit LVS of every cell, the covering parts of the kept proofs | reports/ci_time.md | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` |
 | rom16x4 read at fast with VCC at its upper limit (1.32 V) | every word read, as at every other corner and VCC point | not run on the timer of 9bb5074: ngspice finds no operating point ("trouble with" xrom.xme0.xq0, an ME slice's npn13G2; dynamic, true gmin and source stepping fail). The same deck with `.options gminsteps=100` finds it, but the runner counts ngspice's "spice3 gmin stepping failed" line as an error, and guidedot/bench/spice.py is an input of the safety and Liberty reports' digests (both to be made again with it). Found since (commit 5c9ca32, not taken into the bench): the same every-word run with `.option gmin=1e-13` in the deck (a tenth of ngspice's default junction conductance; `macro_read.SOLVER["cdl"]` set so in a scratch call, `macro_read.simulate(rom16x4, "fast", vcc=1.32)`) finds its operating point through source stepping and reads 17 of 17 words, 2 of 2 CS-low edges kept, margin +279..+398 mV, clock-to-DOUT rise 709..741 ps, fall 732..762 ps (as at VCC 1.2 V); an operating point-only deck of the same circuit (`op` in place of `tran`, the sources at their values at 0 s) converges through source stepping with the default gmin, the transient's own operating point does not. Taking either into the bench changes every recorded read's deck | reports/readback.md (The reset out of the cycle, Every corner) | `python -m guidedot.bench.macro_read tests/cases/rom16x4.yaml --sweep --corners fast` |
 | The macro's Liberty at typ and slow (from our own ngspice runs on the extracted macro) | a library per corner, every entry type checked against an independent simulation | not built (views/macro holds LEF, stub, model and datasheet, no Liberty) | - | `make lib-macro` (not built) |
 | The macro placed and routed in an OpenROAD block with sg13g2_stdcell glue | routed, the merged GDS kit DRC clean and kit LVS matched, timed at typ and slow | not built (block/ routes our row cells with glue, not the macro) | - | `make block-macro` (not built) |
