@@ -415,7 +415,8 @@ def report_problems(path: Path = REPORT, groups=GROUPS) -> list[str]:
                                ("REF spread over the reads mV", v.pattern, 0.006), ("sigma mV", v.sigma, 0.006)):
             if abs(proof.number(s[col], where) - want) > tol:
                 bad.append(f"{g.name}: group row's {col} {s[col]}, its reads give {want:.2f}")
-    bad += [f"a row of no group: {r.group}" for r in rows if r.group not in {g.name for g in groups}]
+    known = {g.name for g in (*GROUPS, *groups)}        # a subset checks its groups; no row may be of none
+    bad += [f"a row of no group: {r.group}" for r in rows if r.group not in known]
     return bad
 
 
