@@ -2,7 +2,7 @@
 
 Each read is one part: a wake-up edge on the read before it in the covering sequence, then the compared read (guidedot/bench/read_proof.py). The gate per group: every word right and the least margin of each side at least 6 sigma at the SAE instant. Margins in mV, signed to the stored bit; sigma from the sense amp's offset and REF's Monte Carlo (100 samples, seeds 1..100) and the spread of REF at SAE over the group's reads. CI checks this digest, every row, and makes again the parts that decide each group (tests 14 and 16).
 
-Run: commit `435cbb1 (with uncommitted changes)`, command `make read-proof`.
+Run: commit `be3cdd7 (with uncommitted changes)`, command `make read-proof`.
 
 Inputs digest (sha1 of the bench code, decks, netlists or layout key, kit models and ngspice): `a30b085393720f3b6dd27f3873ed6e1e742cb033`
 
